@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Bench `adc`: one ADC interleave (kea_adc: kea_th and seven kea_cmp) with kea_ladder and four
+kea_clkbuf, thresholds referred to kea_th's INPUT (design review R8, R9).
+
+The clock path is loaded as in the lane: interleave A (kea_adc on clk0, comparators strobed by
+clk180's delayed copy) is measured, interleave B (kea_adc on clk180, comparators on clk0's delayed
+copy) shares the input, the ladder and the clocks. Trims at mid code 8 (1000), cal low, input
+common mode 0.80 V (the middle of the second CTLE stage's 0.7-0.9 V).
+
+One sample a nanosecond: A's input difference is held through A's sampling edge and moved 440 ps
+after it (a pre-run of the clock path gives the buffered edge times). A's bits are read at the
+next sampling edge, after the decision and before the next one. Searches:
+  1. a staircase of input differences, -250 to +250 mV in 25 mV steps, brackets each threshold
+     (each comparator's bit must be monotonic in it);
+  2. bisection of all seven brackets together, one sample a comparator a round, BISECT rounds.
+Printed:
+  thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket;
+                      the target is (i-3)*50 mV)
+  thr_err_max_mv      worst |thr_i - (i-3)*50 mV|
+  full_scale_mvppd    8 x the mean step (thr6 - thr0)/6
+  gain                effective gain of kea_th into its comparators: slope of the ladder's
+                      differential references (refp_i - refn_i, at DC) over the thresholds
+  thr_offset_mv       mean of the thresholds (a common shift)
+  kickback_mv         worst change of A's held difference from the strobe to 230 ps after it, over
+                      every sample of the staircase, after the part proportional to the held value
+                      (a fit over all samples: the gain change while the comparators fire) is taken
+                      out: the decision-dependent part
+  kickback_raw_mv     the same without that part taken out
+  ladder_err_mv       worst |(refp_i - refn_i) at one of A's strobes - its DC value| over the
+                      staircase, every tap (both interleaves' comparators kick the ladder)
+"""
+import os
+import numpy as np
+import spicelib
+
+PER = 1e-9
+T0 = 1.0e-9
+TEDGE = 30e-12
+VIC = 0.80
+TMOVE = 440e-12
+WIN = 230e-12
+STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
+BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
+
+cor = spicelib.corner()
+d = spicelib.workdir()
+inc = spicelib.includes(["kea_adc"])
+vdd = cor["vdd"]
+
+TRIMS = " ".join(["t0", "t0", "t0", "t1"] * 7)   # code 8 = 1000, LSB first
+REFS = ("refp0 refp1 refp2 refp3 refp4 refp5 refp6 "
+        "refn0 refn1 refn2 refn3 refn4 refn5 refn6")
+
+
+def phase(name, t_edge, high_first):
+    td = t_edge - TEDGE / 2
+    pw = PER / 2 - TEDGE
+    lv = ("{vdd} 0", "0 {vdd}")[0 if high_first else 1]
+    return "V%s %s 0 PULSE(%s %.6g %.3g %.3g %.6g %.6g)\n" % (name, name, lv, td, TEDGE, TEDGE, pw, PER)
+
+
+CLOCKS = ("* bench phases: clk0 high = A tracks; the early copies lead by 50 ps\n" +
+          phase("clk0_e", T0, True) + phase("clk0", T0 + 50e-12, True) +
+          phase("clk180_e", T0, False) + phase("clk180", T0 + 50e-12, False) +
+          "xck0 clk0 c0 c0d vdd vss kea_clkbuf\n"
+          "xck180 clk180 c180 c180d vdd vss kea_clkbuf\n"
+          "xck0e clk0_e c0e c0ed vdd vss kea_clkbuf\n"
+          "xck180e clk180_e c180e c180ed vdd vss kea_clkbuf\n")
+
+
+def crossings(t, v, level, rising):
+    s_ = v - level
+    if rising:
+        idx = np.where((s_[:-1] < 0) & (s_[1:] >= 0))[0]
+    else:
+        idx = np.where((s_[:-1] > 0) & (s_[1:] <= 0))[0]
+    return np.array([t[i] + (t[i + 1] - t[i]) * (-s_[i]) / (s_[i + 1] - s_[i]) for i in idx])
+
+
+# ---- pre-run: where the buffered sampling edge falls, and the ladder's DC references ----
+pre = ("* adc bench: clock-path pre-run and ladder DC\n" + inc +
+       "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\n"
+       "Vip inp 0 %.4f\nVin inn 0 %.4f\n" % (VIC, VIC) + CLOCKS +
+       "xlad %s vcm vdd vss kea_ladder\n" % REFS +
+       "xtha inp inn tap tan vcm c0 c180 c0e c180e cal vdd vss kea_th\n"
+       "xthb inp inn tbp tbn vcm c180 c0 c180e c0e cal vdd vss kea_th\n"
+       "Cla tap vss 100f\nClb tan vss 100f\nClc tbp vss 100f\nCld tbn vss 100f\n"
+       ".control\nop\n" +
+       "".join("let dref%d = v(refp%d) - v(refn%d)\nprint dref%d\n" % (i, i, i, i) for i in range(7)) +
+       "tran 1p %.6g 0 2p\nwrdata adc_pre.txt v(c0e)\n.endc\n.end\n" % (T0 + 1.5 * PER))
+log = spicelib.run(pre, d, "adc_pre")
+mm = spicelib.measures(log)
+dref = []
+for i in range(7):
+    if "dref%d" % i not in mm:
+        spicelib.fail("pre-run: no dref%d in the log" % i)
+    dref.append(mm["dref%d" % i])
+tp, (vpre,) = spicelib.read_wrdata(os.path.join(d, "adc_pre.txt"))
+fe = crossings(tp, vpre, vdd / 2, False)
+fe = fe[(fe > T0 - 0.2 * PER) & (fe < T0 + 0.8 * PER)]
+if len(fe) != 1:
+    spicelib.fail("pre-run: no single buffered fall of clk0_e after the first bench edge")
+delay = fe[0] - T0
+print("# clock path: buffered clk0_e falls %.1f ps after the bench edge" % (delay * 1e12))
+print("# ladder at DC: refp_i - refn_i = %s mV" % ", ".join("%.2f" % (1e3 * x) for x in dref))
+
+
+def adc_inst(name, clk, clkb, clke, clkeb, cmpclk, qpre):
+    qs = " ".join("%s%d" % (qpre, i) for i in range(7))
+    return ("x%s inp inn %s %s %s %s %s cal vcm %s\n+ %s\n+ %s vdd vss kea_adc\n"
+            % (name, clk, clkb, clke, clkeb, cmpclk, REFS, TRIMS, qs))
+
+
+run_no = [0]
+
+
+def run_samples(levels_mv, tag):
+    """One transient: a warm-up sample at 0 mV, then one sample a level. Returns, per level,
+    (A's bits, held difference at the strobe and 230 ps later, reference differences at the strobe)."""
+    lev = [0.0] + list(levels_mv)
+    n = len(lev)
+    tstop = T0 + n * PER + delay + 50e-12
+    pts = [(0.0, lev[0])]
+    for k in range(n - 1):
+        tm = T0 + k * PER + delay + TMOVE
+        pts += [(tm, lev[k]), (tm + 30e-12, lev[k + 1])]
+    pwl_p = " ".join("%.5gs %.6g" % (t, VIC + v / 2000.0) for t, v in pts)
+    pwl_n = " ".join("%.5gs %.6g" % (t, VIC - v / 2000.0) for t, v in pts)
+    vecs = ("v(xa.thp)-v(xa.thn) v(c180d) v(c0e) " + " ".join("v(qa%d)" % i for i in range(7)) + " " +
+            " ".join("v(refp%d)-v(refn%d)" % (i, i) for i in range(7)))
+    deck = ("* adc bench: %s\n" % tag + inc +
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\n"
+            "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + CLOCKS +
+            "xlad %s vcm vdd vss kea_ladder\n" % REFS +
+            adc_inst("a", "c0", "c180", "c0e", "c180e", "c180d", "qa") +
+            adc_inst("b", "c180", "c0", "c180e", "c0e", "c0d", "qb") +
+            ".control\nsave v(xa.thp) v(xa.thn) v(c180d) v(c0e) " +
+            " ".join("v(qa%d)" % i for i in range(7)) + " " +
+            " ".join("v(refp%d) v(refn%d)" % (i, i) for i in range(7)) + "\n"
+            "tran 1p %.6g 0 2p\nwrdata %s.txt %s\n.endc\n.end\n" % (tstop, tag, vecs))
+    spicelib.run(deck, d, tag)
+    t, cols = spicelib.read_wrdata(os.path.join(d, tag + ".txt"))
+    vd, cclk, c0e = cols[0], cols[1], cols[2]
+    qs, refs = cols[3:10], cols[10:17]
+    strobes = crossings(t, cclk, vdd / 2, True)
+    samples = crossings(t, c0e, vdd / 2, False)
+    out = []
+    for k in range(1, n):
+        tk = T0 + k * PER + delay
+        ss_ = samples[(samples > tk - 100e-12) & (samples < tk + 100e-12)]
+        nx = samples[(samples > tk + 0.9 * PER) & (samples < tk + 1.1 * PER)]
+        if len(ss_) != 1 or len(nx) != 1:
+            spicelib.fail("%s sample %d: no single buffered sampling edge (or next one)" % (tag, k))
+        st = strobes[(strobes > ss_[0]) & (strobes < ss_[0] + 450e-12)]
+        if len(st) != 1:
+            spicelib.fail("%s sample %d: no single strobe after the sampling edge" % (tag, k))
+        tst = st[0]
+        bits = [int(np.interp(nx[0] - 5e-12, t, q) > vdd / 2) for q in qs]
+        out.append((bits, float(np.interp(tst, t, vd)), float(np.interp(tst + WIN, t, vd)),
+                    [float(np.interp(tst, t, r)) for r in refs]))
+    return out
+
+
+# ---- 1. staircase ----
+stair = run_samples(STAIR_MV, "adc_stair")
+lo, hi = [], []
+for i in range(7):
+    b = [s[0][i] for s in stair]
+    print("# comparator %d over the staircase: %s" % (i, "".join(str(x) for x in b)))
+    if b[0] != 0 or b[-1] != 1 or any(b[j] > b[j + 1] for j in range(len(b) - 1)):
+        spicelib.fail("comparator %d: bit not monotonic from 0 to 1 over -250..+250 mV" % i)
+    j = b.index(1)
+    lo.append(STAIR_MV[j - 1])
+    hi.append(STAIR_MV[j])
+
+# ---- 2. bisection, all comparators together ----
+for rnd in range(BISECT):
+    mids = [(lo[i] + hi[i]) / 2.0 for i in range(7)]
+    res = run_samples(mids, "adc_bisect%d" % rnd)
+    for i in range(7):
+        if res[i][0][i]:
+            hi[i] = mids[i]
+        else:
+            lo[i] = mids[i]
+thr = np.array([(lo[i] + hi[i]) / 2.0 for i in range(7)])
+target = np.array([(i - 3) * 50.0 for i in range(7)])
+
+# ---- figures ----
+gain = float(np.polyfit(thr / 1e3, np.array(dref), 1)[0])
+vst = np.array([s[1] for s in stair])
+vend = np.array([s[2] for s in stair])
+kg, kc = np.polyfit(vst, vend, 1)
+kick = float(np.max(np.abs(vend - (kg * vst + kc))))
+kick_raw = float(np.max(np.abs(vend - vst)))
+lerr = max(abs(s[3][i] - dref[i]) for s in stair for i in range(7))
+for i in range(7):
+    spicelib.figure("thr%d_mv" % i, thr[i])
+spicelib.figure("thr_err_max_mv", float(np.max(np.abs(thr - target))))
+spicelib.figure("full_scale_mvppd", 8.0 * (thr[6] - thr[0]) / 6.0)
+spicelib.figure("gain", gain)
+spicelib.figure("thr_offset_mv", float(np.mean(thr)))
+spicelib.figure("kickback_mv", 1e3 * kick)
+spicelib.figure("kickback_raw_mv", 1e3 * kick_raw)
+spicelib.figure("ladder_err_mv", 1e3 * lerr)

@@ -1,0 +1,8 @@
+#!/bin/sh
+# Build the kea_rx harness once (make skips it when nothing changed) and run it.
+# Usage: benches/rx/run_rx.sh +codes=FILE +mode=preset|train [plusargs...]
+# Products go to build/rx/ (not committed).
+set -e
+HERE=$(cd "$(dirname "$0")" && pwd)
+make -s -C "$HERE" build
+exec "$HERE/../../build/rx/obj/Vtb" "$@"

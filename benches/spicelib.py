@@ -1,0 +1,131 @@
+"""Shared helpers for the project's command benches.
+
+Every bench script runs ngspice in batch mode in its own folder ($SIGNOFF_DIR under
+signoff, or a folder it is given), on the corner's model header ($SIGNOFF_HEADER) and the
+leaf cells that signoff hands over ($SIGNOFF_NETLIST).  A simulation that fails makes the
+script exit non-zero: a check that can't run is never a pass.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CIRCUITS = os.path.join(ROOT, "circuits")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def fail(msg):
+    """Stop the bench with a non-zero exit and a readable reason."""
+    print("bench failed: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    val = os.environ.get(name)
+    if not val:
+        fail("%s is not set: run this bench through signoff (make lane, make cal, ...)" % name)
+    return val
+
+
+def corner():
+    """The corner's name, supply and temperature as signoff sets them."""
+    return {
+        "name": env("SIGNOFF_CORNER"),
+        "vdd": float(env("SIGNOFF_VDD")),
+        "temp": float(env("SIGNOFF_TEMP")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def workdir(sub=None):
+    d = env("SIGNOFF_DIR")
+    if sub:
+        d = os.path.join(d, sub)
+    os.makedirs(d, exist_ok=True)
+    write_spiceinit(d)
+    return d
+
+
+def write_spiceinit(d):
+    """One thread a run; the kit's compact models loaded from the kit itself."""
+    osdi = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1"]
+    for f in OSDI:
+        p = os.path.join(osdi, f)
+        if not os.path.exists(p):
+            fail("kit model %s is missing" % p)
+        lines.append("osdi %s" % p)
+    with open(os.path.join(d, ".spiceinit"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def includes(parents=()):
+    """Lines that bring in the models, the leaf cells and the named parent subcircuits."""
+    out = [".include %s" % env("SIGNOFF_HEADER"), ".include %s" % env("SIGNOFF_NETLIST")]
+    for p in parents:
+        out.append(".include %s" % os.path.join(CIRCUITS, p + ".sp"))
+    return "\n".join(out) + "\n"
+
+
+ERRORS = re.compile(r"(^Error|error:|Simulation interrupted|no simulations run|"
+                    r"Timestep too small|singular matrix|could not find a valid modelname|"
+                    r"unknown subckt|Unable to find definition)", re.I | re.M)
+
+
+def run(deck, d, name="deck", may_fail=()):
+    """Write DECK to D/NAME.sp, run ngspice, return the log; exit non-zero on any error.
+
+    may_fail lists measure names whose failure a search expects."""
+    path = os.path.join(d, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(deck)
+    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(d, name + ".log"), "w") as fh:
+        fh.write(log)
+    if p.returncode != 0:
+        fail("ngspice %s exited %d (see %s.log)" % (name, p.returncode, name))
+    allowed = [x.lower() for x in may_fail]
+    for line in log.splitlines():
+        mm = (re.match(r"\s*Error: measure\s+(\w+)", line) or
+              re.match(r"\s*meas\w*\s+\w+\s+(\w+)\s.*failed!", line, re.I))
+        if mm:
+            if mm.group(1).lower() not in allowed:
+                fail("ngspice %s: measure %s failed (see %s.log)" % (name, mm.group(1), name))
+            continue
+        m = ERRORS.search(line)
+        if m:
+            fail("ngspice %s: '%s' (see %s.log)" % (name, line.strip(), name))
+    return log
+
+
+def measures(log):
+    """name = value pairs printed by .meas / print / echo."""
+    out = {}
+    for line in log.splitlines():
+        m = re.match(r"\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            try:
+                out[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file: time, v1, time, v2, ... -> (t, [v1, v2, ...])."""
+    import numpy as np
+    if not os.path.exists(path):
+        fail("no waveform file %s" % path)
+    a = np.loadtxt(path)
+    if a.ndim == 1:
+        a = a[None, :]
+    return a[:, 0], [a[:, i] for i in range(1, a.shape[1], 2)]
+
+
+def figure(name, value, fmt="%.6g"):
+    """Print one figure the way signoff reads it."""
+    print(("%s = " + fmt) % (name, value))
+    sys.stdout.flush()

@@ -1,0 +1,106 @@
+* kea_th: bottom-plate track-and-hold of one ADC interleave, differential.
+*
+* Per side a sampling capacitor Cs (cap_cmim, 300 fF). Its input-side plate (MINUS, the Metal5
+* plate with the larger parasitic) is ap / an; its vcm-side plate (PLUS) is the output, crossed:
+* the p side's plate is outn, the n side's plate is outp.
+* Track (clk and clk_e high, cal low): ap, an follow inp, inn through the input switches; the
+* vcm-side plates sit at vcm through the bottom-plate switches.
+* Sample: clk_e falls (clk_eb rises) and floats the vcm-side plates: the sampling instant; their
+* charge no longer depends on the input. One gate delay later (the NAND3 below, ~40 ps at ss) the
+* input switches open, and as clk falls ~50 ps after clk_e the hold switch joins ap and an. With
+* ap = an the charge on the floating plates gives
+*   v(outp) - v(outn) = +Cs/(Cs + Cp) * (v(inp) - v(inn)) at the sampling instant
+* (the redistribution inverts; the crossing restores the sign). Cp is all that hangs on an output:
+* the seven comparator inputs (most of it), the switch junctions and the wire.
+* Track start: clk_e rises and closes the bottom-plate switches; clk rises and opens the hold
+* switch; one gate delay later the input switches close (break before make on both edges).
+* Bottom-plate switches: one CMOS switch across the two vcm-side plates carries the differential
+* current (it counts half for each side, so it needs half the width, and puts half the junction
+* on each floating plate, of two switches to vcm); two small CMOS switches to vcm set the common
+* mode. vcm is the ADC common mode (0.70 V from the ladder), where an NMOS at ss hardly conducts
+* (260 kohm.um), so the PMOS carries the current with its n-well at vcm (6.7 kohm.um at ss instead
+* of 9.5 with the well at vdd). The input switch is likewise a PMOS (n-well on its input pin) with a
+* small NMOS: the input common mode is 0.7-0.9 V.
+* Gates: the bottom-plate switches take clk_e / clk_eb and the hold switch clk / clkb straight from
+* the buffered phases, so no gate delay sits between the sampling edge, the hold and the comparator
+* strobe. The input switches are driven by NAND3(clk_e, clk, not cal) and NOR3(clk_eb, clkb, cal):
+* cal must gate them anyway, and opening them from clk_e keeps the gate delay out of the hold's
+* critical path while it always follows the sampling edge.
+* cal = 1: the input switches stay open and ap, an are tied to vcm (the hold switch keeps running),
+* so every comparator sees zero while the bottom-plate switches sample vcm.
+* Clock-pin loads (charge a cycle / VDD, ss, kea_th alone): clk 79 fF, clkb 23 fF, clk_e 87 fF,
+* clk_eb 70 fF; in the lane each phase drives one pin of A and the complementary pin of B.
+.subckt kea_th inp inn outp outn vcm clk clkb clk_e clk_eb cal vdd vss
+
+* ---- sampling capacitors ----
+XCsp outn ap cap_cmim w=14.14u l=14.14u $ Cs p side: 300 fF, top of the 200-300 fF budget for gain into 7 comparators (Cs/(Cs+Cp))
+XCsn outp an cap_cmim w=14.14u l=14.14u $ Cs n side: matched to XCsp
+Cpp ap vss 3f $ Metal5 bottom-plate parasitic of XCsp (200 um2, not in the kit model), on the driven side where it costs only bandwidth
+Cpn an vss 3f $ Metal5 bottom-plate parasitic of XCsn
+
+* ---- input switches (open in hold and in cal) ----
+XMip ap gin_p inp inp sg13_lv_pmos w=80u l=0.13u ng=16 $ input switch PMOS: 86 ohm at 0.7 V, ss (6.7 kohm.um, n-well on the input, no body effect), with the bottom-plate switch >2 GHz at ss; 5 um fingers
+XMin ap gin_n inp vss sg13_lv_nmos w=4u l=0.13u $ input switch NMOS: conducts at tt/ff and below 0.65 V; small, it adds little above 0.7 V at ss
+XMip2 an gin_p inn inn sg13_lv_pmos w=80u l=0.13u ng=16 $ input switch PMOS n side: matched to XMip
+XMin2 an gin_n inn vss sg13_lv_nmos w=4u l=0.13u $ input switch NMOS n side: matched to XMin
+
+* ---- bottom-plate switches (the sampling instant), gates straight from the buffered early phases ----
+XMbd outn clk_eb outp vcm sg13_lv_pmos w=42u l=0.13u ng=7 $ differential bottom-plate switch PMOS: 175 ohm at 0.7 V, ss = 87 ohm a side; n-well at vcm; odd ng so both plates see the same junction (no offset from its injection)
+XMbdn outn clk_e outp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ differential bottom-plate switch NMOS: conducts at tt/ff only; small, its junction loads the floating node
+XMbcp outn clk_eb vcm vcm sg13_lv_pmos w=6u l=0.13u ng=2 $ common-mode switch PMOS p side: 1.1 kohm at ss, the common mode settles over the 450 ps track
+XMbcn outn clk_e vcm vss sg13_lv_nmos w=1u l=0.13u $ common-mode switch NMOS p side: minimum, CMOS for tt/ff
+XMbcp2 outp clk_eb vcm vcm sg13_lv_pmos w=6u l=0.13u ng=2 $ common-mode switch PMOS n side: matched to XMbcp
+XMbcn2 outp clk_e vcm vss sg13_lv_nmos w=1u l=0.13u $ common-mode switch NMOS n side: matched to XMbcn
+
+* ---- hold switch joining the input-side plates, gates straight from the buffered phases ----
+XMhp ap clk an vdd sg13_lv_pmos w=36u l=0.13u ng=9 $ hold switch PMOS: ~160 ohm at 0.8 V, ss; tau ~ 16 ps on ~150 fF a node, settled to 2 mV before the strobe; odd ng, symmetric
+XMhn ap clkb an vss sg13_lv_nmos w=4u l=0.13u ng=1 $ hold switch NMOS: conducts only at the low end of the common-mode range and at tt/ff; small
+
+* ---- cal switches: tie ap, an to vcm ----
+XMcp ap calb vcm vdd sg13_lv_pmos w=2u l=0.13u $ cal switch PMOS: static, settles over many cycles of cal; minimum junction on ap
+XMcn ap cal vcm vss sg13_lv_nmos w=1u l=0.13u $ cal switch NMOS: minimum
+XMcp2 an calb vcm vdd sg13_lv_pmos w=2u l=0.13u $ cal switch PMOS n side: matched to XMcp
+XMcn2 an cal vcm vss sg13_lv_nmos w=1u l=0.13u $ cal switch NMOS n side: matched to XMcn
+
+* ---- input-switch drivers: the input switch tracks only while clk_e and clk are both high and cal is low ----
+* It opens one gate delay after the sampling edge (clk_e falls), so always after the bottom-plate switch
+* and before the hold switch closes on clk (~50 ps later); it closes one gate delay after clk rises,
+* after the hold switch has opened. cal keeps it open.
+XIcp calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ cal inverter: static, minimum
+XIcn calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ cal inverter: static, minimum
+* gin_p = NAND3(clk_e, clk, calb): input PMOS gates, load 2 x 80 um ~230 fF
+XAp1 gin_p clk_e vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ NAND pull-up on clk_e: opens the input switch ~40 ps (ss) after the sampling edge, before clk closes the hold switch
+XAp2 gin_p clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ NAND pull-up on clk: only holds gin_p high between clk_e and clk rising
+XAp3 gin_p calb vdd vdd sg13_lv_pmos w=1u l=0.13u $ NAND pull-up (cal): static
+XAn1 gin_p clk ai1 vss sg13_lv_nmos w=20u l=0.13u ng=4 $ NAND stack, clk (last to rise) next to the output: closes the input switch ~60 ps after clk rises
+XAn2 ai1 clk_e ai2 vss sg13_lv_nmos w=20u l=0.13u ng=4 $ NAND stack
+XAn3 ai2 calb vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ NAND stack, static gate: wide so it costs the clock pins nothing
+* gin_n = NOR3(clk_eb, clkb, cal): input NMOS gates, load 2 x 4 um ~12 fF
+XBp3 bi2 cal vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ NOR stack (cal): static
+XBp2 bi1 clk_eb bi2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ NOR stack
+XBp1 gin_n clkb bi1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ NOR stack, clkb (last to fall) next to the output: ~40 ps into 20 fF
+XBn1 gin_n clk_eb vss vss sg13_lv_nmos w=2u l=0.13u $ NOR pull-down on clk_eb: opens the input NMOS with the PMOS
+XBn2 gin_n clkb vss vss sg13_lv_nmos w=1u l=0.13u $ NOR pull-down on clkb: holds gin_n low until clk rises
+XBn3 gin_n cal vss vss sg13_lv_nmos w=1u l=0.13u $ NOR pull-down (cal): static
+
+* ---- wire loads (0.2 fF/um of planned route) ----
+Cw_ap ap vss 4f $ * wire load: 20 um planned route, switches to the Cs plate
+Cw_an an vss 4f $ * wire load: 20 um planned route
+Cw_outp outp vss 2f $ * wire load: 10 um planned route, Cs plate to the pin
+Cw_outn outn vss 2f $ * wire load: 10 um planned route
+Cw_inp inp vss 2f $ * wire load: 10 um planned route, pin to the input switch
+Cw_inn inn vss 2f $ * wire load: 10 um planned route
+Cw_vcm vcm vss 6f $ * wire load: 30 um planned route to the four switches
+Cw_gin_p gin_p vss 8f $ * wire load: 40 um planned route over both input switches
+Cw_gin_n gin_n vss 4f $ * wire load: 20 um planned route
+Cw_calb calb vss 4f $ * wire load: 20 um planned route to both cal switches and the drivers
+Cw_cal cal vss 2f $ * wire load: 10 um planned route, pin to the drivers
+Cw_clk clk vss 4f $ * wire load: 20 um planned route, pin to the hold switch and the NAND
+Cw_clkb clkb vss 2f $ * wire load: 10 um planned route, pin to the hold NMOS and the NOR
+Cw_clk_e clk_e vss 4f $ * wire load: 20 um planned route, pin to the NAND and the bottom-plate NMOS
+Cw_clk_eb clk_eb vss 4f $ * wire load: 20 um planned route, pin to the bottom-plate PMOS and the NOR
+Cw_ai1 ai1 vss 0.2f $ * wire load: 1 um planned route, stack node
+Cw_bi1 bi1 vss 0.2f $ * wire load: 1 um planned route, stack node
+Cw_bi2 bi2 vss 0.2f $ * wire load: 1 um planned route, stack node
+Cw_ai2 ai2 vss 0.2f $ * wire load: 1 um planned route, stack node
+.ends kea_th
