@@ -31,7 +31,7 @@ xadcb thp thn c180 c0 c180e c0e c0d cal vcm refp0 refp1 refp2 refp3 refp4 refp5 
 * nothing, and c0d lacks the logic's clk_adc pin that c180d carries
 Cdum_c0    c0     vss 55f $ dummy: matches the early phases' larger switch-gate load
 Cdum_c180  c180   vss 55f $ dummy: matches the early phases' larger switch-gate load
-Cdum_c0ed  c0ed   vss 66f $ dummy: stands for 7 comparator clocks and clk_adc
-Cdum_c180ed c180ed vss 66f $ dummy: stands for 7 comparator clocks and clk_adc
+Cdum_c0ed  c0ed   vss 185f $ dummy: stands for 7 comparator clocks (25 fF each, cmp bench) and clk_adc
+Cdum_c180ed c180ed vss 185f $ dummy: stands for 7 comparator clocks (25 fF each, cmp bench) and clk_adc
 Cdum_c0d   c0d    vss 10f $ dummy: stands for the logic's clk_adc pin on c180d
 .ends kea_lane
