@@ -59,3 +59,53 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Too much peaking**: Cs 2.4 pF gave a 19 dB cascade boost and overshoot. Fix: Cs 1.54 pF; the cascade still boosts
   16.7–19.0 dB against the channel's 12.3 dB (stage 2 at ff needs its 7 dB), so transitions reach about ±0.5 V at the
   ADC input.
+
+## kea_cmp
+- **Varactors wired as transistors** (first cut): `d g s` = (xa, tb, tb) made a conducting NMOS from the trim line to
+  the integrating node, and the comparator barely regenerated. Fix: gate on the integrating node, source and drain on
+  the trim line.
+- **11 mV hysteresis from the NAND latch on oa/ob**: the latch's input capacitance depended on the stored state. Fix
+  (first cut): one inverter on each of oa/ob; revision 2 puts the oa/ob-gated NMOS at the bottom of each NAND stack,
+  so oa and ob see the same load whatever the latch holds.
+- **Memory from a weak output precharge** (0.5 µm) left 5 mV of memory at tt. Fix: 1 µm, later 2 µm.
+- **Transmission-gate dip on the reference gates**: the strobe's gate charge pulled the reference gates down by
+  0.15–0.2 V through the switch; a +55 mV input then decided against a +127.5 mV reference. Fix: wider switches and,
+  in revision 2, a 3 µm PMOS; the leftover is a reference weight of 0.76–0.85 (`cmp.ref_gain`).
+- **Slow output stage**: NOR/NAND latches of 0.6 µm devices into 9 fF took 650–700 ps at ss. Fix: stronger stages;
+  still 490 ps at ss in revision 2 (open: the architecture asks 250 ps).
+- **Threshold bisection read q too early** at ss after a cold start. Fix: read q − qb at the end of the evaluate phase.
+- **The lane was too slow to simulate**: with 60 transistors a comparator the 28 comparators made ~90 % of the lane's
+  devices and the lane cost ~11 CPU-s per simulated ns (PSP evaluation dominates). Fix: revision 2 with 30
+  transistors (trim varactors driven straight from the trim ports, one side only with a fixed mirrored half; cal by a
+  PMOS/NMOS pair per reference gate).
+- **False speed from a memory** (revision 2): without xa/xb precharge and with 1 µm oa/ob precharge the reset did not
+  finish and the next decision leaned ~80 mV against the last, which made the alternating ±2 mV test look fast. Fix:
+  2 µm precharge and a 2 µm xa–xb equaliser.
+- **NMOS varactors on non-precharged integrating nodes** gave only ~2 mV a code (xa falls below Vt within ~40 ps).
+  Fix: PMOS varactors with bulk on vdd, which invert as xa falls.
+- **A MIM cap in place of the always-off varactor units** left a −35 mV mid offset (off-state varactor capacitance is
+  not negligible). Fix: the fixed half uses the same varactor units, mirrored.
+
+## kea_th
+- **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
+  strobe was 5–20 mV off (review R1). Cause: gate delay into ~200 fF of switch gates. Fix: bottom-plate and hold
+  switches on the buffered phases directly; only the input switch is gated (for cal).
+- **Offset from an even-finger switch**: 0.8 mV at zero input from the differential bottom-plate switch, whose two ends
+  had different junctions. Fix: odd finger counts for devices between the two sides.
+- **Track memory**: ~1 % of the previous sample remained with a 64 µm input switch closed late by a weak NAND. Fix:
+  80 µm switch and a stronger stack (0.06 % at tt).
+- **Bench stimulus timing**: input steps placed against the ideal phases landed inside the hold (the clock path delays
+  the sampling edge by 230–330 ps). Fix: a pre-run finds the buffered edge first.
+- **Bench clock loading**: two copies of the T/H in one deck doubled the clock loads. Fix: two runs of one lane-like
+  deck with interleaves A and B.
+
+## Lane
+- **The first lane bench timed out** after 40 minutes at tt: 260 bits at ~11 CPU-s a simulated ns with the first-cut
+  comparator. Fix: the 30-transistor comparator, a 230-bit pattern (the RTL still flushes: the behavioural check in the
+  same run counts all 127 bits), and a 90-minute bench limit.
+- **Training on the lane's ADC input with the reset loop gains** (acquisition 3/1, tracking 6/7, chosen on a 120 mV
+  link) pulled the integral to about −1 % (a false lock) on the lane's ±300 mV codes, and the preset start then gave 33
+  errors of 127 on the behavioural lane. Cause: the Gardner detector's gain grows with the square of the amplitude.
+  Fix: the lane bench writes acquisition 4/3 and tracking 7/10 into the gain registers; the training integral then came
+  to 92.6 ppm against the +100 ppm of the bench clocks and the behavioural lane checked 127 bits with no error. The
+  gains' dependence on amplitude is open for the model and the full sequencer.
