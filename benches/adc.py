@@ -32,10 +32,8 @@ Printed:
 import os
 import numpy as np
 import spicelib
+from adcclock import PER, T0, TEDGE, CLOCKS, crossings
 
-PER = 1e-9
-T0 = 1.0e-9
-TEDGE = 30e-12
 VIC = 0.80
 TMOVE = 440e-12
 WIN = 230e-12
@@ -50,31 +48,6 @@ vdd = cor["vdd"]
 TRIMS = " ".join(["t0", "t0", "t0", "t1"] * 7)   # code 8 = 1000, LSB first
 REFS = ("refp0 refp1 refp2 refp3 refp4 refp5 refp6 "
         "refn0 refn1 refn2 refn3 refn4 refn5 refn6")
-
-
-def phase(name, t_edge, high_first):
-    td = t_edge - TEDGE / 2
-    pw = PER / 2 - TEDGE
-    lv = ("{vdd} 0", "0 {vdd}")[0 if high_first else 1]
-    return "V%s %s 0 PULSE(%s %.6g %.3g %.3g %.6g %.6g)\n" % (name, name, lv, td, TEDGE, TEDGE, pw, PER)
-
-
-CLOCKS = ("* bench phases: clk0 high = A tracks; the early copies lead by 50 ps\n" +
-          phase("clk0_e", T0, True) + phase("clk0", T0 + 50e-12, True) +
-          phase("clk180_e", T0, False) + phase("clk180", T0 + 50e-12, False) +
-          "xck0 clk0 c0 c0d vdd vss kea_clkbuf\n"
-          "xck180 clk180 c180 c180d vdd vss kea_clkbuf\n"
-          "xck0e clk0_e c0e c0ed vdd vss kea_clkbuf\n"
-          "xck180e clk180_e c180e c180ed vdd vss kea_clkbuf\n")
-
-
-def crossings(t, v, level, rising):
-    s_ = v - level
-    if rising:
-        idx = np.where((s_[:-1] < 0) & (s_[1:] >= 0))[0]
-    else:
-        idx = np.where((s_[:-1] > 0) & (s_[1:] <= 0))[0]
-    return np.array([t[i] + (t[i + 1] - t[i]) * (-s_[i]) / (s_[i + 1] - s_[i]) for i in idx])
 
 
 # ---- pre-run: where the buffered sampling edge falls, and the ladder's DC references ----

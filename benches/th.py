@@ -40,12 +40,10 @@ switch could not conduct). Per corner:
 import os
 import numpy as np
 import spicelib
+from adcclock import PER, T0, TEDGE, CLOCKS, crossings
 
 LEVELS_MV = [150.0, -100.0, 40.0, -200.0, 200.0, -40.0, 100.0, -150.0]
 CMS = [0.70, 0.80, 0.90]
-PER = 1e-9
-T0 = 1.0e-9          # first sampling edge (clk0_e 50 % fall, before buffering); one warm-up cycle
-TEDGE = 30e-12
 
 cor = spicelib.corner()
 d = spicelib.workdir()
@@ -122,32 +120,6 @@ for vic in CMS:
 VIC_T = 0.70       # the low end of the common-mode range: the weakest switches
 TMOVE = 440e-12    # input moves this long after A's buffered sampling edge (hold ends at +500)
 WIN = 230e-12      # decisions are due within 250 ps of the strobe
-
-
-def phase(name, t_edge, high_first):
-    """A 1 GHz, 50 % bench phase; its first edge (falling if high_first) has its 50 % point at t_edge."""
-    td = t_edge - TEDGE / 2
-    pw = PER / 2 - TEDGE
-    lv = ("{vdd} 0", "0 {vdd}")[0 if high_first else 1]
-    return "V%s %s 0 PULSE(%s %.6g %.3g %.3g %.6g %.6g)\n" % (name, name, lv, td, TEDGE, TEDGE, pw, PER)
-
-
-CLOCKS = ("* bench phases: clk0 high = A tracks; the early copies lead by 50 ps\n" +
-          phase("clk0_e", T0, True) + phase("clk0", T0 + 50e-12, True) +
-          phase("clk180_e", T0, False) + phase("clk180", T0 + 50e-12, False) +
-          "xck0 clk0 c0 c0d vdd vss kea_clkbuf\n"
-          "xck180 clk180 c180 c180d vdd vss kea_clkbuf\n"
-          "xck0e clk0_e c0e c0ed vdd vss kea_clkbuf\n"
-          "xck180e clk180_e c180e c180ed vdd vss kea_clkbuf\n")
-
-
-def crossings(t, v, level, rising):
-    s_ = v - level
-    if rising:
-        idx = np.where((s_[:-1] < 0) & (s_[1:] >= 0))[0]
-    else:
-        idx = np.where((s_[:-1] > 0) & (s_[1:] <= 0))[0]
-    return np.array([t[i] + (t[i + 1] - t[i]) * (-s_[i]) / (s_[i + 1] - s_[i]) for i in idx])
 
 
 # 2a. pre-run: where the buffered sampling edge falls (clock path loaded by both T/H, no comparators)

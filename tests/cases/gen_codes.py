@@ -20,21 +20,14 @@ import json
 import math
 import sys
 
+import os
+
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gen_tx import SOF, prbs7  # noqa: E402  (the TX generator's pattern definitions)
+
 PREAMBLE = [1, 0] * 12
-SOF = [1, 1, 1, 1, 0, 0, 0, 0]
-
-
-def prbs7(n):
-    """PRBS7 x^7 + x^6 + 1: s = 1111111; b = s6 ^ s5; output b; s = {s[5:0], b}."""
-    s = 0x7F
-    out = []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        out.append(b)
-        s = ((s << 1) | b) & 0x7F
-    return out
 
 
 def pattern(prbs_bits, idle_bits):
