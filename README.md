@@ -69,8 +69,8 @@ threshold. The other rows of the specification (trim bench, model, logic's bench
 | kea_th | held-value error at the strobe tt / ss (`th`) | 0.016 / 0.095 mV | ≤ 2 mV (review R1) |
 | kea_th | gain into 7 comparators tt / ss (`th`) | 0.776 / 0.777 | ≥ 0.8 (**missed**) |
 | kea_th | kickback tt / ss (`th`) | 13.5 / 12.2 mV | ≤ 2 mV (**missed**) |
-| kea_adc | 7 thresholds at kea_th's input, tt (`adc`) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | 0, ±50, ±100, ±150 mV (second review, C1) |
-| kea_adc | full scale, tt (`adc`) | 390 mVppd | 400 mVppd ± 10 % |
+| kea_adc | 7 thresholds at kea_th's input, tt (`adc`) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | 0, ±50, ±100, ±150 mV within 2 mV (project row adc_threshold_error, second review C1: **missed**, 8.5 mV) |
+| kea_adc | full scale, tt (`adc`) | 390 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
 | kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
 | kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.49 / 0.78 mV | ≤ 1 mV (review R9) |
 | kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 370 / 490 / 262 ps | ≤ 250 ps at ss (**missed**) |

@@ -109,3 +109,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   Fix: the lane bench writes acquisition 4/3 and tracking 7/10 into the gain registers; the training integral then came
   to 92.6 ppm against the +100 ppm of the bench clocks and the behavioural lane checked 127 bits with no error. The
   gains' dependence on amplitude is open for the model and the full sequencer.
+
+## kea_ladder and the ADC's thresholds (second review, C1)
+- **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the
+  adc bench at tt then put the seven thresholds at −70 … +62 mV (full scale 177 mVppd). Cause: the comparator also
+  weighs its reference pair at about 0.77 against its signal pair, and the held common mode sits above vcm; together
+  the reference a comparator needs is 1.94 × the threshold at the T/H input, not 0.85 ×. Fix: tap steps of 9/16 U
+  (g = 1.91, sized from the measured figure), keeping vcm at 0.701 V and the string at 14.125 U; the adc bench at tt
+  then gave −149.9 … +142.9 mV (full scale 390 mVppd).
+- **The capture margins at ss collapsed with the right thresholds** (25/7 ps and 11/27 ps against 248/675 and 185/701
+  ps with the compressed ladder, lane bench at ss). Cause: with thresholds at ±100 and ±150 mV, some samples sit close
+  to an outer threshold and the comparator, at 490 ps for 2 mV at ss, resolves them near the capture edge; the
+  compressed ladder had hidden this with large overdrive. The 127 bits still pass at ss. Fix: open — a faster
+  comparator (the plan's 250 ps at ss), listed in signoff/pending (cmp_decision).
