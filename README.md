@@ -66,9 +66,9 @@ threshold. The other rows of the specification (trim bench, model, logic's bench
 | kea_ctle | supply current a stage, worst (ff) (`frontend`) | 1.98 mA | ≤ 2.0 mA |
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
 | kea_th | input / bottom-plate switch, ss (`th`) | 85.6 / 87.3 Ω | (review R3) |
-| kea_th | held-value error at the strobe tt / ss (`th`) | 0.016 / 0.095 mV | ≤ 2 mV (review R1) |
+| kea_th | held-value error at the strobe tt / ss (`th`) | 0.015 / 0.095 mV | ≤ 2 mV (review R1) |
 | kea_th | gain into 7 comparators tt / ss (`th`) | 0.776 / 0.777 | ≥ 0.8 (**missed**) |
-| kea_th | kickback tt / ss (`th`) | 13.5 / 12.2 mV | ≤ 2 mV (**missed**) |
+| kea_th | kickback tt / ss (`th`) | 13.9 / 13.0 mV | ≤ 2 mV (**missed**) |
 | kea_adc | 7 thresholds at kea_th's input, tt (`adc`) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | 0, ±50, ±100, ±150 mV within 2 mV (project row adc_threshold_error, second review C1: **missed**, 8.5 mV) |
 | kea_adc | full scale, tt (`adc`) | 390 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
 | kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
