@@ -1,31 +1,6 @@
-"""The lane bench: PRBS7 from the bench TX through the 14 dB channel into kea_lane in
-transistors, the ADC codes through the shipped RTL (kea_rx in Verilator).
-
-Steps, each a real simulation at the corner that signoff names:
-  1. The transistor lane (about 260 bits): TX, channel, pads, kea_lane with every leaf in
-     transistors, four bench clock phases at +100 ppm (ADC clock faster than the far end).
-     qa is read at the falling and qb at the rising edge of clk_adc, as the logic captures
-     them; the capture setup and hold margins of both interleaves are measured there
-     (design review R2). The eye at kea_th's input and the lane's energy come from the same
-     run.
-  2. The training run: the same TX timing with a long pattern (preamble, start-of-frame,
-     PRBS7 repeated), the same channel and kea_frontend in transistors, and an ideal ADC
-     (behavioural: the differential T/H input sampled at the transistor lane's own sampling
-     instants, extended at the clock period, and compared with ideal thresholds at 0,
-     +-50, +-100, +-150 mV). The RTL trains on those codes (acquisition then tracking gains)
-     and exports phase, integral and strobe parity at the lane's word 0 (design review R5).
-     Trim codes are the mid code (8) until calibration exists.
-  3. The RTL in preset start (design review R4) on the transistor lane's codes, checking
-     the 127 PRBS7 bits after the start-of-frame word.
-  4. As a check of the behavioural lane itself, the same preset start on the first
-     codes of the ideal-ADC run (figure behav_prbs_errors).
-
-Figures: prbs_errors, prbs_bits, eye_height_mv, eye_width_ui, energy_pj_bit,
-setup_a_ps, hold_a_ps, setup_b_ps, hold_b_ps, and the training figures.
-Exits non-zero when any simulation or the RTL run fails.
-"""
 import json
 import os
+import resource
 import subprocess
 import sys
 
@@ -46,16 +21,40 @@ T_CLK0 = 0.5e-9           # first rise of bench clk0
 EARLY = 50e-12            # early copies lead by 50 ps
 CLK_EDGE = 50e-12         # 0-100 % edge of the bench phases (30 ps 20-80 %)
 LANE_BITS = 230           # preamble 24, SOF 8, PRBS7 127, idle to flush the pipeline
-TRAIN_BITS = 5000         # training run: long enough for acquisition and settled tracking
 T_START = 3e-9            # line 0 of the code files: first clk_adc fall after this
 PRE, SOF, PRBS = 24, 8, 127
-TRIM_MID = [0, 0, 0, 1]   # code 8, LSB first
-# Loop gains written to kea_rx's gain registers (shifts): acquisition kp 4, ki 3; tracking kp 7, ki 10. The
-# reset values (3/1, 6/7) suit a 120 mV link; the lane's ADC input swings about +-300 mV, which raises the
-# detector gain, and on it the reset values pulled the training run's integral to -1 % (doc/failures.md).
+TRIM_MID = 8
+CLK_ADC_NOMINAL = 250e-12   # bench clk180 to clk_adc
+
+# Transient step and tolerance of the transistor deck (doc/lane_step.md compares them with a reference run)
+TRAN_STEP = "10p"
+TRAN_MAX = "5p"
+LANE_OPTIONS = "method=gear reltol=1e-4"
+
+# Tracking gains the preset start runs with (kea_rx gain registers, shifts). The lane's ADC input swings about
+# +-300 mV, which raises the detector gain over the reset values' 120 mV link (doc/failures.md).
 GAINS = ["+kp_acq=4", "+ki_acq=3", "+kp_trk=7", "+ki_trk=10"]
 ROOT = spicelib.ROOT
 RX = os.path.join(ROOT, "benches", "rx", "run_rx.sh")
+MODEL = os.path.join(ROOT, "model", "run_model.sh")
+MODELBLOCKS = os.path.join(ROOT, "benches", "modelblocks.py")
+
+
+class Stopwatch:
+    """CPU seconds of the child processes, a stage at a time."""
+
+    def __init__(self):
+        self.stages = {}
+
+    def _now(self):
+        r = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return r.ru_utime + r.ru_stime
+
+    def run(self, stage, fn, *args, **kw):
+        t0 = self._now()
+        out = fn(*args, **kw)
+        self.stages[stage] = self.stages.get(stage, 0.0) + self._now() - t0
+        return out
 
 
 def clock_sources():
@@ -70,9 +69,31 @@ def clock_sources():
     return "\n".join(rows) + "\n"
 
 
-def link(d, kind, nbits):
+def clk0_e_fall(k):
+    """50 % point of bench clk0_e's k-th falling edge."""
+    return T_CLK0 - EARLY + TCLK / 2 + CLK_EDGE / 2 + k * TCLK
+
+
+def clk180_fall(k):
+    """50 % point of bench clk180's k-th falling edge (clk_adc's source)."""
+    return T_CLK0 + CLK_EDGE / 2 + k * TCLK
+
+
+def line0_sample():
+    """Index of bench clk180's fall that becomes line 0, and the bench clk0_e fall whose sample line 0 holds.
+
+    Line 0 is captured at the first clk_adc fall after T_START. clk_adc is clk180 through its buffer (about 250 ps
+    nominal), and A's sample is the clk0_e fall 550 ps before the clk180 fall that strobes and captures it. The
+    transistor run checks both delays against the buffered edges."""
+    k = 0
+    while clk180_fall(k) + CLK_ADC_NOMINAL <= T_START:
+        k += 1
+    return k, clk0_e_fall(k - 1)
+
+
+def link(d, nbits):
     """TX sources, channel and pads; returns (deck text, tx description)."""
-    tx = gen_tx.write_tx(d, kind=kind, nbits=nbits, prefix="tx_" + kind)
+    tx = gen_tx.write_tx(d, kind="lane", nbits=nbits, prefix="tx_lane")
     deck = tx["deck"]
     deck += ".include %s\n" % os.path.join(ROOT, "benches", "channel.inc")
     deck += "xch padp_tx padn_tx padp padn kea_channel\n"
@@ -100,53 +121,46 @@ def behavioural_netlist(d):
     return path
 
 
-def lane_deck(d):
+def trim_nets(trims):
+    """The 56 trim port nets for 14 codes (A's comparators 0..6, then B's), LSB first."""
+    if len(trims) != 14 or any(not 0 <= int(x) <= 15 for x in trims):
+        spicelib.fail("14 trim codes in 0..15 are needed, got %r" % (trims,))
+    return " ".join(("thi" if (int(code) >> b) & 1 else "0") for code in trims for b in range(4))
+
+
+def lane_deck(d, trims, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbits=LANE_BITS):
     deck = "kea_lane: PRBS7 through the channel into the transistor lane\n"
     deck += ".include %s\n.include %s\n" % (spicelib.env("SIGNOFF_HEADER"), behavioural_netlist(d))
     for p in ("kea_frontend", "kea_adc", "kea_lane"):
         deck += ".include %s\n" % os.path.join(spicelib.CIRCUITS, p + ".sp")
-    body, tx = link(d, "lane", LANE_BITS)
+    body, tx = link(d, nbits)
     deck += body
     deck += "VDDL vddl 0 {vdd}\nVthi thi 0 {vdd}\n"
     deck += clock_sources()
-    trims = " ".join(("thi" if b else "0") for _ in range(14) for b in TRIM_MID)
     qa = " ".join("qa%d" % i for i in range(7))
     qb = " ".join("qb%d" % i for i in range(7))
     deck += ("xlane padp padn clk0 clk180 clk0_e clk180_e 0 %s %s %s clk_adc vddl 0 kea_lane\n"
-             % (trims, qa, qb))
+             % (trim_nets(trims), qa, qb))
+
     # the logic's capture flops: a small load on every code line and on clk_adc
     for n in qa.split() + qb.split():
         deck += "Cff_%s %s 0 5f\n" % (n, n)
     deck += "Cff_clk clk_adc 0 10f\n"
-    tstop = tx["t_end"]
+
     vecs = (["v(xlane.thp)", "v(xlane.thn)", "v(clk_adc)", "v(xlane.c0e)", "v(xlane.c180e)"]
             + ["v(%s)" % n for n in qa.split() + qb.split()] + ["i(VDDL)"])
-    deck += ".options method=gear\n"
+    # The lane's own simulator options come after the header's, so they override its reltol.
+    deck += ".options %s\n" % options
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
-    deck += "tran 10p %.6g 0 5p\n" % tstop
+    deck += "tran %s %.6g 0 %s\n" % (step, tx["t_end"], tmax)
     deck += "wrdata lane.dat %s\n" % " ".join(vecs)
     deck += ".endc\n.end\n"
     return deck, tx
 
 
-def train_deck(d):
-    deck = "kea_lane training run: long pattern, transistor front end, ideal ADC\n"
-    deck += spicelib.includes(["kea_frontend"])
-    body, tx = link(d, "long", TRAIN_BITS)
-    deck += body
-    deck += "VDDL vddl 0 {vdd}\n"
-    deck += "xfe padp padn thp thn vddl 0 kea_frontend\n"
-    # the two T/H interleaves as the second stage sees them: one sampling cap a side tracking
-    deck += "Cth_p thp 0 300f\nCth_n thn 0 300f\n"
-    deck += ".options method=gear\n"
-    deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
-    deck += "tran 10p %.6g 0 10p\n" % tx["t_end"]
-    deck += "wrdata train.dat v(thp) v(thn)\n"
-    deck += ".endc\n.end\n"
-    return deck, tx
-
-
 def load(path):
+    if not os.path.exists(path):
+        spicelib.fail("no waveform file %s" % path)
     with open(path) as fh:
         names = fh.readline().split()
     a = np.loadtxt(path, skiprows=1)
@@ -198,8 +212,8 @@ def capture(w, vdd):
                 v = w["v(q%s%d)" % (side, i)]
                 b += "1" if v[j - 1] + f * (v[j] - v[j - 1]) > half else "0"
             bits[side] = b
-            # margins: the last code change before this edge and the first after it,
-            # within one clock period on either side
+
+            # margins: the last code change before this edge and the first after it, within a clock period
             tr_ = trans[side]
             before = tr_[(tr_ < te) & (tr_ > te - TCLK)]
             after = tr_[(tr_ > te) & (tr_ < te + TCLK)]
@@ -223,29 +237,96 @@ def sampling_instants(w, lines, vdd):
     return np.array(ta), np.array(tb)
 
 
-def ideal_codes(t, v, instants):
-    thr = (np.arange(7) - 3) * 0.050
-    s = np.interp(instants, t, v)
-    out = []
-    for x in s:
-        out.append("".join("1" if x > thr[i] else "0" for i in range(6, -1, -1)))
-    return out
+def end_code_share(lines, ta, tb, tx, e):
+    """Share of end codes (thermometer all ones or all zeros) among the data samples of the PRBS window.
+
+    A sample is a data sample when its instant lies within a quarter UI of the eye's best phase (the other sample
+    of the UI is a crossing sample); the window is the PRBS bits as they arrive at kea_th's input."""
+    t_first = tx["t0"] + e["delay_s"] + PRE * UI + SOF * UI
+    t_last = t_first + PRBS * UI
+    n_data = n_end = 0
+    for (_, _, qa, qb), sa, sb in zip(lines, ta, tb):
+        for code, ts in ((qa, sa), (qb, sb)):
+            if not t_first <= ts < t_last:
+                continue
+            phase = ((ts - tx["t0"] - e["delay_s"]) / UI) % 1.0
+            off = abs(phase - e["best_phase_ui"])
+            if min(off, 1.0 - off) >= 0.25:
+                continue
+            n_data += 1
+            n_end += code in ("1111111", "0000000")
+    if n_data < PRBS - 2:
+        spicelib.fail("only %d data samples in the PRBS window" % n_data)
+    return n_end / n_data, n_data
 
 
-def write_codes(path, a, b, note):
+def write_codes(path, lines, note):
     with open(path, "w") as fh:
         fh.write("# %s\n" % note)
-        for x, y in zip(a, b):
-            fh.write("%s %s\n" % (x, y))
+        for _, _, a, b in lines:
+            fh.write("%s %s\n" % (a, b))
 
 
-def rx(args, d):
-    p = subprocess.run(["sh", RX] + args, cwd=d, capture_output=True, text=True)
+def transistor_run(d, c, trims, clock, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbits=LANE_BITS):
+    """The transistor lane: codes at the capture edges, margins, eye, energy, end-code share."""
+    vdd = c["vdd"]
+    deck, tx = lane_deck(d, trims, step, tmax, options, nbits)
+    clock.run("ngspice", spicelib.run, deck, d, "lane")
+    w = load(os.path.join(d, "lane.dat"))
+    lines, margins = capture(w, vdd)
+    if len(lines) < 200:
+        spicelib.fail("only %d clk_adc cycles of codes" % len(lines))
+    write_codes(os.path.join(d, "codes_lane.txt"), lines,
+                "kea_lane codes at %s, generated by benches/lane.py" % c["name"])
+    t = w["time"]
+    vdiff = w["v(xlane.thp)"] - w["v(xlane.thn)"]
+    e = eye.eye_opening(t, vdiff, tx["bits"], tx["t0"], UI, first=PRE + SOF, count=PRBS)
+
+    # energy over the PRBS window as it passes kea_lane
+    t_a = tx["t0"] + e["delay_s"] + (PRE + SOF) * UI
+    t_b = t_a + PRBS * UI
+    sel = (t >= t_a) & (t <= t_b)
+    p = -vdd * w["i(VDDL)"]
+    energy = np.trapezoid(p[sel], t[sel]) / (t_b - t_a) / 1e9 * 1e12
+
+    # the line-0 sample against the bench edge the model is told
+    ta, tb = sampling_instants(w, lines, vdd)
+    _, t_a0 = line0_sample()
+    dclk = ta[0] - t_a0
+    k0, _ = line0_sample()
+    if not 0 < lines[0][0] - clk180_fall(k0) < TCLK / 2 or not 0 < dclk < TCLK / 2:
+        spicelib.fail("line 0 is not the sample of bench clk0_e's fall at %.4g ns (buffered fall %.4g ns)"
+                      % (t_a0 * 1e9, ta[0] * 1e9))
+    share, n_data = end_code_share(lines, ta, tb, tx, e)
+    return {"lines": lines, "margins": margins, "eye": e, "energy_pj_bit": energy, "tx": tx,
+            "dclk_s": dclk, "clk_adc_delay_s": lines[0][0] - clk180_fall(k0),
+            "end_code_share": share, "data_samples": n_data, "steps": len(t)}
+
+
+def print_transistor_figures(r):
+    e = r["eye"]
+    spicelib.figure("eye_height_mv", e["height_mv"])
+    spicelib.figure("eye_width_ui", e["width_ui"])
+    spicelib.figure("channel_frontend_delay_ns", e["delay_s"] * 1e9)
+    spicelib.figure("energy_pj_bit", r["energy_pj_bit"])
+    for side in "ab":
+        spicelib.figure("setup_%s_ps" % side, r["margins"][side][0] * 1e12)
+        spicelib.figure("hold_%s_ps" % side, r["margins"][side][1] * 1e12)
+    spicelib.figure("end_code_share", r["end_code_share"])
+    spicelib.figure("data_samples", r["data_samples"])
+    spicelib.figure("dclk_ps", r["dclk_s"] * 1e12)
+    spicelib.figure("clk_adc_delay_ps", r["clk_adc_delay_s"] * 1e12)
+    spicelib.figure("tran_points", r["steps"])
+
+
+def tool(cmd, cwd, name, env=None, log_dir=None):
+    """Run one of the project's own tools; its log goes to NAME.log, its figures are returned."""
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, env=env)
     log = p.stdout + p.stderr
-    with open(os.path.join(d, "rx_%s.log" % args[1].split("=")[1]), "a") as fh:
-        fh.write(" ".join(args) + "\n" + log + "\n")
+    with open(os.path.join(log_dir or cwd, name + ".log"), "a") as fh:
+        fh.write(" ".join(cmd) + "\n" + log + "\n")
     if p.returncode != 0:
-        spicelib.fail("RTL run %s exited %d:\n%s" % (" ".join(args), p.returncode, log[-2000:]))
+        spicelib.fail("%s exited %d:\n%s" % (" ".join(cmd), p.returncode, log[-2000:]))
     return spicelib.measures(log)
 
 
@@ -255,75 +336,107 @@ def need(m, key, what):
     return m[key]
 
 
+def read_params(path):
+    """The model's parameter file: key -> list of values (numbers where they parse)."""
+    if not os.path.exists(path):
+        spicelib.fail("no model parameter file %s" % path)
+    out = {}
+    for line in open(path):
+        line = line.split("#", 1)[0].split()
+        if not line:
+            continue
+        vals = []
+        for x in line[1:]:
+            try:
+                vals.append(float(x))
+            except ValueError:
+                vals.append(x)
+        out[line[0]] = vals
+    for key in ("corner", "ui_ps", "pulse_dt_ps", "pulse_t0_ps", "pulse_v"):
+        if key not in out or not out[key]:
+            spicelib.fail("the model parameter file %s lacks %s" % (path, key))
+    return out
+
+
+def model_eye(params, tx):
+    """Eye at kea_th's input on the model: the lane's bits through the model's pulse response, folded as the
+    transistor eye is (benches/eye.py)."""
+    ui = params["ui_ps"][0] * 1e-12
+    dt = params["pulse_dt_ps"][0] * 1e-12
+    t_p0 = params["pulse_t0_ps"][0] * 1e-12
+    pulse = np.array(params["pulse_v"], float)
+    if abs(ui - UI) > 1e-15 or dt <= 0 or len(pulse) < 2:
+        spicelib.fail("the model's pulse response does not fit the lane (ui %g s, dt %g s, %d points)"
+                      % (ui, dt, len(pulse)))
+    span = len(pulse) * dt
+    t = tx["t0"] + np.arange(int(round((len(tx["bits"]) * UI + span) / dt))) * dt
+    v = np.zeros(len(t))
+    # the line idles at a 0 before bit 0
+    bits = [0] * int(np.ceil(span / UI)) + list(tx["bits"])
+    n0 = len(bits) - len(tx["bits"])
+    for n, b in enumerate(bits):
+        tn = tx["t0"] + (n - n0) * UI + t_p0
+        v += (1.0 if b else -1.0) * np.interp(t - tn, np.arange(len(pulse)) * dt, pulse, left=0.0, right=0.0)
+    return eye.eye_opening(t, v, tx["bits"], tx["t0"], UI, first=PRE + SOF, count=PRBS)
+
+
+def model_stage(d, c, clock):
+    """Block measurements at the corner, then the model trains the RTL with the lane's own timing."""
+    md = os.path.join(d, "model")
+    os.makedirs(md, exist_ok=True)
+    params = os.path.join(md, "kea_%s.params" % c["name"])
+    env = dict(os.environ, SIGNOFF_DIR=md)
+    clock.run("blocks", tool, [sys.executable, MODELBLOCKS, "--out", params], ROOT, "modelblocks", env=env,
+              log_dir=md)
+    p = read_params(params)
+    if p["corner"][0] != c["name"]:
+        spicelib.fail("the parameter file is for corner %s, not %s" % (p["corner"][0], c["name"]))
+    _, t_a0 = line0_sample()
+    m = clock.run("model", tool, ["sh", MODEL, "+params=" + params, "+case=export", "+ppm=%g" % PPM,
+                                  "+t_tx0_ps=%.3f" % (gen_tx.tx("lane", LANE_BITS)["t0"] * 1e12),
+                                  "+t_a0_ps=%.3f" % (t_a0 * 1e12)], d, "model_export")
+    presets = ["+phase=%d" % need(m, "preset_phase", "the model's export"),
+               "+integral=%d" % need(m, "preset_integral", "the model's export"),
+               "+parity=%d" % need(m, "preset_parity", "the model's export")]
+    trims = [int(need(m, "trim%d" % i, "the model's export")) for i in range(14)]
+    return p, presets, trims, m
+
+
 def main():
     c = spicelib.corner()
-    vdd = c["vdd"]
     d = spicelib.workdir()
+    clock = Stopwatch()
 
-    # 1. transistor lane
-    deck, tx = lane_deck(d)
-    spicelib.run(deck, d, "lane")
-    w = load(os.path.join(d, "lane.dat"))
-    lines, margins = capture(w, vdd)
-    if len(lines) < 200:
-        spicelib.fail("only %d clk_adc cycles of codes" % len(lines))
-    write_codes(os.path.join(d, "codes_lane.txt"), [x[2] for x in lines], [x[3] for x in lines],
-                "kea_lane codes at %s, generated by benches/lane.py" % c["name"])
-    t = w["time"]
-    vdiff = w["v(xlane.thp)"] - w["v(xlane.thn)"]
-    e = eye.eye_opening(t, vdiff, tx["bits"], tx["t0"], UI, first=PRE + SOF, count=PRBS)
-    spicelib.figure("eye_height_mv", e["height_mv"])
-    spicelib.figure("eye_width_ui", e["width_ui"])
-    spicelib.figure("channel_frontend_delay_ns", e["delay_s"] * 1e9)
-    # energy over the PRBS window as it passes kea_lane
-    t_a = tx["t0"] + e["delay_s"] + (PRE + SOF) * UI
-    t_b = t_a + PRBS * UI
-    sel = (t >= t_a) & (t <= t_b)
-    p = -vdd * w["i(VDDL)"]
-    energy = np.trapezoid(p[sel], t[sel]) / (t_b - t_a) / 1e9 * 1e12
-    spicelib.figure("energy_pj_bit", energy)
-    for side in "ab":
-        spicelib.figure("setup_%s_ps" % side, margins[side][0] * 1e12)
-        spicelib.figure("hold_%s_ps" % side, margins[side][1] * 1e12)
+    # presets and trim codes from the model
+    params, presets, trims, m = model_stage(d, c, clock)
+    for key in ("preset_phase", "preset_integral", "preset_parity"):
+        spicelib.figure(key, m[key])
+    for i, code in enumerate(trims):
+        spicelib.figure("trim%d" % i, code, "%d")
 
-    # 2. training run with the ideal ADC at the lane's own sampling instants
-    ta, tb = sampling_instants(w, lines, vdd)
-    deck, txl = train_deck(d)
-    spicelib.run(deck, d, "train")
-    wt = load(os.path.join(d, "train.dat"))
-    tt, vt = wt["time"], wt["v(thp)"] - wt["v(thn)"]
-    n = int((tt[-1] - ta[0]) / TCLK) - 2
-    k = np.arange(n)
-    ia = ta[0] + k * TCLK
-    ib = tb[0] + k * TCLK
-    ca, cb = ideal_codes(tt, vt, ia), ideal_codes(tt, vt, ib)
-    write_codes(os.path.join(d, "codes_train.txt"), ca, cb,
-                "ideal-ADC codes of the training run at %s, generated by benches/lane.py" % c["name"])
-    write_codes(os.path.join(d, "codes_behav.txt"), ca[:len(lines)], cb[:len(lines)],
-                "first lines of the ideal-ADC run, generated by benches/lane.py")
-    spicelib.figure("sample_offset_ps", (ta[0] - T_CLK0) * 1e12)
-    tr = rx(["+codes=codes_train.txt", "+mode=train", "+trace=train_trace.txt"] + GAINS, d)
-    phase = int(need(tr, "preset_phase", "training"))
-    integ = int(need(tr, "preset_integral", "training"))
-    parity = int(need(tr, "preset_parity", "training"))
-    for key in sorted(tr):
-        if key.startswith(("train", "preset", "phase_err", "lock")):
-            spicelib.figure("train_" + key if not key.startswith("train") else key, tr[key])
+    # the transistor lane
+    r = transistor_run(d, c, trims, clock)
+    print_transistor_figures(r)
 
-    presets = ["+phase=%d" % phase, "+integral=%d" % integ, "+parity=%d" % parity,
-               "+check_len=%d" % PRBS] + GAINS
-    # 4. the behavioural lane itself
-    rb = rx(["+codes=codes_behav.txt", "+mode=preset"] + presets, d)
-    spicelib.figure("behav_prbs_errors", need(rb, "prbs_errors", "behavioural lane"))
-    spicelib.figure("behav_prbs_bits", need(rb, "prbs_bits", "behavioural lane"))
-    # 3. the transistor lane
-    rl = rx(["+codes=codes_lane.txt", "+mode=preset"] + presets, d)
+    # model against transistors on eye height
+    me = model_eye(params, r["tx"])
+    spicelib.figure("model_eye_height_mv", me["height_mv"])
+    spicelib.figure("model_gap_pct", 100.0 * abs(me["height_mv"] - r["eye"]["height_mv"]) / r["eye"]["height_mv"])
+
+    # the RTL in preset start on the transistor codes
+    rl = clock.run("rtl", tool, ["sh", RX, "+codes=codes_lane.txt", "+mode=preset", "+check_len=%d" % PRBS]
+                   + presets + GAINS, d, "rx_preset")
     spicelib.figure("sof_found", need(rl, "sof_found", "transistor lane"))
     spicelib.figure("prbs_errors", need(rl, "prbs_errors", "transistor lane"))
     spicelib.figure("prbs_bits", need(rl, "prbs_bits", "transistor lane"))
+
+    for stage in ("blocks", "model", "ngspice", "rtl"):
+        spicelib.figure("cpu_%s_s" % stage, clock.stages.get(stage, 0.0))
+    spicelib.figure("cpu_total_s", sum(clock.stages.values()))
     with open(os.path.join(d, "lane_summary.json"), "w") as fh:
-        json.dump({"corner": c, "eye": {k: e[k] for k in ("height_mv", "width_ui", "delay_s")},
-                   "energy_pj_bit": energy, "presets": [phase, integ, parity]}, fh, indent=1)
+        json.dump({"corner": c, "eye": {k: r["eye"][k] for k in ("height_mv", "width_ui", "delay_s")},
+                   "model_eye_mv": me["height_mv"], "energy_pj_bit": r["energy_pj_bit"], "trims": trims,
+                   "presets": presets, "cpu_s": clock.stages}, fh, indent=1)
 
 
 if __name__ == "__main__":
