@@ -319,14 +319,14 @@ module kea_link (
         ts_ps = ui_ps / 2.0 / (1.0 + ppm * 1e-6);
     endtask
 
-    // restart: the far end starts its pattern again at bit 0, and the next rising edge of clk_adc begins
-    // line 0, whose A sample is sample 0, at t_0 = phi + d_clk after the launch of bit 0
-    task automatic set_line0(input real phi);
+    // restart: the far end starts its pattern again at bit 0, and the next rising edge of clk_adc begins line
+    // next_line; line 0's A sample is sample 0, at t_0 = phi + d_clk after the launch of bit 0
+    task automatic set_line0(input real phi, input longint next_line);
         phi0_ps = phi;
         ts_ps = ui_ps / 2.0 / (1.0 + ppm * 1e-6);
         t_base = phi;
         k_base = 0;
-        line = -1;
+        line = next_line - 1;
         n_gen = 0;
         pat_index = 0;
         prbs_s = '1;
@@ -413,7 +413,7 @@ module kea_link (
         if ($value$plusargs("jitter_ps_rms=%f", x)) jitter_ps_rms = x;
         set_seed(seed);
         eye_centre_search();
-        set_line0(phi0_ps);
+        set_line0(phi0_ps, 0);
     end
 
     // A: sample 2*line, B: sample 2*line + 1
