@@ -27,3 +27,12 @@ cal model budget layout:
 
 clean:
 	rm -rf build
+
+# ---- Model (model/): every case on the two development links of tests/cases/gen_params.py
+# The peaked link swings like the lane (about +-300 mV), so it runs with the lane's loop gains.
+model-dev:
+	mkdir -p build/model
+	python3 tests/cases/gen_params.py --link onepole --out build/model/onepole.txt
+	python3 tests/cases/gen_params.py --link peaked --out build/model/peaked.txt
+	model/run_model.sh +params=build/model/onepole.txt +out=build/model/lock_onepole
+	model/run_model.sh +params=build/model/peaked.txt +out=build/model/lock_peaked +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10

@@ -25,7 +25,8 @@ module kea_link (
     // CONTROL
     real    ppm = 0.0;                  // ADC clock offset, > 0 when the ADC clock is faster
     real    phi0_ps = 0.0;              // time of sample 0 (line 0's A sample) before d_clk, from bit 0's launch
-    string  pattern = "lane";           // lane, lane_long, prbs7, prbs31 (set_pattern)
+    string  pattern = "lane";           // lane, lane_long, prbs7, prbs31; read as each bit is sent
+    string  pat_name = "lane";
     int     pat_id = P_LANE;
     longint lane_prbs_bits = 127;       // PRBS7 bits of the lane pattern before its idle
     longint silence_ui = 0;             // far-end bits 0 .. silence_ui-1 are silent, the pattern starts after them
@@ -224,18 +225,20 @@ module kea_link (
     endtask
 
     // FAR END
-    task automatic set_pattern(input string name);
+    function automatic void set_pattern(input string name);
         pattern = name;
+        pat_name = name;
         if (pattern == "lane") pat_id = P_LANE;
         else if (pattern == "lane_long") pat_id = P_LANE_LONG;
         else if (pattern == "prbs7") pat_id = P_PRBS7;
         else if (pattern == "prbs31") pat_id = P_PRBS31;
         else $fatal(1, "kea_link: pattern %s: lane, lane_long, prbs7 or prbs31", pattern);
-    endtask
+    endfunction
 
     function automatic int pattern_bit();
         int b;
         longint i;
+        if (pattern != pat_name) set_pattern(pattern);
         i = pat_index;
         pat_index++;
         if (pat_id == P_PRBS31) begin
@@ -321,7 +324,7 @@ module kea_link (
 
     // restart: the far end starts its pattern again at bit 0, and the next rising edge of clk_adc begins line
     // next_line; line 0's A sample is sample 0, at t_0 = phi + d_clk after the launch of bit 0
-    task automatic set_line0(input real phi, input longint next_line);
+    task automatic set_line0(input real phi, input longint next_line = 0);
         phi0_ps = phi;
         ts_ps = ui_ps / 2.0 / (1.0 + ppm * 1e-6);
         t_base = phi;

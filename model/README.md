@@ -61,10 +61,10 @@ below is `link`.
 
 | task, function or variable | meaning |
 |---|---|
-| `link.set_line0(phi)` | the far end restarts its pattern at bit 0, and the next rising edge of clk_adc begins line 0, with sample 0 at phi + d_clk. Call it on the falling edge of clk_word before the write of kea_rx's run bit, 8 clk_adc cycles before word 0 (rtl/README.md, "Clocks, reset, word 0"), so line 0 is the first line of word 0. |
+| `link.set_line0(phi, next = 0)` | the far end restarts its pattern at bit 0, and the next rising edge of clk_adc begins line `next`; sample 0 (line 0's A sample) is at phi + d_clk. kea_model_tb calls `set_line0(phi, -7)` on the falling edge of clk_word before the write of kea_rx's run bit, so line 0 is the first line of word 0 (rtl/README.md, "Clocks, reset, word 0"), and it checks that word 0 holds lines 0…7. |
 | `link.set_ppm(x)` | a new ADC clock offset from the next A sample on; the sample times stay continuous |
 | `link.silent = 1` / `0` | far-end bits sent while it is set are silent (a_n = 0) |
-| `link.set_pattern(name)` | another pattern, from the next bit the far end sends |
+| `link.set_pattern(name)`, or `link.pattern = name` | another pattern, from the next bit the far end sends |
 | `link.sample_time(s)` | jitter-free far-end time (ps) of the fractional sample position s, counted from sample 0; valid after the last set_ppm |
 | `link.symbol(n)` | a_n of a bit already sent, the last 16,384 bits are kept |
 | `link.wave(t)` | noise-free held voltage (V) at far-end time t |
