@@ -122,3 +122,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   to an outer threshold and the comparator, at 490 ps for 2 mV at ss, resolves them near the capture edge; the
   compressed ladder had hidden this with large overdrive. The 127 bits still pass at ss. Fix: open — a faster
   comparator (the plan's 250 ps at ss), listed in signoff/pending (cmp_decision).
+
+## Model
+- **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
+  grown by concatenating `string'(byte'(ch))` of an int; Icarus also has no `case` on strings and no `getc`. Fix:
+  the character goes through a byte variable, keys are matched to an index once, and strings are indexed with [ ].
+- **The first lock case ran on the lane pattern's idle 1010…**, which every phase of the model then trained on,
+  because the cases took the far end's default pattern. Fix: each case sets its pattern (PRBS7 for lock, silent
+  and the μ sweep, PRBS31 for ber, jitter, mu_hold and prbs31_seed, the lane's for export and preset landing).
+- **A changed testbench interface would have failed silently in the logic's bench**: the first kea_link read
+  `pattern` as a string for every bit, and a faster version read it once through set_pattern, so a testbench that
+  assigned `link.pattern` would have kept the old pattern. Fix: the far end compares `pattern` with the last
+  pattern it resolved before each bit, and set_line0 keeps its one-argument form.
