@@ -96,3 +96,88 @@ missing key, a key given twice, a value that is not a number, and a line with to
 
 All voltages are referred to kea_th's input. The development files come from tests/cases/gen_params.py
 (a one-pole link and a peaked CTLE-like link), and benches/modelblocks.py writes the files of the corners.
+
+## Testbench and runner
+
+kea_model_tb.sv connects kea_link to the unmodified kea_rx, writes kea_rx's registers through its register port
+and measures. Every case starts kea_rx from reset, writes the registers, starts the model's line 0 at word 0, and
+then sets the run bit.
+
+The testbench knows the far end's true timing. For every NCO word it takes the word's phase s0, step offset e and
+strobe parity from kea_rx (dut.s0, dut.e, dut.par, dut.nslots, sampled when the NCO takes the word). Symbol slot j
+of word w sits at the sample position s = 16w + s0 + j(1 + e), and `link.sample_time(s)` gives its far-end time t.
+With D the eye centre (`link.eye_centre_ps`), x = (t − D)/UI, the slot decides bit n = round(x), and its phase
+error is x − n. The recovered symbols (dut.sym, dut.nsym) are matched word by word with these slots, in order,
+and compared with a_n. The testbench stops with an error if a word's symbol count differs from its slot count or if
+word 0 does not hold lines 0…7 of the model.
+
+`model/run_model.sh +params=FILE [+case=NAME] [plusargs]` builds the model with Verilator into build/model/ when a
+source has changed (runs side by side share the build under a lock), runs each case as its own process (all of
+them by default) and prints every figure as a `name = value` line, then `cpu_s_CASE`, the case's user and system
+CPU seconds. It exits non-zero when the build or a case fails to run (a fatal error, a malformed parameter file,
+the alignment checks above). A figure that misses its limit is printed, and is not a failure of the runner.
+
+| plusarg | default | meaning |
+|---|---|---|
+| +case=NAME | all | one case of the table below, or all |
+| +seed=N | 1 | noise and jitter seed |
+| +ppm=X | the case's | ADC clock offset; lock and ber run both signs when it is not given |
+| +kp_acq=, +ki_acq=, +kp_trk=, +ki_trk= | the register reset values | loop gain shifts, each pair given together |
+| +precomp=K | 1 | precompensation k |
+| +train_words=N | 256 | ACQUIRE length in NCO words |
+| +lock_thr=N, +min_trans=N | the register reset values | lock rule |
+| +bound_ui=N | 20000 | the longest wait for lock, in UI |
+| +hold_ui=N | 2000 | UI a lock must hold (phase within 0.1 UI, no wrong symbol) to count |
+| +bits=N | 1000000 | bits of the ber and mu_hold cases |
+| +jitter_ui=N | 100000 | UI of the jitter case |
+| +silent_ui=N | 10000 | silent UI of the silent case |
+| +t_tx0_ps=X, +t_a0_ps=X | 1000, 3000 | export: launch of bit 0 in the lane deck's time, and the bench clk0_e falling edge whose sample is the lane's code line 0 (before d_clk); phi0 = t_a0 − t_tx0 |
+| +export_words=N | 3000 | export: the NCO word whose grid is exported (N of the fit) |
+| +preset_phase=, +preset_integral=, +preset_parity=, +preset_trimI= | from an export run | preset_landing on given presets |
+| +out=PREFIX | none | lock: one file a sign, PREFIX_p100.txt, with each starting phase |
+| +trace=FILE | none | a line for every NCO word: state, s0, integral, parity, slots, phase error, locked |
+
+## Cases
+
+| case | run | figures |
+|---|---|---|
+| cal | normal mode, 0 ppm, until ACQUIRE | cal_done, cal_fail, trim0…trim13, cal_residualI_mv (cal_off + trim shift of the code found) |
+| lock | normal mode, PRBS7, 32 phases phi0 = i/32 UI at +100 and −100 ppm | lock_ui_p100, lock_ui_m100 (worst of 32), lock_fails_*, one line a phase |
+| ber | normal mode, PRBS31, ±300 ppm, +bits after lock | errors_p300, bits_p300, errors_m300, bits_m300 (kea_rx's checker), truth_errors_*, truth_bits_* (the testbench's) |
+| jitter | normal mode, PRBS31, +100 ppm, 500 words after lock then +jitter_ui UI | jitter_ui_rms, jitter_phase_mean_ui, noise_mv_rms, jitter_ps_rms, ber_log10 |
+| export | normal mode, the lane's pattern with endless PRBS7 and the lane's timing | preset_phase, preset_integral, preset_parity, trim0…trim13, phase_rms_ui, export_phase_err_ui |
+| preset_landing | export, then a preset start on the lane's pattern | preset_landing_ui, preset_landing_vs_train_ui, the checker's errors, bits and SOF |
+| mu_hold | 0 ppm, PRBS31, phi0 set so that the symbol slots sit at μ = 0.5 | mu_hold_mu_mean, mu_hold_errors, mu_hold_bits |
+| mu_sweep | training mode, 0 ppm, PRBS7, 16 phases over one UI | mu_sweep_I_mu, mu_sweep_I_bias_ui, mu_bias_max_ui, mu_bias_pp_ui |
+| silent | normal mode, +100 ppm, silent far end for +silent_ui UI, then PRBS7 | silent_locked (during the silence), silent_then_locked, silent_lock_after_data_ui |
+| prbs31_seed | normal mode, +100 ppm, PRBS31 with no start word | prbs31_errors, prbs31_bits |
+
+- **Lock** is counted from the first word in ACQUIRE to the rise of `locked`, in UI of the far end. It counts only
+  when, from that rise on for +hold_ui UI, every symbol slot stays within 0.1 UI of the eye centre and no symbol is
+  wrong. A phase with no such lock within +bound_ui UI prints −1, and then lock_ui is the bound, so the worst of 32
+  fails rather than leaving the phase out.
+- **Jitter** is the rms of the symbol slots' phase error about its mean, over the symbols after the settling words;
+  the mean, against the eye centre, is printed beside it.
+- **ber_log10** is log10 of the mean over those decisions of Q(a_n y(t)/σ), with y(t) the noise-free held value at
+  the slot's time and σ² = noise² + (slope · jitter)², the slope of y at t. It leaves out the ADC's quantisation and
+  the interpolator, and it is an estimate with the stated noise and jitter, not a count.
+- **Export** uses the rule of benches/rx/tb_rx.sv (rtl/README.md, "Preset export"): a least-squares fit of the
+  slot grid over the words from 64 after the first TRACK word to the export word, the phase at the first grid point
+  at or after sample 0 of word 0, the strobe parity carried back, and the integral from the fitted slope, with the
+  integral's own sign. The trim codes are kea_rx's trim output at the export word.
+- **preset_landing_ui** is the mean phase error of word 0's symbol slots against the eye centre;
+  preset_landing_vs_train_ui is the same minus the mean phase the loop held over the fit window.
+- **mu_hold** first runs 2,000 UI to find the μ at which the loop holds the symbol slots, moves phi0 by the
+  difference to 0.5, and runs again.
+
+## What the model leaves out
+
+- Every stage is linear: pulses add, so neither compression in the CTLE or the T/H nor any other nonlinearity is
+  modelled.
+- The comparators decide at once and without memory. Decision time, hysteresis, metastability and the capture
+  margins at clk_adc are not in the model (the lane bench measures them).
+- Both interleaves sample exactly Ts apart: there is no skew between A and B and no duty-cycle error.
+- Kickback and ladder settling enter only through the measured thresholds.
+- Noise is white, one value a sample shared by its 7 comparators, and it is applied with cal high too. Jitter is
+  white, one value a sample, with no correlated or periodic part.
+- pulse_v is read and kept for the record. The decisions use held_v.
