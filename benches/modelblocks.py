@@ -1,0 +1,581 @@
+#!/usr/bin/env python3
+"""Block measurements for the link model at one corner, and the parameter file they make.
+
+measure(workdir, corner) runs the decks below at the corner signoff names and returns the path of
+the parameter file (model/README.md and the interface notes give its keys) and a dict of figures:
+
+  chain    .ac of TX, pads, channel, kea_frontend and both interleaves' T/H (A tracking, B holding):
+           the channel's transfer to the pads, each CTLE stage's, and kea_th's track response
+  noise    .noise of the same chain at kea_th's input
+  thr      seven copies of the lane's ADC (four kea_clkbuf, kea_ladder, A's kea_adc, B's kea_th),
+           each bisecting one of A's comparators through the T/H from DC inputs; the first run also
+           gives kea_clkbuf's insertion delay and the T/H's gain
+  cmp      kea_cmp alone at the held common mode: the trim curve (16 codes), and each ladder position
+           with cal low and high, to refer the cal offsets to kea_th's input
+"""
+import os
+import resource
+import sys
+import time
+
+for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
+import numpy as np  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tests", "cases"))
+import spicelib  # noqa: E402
+import eye  # noqa: E402
+import gen_tx  # noqa: E402
+
+CHANNEL = os.path.join(HERE, "channel.inc")
+UI = 1e-9
+C_PAD = "200f"
+VCM_TX = gen_tx.VCM
+SWING_OC = 2 * gen_tx.SWING          # open-circuit differential step of one symbol
+EDGE = gen_tx.EDGE
+F_FIT = 1.5e9                        # CTLE fits hold to here
+DF = 5e6                             # .ac grid: a 200 ns window for the pulse
+NF = 2000                            # to 10 GHz
+PULSE_DT = 5e-12
+LANE_BITS = 230                      # the lane bench's pattern length
+TRIM8 = [0, 0, 0, 1]                 # code 8, LSB first
+REFS = ["refp%d" % i for i in range(7)] + ["refn%d" % i for i in range(7)]
+K_BOLTZMANN = 1.380649e-23
+C_SAMPLE = 300e-15                   # kea_th's Cs a side (kT/C term)
+CMP_NOISE_MV = 1.0                   # kea_cmp noise budget at its own input (architecture, kea_cmp)
+JITTER_PS = 1.0                      # stated bench jitter a phase
+
+
+class Clock:
+    """CPU seconds of this process and its finished children."""
+
+    def __init__(self):
+        self.t = self.now()
+
+    @staticmethod
+    def now():
+        a = resource.getrusage(resource.RUSAGE_SELF)
+        b = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+    def lap(self):
+        n = self.now()
+        d, self.t = n - self.t, n
+        return d
+
+
+# ---------------------------------------------------------------- THE LANE'S ADC PIECES
+def adc_line(name, inp, inn, clk, clkb, clke, clkeb, cmpclk, cal, vcm, refs, trims, qs):
+    return ("x%s %s %s %s %s %s %s %s %s %s\n+ %s\n+ %s\n+ %s vdd 0 kea_adc\n"
+            % (name, inp, inn, clk, clkb, clke, clkeb, cmpclk, cal, vcm, " ".join(refs), trims, " ".join(qs)))
+
+
+def trim_nodes(code, hi="vdd", lo="0"):
+    return " ".join(hi if (code >> k) & 1 else lo for k in range(4))
+
+
+
+
+def parallel(jobs, workers=2):
+    """Run ngspice decks (deck, folder, name, may_fail) two at a time; any failure stops the bench."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(job):
+        try:
+            return spicelib.run(*job)
+        except SystemExit as e:
+            return e
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        logs = list(pool.map(one, jobs))
+    for log in logs:
+        if isinstance(log, SystemExit):
+            raise log
+    return logs
+
+
+def need(m, key, what):
+    if key not in m:
+        spicelib.fail("%s printed no %s" % (what, key))
+    return m[key]
+
+
+def read_table(path):
+    """wrdata with wr_singlescale and wr_vecnames: a header line, then the scale and the columns."""
+    if not os.path.exists(path):
+        spicelib.fail("no result %s" % path)
+    a = np.loadtxt(path, skiprows=1)
+    if a.ndim == 1:
+        a = a[None, :]
+    return a
+
+
+# ---------------------------------------------------------------- CHAIN: .ac AND .noise
+def chain_circuit():
+    """TX (50 ohm a side, its sources at the TX common mode), pads, channel, pads, kea_frontend,
+    the ladder and both interleaves: A tracking, B holding, every comparator in reset."""
+    trims = " ".join(trim_nodes(8, "vdd", "0") for _ in range(7))
+    return (spicelib.includes(["kea_frontend", "kea_adc"]) + ".include %s\n" % CHANNEL +
+            "Vdd vdd 0 {vdd}\n"
+            "Vtp sp 0 dc %g ac 0.5\nVtn sn 0 dc %g ac -0.5\n" % (VCM_TX, VCM_TX) +
+            "Rtp sp padp_tx 50\nRtn sn padn_tx 50\n"
+            "Cptp padp_tx 0 %s\nCptn padn_tx 0 %s\n" % (C_PAD, C_PAD) +
+            "xch padp_tx padn_tx padp padn kea_channel\n"
+            "Cprp padp 0 %s\nCprn padn 0 %s\n" % (C_PAD, C_PAD) +
+            "xfe padp padn thp thn vdd 0 kea_frontend\n"
+            "xlad %s vcm vdd 0 kea_ladder\n" % " ".join(REFS) +
+            adc_line("a", "thp", "thn", "vdd", "0", "vdd", "0", "0", "0", "vcm", REFS, trims,
+                     ["qa%d" % i for i in range(7)]) +
+            adc_line("b", "thp", "thn", "0", "vdd", "0", "vdd", "0", "0", "vcm", REFS, trims,
+                     ["qb%d" % i for i in range(7)]) +
+            "".join("Cqa%d qa%d 0 5f\nCqb%d qb%d 0 5f\n" % (i, i, i, i) for i in range(7)))
+
+
+def chain_deck():
+    vecs = ("let hpad = v(padp) - v(padn)\n"
+            "let hmid = v(xfe.midp) - v(xfe.midn)\n"
+            "let hout = v(thp) - v(thn)\n"
+            "let hcs = (v(xa.xth.ap) - v(xa.thn)) - (v(xa.xth.an) - v(xa.thp))\n")
+    return ("* chain: TX, channel, pads, kea_frontend, both T/H\n" + chain_circuit() +
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            "op\nlet out_cm = (v(thp) + v(thn))/2\nprint out_cm\n"
+            "ac lin 1 1 1\n" + vecs + "wrdata chain_dc.txt hpad hmid hout hcs\n"
+            "ac lin %d %g %g\n" % (NF, DF, NF * DF) + vecs + "wrdata chain_ac.txt hpad hmid hout hcs\n"
+            ".endc\n.end\n")
+
+
+def noise_deck():
+    return ("* chain noise at kea_th's input\n" + chain_circuit() +
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            "noise v(thp,thn) Vtp dec 40 1e6 20e9\n"
+            "setplot noise1\nwrdata chain_noise.txt onoise_spectrum\n"
+            "setplot noise2\nprint onoise_total\n"
+            ".endc\n.end\n")
+
+
+def complex_columns(a, n):
+    if a.shape[1] != 1 + 2 * n:
+        spicelib.fail("ac table has %d columns, expected %d" % (a.shape[1], 1 + 2 * n))
+    return a[:, 0], [a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k] for k in range(n)]
+
+
+# ---------------------------------------------------------------- CTLE STAGE FIT
+def stage(p, f):
+    a0, fz, fp1, fp2 = p
+    s = 2j * np.pi * f
+    return a0 * (1 + s / (2 * np.pi * fz)) / ((1 + s / (2 * np.pi * fp1)) * (1 + s / (2 * np.pi * fp2)))
+
+
+def group_delay(f, h):
+    return -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * f)
+
+
+def fit_stage(f, h):
+    """A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) fitted to h in dB (0.5 dB scale) and group delay
+    (20 ps scale) over 10 MHz .. F_FIT; returns the parameters and the worst errors there."""
+    from scipy.optimize import least_squares
+    sel = (f >= 10e6) & (f <= F_FIT)
+    fs, hs = f[sel], h[sel]
+    gd = group_delay(f, h)[sel]
+    db = 20 * np.log10(np.abs(hs))
+
+    def res(q):
+        p = np.exp(q)
+        hf = stage(p, fs)
+        return np.r_[(20 * np.log10(np.abs(hf)) - db) / 0.5,
+                     (group_delay(fs, hf) - gd) / 20e-12]
+
+    start = np.log([np.abs(h[0]), 120e6, 1.0e9, 3.0e9])
+    best = None
+    for guess in (start, start + np.log([1, 1, 0.5, 2]), start + np.log([1, 0.7, 1.5, 1.5])):
+        r = least_squares(res, guess, method="lm", max_nfev=4000)
+        if best is None or r.cost < best.cost:
+            best = r
+    p = np.exp(best.x)
+    if p[2] > p[3]:
+        p = p[[0, 1, 3, 2]]
+    hf = stage(p, fs)
+    err_db = float(np.max(np.abs(20 * np.log10(np.abs(hf)) - db)))
+    err_gd = float(np.max(np.abs(group_delay(fs, hf) - gd)))
+    return p, err_db, err_gd
+
+
+# ---------------------------------------------------------------- PULSE RESPONSE
+def symbol_spectrum(f):
+    """One +1 symbol at the TX: 0.8 V open-circuit differential for 1 UI, 100 ps linear edges, the
+    leading edge's 50 % point at t = 0."""
+    return SWING_OC * UI * np.sinc(f * UI) * np.sinc(f * EDGE) * np.exp(-1j * np.pi * f * UI)
+
+
+def pulse(f, h, h_dc):
+    """Time response to one symbol from the transfer h on the .ac grid f (DF apart from DF), h_dc at 0 Hz."""
+    ff = np.r_[0.0, f]
+    hh = np.r_[h_dc, h]
+    nt = int(round(1.0 / (PULSE_DT * DF)))
+    y = np.fft.irfft(hh * symbol_spectrum(ff), nt) * nt * DF
+    return np.arange(nt) * PULSE_DT, y
+
+
+def trim_pulse(t, y, rel=2e-4):
+    """The span where |y| exceeds rel of the peak, with 1 UI either side."""
+    big = np.nonzero(np.abs(y) > rel * np.max(np.abs(y)))[0]
+    pad = int(round(UI / PULSE_DT))
+    a = max(0, big[0] - pad)
+    b = min(len(y), big[-1] + pad + 1)
+    return a, b
+
+
+def symbol_sum(y, a, b):
+    """Worst |sum over n of the part of y outside [a, b) shifted by n UI|: what cutting costs."""
+    k = int(round(UI / PULSE_DT))
+    outside = y.copy()
+    outside[a:b] = 0.0
+    folded = np.zeros(k)
+    for m in range(0, len(y) - k + 1, k):
+        folded += outside[m:m + k]
+    return float(np.max(np.abs(folded)))
+
+
+def waveform(p, t0_p, bits, t0_bits):
+    """sum over n of a_n p(t - t0_bits - n UI) on the pulse grid, the line idle at -1 before bit 0."""
+    k = int(round(UI / PULSE_DT))
+    npre = int(np.ceil(len(p) / k)) + 2
+    a = np.r_[-np.ones(npre), 2.0 * np.asarray(bits, float) - 1.0]
+    train = np.zeros(len(a) * k)
+    train[::k] = a
+    y = np.convolve(train, p)[:len(train) + len(p)]
+    t = (np.arange(len(y)) - npre * k) * PULSE_DT + t0_bits + t0_p
+    return t, y
+
+
+# ---------------------------------------------------------------- THRESHOLDS THROUGH THE T/H
+T0 = 0.1e-9                          # first fall of bench clk0_e: A samples first
+EARLY = 50e-12
+VIC = 0.80                           # kea_th's input common mode (the CTLE's output)
+WARM = 4                             # decisions before the search: the held common mode builds up over them
+SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps after decision WARM-1, WARM, ...
+UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling edge
+
+
+def bench_phase(name, t_edge, high_first, edge=30e-12):
+    lv = "{vdd} 0" if high_first else "0 {vdd}"
+    return "V%s %s 0 PULSE(%s %.6g %.3g %.3g %.6g %.6g)\n" % (name, name, lv, t_edge - edge / 2, edge, edge,
+                                                              UI / 2 - edge, UI)
+
+
+def adc_around_a(inp, inn):
+    """The lane's ADC around interleave A: four kea_clkbuf with kea_lane's loads, the ladder, A's kea_adc,
+    B's kea_th. B's comparators (on c0d) are left out: between A's decisions they only kick the ladder,
+    whose taps hold 2 pF each."""
+    d = bench_phase("clk0_e", T0, True) + bench_phase("clk0", T0 + EARLY, True)
+    d += bench_phase("clk180_e", T0, False) + bench_phase("clk180", T0 + EARLY, False)
+    d += ("xck0 clk0 c0 c0d vdd 0 kea_clkbuf\nxck180 clk180 c180 c180d vdd 0 kea_clkbuf\n"
+          "xck0e clk0_e c0e c0ed vdd 0 kea_clkbuf\nxck180e clk180_e c180e c180ed vdd 0 kea_clkbuf\n")
+    d += "xlad %s vcm vdd 0 kea_ladder\n" % " ".join(REFS)
+    d += adc_line("a", inp, inn, "c0", "c180", "c0e", "c180e", "c180d", "0", "vcm", REFS,
+                  " ".join(trim_nodes(8) for _ in range(7)), ["q%d" % i for i in range(7)])
+    d += "xthb %s %s tbp tbn vcm c180 c0 c180e c0e 0 vdd 0 kea_th\n" % (inp, inn)
+    d += "".join("Cq%d q%d 0 5f\n" % (i, i) for i in range(7))
+    d += "Cclk c180d 0 10f\nCd0 c0 0 55f\nCd180 c180 0 55f\nCd0ed c0ed 0 185f\nCd180ed c180ed 0 185f\nCd0d c0d 0 10f\n"
+    return d
+
+
+def clock_deck(vdd):
+    return ("* clock path: A's sampling edge\n" + spicelib.includes(["kea_adc"]) + "Vdd vdd 0 {vdd}\n"
+            "Vip inp 0 %g\nVin inn 0 %g\n" % (VIC, VIC) + adc_around_a("inp", "inn") +
+            ".control\ntran 1p %g 0 5p\n" % (T0 + 0.6e-9) +
+            "meas tran t_c0e when v(c0e)=%g fall=1\nmeas tran t_c180e when v(c180e)=%g rise=1\n" % (vdd / 2, vdd / 2) +
+            ".endc\n.end\n")
+
+
+def servo_deck(j, target, t_sample, vdd):
+    """Comparator j of A searched through the T/H in one run: WARM decisions at the ideal threshold, then
+    after each decision the input moves by the next step of SERVO_MV against it (a successive
+    approximation driven by the comparator's own latch), so the held common mode is the lane's."""
+    width = UPDATE[1] - UPDATE[0]
+    pts = [(0.0, 0.0)]
+    for k, step in enumerate(SERVO_MV):
+        t1 = t_sample + (WARM - 1 + k) * UI + UPDATE[0]
+        a = step * 1e-3 / (width + 1e-12)
+        pts += [(t1 - 1e-12, 0.0), (t1, a), (t1 + width, a), (t1 + width + 1e-12, 0.0)]
+    tstop = pts[-1][0] + 20e-12
+    d = "* servo: comparator %d of A through the T/H\n" % j + spicelib.includes(["kea_adc"])
+    d += "Vdd vdd 0 {vdd}\n"
+    d += "Vrate rate 0 PWL(%s)\n" % " ".join("%.6g %.6g" % p for p in pts)
+    d += "Cx xs 0 1\nRx xs 0 1e12\n"
+    d += "Bx 0 xs I = v(rate) * (1 - 2 * u(v(q%d) - v(xa.qb%d)))\n" % (j, j)
+    d += "Bip inp 0 V = %.6f + (%.6f + v(xs)) / 2\nBin inn 0 V = %.6f - (%.6f + v(xs)) / 2\n" % (VIC, target, VIC, target)
+    d += adc_around_a("inp", "inn")
+    d += ".control\ntran 1p %g 0 5p\n" % tstop
+    d += "let hd = v(xa.thp) - v(xa.thn)\nlet hc = (v(xa.thp) + v(xa.thn))/2\nlet xin = v(inp) - v(inn)\n"
+    n = WARM + len(SERVO_MV) - 1
+    for k in range(1, n + 1):
+        d += "meas tran s_held%d find hd when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
+        d += "meas tran s_cm%d find hc when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
+        d += "meas tran s_x%d find xin when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
+        d += "meas tran s_q%d find v(q%d) when v(c180d)=%g fall=%d\n" % (k, j, 0.9 * vdd, k)
+        d += "meas tran s_qb%d find v(xa.qb%d) when v(c180d)=%g fall=%d\n" % (k, j, 0.9 * vdd, k)
+    d += "meas tran t_strobe when v(c180d)=%g rise=%d\n" % (0.5 * vdd, n)
+    d += "meas tran xfinal find v(xs) at=%g\n" % (tstop - 5e-12)
+    for r in REFS:
+        d += "meas tran %s find v(%s) when v(c180d)=%g rise=%d\n" % (r, r, 0.5 * vdd, n)
+    d += ".endc\n.end\n"
+    return d
+
+
+def thr_servo(d, vdd, comparators):
+    """A's sampling edge from the clock path, then each listed comparator's threshold through the T/H."""
+    m = spicelib.measures(spicelib.run(clock_deck(vdd), d, "clock"))
+    t_sample = 0.5 * (need(m, "t_c0e", "clock") + need(m, "t_c180e", "clock"))
+    targets = (np.asarray(comparators) - 3) * 0.050
+    jobs = [(servo_deck(j, x, t_sample, vdd), d, "servo%d" % j, ()) for j, x in zip(comparators, targets)]
+    n = WARM + len(SERVO_MV) - 1
+    out = []
+    for j, x, log in zip(comparators, targets, parallel(jobs)):
+        m = spicelib.measures(log)
+        r = {k: need(m, k, "servo%d" % j) for k in ("xfinal", "t_strobe") + tuple(REFS)}
+        for key in ("held", "cm", "x", "q", "qb"):
+            r[key] = np.array([need(m, "s_%s%d" % (key, k), "servo%d" % j) for k in range(1, n + 1)])
+        ups = (r["q"] > r["qb"])[WARM - 1:]
+        if ups.all() or not ups.any():
+            spicelib.fail("comparator %d: every search decision went one way; its threshold is %g mV or more "
+                          "from %g mV" % (j, sum(SERVO_MV), 1e3 * x))
+        r["thr"] = x + r["xfinal"]
+        out.append(r)
+    return t_sample - T0, out
+
+
+# ---------------------------------------------------------------- KEA_CMP ALONE: TRIM AND CAL
+CMP_BISECT = 8                       # 80 mV / 2^8 = 0.3 mV at the comparator's input
+
+
+def cmp_deck(inst, ys, cm, vdd):
+    """Every instance (name, code, cal, refp, refn) with its own DC input difference; q read at the
+    end of the first evaluate phase from the precharged operating point, as the cmp bench does."""
+    s = ["* kea_cmp at the held common mode", spicelib.includes(), "Vdd vdd 0 {vdd}",
+         "Vclk clk 0 PULSE(0 {vdd} 0.2n 30p 30p 440p 1n)", "Vcal1 calhi 0 {vdd}"]
+    for (n, code, cal, rp, rn), y in zip(inst, ys):
+        s.append("Vp_%s p_%s 0 %.7f\nVn_%s n_%s 0 %.7f" % (n, n, cm + y / 2, n, n, cm - y / 2))
+        s.append("Vrp_%s rp_%s 0 %.7f\nVrn_%s rn_%s 0 %.7f" % (n, n, rp, n, n, rn))
+        s.append("x%s p_%s n_%s rp_%s rn_%s clk %s %s q_%s qb_%s vdd 0 kea_cmp"
+                 % (n, n, n, n, n, trim_nodes(code), "calhi" if cal else "0", n, n))
+        s.append("Cq_%s q_%s 0 5f\nCqb_%s qb_%s 0 1f" % (n, n, n, n))
+    s.append(".control\ntran 2p 0.695n 0 5p")
+    for n, *_ in inst:
+        s.append("meas tran q_%s find v(q_%s) at=0.69n" % (n, n))
+        s.append("meas tran qb_%s find v(qb_%s) at=0.69n" % (n, n))
+    s.append(".endc\n.end")
+    return "\n".join(s) + "\n"
+
+
+def cmp_bisect(d, inst, centre, span, cm, vdd):
+    """Thresholds at the comparator's own input (V), bisected from centre +- span together."""
+    span = np.broadcast_to(np.asarray(span, float), len(inst))
+    lo = np.asarray(centre, float) - span
+    hi = np.asarray(centre, float) + span
+    for step in range(CMP_BISECT):
+        mid = (lo + hi) / 2
+        m = spicelib.measures(spicelib.run(cmp_deck(inst, mid, cm, vdd), d, "cmp%02d" % step))
+        for i, (n, *_) in enumerate(inst):
+            if need(m, "q_" + n.lower(), "cmp step %d" % step) > need(m, "qb_" + n.lower(), "cmp step %d" % step):
+                hi[i] = mid[i]
+            else:
+                lo[i] = mid[i]
+    th = (lo + hi) / 2
+    for i, (n, *_) in enumerate(inst):
+        if min(th[i] - centre[i] + span[i], span[i] - th[i] + centre[i]) < 2 * span[i] / 2 ** CMP_BISECT:
+            spicelib.fail("threshold of %s at the end of its +-%g mV search" % (n, span[i] * 1e3))
+    return th
+
+
+# ---------------------------------------------------------------- MEASURE AND WRITE
+def minus3db(f, h):
+    """First frequency where |h| falls 3.01 dB under its first point, interpolated in dB."""
+    db = 20 * np.log10(np.abs(h) / np.abs(h[0]))
+    k = np.nonzero(db < -3.0103)[0]
+    if len(k) == 0 or k[0] == 0:
+        spicelib.fail("no -3 dB point of the T/H's track response below %g GHz" % (f[-1] / 1e9))
+    k = k[0]
+    return float(f[k - 1] + (f[k] - f[k - 1]) * (-3.0103 - db[k - 1]) / (db[k] - db[k - 1]))
+
+
+def line(key, values, fmt="%.6g"):
+    return key + " " + " ".join(fmt % v for v in np.atleast_1d(values)) + "\n"
+
+
+def measure(workdir, corner, report=spicelib.figure):
+    """Block measurements at CORNER (spicelib.corner()) in WORKDIR; returns (parameter file, figures)."""
+    vdd = corner["vdd"]
+    d = workdir
+    os.makedirs(d, exist_ok=True)
+    spicelib.write_spiceinit(d)
+    figs = {}
+
+    def fig(key, value, fmt="%.6g"):
+        figs[key] = float(value)
+        if report:
+            report(key, value, fmt)
+
+    clock = Clock()
+    cpu_all = Clock()
+
+    # CHAIN
+    log = spicelib.run(chain_deck(), d, "chain")
+    fig("frontend_out_cm_v", need(spicelib.measures(log), "out_cm", "chain"))
+    f0, (pad0, mid0, out0, cs0) = complex_columns(read_table(os.path.join(d, "chain_dc.txt")), 4)
+    f, (hpad, hmid, hout, hcs) = complex_columns(read_table(os.path.join(d, "chain_ac.txt")), 4)
+    if len(f) != NF or abs(f[0] - DF) > 1e-3 * DF or abs(f[-1] - NF * DF) > 1e-3 * DF:
+        spicelib.fail("chain_ac.txt is not the %d-point grid of %g Hz" % (NF, DF))
+    fits = []
+    for k, (h, dc) in enumerate(((hmid / hpad, mid0[0] / pad0[0]), (hout / hmid, out0[0] / mid0[0])), 1):
+        p, err_db, err_gd = fit_stage(f, h)
+        fits.append(p)
+        fig("ctle%d_fit_err_db" % k, err_db)
+        fig("ctle%d_fit_err_gd_ps" % k, err_gd * 1e12)
+        fig("ctle%d_a0_db" % k, 20 * np.log10(p[0]))
+        fig("ctle%d_fz_mhz" % k, p[1] / 1e6)
+        fig("ctle%d_fp1_mhz" % k, p[2] / 1e6)
+        fig("ctle%d_fp2_mhz" % k, p[3] / 1e6)
+        fig("ctle%d_dc_db" % k, 20 * np.log10(abs(dc)))
+    i500 = int(round(500e6 / DF)) - 1
+    fig("channel_500m_db", 20 * np.log10(abs(2 * hpad[i500])))
+    track = hcs / hout
+    bw = minus3db(f, track)
+    fig("th_bw_ghz", bw / 1e9)
+
+    h_fit = hpad * stage(fits[0], f) * stage(fits[1], f)
+    dc_fit = pad0[0].real * fits[0][0] * fits[1][0]
+    tp, p_raw = pulse(f, hout, out0[0].real)
+    _, p_fit = pulse(f, h_fit, dc_fit)
+    _, p_held = pulse(f, h_fit / (1 + 1j * f / bw), dc_fit)
+    peak = float(np.max(p_raw))
+    if peak <= 0:
+        spicelib.fail("no positive pulse at kea_th's input")
+    fig("pulse_peak_mv", 1e3 * float(np.max(p_fit)))
+    fig("pulse_fit_err_pct", 100 * float(np.max(np.abs(p_fit - p_raw))) / peak)
+    a, b = trim_pulse(tp, p_fit)
+    fig("pulse_span_ui", (b - a) * PULSE_DT / UI)
+    fig("pulse_cut_err_mv", 1e3 * max(symbol_sum(p_fit, a, b), symbol_sum(p_held, a, b)))
+    fig("cpu_chain_s", clock.lap(), "%.1f")
+
+    # NOISE
+    log = spicelib.run(noise_deck(), d, "noise")
+    fig("frontend_noise_total_mv_rms", 1e3 * need(spicelib.measures(log), "onoise_total", "noise"))
+    nt = read_table(os.path.join(d, "chain_noise.txt"))
+    fn, sn = nt[:, 0], nt[:, 1]
+    fe = np.sqrt(np.trapezoid(sn ** 2 / (1 + (fn / bw) ** 2), fn))
+    fig("frontend_noise_mv_rms", 1e3 * fe)
+    fig("cpu_noise_s", clock.lap(), "%.1f")
+
+    # THRESHOLDS THROUGH THE T/H, searched for A's comparators 0, 3 and 6
+    direct = [0, 3, 6]
+    targets = (np.arange(7) - 3) * 0.050
+    dclk, runs = thr_servo(d, vdd, direct)
+    thr_direct = np.array([r["thr"] for r in runs])
+    held = np.array([r["held"][-1] for r in runs])
+    gain, h0 = np.polyfit([r["x"][-1] for r in runs], held, 1)
+    cm = float(np.mean([r["cm"][-1] for r in runs]))
+    fig("th_gain", gain)
+    fig("th_offset_mv", 1e3 * h0)
+    fig("held_cm_first_v", float(np.mean([r["cm"][0] for r in runs])))
+    fig("held_cm_v", cm)
+    fig("held_cm_last_step_mv", 1e3 * float(np.mean([r["cm"][-1] - r["cm"][-2] for r in runs])))
+    fig("dclk_ps", 1e12 * dclk)
+    fig("cpu_thr_s", clock.lap(), "%.1f")
+    thr = runs
+
+    # KEA_CMP ALONE, from ideal sources at the held common mode and the ladder's taps at the strobe
+    ladder = runs[1]
+    inst, centre, span = [], [], []
+    for c in range(16):
+        inst.append(("t%d" % c, c, 0, ladder["refp3"], ladder["refn3"]))
+        centre.append(h0)
+        span.append(0.064)
+    for i in range(7):
+        inst.append(("p%d" % i, 8, 0, ladder["refp%d" % i], ladder["refn%d" % i]))
+        centre.append(h0 + 0.6 * gain * targets[i])
+        span.append(0.040)
+    for i in range(7):
+        inst.append(("c%d" % i, 8, 1, ladder["refp%d" % i], ladder["refn%d" % i]))
+        centre.append(h0)
+        span.append(0.040)
+    th = cmp_bisect(d, inst, np.array(centre), np.array(span), cm, vdd)
+    fig("cpu_cmp_s", clock.lap(), "%.1f")
+
+    # the comparator's own thresholds mapped onto kea_th's input by the three bisected through the T/H
+    t_pos = th[16:23]
+    slope, offset = np.polyfit(t_pos[direct], thr_direct, 1)
+    fig("map_gain", 1.0 / slope)
+    fig("map_residual_mv", 1e3 * float(np.max(np.abs(slope * t_pos[direct] + offset - thr_direct))))
+    thr_a = slope * t_pos + offset
+    thr_a[direct] = thr_direct
+    cal_a = slope * th[23:30] + offset
+    trim = slope * (th[:16] - th[8])
+    for i in range(7):
+        fig("thr%d_mv" % i, 1e3 * thr_a[i])
+    fig("thr_err_max_mv", 1e3 * float(np.max(np.abs(thr_a - targets))))
+    fig("full_scale_mvppd", 1e3 * 8 * (thr_a[6] - thr_a[0]) / 6)
+    for i in range(7):
+        fig("cal_off%d_mv" % i, 1e3 * cal_a[i])
+    steps = np.diff(trim)
+    fig("trim_step_mv", 1e3 * float(np.mean(steps)))
+    fig("trim_lo_mv", 1e3 * trim[0])
+    fig("trim_hi_mv", 1e3 * trim[15])
+    fig("trim_monotonic", int(np.all(steps > 0)), "%d")
+
+    # NOISE AT A DECISION
+    ktc = np.sqrt(2 * K_BOLTZMANN * (corner["temp"] + 273.15) / C_SAMPLE)
+    cmp_in = CMP_NOISE_MV * 1e-3 / gain
+    total = np.sqrt(fe ** 2 + ktc ** 2 + cmp_in ** 2)
+    fig("ktc_noise_mv_rms", 1e3 * ktc)
+    fig("cmp_noise_mv_rms", 1e3 * cmp_in)
+    fig("noise_mv_rms", 1e3 * total)
+    fig("jitter_ps_rms", JITTER_PS)
+
+    # THE MODEL'S EYE AT KEA_TH'S INPUT
+    pv, hv = p_fit[a:b], p_held[a:b]
+    t0_p = tp[a]
+    bits = gen_tx.tx_bits("lane", LANE_BITS)
+    first, count = gen_tx.PRE + len(gen_tx.SOF), gen_tx.NPRBS
+    tw, yw = waveform(pv, t0_p, bits, 1e-9)
+    e = eye.eye_opening(tw, yw, bits, 1e-9, UI, first=first, count=count)
+    fig("model_eye_height_mv", e["height_mv"])
+    fig("model_eye_width_ui", e["width_ui"])
+    fig("model_eye_delay_ns", e["delay_s"] * 1e9)
+    th_t, th_y = waveform(hv, t0_p, bits, 1e-9)
+    k = np.arange(first, first + count)
+    ts = 1e-9 + e["delay_s"] + (k + e["best_phase_ui"]) * UI
+    fig("data_amplitude_mv", 1e3 * float(np.mean(np.abs(np.interp(ts, th_t, th_y)))))
+    fig("data_amplitude_input_mv", 1e3 * float(np.mean(np.abs(np.interp(ts, tw, yw)))))
+
+    # PARAMETER FILE
+    path = os.path.join(d, "model_params.txt")
+    with open(path, "w") as fh:
+        fh.write("# link model parameters at corner %s, written by benches/modelblocks.py\n" % corner["name"])
+        fh.write("# interleave B's thresholds and cal offsets are A's: kea_lane wires B as A on the swapped phases\n")
+        fh.write("corner %s\n" % corner["name"])
+        fh.write(line("ui_ps", UI * 1e12, "%.6g"))
+        fh.write(line("pulse_dt_ps", PULSE_DT * 1e12, "%.6g"))
+        fh.write(line("pulse_t0_ps", t0_p * 1e12, "%.6g"))
+        fh.write(line("pulse_v", pv, "%.6e"))
+        fh.write(line("held_v", hv, "%.6e"))
+        fh.write(line("thr_mv", 1e3 * np.r_[thr_a, thr_a], "%.4f"))
+        fh.write(line("cal_off_mv", 1e3 * np.r_[cal_a, cal_a], "%.4f"))
+        fh.write(line("trim_mv", 1e3 * trim, "%.4f"))
+        fh.write(line("noise_mv_rms", 1e3 * total, "%.4f"))
+        fh.write(line("jitter_ps_rms", JITTER_PS, "%.4f"))
+        fh.write(line("dclk_ps", 1e12 * dclk, "%.3f"))
+        fh.write(line("th_gain", gain, "%.5f"))
+        fh.write(line("th_bw_ghz", bw / 1e9, "%.4f"))
+    fig("cpu_blocks_s", cpu_all.lap(), "%.1f")
+    return path, figs
+
+
+def main():
+    measure(spicelib.workdir(), spicelib.corner())
+
+
+if __name__ == "__main__":
+    main()
