@@ -265,6 +265,7 @@ module kea_model_tb;
         link.set_ppm(ppm);
         link.set_line0(phi, -7);
         #1 running = 1;
+        if (trace_fd != 0) $fwrite(trace_fd, "# start phi %.1f t_base %.1f line %0d\n", phi, link.t_base, link.line);
         wr(6'h00, 16'(1 | (mode << 1) | (int'(chk) << 3) | (int'(p31) << 4) | (precomp << 5)));
     endtask
 
@@ -418,14 +419,23 @@ module kea_model_tb;
 
     task automatic case_mu_hold();
         bit ok;
-        real phi, mu;
+        real phi, mu, best_phi, best_d;
         logic [31:0] e1, b1;
-        // the ideal symbol instant at mu = 0.5, then corrected by the lock point the loop shows
-        phi = link.eye_centre_ps - link.dclk_ps - 0.5 * link.ui_ps / 2.0;
-        lock_then(phi, 0.0, 1, 256, 2000, 0, ok);
-        mu = st_mu / real'(st_syms);
-        phi = phi + (mu - 0.5) * link.ui_ps / 2.0;
-        lock_then(phi, 0.0, 1, 64, bits_arg + bits_arg / 50, 0, ok);
+        // the loop may hold the slots at its own mu whatever phi0 is, so 16 phases are tried and the one whose
+        // slots sit nearest mu = 0.5 runs the bits
+        best_phi = 0.0;
+        best_d = 2.0;
+        for (int i = 0; i < 16; i++) begin
+            phi = link.eye_centre_ps - link.dclk_ps - 0.25 * link.ui_ps + real'(i) / 16.0 * link.ui_ps;
+            lock_then(phi, 0.0, 1, 128, 1000, 0, ok);
+            if (!ok || st_syms == 0) continue;
+            mu = st_mu / real'(st_syms);
+            if ((mu - 0.5) * (mu - 0.5) < best_d) begin
+                best_d = (mu - 0.5) * (mu - 0.5);
+                best_phi = phi;
+            end
+        end
+        lock_then(best_phi, 0.0, 1, 64, bits_arg + bits_arg / 50, 0, ok);
         checker_counts(e1, b1);
         mu = st_mu / real'(st_syms);
         $display("mu_hold_locked = %0d", ok);

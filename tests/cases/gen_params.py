@@ -6,7 +6,7 @@ The files are generated test inputs, written to build/ and never committed. Two 
   onepole  NRZ +-120 mV through one pole of tau = 0.5 UI (the link of tests/cases/README.md), ideal T/H
   peaked   a lossy channel (two real poles at 150 and 900 MHz, 2 ns flight) and two CTLE-like stages
            A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) with fz = 180 MHz, fp1 = 1.1 GHz, fp2 = 4 GHz, scaled to
-           +-200 mV settled and about +-300 mV on transitions, then a first-order T/H track response of 3.5 GHz
+           +-134 mV settled and +-300 mV at the peaks of the transitions, then a first-order T/H track response of 3.5 GHz
 
 Comparators: thresholds at their nominal (i - 3) * 50 mV plus a seeded Gaussian offset (sigma --offset-mv),
 the same offset showing with cal high; --bad N --bad-mv V puts comparator N (0..13) at V mV of offset instead.
@@ -82,7 +82,7 @@ def main():
         gain, bw = 1.0, 0.0
     else:
         t, p = pulse_peaked(40)
-        settled = 0.200
+        settled = 0.134
         per_ui = int(UI_PS / DT_PS)
         level = np.array([p[k::per_ui].sum() for k in range(per_ui)])      # settled response to all +1
         p *= settled / level.mean()
