@@ -1,15 +1,4 @@
-// kea_ebuf: elastic buffer between the recovered symbols (7, 8 or 9 a word) and the
-// output word (0, 8 or 9 symbols a word).
-//
-// 32 symbols, oldest at bit 0.  Each word the input symbols are appended; with c the
-// occupancy after the append, it emits 9 when c > 24 (far end faster), 8 when
-// c >= 8, none when c < 8 (far end slower).  It starts emitting once c has reached
-// 16 (half).  A word with none out is the normal rate matching when the far end is
-// slower.  Errors (sticky): overflow when the occupancy after the append exceeds 32
-// (the store holds 32 once the word is out); underflow when a primed buffer emits
-// none in two words running (with 7 or more symbols in each word that cannot happen
-// unless the input stopped).
-// rx_data[0] is the oldest symbol of the output word.
+// kea_ebuf: 32-symbol elastic buffer from 7-9 recovered symbols a word to 0, 8 or 9 out.
 module kea_ebuf (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,15 +1,9 @@
-// kea_prbs: PRBS7 / PRBS31 generator, 9 bits a word in parallel.
-//
-// PRBS7 (x^7 + x^6 + 1): state s[6:0], seed all ones; for each bit b = s[6] ^ s[5]
-// is output and s = {s[5:0], b}.  The first bit out is the b computed from the seed.
-// PRBS31 (x^31 + x^28 + 1): state s[30:0], seed all ones; b = s[30] ^ s[27],
-// s = {s[29:0], b}.  PRBS7 uses the low 7 bits of the state.
-// bits[k] is the k-th bit out from state s; st[k] is the state after k bits.
+// kea_prbs: PRBS7/PRBS31 generator, nine bits a word from a given state.
 module kea_prbs (
     input  logic             prbs31,
     input  logic [30:0]      s,
     output logic [8:0]       bits,
-    output logic [9:0][30:0] st
+    output logic [9:0][30:0] st      // st[k]: the state after k bits
 );
     always_comb begin
         logic [30:0] r;

@@ -1,6 +1,4 @@
-// kea_regs: register block, clk_word domain.  Writes take effect at the clk_word edge
-// that samples reg_we; reg_rdata is the addressed register, read combinationally.
-// The map is in rtl/README.md.
+// kea_regs: register block and NCO snapshot, clk_word domain, read combinationally.
 module kea_regs (
     input  logic               clk,
     input  logic               rst_n,
@@ -24,6 +22,14 @@ module kea_regs (
     output logic [55:0]        trim_ovr,
     output logic [15:0]        lock_thr,
     output logic [15:0]        min_trans,
+    output logic [15:0]        cal_n,
+    output logic [15:0]        cal_timeout,
+    output logic [15:0]        acq_min,
+    output logic [15:0]        acq_timeout,
+    output logic [15:0]        acq_thr,
+    output logic [15:0]        trk_timeout,
+    output logic [15:0]        loss_thr,
+    output logic [15:0]        sync_timeout,
     // status
     input  logic [2:0]         state,
     input  logic               sof_found,
@@ -39,7 +45,18 @@ module kea_regs (
     input  logic [28:0]        s0,
     input  logic signed [23:0] integ,
     input  logic               par,
-    input  logic               nco_step
+    input  logic               nco_step,
+    input  logic               cal_done,
+    input  logic               cal_timed_out,
+    input  logic               cal_fifth,
+    input  logic [13:0]        cal_fail_mask,
+    input  logic [55:0]        cal_code,
+    input  logic               lost_once,
+    input  logic               chk_framed,
+    input  logic               sync_fail,
+    input  logic [7:0]         acq_restarts,
+    input  logic [15:0]        lock_words,
+    input  logic [15:0]        reseeds
 );
     // snapshot of the NCO state at NCO word snap_word
     logic        snap_valid;
@@ -50,25 +67,33 @@ module kea_regs (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            run         <= 1'b0;
-            mode        <= 2'd0;
-            chk_en      <= 1'b0;
-            prbs31      <= 1'b0;
-            precomp_k   <= 2'd1;
-            trim_ovr_en <= 1'b0;
-            kp_acq      <= 5'd3;
-            ki_acq      <= 5'd1;
-            kp_trk      <= 5'd6;
-            ki_trk      <= 5'd7;
-            train_words <= 16'd256;
-            check_len   <= 32'd0;
-            phase_pre   <= 29'd0;
-            integ_pre   <= 24'sd0;
-            parity_pre  <= 1'b0;
-            trim_ovr    <= {14{4'b1000}};
-            snap_word   <= 16'hFFFF;
-            lock_thr    <= 16'd64;
-            min_trans   <= 16'd64;
+            run          <= 1'b0;
+            mode         <= 2'd0;
+            chk_en       <= 1'b1;
+            prbs31       <= 1'b0;
+            precomp_k    <= 2'd1;
+            trim_ovr_en  <= 1'b0;
+            kp_acq       <= 5'd3;
+            ki_acq       <= 5'd1;
+            kp_trk       <= 5'd6;
+            ki_trk       <= 5'd7;
+            train_words  <= 16'd256;
+            check_len    <= 32'd0;
+            phase_pre    <= 29'd0;
+            integ_pre    <= 24'sd0;
+            parity_pre   <= 1'b0;
+            trim_ovr     <= {14{4'b1000}};
+            snap_word    <= 16'hFFFF;
+            lock_thr     <= 16'd1024;
+            min_trans    <= 16'd16;
+            cal_n        <= 16'd256;
+            cal_timeout  <= 16'd256;
+            acq_min      <= 16'd64;
+            acq_timeout  <= 16'd512;
+            acq_thr      <= 16'd4096;
+            trk_timeout  <= 16'd256;
+            loss_thr     <= 16'd8192;
+            sync_timeout <= 16'd256;
         end else if (reg_we) begin
             case (reg_addr)
                 6'h00: begin
@@ -96,6 +121,14 @@ module kea_regs (
                 6'h0F: snap_word          <= reg_wdata;
                 6'h1B: lock_thr           <= reg_wdata;
                 6'h1C: min_trans          <= reg_wdata;
+                6'h1D: cal_n              <= reg_wdata;
+                6'h1E: cal_timeout        <= reg_wdata;
+                6'h1F: acq_min            <= reg_wdata;
+                6'h20: acq_timeout        <= reg_wdata;
+                6'h21: acq_thr            <= reg_wdata;
+                6'h22: trk_timeout        <= reg_wdata;
+                6'h23: loss_thr           <= reg_wdata;
+                6'h24: sync_timeout       <= reg_wdata;
                 default: ;
             endcase
         end
@@ -112,6 +145,14 @@ module kea_regs (
             snap_i     <= integ;
             snap_par   <= par;
         end
+
+    // first comparator that failed CAL, 15 for none
+    logic [3:0] cal_index;
+    always_comb begin
+        cal_index = 4'd15;
+        for (int i = 13; i >= 0; i--)
+            if (cal_fail_mask[i]) cal_index = 4'(i);
+    end
 
     always_comb begin
         case (reg_addr)
@@ -145,6 +186,23 @@ module kea_regs (
             6'h1A: reg_rdata = word[15:0];
             6'h1B: reg_rdata = lock_thr;
             6'h1C: reg_rdata = min_trans;
+            6'h1D: reg_rdata = cal_n;
+            6'h1E: reg_rdata = cal_timeout;
+            6'h1F: reg_rdata = acq_min;
+            6'h20: reg_rdata = acq_timeout;
+            6'h21: reg_rdata = acq_thr;
+            6'h22: reg_rdata = trk_timeout;
+            6'h23: reg_rdata = loss_thr;
+            6'h24: reg_rdata = sync_timeout;
+            6'h25: reg_rdata = {8'd0, cal_index, cal_fifth, cal_timed_out, cal_fail, cal_done};
+            6'h26: reg_rdata = {2'd0, cal_fail_mask};
+            6'h27: reg_rdata = {acq_restarts, 2'd0, sync_fail, chk_framed, lost_once, state};
+            6'h30: reg_rdata = cal_code[15:0];
+            6'h31: reg_rdata = cal_code[31:16];
+            6'h32: reg_rdata = cal_code[47:32];
+            6'h33: reg_rdata = {8'd0, cal_code[55:48]};
+            6'h34: reg_rdata = reseeds;
+            6'h35: reg_rdata = lock_words;
             default: reg_rdata = 16'd0;
         endcase
     end

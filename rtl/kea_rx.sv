@@ -1,6 +1,4 @@
-// kea_rx: receiver logic top.  ADC thermometer codes in, recovered 8-symbol words out,
-// all-digital timing recovery (interpolator, Gardner detector, PI loop filter, NCO)
-// in the clk_word domain, 16 samples a word in parallel.
+// kea_rx: receiver logic top, ADC thermometer codes in and recovered symbols out.
 module kea_rx (
     input  logic        clk_adc,     // 1 GHz
     input  logic        rst_n,       // asynchronous assert, synchronous release
@@ -25,7 +23,8 @@ module kea_rx (
     logic               run, chk_en, prbs31, trim_ovr_en, parity_pre;
     logic [1:0]         mode, precomp_k;
     logic [4:0]         kp_acq, ki_acq, kp_trk, ki_trk;
-    logic [15:0]        train_words, lock_thr, min_trans;
+    logic [15:0]        train_words, lock_thr, min_trans, cal_n, cal_timeout, acq_min;
+    logic [15:0]        acq_timeout, acq_thr, trk_timeout, loss_thr, sync_timeout;
     logic [31:0]        check_len;
     logic [28:0]        phase_pre;
     logic signed [23:0] integ_pre;
@@ -50,7 +49,11 @@ module kea_rx (
     logic               y_par;
     logic               sym_valid;
     logic [8:0]         sym;
-    logic [3:0]         nsym, ntrans;
+    logic [3:0]         nsym;
+    // The lock rules count transitions on the samples instead (kea_seq).
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [3:0]         ntrans;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic               v_valid;
     logic signed [28:0] v_sum;
     logic signed [23:0] integ, e;
@@ -61,9 +64,16 @@ module kea_rx (
     logic [31:0]        word;
     logic               sof_found, check_done, eb_overflow, eb_underflow;
     logic [31:0]        prbs_bits, prbs_errors;
+    logic [15:0]        reseeds, lock_words;
+    logic [7:0]         acq_restarts;
+    logic               cal_start, cal_active, cal_done, cal_fifth, cal_timed_out;
+    logic [13:0]        cal_fail_mask;
+    logic [55:0]        cal_code;
+    logic               loop_reload, chk_selfseed, chk_active, chk_framed, lost_once, sync_fail;
 
     wire load = !run;
     wire preset_mode = (mode == 2'd1);
+    wire normal_mode = (mode == 2'd0) || (mode == 2'd3);
 
     kea_capture u_cap (
         .clk_adc, .rst_n, .adc_a, .adc_b, .go(run), .clk_word, .rst_word_n,
@@ -89,23 +99,34 @@ module kea_rx (
         .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y2, .nslots(y_n),
         .par(y_par), .sym_valid, .sym, .nsym, .ntrans, .v_valid, .v_sum);
 
+    // the loop holds its preset through CAL, where the input is zero
     kea_loopf u_lf (
-        .clk(clk_word), .rst_n(rst_word_n), .load, .integ_pre, .in_valid(v_valid), .v_sum,
+        .clk(clk_word), .rst_n(rst_word_n), .load(load || cal_active || loop_reload), .integ_pre, .in_valid(v_valid), .v_sum,
         .kp(trk_gains ? kp_trk : kp_acq), .ki(trk_gains ? ki_trk : ki_acq), .integ, .e);
 
     kea_seq u_seq (
-        .clk(clk_word), .rst_n(rst_word_n), .run, .mode, .train_words, .lock_thr,
-        .min_trans, .step, .integ, .trans_valid(sym_valid), .ntrans, .state, .trk_gains,
-        .locked, .word);
+        .clk(clk_word), .rst_n(rst_word_n), .run, .mode, .skip_cal(trim_ovr_en), .chk_en,
+        .train_words, .acq_min, .acq_thr, .lock_thr, .loss_thr, .min_trans, .cal_timeout,
+        .acq_timeout, .trk_timeout, .sync_timeout, .step, .integ, .x_valid, .x, .cal_done,
+        .chk_framed, .state, .trk_gains, .locked, .lock_fail, .cal_start, .cal_active,
+        .cal_timed_out, .loop_reload, .chk_selfseed, .chk_active, .lost_once, .sync_fail,
+        .acq_restarts, .lock_words, .word);
+
+    kea_cal u_cal (
+        .clk(clk_word), .rst_n(rst_word_n), .start(cal_start), .active(cal_active),
+        .decisions(cal_n), .word_a, .word_b, .code(cal_code), .done(cal_done),
+        .fifth(cal_fifth), .fail(cal_fail_mask));
 
     kea_ebuf u_eb (
         .clk(clk_word), .rst_n(rst_word_n), .in_valid(sym_valid), .sym, .nsym, .rx_data,
         .rx_count, .overflow(eb_overflow), .underflow(eb_underflow));
 
     kea_prbs_chk u_chk (
-        .clk(clk_word), .rst_n(rst_word_n), .restart(!run), .enable(chk_en), .prbs31,
-        .check_len, .in_valid(sym_valid), .sym, .nsym, .sof_found, .done(check_done),
-        .bits(prbs_bits), .errors(prbs_errors));
+        .clk(clk_word), .rst_n(rst_word_n), .restart(!run), .enable(chk_en && chk_active),
+        .selfseed(chk_selfseed), .prbs31, .check_len, .in_valid(sym_valid), .sym, .nsym,
+        .framed(chk_framed), .done(check_done), .bits(prbs_bits), .errors(prbs_errors),
+        .reseeds);
+    assign sof_found = chk_framed;
 
     kea_regs u_regs (
         .clk(clk_word), .rst_n(rst_word_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -113,12 +134,19 @@ module kea_rx (
         .kp_trk, .ki_trk, .train_words, .check_len, .phase_pre, .integ_pre, .parity_pre,
         .trim_ovr, .lock_thr, .min_trans, .state, .sof_found, .locked,
         .cal_fail, .lock_fail, .eb_overflow, .eb_underflow, .check_done,
-        .errors(prbs_errors), .bits(prbs_bits), .word, .s0, .integ, .par, .nco_step(step));
+        .errors(prbs_errors), .bits(prbs_bits), .word, .s0, .integ, .par, .nco_step(step),
+        .cal_done, .cal_timed_out, .cal_fifth, .cal_fail_mask, .cal_code, .lost_once,
+        .chk_framed, .sync_fail, .acq_restarts, .lock_words, .reseeds,
+        .cal_n, .cal_timeout, .acq_min, .acq_timeout, .acq_thr, .trk_timeout, .loss_thr,
+        .sync_timeout);
 
-    // CAL is not built in this cut: the trims are the override (preset start, or the
-    // override bit) or the mid code 8; cal stays low; cal_fail and lock_fail stay low.
-    assign trim      = (preset_mode || trim_ovr_en) ? trim_ovr : {14{4'b1000}};
-    assign cal       = 1'b0;
-    assign cal_fail  = 1'b0;
-    assign lock_fail = 1'b0;
+    // TRIM AND CAL
+    // The training mode keeps the mid code, as the ideal-link cases assume.
+    always_comb begin
+        if (preset_mode || trim_ovr_en) trim = trim_ovr;
+        else if (normal_mode)           trim = cal_code;
+        else                            trim = {14{4'd8}};
+    end
+    assign cal      = cal_active;
+    assign cal_fail = (|cal_fail_mask) || cal_timed_out;
 endmodule

@@ -6,12 +6,15 @@
 // comments.  Line 0 is the first clk_adc cycle of word 0, the first word the logic
 // takes after its run bit is set; the harness checks that alignment on the DUT.
 //
-// Plusargs: +codes=FILE (required)  +mode=preset|train  +phase=N +integral=N
+// Plusargs: +codes=FILE (required)  +mode=preset|train|normal  +phase=N +integral=N
 //   +parity=N (decimal presets; phase in 2^-28 sample, integral in 2^-28 sample a
 //   slot)  +train_words=N (gear shift)  +check_len=N  +trace=FILE  +export=N (train:
 //   the word whose state is exported, default the last whole word)
 //   +kp_acq= +ki_acq= +kp_trk= +ki_trk= (gain shifts, default the reset values)
 //   +precomp=K  +chk=0|1  +fit_from=W (train: first word of the phase fit)
+//   +prbs31=0|1  +REG=N for the sequencer registers acq_min, acq_thr, lock_thr, loss_thr,
+//   min_trans, acq_timeout, trk_timeout, sync_timeout (reset values if absent)
+// Normal mode sets the trim override, so CAL is skipped: a code file cannot answer cal.
 `timescale 1ps / 1ps
 module tb;
     logic        clk_adc = 1'b0;
@@ -147,14 +150,15 @@ module tb;
     localparam longint ONE = 64'd1 << 28;
     initial begin
         string  codes, mode, trace;
-        longint phase, integral, parity, twords, clen, export_w, kpa, kia, kpt, kit, pk, chk;
+        longint phase, integral, parity, twords, clen, export_w, kpa, kia, kpt, kit, pk, chk, p31, ctrl;
         int     nwords, last_word;
         logic [15:0] st;
         logic [31:0] errs, bits;
 
         if (!$value$plusargs("codes=%s", codes)) $fatal(1, "tb_rx: +codes=FILE is required");
         if (!$value$plusargs("mode=%s", mode)) mode = "preset";
-        if (mode != "preset" && mode != "train") $fatal(1, "tb_rx: +mode must be preset or train");
+        if (mode != "preset" && mode != "train" && mode != "normal")
+            $fatal(1, "tb_rx: +mode must be preset, train or normal");
         if (!$value$plusargs("phase=%d", phase))          phase = 0;
         if (!$value$plusargs("integral=%d", integral))    integral = 0;
         if (!$value$plusargs("parity=%d", parity))        parity = 0;
@@ -166,6 +170,7 @@ module tb;
         if (!$value$plusargs("ki_trk=%d", kit))           kit = 7;
         if (!$value$plusargs("precomp=%d", pk))           pk = 1;
         if (!$value$plusargs("chk=%d", chk))              chk = 1;
+        if (!$value$plusargs("prbs31=%d", p31))           p31 = 0;
         if (!$value$plusargs("trace=%s", trace))          trace = "";
         if (phase < 0 || phase >= (longint'(1) << 29)) $fatal(1, "tb_rx: +phase out of range");
         if (integral < -8388607 || integral > 8388607) $fatal(1, "tb_rx: +integral out of range");
@@ -193,10 +198,23 @@ module tb;
         wr(6'h09, integral[31:16]);
         wr(6'h0A, 16'(parity));
         wr(6'h0F, 16'(export_w));
+        begin
+            string names [8] = '{"acq_min", "acq_thr", "lock_thr", "loss_thr", "min_trans",
+                                 "acq_timeout", "trk_timeout", "sync_timeout"};
+            logic [5:0] addrs [8] = '{6'h1F, 6'h21, 6'h1B, 6'h23, 6'h1C, 6'h20, 6'h22, 6'h24};
+            for (int r = 0; r < 8; r++) begin
+                longint val;
+                if ($value$plusargs({names[r], "=%d"}, val)) wr(addrs[r], 16'(val));
+            end
+        end
+        ctrl = 1 | (chk << 3) | (p31 << 4) | (pk << 5);
+        if (mode == "preset")     ctrl |= 1 << 1;
+        else if (mode == "train") ctrl |= 2 << 1;
+        else                      ctrl |= 1 << 7;
         // run: the CTRL write lands on the clk_word edge after the next falling one
         @(negedge clk_word);
         #1 c0 = cyc + 8;
-        wr(6'h00, 16'(1 | ((mode == "preset" ? 1 : 2) << 1) | (chk << 3) | (pk << 5)));
+        wr(6'h00, 16'(ctrl));
 
         // run the file through, then flush the pipeline
         wait (li >= nlines + 64);
@@ -212,6 +230,21 @@ module tb;
             $display("prbs_errors = %0d", errs);
             $display("prbs_bits = %0d", bits);
             $display("sof_found = %0d", st[3]);
+        end else if (mode == "normal") begin
+            logic [15:0] seq, lw, rs;
+            rd(6'h27, seq);
+            rd(6'h35, lw);
+            rd(6'h34, rs);
+            $display("state = %0d", st[2:0]);
+            $display("locked = %0d", st[4]);
+            $display("lock_fail = %0d", st[6]);
+            $display("lock_words = %0d", lw);
+            $display("lost_once = %0d", seq[3]);
+            $display("acq_restarts = %0d", seq[15:8]);
+            $display("prbs_framed = %0d", st[3]);
+            $display("prbs_errors = %0d", errs);
+            $display("prbs_bits = %0d", bits);
+            $display("prbs_reseeds = %0d", rs);
         end else begin
             logic [31:0] sp, si;
             logic [15:0] spar;

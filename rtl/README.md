@@ -19,10 +19,11 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | kea_farrow.sv | 3-point quadratic interpolator y = p₀ + μ(c₁ + μc₂), μ 6 bits, 17 slots, three pipeline stages |
 | kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] summed over the word's symbols; decisions (1 when y > 0); transition count |
 | kea_loopf.sv | PI loop filter, 24-bit integral, gains as shifts |
-| kea_seq.sv | first-cut sequencer (RESET, CAL, ACQUIRE, TRACK, LOCKED, CHECK; CAL not built) |
+| kea_seq.sv | sequencer: states, time-outs, settling window, signal transitions, loss of lock |
+| kea_cal.sv | offset calibration of the 14 comparators (binary trim search, end-code block) |
 | kea_ebuf.sv | 32-symbol elastic buffer, 0/8/9 symbols out a word |
 | kea_prbs.sv | PRBS7/PRBS31 generator, 9 bits a word in parallel |
-| kea_prbs_chk.sv | start-of-frame framer and PRBS checker, error and bit counters, check length |
+| kea_prbs_chk.sv | PRBS checker, framed by the start-of-frame word or seeded from the data; error, bit and reseed counters |
 | kea_regs.sv | register block (map below) and the NCO snapshot |
 
 ## Clocks, reset, word 0
@@ -88,64 +89,180 @@ is skipped now and then: a word with 15 slots, 7 symbols. ppm < 0 gives 17-slot,
 
 ## Register map (16-bit registers, clk_word domain; reg_rdata is combinational)
 
+Writes take effect at the clk_word edge that samples reg_we. A normal start needs one
+write, CTRL = 0x0029 (run, chk_en and precomp k = 1, the other bits at their reset
+values): every other register resets to a value that trains, calibrates and checks.
+
 | addr | name | bits |
 |---|---|---|
-| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training), [3] chk_en, [4] prbs31, [6:5] precomp k (reset 1), [7] trim override |
+| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [6:5] precomp k (reset 1), [7] trim override (in mode 0 it also skips CAL) |
 | 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 3, 1) |
 | 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 7) |
-| 0x03 | TRAIN_WORDS | ACQUIRE length in NCO words (gear shift), reset 256 |
-| 0x04/05 | CHECK_LEN lo/hi | bits to compare after SOF, 0 = no limit |
+| 0x03 | TRAIN_WORDS | mode 2 only: ACQUIRE length in NCO words, reset 256 |
+| 0x04/05 | CHECK_LEN lo/hi | bits to compare once framed, 0 = no limit |
 | 0x06/07 | PHASE_PRE lo/hi | s0 preset, 29 bits |
 | 0x08/09 | INTEG_PRE lo/hi | integral preset, 24 bits signed |
 | 0x0A | PARITY_PRE | [0] strobe parity preset |
 | 0x0B–0x0E | TRIM_OVR | 56 bits, comparator i at [4i+3:4i] (0x0E uses [7:0]); reset all 8 |
 | 0x0F | SNAP_WORD | NCO word at which s0, I, par are captured |
-| 0x10 | STATUS (ro) | [2:0] state, [3] sof_found, [4] locked, [5] cal_fail, [6] lock_fail, [7] eb overflow, [8] eb underflow, [9] check done, [10] snapshot taken |
+| 0x10 | STATUS (ro) | [2:0] state, [3] framed (start word found, or in sync on a seed), [4] locked, [5] cal_fail, [6] lock_fail, [7] eb overflow, [8] eb underflow, [9] check done, [10] snapshot taken |
 | 0x11/12 | ERRORS (ro) | PRBS errors, 32 bits |
 | 0x13/14 | BITS (ro) | PRBS bits compared, 32 bits |
 | 0x15/16 | SNAP_PHASE (ro) | s0 at SNAP_WORD |
 | 0x17/18 | SNAP_INTEG (ro) | I at SNAP_WORD |
 | 0x19 | SNAP_PARITY (ro) | [0] |
 | 0x1A | WORD (ro) | NCO word count, low 16 bits |
-| 0x1B | LOCK_THR | lock rule: the largest change of I over 32 words, in 2⁻²⁸ (reset 64) |
-| 0x1C | MIN_TRANS | lock rule: the fewest symbol transitions in those 32 words (reset 64) |
+| 0x1B | LOCK_THR | TRACK → LOCKED: settling threshold, 2⁻²⁸ sample a slot (reset 1024) |
+| 0x1C | MIN_TRANS | fewest signal transitions in a 32-word window (reset 16) |
+| 0x1D | CAL_N | decisions a comparator a CAL step (reset 256) |
+| 0x1E | CAL_TIMEOUT | words in CAL (reset 256) |
+| 0x1F | ACQ_MIN | fewest words in ACQUIRE (reset 64) |
+| 0x20 | ACQ_TIMEOUT | words in ACQUIRE (reset 512) |
+| 0x21 | ACQ_THR | ACQUIRE → TRACK: settling threshold, 2⁻²⁸ sample a slot (reset 4096) |
+| 0x22 | TRK_TIMEOUT | words in TRACK (reset 256) |
+| 0x23 | LOSS_THR | loss of lock: settling threshold while locked (reset 8192) |
+| 0x24 | SYNC_TIMEOUT | words in CHECK for the checker to get in sync (reset 256) |
+| 0x25 | CAL_STATUS (ro) | [0] done, [1] cal_fail, [2] timed out, [3] end-code block run, [7:4] first failing comparator (15: none) |
+| 0x26 | CAL_FAIL (ro) | [13:0] comparators out of trim range |
+| 0x27 | SEQ_STATUS (ro) | [2:0] state, [3] lock lost once, [4] framed, [5] sync_fail, [15:8] ACQUIRE restarts (saturating) |
+| 0x28–0x2F | | kept for the loop settings |
+| 0x30–0x33 | CAL_CODE (ro) | the 56 trim bits that CAL found, laid out as TRIM_OVR (0x33 uses [7:0]) |
+| 0x34 | RESEEDS (ro) | seeds the checker dropped |
+| 0x35 | LOCK_WORDS (ro) | NCO words from the first entry to ACQUIRE to LOCKED (saturating) |
 
-Outputs: `trim` is TRIM_OVR in preset mode or with the override bit set; otherwise it
-is mid code 8 for all 14 comparators (CAL is not built). `cal`, `cal_fail` and
-`lock_fail` are 0 in this cut. `locked` is 1 in LOCKED and CHECK. `rx_data[0]` is the
-oldest symbol. `rx_count` is 0, 8 or 9, as the architecture gives it; the brief's "7"
-is the count before the elastic buffer.
+Comparator numbering, in trim, CAL_CODE and CAL_FAIL alike: 0–6 are A's comparators 0–6,
+7–13 are B's comparators 0–6.
 
-## Sequencer (first cut, kea_seq.sv)
+Outputs: `trim` is TRIM_OVR in preset mode or with the override bit set, the CAL codes
+in mode 0, and the mid code 8 in mode 2. `cal` is high exactly while the state is CAL.
+`cal_fail` is high when a comparator failed CAL or CAL timed out, from the end of CAL
+until the next CAL. `lock_fail` is high in state FAIL. `locked` is high in LOCKED and
+CHECK. `rx_data[0]` is the oldest symbol. `rx_count` is 0, 8 or 9, as the architecture
+gives it; 7 is a count before the elastic buffer.
 
-- **PRESET (mode 1)**: RESET → CHECK as the run starts, with tracking gains from word
-  0. The NCO, the loop filter and trim take PHASE_PRE, INTEG_PRE, PARITY_PRE and
-  TRIM_OVR, and cal stays low.
-- **TRAIN (mode 2)**: RESET → ACQUIRE on acquisition gains until NCO word TRAIN_WORDS,
-  then TRACK on tracking gains, where it stays.
-- **NORMAL (mode 0)**: like TRAIN; then TRACK → LOCKED → CHECK. This needs one 32-word
-  window with |I(end) − I(start)| ≤ LOCK_THR (I is in frequency units, so the test
-  does not change at the gear shift) and ≥ MIN_TRANS symbol transitions in the same
-  window. This is built but was **not exercised by any case**.
-- Not built (next issue): CAL (binary trim search, fifth block at an end code,
-  cal_fail), time-outs on every state, loss of lock → ACQUIRE once → lock_fail.
-- **Rule (a), silent line**: the transition minimum applies to leaving ACQUIRE, to
-  declaring lock and to keeping it. This cut builds it only for declaring lock
-  (MIN_TRANS). Leaving ACQUIRE and keeping lock come with the full sequencer.
+## Sequencer (kea_seq.sv)
+
+The sequencer counts words at the NCO, one a clk_word cycle once the pipeline runs. In
+normal mode (0) a run goes RESET → CAL → ACQUIRE → TRACK → LOCKED → CHECK. Clearing run
+returns it to RESET from any state.
+
+| state | code | loop gains | in this state |
+|---|---|---|---|
+| RESET | 0 | (loop held) | run low |
+| CAL | 1 | (loop held) | `cal` high, trim search (below) |
+| ACQUIRE | 2 | acquisition | settling window with ACQ_THR |
+| TRACK | 3 | tracking | settling window with LOCK_THR |
+| LOCKED | 4 | tracking | `locked`, loss watch with LOSS_THR |
+| CHECK | 5 | tracking | `locked`, loss watch, PRBS checker running |
+| FAIL | 6 | acquisition | `lock_fail`, until run is cleared |
+
+| from | to | rule |
+|---|---|---|
+| RESET | CAL | run, mode 0, trim override clear |
+| RESET | ACQUIRE | run, mode 0 with the trim override set |
+| CAL | ACQUIRE | CAL done, or CAL_TIMEOUT words (sets cal_fail and CAL_STATUS[2]) |
+| ACQUIRE | TRACK | at least ACQ_MIN words in ACQUIRE, and a good window with ACQ_THR |
+| ACQUIRE | ACQUIRE | ACQ_TIMEOUT words, lock not yet lost: restart |
+| ACQUIRE | FAIL | ACQ_TIMEOUT words after a loss of lock |
+| TRACK | LOCKED | a good window with LOCK_THR |
+| TRACK | ACQUIRE | TRK_TIMEOUT words, lock not yet lost: restart |
+| TRACK | FAIL | TRK_TIMEOUT words after a loss of lock |
+| LOCKED | CHECK | chk_en (the next word) |
+| LOCKED, CHECK | ACQUIRE | a window that is not good with LOSS_THR, the first time |
+| LOCKED, CHECK | FAIL | the same, the second time |
+
+A restart clears the ACQUIRE timer and the window and reloads the loop filter with
+INTEG_PRE one word later; the restarts are counted in SEQ_STATUS. After a loss of lock
+the loop keeps its integral. In CHECK, SYNC_TIMEOUT words without the checker in sync
+set sync_fail (SEQ_STATUS[5]); the state does not change. The loop filter holds
+INTEG_PRE through RESET and CAL, where its input is zero.
+
+**Settling window.** A window is 32 words in four quarters of 8. It restarts as ACQUIRE
+or TRACK is entered or restarted, and runs on through LOCKED and CHECK. Each quarter
+keeps the sum of the frequency integral I over its words and the count of signal
+transitions. As a quarter ends and four are held, the window is judged. It is good with
+threshold T when both hold:
+
+- the mean of I over each of the three earlier quarters lies within T of the mean over
+  the latest one (|S_k − S_latest| ≤ 8T, with S the quarter sums)
+- the four quarters hold at least MIN_TRANS transitions.
+
+I is in 2⁻²⁸ sample a slot whatever the gains, so the thresholds keep their meaning at the
+gear shift (1024 is 3.8 ppm). Windows are judged every 8 words, so the earliest lock
+comes max(ACQ_MIN, 32) + 32 words after ACQUIRE starts, 96 words (768 UI) at the reset
+values.
+
+**Signal transitions.** The sequencer counts them on the ADC levels, 16 a word in time
+order. A transition is a level of +3 or more (above the +50 mV threshold) after the last
+such level was −3 or less, or the reverse. The symbol decisions are not used, because
+on a silent line noise toggles the zero comparator, while the ±50 mV thresholds sit
+about 20σ of the analog noise away. A silent line therefore never leaves ACQUIRE and
+never locks. ACQUIRE restarts every ACQ_TIMEOUT words until the far end starts, and
+then locks as on a live line. MIN_TRANS resets to 16 because a PRBS31 generator started
+from all ones gives as few as 30 transitions in 256 bits over its first few thousand
+bits (at least 64 later, PRBS7 128).
+
+**Preset start (mode 1).** RESET → CHECK as the run starts, with tracking gains from word
+0. The NCO, the loop filter and trim take PHASE_PRE, INTEG_PRE, PARITY_PRE and TRIM_OVR,
+cal stays low, and nothing leaves CHECK (no loss watch, no time-out). The checker hunts
+the start-of-frame word.
+
+**Training (mode 2).** RESET → ACQUIRE on acquisition gains until NCO word TRAIN_WORDS,
+then TRACK on tracking gains, where it stays. No CAL (trim is the mid code or the
+override), no time-out, no lock. The harness (benches/rx/tb_rx.sv) exports presets in
+this mode.
+
+## Calibration (kea_cal.sv)
+
+With `cal` high every comparator sees zero, so it says 1 exactly when its threshold is
+below zero. A higher trim code raises the threshold, so a 1 asks for a higher code. CAL
+trims all 14 comparators at once. Comparator i of A is read from adc_a[i] and of B from
+adc_b[i], 8 decisions each a word through the capture.
+
+- All codes start at 8. Step s = 0…3 decides bit b = 3 − s: the code holds the bits
+  decided so far with bit b set. A step skips 4 words, then counts ceil(CAL_N / 8)
+  words of decisions. The majority is 1 when the ones exceed half the decisions (a tie
+  counts as 0). A 1 keeps bit b, and a 0 clears it.
+- After step 3, if any code is 0 or 15, a fifth block of the same length runs at the
+  codes found. A comparator at code 0 that still votes 0, or at code 15 that still votes
+  1, is out of trim range: its bit in CAL_FAIL is set and cal_fail goes high. The
+  others keep their codes and pass.
+- The search ends at the code c with threshold(c) < 0 ≤ threshold(c + 1), so the
+  residual lies between one step (about 5 mV) below zero and zero, noise aside.
+
+The 4 skipped words cover the pipeline from a trim change to the decisions. A trim set
+at a clk_word edge shows first in the word register that the second edge after it
+takes, since the one before holds samples from both sides of the change. That is 2
+words; the other 2 leave margin for the comparators and the T/H (and for `cal` itself at
+the start).
+
+At CAL_N = 256 the four steps take 144 words and the fifth block 36 more (1,440 UI in
+all). CAL_TIMEOUT must be at least 5 × (4 + ceil(CAL_N / 8)) + 2 words. Its reset value
+256 covers five blocks up to CAL_N = 376. At code 15 the fifth block repeats the last
+step's trial, because the search reaches 15 only through a 1 at 15. We keep it so that
+both end codes follow one rule.
 
 ## Checker (kea_prbs_chk.sv, kea_prbs.sv)
 
-- PRBS7 (x⁷ + x⁶ + 1): state s[6:0] = 1111111. For each bit, b = s[6] ^ s[5], b is
-  output, and s = {s[5:0], b}. The first PRBS bit is the b computed from the seed.
-  PRBS31 (x³¹ + x²⁸ + 1, seed all ones, b = s[30] ^ s[27]) is built but not tested.
-- With chk_en set, the framer hunts 8'hF0, sent MSB first (1,1,1,1,0,0,0,0), from the
-  first word of the run. The bit after the SOF is compared with the first PRBS bit.
-  Bits and errors are counted until CHECK_LEN bits (0 = no limit). The checker reads
-  the recovered symbols ahead of the elastic buffer, 7–9 a word.
-- **Rule (b), not built**: after normal training the checker will not rely on an SOF
-  the far end cannot time. Once locked it seeds itself from 7 (PRBS7) or 31 (PRBS31)
-  received bits, rejects an all-zero seed, and reseeds if errors persist. The SOF
-  stays for the preset start.
+- PRBS7 (x⁷ + x⁶ + 1): state s[6:0]. For each bit, b = s[6] ^ s[5], b is output, and
+  s = {s[5:0], b}. PRBS31 (x³¹ + x²⁸ + 1): b = s[30] ^ s[27], s = {s[29:0], b}. The
+  state holds the last bits, newest at bit 0. The checker reads the recovered symbols
+  ahead of the elastic buffer, 7–9 a word, and counts bits and errors until CHECK_LEN
+  bits (0 = no limit). It counts only with chk_en set.
+- **Start word (modes 1 and 2).** The framer hunts 8'hF0, sent MSB first
+  (1,1,1,1,0,0,0,0), from the first word of the run. The generator starts from all ones,
+  and the bit after the start word is compared with its first bit. The lane bench relies
+  on this: 127 PRBS7 bits after the start word.
+- **Seed from the data (mode 0).** The checker runs in CHECK and nowhere else. It shifts
+  the received bits into the state and takes it as a seed at the end of the first word
+  where it holds at least 7 (PRBS7) or 31 (PRBS31) bits that are not all zero. An
+  all-zero seed is rejected and collection goes on. The generator then predicts from
+  the seed, and the next 32 bits must all match (a failed check drops the seed) before
+  the checker is in sync. Only in sync are bits and errors counted. Errors persist when
+  a block of 64 or more compared bits (it ends at the first word end past 64) holds 8
+  errors or more. The checker then drops the seed and collects a new one. RESEEDS
+  counts the seeds dropped. The counters keep their values through a loss of lock, and
+  the checker seeds again when CHECK resumes.
 
 ## Elastic buffer (kea_ebuf.sv)
 
@@ -177,7 +294,8 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 
 - `verilator --lint-only -Wall --top-module kea_rx rtl/*.sv`: no warnings. The
   lint_off comments are in kea_nco.sv (bits of s_next that are zero by construction)
-  and kea_seq.sv (state and mode names kept for the full sequencer).
+  and kea_rx.sv (kea_ted's transition count, which the lock rules do not use).
+- `iverilog -g2012 rtl/*.sv` compiles.
 - `yosys -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx; stat"` (Yosys 0.69)
   finishes with 0 errors and 0 warnings: 55,377 generic cells, of which 3,054 are
   flip-flops (no liberty, no timing). Most of the area is the 17 interpolator slots
@@ -193,5 +311,6 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
   design target is ≤ 0.02 UI, and the specification row is ≤ 0.05 UI: **not met with
   margin**.
 - The detector gain depends on the signal amplitude, so the loop gains are per link.
-- CAL, time-outs, loss of lock, PRBS31 self-seeding and the logic's own bench come in
-  the next issue.
+- The sequencer's reset thresholds (ACQ_THR, LOCK_THR, LOSS_THR, ACQ_MIN) were chosen
+  on this loop, whose integral wanders by ±40 ppm in ACQUIRE. The lock time they give
+  is over the design target of 1,500 UI (below).
