@@ -21,8 +21,12 @@ channel frontend cmp th adc clkbuf ladder:
 rx-cases:
 	python3 tests/cases/run_cases.py
 
+# The link model at one corner: block measurements, then the model's cases around kea_rx.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # Not built yet: each stands in signoff/pending.
-cal model budget layout:
+cal budget layout:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

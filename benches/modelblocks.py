@@ -405,8 +405,9 @@ def line(key, values, fmt="%.6g"):
     return key + " " + " ".join(fmt % v for v in np.atleast_1d(values)) + "\n"
 
 
-def measure(workdir, corner, report=spicelib.figure):
-    """Block measurements at CORNER (spicelib.corner()) in WORKDIR; returns (parameter file, figures)."""
+def measure(workdir, corner, report=spicelib.figure, path=None):
+    """Block measurements at CORNER (spicelib.corner()) in WORKDIR; returns (parameter file, figures).
+    The parameter file goes to PATH, by default WORKDIR/model_params.txt."""
     vdd = corner["vdd"]
     d = workdir
     os.makedirs(d, exist_ok=True)
@@ -551,7 +552,8 @@ def measure(workdir, corner, report=spicelib.figure):
     fig("data_amplitude_input_mv", 1e3 * float(np.mean(np.abs(np.interp(ts, tw, yw)))))
 
     # PARAMETER FILE
-    path = os.path.join(d, "model_params.txt")
+    if path is None:
+        path = os.path.join(d, "model_params.txt")
     with open(path, "w") as fh:
         fh.write("# link model parameters at corner %s, written by benches/modelblocks.py\n" % corner["name"])
         fh.write("# interleave B's thresholds and cal offsets are A's: kea_lane wires B as A on the swapped phases\n")
@@ -574,7 +576,11 @@ def measure(workdir, corner, report=spicelib.figure):
 
 
 def main():
-    measure(spicelib.workdir(), spicelib.corner())
+    import argparse
+    ap = argparse.ArgumentParser(description="Block measurements for the link model at the corner signoff names.")
+    ap.add_argument("--out", help="parameter file to write (default: model_params.txt in the run folder)")
+    a = ap.parse_args()
+    measure(spicelib.workdir(), spicelib.corner(), path=os.path.abspath(a.out) if a.out else None)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""The `model` bench: block measurements at the corner (benches/modelblocks.py), then the real-number
+model around the unmodified kea_rx (model/run_model.sh) on that corner's parameter file."""
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import spicelib  # noqa: E402
+import modelblocks  # noqa: E402
+
+RUNNER = os.path.join(spicelib.ROOT, "model", "run_model.sh")
+# the lane's loop gains (benches/lane.py): the reset values suit a 120 mV link, and the ADC input here
+# swings about +-300 mV, which raises the detector gain
+GAINS = ["+kp_acq=4", "+ki_acq=3", "+kp_trk=7", "+ki_trk=10"]
+CASES = ["cal", "lock", "ber", "jitter", "export", "preset_landing", "mu_hold", "mu_sweep", "silent",
+         "prbs31_seed"]
+ROWS = ["cal_fail", "lock_ui_p100", "lock_ui_m100", "errors_p300", "bits_p300", "errors_m300", "bits_m300",
+        "jitter_ui_rms", "ber_log10"]
+LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def run_case(name, params, d, printed):
+    """One model case; its figures are printed once each, and a failed case is reported, not fatal here."""
+    clock = modelblocks.Clock()
+    p = subprocess.run(["bash", RUNNER, "+params=" + params, "+case=" + name] + GAINS,
+                       cwd=d, capture_output=True, text=True)
+    with open(os.path.join(d, "model_%s.log" % name), "w") as fh:
+        fh.write(p.stdout + p.stderr)
+    figs = {}
+    for line in p.stdout.splitlines():
+        m = LINE.match(line)
+        if not m:
+            continue
+        key, value = m.group(1), m.group(2)
+        try:
+            figs[key] = float(value)
+        except ValueError:
+            continue
+        if key.startswith("cpu_s_") or key in printed:
+            continue
+        print("%s = %s" % (key, value))
+        printed.add(key)
+    spicelib.figure("cpu_model_%s_s" % name, clock.lap(), "%.1f")
+    if p.returncode != 0:
+        print("# model case %s failed (exit %d): %s" % (name, p.returncode, (p.stderr.strip().splitlines()
+                                                                            or ["no message"])[-1]))
+        return None
+    return figs
+
+
+def main():
+    corner = spicelib.corner()
+    d = spicelib.workdir()
+    clock = modelblocks.Clock()
+
+    params, figs = modelblocks.measure(os.path.join(d, "blocks"), corner)
+    spicelib.figure("cpu_stage_blocks_s", clock.lap(), "%.1f")
+    printed = set(figs)
+
+    failed = []
+    for name in CASES:
+        if run_case(name, params, d, printed) is None:
+            failed.append(name)
+    spicelib.figure("cpu_stage_model_s", clock.lap(), "%.1f")
+    spicelib.figure("model_cases_failed", len(failed), "%d")
+
+    missing = [k for k in ROWS if k not in printed]
+    if failed or missing:
+        spicelib.fail("model cases failed: %s; figures missing: %s"
+                      % (", ".join(failed) or "none", ", ".join(missing) or "none"))
+
+
+if __name__ == "__main__":
+    main()
