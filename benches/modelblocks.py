@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
 """Block measurements for the link model at one corner, and the parameter file they make.
 
-measure(workdir, corner) runs the decks below at the corner signoff names and returns the path of
-the parameter file (model/README.md and the interface notes give its keys) and a dict of figures:
+measure(workdir, corner) runs the decks below at the corner signoff names and returns the path of the
+parameter file (keys in model/README.md) and a dict of the figures it printed:
 
-  chain    .ac of TX, pads, channel, kea_frontend and both interleaves' T/H (A tracking, B holding):
-           the channel's transfer to the pads, each CTLE stage's, and kea_th's track response
+  chain    .ac of TX, pads, channel, kea_frontend and both interleaves (A tracking, B holding): the channel
+           to the pads, each CTLE stage (fitted), and kea_th's track response
   noise    .noise of the same chain at kea_th's input
-  thr      seven copies of the lane's ADC (four kea_clkbuf, kea_ladder, A's kea_adc, B's kea_th),
-           each bisecting one of A's comparators through the T/H from DC inputs; the first run also
-           gives kea_clkbuf's insertion delay and the T/H's gain
-  cmp      kea_cmp alone at the held common mode: the trim curve (16 codes), and each ladder position
-           with cal low and high, to refer the cal offsets to kea_th's input
+  servo    the lane's ADC around A (four kea_clkbuf, kea_ladder, kea_adc, B's kea_th), one run a comparator
+           for comparators 0, 3 and 6: four decisions to let the held common mode build up, then six
+           steps of successive approximation on the comparator's own decisions
+  cmp      kea_cmp alone from ideal sources at that held common mode: all seven ladder positions with cal
+           low and high, and the sixteen trim codes; mapped onto kea_th's input by a line through the
+           three thresholds of the servo runs
 """
 import os
 import resource
@@ -44,7 +45,7 @@ TRIM8 = [0, 0, 0, 1]                 # code 8, LSB first
 REFS = ["refp%d" % i for i in range(7)] + ["refn%d" % i for i in range(7)]
 K_BOLTZMANN = 1.380649e-23
 C_SAMPLE = 300e-15                   # kea_th's Cs a side (kT/C term)
-CMP_NOISE_MV = 1.0                   # kea_cmp noise budget at its own input (architecture, kea_cmp)
+CMP_NOISE_MV = 1.0                   # kea_cmp noise budget at its own input (architecture, kea_cmp), not measured
 JITTER_PS = 1.0                      # stated bench jitter a phase
 
 
@@ -479,6 +480,7 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     gain, h0 = np.polyfit([r["x"][-1] for r in runs], held, 1)
     cm = float(np.mean([r["cm"][-1] for r in runs]))
     fig("th_gain", gain)
+    fig("th_gain_first", float(np.polyfit([r["x"][0] for r in runs], [r["held"][0] for r in runs], 1)[0]))
     fig("th_offset_mv", 1e3 * h0)
     fig("held_cm_first_v", float(np.mean([r["cm"][0] for r in runs])))
     fig("held_cm_v", cm)
@@ -528,7 +530,7 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
 
     # NOISE AT A DECISION
     ktc = np.sqrt(2 * K_BOLTZMANN * (corner["temp"] + 273.15) / C_SAMPLE)
-    cmp_in = CMP_NOISE_MV * 1e-3 / gain
+    cmp_in = CMP_NOISE_MV * 1e-3 * slope
     total = np.sqrt(fe ** 2 + ktc ** 2 + cmp_in ** 2)
     fig("ktc_noise_mv_rms", 1e3 * ktc)
     fig("cmp_noise_mv_rms", 1e3 * cmp_in)

@@ -134,3 +134,19 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   `pattern` as a string for every bit, and a faster version read it once through set_pattern, so a testbench that
   assigned `link.pattern` would have kept the old pattern. Fix: the far end compares `pattern` with the last
   pattern it resolved before each bit, and set_line0 keeps its one-argument form.
+
+## Model (block measurements, benches/modelblocks.py)
+- **Thresholds from the comparator alone, referred by the T/H gain**, came out at −119 … +119 mV at tt against
+  ±155 mV through the T/H. Cause: behind the floating hold node the signal pair weighs about 0.65 of what it
+  weighs from ideal sources, on top of the T/H's gain of 0.73. Fix: three thresholds (comparators 0, 3, 6) are
+  searched through the T/H, and a line through them maps the comparator-alone thresholds, cal offsets and trim
+  steps onto kea_th's input (residual 0.11 mV at tt).
+- **The first decision from the operating point** put comparators 0 and 6 beyond ±166 mV at tt. Cause: the held
+  common mode starts at 0.88 V and builds up to 0.95 V over about five samples, because the bottom plates'
+  common-mode switches restore only part of each sample's injection in the track phase. Fix: four decisions
+  at the ideal threshold before the search, then a successive approximation that the comparator's own latch
+  drives within the same run (one run a comparator instead of one run a step).
+- **Measures named like nodes**: a `meas` named q6 shadowed node q6, and the next `find v(q6)` failed. Fix: the
+  servo's measures carry an s_ prefix.
+- **Over the run-cost allowance**: the block measurements take about 3.3 CPU-minutes a corner at tt (servo runs
+  105 s, comparator-alone search 74 s), against the 2 of design review P4. Open.
