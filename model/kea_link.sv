@@ -380,7 +380,9 @@ module kea_link (
     function automatic logic [6:0] convert(input int side, input real t);
         logic [6:0] q;
         real v, nz;
-        v = cal ? 0.0 : wave(t) * 1000.0;
+        // the far end goes on sending while cal is high
+        v = wave(t) * 1000.0;
+        if (cal) v = 0.0;
         nz = noise_mv_rms * gauss();
         last_v_mv[side] = v;
         last_t_ps[side] = t;

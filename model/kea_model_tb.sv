@@ -60,7 +60,8 @@ module kea_model_tb;
     bit      running = 0;
     longint  word_n;                   // NCO words since the run started
     longint  acq_line = -1;            // line where ACQUIRE began
-    longint  trk_word = -1;            // first NCO word in TRACK
+    longint  trk_word = -1;            // NCO word of the latest entry into TRACK
+    logic [2:0] state_q;
     longint  lock_line = -1;           // line of the latest rise of locked
     bit      locked_q;
     bit      lock_good;                // no phase beyond 0.1 UI and no wrong symbol since that rise
@@ -164,7 +165,8 @@ module kea_model_tb;
                 word0_err = esum / real'(cnt);
                 word0_cnt = cnt;
             end
-            if (dut.state == S_TRACK && trk_word < 0) trk_word = word_n;
+            if (dut.state == S_TRACK && state_q != S_TRACK) trk_word = word_n;
+            state_q = dut.state;
             word_n++;
         end
     end
@@ -238,7 +240,7 @@ module kea_model_tb;
         repeat (4) @(posedge clk_word);
         w_s0.delete(); w_i.delete(); w_err.delete(); w_n.delete(); w_par.delete();
         q_n.delete(); q_err.delete(); q_t.delete(); q_cnt.delete();
-        word_n = 0; sym_word = 0; acq_line = -1; trk_word = -1; lock_line = -1; locked_q = 0; lock_good = 0;
+        word_n = 0; sym_word = 0; acq_line = -1; trk_word = -1; state_q = 3'd0; lock_line = -1; locked_q = 0; lock_good = 0;
         bad_symbols = 0; bad_phase = 0; stat_on = 0; ber_on = 0; aligned_seen = 0;
         st_syms = 0; st_errs = 0; st_bits_silent = 0; st_sum = 0; st_sum2 = 0; st_mu = 0; st_mu2 = 0;
         ber_n = 0; ber_sum = 0; ber_lmax = 0; word0_err = 0; word0_cnt = 0;
@@ -489,11 +491,26 @@ module kea_model_tb;
 
     task automatic case_cal();
         longint start_line;
+        logic [15:0] cs, cf, c0, c1, c2, c3;
+        logic [55:0] codes;
         start_run(M_NORMAL, 0.3 * link.ui_ps, 0.0, 0, 0, '0, 0, 0, 0);
         start_line = link.line;
         while (!(acq_line >= 0 || link.line - start_line >= bound_ui)) @(posedge clk_word);
-        $display("cal_done = %0d", acq_line >= 0);
+        rd(6'h25, cs);
+        rd(6'h26, cf);
+        rd(6'h30, c0);
+        rd(6'h31, c1);
+        rd(6'h32, c2);
+        rd(6'h33, c3);
+        codes = {c3[7:0], c2, c1, c0};
+        if (codes !== trim) $fatal(1, "kea_model_tb: CAL_CODE disagrees with the trim port");
+        $display("cal_done = %0d", cs[0]);
         $display("cal_fail = %0d", cal_fail);
+        $display("cal_timed_out = %0d", cs[2]);
+        $display("cal_end_code_block = %0d", cs[3]);
+        $display("cal_fail_index = %0d", cs[7:4]);
+        $display("cal_fail_mask = %0d", cf[13:0]);
+        $display("cal_ui = %.1f", ui_of_lines(acq_line - start_line, 0.0));
         for (int i = 0; i < 14; i++) $display("trim%0d = %0d", i, trim[4 * i +: 4]);
         for (int i = 0; i < 14; i++)
             $display("cal_residual%0d_mv = %.2f", i, link.cal_off_mv[i] + link.trim_mv[trim[4 * i +: 4]]);
