@@ -78,7 +78,8 @@ module kea_model_tb;
     longint  stat_from_word;
     bit      stat_on;
     longint  st_syms, st_errs, st_bits_silent;
-    real     st_sum, st_sum2, st_mu, st_mu2;
+    real     st_sum, st_sum2, st_mu, st_mu2;     // st_mu, st_mu2: sums of cos and sin of 2 pi mu
+    longint  st_mun;
     bit      ber_on;
     real     ber_lmax, ber_sum;
     longint  ber_n;
@@ -89,6 +90,19 @@ module kea_model_tb;
 
     function automatic real frac(input real x);
         return x - $floor(x);
+    endfunction
+
+    // circular mean and spread of the symbol slots' mu (mu wraps from 1 to 0); 0 and 1 when none was seen
+    function automatic real mu_mean();
+        if (st_mun == 0) return 0.0;
+        return frac($atan2(st_mu2, st_mu) / 6.283185307179586);
+    endfunction
+
+    function automatic real mu_spread();
+        real r;
+        if (st_mun == 0) return 1.0;
+        r = $sqrt(st_mu * st_mu + st_mu2 * st_mu2) / real'(st_mun);
+        return $sqrt(-2.0 * $ln(r > 1e-300 ? r : 1e-300)) / 6.283185307179586;
     endfunction
 
     // ln Q(x), Q the Gaussian tail, erfc after the Chebyshev fit of Numerical Recipes (relative error < 1.2e-7)
@@ -152,8 +166,9 @@ module kea_model_tb;
                 if (stat_on && word_n >= stat_from_word) begin
                     real mu;
                     mu = frac(pos);
-                    st_mu += mu;
-                    st_mu2 += mu * mu;
+                    st_mu += $cos(6.283185307179586 * mu);
+                    st_mu2 += $sin(6.283185307179586 * mu);
+                    st_mun++;
                 end
             end
             q_cnt.push_back(cnt);
@@ -242,7 +257,7 @@ module kea_model_tb;
         q_n.delete(); q_err.delete(); q_t.delete(); q_cnt.delete();
         word_n = 0; sym_word = 0; acq_line = -1; trk_word = -1; state_q = 3'd0; lock_line = -1; locked_q = 0; lock_good = 0;
         bad_symbols = 0; bad_phase = 0; stat_on = 0; ber_on = 0; aligned_seen = 0;
-        st_syms = 0; st_errs = 0; st_bits_silent = 0; st_sum = 0; st_sum2 = 0; st_mu = 0; st_mu2 = 0;
+        st_syms = 0; st_errs = 0; st_bits_silent = 0; st_sum = 0; st_sum2 = 0; st_mu = 0; st_mu2 = 0; st_mun = 0;
         ber_n = 0; ber_sum = 0; ber_lmax = 0; word0_err = 0; word0_cnt = 0;
         if (kp_acq >= 0) wr(6'h01, 16'((ki_acq << 8) | kp_acq));
         if (kp_trk >= 0) wr(6'h02, 16'((ki_trk << 8) | kp_trk));
@@ -406,8 +421,8 @@ module kea_model_tb;
             stat_from_word = sym_word;
             stat_on = 1;
             while (word_n < train_words + 1024) @(posedge clk_word);
-            mean = st_sum / real'(st_syms);
-            mu = st_mu / real'(st_syms);
+            mean = st_syms > 0 ? st_sum / real'(st_syms) : 1.0;
+            mu = mu_mean();
             $display("mu_sweep_%02d_mu = %.3f", i, mu);
             $display("mu_sweep_%02d_bias_ui = %.4f", i, mean);
             if (mean > bmax) bmax = mean;
@@ -430,8 +445,8 @@ module kea_model_tb;
         for (int i = 0; i < 16; i++) begin
             phi = link.eye_centre_ps - link.dclk_ps - 0.25 * link.ui_ps + real'(i) / 16.0 * link.ui_ps;
             lock_then(phi, 0.0, 1, 128, 1000, 0, ok);
-            if (!ok || st_syms == 0) continue;
-            mu = st_mu / real'(st_syms);
+            if (!ok || st_mun == 0) continue;
+            mu = mu_mean();
             if ((mu - 0.5) * (mu - 0.5) < best_d) begin
                 best_d = (mu - 0.5) * (mu - 0.5);
                 best_phi = phi;
@@ -439,10 +454,9 @@ module kea_model_tb;
         end
         lock_then(best_phi, 0.0, 1, 64, bits_arg + bits_arg / 50, 0, ok);
         checker_counts(e1, b1);
-        mu = st_mu / real'(st_syms);
         $display("mu_hold_locked = %0d", ok);
-        $display("mu_hold_mu_mean = %.3f", mu);
-        $display("mu_hold_mu_rms = %.3f", $sqrt(st_mu2 / real'(st_syms) - mu * mu));
+        $display("mu_hold_mu_mean = %.3f", mu_mean());
+        $display("mu_hold_mu_rms = %.3f", mu_spread());
         $display("mu_hold_errors = %0d", e1);
         $display("mu_hold_bits = %0d", b1);
         $display("mu_hold_truth_errors = %0d", st_errs);
