@@ -60,7 +60,8 @@ module kea_model_tb;
     bit      running = 0;
     longint  word_n;                   // NCO words since the run started
     longint  acq_line = -1;            // line where ACQUIRE began
-    longint  trk_word = -1;            // first NCO word in TRACK
+    longint  trk_word = -1;            // NCO word of the latest entry into TRACK
+    logic [2:0] state_q;
     longint  lock_line = -1;           // line of the latest rise of locked
     bit      locked_q;
     bit      lock_good;                // no phase beyond 0.1 UI and no wrong symbol since that rise
@@ -77,7 +78,8 @@ module kea_model_tb;
     longint  stat_from_word;
     bit      stat_on;
     longint  st_syms, st_errs, st_bits_silent;
-    real     st_sum, st_sum2, st_mu, st_mu2;
+    real     st_sum, st_sum2, st_mu, st_mu2;     // st_mu, st_mu2: sums of cos and sin of 2 pi mu
+    longint  st_mun;
     bit      ber_on;
     real     ber_lmax, ber_sum;
     longint  ber_n;
@@ -88,6 +90,19 @@ module kea_model_tb;
 
     function automatic real frac(input real x);
         return x - $floor(x);
+    endfunction
+
+    // circular mean and spread of the symbol slots' mu (mu wraps from 1 to 0); 0 and 1 when none was seen
+    function automatic real mu_mean();
+        if (st_mun == 0) return 0.0;
+        return frac($atan2(st_mu2, st_mu) / 6.283185307179586);
+    endfunction
+
+    function automatic real mu_spread();
+        real r;
+        if (st_mun == 0) return 1.0;
+        r = $sqrt(st_mu * st_mu + st_mu2 * st_mu2) / real'(st_mun);
+        return $sqrt(-2.0 * $ln(r > 1e-300 ? r : 1e-300)) / 6.283185307179586;
     endfunction
 
     // ln Q(x), Q the Gaussian tail, erfc after the Chebyshev fit of Numerical Recipes (relative error < 1.2e-7)
@@ -151,8 +166,9 @@ module kea_model_tb;
                 if (stat_on && word_n >= stat_from_word) begin
                     real mu;
                     mu = frac(pos);
-                    st_mu += mu;
-                    st_mu2 += mu * mu;
+                    st_mu += $cos(6.283185307179586 * mu);
+                    st_mu2 += $sin(6.283185307179586 * mu);
+                    st_mun++;
                 end
             end
             q_cnt.push_back(cnt);
@@ -164,7 +180,8 @@ module kea_model_tb;
                 word0_err = esum / real'(cnt);
                 word0_cnt = cnt;
             end
-            if (dut.state == S_TRACK && trk_word < 0) trk_word = word_n;
+            if (dut.state == S_TRACK && state_q != S_TRACK) trk_word = word_n;
+            state_q = dut.state;
             word_n++;
         end
     end
@@ -238,9 +255,9 @@ module kea_model_tb;
         repeat (4) @(posedge clk_word);
         w_s0.delete(); w_i.delete(); w_err.delete(); w_n.delete(); w_par.delete();
         q_n.delete(); q_err.delete(); q_t.delete(); q_cnt.delete();
-        word_n = 0; sym_word = 0; acq_line = -1; trk_word = -1; lock_line = -1; locked_q = 0; lock_good = 0;
+        word_n = 0; sym_word = 0; acq_line = -1; trk_word = -1; state_q = 3'd0; lock_line = -1; locked_q = 0; lock_good = 0;
         bad_symbols = 0; bad_phase = 0; stat_on = 0; ber_on = 0; aligned_seen = 0;
-        st_syms = 0; st_errs = 0; st_bits_silent = 0; st_sum = 0; st_sum2 = 0; st_mu = 0; st_mu2 = 0;
+        st_syms = 0; st_errs = 0; st_bits_silent = 0; st_sum = 0; st_sum2 = 0; st_mu = 0; st_mu2 = 0; st_mun = 0;
         ber_n = 0; ber_sum = 0; ber_lmax = 0; word0_err = 0; word0_cnt = 0;
         if (kp_acq >= 0) wr(6'h01, 16'((ki_acq << 8) | kp_acq));
         if (kp_trk >= 0) wr(6'h02, 16'((ki_trk << 8) | kp_trk));
@@ -265,6 +282,7 @@ module kea_model_tb;
         link.set_ppm(ppm);
         link.set_line0(phi, -7);
         #1 running = 1;
+        if (trace_fd != 0) $fwrite(trace_fd, "# start phi %.1f t_base %.1f line %0d\n", phi, link.t_base, link.line);
         wr(6'h00, 16'(1 | (mode << 1) | (int'(chk) << 3) | (int'(p31) << 4) | (precomp << 5)));
     endtask
 
@@ -403,8 +421,8 @@ module kea_model_tb;
             stat_from_word = sym_word;
             stat_on = 1;
             while (word_n < train_words + 1024) @(posedge clk_word);
-            mean = st_sum / real'(st_syms);
-            mu = st_mu / real'(st_syms);
+            mean = st_syms > 0 ? st_sum / real'(st_syms) : 1.0;
+            mu = mu_mean();
             $display("mu_sweep_%02d_mu = %.3f", i, mu);
             $display("mu_sweep_%02d_bias_ui = %.4f", i, mean);
             if (mean > bmax) bmax = mean;
@@ -418,19 +436,27 @@ module kea_model_tb;
 
     task automatic case_mu_hold();
         bit ok;
-        real phi, mu;
+        real phi, mu, best_phi, best_d;
         logic [31:0] e1, b1;
-        // the ideal symbol instant at mu = 0.5, then corrected by the lock point the loop shows
-        phi = link.eye_centre_ps - link.dclk_ps - 0.5 * link.ui_ps / 2.0;
-        lock_then(phi, 0.0, 1, 256, 2000, 0, ok);
-        mu = st_mu / real'(st_syms);
-        phi = phi + (mu - 0.5) * link.ui_ps / 2.0;
-        lock_then(phi, 0.0, 1, 64, bits_arg + bits_arg / 50, 0, ok);
+        // the loop may hold the slots at its own mu whatever phi0 is, so 16 phases are tried and the one whose
+        // slots sit nearest mu = 0.5 runs the bits
+        best_phi = 0.0;
+        best_d = 2.0;
+        for (int i = 0; i < 16; i++) begin
+            phi = link.eye_centre_ps - link.dclk_ps - 0.25 * link.ui_ps + real'(i) / 16.0 * link.ui_ps;
+            lock_then(phi, 0.0, 1, 128, 1000, 0, ok);
+            if (!ok || st_mun == 0) continue;
+            mu = mu_mean();
+            if ((mu - 0.5) * (mu - 0.5) < best_d) begin
+                best_d = (mu - 0.5) * (mu - 0.5);
+                best_phi = phi;
+            end
+        end
+        lock_then(best_phi, 0.0, 1, 64, bits_arg + bits_arg / 50, 0, ok);
         checker_counts(e1, b1);
-        mu = st_mu / real'(st_syms);
         $display("mu_hold_locked = %0d", ok);
-        $display("mu_hold_mu_mean = %.3f", mu);
-        $display("mu_hold_mu_rms = %.3f", $sqrt(st_mu2 / real'(st_syms) - mu * mu));
+        $display("mu_hold_mu_mean = %.3f", mu_mean());
+        $display("mu_hold_mu_rms = %.3f", mu_spread());
         $display("mu_hold_errors = %0d", e1);
         $display("mu_hold_bits = %0d", b1);
         $display("mu_hold_truth_errors = %0d", st_errs);
@@ -479,11 +505,26 @@ module kea_model_tb;
 
     task automatic case_cal();
         longint start_line;
+        logic [15:0] cs, cf, c0, c1, c2, c3;
+        logic [55:0] codes;
         start_run(M_NORMAL, 0.3 * link.ui_ps, 0.0, 0, 0, '0, 0, 0, 0);
         start_line = link.line;
         while (!(acq_line >= 0 || link.line - start_line >= bound_ui)) @(posedge clk_word);
-        $display("cal_done = %0d", acq_line >= 0);
+        rd(6'h25, cs);
+        rd(6'h26, cf);
+        rd(6'h30, c0);
+        rd(6'h31, c1);
+        rd(6'h32, c2);
+        rd(6'h33, c3);
+        codes = {c3[7:0], c2, c1, c0};
+        if (codes !== trim) $fatal(1, "kea_model_tb: CAL_CODE disagrees with the trim port");
+        $display("cal_done = %0d", cs[0]);
         $display("cal_fail = %0d", cal_fail);
+        $display("cal_timed_out = %0d", cs[2]);
+        $display("cal_end_code_block = %0d", cs[3]);
+        $display("cal_fail_index = %0d", cs[7:4]);
+        $display("cal_fail_mask = %0d", cf[13:0]);
+        $display("cal_ui = %.1f", ui_of_lines(acq_line - start_line, 0.0));
         for (int i = 0; i < 14; i++) $display("trim%0d = %0d", i, trim[4 * i +: 4]);
         for (int i = 0; i < 14; i++)
             $display("cal_residual%0d_mv = %.2f", i, link.cal_off_mv[i] + link.trim_mv[trim[4 * i +: 4]]);
