@@ -17,6 +17,7 @@ import spicelib  # noqa: E402
 
 OUT = os.path.join(spicelib.ROOT, "build", "lane_step")
 KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+STUDY_BITS = 230   # the lane's length when the study was run; codes are compared line by line
 CELLS = ["kea_term", "kea_bias", "kea_ctle", "kea_th", "kea_cmp", "kea_ladder", "kea_clkbuf"]
 
 # the corners of the locked limits, as signoff's model header states them
@@ -53,7 +54,8 @@ def run(args):
     c = spicelib.corner()
     spicelib.workdir()
     clock = lane.Stopwatch()
-    r = lane.transistor_run(d, c, [lane.TRIM_MID] * 14, clock, args.step, args.max, args.options)
+    r = lane.transistor_run(d, c, [lane.TRIM_MID] * 14, clock, args.step, args.max, args.options,
+                           STUDY_BITS)
     lane.print_transistor_figures(r)
     spicelib.figure("cpu_ngspice_s", clock.stages["ngspice"])
     res = {"name": args.name, "corner": args.corner, "step": args.step, "max": args.max, "options": args.options,
