@@ -30,8 +30,8 @@ CLK_ADC_NOMINAL = 250e-12   # bench clk180 to clk_adc
 
 # Transient step and tolerance of the transistor deck (doc/lane_step.md compares them with a reference run)
 TRAN_STEP = "10p"
-TRAN_MAX = "5p"
-LANE_OPTIONS = "method=gear reltol=1e-4"
+TRAN_MAX = "10p"
+LANE_OPTIONS = "method=gear reltol=1e-3"
 
 # Tracking gains the preset start runs with (kea_rx gain registers, shifts). The lane's ADC input swings about
 # +-300 mV, which raises the detector gain over the reset values' 120 mV link (doc/failures.md).
