@@ -343,7 +343,7 @@ def model_stage(d, c, clock):
     """Block measurements at the corner, then the model trains the RTL with the lane's own timing."""
     _, figs = clock.run("blocks", modelblocks.measure, os.path.join(d, "blocks"), c, report=None)
     _, t_a0 = line0_sample()
-    m = clock.run("model", tool, ["sh", MODEL, "+params=" + os.path.join(d, "blocks", "model_params.txt"),
+    m = clock.run("model", tool, ["bash", MODEL, "+params=" + os.path.join(d, "blocks", "model_params.txt"),
                                   "+case=export", "+ppm=%g" % PPM,
                                   "+t_tx0_ps=%.3f" % (gen_tx.tx("lane", LANE_BITS)["t0"] * 1e12),
                                   "+t_a0_ps=%.3f" % (t_a0 * 1e12)] + GAINS, d, "model_export")
