@@ -40,3 +40,7 @@ model-dev:
 	python3 tests/cases/gen_params.py --link peaked --out build/model/peaked.txt
 	model/run_model.sh +params=build/model/onepole.txt +out=build/model/lock_onepole
 	model/run_model.sh +params=build/model/peaked.txt +out=build/model/lock_peaked +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10
+
+# ---- Lane (benches/lane.py): the short tests of its own measurements
+lane-test:
+	python3 tests/test_lane.py
