@@ -349,7 +349,7 @@ def thr_servo(d, vdd, comparators):
 
 
 # ---------------------------------------------------------------- KEA_CMP ALONE: TRIM AND CAL
-CMP_BISECT = 8                       # 80 mV / 2^8 = 0.3 mV at the comparator's input
+CMP_BISECT = 8                       # 80 mV / 2^8 = 0.3 mV at the comparator's input (trim 0.4 mV)
 
 
 def cmp_deck(inst, ys, cm, vdd):
@@ -494,8 +494,8 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     inst, centre, span = [], [], []
     for c in range(16):
         inst.append(("t%d" % c, c, 0, ladder["refp3"], ladder["refn3"]))
-        centre.append(h0)
-        span.append(0.064)
+        centre.append(h0 + (c - 8) * 0.0075)
+        span.append(0.048)
     for i in range(7):
         inst.append(("p%d" % i, 8, 0, ladder["refp%d" % i], ladder["refn%d" % i]))
         centre.append(h0 + 0.6 * gain * targets[i])
