@@ -532,6 +532,9 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     ktc = np.sqrt(2 * K_BOLTZMANN * (corner["temp"] + 273.15) / C_SAMPLE)
     cmp_in = CMP_NOISE_MV * 1e-3 * slope
     total = np.sqrt(fe ** 2 + ktc ** 2 + cmp_in ** 2)
+    if report:
+        print("# noise at a decision: the front end's .noise through the T/H's track response, kT/C of Cs, and "
+              "kea_cmp's budget of %g mV rms at its own input (not measured) referred by the map" % CMP_NOISE_MV)
     fig("ktc_noise_mv_rms", 1e3 * ktc)
     fig("cmp_noise_mv_rms", 1e3 * cmp_in)
     fig("noise_mv_rms", 1e3 * total)
