@@ -148,5 +148,9 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   drives within the same run (one run a comparator instead of one run a step).
 - **Measures named like nodes**: a `meas` named q6 shadowed node q6, and the next `find v(q6)` failed. Fix: the
   servo's measures carry an s_ prefix.
-- **Over the run-cost allowance**: the block measurements take about 3.3 CPU-minutes a corner at tt (servo runs
-  105 s, comparator-alone search 74 s), against the 2 of design review P4. Open.
+- **Over the run-cost allowance**: the block measurements take 3.4 to 3.9 CPU-minutes a corner (model bench at
+  tt, ss and ff: servo runs 119 to 139 s, comparator-alone search 67 to 85 s), against the 2 of design review
+  P4. Open.
+- **A trim search too narrow for ff**: the comparator-alone search of code 0 ran into its ±64 mV window at ff,
+  because the trim step at the held common mode (0.99 V at ff) is about 8 mV at the comparator's input, not the
+  cmp bench's 5 mV at 0.70 V. Fix: each code's search is centred on a 7.5 mV step with ±48 mV around it.
