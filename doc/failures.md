@@ -154,3 +154,9 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **A trim search too narrow for ff**: the comparator-alone search of code 0 ran into its ±64 mV window at ff,
   because the trim step at the held common mode (0.99 V at ff) is about 8 mV at the comparator's input, not the
   cmp bench's 5 mV at 0.70 V. Fix: each code's search is centred on a 7.5 mV step with ±48 mV around it.
+- **Thresholds hang on the previous decision.** In the search the comparator's last decisions alternate, and at tt
+  comparators 0 and 6 sit at ±155.5 mV. With a sample at 0 mV before each search decision (the previous decision
+  inward, as on data) they sit at ±150.5 mV (one run of a variant of the search at tt, not part of the bench).
+  At ss comparator 3 decided 0, 0, 1, 0 at 0 mV in its first four samples and its threshold came out at +10.5 mV,
+  6.8 mV off the line through comparators 0 and 6 (review F1: the reset is incomplete at ss). Open: the
+  parameter file has one threshold a comparator, so the model carries no such memory.
