@@ -158,5 +158,5 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   comparators 0 and 6 sit at ±155.5 mV. With a sample at 0 mV before each search decision (the previous decision
   inward, as on data) they sit at ±150.5 mV (one run of a variant of the search at tt, not part of the bench).
   At ss comparator 3 decided 0, 0, 1, 0 at 0 mV in its first four samples and its threshold came out at +10.5 mV,
-  6.8 mV off the line through comparators 0 and 6 (review F1: the reset is incomplete at ss). Open: the
+  6.8 mV off the line fitted through comparators 0, 3 and 6 (review F1: the reset is incomplete at ss). Open: the
   parameter file has one threshold a comparator, so the model carries no such memory.
