@@ -181,3 +181,39 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 - Noise is white, one value a sample shared by its 7 comparators, and it is applied with cal high too. Jitter is
   white, one value a sample, with no correlated or periodic part.
 - pulse_v is read and kept for the record. The decisions use held_v.
+
+## Runs on the development links
+
+`make model-dev` writes the two development parameter files and runs every case on each. The one-pole link runs
+with the loop's reset gains, and the peaked link with the lane's gains (acquisition kp 4, ki 3, tracking kp 7,
+ki 10). Both use the registers' reset values for everything else, seed 1. The run below was made on this branch
+with the sequencer of branch seq (commit 021a55e) and the first-cut timing loop. The parameter files carry
+thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of jitter, and d_clk = 129 ps.
+
+| figure | one-pole (120 mV, τ = 0.5 UI) | peaked (±300 mV) | limit |
+|---|---|---|---|
+| cal_fail, codes | 0, 5 11 7 8 8 8 10 8 9 4 7 8 8 8 | 0, the same | cal_fail = 0 |
+| lock_ui_p100 (phases that did not lock and hold) | 20000 (16 of 32) | 20000 (32 of 32) | ≤ 3000 UI |
+| lock_ui_m100 | 20000 (13 of 32) | 20000 (15 of 32) | ≤ 3000 UI |
+| errors_p300 / bits_p300 | 18 / 1,020,157 | 0 / 1,020,486 | 0 / ≥ 10⁶ |
+| errors_m300 / bits_m300 | 0 / 1,020,483 | 0 / 1,020,482 | 0 / ≥ 10⁶ |
+| jitter_ui_rms (+100 ppm, 10⁵ UI) | 0.0477 | 0.0924 | ≤ 0.05 UI |
+| ber_log10 | −189.6 | −725.4 | ≤ −12 (stretch) |
+| preset_landing_ui (against the eye centre) | −0.061 | +0.137 | ≤ 0.05 UI (review R5) |
+| mu_hold: μ, errors / bits | 0.483, 0 / 1,020,480 | 0.558, 0 / 1,020,480 | error-free |
+| mu_bias_max_ui, mu_bias_pp_ui | 0.100, 0.142 | 0.220, 0.318 | (review F2) |
+| silent: locked while silent, locked after | 0, 1 (4,449 UI after the data) | 0, 1 (600 UI) | never, then lock |
+| prbs31_seed: errors / bits | 0 / 20,486 | 0 / 20,486 | |
+| CPU seconds, all cases | 9.0 | 18.7 | ≤ 180 |
+
+Every phase that failed the lock rule had locked, with no wrong symbol and no checker error; its symbol slots left
+the 0.1 UI band around the eye centre as μ moved (per-phase files from +out). This is the μ-dependent lock point of
+the first-cut loop (rtl/README.md, "Known limits"), larger on the peaked link, where the mu_sweep case shows the
+lock point pinned at one μ over a quarter of a UI of starting phase. The Verilator build adds about 50 CPU seconds
+once, shared by every run until a source changes.
+
+On the one-pole link with ideal thresholds and 10 mV of noise (the link of tests/cases/README.md), the mu_sweep
+case printed biases of +0.078, +0.002, +0.079 and −0.021 UI at phi0 = 0, 0.25, 0.5 and 0.75 UI, against the eye
+centre at the mean PRBS7 crossing (0.311 UI). Against the crossing of tests/cases/README.md (τ ln 2 = 0.347 UI) these
+are +0.041, −0.035, +0.042 and −0.058 UI, where run_cases.py printed +0.044, −0.043, +0.044 and −0.044 UI from
+code files and benches/rx/tb_rx.sv.
