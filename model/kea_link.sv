@@ -8,10 +8,11 @@ module kea_link (
     output logic [6:0]  adc_b      // changes on the falling edge, captured on the rising one
 );
     localparam int MAXP = 20000;        // pulse entries
-    localparam int HIST = 16384;        // far-end symbols kept (power of two)
+    localparam longint HIST = 16384;    // far-end symbols kept (power of two)
     localparam int P_LANE = 0, P_LANE_LONG = 1, P_PRBS7 = 2, P_PRBS31 = 3;
 
-    // PARAMETER FILE
+    // PARAMETER FILE (some only for testbenches and the record)
+    /* verilator lint_off UNUSEDSIGNAL */
     string corner;
     real   ui_ps, pulse_dt_ps, pulse_t0_ps;
     real   pulse_v [MAXP];
@@ -21,6 +22,7 @@ module kea_link (
     real   cal_off_mv [14];
     real   trim_mv [16];
     real   noise_mv_rms, jitter_ps_rms, dclk_ps, th_gain, th_bw_ghz;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     // CONTROL
     real    ppm = 0.0;                  // ADC clock offset, > 0 when the ADC clock is faster
@@ -37,7 +39,7 @@ module kea_link (
     real    ts_ps;                      // far-end time between samples: UI/2/(1 + ppm)
     real    t_base;                     // ideal time of sample k_base
     longint k_base;
-    longint line = -1;                  // clk_adc cycle: sample 2*line (A) and 2*line+1 (B)
+    longint line;                       // clk_adc cycle: sample 2*line (A) and 2*line+1 (B)
     longint n_gen;                      // far-end bits generated: 0 .. n_gen-1
     longint pat_index;                  // pattern bits sent
     logic [30:0] prbs_s;
@@ -47,8 +49,10 @@ module kea_link (
     real    spare;
     real    eye_centre_ps;              // ideal decision time after a bit's launch (mean crossing + UI/2)
     real    crossing_ps;                // mean zero crossing after a bit boundary, modulo UI
+    /* verilator lint_off UNUSEDSIGNAL */
     real    last_v_mv [2];              // noise-free held value of the latest A and B samples
     real    last_t_ps [2];
+    /* verilator lint_on UNUSEDSIGNAL */
 
     // PARAMETER FILE READER
     string  rd_key, rd_tok;
@@ -236,28 +240,28 @@ module kea_link (
     endfunction
 
     function automatic int pattern_bit();
-        int b;
+        logic   b;
         longint i;
         if (pattern != pat_name) set_pattern(pattern);
         i = pat_index;
         pat_index++;
         if (pat_id == P_PRBS31) begin
-            b = int'(prbs_s[30] ^ prbs_s[27]);
-            prbs_s = {prbs_s[29:0], 1'(b)};
-            return b;
+            b = prbs_s[30] ^ prbs_s[27];
+            prbs_s = {prbs_s[29:0], b};
+            return int'(b);
         end
         if (pat_id == P_PRBS7) begin
-            b = int'(prbs_s[6] ^ prbs_s[5]);
-            prbs_s = {24'd0, prbs_s[5:0], 1'(b)};
-            return b;
+            b = prbs_s[6] ^ prbs_s[5];
+            prbs_s = {24'd0, prbs_s[5:0], b};
+            return int'(b);
         end
         // lane, lane_long: preamble 1010..., start-of-frame 8'hF0 MSB first, PRBS7, idle 1010...
         if (i < 24) return (i % 2 == 0) ? 1 : 0;
         if (i < 32) return (i < 28) ? 1 : 0;
         if (pat_id == P_LANE_LONG || i < 32 + lane_prbs_bits) begin
-            b = int'(prbs_s[6] ^ prbs_s[5]);
-            prbs_s = {24'd0, prbs_s[5:0], 1'(b)};
-            return b;
+            b = prbs_s[6] ^ prbs_s[5];
+            prbs_s = {24'd0, prbs_s[5:0], b};
+            return int'(b);
         end
         return ((i - 32 - lane_prbs_bits) % 2 == 0) ? 1 : 0;
     endfunction
@@ -267,7 +271,7 @@ module kea_link (
         if (n < 0) return (silence_ui > 0 || silent) ? 0 : -1;
         if (n >= n_gen) $fatal(1, "kea_link: symbol %0d asked before it was sent", n);
         if (n < n_gen - HIST) $fatal(1, "kea_link: symbol %0d no longer kept", n);
-        return int'(hist[n % HIST]);
+        return int'(hist[14'(n % HIST)]);
     endfunction
 
     function automatic void send_until(input longint n);
@@ -275,7 +279,7 @@ module kea_link (
             byte a;
             if (n_gen < silence_ui || silent) a = 0;
             else a = (pattern_bit() != 0) ? 8'sd1 : -8'sd1;
-            hist[n_gen % HIST] = a;
+            hist[14'(n_gen % HIST)] = a;
             n_gen++;
         end
     endfunction
@@ -343,9 +347,9 @@ module kea_link (
         int    ipk;
         r = '1;
         for (int n = 0; n < 400; n++) begin
-            int b;
+            logic b;
             b = r[6] ^ r[5];
-            r = {r[5:0], 1'(b)};
+            r = {r[5:0], b};
             a[n] = b ? 1 : -1;
         end
         span = real'(nheld - 1) * pulse_dt_ps;
@@ -387,9 +391,9 @@ module kea_link (
         last_v_mv[side] = v;
         last_t_ps[side] = t;
         for (int i = 0; i < 7; i++) begin
-            int  c;
-            real th;
-            c = int'(trim[4 * (7 * side + i) +: 4]);
+            logic [3:0] c;
+            real        th;
+            c = trim[4 * (7 * side + i) +: 4];
             th = (cal ? cal_off_mv[7 * side + i] : thr_mv[7 * side + i]) + trim_mv[c];
             q[i] = (v + nz > th);
         end
@@ -421,12 +425,15 @@ module kea_link (
         set_line0(phi0_ps, 0);
     end
 
-    // A: sample 2*line, B: sample 2*line + 1
+    // A: sample 2*line, B: sample 2*line + 1. line is a blocking update, so a testbench reads the new line in the
+    // same time step.
+    /* verilator lint_off BLKSEQ */
     always @(posedge clk_adc) begin
         line = line + 1;
         adc_a <= convert(0, sample_instant(2 * line));
     end
 
+    /* verilator lint_on BLKSEQ */
     always @(negedge clk_adc)
         adc_b <= convert(1, sample_instant(2 * line + 1));
 endmodule
