@@ -134,3 +134,12 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   `pattern` as a string for every bit, and a faster version read it once through set_pattern, so a testbench that
   assigned `link.pattern` would have kept the old pattern. Fix: the far end compares `pattern` with the last
   pattern it resolved before each bit, and set_line0 keeps its one-argument form.
+- **mu_hold first moved phi0 once** by the difference between the μ the loop held and 0.5, and on the peaked
+  link the loop held the same μ (0.65) after the move. Cause: the lock point pins to one μ over a range of
+  starting phases (mu_sweep shows it). Fix: the case tries 16 phases and runs its bits on the one whose slots sit
+  nearest μ = 0.5.
+- **The first peaked development link** settled at ±200 mV with ±447 mV peaks, beyond the ADC's ±175 mV full
+  scale, so nearly every sample came out at an end code and the loop's lock point stayed fixed while phi0 moved
+  (bias ±0.25 UI). Fix to the test input: ±134 mV settled and ±300 mV peaks, like the lane.
+- **μ averaged near its wrap** (0.02 ± 0.11 printed for slots sitting near μ = 0) was meaningless. Fix: a circular
+  mean and spread.

@@ -212,6 +212,11 @@ the first-cut loop (rtl/README.md, "Known limits"), larger on the peaked link, w
 lock point pinned at one μ over a quarter of a UI of starting phase. The Verilator build adds about 50 CPU seconds
 once, shared by every run until a source changes.
 
+The cal case on the peaked link with one comparator moved out of the trim range
+(`gen_params.py --link peaked --bad 9 --bad-mv 50`) printed cal_fail = 1, cal_fail_index = 9, trim9 = 0 and
+cal_end_code_block = 1. With comparator 2 at −34 mV (`--bad 2 --bad-mv -34`), beyond the +32.2 mV the trim table
+reaches, it printed cal_fail = 1, cal_fail_index = 2, trim2 = 15, a residual of −1.8 mV.
+
 On the one-pole link with ideal thresholds and 10 mV of noise (the link of tests/cases/README.md), the mu_sweep
 case printed biases of +0.078, +0.002, +0.079 and −0.021 UI at phi0 = 0, 0.25, 0.5 and 0.75 UI, against the eye
 centre at the mean PRBS7 crossing (0.311 UI). Against the crossing of tests/cases/README.md (τ ln 2 = 0.347 UI) these
