@@ -324,7 +324,7 @@ module kea_model_tb;
         checker_counts(errs, bits);
         errs_out = longint'(errs);
         bits_out = longint'(bits);
-        if (locked_q && lock_good && acq_line >= 0 && lock_line >= 0 &&
+        if (locked_q && lock_good && acq_line >= 0 && lock_line >= 0 && errs == 0 && bits > 0 &&
             ui_of_lines(link.line - lock_line, ppm) >= real'(hold_ui))
             lock_ui = ui_of_lines(lock_line - acq_line, ppm);
     endtask
@@ -495,7 +495,8 @@ module kea_model_tb;
         logic [15:0] st;
         lock_then(0.45 * link.ui_ps, ppm_given ? ppm_arg : 100.0, 1, 64, 20000, 0, ok);
         checker_counts(e1, b1);
-        rd(6'h10, st);
+        rd(6'h34, st);
+        $display("prbs31_reseeds = %0d", st);
         $display("prbs31_locked = %0d", ok);
         $display("prbs31_errors = %0d", e1);
         $display("prbs31_bits = %0d", b1);

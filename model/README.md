@@ -150,11 +150,11 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | mu_hold | 0 ppm, PRBS31, phi0 set so that the symbol slots sit at μ = 0.5 | mu_hold_mu_mean, mu_hold_errors, mu_hold_bits |
 | mu_sweep | training mode, 0 ppm, PRBS7, 16 phases over one UI | mu_sweep_I_mu, mu_sweep_I_bias_ui, mu_bias_max_ui, mu_bias_pp_ui |
 | silent | normal mode, +100 ppm, silent far end for +silent_ui UI, then PRBS7 | silent_locked (during the silence), silent_then_locked, silent_lock_after_data_ui |
-| prbs31_seed | normal mode, +100 ppm, PRBS31 with no start word | prbs31_errors, prbs31_bits |
+| prbs31_seed | normal mode, +100 ppm, PRBS31 with no start word, 20,000 UI after lock | prbs31_errors, prbs31_bits, prbs31_reseeds |
 
 - **Lock** is counted from the first word in ACQUIRE to the rise of `locked`, in UI of the far end. It counts only
-  when, from that rise on for +hold_ui UI, every symbol slot stays within 0.1 UI of the eye centre and no symbol is
-  wrong. A phase with no such lock within +bound_ui UI prints −1, and then lock_ui is the bound, so the worst of 32
+  when, from that rise on for +hold_ui UI, every symbol slot stays within 0.1 UI of the eye centre, no symbol is
+  wrong, and kea_rx's checker has compared bits with no error. A phase with no such lock within +bound_ui UI prints −1, and then lock_ui is the bound, so the worst of 32
   fails rather than leaving the phase out.
 - **Jitter** is the rms of the symbol slots' phase error about its mean, over the symbols after the settling words;
   the mean, against the eye centre, is printed beside it.
