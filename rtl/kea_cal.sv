@@ -4,7 +4,7 @@ module kea_cal (
     input  logic        rst_n,
     input  logic        start,          // first word of CAL: codes to 8, results cleared
     input  logic        active,         // CAL state; low stops the search where it is
-    input  logic [15:0] decisions,      // N, decisions a comparator a step
+    input  logic [11:0] decisions,      // N, decisions a comparator a step
     input  logic [55:0] word_a,         // A comparator i of sample c at [7c+i]
     input  logic [55:0] word_b,
     output logic [55:0] code,           // comparator i of A at [4i+3:4i], B's i at [4(7+i)+3:4(7+i)]
@@ -21,35 +21,41 @@ module kea_cal (
     phase_t      phase;
     logic [2:0]  step_n;       // 0..3 search, 4 the end-code block
     logic [2:0]  settle;
-    logic [13:0] words;
-    logic [16:0] ones [14];
+    logic [9:0]  words;
+    logic signed [12:0] lead [14];   // ones minus zeros, halved
 
     // words a step: N rounded up to whole words, at least one
-    logic [13:0] block_words;
+    logic [9:0] block_words;
     always_comb begin
-        block_words = 14'((17'(decisions) + 17'd7) >> 3);
-        if (block_words == 14'd0) block_words = 14'd1;
+        block_words = 10'((13'(decisions) + 13'd7) >> 3);
+        if (block_words == 10'd0) block_words = 10'd1;
     end
 
-    // decisions of this word, per comparator
-    logic [3:0] word_ones [14];
+    // ones minus 4 in this word's 8 decisions, per comparator
+    logic signed [12:0] word_lead [14];
     always_comb
         for (int i = 0; i < 7; i++) begin
-            word_ones[i]     = 4'd0;
-            word_ones[7 + i] = 4'd0;
+            logic [3:0] ones_a, ones_b;
+            ones_a = 4'd0;
+            ones_b = 4'd0;
             for (int c = 0; c < 8; c++) begin
-                word_ones[i]     = word_ones[i]     + {3'd0, word_a[7*c + i]};
-                word_ones[7 + i] = word_ones[7 + i] + {3'd0, word_b[7*c + i]};
+                ones_a = ones_a + {3'd0, word_a[7*c + i]};
+                ones_b = ones_b + {3'd0, word_b[7*c + i]};
             end
+            word_lead[i]     = $signed(13'(ones_a)) - 13'sd4;
+            word_lead[7 + i] = $signed(13'(ones_b)) - 13'sd4;
         end
 
     // majority at the end of a block: 1 means the threshold is below zero
-    logic [13:0] vote;
-    logic        last_word;
+    logic signed [12:0] lead_next [14];
+    logic [13:0]        vote;
+    logic               last_word;
     always_comb begin
-        last_word = (words + 14'd1 >= block_words);
-        for (int i = 0; i < 14; i++)
-            vote[i] = (ones[i] + 17'(word_ones[i])) > {1'b0, words + 14'd1, 2'b00};
+        last_word = (words + 10'd1 >= block_words);
+        for (int i = 0; i < 14; i++) begin
+            lead_next[i] = lead[i] + word_lead[i];
+            vote[i]      = lead_next[i] > 13'sd0;
+        end
     end
 
     // comparators at an end code after the search
@@ -63,22 +69,22 @@ module kea_cal (
             phase  <= IDLE;
             step_n <= 3'd0;
             settle <= 3'd0;
-            words  <= 14'd0;
+            words  <= 10'd0;
             code   <= {14{4'd8}};
             done   <= 1'b0;
             fifth  <= 1'b0;
             fail   <= 14'd0;
-            for (int i = 0; i < 14; i++) ones[i] <= 17'd0;
+            for (int i = 0; i < 14; i++) lead[i] <= 13'sd0;
         end else if (start) begin
             phase  <= SETTLE;
             step_n <= 3'd0;
             settle <= 3'd0;
-            words  <= 14'd0;
+            words  <= 10'd0;
             code   <= {14{4'd8}};
             done   <= 1'b0;
             fifth  <= 1'b0;
             fail   <= 14'd0;
-            for (int i = 0; i < 14; i++) ones[i] <= 17'd0;
+            for (int i = 0; i < 14; i++) lead[i] <= 13'sd0;
         end else if (!active) begin
             phase <= IDLE;
         end else begin
@@ -87,14 +93,14 @@ module kea_cal (
                     settle <= settle + 3'd1;
                     if (settle == SETTLE_WORDS - 3'd1) begin
                         phase <= COUNT;
-                        words <= 14'd0;
-                        for (int i = 0; i < 14; i++) ones[i] <= 17'd0;
+                        words <= 10'd0;
+                        for (int i = 0; i < 14; i++) lead[i] <= 13'sd0;
                     end
                 end
 
                 COUNT: begin
-                    words <= words + 14'd1;
-                    for (int i = 0; i < 14; i++) ones[i] <= ones[i] + 17'(word_ones[i]);
+                    words <= words + 10'd1;
+                    for (int i = 0; i < 14; i++) lead[i] <= lead_next[i];
                     if (last_word) begin
                         settle <= 3'd0;
                         phase  <= SETTLE;

@@ -22,7 +22,7 @@ module kea_regs (
     output logic [55:0]        trim_ovr,
     output logic [15:0]        lock_thr,
     output logic [15:0]        min_trans,
-    output logic [15:0]        cal_n,
+    output logic [11:0]        cal_n,
     output logic [15:0]        cal_timeout,
     output logic [15:0]        acq_min,
     output logic [15:0]        acq_timeout,
@@ -86,7 +86,7 @@ module kea_regs (
             snap_word    <= 16'hFFFF;
             lock_thr     <= 16'd1024;
             min_trans    <= 16'd16;
-            cal_n        <= 16'd256;
+            cal_n        <= 12'd256;
             cal_timeout  <= 16'd256;
             acq_min      <= 16'd64;
             acq_timeout  <= 16'd512;
@@ -121,7 +121,7 @@ module kea_regs (
                 6'h0F: snap_word          <= reg_wdata;
                 6'h1B: lock_thr           <= reg_wdata;
                 6'h1C: min_trans          <= reg_wdata;
-                6'h1D: cal_n              <= reg_wdata;
+                6'h1D: cal_n              <= reg_wdata[11:0];
                 6'h1E: cal_timeout        <= reg_wdata;
                 6'h1F: acq_min            <= reg_wdata;
                 6'h20: acq_timeout        <= reg_wdata;
@@ -186,7 +186,7 @@ module kea_regs (
             6'h1A: reg_rdata = word[15:0];
             6'h1B: reg_rdata = lock_thr;
             6'h1C: reg_rdata = min_trans;
-            6'h1D: reg_rdata = cal_n;
+            6'h1D: reg_rdata = {4'd0, cal_n};
             6'h1E: reg_rdata = cal_timeout;
             6'h1F: reg_rdata = acq_min;
             6'h20: reg_rdata = acq_timeout;

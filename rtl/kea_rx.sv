@@ -23,7 +23,8 @@ module kea_rx (
     logic               run, chk_en, prbs31, trim_ovr_en, parity_pre;
     logic [1:0]         mode, precomp_k;
     logic [4:0]         kp_acq, ki_acq, kp_trk, ki_trk;
-    logic [15:0]        train_words, lock_thr, min_trans, cal_n, cal_timeout, acq_min;
+    logic [15:0]        train_words, lock_thr, min_trans, cal_timeout, acq_min;
+    logic [11:0]        cal_n;
     logic [15:0]        acq_timeout, acq_thr, trk_timeout, loss_thr, sync_timeout;
     logic [31:0]        check_len;
     logic [28:0]        phase_pre;

@@ -195,8 +195,8 @@ module kea_seq (
             if (next == S_LOCKED) first_acq <= 1'b0;
             if ((state == S_LOCKED || state == S_CHECK) && next == S_ACQUIRE) lost_once <= 1'b1;
 
-            // CHECK with no PRBS found in time
-            if (state == S_CHECK && normal && !chk_framed && step && st_words >= sync_timeout)
+            // no PRBS in sync by SYNC_TIMEOUT words into CHECK; later losses are reseeds
+            if (state == S_CHECK && normal && !chk_framed && step && st_words == sync_timeout)
                 sync_fail <= 1'b1;
         end
 

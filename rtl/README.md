@@ -114,7 +114,7 @@ values): every other register resets to a value that trains, calibrates and chec
 | 0x1A | WORD (ro) | NCO word count, low 16 bits |
 | 0x1B | LOCK_THR | TRACK → LOCKED: settling threshold, 2⁻²⁸ sample a slot (reset 1024) |
 | 0x1C | MIN_TRANS | fewest signal transitions in a 32-word window (reset 16) |
-| 0x1D | CAL_N | decisions a comparator a CAL step (reset 256) |
+| 0x1D | CAL_N | [11:0] decisions a comparator a CAL step (reset 256) |
 | 0x1E | CAL_TIMEOUT | words in CAL (reset 256) |
 | 0x1F | ACQ_MIN | fewest words in ACQUIRE (reset 64) |
 | 0x20 | ACQ_TIMEOUT | words in ACQUIRE (reset 512) |
@@ -173,8 +173,9 @@ returns it to RESET from any state.
 
 A restart clears the ACQUIRE timer and the window and reloads the loop filter with
 INTEG_PRE one word later; the restarts are counted in SEQ_STATUS. After a loss of lock
-the loop keeps its integral. In CHECK, SYNC_TIMEOUT words without the checker in sync
-set sync_fail (SEQ_STATUS[5]); the state does not change. The loop filter holds
+the loop keeps its integral. If the checker is not in sync SYNC_TIMEOUT words into CHECK,
+sync_fail (SEQ_STATUS[5]) is set and the state does not change. A later loss of sync
+shows in RESEEDS only. The loop filter holds
 INTEG_PRE through RESET and CAL, where its input is zero.
 
 **Settling window.** A window is 32 words in four quarters of 8. It restarts as ACQUIRE
