@@ -22,14 +22,6 @@ module kea_regs (
     output logic [55:0]        trim_ovr,
     output logic [15:0]        lock_thr,
     output logic [15:0]        min_trans,
-    output logic [11:0]        cal_n,
-    output logic [15:0]        cal_timeout,
-    output logic [15:0]        acq_min,
-    output logic [15:0]        acq_timeout,
-    output logic [15:0]        acq_thr,
-    output logic [15:0]        trk_timeout,
-    output logic [15:0]        loss_thr,
-    output logic [15:0]        sync_timeout,
     // status
     input  logic [2:0]         state,
     input  logic               sof_found,
@@ -46,6 +38,15 @@ module kea_regs (
     input  logic signed [23:0] integ,
     input  logic               par,
     input  logic               nco_step,
+    // sequencer, CAL and checker
+    output logic [11:0]        cal_n,
+    output logic [15:0]        cal_timeout,
+    output logic [15:0]        acq_min,
+    output logic [15:0]        acq_timeout,
+    output logic [15:0]        acq_thr,
+    output logic [15:0]        trk_timeout,
+    output logic [15:0]        loss_thr,
+    output logic [15:0]        sync_timeout,
     input  logic               cal_done,
     input  logic               cal_timed_out,
     input  logic               cal_fifth,
@@ -184,8 +185,6 @@ module kea_regs (
             6'h18: reg_rdata = {8'd0, snap_i[23:16]};
             6'h19: reg_rdata = {15'd0, snap_par};
             6'h1A: reg_rdata = word[15:0];
-            6'h1B: reg_rdata = lock_thr;
-            6'h1C: reg_rdata = min_trans;
             6'h1D: reg_rdata = {4'd0, cal_n};
             6'h1E: reg_rdata = cal_timeout;
             6'h1F: reg_rdata = acq_min;
@@ -203,6 +202,8 @@ module kea_regs (
             6'h33: reg_rdata = {8'd0, cal_code[55:48]};
             6'h34: reg_rdata = reseeds;
             6'h35: reg_rdata = lock_words;
+            6'h1B: reg_rdata = lock_thr;
+            6'h1C: reg_rdata = min_trans;
             default: reg_rdata = 16'd0;
         endcase
     end

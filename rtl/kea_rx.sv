@@ -23,9 +23,7 @@ module kea_rx (
     logic               run, chk_en, prbs31, trim_ovr_en, parity_pre;
     logic [1:0]         mode, precomp_k;
     logic [4:0]         kp_acq, ki_acq, kp_trk, ki_trk;
-    logic [15:0]        train_words, lock_thr, min_trans, cal_timeout, acq_min;
-    logic [11:0]        cal_n;
-    logic [15:0]        acq_timeout, acq_thr, trk_timeout, loss_thr, sync_timeout;
+    logic [15:0]        train_words, lock_thr, min_trans;
     logic [31:0]        check_len;
     logic [28:0]        phase_pre;
     logic signed [23:0] integ_pre;
@@ -50,11 +48,7 @@ module kea_rx (
     logic               y_par;
     logic               sym_valid;
     logic [8:0]         sym;
-    logic [3:0]         nsym;
-    // The lock rules count transitions on the samples instead (kea_seq).
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [3:0]         ntrans;
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [3:0]         nsym, ntrans;
     logic               v_valid;
     logic signed [28:0] v_sum;
     logic signed [23:0] integ, e;
@@ -65,14 +59,20 @@ module kea_rx (
     logic [31:0]        word;
     logic               sof_found, check_done, eb_overflow, eb_underflow;
     logic [31:0]        prbs_bits, prbs_errors;
-    logic [15:0]        reseeds, lock_words;
+
+    // sequencer, CAL and checker
+    logic [15:0]        cal_timeout, acq_min, acq_timeout, acq_thr, trk_timeout, loss_thr;
+    logic [15:0]        sync_timeout, reseeds, lock_words;
+    logic [11:0]        cal_n;
     logic [7:0]         acq_restarts;
     logic               cal_start, cal_active, cal_done, cal_fifth, cal_timed_out;
     logic [13:0]        cal_fail_mask;
     logic [55:0]        cal_code;
     logic               loop_reload, chk_selfseed, chk_active, chk_framed, lost_once, sync_fail;
 
-    wire load = !run;
+    // The loop holds its presets through CAL, where the input is zero, and the integral
+    // preset is loaded again as ACQUIRE restarts.
+    wire load = !run || cal_active || loop_reload;
     wire preset_mode = (mode == 2'd1);
     wire normal_mode = (mode == 2'd0) || (mode == 2'd3);
 
@@ -100,9 +100,8 @@ module kea_rx (
         .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y2, .nslots(y_n),
         .par(y_par), .sym_valid, .sym, .nsym, .ntrans, .v_valid, .v_sum);
 
-    // the loop holds its preset through CAL, where the input is zero
     kea_loopf u_lf (
-        .clk(clk_word), .rst_n(rst_word_n), .load(load || cal_active || loop_reload), .integ_pre, .in_valid(v_valid), .v_sum,
+        .clk(clk_word), .rst_n(rst_word_n), .load, .integ_pre, .in_valid(v_valid), .v_sum,
         .kp(trk_gains ? kp_trk : kp_acq), .ki(trk_gains ? ki_trk : ki_acq), .integ, .e);
 
     kea_seq u_seq (
@@ -140,6 +139,9 @@ module kea_rx (
         .chk_framed, .sync_fail, .acq_restarts, .lock_words, .reseeds,
         .cal_n, .cal_timeout, .acq_min, .acq_timeout, .acq_thr, .trk_timeout, .loss_thr,
         .sync_timeout);
+
+    // The lock rules count transitions on the samples, not kea_ted's decisions (kea_seq).
+    wire unused_ntrans = ^ntrans;
 
     // TRIM AND CAL
     // The training mode keeps the mid code, as the ideal-link cases assume.
