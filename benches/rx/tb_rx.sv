@@ -6,15 +6,16 @@
 // comments.  Line 0 is the first clk_adc cycle of word 0, the first word the logic
 // takes after its run bit is set; the harness checks that alignment on the DUT.
 //
+// Normal mode sets the trim override, so CAL is skipped: a code file cannot answer cal.
+// It takes +prbs31=0|1 and +REG=N for the sequencer registers acq_min, acq_thr, lock_thr,
+// loss_thr, min_trans, acq_timeout, trk_timeout, sync_timeout (reset values if absent).
+//
 // Plusargs: +codes=FILE (required)  +mode=preset|train|normal  +phase=N +integral=N
 //   +parity=N (decimal presets; phase in 2^-28 sample, integral in 2^-28 sample a
 //   slot)  +train_words=N (gear shift)  +check_len=N  +trace=FILE  +export=N (train:
 //   the word whose state is exported, default the last whole word)
 //   +kp_acq= +ki_acq= +kp_trk= +ki_trk= (gain shifts, default the reset values)
 //   +precomp=K  +chk=0|1  +fit_from=W (train: first word of the phase fit)
-//   +prbs31=0|1  +REG=N for the sequencer registers acq_min, acq_thr, lock_thr, loss_thr,
-//   min_trans, acq_timeout, trk_timeout, sync_timeout (reset values if absent)
-// Normal mode sets the trim override, so CAL is skipped: a code file cannot answer cal.
 `timescale 1ps / 1ps
 module tb;
     logic        clk_adc = 1'b0;
@@ -150,10 +151,11 @@ module tb;
     localparam longint ONE = 64'd1 << 28;
     initial begin
         string  codes, mode, trace;
-        longint phase, integral, parity, twords, clen, export_w, kpa, kia, kpt, kit, pk, chk, p31, ctrl;
+        longint phase, integral, parity, twords, clen, export_w, kpa, kia, kpt, kit, pk, chk;
         int     nwords, last_word;
         logic [15:0] st;
         logic [31:0] errs, bits;
+        longint p31, ctrl;
 
         if (!$value$plusargs("codes=%s", codes)) $fatal(1, "tb_rx: +codes=FILE is required");
         if (!$value$plusargs("mode=%s", mode)) mode = "preset";
@@ -170,10 +172,10 @@ module tb;
         if (!$value$plusargs("ki_trk=%d", kit))           kit = 7;
         if (!$value$plusargs("precomp=%d", pk))           pk = 1;
         if (!$value$plusargs("chk=%d", chk))              chk = 1;
-        if (!$value$plusargs("prbs31=%d", p31))           p31 = 0;
         if (!$value$plusargs("trace=%s", trace))          trace = "";
         if (phase < 0 || phase >= (longint'(1) << 29)) $fatal(1, "tb_rx: +phase out of range");
         if (integral < -8388607 || integral > 8388607) $fatal(1, "tb_rx: +integral out of range");
+        if (!$value$plusargs("prbs31=%d", p31))           p31 = 0;
         load_codes(codes);
         nwords    = nlines / 8;
         last_word = nwords - 2;          // the interpolator needs the word after
@@ -187,17 +189,6 @@ module tb;
         repeat (4) @(posedge clk_word);
 
         // registers
-        wr(6'h01, 16'((kia << 8) | kpa));
-        wr(6'h02, 16'((kit << 8) | kpt));
-        wr(6'h03, 16'(twords));
-        wr(6'h04, clen[15:0]);
-        wr(6'h05, clen[31:16]);
-        wr(6'h06, phase[15:0]);
-        wr(6'h07, phase[31:16]);
-        wr(6'h08, integral[15:0]);
-        wr(6'h09, integral[31:16]);
-        wr(6'h0A, 16'(parity));
-        wr(6'h0F, 16'(export_w));
         begin
             string names [8] = '{"acq_min", "acq_thr", "lock_thr", "loss_thr", "min_trans",
                                  "acq_timeout", "trk_timeout", "sync_timeout"};
@@ -211,6 +202,18 @@ module tb;
         if (mode == "preset")     ctrl |= 1 << 1;
         else if (mode == "train") ctrl |= 2 << 1;
         else                      ctrl |= 1 << 7;
+
+        wr(6'h01, 16'((kia << 8) | kpa));
+        wr(6'h02, 16'((kit << 8) | kpt));
+        wr(6'h03, 16'(twords));
+        wr(6'h04, clen[15:0]);
+        wr(6'h05, clen[31:16]);
+        wr(6'h06, phase[15:0]);
+        wr(6'h07, phase[31:16]);
+        wr(6'h08, integral[15:0]);
+        wr(6'h09, integral[31:16]);
+        wr(6'h0A, 16'(parity));
+        wr(6'h0F, 16'(export_w));
         // run: the CTRL write lands on the clk_word edge after the next falling one
         @(negedge clk_word);
         #1 c0 = cyc + 8;
