@@ -44,6 +44,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The wrong-parity preset case passed** on noise-free codes, because the one-pole eye is open for nearly a full UI.
   Fix to the case, not the design: seeded 10 mV noise; 16 of 20 such runs now fail as they should, 4 stay listed as
   misses in tests/cases/README.md.
+- **Lock lost on a PRBS31 start.** With MIN_TRANS at 64 the sequencer dropped lock about 100 words after locking on a
+  far end that had just started PRBS31, though the loop held. Cause: a PRBS31 generator started from all ones gives as
+  few as 30 transitions in 256 bits over its first few thousand bits, and 64 even later. Fix: MIN_TRANS resets to 16,
+  which a silent line still never reaches, because transitions are counted through the ±50 mV thresholds.
+- **Gear shift at the wrong frequency.** With ACQ_THR at 16384 (61 ppm) the first-cut loop left ACQUIRE in the middle
+  of a swing of its integral (233 ppm on a 100 ppm link) and then lost lock or made errors. Cause: in ACQUIRE the
+  integral swings by tens of thousands of units, and a loose threshold takes a flat moment of a swing for a settled
+  loop. Fix: ACQ_THR resets to 4096; the threshold has to be chosen again for each loop.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

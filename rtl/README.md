@@ -301,7 +301,24 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
   finishes with 0 errors and 0 warnings: 55,377 generic cells, of which 3,054 are
   flip-flops (no liberty, no timing). Most of the area is the 17 interpolator slots
   and the 17 detector products.
-- The harness cases are in tests/cases/README.md.
+- The harness cases are in tests/cases/README.md; run_cases.py prints the same table and
+  the same 4 listed misses on this sequencer as on the first cut.
+- Normal mode on the 20 ideal links of tests/cases/README.md (files written by
+  run_cases.py), CAL skipped by the harness, reset thresholds, PRBS7 seeded from the
+  data: `benches/rx/run_rx.sh +codes=build/rx/cases/p+100_ph0.000.txt +mode=normal
+  +check_len=15000`, one run a link. Every run locked, none lost lock, and each
+  checked 15,000 bits with no error and no reseed.
+
+| ppm | LOCK_WORDS at phase 0, 0.25, 0.5, 0.75 UI | ACQUIRE restarts |
+|---|---|---|
+| 0 | 168, 232, 248, 160 | 0 |
+| +100 | 120, 392, 256, 224 | 0 |
+| −100 | 104, 296, 232, 224 | 0 |
+| +300 | 416, 208, 697, 713 | 1 at phases 0.5 and 0.75 |
+| −300 | 480, 472, 192, 120 | 0 |
+
+A word is 8 UI (7.999 at +100 ppm), so the worst lock at ±100 ppm is 392 words, about
+3,140 UI: over the design target of 1,500 UI with this loop.
 
 ## Known limits of this cut
 
