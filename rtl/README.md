@@ -171,7 +171,8 @@ returns it to RESET from any state.
 | LOCKED, CHECK | ACQUIRE | a window that is not good with LOSS_THR, the first time |
 | LOCKED, CHECK | FAIL | the same, the second time |
 
-A restart clears the ACQUIRE timer and the window and reloads the loop filter with
+RESET waits only for run, and LOCKED only for chk_en. LOCKED and CHECK have no time-out,
+because the loss watch guards them. A restart clears the ACQUIRE timer and the window and reloads the loop filter with
 INTEG_PRE one word later; the restarts are counted in SEQ_STATUS. After a loss of lock
 the loop keeps its integral. If the checker is not in sync SYNC_TIMEOUT words into CHECK,
 sync_fail (SEQ_STATUS[5]) is set and the state does not change. A later loss of sync
