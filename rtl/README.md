@@ -114,7 +114,7 @@ values): every other register resets to a value that trains, calibrates and chec
 | 0x1A | WORD (ro) | NCO word count, low 16 bits |
 | 0x1B | LOCK_THR | TRACK → LOCKED: settling threshold, 2⁻²⁸ sample a slot (reset 1024) |
 | 0x1C | MIN_TRANS | fewest signal transitions in a 32-word window (reset 16) |
-| 0x1D | CAL_N | decisions a comparator a CAL step (reset 256) |
+| 0x1D | CAL_N | [11:0] decisions a comparator a CAL step (reset 256) |
 | 0x1E | CAL_TIMEOUT | words in CAL (reset 256) |
 | 0x1F | ACQ_MIN | fewest words in ACQUIRE (reset 64) |
 | 0x20 | ACQ_TIMEOUT | words in ACQUIRE (reset 512) |
@@ -171,10 +171,12 @@ returns it to RESET from any state.
 | LOCKED, CHECK | ACQUIRE | a window that is not good with LOSS_THR, the first time |
 | LOCKED, CHECK | FAIL | the same, the second time |
 
-A restart clears the ACQUIRE timer and the window and reloads the loop filter with
+RESET waits only for run, and LOCKED only for chk_en. LOCKED and CHECK have no time-out,
+because the loss watch guards them. A restart clears the ACQUIRE timer and the window and reloads the loop filter with
 INTEG_PRE one word later; the restarts are counted in SEQ_STATUS. After a loss of lock
-the loop keeps its integral. In CHECK, SYNC_TIMEOUT words without the checker in sync
-set sync_fail (SEQ_STATUS[5]); the state does not change. The loop filter holds
+the loop keeps its integral. If the checker is not in sync SYNC_TIMEOUT words into CHECK,
+sync_fail (SEQ_STATUS[5]) is set and the state does not change. A later loss of sync
+shows in RESEEDS only. The loop filter holds
 INTEG_PRE through RESET and CAL, where its input is zero.
 
 **Settling window.** A window is 32 words in four quarters of 8. It restarts as ACQUIRE
@@ -300,7 +302,24 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
   finishes with 0 errors and 0 warnings: 55,377 generic cells, of which 3,054 are
   flip-flops (no liberty, no timing). Most of the area is the 17 interpolator slots
   and the 17 detector products.
-- The harness cases are in tests/cases/README.md.
+- The harness cases are in tests/cases/README.md; run_cases.py prints the same table and
+  the same 4 listed misses on this sequencer as on the first cut.
+- Normal mode on the 20 ideal links of tests/cases/README.md (files written by
+  run_cases.py), CAL skipped by the harness, reset thresholds, PRBS7 seeded from the
+  data: `benches/rx/run_rx.sh +codes=build/rx/cases/p+100_ph0.000.txt +mode=normal
+  +check_len=15000`, one run a link. Every run locked, none lost lock, and each
+  checked 15,000 bits with no error and no reseed.
+
+| ppm | LOCK_WORDS at phase 0, 0.25, 0.5, 0.75 UI | ACQUIRE restarts |
+|---|---|---|
+| 0 | 168, 232, 248, 160 | 0 |
+| +100 | 120, 392, 256, 224 | 0 |
+| −100 | 104, 296, 232, 224 | 0 |
+| +300 | 416, 208, 697, 713 | 1 at phases 0.5 and 0.75 |
+| −300 | 480, 472, 192, 120 | 0 |
+
+A word is 8 UI (7.999 at +100 ppm), so the worst lock at ±100 ppm is 392 words, about
+3,140 UI: over the design target of 1,500 UI with this loop.
 
 ## Known limits of this cut
 
