@@ -655,7 +655,7 @@ module kea_model_tb;
         void'($value$plusargs("case=%s", case_name));
         if (!$value$plusargs("t_tx0_ps=%f", t_tx0)) t_tx0 = 1000.0;
         if (!$value$plusargs("t_a0_ps=%f", t_a0)) t_a0 = 3000.0;
-        if (!$value$plusargs("export_words=%d", ex_words)) ex_words = 3000;
+        if (!$value$plusargs("export_words=%d", ex_words)) ex_words = 8000;
         phi_lane = t_a0 - t_tx0;
         $display("corner = %s", link.corner);
         $display("eye_centre_ps = %.1f", link.eye_centre_ps);

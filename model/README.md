@@ -132,7 +132,7 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | +jitter_ui=N | 100000 | UI of the jitter case |
 | +silent_ui=N | 10000 | silent UI of the silent case |
 | +t_tx0_ps=X, +t_a0_ps=X | 1000, 3000 | export: launch of bit 0 in the lane deck's time, and the bench clk0_e falling edge whose sample is the lane's code line 0 (before d_clk); phi0 = t_a0 − t_tx0 |
-| +export_words=N | 3000 | export: the NCO word whose grid is exported (N of the fit) |
+| +export_words=N | 8000 | export: the NCO word whose grid is exported (N of the fit); 3,000 words left the fit short enough on the peaked link to miss word 0 by 0.27 UI |
 | +preset_phase=, +preset_integral=, +preset_parity=, +preset_trimI= | from an export run | preset_landing on given presets |
 | +out=PREFIX | none | lock: one file a sign, PREFIX_p100.txt, with each starting phase |
 | +trace=FILE | none | a line for every NCO word: state, s0, integral, parity, slots, phase error, locked |
@@ -187,27 +187,30 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 `make model-dev` writes the two development parameter files and runs every case on each. The one-pole link runs
 with the loop's reset gains, and the peaked link with the lane's gains (acquisition kp 4, ki 3, tracking kp 7,
 ki 10). Both use the registers' reset values for everything else, seed 1. The run below was made on this branch
-with the sequencer of branch seq (commit 021a55e) and the first-cut timing loop. The parameter files carry
+with the sequencer of branch seq (up to commit 230e6f6) and the first-cut timing loop. The parameter files carry
 thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of jitter, and d_clk = 129 ps.
 
 | figure | one-pole (120 mV, τ = 0.5 UI) | peaked (±300 mV) | limit |
 |---|---|---|---|
 | cal_fail, codes | 0, 5 11 7 8 8 8 10 8 9 4 7 8 8 8 | 0, the same | cal_fail = 0 |
 | lock_ui_p100 (phases that did not lock and hold) | 20000 (16 of 32) | 20000 (32 of 32) | ≤ 3000 UI |
-| lock_ui_m100 | 20000 (13 of 32) | 20000 (15 of 32) | ≤ 3000 UI |
+| lock_ui_m100 | 20000 (13 of 32) | 20000 (17 of 32) | ≤ 3000 UI |
 | errors_p300 / bits_p300 | 18 / 1,020,157 | 0 / 1,020,486 | 0 / ≥ 10⁶ |
 | errors_m300 / bits_m300 | 0 / 1,020,483 | 0 / 1,020,482 | 0 / ≥ 10⁶ |
-| jitter_ui_rms (+100 ppm, 10⁵ UI) | 0.0477 | 0.0924 | ≤ 0.05 UI |
+| jitter_ui_rms (+100 ppm, 10⁵ UI), phase mean | 0.0477, +0.009 | 0.0924, +0.059 | ≤ 0.05 UI |
 | ber_log10 | −189.6 | −725.4 | ≤ −12 (stretch) |
-| preset_landing_ui (against the eye centre) | −0.061 | +0.137 | ≤ 0.05 UI (review R5) |
+| preset_landing_ui (against the eye centre) | −0.017 | +0.094 | ≤ 0.05 UI (review R5) |
+| preset_landing_vs_train_ui | −0.019 | +0.027 | |
 | mu_hold: μ, errors / bits | 0.483, 0 / 1,020,480 | 0.558, 0 / 1,020,480 | error-free |
 | mu_bias_max_ui, mu_bias_pp_ui | 0.100, 0.142 | 0.220, 0.318 | (review F2) |
-| silent: locked while silent, locked after | 0, 1 (4,449 UI after the data) | 0, 1 (600 UI) | never, then lock |
+| silent: locked while silent, locked after | 0, 1 (3,937 UI after the data) | 0, 1 (664 UI) | never, then lock |
 | prbs31_seed: errors / bits | 0 / 20,486 | 0 / 20,486 | |
-| CPU seconds, all cases | 9.0 | 18.7 | ≤ 180 |
+| CPU seconds, all cases | 12.6 | 20.7 | ≤ 180 |
 
 Every phase that failed the lock rule had locked, with no wrong symbol and no checker error; its symbol slots left
-the 0.1 UI band around the eye centre as μ moved (per-phase files from +out). This is the μ-dependent lock point of
+the 0.1 UI band around the eye centre as μ moved (per-phase files from +out). On the peaked link the preset lands
+0.094 UI from the eye centre, mostly the loop's own offset there (+0.066 UI over the fit window), and 0.027 UI from
+the phase the loop held. This is the μ-dependent lock point of
 the first-cut loop (rtl/README.md, "Known limits"), larger on the peaked link, where the mu_sweep case shows the
 lock point pinned at one μ over a quarter of a UI of starting phase. The Verilator build adds about 50 CPU seconds
 once, shared by every run until a source changes.
