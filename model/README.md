@@ -126,6 +126,7 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | +precomp=K | 1 | precompensation k |
 | +train_words=N | 256 | ACQUIRE length in NCO words |
 | +lock_thr=N, +min_trans=N | the register reset values | lock rule |
+| +det_norm=N | the register reset value | detector gain normalisation, written to 0x28 (the timing loop's register) |
 | +bound_ui=N | 20000 | the longest wait for lock, in UI |
 | +hold_ui=N | 2000 | UI a lock must hold (phase within 0.1 UI, no wrong symbol) to count |
 | +bits=N | 1000000 | bits of the ber and mu_hold cases |
