@@ -226,3 +226,11 @@ case printed biases of +0.078, +0.002, +0.079 and −0.021 UI at phi0 = 0, 0.25,
 centre at the mean PRBS7 crossing (0.311 UI). Against the crossing of tests/cases/README.md (τ ln 2 = 0.347 UI) these
 are +0.041, −0.035, +0.042 and −0.058 UI, where run_cases.py printed +0.044, −0.043, +0.044 and −0.044 UI from
 code files and benches/rx/tb_rx.sv.
+
+![model on the peaked link](../doc/plots/model_peaked.png)
+
+The plot was made by `python3 model/plot_model.py --params build/model/peaked.txt --out doc/plots/model_peaked.png
+-- +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10` on the same commits. On the left, the symbol phase error of a
+normal-mode run at +100 ppm follows the μ cycle of the interleaved samples (one cycle every 625 words). On the
+right, the mu_sweep case: the lock point stays at μ ≈ 0.6 or 0.72 over several starting phases while its bias
+against the eye centre moves by 1/16 UI a step.
