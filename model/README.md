@@ -34,7 +34,10 @@ SystemVerilog. The logic around it, kea_rx, runs unmodified. The model follows t
 | adc_a[6:0] | out | A's thermometer, bit i from comparator i |
 | adc_b[6:0] | out | B's thermometer |
 
-## Plusargs
+## Plusargs of the link
+
+kea_model_tb's cases set the ppm, phi0 and the pattern themselves, so of these only +params, +seed and the
+overrides of noise and jitter reach them. The others serve other testbenches.
 
 | plusarg | default | meaning |
 |---|---|---|
@@ -123,8 +126,8 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | +seed=N | 1 | noise and jitter seed |
 | +ppm=X | the case's | ADC clock offset; lock and ber run both signs when it is not given |
 | +kp_acq=, +ki_acq=, +kp_trk=, +ki_trk= | the register reset values | loop gain shifts, each pair given together |
-| +precomp=K | 1 | precompensation k |
-| +train_words=N | 256 | ACQUIRE length in NCO words |
+| +precomp=K | 1 | CTRL[6:5], the precompensation k of the first-cut loop |
+| +train_words=N | 256 | ACQUIRE length in NCO words in training mode (mu_sweep) |
 | +lock_thr=N, +min_trans=N | the register reset values | lock rule |
 | +det_norm=N | the register reset value | detector gain normalisation, written to 0x28 (the timing loop's register) |
 | +bound_ui=N | 20000 | the longest wait for lock, in UI |
@@ -155,21 +158,21 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 
 - **Lock** is counted from the first word in ACQUIRE to the rise of `locked`, in UI of the far end. It counts only
   when, from that rise on for +hold_ui UI, every symbol slot stays within 0.1 UI of the eye centre, no symbol is
-  wrong, and kea_rx's checker has compared bits with no error. A phase with no such lock within +bound_ui UI prints −1, and then lock_ui is the bound, so the worst of 32
-  fails rather than leaving the phase out.
+  wrong, and kea_rx's checker has compared bits with no error. A phase with no such lock within +bound_ui UI prints
+  −1, and then lock_ui is the bound, so the worst of 32 fails rather than leaving the phase out.
 - **Jitter** is the rms of the symbol slots' phase error about its mean, over the symbols after the settling words;
   the mean, against the eye centre, is printed beside it.
 - **ber_log10** is log10 of the mean over those decisions of Q(a_n y(t)/σ), with y(t) the noise-free held value at
   the slot's time and σ² = noise² + (slope · jitter)², the slope of y at t. It leaves out the ADC's quantisation and
   the interpolator, and it is an estimate with the stated noise and jitter, not a count.
 - **Export** uses the rule of benches/rx/tb_rx.sv (rtl/README.md, "Preset export"): a least-squares fit of the
-  slot grid over the words from 64 after the first TRACK word to the export word, the phase at the first grid point
+  slot grid over the words from 64 after the latest entry into TRACK to the export word, the phase at the first grid point
   at or after sample 0 of word 0, the strobe parity carried back, and the integral from the fitted slope, with the
   integral's own sign. The trim codes are kea_rx's trim output at the export word.
 - **preset_landing_ui** is the mean phase error of word 0's symbol slots against the eye centre;
   preset_landing_vs_train_ui is the same minus the mean phase the loop held over the fit window.
-- **mu_hold** first runs 2,000 UI to find the μ at which the loop holds the symbol slots, moves phi0 by the
-  difference to 0.5, and runs again.
+- **mu_hold** runs 16 starting phases for 1,000 UI each after lock, because the loop may hold its slots at one μ
+  over a range of phases, and then runs the bits from the phase whose symbol slots sat nearest μ = 0.5.
 
 ## What the model leaves out
 
