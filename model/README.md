@@ -18,7 +18,9 @@ SystemVerilog. The logic around it, kea_rx, runs unmodified. The model follows t
   t_k.
 - j_k is Gaussian with σ = `jitter_ps_rms`, and n_k is Gaussian with σ = `noise_mv_rms`. Each sample draws one
   of each, in that order, and n_k is shared by the sample's 7 comparators. The numbers come from a xorshift64
-  generator with a Box–Muller transform written in the model, so Verilator and Icarus give the same samples.
+  generator with a Box–Muller transform written in the model, so Verilator and Icarus give the same samples (a
+  20-line run of kea_link alone printed the same codes, sample times and held values in Icarus 13.0 and Verilator
+  5.046).
 - Comparator i of A uses thr_mv[i] and trim[4i+3:4i], and B's comparator i uses thr_mv[7+i] and
   trim[4(7+i)+3:4(7+i)]. With `cal` high, y is 0 and cal_off_mv[i] takes the place of thr_mv[i].
 - A's code changes on the rising edge of clk_adc and is captured by kea_rx on the falling edge. B's code changes
