@@ -211,7 +211,7 @@ thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of j
 | mu_bias_max_ui, mu_bias_pp_ui | 0.100, 0.142 | 0.220, 0.318 | (review F2) |
 | silent: locked while silent, locked after | 0, 1 (3,937 UI after the data) | 0, 1 (664 UI) | never, then lock |
 | prbs31_seed: errors / bits | 0 / 20,486 | 0 / 20,486 | |
-| CPU seconds, all cases | 12.6 | 20.7 | ≤ 180 |
+| CPU seconds, all cases (two runs) | 12.6, 11.4 | 20.7, 23.6 | ≤ 180 |
 
 Every phase that failed the lock rule had locked, with no wrong symbol and no checker error; its symbol slots left
 the 0.1 UI band around the eye centre as μ moved (per-phase files from +out). On the peaked link the preset lands
