@@ -171,13 +171,14 @@ returns it to RESET from any state.
 | LOCKED, CHECK | ACQUIRE | a window that is not good with LOSS_THR, the first time |
 | LOCKED, CHECK | FAIL | the same, the second time |
 
-RESET waits only for run, and LOCKED only for chk_en. LOCKED and CHECK have no time-out,
-because the loss watch guards them. A restart clears the ACQUIRE timer and the window and reloads the loop filter with
-INTEG_PRE one word later; the restarts are counted in SEQ_STATUS. After a loss of lock
-the loop keeps its integral. If the checker is not in sync SYNC_TIMEOUT words into CHECK,
+RESET waits only for run, and LOCKED only for chk_en. LOCKED and CHECK have no
+time-out, because the loss watch guards them. A restart clears the ACQUIRE timer and
+the window, and one word later loads the NCO and the loop filter with their presets
+again. The restarts are counted in SEQ_STATUS. After a loss of lock the loop keeps its
+state. The NCO and the loop filter also hold their presets through RESET and CAL, where
+the input is zero. If the checker is not in sync SYNC_TIMEOUT words into CHECK,
 sync_fail (SEQ_STATUS[5]) is set and the state does not change. A later loss of sync
-shows in RESEEDS only. The loop filter holds
-INTEG_PRE through RESET and CAL, where its input is zero.
+shows in RESEEDS only.
 
 **Settling window.** A window is 32 words in four quarters of 8. It restarts as ACQUIRE
 or TRACK is entered or restarted, and runs on through LOCKED and CHECK. Each quarter
@@ -232,11 +233,11 @@ adc_b[i], 8 decisions each a word through the capture.
 - The search ends at the code c with threshold(c) < 0 ≤ threshold(c + 1), so the
   residual lies between one step (about 5 mV) below zero and zero, noise aside.
 
-The 4 skipped words cover the pipeline from a trim change to the decisions. A trim set
-at a clk_word edge shows first in the word register that the second edge after it
-takes, since the one before holds samples from both sides of the change. That is 2
-words; the other 2 leave margin for the comparators and the T/H (and for `cal` itself at
-the start).
+The 4 skipped words cover the pipeline from a trim change to the decisions. The words
+that CAL takes at the first two clk_word edges after the edge that changes the trim hold
+samples from before the change, or from both sides of it (A's word register loads
+between two clk_word edges). The third word is the first clean one, so the other 2 words
+are margin for the comparators, the T/H and `cal` itself at the start.
 
 At CAL_N = 256 the four steps take 144 words and the fifth block 36 more (1,440 UI in
 all). CAL_TIMEOUT must be at least 5 × (4 + ceil(CAL_N / 8)) + 2 words. Its reset value
@@ -261,8 +262,8 @@ both end codes follow one rule.
   all-zero seed is rejected and collection goes on. The generator then predicts from
   the seed, and the next 32 bits must all match (a failed check drops the seed) before
   the checker is in sync. Only in sync are bits and errors counted. Errors persist when
-  a block of 64 or more compared bits (it ends at the first word end past 64) holds 8
-  errors or more. The checker then drops the seed and collects a new one. RESEEDS
+  a block of 64 or more compared bits (it ends at the first word end at or past 64)
+  holds 8 errors or more. The checker then drops the seed and collects a new one. RESEEDS
   counts the seeds dropped. The counters keep their values through a loss of lock, and
   the checker seeds again when CHECK resumes.
 
