@@ -29,7 +29,7 @@ module kea_seq (
     output logic               cal_start,
     output logic               cal_active,
     output logic               cal_timed_out,
-    output logic               loop_reload,  // reload the integral preset
+    output logic               loop_reload,  // load the NCO and loop presets again
     output logic               chk_selfseed,
     output logic               chk_active,
     output logic               lost_once,    // lock was lost once
