@@ -241,7 +241,8 @@ are margin for the comparators, the T/H and `cal` itself at the start.
 
 At CAL_N = 256 the four steps take 144 words and the fifth block 36 more (1,440 UI in
 all). CAL_TIMEOUT must be at least 5 × (4 + ceil(CAL_N / 8)) + 2 words. Its reset value
-256 covers five blocks up to CAL_N = 376. At code 15 the fifth block repeats the last
+256 covers five blocks up to CAL_N = 376. A CAL that times out leaves each code where
+the search stood, and CAL_CODE shows them. At code 15 the fifth block repeats the last
 step's trial, because the search reaches 15 only through a 1 at 15. We keep it so that
 both end codes follow one rule.
 
