@@ -194,8 +194,8 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 with the loop's reset gains, and the peaked link with the lane's gains (acquisition kp 4, ki 3, tracking kp 7,
 ki 10). Both use the registers' reset values for everything else, seed 1. The run below was made on this branch
 with the sequencer of branch seq (commit 230e6f6, and the same figures again at 99b169f) and the first-cut timing
-loop. The parameter files carry
-thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of jitter, and d_clk = 129 ps.
+loop. The parameter files carry thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of
+jitter, and d_clk = 129 ps.
 
 | figure | one-pole (120 mV, τ = 0.5 UI) | peaked (±300 mV) | limit |
 |---|---|---|---|
