@@ -44,6 +44,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The wrong-parity preset case passed** on noise-free codes, because the one-pole eye is open for nearly a full UI.
   Fix to the case, not the design: seeded 10 mV noise; 16 of 20 such runs now fail as they should, 4 stay listed as
   misses in tests/cases/README.md.
+- **Lock lost on a PRBS31 start.** With MIN_TRANS at 64 the sequencer dropped lock about 100 words after locking on a
+  far end that had just started PRBS31, though the loop held. Cause: a PRBS31 generator started from all ones gives as
+  few as 30 transitions in 256 bits over its first few thousand bits, and 64 even later. Fix: MIN_TRANS resets to 16,
+  which a silent line still never reaches, because transitions are counted through the ±50 mV thresholds.
+- **Gear shift at the wrong frequency.** With ACQ_THR at 16384 (61 ppm) the first-cut loop left ACQUIRE in the middle
+  of a swing of its integral (233 ppm on a 100 ppm link) and then lost lock or made errors. Cause: in ACQUIRE the
+  integral swings by tens of thousands of units, and a loose threshold takes a flat moment of a swing for a settled
+  loop. Fix: ACQ_THR resets to 4096; the threshold has to be chosen again for each loop.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
@@ -134,6 +142,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   `pattern` as a string for every bit, and a faster version read it once through set_pattern, so a testbench that
   assigned `link.pattern` would have kept the old pattern. Fix: the far end compares `pattern` with the last
   pattern it resolved before each bit, and set_line0 keeps its one-argument form.
+- **mu_hold first moved phi0 once** by the difference between the μ the loop held and 0.5, and on the peaked
+  link the loop held the same μ (0.65) after the move. Cause: the lock point pins to one μ over a range of
+  starting phases (mu_sweep shows it). Fix: the case tries 16 phases and runs its bits on the one whose slots sit
+  nearest μ = 0.5.
+- **The first peaked development link** settled at ±200 mV with ±447 mV peaks, beyond the ADC's ±175 mV full
+  scale, so nearly every sample came out at an end code and the loop's lock point stayed fixed while phi0 moved
+  (bias ±0.25 UI). Fix to the test input: ±134 mV settled and ±300 mV peaks, like the lane.
+- **μ averaged near its wrap** (0.02 ± 0.11 printed for slots sitting near μ = 0) was meaningless. Fix: a circular
+  mean and spread.
 
 ## Model (block measurements, benches/modelblocks.py)
 - **Thresholds from the comparator alone, referred by the T/H gain**, came out at −119 … +119 mV at tt against
