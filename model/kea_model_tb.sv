@@ -27,7 +27,7 @@ module kea_model_tb;
     real    ppm_arg;
     bit     ppm_given;
     int     kp_acq = -1, ki_acq = -1, kp_trk = -1, ki_trk = -1, precomp = 1, train_words = 256;
-    int     lock_thr = -1, min_trans = -1;
+    int     lock_thr = -1, min_trans = -1, det_norm = -1;
     longint bound_ui = 20000, hold_ui = 2000, bits_arg = 1000000, jitter_ui = 100000, silence_arg = 10000;
     string  out_file;
     int     trace_fd = 0;
@@ -264,6 +264,7 @@ module kea_model_tb;
         wr(6'h03, 16'(train_words));
         if (lock_thr >= 0) wr(6'h1B, 16'(lock_thr));
         if (min_trans >= 0) wr(6'h1C, 16'(min_trans));
+        if (det_norm >= 0) wr(6'h28, 16'(det_norm));
         if (mode == M_PRESET) begin
             wr(6'h04, 16'd127);
             wr(6'h05, 16'd0);
@@ -324,7 +325,7 @@ module kea_model_tb;
         checker_counts(errs, bits);
         errs_out = longint'(errs);
         bits_out = longint'(bits);
-        if (locked_q && lock_good && acq_line >= 0 && lock_line >= 0 &&
+        if (locked_q && lock_good && acq_line >= 0 && lock_line >= 0 && errs == 0 && bits > 0 &&
             ui_of_lines(link.line - lock_line, ppm) >= real'(hold_ui))
             lock_ui = ui_of_lines(lock_line - acq_line, ppm);
     endtask
@@ -495,7 +496,8 @@ module kea_model_tb;
         logic [15:0] st;
         lock_then(0.45 * link.ui_ps, ppm_given ? ppm_arg : 100.0, 1, 64, 20000, 0, ok);
         checker_counts(e1, b1);
-        rd(6'h10, st);
+        rd(6'h34, st);
+        $display("prbs31_reseeds = %0d", st);
         $display("prbs31_locked = %0d", ok);
         $display("prbs31_errors = %0d", e1);
         $display("prbs31_bits = %0d", b1);
@@ -640,6 +642,7 @@ module kea_model_tb;
         if ($value$plusargs("train_words=%d", n)) train_words = int'(n);
         if ($value$plusargs("lock_thr=%d", n)) lock_thr = int'(n);
         if ($value$plusargs("min_trans=%d", n)) min_trans = int'(n);
+        if ($value$plusargs("det_norm=%d", n)) det_norm = int'(n);
         if ($value$plusargs("bound_ui=%d", n)) bound_ui = n;
         if ($value$plusargs("hold_ui=%d", n)) hold_ui = n;
         if ($value$plusargs("bits=%d", n)) bits_arg = n;
@@ -654,7 +657,7 @@ module kea_model_tb;
         void'($value$plusargs("case=%s", case_name));
         if (!$value$plusargs("t_tx0_ps=%f", t_tx0)) t_tx0 = 1000.0;
         if (!$value$plusargs("t_a0_ps=%f", t_a0)) t_a0 = 3000.0;
-        if (!$value$plusargs("export_words=%d", ex_words)) ex_words = 3000;
+        if (!$value$plusargs("export_words=%d", ex_words)) ex_words = 8000;
         phi_lane = t_a0 - t_tx0;
         $display("corner = %s", link.corner);
         $display("eye_centre_ps = %.1f", link.eye_centre_ps);

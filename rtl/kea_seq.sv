@@ -29,7 +29,7 @@ module kea_seq (
     output logic               cal_start,
     output logic               cal_active,
     output logic               cal_timed_out,
-    output logic               loop_reload,  // reload the integral preset
+    output logic               loop_reload,  // load the NCO and loop presets again
     output logic               chk_selfseed,
     output logic               chk_active,
     output logic               lost_once,    // lock was lost once
@@ -195,8 +195,8 @@ module kea_seq (
             if (next == S_LOCKED) first_acq <= 1'b0;
             if ((state == S_LOCKED || state == S_CHECK) && next == S_ACQUIRE) lost_once <= 1'b1;
 
-            // CHECK with no PRBS found in time
-            if (state == S_CHECK && normal && !chk_framed && step && st_words >= sync_timeout)
+            // no PRBS in sync by SYNC_TIMEOUT words into CHECK; later losses are reseeds
+            if (state == S_CHECK && normal && !chk_framed && step && st_words == sync_timeout)
                 sync_fail <= 1'b1;
         end
 

@@ -44,6 +44,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The wrong-parity preset case passed** on noise-free codes, because the one-pole eye is open for nearly a full UI.
   Fix to the case, not the design: seeded 10 mV noise; 16 of 20 such runs now fail as they should, 4 stay listed as
   misses in tests/cases/README.md.
+- **Lock lost on a PRBS31 start.** With MIN_TRANS at 64 the sequencer dropped lock about 100 words after locking on a
+  far end that had just started PRBS31, though the loop held. Cause: a PRBS31 generator started from all ones gives as
+  few as 30 transitions in 256 bits over its first few thousand bits, and 64 even later. Fix: MIN_TRANS resets to 16,
+  which a silent line still never reaches, because transitions are counted through the ±50 mV thresholds.
+- **Gear shift at the wrong frequency.** With ACQ_THR at 16384 (61 ppm) the first-cut loop left ACQUIRE in the middle
+  of a swing of its integral (233 ppm on a 100 ppm link) and then lost lock or made errors. Cause: in ACQUIRE the
+  integral swings by tens of thousands of units, and a loose threshold takes a flat moment of a swing for a settled
+  loop. Fix: ACQ_THR resets to 4096; the threshold has to be chosen again for each loop.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
@@ -134,6 +142,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   `pattern` as a string for every bit, and a faster version read it once through set_pattern, so a testbench that
   assigned `link.pattern` would have kept the old pattern. Fix: the far end compares `pattern` with the last
   pattern it resolved before each bit, and set_line0 keeps its one-argument form.
+- **mu_hold first moved phi0 once** by the difference between the μ the loop held and 0.5, and on the peaked
+  link the loop held the same μ (0.65) after the move. Cause: the lock point pins to one μ over a range of
+  starting phases (mu_sweep shows it). Fix: the case tries 16 phases and runs its bits on the one whose slots sit
+  nearest μ = 0.5.
+- **The first peaked development link** settled at ±200 mV with ±447 mV peaks, beyond the ADC's ±175 mV full
+  scale, so nearly every sample came out at an end code and the loop's lock point stayed fixed while phi0 moved
+  (bias ±0.25 UI). Fix to the test input: ±134 mV settled and ±300 mV peaks, like the lane.
+- **μ averaged near its wrap** (0.02 ± 0.11 printed for slots sitting near μ = 0) was meaningless. Fix: a circular
+  mean and spread.
 
 ## Model (block measurements, benches/modelblocks.py)
 - **Thresholds from the comparator alone, referred by the T/H gain**, came out at −119 … +119 mV at tt against
@@ -148,5 +165,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   drives within the same run (one run a comparator instead of one run a step).
 - **Measures named like nodes**: a `meas` named q6 shadowed node q6, and the next `find v(q6)` failed. Fix: the
   servo's measures carry an s_ prefix.
-- **Over the run-cost allowance**: the block measurements take about 3.3 CPU-minutes a corner at tt (servo runs
-  105 s, comparator-alone search 74 s), against the 2 of design review P4. Open.
+- **Over the run-cost allowance**: the block measurements take 3.4 to 3.9 CPU-minutes a corner (model bench at
+  tt, ss and ff: servo runs 119 to 139 s, comparator-alone search 67 to 85 s), against the 2 of design review
+  P4. Open.
+- **A trim search too narrow for ff**: the comparator-alone search of code 0 ran into its ±64 mV window at ff,
+  because the trim step at the held common mode (0.99 V at ff) is about 8 mV at the comparator's input, not the
+  cmp bench's 5 mV at 0.70 V. Fix: each code's search is centred on a 7.5 mV step with ±48 mV around it.
+- **Thresholds hang on the previous decision.** In the search the comparator's last decisions alternate, and at tt
+  comparators 0 and 6 sit at ±155.5 mV. With a sample at 0 mV before each search decision (the previous decision
+  inward, as on data) they sit at ±150.5 mV (one run of a variant of the search at tt, not part of the bench).
+  At ss comparator 3 decided 0, 0, 1, 0 at 0 mV in its first four samples and its threshold came out at +10.5 mV,
+  6.8 mV off the line fitted through comparators 0, 3 and 6 (review F1: the reset is incomplete at ss). Open: the
+  parameter file has one threshold a comparator, so the model carries no such memory.

@@ -18,7 +18,9 @@ SystemVerilog. The logic around it, kea_rx, runs unmodified. The model follows t
   t_k.
 - j_k is Gaussian with σ = `jitter_ps_rms`, and n_k is Gaussian with σ = `noise_mv_rms`. Each sample draws one
   of each, in that order, and n_k is shared by the sample's 7 comparators. The numbers come from a xorshift64
-  generator with a Box–Muller transform written in the model, so Verilator and Icarus give the same samples.
+  generator with a Box–Muller transform written in the model, so Verilator and Icarus give the same samples (a
+  20-line run of kea_link alone printed the same codes, sample times and held values in Icarus 13.0 and Verilator
+  5.046).
 - Comparator i of A uses thr_mv[i] and trim[4i+3:4i], and B's comparator i uses thr_mv[7+i] and
   trim[4(7+i)+3:4(7+i)]. With `cal` high, y is 0 and cal_off_mv[i] takes the place of thr_mv[i].
 - A's code changes on the rising edge of clk_adc and is captured by kea_rx on the falling edge. B's code changes
@@ -34,7 +36,10 @@ SystemVerilog. The logic around it, kea_rx, runs unmodified. The model follows t
 | adc_a[6:0] | out | A's thermometer, bit i from comparator i |
 | adc_b[6:0] | out | B's thermometer |
 
-## Plusargs
+## Plusargs of the link
+
+kea_model_tb's cases set the ppm, phi0 and the pattern themselves, so of these only +params, +seed and the
+overrides of noise and jitter reach them. The others serve other testbenches.
 
 | plusarg | default | meaning |
 |---|---|---|
@@ -123,16 +128,17 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | +seed=N | 1 | noise and jitter seed |
 | +ppm=X | the case's | ADC clock offset; lock and ber run both signs when it is not given |
 | +kp_acq=, +ki_acq=, +kp_trk=, +ki_trk= | the register reset values | loop gain shifts, each pair given together |
-| +precomp=K | 1 | precompensation k |
-| +train_words=N | 256 | ACQUIRE length in NCO words |
+| +precomp=K | 1 | CTRL[6:5], the precompensation k of the first-cut loop |
+| +train_words=N | 256 | ACQUIRE length in NCO words in training mode (mu_sweep) |
 | +lock_thr=N, +min_trans=N | the register reset values | lock rule |
+| +det_norm=N | the register reset value | detector gain normalisation, written to 0x28 (the timing loop's register) |
 | +bound_ui=N | 20000 | the longest wait for lock, in UI |
 | +hold_ui=N | 2000 | UI a lock must hold (phase within 0.1 UI, no wrong symbol) to count |
 | +bits=N | 1000000 | bits of the ber and mu_hold cases |
 | +jitter_ui=N | 100000 | UI of the jitter case |
 | +silent_ui=N | 10000 | silent UI of the silent case |
 | +t_tx0_ps=X, +t_a0_ps=X | 1000, 3000 | export: launch of bit 0 in the lane deck's time, and the bench clk0_e falling edge whose sample is the lane's code line 0 (before d_clk); phi0 = t_a0 − t_tx0 |
-| +export_words=N | 3000 | export: the NCO word whose grid is exported (N of the fit) |
+| +export_words=N | 8000 | export: the NCO word whose grid is exported (N of the fit); 3,000 words left the fit short enough on the peaked link to miss word 0 by 0.27 UI |
 | +preset_phase=, +preset_integral=, +preset_parity=, +preset_trimI= | from an export run | preset_landing on given presets |
 | +out=PREFIX | none | lock: one file a sign, PREFIX_p100.txt, with each starting phase |
 | +trace=FILE | none | a line for every NCO word: state, s0, integral, parity, slots, phase error, locked |
@@ -150,25 +156,25 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | mu_hold | 0 ppm, PRBS31, phi0 set so that the symbol slots sit at μ = 0.5 | mu_hold_mu_mean, mu_hold_errors, mu_hold_bits |
 | mu_sweep | training mode, 0 ppm, PRBS7, 16 phases over one UI | mu_sweep_I_mu, mu_sweep_I_bias_ui, mu_bias_max_ui, mu_bias_pp_ui |
 | silent | normal mode, +100 ppm, silent far end for +silent_ui UI, then PRBS7 | silent_locked (during the silence), silent_then_locked, silent_lock_after_data_ui |
-| prbs31_seed | normal mode, +100 ppm, PRBS31 with no start word | prbs31_errors, prbs31_bits |
+| prbs31_seed | normal mode, +100 ppm, PRBS31 with no start word, 20,000 UI after lock | prbs31_errors, prbs31_bits, prbs31_reseeds |
 
 - **Lock** is counted from the first word in ACQUIRE to the rise of `locked`, in UI of the far end. It counts only
-  when, from that rise on for +hold_ui UI, every symbol slot stays within 0.1 UI of the eye centre and no symbol is
-  wrong. A phase with no such lock within +bound_ui UI prints −1, and then lock_ui is the bound, so the worst of 32
-  fails rather than leaving the phase out.
+  when, from that rise on for +hold_ui UI, every symbol slot stays within 0.1 UI of the eye centre, no symbol is
+  wrong, and kea_rx's checker has compared bits with no error. A phase with no such lock within +bound_ui UI prints
+  −1, and then lock_ui is the bound, so the worst of 32 fails rather than leaving the phase out.
 - **Jitter** is the rms of the symbol slots' phase error about its mean, over the symbols after the settling words;
   the mean, against the eye centre, is printed beside it.
 - **ber_log10** is log10 of the mean over those decisions of Q(a_n y(t)/σ), with y(t) the noise-free held value at
   the slot's time and σ² = noise² + (slope · jitter)², the slope of y at t. It leaves out the ADC's quantisation and
   the interpolator, and it is an estimate with the stated noise and jitter, not a count.
 - **Export** uses the rule of benches/rx/tb_rx.sv (rtl/README.md, "Preset export"): a least-squares fit of the
-  slot grid over the words from 64 after the first TRACK word to the export word, the phase at the first grid point
+  slot grid over the words from 64 after the latest entry into TRACK to the export word, the phase at the first grid point
   at or after sample 0 of word 0, the strobe parity carried back, and the integral from the fitted slope, with the
   integral's own sign. The trim codes are kea_rx's trim output at the export word.
 - **preset_landing_ui** is the mean phase error of word 0's symbol slots against the eye centre;
   preset_landing_vs_train_ui is the same minus the mean phase the loop held over the fit window.
-- **mu_hold** first runs 2,000 UI to find the μ at which the loop holds the symbol slots, moves phi0 by the
-  difference to 0.5, and runs again.
+- **mu_hold** runs 16 starting phases for 1,000 UI each after lock, because the loop may hold its slots at one μ
+  over a range of phases, and then runs the bits from the phase whose symbol slots sat nearest μ = 0.5.
 
 ## What the model leaves out
 
@@ -181,3 +187,56 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 - Noise is white, one value a sample shared by its 7 comparators, and it is applied with cal high too. Jitter is
   white, one value a sample, with no correlated or periodic part.
 - pulse_v is read and kept for the record. The decisions use held_v.
+
+## Runs on the development links
+
+`make model-dev` writes the two development parameter files and runs every case on each. The one-pole link runs
+with the loop's reset gains, and the peaked link with the lane's gains (acquisition kp 4, ki 3, tracking kp 7,
+ki 10). Both use the registers' reset values for everything else, seed 1. The run below was made on this branch
+with the sequencer of branch seq (commit 230e6f6, and the same figures again at 99b169f) and the first-cut timing
+loop. The parameter files carry thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of
+jitter, and d_clk = 129 ps.
+
+| figure | one-pole (120 mV, τ = 0.5 UI) | peaked (±300 mV) | limit |
+|---|---|---|---|
+| cal_fail, codes | 0, 5 11 7 8 8 8 10 8 9 4 7 8 8 8 | 0, the same | cal_fail = 0 |
+| lock_ui_p100 (phases that did not lock and hold) | 20000 (16 of 32) | 20000 (32 of 32) | ≤ 3000 UI |
+| lock_ui_m100 | 20000 (13 of 32) | 20000 (17 of 32) | ≤ 3000 UI |
+| errors_p300 / bits_p300 | 18 / 1,020,157 | 0 / 1,020,486 | 0 / ≥ 10⁶ |
+| errors_m300 / bits_m300 | 0 / 1,020,483 | 0 / 1,020,482 | 0 / ≥ 10⁶ |
+| jitter_ui_rms (+100 ppm, 10⁵ UI), phase mean | 0.0477, +0.009 | 0.0924, +0.059 | ≤ 0.05 UI |
+| ber_log10 | −189.6 | −725.4 | ≤ −12 (stretch) |
+| preset_landing_ui (against the eye centre) | −0.017 | +0.094 | ≤ 0.05 UI (review R5) |
+| preset_landing_vs_train_ui | −0.019 | +0.027 | |
+| mu_hold: μ, errors / bits | 0.483, 0 / 1,020,480 | 0.558, 0 / 1,020,480 | error-free |
+| mu_bias_max_ui, mu_bias_pp_ui | 0.100, 0.142 | 0.220, 0.318 | (review F2) |
+| silent: locked while silent, locked after | 0, 1 (3,937 UI after the data) | 0, 1 (664 UI) | never, then lock |
+| prbs31_seed: errors / bits | 0 / 20,486 | 0 / 20,486 | |
+| CPU seconds, all cases (two runs) | 12.6, 11.4 | 20.7, 23.6 | ≤ 180 |
+
+Every phase that failed the lock rule had locked, with no wrong symbol and no checker error; its symbol slots left
+the 0.1 UI band around the eye centre as μ moved (per-phase files from +out). On the peaked link the preset lands
+0.094 UI from the eye centre, mostly the loop's own offset there (+0.066 UI over the fit window), and 0.027 UI from
+the phase the loop held. This is the μ-dependent lock point of
+the first-cut loop (rtl/README.md, "Known limits"), larger on the peaked link, where the mu_sweep case shows the
+lock point pinned at one μ over a quarter of a UI of starting phase. The Verilator build adds about 50 CPU seconds
+once, shared by every run until a source changes.
+
+The cal case on the peaked link with one comparator moved out of the trim range
+(`gen_params.py --link peaked --bad 9 --bad-mv 50`) printed cal_fail = 1, cal_fail_index = 9, trim9 = 0 and
+cal_end_code_block = 1. With comparator 2 at −34 mV (`--bad 2 --bad-mv -34`), beyond the +32.2 mV the trim table
+reaches, it printed cal_fail = 1, cal_fail_index = 2, trim2 = 15, a residual of −1.8 mV.
+
+On the one-pole link with ideal thresholds and 10 mV of noise (the link of tests/cases/README.md), the mu_sweep
+case printed biases of +0.078, +0.002, +0.079 and −0.021 UI at phi0 = 0, 0.25, 0.5 and 0.75 UI, against the eye
+centre at the mean PRBS7 crossing (0.311 UI). Against the crossing of tests/cases/README.md (τ ln 2 = 0.347 UI) these
+are +0.041, −0.035, +0.042 and −0.058 UI, where run_cases.py printed +0.044, −0.043, +0.044 and −0.044 UI from
+code files and benches/rx/tb_rx.sv.
+
+![model on the peaked link](../doc/plots/model_peaked.png)
+
+The plot was made by `python3 model/plot_model.py --params build/model/peaked.txt --out doc/plots/model_peaked.png
+-- +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10` on the same commits. On the left, the symbol phase error of a
+normal-mode run at +100 ppm follows the μ cycle of the interleaved samples (one cycle every 625 words). On the
+right, the mu_sweep case: the lock point stays at μ ≈ 0.6 or 0.72 over several starting phases while its bias
+against the eye centre moves by 1/16 UI a step.
