@@ -117,6 +117,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   Fix: the lane bench writes acquisition 4/3 and tracking 7/10 into the gain registers; the training integral then came
   to 92.6 ppm against the +100 ppm of the bench clocks and the behavioural lane checked 127 bits with no error. The
   gains' dependence on amplitude is open for the model and the full sequencer.
+- **The codes at ss moved with the simulator step.** A 10 ps maximum step at reltol 1e-3 changed 5 of 227 code lines
+  at ss against a 5 ps step at reltol 1e-4, each in one comparator near its threshold, while at tt every setting gave
+  the codes of a 2 ps, reltol 1e-5 reference. Cause: at ss those comparators settle within the 7–25 ps capture margin,
+  so picoseconds of integration error decide what clk_adc captures. Fix: none in the step (doc/lane_step.md); the
+  faster comparator of signoff/pending (cmp_decision) is the fix.
+- **Every data sample at tt is an end code** (end_code_share 1.000 at tt, 0.827 at ss, lane bench). Cause: the
+  CTLE cascade over-equalises, and the ADC input swings beyond the 400 mVppd full scale (design review F7). Fix: open
+  in the front end. The 127 bits still pass.
 
 ## kea_ladder and the ADC's thresholds (second review, C1)
 - **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the
