@@ -69,7 +69,8 @@ not a finer step. The eye, its width, the energy and the end-code share at ss ag
 We chose a 10 ps maximum step and reltol 1e-3, both in the lane deck's own `.tran` and `.options` lines. With it
 the transistor run took 762 CPU-s at tt and 883 CPU-s at ss for 230 bits on the loaded machine.
 
-The pattern was also shortened from 230 to 190 bits. The last PRBS7 bit reaches kea_th 11.5 ns after its launch,
-and a preset start on an ideal-link file passes with 160 code lines and gives an error with 150. The bench now fails unless at least 16 code lines follow the last PRBS7 bit at kea_th,
-and 190 bits leave about 19. The final bench's CPU seconds a stage are those that the `lane` bench prints
+The pattern was also shortened from 230 to 190 bits. The last PRBS7 bit reaches kea_th 11.5 ns after its launch, and
+a preset start on an ideal-link file passes with 160 code lines and gives an error with 150. The bench now fails
+unless at least 16 code lines follow the last PRBS7 bit at kea_th, and 190 bits leave about 19.
+The final bench's CPU seconds a stage are those that the `lane` bench prints
 (cpu_blocks_s, cpu_model_s, cpu_ngspice_s, cpu_rtl_s).
