@@ -72,5 +72,17 @@ the transistor run took 762 CPU-s at tt and 883 CPU-s at ss for 230 bits on the 
 The pattern was also shortened from 230 to 190 bits. The last PRBS7 bit reaches kea_th 11.5 ns after its launch, and
 a preset start on an ideal-link file passes with 160 code lines and gives an error with 150. The bench now fails
 unless at least 16 code lines follow the last PRBS7 bit at kea_th, and 190 bits leave about 19.
-The final bench's CPU seconds a stage are those that the `lane` bench prints
-(cpu_blocks_s, cpu_model_s, cpu_ngspice_s, cpu_rtl_s).
+
+The whole bench at the three corners, `signoff sim signoff/kea_strobe.toml lane --corner C` on commit d484ecf,
+run side by side on the loaded machine, printed these CPU seconds a stage (190 bits):
+
+| stage | tt | ss | ff |
+|---|---|---|---|
+| block measurements (modelblocks, ngspice) | 205 | 210 | 218 |
+| model export (Verilator) | 0.3 | 56 (with the model's build) | 0.2 |
+| transistor lane (ngspice) | 681 | 674 | 796 |
+| RTL preset start (Verilator) | 0.02 | 0.02 | 0.02 |
+| total | 886 | 941 | 1014 |
+
+The transistor lane stays within its 15 CPU-minutes at every corner. The block measurements take 3.4 to 3.6
+CPU-minutes against their allowance of 2.
