@@ -26,9 +26,26 @@ channel frontend cmp th adc clkbuf ladder: $(PYDEPS)
 rx-cases: $(PYDEPS)
 	python3 tests/cases/run_cases.py
 
+# The link model at one corner: block measurements, then the model's cases around kea_rx.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # Not built yet: each stands in signoff/pending.
-cal model budget layout:
+cal budget layout:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build
+
+# ---- Model (model/): every case on the two development links of tests/cases/gen_params.py
+# The peaked link swings like the lane (about +-300 mV), so it runs with the lane's loop gains.
+model-dev:
+	mkdir -p build/model
+	python3 tests/cases/gen_params.py --link onepole --out build/model/onepole.txt
+	python3 tests/cases/gen_params.py --link peaked --out build/model/peaked.txt
+	model/run_model.sh +params=build/model/onepole.txt +out=build/model/lock_onepole
+	model/run_model.sh +params=build/model/peaked.txt +out=build/model/lock_peaked +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10
+
+# ---- Lane (benches/lane.py): the short tests of its own measurements
+lane-test:
+	python3 tests/test_lane.py

@@ -44,6 +44,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The wrong-parity preset case passed** on noise-free codes, because the one-pole eye is open for nearly a full UI.
   Fix to the case, not the design: seeded 10 mV noise; 16 of 20 such runs now fail as they should, 4 stay listed as
   misses in tests/cases/README.md.
+- **Lock lost on a PRBS31 start.** With MIN_TRANS at 64 the sequencer dropped lock about 100 words after locking on a
+  far end that had just started PRBS31, though the loop held. Cause: a PRBS31 generator started from all ones gives as
+  few as 30 transitions in 256 bits over its first few thousand bits, and 64 even later. Fix: MIN_TRANS resets to 16,
+  which a silent line still never reaches, because transitions are counted through the ±50 mV thresholds.
+- **Gear shift at the wrong frequency.** With ACQ_THR at 16384 (61 ppm) the first-cut loop left ACQUIRE in the middle
+  of a swing of its integral (233 ppm on a 100 ppm link) and then lost lock or made errors. Cause: in ACQUIRE the
+  integral swings by tens of thousands of units, and a loose threshold takes a flat moment of a swing for a settled
+  loop. Fix: ACQ_THR resets to 4096; the threshold has to be chosen again for each loop.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
@@ -109,6 +117,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   Fix: the lane bench writes acquisition 4/3 and tracking 7/10 into the gain registers; the training integral then came
   to 92.6 ppm against the +100 ppm of the bench clocks and the behavioural lane checked 127 bits with no error. The
   gains' dependence on amplitude is open for the model and the full sequencer.
+- **The codes at ss moved with the simulator step.** A 10 ps maximum step at reltol 1e-3 changed 5 of 227 code lines
+  at ss against a 5 ps step at reltol 1e-4, each in one comparator near its threshold, while at tt every setting gave
+  the codes of a 2 ps, reltol 1e-5 reference. Cause: at ss those comparators settle within the 7–25 ps capture margin,
+  so picoseconds of integration error decide what clk_adc captures. Fix: none in the step (doc/lane_step.md); the
+  faster comparator of signoff/pending (cmp_decision) is the fix.
+- **Every data sample at tt is an end code** (end_code_share 1.000 at tt, 0.827 at ss, lane bench). Cause: the
+  CTLE cascade over-equalises, and the ADC input swings beyond the 400 mVppd full scale (design review F7). Fix: open
+  in the front end. The 127 bits still pass.
 
 ## kea_ladder and the ADC's thresholds (second review, C1)
 - **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the
@@ -122,3 +138,50 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   to an outer threshold and the comparator, at 490 ps for 2 mV at ss, resolves them near the capture edge; the
   compressed ladder had hidden this with large overdrive. The 127 bits still pass at ss. Fix: open — a faster
   comparator (the plan's 250 ps at ss), listed in signoff/pending (cmp_decision).
+
+## Model
+- **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
+  grown by concatenating `string'(byte'(ch))` of an int; Icarus also has no `case` on strings and no `getc`. Fix:
+  the character goes through a byte variable, keys are matched to an index once, and strings are indexed with [ ].
+- **The first lock case ran on the lane pattern's idle 1010…**, which every phase of the model then trained on,
+  because the cases took the far end's default pattern. Fix: each case sets its pattern (PRBS7 for lock, silent
+  and the μ sweep, PRBS31 for ber, jitter, mu_hold and prbs31_seed, the lane's for export and preset landing).
+- **A changed testbench interface would have failed silently in the logic's bench**: the first kea_link read
+  `pattern` as a string for every bit, and a faster version read it once through set_pattern, so a testbench that
+  assigned `link.pattern` would have kept the old pattern. Fix: the far end compares `pattern` with the last
+  pattern it resolved before each bit, and set_line0 keeps its one-argument form.
+- **mu_hold first moved phi0 once** by the difference between the μ the loop held and 0.5, and on the peaked
+  link the loop held the same μ (0.65) after the move. Cause: the lock point pins to one μ over a range of
+  starting phases (mu_sweep shows it). Fix: the case tries 16 phases and runs its bits on the one whose slots sit
+  nearest μ = 0.5.
+- **The first peaked development link** settled at ±200 mV with ±447 mV peaks, beyond the ADC's ±175 mV full
+  scale, so nearly every sample came out at an end code and the loop's lock point stayed fixed while phi0 moved
+  (bias ±0.25 UI). Fix to the test input: ±134 mV settled and ±300 mV peaks, like the lane.
+- **μ averaged near its wrap** (0.02 ± 0.11 printed for slots sitting near μ = 0) was meaningless. Fix: a circular
+  mean and spread.
+
+## Model (block measurements, benches/modelblocks.py)
+- **Thresholds from the comparator alone, referred by the T/H gain**, came out at −119 … +119 mV at tt against
+  ±155 mV through the T/H. Cause: behind the floating hold node the signal pair weighs about 0.65 of what it
+  weighs from ideal sources, on top of the T/H's gain of 0.73. Fix: three thresholds (comparators 0, 3, 6) are
+  searched through the T/H, and a line through them maps the comparator-alone thresholds, cal offsets and trim
+  steps onto kea_th's input (residual 0.11 mV at tt).
+- **The first decision from the operating point** put comparators 0 and 6 beyond ±166 mV at tt. Cause: the held
+  common mode starts at 0.88 V and builds up to 0.95 V over about five samples, because the bottom plates'
+  common-mode switches restore only part of each sample's injection in the track phase. Fix: four decisions
+  at the ideal threshold before the search, then a successive approximation that the comparator's own latch
+  drives within the same run (one run a comparator instead of one run a step).
+- **Measures named like nodes**: a `meas` named q6 shadowed node q6, and the next `find v(q6)` failed. Fix: the
+  servo's measures carry an s_ prefix.
+- **Over the run-cost allowance**: the block measurements take 3.4 to 3.9 CPU-minutes a corner (model bench at
+  tt, ss and ff: servo runs 119 to 139 s, comparator-alone search 67 to 85 s), against the 2 of design review
+  P4. Open.
+- **A trim search too narrow for ff**: the comparator-alone search of code 0 ran into its ±64 mV window at ff,
+  because the trim step at the held common mode (0.99 V at ff) is about 8 mV at the comparator's input, not the
+  cmp bench's 5 mV at 0.70 V. Fix: each code's search is centred on a 7.5 mV step with ±48 mV around it.
+- **Thresholds hang on the previous decision.** In the search the comparator's last decisions alternate, and at tt
+  comparators 0 and 6 sit at ±155.5 mV. With a sample at 0 mV before each search decision (the previous decision
+  inward, as on data) they sit at ±150.5 mV (one run of a variant of the search at tt, not part of the bench).
+  At ss comparator 3 decided 0, 0, 1, 0 at 0 mV in its first four samples and its threshold came out at +10.5 mV,
+  6.8 mV off the line fitted through comparators 0, 3 and 6 (review F1: the reset is incomplete at ss). Open: the
+  parameter file has one threshold a comparator, so the model carries no such memory.
