@@ -5,6 +5,7 @@ signoff, or a folder it is given), on the corner's model header ($SIGNOFF_HEADER
 leaf cells that signoff hands over ($SIGNOFF_NETLIST).  A simulation that fails makes the
 script exit non-zero: a check that can't run is never a pass.
 """
+import atexit
 import os
 import re
 import subprocess
@@ -14,6 +15,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CIRCUITS = os.path.join(ROOT, "circuits")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def _cpu_seconds():
+    t = os.times()
+    print("bench_cpu_s = %.1f" % (t.user + t.system + t.children_user + t.children_system))
+
+
+# every bench prints its CPU seconds, ngspice's included
+atexit.register(_cpu_seconds)
 
 
 def fail(msg):
