@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIG := signoff/kea_strobe.toml
 
-.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal model budget layout rx-cases clean
+.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal model budget layout rx-cases clean crossed
 
 # The whole lane in transistors at one corner: TX, channel, kea_lane, the RTL on its codes.
 lane:
@@ -24,6 +24,14 @@ rx-cases:
 # Not built yet: each stands in signoff/pending.
 cal model budget layout:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+# ---- crossed corners (outside CI) ----
+# Every block bench but adc (about 30 CPU-minutes) and lane at the crossings of process, supply,
+# temperature and passive corners that tt, ss and ff leave out; the configuration is generated
+# into build/crossed/, so CI never runs it. JOBS=2 runs two benches side by side.
+JOBS ?= 1
+crossed:
+	python3 benches/crossed.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
