@@ -37,6 +37,9 @@ from adcclock import PER, T0, TEDGE, CLOCKS, crossings
 VIC = 0.80
 TMOVE = 440e-12
 WIN = 230e-12
+# Interleave B's vcm-side plates float at the start, and at ss -40 C their switches leak too little for
+# an operating point (NaN). 1 Tohm from every node to ground gives them one; on 300 fF that is 0.3 s.
+RSHUNT = ".option rshunt=1e12\n"
 STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
 BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
 
@@ -52,7 +55,7 @@ REFS = ("refp0 refp1 refp2 refp3 refp4 refp5 refp6 "
 
 # ---- pre-run: where the buffered sampling edge falls, and the ladder's DC references ----
 pre = ("* adc bench: clock-path pre-run and ladder DC\n" + inc +
-       "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\n"
+       "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\n" + RSHUNT +
        "Vip inp 0 %.4f\nVin inn 0 %.4f\n" % (VIC, VIC) + CLOCKS +
        "xlad %s vcm vdd vss kea_ladder\n" % REFS +
        "xtha inp inn tap tan vcm c0 c180 c0e c180e cal vdd vss kea_th\n"
@@ -102,7 +105,7 @@ def run_samples(levels_mv, tag):
     vecs = ("v(xa.thp)-v(xa.thn) v(c180d) v(c0e) " + " ".join("v(qa%d)" % i for i in range(7)) + " " +
             " ".join("v(refp%d)-v(refn%d)" % (i, i) for i in range(7)))
     deck = ("* adc bench: %s\n" % tag + inc +
-            "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\n"
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\n" + RSHUNT +
             "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + CLOCKS +
             "xlad %s vcm vdd vss kea_ladder\n" % REFS +
             adc_inst("a", "c0", "c180", "c0e", "c180e", "c180d", "qa") +

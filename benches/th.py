@@ -121,10 +121,14 @@ VIC_T = 0.70       # the low end of the common-mode range: the weakest switches
 TMOVE = 440e-12    # input moves this long after A's buffered sampling edge (hold ends at +500)
 WIN = 230e-12      # decisions are due within 250 ps of the strobe
 
+# Interleave B's vcm-side plates float at the start, and at ss -40 C their switches leak too little for
+# an operating point (NaN). 1 Tohm from every node to ground gives them one; on 300 fF that is 0.3 s.
+RSHUNT = ".option rshunt=1e12\n"
+
 
 # 2a. pre-run: where the buffered sampling edge falls (clock path loaded by both T/H, no comparators)
 pre = ("* th bench: clock-path pre-run for the stimulus timing\n" + inc +
-       "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVcm vcm 0 0.7\n"
+       "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVcm vcm 0 0.7\n" + RSHUNT +
        "Vip inp 0 %.4f\nVin inn 0 %.4f\n" % (VIC_T, VIC_T) + CLOCKS +
        "xtha inp inn tap tan vcm c0 c180 c0e c180e cal vdd vss kea_th\n"
        "xthb inp inn tbp tbn vcm c180 c0 c180e c0e cal vdd vss kea_th\n"
@@ -152,7 +156,7 @@ pwl_n = " ".join("%.5gs %.6g" % (t, VIC_T - v / 2000.0) for t, v in pts)
 
 def hold_deck(fire):
     return ("* th bench: hold transient, A's comparators %s\n" % ("strobed" if fire else "held off") + inc +
-            "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\nVoff off 0 0\n"
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\nVoff off 0 0\n" + RSHUNT +
             "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + CLOCKS + ladder_inst("") +
             adc_inst("a", "inp", "inn", "c0", "c180", "c0e", "c180e", "c180d" if fire else "off", "") .replace(
                 " q0 q1 q2 q3 q4 q5 q6 ", " qa0 qa1 qa2 qa3 qa4 qa5 qa6 ") +
