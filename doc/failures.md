@@ -59,6 +59,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Too much peaking**: Cs 2.4 pF gave a 19 dB cascade boost and overshoot. Fix: Cs 1.54 pF; the cascade still boosts
   16.7–19.0 dB against the channel's 12.3 dB (stage 2 at ff needs its 7 dB), so transitions reach about ±0.5 V at the
   ADC input.
+- **CTLE DC gain −3.2 dB at ff, 1.14 V, 125 °C** (crossed corners, ff_hot_low), against −3 … 0 dB. Cause: the DC gain
+  goes as x/(1 + x) with x = gm·Rs/2, and hot devices (less gm at the same tail current) with bcs resistors give the
+  smallest x. Not mended: a smaller
+  Rs costs the same peaking that stage 2 needs at ss with bcs passives (7.1 dB), and a larger load moves the output
+  common mode at the low supply. Open.
 
 ## kea_cmp
 - **Varactors wired as transistors** (first cut): `d g s` = (xa, tb, tb) made a conducting NMOS from the trim line to
@@ -85,6 +90,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   Fix: PMOS varactors with bulk on vdd, which invert as xa falls.
 - **A MIM cap in place of the always-off varactor units** left a −35 mV mid offset (off-state varactor capacitance is
   not negligible). Fix: the fixed half uses the same varactor units, mirrored.
+- **No decision at ss −40 °C, 1.14 V** (crossed corners, ss_cold): on ±2 mV the latch stalled with oa and ob near
+  0.6 V through the whole evaluate phase, and the cmp bench stopped with "q did not move". Cause: Vtn + |Vtp| comes
+  close to VDD there, so both halves of the cross-coupled pair are weak where oa and ob meet. Fix: latch PMOS 1 → 1.5
+  µm; the precharge PMOS 2 → 2.5 µm with it, because the wider latch alone (2 µm) left the threshold 21 mV apart after a
+  1 and after a 0 at ss.
+- **Reference weight 0.54 at ss −40 °C** against 0.79 at tt (cmp bench, ref_gain), and the adc bench there gave a full
+  scale of 197 mVppd (on the cell with a 2 µm latch PMOS and 2 µm precharge, before the final sizes). Cause: the PMOS reference switches pass 0.6–0.8 V with their n-well on vdd, so cold they hardly
+  conduct and the strobe's kick stays on the reference gates. A well on each switch's source gave 0.73 there, but it
+  moves tt from 0.80 to 0.84 (about 5 % on every threshold), so it must come with a ladder rescaled on the adc bench:
+  open.
 
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
@@ -98,6 +113,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the sampling edge by 230–330 ps). Fix: a pre-run finds the buffered edge first.
 - **Bench clock loading**: two copies of the T/H in one deck doubled the clock loads. Fix: two runs of one lane-like
   deck with interleaves A and B.
+- **Track bandwidth 1.79 GHz at ss −40 °C** (crossed corners, ss_cold, input common mode 0.70 V), against 2 GHz.
+  Cause: the PMOS switches' threshold is highest cold, and at 1.14 V vcm sits at 0.67 V: the input switch read
+  109 Ω and the bottom-plate switch 125 Ω a side, against 86 and 87 Ω at ss 125 °C. Fix: input switch 80 → 140 µm. A
+  wider bottom-plate switch did as much per µm, but its gate loads the early phases and pulled the hold edge 2.7 ps
+  closer to the sampling edge at tt, so it stays at 42 µm.
+- **No operating point at ss −40 °C**: the th bench's hold decks ended in NaN. Cause: interleave B's vcm-side plates
+  float at t = 0, and cold their switches leak almost nothing. Fix (bench): 1 TΩ from every node to ground in the th
+  and adc hold decks.
 
 ## Lane
 - **The first lane bench timed out** after 40 minutes at tt: 260 bits at ~11 CPU-s a simulated ns with the first-cut
