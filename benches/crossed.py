@@ -1,18 +1,6 @@
 #!/usr/bin/env python3
-"""Crossed corners (`make crossed`): each block's shortest bench at crossings of process, supply,
-temperature and the passive corners that the locked tt, ss and ff leave out.
-
-The locked corners stay as they are. This script writes a configuration of its own into
-build/crossed/ (never committed, never under signoff/, so CI does not run it) that includes
-signoff/kea_strobe.toml whole and adds one [[corner]] a crossing, checks it with `signoff validate`,
-runs the benches through `signoff sim` and prints the key figures of every bench and crossing beside
-the block targets (architecture, "Blocks"; design review). tt runs too, as the reference of the
-relative figures (the tail current).
-
-    python3 benches/crossed.py [--jobs N] [--corners a,b] [--benches x,y] [--table]
-
---table prints the table again from the last run's logs without simulating.
-"""
+"""Each block's shortest bench at crossings of process, supply, temperature and passive corners that tt, ss and
+ff leave out, from a configuration generated into build/crossed/ so that CI never runs it (doc/crossed_corners.md)."""
 import argparse
 import os
 import re
