@@ -35,8 +35,8 @@ Note that kea_cmp contains only MOS devices, so its figures at ss_rc_bcs and ff_
 
 ## Results
 
-`make crossed` on this commit (frontend, clkbuf and ladder from the run before the mends, whose circuits they do not
-include):
+`make crossed` on this commit (every bench and corner; the frontend, clkbuf and ladder figures equal those of the run
+before the mends, whose circuits they do not include):
 
 | bench | figure | target | tt | ss_cold | ff_hot_low | ss_rc_bcs | ff_rc_wcs |
 |---|---|---|---|---|---|---|---|
@@ -106,12 +106,14 @@ range, the hold edge at ss) stand in signoff/pending already and are not repeate
 - **kea_th's track memory at ss_cold is 6.0 % after that mend** (3.7 % before, under 1 % at the locked corners): the
   NAND that closes the wider input switch at the start of track is slow cold, so tracking starts later. There is no
   target on it, but it is inter-symbol interference at the held node (12 mV after a 200 mV sample). Open: the
-  static device of that NAND's stack (XAn3) can widen without loading a clock pin.
+  static device of that NAND's stack (XAn3) can widen without loading a clock pin; at 64 µm instead of 32 a trial run
+  of the th bench at ss_cold gave 5.0 %, so it is not enough alone.
 - **The comparator's reference weight is 0.53 at ss_cold** (0.78 at tt, 0.86 at ss), so the thresholds shrink there.
   The adc bench at ss_cold put the seven thresholds at −81.7, −49.9, −22.8, −6.2, −0.1, +25.1 and +65.7 mV, a full
   scale of 197 mVppd against 400 ± 10 %. The PMOS reference switches pass 0.6–0.8 V with their n-well on vdd, so cold
   they hardly conduct and the strobe's kick stays on the reference gates. Not mended: a well on each switch's source
-  raised the weight to 0.73 at ss_cold but moves tt from 0.80 to 0.84, about 5 % on every threshold, so it must come
+  raised the weight to 0.73 at ss_cold but moves tt from 0.80 to 0.84 (a sweep of our own with a 1.5 ns evaluate
+  window), about 5 % on every threshold, so it must come
   with a ladder rescaled on the adc bench at tt.
 - **kea_cmp's trim at ss_cold** spans −21.4 … +19.1 mV in steps of 2.7 mV and is not monotonic in the bench, against
   ±35 mV, and its hysteresis is +8.1 mV. The bench reads q 490 ps after the strobe, and at ss_cold 111 of its 180

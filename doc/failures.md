@@ -118,7 +118,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   109 Ω and the bottom-plate switch 125 Ω a side, against 86 and 87 Ω at ss 125 °C. Fix: input switch 80 → 140 µm. A
   wider bottom-plate switch did as much per µm, but its gate loads the early phases and pulled the hold edge 2.7 ps
   closer to the sampling edge at tt, so it stays at 42 µm. The wider switch raised the track memory at ss −40 °C from
-  3.7 to 6.0 %, because the NAND that closes it at the start of track is slow there: open.
+  3.7 to 6.0 %, because the NAND that closes it at the start of track is slow there; its static stack device at twice the width
+  gave 5.0 % (a trial run): open.
 - **No operating point at ss −40 °C**: the th bench's hold decks ended in NaN. Cause: interleave B's vcm-side plates
   float at t = 0, and cold their switches leak almost nothing. Fix (bench): 1 TΩ from every node to ground in the th
   and adc hold decks.
