@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIG := signoff/kea_strobe.toml
 
-.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal model budget layout rx-cases clean crossed
+.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal model budget layout rx-cases clean
 
 # The whole lane in transistors at one corner: TX, channel, kea_lane, the RTL on its codes.
 lane:
@@ -30,6 +30,7 @@ cal model budget layout:
 # temperature and passive corners that tt, ss and ff leave out; the configuration is generated
 # into build/crossed/, so CI never runs it. JOBS=2 runs two benches side by side.
 JOBS ?= 1
+.PHONY: crossed
 crossed:
 	python3 benches/crossed.py --jobs $(JOBS)
 
