@@ -34,6 +34,15 @@ model:
 cal budget layout:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
+# ---- crossed corners (outside CI) ----
+# Every block bench but adc (about 30 CPU-minutes) and lane at the crossings of process, supply,
+# temperature and passive corners that tt, ss and ff leave out; the configuration is generated
+# into build/crossed/, so CI never runs it. JOBS=2 runs two benches side by side.
+JOBS ?= 1
+.PHONY: crossed
+crossed:
+	python3 benches/crossed.py --jobs $(JOBS)
+
 clean:
 	rm -rf build
 
