@@ -33,9 +33,10 @@ TRAN_STEP = "10p"
 TRAN_MAX = "10p"
 LANE_OPTIONS = "method=gear reltol=1e-3"
 
-# Tracking gains the preset start runs with (kea_rx gain registers, shifts). The lane's ADC input swings about
-# +-300 mV, which raises the detector gain over the reset values' 120 mV link (doc/failures.md).
-GAINS = ["+kp_acq=4", "+ki_acq=3", "+kp_trk=7", "+ki_trk=10"]
+# Reset loop gains, with the detector normalised for this link: the ADC input swings about +-300 mV into the
+# end codes, where the reset DET_NORM of 64 (set for a 120 mV link) leaves the loop too wide. 16 gave the lowest
+# recovered jitter on the model at tt, ss and ff among 12, 16, 20, 24, 32 and 64 (doc/failures.md, Model).
+GAINS = ["+det_norm=16"]
 ROOT = spicelib.ROOT
 RX = os.path.join(ROOT, "benches", "rx", "run_rx.sh")
 MODEL = os.path.join(ROOT, "model", "run_model.sh")

@@ -12,9 +12,10 @@ import spicelib  # noqa: E402
 import modelblocks  # noqa: E402
 
 RUNNER = os.path.join(spicelib.ROOT, "model", "run_model.sh")
-# the lane's loop gains (benches/lane.py): the reset values suit a 120 mV link, and the ADC input here
-# swings about +-300 mV, which raises the detector gain
-GAINS = ["+kp_acq=4", "+ki_acq=3", "+kp_trk=7", "+ki_trk=10"]
+# Reset loop gains, with the detector normalised for this link: the ADC input swings about +-300 mV into the
+# end codes, where the reset DET_NORM of 64 (set for a 120 mV link) leaves the loop too wide. 16 gave the lowest
+# recovered jitter on the model at tt, ss and ff among 12, 16, 20, 24, 32 and 64 (doc/failures.md, Model).
+GAINS = ["+det_norm=16"]
 CASES = ["cal", "lock", "ber", "jitter", "export", "preset_landing", "mu_hold", "mu_sweep", "silent",
          "prbs31_seed"]
 ROWS = ["cal_fail", "lock_ui_p100", "lock_ui_m100", "errors_p300", "bits_p300", "errors_m300", "bits_m300",
