@@ -24,6 +24,7 @@ module kea_regs (
     output logic [55:0]        trim_ovr,
     output logic [15:0]        lock_thr,
     output logic [15:0]        min_trans,
+    output logic [7:0]         det_norm,
     // status
     input  logic [2:0]         state,
     input  logic               sof_found,
@@ -100,6 +101,11 @@ module kea_regs (
             endcase
         end
 
+    // TIMING LOOP (0x28-0x2F)
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                        det_norm <= 8'd64;
+        else if (reg_we && reg_addr == 6'h28) det_norm <= reg_wdata[7:0];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             snap_valid <= 1'b0;
@@ -145,6 +151,7 @@ module kea_regs (
             6'h1A: reg_rdata = word[15:0];
             6'h1B: reg_rdata = lock_thr;
             6'h1C: reg_rdata = min_trans;
+            6'h28: reg_rdata = {8'd0, det_norm};
             default: reg_rdata = 16'd0;
         endcase
     end

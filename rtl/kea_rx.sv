@@ -23,36 +23,39 @@ module kea_rx (
 
     // registers
     logic               run, chk_en, prbs31, trim_ovr_en, parity_pre;
-    logic [1:0]         mode, precomp_k;
+    logic [1:0]         mode;
+    // CTRL[6:5] (the old precompensation k) is reserved: the datapath has none
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [1:0]         precomp_k;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [4:0]         kp_acq, ki_acq, kp_trk, ki_trk;
     logic [15:0]        train_words, lock_thr, min_trans;
     logic [31:0]        check_len;
     logic [28:0]        phase_pre;
     logic signed [23:0] integ_pre;
     logic [55:0]        trim_ovr;
+    logic [7:0]         det_norm;
 
     // datapath
     logic               w_valid;
     logic [55:0]        word_a, word_b;
     logic               x_valid;
     logic [15:0][3:0]   x;
-    logic               p_valid;
-    logic [15:0][8:0]   p;
     logic               step;
-    logic [16:0][1:0]   sel;
-    logic [16:0][5:0]   mu;
+    logic [1:0]         sel;
+    logic [0:0][5:0]    mu;
     logic [4:0]         nslots;
     logic               par;
     logic [28:0]        s0;
     logic               y_valid;
-    logic [16:0][11:0]  y2;
+    logic [16:0][7:0]   y;
     logic [4:0]         y_n;
     logic               y_par;
     logic               sym_valid;
     logic [8:0]         sym;
     logic [3:0]         nsym, ntrans;
     logic               v_valid;
-    logic signed [28:0] v_sum;
+    logic signed [18:0] v_sum;
     logic signed [23:0] integ, e;
 
     // control and status
@@ -73,24 +76,21 @@ module kea_rx (
         .clk(clk_word), .rst_n(rst_word_n), .in_valid(w_valid), .word_a, .word_b,
         .out_valid(x_valid), .x);
 
-    kea_precomp u_pre (
-        .clk(clk_word), .rst_n(rst_word_n), .k(precomp_k), .in_valid(x_valid), .x,
-        .out_valid(p_valid), .p);
-
     kea_nco u_nco (
         .clk(clk_word), .rst_n(rst_word_n), .load, .phase_pre, .parity_pre, .step, .e,
         .sel, .mu, .nslots, .par, .s0);
 
     kea_farrow u_far (
-        .clk(clk_word), .rst_n(rst_word_n), .in_valid(p_valid), .p_in(p), .step,
-        .sel, .mu, .nslots, .par, .out_valid(y_valid), .y2, .out_n(y_n), .out_par(y_par));
+        .clk(clk_word), .rst_n(rst_word_n), .in_valid(x_valid), .x_in(x), .step,
+        .sel, .mu, .nslots, .par, .out_valid(y_valid), .y, .out_n(y_n), .out_par(y_par));
 
     kea_ted u_ted (
-        .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y2, .nslots(y_n),
+        .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y, .nslots(y_n),
         .par(y_par), .sym_valid, .sym, .nsym, .ntrans, .v_valid, .v_sum);
 
     kea_loopf u_lf (
         .clk(clk_word), .rst_n(rst_word_n), .load, .integ_pre, .in_valid(v_valid), .v_sum,
+        .norm(det_norm),
         .kp(trk_gains ? kp_trk : kp_acq), .ki(trk_gains ? ki_trk : ki_acq), .integ, .e);
 
     kea_seq u_seq (
@@ -111,7 +111,7 @@ module kea_rx (
         .clk(clk_word), .rst_n(rst_word_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .run, .mode, .chk_en, .prbs31, .precomp_k, .trim_ovr_en, .kp_acq, .ki_acq,
         .kp_trk, .ki_trk, .train_words, .check_len, .phase_pre, .integ_pre, .parity_pre,
-        .trim_ovr, .lock_thr, .min_trans, .state, .sof_found, .locked,
+        .trim_ovr, .lock_thr, .min_trans, .det_norm, .state, .sof_found, .locked,
         .cal_fail, .lock_fail, .eb_overflow, .eb_underflow, .check_done,
         .errors(prbs_errors), .bits(prbs_bits), .word, .s0, .integ, .par, .nco_step(step));
 

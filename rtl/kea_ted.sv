@@ -1,67 +1,67 @@
 // kea_ted: Gardner timing-error detector and symbol decisions, one word a step.
 //
-// Interpolants alternate symbol / mid.  For each symbol slot k of the word
-//     v[k] = (y[k] - y[k-2]) * y[k-1]
-// (y[k-1] is the mid interpolant between the two symbols); the word's v_sum is the
-// sum over its symbol slots.  v > 0 means the interpolants sit late.  y[-1], y[-2]
-// are the last two interpolants of the previous word.
-// Decision: a symbol is 1 when its interpolant is > 0.  Symbols are packed in time
-// order, sym[0] first; a word yields 7, 8 or 9 (nsym).  ntrans counts symbols that
-// differ from the symbol before them (for the lock rules of the sequencer).
-// Pipeline: stage 1 (products, decisions) -> stage 2 (sum).
+// Slots alternate symbol and mid; par = 0 puts a symbol on slot 0, so symbol i of the
+// word is slot par + 2i.  A symbol is 1 when its interpolant is above zero.  The
+// detector is Gardner's with the symbols replaced by their decisions d = +-1,
+// v[k] = 8 (d[k] - d[k-2]) y[k-1], so it needs no product: v[k] is 0 or +-16 y[k-1].
+// v_sum is the sum over the word's symbols; v > 0 means the slots sit late.
 module kea_ted (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              in_valid,
-    input  logic [16:0][11:0] y2,
+    input  logic [16:0][7:0]  y,
     input  logic [4:0]        nslots,
-    input  logic              par,          // 0: slot 0 is a symbol
-    // stage 1
+    input  logic              par,
     output logic              sym_valid,
-    output logic [8:0]        sym,
+    output logic [8:0]        sym,          // first in time at bit 0
     output logic [3:0]        nsym,
     output logic [3:0]        ntrans,
-    // stage 2
     output logic              v_valid,
-    output logic signed [28:0] v_sum
+    output logic signed [18:0] v_sum
 );
-    logic signed [11:0] prev1, prev2;  // y[-1], y[-2]
-    logic               prev_d;        // decision of the last symbol of the previous word
+    logic signed [7:0] prev1, prev2;      // y[-1], y[-2] of this word
+    logic              prev_d;            // last decision of the previous word
 
-    logic signed [11:0] yx [19];       // yx[j+2] = y[j]
-    logic [16:0]        is_sym;
-    logic signed [24:0] prod [17];
-    logic [16:0]        dec;
-    logic [8:0]         sym_c;
-    logic [3:0]         nsym_c, ntrans_c;
-    logic signed [11:0] last1, last2;
-    logic               last_d;
+    // slots -2..17; slot 17 is never a valid slot
+    logic signed [7:0] yx [20];
     always_comb begin
         yx[0] = prev2;
         yx[1] = prev1;
-        for (int j = 0; j < 17; j++) yx[j+2] = $signed(y2[j]);
-        for (int j = 0; j < 17; j++)
-            is_sym[j] = (5'(j) < nslots) && ((j[0] ^ par) == 1'b0);
-        for (int j = 0; j < 17; j++) begin
-            logic signed [12:0] d;
-            d       = 13'(yx[j+2]) - 13'(yx[j]);
-            prod[j] = is_sym[j] ? 25'(d) * 25'(yx[j+1]) : 25'sd0;
-        end
-        // decisions of the symbol slots in time order
+        for (int j = 0; j < 17; j++) yx[j+2] = signed'(y[j]);
+        yx[19] = 8'sd0;
+    end
+
+    // PRODUCTS AND DECISIONS, symbol slots only
+    logic signed [18:0] v_c;
+    logic [8:0]         sym_c;
+    logic [3:0]         nsym_c, ntrans_c;
+    logic               last_d;
+    logic signed [7:0]  last1, last2;
+    always_comb begin
+        v_c      = 19'sd0;
         sym_c    = 9'd0;
         nsym_c   = 4'd0;
         ntrans_c = 4'd0;
         last_d   = prev_d;
-        for (int j = 0; j < 17; j++) begin
-            dec[j] = yx[j+2] > 12'sd0;
-            if (is_sym[j]) begin
-                sym_c[nsym_c] = dec[j];
-                nsym_c   = nsym_c + 4'd1;
-                ntrans_c = ntrans_c + {3'd0, dec[j] ^ last_d};
-                last_d   = dec[j];
+        for (int i = 0; i < 9; i++) begin
+            logic signed [7:0]  ys, ym, yp;
+            logic signed [12:0] term;
+            logic               valid, dec, dec_p;
+            ys = par ? yx[2*i+3] : yx[2*i+2];      // symbol k
+            ym = par ? yx[2*i+2] : yx[2*i+1];      // mid k-1
+            yp = par ? yx[2*i+1] : yx[2*i];        // symbol k-2
+            valid = (5'(2*i) + {4'd0, par}) < nslots;
+            dec   = ys > 8'sd0;
+            dec_p = yp > 8'sd0;
+            term  = (dec == dec_p) ? 13'sd0 : dec ? (13'(ym) <<< 4) : -(13'(ym) <<< 4);
+            if (valid) begin
+                v_c       = v_c + 19'(term);
+                sym_c[i]  = dec;
+                nsym_c    = nsym_c + 4'd1;
+                ntrans_c  = ntrans_c + {3'd0, dec ^ last_d};
+                last_d    = dec;
             end
         end
-        // the last two interpolants of this word
         case (nslots)
             5'd15:   begin last1 = yx[16]; last2 = yx[15]; end
             5'd16:   begin last1 = yx[17]; last2 = yx[16]; end
@@ -69,10 +69,8 @@ module kea_ted (
         endcase
     end
 
-    logic signed [24:0] p_q [17];
-    logic               p_valid;
     always_ff @(posedge clk) begin
-        for (int j = 0; j < 17; j++) p_q[j] <= prod[j];
+        v_sum  <= v_c;
         sym    <= sym_c;
         nsym   <= nsym_c;
         ntrans <= ntrans_c;
@@ -80,10 +78,9 @@ module kea_ted (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            prev1     <= 12'sd0;
-            prev2     <= 12'sd0;
+            prev1     <= 8'sd0;
+            prev2     <= 8'sd0;
             prev_d    <= 1'b0;
-            p_valid   <= 1'b0;
             sym_valid <= 1'b0;
             v_valid   <= 1'b0;
         end else begin
@@ -92,15 +89,7 @@ module kea_ted (
                 prev2  <= last2;
                 prev_d <= last_d;
             end
-            p_valid   <= in_valid;
             sym_valid <= in_valid;
-            v_valid   <= p_valid;
+            v_valid   <= in_valid;
         end
-
-    always_ff @(posedge clk) begin
-        logic signed [28:0] acc;
-        acc = 29'sd0;
-        for (int j = 0; j < 17; j++) acc = acc + 29'(p_q[j]);
-        v_sum <= acc;
-    end
 endmodule

@@ -12,6 +12,7 @@
 //   the word whose state is exported, default the last whole word)
 //   +kp_acq= +ki_acq= +kp_trk= +ki_trk= (gain shifts, default the reset values)
 //   +precomp=K  +chk=0|1  +fit_from=W (train: first word of the phase fit)
+//   +det_norm=N (detector gain normalisation, register 0x28, 64 = 1)
 `timescale 1ps / 1ps
 module tb;
     logic        clk_adc = 1'b0;
@@ -147,7 +148,7 @@ module tb;
     localparam longint ONE = 64'd1 << 28;
     initial begin
         string  codes, mode, trace;
-        longint phase, integral, parity, twords, clen, export_w, kpa, kia, kpt, kit, pk, chk;
+        longint phase, integral, parity, twords, clen, export_w, kpa, kia, kpt, kit, pk, chk, dn;
         int     nwords, last_word;
         logic [15:0] st;
         logic [31:0] errs, bits;
@@ -166,6 +167,7 @@ module tb;
         if (!$value$plusargs("ki_trk=%d", kit))           kit = 7;
         if (!$value$plusargs("precomp=%d", pk))           pk = 1;
         if (!$value$plusargs("chk=%d", chk))              chk = 1;
+        if (!$value$plusargs("det_norm=%d", dn))          dn = 64;
         if (!$value$plusargs("trace=%s", trace))          trace = "";
         if (phase < 0 || phase >= (longint'(1) << 29)) $fatal(1, "tb_rx: +phase out of range");
         if (integral < -8388607 || integral > 8388607) $fatal(1, "tb_rx: +integral out of range");
@@ -193,6 +195,7 @@ module tb;
         wr(6'h09, integral[31:16]);
         wr(6'h0A, 16'(parity));
         wr(6'h0F, 16'(export_w));
+        wr(6'h28, 16'(dn));
         // run: the CTRL write lands on the clk_word edge after the next falling one
         @(negedge clk_word);
         #1 c0 = cyc + 8;

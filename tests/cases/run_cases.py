@@ -30,6 +30,7 @@ UI = 24000
 TAU = 0.5
 AMP = 120.0
 NOISE = 10.0          # mV rms at the ADC input, seeded
+GAINS = ["+train_words=128", "+kp_acq=1", "+ki_acq=2", "+kp_trk=6", "+ki_trk=12"]
 
 
 def sh(cmd):
@@ -65,8 +66,7 @@ def one(ppm, phase):
         "--tau-ui", str(TAU), "--amp-mv", str(AMP), "--noise-mv", str(NOISE), "--seed", "7"])
     meta = json.load(open(codes + ".json"))
     tr = os.path.join(OUT, tag + ".train.trace")
-    f = figures(sh([RUN, "+codes=" + codes, "+mode=train", "+train_words=256",
-                    "+trace=" + tr]))
+    f = figures(sh([RUN, "+codes=" + codes, "+mode=train", "+trace=" + tr] + GAINS))
     nw = meta["lines"] // 8 - 1
     res = rxtrace.analyse(tr, codes + ".json", words=nw)
     lock = rxtrace.lock_word(res)
@@ -94,7 +94,7 @@ def one(ppm, phase):
             fo.write(line)
             n += 1
     trp = os.path.join(OUT, tag + ".preset.trace")
-    args = [RUN, "+codes=" + short, "+mode=preset", "+check_len=127",
+    args = [RUN, "+codes=" + short, "+mode=preset", "+check_len=127"] + GAINS[3:] + [
             "+phase=" + f["preset_phase"], "+integral=" + f["preset_integral"],
             "+parity=" + f["preset_parity"], "+trace=" + trp]
     g = figures(sh(args))

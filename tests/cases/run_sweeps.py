@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""run_sweeps.py: loop figures of kea_rx on both generated links (gen_codes.py).
+
+  lock    32 starting phases spread over 1 UI at +100 and -100 ppm: the worst lock
+          time in UI (phase held within 0.1 UI of the ideal and no wrong symbol from
+          there on, rxtrace.lock_word), and the wrong symbols after lock
+  jitter  +100 ppm, 120,000 UI from a start at 0.5 UI: recovered phase rms against
+          the ideal, over the words from 1,000 on (112,000 UI)
+  bias    0 ppm, 16 starting phases over one sample, 40,000 UI: the static phase error
+          from word 2,000 on against the word's mu, and its largest distance from the
+          mean
+  ppm300  +300 and -300 ppm, 120,000 UI, 4 starting phases: wrong symbols after lock
+Gains are GAINS below, and plusargs given on the command line follow them (the later
+one counts), e.g. +det_norm=24 for the lane link.  Files go to build/rx/sweeps/ (not
+committed).  Exits non-zero if a run could not be made; a figure over its target is
+printed, not an exit.
+"""
+import argparse
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+import rxtrace  # noqa: E402
+
+OUT = os.path.join(ROOT, "build", "rx", "sweeps")
+RUN = os.path.join(ROOT, "benches", "rx", "run_rx.sh")
+LINKS = {
+    "case": ["--link", "case", "--tau-ui", "0.5", "--amp-mv", "120"],
+    "lane": ["--link", "lane", "--amp-mv", "185"],
+}
+NOISE = "10"
+GAINS = ["+train_words=128", "+kp_acq=1", "+ki_acq=2", "+kp_trk=6", "+ki_trk=12"]
+
+
+def sh(cmd):
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit("run failed: %s\n%s%s" % (" ".join(cmd), r.stdout, r.stderr))
+    return r.stdout
+
+
+def run(link, ppm, phase, ui, gains):
+    tag = "%s_p%+d_ph%.4f_u%d" % (link, ppm, phase, ui)
+    codes = os.path.join(OUT, tag + ".txt")
+    if not os.path.exists(codes + ".json"):
+        sh([sys.executable, os.path.join(HERE, "gen_codes.py"), "--out", codes, "--ui", str(ui),
+            "--prbs-bits", str(ui - 100), "--ppm", str(ppm), "--phase", "%.6f" % phase,
+            "--noise-mv", NOISE, "--seed", "7"] + LINKS[link])
+    tr = os.path.join(OUT, tag + ".trace")
+    sh([RUN, "+codes=" + codes, "+mode=train", "+trace=" + tr] + GAINS + gains)
+    import json
+    meta = json.load(open(codes + ".json"))
+    res = rxtrace.analyse(tr, codes + ".json", words=meta["lines"] // 8 - 1)
+    lock = rxtrace.lock_word(res)
+    return {"res": res, "lock": lock, "ppm": ppm, "phase": phase}
+
+
+def stats(r, start):
+    after = [x for x in r["res"] if x["w"] >= start]
+    pe = [x["perr"] for x in after]
+    mean = sum(pe) / len(pe)
+    rms = math.sqrt(sum((p - mean) ** 2 for p in pe) / len(pe))
+    tot = math.sqrt(sum(p * p for p in pe) / len(pe))
+    errs = sum(x["errs"] for x in after)
+    nsym = sum(x["nsym"] for x in after)
+    return mean, rms, tot, errs, nsym
+
+
+def ui_of(words, ppm):
+    return words * 16 / (2 * (1 + ppm * 1e-6))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--links", default="case,lane")
+    ap.add_argument("--only", default="lock,jitter,bias,ppm300")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("gains", nargs="*", help="harness plusargs, e.g. +kp_acq=1")
+    a = ap.parse_args()
+    os.makedirs(OUT, exist_ok=True)
+    sh(["make", "-s", "-C", os.path.join(ROOT, "benches", "rx"), "build"])
+    only = a.only.split(",")
+    pool = ThreadPoolExecutor(a.jobs)
+    for link in a.links.split(","):
+        print("link = %s" % link)
+        if "lock" in only:
+            for ppm in (100, -100):
+                rs = list(pool.map(lambda ph: run(link, ppm, ph, 6000, a.gains),
+                                   [k / 32 for k in range(32)]))
+                worst, errs, nlk = 0.0, 0, 0
+                for r in rs:
+                    if r["lock"] is None:
+                        nlk += 1
+                        continue
+                    worst = max(worst, ui_of(r["lock"], ppm))
+                    errs += stats(r, r["lock"])[3]
+                print("%s lock_ui_%s = %.0f" % (link, "p100" if ppm > 0 else "m100", worst))
+                print("%s lock_none_%s = %d" % (link, "p100" if ppm > 0 else "m100", nlk))
+                print("%s lock_errs_after_%s = %d" % (link, "p100" if ppm > 0 else "m100", errs))
+                print("%s lock_ui_list_%s = %s" % (link, "p100" if ppm > 0 else "m100", " ".join(
+                    "-" if r["lock"] is None else "%.0f" % ui_of(r["lock"], ppm) for r in rs)))
+        if "jitter" in only:
+            r = run(link, 100, 0.5, 120000, a.gains)
+            mean, rms, tot, errs, nsym = stats(r, 1000)
+            print("%s jitter_ui_rms = %.4f" % (link, rms))
+            print("%s jitter_mean_ui = %+.4f" % (link, mean))
+            print("%s jitter_errors = %d / %d" % (link, errs, nsym))
+        if "bias" in only:
+            phs = [k / 32 for k in range(16)]
+            rs = list(pool.map(lambda ph: run(link, 0, ph, 40000, a.gains), phs))
+            means = []
+            for ph, r in zip(phs, rs):
+                mean, rms, tot, errs, nsym = stats(r, 2000)
+                mu = sum(x["mu0"] for x in r["res"][2000:]) / len(r["res"][2000:]) / 64
+                means.append(mean)
+                print("%s bias phase %.4f mu0 %.3f perr %+.4f rms %.4f errs %d" % (link, ph, mu, mean, rms, errs))
+            c = sum(means) / len(means)
+            print("%s bias_mean_ui = %+.4f" % (link, c))
+            print("%s bias_ui = %.4f" % (link, max(abs(m - c) for m in means)))
+        if "ppm300" in only:
+            for ppm in (300, -300):
+                rs = list(pool.map(lambda ph: run(link, ppm, ph, 120000, a.gains),
+                                   [0.0, 0.25, 0.5, 0.75]))
+                errs = nsym = 0
+                for r in rs:
+                    if r["lock"] is None:
+                        errs += 1
+                        continue
+                    e = stats(r, r["lock"])
+                    errs += e[3]
+                    nsym += e[4]
+                print("%s errors_%s = %d / %d" % (link, "p300" if ppm > 0 else "m300", errs, nsym))
+
+
+if __name__ == "__main__":
+    main()
