@@ -6,6 +6,9 @@
 // which is x[m] + mu*(c1 + mu*c2) with c1 = (-x[m-1] - x[m] + 3x[m+1] - x[m+2])/2 and
 // c2 = (x[m-1] - x[m] - x[m+1] + x[m+2])/2.  It passes through x[m] and x[m+1], so y is
 // continuous as mu wraps from one word to the next.
+//
+// blind[j] marks a slot between two end codes of opposite sign: its y says only that a
+// crossing lies between the samples, and the detector leaves it out.
 module kea_farrow (
     input  logic              clk,
     input  logic              rst_n,
@@ -18,6 +21,7 @@ module kea_farrow (
     input  logic              par,
     output logic              out_valid,
     output logic [16:0][7:0]  y,           // unit 1/8 level; slots >= out_n are not valid
+    output logic [16:0]       blind,
     output logic [4:0]        out_n,
     output logic              out_par
 );
@@ -72,7 +76,9 @@ module kea_farrow (
             acc = (15'(x0) <<< 9)
                 + 15'(signed'({1'b0, w1})) * 15'(s1 >>> 1) * 15'sd2
                 - 15'(signed'({1'b0, a})) * 15'(s2 >>> 1);
-            y[j] <= 8'((acc + 15'sd32) >>> 6);
+            y[j]     <= 8'((acc + 15'sd32) >>> 6);
+            blind[j] <= (xs[j+1] == 4'sd7 && xs[j+2] == -4'sd7) ||
+                        (xs[j+1] == -4'sd7 && xs[j+2] == 4'sd7);
         end
 
     always_ff @(posedge clk) begin

@@ -44,6 +44,22 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The wrong-parity preset case passed** on noise-free codes, because the one-pole eye is open for nearly a full UI.
   Fix to the case, not the design: seeded 10 mV noise; 16 of 20 such runs now fail as they should, 4 stay listed as
   misses in tests/cases/README.md.
+- **Precompensation did not move the μ-dependent bias.** With the 3-tap FIR ahead of the 3-point interpolator, k = 0,
+  1 and 2 gave the same lock points to 0.001 UI, and the 4-point piecewise-parabolic interpolator still moved ±0.06 UI
+  with μ. Cause: the bias is aliasing of the link's spectrum at 2 samples a UI (a 16-tap sinc interpolator on
+  unquantised samples moved ±0.046 UI, and 0.010 UI at 4 samples a UI), not interpolator droop. Fix: none in the
+  interpolator; the tracking loop is narrower than the rate at which μ sweeps at 100 ppm. The precompensation was removed.
+- **The gear shift to narrow gains left the phase 0.1–0.3 UI off** for thousands of words. Cause: the integral took in
+  the phase pull-in (a phase step φ₀ leaves about φ₀·2²¹⁺ᵏᵖ⁻ᵏⁱ in it) and converged far more slowly than the gains
+  narrowed. Fix: the integral is held for the first 32 words, ACQUIRE runs 128 words, and the tracking gains are reached
+  one step every 128 words.
+- **The Gardner detector with products locked 0.042 UI early** on the case link, so the μ-dependent bias took the phase
+  past 0.1 UI and lock came after up to 5,900 UI. Cause: the products weight transitions by their swing, and after short
+  runs the one-pole link crosses early. Fix: decisions in place of the symbol interpolants (+0.008 UI), which also
+  removed the 9 products.
+- **The detector locked to the sample grid on the lane-like link** (end codes on 79 % of the samples): a mid slot
+  between −7 and +7 interpolates to zero half-way between the samples, whatever the crossing. Fix, in part: such slots
+  are left out (blind); the bias is still ±0.10 UI there. Open: the front end's overshoot (design review F7).
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

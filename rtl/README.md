@@ -1,10 +1,10 @@
 # kea_rx — receiver logic (first cut)
 
 Synthesisable SystemVerilog, one module a file.  ADC thermometer codes in, recovered
-symbols out. The timing recovery is all-digital: a precompensation FIR, a quadratic
-Farrow interpolator, a Gardner detector, a PI loop filter and an NCO with a modulo-2
-strobe, after the study of all-digital symbol timing recovery for twisted-pair
-receivers (sections III and VII). Only capture and deserialisation run at clk_adc (1 GHz).
+symbols out. The timing recovery is all-digital: a four-point piecewise-parabolic
+(quadratic) Farrow interpolator, a decision-directed Gardner detector, a PI loop filter
+and an NCO with a modulo-2 strobe, after the study of all-digital symbol timing
+recovery for twisted-pair receivers (sections III and VII). Only capture and deserialisation run at clk_adc (1 GHz).
 All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 
 ## Modules
@@ -14,11 +14,10 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | kea_rx.sv | top: ports of the architecture, wiring, trim/cal outputs |
 | kea_capture.sv | reset synchronisers, clk_word divider (clk_word = cnt[2]), A on the falling edge, B on the rising edge, 1:8 shift registers, word registers (A's loaded on a falling edge once a word) |
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
-| kea_precomp.sv | 3-tap symmetric FIR p = 8x + k(2x − x₋₁ − x₊₁), k from a register (0 = off, 1 = reset value) |
-| kea_nco.sv | interpolant grid: 15–17 slots a word, basepoint and μ of each slot, symbol/mid parity |
-| kea_farrow.sv | 3-point quadratic interpolator y = p₀ + μ(c₁ + μc₂), μ 6 bits, 17 slots, three pipeline stages |
-| kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] summed over the word's symbols; decisions (1 when y > 0); transition count |
-| kea_loopf.sv | PI loop filter, 24-bit integral, gains as shifts |
+| kea_nco.sv | interpolant grid: 15–17 slots a word, the word's basepoint offset and μ, symbol/mid parity |
+| kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the levels, one μ a word, 17 slots, two pipeline stages |
+| kea_ted.sv | decision-directed Gardner TED v = 8(d[k] − d[k−2])·y[k−1] summed over the word's symbols; decisions (1 when y > 0); transition count |
+| kea_loopf.sv | PI loop filter, 24-bit integral, gain normalisation, gains as shifts reached in steps |
 | kea_seq.sv | first-cut sequencer (RESET, CAL, ACQUIRE, TRACK, LOCKED, CHECK; CAL not built) |
 | kea_ebuf.sv | 32-symbol elastic buffer, 0/8/9 symbols out a word |
 | kea_prbs.sv | PRBS7/PRBS31 generator, 9 bits a word in parallel |
@@ -49,32 +48,69 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | quantity | format |
 |---|---|
 | level x | 4-bit two's complement, odd −7…+7, unit 25 mV |
-| precompensated p | 9-bit signed, unit 25/8 mV (p = 8x + k(2x − x₋₁ − x₊₁), \|p\| ≤ 140) |
-| interpolant y2 | 12-bit signed, y2 = 2y, unit 25/16 mV |
-| v_sum | 29-bit signed, the sum of products of y2 values |
+| interpolant y | 8-bit signed, unit 1/8 level (25/8 mV), \|y\| ≤ 70 |
+| weights w1, a | 9-bit unsigned in 1/512 and 8-bit unsigned in 1/1024, one pair a word |
+| v_sum | 19-bit signed, the sum over the word's symbols of 0 or ±16y |
 | NCO phase s0 | 29-bit unsigned, 1 integer + 28 fractional bits, in ADC samples, in [0, 1+e) |
 | step offset e, integral I | 24-bit signed, unit 2⁻²⁸ sample per slot, saturated at ±(2²³−1) (±2⁻⁵) |
 | μ | 6 bits, μ = mu6/64 in [0, 1) |
 
-**Interpolator.** Slot j of word w sits at s_j = s0 + j(1 + e), in samples from sample
-0 of the word. Its basepoint is m = floor(s_j) and μ = frac(s_j). It uses p[m−1],
-p[m], p[m+1]. The slots with m ≤ 15 belong to the word: 15, 16 or 17 of them. Next
-s0 = s0 + J(1 + e) − 16. Every other slot is a symbol. `par` = 0 means slot 0 is a
-symbol, and par' = par xor J. So a word yields 7, 8 or 9 symbols.
+**Interpolator.** Slot j of word w sits at s_j = s0 + j(1 + e), in samples from
+sample 0 of the word. The slots with floor(s_j) ≤ 15 belong to the word: 15, 16 or 17
+of them. Next s0 = s0 + J(1 + e) − 16, exactly. Every other slot is a symbol. `par` = 0
+means slot 0 is a symbol, and par' = par xor J. So a word yields 7, 8 or 9 symbols.
 
-With the basepoint on the sample at or before the slot, the interpolant passes
-through the samples, so it is continuous as μ wraps. A centred basepoint
-(μ ∈ [−½, ½)) was tried: it is symmetric, but the interpolant jumps at μ = ±½. On
-3-bit codes at 2 samples a UI those jumps fixed the loop's lock point and pushed it up
-to 0.2 UI off, so it was dropped (see the failure notes in the report).
+The interpolator takes one μ a word, that of slot 8 (u8 = s0 + 8e). Slot j gets the
+basepoint m = j + floor(u8) and μ = frac(u8), so it is placed at j + u8, which is
+(j − 8)e off its true place: at most 0.0024 sample at 300 ppm. The word's length and
+the next s0 come from the exact positions of slots 15 and 16, so the error does not
+build up. With h1 = (x[m+1] − x[m])/2 and h2 = (x[m−1] + x[m+2])/2 − x[m],
 
-**Loop filter.** It updates once a word: I' = sat(I − (v_sum >>> ki)), and
-e = sat(I' − ((v_sum <<< 8) >>> kp)). v_sum > 0 means the interpolants are late.
-Latency from the NCO word to the e it gets back is 6 words: select, t, y, products,
-sum, filter. Reset gains: acquisition kp = 3, ki = 1; tracking kp = 6, ki = 7. They
-were chosen on the cases in tests/cases/README.md (a 120 mV, τ = 0.5 UI one-pole
-link). The detector gain grows with the square of the amplitude at the ADC, so
-another link needs the gains set again.
+y = x[m] + 2·w1(μ)·h1 − 2·a(μ)·h2,  w1 = μ(3 − μ)/2,  a = μ(1 − μ)/2.
+
+This is the piecewise-parabolic interpolator with α = ½, y = x[m] + μ(c1 + μc2) with
+c1 = (−x[m−1] − x[m] + 3x[m+1] − x[m+2])/2 and c2 = (x[m−1] − x[m] − x[m+1] + x[m+2])/2.
+It passes through x[m] and x[m+1], so y is continuous as μ wraps between words, and
+its 4 points are symmetric about the interpolated interval. The levels go in directly:
+h1 and h2 are whole (levels are odd), 4 and 5 bits, and the two weights are computed
+once a word, so a slot has two small products (9 × 4 and 8 × 5 bits).
+
+There is no precompensation filter. With the 3-tap precompensation ahead of the 3-point
+interpolator, k = 0, 1 and 2 moved the lock point by less than 0.001 UI on the case
+link (open-loop detector curves on the case link's samples, 16 sample phases). The
+μ-dependent error is aliasing of the link's spectrum at 2 samples a UI, which no filter
+on the samples can undo: a 16-tap windowed-sinc interpolator on unquantised samples
+still moved the lock point by ±0.046 UI with μ, against ±0.010 UI at 4 samples a UI.
+CTRL[6:5] is reserved.
+
+**Detector.** v[k] = 8(d[k] − d[k−2])·y[k−1], with d = ±1 the decisions, summed over
+the word's symbols. It needs no product. Every transition has the same weight, so the
+lock point sits near the crossing of a transition after a long run (mean phase error
++0.008 UI at +100 ppm on the case link, against −0.042 UI for the detector with
+products). Its gain grows with the slope of the crossings, not with the square of the
+amplitude.
+
+**Loop filter.** It updates once a word:
+
+- v = v_sum · DET_NORM / 16
+- I' = sat(I − ((v <<< 4) >>> ki))
+- e = sat(I' − ((v <<< 8) >>> kp))
+
+v_sum > 0 means the interpolants are late. The latency from the NCO word to the e it
+gets back is 4 words: window, y, v_sum, filter. The integral is held for the first 32
+words of a run, so the phase pull-in leaves no frequency error in it. Wider gains take
+effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
+two, which keeps the damping while the integral settles at each step. The gains that
+tests/cases runs are ACQUIRE kp = 1, ki = 2 for 128 words (TRAIN_WORDS), then TRACK
+kp = 6, ki = 12, reached at word 768.
+
+**Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
+of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
+DET_NORM = 64. The lane-like link of tests/cases (end codes on 79 % of the samples,
+steep crossings) was run with DET_NORM = 16 and 24, of which 24 gave the lower jitter.
+The model bench sets DET_NORM = round(64 · K_case / K), with K the detector gain on its
+link at the corner and K_case that of the case link, both measured the same way (the
+slope of the mean v_sum against a phase offset at lock).
 
 ## ppm sign
 
@@ -90,7 +126,7 @@ is skipped now and then: a word with 15 slots, 7 symbols. ppm < 0 gives 17-slot,
 
 | addr | name | bits |
 |---|---|---|
-| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training), [3] chk_en, [4] prbs31, [6:5] precomp k (reset 1), [7] trim override |
+| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training), [3] chk_en, [4] prbs31, [6:5] reserved, [7] trim override |
 | 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 3, 1) |
 | 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 7) |
 | 0x03 | TRAIN_WORDS | ACQUIRE length in NCO words (gear shift), reset 256 |
@@ -109,6 +145,7 @@ is skipped now and then: a word with 15 slots, 7 symbols. ppm < 0 gives 17-slot,
 | 0x1A | WORD (ro) | NCO word count, low 16 bits |
 | 0x1B | LOCK_THR | lock rule: the largest change of I over 32 words, in 2⁻²⁸ (reset 64) |
 | 0x1C | MIN_TRANS | lock rule: the fewest symbol transitions in those 32 words (reset 64) |
+| 0x28 | DET_NORM | [7:0] detector gain normalisation, 64 = 1 (reset 64) |
 
 Outputs: `trim` is TRIM_OVR in preset mode or with the override bit set; otherwise it
 is mid code 8 for all 14 comparators (CAL is not built). `cal`, `cal_fail` and
@@ -184,14 +221,15 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
   and the 17 detector products.
 - The harness cases are in tests/cases/README.md.
 
-## Known limits of this cut
+## Known limits
 
-- The lock point moves with μ: up to ±0.05 UI against the ideal crossing (μ-dependent
-  bias of the 3-point interpolator on 3-bit codes at 2 samples a UI, as the link is
-  not band-limited). Recovered phase rms, measured against the ideal crossings:
-  0.045–0.047 UI at ±100 ppm and 0.021–0.022 UI at ±300 ppm (τ = 0.5 UI link). The
-  design target is ≤ 0.02 UI, and the specification row is ≤ 0.05 UI: **not met with
-  margin**.
-- The detector gain depends on the signal amplitude, so the loop gains are per link.
-- CAL, time-outs, loss of lock, PRBS31 self-seeding and the logic's own bench come in
-  the next issue.
+- The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
+  error moves with μ (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
+  interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
+  sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
+  the bias. At a smaller frequency offset it does.
+- On the lane-like link the bias is larger (±0.14 UI), lock within 0.1 UI of the
+  long-run crossing is not reached from every starting phase, and the jitter is over
+  0.02 UI rms. There were no symbol errors.
+- DET_NORM must be set per link and corner.
+- CAL, time-outs, loss of lock and PRBS31 self-seeding are described under the sequencer.
