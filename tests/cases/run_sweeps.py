@@ -10,8 +10,8 @@
           from word 2,000 on against the word's mu, and its largest distance from the
           mean
   ppm300  +300 and -300 ppm, 120,000 UI, 4 starting phases: wrong symbols after lock
-Gains are GAINS below, and plusargs given on the command line follow them (the later
-one counts), e.g. +det_norm=24 for the lane link.  Files go to build/rx/sweeps/ (not
+Gains are GAINS below.  Plusargs given on the command line go ahead of them, and the
+harness takes the first of a name, e.g. +det_norm=24 or +kp_trk=5.  Files go to build/rx/sweeps/ (not
 committed).  Exits non-zero if a run could not be made; a figure over its target is
 printed, not an exit.
 """
@@ -52,7 +52,7 @@ def run(link, ppm, phase, ui, gains):
             "--prbs-bits", str(ui - 100), "--ppm", str(ppm), "--phase", "%.6f" % phase,
             "--noise-mv", NOISE, "--seed", "7"] + LINKS[link])
     tr = os.path.join(OUT, tag + ".trace")
-    sh([RUN, "+codes=" + codes, "+mode=train", "+trace=" + tr] + GAINS + gains)
+    sh([RUN, "+codes=" + codes, "+mode=train", "+trace=" + tr] + gains + GAINS)
     import json
     meta = json.load(open(codes + ".json"))
     res = rxtrace.analyse(tr, codes + ".json", words=meta["lines"] // 8 - 1)

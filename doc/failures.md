@@ -47,7 +47,7 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Precompensation did not move the μ-dependent bias.** With the 3-tap FIR ahead of the 3-point interpolator, k = 0,
   1 and 2 gave the same lock points to 0.001 UI, and the 4-point piecewise-parabolic interpolator still moved ±0.06 UI
   with μ. Cause: the bias is aliasing of the link's spectrum at 2 samples a UI (a 16-tap sinc interpolator on
-  unquantised samples moved ±0.046 UI, and 0.010 UI at 4 samples a UI), not interpolator droop. Fix: none in the
+  unquantised samples moved 0.048 UI, and 0.011 UI at 4 samples a UI), not interpolator droop. Fix: none in the
   interpolator; the tracking loop is narrower than the rate at which μ sweeps at 100 ppm. The precompensation was removed.
 - **The gear shift to narrow gains left the phase 0.1–0.3 UI off** for thousands of words. Cause: the integral took in
   the phase pull-in (a phase step φ₀ leaves about φ₀·2²¹⁺ᵏᵖ⁻ᵏⁱ in it) and converged far more slowly than the gains

@@ -76,11 +76,11 @@ h1 and h2 are whole (levels are odd), 4 and 5 bits, and the two weights are comp
 once a word, so a slot has two small products (9 × 4 and 8 × 5 bits).
 
 There is no precompensation filter. With the 3-tap precompensation ahead of the 3-point
-interpolator, k = 0, 1 and 2 moved the lock point by less than 0.001 UI on the case
-link (open-loop detector curves on the case link's samples, 16 sample phases). The
-μ-dependent error is aliasing of the link's spectrum at 2 samples a UI, which no filter
-on the samples can undo: a 16-tap windowed-sinc interpolator on unquantised samples
-still moved the lock point by ±0.046 UI with μ, against ±0.010 UI at 4 samples a UI.
+interpolator, k = 0, 1 and 2 gave the same open-loop lock points to 0.001 UI on the
+case link (tests/cases/detector_curves.py). The μ-dependent error is aliasing of the
+link's spectrum at 2 samples a UI, which no filter on the samples can undo: a 16-tap
+windowed-sinc interpolator on unquantised samples still moved the lock point by
+0.048 UI with μ, against 0.011 UI at 4 samples a UI. The precompensation was removed.
 CTRL[6:5] is reserved.
 
 **Detector.** v[k] = 8(d[k] − d[k−2])·y[k−1], with d = ±1 the decisions, summed over
@@ -106,8 +106,9 @@ kp = 6, ki = 12, reached at word 768.
 
 **Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
 of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
-DET_NORM = 64. The lane-like link of tests/cases (end codes on 79 % of the samples,
-steep crossings) was run with DET_NORM = 16 and 24, of which 24 gave the lower jitter.
+DET_NORM = 64. On the lane-like link of tests/cases (end codes on 79 % of the samples,
+steep crossings) DET_NORM from 16 to 96 was run, and 64 gave the lowest jitter, so the
+reset value serves both links.
 The model bench sets DET_NORM = round(64 · K_case / K), with K the detector gain on its
 link at the corner and K_case that of the case link, both measured the same way (the
 slope of the mean v_sum against a phase offset at lock).
@@ -212,24 +213,48 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 
 ## Checks run on this cut
 
-- `verilator --lint-only -Wall --top-module kea_rx rtl/*.sv`: no warnings. The
-  lint_off comments are in kea_nco.sv (bits of s_next that are zero by construction)
-  and kea_seq.sv (state and mode names kept for the full sequencer).
-- `yosys -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx; stat"` (Yosys 0.69)
-  finishes with 0 errors and 0 warnings: 55,377 generic cells, of which 3,054 are
-  flip-flops (no liberty, no timing). Most of the area is the 17 interpolator slots
-  and the 17 detector products.
-- The harness cases are in tests/cases/README.md.
+- `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx
+  rtl/*.sv`): no warnings. The lint_off comments are in kea_nco.sv (bits of the slot
+  positions that are not needed), kea_rx.sv (the reserved CTRL[6:5]) and kea_seq.sv
+  (state and mode names kept for the full sequencer).
+- Yosys 0.69 with ABC on the kit's typical library
+  (`TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx
+  -flatten; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; tee -o FILE stat
+  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 16,392
+  cells. The same script with each module as the top gives the split below (no
+  timing; the official count with OpenSTA is `make synth`).
+
+| module | cells |
+|---|---|
+| kea_farrow | 8,828 |
+| kea_loopf | 2,174 |
+| kea_prbs_chk | 1,255 |
+| kea_ted | 1,161 |
+| kea_regs | 1,089 |
+| kea_nco | 695 |
+| kea_seq | 686 |
+| kea_capture | 575 |
+| kea_ebuf | 435 |
+| kea_therm2bin | 385 |
+| kea_prbs | 76 |
+
+- The harness cases and the loop sweeps are in tests/cases/README.md.
 
 ## Known limits
 
 - The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
-  error moves with μ (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
+  error moves 0.062 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
   interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
   sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
   the bias. At a smaller frequency offset it does.
-- On the lane-like link the bias is larger (±0.14 UI), lock within 0.1 UI of the
-  long-run crossing is not reached from every starting phase, and the jitter is over
-  0.02 UI rms. There were no symbol errors.
+- On the lane-like link the bias is larger (0.10 UI), lock within 0.1 UI of the
+  long-run crossing is not reached from every starting phase, and the jitter is
+  0.022 UI rms. There were no symbol errors.
 - DET_NORM must be set per link and corner.
+- The sequencer's lock rule (LOCK_THR, the integral's change over 32 words) does not fit
+  this loop at its reset value of 64. On the case link at +100 ppm (run_sweeps.py,
+  jitter run) the largest change over 32 words was 12,032 in words 0–127 (2⁻²⁸ sample a
+  slot), 11,904 in 128–255, 4,368 in 256–383, 1,164 in 384–511, 709 in 512–639, 144 in
+  640–767 and 196 from there on, as the gains narrow. The integral moves at 100 ppm
+  because the μ-dependent bias shifts the lock point as μ sweeps.
 - CAL, time-outs, loss of lock and PRBS31 self-seeding are described under the sequencer.
