@@ -56,26 +56,39 @@ module kea_farrow (
         a_par <= par;
     end
 
-    // weights of the word: w1 in 1/512, a in 1/1024
-    logic [8:0] w1;
-    logic [7:0] a;
+    // weights of the word, w1 in 1/512 and a in 1/1024, and their multiples
+    logic [8:0]  w1;
+    logic [7:0]  a;
+    logic [11:0] w1k [8];                  // w1 * k, k = 0..7
+    logic [10:0] ak [15];                  // a * k, k = 0..14
     always_comb begin
         w1 = 9'((16'(a_mu) * (16'd192 - 16'(a_mu)) + 16'd8) >> 4);
         a  = 8'((16'(a_mu) * (16'd64 - 16'(a_mu)) + 16'd4) >> 3);
+        for (int k = 0; k < 8; k++)  w1k[k] = 12'(w1) * 12'(k);
+        for (int k = 0; k < 15; k++) ak[k]  = 11'(a) * 11'(k);
     end
 
-    // STAGE B: y of every slot, rounded to 1/8 level
+    // STAGE B: y of every slot, rounded to 1/8 level.  A slot selects its two products
+    // from the word's multiples by |h1| and |h2|.
     always_ff @(posedge clk)
         for (int j = 0; j < 17; j++) begin
             logic signed [3:0]  x0;
             logic signed [5:0]  s1, s2;
+            logic signed [4:0]  h1, h2;
+            logic [2:0]         m1;
+            logic [3:0]         m2;
+            logic signed [14:0] p1, p2;
             logic signed [14:0] acc;       // y in 1/512 level
             x0  = signed'(xs[j+1]);
             s1  = 6'(signed'(xs[j+2])) - 6'(x0);
             s2  = 6'(signed'(xs[j])) + 6'(signed'(xs[j+3])) - 6'(x0) * 6'sd2;
-            acc = (15'(x0) <<< 9)
-                + 15'(signed'({1'b0, w1})) * 15'(s1 >>> 1) * 15'sd2
-                - 15'(signed'({1'b0, a})) * 15'(s2 >>> 1);
+            h1  = 5'(s1 >>> 1);
+            h2  = 5'(s2 >>> 1);
+            m1  = 3'(h1[4] ? -h1 : h1);
+            m2  = 4'(h2[4] ? -h2 : h2);
+            p1  = 15'({w1k[m1], 1'b0});
+            p2  = 15'(ak[m2]);
+            acc = (15'(x0) <<< 9) + (h1[4] ? -p1 : p1) - (h2[4] ? -p2 : p2);
             y[j]     <= 8'((acc + 15'sd32) >>> 6);
             blind[j] <= (xs[j+1] == 4'sd7 && xs[j+2] == -4'sd7) ||
                         (xs[j+1] == -4'sd7 && xs[j+2] == 4'sd7);
