@@ -1,8 +1,7 @@
 // kea_loopf: proportional-integral loop filter, one update a word.
 //
-//   v  = v_sum * norm / 16
-//   I' = sat24(I - ((v <<< 4) >>> ki))
-//   e  = sat24(I' - ((v <<< 8) >>> kp))
+//   I' = sat24(I - ((v_sum * norm) >>> ki))
+//   e  = sat24(I' - ((v_sum * norm * 16) >>> kp))
 // I (the frequency integral) and e (the NCO step offset) are in 2^-28 ADC sample a
 // slot; sat24 holds them within +-(2^23 - 1), i.e. +-2^-5.  v_sum > 0 (late) shortens
 // the step.  While load is high, I and e hold the integral preset.
@@ -71,8 +70,8 @@ module kea_loopf (
     logic signed [23:0] i_next;
     always_comb begin
         vn     = 29'(v_sum) * 29'(signed'({1'b0, norm}));
-        vi     = (40'(vn) <<< 4) >>> (ki_q + 5'd4);
-        vp     = (40'(vn) <<< 8) >>> (kp_q + 5'd4);
+        vi     = 40'(vn) >>> ki_q;
+        vp     = (40'(vn) <<< 4) >>> kp_q;
         i_next = hold ? integ : sat24(40'(integ) - vi);
     end
 

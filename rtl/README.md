@@ -72,8 +72,9 @@ This is the piecewise-parabolic interpolator with α = ½, y = x[m] + μ(c1 + μ
 c1 = (−x[m−1] − x[m] + 3x[m+1] − x[m+2])/2 and c2 = (x[m−1] − x[m] − x[m+1] + x[m+2])/2.
 It passes through x[m] and x[m+1], so y is continuous as μ wraps between words, and
 its 4 points are symmetric about the interpolated interval. The levels go in directly:
-h1 and h2 are whole (levels are odd), 4 and 5 bits, and the two weights are computed
-once a word, so a slot has two small products (9 × 4 and 8 × 5 bits).
+h1 and h2 are whole (levels are odd), 4 and 5 bits. The two weights and their
+multiples w1·k (k = 0…7) and a·k (k = 0…14) are computed once a word, and a slot
+selects its two products by |h1| and |h2|.
 
 There is no precompensation filter. With the 3-tap precompensation ahead of the 3-point
 interpolator, k = 0, 1 and 2 gave the same open-loop lock points to 0.001 UI on the
@@ -92,9 +93,8 @@ amplitude.
 
 **Loop filter.** It updates once a word:
 
-- v = v_sum · DET_NORM / 16
-- I' = sat(I − ((v <<< 4) >>> ki))
-- e = sat(I' − ((v <<< 8) >>> kp))
+- I' = sat(I − ((v_sum · DET_NORM) >>> ki))
+- e = sat(I' − ((16 · v_sum · DET_NORM) >>> kp))
 
 v_sum > 0 means the interpolants are late. The latency from the NCO word to the e it
 gets back is 4 words: window, y, v_sum, filter. The integral is held for the first 32
