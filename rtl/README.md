@@ -220,17 +220,17 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 - Yosys 0.69 with ABC on the kit's typical library
   (`TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx
   -flatten; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; tee -o FILE stat
-  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 16,377
+  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 15,549
   cells, of which 1,354 are flip-flops. The same script with each module as the top gives the split below (no
   timing; the official count with OpenSTA is `make synth`).
 
 | module | cells |
 |---|---|
-| kea_farrow | 8,828 |
-| kea_loopf | 2,174 |
+| kea_farrow | 8,037 |
+| kea_loopf | 2,065 |
 | kea_prbs_chk | 1,255 |
-| kea_ted | 1,059 |
 | kea_regs | 1,089 |
+| kea_ted | 1,059 |
 | kea_nco | 695 |
 | kea_seq | 686 |
 | kea_capture | 575 |
