@@ -89,7 +89,11 @@ the word's symbols. It needs no product. Every transition has the same weight, s
 lock point sits near the crossing of a transition after a long run (mean phase error
 +0.008 UI at +100 ppm on the case link, against −0.042 UI for the detector with
 products). Its gain grows with the slope of the crossings, not with the square of the
-amplitude.
+amplitude. A mid slot between two end codes of opposite sign (blind, from the
+interpolator) adds nothing: its interpolant is zero half-way between the samples
+wherever the crossing lies, and those terms pulled the lock point to the sample grid
+on the lane-like link. No sample of the case link reaches an end code, so there the
+blind slots change nothing.
 
 **Loop filter.** It updates once a word:
 
@@ -252,7 +256,10 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
   0.022 UI rms. There were no symbol errors.
 - DET_NORM must be set per link and corner.
 - The sequencer's lock rule (LOCK_THR, the integral's change over 32 words) does not fit
-  this loop at its reset value of 64. On the case link at +100 ppm (run_sweeps.py,
+  this loop at its reset value of 64. Over the 64 lock runs of run_sweeps.py on the case
+  link, the first 32-word window in TRACK (from word 128) with a change of at most 4,096
+  ended at word 288 or earlier (2,304 UI), and at most 1,024 at word 544 (4,352 UI).
+  On the lane-like link the same windows ended by words 416 and 672. On the case link at +100 ppm (run_sweeps.py,
   jitter run) the largest change over 32 words was 12,032 in words 0–127 (2⁻²⁸ sample a
   slot), 11,904 in 128–255, 4,368 in 256–383, 1,164 in 384–511, 709 in 512–639, 144 in
   640–767 and 196 from there on, as the gains narrow. The integral moves at 100 ppm
