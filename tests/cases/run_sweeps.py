@@ -3,7 +3,9 @@
 
   lock    32 starting phases spread over 1 UI at +100 and -100 ppm: the worst lock
           time in UI (phase held within 0.1 UI of the ideal and no wrong symbol from
-          there on, rxtrace.lock_word), and the wrong symbols after lock
+          there on, rxtrace.lock_word), the wrong symbols after lock, and the latest
+          word at which a 32-word window in TRACK first has an integral change within
+          1,024 or 4,096 (the sequencer's lock rule with those thresholds)
   jitter  +100 ppm, 120,000 UI from a start at 0.5 UI: recovered phase rms against
           the ideal, over the words from 1,000 on (112,000 UI)
   bias    0 ppm, 16 starting phases over one sample, 40,000 UI: the static phase error
@@ -102,6 +104,17 @@ def main():
                 print("%s lock_ui_%s = %.0f" % (link, "p100" if ppm > 0 else "m100", worst))
                 print("%s lock_none_%s = %d" % (link, "p100" if ppm > 0 else "m100", nlk))
                 print("%s lock_errs_after_%s = %d" % (link, "p100" if ppm > 0 else "m100", errs))
+                # the sequencer's rule: first 32-word window in TRACK (from word 128)
+                # whose integral changes by at most T
+                for thr in (1024, 4096):
+                    last = 0
+                    for r in rs:
+                        ints = [x["i"] for x in r["res"]]
+                        w = next((32 * k for k in range(5, len(ints) // 32)
+                                  if abs(ints[32 * k] - ints[32 * (k - 1)]) <= thr), None)
+                        last = max(last, w if w is not None else 10 ** 9)
+                    print("%s lock_rule_word_%s_thr%d = %d" % (link, "p100" if ppm > 0 else "m100",
+                                                               thr, last))
                 print("%s lock_ui_list_%s = %s" % (link, "p100" if ppm > 0 else "m100", " ".join(
                     "-" if r["lock"] is None else "%.0f" % ui_of(r["lock"], ppm) for r in rs)))
         if "jitter" in only:

@@ -99,6 +99,8 @@ Columns, in order:
 | lock, worst of 32 starting phases, +100 ppm | 728 UI | not reached from 12 phases in 6,000 UI | ≤ 1,500 UI |
 | lock, worst of 32 starting phases, −100 ppm | 264 UI | not reached from 9 phases in 6,000 UI | ≤ 1,500 UI |
 | wrong symbols after lock, all 64 lock runs | 0 | 0 | 0 |
+| sequencer rule, threshold 4,096: latest first window in TRACK, ±100 ppm | word 288 (2,304 UI) | word 416 (3,328 UI) | |
+| sequencer rule, threshold 1,024: the same | word 544 (4,352 UI) | word 672 (5,376 UI) | |
 | recovered phase rms, +100 ppm, 112,000 UI | 0.0103 UI | 0.0216 UI | ≤ 0.02 UI |
 | mean phase error in that run | +0.008 UI | +0.025 UI | |
 | μ-dependent bias at 0 ppm, largest distance from the mean | 0.062 UI | 0.103 UI | ≤ 0.01 UI |
@@ -107,7 +109,9 @@ Columns, in order:
 
 Lock is counted in UI from the start of the run, which has no CAL, to the first word
 from which the phase stays within 0.1 UI and no symbol is wrong (rxtrace.lock_word), in
-runs of 6,000 UI. The sequencer's own lock declaration was not run. Gains as in the
+runs of 6,000 UI. The sequencer's own lock declaration was not run; the two rows on its
+rule are computed from the integral in the same traces (32-word windows counted from
+the start of the run, the first in TRACK ending at word 160). Gains as in the
 harness cases, DET_NORM = 64 on both links (16, 24, 32, 48 and 96 were also run on the
 lane link and gave 0.069, 0.045, 0.033, 0.024 and 0.025 UI rms).
 
