@@ -104,7 +104,9 @@ v_sum > 0 means the interpolants are late. The latency from the NCO word to the 
 gets back is 4 words: window, y, v_sum, filter. The integral is held for the first 32
 words of a run, so the phase pull-in leaves no frequency error in it. Wider gains take
 effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
-two, which keeps the damping while the integral settles at each step. The gains that
+two, which keeps the damping while the integral settles at each step. The steps fall
+on multiples of 128 words from the start of the run, so a TRAIN_WORDS below 128 gives
+the same run as 128. The gains that
 tests/cases runs are ACQUIRE kp = 1, ki = 2 for 128 words (TRAIN_WORDS), then TRACK
 kp = 6, ki = 12, reached at word 768.
 
