@@ -103,7 +103,7 @@ module kea_regs (
 
     // TIMING LOOP (0x28-0x2F)
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                        det_norm <= 8'd64;
+        if (!rst_n)                           det_norm <= 8'd64;
         else if (reg_we && reg_addr == 6'h28) det_norm <= reg_wdata[7:0];
 
     always_ff @(posedge clk or negedge rst_n)
