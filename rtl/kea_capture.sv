@@ -16,19 +16,20 @@ module kea_capture (
     // no falling-edge flop.
 
     // RESET RELEASE, CLK_ADC
-    logic [1:0] rs_adc;
+    logic rs_adc, rst_adc_n;
     always_ff @(posedge clk_adc or negedge rst_n)
-        if (!rst_n) rs_adc <= 2'b00;
-        else        rs_adc <= {rs_adc[0], 1'b1};
+        if (!rst_n) {rst_adc_n, rs_adc} <= 2'b00;
+        else        {rst_adc_n, rs_adc} <= {rs_adc, 1'b1};
 
     // DIVIDER
-    // One-hot ring, phase[c] high in cycle c of the word. The ring refills itself from
-    // a lost or doubled bit within a word.
+    // One-hot ring, phase[c] high in cycle c of the word, held at cycle 0 until the
+    // reset release has passed the synchroniser. It has no self-correction, as the
+    // decode would not fit the cycle at the slow library: reset sets its state.
     logic [7:0] phase;
     logic       word_clock;
-    always_ff @(posedge clk_adc or negedge rst_n)
-        if (!rst_n)         phase <= 8'b0000_0001;
-        else if (rs_adc[1]) phase <= {phase[6:0], ~|phase[6:0]};
+    always_ff @(posedge clk_adc or negedge rst_adc_n)
+        if (!rst_adc_n) phase <= 8'b0000_0001;
+        else            phase <= {phase[6:0], phase[7]};
 
     // clk_word high in cycles 4 to 7
     always_ff @(posedge clk_adc or negedge rst_n)
