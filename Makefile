@@ -21,6 +21,13 @@ channel frontend cmp th adc clkbuf ladder:
 rx-cases:
 	python3 tests/cases/run_cases.py
 
+# ---- Logic synthesis and timing before the flow ----
+# Yosys and ABC onto the typical library, buffer trees, OpenSTA at the slow and fast
+# libraries; products in build/synth/.
+.PHONY: synth
+synth:
+	python3 flow/synth.py
+
 # Not built yet: each stands in signoff/pending.
 cal model budget layout:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

@@ -1,0 +1,38 @@
+# kea_rx constraints for flow/sta.tcl, ideal clocks (no clock tree yet)
+
+# COMPARATOR CLOCK-TO-Q
+# Decision time of kea_cmp after its clock edge, from the cmp bench: 116 ps at ff
+# (minimum) and 490 ps at ss (maximum). A's comparators fire on clk_adc's rising edge
+# and B's on its falling edge.
+set cmp_tcq_min 0.116
+set cmp_tcq_max 0.490
+
+# CLOCKS
+create_clock -name clk_adc -period 1.0 [get_ports clk_adc]
+
+# clk_word: clk_adc / 8 from its own register, rising at the start of cycle 4 of a word
+set word_clock_pin [get_pins -of_objects [get_nets clk_word] -filter "direction == output"]
+create_generated_clock -name clk_word -source [get_ports clk_adc] -edges {9 17 25} $word_clock_pin
+
+# The word registers' gated clocks pulse once a word: A's in cycle 0 (its registers
+# load on the falling edge through an inverter), B's in cycle 1.
+create_generated_clock -name clk_load_a -source [get_ports clk_adc] -edges {1 2 17} \
+    [get_pins u_cap.u_gate_a/GCLK]
+create_generated_clock -name clk_load_b -source [get_ports clk_adc] -edges {3 4 19} \
+    [get_pins u_cap.u_gate_b/GCLK]
+
+# ADC INPUTS
+set_input_delay -clock clk_adc -max $cmp_tcq_max [get_ports {adc_a[*]}]
+set_input_delay -clock clk_adc -min $cmp_tcq_min [get_ports {adc_a[*]}]
+set_input_delay -clock clk_adc -clock_fall -max $cmp_tcq_max [get_ports {adc_b[*]}]
+set_input_delay -clock clk_adc -clock_fall -min $cmp_tcq_min [get_ports {adc_b[*]}]
+
+# REGISTER PORT AND OUTPUTS
+# The register port is driven on clk_word's falling edge and read on its rising edge,
+# as the harness does. rst_n is asynchronous and released through synchronisers.
+set_input_delay -clock clk_word 4.0 [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
+set_output_delay -clock clk_word 0.0 [get_ports {trim[*] cal rx_data[*] rx_count[*] locked cal_fail lock_fail reg_rdata[*]}]
+set_false_path -from [get_ports rst_n]
+
+set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {adc_a[*] adc_b[*] reg_addr[*] reg_wdata[*] reg_we rst_n}]
+set_load 0.006 [all_outputs]
