@@ -21,6 +21,10 @@ create_generated_clock -name clk_load_a -source [get_ports clk_adc] -edges {1 2 
 create_generated_clock -name clk_load_b -source [get_ports clk_adc] -edges {3 4 19} \
     [get_pins u_cap.u_gate_b/GCLK]
 
+# No clock tree yet: the clocks are ideal, and every clock pin sees the transition
+# the tree is to deliver.
+set_clock_transition 0.15 [all_clocks]
+
 # ADC INPUTS
 set_input_delay -clock clk_adc -max $cmp_tcq_max [get_ports {adc_a[*]}]
 set_input_delay -clock clk_adc -min $cmp_tcq_min [get_ports {adc_a[*]}]
@@ -32,7 +36,10 @@ set_input_delay -clock clk_adc -clock_fall -min $cmp_tcq_min [get_ports {adc_b[*
 # as the harness does. rst_n is asynchronous and released through synchronisers.
 set_input_delay -clock clk_word 4.0 [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_output_delay -clock clk_word 0.0 [get_ports {trim[*] cal rx_data[*] rx_count[*] locked cal_fail lock_fail reg_rdata[*]}]
+set_input_delay -clock clk_adc 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
+set_output_delay -clock clk_word 0.0 [get_ports clk_word]
+set_false_path -to [get_ports clk_word]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {adc_a[*] adc_b[*] reg_addr[*] reg_wdata[*] reg_we rst_n}]
 set_load 0.006 [all_outputs]

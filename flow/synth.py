@@ -89,6 +89,8 @@ def main():
     # BUFFER TREES
     text = run("openroad", ["openroad", "-no_init", "-no_splash", "-exit", "flow/buffer.tcl"],
                {"FLOW_PLATFORM": PLATFORM, "SYNTH_OUT": OUT, "STA_LIB": lib("slow")})
+    if "[ERROR" in text:
+        sys.exit("synth: openroad reported an error, log %s" % os.path.join(OUT, "openroad.log"))
     buffered = [line.split("=")[1].strip() for line in text.splitlines()
                 if line.startswith("cells_buffered =")]
     if len(buffered) != 1 or not buffered[0].isdigit():
@@ -102,9 +104,13 @@ def main():
         os.makedirs(reports, exist_ok=True)
         for name in os.listdir(reports):
             os.remove(os.path.join(reports, name))
-        run("sta_" + corner, ["sta", "-no_init", "-no_splash", "-exit", "flow/sta.tcl"],
-            {"STA_LIB": lib(corner), "STA_NETLIST": os.path.join(OUT, "kea_rx_buffered.v"),
-             "STA_REPORTS": reports})
+        text = run("sta_" + corner, ["sta", "-no_init", "-no_splash", "-exit", "flow/sta.tcl"],
+                   {"STA_LIB": lib(corner), "STA_NETLIST": os.path.join(OUT, "kea_rx_buffered.v"),
+                    "STA_REPORTS": reports})
+        # check_setup and the constraints must pass without a word
+        for line in text.splitlines():
+            if line.startswith(("Warning", "Error")):
+                sys.exit("synth: sta at the %s library: %s" % (corner, line))
         for check in ("max", "min"):
             every = worst(os.path.join(reports, "all_%s.json" % check), names)
             for c in CLASSES:

@@ -44,6 +44,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The wrong-parity preset case passed** on noise-free codes, because the one-pole eye is open for nearly a full UI.
   Fix to the case, not the design: seeded 10 mV noise; 16 of 20 such runs now fail as they should, 4 stay listed as
   misses in tests/cases/README.md.
+- **The first capture missed half-cycle paths at the slow library** (design review P2): the divider's count went
+  through a decoder and 56 enable multiplexers into A's falling-edge word register, about 1.5 ns against 0.475 ns.
+  Fix: the clk_adc domain was rebuilt from full-cycle paths. A one-hot ring replaced the count, the word registers
+  load through latch-based clock gates enabled straight from the ring, and clk_word became its own register.
+- **The ring's self-correction missed the cycle**: refilling the ring from a 7-input NOR of its bits, behind the
+  hold multiplexer, gave 0.905 ns of logic against 0.80 ns (slow library, 5 % derate, slack −0.105 ns). Fix: no
+  self-correction and no hold multiplexer. The ring is reset to cycle 0 by the clk_adc synchroniser's output, so
+  every ring path is flop to flop.
+- **Timing the unbuffered netlist** showed a 638-load reset net taking 7–14 ns, with slews of 9–18 ns. That was not the
+  design. Fix: `make synth` builds buffer trees with OpenROAD's pre-placement repair_design before OpenSTA runs.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

@@ -12,7 +12,8 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | file | function |
 |---|---|
 | kea_rx.sv | top: ports of the architecture, wiring, trim/cal outputs |
-| kea_capture.sv | reset synchronisers, clk_word divider (clk_word = cnt[2]), A on the falling edge, B on the rising edge, 1:8 shift registers, word registers (A's loaded on a falling edge once a word) |
+| kea_capture.sv | reset synchronisers, one-hot ring divider, clk_word from its own register, A on the falling edge, B on the rising edge, 1:8 shift registers, clock-gated word registers |
+| kea_clkgate.sv | latch-based clock gate (the kit's sg13g2_lgcp_1 after synthesis) |
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
 | kea_precomp.sv | 3-tap symmetric FIR p = 8x + k(2x − x₋₁ − x₊₁), k from a register (0 = off, 1 = reset value) |
 | kea_nco.sv | interpolant grid: 15–17 slots a word, basepoint and μ of each slot, symbol/mid parity |
@@ -28,13 +29,22 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 ## Clocks, reset, word 0
 
 - `rst_n` asserts asynchronously. Its release is synchronised to clk_adc (2 flops) and
-  then to clk_word (2 flops). The divider counter `cnt` starts at 0 after the release.
-  `clk_word = cnt[2]` rises on the clk_adc edge where `cnt` goes 3 → 4.
-- Sample pair c (0..7) of a word: A is captured on the falling edge while `cnt = c`,
-  and B on the next rising edge. x[2c] = A_c, x[2c+1] = B_c. The A word register
-  loads on the falling edge at `cnt = 0`, the B word register on the rising edge that
-  leaves `cnt = 0`. Both are stable for 3 ns before the clk_word edge that takes them
-  and 4.5 ns after it.
+  then to clk_word (2 flops). The divider is a one-hot ring of 8 flops, `phase[c]` high
+  in cycle c of a word. The clk_adc synchroniser's output holds it at cycle 0. clk_word
+  is a register of its own, set from `phase[6:3]`, so it is high in cycles 4 to 7 and
+  rises on the clk_adc edge that starts cycle 4.
+- Sample pair c (0..7) of a word: A is captured on the falling edge of cycle c, and B
+  on the rising edge that ends cycle c. x[2c] = A_c, x[2c+1] = B_c. Each interleave
+  goes through a 56-bit shift register. The library has no falling-edge flip-flop, so
+  A's registers are rising-edge flops on the inverted clock.
+- The word registers load through clock gates (kea_clkgate). A's gate takes `phase[7]`
+  at the start of cycle 0, and its inverted pulse loads the A word register on the
+  falling edge of cycle 0. B's gate takes `phase[0]` and loads the B word register on
+  the rising edge that ends cycle 0. clk_word takes both words 3.5 ns (A) and 3 ns (B)
+  later, and they stay stable for at least 4.5 ns after that edge.
+- Every path inside the clk_adc domain is a full cycle, from flop to flop through at
+  most one gate. Only the comparators' outputs have half a cycle, as each interleave
+  decides on one clk_adc edge and is captured on the other.
 - The register block is reset by `rst_n`. Registers are written through the port
   after reset release, while the datapath waits with the **run** bit (CTRL[0]) low. While
   run is low, the NCO and the loop filter hold their presets, the sequencer stays in
@@ -172,6 +182,33 @@ rather than from I(N). On the tracking words I(N) wandered by ±60 ppm (the lock
 moves with μ, see below), which made a single-word extrapolation 0.2 UI wrong at word
 0. The harness also prints `single_word_vs_fit_ui`, the extrapolation from s0(N), I(N)
 alone minus the fit, and `phase_rms_ui`, the fit residual.
+
+## Synthesis and timing
+
+`make synth` (flow/synth.py, also the `synth` bench) maps kea_rx with Yosys and ABC
+onto the kit's typical library and builds buffer trees for the library's fanout, slew
+and capacitance limits with OpenROAD's pre-placement `repair_design`. It then times the
+netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/.
+
+- kea_clkgate is kept as a black box through elaboration and becomes sg13g2_lgcp_1
+  (flow/clkgate_map.v). Registers written on a falling edge become rising-edge flops
+  with an inverter on their clock.
+- flow/kea_rx.sdc holds the constraints. clk_adc is 1 GHz. clk_word is generated at
+  its register (clk_adc / 8, rising at the start of cycle 4), and the two gated clocks
+  are generated clocks that pulse once a word. The comparators' clock-to-q is an input
+  delay on adc_a after clk_adc's rise and on adc_b after its fall (116 ps minimum at
+  ff, 490 ps maximum at ss, from the cmp bench). The register port is driven on
+  clk_word's falling edge. Clocks are ideal with a 0.15 ns transition, and delays are
+  derated by 5 % (late × 1.05, early × 0.95).
+- Paths fall in three classes: adc (comparator outputs into the first flops), capture
+  (launched in the clk_adc domain, the crossing into clk_word included) and word (the
+  clk_word domain and the register port). `setup_slack_ns` and `hold_slack_ns` are the
+  worst of capture and word at both libraries. The adc class is printed apart because
+  its setup is the comparator's decision time (design review F1).
+- Minimum pulse width is not checked before the clock tree, as the clock nets are not
+  buffered yet. Note that the clock gate's CLK needs a high pulse of 0.36 ns at a sharp
+  edge and 0.49 ns at a 0.15 ns transition in the slow library, against clk_adc's
+  0.5 ns, so the tree must keep the edges at the two gates sharp.
 
 ## Checks run on this cut
 
