@@ -1,6 +1,3 @@
-# openroad -exit flow/buffer.tcl, from the project's root, with FLOW_PLATFORM, SYNTH_OUT and STA_LIB set
-# Buffer trees for the library's fanout, slew and capacitance limits, before placement,
-# so that the timing is not that of a single gate driving a whole reset or select net.
 set platform $::env(FLOW_PLATFORM)
 set out $::env(SYNTH_OUT)
 
@@ -12,6 +9,8 @@ link_design kea_rx
 read_sdc flow/kea_rx.sdc
 set_dont_use {sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold sg13g2_dfrbp_2}
 
+# Buffer trees for the library's fanout, slew and capacitance limits, so that the
+# timing is not that of one gate driving a whole reset or select net.
 repair_design -pre_placement
 puts "cells_buffered = [llength [get_cells *]]"
 write_verilog $out/kea_rx_buffered.v

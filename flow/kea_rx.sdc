@@ -1,5 +1,3 @@
-# kea_rx constraints for flow/sta.tcl, ideal clocks (no clock tree yet)
-
 # COMPARATOR CLOCK-TO-Q
 # Decision time of kea_cmp after its clock edge, from the cmp bench: 116 ps at ff
 # (minimum) and 490 ps at ss (maximum). A's comparators fire on clk_adc's rising edge

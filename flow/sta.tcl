@@ -1,4 +1,3 @@
-# sta -no_init -exit flow/sta.tcl, from the project's root, with STA_LIB, STA_NETLIST and STA_REPORTS set
 read_liberty $::env(STA_LIB)
 read_verilog $::env(STA_NETLIST)
 link_design kea_rx

@@ -107,7 +107,7 @@ def main():
         text = run("sta_" + corner, ["sta", "-no_init", "-no_splash", "-exit", "flow/sta.tcl"],
                    {"STA_LIB": lib(corner), "STA_NETLIST": os.path.join(OUT, "kea_rx_buffered.v"),
                     "STA_REPORTS": reports})
-        # check_setup and the constraints must pass without a word
+        # check_setup and the constraints must print no warning
         for line in text.splitlines():
             if line.startswith(("Warning", "Error")):
                 sys.exit("synth: sta at the %s library: %s" % (corner, line))

@@ -1,4 +1,3 @@
-# yosys -c flow/synth.tcl, from the project's root, with SYNTH_LIB and SYNTH_OUT set
 set lib $::env(SYNTH_LIB)
 set out $::env(SYNTH_OUT)
 set dont_use {-dont_use sg13g2_lgcp_1 -dont_use sg13g2_slgcp_1 -dont_use sg13g2_sighold -dont_use sg13g2_dfrbp_2}
