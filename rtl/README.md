@@ -220,7 +220,7 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   is the gate enable phase[7]. The word class misses by the loop filter's product of
   the normalisation register and the detector sum (178 endpoints at the slow library).
   The adc class misses by the comparator's 490 ps at ss, which leaves 10 ps for the
-  flip-flop's 0.17 ns setup. The run took 42 CPU-s.
+  flip-flop's 0.17 ns setup. The run took 42 CPU-s (47 on a repeat).
 - Minimum pulse width is not checked before the clock tree, as the clock nets are not
   buffered yet. Note that the clock gate's CLK needs a high pulse of 0.36 ns at a sharp
   edge and 0.49 ns at a 0.15 ns transition in the slow library, against clk_adc's
