@@ -3,15 +3,17 @@
 
   lock    32 starting phases spread over 1 UI at +100 and -100 ppm: the worst lock
           time in UI (phase held within 0.1 UI of the ideal and no wrong symbol from
-          there on, rxtrace.lock_word), and the wrong symbols after lock
+          there on, rxtrace.lock_word), the wrong symbols after lock, and the latest
+          word at which a 32-word window in TRACK first has an integral change within
+          1,024 or 4,096 (the sequencer's lock rule with those thresholds)
   jitter  +100 ppm, 120,000 UI from a start at 0.5 UI: recovered phase rms against
           the ideal, over the words from 1,000 on (112,000 UI)
   bias    0 ppm, 16 starting phases over one sample, 40,000 UI: the static phase error
           from word 2,000 on against the word's mu, and its largest distance from the
           mean
   ppm300  +300 and -300 ppm, 120,000 UI, 4 starting phases: wrong symbols after lock
-Gains are GAINS below, and plusargs given on the command line follow them (the later
-one counts), e.g. +det_norm=24 for the lane link.  Files go to build/rx/sweeps/ (not
+Gains are GAINS below.  Plusargs given on the command line go ahead of them, and the
+harness takes the first of a name, e.g. +det_norm=24 or +kp_trk=5.  Files go to build/rx/sweeps/ (not
 committed).  Exits non-zero if a run could not be made; a figure over its target is
 printed, not an exit.
 """
@@ -52,7 +54,7 @@ def run(link, ppm, phase, ui, gains):
             "--prbs-bits", str(ui - 100), "--ppm", str(ppm), "--phase", "%.6f" % phase,
             "--noise-mv", NOISE, "--seed", "7"] + LINKS[link])
     tr = os.path.join(OUT, tag + ".trace")
-    sh([RUN, "+codes=" + codes, "+mode=train", "+trace=" + tr] + GAINS + gains)
+    sh([RUN, "+codes=" + codes, "+mode=train", "+trace=" + tr] + gains + GAINS)
     import json
     meta = json.load(open(codes + ".json"))
     res = rxtrace.analyse(tr, codes + ".json", words=meta["lines"] // 8 - 1)
@@ -102,6 +104,17 @@ def main():
                 print("%s lock_ui_%s = %.0f" % (link, "p100" if ppm > 0 else "m100", worst))
                 print("%s lock_none_%s = %d" % (link, "p100" if ppm > 0 else "m100", nlk))
                 print("%s lock_errs_after_%s = %d" % (link, "p100" if ppm > 0 else "m100", errs))
+                # the sequencer's rule: first 32-word window in TRACK (from word 128)
+                # whose integral changes by at most T
+                for thr in (1024, 4096):
+                    last = 0
+                    for r in rs:
+                        ints = [x["i"] for x in r["res"]]
+                        w = next((32 * k for k in range(5, len(ints) // 32)
+                                  if abs(ints[32 * k] - ints[32 * (k - 1)]) <= thr), None)
+                        last = max(last, w if w is not None else 10 ** 9)
+                    print("%s lock_rule_word_%s_thr%d = %d" % (link, "p100" if ppm > 0 else "m100",
+                                                               thr, last))
                 print("%s lock_ui_list_%s = %s" % (link, "p100" if ppm > 0 else "m100", " ".join(
                     "-" if r["lock"] is None else "%.0f" % ui_of(r["lock"], ppm) for r in rs)))
         if "jitter" in only:
