@@ -255,16 +255,16 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | −11.130 | −0.005 | +0.308 | +0.141 |
+  | word | −10.270 | +0.292 | +0.308 | +0.141 |
   | adc | −0.161 | −0.051 | +0.631 | +0.616 |
 
-  kea_rx maps to 17,113 cells (18,788 with the buffer trees), 231,081 µm², 1,384
+  kea_rx maps to 16,309 cells (18,505 with the buffer trees), 223,758 µm², 1,402
   flip-flops and 2 clock gates. The capture is 358 cells. The worst capture path is
   clk_word's own register (phase[3] through a 4-input OR), and the worst capture hold
   is the gate enable phase[7]. The word class misses by the loop filter's product of
-  the normalisation register and the detector sum (178 endpoints at the slow library).
+  the normalisation register and the detector sum (188 endpoints at the slow library).
   The adc class misses by the comparator's 490 ps at ss, which leaves 10 ps for the
-  flip-flop's 0.17 ns setup. The run took 42 CPU-s (47 on a repeat).
+  flip-flop's 0.17 ns setup. The run took 54 CPU-s.
 - Minimum pulse width is not checked before the clock tree, as the clock nets are not
   buffered yet. Note that the clock gate's CLK needs a high pulse of 0.36 ns at a sharp
   edge and 0.49 ns at a 0.15 ns transition in the slow library, against clk_adc's
