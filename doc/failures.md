@@ -52,6 +52,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   of a swing of its integral (233 ppm on a 100 ppm link) and then lost lock or made errors. Cause: in ACQUIRE the
   integral swings by tens of thousands of units, and a loose threshold takes a flat moment of a swing for a settled
   loop. Fix: ACQ_THR resets to 4096; the threshold has to be chosen again for each loop.
+- **The first capture missed half-cycle paths at the slow library** (design review P2): the divider's count went
+  through a decoder and 56 enable multiplexers into A's falling-edge word register, about 1.5 ns against 0.475 ns.
+  Fix: the clk_adc domain was rebuilt from full-cycle paths. A one-hot ring replaced the count, the word registers
+  load through latch-based clock gates enabled straight from the ring, and clk_word became its own register.
+- **The ring's self-correction missed the cycle**: refilling the ring from a 7-input NOR of its bits, behind the
+  hold multiplexer, gave 0.905 ns of logic against 0.80 ns (slow library, 5 % derate, slack −0.105 ns). Fix: no
+  self-correction and no hold multiplexer. The ring is reset to cycle 0 by the clk_adc synchroniser's output, so
+  every ring path is flop to flop.
+- **Timing the unbuffered netlist** showed a 638-load reset net taking 7–14 ns, with slews of 9–18 ns. That was not the
+  design. Fix: `make synth` builds buffer trees with OpenROAD's pre-placement repair_design before OpenSTA runs.
 - **Precompensation did not move the μ-dependent bias.** With the 3-tap FIR ahead of the 3-point interpolator, k = 0,
   1 and 2 gave the same lock points to 0.001 UI, and the 4-point piecewise-parabolic interpolator still moved ±0.06 UI
   with μ. Cause: the bias is aliasing of the link's spectrum at 2 samples a UI (a 16-tap sinc interpolator on
