@@ -1,0 +1,588 @@
+// Self-checking bench of kea_rx closed around the real-number link model, one case a run.
+`timescale 1ps / 1ps
+module tb_rtl;
+    // REGISTER MAP
+    localparam logic [5:0] A_CTRL = 6'h00, A_GAIN_ACQ = 6'h01, A_GAIN_TRK = 6'h02,
+        A_TRAIN_WORDS = 6'h03, A_CHECK_LEN = 6'h04, A_PHASE_PRE = 6'h06, A_INTEG_PRE = 6'h08,
+        A_PARITY_PRE = 6'h0A, A_TRIM_OVR = 6'h0B, A_SNAP_WORD = 6'h0F, A_STATUS = 6'h10,
+        A_ERRORS = 6'h11, A_BITS = 6'h13, A_WORD = 6'h1A, A_LOCK_THR = 6'h1B,
+        A_MIN_TRANS = 6'h1C, A_CAL_N = 6'h1D, A_CAL_TIMEOUT = 6'h1E, A_ACQ_MIN = 6'h1F,
+        A_ACQ_TIMEOUT = 6'h20, A_ACQ_THR = 6'h21, A_TRK_TIMEOUT = 6'h22, A_LOSS_THR = 6'h23,
+        A_SYNC_TIMEOUT = 6'h24, A_CAL_STATUS = 6'h25, A_CAL_FAIL_MASK = 6'h26,
+        A_SEQ_STATUS = 6'h27, A_CAL_CODE = 6'h30, A_RESEEDS = 6'h34, A_LOCK_WORDS = 6'h35;
+
+    // STATUS bits
+    localparam int ST_SOF = 3, ST_LOCKED = 4, ST_CAL_FAIL = 5, ST_LOCK_FAIL = 6, ST_OVERFLOW = 7,
+                   ST_UNDERFLOW = 8, ST_CHECK_DONE = 9;
+    // CAL_STATUS bits, SEQ_STATUS bits
+    localparam int CS_DONE = 0, CS_FAIL = 1, CS_TIMED_OUT = 2, CS_FIFTH = 3;
+    localparam int QS_LOST_ONCE = 3, QS_FRAMED = 4, QS_SYNC_FAIL = 5;
+
+    // sequencer states and CTRL modes
+    localparam int S_RESET = 0, S_CAL = 1, S_ACQUIRE = 2, S_TRACK = 3, S_LOCKED = 4, S_CHECK = 5,
+                   S_FAIL = 6;
+    localparam int M_NORMAL = 0, M_PRESET = 1, M_TRAIN = 2;
+
+    // writable registers: address, reset value, writable bits
+    localparam int NREG = 26;
+    localparam logic [5:0]  REG_ADDR  [NREG] = '{
+        6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06, 6'h07, 6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C,
+        6'h0D, 6'h0E, 6'h0F, 6'h1B, 6'h1C, 6'h1D, 6'h1E, 6'h1F, 6'h20, 6'h21, 6'h22, 6'h23, 6'h24};
+    localparam logic [15:0] REG_RESET [NREG] = '{
+        16'h0028, 16'h0103, 16'h0706, 16'd256, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
+        16'h0000, 16'h0000, 16'h8888, 16'h8888, 16'h8888, 16'h0088, 16'hFFFF, 16'd64, 16'd64,
+        16'd256, 16'd256, 16'd64, 16'd512, 16'd1024, 16'd256, 16'd1024, 16'd256};
+    localparam logic [15:0] REG_MASK  [NREG] = '{
+        16'h00FF, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
+        16'h00FF, 16'h0001, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF, 16'hFFFF, 16'hFFFF, 16'hFFFF,
+        16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF};
+
+    localparam real    UI_PS = 1000.0;
+    localparam real    ONE = 268435456.0;          // 2^28
+    localparam int     LOCK_BUDGET_UI = 3000;      // lock from the start of ACQUIRE (the lock rows)
+
+    // DUT AND LINK
+    logic        clk_adc = 1'b0;
+    logic        rst_n;
+    logic [6:0]  adc_a, adc_b;
+    logic [5:0]  reg_addr  = A_STATUS;
+    logic [15:0] reg_wdata = 16'd0;
+    logic        reg_we    = 1'b0;
+    logic [55:0] trim;
+    logic        cal, clk_word, locked, cal_fail, lock_fail;
+    logic [8:0]  rx_data;
+    logic [3:0]  rx_count;
+    logic [15:0] reg_rdata;
+
+    kea_rx dut (
+        .clk_adc, .rst_n, .adc_a, .adc_b, .trim, .cal, .clk_word, .rx_data, .rx_count, .locked,
+        .cal_fail, .lock_fail, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+
+    kea_link link (.clk_adc, .trim, .cal, .adc_a, .adc_b);
+
+    always #500 clk_adc = ~clk_adc;
+
+    // CHECKS
+    string case_name;
+    int    checks = 0, failed = 0;
+    string measured = "";
+
+    function automatic void check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failed++;
+            $display("  fail: %s", what);
+        end
+    endfunction
+
+    function automatic void note(input string s);
+        measured = (measured == "") ? s : {measured, ", ", s};
+    endfunction
+
+    // REGISTER PORT
+    // While idle the port addresses STATUS, which the word monitor reads.
+    bit port_busy = 1'b0;
+
+    task automatic wr(input logic [5:0] a, input logic [15:0] d);
+        port_busy = 1'b1;
+        @(negedge clk_word);
+        reg_addr  <= a;
+        reg_wdata <= d;
+        reg_we    <= 1'b1;
+        @(negedge clk_word);
+        reg_we    <= 1'b0;
+        reg_addr  <= A_STATUS;
+        port_busy = 1'b0;
+    endtask
+
+    task automatic rd(input logic [5:0] a, output logic [15:0] d);
+        port_busy = 1'b1;
+        @(negedge clk_word);
+        reg_addr <= a;
+        @(posedge clk_word);
+        #1 d = reg_rdata;
+        @(negedge clk_word);
+        reg_addr <= A_STATUS;
+        port_busy = 1'b0;
+    endtask
+
+    task automatic rd32(input logic [5:0] a, output logic [31:0] d);
+        logic [15:0] lo, hi;
+        rd(a, lo);
+        rd(a + 6'd1, hi);
+        d = {hi, lo};
+    endtask
+
+    // WORD MONITOR
+    // Sampled 1 ps after each clk_word edge; words count from the edge that takes the run write.
+    int          word_now = 0;
+    int          run_edge = -1;
+    int          edges = 0;
+    logic [15:0] status = 16'd0;
+    int          state_now = -1;
+    string       path = "";
+    int          state_first [8];
+    int          state_entries [8];
+    int          state_last_entry [8];
+    int          locked_first, locked_rises, lock_fail_first, cal_fail_first;
+    bit          locked_q, cal_seen;
+    int          count_hist [16];
+    bit          collect = 1'b0;
+    bit          stream [$];
+
+    function automatic string state_name(input int s);
+        case (s)
+            S_RESET:   return "RESET";
+            S_CAL:     return "CAL";
+            S_ACQUIRE: return "ACQUIRE";
+            S_TRACK:   return "TRACK";
+            S_LOCKED:  return "LOCKED";
+            S_CHECK:   return "CHECK";
+            S_FAIL:    return "FAIL";
+            default:   return $sformatf("S%0d", s);
+        endcase
+    endfunction
+
+    function automatic void clear_monitor();
+        state_now = -1;
+        path = "";
+        for (int s = 0; s < 8; s++) begin
+            state_first[s] = -1;
+            state_entries[s] = 0;
+            state_last_entry[s] = -1;
+        end
+        locked_first = -1;
+        locked_rises = 0;
+        lock_fail_first = -1;
+        cal_fail_first = -1;
+        locked_q = 1'b0;
+        cal_seen = 1'b0;
+        for (int c = 0; c < 16; c++) count_hist[c] = 0;
+        stream.delete();
+    endfunction
+
+    always @(posedge clk_word) begin
+        #1;
+        edges++;
+        word_now = (run_edge >= 0) ? edges - run_edge : -1;
+        if (run_edge >= 0 && word_now >= 0) begin
+            if (!port_busy) begin
+                int s;
+                status = reg_rdata;
+                s = int'(status[2:0]);
+                if (s != state_now) begin
+                    path = (path == "") ? state_name(s) : {path, " ", state_name(s)};
+                    if (state_first[s] < 0) state_first[s] = word_now;
+                    state_entries[s]++;
+                    state_last_entry[s] = word_now;
+                    state_now = s;
+                end
+            end
+            if (locked && !locked_q) begin
+                locked_rises++;
+                if (locked_first < 0) locked_first = word_now;
+            end
+            locked_q = locked;
+            if (lock_fail && lock_fail_first < 0) lock_fail_first = word_now;
+            if (cal_fail && cal_fail_first < 0) cal_fail_first = word_now;
+            if (cal) cal_seen = 1'b1;
+            if (collect) begin
+                count_hist[rx_count]++;
+                for (int k = 0; k < 9; k++) if (k < int'(rx_count)) stream.push_back(rx_data[k]);
+            end
+        end
+    end
+
+    // bits of the output stream that break the PRBS recurrence b[n] = b[n-a] ^ b[n-b]
+    function automatic int prbs_breaks(input int a, input int b, input int from);
+        int n_bad;
+        n_bad = 0;
+        for (int n = from + a; n < stream.size(); n++)
+            if (stream[n] != (stream[n - a] ^ stream[n - b])) n_bad++;
+        return n_bad;
+    endfunction
+
+    function automatic int odd_counts();
+        int n;
+        n = 0;
+        for (int c = 0; c < 16; c++) if (c != 0 && c != 8 && c != 9) n += count_hist[c];
+        return n;
+    endfunction
+
+    // LINK SETUP
+    function automatic real nominal_mv(input int i);
+        return real'((i % 7) - 3) * 50.0;
+    endfunction
+
+    // comparator i with an offset of v mV, in use and with cal high
+    function automatic void set_offset(input int i, input real v);
+        link.cal_off_mv[i] = v;
+        link.thr_mv[i] = nominal_mv(i) + v;
+    endfunction
+
+    // the code whose trim brings the comparator's cal threshold nearest zero
+    function automatic int right_code(input int i);
+        int  best;
+        real err, e;
+        best = 8;
+        err = 1e9;
+        for (int c = 0; c < 16; c++) begin
+            e = link.cal_off_mv[i] + link.trim_mv[c];
+            if (e < 0.0) e = -e;
+            if (e < err) begin
+                err = e;
+                best = c;
+            end
+        end
+        return best;
+    endfunction
+
+    function automatic int code_of(input int i);
+        return int'(trim[4*i +: 4]);
+    endfunction
+
+    function automatic int abs_int(input int x);
+        return (x < 0) ? -x : x;
+    endfunction
+
+    // RESET AND RUN
+    task automatic reset_dut();
+        rst_n = 1'b0;
+        run_edge = -1;
+        repeat (16) @(posedge clk_adc);
+        #250 rst_n = 1'b1;
+        repeat (4) @(posedge clk_word);
+    endtask
+
+    // Starts the run.  The far end restarts its pattern so that bit 0 leaves phi_ps before
+    // the far-end time of sample 0, which is line 0's A sample, the first of word 0.
+    task automatic start_run(input int mode, input bit chk, input bit p31, input bit ovr,
+                             input real phi_ps);
+        logic [15:0] ctrl;
+        ctrl = 16'(1 | (mode << 1) | (int'(chk) << 3) | (int'(p31) << 4) | (1 << 5) | (int'(ovr) << 7));
+        clear_monitor();
+        @(negedge clk_word);
+        // word 0 begins at the clk_adc rising edge eight cycles on, where wr raises reg_we;
+        // the write is taken two clk_word edges from here
+        fork
+            begin
+                repeat (7) @(posedge clk_adc);
+                #100 link.set_line0(phi_ps);
+            end
+        join_none
+        run_edge = edges + 2;
+        wr(A_CTRL, ctrl);
+    endtask
+
+    task automatic stop_run();
+        wr(A_CTRL, 16'h0028);
+        run_edge = -1;
+    endtask
+
+    // waits up to limit words for the state, or for locked
+    task automatic wait_state(input int s, input int limit);
+        int w0;
+        w0 = edges;
+        while (state_now != s && edges - w0 < limit) @(posedge clk_word);
+        #2;
+    endtask
+
+    task automatic wait_words(input int n);
+        repeat (n) @(posedge clk_word);
+        #2;
+    endtask
+
+    // preset phase, parity and integral that put word 0's first symbol slot on the link's
+    // eye centre, for a run started with phi_ps
+    task automatic preset_for(input real phi_ps, input real ppm, output longint phase,
+                              output int parity, output longint integral);
+        real ts, t0, s, slot;
+        longint n;
+        ts   = UI_PS / 2.0 / (1.0 + ppm * 1e-6);
+        slot = 1.0 + ppm * 1e-6;
+        t0   = phi_ps + link.dclk_ps;
+        n    = longint'($ceil((t0 - link.eye_centre_ps) / UI_PS));
+        s    = (real'(n) * UI_PS + link.eye_centre_ps - t0) / ts;
+        parity = 0;
+        if (s >= slot) begin
+            s = s - slot;
+            parity = 1;
+        end
+        phase    = longint'(s * ONE);
+        integral = longint'(ppm * 1e-6 * ONE);
+    endtask
+
+    // CASES
+
+    // Preset start as the lane runs it: presets on the eye centre, trims given, SOF, 127 bits.
+    task automatic c_preset_start();
+        longint phase, integral;
+        int     parity;
+        logic [15:0] st;
+        logic [31:0] errs, bits;
+        logic [55:0] codes;
+        link.set_ppm(100.0);
+        link.pattern = "lane";
+        for (int i = 0; i < 14; i++) codes[4*i +: 4] = 4'(right_code(i));
+        preset_for(300.0, 100.0, phase, parity, integral);
+        wr(A_CHECK_LEN, 16'd127);
+        wr(A_PHASE_PRE, phase[15:0]);
+        wr(A_PHASE_PRE + 6'd1, phase[31:16]);
+        wr(A_INTEG_PRE, integral[15:0]);
+        wr(A_INTEG_PRE + 6'd1, integral[31:16]);
+        wr(A_PARITY_PRE, 16'(parity));
+        wr(A_TRIM_OVR, codes[15:0]);
+        wr(A_TRIM_OVR + 6'd1, codes[31:16]);
+        wr(A_TRIM_OVR + 6'd2, codes[47:32]);
+        wr(A_TRIM_OVR + 6'd3, {8'd0, codes[55:48]});
+        start_run(M_PRESET, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_words(40);
+        rd(A_STATUS, st);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        check(st[ST_SOF], "start-of-frame word not found");
+        check(errs == 0, $sformatf("%0d PRBS errors", errs));
+        check(bits == 127, $sformatf("%0d bits compared, 127 expected", bits));
+        check(state_first[S_CHECK] >= 0 && state_first[S_CAL] < 0 && state_first[S_ACQUIRE] < 0,
+              $sformatf("state path '%s', CHECK alone expected", path));
+        check(!cal_seen, "cal raised in the preset start");
+        check(trim == codes, $sformatf("trim %h, presets %h", trim, codes));
+        note($sformatf("sof %0d, errors %0d, bits %0d, path %s", st[ST_SOF], errs, bits, path));
+    endtask
+
+    // Normal start from reset on a clean link: every state in order, lock within the budget.
+    task automatic c_normal_start();
+        logic [31:0] errs, bits;
+        logic [15:0] st;
+        int lock_ui, breaks, far;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        collect = 1'b1;
+        wait_words(600);
+        collect = 1'b0;
+        rd(A_STATUS, st);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        lock_ui = (locked_first >= 0 && state_first[S_ACQUIRE] >= 0) ?
+                  8 * (locked_first - state_first[S_ACQUIRE]) : -1;
+        check(path == "RESET CAL ACQUIRE TRACK LOCKED CHECK",
+              $sformatf("state path '%s'", path));
+        check(lock_ui >= 0 && lock_ui <= LOCK_BUDGET_UI,
+              $sformatf("lock %0d UI after ACQUIRE, budget %0d", lock_ui, LOCK_BUDGET_UI));
+        check(!cal_fail && cal_fail_first < 0, "cal_fail");
+        check(!lock_fail, "lock_fail");
+        far = 0;
+        for (int i = 0; i < 14; i++) if (abs_int(code_of(i) - right_code(i)) > 1) far++;
+        check(far == 0, $sformatf("%0d trim codes more than one from the right code", far));
+        check(errs == 0 && bits >= 4000, $sformatf("checker: %0d errors in %0d bits", errs, bits));
+        breaks = prbs_breaks(7, 6, 64);
+        check(breaks == 0, $sformatf("%0d output bits break PRBS7", breaks));
+        check(odd_counts() == 0, "rx_count other than 0, 8, 9");
+        check(!st[ST_OVERFLOW] && !st[ST_UNDERFLOW], "elastic buffer flag");
+        note($sformatf("lock %0d UI, errors %0d in %0d bits, output %0d bits with %0d PRBS7 breaks",
+                       lock_ui, errs, bits, stream.size(), breaks));
+    endtask
+
+    // CAL with one comparator placed off; expect_fail says whether it is out of range.
+    task automatic c_cal_one(input int idx, input real off_mv, input bit expect_fail);
+        logic [15:0] cs, mask;
+        int c, rc, others;
+        set_offset(idx, off_mv);
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_ACQUIRE, 600);
+        rd(A_CAL_STATUS, cs);
+        rd(A_CAL_FAIL_MASK, mask);
+        c  = code_of(idx);
+        rc = right_code(idx);
+        check(state_first[S_CAL] >= 0 && state_first[S_ACQUIRE] >= 0, $sformatf("path '%s'", path));
+        check(cs[CS_DONE] && !cs[CS_TIMED_OUT], $sformatf("CAL status %h", cs));
+        others = 0;
+        for (int i = 0; i < 14; i++)
+            if (i != idx && abs_int(code_of(i) - right_code(i)) > 1) others++;
+        check(others == 0, $sformatf("%0d other comparators more than one code off", others));
+        if (expect_fail) begin
+            check(cal_fail == 1'b1, "cal_fail low");
+            check(mask == 16'(1 << idx), $sformatf("fail mask %h, comparator %0d expected", mask, idx));
+            check(int'(cs[7:4]) == idx, $sformatf("fail index %0d, %0d expected", cs[7:4], idx));
+            check(c == ((off_mv > 0.0) ? 0 : 15), $sformatf("code %0d, end code expected", c));
+        end else begin
+            check(cal_fail == 1'b0, "cal_fail high");
+            check(mask == 16'd0, $sformatf("fail mask %h", mask));
+            check(abs_int(c - rc) <= 1, $sformatf("code %0d, right code %0d", c, rc));
+        end
+        note($sformatf("comparator %0d at %.0f mV: code %0d (right %0d), cal_fail %0d, mask %h, index %0d, fifth block %0d",
+                       idx, off_mv, c, rc, cal_fail, mask, cs[7:4], cs[CS_FIFTH]));
+    endtask
+
+    // CAL's majority vote on comparators whose offsets sit within the decision noise.
+    task automatic c_cal_noise();
+        real offs [14];
+        int  far;
+        string codes;
+        offs = '{+1.0, -1.5, +2.3, -2.3, +0.5, -0.8, +1.9, -2.0, +2.35, -2.35, +1.2, -0.3, 0.0, +2.2};
+        for (int i = 0; i < 14; i++) set_offset(i, offs[i]);
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_ACQUIRE, 600);
+        far = 0;
+        codes = "";
+        for (int i = 0; i < 14; i++) begin
+            codes = {codes, $sformatf("%0d", code_of(i)), (i < 13) ? " " : ""};
+            if (abs_int(code_of(i) - right_code(i)) > 1) far++;
+        end
+        check(state_first[S_ACQUIRE] >= 0, $sformatf("path '%s'", path));
+        check(far == 0, $sformatf("%0d comparators more than one code from the right one", far));
+        check(!cal_fail, "cal_fail");
+        note($sformatf("noise %.1f mV rms, offsets within +-2.35 mV, codes %s", link.noise_mv_rms, codes));
+    endtask
+
+    // The silent line: no lock while silent, lock once the far end starts.
+    task automatic c_silent_line();
+        logic [31:0] errs, bits;
+        int restarts_words, lock_after;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        link.silent = 1'b1;
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_words(1200);
+        check(locked_first < 0, $sformatf("locked at word %0d on a silent line", locked_first));
+        check(state_first[S_TRACK] < 0, "left ACQUIRE on a silent line");
+        check(!lock_fail, "lock_fail on a silent line");
+        link.silent = 1'b0;
+        restarts_words = word_now;
+        wait_state(S_CHECK, 1500);
+        lock_after = (locked_first >= 0) ? 8 * (locked_first - restarts_words) : -1;
+        check(locked_first >= 0, "no lock after the far end started");
+        wait_words(200);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        check(errs == 0 && bits > 0, $sformatf("checker: %0d errors in %0d bits", errs, bits));
+        note($sformatf("silent 1200 words: locked %0d, lock %0d UI after the far end started, errors %0d in %0d bits",
+                       locked_first >= 0 && locked_first < restarts_words, lock_after, errs, bits));
+    endtask
+
+    // PRBS31 with no start word: the checker seeds itself after lock.
+    task automatic c_prbs31_seed();
+        logic [31:0] errs, bits;
+        logic [15:0] qs;
+        int breaks;
+        link.set_ppm(-100.0);
+        link.pattern = "prbs31";
+        start_run(M_NORMAL, 1'b1, 1'b1, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        collect = 1'b1;
+        wait_words(800);
+        collect = 1'b0;
+        rd(A_SEQ_STATUS, qs);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        breaks = prbs_breaks(31, 28, 64);
+        check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
+        check(qs[QS_FRAMED], "checker not in sync");
+        check(errs == 0 && bits >= 5000, $sformatf("checker: %0d errors in %0d bits", errs, bits));
+        check(breaks == 0, $sformatf("%0d output bits break PRBS31", breaks));
+        note($sformatf("framed %0d, errors %0d in %0d bits, %0d PRBS31 breaks in %0d output bits",
+                       qs[QS_FRAMED], errs, bits, breaks, stream.size()));
+    endtask
+
+    // The elastic buffer through a long locked run at the given offset.
+    task automatic c_ebuf(input real ppm);
+        logic [15:0] st;
+        logic [31:0] errs, bits;
+        int breaks, nwords, nsym;
+        real mean, want;
+        link.set_ppm(ppm);
+        link.pattern = "prbs7";
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        wait_words(32);
+        collect = 1'b1;
+        wait_words(2000);
+        collect = 1'b0;
+        rd(A_STATUS, st);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        breaks = prbs_breaks(7, 6, 64);
+        nwords = 0;
+        for (int c = 0; c < 16; c++) nwords += count_hist[c];
+        nsym = stream.size();
+        mean = real'(nsym) / real'(nwords);
+        want = 8.0 / (1.0 + ppm * 1e-6);
+        check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
+        check(!st[ST_OVERFLOW] && !st[ST_UNDERFLOW],
+              $sformatf("overflow %0d, underflow %0d", st[ST_OVERFLOW], st[ST_UNDERFLOW]));
+        check(odd_counts() == 0, "rx_count other than 0, 8, 9");
+        check(breaks == 0, $sformatf("%0d output bits break PRBS7", breaks));
+        check(errs == 0, $sformatf("checker: %0d errors in %0d bits", errs, bits));
+        // the buffer keeps no more than its 32 symbols apart from the far end's rate
+        check((mean - want) * real'(nwords) < 33.0 && (want - mean) * real'(nwords) < 33.0,
+              $sformatf("%.5f symbols a word out, %.5f from the far end", mean, want));
+        note($sformatf("%.0f ppm: %0d words, %0d with 0, %0d with 9 symbols, %.5f a word (far end %.5f), flags %0d %0d, breaks %0d",
+                       ppm, nwords, count_hist[0], count_hist[9], mean, want, st[ST_OVERFLOW],
+                       st[ST_UNDERFLOW], breaks));
+    endtask
+
+    // Registers: reset values, then two written values read back.
+    task automatic c_registers();
+        logic [15:0] d, v;
+        int bad_reset, bad_write;
+        bad_reset = 0;
+        bad_write = 0;
+        for (int r = 0; r < NREG; r++) begin
+            rd(REG_ADDR[r], d);
+            if (d !== REG_RESET[r]) begin
+                bad_reset++;
+                $display("  register %h: reset %h, %h expected", REG_ADDR[r], d, REG_RESET[r]);
+            end
+        end
+        for (int r = 0; r < NREG; r++) begin
+            // CTRL keeps run low so that the datapath stays idle
+            for (int p = 0; p < 2; p++) begin
+                v = ((p == 0) ? 16'hA5C3 : 16'h5A3C) & REG_MASK[r];
+                if (REG_ADDR[r] == A_CTRL) v[0] = 1'b0;
+                wr(REG_ADDR[r], v);
+                rd(REG_ADDR[r], d);
+                if (d !== v) begin
+                    bad_write++;
+                    $display("  register %h: wrote %h, read %h", REG_ADDR[r], v, d);
+                end
+            end
+        end
+        check(bad_reset == 0, $sformatf("%0d registers off their reset value", bad_reset));
+        check(bad_write == 0, $sformatf("%0d written values not read back", bad_write));
+        note($sformatf("%0d registers, %0d reset values wrong, %0d of %0d writes wrong", NREG,
+                       bad_reset, bad_write, 2 * NREG));
+    endtask
+
+    initial begin
+        #100 rst_n = 1'b0;
+        if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_rtl: +case=NAME is required");
+        reset_dut();
+        case (case_name)
+            "preset_start":  c_preset_start();
+            "normal_start":  c_normal_start();
+            "cal_p34":       c_cal_one(2, +34.0, 1'b0);
+            "cal_p50":       c_cal_one(5, +50.0, 1'b1);
+            "cal_m50":       c_cal_one(8, -50.0, 1'b1);
+            "cal_range":     c_cal_one(12, +90.0, 1'b1);
+            "cal_noise":     c_cal_noise();
+            "silent_line":   c_silent_line();
+            "prbs31_seed":   c_prbs31_seed();
+            "ebuf_p300":     c_ebuf(+300.0);
+            "ebuf_m300":     c_ebuf(-300.0);
+            "ebuf_p1000":    c_ebuf(+1000.0);
+            "ebuf_m1000":    c_ebuf(-1000.0);
+            "registers":     c_registers();
+            default: $fatal(1, "tb_rtl: unknown case '%s'", case_name);
+        endcase
+        $display("checks = %0d", checks);
+        $display("failed = %0d", failed);
+        $display("case %s %s %s", case_name, (failed == 0) ? "pass" : "MISS", measured);
+        $finish;
+    end
+endmodule
