@@ -37,6 +37,12 @@ CASES = [
     "ebuf_m300",
     "ebuf_p1000",
     "ebuf_m1000",
+    "timeout_cal",
+    "timeout_acquire",
+    "timeout_track",
+    "timeout_check",
+    "lock_loss",
+    "reset_training",
     "registers",
 ]
 

@@ -527,6 +527,172 @@ module tb_rtl;
                        st[ST_UNDERFLOW], breaks));
     endtask
 
+    // CAL time-out: 1,024 decisions a step make CAL longer than its time-out at the reset value.
+    task automatic c_timeout_cal();
+        logic [15:0] cs, limit;
+        int words;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        rd(A_CAL_TIMEOUT, limit);
+        wr(A_CAL_N, 16'd1024);
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_ACQUIRE, 2000);
+        rd(A_CAL_STATUS, cs);
+        words = (state_first[S_ACQUIRE] >= 0 && state_first[S_CAL] >= 0) ?
+                state_first[S_ACQUIRE] - state_first[S_CAL] : -1;
+        check(words >= int'(limit) && words <= int'(limit) + 4,
+              $sformatf("CAL left after %0d words, time-out %0d", words, limit));
+        check(cs[CS_TIMED_OUT] && !cs[CS_DONE], $sformatf("CAL status %h", cs));
+        check(!lock_fail, "lock_fail");
+        note($sformatf("time-out %0d words: CAL left after %0d words, timed_out %0d, done %0d",
+                       limit, words, cs[CS_TIMED_OUT], cs[CS_DONE]));
+    endtask
+
+    // ACQUIRE time-out on a silent line: ACQUIRE restarts once it runs out, with no lock_fail.
+    task automatic c_timeout_acquire();
+        logic [15:0] qs0, qs1, limit;
+        int a;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        link.silent = 1'b1;
+        rd(A_ACQ_TIMEOUT, limit);
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_ACQUIRE, 1000);
+        a = word_now;
+        wait_words(int'(limit) - 16);
+        rd(A_SEQ_STATUS, qs0);
+        wait_words(32);
+        rd(A_SEQ_STATUS, qs1);
+        check(state_first[S_ACQUIRE] >= 0, $sformatf("path '%s'", path));
+        check(qs0[15:8] == 0, $sformatf("%0d restarts before the time-out", qs0[15:8]));
+        check(qs1[15:8] == 1, $sformatf("%0d restarts just after the time-out", qs1[15:8]));
+        check(state_now == S_ACQUIRE && !lock_fail && locked_first < 0,
+              $sformatf("state %s, lock_fail %0d", state_name(state_now), lock_fail));
+        note($sformatf("time-out %0d words: restarts %0d at ACQUIRE word %0d, %0d at word %0d, state %s",
+                       limit, qs0[15:8], int'(limit) - 16 + 2, qs1[15:8], int'(limit) + 20,
+                       state_name(state_now)));
+    endtask
+
+    // TRACK time-out: a lock threshold of 0 cannot be met, so TRACK runs out and ACQUIRE restarts.
+    task automatic c_timeout_track();
+        logic [15:0] limit, qs;
+        int t0, back;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        rd(A_TRK_TIMEOUT, limit);
+        wr(A_LOCK_THR, 16'd0);
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_TRACK, 2000);
+        t0 = state_first[S_TRACK];
+        wait_state(S_ACQUIRE, int'(limit) + 64);
+        back = (state_now == S_ACQUIRE && t0 >= 0) ? word_now - t0 : -1;
+        rd(A_SEQ_STATUS, qs);
+        check(t0 >= 0, $sformatf("path '%s'", path));
+        check(back >= int'(limit) && back <= int'(limit) + 4,
+              $sformatf("TRACK left after %0d words, time-out %0d", back, limit));
+        check(locked_first < 0 && !lock_fail, "locked or lock_fail with an unreachable threshold");
+        check(qs[15:8] == 1, $sformatf("%0d restarts", qs[15:8]));
+        note($sformatf("time-out %0d words: back to ACQUIRE after %0d words in TRACK, restarts %0d",
+                       limit, back, qs[15:8]));
+    endtask
+
+    // CHECK time-out: the checker hunts PRBS31 on a PRBS7 line and never gets in sync.
+    task automatic c_timeout_check();
+        logic [15:0] limit, qs0, qs1;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        rd(A_SYNC_TIMEOUT, limit);
+        start_run(M_NORMAL, 1'b1, 1'b1, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        wait_words(int'(limit) - 16);
+        rd(A_SEQ_STATUS, qs0);
+        wait_words(32);
+        rd(A_SEQ_STATUS, qs1);
+        check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
+        check(!qs0[QS_SYNC_FAIL], "sync_fail before the time-out");
+        check(qs1[QS_SYNC_FAIL] && !qs1[QS_FRAMED], $sformatf("sequencer status %h after the time-out", qs1));
+        note($sformatf("time-out %0d words: sync_fail %0d at CHECK word %0d, %0d at word %0d",
+                       limit, qs0[QS_SYNC_FAIL], int'(limit) - 14, qs1[QS_SYNC_FAIL], int'(limit) + 22));
+    endtask
+
+    // Loss and regain of lock as the far end falls silent and returns, then lock_fail at the
+    // second loss.
+    task automatic c_lock_loss();
+        logic [15:0] qs;
+        logic [31:0] errs, bits;
+        int lose1, back, lose2, relock;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        check(state_now == S_CHECK, $sformatf("first lock: path '%s'", path));
+        wait_words(100);
+
+        // first loss
+        link.silent = 1'b1;
+        back = word_now;
+        wait_state(S_ACQUIRE, 200);
+        lose1 = (state_now == S_ACQUIRE) ? word_now - back : -1;
+        rd(A_SEQ_STATUS, qs);
+        check(lose1 >= 0, "lock not lost on a silent line");
+        check(qs[QS_LOST_ONCE] && !lock_fail, $sformatf("after the first loss: status %h, lock_fail %0d", qs, lock_fail));
+        wait_words(100);
+
+        // regain
+        link.silent = 1'b0;
+        back = word_now;
+        wait_state(S_CHECK, 1500);
+        relock = (state_now == S_CHECK) ? 8 * (word_now - back) : -1;
+        check(relock >= 0, "no lock after the far end returned");
+        wait_words(200);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        check(errs == 0 && bits > 0, $sformatf("after regain: %0d errors in %0d bits", errs, bits));
+        check(!lock_fail, "lock_fail after one loss");
+
+        // second loss
+        link.silent = 1'b1;
+        back = word_now;
+        wait_words(200);
+        lose2 = (lock_fail_first >= 0) ? lock_fail_first - back : -1;
+        check(lock_fail && state_now == S_FAIL && !locked,
+              $sformatf("after the second loss: lock_fail %0d, state %s", lock_fail, state_name(state_now)));
+        note($sformatf("lost after %0d words of silence, relocked %0d UI after the far end returned, errors %0d in %0d bits, lock_fail %0d words into the second silence",
+                       lose1, relock, errs, bits, lose2));
+    endtask
+
+    // Reset asserted in the middle of ACQUIRE, then a clean restart.
+    task automatic c_reset_training();
+        logic [15:0] st, ctrl;
+        logic [31:0] errs, bits;
+        bit clean;
+        link.set_ppm(100.0);
+        link.pattern = "prbs7";
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_ACQUIRE, 1000);
+        wait_words(40);
+        check(state_now == S_ACQUIRE, $sformatf("state %s before the reset", state_name(state_now)));
+        reset_dut();
+        clean = !locked && !cal_fail && !lock_fail && !cal && rx_count == 0 && trim == {14{4'd8}};
+        rd(A_STATUS, st);
+        rd(A_CTRL, ctrl);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        check(clean, $sformatf("outputs after the reset: locked %0d cal_fail %0d lock_fail %0d cal %0d rx_count %0d trim %h",
+                               locked, cal_fail, lock_fail, cal, rx_count, trim));
+        check(st[10:0] == 11'd0 && ctrl == REG_RESET[0] && errs == 0 && bits == 0,
+              $sformatf("registers after the reset: status %h ctrl %h errors %0d bits %0d", st, ctrl, errs, bits));
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        wait_words(300);
+        rd32(A_ERRORS, errs);
+        rd32(A_BITS, bits);
+        check(path == "RESET CAL ACQUIRE TRACK LOCKED CHECK", $sformatf("restart path '%s'", path));
+        check(errs == 0 && bits > 0, $sformatf("after the restart: %0d errors in %0d bits", errs, bits));
+        note($sformatf("outputs clean after reset %0d, restart path %s, lock %0d UI, errors %0d in %0d bits",
+                       clean, path, 8 * (locked_first - state_first[S_ACQUIRE]), errs, bits));
+    endtask
+
     // Registers: reset values, then two written values read back.
     task automatic c_registers();
         logic [15:0] d, v;
@@ -577,6 +743,12 @@ module tb_rtl;
             "ebuf_m300":     c_ebuf(-300.0);
             "ebuf_p1000":    c_ebuf(+1000.0);
             "ebuf_m1000":    c_ebuf(-1000.0);
+            "timeout_cal":   c_timeout_cal();
+            "timeout_acquire": c_timeout_acquire();
+            "timeout_track": c_timeout_track();
+            "timeout_check": c_timeout_check();
+            "lock_loss":     c_lock_loss();
+            "reset_training": c_reset_training();
             "registers":     c_registers();
             default: $fatal(1, "tb_rtl: unknown case '%s'", case_name);
         endcase
