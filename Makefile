@@ -27,3 +27,8 @@ cal model budget layout:
 
 clean:
 	rm -rf build
+
+# The logic's self-checking bench around the link model, with the Icarus reset test.
+.PHONY: rtl
+rtl:
+	python3 benches/rtl/rtl.py

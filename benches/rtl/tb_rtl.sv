@@ -89,9 +89,11 @@ module tb_rtl;
         reg_addr  <= a;
         reg_wdata <= d;
         reg_we    <= 1'b1;
-        @(negedge clk_word);
-        reg_we    <= 1'b0;
-        reg_addr  <= A_STATUS;
+        // release the port 1 ps after the edge that takes the write, so the monitor sees that word
+        @(posedge clk_word);
+        #1;
+        reg_we    = 1'b0;
+        reg_addr  = A_STATUS;
         port_busy = 1'b0;
     endtask
 
@@ -114,7 +116,7 @@ module tb_rtl;
     endtask
 
     // WORD MONITOR
-    // Sampled 1 ps after each clk_word edge; words count from the edge that takes the run write.
+    // Sampled 2 ps after each clk_word edge; words count from the edge that takes the run write.
     int          word_now = 0;
     int          run_edge = -1;
     int          edges = 0;
@@ -162,7 +164,7 @@ module tb_rtl;
     endfunction
 
     always @(posedge clk_word) begin
-        #1;
+        #2;
         edges++;
         word_now = (run_edge >= 0) ? edges - run_edge : -1;
         if (run_edge >= 0 && word_now >= 0) begin
@@ -283,13 +285,15 @@ module tb_rtl;
     task automatic wait_state(input int s, input int limit);
         int w0;
         w0 = edges;
-        while (state_now != s && edges - w0 < limit) @(posedge clk_word);
-        #2;
+        while (state_now != s && edges - w0 < limit) begin
+            @(posedge clk_word);
+            #3;
+        end
     endtask
 
     task automatic wait_words(input int n);
         repeat (n) @(posedge clk_word);
-        #2;
+        #3;
     endtask
 
     // preset phase, parity and integral that put word 0's first symbol slot on the link's
@@ -322,7 +326,7 @@ module tb_rtl;
         logic [31:0] errs, bits;
         logic [55:0] codes;
         link.set_ppm(100.0);
-        link.pattern = "lane";
+        link.set_pattern("lane");
         for (int i = 0; i < 14; i++) codes[4*i +: 4] = 4'(right_code(i));
         preset_for(300.0, 100.0, phase, parity, integral);
         wr(A_CHECK_LEN, 16'd127);
@@ -356,7 +360,7 @@ module tb_rtl;
         logic [15:0] st;
         int lock_ui, breaks, far;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_state(S_CHECK, 2000);
         collect = 1'b1;
@@ -391,7 +395,7 @@ module tb_rtl;
         int c, rc, others;
         set_offset(idx, off_mv);
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_state(S_ACQUIRE, 600);
         rd(A_CAL_STATUS, cs);
@@ -426,7 +430,7 @@ module tb_rtl;
         offs = '{+1.0, -1.5, +2.3, -2.3, +0.5, -0.8, +1.9, -2.0, +2.35, -2.35, +1.2, -0.3, 0.0, +2.2};
         for (int i = 0; i < 14; i++) set_offset(i, offs[i]);
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_state(S_ACQUIRE, 600);
         far = 0;
@@ -446,7 +450,7 @@ module tb_rtl;
         logic [31:0] errs, bits;
         int restarts_words, lock_after;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         link.silent = 1'b1;
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_words(1200);
@@ -472,7 +476,7 @@ module tb_rtl;
         logic [15:0] qs;
         int breaks;
         link.set_ppm(-100.0);
-        link.pattern = "prbs31";
+        link.set_pattern("prbs31");
         start_run(M_NORMAL, 1'b1, 1'b1, 1'b0, 300.0);
         wait_state(S_CHECK, 2000);
         collect = 1'b1;
@@ -497,7 +501,7 @@ module tb_rtl;
         int breaks, nwords, nsym;
         real mean, want;
         link.set_ppm(ppm);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_state(S_CHECK, 2000);
         wait_words(32);
@@ -532,7 +536,7 @@ module tb_rtl;
         logic [15:0] cs, limit;
         int words;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         rd(A_CAL_TIMEOUT, limit);
         wr(A_CAL_N, 16'd1024);
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
@@ -553,7 +557,7 @@ module tb_rtl;
         logic [15:0] qs0, qs1, limit;
         int a;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         link.silent = 1'b1;
         rd(A_ACQ_TIMEOUT, limit);
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
@@ -578,7 +582,7 @@ module tb_rtl;
         logic [15:0] limit, qs;
         int t0, back;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         rd(A_TRK_TIMEOUT, limit);
         wr(A_LOCK_THR, 16'd0);
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
@@ -600,7 +604,7 @@ module tb_rtl;
     task automatic c_timeout_check();
         logic [15:0] limit, qs0, qs1;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         rd(A_SYNC_TIMEOUT, limit);
         start_run(M_NORMAL, 1'b1, 1'b1, 1'b0, 300.0);
         wait_state(S_CHECK, 2000);
@@ -622,7 +626,7 @@ module tb_rtl;
         logic [31:0] errs, bits;
         int lose1, back, lose2, relock;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_state(S_CHECK, 2000);
         check(state_now == S_CHECK, $sformatf("first lock: path '%s'", path));
@@ -667,7 +671,7 @@ module tb_rtl;
         logic [31:0] errs, bits;
         bit clean;
         link.set_ppm(100.0);
-        link.pattern = "prbs7";
+        link.set_pattern("prbs7");
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_state(S_ACQUIRE, 1000);
         wait_words(40);
