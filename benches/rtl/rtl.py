@@ -37,6 +37,7 @@ CASES = [
     "ebuf_m300",
     "ebuf_p1000",
     "ebuf_m1000",
+    "ebuf_stop",
     "timeout_cal",
     "timeout_acquire",
     "timeout_track",

@@ -30,8 +30,8 @@ module tb_rtl;
         6'h0D, 6'h0E, 6'h0F, 6'h1B, 6'h1C, 6'h1D, 6'h1E, 6'h1F, 6'h20, 6'h21, 6'h22, 6'h23, 6'h24};
     localparam logic [15:0] REG_RESET [NREG] = '{
         16'h0028, 16'h0103, 16'h0706, 16'd256, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
-        16'h0000, 16'h0000, 16'h8888, 16'h8888, 16'h8888, 16'h0088, 16'hFFFF, 16'd64, 16'd64,
-        16'd256, 16'd256, 16'd64, 16'd512, 16'd1024, 16'd256, 16'd1024, 16'd256};
+        16'h0000, 16'h0000, 16'h8888, 16'h8888, 16'h8888, 16'h0088, 16'hFFFF, 16'd1024, 16'd16,
+        16'd256, 16'd256, 16'd64, 16'd512, 16'd4096, 16'd256, 16'd8192, 16'd256};
     localparam logic [15:0] REG_MASK  [NREG] = '{
         16'h00FF, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
         16'h00FF, 16'h0001, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF, 16'hFFFF, 16'hFFFF, 16'hFFFF,
@@ -358,7 +358,7 @@ module tb_rtl;
     // Normal start from reset on a clean link: every state in order, lock within the budget.
     task automatic c_normal_start();
         logic [31:0] errs, bits;
-        logic [15:0] st;
+        logic [15:0] st, qs, lw;
         int lock_ui, breaks, far;
         link.set_ppm(100.0);
         link.set_pattern("prbs7");
@@ -368,6 +368,8 @@ module tb_rtl;
         wait_words(600);
         collect = 1'b0;
         rd(A_STATUS, st);
+        rd(A_SEQ_STATUS, qs);
+        rd(A_LOCK_WORDS, lw);
         rd32(A_ERRORS, errs);
         rd32(A_BITS, bits);
         lock_ui = (locked_first >= 0 && state_first[S_ACQUIRE] >= 0) ?
@@ -386,8 +388,11 @@ module tb_rtl;
         check(breaks == 0, $sformatf("%0d output bits break PRBS7", breaks));
         check(odd_counts() == 0, "rx_count other than 0, 8, 9");
         check(!st[ST_OVERFLOW] && !st[ST_UNDERFLOW], "elastic buffer flag");
-        note($sformatf("lock %0d UI, errors %0d in %0d bits, output %0d bits with %0d PRBS7 breaks",
-                       lock_ui, errs, bits, stream.size(), breaks));
+        check(qs[QS_FRAMED] && !qs[QS_SYNC_FAIL], $sformatf("sequencer status %h", qs));
+        check(abs_int(8 * int'(lw) - lock_ui) <= 16,
+              $sformatf("LOCK_WORDS %0d against %0d UI seen at the port", lw, lock_ui));
+        note($sformatf("lock %0d UI (LOCK_WORDS %0d), errors %0d in %0d bits, output %0d bits with %0d PRBS7 breaks",
+                       lock_ui, lw, errs, bits, stream.size(), breaks));
     endtask
 
     // CAL with one comparator placed off; expect_fail says whether it is out of range.
@@ -495,8 +500,9 @@ module tb_rtl;
                        qs[QS_FRAMED], errs, bits, breaks, stream.size()));
     endtask
 
-    // The elastic buffer through a long locked run at the given offset.
-    task automatic c_ebuf(input real ppm);
+    // The elastic buffer through a long run at the given offset; must_lock where the
+    // specification's rows ask for lock (up to 300 ppm).
+    task automatic c_ebuf(input real ppm, input bit must_lock);
         logic [15:0] st;
         logic [31:0] errs, bits;
         int breaks, nwords, nsym;
@@ -518,18 +524,40 @@ module tb_rtl;
         nsym = stream.size();
         mean = real'(nsym) / real'(nwords);
         want = 8.0 / (1.0 + ppm * 1e-6);
-        check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
+        if (must_lock) begin
+            check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
+            check(errs == 0 && bits > 0, $sformatf("checker: %0d errors in %0d bits", errs, bits));
+        end
         check(!st[ST_OVERFLOW] && !st[ST_UNDERFLOW],
               $sformatf("overflow %0d, underflow %0d", st[ST_OVERFLOW], st[ST_UNDERFLOW]));
         check(odd_counts() == 0, "rx_count other than 0, 8, 9");
         check(breaks == 0, $sformatf("%0d output bits break PRBS7", breaks));
-        check(errs == 0, $sformatf("checker: %0d errors in %0d bits", errs, bits));
-        // the buffer keeps no more than its 32 symbols apart from the far end's rate
+        // the buffer holds no more than its 32 symbols apart from the far end's rate
         check((mean - want) * real'(nwords) < 33.0 && (want - mean) * real'(nwords) < 33.0,
               $sformatf("%.5f symbols a word out, %.5f from the far end", mean, want));
-        note($sformatf("%.0f ppm: %0d words, %0d with 0, %0d with 9 symbols, %.5f a word (far end %.5f), flags %0d %0d, breaks %0d",
-                       ppm, nwords, count_hist[0], count_hist[9], mean, want, st[ST_OVERFLOW],
-                       st[ST_UNDERFLOW], breaks));
+        note($sformatf("%0d ppm: path %s, %0d words, %0d with 0, %0d with 9 symbols, %.5f a word (far end %.5f), flags %0d %0d, breaks %0d, errors %0d in %0d bits",
+                       int'(ppm), path, nwords, count_hist[0], count_hist[9], mean, want,
+                       st[ST_OVERFLOW], st[ST_UNDERFLOW], breaks, errs, bits));
+    endtask
+
+    // The symbol stream stops (run cleared) under a primed buffer, which cannot keep its
+    // output: underflow must be set, and overflow stays clear.
+    task automatic c_ebuf_stop();
+        logic [15:0] st0, st1;
+        link.set_ppm(100.0);
+        link.set_pattern("prbs7");
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        wait_words(100);
+        rd(A_STATUS, st0);
+        stop_run();
+        wait_words(16);
+        rd(A_STATUS, st1);
+        check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
+        check(!st0[ST_UNDERFLOW] && !st0[ST_OVERFLOW], $sformatf("flags set while running: status %h", st0));
+        check(st1[ST_UNDERFLOW] && !st1[ST_OVERFLOW], $sformatf("after the stop: status %h", st1));
+        note($sformatf("running: underflow %0d overflow %0d; 16 words after the stop: underflow %0d overflow %0d",
+                       st0[ST_UNDERFLOW], st0[ST_OVERFLOW], st1[ST_UNDERFLOW], st1[ST_OVERFLOW]));
     endtask
 
     // CAL time-out: 1,024 decisions a step make CAL longer than its time-out at the reset value.
@@ -548,6 +576,7 @@ module tb_rtl;
         check(words >= int'(limit) && words <= int'(limit) + TIMEOUT_SLACK,
               $sformatf("CAL left after %0d words, time-out %0d", words, limit));
         check(cs[CS_TIMED_OUT] && !cs[CS_DONE], $sformatf("CAL status %h", cs));
+        check(cal_fail, "cal_fail low after a CAL time-out");
         check(!lock_fail, "lock_fail");
         note($sformatf("time-out %0d words: CAL left after %0d words, timed_out %0d, done %0d",
                        limit, words, cs[CS_TIMED_OUT], cs[CS_DONE]));
@@ -750,10 +779,11 @@ module tb_rtl;
             "cal_noise":     c_cal_noise();
             "silent_line":   c_silent_line();
             "prbs31_seed":   c_prbs31_seed();
-            "ebuf_p300":     c_ebuf(+300.0);
-            "ebuf_m300":     c_ebuf(-300.0);
-            "ebuf_p1000":    c_ebuf(+1000.0);
-            "ebuf_m1000":    c_ebuf(-1000.0);
+            "ebuf_p300":     c_ebuf(+300.0, 1'b1);
+            "ebuf_m300":     c_ebuf(-300.0, 1'b1);
+            "ebuf_p1000":    c_ebuf(+1000.0, 1'b0);
+            "ebuf_m1000":    c_ebuf(-1000.0, 1'b0);
+            "ebuf_stop":     c_ebuf_stop();
             "timeout_cal":   c_timeout_cal();
             "timeout_acquire": c_timeout_acquire();
             "timeout_track": c_timeout_track();
