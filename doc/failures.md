@@ -44,6 +44,17 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The wrong-parity preset case passed** on noise-free codes, because the one-pole eye is open for nearly a full UI.
   Fix to the case, not the design: seeded 10 mV noise; 16 of 20 such runs now fail as they should, 4 stay listed as
   misses in tests/cases/README.md.
+- **Bench bug: the reset never reached kea_rx** in the first Icarus reset test. rst_n was 0 from its declaration, so
+  no falling edge triggered the asynchronous resets, and every register stayed unknown. Fix: rst_n starts unknown and
+  is asserted 100 ps in, as at power-up.
+- **Bench bug: register writes lost in Verilator.** Releasing reg_we by a non-blocking assignment at the clk_word edge
+  that should take the write dropped every write, because clk_word is made inside kea_rx and Verilator applied the
+  testbench's update before the register block sampled. Fix: the rtl bench releases the port 1 ps after that edge.
+- **No lock at ±1,000 ppm** (rtl bench, cases ebuf_p1000 and ebuf_m1000): the sequencer stayed in ACQUIRE for the
+  whole run of 4,000 words, restarting every 512. At +1,000 ppm the integral, read every 64 words, wandered between
+  about 790 and 1,210 ppm on the acquisition gains, far outside ACQ_THR (15 ppm), and each restart reloaded it to
+  INTEG_PRE = 0. The recovered stream was right and the elastic buffer held (no flag, no PRBS break). Fix: open; the
+  specification's rows stop at ±300 ppm, where the bench locks.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
