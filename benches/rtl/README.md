@@ -1,0 +1,43 @@
+# The logic's bench (rtl)
+
+The bench closes kea_rx around the real-number link model (model/kea_link.sv). Each case is its own Verilator
+simulation of tb_rtl.sv, which drives the register port, watches the outputs and the status registers, and prints
+one line with the case's figures. The link is fixed: NRZ of ±120 mV through one pole of τ = 0.5 UI and a 2.5 GHz
+T/H, 2.3 mV rms of noise at each decision, 1 ps rms of jitter, 14 comparator offsets between −11 and +12 mV and a
+trim of 4.7 mV a code (tests/cases/rtl_params.py writes the file into build/rtl/). A case moves a comparator's
+offset, the ADC clock offset, the far end's pattern or its silence through the model's controls.
+
+The Icarus reset test (tb_reset.sv) runs as one more case. It holds rst_n for 16 clk_adc cycles, starts a normal
+run on a PRBS7 of thermometer codes and reads every register address in turn. Every output of kea_rx must be 0
+or 1 at every clk_adc edge for 16,384 cycles after reset release.
+
+Command: `make rtl` (or `python3 benches/rtl/rtl.py [CASE ...]`). It prints a line a case, then `failures`
+(failed checks over every case), `cases` and `cpu_s`. A case with a failed check is listed as MISS and counts in
+failures. The bench exits non-zero when a build fails or a simulation ends without its result line.
+
+## Cases
+
+| case | run | passes when |
+|---|---|---|
+| reset_unknown | Icarus, as above | no unknown output over 16,384 cycles |
+| preset_start | mode 1 at +100 ppm, lane pattern, presets on the model's eye centre, trims given, CHECK_LEN 127 | start word found, 127 bits, 0 errors, state RESET then CHECK, cal never high |
+| normal_start | mode 0 at +100 ppm, PRBS7 | path RESET CAL ACQUIRE TRACK LOCKED CHECK, lock ≤ 3,000 UI after ACQUIRE, LOCK_WORDS agrees, every code within one of the right one, no cal_fail or lock_fail, 0 errors in ≥ 4,000 bits, output stream unbroken PRBS7 over 600 words |
+| cal_p34 | comparator 2 at +34 mV | no cal_fail, its code within one of the right one (design review R6) |
+| cal_p50, cal_m50 | comparator 5 at +50 mV, comparator 8 at −50 mV | cal_fail, CAL_FAIL and the index name that comparator alone, its code at the end code (R6) |
+| cal_range | comparator 12 at +90 mV | as cal_p50 |
+| cal_noise | all 14 offsets within ±2.35 mV, noise 2.3 mV rms | every code within one of the right one (design review P1) |
+| silent_line | far end silent for 1,200 words, then PRBS7 | no lock and no TRACK while silent, lock and 0 errors once it starts (case C2) |
+| prbs31_seed | mode 0 at −100 ppm, PRBS31 with no start word | checker in sync, 0 errors in ≥ 5,000 bits, output stream unbroken PRBS31 (case C3) |
+| ebuf_p300, ebuf_m300 | ±300 ppm, 2,000 words after CHECK | lock, 0 errors, no buffer flag, rx_count 0, 8 or 9, unbroken PRBS7, output rate within 32 symbols of the far end's |
+| ebuf_p1000, ebuf_m1000 | ±1,000 ppm, 2,000 words after the lock wait | as above without the lock and checker terms |
+| ebuf_stop | run cleared under a primed buffer | underflow set, overflow clear |
+| timeout_cal | CAL_N 1,024, so CAL outlasts CAL_TIMEOUT | CAL left within 8 words of the time-out, timed out, cal_fail |
+| timeout_acquire | silent line | no restart 16 words before ACQ_TIMEOUT, one 16 words after, no lock_fail |
+| timeout_track | LOCK_THR 0 | TRACK left for ACQUIRE within 8 words of TRK_TIMEOUT, one restart, no lock |
+| timeout_check | checker on PRBS31, far end PRBS7 | sync_fail clear 16 words before SYNC_TIMEOUT, set 16 words after |
+| lock_loss | far end silent, back, silent again | lock lost, lock regained with 0 errors after it, lock_fail and state FAIL after the second loss |
+| reset_training | rst_n asserted 40 words into ACQUIRE | outputs and registers at reset, then the full path again with 0 errors |
+| registers | every writable register | reset value, then two written values read back |
+
+The "right code" of a comparator is the one whose trim brings its threshold nearest zero. The time-outs count NCO
+words, which start a few words after the run bit, so the bench allows 8 words.
