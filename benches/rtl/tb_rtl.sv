@@ -35,7 +35,7 @@ module tb_rtl;
     localparam logic [15:0] REG_MASK  [NREG] = '{
         16'h00FF, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
         16'h00FF, 16'h0001, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF, 16'hFFFF, 16'hFFFF, 16'hFFFF,
-        16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF};
+        16'h0FFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF};
 
     localparam real    UI_PS = 1000.0;
     localparam real    ONE = 268435456.0;          // 2^28
