@@ -50,11 +50,13 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Bench bug: register writes lost in Verilator.** Releasing reg_we by a non-blocking assignment at the clk_word edge
   that should take the write dropped every write, because clk_word is made inside kea_rx and Verilator applied the
   testbench's update before the register block sampled. Fix: the rtl bench releases the port 1 ps after that edge.
-- **No lock at ±1,000 ppm** (rtl bench, cases ebuf_p1000 and ebuf_m1000): the sequencer stayed in ACQUIRE for the
-  whole run of 4,000 words, restarting every 512. At +1,000 ppm the integral, read every 64 words, wandered between
-  about 790 and 1,210 ppm on the acquisition gains, far outside ACQ_THR (15 ppm), and each restart reloaded it to
-  INTEG_PRE = 0. The recovered stream was right and the elastic buffer held (no flag, no PRBS break). Fix: open; the
-  specification's rows stop at ±300 ppm, where the bench locks.
+- **No lock at ±1,000 ppm, and a slip at every ACQUIRE restart** (rtl bench, cases ebuf_p1000 and ebuf_m1000): the
+  sequencer stayed in ACQUIRE for the whole run of 4,000 words, restarting every 512. At +1,000 ppm the integral, read
+  every 64 words, wandered between about 790 and 1,210 ppm on the acquisition gains, far outside ACQ_THR (15 ppm).
+  Each restart raises the loop's load, which reloads the NCO's phase and parity presets as well as the integral, so
+  the recovered stream slips a few bits after each restart (2 and 50 broken PRBS7 bits in 2,000 words), and no flag
+  tells. The elastic buffer's own flags stayed clear. Fix: open; the specification's rows stop at ±300 ppm, where the
+  bench locks and the stream is unbroken.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
