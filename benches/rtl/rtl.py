@@ -42,6 +42,8 @@ CASES = [
     "timeout_acquire",
     "timeout_track",
     "timeout_check",
+    "timeout_acquire_lost",
+    "timeout_track_lost",
     "lock_loss",
     "reset_training",
     "registers",
@@ -149,9 +151,9 @@ def main():
     failures = 0
     for name, n_checks, n_failed, text, details in results:
         failures += n_failed
-        print("%-14s %-4s %s" % (name, "pass" if n_failed == 0 else "MISS", text))
+        print("%-20s %-4s %s" % (name, "pass" if n_failed == 0 else "MISS", text))
         for d in details:
-            print("%14s %s" % ("", d))
+            print("%20s %s" % ("", d))
     own = resource.getrusage(resource.RUSAGE_SELF)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime

@@ -129,6 +129,7 @@ module tb_rtl;
     int          state_last_entry [8];
     int          locked_first, locked_rises, lock_fail_first, cal_fail_first;
     bit          locked_q, cal_seen;
+    int          cal_off_state;     // words where cal disagrees with the state being CAL
     int          count_hist [16];
     bit          collect = 1'b0;
     bit          stream [$];
@@ -160,6 +161,7 @@ module tb_rtl;
         cal_fail_first = -1;
         locked_q = 1'b0;
         cal_seen = 1'b0;
+        cal_off_state = 0;
         for (int c = 0; c < 16; c++) count_hist[c] = 0;
         stream.delete();
     endfunction
@@ -180,6 +182,7 @@ module tb_rtl;
                     state_last_entry[s] = word_now;
                     state_now = s;
                 end
+                if (cal != (s == S_CAL)) cal_off_state++;
             end
             if (locked && !locked_q) begin
                 locked_rises++;
@@ -380,6 +383,7 @@ module tb_rtl;
               $sformatf("lock %0d UI after ACQUIRE, budget %0d", lock_ui, LOCK_BUDGET_UI));
         check(!cal_fail && cal_fail_first < 0, "cal_fail");
         check(!lock_fail, "lock_fail");
+        check(cal_off_state == 0, $sformatf("%0d words with cal not matching the CAL state", cal_off_state));
         far = 0;
         for (int i = 0; i < 14; i++) if (abs_int(code_of(i) - right_code(i)) > 1) far++;
         check(far == 0, $sformatf("%0d trim codes more than one from the right code", far));
@@ -649,6 +653,57 @@ module tb_rtl;
                        limit, qs0[QS_SYNC_FAIL], int'(limit) - 14, qs1[QS_SYNC_FAIL], int'(limit) + 22));
     endtask
 
+    // ACQUIRE time-out after a loss of lock: the far end stays silent, and lock_fail follows.
+    task automatic c_timeout_acquire_lost();
+        logic [15:0] limit;
+        int a, fail_words;
+        link.set_ppm(100.0);
+        link.set_pattern("prbs7");
+        rd(A_ACQ_TIMEOUT, limit);
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        wait_words(50);
+        link.silent = 1'b1;
+        wait_state(S_ACQUIRE, 200);
+        a = word_now;
+        check(state_now == S_ACQUIRE, $sformatf("lock not lost: path '%s'", path));
+        wait_state(S_FAIL, int'(limit) + 64);
+        fail_words = (state_now == S_FAIL) ? word_now - a : -1;
+        check(fail_words >= int'(limit) && fail_words <= int'(limit) + TIMEOUT_SLACK,
+              $sformatf("FAIL %0d words after ACQUIRE began, time-out %0d", fail_words, limit));
+        check(lock_fail && !locked, $sformatf("lock_fail %0d, locked %0d", lock_fail, locked));
+        note($sformatf("time-out %0d words: FAIL %0d words after the loss took it to ACQUIRE, lock_fail %0d",
+                       limit, fail_words, lock_fail));
+    endtask
+
+    // TRACK time-out after a loss of lock: the far end returns, but a lock threshold of 0
+    // cannot be met, so TRACK runs out and lock_fail follows.
+    task automatic c_timeout_track_lost();
+        logic [15:0] limit;
+        int t, fail_words;
+        link.set_ppm(100.0);
+        link.set_pattern("prbs7");
+        rd(A_TRK_TIMEOUT, limit);
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 2000);
+        wait_words(50);
+        link.silent = 1'b1;
+        wait_state(S_ACQUIRE, 200);
+        check(state_now == S_ACQUIRE, $sformatf("lock not lost: path '%s'", path));
+        wr(A_LOCK_THR, 16'd0);
+        link.silent = 1'b0;
+        t = state_entries[S_TRACK];
+        while (state_entries[S_TRACK] == t && word_now < 6000) wait_words(1);
+        t = state_last_entry[S_TRACK];
+        wait_state(S_FAIL, int'(limit) + 64);
+        fail_words = (state_now == S_FAIL) ? word_now - t : -1;
+        check(fail_words >= int'(limit) && fail_words <= int'(limit) + TIMEOUT_SLACK,
+              $sformatf("FAIL %0d words after TRACK began, time-out %0d", fail_words, limit));
+        check(lock_fail && !locked, $sformatf("lock_fail %0d, locked %0d", lock_fail, locked));
+        note($sformatf("time-out %0d words: FAIL %0d words after TRACK began again, lock_fail %0d, path %s",
+                       limit, fail_words, lock_fail, path));
+    endtask
+
     // Loss and regain of lock as the far end falls silent and returns, then lock_fail at the
     // second loss.
     task automatic c_lock_loss();
@@ -788,6 +843,8 @@ module tb_rtl;
             "timeout_acquire": c_timeout_acquire();
             "timeout_track": c_timeout_track();
             "timeout_check": c_timeout_check();
+            "timeout_acquire_lost": c_timeout_acquire_lost();
+            "timeout_track_lost": c_timeout_track_lost();
             "lock_loss":     c_lock_loss();
             "reset_training": c_reset_training();
             "registers":     c_registers();
