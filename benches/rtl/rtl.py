@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""The logic's self-checking bench: kea_rx closed around the real-number link model.
-
-Builds tb_rtl.sv with model/kea_link.sv and rtl/*.sv in Verilator, runs each case of CASES in its
-own simulation on the fixed link of tests/cases/rtl_params.py, runs the Icarus reset test
-(tb_reset.sv) as one more case, and prints one line a case, then failures, cases and cpu_s.
-A failed check counts in failures; a build or a simulation that does not finish with its result
-line stops the bench with a non-zero exit.
-
-Command: python3 benches/rtl/rtl.py [CASE ...]
-"""
 import glob
 import hashlib
 import os

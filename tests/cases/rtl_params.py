@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""rtl_params.py: writes the fixed link parameter file of the logic's bench (benches/rtl).
-
-The file is a generated test input in the model's parameter format, written to build/rtl/ and never
-committed. The link is the one of tests/cases/README.md: NRZ of +-120 mV through one pole of
-tau = 0.5 UI, then a first-order T/H track response of 2.5 GHz. The fourteen comparators carry fixed
-offsets within the trim range, the same with cal high as in use. The trim table is 4.7 mV a code,
-increasing with the code (-37.6 ... +32.9 mV). Noise 2.3 mV rms at each decision (the architecture's
-analog total), jitter 1 ps rms, clock insertion 120 ps.
-
-Command: python3 tests/cases/rtl_params.py build/rtl/rtl_link.params
-"""
 import math
 import sys
 
