@@ -589,7 +589,7 @@ module tb_rtl;
     // ACQUIRE time-out on a silent line: ACQUIRE restarts once it runs out, with no lock_fail.
     task automatic c_timeout_acquire();
         logic [15:0] qs0, qs1, limit;
-        int a;
+        int a, w0, w1;
         link.set_ppm(100.0);
         link.set_pattern("prbs7");
         link.silent = 1'b1;
@@ -598,17 +598,18 @@ module tb_rtl;
         wait_state(S_ACQUIRE, 1000);
         a = word_now;
         wait_words(int'(limit) - 16);
+        w0 = word_now - a;
         rd(A_SEQ_STATUS, qs0);
         wait_words(32);
+        w1 = word_now - a;
         rd(A_SEQ_STATUS, qs1);
         check(state_first[S_ACQUIRE] >= 0, $sformatf("path '%s'", path));
         check(qs0[15:8] == 0, $sformatf("%0d restarts before the time-out", qs0[15:8]));
         check(qs1[15:8] == 1, $sformatf("%0d restarts just after the time-out", qs1[15:8]));
         check(state_now == S_ACQUIRE && !lock_fail && locked_first < 0,
               $sformatf("state %s, lock_fail %0d", state_name(state_now), lock_fail));
-        note($sformatf("time-out %0d words: restarts %0d at ACQUIRE word %0d, %0d at word %0d, state %s",
-                       limit, qs0[15:8], int'(limit) - 16 + 2, qs1[15:8], int'(limit) + 20,
-                       state_name(state_now)));
+        note($sformatf("time-out %0d words: restarts %0d at about ACQUIRE word %0d, %0d at about word %0d, state %s",
+                       limit, qs0[15:8], w0, qs1[15:8], w1, state_name(state_now)));
     endtask
 
     // TRACK time-out: a lock threshold of 0 cannot be met, so TRACK runs out and ACQUIRE restarts.
@@ -637,20 +638,23 @@ module tb_rtl;
     // CHECK time-out: the checker hunts PRBS31 on a PRBS7 line and never gets in sync.
     task automatic c_timeout_check();
         logic [15:0] limit, qs0, qs1;
+        int w0, w1;
         link.set_ppm(100.0);
         link.set_pattern("prbs7");
         rd(A_SYNC_TIMEOUT, limit);
         start_run(M_NORMAL, 1'b1, 1'b1, 1'b0, 300.0);
         wait_state(S_CHECK, 2000);
         wait_words(int'(limit) - 16);
+        w0 = word_now - state_first[S_CHECK];
         rd(A_SEQ_STATUS, qs0);
         wait_words(32);
+        w1 = word_now - state_first[S_CHECK];
         rd(A_SEQ_STATUS, qs1);
         check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
         check(!qs0[QS_SYNC_FAIL], "sync_fail before the time-out");
         check(qs1[QS_SYNC_FAIL] && !qs1[QS_FRAMED], $sformatf("sequencer status %h after the time-out", qs1));
-        note($sformatf("time-out %0d words: sync_fail %0d at CHECK word %0d, %0d at word %0d",
-                       limit, qs0[QS_SYNC_FAIL], int'(limit) - 14, qs1[QS_SYNC_FAIL], int'(limit) + 22));
+        note($sformatf("time-out %0d words: sync_fail %0d at about CHECK word %0d, %0d at about word %0d",
+                       limit, qs0[QS_SYNC_FAIL], w0, qs1[QS_SYNC_FAIL], w1));
     endtask
 
     // ACQUIRE time-out after a loss of lock: the far end stays silent, and lock_fail follows.
