@@ -171,12 +171,14 @@ returns it to RESET from any state.
 | LOCKED, CHECK | ACQUIRE | a window that is not good with LOSS_THR, the first time |
 | LOCKED, CHECK | FAIL | the same, the second time |
 
-A restart clears the ACQUIRE timer and the window and reloads the loop filter with
-INTEG_PRE one word later; the restarts are counted in SEQ_STATUS. After a loss of lock
-the loop keeps its integral. If the checker is not in sync SYNC_TIMEOUT words into CHECK,
+RESET waits only for run, and LOCKED only for chk_en. LOCKED and CHECK have no
+time-out, because the loss watch guards them. A restart clears the ACQUIRE timer and
+the window, and one word later loads the NCO and the loop filter with their presets
+again. The restarts are counted in SEQ_STATUS. After a loss of lock the loop keeps its
+state. The NCO and the loop filter also hold their presets through RESET and CAL, where
+the input is zero. If the checker is not in sync SYNC_TIMEOUT words into CHECK,
 sync_fail (SEQ_STATUS[5]) is set and the state does not change. A later loss of sync
-shows in RESEEDS only. The loop filter holds
-INTEG_PRE through RESET and CAL, where its input is zero.
+shows in RESEEDS only.
 
 **Settling window.** A window is 32 words in four quarters of 8. It restarts as ACQUIRE
 or TRACK is entered or restarted, and runs on through LOCKED and CHECK. Each quarter
@@ -231,11 +233,11 @@ adc_b[i], 8 decisions each a word through the capture.
 - The search ends at the code c with threshold(c) < 0 ≤ threshold(c + 1), so the
   residual lies between one step (about 5 mV) below zero and zero, noise aside.
 
-The 4 skipped words cover the pipeline from a trim change to the decisions. A trim set
-at a clk_word edge shows first in the word register that the second edge after it
-takes, since the one before holds samples from both sides of the change. That is 2
-words; the other 2 leave margin for the comparators and the T/H (and for `cal` itself at
-the start).
+The 4 skipped words cover the pipeline from a trim change to the decisions. The words
+that CAL takes at the first two clk_word edges after the edge that changes the trim hold
+samples from before the change, or from both sides of it (A's word register loads
+between two clk_word edges). The third word is the first clean one, so the other 2 words
+are margin for the comparators, the T/H and `cal` itself at the start.
 
 At CAL_N = 256 the four steps take 144 words and the fifth block 36 more (1,440 UI in
 all). CAL_TIMEOUT must be at least 5 × (4 + ceil(CAL_N / 8)) + 2 words. Its reset value
@@ -260,8 +262,8 @@ both end codes follow one rule.
   all-zero seed is rejected and collection goes on. The generator then predicts from
   the seed, and the next 32 bits must all match (a failed check drops the seed) before
   the checker is in sync. Only in sync are bits and errors counted. Errors persist when
-  a block of 64 or more compared bits (it ends at the first word end past 64) holds 8
-  errors or more. The checker then drops the seed and collects a new one. RESEEDS
+  a block of 64 or more compared bits (it ends at the first word end at or past 64)
+  holds 8 errors or more. The checker then drops the seed and collects a new one. RESEEDS
   counts the seeds dropped. The counters keep their values through a loss of lock, and
   the checker seeds again when CHECK resumes.
 
@@ -301,7 +303,24 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
   finishes with 0 errors and 0 warnings: 55,377 generic cells, of which 3,054 are
   flip-flops (no liberty, no timing). Most of the area is the 17 interpolator slots
   and the 17 detector products.
-- The harness cases are in tests/cases/README.md.
+- The harness cases are in tests/cases/README.md; run_cases.py prints the same table and
+  the same 4 listed misses on this sequencer as on the first cut.
+- Normal mode on the 20 ideal links of tests/cases/README.md (files written by
+  run_cases.py), CAL skipped by the harness, reset thresholds, PRBS7 seeded from the
+  data: `benches/rx/run_rx.sh +codes=build/rx/cases/p+100_ph0.000.txt +mode=normal
+  +check_len=15000`, one run a link. Every run locked, none lost lock, and each
+  checked 15,000 bits with no error and no reseed.
+
+| ppm | LOCK_WORDS at phase 0, 0.25, 0.5, 0.75 UI | ACQUIRE restarts |
+|---|---|---|
+| 0 | 168, 232, 248, 160 | 0 |
+| +100 | 120, 392, 256, 224 | 0 |
+| −100 | 104, 296, 232, 224 | 0 |
+| +300 | 416, 208, 697, 713 | 1 at phases 0.5 and 0.75 |
+| −300 | 480, 472, 192, 120 | 0 |
+
+A word is 8 UI (7.999 at +100 ppm), so the worst lock at ±100 ppm is 392 words, about
+3,140 UI: over the design target of 1,500 UI with this loop.
 
 ## Known limits of this cut
 
