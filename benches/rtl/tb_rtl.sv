@@ -532,10 +532,18 @@ module tb_rtl;
             check(state_first[S_CHECK] >= 0, $sformatf("path '%s'", path));
             check(errs == 0 && bits > 0, $sformatf("checker: %0d errors in %0d bits", errs, bits));
         end
-        check(!st[ST_OVERFLOW] && !st[ST_UNDERFLOW],
-              $sformatf("overflow %0d, underflow %0d", st[ST_OVERFLOW], st[ST_UNDERFLOW]));
         check(odd_counts() == 0, "rx_count other than 0, 8, 9");
-        check(breaks == 0, $sformatf("%0d output bits break PRBS7", breaks));
+        if (must_lock) begin
+            check(!st[ST_OVERFLOW] && !st[ST_UNDERFLOW],
+                  $sformatf("overflow %0d, underflow %0d", st[ST_OVERFLOW], st[ST_UNDERFLOW]));
+            check(breaks == 0, $sformatf("%0d output bits break PRBS7", breaks));
+        end else begin
+            // beyond the rows' range the stream may break, but then a flag must say so
+            check((breaks == 0 && !st[ST_OVERFLOW] && !st[ST_UNDERFLOW]) ||
+                  (breaks > 0 && (st[ST_OVERFLOW] || st[ST_UNDERFLOW])),
+                  $sformatf("%0d output bits break PRBS7 with overflow %0d, underflow %0d", breaks,
+                            st[ST_OVERFLOW], st[ST_UNDERFLOW]));
+        end
         // the buffer holds no more than its 32 symbols apart from the far end's rate
         check((mean - want) * real'(nwords) < 33.0 && (want - mean) * real'(nwords) < 33.0,
               $sformatf("%.5f symbols a word out, %.5f from the far end", mean, want));

@@ -62,8 +62,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   sequencer stayed in ACQUIRE for the whole run of 4,000 words, restarting every 512. At +1,000 ppm the integral, read
   every 64 words, wandered between about 790 and 1,210 ppm on the acquisition gains, far outside ACQ_THR (15 ppm).
   Each restart raises the loop's load, which reloads the NCO's phase and parity presets as well as the integral, so
-  the recovered stream slips a few bits after each restart (2 and 50 broken PRBS7 bits in 2,000 words), and no flag
-  tells. The elastic buffer's own flags stayed clear. Fix: open; the specification's rows stop at ±300 ppm, where the
+  the recovered stream slips a few bits after each restart (2 and 50 broken PRBS7 bits in 2,000 words). Only
+  `locked`, low throughout, tells, and the elastic buffer's own flags stayed clear. Fix: open; the specification's rows stop at ±300 ppm, where the
   bench locks and the stream is unbroken.
 
 ## Front end (kea_term, kea_bias, kea_ctle)

@@ -29,7 +29,7 @@ failures. The bench exits non-zero when a build fails or a simulation ends witho
 | silent_line | far end silent for 1,200 words, then PRBS7 | no lock and no TRACK while silent, lock and 0 errors once it starts (case C2) |
 | prbs31_seed | mode 0 at −100 ppm, PRBS31 with no start word | checker in sync, 0 errors in ≥ 5,000 bits, output stream unbroken PRBS31 (case C3) |
 | ebuf_p300, ebuf_m300 | ±300 ppm, 2,000 words after CHECK | lock, 0 errors, no buffer flag, rx_count 0, 8 or 9, unbroken PRBS7, output rate within 32 symbols of the far end's |
-| ebuf_p1000, ebuf_m1000 | ±1,000 ppm, 2,000 words after the lock wait | as above without the lock and checker terms |
+| ebuf_p1000, ebuf_m1000 | ±1,000 ppm, 2,000 words after the lock wait | rx_count 0, 8 or 9, output rate within 32 symbols of the far end's, and either an unbroken PRBS7 with no flag or a flag set where it breaks |
 | ebuf_stop | run cleared under a primed buffer | underflow set, overflow clear |
 | timeout_cal | CAL_N 1,024, so CAL outlasts CAL_TIMEOUT | CAL left within 8 words of the time-out, timed out, cal_fail |
 | timeout_acquire | silent line | no restart 16 words before ACQ_TIMEOUT, one 16 words after, no lock_fail |
