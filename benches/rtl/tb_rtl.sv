@@ -361,7 +361,8 @@ module tb_rtl;
     // Normal start from reset on a clean link: every state in order, lock within the budget.
     task automatic c_normal_start();
         logic [31:0] errs, bits;
-        logic [15:0] st, qs, lw;
+        logic [15:0] st, qs, lw, d;
+        logic [63:0] readback;
         int lock_ui, breaks, far;
         link.set_ppm(100.0);
         link.set_pattern("prbs7");
@@ -373,6 +374,10 @@ module tb_rtl;
         rd(A_STATUS, st);
         rd(A_SEQ_STATUS, qs);
         rd(A_LOCK_WORDS, lw);
+        for (int r = 0; r < 4; r++) begin
+            rd(A_CAL_CODE + 6'(r), d);
+            readback[16*r +: 16] = d;
+        end
         rd32(A_ERRORS, errs);
         rd32(A_BITS, bits);
         lock_ui = (locked_first >= 0 && state_first[S_ACQUIRE] >= 0) ?
@@ -387,6 +392,8 @@ module tb_rtl;
         far = 0;
         for (int i = 0; i < 14; i++) if (abs_int(code_of(i) - right_code(i)) > 1) far++;
         check(far == 0, $sformatf("%0d trim codes more than one from the right code", far));
+        check(readback[55:0] == trim && readback[63:56] == 8'd0,
+              $sformatf("CAL_CODE %h, trim %h", readback[55:0], trim));
         check(errs == 0 && bits >= 4000, $sformatf("checker: %0d errors in %0d bits", errs, bits));
         breaks = prbs_breaks(7, 6, 64);
         check(breaks == 0, $sformatf("%0d output bits break PRBS7", breaks));

@@ -21,7 +21,7 @@ failures. The bench exits non-zero when a build fails or a simulation ends witho
 |---|---|---|
 | reset_unknown | Icarus, as above | no unknown output over 16,384 cycles |
 | preset_start | mode 1 at +100 ppm, lane pattern, presets on the model's eye centre, trims given, CHECK_LEN 127 | start word found, 127 bits, 0 errors, state RESET then CHECK, cal never high |
-| normal_start | mode 0 at +100 ppm, PRBS7 | path RESET CAL ACQUIRE TRACK LOCKED CHECK, `cal` high in CAL alone, lock ≤ 3,000 UI after ACQUIRE, LOCK_WORDS agrees, every code within one of the right one, no cal_fail or lock_fail, 0 errors in ≥ 4,000 bits, output stream unbroken PRBS7 over 600 words |
+| normal_start | mode 0 at +100 ppm, PRBS7 | path RESET CAL ACQUIRE TRACK LOCKED CHECK, `cal` high in CAL alone, lock ≤ 3,000 UI after ACQUIRE, LOCK_WORDS agrees, every code within one of the right one and read back in CAL_CODE, no cal_fail or lock_fail, 0 errors in ≥ 4,000 bits, output stream unbroken PRBS7 over 600 words |
 | cal_p34 | comparator 2 at +34 mV | no cal_fail, its code within one of the right one (design review R6) |
 | cal_p50, cal_m50 | comparator 5 at +50 mV, comparator 8 at −50 mV | cal_fail, CAL_FAIL and the index name that comparator alone, its code at the end code (R6) |
 | cal_range | comparator 12 at +90 mV | as cal_p50 |
