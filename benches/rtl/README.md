@@ -43,3 +43,42 @@ failures. The bench exits non-zero when a build fails or a simulation ends witho
 
 The "right code" of a comparator is the one whose trim brings its threshold nearest zero. The time-outs count NCO
 words, which start a few words after the run bit, so the bench allows 8 words.
+
+## Results
+
+`make rtl` on the sequencer's commit 99b169f and the model's commit b3d88a7 printed `failures = 2`, `cases = 24`
+and `cpu_s = 75.0` (about 60 s of it the Verilator build).
+
+| case | result | figures |
+|---|---|---|
+| reset_unknown | pass | 16,386 cycles checked, 0 unknown |
+| preset_start | pass | start word found, 0 errors in 127 bits |
+| normal_start | pass | lock 1,600 UI after ACQUIRE (LOCK_WORDS 200), 0 errors in 4,911 bits, 4,800 output bits unbroken |
+| cal_p34 | pass | code 0 (nearest 1), no cal_fail, end-code block run |
+| cal_p50 | pass | code 0, cal_fail, CAL_FAIL 0x0020, index 5 |
+| cal_m50 | pass | code 15, cal_fail, CAL_FAIL 0x0100, index 8 |
+| cal_range | pass | code 0, cal_fail, CAL_FAIL 0x1000, index 12 |
+| cal_noise | pass | codes 7 8 7 8 7 8 7 8 7 8 7 8 7 7 |
+| silent_line | pass | no lock in 1,200 silent words, lock 3,232 UI after the far end started, 0 errors in 1,600 bits |
+| prbs31_seed | pass | in sync, 0 errors in 6,392 bits, 6,400 output bits unbroken |
+| ebuf_p300 | pass | no flag, 8.000 symbols a word against 7.998 sent, 0 errors in 16,267 bits |
+| ebuf_m300 | pass | no flag, 8.000 against 8.002, 0 errors in 16,277 bits |
+| ebuf_p1000 | MISS | no lock, 2 broken output bits, no flag |
+| ebuf_m1000 | MISS | no lock, 50 broken output bits, no flag |
+| ebuf_stop | pass | underflow set 16 words after the stop, overflow clear |
+| timeout_cal | pass | CAL left after 261 words at the port (time-out 256 NCO words), cal_fail |
+| timeout_acquire | pass | no restart at about word 496 of ACQUIRE, one at about 529 (time-out 512) |
+| timeout_track | pass | ACQUIRE again 257 words into TRACK (time-out 256) |
+| timeout_check | pass | sync_fail clear at about word 240 of CHECK, set at about 273 (time-out 256) |
+| timeout_acquire_lost | pass | FAIL 513 words after the loss (time-out 512) |
+| timeout_track_lost | pass | FAIL 257 words into the second TRACK (time-out 256) |
+| lock_loss | pass | lost after 35 silent words, relocked 416 UI after the far end returned, 0 errors in 1,655 bits, FAIL 33 words into the second silence |
+| reset_training | pass | outputs and registers at reset, full path again, lock 1,600 UI, 0 errors in 2,400 bits |
+| registers | pass | 26 registers, reset values and 52 writes read back |
+
+The two misses have one cause. At ±1,000 ppm the sequencer never leaves ACQUIRE, and each restart (every 512 words)
+loads the NCO's phase and parity presets again, so the output stream slips a few bits after a restart. `locked`
+stays low, but no buffer flag is set (doc/failures.md, kea_rx). The specification's rows stop at ±300 ppm.
+
+With tests/faults/cal_wrong_way.patch applied to a copy, the same command printed `failures = 21`: normal_start,
+every CAL case and cal_noise failed, besides the two misses above.
