@@ -108,14 +108,15 @@ def reset_test(rtl):
         fail("Icarus build of the reset test failed", r.stdout)
     r = run(["vvp", "-n", vvp])
     unknown = re.search(r"^unknown_samples = (\d+)$", r.stdout, re.M)
+    state = re.search(r"^final_state = (\d+)$", r.stdout, re.M)
     cycles = re.search(r"^checked_cycles = (\d+)$", r.stdout, re.M)
-    if r.returncode != 0 or not unknown or not cycles:
+    if r.returncode != 0 or not unknown or not cycles or not state:
         fail("the Icarus reset test did not finish", r.stdout)
     n_unknown, n_cycles = int(unknown.group(1)), int(cycles.group(1))
     details = [l.strip() for l in r.stdout.splitlines() if l.startswith("unknown at")]
     bad = 0 if (n_unknown == 0 and n_cycles >= 16384) else 1
-    return 1, bad, "%d clk_adc cycles after reset release, %d samples with an unknown output" % (
-        n_cycles, n_unknown), details
+    return 1, bad, "%d clk_adc cycles after reset release, %d samples with an unknown output, state %s at the end" % (
+        n_cycles, n_unknown, state.group(1)), details
 
 
 def main():

@@ -81,6 +81,10 @@ module tb_reset;
             reg_addr <= reg_addr + 6'd1;
         end
 
+        @(negedge clk_word);
+        reg_addr <= 6'h10;
+        @(posedge clk_word);
+        #1 $display("final_state = %0d", reg_rdata[2:0]);
         $display("reset_cycles = %0d", HOLD_CYCLES);
         $display("checked_cycles = %0d", cycles);
         $display("unknown_samples = %0d", unknown);
