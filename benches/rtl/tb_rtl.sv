@@ -2,26 +2,22 @@
 `timescale 1ps / 1ps
 module tb_rtl;
     // REGISTER MAP
-    localparam logic [5:0] A_CTRL = 6'h00, A_GAIN_ACQ = 6'h01, A_GAIN_TRK = 6'h02,
-        A_TRAIN_WORDS = 6'h03, A_CHECK_LEN = 6'h04, A_PHASE_PRE = 6'h06, A_INTEG_PRE = 6'h08,
-        A_PARITY_PRE = 6'h0A, A_TRIM_OVR = 6'h0B, A_SNAP_WORD = 6'h0F, A_STATUS = 6'h10,
-        A_ERRORS = 6'h11, A_BITS = 6'h13, A_WORD = 6'h1A, A_LOCK_THR = 6'h1B,
-        A_MIN_TRANS = 6'h1C, A_CAL_N = 6'h1D, A_CAL_TIMEOUT = 6'h1E, A_ACQ_MIN = 6'h1F,
-        A_ACQ_TIMEOUT = 6'h20, A_ACQ_THR = 6'h21, A_TRK_TIMEOUT = 6'h22, A_LOSS_THR = 6'h23,
+    localparam logic [5:0] A_CTRL = 6'h00, A_CHECK_LEN = 6'h04, A_PHASE_PRE = 6'h06,
+        A_INTEG_PRE = 6'h08, A_PARITY_PRE = 6'h0A, A_TRIM_OVR = 6'h0B, A_STATUS = 6'h10,
+        A_ERRORS = 6'h11, A_BITS = 6'h13, A_LOCK_THR = 6'h1B, A_CAL_N = 6'h1D,
+        A_CAL_TIMEOUT = 6'h1E, A_ACQ_TIMEOUT = 6'h20, A_TRK_TIMEOUT = 6'h22,
         A_SYNC_TIMEOUT = 6'h24, A_CAL_STATUS = 6'h25, A_CAL_FAIL_MASK = 6'h26,
         A_SEQ_STATUS = 6'h27, A_CAL_CODE = 6'h30, A_RESEEDS = 6'h34, A_LOCK_WORDS = 6'h35;
 
-    // STATUS bits
-    localparam int ST_SOF = 3, ST_LOCKED = 4, ST_CAL_FAIL = 5, ST_LOCK_FAIL = 6, ST_OVERFLOW = 7,
-                   ST_UNDERFLOW = 8, ST_CHECK_DONE = 9;
-    // CAL_STATUS bits, SEQ_STATUS bits
-    localparam int CS_DONE = 0, CS_FAIL = 1, CS_TIMED_OUT = 2, CS_FIFTH = 3;
+    // STATUS, CAL_STATUS and SEQ_STATUS bits
+    localparam int ST_SOF = 3, ST_OVERFLOW = 7, ST_UNDERFLOW = 8;
+    localparam int CS_DONE = 0, CS_TIMED_OUT = 2, CS_FIFTH = 3;
     localparam int QS_LOST_ONCE = 3, QS_FRAMED = 4, QS_SYNC_FAIL = 5;
 
     // sequencer states and CTRL modes
     localparam int S_RESET = 0, S_CAL = 1, S_ACQUIRE = 2, S_TRACK = 3, S_LOCKED = 4, S_CHECK = 5,
                    S_FAIL = 6;
-    localparam int M_NORMAL = 0, M_PRESET = 1, M_TRAIN = 2;
+    localparam int M_NORMAL = 0, M_PRESET = 1;
 
     // writable registers: address, reset value, writable bits
     localparam int NREG = 26;
@@ -490,7 +486,7 @@ module tb_rtl;
     // PRBS31 with no start word: the checker seeds itself after lock.
     task automatic c_prbs31_seed();
         logic [31:0] errs, bits;
-        logic [15:0] qs;
+        logic [15:0] qs, reseeds;
         int breaks;
         link.set_ppm(-100.0);
         link.set_pattern("prbs31");
@@ -500,6 +496,7 @@ module tb_rtl;
         wait_words(800);
         collect = 1'b0;
         rd(A_SEQ_STATUS, qs);
+        rd(A_RESEEDS, reseeds);
         rd32(A_ERRORS, errs);
         rd32(A_BITS, bits);
         breaks = prbs_breaks(31, 28, 64);
@@ -507,8 +504,8 @@ module tb_rtl;
         check(qs[QS_FRAMED], "checker not in sync");
         check(errs == 0 && bits >= 5000, $sformatf("checker: %0d errors in %0d bits", errs, bits));
         check(breaks == 0, $sformatf("%0d output bits break PRBS31", breaks));
-        note($sformatf("framed %0d, errors %0d in %0d bits, %0d PRBS31 breaks in %0d output bits",
-                       qs[QS_FRAMED], errs, bits, breaks, stream.size()));
+        note($sformatf("framed %0d, seeds dropped %0d, errors %0d in %0d bits, %0d PRBS31 breaks in %0d output bits",
+                       qs[QS_FRAMED], reseeds, errs, bits, breaks, stream.size()));
     endtask
 
     // The elastic buffer through a long run at the given offset; must_lock where the
