@@ -78,6 +78,19 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The detector locked to the sample grid on the lane-like link** (end codes on 79 % of the samples): a mid slot
   between −7 and +7 interpolates to zero half-way between the samples, whatever the crossing. Fix, in part: such slots
   are left out (blind); the bias is still ±0.10 UI there. Open: the front end's overshoot (design review F7).
+- **Bench bug: the reset never reached kea_rx** in the first Icarus reset test. rst_n was 0 from its declaration, so
+  no falling edge triggered the asynchronous resets, and every register stayed unknown. Fix: rst_n starts unknown and
+  is asserted 100 ps in, as at power-up.
+- **Bench bug: register writes lost in Verilator.** Releasing reg_we by a non-blocking assignment at the clk_word edge
+  that should take the write dropped every write, because clk_word is made inside kea_rx and Verilator applied the
+  testbench's update before the register block sampled. Fix: the rtl bench releases the port 1 ps after that edge.
+- **No lock at ±1,000 ppm, and a slip at every ACQUIRE restart** (rtl bench, cases ebuf_p1000 and ebuf_m1000): the
+  sequencer stayed in ACQUIRE for the whole run of 4,000 words, restarting every 512. At +1,000 ppm the integral, read
+  every 64 words, wandered between about 790 and 1,210 ppm on the acquisition gains, far outside ACQ_THR (15 ppm).
+  Each restart raises the loop's load, which reloads the NCO's phase and parity presets as well as the integral, so
+  the recovered stream slips a few bits after each restart (2 and 50 broken PRBS7 bits in 2,000 words). Only
+  `locked`, low throughout, tells, and the elastic buffer's own flags stayed clear. Fix: open; the specification's rows stop at ±300 ppm, where the
+  bench locks and the stream is unbroken.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
@@ -156,3 +169,24 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   to an outer threshold and the comparator, at 490 ps for 2 mV at ss, resolves them near the capture edge; the
   compressed ladder had hidden this with large overdrive. The 127 bits still pass at ss. Fix: open — a faster
   comparator (the plan's 250 ps at ss), listed in signoff/pending (cmp_decision).
+
+## Model
+- **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
+  grown by concatenating `string'(byte'(ch))` of an int; Icarus also has no `case` on strings and no `getc`. Fix:
+  the character goes through a byte variable, keys are matched to an index once, and strings are indexed with [ ].
+- **The first lock case ran on the lane pattern's idle 1010…**, which every phase of the model then trained on,
+  because the cases took the far end's default pattern. Fix: each case sets its pattern (PRBS7 for lock, silent
+  and the μ sweep, PRBS31 for ber, jitter, mu_hold and prbs31_seed, the lane's for export and preset landing).
+- **A changed testbench interface would have failed silently in the logic's bench**: the first kea_link read
+  `pattern` as a string for every bit, and a faster version read it once through set_pattern, so a testbench that
+  assigned `link.pattern` would have kept the old pattern. Fix: the far end compares `pattern` with the last
+  pattern it resolved before each bit, and set_line0 keeps its one-argument form.
+- **mu_hold first moved phi0 once** by the difference between the μ the loop held and 0.5, and on the peaked
+  link the loop held the same μ (0.65) after the move. Cause: the lock point pins to one μ over a range of
+  starting phases (mu_sweep shows it). Fix: the case tries 16 phases and runs its bits on the one whose slots sit
+  nearest μ = 0.5.
+- **The first peaked development link** settled at ±200 mV with ±447 mV peaks, beyond the ADC's ±175 mV full
+  scale, so nearly every sample came out at an end code and the loop's lock point stayed fixed while phi0 moved
+  (bias ±0.25 UI). Fix to the test input: ±134 mV settled and ±300 mV peaks, like the lane.
+- **μ averaged near its wrap** (0.02 ± 0.11 printed for slots sitting near μ = 0) was meaningless. Fix: a circular
+  mean and spread.
