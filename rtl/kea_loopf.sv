@@ -16,7 +16,8 @@ module kea_loopf (
     input  logic [4:0]         kp,
     input  logic [4:0]         ki,
     output logic signed [23:0] integ,
-    output logic signed [23:0] e
+    output logic signed [23:0] e,
+    output logic               geared       // the gains in force are the ones asked for
 );
     localparam int GEAR_WORDS = 128;
     localparam int HOLD_WORDS = 32;
@@ -54,6 +55,8 @@ module kea_loopf (
                 else if (ki_q < ki)   ki_q <= ki;
             end
         end
+
+    assign geared = (kp_q == kp) && (ki_q == ki) && !hold;
 
     // FILTER
     localparam logic signed [39:0] MAXV = 40'sd8388607;

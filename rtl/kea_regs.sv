@@ -73,26 +73,26 @@ module kea_regs (
             chk_en       <= 1'b1;
             prbs31       <= 1'b0;
             trim_ovr_en  <= 1'b0;
-            kp_acq       <= 5'd3;
-            ki_acq       <= 5'd1;
+            kp_acq       <= 5'd1;
+            ki_acq       <= 5'd2;
             kp_trk       <= 5'd6;
-            ki_trk       <= 5'd7;
-            train_words  <= 16'd256;
+            ki_trk       <= 5'd12;
+            train_words  <= 16'd128;
             check_len    <= 32'd0;
             phase_pre    <= 29'd0;
             integ_pre    <= 24'sd0;
             parity_pre   <= 1'b0;
             trim_ovr     <= {14{4'b1000}};
             snap_word    <= 16'hFFFF;
-            lock_thr     <= 16'd1024;
+            lock_thr     <= 16'd12288;
             min_trans    <= 16'd16;
             cal_n        <= 12'd256;
             cal_timeout  <= 16'd256;
-            acq_min      <= 16'd64;
+            acq_min      <= 16'd32;
             acq_timeout  <= 16'd512;
-            acq_thr      <= 16'd4096;
+            acq_thr      <= 16'd16384;
             trk_timeout  <= 16'd256;
-            loss_thr     <= 16'd8192;
+            loss_thr     <= 16'd16384;
             sync_timeout <= 16'd256;
         end else if (reg_we) begin
             case (reg_addr)

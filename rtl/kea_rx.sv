@@ -52,6 +52,7 @@ module kea_rx (
     logic               v_valid;
     logic signed [18:0] v_sum;
     logic signed [23:0] integ, e;
+    logic               geared;
 
     // control and status
     logic [2:0]         state;
@@ -99,12 +100,12 @@ module kea_rx (
     kea_loopf u_lf (
         .clk(clk_word), .rst_n(rst_word_n), .load, .integ_pre, .in_valid(v_valid), .v_sum,
         .norm(det_norm),
-        .kp(trk_gains ? kp_trk : kp_acq), .ki(trk_gains ? ki_trk : ki_acq), .integ, .e);
+        .kp(trk_gains ? kp_trk : kp_acq), .ki(trk_gains ? ki_trk : ki_acq), .integ, .e, .geared);
 
     kea_seq u_seq (
         .clk(clk_word), .rst_n(rst_word_n), .run, .mode, .skip_cal(trim_ovr_en), .chk_en,
         .train_words, .acq_min, .acq_thr, .lock_thr, .loss_thr, .min_trans, .cal_timeout,
-        .acq_timeout, .trk_timeout, .sync_timeout, .step, .integ, .x_valid, .x, .cal_done,
+        .acq_timeout, .trk_timeout, .sync_timeout, .step, .integ, .geared, .x_valid, .x, .cal_done,
         .chk_framed, .state, .trk_gains, .locked, .lock_fail, .cal_start, .cal_active,
         .cal_timed_out, .loop_reload, .chk_selfseed, .chk_active, .lost_once, .sync_fail,
         .acq_restarts, .lock_words, .word);

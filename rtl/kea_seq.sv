@@ -18,6 +18,7 @@ module kea_seq (
     input  logic [15:0]        sync_timeout,
     input  logic               step,         // NCO takes a word
     input  logic signed [23:0] integ,
+    input  logic               geared,       // the loop filter has reached the gains asked for
     input  logic               x_valid,
     input  logic [15:0][3:0]   x,
     input  logic               cal_done,
@@ -103,6 +104,9 @@ module kea_seq (
             d = 28'(sum_now) - 28'(h_sum[k]);
             if ((d[27] ? -d : d) > 28'({thr, 3'b000})) win_still = 1'b0;
         end
+        // The loss watch leaves the integral out until the tracking gains are reached,
+        // because lock comes while the acquisition gains still swing it by 200 ppm.
+        if ((state == S_LOCKED || state == S_CHECK) && !geared) win_still = 1'b1;
         win_busy = {6'd0, win_trans} >= min_trans;
     end
     wire win_ok = win_full && win_still && win_busy;

@@ -73,9 +73,9 @@ module tb_reset;
         #250 rst_n = 1'b1;
         checking = 1'b1;
 
-        // normal start (run, chk_en, precomp k = 1), then every address read in turn
+        // normal start (run, chk_en), then every address read in turn
         repeat (4) @(posedge clk_word);
-        wr(6'h00, 16'h0029);
+        wr(6'h00, 16'h0009);
         while (cycles < CHECK_CYCLES) begin
             @(negedge clk_word);
             reg_addr <= reg_addr + 6'd1;

@@ -20,18 +20,19 @@ module tb_rtl;
     localparam int M_NORMAL = 0, M_PRESET = 1;
 
     // writable registers: address, reset value, writable bits
-    localparam int NREG = 26;
+    localparam int NREG = 27;
     localparam logic [5:0]  REG_ADDR  [NREG] = '{
         6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06, 6'h07, 6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C,
-        6'h0D, 6'h0E, 6'h0F, 6'h1B, 6'h1C, 6'h1D, 6'h1E, 6'h1F, 6'h20, 6'h21, 6'h22, 6'h23, 6'h24};
+        6'h0D, 6'h0E, 6'h0F, 6'h1B, 6'h1C, 6'h1D, 6'h1E, 6'h1F, 6'h20, 6'h21, 6'h22, 6'h23, 6'h24,
+        6'h28};
     localparam logic [15:0] REG_RESET [NREG] = '{
-        16'h0028, 16'h0103, 16'h0706, 16'd256, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
-        16'h0000, 16'h0000, 16'h8888, 16'h8888, 16'h8888, 16'h0088, 16'hFFFF, 16'd1024, 16'd16,
-        16'd256, 16'd256, 16'd64, 16'd512, 16'd4096, 16'd256, 16'd8192, 16'd256};
+        16'h0008, 16'h0201, 16'h0C06, 16'd128, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
+        16'h0000, 16'h0000, 16'h8888, 16'h8888, 16'h8888, 16'h0088, 16'hFFFF, 16'd12288, 16'd16,
+        16'd256, 16'd256, 16'd32, 16'd512, 16'd16384, 16'd256, 16'd16384, 16'd256, 16'd64};
     localparam logic [15:0] REG_MASK  [NREG] = '{
-        16'h00FF, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
+        16'h009F, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
         16'h00FF, 16'h0001, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF, 16'hFFFF, 16'hFFFF, 16'hFFFF,
-        16'h0FFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF};
+        16'h0FFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF};
 
     localparam real    UI_PS = 1000.0;
     localparam real    ONE = 268435456.0;          // 2^28
@@ -261,7 +262,7 @@ module tb_rtl;
     task automatic start_run(input int mode, input bit chk, input bit p31, input bit ovr,
                              input real phi_ps);
         logic [15:0] ctrl;
-        ctrl = 16'(1 | (mode << 1) | (int'(chk) << 3) | (int'(p31) << 4) | (1 << 5) | (int'(ovr) << 7));
+        ctrl = 16'(1 | (mode << 1) | (int'(chk) << 3) | (int'(p31) << 4) | (int'(ovr) << 7));
         clear_monitor();
         @(negedge clk_word);
         // word 0 begins at the clk_adc rising edge eight cycles on, where wr raises reg_we;
@@ -277,7 +278,7 @@ module tb_rtl;
     endtask
 
     task automatic stop_run();
-        wr(A_CTRL, 16'h0028);
+        wr(A_CTRL, 16'h0008);
         run_edge = -1;
     endtask
 
@@ -781,7 +782,7 @@ module tb_rtl;
         link.set_pattern("prbs7");
         start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
         wait_state(S_ACQUIRE, 1000);
-        wait_words(40);
+        wait_words(16);
         check(state_now == S_ACQUIRE, $sformatf("state %s before the reset", state_name(state_now)));
         reset_dut();
         clean = !locked && !cal_fail && !lock_fail && !cal && rx_count == 0 && trim == {14{4'd8}};

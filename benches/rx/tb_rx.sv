@@ -165,12 +165,12 @@ module tb;
         if (!$value$plusargs("phase=%d", phase))          phase = 0;
         if (!$value$plusargs("integral=%d", integral))    integral = 0;
         if (!$value$plusargs("parity=%d", parity))        parity = 0;
-        if (!$value$plusargs("train_words=%d", twords))   twords = 256;
+        if (!$value$plusargs("train_words=%d", twords))   twords = 128;
         if (!$value$plusargs("check_len=%d", clen))       clen = 0;
-        if (!$value$plusargs("kp_acq=%d", kpa))           kpa = 3;
-        if (!$value$plusargs("ki_acq=%d", kia))           kia = 1;
+        if (!$value$plusargs("kp_acq=%d", kpa))           kpa = 1;
+        if (!$value$plusargs("ki_acq=%d", kia))           kia = 2;
         if (!$value$plusargs("kp_trk=%d", kpt))           kpt = 6;
-        if (!$value$plusargs("ki_trk=%d", kit))           kit = 7;
+        if (!$value$plusargs("ki_trk=%d", kit))           kit = 12;
         if (!$value$plusargs("chk=%d", chk))              chk = 1;
         if (!$value$plusargs("det_norm=%d", dn))          dn = 64;
         if (!$value$plusargs("trace=%s", trace))          trace = "";
@@ -204,18 +204,25 @@ module tb;
         else if (mode == "train") ctrl |= 2 << 1;
         else                      ctrl |= 1 << 7;
 
-        wr(6'h01, 16'((kia << 8) | kpa));
-        wr(6'h02, 16'((kit << 8) | kpt));
-        wr(6'h03, 16'(twords));
-        wr(6'h04, clen[15:0]);
-        wr(6'h05, clen[31:16]);
-        wr(6'h06, phase[15:0]);
-        wr(6'h07, phase[31:16]);
-        wr(6'h08, integral[15:0]);
-        wr(6'h09, integral[31:16]);
-        wr(6'h0A, 16'(parity));
-        wr(6'h0F, 16'(export_w));
-        wr(6'h28, 16'(dn));
+        // A normal start writes CTRL and, besides it, only the registers given.
+        if (mode != "normal" || $test$plusargs("kp_acq=") || $test$plusargs("ki_acq="))
+            wr(6'h01, 16'((kia << 8) | kpa));
+        if (mode != "normal" || $test$plusargs("kp_trk=") || $test$plusargs("ki_trk="))
+            wr(6'h02, 16'((kit << 8) | kpt));
+        if (mode != "normal" || $test$plusargs("train_words=")) wr(6'h03, 16'(twords));
+        if (mode != "normal" || $test$plusargs("check_len=")) begin
+            wr(6'h04, clen[15:0]);
+            wr(6'h05, clen[31:16]);
+        end
+        if (mode != "normal") begin
+            wr(6'h06, phase[15:0]);
+            wr(6'h07, phase[31:16]);
+            wr(6'h08, integral[15:0]);
+            wr(6'h09, integral[31:16]);
+            wr(6'h0A, 16'(parity));
+            wr(6'h0F, 16'(export_w));
+        end
+        if (mode != "normal" || $test$plusargs("det_norm=")) wr(6'h28, 16'(dn));
         // run: the CTRL write lands on the clk_word edge after the next falling one
         @(negedge clk_word);
         #1 c0 = cyc + 8;

@@ -12,7 +12,12 @@
           from word 2,000 on against the word's mu, and its largest distance from the
           mean
   ppm300  +300 and -300 ppm, 120,000 UI, 4 starting phases: wrong symbols after lock
-Gains are GAINS below.  Plusargs given on the command line go ahead of them, and the
+  normal  a normal start (CTRL alone, every other register at its reset value, CAL
+          skipped by the trim override) from 32 starting phases at +100 and -100 ppm,
+          6,000 UI, 3,000 bits checked: the worst LOCK_WORDS in UI, and the runs whose phase leaves 0.1 UI
+          after `locked`, that lose lock, restart ACQUIRE, or whose checker makes an
+          error or drops a seed
+Gains are GAINS below, except in normal.  Plusargs given on the command line go ahead of them, and the
 harness takes the first of a name, e.g. +det_norm=24 or +kp_trk=5.  Files go to build/rx/sweeps/ (not
 committed).  Exits non-zero if a run could not be made; a figure over its target is
 printed, not an exit.
@@ -62,6 +67,27 @@ def run(link, ppm, phase, ui, gains):
     return {"res": res, "lock": lock, "ppm": ppm, "phase": phase}
 
 
+def run_normal(link, ppm, phase, ui, extra):
+    tag = "%s_p%+d_ph%.4f_u%d" % (link, ppm, phase, ui)
+    codes = os.path.join(OUT, tag + ".txt")
+    if not os.path.exists(codes + ".json"):
+        sh([sys.executable, os.path.join(HERE, "gen_codes.py"), "--out", codes, "--ui", str(ui),
+            "--prbs-bits", str(ui - 100), "--ppm", str(ppm), "--phase", "%.6f" % phase,
+            "--noise-mv", NOISE, "--seed", "7"] + LINKS[link])
+    tr = os.path.join(OUT, tag + ".normal.trace")
+    # the check stops before the file's end, where the far end falls silent
+    out = sh([RUN, "+codes=" + codes, "+mode=normal", "+trace=" + tr, "+check_len=3000"] + extra)
+    fig = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    fig = {k: int(v) for k, v in fig.items()}
+    import json
+    meta = json.load(open(codes + ".json"))
+    res = rxtrace.analyse(tr, codes + ".json", words=meta["lines"] // 8 - 1)
+    lw = fig["lock_words"]
+    # the words that follow locked: the phase must stay within 0.1 UI
+    drift = max((abs(x["perr"]) for x in res if x["w"] >= lw and x["nsym"]), default=1.0)
+    return {"fig": fig, "res": res, "drift": drift, "ppm": ppm, "phase": phase}
+
+
 def stats(r, start):
     after = [x for x in r["res"] if x["w"] >= start]
     pe = [x["perr"] for x in after]
@@ -80,7 +106,7 @@ def ui_of(words, ppm):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--links", default="case,lane")
-    ap.add_argument("--only", default="lock,jitter,bias,ppm300")
+    ap.add_argument("--only", default="lock,jitter,bias,ppm300,normal")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("gains", nargs="*", help="harness plusargs, e.g. +kp_acq=1")
     a = ap.parse_args()
@@ -148,6 +174,28 @@ def main():
                     errs += e[3]
                     nsym += e[4]
                 print("%s errors_%s = %d / %d" % (link, "p300" if ppm > 0 else "m300", errs, nsym))
+        if "normal" in only:
+            for ppm in (100, -100):
+                rs = list(pool.map(lambda ph: run_normal(link, ppm, ph, 6000, a.gains),
+                                   [k / 32 for k in range(32)]))
+                tag = "p100" if ppm > 0 else "m100"
+                unlocked = [r for r in rs if r["fig"]["locked"] != 1]
+                locked = [r for r in rs if r["fig"]["locked"] == 1]
+                worst = max((ui_of(r["fig"]["lock_words"], ppm) for r in locked), default=0)
+                print("%s normal_lock_ui_%s = %.0f" % (link, tag, worst))
+                print("%s normal_unlocked_%s = %d" % (link, tag, len(unlocked)))
+                print("%s normal_phase_out_%s = %d" % (link, tag,
+                                                     sum(r["drift"] > 0.1 for r in locked)))
+                print("%s normal_worst_phase_ui_%s = %.3f" % (link, tag,
+                                                            max((r["drift"] for r in locked), default=1.0)))
+                print("%s normal_lost_%s = %d" % (link, tag, sum(r["fig"]["lost_once"] for r in rs)))
+                print("%s normal_restarts_%s = %d" % (link, tag, sum(r["fig"]["acq_restarts"] for r in rs)))
+                print("%s normal_prbs_errors_%s = %d" % (link, tag, sum(r["fig"]["prbs_errors"] for r in rs)))
+                print("%s normal_reseeds_%s = %d" % (link, tag, sum(r["fig"]["prbs_reseeds"] for r in rs)))
+                print("%s normal_prbs_bits_min_%s = %d" % (link, tag, min(r["fig"]["prbs_bits"] for r in rs)))
+                print("%s normal_lock_ui_list_%s = %s" % (link, tag, " ".join(
+                    "%.0f" % ui_of(r["fig"]["lock_words"], ppm) if r["fig"]["locked"] == 1 else "-"
+                    for r in rs)))
 
 
 if __name__ == "__main__":

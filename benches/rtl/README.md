@@ -38,7 +38,7 @@ failures. The bench exits non-zero when a build fails or a simulation ends witho
 | timeout_acquire_lost | far end silent after lock, and stays silent | FAIL and lock_fail within 8 words of ACQ_TIMEOUT after the loss |
 | timeout_track_lost | far end silent after lock, back with LOCK_THR 0 | FAIL and lock_fail within 8 words of TRK_TIMEOUT after TRACK begins again |
 | lock_loss | far end silent, back, silent again | lock lost, lock regained with 0 errors after it, lock_fail and state FAIL after the second loss |
-| reset_training | rst_n asserted 40 words into ACQUIRE | outputs and registers at reset, then the full path again with 0 errors |
+| reset_training | rst_n asserted 16 words into ACQUIRE (it lasts at least ACQ_MIN, 32 words) | outputs and registers at reset, then the full path again with 0 errors |
 | registers | every writable register | reset value, then two written values read back |
 
 The "right code" of a comparator is the one whose trim brings its threshold nearest zero. The time-outs count NCO
