@@ -91,6 +91,17 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the recovered stream slips a few bits after each restart (2 and 50 broken PRBS7 bits in 2,000 words). Only
   `locked`, low throughout, tells, and the elastic buffer's own flags stayed clear. Fix: open; the specification's rows stop at ±300 ppm, where the
   bench locks and the stream is unbroken.
+- **A good lock lost on the integral's swing** (logic bench, normal_start, lock_loss, ebuf_p300): with the new loop
+  the sequencer locked after 72 words, while the acquisition gains (kp 1, ki 2) still swung the integral from −87 to
+  +304 ppm on a 100 ppm link, and the loss watch took it back to ACQUIRE at LOSS_THR 24576 and 49152. Cause: the
+  integral settles only as the gear steps narrow the gains, 640 words in. Fix: the loss watch leaves the integral
+  out until the loop filter reports the tracking gains reached (`geared`), and counts only transitions before that.
+- **Lock after 1,728 UI from one starting phase** (case link, +100 ppm, ACQ_MIN 64): a large pull-in kept ACQUIRE's
+  window from passing until word 150, and TRACK's window came after it. Cause: ACQUIRE's settle test only delays a
+  loop whose gear steps are fixed to the start of the run. Fix: ACQ_MIN 32, so ACQUIRE ends at the first window after
+  the held integral and the lock decision rests on TRACK's window (worst 1,280 UI).
+- **A quicker lock on a calmer integral came too early**: GAIN_ACQ ki 4 locked within 768 UI, but one phase at
+  +100 ppm left 0.1 UI after `locked` (0.17 UI). Fix: ki 2 kept.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

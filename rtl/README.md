@@ -1,4 +1,4 @@
-# kea_rx — receiver logic (first cut)
+# kea_rx — receiver logic
 
 Synthesisable SystemVerilog, one module a file.  ADC thermometer codes in, recovered
 symbols out. The timing recovery is all-digital: a four-point piecewise-parabolic
@@ -149,9 +149,9 @@ values): every other register resets to a value that trains, calibrates and chec
 | addr | name | bits |
 |---|---|---|
 | 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [6:5] reserved, [7] trim override (in mode 0 it also skips CAL) |
-| 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 3, 1) |
-| 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 7) |
-| 0x03 | TRAIN_WORDS | mode 2 only: ACQUIRE length in NCO words, reset 256 |
+| 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 1, 2) |
+| 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 12) |
+| 0x03 | TRAIN_WORDS | mode 2 only: ACQUIRE length in NCO words, reset 128 |
 | 0x04/05 | CHECK_LEN lo/hi | bits to compare once framed, 0 = no limit |
 | 0x06/07 | PHASE_PRE lo/hi | s0 preset, 29 bits |
 | 0x08/09 | INTEG_PRE lo/hi | integral preset, 24 bits signed |
@@ -165,15 +165,15 @@ values): every other register resets to a value that trains, calibrates and chec
 | 0x17/18 | SNAP_INTEG (ro) | I at SNAP_WORD |
 | 0x19 | SNAP_PARITY (ro) | [0] |
 | 0x1A | WORD (ro) | NCO word count, low 16 bits |
-| 0x1B | LOCK_THR | TRACK → LOCKED: settling threshold, 2⁻²⁸ sample a slot (reset 1024) |
+| 0x1B | LOCK_THR | TRACK → LOCKED: settling threshold, 2⁻²⁸ sample a slot (reset 12288, 46 ppm) |
 | 0x1C | MIN_TRANS | fewest signal transitions in a 32-word window (reset 16) |
 | 0x1D | CAL_N | [11:0] decisions a comparator a CAL step (reset 256) |
 | 0x1E | CAL_TIMEOUT | words in CAL (reset 256) |
-| 0x1F | ACQ_MIN | fewest words in ACQUIRE (reset 64) |
+| 0x1F | ACQ_MIN | fewest words in ACQUIRE (reset 32) |
 | 0x20 | ACQ_TIMEOUT | words in ACQUIRE (reset 512) |
-| 0x21 | ACQ_THR | ACQUIRE → TRACK: settling threshold, 2⁻²⁸ sample a slot (reset 4096) |
+| 0x21 | ACQ_THR | ACQUIRE → TRACK: settling threshold, 2⁻²⁸ sample a slot (reset 16384, 61 ppm) |
 | 0x22 | TRK_TIMEOUT | words in TRACK (reset 256) |
-| 0x23 | LOSS_THR | loss of lock: settling threshold while locked (reset 8192) |
+| 0x23 | LOSS_THR | loss of lock: settling threshold while locked, once the tracking gains are reached (reset 16384, 61 ppm) |
 | 0x24 | SYNC_TIMEOUT | words in CHECK for the checker to get in sync (reset 256) |
 | 0x25 | CAL_STATUS (ro) | [0] done, [1] cal_fail, [2] timed out, [3] end-code block run, [7:4] first failing comparator (15: none) |
 | 0x26 | CAL_FAIL (ro) | [13:0] comparators out of trim range |
@@ -244,10 +244,29 @@ threshold T when both hold:
   the latest one (|S_k − S_latest| ≤ 8T, with S the quarter sums)
 - the four quarters hold at least MIN_TRANS transitions.
 
-I is in 2⁻²⁸ sample a slot whatever the gains, so the thresholds keep their meaning at the
-gear shift (1024 is 3.8 ppm). Windows are judged every 8 words, so the earliest lock
-comes max(ACQ_MIN, 32) + 32 words after ACQUIRE starts, 96 words (768 UI) at the reset
-values.
+I is in 2⁻²⁸ sample a slot whatever the gains, so a threshold keeps its meaning as the
+gains narrow (268 is 1 ppm). Windows are judged every 8 words, so at the reset values
+ACQUIRE ends at word 40 at the earliest and the earliest lock comes 72 words (576 UI)
+after ACQUIRE starts.
+
+**Lock rule at the reset values.** The integral is held for the first 32 words of a run
+(loop filter), so ACQUIRE nearly always ends at the first window judged after ACQ_MIN =
+32 words, and the lock decision rests on TRACK's window. It takes the mean of I over
+each quarter, and lock is declared once the four quarters agree within LOCK_THR = 12288
+(46 ppm). A rule on the integral's change at a few ppm declares late, because with the
+acquisition gains (kp 1, ki 2) the integral still swings by up to 200 ppm around the
+link's offset for some 250 words after the phase has settled, and at ±100 ppm the lock
+point moves with μ. A window of 46 ppm passes while the phase is settled, and never
+passed during a pull-in in the runs below (every lock held within 0.1 UI on the case
+link). The gear steps narrow the gains only at multiples of 128 words from the start,
+so the loop runs the same whether TRACK starts at word 40 or 127.
+
+**Loss watch.** While locked, the same window is judged with LOSS_THR, but the integral
+is left out until the loop filter has reached the tracking gains (`geared`, 640 words
+after the start at the reset gains). Before that only the transitions count, because
+the acquisition gains swing the integral by more than any useful threshold, and a loss
+declared on that swing took a good lock back to ACQUIRE on the logic bench's link. A
+silent line is caught by the transitions at any time.
 
 **Signal transitions.** The sequencer counts them on the ADC levels, 16 a word in time
 order. A transition is a level of +3 or more (above the +50 mV threshold) after the last
@@ -393,73 +412,43 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
 
 ## Checks run on this cut
 
-- `verilator --lint-only -Wall --top-module kea_rx rtl/*.sv`: no warnings. The
-  lint_off comments are in kea_nco.sv (bits of s_next that are zero by construction)
-  and kea_rx.sv (kea_ted's transition count, which the lock rules do not use).
-- `iverilog -g2012 rtl/*.sv` compiles.
-- `yosys -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx; stat"` (Yosys 0.69)
-  finishes with 0 errors and 0 warnings: 55,377 generic cells, of which 3,054 are
-  flip-flops (no liberty, no timing). Most of the area is the 17 interpolator slots
-  and the 17 detector products.
-- The harness cases are in tests/cases/README.md; run_cases.py prints the same table and
-  the same 4 listed misses on this sequencer as on the first cut.
-- Normal mode on the 20 ideal links of tests/cases/README.md (files written by
-  run_cases.py), CAL skipped by the harness, reset thresholds, PRBS7 seeded from the
-  data: `benches/rx/run_rx.sh +codes=build/rx/cases/p+100_ph0.000.txt +mode=normal
-  +check_len=15000`, one run a link. Every run locked, none lost lock, and each
-  checked 15,000 bits with no error and no reseed.
-
-| ppm | LOCK_WORDS at phase 0, 0.25, 0.5, 0.75 UI | ACQUIRE restarts |
-|---|---|---|
-| 0 | 168, 232, 248, 160 | 0 |
-| +100 | 120, 392, 256, 224 | 0 |
-| −100 | 104, 296, 232, 224 | 0 |
-| +300 | 416, 208, 697, 713 | 1 at phases 0.5 and 0.75 |
-| −300 | 480, 472, 192, 120 | 0 |
-
-A word is 8 UI (7.999 at +100 ppm), so the worst lock at ±100 ppm is 392 words, about
-3,140 UI: over the design target of 1,500 UI with this loop.
-
 - `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx
   rtl/*.sv`): no warnings. The lint_off comments are in kea_nco.sv (bits of the slot
-  positions that are not needed), kea_rx.sv (the reserved CTRL[6:5]) and kea_seq.sv
-  (state and mode names kept for the full sequencer).
-- Yosys 0.69 with ABC on the kit's typical library
-  (`TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx
-  -flatten; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; tee -o FILE stat
-  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 15,549
-  cells, of which 1,354 are flip-flops. The same script with each module as the top gives the split below (no
-  timing; the official count with OpenSTA is `make synth`).
-
-| module | cells |
-|---|---|
-| kea_farrow | 8,037 |
-| kea_loopf | 2,065 |
-| kea_prbs_chk | 1,255 |
-| kea_regs | 1,089 |
-| kea_ted | 1,059 |
-| kea_nco | 695 |
-| kea_seq | 686 |
-| kea_capture | 575 |
-| kea_ebuf | 435 |
-| kea_therm2bin | 385 |
-| kea_prbs | 76 |
-
-- The lock point moves with μ: up to ±0.05 UI against the ideal crossing (μ-dependent
-  bias of the 3-point interpolator on 3-bit codes at 2 samples a UI, as the link is
-  not band-limited). Recovered phase rms, measured against the ideal crossings:
-  0.045–0.047 UI at ±100 ppm and 0.021–0.022 UI at ±300 ppm (τ = 0.5 UI link). The
-  design target is ≤ 0.02 UI, and the specification row is ≤ 0.05 UI: **not met with
-  margin**.
-- The detector gain depends on the signal amplitude, so the loop gains are per link.
-- The sequencer's reset thresholds (ACQ_THR, LOCK_THR, LOSS_THR, ACQ_MIN) were chosen
-  on this loop, whose integral wanders by ±40 ppm in ACQUIRE. The lock time they give
-  is over the design target of 1,500 UI (below).
-
+  positions that are not needed). kea_rx.sv folds kea_ted's transition count, which the
+  lock rules do not use, into one unused wire.
+- `iverilog -g2012 rtl/*.sv` compiles.
 - The harness cases and the loop sweeps are in tests/cases/README.md.
+- `make rtl` (benches/rtl/README.md) runs the logic's bench around the link model.
+- `make synth` is described above. On the integrated logic it maps kea_rx to 21,655
+  cells, over the 20,000 of the specification (below).
+
+**Normal start.** `python3 tests/cases/run_sweeps.py --links case,lane --only normal`
+writes CTRL alone (run, chk_en and the trim override, as a code file cannot answer
+CAL), from 32 starting phases at +100 and −100 ppm, 6,000 UI a run, and checks 3,000
+bits from the data-seeded checker. Lock is LOCK_WORDS, from the first word of ACQUIRE.
+
+| figure | case link | lane link |
+|---|---|---|
+| lock, worst of 32, +100 ppm | 1,280 UI | 1,344 UI |
+| lock, worst of 32, −100 ppm | 1,216 UI | 1,024 UI |
+| runs that did not lock | 0 | 0 |
+| runs whose phase left 0.1 UI after `locked` | 0 (worst 0.091 UI) | 64 (worst 0.216 UI) |
+| losses of lock, ACQUIRE restarts | 0, 0 | 0, 0 |
+| checker errors, seeds dropped | 0, 0 | 0, 0 |
+
+On the lane-like link the phase leaves 0.1 UI through the loop's bias there, not through
+the rule (known limits). The loop figures in training mode (run_sweeps.py `lock` and
+`jitter`) are unchanged by the merge: 728 and 264 UI to a phase within 0.1 UI, and
+0.0103 UI rms of jitter at +100 ppm on the case link.
 
 ## Known limits
 
+- kea_rx maps to 21,655 cells, over the specification's 20,000. kea_seq, kea_cal,
+  kea_prbs_chk and kea_regs take 8,466 of them (2,329, 2,509, 2,101 and 1,527), against
+  3,030 for the first-cut sequencer, checker and registers in the dsp branch's count.
+  The interpolator is 7,929.
+- The word class misses its setup at the slow library (−10.0 ns) through the loop
+  filter's product of DET_NORM and the detector sum, as before the merge.
 - The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
   error moves 0.062 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
   interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
@@ -468,14 +457,7 @@ A word is 8 UI (7.999 at +100 ppm), so the worst lock at ±100 ppm is 392 words,
 - On the lane-like link the bias is larger (0.10 UI), lock within 0.1 UI of the
   long-run crossing is not reached from every starting phase, and the jitter is
   0.022 UI rms. There were no symbol errors.
+- On the model's one-pole development link the same bias takes the phase beyond 0.1 UI
+  of the eye centre after lock from about half of the starting phases, with no wrong
+  symbol and no checker error. A late lock (LOCK_THR 2048) did not change that count.
 - DET_NORM must be set per link and corner.
-- The sequencer's lock rule (LOCK_THR, the integral's change over 32 words) does not fit
-  this loop at its reset value of 64. Over the 64 lock runs of run_sweeps.py on the case
-  link, the first 32-word window in TRACK (from word 128) with a change of at most 4,096
-  ended at word 288 or earlier (2,304 UI), and at most 1,024 at word 544 (4,352 UI).
-  On the lane-like link the same windows ended by words 416 and 672. On the case link at +100 ppm (run_sweeps.py,
-  jitter run) the largest change over 32 words was 12,032 in words 0–127 (2⁻²⁸ sample a
-  slot), 11,904 in 128–255, 4,368 in 256–383, 1,164 in 384–511, 709 in 512–639, 144 in
-  640–767 and 196 from there on, as the gains narrow. The integral moves at 100 ppm
-  because the μ-dependent bias shifts the lock point as μ sweeps.
-- CAL, time-outs, loss of lock and PRBS31 self-seeding are described under the sequencer.
