@@ -46,39 +46,38 @@ words, which start a few words after the run bit, so the bench allows 8 words.
 
 ## Results
 
-`make rtl` on the sequencer's commit 99b169f and the model's commit b3d88a7 printed `failures = 2`, `cases = 24`
-and `cpu_s = 75.0` (about 60 s of it the Verilator build).
+`make rtl` on the integrated logic (the full sequencer with the new timing loop, at the reset values of
+rtl/README.md) printed `failures = 0`, `cases = 24` and `cpu_s = 70.0`.
 
 | case | result | figures |
 |---|---|---|
-| reset_unknown | pass | 16,386 cycles checked, 0 unknown |
-| preset_start | pass | start word found, 0 errors in 127 bits |
-| normal_start | pass | lock 1,600 UI after ACQUIRE (LOCK_WORDS 200), 0 errors in 4,911 bits, 4,800 output bits unbroken |
-| cal_p34 | pass | code 0 (nearest 1), no cal_fail, end-code block run |
-| cal_p50 | pass | code 0, cal_fail, CAL_FAIL 0x0020, index 5 |
-| cal_m50 | pass | code 15, cal_fail, CAL_FAIL 0x0100, index 8 |
-| cal_range | pass | code 0, cal_fail, CAL_FAIL 0x1000, index 12 |
-| cal_noise | pass | codes 7 8 7 8 7 8 7 8 7 8 7 8 7 7 |
-| silent_line | pass | no lock in 1,200 silent words, lock 3,232 UI after the far end started, 0 errors in 1,600 bits |
-| prbs31_seed | pass | in sync, 0 errors in 6,392 bits, 6,400 output bits unbroken |
-| ebuf_p300 | pass | no flag, 8.000 symbols a word against 7.998 sent, 0 errors in 16,267 bits |
-| ebuf_m300 | pass | no flag, 8.000 against 8.002, 0 errors in 16,277 bits |
-| ebuf_p1000 | MISS | no lock, 2 broken output bits, no flag |
-| ebuf_m1000 | MISS | no lock, 50 broken output bits, no flag |
-| ebuf_stop | pass | underflow set 16 words after the stop, overflow clear |
-| timeout_cal | pass | CAL left after 261 words at the port (time-out 256 NCO words), cal_fail |
-| timeout_acquire | pass | no restart at about word 496 of ACQUIRE, one at about 529 (time-out 512) |
-| timeout_track | pass | ACQUIRE again 257 words into TRACK (time-out 256) |
-| timeout_check | pass | sync_fail clear at about word 240 of CHECK, set at about 273 (time-out 256) |
-| timeout_acquire_lost | pass | FAIL 513 words after the loss (time-out 512) |
-| timeout_track_lost | pass | FAIL 257 words into the second TRACK (time-out 256) |
-| lock_loss | pass | lost after 35 silent words, relocked 416 UI after the far end returned, 0 errors in 1,655 bits, FAIL 33 words into the second silence |
-| reset_training | pass | outputs and registers at reset, full path again, lock 1,600 UI, 0 errors in 2,400 bits |
-| registers | pass | 26 registers, reset values and 52 writes read back |
+| reset_unknown | pass | 16398 clk_adc cycles after reset release, 0 samples with an unknown output, state 5 at the end |
+| preset_start | pass | sof 1, errors 0, bits 127, path RESET CHECK |
+| normal_start | pass | lock 576 UI (LOCK_WORDS 72), errors 0 in 4911 bits, output 4800 bits with 0 PRBS7 breaks |
+| cal_p34 | pass | comparator 2 at 34 mV: code 0 (right 1), cal_fail 0, mask 0000, index 15, fifth block 1 |
+| cal_p50 | pass | comparator 5 at 50 mV: code 0 (right 0), cal_fail 1, mask 0020, index 5, fifth block 1 |
+| cal_m50 | pass | comparator 8 at -50 mV: code 15 (right 15), cal_fail 1, mask 0100, index 8, fifth block 1 |
+| cal_range | pass | comparator 12 at 90 mV: code 0 (right 0), cal_fail 1, mask 1000, index 12, fifth block 1 |
+| cal_noise | pass | noise 2.3 mV rms, offsets within +-2.35 mV, codes 7 8 7 8 7 8 7 8 7 8 7 8 7 7 |
+| silent_line | pass | silent 1200 words: locked 0, lock 1312 UI after the far end started, errors 0 in 1600 bits |
+| prbs31_seed | pass | framed 1, seeds dropped 0, errors 0 in 6409 bits, 0 PRBS31 breaks in 6400 output bits |
+| ebuf_p300 | pass | 300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 7.99760), flags 0 0, breaks 0, errors 0 in 16267 bits |
+| ebuf_m300 | pass | -300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 8.00240), flags 0 0, breaks 0, errors 0 in 16277 bits |
+| ebuf_p1000 | pass | 1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 2 with 0, 0 with 9 symbols, 7.99200 a word (far end 7.99201), flags 0 0, breaks 0, errors 0 in 16256 bits |
+| ebuf_m1000 | pass | -1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 10 with 9 symbols, 8.00500 a word (far end 8.00801), flags 0 0, breaks 0, errors 0 in 16288 bits |
+| ebuf_stop | pass | running: underflow 0 overflow 0; 16 words after the stop: underflow 1 overflow 0 |
+| timeout_cal | pass | time-out 256 words: CAL left after 259 words, timed_out 1, done 0 |
+| timeout_acquire | pass | time-out 512 words: restarts 0 at about ACQUIRE word 496, 1 at about word 529, state ACQUIRE |
+| timeout_track | pass | time-out 256 words: back to ACQUIRE after 257 words in TRACK, restarts 1 |
+| timeout_check | pass | time-out 256 words: sync_fail 0 at about CHECK word 240, 1 at about word 273 |
+| timeout_acquire_lost | pass | time-out 512 words: FAIL 513 words after the loss took it to ACQUIRE, lock_fail 1 |
+| timeout_track_lost | pass | time-out 256 words: FAIL 257 words after TRACK began again, lock_fail 1, path RESET CAL ACQUIRE TRACK LOCKED CHECK ACQUIRE TRACK FAIL |
+| lock_loss | pass | lost after 35 words of silence, relocked 416 UI after the far end returned, then errors 0 in 1655 bits (11 counted before), lock_fail 33 words into the second silence |
+| reset_training | pass | outputs clean after reset 1, restart path RESET CAL ACQUIRE TRACK LOCKED CHECK, lock 576 UI, errors 0 in 2400 bits |
+| registers | pass | 27 registers, 0 reset values wrong, 0 of 54 writes wrong |
 
-The two misses have one cause. At ±1,000 ppm the sequencer never leaves ACQUIRE, and each restart (every 512 words)
-loads the NCO's phase and parity presets again, so the output stream slips a few bits after a restart. `locked`
-stays low, but no buffer flag is set (doc/failures.md, kea_rx). The specification's rows stop at ±300 ppm.
+The lock at ±1,000 ppm (ebuf_p1000, ebuf_m1000) now comes on the first ACQUIRE, so the slips at ACQUIRE restarts
+(doc/failures.md, kea_rx) no longer show. The specification's rows stop at ±300 ppm.
 
-With tests/faults/cal_wrong_way.patch applied to a copy, the same command printed `failures = 21`: normal_start,
-every CAL case and cal_noise failed, besides the two misses above.
+With tests/faults/cal_wrong_way.patch applied to a copy, the same command printed `failures = 19`: normal_start,
+every CAL case and cal_noise failed.
