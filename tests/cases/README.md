@@ -4,7 +4,7 @@
 written to build/rx/ and are not committed. `rxtrace.py` compares a harness trace with
 the ideal link a file came from. `run_cases.py` runs the 60 harness cases below and
 prints the table. `run_sweeps.py` prints the loop figures (lock over 32 starting
-phases, jitter, μ-dependent bias, ±300 ppm) on both links. `detector_curves.py`
+phases, jitter, μ-dependent bias, ±300 ppm, the normal start) on both links. `detector_curves.py`
 prints open-loop lock points of detector and interpolator variants, in floating
 point, on the same links.
 
@@ -113,15 +113,34 @@ Columns, in order:
 
 Lock is counted in UI from the start of the run, which has no CAL, to the first word
 from which the phase stays within 0.1 UI and no symbol is wrong (rxtrace.lock_word), in
-runs of 6,000 UI. The sequencer's own lock declaration was not run; the two rows on its
-rule are computed from the integral in the same traces (32-word windows counted from
-the start of the run, the first in TRACK ending at word 160). Gains as in the
+runs of 6,000 UI. The two rows on the sequencer's rule are computed from the integral in
+the same traces (32-word windows counted from the start of the run, the first in TRACK
+ending at word 160), with the thresholds of the first-cut sequencer. The sequencer's own
+lock declaration at its reset values is the `normal` sweep below. Gains as in the
 harness cases, DET_NORM = 64 on both links (16, 24, 32, 48 and 96 were also run on the
 lane link and gave 0.069, 0.045, 0.033, 0.024 and 0.025 UI rms).
 
 On the lane link the loop locks to the sample grid over part of the μ cycle (the lock
 point moves with the starting phase at 0 ppm), so the phase leaves the 0.1 UI band as μ
 sweeps. The full per-phase output of the bias sweep is printed by the script.
+
+## Normal start (run_sweeps.py, normal)
+
+`python3 tests/cases/run_sweeps.py --links case,lane --only normal` writes CTRL alone (the
+trim override set, as a code file cannot answer CAL), 32 starting phases at ±100 ppm,
+6,000 UI a run, 3,000 bits checked by the data-seeded checker. Lock is LOCK_WORDS, from
+the first word of ACQUIRE. It printed:
+
+| figure | case link | lane link |
+|---|---|---|
+| lock, worst of 32, +100 ppm | 1,280 UI | 1,344 UI |
+| lock, worst of 32, −100 ppm | 1,216 UI | 1,024 UI |
+| runs whose phase left 0.1 UI after `locked` | 0 of 64 (worst 0.091 UI) | 64 of 64 (worst 0.216 UI) |
+| runs not locked, losses of lock, ACQUIRE restarts | 0, 0, 0 | 0, 0, 0 |
+| checker errors, seeds dropped | 0, 0 | 0, 0 |
+
+On the lane link the phase leaves the band through the loop's bias, as in the lock rows
+above.
 
 ## Detector curves (detector_curves.py)
 
