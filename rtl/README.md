@@ -389,22 +389,23 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   clk_word domain and the register port). `setup_slack_ns` and `hold_slack_ns` are the
   worst of capture and word at both libraries. The adc class is printed apart because
   its setup is the comparator's decision time (design review F1).
-- Results of `make synth` on the capture of this section with the dsp branch's datapath
-  (Yosys 0.69, OpenROAD's resizer, OpenSTA 3.1.0), slack in ns:
+- Results of `make synth` on the integrated logic (Yosys 0.69, OpenROAD's resizer,
+  OpenSTA 3.1.0), slack in ns:
 
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | −10.270 | +0.292 | +0.308 | +0.141 |
+  | word | −10.010 | +0.443 | +0.308 | +0.141 |
   | adc | −0.161 | −0.051 | +0.631 | +0.616 |
 
-  kea_rx maps to 16,309 cells (18,505 with the buffer trees), 223,758 µm², 1,402
-  flip-flops and 2 clock gates. The capture is 358 cells. The worst capture path is
-  clk_word's own register (phase[3] through a 4-input OR), and the worst capture hold
-  is the gate enable phase[7]. The word class misses by the loop filter's product of
-  the normalisation register and the detector sum (188 endpoints at the slow library).
-  The adc class misses by the comparator's 490 ps at ss, which leaves 10 ps for the
-  flip-flop's 0.17 ns setup. The run took 54 CPU-s.
+  kea_rx maps to 21,655 cells (24,556 with the buffer trees), 302,560 µm², 1,981
+  flip-flops and 2 clock gates, over the specification's 20,000 cells. The capture is
+  358 cells. The worst capture path is clk_word's own register (phase[3] through a
+  4-input OR), and the worst capture hold is the gate enable phase[7]. The word class
+  misses by the loop filter's product of the normalisation register and the detector
+  sum (from det_norm to e at the slow library). The adc class misses by the
+  comparator's 490 ps at ss, which leaves 10 ps for the flip-flop's 0.17 ns setup. The
+  run took 66.6 CPU-s.
 - Minimum pulse width is not checked before the clock tree, as the clock nets are not
   buffered yet. Note that the clock gate's CLK needs a high pulse of 0.36 ns at a sharp
   edge and 0.49 ns at a 0.15 ns transition in the slow library, against clk_adc's
