@@ -438,7 +438,11 @@ bits from the data-seeded checker. Lock is LOCK_WORDS, from the first word of AC
 | checker errors, seeds dropped | 0, 0 | 0, 0 |
 
 On the lane-like link the phase leaves 0.1 UI through the loop's bias there, not through
-the rule (known limits). The loop figures in training mode (run_sweeps.py `lock` and
+the rule (known limits). On the case link's files of run_cases.py (16,000 UI) at 0 and
+±300 ppm, four phases each, `benches/rx/run_rx.sh +codes=FILE +mode=normal
++check_len=10000` locked after 72 to 176 words (at most 1,408 UI), with no loss of lock,
+no restart and no error in 10,000 bits. The loss watch judged the integral from word 640
+on in these runs. The loop figures in training mode (run_sweeps.py `lock` and
 `jitter`) are unchanged by the merge: 728 and 264 UI to a phase within 0.1 UI, and
 0.0103 UI rms of jitter at +100 ppm on the case link.
 
