@@ -117,9 +117,10 @@ words of a run, so the phase pull-in leaves no frequency error in it. Wider gain
 effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
 two, which keeps the damping while the integral settles at each step. The steps fall
 on multiples of 128 words from the start of the run, so a TRAIN_WORDS below 128 gives
-the same run as 128. The gains that
-tests/cases runs are ACQUIRE kp = 1, ki = 2 for 128 words (TRAIN_WORDS), then TRACK
-kp = 6, ki = 12, reached at word 768.
+the same run as 128. The gains that tests/cases runs, and the reset values, are
+ACQUIRE kp = 1, ki = 2 for 128 words (TRAIN_WORDS), then TRACK kp = 6, ki = 12, reached at word 768 in training (640 words after the start in a
+normal start, where TRACK begins before word 128). The loop filter reports `geared`
+to the sequencer once the gains in force are the ones asked for.
 
 **Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
 of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
