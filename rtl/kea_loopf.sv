@@ -59,23 +59,53 @@ module kea_loopf (
     assign geared = (kp_q == kp) && (ki_q == ki) && !hold;
 
     // FILTER
-    localparam logic signed [39:0] MAXV = 40'sd8388607;
-    localparam logic signed [39:0] MINV = -40'sd8388607;
+    // Two stages, so the loop latency grows by one word.  The first registers the
+    // shifted products vi and vp.  The second forms I - vi and I - vi - vp side by side,
+    // because e = sat(sat(I - vi) - vp) takes the limit less vp where I - vi saturates.
+    localparam logic signed [23:0] MAXV = 24'sd8388607;
 
-    function automatic logic signed [23:0] sat24(input logic signed [39:0] a);
-        if (a > MAXV)      return 24'sd8388607;
-        else if (a < MINV) return -24'sd8388607;
+    // limit checks on the sign and the bits above bit 22, without a comparator's carry chain
+    function automatic logic over(input logic [31:23] a);
+        return !a[31] && (|a[30:23]);
+    endfunction
+
+    function automatic logic under(input logic signed [31:0] a);
+        return a[31] && (!(&a[30:23]) || !(|a[22:0]));
+    endfunction
+
+    function automatic logic signed [23:0] sat24(input logic signed [31:0] a);
+        if (over(a[31:23]))       return MAXV;
+        else if (under(a)) return -MAXV;
         else               return a[23:0];
     endfunction
 
-    logic signed [28:0] vn;
-    logic signed [39:0] vi, vp;
-    logic signed [23:0] i_next;
+    // PRODUCT AND SHIFTS
+    logic signed [26:0] vn;        // |v_sum| < 2^18, norm < 2^8
+    logic signed [26:0] vi;
+    logic signed [30:0] vp;
+    logic               shifted;
+    always_comb vn = 27'(v_sum) * 27'(signed'({1'b0, norm}));
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) shifted <= 1'b0;
+        else        shifted <= in_valid && !load;
+
+    always_ff @(posedge clk) begin
+        vi <= hold ? 27'sd0 : vn >>> ki_q;
+        vp <= (31'(vn) <<< 4) >>> kp_q;
+    end
+
+    // INTEGRAL AND STEP
+    logic signed [31:0] d_i, d_e, hi_e, lo_e, carry;
+    logic signed [23:0] i_next, e_next;
     always_comb begin
-        vn     = 29'(v_sum) * 29'(signed'({1'b0, norm}));
-        vi     = 40'(vn) >>> ki_q;
-        vp     = (40'(vn) <<< 4) >>> kp_q;
-        i_next = hold ? integ : sat24(40'(integ) - vi);
+        d_i    = 32'(integ) - 32'(vi);
+        carry  = 32'(({32'(integ) & ~32'(vi)} | {32'(integ) & ~32'(vp)} | {~32'(vi) & ~32'(vp)}) << 1);
+        d_e    = (32'(integ) ^ ~32'(vi) ^ ~32'(vp)) + carry + 32'sd2;
+        hi_e   = 32'(MAXV) - 32'(vp);
+        lo_e   = -32'(MAXV) - 32'(vp);
+        i_next = sat24(d_i);
+        e_next = over(d_i[31:23]) ? sat24(hi_e) : under(d_i) ? sat24(lo_e) : sat24(d_e);
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -85,8 +115,8 @@ module kea_loopf (
         end else if (load) begin
             integ <= integ_pre;
             e     <= integ_pre;
-        end else if (in_valid) begin
+        end else if (shifted) begin
             integ <= i_next;
-            e     <= sat24(40'(i_next) - vp);
+            e     <= e_next;
         end
 endmodule
