@@ -72,27 +72,33 @@ module kea_seq (
         end
     end
 
+    // The count of a word is added to the window a word later, to keep the path short.
+    logic [4:0] trans_q;
+
     // SETTLING WINDOW
     // 32 words in four quarters of 8; a quarter keeps the sum of the integral over its
-    // words and its transitions.  The window is judged as each quarter ends.
+    // words and its transitions.  The window is judged two words after each quarter
+    // ends: the differences of the quarter sums are registered first, because a
+    // difference, its magnitude and the threshold do not fit one clk_word cycle.
     logic [2:0]         q_words;
     logic signed [26:0] q_sum;
     logic [7:0]         q_trans;
-    logic signed [26:0] h_sum [3];      // completed quarters, [0] the latest
-    logic [7:0]         h_trans [3];
+    logic signed [26:0] h_sum [4];      // completed quarters, [0] the latest
+    logic [7:0]         h_trans [4];
     logic [1:0]         h_count;
+    logic               judge_diff, judge;
+    logic signed [27:0] diff [3];       // latest quarter sum less each earlier one
+    logic [9:0]         win_trans;
 
     logic               q_end, win_full, win_still, win_busy;
     logic signed [26:0] sum_now;
     logic [7:0]         trans_now;
-    logic [9:0]         win_trans;
     logic [15:0]        thr;
     always_comb begin
         q_end     = step && (q_words == 3'd7);
         sum_now   = q_sum + 27'(integ);
-        trans_now = q_trans + 8'(word_trans);
+        trans_now = q_trans + 8'(trans_q);
         win_full  = q_end && (h_count == 2'd3);
-        win_trans = 10'(trans_now) + 10'(h_trans[0]) + 10'(h_trans[1]) + 10'(h_trans[2]);
         case (state)
             S_ACQUIRE: thr = acq_thr;
             S_TRACK:   thr = lock_thr;
@@ -100,17 +106,25 @@ module kea_seq (
         endcase
         win_still = 1'b1;
         for (int k = 0; k < 3; k++) begin
-            logic signed [27:0] d;
-            d = 28'(sum_now) - 28'(h_sum[k]);
-            if ((d[27] ? -d : d) > 28'({thr, 3'b000})) win_still = 1'b0;
+            /* verilator lint_off UNUSEDSIGNAL */
+            logic signed [28:0] above, below;   // only the signs are used
+            /* verilator lint_on UNUSEDSIGNAL */
+            above = 29'({thr, 3'b000}) - 29'(diff[k]);
+            below = 29'({thr, 3'b000}) + 29'(diff[k]);
+            if (above[28] || below[28]) win_still = 1'b0;
         end
         // The loss watch leaves the integral out until the tracking gains are reached,
         // because lock comes while the acquisition gains still swing it by 200 ppm.
         if ((state == S_LOCKED || state == S_CHECK) && !geared) win_still = 1'b1;
         win_busy = {6'd0, win_trans} >= min_trans;
     end
-    wire win_ok = win_full && win_still && win_busy;
-    wire win_bad = win_full && !(win_still && win_busy);
+
+    always_ff @(posedge clk) begin
+        for (int k = 0; k < 3; k++) diff[k] <= 28'(h_sum[0]) - 28'(h_sum[k + 1]);
+        win_trans <= 10'(h_trans[0]) + 10'(h_trans[1]) + 10'(h_trans[2]) + 10'(h_trans[3]);
+    end
+    wire win_ok = judge && win_still && win_busy;
+    wire win_bad = judge && !(win_still && win_busy);
 
     // STATE
     logic [15:0] st_words;      // words in this state
@@ -166,6 +180,7 @@ module kea_seq (
             lock_words    <= 16'd0;
             loop_reload   <= 1'b0;
             hyst          <= 1'b0;
+            trans_q       <= 5'd0;
         end else if (!run) begin
             state         <= S_RESET;
             word          <= 32'd0;
@@ -177,9 +192,11 @@ module kea_seq (
             lock_words    <= 16'd0;
             loop_reload   <= 1'b0;
             hyst          <= 1'b0;
+            trans_q       <= 5'd0;
         end else begin
             if (step) word <= word + 32'd1;
             hyst        <= hyst_next;
+            trans_q     <= word_trans;
             state       <= next;
             loop_reload <= reload;
 
@@ -214,15 +231,19 @@ module kea_seq (
             q_sum   <= 27'sd0;
             q_trans <= 8'd0;
             h_count <= 2'd0;
-            for (int k = 0; k < 3; k++) begin
+            judge_diff <= 1'b0;
+            judge      <= 1'b0;
+            for (int k = 0; k < 4; k++) begin
                 h_sum[k]   <= 27'sd0;
                 h_trans[k] <= 8'd0;
             end
         end else if (win_clear) begin
             q_words <= 3'd0;
             q_sum   <= 27'sd0;
-            q_trans <= 8'(word_trans);
+            q_trans <= 8'(trans_q);
             h_count <= 2'd0;
+            judge_diff <= 1'b0;
+            judge      <= 1'b0;
         end else if (q_end) begin
             q_words    <= 3'd0;
             q_sum      <= 27'sd0;
@@ -230,11 +251,17 @@ module kea_seq (
             h_sum[0]   <= sum_now;
             h_sum[1]   <= h_sum[0];
             h_sum[2]   <= h_sum[1];
+            h_sum[3]   <= h_sum[2];
             h_trans[0] <= trans_now;
             h_trans[1] <= h_trans[0];
             h_trans[2] <= h_trans[1];
+            h_trans[3] <= h_trans[2];
             if (h_count != 2'd3) h_count <= h_count + 2'd1;
+            judge_diff <= win_full;
+            judge      <= judge_diff;
         end else begin
+            judge_diff <= 1'b0;
+            judge      <= judge_diff;
             if (step) begin
                 q_words <= q_words + 3'd1;
                 q_sum   <= sum_now;
@@ -248,6 +275,15 @@ module kea_seq (
     assign lock_fail    = (state == S_FAIL);
     assign cal_start    = (state == S_RESET) && (next == S_CAL);
     assign cal_active   = (state == S_CAL);
-    assign chk_selfseed = normal;
-    assign chk_active   = normal ? (state == S_CHECK) : 1'b1;
+
+    // The checker's controls are registered, as they gate its whole word.  A mode
+    // written while running reaches the checker a word late.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            chk_selfseed <= 1'b1;
+            chk_active   <= 1'b0;
+        end else begin
+            chk_selfseed <= normal;
+            chk_active   <= normal ? (run && next == S_CHECK) : 1'b1;
+        end
 endmodule
