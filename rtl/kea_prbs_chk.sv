@@ -19,8 +19,6 @@ module kea_prbs_chk (
     localparam logic [7:0]  SOF         = 8'hF0;
     localparam logic [30:0] SEED        = 31'h7FFF_FFFF;
     localparam logic [5:0]  VERIFY_BITS = 6'd32;   // clean bits before a seed is trusted
-    localparam logic [6:0]  BLOCK_BITS  = 7'd64;   // reseed block
-    localparam logic [3:0]  BLOCK_ERRS  = 4'd8;    // errors in a block that force a reseed
 
     typedef enum logic [1:0] {HUNT, VERIFY, SYNC} phase_t;
     phase_t      phase;
@@ -35,26 +33,30 @@ module kea_prbs_chk (
     assign n_act = (in_valid && enable) ? nsym : 4'd0;
 
     // START WORD
-    // first position in this word that completes the start word
+    // First position in this word that completes the start word.  Every position is
+    // matched at once and the first one taken.  The window is not kept past a find, as
+    // the hunt ends there.
     logic       found;
     logic [3:0] start;
     logic [7:0] win_next;
     always_comb begin
-        logic [7:0] w;
+        logic [16:0] stream;    // oldest bit at the top
+        logic [8:0]  match;
+        for (int i = 0; i < 9; i++) stream[8 - i] = sym[i];
+        stream[16:9] = win_q;
+        for (int i = 0; i < 9; i++)
+            match[i] = (stream[15 - i -: 8] == SOF) && (4'(i) < n_act);
         found    = 1'b0;
         start    = (phase == HUNT) ? 4'd9 : 4'd0;
-        w        = win_q;
         win_next = win_q;
-        if (!selfseed)
-            for (int i = 0; i < 9; i++)
-                if (phase == HUNT && !found && 4'(i) < n_act) begin
-                    w = {w[6:0], sym[i]};
-                    win_next = w;
-                    if (w == SOF) begin
-                        found = 1'b1;
-                        start = 4'(i + 1);
-                    end
+        if (!selfseed && phase == HUNT) begin
+            if (n_act != 4'd0) win_next = stream[16 - 32'(n_act) -: 8];
+            for (int i = 8; i >= 0; i--)
+                if (match[i]) begin
+                    found = 1'b1;
+                    start = 4'(i + 1);
                 end
+        end
     end
 
     // SEED
@@ -73,14 +75,23 @@ module kea_prbs_chk (
         else        seed_ok = (collected_next >= 5'd7) && (seed_next[6:0] != 7'd0);
     end
 
+    // COUNTS
+    // Bits, errors and seeds dropped are added to their counters a word after the word
+    // that makes them, to keep the counters' carry chains out of the checker's loop.
+    // left_q is CHECK_LEN less the count of the word before, so the bits this word may
+    // still compare are left_q less the two words of compares not yet in it.
+    logic [3:0]  add_bits, add_errs, added_bits, cnt_bits, cnt_errs;
+    logic        add_reseed, cnt_reseed;
+    logic [31:0] left_q;
+
     // bits this word may still compare
     logic [3:0] room, ncmp;
     always_comb begin
-        logic [31:0] left;
-        logic [3:0]  avail;
-        left  = check_len - bits;
-        if (check_len == 32'd0 || left > 32'd9) room = 4'd9;
-        else                                    room = left[3:0];
+        logic [5:0] left;
+        logic [3:0] avail;
+        left = {1'b0, left_q[4:0]} - 6'(add_bits) - 6'(added_bits);
+        if (check_len == 32'd0 || (|left_q[31:5]) || left[5] || left[4:0] > 5'd9) room = 4'd9;
+        else                                                                    room = left[3:0];
         avail = (start < n_act) ? n_act - start : 4'd0;
         if (phase == VERIFY)            ncmp = avail;
         else if (selfseed && phase == HUNT) ncmp = 4'd0;
@@ -93,23 +104,27 @@ module kea_prbs_chk (
     assign st0 = found ? SEED : st_q;
     kea_prbs u_gen (.prbs31, .s(st0), .bits(exp_bits), .st(st_after));
 
+    // errors in this word, counted as a tree
     logic [3:0] nerr;
     always_comb begin
-        logic [8:0] got;
-        got  = 9'(sym >> start);
-        nerr = 4'd0;
-        for (int k = 0; k < 9; k++)
-            if (4'(k) < ncmp) nerr = nerr + {3'd0, got[k] ^ exp_bits[k]};
+        logic [8:0] got, miss;
+        logic [1:0] pair [4];
+        got = 9'(sym >> start);
+        for (int k = 0; k < 9; k++) miss[k] = (got[k] ^ exp_bits[k]) && (4'(k) < ncmp);
+        for (int k = 0; k < 4; k++) pair[k] = {1'b0, miss[2*k]} + {1'b0, miss[2*k+1]};
+        nerr = (4'(pair[0]) + 4'(pair[1])) + (4'(pair[2]) + 4'(pair[3])) + {3'd0, miss[8]};
     end
 
-    // reseed when a block of compared bits holds too many errors
+    // RESEED
+    // A block of 64 compared bits that holds 8 errors drops the seed.  Between words the
+    // block holds fewer than 64 bits and 8 errors, so one bit of each sum decides.
     logic [6:0] blk_bits_next;
     logic [4:0] blk_errs_next;
     always_comb begin
         blk_bits_next = blk_bits + 7'(ncmp);
         blk_errs_next = 5'(blk_errs) + 5'(nerr);
     end
-    wire lose_sync = selfseed && phase == SYNC && blk_errs_next >= 5'(BLOCK_ERRS);
+    wire lose_sync = selfseed && phase == SYNC && (blk_errs_next[4] || blk_errs_next[3]);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -120,9 +135,6 @@ module kea_prbs_chk (
             verified  <= 6'd0;
             blk_bits  <= 7'd0;
             blk_errs  <= 4'd0;
-            bits      <= 32'd0;
-            errors    <= 32'd0;
-            reseeds   <= 16'd0;
         end else if (restart) begin
             phase     <= HUNT;
             win_q     <= 8'd0;
@@ -131,9 +143,6 @@ module kea_prbs_chk (
             verified  <= 6'd0;
             blk_bits  <= 7'd0;
             blk_errs  <= 4'd0;
-            bits      <= 32'd0;
-            errors    <= 32'd0;
-            reseeds   <= 16'd0;
         end else if (selfseed && !enable) begin
             // out of CHECK: a fresh seed when checking resumes, counts kept
             phase     <= HUNT;
@@ -143,8 +152,6 @@ module kea_prbs_chk (
             if (phase == HUNT && found) phase <= SYNC;
             win_q  <= win_next;
             st_q   <= st_after[ncmp];
-            bits   <= bits + 32'(ncmp);
-            errors <= errors + 32'(nerr);
         end else begin
             case (phase)
                 HUNT: begin
@@ -161,7 +168,6 @@ module kea_prbs_chk (
                     if (nerr != 4'd0) begin
                         phase     <= HUNT;
                         collected <= 5'd0;
-                        reseeds   <= reseeds + 16'd1;
                     end else if (verified + 6'(ncmp) >= VERIFY_BITS) begin
                         phase    <= SYNC;
                         blk_bits <= 7'd0;
@@ -172,13 +178,10 @@ module kea_prbs_chk (
 
                 default: begin
                     st_q   <= st_after[ncmp];
-                    bits   <= bits + 32'(ncmp);
-                    errors <= errors + 32'(nerr);
                     if (lose_sync) begin
                         phase     <= HUNT;
                         collected <= 5'd0;
-                        reseeds   <= reseeds + 16'd1;
-                    end else if (blk_bits_next >= BLOCK_BITS) begin
+                    end else if (blk_bits_next[6]) begin
                         blk_bits <= 7'd0;
                         blk_errs <= 4'd0;
                     end else begin
@@ -187,6 +190,50 @@ module kea_prbs_chk (
                     end
                 end
             endcase
+        end
+
+    // the counts this word makes, as the branches above
+    always_comb begin
+        cnt_bits   = 4'd0;
+        cnt_errs   = 4'd0;
+        cnt_reseed = 1'b0;
+        if (restart || (selfseed && !enable)) ;
+        else if (!selfseed || phase == SYNC) begin
+            cnt_bits   = ncmp;
+            cnt_errs   = nerr;
+            cnt_reseed = lose_sync;
+        end else if (phase == VERIFY)
+            cnt_reseed = (nerr != 4'd0);
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            bits       <= 32'd0;
+            errors     <= 32'd0;
+            reseeds    <= 16'd0;
+            add_bits   <= 4'd0;
+            add_errs   <= 4'd0;
+            add_reseed <= 1'b0;
+            added_bits <= 4'd0;
+            left_q     <= 32'd0;
+        end else if (restart) begin
+            bits       <= 32'd0;
+            errors     <= 32'd0;
+            reseeds    <= 16'd0;
+            add_bits   <= 4'd0;
+            add_errs   <= 4'd0;
+            add_reseed <= 1'b0;
+            added_bits <= 4'd0;
+            left_q     <= check_len;
+        end else begin
+            bits       <= bits + 32'(add_bits);
+            errors     <= errors + 32'(add_errs);
+            reseeds    <= reseeds + 16'(add_reseed);
+            add_bits   <= cnt_bits;
+            add_errs   <= cnt_errs;
+            add_reseed <= cnt_reseed;
+            added_bits <= add_bits;
+            left_q     <= check_len - bits;
         end
 
     assign framed = (phase == SYNC);
