@@ -69,7 +69,9 @@ module kea_farrow (
     end
 
     // STAGE B: y of every slot, rounded to 1/8 level.  A slot selects its two products
-    // from the word's multiples by |h1| and |h2|.
+    // from the word's multiples by |h1| and |h2|.  The signs go in as inverted products
+    // and carries in the low bits of x[m] * 512, which are zero, and so does the
+    // rounding constant.  y needs only bits 13:6 of the sum.
     always_ff @(posedge clk)
         for (int j = 0; j < 17; j++) begin
             logic signed [3:0]  x0;
@@ -77,19 +79,21 @@ module kea_farrow (
             logic signed [4:0]  h1, h2;
             logic [2:0]         m1;
             logic [3:0]         m2;
-            logic signed [14:0] p1, p2;
-            logic signed [14:0] acc;       // y in 1/512 level
-            x0  = signed'(xs[j+1]);
-            s1  = 6'(signed'(xs[j+2])) - 6'(x0);
-            s2  = 6'(signed'(xs[j])) + 6'(signed'(xs[j+3])) - 6'(x0) * 6'sd2;
-            h1  = 5'(s1 >>> 1);
-            h2  = 5'(s2 >>> 1);
-            m1  = 3'(h1[4] ? -h1 : h1);
-            m2  = 4'(h2[4] ? -h2 : h2);
-            p1  = 15'({w1k[m1], 1'b0});
-            p2  = 15'(ak[m2]);
-            acc = (15'(x0) <<< 9) + (h1[4] ? -p1 : p1) - (h2[4] ? -p2 : p2);
-            y[j]     <= 8'((acc + 15'sd32) >>> 6);
+            logic               n1, n2;
+            logic [13:0]        p1, p2, base;        // y in 1/512 level, modulo 2^14
+            x0   = signed'(xs[j+1]);
+            s1   = 6'(signed'(xs[j+2])) - 6'(x0);
+            s2   = 6'(signed'(xs[j])) + 6'(signed'(xs[j+3])) - 6'(x0) * 6'sd2;
+            h1   = 5'(s1 >>> 1);
+            h2   = 5'(s2 >>> 1);
+            n1   = h1[4];
+            n2   = !h2[4];                             // a is subtracted
+            m1   = 3'(n1 ? -h1 : h1);
+            m2   = 4'(h2[4] ? -h2 : h2);
+            p1   = {1'b0, w1k[m1], 1'b0} ^ {14{n1}};
+            p2   = {3'd0, ak[m2]} ^ {14{n2}};
+            base = {x0[3], x0, 9'b000100000} | {12'd0, n1 & n2, n1 ^ n2};
+            y[j]     <= 8'((base + p1 + p2) >> 6);
             blind[j] <= (xs[j+1] == 4'sd7 && xs[j+2] == -4'sd7) ||
                         (xs[j+1] == -4'sd7 && xs[j+2] == 4'sd7);
         end
