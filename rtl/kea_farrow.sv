@@ -60,18 +60,19 @@ module kea_farrow (
     logic [8:0]  w1;
     logic [7:0]  a;
     logic [11:0] w1k [8];                  // w1 * k, k = 0..7
-    logic [10:0] ak [15];                  // a * k, k = 0..14
+    logic [10:0] ak [4];                   // a * k, k = 0..3
     always_comb begin
         w1 = 9'((16'(a_mu) * (16'd192 - 16'(a_mu)) + 16'd8) >> 4);
         a  = 8'((16'(a_mu) * (16'd64 - 16'(a_mu)) + 16'd4) >> 3);
         for (int k = 0; k < 8; k++)  w1k[k] = 12'(w1) * 12'(k);
-        for (int k = 0; k < 15; k++) ak[k]  = 11'(a) * 11'(k);
+        for (int k = 0; k < 4; k++)  ak[k]  = 11'(a) * 11'(k);
     end
 
     // STAGE B: y of every slot, rounded to 1/8 level.  A slot selects its two products
-    // from the word's multiples by |h1| and |h2|.  The signs go in as inverted products
-    // and carries in the low bits of x[m] * 512, which are zero, and so does the
-    // rounding constant.  y needs only bits 13:6 of the sum.
+    // from the word's multiples by |h1| and |h2|.  a * |h2| is the sum of two choices
+    // of four, which takes fewer cells than one choice of fifteen.  The signs go in as
+    // inverted products and carries in the low bits of x[m] * 512, which are zero, and
+    // so does the rounding constant.  y needs only bits 13:6 of the sum.
     always_ff @(posedge clk)
         for (int j = 0; j < 17; j++) begin
             logic signed [3:0]  x0;
@@ -91,7 +92,7 @@ module kea_farrow (
             m1   = 3'(n1 ? -h1 : h1);
             m2   = 4'(h2[4] ? -h2 : h2);
             p1   = {1'b0, w1k[m1], 1'b0} ^ {14{n1}};
-            p2   = {3'd0, ak[m2]} ^ {14{n2}};
+            p2   = ({3'd0, ak[m2[1:0]]} + {1'b0, ak[m2[3:2]], 2'b00}) ^ {14{n2}};
             base = {x0[3], x0, 9'b000100000} | {12'd0, n1 & n2, n1 ^ n2};
             y[j]     <= 8'((base + p1 + p2) >> 6);
             blind[j] <= (xs[j+1] == 4'sd7 && xs[j+2] == -4'sd7) ||

@@ -73,6 +73,7 @@ module kea_seq (
     end
 
     // The count of a word is added to the window a word later, to keep the path short.
+    // The count of the word before a window restarts is dropped with the old window.
     logic [4:0] trans_q;
 
     // SETTLING WINDOW
@@ -240,7 +241,7 @@ module kea_seq (
         end else if (win_clear) begin
             q_words <= 3'd0;
             q_sum   <= 27'sd0;
-            q_trans <= 8'(trans_q);
+            q_trans <= 8'd0;
             h_count <= 2'd0;
             judge_diff <= 1'b0;
             judge      <= 1'b0;
