@@ -100,9 +100,20 @@ module kea_prbs_chk (
 
     logic [30:0]      st0;
     logic [8:0]       exp_bits;
-    logic [9:0][30:0] st_after;
     assign st0 = found ? SEED : st_q;
-    kea_prbs u_gen (.prbs31, .s(st0), .bits(exp_bits), .st(st_after));
+    kea_prbs u_gen (.prbs31, .s(st0), .bits(exp_bits));
+
+    // The generator's state after ncmp bits is a window of the state followed by the
+    // expected bits, taken with a shifter rather than a choice of ten.  PRBS7 keeps
+    // seven bits of it.
+    logic [30:0] st_next;
+    always_comb begin
+        logic [39:0] stream;    // oldest bit at the top
+        stream = {st0, exp_bits[0], exp_bits[1], exp_bits[2], exp_bits[3], exp_bits[4],
+                  exp_bits[5], exp_bits[6], exp_bits[7], exp_bits[8]};
+        st_next = stream[39 - 32'(ncmp) -: 31];
+        if (!prbs31) st_next[30:7] = 24'd0;
+    end
 
     // errors in this word, counted as a tree
     logic [3:0] nerr;
@@ -151,7 +162,7 @@ module kea_prbs_chk (
             // start word, then every bit compared and counted
             if (phase == HUNT && found) phase <= SYNC;
             win_q  <= win_next;
-            st_q   <= st_after[ncmp];
+            st_q   <= st_next;
         end else begin
             case (phase)
                 HUNT: begin
@@ -164,7 +175,7 @@ module kea_prbs_chk (
                 end
 
                 VERIFY: begin
-                    st_q <= st_after[ncmp];
+                    st_q <= st_next;
                     if (nerr != 4'd0) begin
                         phase     <= HUNT;
                         collected <= 5'd0;
@@ -177,7 +188,7 @@ module kea_prbs_chk (
                 end
 
                 default: begin
-                    st_q   <= st_after[ncmp];
+                    st_q   <= st_next;
                     if (lose_sync) begin
                         phase     <= HUNT;
                         collected <= 5'd0;
