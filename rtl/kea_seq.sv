@@ -88,6 +88,7 @@ module kea_seq (
     logic [7:0]         h_trans [4];
     logic [1:0]         h_count;
     logic               judge_diff, judge;
+    logic               min_diff, min_met;  // ACQ_MIN words were in at the quarter's end
     logic signed [27:0] diff [3];       // latest quarter sum less each earlier one
     logic [9:0]         win_trans;
 
@@ -129,6 +130,20 @@ module kea_seq (
 
     // STATE
     logic [15:0] st_words;      // words in this state
+
+    // one time-out comparator, on the limit of the state in hand
+    logic [15:0] limit;
+    logic        timed_out;
+    always_comb begin
+        case (state)
+            S_CAL:     limit = cal_timeout;
+            S_ACQUIRE: limit = acq_timeout;
+            S_CHECK:   limit = sync_timeout;
+            default:   limit = trk_timeout;
+        endcase
+        timed_out = step && st_words >= limit;
+    end
+
     logic        first_acq;     // no lock yet this run
     logic [2:0]  next;
     logic        reload;
@@ -141,19 +156,19 @@ module kea_seq (
                 else if (!normal || skip_cal)  next = S_ACQUIRE;
                 else                           next = S_CAL;
             S_CAL:
-                if (cal_done || (step && st_words >= cal_timeout)) next = S_ACQUIRE;
+                if (cal_done || timed_out) next = S_ACQUIRE;
             S_ACQUIRE:
                 if (!normal) begin
                     if (word >= {16'd0, train_words}) next = S_TRACK;
-                end else if (win_ok && st_words >= acq_min) next = S_TRACK;
-                else if (step && st_words >= acq_timeout) begin
+                end else if (win_ok && min_met) next = S_TRACK;
+                else if (timed_out) begin
                     if (lost_once) next = S_FAIL;
                     else          reload = 1'b1;
                 end
             S_TRACK:
                 if (!normal) ;
                 else if (win_ok) next = S_LOCKED;
-                else if (step && st_words >= trk_timeout) begin
+                else if (timed_out) begin
                     if (lost_once) next = S_FAIL;
                     else begin
                         next   = S_ACQUIRE;
@@ -218,7 +233,7 @@ module kea_seq (
             if ((state == S_LOCKED || state == S_CHECK) && next == S_ACQUIRE) lost_once <= 1'b1;
 
             // no PRBS in sync by SYNC_TIMEOUT words into CHECK; later losses are reseeds
-            if (state == S_CHECK && normal && !chk_framed && step && st_words == sync_timeout)
+            if (state == S_CHECK && normal && !chk_framed && step && st_words == limit)
                 sync_fail <= 1'b1;
         end
 
@@ -234,6 +249,8 @@ module kea_seq (
             h_count <= 2'd0;
             judge_diff <= 1'b0;
             judge      <= 1'b0;
+            min_diff   <= 1'b0;
+            min_met    <= 1'b0;
             for (int k = 0; k < 4; k++) begin
                 h_sum[k]   <= 27'sd0;
                 h_trans[k] <= 8'd0;
@@ -260,9 +277,12 @@ module kea_seq (
             if (h_count != 2'd3) h_count <= h_count + 2'd1;
             judge_diff <= win_full;
             judge      <= judge_diff;
+            min_diff   <= st_words >= acq_min;
+            min_met    <= min_diff;
         end else begin
             judge_diff <= 1'b0;
             judge      <= judge_diff;
+            min_met    <= min_diff;
             if (step) begin
                 q_words <= q_words + 3'd1;
                 q_sum   <= sum_now;
