@@ -54,7 +54,7 @@ module kea_cal (
         last_word = (words + 10'd1 >= block_words);
         for (int i = 0; i < 14; i++) begin
             lead_next[i] = lead[i] + word_lead[i];
-            vote[i]      = lead_next[i] > 13'sd0;
+            vote[i]      = !lead_next[i][12] && (|lead_next[i][11:0]);
         end
     end
 
