@@ -29,8 +29,22 @@ module kea_prbs_chk (
     logic [6:0]  blk_bits;
     logic [3:0]  blk_errs;
 
+    // INPUT
+    // The symbols and the enable are registered first, so the checker runs a word behind
+    // the detector and its wide logic starts at flip-flops.
+    logic [8:0] sym_q;
     logic [3:0] n_act;
-    assign n_act = (in_valid && enable) ? nsym : 4'd0;
+    logic       enable_q;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sym_q    <= 9'd0;
+            n_act    <= 4'd0;
+            enable_q <= 1'b0;
+        end else begin
+            sym_q    <= sym;
+            n_act    <= (in_valid && enable && !restart) ? nsym : 4'd0;
+            enable_q <= enable;
+        end
 
     // START WORD
     // First position in this word that completes the start word.  Every position is
@@ -42,7 +56,7 @@ module kea_prbs_chk (
     always_comb begin
         logic [16:0] stream;    // oldest bit at the top
         logic [8:0]  match;
-        for (int i = 0; i < 9; i++) stream[8 - i] = sym[i];
+        for (int i = 0; i < 9; i++) stream[8 - i] = sym_q[i];
         stream[16:9] = win_q;
         for (int i = 0; i < 9; i++)
             match[i] = (stream[15 - i -: 8] == SOF) && (4'(i) < n_act);
@@ -66,9 +80,8 @@ module kea_prbs_chk (
     logic        seed_ok;
     always_comb begin
         logic [5:0] c;
-        seed_next = st_q;
-        for (int i = 0; i < 9; i++)
-            if (4'(i) < n_act) seed_next = {seed_next[29:0], sym[i]};
+        seed_next = 31'({st_q, sym_q[0], sym_q[1], sym_q[2], sym_q[3], sym_q[4], sym_q[5], sym_q[6], sym_q[7],
+                         sym_q[8]} >> (4'd9 - n_act));
         c = 6'(collected) + 6'(n_act);
         collected_next = (c > 6'd31) ? 5'd31 : c[4:0];
         if (prbs31) seed_ok = (collected_next == 5'd31) && (seed_next != 31'd0);
@@ -120,7 +133,7 @@ module kea_prbs_chk (
     always_comb begin
         logic [8:0] got, miss;
         logic [1:0] pair [4];
-        got = 9'(sym >> start);
+        got = 9'(sym_q >> start);
         for (int k = 0; k < 9; k++) miss[k] = (got[k] ^ exp_bits[k]) && (4'(k) < ncmp);
         for (int k = 0; k < 4; k++) pair[k] = {1'b0, miss[2*k]} + {1'b0, miss[2*k+1]};
         nerr = (4'(pair[0]) + 4'(pair[1])) + (4'(pair[2]) + 4'(pair[3])) + {3'd0, miss[8]};
@@ -154,7 +167,7 @@ module kea_prbs_chk (
             verified  <= 6'd0;
             blk_bits  <= 7'd0;
             blk_errs  <= 4'd0;
-        end else if (selfseed && !enable) begin
+        end else if (selfseed && !enable_q) begin
             // out of CHECK: a fresh seed when checking resumes, counts kept
             phase     <= HUNT;
             collected <= 5'd0;
@@ -208,7 +221,7 @@ module kea_prbs_chk (
         cnt_bits   = 4'd0;
         cnt_errs   = 4'd0;
         cnt_reseed = 1'b0;
-        if (restart || (selfseed && !enable)) ;
+        if (restart || (selfseed && !enable_q)) ;
         else if (!selfseed || phase == SYNC) begin
             cnt_bits   = ncmp;
             cnt_errs   = nerr;
