@@ -76,20 +76,32 @@ module kea_seq (
     // The count of the word before a window restarts is dropped with the old window.
     logic [4:0] trans_q;
 
+    // sign of a + b + c + 1, with one carry chain
+    function automatic logic negative(input logic [28:0] a, input logic [28:0] b,
+                                      input logic [28:0] c);
+        /* verilator lint_off UNUSEDSIGNAL */
+        logic [28:0] sum, carry, total;     // only the sign of the total is used
+        /* verilator lint_on UNUSEDSIGNAL */
+        sum   = a ^ b ^ c;
+        carry = {(a[27:0] & b[27:0]) | (a[27:0] & c[27:0]) | (b[27:0] & c[27:0]), 1'b1};
+        total = sum + carry;
+        return total[28];
+    endfunction
+
     // SETTLING WINDOW
     // 32 words in four quarters of 8; a quarter keeps the sum of the integral over its
-    // words and its transitions.  The window is judged two words after each quarter
-    // ends: the differences of the quarter sums are registered first, because a
-    // difference, its magnitude and the threshold do not fit one clk_word cycle.
+    // words and its transitions.  The window is judged a word after each quarter ends,
+    // from the registered quarter sums.  |S_latest - S_k| <= 8T is taken as the signs of
+    // 8T - S_latest + S_k and 8T + S_latest - S_k, each one carry-save sum, because a
+    // difference, its magnitude and the threshold in turn do not fit one clk_word cycle.
     logic [2:0]         q_words;
     logic signed [26:0] q_sum;
     logic [7:0]         q_trans;
     logic signed [26:0] h_sum [4];      // completed quarters, [0] the latest
     logic [7:0]         h_trans [4];
     logic [1:0]         h_count;
-    logic               judge_diff, judge;
-    logic               min_diff, min_met;  // ACQ_MIN words were in at the quarter's end
-    logic signed [27:0] diff [3];       // latest quarter sum less each earlier one
+    logic               judge;
+    logic               min_met;        // ACQ_MIN words were in at the quarter's end
     logic [9:0]         win_trans;
 
     logic               q_end, win_full, win_still, win_busy;
@@ -107,24 +119,17 @@ module kea_seq (
             default:   thr = loss_thr;
         endcase
         win_still = 1'b1;
-        for (int k = 0; k < 3; k++) begin
-            /* verilator lint_off UNUSEDSIGNAL */
-            logic signed [28:0] above, below;   // only the signs are used
-            /* verilator lint_on UNUSEDSIGNAL */
-            above = 29'({thr, 3'b000}) - 29'(diff[k]);
-            below = 29'({thr, 3'b000}) + 29'(diff[k]);
-            if (above[28] || below[28]) win_still = 1'b0;
-        end
+        for (int k = 0; k < 3; k++)
+            if (negative(29'({thr, 3'b000}), 29'(h_sum[k + 1]), ~29'(h_sum[0])) ||
+                negative(29'({thr, 3'b000}), 29'(h_sum[0]), ~29'(h_sum[k + 1])))
+                win_still = 1'b0;
         // The loss watch leaves the integral out until the tracking gains are reached,
         // because lock comes while the acquisition gains still swing it by 200 ppm.
         if ((state == S_LOCKED || state == S_CHECK) && !geared) win_still = 1'b1;
-        win_busy = {6'd0, win_trans} >= min_trans;
+        win_trans = 10'(h_trans[0]) + 10'(h_trans[1]) + 10'(h_trans[2]) + 10'(h_trans[3]);
+        win_busy  = {6'd0, win_trans} >= min_trans;
     end
 
-    always_ff @(posedge clk) begin
-        for (int k = 0; k < 3; k++) diff[k] <= 28'(h_sum[0]) - 28'(h_sum[k + 1]);
-        win_trans <= 10'(h_trans[0]) + 10'(h_trans[1]) + 10'(h_trans[2]) + 10'(h_trans[3]);
-    end
     wire win_ok = judge && win_still && win_busy;
     wire win_bad = judge && !(win_still && win_busy);
 
@@ -247,9 +252,7 @@ module kea_seq (
             q_sum   <= 27'sd0;
             q_trans <= 8'd0;
             h_count <= 2'd0;
-            judge_diff <= 1'b0;
             judge      <= 1'b0;
-            min_diff   <= 1'b0;
             min_met    <= 1'b0;
             for (int k = 0; k < 4; k++) begin
                 h_sum[k]   <= 27'sd0;
@@ -260,7 +263,6 @@ module kea_seq (
             q_sum   <= 27'sd0;
             q_trans <= 8'd0;
             h_count <= 2'd0;
-            judge_diff <= 1'b0;
             judge      <= 1'b0;
         end else if (q_end) begin
             q_words    <= 3'd0;
@@ -275,14 +277,10 @@ module kea_seq (
             h_trans[2] <= h_trans[1];
             h_trans[3] <= h_trans[2];
             if (h_count != 2'd3) h_count <= h_count + 2'd1;
-            judge_diff <= win_full;
-            judge      <= judge_diff;
-            min_diff   <= st_words >= acq_min;
-            min_met    <= min_diff;
+            judge      <= win_full;
+            min_met    <= st_words >= acq_min;
         end else begin
-            judge_diff <= 1'b0;
-            judge      <= judge_diff;
-            min_met    <= min_diff;
+            judge      <= 1'b0;
             if (step) begin
                 q_words <= q_words + 3'd1;
                 q_sum   <= sum_now;
