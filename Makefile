@@ -30,6 +30,13 @@ rx-cases: $(PYDEPS)
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
+# ---- Logic synthesis and timing before the flow ----
+# Yosys and ABC onto the typical library, buffer trees, OpenSTA at the slow and fast
+# libraries; products in build/synth/.
+.PHONY: synth
+synth:
+	python3 flow/synth.py
+
 # Not built yet: each stands in signoff/pending.
 cal budget layout:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
@@ -58,3 +65,8 @@ model-dev:
 # ---- Lane (benches/lane.py): the short tests of its own measurements
 lane-test:
 	python3 tests/test_lane.py
+
+# The logic's self-checking bench around the link model, with the Icarus reset test.
+.PHONY: rtl
+rtl:
+	python3 benches/rtl/rtl.py

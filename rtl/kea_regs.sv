@@ -11,7 +11,6 @@ module kea_regs (
     output logic [1:0]         mode,
     output logic               chk_en,
     output logic               prbs31,
-    output logic [1:0]         precomp_k,
     output logic               trim_ovr_en,
     output logic [4:0]         kp_acq, ki_acq, kp_trk, ki_trk,
     output logic [15:0]        train_words,
@@ -22,6 +21,7 @@ module kea_regs (
     output logic [55:0]        trim_ovr,
     output logic [15:0]        lock_thr,
     output logic [15:0]        min_trans,
+    output logic [7:0]         det_norm,
     // status
     input  logic [2:0]         state,
     input  logic               sof_found,
@@ -72,28 +72,27 @@ module kea_regs (
             mode         <= 2'd0;
             chk_en       <= 1'b1;
             prbs31       <= 1'b0;
-            precomp_k    <= 2'd1;
             trim_ovr_en  <= 1'b0;
-            kp_acq       <= 5'd3;
-            ki_acq       <= 5'd1;
+            kp_acq       <= 5'd1;
+            ki_acq       <= 5'd2;
             kp_trk       <= 5'd6;
-            ki_trk       <= 5'd7;
-            train_words  <= 16'd256;
+            ki_trk       <= 5'd12;
+            train_words  <= 16'd128;
             check_len    <= 32'd0;
             phase_pre    <= 29'd0;
             integ_pre    <= 24'sd0;
             parity_pre   <= 1'b0;
             trim_ovr     <= {14{4'b1000}};
             snap_word    <= 16'hFFFF;
-            lock_thr     <= 16'd1024;
+            lock_thr     <= 16'd12288;
             min_trans    <= 16'd16;
             cal_n        <= 12'd256;
             cal_timeout  <= 16'd256;
-            acq_min      <= 16'd64;
+            acq_min      <= 16'd32;
             acq_timeout  <= 16'd512;
-            acq_thr      <= 16'd4096;
+            acq_thr      <= 16'd16384;
             trk_timeout  <= 16'd256;
-            loss_thr     <= 16'd8192;
+            loss_thr     <= 16'd16384;
             sync_timeout <= 16'd256;
         end else if (reg_we) begin
             case (reg_addr)
@@ -102,7 +101,6 @@ module kea_regs (
                     mode        <= reg_wdata[2:1];
                     chk_en      <= reg_wdata[3];
                     prbs31      <= reg_wdata[4];
-                    precomp_k   <= reg_wdata[6:5];
                     trim_ovr_en <= reg_wdata[7];
                 end
                 6'h01: begin kp_acq <= reg_wdata[4:0]; ki_acq <= reg_wdata[12:8]; end
@@ -134,6 +132,11 @@ module kea_regs (
             endcase
         end
 
+    // TIMING LOOP (0x28-0x2F)
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                           det_norm <= 8'd64;
+        else if (reg_we && reg_addr == 6'h28) det_norm <= reg_wdata[7:0];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             snap_valid <= 1'b0;
@@ -157,7 +160,7 @@ module kea_regs (
 
     always_comb begin
         case (reg_addr)
-            6'h00: reg_rdata = {8'd0, trim_ovr_en, precomp_k, prbs31, chk_en, mode, run};
+            6'h00: reg_rdata = {8'd0, trim_ovr_en, 2'd0, prbs31, chk_en, mode, run};
             6'h01: reg_rdata = {3'd0, ki_acq, 3'd0, kp_acq};
             6'h02: reg_rdata = {3'd0, ki_trk, 3'd0, kp_trk};
             6'h03: reg_rdata = train_words;
@@ -204,6 +207,7 @@ module kea_regs (
             6'h35: reg_rdata = lock_words;
             6'h1B: reg_rdata = lock_thr;
             6'h1C: reg_rdata = min_trans;
+            6'h28: reg_rdata = {8'd0, det_norm};
             default: reg_rdata = 16'd0;
         endcase
     end

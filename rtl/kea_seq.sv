@@ -18,6 +18,7 @@ module kea_seq (
     input  logic [15:0]        sync_timeout,
     input  logic               step,         // NCO takes a word
     input  logic signed [23:0] integ,
+    input  logic               geared,       // the loop filter has reached the gains asked for
     input  logic               x_valid,
     input  logic [15:0][3:0]   x,
     input  logic               cal_done,
@@ -71,45 +72,83 @@ module kea_seq (
         end
     end
 
+    // The count of a word is added to the window a word later, to keep the path short.
+    // The count of the word before a window restarts is dropped with the old window.
+    logic [4:0] trans_q;
+
+    // sign of a + b + c + 1, with one carry chain
+    function automatic logic negative(input logic [28:0] a, input logic [28:0] b,
+                                      input logic [28:0] c);
+        /* verilator lint_off UNUSEDSIGNAL */
+        logic [28:0] sum, carry, total;     // only the sign of the total is used
+        /* verilator lint_on UNUSEDSIGNAL */
+        sum   = a ^ b ^ c;
+        carry = {(a[27:0] & b[27:0]) | (a[27:0] & c[27:0]) | (b[27:0] & c[27:0]), 1'b1};
+        total = sum + carry;
+        return total[28];
+    endfunction
+
     // SETTLING WINDOW
     // 32 words in four quarters of 8; a quarter keeps the sum of the integral over its
-    // words and its transitions.  The window is judged as each quarter ends.
+    // words and its transitions.  The window is judged a word after each quarter ends,
+    // from the registered quarter sums.  |S_latest - S_k| <= 8T is taken as the signs of
+    // 8T - S_latest + S_k and 8T + S_latest - S_k, each one carry-save sum, because a
+    // difference, its magnitude and the threshold in turn do not fit one clk_word cycle.
     logic [2:0]         q_words;
     logic signed [26:0] q_sum;
     logic [7:0]         q_trans;
-    logic signed [26:0] h_sum [3];      // completed quarters, [0] the latest
-    logic [7:0]         h_trans [3];
+    logic signed [26:0] h_sum [4];      // completed quarters, [0] the latest
+    logic [7:0]         h_trans [4];
     logic [1:0]         h_count;
+    logic               judge;
+    logic               min_met;        // ACQ_MIN words were in at the quarter's end
+    logic [9:0]         win_trans;
 
     logic               q_end, win_full, win_still, win_busy;
     logic signed [26:0] sum_now;
     logic [7:0]         trans_now;
-    logic [9:0]         win_trans;
     logic [15:0]        thr;
     always_comb begin
         q_end     = step && (q_words == 3'd7);
         sum_now   = q_sum + 27'(integ);
-        trans_now = q_trans + 8'(word_trans);
+        trans_now = q_trans + 8'(trans_q);
         win_full  = q_end && (h_count == 2'd3);
-        win_trans = 10'(trans_now) + 10'(h_trans[0]) + 10'(h_trans[1]) + 10'(h_trans[2]);
         case (state)
             S_ACQUIRE: thr = acq_thr;
             S_TRACK:   thr = lock_thr;
             default:   thr = loss_thr;
         endcase
         win_still = 1'b1;
-        for (int k = 0; k < 3; k++) begin
-            logic signed [27:0] d;
-            d = 28'(sum_now) - 28'(h_sum[k]);
-            if ((d[27] ? -d : d) > 28'({thr, 3'b000})) win_still = 1'b0;
-        end
-        win_busy = {6'd0, win_trans} >= min_trans;
+        for (int k = 0; k < 3; k++)
+            if (negative(29'({thr, 3'b000}), 29'(h_sum[k + 1]), ~29'(h_sum[0])) ||
+                negative(29'({thr, 3'b000}), 29'(h_sum[0]), ~29'(h_sum[k + 1])))
+                win_still = 1'b0;
+        // The loss watch leaves the integral out until the tracking gains are reached,
+        // because lock comes while the acquisition gains still swing it by 200 ppm.
+        if ((state == S_LOCKED || state == S_CHECK) && !geared) win_still = 1'b1;
+        win_trans = 10'(h_trans[0]) + 10'(h_trans[1]) + 10'(h_trans[2]) + 10'(h_trans[3]);
+        win_busy  = {6'd0, win_trans} >= min_trans;
     end
-    wire win_ok = win_full && win_still && win_busy;
-    wire win_bad = win_full && !(win_still && win_busy);
+
+    wire win_ok = judge && win_still && win_busy;
+    wire win_bad = judge && !(win_still && win_busy);
 
     // STATE
     logic [15:0] st_words;      // words in this state
+
+    // one time-out comparator, on the limit of the state in hand
+    logic [15:0] limit;
+    logic        timed_out;
+    always_comb begin
+        case (state)
+            S_CAL:     limit = cal_timeout;
+            S_ACQUIRE: limit = acq_timeout;
+            S_CHECK:   limit = sync_timeout;
+            default:   limit = trk_timeout;
+        endcase
+        timed_out = step && st_words >= limit;
+    end
+
     logic        first_acq;     // no lock yet this run
     logic [2:0]  next;
     logic        reload;
@@ -122,19 +161,19 @@ module kea_seq (
                 else if (!normal || skip_cal)  next = S_ACQUIRE;
                 else                           next = S_CAL;
             S_CAL:
-                if (cal_done || (step && st_words >= cal_timeout)) next = S_ACQUIRE;
+                if (cal_done || timed_out) next = S_ACQUIRE;
             S_ACQUIRE:
                 if (!normal) begin
                     if (word >= {16'd0, train_words}) next = S_TRACK;
-                end else if (win_ok && st_words >= acq_min) next = S_TRACK;
-                else if (step && st_words >= acq_timeout) begin
+                end else if (win_ok && min_met) next = S_TRACK;
+                else if (timed_out) begin
                     if (lost_once) next = S_FAIL;
                     else          reload = 1'b1;
                 end
             S_TRACK:
                 if (!normal) ;
                 else if (win_ok) next = S_LOCKED;
-                else if (step && st_words >= trk_timeout) begin
+                else if (timed_out) begin
                     if (lost_once) next = S_FAIL;
                     else begin
                         next   = S_ACQUIRE;
@@ -162,6 +201,7 @@ module kea_seq (
             lock_words    <= 16'd0;
             loop_reload   <= 1'b0;
             hyst          <= 1'b0;
+            trans_q       <= 5'd0;
         end else if (!run) begin
             state         <= S_RESET;
             word          <= 32'd0;
@@ -173,9 +213,11 @@ module kea_seq (
             lock_words    <= 16'd0;
             loop_reload   <= 1'b0;
             hyst          <= 1'b0;
+            trans_q       <= 5'd0;
         end else begin
             if (step) word <= word + 32'd1;
             hyst        <= hyst_next;
+            trans_q     <= word_trans;
             state       <= next;
             loop_reload <= reload;
 
@@ -196,7 +238,7 @@ module kea_seq (
             if ((state == S_LOCKED || state == S_CHECK) && next == S_ACQUIRE) lost_once <= 1'b1;
 
             // no PRBS in sync by SYNC_TIMEOUT words into CHECK; later losses are reseeds
-            if (state == S_CHECK && normal && !chk_framed && step && st_words == sync_timeout)
+            if (state == S_CHECK && normal && !chk_framed && step && st_words == limit)
                 sync_fail <= 1'b1;
         end
 
@@ -210,15 +252,18 @@ module kea_seq (
             q_sum   <= 27'sd0;
             q_trans <= 8'd0;
             h_count <= 2'd0;
-            for (int k = 0; k < 3; k++) begin
+            judge      <= 1'b0;
+            min_met    <= 1'b0;
+            for (int k = 0; k < 4; k++) begin
                 h_sum[k]   <= 27'sd0;
                 h_trans[k] <= 8'd0;
             end
         end else if (win_clear) begin
             q_words <= 3'd0;
             q_sum   <= 27'sd0;
-            q_trans <= 8'(word_trans);
+            q_trans <= 8'd0;
             h_count <= 2'd0;
+            judge      <= 1'b0;
         end else if (q_end) begin
             q_words    <= 3'd0;
             q_sum      <= 27'sd0;
@@ -226,11 +271,16 @@ module kea_seq (
             h_sum[0]   <= sum_now;
             h_sum[1]   <= h_sum[0];
             h_sum[2]   <= h_sum[1];
+            h_sum[3]   <= h_sum[2];
             h_trans[0] <= trans_now;
             h_trans[1] <= h_trans[0];
             h_trans[2] <= h_trans[1];
+            h_trans[3] <= h_trans[2];
             if (h_count != 2'd3) h_count <= h_count + 2'd1;
+            judge      <= win_full;
+            min_met    <= st_words >= acq_min;
         end else begin
+            judge      <= 1'b0;
             if (step) begin
                 q_words <= q_words + 3'd1;
                 q_sum   <= sum_now;
@@ -244,6 +294,15 @@ module kea_seq (
     assign lock_fail    = (state == S_FAIL);
     assign cal_start    = (state == S_RESET) && (next == S_CAL);
     assign cal_active   = (state == S_CAL);
-    assign chk_selfseed = normal;
-    assign chk_active   = normal ? (state == S_CHECK) : 1'b1;
+
+    // The checker's controls are registered, as they gate its whole word.  A mode
+    // written while running reaches the checker a word late.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            chk_selfseed <= 1'b1;
+            chk_active   <= 1'b0;
+        end else begin
+            chk_selfseed <= normal;
+            chk_active   <= normal ? (run && next == S_CHECK) : 1'b1;
+        end
 endmodule

@@ -52,6 +52,56 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   of a swing of its integral (233 ppm on a 100 ppm link) and then lost lock or made errors. Cause: in ACQUIRE the
   integral swings by tens of thousands of units, and a loose threshold takes a flat moment of a swing for a settled
   loop. Fix: ACQ_THR resets to 4096; the threshold has to be chosen again for each loop.
+- **The first capture missed half-cycle paths at the slow library** (design review P2): the divider's count went
+  through a decoder and 56 enable multiplexers into A's falling-edge word register, about 1.5 ns against 0.475 ns.
+  Fix: the clk_adc domain was rebuilt from full-cycle paths. A one-hot ring replaced the count, the word registers
+  load through latch-based clock gates enabled straight from the ring, and clk_word became its own register.
+- **The ring's self-correction missed the cycle**: refilling the ring from a 7-input NOR of its bits, behind the
+  hold multiplexer, gave 0.905 ns of logic against 0.80 ns (slow library, 5 % derate, slack −0.105 ns). Fix: no
+  self-correction and no hold multiplexer. The ring is reset to cycle 0 by the clk_adc synchroniser's output, so
+  every ring path is flop to flop.
+- **Timing the unbuffered netlist** showed a 638-load reset net taking 7–14 ns, with slews of 9–18 ns. That was not the
+  design. Fix: `make synth` builds buffer trees with OpenROAD's pre-placement repair_design before OpenSTA runs.
+- **Precompensation did not move the μ-dependent bias.** With the 3-tap FIR ahead of the 3-point interpolator, k = 0,
+  1 and 2 gave the same lock points to 0.001 UI, and the 4-point piecewise-parabolic interpolator still moved ±0.06 UI
+  with μ. Cause: the bias is aliasing of the link's spectrum at 2 samples a UI (a 16-tap sinc interpolator on
+  unquantised samples moved 0.048 UI, and 0.011 UI at 4 samples a UI), not interpolator droop. Fix: none in the
+  interpolator; the tracking loop is narrower than the rate at which μ sweeps at 100 ppm. The precompensation was removed.
+- **The gear shift to narrow gains left the phase 0.1–0.3 UI off** for thousands of words. Cause: the integral took in
+  the phase pull-in (a phase step φ₀ leaves about φ₀·2²¹⁺ᵏᵖ⁻ᵏⁱ in it) and converged far more slowly than the gains
+  narrowed. Fix: the integral is held for the first 32 words, ACQUIRE runs 128 words, and the tracking gains are reached
+  one step every 128 words.
+- **The Gardner detector with products locked 0.042 UI early** on the case link, so the μ-dependent bias took the phase
+  past 0.1 UI and lock came after up to 5,900 UI. Cause: the products weight transitions by their swing, and after short
+  runs the one-pole link crosses early. Fix: decisions in place of the symbol interpolants (+0.008 UI), which also
+  removed the 9 products.
+- **The detector locked to the sample grid on the lane-like link** (end codes on 79 % of the samples): a mid slot
+  between −7 and +7 interpolates to zero half-way between the samples, whatever the crossing. Fix, in part: such slots
+  are left out (blind); the bias is still ±0.10 UI there. Open: the front end's overshoot (design review F7).
+- **Bench bug: the reset never reached kea_rx** in the first Icarus reset test. rst_n was 0 from its declaration, so
+  no falling edge triggered the asynchronous resets, and every register stayed unknown. Fix: rst_n starts unknown and
+  is asserted 100 ps in, as at power-up.
+- **Bench bug: register writes lost in Verilator.** Releasing reg_we by a non-blocking assignment at the clk_word edge
+  that should take the write dropped every write, because clk_word is made inside kea_rx and Verilator applied the
+  testbench's update before the register block sampled. Fix: the rtl bench releases the port 1 ps after that edge.
+- **No lock at ±1,000 ppm, and a slip at every ACQUIRE restart** (rtl bench, cases ebuf_p1000 and ebuf_m1000): the
+  sequencer stayed in ACQUIRE for the whole run of 4,000 words, restarting every 512. At +1,000 ppm the integral, read
+  every 64 words, wandered between about 790 and 1,210 ppm on the acquisition gains, far outside ACQ_THR (15 ppm).
+  Each restart raises the loop's load, which reloads the NCO's phase and parity presets as well as the integral, so
+  the recovered stream slips a few bits after each restart (2 and 50 broken PRBS7 bits in 2,000 words). Only
+  `locked`, low throughout, tells, and the elastic buffer's own flags stayed clear. Fix: open; the specification's rows stop at ±300 ppm, where the
+  bench locks and the stream is unbroken.
+- **A good lock lost on the integral's swing** (logic bench, normal_start, lock_loss, ebuf_p300): with the new loop
+  the sequencer locked after 72 words, while the acquisition gains (kp 1, ki 2) still swung the integral from −87 to
+  +304 ppm on a 100 ppm link, and the loss watch took it back to ACQUIRE at LOSS_THR 24576 and 49152. Cause: the
+  integral settles only as the gear steps narrow the gains, 640 words in. Fix: the loss watch leaves the integral
+  out until the loop filter reports the tracking gains reached (`geared`), and counts only transitions before that.
+- **Lock after 1,728 UI from one starting phase** (case link, +100 ppm, ACQ_MIN 64): a large pull-in kept ACQUIRE's
+  window from passing until word 150, and TRACK's window came after it. Cause: ACQUIRE's settle test only delays a
+  loop whose gear steps are fixed to the start of the run. Fix: ACQ_MIN 32, so ACQUIRE ends at the first window after
+  the held integral and the lock decision rests on TRACK's window (worst 1,280 UI).
+- **A quicker lock on a calmer integral came too early**: GAIN_ACQ ki 4 locked within 768 UI, but one phase at
+  +100 ppm left 0.1 UI after `locked` (0.17 UI). Fix: ki 2 kept.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

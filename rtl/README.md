@@ -1,10 +1,10 @@
-# kea_rx — receiver logic (first cut)
+# kea_rx — receiver logic
 
 Synthesisable SystemVerilog, one module a file.  ADC thermometer codes in, recovered
-symbols out. The timing recovery is all-digital: a precompensation FIR, a quadratic
-Farrow interpolator, a Gardner detector, a PI loop filter and an NCO with a modulo-2
-strobe, after the study of all-digital symbol timing recovery for twisted-pair
-receivers (sections III and VII). Only capture and deserialisation run at clk_adc (1 GHz).
+symbols out. The timing recovery is all-digital: a four-point piecewise-parabolic
+(quadratic) Farrow interpolator, a decision-directed Gardner detector, a PI loop filter
+and an NCO with a modulo-2 strobe, after the study of all-digital symbol timing
+recovery for twisted-pair receivers (sections III and VII). Only capture and deserialisation run at clk_adc (1 GHz).
 All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 
 ## Modules
@@ -12,13 +12,13 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | file | function |
 |---|---|
 | kea_rx.sv | top: ports of the architecture, wiring, trim/cal outputs |
-| kea_capture.sv | reset synchronisers, clk_word divider (clk_word = cnt[2]), A on the falling edge, B on the rising edge, 1:8 shift registers, word registers (A's loaded on a falling edge once a word) |
+| kea_capture.sv | reset synchronisers, one-hot ring divider, clk_word from its own register, A on the falling edge, B on the rising edge, 1:8 shift registers, clock-gated word registers |
+| kea_clkgate.sv | latch-based clock gate (the kit's sg13g2_lgcp_1 after synthesis) |
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
-| kea_precomp.sv | 3-tap symmetric FIR p = 8x + k(2x − x₋₁ − x₊₁), k from a register (0 = off, 1 = reset value) |
-| kea_nco.sv | interpolant grid: 15–17 slots a word, basepoint and μ of each slot, symbol/mid parity |
-| kea_farrow.sv | 3-point quadratic interpolator y = p₀ + μ(c₁ + μc₂), μ 6 bits, 17 slots, three pipeline stages |
-| kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] summed over the word's symbols; decisions (1 when y > 0); transition count |
-| kea_loopf.sv | PI loop filter, 24-bit integral, gains as shifts |
+| kea_nco.sv | interpolant grid: 15–17 slots a word, the word's basepoint offset and μ, symbol/mid parity |
+| kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the levels, one μ a word, 17 slots, two pipeline stages |
+| kea_ted.sv | decision-directed Gardner TED v = 8(d[k] − d[k−2])·y[k−1] summed over the word's symbols; decisions (1 when y > 0); transition count |
+| kea_loopf.sv | PI loop filter, 24-bit integral, gain normalisation, gains as shifts reached in steps |
 | kea_seq.sv | sequencer: states, time-outs, settling window, signal transitions, loss of lock |
 | kea_cal.sv | offset calibration of the 14 comparators (binary trim search, end-code block) |
 | kea_ebuf.sv | 32-symbol elastic buffer, 0/8/9 symbols out a word |
@@ -29,13 +29,22 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 ## Clocks, reset, word 0
 
 - `rst_n` asserts asynchronously. Its release is synchronised to clk_adc (2 flops) and
-  then to clk_word (2 flops). The divider counter `cnt` starts at 0 after the release.
-  `clk_word = cnt[2]` rises on the clk_adc edge where `cnt` goes 3 → 4.
-- Sample pair c (0..7) of a word: A is captured on the falling edge while `cnt = c`,
-  and B on the next rising edge. x[2c] = A_c, x[2c+1] = B_c. The A word register
-  loads on the falling edge at `cnt = 0`, the B word register on the rising edge that
-  leaves `cnt = 0`. Both are stable for 3 ns before the clk_word edge that takes them
-  and 4.5 ns after it.
+  then to clk_word (2 flops). The divider is a one-hot ring of 8 flops, `phase[c]` high
+  in cycle c of a word. The clk_adc synchroniser's output holds it at cycle 0. clk_word
+  is a register of its own, set from `phase[6:3]`, so it is high in cycles 4 to 7 and
+  rises on the clk_adc edge that starts cycle 4.
+- Sample pair c (0..7) of a word: A is captured on the falling edge of cycle c, and B
+  on the rising edge that ends cycle c. x[2c] = A_c, x[2c+1] = B_c. Each interleave
+  goes through a 56-bit shift register. The library has no falling-edge flip-flop, so
+  A's registers are rising-edge flops on the inverted clock.
+- The word registers load through clock gates (kea_clkgate). A's gate takes `phase[7]`
+  at the start of cycle 0, and its inverted pulse loads the A word register on the
+  falling edge of cycle 0. B's gate takes `phase[0]` and loads the B word register on
+  the rising edge that ends cycle 0. clk_word takes both words 3.5 ns (A) and 3 ns (B)
+  later, and they stay stable for at least 4.5 ns after that edge.
+- Every path inside the clk_adc domain is a full cycle, from flop to flop through at
+  most one gate. Only the comparators' outputs have half a cycle, as each interleave
+  decides on one clk_adc edge and is captured on the other.
 - The register block is reset by `rst_n`. Registers are written through the port
   after reset release, while the datapath waits with the **run** bit (CTRL[0]) low. While
   run is low, the NCO and the loop filter hold their presets, the sequencer stays in
@@ -50,32 +59,77 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | quantity | format |
 |---|---|
 | level x | 4-bit two's complement, odd −7…+7, unit 25 mV |
-| precompensated p | 9-bit signed, unit 25/8 mV (p = 8x + k(2x − x₋₁ − x₊₁), \|p\| ≤ 140) |
-| interpolant y2 | 12-bit signed, y2 = 2y, unit 25/16 mV |
-| v_sum | 29-bit signed, the sum of products of y2 values |
+| interpolant y | 8-bit signed, unit 1/8 level (25/8 mV), \|y\| ≤ 70 |
+| weights w1, a | 9-bit unsigned in 1/512 and 8-bit unsigned in 1/1024, one pair a word |
+| v_sum | 19-bit signed, the sum over the word's symbols of 0 or ±16y |
 | NCO phase s0 | 29-bit unsigned, 1 integer + 28 fractional bits, in ADC samples, in [0, 1+e) |
 | step offset e, integral I | 24-bit signed, unit 2⁻²⁸ sample per slot, saturated at ±(2²³−1) (±2⁻⁵) |
 | μ | 6 bits, μ = mu6/64 in [0, 1) |
 
-**Interpolator.** Slot j of word w sits at s_j = s0 + j(1 + e), in samples from sample
-0 of the word. Its basepoint is m = floor(s_j) and μ = frac(s_j). It uses p[m−1],
-p[m], p[m+1]. The slots with m ≤ 15 belong to the word: 15, 16 or 17 of them. Next
-s0 = s0 + J(1 + e) − 16. Every other slot is a symbol. `par` = 0 means slot 0 is a
-symbol, and par' = par xor J. So a word yields 7, 8 or 9 symbols.
+**Interpolator.** Slot j of word w sits at s_j = s0 + j(1 + e), in samples from
+sample 0 of the word. The slots with floor(s_j) ≤ 15 belong to the word: 15, 16 or 17
+of them. Next s0 = s0 + J(1 + e) − 16, exactly. Every other slot is a symbol. `par` = 0
+means slot 0 is a symbol, and par' = par xor J. So a word yields 7, 8 or 9 symbols.
 
-With the basepoint on the sample at or before the slot, the interpolant passes
-through the samples, so it is continuous as μ wraps. A centred basepoint
-(μ ∈ [−½, ½)) was tried: it is symmetric, but the interpolant jumps at μ = ±½. On
-3-bit codes at 2 samples a UI those jumps fixed the loop's lock point and pushed it up
-to 0.2 UI off, so it was dropped (see the failure notes in the report).
+The interpolator takes one μ a word, that of slot 8 (u8 = s0 + 8e). Slot j gets the
+basepoint m = j + floor(u8) and μ = frac(u8), so it is placed at j + u8, which is
+(j − 8)e off its true place: at most 0.0024 sample at 300 ppm. The word's length and
+the next s0 come from the exact positions of slots 15 and 16, so the error does not
+build up. With h1 = (x[m+1] − x[m])/2 and h2 = (x[m−1] + x[m+2])/2 − x[m],
 
-**Loop filter.** It updates once a word: I' = sat(I − (v_sum >>> ki)), and
-e = sat(I' − ((v_sum <<< 8) >>> kp)). v_sum > 0 means the interpolants are late.
-Latency from the NCO word to the e it gets back is 6 words: select, t, y, products,
-sum, filter. Reset gains: acquisition kp = 3, ki = 1; tracking kp = 6, ki = 7. They
-were chosen on the cases in tests/cases/README.md (a 120 mV, τ = 0.5 UI one-pole
-link). The detector gain grows with the square of the amplitude at the ADC, so
-another link needs the gains set again.
+y = x[m] + 2·w1(μ)·h1 − 2·a(μ)·h2,  w1 = μ(3 − μ)/2,  a = μ(1 − μ)/2.
+
+This is the piecewise-parabolic interpolator with α = ½, y = x[m] + μ(c1 + μc2) with
+c1 = (−x[m−1] − x[m] + 3x[m+1] − x[m+2])/2 and c2 = (x[m−1] − x[m] − x[m+1] + x[m+2])/2.
+It passes through x[m] and x[m+1], so y is continuous as μ wraps between words, and
+its 4 points are symmetric about the interpolated interval. The levels go in directly:
+h1 and h2 are whole (levels are odd), 4 and 5 bits. The two weights and their
+multiples w1·k (k = 0…7) and a·k (k = 0…14) are computed once a word, and a slot
+selects its two products by |h1| and |h2|.
+
+There is no precompensation filter. With the 3-tap precompensation ahead of the 3-point
+interpolator, k = 0, 1 and 2 gave the same open-loop lock points to 0.001 UI on the
+case link (tests/cases/detector_curves.py). The μ-dependent error is aliasing of the
+link's spectrum at 2 samples a UI, which no filter on the samples can undo: a 16-tap
+windowed-sinc interpolator on unquantised samples still moved the lock point by
+0.048 UI with μ, against 0.011 UI at 4 samples a UI. The precompensation was removed.
+CTRL[6:5] is reserved.
+
+**Detector.** v[k] = 8(d[k] − d[k−2])·y[k−1], with d = ±1 the decisions, summed over
+the word's symbols. It needs no product. Every transition has the same weight, so the
+lock point sits near the crossing of a transition after a long run (mean phase error
++0.008 UI at +100 ppm on the case link, against −0.042 UI for the detector with
+products). Its gain grows with the slope of the crossings, not with the square of the
+amplitude. A mid slot between two end codes of opposite sign (blind, from the
+interpolator) adds nothing: its interpolant is zero half-way between the samples
+wherever the crossing lies, and those terms pulled the lock point to the sample grid
+on the lane-like link. No sample of the case link reaches an end code, so there the
+blind slots change nothing.
+
+**Loop filter.** It updates once a word:
+
+- I' = sat(I − ((v_sum · DET_NORM) >>> ki))
+- e = sat(I' − ((16 · v_sum · DET_NORM) >>> kp))
+
+v_sum > 0 means the interpolants are late. The latency from the NCO word to the e it
+gets back is 4 words: window, y, v_sum, filter. The integral is held for the first 32
+words of a run, so the phase pull-in leaves no frequency error in it. Wider gains take
+effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
+two, which keeps the damping while the integral settles at each step. The steps fall
+on multiples of 128 words from the start of the run, so a TRAIN_WORDS below 128 gives
+the same run as 128. The gains that tests/cases runs, and the reset values, are
+ACQUIRE kp = 1, ki = 2 for 128 words (TRAIN_WORDS), then TRACK kp = 6, ki = 12, reached at word 768 in training (640 words after the start in a
+normal start, where TRACK begins before word 128). The loop filter reports `geared`
+to the sequencer once the gains in force are the ones asked for.
+
+**Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
+of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
+DET_NORM = 64. On the lane-like link of tests/cases (end codes on 79 % of the samples,
+steep crossings) DET_NORM from 16 to 96 was run, and 64 gave the lowest jitter, so the
+reset value serves both links.
+The model bench sets DET_NORM = round(64 · K_case / K), with K the detector gain on its
+link at the corner and K_case that of the case link, both measured the same way (the
+slope of the mean v_sum against a phase offset at lock).
 
 ## ppm sign
 
@@ -90,15 +144,15 @@ is skipped now and then: a word with 15 slots, 7 symbols. ppm < 0 gives 17-slot,
 ## Register map (16-bit registers, clk_word domain; reg_rdata is combinational)
 
 Writes take effect at the clk_word edge that samples reg_we. A normal start needs one
-write, CTRL = 0x0029 (run, chk_en and precomp k = 1, the other bits at their reset
+write, CTRL = 0x0009 (run and chk_en, the other bits at their reset
 values): every other register resets to a value that trains, calibrates and checks.
 
 | addr | name | bits |
 |---|---|---|
-| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [6:5] precomp k (reset 1), [7] trim override (in mode 0 it also skips CAL) |
-| 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 3, 1) |
-| 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 7) |
-| 0x03 | TRAIN_WORDS | mode 2 only: ACQUIRE length in NCO words, reset 256 |
+| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [6:5] reserved, [7] trim override (in mode 0 it also skips CAL) |
+| 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 1, 2) |
+| 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 12) |
+| 0x03 | TRAIN_WORDS | mode 2 only: ACQUIRE length in NCO words, reset 128 |
 | 0x04/05 | CHECK_LEN lo/hi | bits to compare once framed, 0 = no limit |
 | 0x06/07 | PHASE_PRE lo/hi | s0 preset, 29 bits |
 | 0x08/09 | INTEG_PRE lo/hi | integral preset, 24 bits signed |
@@ -112,20 +166,21 @@ values): every other register resets to a value that trains, calibrates and chec
 | 0x17/18 | SNAP_INTEG (ro) | I at SNAP_WORD |
 | 0x19 | SNAP_PARITY (ro) | [0] |
 | 0x1A | WORD (ro) | NCO word count, low 16 bits |
-| 0x1B | LOCK_THR | TRACK → LOCKED: settling threshold, 2⁻²⁸ sample a slot (reset 1024) |
+| 0x1B | LOCK_THR | TRACK → LOCKED: settling threshold, 2⁻²⁸ sample a slot (reset 12288, 46 ppm) |
 | 0x1C | MIN_TRANS | fewest signal transitions in a 32-word window (reset 16) |
 | 0x1D | CAL_N | [11:0] decisions a comparator a CAL step (reset 256) |
 | 0x1E | CAL_TIMEOUT | words in CAL (reset 256) |
-| 0x1F | ACQ_MIN | fewest words in ACQUIRE (reset 64) |
+| 0x1F | ACQ_MIN | fewest words in ACQUIRE (reset 32) |
 | 0x20 | ACQ_TIMEOUT | words in ACQUIRE (reset 512) |
-| 0x21 | ACQ_THR | ACQUIRE → TRACK: settling threshold, 2⁻²⁸ sample a slot (reset 4096) |
+| 0x21 | ACQ_THR | ACQUIRE → TRACK: settling threshold, 2⁻²⁸ sample a slot (reset 16384, 61 ppm) |
 | 0x22 | TRK_TIMEOUT | words in TRACK (reset 256) |
-| 0x23 | LOSS_THR | loss of lock: settling threshold while locked (reset 8192) |
+| 0x23 | LOSS_THR | loss of lock: settling threshold while locked, once the tracking gains are reached (reset 16384, 61 ppm) |
 | 0x24 | SYNC_TIMEOUT | words in CHECK for the checker to get in sync (reset 256) |
 | 0x25 | CAL_STATUS (ro) | [0] done, [1] cal_fail, [2] timed out, [3] end-code block run, [7:4] first failing comparator (15: none) |
 | 0x26 | CAL_FAIL (ro) | [13:0] comparators out of trim range |
 | 0x27 | SEQ_STATUS (ro) | [2:0] state, [3] lock lost once, [4] framed, [5] sync_fail, [15:8] ACQUIRE restarts (saturating) |
-| 0x28–0x2F | | kept for the loop settings |
+| 0x28 | DET_NORM | [7:0] detector gain normalisation, 64 = 1 (reset 64) |
+| 0x29–0x2F | | kept for the loop settings |
 | 0x30–0x33 | CAL_CODE (ro) | the 56 trim bits that CAL found, laid out as TRIM_OVR (0x33 uses [7:0]) |
 | 0x34 | RESEEDS (ro) | seeds the checker dropped |
 | 0x35 | LOCK_WORDS (ro) | NCO words from the first entry to ACQUIRE to LOCKED (saturating) |
@@ -190,10 +245,29 @@ threshold T when both hold:
   the latest one (|S_k − S_latest| ≤ 8T, with S the quarter sums)
 - the four quarters hold at least MIN_TRANS transitions.
 
-I is in 2⁻²⁸ sample a slot whatever the gains, so the thresholds keep their meaning at the
-gear shift (1024 is 3.8 ppm). Windows are judged every 8 words, so the earliest lock
-comes max(ACQ_MIN, 32) + 32 words after ACQUIRE starts, 96 words (768 UI) at the reset
-values.
+I is in 2⁻²⁸ sample a slot whatever the gains, so a threshold keeps its meaning as the
+gains narrow (268 is 1 ppm). Windows are judged every 8 words, so at the reset values
+ACQUIRE ends at word 40 at the earliest and the earliest lock comes 72 words (576 UI)
+after ACQUIRE starts.
+
+**Lock rule at the reset values.** The integral is held for the first 32 words of a run
+(loop filter), so ACQUIRE nearly always ends at the first window judged after ACQ_MIN =
+32 words, and the lock decision rests on TRACK's window. It takes the mean of I over
+each quarter, and lock is declared once the four quarters agree within LOCK_THR = 12288
+(46 ppm). A rule on the integral's change at a few ppm declares late, because with the
+acquisition gains (kp 1, ki 2) the integral still swings by up to 200 ppm around the
+link's offset for some 250 words after the phase has settled, and at ±100 ppm the lock
+point moves with μ. A window of 46 ppm passes while the phase is settled, and never
+passed during a pull-in in the runs below (every lock held within 0.1 UI on the case
+link). The gear steps narrow the gains only at multiples of 128 words from the start,
+so the loop runs the same whether TRACK starts at word 40 or 127.
+
+**Loss watch.** While locked, the same window is judged with LOSS_THR, but the integral
+is left out until the loop filter has reached the tracking gains (`geared`, 640 words
+after the start at the reset gains). Before that only the transitions count, because
+the acquisition gains swing the integral by more than any useful threshold, and a loss
+declared on that swing took a good lock back to ACQUIRE on the logic bench's link. A
+silent line is caught by the transitions at any time.
 
 **Signal transitions.** The sequencer counts them on the ADC levels, 16 a word in time
 order. A transition is a level of +3 or more (above the +50 mV threshold) after the last
@@ -294,44 +368,102 @@ moves with μ, see below), which made a single-word extrapolation 0.2 UI wrong a
 0. The harness also prints `single_word_vs_fit_ui`, the extrapolation from s0(N), I(N)
 alone minus the fit, and `phase_rms_ui`, the fit residual.
 
+## Synthesis and timing
+
+`make synth` (flow/synth.py, also the `synth` bench) maps kea_rx with Yosys and ABC
+onto the kit's typical library and builds buffer trees for the library's fanout, slew
+and capacitance limits with OpenROAD's pre-placement `repair_design`. It then times the
+netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/.
+
+- kea_clkgate is kept as a black box through elaboration and becomes sg13g2_lgcp_1
+  (flow/clkgate_map.v). Registers written on a falling edge become rising-edge flops
+  with an inverter on their clock.
+- flow/kea_rx.sdc holds the constraints. clk_adc is 1 GHz. clk_word is generated at
+  its register (clk_adc / 8, rising at the start of cycle 4), and the two gated clocks
+  are generated clocks that pulse once a word. The comparators' clock-to-q is an input
+  delay on adc_a after clk_adc's rise and on adc_b after its fall (116 ps minimum at
+  ff, 490 ps maximum at ss, from the cmp bench). The register port is driven on
+  clk_word's falling edge. Clocks are ideal with a 0.15 ns transition, and delays are
+  derated by 5 % (late × 1.05, early × 0.95).
+- Paths fall in three classes: adc (comparator outputs into the first flops), capture
+  (launched in the clk_adc domain, the crossing into clk_word included) and word (the
+  clk_word domain and the register port). `setup_slack_ns` and `hold_slack_ns` are the
+  worst of capture and word at both libraries. The adc class is printed apart because
+  its setup is the comparator's decision time (design review F1).
+- Results of `make synth` on the integrated logic (Yosys 0.69, OpenROAD's resizer,
+  OpenSTA 3.1.0), slack in ns:
+
+  | class | setup, slow | setup, fast | hold, slow | hold, fast |
+  |---|---|---|---|---|
+  | capture | +0.202 | +0.666 | +0.307 | +0.139 |
+  | word | −10.010 | +0.443 | +0.308 | +0.141 |
+  | adc | −0.161 | −0.051 | +0.631 | +0.616 |
+
+  kea_rx maps to 21,655 cells (24,556 with the buffer trees), 302,560 µm², 1,981
+  flip-flops and 2 clock gates, over the specification's 20,000 cells. The capture is
+  358 cells. The worst capture path is clk_word's own register (phase[3] through a
+  4-input OR), and the worst capture hold is the gate enable phase[7]. The word class
+  misses by the loop filter's product of the normalisation register and the detector
+  sum (from det_norm to e at the slow library). The adc class misses by the
+  comparator's 490 ps at ss, which leaves 10 ps for the flip-flop's 0.17 ns setup. The
+  run took 66.6 CPU-s.
+- Minimum pulse width is not checked before the clock tree, as the clock nets are not
+  buffered yet. Note that the clock gate's CLK needs a high pulse of 0.36 ns at a sharp
+  edge and 0.49 ns at a 0.15 ns transition in the slow library, against clk_adc's
+  0.5 ns, so the tree must keep the edges at the two gates sharp.
+
 ## Checks run on this cut
 
-- `verilator --lint-only -Wall --top-module kea_rx rtl/*.sv`: no warnings. The
-  lint_off comments are in kea_nco.sv (bits of s_next that are zero by construction)
-  and kea_rx.sv (kea_ted's transition count, which the lock rules do not use).
+- `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx
+  rtl/*.sv`): no warnings. The lint_off comments are in kea_nco.sv (bits of the slot
+  positions that are not needed). kea_rx.sv folds kea_ted's transition count, which the
+  lock rules do not use, into one unused wire.
 - `iverilog -g2012 rtl/*.sv` compiles.
-- `yosys -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx; stat"` (Yosys 0.69)
-  finishes with 0 errors and 0 warnings: 55,377 generic cells, of which 3,054 are
-  flip-flops (no liberty, no timing). Most of the area is the 17 interpolator slots
-  and the 17 detector products.
-- The harness cases are in tests/cases/README.md; run_cases.py prints the same table and
-  the same 4 listed misses on this sequencer as on the first cut.
-- Normal mode on the 20 ideal links of tests/cases/README.md (files written by
-  run_cases.py), CAL skipped by the harness, reset thresholds, PRBS7 seeded from the
-  data: `benches/rx/run_rx.sh +codes=build/rx/cases/p+100_ph0.000.txt +mode=normal
-  +check_len=15000`, one run a link. Every run locked, none lost lock, and each
-  checked 15,000 bits with no error and no reseed.
+- The harness cases and the loop sweeps are in tests/cases/README.md.
+- `make rtl` (benches/rtl/README.md) runs the logic's bench around the link model.
+- `make synth` is described above. On the integrated logic it maps kea_rx to 21,655
+  cells, over the 20,000 of the specification (below).
 
-| ppm | LOCK_WORDS at phase 0, 0.25, 0.5, 0.75 UI | ACQUIRE restarts |
+**Normal start.** `python3 tests/cases/run_sweeps.py --links case,lane --only normal`
+writes CTRL alone (run, chk_en and the trim override, as a code file cannot answer
+CAL), from 32 starting phases at +100 and −100 ppm, 6,000 UI a run, and checks 3,000
+bits from the data-seeded checker. Lock is LOCK_WORDS, from the first word of ACQUIRE.
+
+| figure | case link | lane link |
 |---|---|---|
-| 0 | 168, 232, 248, 160 | 0 |
-| +100 | 120, 392, 256, 224 | 0 |
-| −100 | 104, 296, 232, 224 | 0 |
-| +300 | 416, 208, 697, 713 | 1 at phases 0.5 and 0.75 |
-| −300 | 480, 472, 192, 120 | 0 |
+| lock, worst of 32, +100 ppm | 1,280 UI | 1,344 UI |
+| lock, worst of 32, −100 ppm | 1,216 UI | 1,024 UI |
+| runs that did not lock | 0 | 0 |
+| runs whose phase left 0.1 UI after `locked` | 0 (worst 0.091 UI) | 64 (worst 0.216 UI) |
+| losses of lock, ACQUIRE restarts | 0, 0 | 0, 0 |
+| checker errors, seeds dropped | 0, 0 | 0, 0 |
 
-A word is 8 UI (7.999 at +100 ppm), so the worst lock at ±100 ppm is 392 words, about
-3,140 UI: over the design target of 1,500 UI with this loop.
+On the lane-like link the phase leaves 0.1 UI through the loop's bias there, not through
+the rule (known limits). On the case link's files of run_cases.py (16,000 UI) at 0 and
+±300 ppm, four phases each, `benches/rx/run_rx.sh +codes=FILE +mode=normal
++check_len=10000` locked after 72 to 176 words (at most 1,408 UI), with no loss of lock,
+no restart and no error in 10,000 bits. The loss watch judged the integral from word 640
+on in these runs. The loop figures in training mode (run_sweeps.py `lock` and
+`jitter`) are unchanged by the merge: 728 and 264 UI to a phase within 0.1 UI, and
+0.0103 UI rms of jitter at +100 ppm on the case link.
 
-## Known limits of this cut
+## Known limits
 
-- The lock point moves with μ: up to ±0.05 UI against the ideal crossing (μ-dependent
-  bias of the 3-point interpolator on 3-bit codes at 2 samples a UI, as the link is
-  not band-limited). Recovered phase rms, measured against the ideal crossings:
-  0.045–0.047 UI at ±100 ppm and 0.021–0.022 UI at ±300 ppm (τ = 0.5 UI link). The
-  design target is ≤ 0.02 UI, and the specification row is ≤ 0.05 UI: **not met with
-  margin**.
-- The detector gain depends on the signal amplitude, so the loop gains are per link.
-- The sequencer's reset thresholds (ACQ_THR, LOCK_THR, LOSS_THR, ACQ_MIN) were chosen
-  on this loop, whose integral wanders by ±40 ppm in ACQUIRE. The lock time they give
-  is over the design target of 1,500 UI (below).
+- kea_rx maps to 21,655 cells, over the specification's 20,000. kea_seq, kea_cal,
+  kea_prbs_chk and kea_regs take 8,466 of them (2,329, 2,509, 2,101 and 1,527), against
+  3,030 for the first-cut sequencer, checker and registers in the dsp branch's count.
+  The interpolator is 7,929.
+- The word class misses its setup at the slow library (−10.0 ns) through the loop
+  filter's product of DET_NORM and the detector sum, as before the merge.
+- The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
+  error moves 0.062 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
+  interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
+  sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
+  the bias. At a smaller frequency offset it does.
+- On the lane-like link the bias is larger (0.10 UI), lock within 0.1 UI of the
+  long-run crossing is not reached from every starting phase, and the jitter is
+  0.022 UI rms. There were no symbol errors.
+- On the model's one-pole development link the same bias takes the phase beyond 0.1 UI
+  of the eye centre after lock from about half of the starting phases, with no wrong
+  symbol and no checker error. A late lock (LOCK_THR 2048) did not change that count.
+- DET_NORM must be set per link and corner.
