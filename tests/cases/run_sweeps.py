@@ -12,6 +12,10 @@
           from word 2,000 on against the word's mu, and its largest distance from the
           mean
   ppm300  +300 and -300 ppm, 120,000 UI, 4 starting phases: wrong symbols after lock
+  edge    the edge link (300 mV, tau 0.1 UI, every sample an end code but those next
+          to a crossing), 32 starting phases at 0 ppm and 8 at +100 ppm, 12,000 UI:
+          lock, the phase error from word 1,000, the words in TRACK with v_sum = 0
+          and the word at which the sequencer's rule (threshold 1,024) first passes
 Gains are GAINS below.  Plusargs given on the command line go ahead of them, and the
 harness takes the first of a name, e.g. +det_norm=24 or +kp_trk=5.  Files go to build/rx/sweeps/ (not
 committed).  Exits non-zero if a run could not be made; a figure over its target is
@@ -34,6 +38,7 @@ RUN = os.path.join(ROOT, "benches", "rx", "run_rx.sh")
 LINKS = {
     "case": ["--link", "case", "--tau-ui", "0.5", "--amp-mv", "120"],
     "lane": ["--link", "lane", "--amp-mv", "185"],
+    "edge": ["--link", "case", "--tau-ui", "0.1", "--amp-mv", "300"],
 }
 NOISE = "10"
 GAINS = ["+train_words=128", "+kp_acq=1", "+ki_acq=2", "+kp_trk=6", "+ki_trk=12"]
@@ -73,14 +78,22 @@ def stats(r, start):
     return mean, rms, tot, errs, nsym
 
 
+def rule_word(r, thr):
+    """First word ending a 32-word window in TRACK (from word 128) whose integral
+    changes by at most thr; None if never."""
+    ints = [x["i"] for x in r["res"]]
+    return next((32 * k for k in range(5, len(ints) // 32)
+                 if abs(ints[32 * k] - ints[32 * (k - 1)]) <= thr), None)
+
+
 def ui_of(words, ppm):
     return words * 16 / (2 * (1 + ppm * 1e-6))
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--links", default="case,lane")
-    ap.add_argument("--only", default="lock,jitter,bias,ppm300")
+    ap.add_argument("--links", default="case,lane,edge")
+    ap.add_argument("--only", default="lock,jitter,bias,ppm300,edge")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("gains", nargs="*", help="harness plusargs, e.g. +kp_acq=1")
     a = ap.parse_args()
@@ -90,6 +103,10 @@ def main():
     pool = ThreadPoolExecutor(a.jobs)
     for link in a.links.split(","):
         print("link = %s" % link)
+        if link == "edge":
+            if "edge" in only:
+                edge(pool, a.gains)
+            continue
         if "lock" in only:
             for ppm in (100, -100):
                 rs = list(pool.map(lambda ph: run(link, ppm, ph, 6000, a.gains),
@@ -109,9 +126,7 @@ def main():
                 for thr in (1024, 4096):
                     last = 0
                     for r in rs:
-                        ints = [x["i"] for x in r["res"]]
-                        w = next((32 * k for k in range(5, len(ints) // 32)
-                                  if abs(ints[32 * k] - ints[32 * (k - 1)]) <= thr), None)
+                        w = rule_word(r, thr)
                         last = max(last, w if w is not None else 10 ** 9)
                     print("%s lock_rule_word_%s_thr%d = %d" % (link, "p100" if ppm > 0 else "m100",
                                                                thr, last))
@@ -148,6 +163,34 @@ def main():
                     errs += e[3]
                     nsym += e[4]
                 print("%s errors_%s = %d / %d" % (link, "p300" if ppm > 0 else "m300", errs, nsym))
+
+
+def edge(pool, gains):
+    for ppm, n in ((0, 32), (100, 8)):
+        phs = [k / n for k in range(n)]
+        rs = list(pool.map(lambda ph: run("edge", ppm, ph, 12000, gains), phs))
+        nlk, worst, blind, late = 0, 0.0, 0, 0
+        for ph, r in zip(phs, rs):
+            mean, rms, tot, errs, nsym = stats(r, 1000)
+            zero = sum(1 for x in r["res"] if x["w"] >= 160 and x["v"] == 0)
+            track = sum(1 for x in r["res"] if x["w"] >= 160)
+            rw = rule_word(r, 1024)
+            at = "-" if rw is None else "%+.3f" % r["res"][rw]["perr"]
+            print("edge p%+d phase %.4f lock %s perr %+.4f rms %.4f errs %d v0 %d/%d rule %s perr_at_rule %s"
+                  % (ppm, ph, "-" if r["lock"] is None else r["lock"], mean, rms, errs, zero, track,
+                     "-" if rw is None else rw, at))
+            nlk += r["lock"] is None
+            if r["lock"] is not None:
+                worst = max(worst, ui_of(r["lock"], ppm))
+            blind += zero == track
+            if rw is not None and abs(r["res"][rw]["perr"]) > 0.1:
+                late += 1
+        tag = "p%d" % ppm
+        print("edge lock_none_%s = %d / %d" % (tag, nlk, n))
+        print("edge lock_ui_%s = %.0f" % (tag, worst))
+        print("edge blind_runs_%s = %d" % (tag, blind))
+        print("edge rule_off_phase_%s = %d" % (tag, late))
+        print("edge perr_mean_worst_%s = %.4f" % (tag, max(abs(stats(r, 1000)[0]) for r in rs)))
 
 
 if __name__ == "__main__":
