@@ -10,7 +10,7 @@ point throughout, so it shows what the structure allows, not the RTL's rounding.
 
 Interpolators: q3 (3-point quadratic, basepoint at or before the slot, with the 3-tap
 precompensation k), pp4 (4-point piecewise-parabolic, alpha = 1/2), sinc16 (16-tap
-windowed sinc).  Detectors: gardner (y[k] - y[k-2]) y[k-1], decision (d[k] - d[k-2])
+windowed sinc).  Detectors: gardner (y[k] - y[k-2]) y[k-1], decision 8 (d[k] - d[k-2])
 y[k-1].
 """
 import argparse
@@ -23,6 +23,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from gen_codes import lane_crossing, waveform, waveform_pulse  # noqa: E402
 from gen_tx import prbs7  # noqa: E402
+
+LINKS = {"case": (120.0, 0.5), "edge": (300.0, 0.1)}   # mV, tau in UI
 
 
 def levels(v, quantise):
@@ -58,16 +60,18 @@ def lock_point(x, spacing, p, crossing, kind, detector, nbits):
         tm = n + crossing + d
         y = lambda t: interpolate(x, (t - p) / spacing, kind)  # noqa: E731
         ym, ya, yb = y(tm), y(tm + 0.5), y(tm - 0.5)
+        # v_sum units: y in 1/8 level
         if detector == "decision":
-            curve.append(np.mean((np.sign(ya) - np.sign(yb)) * ym))
+            curve.append(np.mean(8 * (np.sign(ya) - np.sign(yb)) * 8 * ym))
         else:
-            curve.append(np.mean((ya - yb) * ym))
+            curve.append(np.mean(64 * (ya - yb) * ym))
     s = np.array(curve)
     i = np.where((s[:-1] <= 0) & (s[1:] > 0))[0]
     if len(i) == 0:
-        return float("nan")
+        return float("nan"), float("nan")
     i = i[np.argmin(abs(ds[i]))]
-    return ds[i] - s[i] * (ds[i + 1] - ds[i]) / (s[i + 1] - s[i])
+    slope = (s[i + 1] - s[i]) / (ds[i + 1] - ds[i])
+    return ds[i] - s[i] / slope, slope
 
 
 def main():
@@ -84,24 +88,30 @@ def main():
         ("case", "sinc16", 0, "gardner", 0.5, False), ("case", "sinc16", 0, "gardner", 0.25, False),
         ("lane", "q3", 1, "gardner", 0.5, True), ("lane", "pp4", 0, "gardner", 0.5, True),
         ("lane", "pp4", 0, "decision", 0.5, True),
+        ("edge", "pp4", 0, "gardner", 0.5, True), ("edge", "pp4", 0, "decision", 0.5, True),
     ]
-    print("link interpolator k detector spacing_ui quantised | lock point mean, bias (UI)")
+    print("link interpolator k detector spacing_ui quantised | lock point mean, bias (UI) | gain")
     for link, kind, k, det, spacing, quant in runs:
-        crossing = 0.5 * math.log(2.0) if link == "case" else lane_crossing()
-        points = []
+        crossing = lane_crossing() if link == "lane" else LINKS[link][1] * math.log(2.0)
+        points, gains = [], []
         for j in range(a.phases):
             p = j * spacing / a.phases
             t = np.arange(int(a.bits / spacing)) * spacing + p
-            v = waveform(bits, 120.0, 0.5, t) if link == "case" else waveform_pulse(bits, 185.0, t)
+            if link == "lane":
+                v = waveform_pulse(bits, 185.0, t)
+            else:
+                v = waveform(bits, LINKS[link][0], LINKS[link][1], t)
             v = v + np.random.default_rng(7).normal(0.0, a.noise_mv, len(v))
             x = levels(v, quant)
             if k:
                 x = x + k * (2 * x - np.roll(x, 1) - np.roll(x, -1)) / 8
-            points.append(lock_point(x, spacing, p, crossing, kind, det, a.bits))
+            point, gain = lock_point(x, spacing, p, crossing, kind, det, a.bits)
+            points.append(point)
+            gains.append(gain)
         z = np.array(points)
         c = np.nanmean(z)
-        print("%s %s %d %s %.2f %d | %+.3f %.3f" % (link, kind, k, det, spacing, quant, c,
-                                                   np.nanmax(abs(z - c))))
+        print("%s %s %d %s %.2f %d | %+.3f %.3f | %.0f" % (link, kind, k, det, spacing, quant, c,
+                                                          np.nanmax(abs(z - c)), np.nanmean(gains)))
 
 
 if __name__ == "__main__":
