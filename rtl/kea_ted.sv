@@ -55,6 +55,9 @@ module kea_ted (
         for (int i = 0; i < 9; i++) begin
             logic signed [7:0] ys, ym, yp;
             logic signed [8:0] dy;
+            logic [7:0]        dm;
+            logic [6:0]        mm;
+            logic [14:0]       pm;
             logic              valid, dec;
             ys = par ? yx[2*i+3] : yx[2*i+2];      // symbol k
             ym = par ? yx[2*i+2] : yx[2*i+1];      // mid k-1
@@ -62,7 +65,10 @@ module kea_ted (
             valid = (5'(2*i) + {4'd0, par}) < nslots;
             dec   = ys > 8'sd0;
             dy    = 9'(ys) - 9'(yp);
-            tm[i] = valid ? 16'(dy) * 16'(ym) : 16'sd0;
+            dm    = 8'(dy[8] ? -dy : dy);
+            mm    = 7'(ym[7] ? -ym : ym);
+            pm    = 15'(dm) * 15'(mm);
+            tm[i] = !valid ? 16'sd0 : (dy[8] ^ ym[7]) ? -16'(pm) : 16'(pm);
             if (valid) begin
                 sym_c[i]  = dec;
                 nsym_c    = nsym_c + 4'd1;
