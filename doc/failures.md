@@ -60,6 +60,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The detector locked to the sample grid on the lane-like link** (end codes on 79 % of the samples): a mid slot
   between −7 and +7 interpolates to zero half-way between the samples, whatever the crossing. Fix, in part: such slots
   are left out (blind); the bias is still ±0.10 UI there. Open: the front end's overshoot (design review F7).
+- **The blind rule switched the loop off on the edge link** (300 mV, τ = 0.1 UI, every sample an end code but those
+  next to a crossing). With the decision-directed detector, v_sum was 0 on every tracking word from 22 of 32 starting
+  phases at 0 ppm, the integral stayed at 0 and the phase stayed up to 0.38 UI off. Cause: leaving out the mid slots
+  between opposite end codes left no term at all on such a link. Fix: the detector of the requirements,
+  (y[k] − y[k−2])·y[k−1], with every mid slot counted; the error is now at most 0.19 UI, where the samples leave the
+  crossing anywhere in the half-UI between them.
+- **Gardner's form put the lock point 0.044 UI early on the case link again**, 0.096 UI at the worst μ, so at ±100 ppm
+  lock within 0.1 UI took up to 5,985 UI and was not reached from 17 of 64 starting phases in 6,000 UI (728 UI with
+  decisions). Cause: the products weight transitions by their swing. Fix: none in the detector, which is the one the
+  requirements state; open.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

@@ -2,7 +2,7 @@
 
 Synthesisable SystemVerilog, one module a file.  ADC thermometer codes in, recovered
 symbols out. The timing recovery is all-digital: a four-point piecewise-parabolic
-(quadratic) Farrow interpolator, a decision-directed Gardner detector, a PI loop filter
+(quadratic) Farrow interpolator, a Gardner detector, a PI loop filter
 and an NCO with a modulo-2 strobe, after the study of all-digital symbol timing
 recovery for twisted-pair receivers (sections III and VII). Only capture and deserialisation run at clk_adc (1 GHz).
 All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
@@ -16,7 +16,7 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
 | kea_nco.sv | interpolant grid: 15–17 slots a word, the word's basepoint offset and μ, symbol/mid parity |
 | kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the levels, one μ a word, 17 slots, two pipeline stages |
-| kea_ted.sv | decision-directed Gardner TED v = 8(d[k] − d[k−2])·y[k−1] summed over the word's symbols; decisions (1 when y > 0); transition count |
+| kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1], 5/16 of its sum over the word's symbols; decisions (1 when y > 0); transition count |
 | kea_loopf.sv | PI loop filter, 24-bit integral, gain normalisation, gains as shifts reached in steps |
 | kea_seq.sv | first-cut sequencer (RESET, CAL, ACQUIRE, TRACK, LOCKED, CHECK; CAL not built) |
 | kea_ebuf.sv | 32-symbol elastic buffer, 0/8/9 symbols out a word |
@@ -84,16 +84,32 @@ windowed-sinc interpolator on unquantised samples still moved the lock point by
 0.048 UI with μ, against 0.011 UI at 4 samples a UI. The precompensation was removed.
 CTRL[6:5] is reserved.
 
-**Detector.** v[k] = 8(d[k] − d[k−2])·y[k−1], with d = ±1 the decisions, summed over
-the word's symbols. It needs no product. Every transition has the same weight, so the
-lock point sits near the crossing of a transition after a long run (mean phase error
-+0.008 UI at +100 ppm on the case link, against −0.042 UI for the detector with
-products). Its gain grows with the slope of the crossings, not with the square of the
-amplitude. A mid slot between two end codes of opposite sign (blind, from the
-interpolator) adds nothing: its interpolant is zero half-way between the samples
-wherever the crossing lies, and those terms pulled the lock point to the sample grid
-on the lane-like link. No sample of the case link reaches an end code, so there the
-blind slots change nothing.
+**Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in 1/8 level),
+summed over the word's symbols, with one 8 × 9-bit product a symbol (9 a word). The
+products are taken on magnitudes and the sign applied after, which synthesised 434 cells
+smaller than signed products. |y| ≤ 84 (the interpolator's overshoot on −7, +7, +7, −7),
+so a term is within ±14,112 and the word's sum within ±127,008. v_sum is that sum times
+5/16, rounded, so the loop has on the case link the gain that the tracking gains were
+set for with DET_NORM = 64 (slope of the mean v a symbol at the lock point: 2,340 per UI
+for the sum, 731 for the decision-directed form 8(d[k] − d[k−2])·y[k−1] it replaces,
+tests/cases/detector_curves.py). On the lane-like link the same scale gives 3.1 times the
+decision-directed gain (5,010 against 1,598 per UI).
+
+Every mid slot counts, and the interpolator's `blind` flags are not used. On the codes
++7, +7, −7, −7 the mid interpolant is 7 − 14μ levels, so it pulls the slot to half-way
+between the two samples. Where both samples next to a crossing are end codes, they do
+not tell where between them it lies, so no detector on them can do better. On the
+edge link of tests/cases (300 mV, τ = 0.1 UI) the loop never goes without detector
+output, and the static phase error at 0 ppm is at most 0.188 UI over 32 starting
+phases, with no wrong symbol. Leaving those slots out, as the previous detector did,
+gave v_sum = 0 on every word in 22 of the 32 runs, an integral that stayed at 0, and
+errors up to 0.382 UI.
+
+The products weight a transition by its swing, and after a short run the one-pole case
+link crosses early, so the lock point sits 0.044 UI early on the case link (bias sweep
+at 0 ppm), and with the μ-dependent bias the phase reaches −0.096 UI at one μ. At
+±100 ppm the phase then leaves the 0.1 UI band as μ sweeps, and lock by that rule takes
+up to 4,504 UI or is not reached in 6,000 UI (tests/cases/README.md).
 
 **Loop filter.** It updates once a word:
 
@@ -113,8 +129,9 @@ kp = 6, ki = 12, reached at word 768.
 **Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
 of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
 DET_NORM = 64. On the lane-like link of tests/cases (end codes on 79 % of the samples,
-steep crossings) DET_NORM from 16 to 96 was run, and 64 gave the lowest jitter, so the
-reset value serves both links.
+steep crossings) the detector's gain is 3.1 times higher, and DET_NORM = 20 gives the
+loop the case link's gain: recovered phase 0.040 UI rms at +100 ppm, against 0.078 UI
+with 64.
 The model bench sets DET_NORM = round(64 · K_case / K), with K the detector gain on its
 link at the corner and K_case that of the case link, both measured the same way (the
 slope of the mean v_sum against a phase offset at lock).

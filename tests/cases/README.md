@@ -4,7 +4,8 @@
 written to build/rx/ and are not committed. `rxtrace.py` compares a harness trace with
 the ideal link a file came from. `run_cases.py` runs the 60 harness cases below and
 prints the table. `run_sweeps.py` prints the loop figures (lock over 32 starting
-phases, jitter, μ-dependent bias, ±300 ppm) on both links. `detector_curves.py`
+phases, jitter, μ-dependent bias, ±300 ppm) on the case and lane links, and lock on
+the edge link. `detector_curves.py`
 prints open-loop lock points of detector and interpolator variants, in floating
 point, on the same links.
 
@@ -25,6 +26,11 @@ ADC clock offset of 0, ±100 or ±300 ppm (+ = ADC faster).
   and a 2.5 GHz track pole; runs settle at ±185 mV and transitions overshoot to about
   ±400 mV. 79 % of the samples are end codes. A transition after a long run crosses zero
   0.305 UI after the bit boundary.
+
+- **edge**: NRZ ±300 mV through one pole with τ = 0.1 UI. A transition crosses zero
+  0.069 UI after the bit boundary, and only a sample within 0.029 to 0.139 UI after the
+  boundary is not an end code, so at 2 samples a UI most transitions have end codes on
+  both sides.
 
 The ideal symbol phase is that crossing + 0.5 UI.
 
@@ -50,28 +56,28 @@ The ideal symbol phase is that crossing + 0.5 UI.
 
 ```
 ppm phase | lock_word lock_ui | errs/sym after w1000 | perr mean rms (UI) | integral ppm | preset err bits sof | land_ui | flipped err bits sof
-   +0 0.000 | 7 56 | 0/15992 | +0.067 0.001 | +0.1 | 0 127 1 | -0.001 | 7 127 1
-   +0 0.250 | 21 168 | 0/15992 | -0.018 0.000 | +0.0 | 0 127 1 | -0.001 | 5 127 1
-   +0 0.500 | 12 96 | 0/15992 | +0.060 0.001 | +0.1 | 0 127 1 | -0.001 | 5 127 1
-   +0 0.750 | 0 0 | 0/15992 | -0.018 0.000 | +0.0 | 0 127 1 | -0.001 | 7 127 1
- +100 0.000 | 6 48 | 0/15998 | +0.023 0.013 | +100.5 | 0 127 1 | +0.014 | 3 127 1
- +100 0.250 | 20 160 | 0/15998 | -0.019 0.017 | +100.0 | 0 127 1 | -0.021 | 5 127 1
- +100 0.500 | 13 104 | 0/15999 | +0.018 0.012 | +100.4 | 0 127 1 | +0.013 | 5 127 1
- +100 0.750 | 0 0 | 0/15998 | -0.018 0.018 | +99.9 | 0 127 1 | -0.021 | 6 127 1
- -100 0.000 | 7 56 | 0/15994 | +0.007 0.009 | -98.5 | 0 127 1 | -0.013 | 1 127 1
- -100 0.250 | 22 176 | 0/15993 | +0.014 0.009 | -101.3 | 0 127 1 | +0.014 | 69 127 1
- -100 0.500 | 12 96 | 0/15994 | +0.009 0.009 | -98.4 | 0 127 1 | -0.012 | 1 127 1
- -100 0.750 | 0 0 | 0/15994 | +0.016 0.011 | -101.6 | 0 127 1 | +0.022 | 1 127 1
- +300 0.000 | 6 48 | 0/15995 | +0.001 0.005 | +300.6 | 0 127 1 | -0.014 | 1 127 1
- +300 0.250 | 19 152 | 0/15995 | +0.005 0.003 | +300.6 | 0 127 1 | -0.008 | 72 127 1
- +300 0.500 | 14 112 | 0/15995 | +0.002 0.004 | +300.4 | 0 127 1 | -0.010 | 3 127 1
- +300 0.750 | 6 48 | 0/15995 | +0.001 0.005 | +300.6 | 0 127 1 | -0.013 | 69 127 1
- -300 0.000 | 18 144 | 0/15997 | -0.004 0.007 | -299.8 | 0 127 1 | -0.012 | 4 127 1
- -300 0.250 | 23 184 | 0/15997 | +0.002 0.005 | -299.2 | 0 127 1 | -0.013 | 16 127 1
- -300 0.500 | 11 88 | 0/15996 | -0.001 0.007 | -299.7 | 0 127 1 | -0.013 | 3 127 1
- -300 0.750 | 0 0 | 0/15997 | +0.006 0.004 | -299.5 | 0 127 1 | -0.004 | 71 127 1
+   +0 0.000 | 7 56 | 0/15992 | +0.013 0.000 | +0.1 | 0 127 1 | -0.002 | 5 127 1
+   +0 0.250 | 119 952 | 0/15992 | -0.068 0.004 | +0.2 | 0 127 1 | -0.011 | 5 127 1
+   +0 0.500 | 19 152 | 0/15992 | +0.009 0.004 | +0.4 | 0 127 1 | -0.010 | 5 127 1
+   +0 0.750 | 0 0 | 0/15992 | -0.058 0.000 | +0.3 | 0 127 1 | -0.006 | 7 127 1
+ +100 0.000 | 258 2064 | 0/15998 | -0.015 0.019 | +100.1 | 0 127 1 | +0.025 | 3 127 1
+ +100 0.250 | 1527 12215 | 0/15999 | -0.080 0.024 | +100.8 | 0 127 1 | -0.042 | 5 127 1
+ +100 0.500 | 241 1928 | 0/15999 | -0.019 0.017 | +100.1 | 0 127 1 | +0.022 | 5 127 1
+ +100 0.750 | 1494 11951 | 0/15998 | -0.075 0.022 | +100.5 | 0 127 1 | -0.034 | 6 127 1
+ -100 0.000 | 514 4112 | 0/15993 | -0.047 0.011 | -97.9 | 0 127 1 | -0.030 | 0 127 1
+ -100 0.250 | 178 1424 | 0/15993 | -0.020 0.015 | -101.9 | 0 127 1 | +0.032 | 67 127 1
+ -100 0.500 | 505 4040 | 0/15994 | -0.048 0.012 | -97.9 | 0 127 1 | -0.030 | 0 127 1
+ -100 0.750 | 179 1432 | 0/15994 | -0.015 0.018 | -102.3 | 0 127 1 | +0.046 | 70 127 1
+ +300 0.000 | 93 744 | 0/15995 | -0.048 0.006 | +301.0 | 0 127 1 | -0.022 | 1 127 1
+ +300 0.250 | 213 1703 | 0/15995 | -0.045 0.004 | +300.7 | 0 127 1 | -0.012 | 5 127 1
+ +300 0.500 | 367 2935 | 0/15995 | -0.050 0.005 | +300.8 | 0 127 1 | -0.017 | 3 127 1
+ +300 0.750 | 206 1648 | 0/15995 | -0.045 0.004 | +300.6 | 0 127 1 | -0.013 | 9 127 1
+ -300 0.000 | 177 1416 | 0/15997 | -0.054 0.008 | -299.9 | 0 127 1 | -0.012 | 2 127 1
+ -300 0.250 | 290 2321 | 0/15997 | -0.049 0.007 | -298.9 | 0 127 1 | -0.020 | 16 127 1
+ -300 0.500 | 156 1248 | 0/15996 | -0.053 0.008 | -299.6 | 0 127 1 | -0.019 | 1 127 1
+ -300 0.750 | 0 0 | 0/15997 | -0.045 0.005 | -299.2 | 0 127 1 | -0.012 | 17 127 1
 cases = 60
-misses = 0 
+misses = 2 c(p-100_ph0.000) c(p-100_ph0.500)
 ```
 
 Columns, in order:
@@ -85,64 +91,121 @@ Columns, in order:
 7. land_ui
 8. flipped-parity run: prbs_errors, prbs_bits, sof_found
 
-- **(a)**: 20 of 20 locked, within 184 UI. No symbol error after word 1000 in any run
-  (about 16,000 symbols each).
-- **(b)**: 20 of 20 pass, with 0 errors, 127 bits and the SOF found. |land_ui| ≤ 0.022 UI.
-- **(c)**: 20 of 20 fail as they should (1 to 72 errors), so no miss is listed. The 4
-  runs that the first cut listed as misses (−100 ppm at 0 and 0.5 UI, +300 ppm at 0 and
-  0.5 UI) now count 1 to 3 errors in 127 bits: they fail, but by a small margin.
+- **(a)**: 20 of 20 locked, within 12,215 UI. No symbol error after word 1000 in any run
+  (about 16,000 symbols each). The mean phase error is −0.080 to +0.013 UI, mostly
+  early, where the detector's products put it (see the loop sweeps), so at +100 ppm
+  the 0.1 UI band is left as μ sweeps and lock_word comes late.
+- **(b)**: 20 of 20 pass, with 0 errors, 127 bits and the SOF found. |land_ui| ≤ 0.046 UI.
+- **(c)**: 18 of 20 fail as they should (1 to 70 errors). The runs at −100 ppm from
+  0 and 0.5 UI count 0 errors in 127 bits and are listed as misses.
 
 ## Loop sweeps (run_sweeps.py)
 
-| figure | case link | lane link | target |
-|---|---|---|---|
-| lock, worst of 32 starting phases, +100 ppm | 728 UI | not reached from 12 phases in 6,000 UI | ≤ 1,500 UI |
-| lock, worst of 32 starting phases, −100 ppm | 264 UI | not reached from 9 phases in 6,000 UI | ≤ 1,500 UI |
-| wrong symbols after lock, all 64 lock runs | 0 | 0 | 0 |
-| sequencer rule, threshold 4,096: latest first window in TRACK, ±100 ppm | word 288 (2,304 UI) | word 416 (3,328 UI) | |
-| sequencer rule, threshold 1,024: the same | word 544 (4,352 UI) | word 672 (5,376 UI) | |
-| recovered phase rms, +100 ppm, 112,000 UI | 0.0103 UI | 0.0216 UI | ≤ 0.02 UI |
-| mean phase error in that run | +0.008 UI | +0.025 UI | |
-| μ-dependent bias at 0 ppm, largest distance from the mean | 0.062 UI | 0.103 UI | ≤ 0.01 UI |
-| wrong symbols at +300 ppm, 4 phases × 120,000 UI | 0 of 479,624 | 0 of 473,194 | 0 |
-| wrong symbols at −300 ppm, 4 phases × 120,000 UI | 0 of 479,568 | 0 of 469,565 | 0 |
+`python3 tests/cases/run_sweeps.py` printed the first two columns, and
+`python3 tests/cases/run_sweeps.py --links lane +det_norm=20` the third:
+
+| figure | case link | lane link | lane link, DET_NORM = 20 | target |
+|---|---|---|---|---|
+| lock, worst of 32 starting phases, +100 ppm | not reached from 10 phases in 6,000 UI (others ≤ 4,504 UI) | not reached from 9 phases | not reached from 18 phases | ≤ 1,500 UI |
+| lock, worst of 32 starting phases, −100 ppm | not reached from 7 phases (others ≤ 5,985 UI) | not reached from 12 phases | not reached from 14 phases | ≤ 1,500 UI |
+| wrong symbols after lock, all 64 lock runs | 0 | 0 | 0 | 0 |
+| sequencer rule, threshold 4,096: latest first window in TRACK, ±100 ppm | word 352 (2,816 UI) | word 480 (3,840 UI) | word 416 (3,328 UI) | |
+| sequencer rule, threshold 1,024: the same | word 544 (4,352 UI) | word 672 (5,376 UI) | word 672 (5,376 UI) | |
+| recovered phase rms, +100 ppm, 112,000 UI | 0.0133 UI | 0.0775 UI | 0.0403 UI | ≤ 0.02 UI |
+| mean phase error in that run | −0.039 UI | +0.013 UI | +0.017 UI | |
+| mean static phase error at 0 ppm, 16 starting phases | −0.044 UI | +0.026 UI | +0.029 UI | |
+| μ-dependent bias at 0 ppm, largest distance from the mean | 0.060 UI | 0.143 UI | 0.142 UI | ≤ 0.01 UI |
+| wrong symbols at +300 ppm, 4 phases × 120,000 UI | 0 of 472,954 | 0 of 463,141 | 0 of 467,931 | 0 |
+| wrong symbols at −300 ppm, 4 phases × 120,000 UI | 0 of 474,998 | 0 of 12,364 | 0 of 466,453 | 0 |
 
 Lock is counted in UI from the start of the run, which has no CAL, to the first word
 from which the phase stays within 0.1 UI and no symbol is wrong (rxtrace.lock_word), in
 runs of 6,000 UI. The sequencer's own lock declaration was not run; the two rows on its
 rule are computed from the integral in the same traces (32-word windows counted from
 the start of the run, the first in TRACK ending at word 160). Gains as in the
-harness cases, DET_NORM = 64 on both links (16, 24, 32, 48 and 96 were also run on the
-lane link and gave 0.069, 0.045, 0.033, 0.024 and 0.025 UI rms).
+harness cases. Wrong symbols at ±300 ppm are counted from each run's lock word, so at
+−300 ppm on the lane link with DET_NORM = 64, where the phase kept leaving the 0.1 UI
+band, only 12,364 symbols were counted.
 
-On the lane link the loop locks to the sample grid over part of the μ cycle (the lock
-point moves with the starting phase at 0 ppm), so the phase leaves the 0.1 UI band as μ
-sweeps. The full per-phase output of the bias sweep is printed by the script.
+The case link's lock figures are set by the lock point, not by the loop's speed: the
+products weight each transition by its swing, and after a short run the one-pole link
+crosses early, so the phase settles 0.044 UI early on average and 0.096 UI early at the
+worst μ. At ±100 ppm μ sweeps once in about 5,000 UI, and the phase leaves the 0.1 UI
+band near that μ. On the lane link the detector's gain is 3.1 times that of the case
+link (detector curves below), so DET_NORM = 20 gives it the case link's loop gain.
+There, as before, the loop locks to the sample grid over part of the μ cycle. The full
+per-phase output of the bias sweep is printed by the script.
+
+The decision-directed detector 8(d[k] − d[k−2])·y[k−1] with blind mid slots, which this
+detector replaced, gave with the same command and gains:
+
+| figure | case link | lane link |
+|---|---|---|
+| lock, worst of 32 starting phases, +100 ppm | 728 UI | not reached from 12 phases |
+| lock, worst of 32 starting phases, −100 ppm | 264 UI | not reached from 9 phases |
+| sequencer rule, threshold 4,096 / 1,024 | word 288 / 544 | word 416 / 672 |
+| recovered phase rms, +100 ppm (mean) | 0.0103 UI (+0.008) | 0.0216 UI (+0.025) |
+| μ-dependent bias at 0 ppm (mean) | 0.062 UI (+0.005) | 0.103 UI (−0.003) |
+| wrong symbols at +300 / −300 ppm | 0 of 479,624 / 0 of 479,568 | 0 of 473,194 / 0 of 469,565 |
+
+## Edge link (run_sweeps.py)
+
+12,000 UI runs, 32 starting phases at 0 ppm and 8 at +100 ppm, with the gains above.
+*Blind runs* have v_sum = 0 on every word from word 160 on. *Rule off* counts the runs
+in which the phase was more than 0.1 UI off at the first 32-word window in TRACK whose
+integral changed by at most 1,024.
+
+| figure | Gardner, 0 ppm | Gardner, +100 ppm | decision-directed with blind slots, 0 ppm | the same, +100 ppm |
+|---|---|---|---|---|
+| runs not locked within 0.1 UI | 15 of 32 | 2 of 8 | 19 of 32 | 4 of 8 |
+| blind runs | 0 | 0 | 22 | 0 |
+| rule off | 16 | 1 | 21 | 7 |
+| largest mean phase error from word 1,000 | 0.188 UI | 0.048 UI | 0.382 UI | 0.231 UI |
+| phase error rms from word 1,000 | ≤ 0.0007 UI | 0.084 to 0.110 UI | ≤ 0.002 UI | 0.017 to 0.071 UI |
+| wrong symbols | 0 | 0 | 0 | 0 |
+
+At 0 ppm every transition meets the sample grid at the same place. From 24 of the 32
+starting phases neither sample next to a crossing lies in the 0.11 UI where the link is
+not at an end code. The samples then tell only which half-UI between two samples the
+crossing is in, the Gardner loop settles with the mid slot half-way between them (the
+mid interpolant is 7 − 14μ levels there), and the static error follows the starting
+phase, up to 0.188 UI. From the other 8 a sample near the crossing has level ±5 or ±3,
+and the parabola through it and the end codes is a poor fit to a 0.1 UI edge: the
+error is up to 0.180 UI. Up to 734 of the 1,339 tracking words have v_sum = 0 because
+the mid interpolants are exactly 0 at the settled place, not because terms are left
+out, and the integral still follows any phase change. At +100 ppm the crossing moves
+across the sample interval, and the phase error follows it (0.08 to 0.11 UI rms).
 
 ## Detector curves (detector_curves.py)
 
 Open-loop lock points against the sample phase, floating point, 3,000 bits, 16 sample
-phases over one sample. `python3 tests/cases/detector_curves.py` printed:
+phases over one sample, and the gain (slope of the mean v a symbol at the lock point,
+per UI, in kea_ted's units before its 5/16 scale). `python3 tests/cases/detector_curves.py`
+printed:
 
 ```
-link interpolator k detector spacing_ui quantised | lock point mean, bias (UI)
-case q3 0 gardner 0.50 1 | -0.007 0.074
-case q3 1 gardner 0.50 1 | -0.007 0.074
-case q3 2 gardner 0.50 1 | -0.007 0.074
-case pp4 0 gardner 0.50 1 | -0.048 0.063
-case pp4 0 decision 0.50 1 | +0.002 0.056
-case pp4 0 gardner 0.50 0 | -0.036 0.053
-case sinc16 0 gardner 0.50 0 | -0.040 0.048
-case sinc16 0 gardner 0.25 0 | -0.086 0.011
-lane q3 1 gardner 0.50 1 | +0.089 0.154
-lane pp4 0 gardner 0.50 1 | +0.026 0.143
-lane pp4 0 decision 0.50 1 | +0.018 0.120
+link interpolator k detector spacing_ui quantised | lock point mean, bias (UI) | gain
+case q3 0 gardner 0.50 1 | -0.007 0.074 | 2428
+case q3 1 gardner 0.50 1 | -0.007 0.074 | 3754
+case q3 2 gardner 0.50 1 | -0.007 0.074 | 5301
+case pp4 0 gardner 0.50 1 | -0.048 0.063 | 2340
+case pp4 0 decision 0.50 1 | +0.002 0.056 | 731
+case pp4 0 gardner 0.50 0 | -0.036 0.053 | 2291
+case sinc16 0 gardner 0.50 0 | -0.040 0.048 | 2548
+case sinc16 0 gardner 0.25 0 | -0.086 0.011 | 2334
+lane q3 1 gardner 0.50 1 | +0.089 0.154 | 25389
+lane pp4 0 gardner 0.50 1 | +0.026 0.143 | 16031
+lane pp4 0 decision 0.50 1 | +0.018 0.120 | 1598
+edge pp4 0 gardner 0.50 1 | +0.008 0.177 | 17442
+edge pp4 0 decision 0.50 1 | +0.008 0.177 | 1868
 ```
 
 The precompensation k does not move the lock point. A 16-tap sinc interpolator on
 unquantised samples still has ±0.048 UI of bias at 2 samples a UI and ±0.011 UI at 4:
 the bias is aliasing, and no interpolator or filter on the samples at 2 samples a UI
-removes it.
+removes it. On the case link, pp4 with the Gardner detector has 2,340 / 731 = 3.2 times
+the decision-directed gain, so kea_ted scales its sum by 5/16 (731 after the scale). The
+decision rows here keep every mid slot.
 
 ## Not run
 
