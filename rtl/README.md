@@ -85,9 +85,9 @@ windowed-sinc interpolator on unquantised samples still moved the lock point by
 CTRL[6:5] is reserved.
 
 **Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in 1/8 level),
-summed over the word's symbols, with one 8 × 9-bit product a symbol (9 a word). The
-products are taken on magnitudes and the sign applied after, which synthesised 434 cells
-smaller than signed products. |y| ≤ 84 (the interpolator's overshoot on −7, +7, +7, −7),
+summed over the word's symbols, with one product a symbol (9 a word). The products are
+taken on the magnitudes (8 × 7 bits) and the sign applied after, which synthesised 434
+cells smaller than signed 9 × 8-bit products. |y| ≤ 84 (the interpolator's overshoot on −7, +7, +7, −7),
 so a term is within ±14,112 and the word's sum within ±127,008. v_sum is that sum times
 5/16, rounded, so the loop has on the case link the gain that the tracking gains were
 set for with DET_NORM = 64 (slope of the mean v a symbol at the lock point: 2,340 per UI
@@ -109,7 +109,7 @@ The products weight a transition by its swing, and after a short run the one-pol
 link crosses early, so the lock point sits 0.044 UI early on the case link (bias sweep
 at 0 ppm), and with the μ-dependent bias the phase reaches −0.096 UI at one μ. At
 ±100 ppm the phase then leaves the 0.1 UI band as μ sweeps, and lock by that rule takes
-up to 4,504 UI or is not reached in 6,000 UI (tests/cases/README.md).
+up to 5,985 UI or is not reached in 6,000 UI (tests/cases/README.md).
 
 **Loop filter.** It updates once a word:
 
@@ -243,17 +243,17 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 - Yosys 0.69 with ABC on the kit's typical library
   (`TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx
   -flatten; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; tee -o FILE stat
-  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 15,549
-  cells, of which 1,354 are flip-flops. The same script with each module as the top gives the split below (no
+  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 19,477
+  cells, of which 1,341 are flip-flops. The same script with each module as the top gives the split below (no
   timing; the official count with OpenSTA is `make synth`).
 
 | module | cells |
 |---|---|
 | kea_farrow | 8,037 |
+| kea_ted | 4,923 |
 | kea_loopf | 2,065 |
 | kea_prbs_chk | 1,255 |
 | kea_regs | 1,089 |
-| kea_ted | 1,059 |
 | kea_nco | 695 |
 | kea_seq | 686 |
 | kea_capture | 575 |
@@ -266,13 +266,16 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 ## Known limits
 
 - The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
-  error moves 0.062 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
+  error moves 0.060 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
   interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
   sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
   the bias. At a smaller frequency offset it does.
-- On the lane-like link the bias is larger (0.10 UI), lock within 0.1 UI of the
+- On the case link the lock point is 0.044 UI early, so with the bias the phase leaves
+  the 0.1 UI band at one μ, and at ±100 ppm lock by that rule is not reached from 17 of
+  64 starting phases in 6,000 UI.
+- On the lane-like link the bias is larger (0.14 UI), lock within 0.1 UI of the
   long-run crossing is not reached from every starting phase, and the jitter is
-  0.022 UI rms. There were no symbol errors.
+  0.078 UI rms with DET_NORM = 64 and 0.040 UI rms with 20. There were no symbol errors.
 - DET_NORM must be set per link and corner.
 - The sequencer's lock rule (LOCK_THR, the integral's change over 32 words) does not fit
   this loop at its reset value of 64. Over the 64 lock runs of run_sweeps.py on the case
