@@ -153,7 +153,9 @@ detector replaced, gave with the same command and gains:
 12,000 UI runs, 32 starting phases at 0 ppm and 8 at +100 ppm, with the gains above.
 *Blind runs* have v_sum = 0 on every word from word 160 on. *Rule off* counts the runs
 in which the phase was more than 0.1 UI off at the first 32-word window in TRACK whose
-integral changed by at most 1,024.
+integral changed by at most 1,024. A run counts as locked when rxtrace.lock_word finds a
+word, which for 2 Gardner runs at 0 ppm, 2 at +100 ppm and 1 decision-directed run at
++100 ppm is one of the last 7 words.
 
 | figure | Gardner, 0 ppm | Gardner, +100 ppm | decision-directed with blind slots, 0 ppm | the same, +100 ppm |
 |---|---|---|---|---|
