@@ -58,17 +58,19 @@ module kea_ted (
             logic [7:0]        dm;
             logic [6:0]        mm;
             logic [14:0]       pm;
-            logic              valid, dec;
+            logic              valid, dec, dneg, mneg;
             ys = par ? yx[2*i+3] : yx[2*i+2];      // symbol k
             ym = par ? yx[2*i+2] : yx[2*i+1];      // mid k-1
             yp = par ? yx[2*i+1] : yx[2*i];        // symbol k-2
             valid = (5'(2*i) + {4'd0, par}) < nslots;
             dec   = ys > 8'sd0;
             dy    = 9'(ys) - 9'(yp);
-            dm    = 8'(dy[8] ? -dy : dy);
-            mm    = 7'(ym[7] ? -ym : ym);
+            dneg  = dy < 9'sd0;
+            mneg  = ym < 8'sd0;
+            dm    = 8'(dneg ? -dy : dy);
+            mm    = 7'(mneg ? -ym : ym);
             pm    = 15'(dm) * 15'(mm);
-            tm[i] = !valid ? 16'sd0 : (dy[8] ^ ym[7]) ? -16'(pm) : 16'(pm);
+            tm[i] = !valid ? 16'sd0 : (dneg ^ mneg) ? -16'(pm) : 16'(pm);
             if (valid) begin
                 sym_c[i]  = dec;
                 nsym_c    = nsym_c + 4'd1;
