@@ -86,7 +86,7 @@ CTRL[6:5] is reserved.
 
 **Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in 1/8 level),
 summed over the word's symbols, with one product a symbol (9 a word). The products are
-taken on the magnitudes (8 × 7 bits) and the sign applied after, which synthesised 434
+taken on the magnitudes (8 × 7 bits) and the sign applied after, which synthesised 399
 cells smaller than signed 9 × 8-bit products. |y| ≤ 84 (the interpolator's overshoot on −7, +7, +7, −7),
 so a term is within ±14,112 and the word's sum within ±127,008. v_sum is that sum times
 5/16, rounded, so the loop has on the case link the gain that the tracking gains were
@@ -243,14 +243,14 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 - Yosys 0.69 with ABC on the kit's typical library
   (`TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx
   -flatten; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; tee -o FILE stat
-  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 19,477
+  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 19,512
   cells, of which 1,341 are flip-flops. The same script with each module as the top gives the split below (no
   timing; the official count with OpenSTA is `make synth`).
 
 | module | cells |
 |---|---|
 | kea_farrow | 8,037 |
-| kea_ted | 4,923 |
+| kea_ted | 4,922 |
 | kea_loopf | 2,065 |
 | kea_prbs_chk | 1,255 |
 | kea_regs | 1,089 |
