@@ -48,8 +48,7 @@ module kea_rx (
     logic               par;
     logic [28:0]        s0;
     logic               y_valid;
-    logic [16:0][7:0]   y;
-    logic [16:0]        blind;
+    logic [16:0][5:0]   y;
     logic [4:0]         y_n;
     logic               y_par;
     logic               sym_valid;
@@ -83,10 +82,10 @@ module kea_rx (
 
     kea_farrow u_far (
         .clk(clk_word), .rst_n(rst_word_n), .in_valid(x_valid), .x_in(x), .step,
-        .sel, .mu, .nslots, .par, .out_valid(y_valid), .y, .blind, .out_n(y_n), .out_par(y_par));
+        .sel, .mu, .nslots, .par, .out_valid(y_valid), .y, .out_n(y_n), .out_par(y_par));
 
     kea_ted u_ted (
-        .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y, .blind, .nslots(y_n),
+        .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y, .nslots(y_n),
         .par(y_par), .sym_valid, .sym, .nsym, .ntrans, .v_valid, .v_sum);
 
     kea_loopf u_lf (

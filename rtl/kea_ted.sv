@@ -2,17 +2,14 @@
 //
 // Slots alternate symbol and mid; par = 0 puts a symbol on slot 0, so symbol i of the
 // word is slot par + 2i.  A symbol is 1 when its interpolant is above zero.  The
-// detector is v[k] = (y[k] - y[k-2]) y[k-1] on the interpolants, one product a symbol.
-// v_sum is 5/16 of the sum over the word's symbols (rounded), the scale for which the
-// loop gains were set on the case link; v > 0 means the slots sit late.
+// detector is v[k] = (y[k] - y[k-2]) y[k-1] on the interpolants in 1/2 level, one
+// product a symbol.  v_sum is 5 times the sum over the word's symbols, the scale for
+// which the loop gains were set on the case link; v > 0 means the slots sit late.
 module kea_ted (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              in_valid,
-    input  logic [16:0][7:0]  y,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [16:0]       blind,        // not used: every mid slot counts
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [16:0][5:0]  y,
     input  logic [4:0]        nslots,
     input  logic              par,
     output logic              sym_valid,
@@ -22,55 +19,56 @@ module kea_ted (
     output logic              v_valid,
     output logic signed [18:0] v_sum
 );
-    logic signed [7:0] prev1, prev2;      // y[-1], y[-2] of this word
+    logic signed [5:0] prev1, prev2;      // y[-1], y[-2] of this word
     logic              prev_d;            // last decision of the previous word
 
     // slots -2..17; slot 17 is never a valid slot
-    logic signed [7:0] yx [20];
+    logic signed [5:0] yx [20];
     always_comb begin
         yx[0] = prev2;
         yx[1] = prev1;
         for (int j = 0; j < 17; j++) yx[j+2] = signed'(y[j]);
-        yx[19] = 8'sd0;
+        yx[19] = 6'sd0;
     end
 
     // TERMS AND DECISIONS, symbol slots only
-    // |y| <= 84 (10.5 levels, the interpolator's overshoot), so a term is within
-    // 168 * 84 = 14,112 and the word's sum within 127,008.
-    logic signed [15:0] tm [9];
-    logic signed [16:0] s1 [4];
-    logic signed [17:0] s2 [2];
-    logic signed [17:0] s3;
-    logic signed [20:0] s5;
+    // |y| <= 21 (10.5 levels, the interpolator's overshoot), so a term is within
+    // 42 * 21 = 882 and the word's sum within 7,938.
+    logic signed [11:0] tm [9];            // ones' complement where negative
+    logic [8:0]         neg;
+    logic signed [12:0] s1 [4];
+    logic signed [13:0] s2 [2];
+    logic signed [13:0] s3;
     logic signed [18:0] v_c;
     logic [8:0]         sym_c;
     logic [3:0]         nsym_c, ntrans_c;
     logic               last_d;
-    logic signed [7:0]  last1, last2;
+    logic signed [5:0]  last1, last2;
     always_comb begin
         sym_c    = 9'd0;
         nsym_c   = 4'd0;
         ntrans_c = 4'd0;
         last_d   = prev_d;
         for (int i = 0; i < 9; i++) begin
-            logic signed [7:0] ys, ym, yp;
-            logic signed [8:0] dy;
-            logic [7:0]        dm;
-            logic [6:0]        mm;
-            logic [14:0]       pm;
+            logic signed [5:0] ys, ym, yp;
+            logic signed [6:0] dy;
+            logic [5:0]        dm;
+            logic [4:0]        mm;
+            logic [10:0]       pm;
             logic              valid, dec, dneg, mneg;
             ys = par ? yx[2*i+3] : yx[2*i+2];      // symbol k
             ym = par ? yx[2*i+2] : yx[2*i+1];      // mid k-1
             yp = par ? yx[2*i+1] : yx[2*i];        // symbol k-2
             valid = (5'(2*i) + {4'd0, par}) < nslots;
-            dec   = ys > 8'sd0;
-            dy    = 9'(ys) - 9'(yp);
-            dneg  = dy < 9'sd0;
-            mneg  = ym < 8'sd0;
-            dm    = 8'(dneg ? -dy : dy);
-            mm    = 7'(mneg ? -ym : ym);
-            pm    = 15'(dm) * 15'(mm);
-            tm[i] = !valid ? 16'sd0 : (dneg ^ mneg) ? -16'(pm) : 16'(pm);
+            dec   = ys > 6'sd0;
+            dy    = 7'(ys) - 7'(yp);
+            dneg  = dy < 7'sd0;
+            mneg  = ym < 6'sd0;
+            dm    = 6'(dneg ? -dy : dy);
+            mm    = 5'(mneg ? -ym : ym);
+            pm    = 11'(dm) * 11'(mm);
+            neg[i] = valid & (dneg ^ mneg);
+            tm[i]  = !valid ? 12'sd0 : 12'(pm) ^ {12{neg[i]}};
             if (valid) begin
                 sym_c[i]  = dec;
                 nsym_c    = nsym_c + 4'd1;
@@ -78,12 +76,12 @@ module kea_ted (
                 last_d    = dec;
             end
         end
-        // sum as a tree, to keep the path short
-        for (int i = 0; i < 4; i++) s1[i] = 17'(tm[2*i]) + 17'(tm[2*i+1]);
-        for (int i = 0; i < 2; i++) s2[i] = 18'(s1[2*i]) + 18'(s1[2*i+1]);
-        s3  = s2[0] + s2[1] + 18'(tm[8]);
-        s5  = (21'(s3) <<< 2) + 21'(s3) + 21'sd8;
-        v_c = 19'(s5 >>> 4);
+        // sum as a tree, to keep the path short.  A negative term goes in as its ones'
+        // complement, and the count of them is added once in place of nine increments.
+        for (int i = 0; i < 4; i++) s1[i] = 13'(tm[2*i]) + 13'(tm[2*i+1]);
+        for (int i = 0; i < 2; i++) s2[i] = 14'(s1[2*i]) + 14'(s1[2*i+1]);
+        s3  = s2[0] + s2[1] + 14'(tm[8]) + 14'($countones(neg));
+        v_c = (19'(s3) <<< 2) + 19'(s3);
         case (nslots)
             5'd15:   begin last1 = yx[16]; last2 = yx[15]; end
             5'd16:   begin last1 = yx[17]; last2 = yx[16]; end
@@ -100,8 +98,8 @@ module kea_ted (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            prev1     <= 8'sd0;
-            prev2     <= 8'sd0;
+            prev1     <= 6'sd0;
+            prev2     <= 6'sd0;
             prev_d    <= 1'b0;
             sym_valid <= 1'b0;
             v_valid   <= 1'b0;
