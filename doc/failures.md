@@ -70,6 +70,18 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   lock within 0.1 UI took up to 5,985 UI and was not reached from 17 of 64 starting phases in 6,000 UI (728 UI with
   decisions). Cause: the products weight transitions by their swing. Fix: none in the detector, which is the one the
   requirements state; open.
+- **The detector and interpolator were too large** for kea_rx's 20,000 cells: 4,922 and 8,037 cells with y in 1/8
+  level, 9 products of 8 × 7 bits a word. Fix: y in ½ level (products of 6 × 5 bits), the Farrow on 3-bit codes with
+  its sum in 1/128 level, and no blind flags: 2,809 and 6,434 cells. The loop figures moved by a few thousandths of a
+  UI either way; the case link's μ-dependent bias went from 0.060 to 0.065 UI (open, with the bias itself).
+- **Operands in ¼ level saved too little**: 3,655 and 6,502 cells, 2,724 fewer than at 1/8 level, and the loop figures
+  moved about as much as at ½ level (case bias 0.064 UI). Fix: ½ level.
+- **Three unsigned weights a slot made the Farrow larger.** Written as y = 2(c0·u[m] + w1·u[m+1]) − a·(u[m−1] + u[m+2])
+  − 7, with c0 = 1 − w1 + 2a and three selections from the word's multiples, it mapped to 6,711 cells against 6,502 for
+  two selections by |h1| and |h2| with the signs applied after. Fix: kept the sign-magnitude form.
+- **Signed products summed in one expression made the detector larger** (4,359 and 4,416 cells against 3,733 on
+  magnitudes, at ¼ level): Yosys built each product on its own. Fix: products on magnitudes, negative terms as ones'
+  complements and their count added once (78 cells fewer).
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

@@ -15,8 +15,8 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | kea_capture.sv | reset synchronisers, clk_word divider (clk_word = cnt[2]), A on the falling edge, B on the rising edge, 1:8 shift registers, word registers (A's loaded on a falling edge once a word) |
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
 | kea_nco.sv | interpolant grid: 15–17 slots a word, the word's basepoint offset and μ, symbol/mid parity |
-| kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the levels, one μ a word, 17 slots, two pipeline stages |
-| kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1], 5/16 of its sum over the word's symbols; decisions (1 when y > 0); transition count |
+| kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the 3-bit codes, one μ a word, 17 slots, y in ½ level, two pipeline stages |
+| kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] on y in ½ level, 5 times its sum over the word's symbols; decisions (1 when y > 0); transition count |
 | kea_loopf.sv | PI loop filter, 24-bit integral, gain normalisation, gains as shifts reached in steps |
 | kea_seq.sv | first-cut sequencer (RESET, CAL, ACQUIRE, TRACK, LOCKED, CHECK; CAL not built) |
 | kea_ebuf.sv | 32-symbol elastic buffer, 0/8/9 symbols out a word |
@@ -48,9 +48,9 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | quantity | format |
 |---|---|
 | level x | 4-bit two's complement, odd −7…+7, unit 25 mV |
-| interpolant y | 8-bit signed, unit 1/8 level (25/8 mV), \|y\| ≤ 70 |
-| weights w1, a | 9-bit unsigned in 1/512 and 8-bit unsigned in 1/1024, one pair a word |
-| v_sum | 19-bit signed, the sum over the word's symbols of 0 or ±16y |
+| interpolant y | 6-bit signed, unit ½ level (12.5 mV), \|y\| ≤ 21 |
+| weights w1, a | 7-bit unsigned in 1/128 and 6-bit unsigned in 1/256, one pair a word |
+| v_sum | 19-bit signed, 5 times the sum over the word's symbols of (y[k] − y[k−2])·y[k−1], y in ½ level, \|v_sum\| ≤ 39,690 |
 | NCO phase s0 | 29-bit unsigned, 1 integer + 28 fractional bits, in ADC samples, in [0, 1+e) |
 | step offset e, integral I | 24-bit signed, unit 2⁻²⁸ sample per slot, saturated at ±(2²³−1) (±2⁻⁵) |
 | μ | 6 bits, μ = mu6/64 in [0, 1) |
@@ -71,10 +71,15 @@ y = x[m] + 2·w1(μ)·h1 − 2·a(μ)·h2,  w1 = μ(3 − μ)/2,  a = μ(1 − �
 This is the piecewise-parabolic interpolator with α = ½, y = x[m] + μ(c1 + μc2) with
 c1 = (−x[m−1] − x[m] + 3x[m+1] − x[m+2])/2 and c2 = (x[m−1] − x[m] − x[m+1] + x[m+2])/2.
 It passes through x[m] and x[m+1], so y is continuous as μ wraps between words, and
-its 4 points are symmetric about the interpolated interval. The levels go in directly:
-h1 and h2 are whole (levels are odd), 4 and 5 bits. The two weights and their
-multiples w1·k (k = 0…7) and a·k (k = 0…14) are computed once a word, and a slot
-selects its two products by |h1| and |h2|.
+its 4 points are symmetric about the interpolated interval. The levels are held as
+3-bit codes u = (x + 7)/2, because bit 0 of an odd level carries nothing, so
+h1 = u[m+1] − u[m] and h2 = u[m−1] + u[m+2] − 2u[m] are whole, 4 and 5 bits. The two
+weights and their multiples w1·k (k = 0…7) and a·k (k = 0…14) are computed once a
+word, and a slot selects its two products by |h1| and |h2|. The sum is kept in 1/128
+level and y is rounded to ½ level, the precision the detector takes (below). Against
+the exact parabola over every code pattern and μ, y is within 0.315 level (0.145 level
+rms), where the previous 1/8-level output with weights in 1/512 and 1/1024 was within
+0.076 level (0.036 level rms) (`python3 tests/cases/farrow_error.py`).
 
 There is no precompensation filter. With the 3-tap precompensation ahead of the 3-point
 interpolator, k = 0, 1 and 2 gave the same open-loop lock points to 0.001 UI on the
@@ -84,32 +89,41 @@ windowed-sinc interpolator on unquantised samples still moved the lock point by
 0.048 UI with μ, against 0.011 UI at 4 samples a UI. The precompensation was removed.
 CTRL[6:5] is reserved.
 
-**Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in 1/8 level),
+**Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in ½ level),
 summed over the word's symbols, with one product a symbol (9 a word). The products are
-taken on the magnitudes (8 × 7 bits) and the sign applied after, which synthesised 399
-cells smaller than signed 9 × 8-bit products. |y| ≤ 84 (the interpolator's overshoot on −7, +7, +7, −7),
-so a term is within ±14,112 and the word's sum within ±127,008. v_sum is that sum times
-5/16, rounded, so the loop has on the case link the gain that the tracking gains were
+taken on the magnitudes (6 × 5 bits) and the sign applied after. A negative term enters
+the sum as its ones' complement and the count of negative terms is added once.
+|y| ≤ 21 (the interpolator's overshoot on −7, +7, +7, −7), so a term is within ±882
+and the word's sum within ±7,938. v_sum is that sum times 5, which is exactly the
+earlier 5/16 scale on y in 1/8 level, so the loop has on the case link the gain that the tracking gains were
 set for with DET_NORM = 64 (slope of the mean v a symbol at the lock point: 2,340 per UI
 for the sum, 731 for the decision-directed form 8(d[k] − d[k−2])·y[k−1] it replaces,
 tests/cases/detector_curves.py). On the lane-like link the same scale gives 3.1 times the
-decision-directed gain (5,010 against 1,598 per UI).
+decision-directed gain (5,010 against 1,598 per UI). A symbol decision is the sign of
+its ½-level interpolant, so a symbol whose interpolant lies within ¼ level above zero
+is now decided 0; no case or sweep counted a wrong symbol.
 
-Every mid slot counts, and the interpolator's `blind` flags are not used. On the codes
+The operands were 1/8 level before. On 1/2 level the detector and the interpolator
+synthesise 3,716 cells smaller together, and the loop figures move by a few
+thousandths of a UI either way (tests/cases/README.md): the μ-dependent bias on the
+case link grows from 0.060 to 0.065 UI, and the worst static error on the edge link
+falls from 0.188 to 0.174 UI.
+
+Every mid slot counts, and the interpolator flags none as blind. On the codes
 +7, +7, −7, −7 the mid interpolant is 7 − 14μ levels, so it pulls the slot to half-way
 between the two samples. Where both samples next to a crossing are end codes, they do
 not tell where between them it lies, so no detector on them can do better. On the
 edge link of tests/cases (300 mV, τ = 0.1 UI) the loop never goes without detector
-output, and the static phase error at 0 ppm is at most 0.188 UI over 32 starting
+output, and the static phase error at 0 ppm is at most 0.174 UI over 32 starting
 phases, with no wrong symbol. Leaving those slots out, as the previous detector did,
 gave v_sum = 0 on every word in 22 of the 32 runs, an integral that stayed at 0, and
 errors up to 0.382 UI.
 
 The products weight a transition by its swing, and after a short run the one-pole case
 link crosses early, so the lock point sits 0.044 UI early on the case link (bias sweep
-at 0 ppm), and with the μ-dependent bias the phase reaches −0.096 UI at one μ. At
+at 0 ppm), and with the μ-dependent bias the phase reaches −0.090 UI at one μ. At
 ±100 ppm the phase then leaves the 0.1 UI band as μ sweeps, and lock by that rule takes
-up to 5,985 UI or is not reached in 6,000 UI (tests/cases/README.md).
+up to 5,857 UI or is not reached in 6,000 UI (tests/cases/README.md).
 
 **Loop filter.** It updates once a word:
 
@@ -238,19 +252,21 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 
 - `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx
   rtl/*.sv`): no warnings. The lint_off comments are in kea_nco.sv (bits of the slot
-  positions that are not needed), kea_rx.sv (the reserved CTRL[6:5]) and kea_seq.sv
-  (state and mode names kept for the full sequencer).
+  positions that are not needed), kea_farrow.sv (bit 0 of the levels, always 1),
+  kea_rx.sv (the reserved CTRL[6:5]) and kea_seq.sv (state and mode names kept for the
+  full sequencer).
 - Yosys 0.69 with ABC on the kit's typical library
   (`TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx
   -flatten; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; tee -o FILE stat
-  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 19,512
-  cells, of which 1,341 are flip-flops. The same script with each module as the top gives the split below (no
-  timing; the official count with OpenSTA is `make synth`).
+  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 16,270
+  cells, of which 1,302 are flip-flops (19,512 and 1,341 with the 1/8-level detector).
+  The same script with each module as the top gives the split below (no timing; the
+  official count with OpenSTA is `make synth`).
 
 | module | cells |
 |---|---|
-| kea_farrow | 8,037 |
-| kea_ted | 4,922 |
+| kea_farrow | 6,434 |
+| kea_ted | 2,809 |
 | kea_loopf | 2,065 |
 | kea_prbs_chk | 1,255 |
 | kea_regs | 1,089 |
@@ -266,7 +282,7 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 ## Known limits
 
 - The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
-  error moves 0.060 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
+  error moves 0.065 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
   interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
   sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
   the bias. At a smaller frequency offset it does.
@@ -280,10 +296,11 @@ alone minus the fit, and `phase_rms_ui`, the fit residual.
 - The sequencer's lock rule (LOCK_THR, the integral's change over 32 words) does not fit
   this loop at its reset value of 64. Over the 64 lock runs of run_sweeps.py on the case
   link, the first 32-word window in TRACK (from word 128) with a change of at most 4,096
-  ended at word 288 or earlier (2,304 UI), and at most 1,024 at word 544 (4,352 UI).
-  On the lane-like link the same windows ended by words 416 and 672. On the case link at +100 ppm (run_sweeps.py,
-  jitter run) the largest change over 32 words was 12,032 in words 0–127 (2⁻²⁸ sample a
-  slot), 11,904 in 128–255, 4,368 in 256–383, 1,164 in 384–511, 709 in 512–639, 144 in
-  640–767 and 196 from there on, as the gains narrow. The integral moves at 100 ppm
+  ended at word 320 or earlier (2,560 UI), and at most 1,024 at word 544 (4,352 UI).
+  On the lane-like link the same windows ended by words 544 and 672. In the trace of the
+  case link's jitter run (run_sweeps.py, +100 ppm) the largest change over a 32-word
+  window, counted from the start of the run, was 12,640 in words 0–128 (2⁻²⁸ sample a
+  slot), 12,280 in 129–256, 5,520 in 257–384, 718 in 385–512, 633 in 513–640, 227 in
+  641–768 and 277 from there on, as the gains narrow. The integral moves at 100 ppm
   because the μ-dependent bias shifts the lock point as μ sweeps.
 - CAL, time-outs, loss of lock and PRBS31 self-seeding are described under the sequencer.
