@@ -102,6 +102,24 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the held integral and the lock decision rests on TRACK's window (worst 1,280 UI).
 - **A quicker lock on a calmer integral came too early**: GAIN_ACQ ki 4 locked within 768 UI, but one phase at
   +100 ppm left 0.1 UI after `locked` (0.17 UI). Fix: ki 2 kept.
+- **The loop filter missed setup by 10.0 ns** at the slow library (`make synth`, det_norm to e). Cause: the product
+  v_sum · DET_NORM, a shift and two saturating 40-bit sums in one word, and the synthesis maps every adder as a ripple
+  chain of about 0.17 ns a bit. Fix: the shifted products are registered, and the second stage forms I − vi and
+  I − vi − vp side by side. The loop latency grows to 5 words, and the worst normal start of 32 on the case link moved
+  from 1,216 to 1,424 UI at −100 ppm (1,280 to 1,232 UI at +100 ppm).
+- **The checker, the sequencer and CAL missed by 3 to 7 ns** once the loop filter met. Causes: the start-word hunt,
+  the error count and the 32-bit counters in one word (checker), and the window's sum, difference, magnitude and
+  threshold in one word, ahead of the state and CAL's start (sequencer). Fix: the checker matches every position at
+  once, counts errors as a tree, registers its inputs and adds its counts a word later. The window is judged a word
+  after the quarter ends, each bound as one carry-save sum.
+- **A silent line left ACQUIRE** (logic bench, silent_line and timeout_acquire) once the transitions entered the
+  window a word late. Cause: the window restart at the end of CAL took the last CAL word's transitions, which the
+  trim steps make. Fix: a restart drops the count of the word before it.
+- **kea_rx stays over 20,000 cells** (20,485). Taken: a · |h2| in the interpolator as two choices of four (−1,065
+  cells in a run of that block alone), the signs and rounding folded into one sum, the checker's seed and state by
+  shifters, one time-out comparator in the sequencer, CAL's vote from the sign. Tried and dropped: w1 · |h1| split
+  the same way (+126), h1 and h2 from the odd levels' upper bits (+20), the window differences narrowed to 21 bits
+  (+5), ABC with a 7 ns delay target (no change).
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

@@ -112,7 +112,11 @@ blind slots change nothing.
 - e = sat(I' − ((16 · v_sum · DET_NORM) >>> kp))
 
 v_sum > 0 means the interpolants are late. The latency from the NCO word to the e it
-gets back is 4 words: window, y, v_sum, filter. The integral is held for the first 32
+gets back is 5 words: window, y, v_sum, the shifted products, filter. The filter's
+first stage registers (v_sum · DET_NORM) >>> ki and (16 · v_sum · DET_NORM) >>> kp. The
+second forms I − vi and I − vi − vp side by side, and e takes the limit less vp where
+I − vi saturates, which is the same sat(I' − vp). The product and the two saturating
+sums in turn took 21.8 ns at the slow library against the 8 ns word. The integral is held for the first 32
 words of a run, so the phase pull-in leaves no frequency error in it. Wider gains take
 effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
 two, which keeps the damping while the integral settles at each step. The steps fall
@@ -238,8 +242,9 @@ shows in RESEEDS only.
 **Settling window.** A window is 32 words in four quarters of 8. It restarts as ACQUIRE
 or TRACK is entered or restarted, and runs on through LOCKED and CHECK. Each quarter
 keeps the sum of the frequency integral I over its words and the count of signal
-transitions. As a quarter ends and four are held, the window is judged. It is good with
-threshold T when both hold:
+transitions. As a quarter ends and four are held, the window is judged at the next
+word, from the registered quarter sums (the transitions of a word enter the window a
+word late). It is good with threshold T when both hold:
 
 - the mean of I over each of the three earlier quarters lies within T of the mean over
   the latest one (|S_k − S_latest| ≤ 8T, with S the quarter sums)
@@ -247,8 +252,8 @@ threshold T when both hold:
 
 I is in 2⁻²⁸ sample a slot whatever the gains, so a threshold keeps its meaning as the
 gains narrow (268 is 1 ppm). Windows are judged every 8 words, so at the reset values
-ACQUIRE ends at word 40 at the earliest and the earliest lock comes 72 words (576 UI)
-after ACQUIRE starts.
+ACQUIRE ends at word 41 at the earliest and the earliest lock comes 74 words (592 UI)
+after ACQUIRE starts. ACQ_MIN is compared with the words in ACQUIRE as the quarter ends.
 
 **Lock rule at the reset values.** The integral is held for the first 32 words of a run
 (loop filter), so ACQUIRE nearly always ends at the first window judged after ACQ_MIN =
@@ -326,7 +331,10 @@ both end codes follow one rule.
   s = {s[5:0], b}. PRBS31 (x³¹ + x²⁸ + 1): b = s[30] ^ s[27], s = {s[29:0], b}. The
   state holds the last bits, newest at bit 0. The checker reads the recovered symbols
   ahead of the elastic buffer, 7–9 a word, and counts bits and errors until CHECK_LEN
-  bits (0 = no limit). It counts only with chk_en set.
+  bits (0 = no limit). It counts only with chk_en set. It registers the symbols and its
+  enable, so it runs a word behind the detector, and its counters (ERRORS, BITS,
+  RESEEDS, and so check done) take a word's counts a word later still. A CHECK_LEN or
+  mode written while it counts takes effect a word late.
 - **Start word (modes 1 and 2).** The framer hunts 8'hF0, sent MSB first
   (1,1,1,1,0,0,0,0), from the first word of the run. The generator starts from all ones,
   and the bit after the start word is compared with its first bit. The lane bench relies
@@ -396,17 +404,22 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | −10.010 | +0.443 | +0.308 | +0.141 |
+  | word | +0.042 | +3.295 | +0.308 | +0.141 |
   | adc | −0.161 | −0.051 | +0.631 | +0.616 |
 
-  kea_rx maps to 21,655 cells (24,556 with the buffer trees), 302,560 µm², 1,981
-  flip-flops and 2 clock gates, over the specification's 20,000 cells. The capture is
-  358 cells. The worst capture path is clk_word's own register (phase[3] through a
-  4-input OR), and the worst capture hold is the gate enable phase[7]. The word class
-  misses by the loop filter's product of the normalisation register and the detector
-  sum (from det_norm to e at the slow library). The adc class misses by the
-  comparator's 490 ps at ss, which leaves 10 ps for the flip-flop's 0.17 ns setup. The
-  run took 66.6 CPU-s.
+  kea_rx maps to 20,485 cells (22,958 with the buffer trees), 295,225 µm², 2,143
+  flip-flops and 2 clock gates, over the specification's 20,000 cells. By block:
+  interpolator 6,627, sequencer 2,451, loop filter 2,383, CAL 2,468, checker 1,839
+  (and 34 in its generator), registers 1,527, detector 1,071, NCO 712, elastic buffer
+  436, therm2bin 386, capture 358, top 193. The worst word path is the loop filter's
+  second stage (integ to e at the slow library). The worst capture path is clk_word's own
+  register (phase[3] through a 4-input OR), and the worst capture hold is the gate
+  enable phase[7]. The adc class misses by the comparator's 490 ps at ss, which leaves
+  10 ps for the flip-flop's 0.17 ns setup. The run took 51.3 CPU-s.
+- The word class meets at the slow library through the loop filter's second stage
+  (above), the sequencer's window judged a word after the quarter, and the checker's
+  registered inputs and delayed counters. The synthesis maps adders as ripple chains of
+  about 0.17 ns a bit at the slow library, so no path may chain two wide sums.
 - Minimum pulse width is not checked before the clock tree, as the clock nets are not
   buffered yet. Note that the clock gate's CLK needs a high pulse of 0.36 ns at a sharp
   edge and 0.49 ns at a 0.15 ns transition in the slow library, against clk_adc's
@@ -416,13 +429,17 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
 
 - `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx
   rtl/*.sv`): no warnings. The lint_off comments are in kea_nco.sv (bits of the slot
-  positions that are not needed). kea_rx.sv folds kea_ted's transition count, which the
+  positions that are not needed) and kea_seq.sv (sums of which only the sign is used). kea_rx.sv folds kea_ted's transition count, which the
   lock rules do not use, into one unused wire.
 - `iverilog -g2012 rtl/*.sv` compiles.
 - The harness cases and the loop sweeps are in tests/cases/README.md.
-- `make rtl` (benches/rtl/README.md) runs the logic's bench around the link model.
-- `make synth` is described above. On the integrated logic it maps kea_rx to 21,655
-  cells, over the 20,000 of the specification (below).
+- `make rtl` (benches/rtl/README.md) runs the logic's bench around the link model:
+  failures = 0, cases = 24 on this cut.
+- `python3 tests/cases/run_cases.py`: 60 cases, the same 7 listed misses in the
+  flipped-parity column (c).
+- `make synth` is described above. It maps kea_rx to 20,485 cells, over the 20,000 of
+  the specification (below), and every internal path meets setup and hold at both
+  libraries.
 
 **Normal start.** `python3 tests/cases/run_sweeps.py --links case,lane --only normal`
 writes CTRL alone (run, chk_en and the trim override, as a code file cannot answer
@@ -431,30 +448,36 @@ bits from the data-seeded checker. Lock is LOCK_WORDS, from the first word of AC
 
 | figure | case link | lane link |
 |---|---|---|
-| lock, worst of 32, +100 ppm | 1,280 UI | 1,344 UI |
-| lock, worst of 32, −100 ppm | 1,216 UI | 1,024 UI |
+| lock, worst of 32, +100 ppm | 1,232 UI | 1,424 UI |
+| lock, worst of 32, −100 ppm | 1,424 UI | 1,104 UI |
+| lock, mean of 32, +100 ppm / −100 ppm | 736 / 708 UI | 792 / 740 UI |
 | runs that did not lock | 0 | 0 |
-| runs whose phase left 0.1 UI after `locked` | 0 (worst 0.091 UI) | 64 (worst 0.216 UI) |
+| runs whose phase left 0.1 UI after `locked` | 0 (worst 0.091 UI) | 64 (worst 0.217 UI) |
 | losses of lock, ACQUIRE restarts | 0, 0 | 0, 0 |
 | checker errors, seeds dropped | 0, 0 | 0, 0 |
 
+Before the loop filter's pipeline stage and the later window judgement the same sweep
+gave 1,280 and 1,216 UI (means 722 and 664) on the case link and 1,344 and 1,024 UI
+(means 738 and 710) on the lane link. The extra word of loop latency moves the
+integral's settling, so a few starting phases wait one to three more windows in TRACK.
 On the lane-like link the phase leaves 0.1 UI through the loop's bias there, not through
 the rule (known limits). On the case link's files of run_cases.py (16,000 UI) at 0 and
 ±300 ppm, four phases each, `benches/rx/run_rx.sh +codes=FILE +mode=normal
 +check_len=10000` locked after 72 to 176 words (at most 1,408 UI), with no loss of lock,
 no restart and no error in 10,000 bits. The loss watch judged the integral from word 640
-on in these runs. The loop figures in training mode (run_sweeps.py `lock` and
-`jitter`) are unchanged by the merge: 728 and 264 UI to a phase within 0.1 UI, and
-0.0103 UI rms of jitter at +100 ppm on the case link.
+on in these runs (before the pipeline stage, not run again). The loop figures in
+training mode (run_sweeps.py `lock` and `jitter`) are 744 and 280 UI to a
+phase within 0.1 UI at +100 and −100 ppm (728 and 264 before the pipeline stage), and
+0.0103 UI rms of jitter at +100 ppm on the case link, as before. On the lane link they
+are 5,959 and 5,801 UI with 12 and 9 phases never within 0.1 UI, and 0.0215 UI rms
+(5,951 and 5,833 UI, 12 and 9, 0.0216 UI rms before).
 
 ## Known limits
 
-- kea_rx maps to 21,655 cells, over the specification's 20,000. kea_seq, kea_cal,
-  kea_prbs_chk and kea_regs take 8,466 of them (2,329, 2,509, 2,101 and 1,527), against
-  3,030 for the first-cut sequencer, checker and registers in the dsp branch's count.
-  The interpolator is 7,929.
-- The word class misses its setup at the slow library (−10.0 ns) through the loop
-  filter's product of DET_NORM and the detector sum, as before the merge.
+- kea_rx maps to 20,485 cells, over the specification's 20,000 (21,655 before the
+  timing work). The interpolator is 6,627 of them. The steps tried are noted among the
+  design failures of kea_rx.
+- The loop filter's pipeline stage made normal starts slower in the worst case (below).
 - The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
   error moves 0.062 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
   interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
