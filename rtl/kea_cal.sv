@@ -36,12 +36,14 @@ module kea_cal (
     always_comb
         for (int i = 0; i < 7; i++) begin
             logic [3:0] ones_a, ones_b;
-            ones_a = ((4'(word_a[i]) + 4'(word_a[7 + i])) + (4'(word_a[14 + i]) + 4'(word_a[21 + i])))
-                   + ((4'(word_a[28 + i]) + 4'(word_a[35 + i])) + (4'(word_a[42 + i]) + 4'(word_a[49 + i])));
-            ones_b = ((4'(word_b[i]) + 4'(word_b[7 + i])) + (4'(word_b[14 + i]) + 4'(word_b[21 + i])))
-                   + ((4'(word_b[28 + i]) + 4'(word_b[35 + i])) + (4'(word_b[42 + i]) + 4'(word_b[49 + i])));
-            word_lead[i]     = 13'(signed'({1'b0, ones_a} - 5'd4));
-            word_lead[7 + i] = 13'(signed'({1'b0, ones_b} - 5'd4));
+            ones_a = 4'd0;
+            ones_b = 4'd0;
+            for (int c = 0; c < 8; c++) begin
+                ones_a = ones_a + {3'd0, word_a[7*c + i]};
+                ones_b = ones_b + {3'd0, word_b[7*c + i]};
+            end
+            word_lead[i]     = $signed(13'(ones_a)) - 13'sd4;
+            word_lead[7 + i] = $signed(13'(ones_b)) - 13'sd4;
         end
 
     // majority at the end of a block: 1 means the threshold is below zero

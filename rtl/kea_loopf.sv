@@ -62,7 +62,6 @@ module kea_loopf (
     // Two stages, so the loop latency grows by one word.  The first registers the
     // shifted products vi and vp.  The second forms I - vi and I - vi - vp side by side,
     // because e = sat(sat(I - vi) - vp) takes the limit less vp where I - vi saturates.
-    // I - vi can pass only the limit of vi's opposite sign, so one sum serves both.
     localparam logic signed [23:0] MAXV = 24'sd8388607;
 
     // limit checks on the sign and the bits above bit 22, without a comparator's carry chain
@@ -97,15 +96,16 @@ module kea_loopf (
     end
 
     // INTEGRAL AND STEP
-    logic signed [31:0] d_i, d_e, lim_e, carry;
+    logic signed [31:0] d_i, d_e, hi_e, lo_e, carry;
     logic signed [23:0] i_next, e_next;
     always_comb begin
         d_i    = 32'(integ) - 32'(vi);
         carry  = 32'(({32'(integ) & ~32'(vi)} | {32'(integ) & ~32'(vp)} | {~32'(vi) & ~32'(vp)}) << 1);
         d_e    = (32'(integ) ^ ~32'(vi) ^ ~32'(vp)) + carry + 32'sd2;
-        lim_e  = (vi[26] ? 32'(MAXV) : -32'(MAXV)) - 32'(vp);
+        hi_e   = 32'(MAXV) - 32'(vp);
+        lo_e   = -32'(MAXV) - 32'(vp);
         i_next = sat24(d_i);
-        e_next = (over(d_i[31:23]) || under(d_i)) ? sat24(lim_e) : sat24(d_e);
+        e_next = over(d_i[31:23]) ? sat24(hi_e) : under(d_i) ? sat24(lo_e) : sat24(d_e);
     end
 
     always_ff @(posedge clk or negedge rst_n)
