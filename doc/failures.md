@@ -119,7 +119,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   cells in a run of that block alone), the signs and rounding folded into one sum, the checker's seed and state by
   shifters, one time-out comparator in the sequencer, CAL's vote from the sign. Tried and dropped: w1 · |h1| split
   the same way (+126), h1 and h2 from the odd levels' upper bits (+20), the window differences narrowed to 21 bits
-  (+5), ABC with a 7 ns delay target (no change).
+  (+5), CAL's ones counted as a tree with one limit sum in the loop filter (+67 in the whole run), ABC with a 7 ns
+  delay target (no change). ABC's area mapping moves a block by some tens of cells between near-equal forms.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

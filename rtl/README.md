@@ -415,7 +415,7 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   second stage (integ to e at the slow library). The worst capture path is clk_word's own
   register (phase[3] through a 4-input OR), and the worst capture hold is the gate
   enable phase[7]. The adc class misses by the comparator's 490 ps at ss, which leaves
-  10 ps for the flip-flop's 0.17 ns setup. The run took 51.3 CPU-s.
+  10 ps for the flip-flop's 0.17 ns setup. The run took 52.2 CPU-s.
 - The word class meets at the slow library through the loop filter's second stage
   (above), the sequencer's window judged a word after the quarter, and the checker's
   registered inputs and delayed counters. The synthesis maps adders as ripple chains of
