@@ -21,6 +21,7 @@ module kea_ted (
 );
     logic signed [5:0] prev1, prev2;      // y[-1], y[-2] of this word
     logic              prev_d;            // last decision of the previous word
+    logic              t_valid;           // the registered terms hold a word
 
     // slots -2..17; slot 17 is never a valid slot
     logic signed [5:0] yx [20];
@@ -76,12 +77,6 @@ module kea_ted (
                 last_d    = dec;
             end
         end
-        // sum as a tree, to keep the path short.  A negative term goes in as its ones'
-        // complement, and the count of them is added once in place of nine increments.
-        for (int i = 0; i < 4; i++) s1[i] = 13'(tm[2*i]) + 13'(tm[2*i+1]);
-        for (int i = 0; i < 2; i++) s2[i] = 14'(s1[2*i]) + 14'(s1[2*i+1]);
-        s3  = s2[0] + s2[1] + 14'(tm[8]) + 14'($countones(neg));
-        v_c = (19'(s3) <<< 2) + 19'(s3);
         case (nslots)
             5'd15:   begin last1 = yx[16]; last2 = yx[15]; end
             5'd16:   begin last1 = yx[17]; last2 = yx[16]; end
@@ -89,7 +84,23 @@ module kea_ted (
         endcase
     end
 
+    // SUM, a word after the terms
+    // The products and the sum do not fit one clk_word cycle at the slow library, so the
+    // terms are registered and v_sum follows the decisions by a word.
+    logic signed [11:0] tm_q [9];
+    logic [3:0]         nneg_q;
+    always_comb begin
+        // a negative term goes in as its ones' complement, and the count of them is added
+        // once in place of nine increments
+        for (int i = 0; i < 4; i++) s1[i] = 13'(tm_q[2*i]) + 13'(tm_q[2*i+1]);
+        for (int i = 0; i < 2; i++) s2[i] = 14'(s1[2*i]) + 14'(s1[2*i+1]);
+        s3  = s2[0] + s2[1] + 14'(tm_q[8]) + 14'(nneg_q);
+        v_c = (19'(s3) <<< 2) + 19'(s3);
+    end
+
     always_ff @(posedge clk) begin
+        tm_q   <= tm;
+        nneg_q <= 4'($countones(neg));
         v_sum  <= v_c;
         sym    <= sym_c;
         nsym   <= nsym_c;
@@ -102,6 +113,7 @@ module kea_ted (
             prev2     <= 6'sd0;
             prev_d    <= 1'b0;
             sym_valid <= 1'b0;
+            t_valid   <= 1'b0;
             v_valid   <= 1'b0;
         end else begin
             if (in_valid) begin
@@ -110,6 +122,7 @@ module kea_ted (
                 prev_d <= last_d;
             end
             sym_valid <= in_valid;
-            v_valid   <= in_valid;
+            t_valid   <= in_valid;
+            v_valid   <= t_valid;
         end
 endmodule
