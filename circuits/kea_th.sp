@@ -6,9 +6,8 @@
 * Track (clk and clk_e high, cal low): ap, an follow inp, inn through the input switches; the
 * vcm-side plates sit at vcm through the bottom-plate switches.
 * Sample: clk_e falls (clk_eb rises) and floats the vcm-side plates: the sampling instant; their
-* charge no longer depends on the input. One gate delay later (the NAND3 below, 70-100 ps into the
-* wide input switches) the input switches open; clk falls ~40 ps after clk_e and the hold switch joins
-* ap and an, so the two overlap briefly, which moves no charge off the floating plates. With
+* charge no longer depends on the input. One gate delay later (the NAND3 below, ~40 ps at ss) the
+* input switches open, and as clk falls ~50 ps after clk_e the hold switch joins ap and an. With
 * ap = an the charge on the floating plates gives
 *   v(outp) - v(outn) = +Cs/(Cs + Cp) * (v(inp) - v(inn)) at the sampling instant
 * (the redistribution inverts; the crossing restores the sign). Cp is all that hangs on an output:
@@ -40,9 +39,9 @@ Cpp ap vss 3f $ Metal5 bottom-plate parasitic of XCsp (200 um2, not in the kit m
 Cpn an vss 3f $ Metal5 bottom-plate parasitic of XCsn
 
 * ---- input switches (open in hold and in cal) ----
-XMip ap gin_p inp inp sg13_lv_pmos w=140u l=0.13u ng=28 $ input switch PMOS: 62 ohm at 0.7 V, ss -40 C (the highest |Vt|), n-well on the input, no body effect; with the bottom-plate switch 2.2 GHz there (80 um gave 109 ohm, 1.8 GHz); 5 um fingers; off the clock pins, so the hold timing stays
+XMip ap gin_p inp inp sg13_lv_pmos w=80u l=0.13u ng=16 $ input switch PMOS: 86 ohm at 0.7 V, ss (6.7 kohm.um, n-well on the input, no body effect), with the bottom-plate switch >2 GHz at ss; 5 um fingers
 XMin ap gin_n inp vss sg13_lv_nmos w=4u l=0.13u $ input switch NMOS: conducts at tt/ff and below 0.65 V; small, it adds little above 0.7 V at ss
-XMip2 an gin_p inn inn sg13_lv_pmos w=140u l=0.13u ng=28 $ input switch PMOS n side: matched to XMip
+XMip2 an gin_p inn inn sg13_lv_pmos w=80u l=0.13u ng=16 $ input switch PMOS n side: matched to XMip
 XMin2 an gin_n inn vss sg13_lv_nmos w=4u l=0.13u $ input switch NMOS n side: matched to XMin
 
 * ---- bottom-plate switches (the sampling instant), gates straight from the buffered early phases ----
@@ -64,12 +63,13 @@ XMcp2 an calb vcm vdd sg13_lv_pmos w=2u l=0.13u $ cal switch PMOS n side: matche
 XMcn2 an cal vcm vss sg13_lv_nmos w=1u l=0.13u $ cal switch NMOS n side: matched to XMcn
 
 * ---- input-switch drivers: the input switch tracks only while clk_e and clk are both high and cal is low ----
-* It opens one gate delay after the sampling edge (clk_e falls), so always after the bottom-plate switch;
-* it closes one gate delay after clk rises, after the hold switch has opened. cal keeps it open.
+* It opens one gate delay after the sampling edge (clk_e falls), so always after the bottom-plate switch
+* and before the hold switch closes on clk (~50 ps later); it closes one gate delay after clk rises,
+* after the hold switch has opened. cal keeps it open.
 XIcp calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ cal inverter: static, minimum
 XIcn calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u $ cal inverter: static, minimum
-* gin_p = NAND3(clk_e, clk, calb): input PMOS gates, load 2 x 140 um ~400 fF
-XAp1 gin_p clk_e vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ NAND pull-up on clk_e: gin_p crosses mid-rail 72 ps (tt) and 98 ps (ss) after the sampling edge, after the hold switch closes; the vcm-side plates float by then, so the held charge is set; not widened, to keep clk_e's load
+* gin_p = NAND3(clk_e, clk, calb): input PMOS gates, load 2 x 80 um ~230 fF
+XAp1 gin_p clk_e vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ NAND pull-up on clk_e: opens the input switch ~40 ps (ss) after the sampling edge, before clk closes the hold switch
 XAp2 gin_p clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ NAND pull-up on clk: only holds gin_p high between clk_e and clk rising
 XAp3 gin_p calb vdd vdd sg13_lv_pmos w=1u l=0.13u $ NAND pull-up (cal): static
 XAn1 gin_p clk ai1 vss sg13_lv_nmos w=20u l=0.13u ng=4 $ NAND stack, clk (last to rise) next to the output: closes the input switch ~60 ps after clk rises

@@ -102,8 +102,8 @@ range, the hold edge at ss) stand in signoff/pending already and are not repeate
   568 ps.
 - **kea_th's track bandwidth was 1.79 GHz at ss_cold** against 2 GHz (input switch 109 Ω, bottom-plate switch 125 Ω a
   side). The th bench also found no operating point there, because interleave B's floating plates leak almost nothing
-  cold; the th and adc benches now put 1 TΩ from every node to ground in their hold decks. Mended (below): 2.20 GHz.
-- **kea_th's track memory at ss_cold is 6.0 % after that mend** (3.7 % before, under 1 % at the locked corners): the
+  cold; the th and adc benches now put 1 TΩ from every node to ground in their hold decks. A 140 µm input switch gave 2.20 GHz but was put back (below): open at 1.79 GHz.
+- **kea_th's track memory at ss_cold was 6.0 % with the 140 µm trial** (3.7 % at 80 µm, under 1 % at the locked corners): the
   NAND that closes the wider input switch at the start of track is slow cold, so tracking starts later. There is no
   target on it, but it is inter-symbol interference at the held node (12 mV after a 200 mV sample). Open: the
   static device of that NAND's stack (XAn3) can widen without loading a clock pin; at 64 µm instead of 32 a trial run
@@ -127,12 +127,15 @@ range, the hold edge at ss) stand in signoff/pending already and are not repeate
 
 Everything else met its target at every crossing: the termination (91.8–108.8 Ω), S11, the tail current (−13.1 % …
 +10.7 % of tt), start-up, peaking (7.1 dB at worst), CTLE current (1.95 mA at worst), noise, the eye at the front
-end's output, the T/H's held error and track bandwidth after its mend, the clock buffers' d (112.9–144.7 ps), skew
+end's output, the T/H's held error, the clock buffers' d (112.9–144.7 ps), skew
 and early lead, and the ladder (full scale 380–420 mVppd, string 0.35 mA at most, kickback error 0.53 mV at most).
 
 ## Mends and the locked corners
 
-kea_th: the input switch PMOS (XMip, XMip2) went from 80 to 140 µm. A wider bottom-plate switch did as much per µm,
+kea_th: the input switch PMOS (XMip, XMip2) went from 80 to 140 µm, and was then put back to 80 µm: the wider switch
+moved the thresholds through the T/H away from the ladder's sizing (the model bench's threshold search at tt failed on
+comparator 0, and at ff the outer thresholds fell from ±179.5 to about ±128 mV), so the cold track bandwidth of
+1.79 GHz stays open. The table below is the 140 µm trial. A wider bottom-plate switch did as much per µm,
 but its gate loads the early phases and pulled the hold edge 2.7 ps closer to the sampling edge at tt (to 40.0 ps, the
 edge of the 50 ± 10 ps bound), so it stays at 42 µm. kea_cmp: the latch PMOS (XM7, XM8) went from 1 to 1.5 µm and
 the output precharge (XMr1, XMr2) from 2 to 2.5 µm; the wider latch alone (2 µm) left the threshold 21 mV apart after

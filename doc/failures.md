@@ -214,11 +214,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   deck with interleaves A and B.
 - **Track bandwidth 1.79 GHz at ss −40 °C** (crossed corners, ss_cold, input common mode 0.70 V), against 2 GHz.
   Cause: the PMOS switches' threshold is highest cold, and at 1.14 V vcm sits at 0.67 V: the input switch read
-  109 Ω and the bottom-plate switch 125 Ω a side, against 86 and 87 Ω at ss 125 °C. Fix: input switch 80 → 140 µm. A
-  wider bottom-plate switch did as much per µm, but its gate loads the early phases and pulled the hold edge 2.7 ps
-  closer to the sampling edge at tt, so it stays at 42 µm. The wider switch raised the track memory at ss −40 °C from
-  3.7 to 6.0 %, because the NAND that closes it at the start of track is slow there; its static stack device at twice the width
-  gave 5.0 % (a trial run): open.
+  109 Ω and the bottom-plate switch 125 Ω a side, against 86 and 87 Ω at ss 125 °C. First fix: input switch 80 →
+  140 µm (2.20 GHz at ss −40 °C, 3.01 GHz at ss). It raised the track memory at ss −40 °C from 3.7 to 6.0 %, because
+  the NAND that closes it at the start of track is slow there. It also moved the thresholds through the T/H, which
+  the ladder was sized for: the model bench's threshold search at tt no longer found comparator 0 within 31.5 mV of
+  −150 mV, and at ff the outer thresholds fell from ±179.5 to about ±128 mV. Reverted to 80 µm, so the cold track
+  bandwidth is open (project row th_track_bw_cold); a wider switch needs the ladder sized again on the adc bench.
+  A wider bottom-plate switch did as much per µm, but its gate loads the early phases and pulled the hold edge 2.7 ps
+  closer to the sampling edge at tt, so it stays at 42 µm.
 - **No operating point at ss −40 °C**: the th bench's hold decks ended in NaN. Cause: interleave B's vcm-side plates
   float at t = 0, and cold their switches leak almost nothing. Fix (bench): 1 TΩ from every node to ground in the th
   and adc hold decks.
