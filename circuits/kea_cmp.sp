@@ -28,10 +28,10 @@ XM3 xb rpg tail vss sg13_lv_nmos w=4u l=0.25u $ reference input (refp side): mat
 XM4 xa rng tail vss sg13_lv_nmos w=4u l=0.25u $ reference input (refn side): matched to XM1
 XM5 oa ob xa vss sg13_lv_nmos w=2u l=0.13u $ latch NMOS: min L; 2 um regenerates faster than 3.5 um (less self-load on oa/ob)
 XM6 ob oa xb vss sg13_lv_nmos w=2u l=0.13u $ latch NMOS: matched to XM5
-XM7 oa ob vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ latch PMOS: min L; 1.5 um because at ss -40 C, 1.14 V both latch halves are weak where oa and ob meet, and 1 um stalled there on a 2 mV input
-XM8 ob oa vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ latch PMOS: matched to XM7
-XMr1 oa clk vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ output precharge: restores oa, and xa through XM5, within the low phase; 1 um left 100 mV of memory (anti-hysteresis); 2 um behind the 1.5 um latch PMOS left the threshold 17 mV apart after a 1 and after a 0 at ss
-XMr2 ob clk vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ output precharge: matched to XMr1
+XM7 oa ob vdd vdd sg13_lv_pmos w=1u l=0.13u $ latch PMOS: min L; 0.5 um slowed the regeneration, wider self-loads oa/ob
+XM8 ob oa vdd vdd sg13_lv_pmos w=1u l=0.13u $ latch PMOS: matched to XM7
+XMr1 oa clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ output precharge: 2 um restores oa, and xa through XM5, within the low phase; 1 um left 100 mV of memory (anti-hysteresis)
+XMr2 ob clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ output precharge: matched to XMr1
 XMeq xa clk xb vdd sg13_lv_pmos w=2u l=0.13u $ equaliser: xa and xb end the reset equal, whichever side fell last; 2 um for the varactor load
 
 * ---- trim bank: PMOS varactors, gate on the integrating node, source/drain on the trim port, bulk vdd ----

@@ -38,6 +38,10 @@ Note that kea_cmp contains only MOS devices, so its figures at ss_rc_bcs and ff_
 `make crossed` on this commit (every bench and corner; the frontend, clkbuf and ladder figures equal those of the run
 before the mends, whose circuits they do not include):
 
+The table was made on the trial sizes of the two mends below (kea_th's input switch at 140 µm, kea_cmp's latch PMOS
+at 1.5 µm), which were put back. On the cells as committed, kea_cmp does not decide at ss_cold and kea_th tracks at
+1.79 GHz there; every other figure of the table that is not kea_th's or kea_cmp's is unchanged by that.
+
 | bench | figure | target | tt | ss_cold | ff_hot_low | ss_rc_bcs | ff_rc_wcs |
 |---|---|---|---|---|---|---|---|
 | frontend | term_ohm | 85 … 115 ohm | 100 | 108.8 | 91.79 | 91.79 | 108.8 |
@@ -98,8 +102,8 @@ range, the hold edge at ss) stand in signoff/pending already and are not repeate
 
 - **kea_cmp did not decide at ss_cold.** With a 2 mV input the latch stalled with oa and ob near 0.6 V through the
   whole evaluate phase, and the cmp bench stopped ("cycle 1: q did not move"). Vtn + |Vtp| comes close to 1.14 V
-  there, so both halves of the cross-coupled pair are weak where oa and ob meet. Mended (below): it now decides in
-  568 ps.
+  there, so both halves of the cross-coupled pair are weak where oa and ob meet. A wider latch decided in 568 ps but
+  was put back (below): open.
 - **kea_th's track bandwidth was 1.79 GHz at ss_cold** against 2 GHz (input switch 109 Ω, bottom-plate switch 125 Ω a
   side). The th bench also found no operating point there, because interleave B's floating plates leak almost nothing
   cold; the th and adc benches now put 1 TΩ from every node to ground in their hold decks. A 140 µm input switch gave 2.20 GHz but was put back (below): open at 1.79 GHz.
@@ -138,8 +142,10 @@ comparator 0, and at ff the outer thresholds fell from ±179.5 to about ±128 mV
 1.79 GHz stays open. The table below is the 140 µm trial. A wider bottom-plate switch did as much per µm,
 but its gate loads the early phases and pulled the hold edge 2.7 ps closer to the sampling edge at tt (to 40.0 ps, the
 edge of the 50 ± 10 ps bound), so it stays at 42 µm. kea_cmp: the latch PMOS (XM7, XM8) went from 1 to 1.5 µm and
-the output precharge (XMr1, XMr2) from 2 to 2.5 µm; the wider latch alone (2 µm) left the threshold 21 mV apart after
-a 1 and after a 0 at ss.
+the output precharge (XMr1, XMr2) from 2 to 2.5 µm (the wider latch alone, 2 µm, left the threshold 21 mV apart after
+a 1 and after a 0 at ss). It was put back too: at ss and ff the model bench's threshold search through the T/H no
+longer found comparator 0 within 31.5 mV of −150 mV. Both tables below are of the trials, and both cold failures stay
+open as project rows (th_track_bw_cold, cmp_decision_cold).
 
 kea_th (bench th), before → after:
 

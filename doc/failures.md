@@ -191,9 +191,12 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   not negligible). Fix: the fixed half uses the same varactor units, mirrored.
 - **No decision at ss −40 °C, 1.14 V** (crossed corners, ss_cold): on ±2 mV the latch stalled with oa and ob near
   0.6 V through the whole evaluate phase, and the cmp bench stopped with "q did not move". Cause: Vtn + |Vtp| comes
-  close to VDD there, so both halves of the cross-coupled pair are weak where oa and ob meet. Fix: latch PMOS 1 → 1.5
-  µm; the precharge PMOS 2 → 2.5 µm with it, because the wider latch alone (2 µm) left the threshold 21 mV apart after a
-  1 and after a 0 at ss.
+  close to VDD there, so both halves of the cross-coupled pair are weak where oa and ob meet. First fix: latch PMOS
+  1 → 1.5 µm and the precharge PMOS 2 → 2.5 µm with it (the wider latch alone, 2 µm, left the threshold 21 mV apart
+  after a 1 and after a 0 at ss); it decided in 568 ps there. It also moved the thresholds through the T/H at ss and
+  ff, which the ladder was sized for: the model bench's search found comparator 0 more than 31.5 mV from −150 mV at
+  both. Put back to 1 and 2 µm, so the cold decision is open (project row cmp_decision_cold) until the comparator's
+  repair, which must come with the ladder sized again on the adc bench.
 - **Reference weight 0.54 at ss −40 °C** against 0.79 at tt (cmp bench, ref_gain), and the adc bench there gave a full
   scale of 197 mVppd (on the cell with a 2 µm latch PMOS and 2 µm precharge, before the final sizes). Cause: the PMOS reference switches pass 0.6–0.8 V with their n-well on vdd, so cold they hardly
   conduct and the strobe's kick stays on the reference gates. A well on each switch's source gave 0.73 there, but it
