@@ -99,7 +99,7 @@ module kea_ted (
     end
 
     always_ff @(posedge clk) begin
-        tm_q   <= tm;
+        for (int i = 0; i < 9; i++) tm_q[i] <= tm[i];
         nneg_q <= 4'($countones(neg));
         v_sum  <= v_c;
         sym    <= sym_c;
