@@ -128,7 +128,7 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | +seed=N | 1 | noise and jitter seed |
 | +ppm=X | the case's | ADC clock offset; lock and ber run both signs when it is not given |
 | +kp_acq=, +ki_acq=, +kp_trk=, +ki_trk= | the register reset values | loop gain shifts, each pair given together |
-| +precomp=K | 1 | CTRL[6:5], the precompensation k of the first-cut loop |
+| +precomp=K | 1 | written to CTRL[6:5], which the RTL keeps reserved (there is no precompensation) |
 | +train_words=N | 256 | ACQUIRE length in NCO words in training mode (mu_sweep) |
 | +lock_thr=N, +min_trans=N | the register reset values | lock rule |
 | +det_norm=N | the register reset value | detector gain normalisation, written to 0x28 (the timing loop's register) |
@@ -192,51 +192,42 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 
 `make model-dev` writes the two development parameter files and runs every case on each. The one-pole link runs
 with the loop's reset gains, and the peaked link with the lane's gains (acquisition kp 4, ki 3, tracking kp 7,
-ki 10). Both use the registers' reset values for everything else, seed 1. The run below was made on this branch
-with the sequencer of branch seq (commit 230e6f6, and the same figures again at 99b169f) and the first-cut timing
-loop. The parameter files carry thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of
-jitter, and d_clk = 129 ps.
+ki 10). Both use the registers' reset values for everything else, DET_NORM = 64 included, and seed 1. The parameter
+files carry thresholds with a seeded 6 mV offset a comparator, 2.3 mV of noise and 1 ps of jitter, and
+d_clk = 129 ps. `make model-dev` on this RTL (6-word loop latency) printed:
 
 | figure | one-pole (120 mV, τ = 0.5 UI) | peaked (±300 mV) | limit |
 |---|---|---|---|
 | cal_fail, codes | 0, 5 11 7 8 8 8 10 8 9 4 7 8 8 8 | 0, the same | cal_fail = 0 |
-| lock_ui_p100 (phases that did not lock and hold) | 20000 (16 of 32) | 20000 (32 of 32) | ≤ 3000 UI |
-| lock_ui_m100 | 20000 (13 of 32) | 20000 (17 of 32) | ≤ 3000 UI |
-| errors_p300 / bits_p300 | 18 / 1,020,157 | 0 / 1,020,486 | 0 / ≥ 10⁶ |
-| errors_m300 / bits_m300 | 0 / 1,020,483 | 0 / 1,020,482 | 0 / ≥ 10⁶ |
-| jitter_ui_rms (+100 ppm, 10⁵ UI), phase mean | 0.0477, +0.009 | 0.0924, +0.059 | ≤ 0.05 UI |
-| ber_log10 | −189.6 | −725.4 | ≤ −12 (stretch) |
-| preset_landing_ui (against the eye centre) | −0.017 | +0.094 | ≤ 0.05 UI (review R5) |
-| preset_landing_vs_train_ui | −0.019 | +0.027 | |
-| mu_hold: μ, errors / bits | 0.483, 0 / 1,020,480 | 0.558, 0 / 1,020,480 | error-free |
-| mu_bias_max_ui, mu_bias_pp_ui | 0.100, 0.142 | 0.220, 0.318 | (review F2) |
-| silent: locked while silent, locked after | 0, 1 (3,937 UI after the data) | 0, 1 (664 UI) | never, then lock |
-| prbs31_seed: errors / bits | 0 / 20,486 | 0 / 20,486 | |
-| CPU seconds, all cases (two runs) | 12.6, 11.4 | 20.7, 23.6 | ≤ 180 |
+| lock_ui_p100 (phases that did not lock and hold) | 20000 (17 of 32) | 20000 (32 of 32) | ≤ 3000 UI |
+| lock_ui_m100 | 20000 (7 of 32) | 20000 (32 of 32) | ≤ 3000 UI |
+| errors_p300 / bits_p300 | 0 / 1,020,469 | 11 / 3,007 (the testbench: 94 of 1,020,038) | 0 / ≥ 10⁶ |
+| errors_m300 / bits_m300 | 0 / 1,020,466 | no lock (locked_m300 = 0) | 0 / ≥ 10⁶ |
+| jitter_ui_rms (+100 ppm, 10⁵ UI), phase mean | 0.0214, −0.028 | 0.0976, −0.021 | ≤ 0.05 UI |
+| ber_log10 | −160.6 | −727.7 | ≤ −12 (stretch) |
+| preset_landing_ui (against the eye centre) | +0.008 | −0.015 | ≤ 0.05 UI (review R5) |
+| preset_landing_vs_train_ui | +0.018 | +0.004 | |
+| mu_hold: μ, errors / bits | 0.137, 0 / 1,020,464 | 0.487, 0 / 1,020,464 | error-free |
+| mu_bias_max_ui, mu_bias_pp_ui | 0.088, 0.156 | 0.148, 0.273 | (review F2) |
+| silent: locked while silent, locked after | 0, 1 (1,193 UI after the data) | 0, 1 (1,704 UI) | never, then lock |
+| prbs31_seed: errors / bits | 0 / 20,470 | 0 / 20,470 | |
+| CPU seconds, all cases | 10.1 | 19.4 | ≤ 180 |
 
-Every phase that failed the lock rule had locked, with no wrong symbol and no checker error; its symbol slots left
-the 0.1 UI band around the eye centre as μ moved (per-phase files from +out). On the peaked link the preset lands
-0.094 UI from the eye centre, mostly the loop's own offset there (+0.066 UI over the fit window), and 0.027 UI from
-the phase the loop held. This is the μ-dependent lock point of
-the first-cut loop (rtl/README.md, "Known limits"), larger on the peaked link, where the mu_sweep case shows the
-lock point pinned at one μ over a quarter of a UI of starting phase. The Verilator build adds about 50 CPU seconds
-once, shared by every run until a source changes.
+Every phase that failed the lock rule had locked and was locked at the end, with no wrong symbol and no checker
+error; its symbol slots left the 0.1 UI band around the eye centre as μ moved (per-phase files from +out,
+build/model/lock_*.txt). On the peaked link DET_NORM = 64 leaves the loop too wide for the link's detector gain:
+the ber case at +300 ppm made 94 wrong decisions in 1,020,038 (11 in the 3,007 bits the checker counted), and at
+−300 ppm it did not lock. benches/model.py writes DET_NORM = 16 for the lane's link, and `make model-dev` does not.
+The Verilator build adds about 50 CPU seconds once, shared by every run until a source changes.
 
-The cal case on the peaked link with one comparator moved out of the trim range
-(`gen_params.py --link peaked --bad 9 --bad-mv 50`) printed cal_fail = 1, cal_fail_index = 9, trim9 = 0 and
-cal_end_code_block = 1. With comparator 2 at −34 mV (`--bad 2 --bad-mv -34`), beyond the +32.2 mV the trim table
-reaches, it printed cal_fail = 1, cal_fail_index = 2, trim2 = 15, a residual of −1.8 mV.
-
-On the one-pole link with ideal thresholds and 10 mV of noise (the link of tests/cases/README.md), the mu_sweep
-case printed biases of +0.078, +0.002, +0.079 and −0.021 UI at phi0 = 0, 0.25, 0.5 and 0.75 UI, against the eye
-centre at the mean PRBS7 crossing (0.311 UI). Against the crossing of tests/cases/README.md (τ ln 2 = 0.347 UI) these
-are +0.041, −0.035, +0.042 and −0.058 UI, where run_cases.py printed +0.044, −0.043, +0.044 and −0.044 UI from
-code files and benches/rx/tb_rx.sv.
+The cal runs with a comparator moved out of the trim range (`gen_params.py --bad N --bad-mv V`) and the mu_sweep on
+ideal thresholds were not rerun on this RTL.
 
 ![model on the peaked link](../doc/plots/model_peaked.png)
 
 The plot was made by `python3 model/plot_model.py --params build/model/peaked.txt --out doc/plots/model_peaked.png
--- +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10` on the same commits. On the left, the symbol phase error of a
-normal-mode run at +100 ppm follows the μ cycle of the interleaved samples (one cycle every 625 words). On the
-right, the mu_sweep case: the lock point stays at μ ≈ 0.6 or 0.72 over several starting phases while its bias
-against the eye centre moves by 1/16 UI a step.
+-- +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10` on commits 230e6f6 and 99b169f, with the first-cut timing
+loop, and has not been made again on this RTL. On the left, the symbol phase error of a normal-mode run at +100 ppm
+follows the μ cycle of the interleaved samples (one cycle every 625 words). On the right, the mu_sweep case: the
+lock point stays at one μ over several starting phases while its bias against the eye centre moves by 1/16 UI a
+step.

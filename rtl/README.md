@@ -17,7 +17,7 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
 | kea_nco.sv | interpolant grid: 15–17 slots a word, the word's basepoint offset and μ, symbol/mid parity |
 | kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the 3-bit codes, one μ a word, 17 slots, y in ½ level, two pipeline stages |
-| kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] on y in ½ level, 5 times its sum over the word's symbols; decisions (1 when y > 0); transition count |
+| kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] on y in ½ level, nine terms registered, 5 times their sum a word later; decisions (1 when y > 0); transition count |
 | kea_loopf.sv | PI loop filter, 24-bit integral, gain normalisation, gains as shifts reached in steps |
 | kea_seq.sv | sequencer: states, time-outs, settling window, signal transitions, loss of lock |
 | kea_cal.sv | offset calibration of the 14 comparators (binary trim search, end-code block) |
@@ -89,52 +89,40 @@ weights and their multiples w1·k (k = 0…7) and a·k (k = 0…14) are computed
 word, and a slot selects its two products by |h1| and |h2|. The sum is kept in 1/128
 level and y is rounded to ½ level, the precision the detector takes (below). Against
 the exact parabola over every code pattern and μ, y is within 0.315 level (0.145 level
-rms), where the previous 1/8-level output with weights in 1/512 and 1/1024 was within
-0.076 level (0.036 level rms) (`python3 tests/cases/farrow_error.py`).
+rms) (`python3 tests/cases/farrow_error.py`).
 
-There is no precompensation filter. With the 3-tap precompensation ahead of the 3-point
-interpolator, k = 0, 1 and 2 gave the same open-loop lock points to 0.001 UI on the
-case link (tests/cases/detector_curves.py). The μ-dependent error is aliasing of the
-link's spectrum at 2 samples a UI, which no filter on the samples can undo: a 16-tap
-windowed-sinc interpolator on unquantised samples still moved the lock point by
-0.048 UI with μ, against 0.011 UI at 4 samples a UI. The precompensation was removed.
-CTRL[6:5] is reserved.
+There is no precompensation filter, and CTRL[6:5] is reserved. The 3-point interpolator
+with a 3-tap precompensation that came before gave the same open-loop lock points for
+k = 0, 1 and 2 on the case link (`python3 tests/cases/detector_curves.py`). The
+μ-dependent error is aliasing of the link's spectrum at 2 samples a UI, which no filter
+on the samples can undo: a 16-tap windowed-sinc interpolator on unquantised samples
+still moved the lock point by 0.048 UI with μ, against 0.011 UI at 4 samples a UI.
 
 **Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in ½ level),
-summed over the word's symbols, with one product a symbol (9 a word). The products are
-taken on the magnitudes (6 × 5 bits) and the sign applied after. A negative term enters
-the sum as its ones' complement and the count of negative terms is added once.
-|y| ≤ 21 (the interpolator's overshoot on −7, +7, +7, −7), so a term is within ±882
-and the word's sum within ±7,938. v_sum is that sum times 5, which is exactly the
-earlier 5/16 scale on y in 1/8 level, so the loop has on the case link the gain that the tracking gains were
-set for with DET_NORM = 64 (slope of the mean v a symbol at the lock point: 2,340 per UI
-for the sum, 731 for the decision-directed form 8(d[k] − d[k−2])·y[k−1] it replaces,
-tests/cases/detector_curves.py). On the lane-like link the same scale gives 3.1 times the
-decision-directed gain (5,010 against 1,598 per UI). A symbol decision is the sign of
-its ½-level interpolant, so a symbol whose interpolant lies within ¼ level above zero
-is now decided 0; no case or sweep counted a wrong symbol.
+summed over the word's symbols, with one term a symbol (9 a word). The products are
+taken on the magnitudes (6 × 5 bits) and the sign applied after. The nine terms are
+registered with the decisions, and the sum follows a word later, because the products
+and the sum together do not fit a clk_word cycle at the slow library. A negative term
+enters the sum as its ones' complement, and the count of negative terms is added once.
+|y| ≤ 21 (the interpolator's overshoot on −7, +7, +7, −7), so a term is within ±882 and
+the word's sum within ±7,938. v_sum is that sum times 5. The tracking gains were set on
+the case link for this scale with DET_NORM = 64, where the slope of the mean v a symbol
+at the lock point is 2,340 per UI before the scale; it is 16,031 on the lane-like link
+and 17,442 on the edge link (`python3 tests/cases/detector_curves.py`). A symbol
+decision is the sign of its ½-level interpolant.
 
-The operands were 1/8 level before. On 1/2 level the detector and the interpolator
-synthesise 3,716 cells smaller together, and the loop figures move by a few
-thousandths of a UI either way (tests/cases/README.md): the μ-dependent bias on the
-case link grows from 0.060 to 0.065 UI, and the worst static error on the edge link
-falls from 0.188 to 0.174 UI.
-
-Every mid slot counts, and the interpolator flags none as blind. On the codes
-+7, +7, −7, −7 the mid interpolant is 7 − 14μ levels, so it pulls the slot to half-way
-between the two samples. Where both samples next to a crossing are end codes, they do
-not tell where between them it lies, so no detector on them can do better. On the
-edge link of tests/cases (300 mV, τ = 0.1 UI) the loop never goes without detector
-output, and the static phase error at 0 ppm is at most 0.174 UI over 32 starting
-phases, with no wrong symbol. Leaving those slots out, as the previous detector did,
-gave v_sum = 0 on every word in 22 of the 32 runs, an integral that stayed at 0, and
-errors up to 0.382 UI.
+Every mid slot counts, and no slot is flagged as blind. On the codes +7, +7, −7, −7 the
+mid interpolant is 7 − 14μ levels, so it pulls the slot to half-way between the two
+samples. Where both samples next to a crossing are end codes, they do not tell where
+between them it lies, so no detector on them can do better. On the edge link of
+tests/cases (300 mV, τ = 0.1 UI) no run went without detector output, but at
+DET_NORM = 64 the loop does not settle in most runs there (known limits).
 
 The products weight a transition by its swing, and after a short run the one-pole case
-link crosses early, so the lock point sits 0.044 UI early on the case link (bias sweep
-at 0 ppm), and with the μ-dependent bias the phase reaches −0.090 UI at one μ. At
-±100 ppm the phase then leaves the 0.1 UI band as μ sweeps, and lock by that rule takes
-up to 5,857 UI or is not reached in 6,000 UI (tests/cases/README.md).
+link crosses early, so the lock point sits 0.043 UI early on the case link (bias sweep
+at 0 ppm) and moves 0.064 UI with μ. At ±100 ppm the phase then leaves the 0.1 UI band
+as μ sweeps, and lock by that rule takes up to 5,889 UI or is not reached in 6,000 UI
+from 17 of 64 starting phases (tests/cases/README.md).
 
 **Loop filter.** It updates once a word:
 
@@ -142,11 +130,12 @@ up to 5,857 UI or is not reached in 6,000 UI (tests/cases/README.md).
 - e = sat(I' − ((16 · v_sum · DET_NORM) >>> kp))
 
 v_sum > 0 means the interpolants are late. The latency from the NCO word to the e it
-gets back is 5 words: window, y, v_sum, the shifted products, filter. The filter's
-first stage registers (v_sum · DET_NORM) >>> ki and (16 · v_sum · DET_NORM) >>> kp. The
-second forms I − vi and I − vi − vp side by side, and e takes the limit less vp where
-I − vi saturates, which is the same sat(I' − vp). The product and the two saturating
-sums in turn took 21.8 ns at the slow library against the 8 ns word. The integral is held for the first 32
+gets back is 6 words: window, y, terms, v_sum, the shifted products, filter. The
+filter's first stage registers (v_sum · DET_NORM) >>> ki and (16 · v_sum · DET_NORM) >>> kp.
+The second forms I − vi and I − vi − vp side by side (the three-input sum as one
+carry-save step), and e takes the limit less vp where I − vi saturates, which is the same
+sat(I' − vp). This second stage is the worst path of the word class, and it misses setup
+at the slow library (synthesis below). The integral is held for the first 32
 words of a run, so the phase pull-in leaves no frequency error in it. Wider gains take
 effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
 two, which keeps the damping while the integral settles at each step. The steps fall
@@ -159,22 +148,21 @@ to the sequencer once the gains in force are the ones asked for.
 **Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
 of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
 DET_NORM = 64. On the lane-like link of tests/cases (end codes on 79 % of the samples,
-steep crossings) the detector's gain is 3.1 times higher, and DET_NORM = 20 gives the
-loop the case link's gain: recovered phase 0.040 UI rms at +100 ppm, against 0.078 UI
-with 64.
-The model bench sets DET_NORM = round(64 · K_case / K), with K the detector gain on its
-link at the corner and K_case that of the case link, both measured the same way (the
-slope of the mean v_sum against a phase offset at lock).
+steep crossings) the detector's gain is about 7 times higher, and at DET_NORM = 64 the
+loop with its 6-word latency does not settle: recovered phase 0.289 UI rms at +100 ppm
+with wrong symbols, against 0.041 UI with DET_NORM = 20 and 0.034 UI with 16
+(`python3 tests/cases/run_sweeps.py`, tests/cases/README.md). The model and lane benches
+write DET_NORM = 16 for the lane's link (benches/model.py, benches/lane.py).
 
 ## ppm sign
 
 ppm > 0 means the ADC clock is **faster** than the far end. A symbol then spans
 2(1 + ppm) samples, and the slot step is 1 + e with e ≈ +ppm. The integral, which is
-the frequency, settles at I ≈ +ppm·2²⁸: +300 ppm gives I ≈ +303 ppm in the cases.
+the frequency, settles at I ≈ +ppm·2²⁸: at +300 ppm the exported integral was +300.6
+to +301.1 ppm (`python3 tests/cases/run_cases.py`).
 A word of 16 samples then carries 16/(2(1 + ppm)) < 8 symbols on average, so a slot
 is skipped now and then: a word with 15 slots, 7 symbols. ppm < 0 gives 17-slot,
-9-symbol words. In the ±300 ppm cases there were 15-slot words only at +300 and
-17-slot words only at −300.
+9-symbol words.
 
 ## Register map (16-bit registers, clk_word domain; reg_rdata is combinational)
 
@@ -293,9 +281,9 @@ each quarter, and lock is declared once the four quarters agree within LOCK_THR 
 (46 ppm). A rule on the integral's change at a few ppm declares late, because with the
 acquisition gains (kp 1, ki 2) the integral still swings by up to 200 ppm around the
 link's offset for some 250 words after the phase has settled, and at ±100 ppm the lock
-point moves with μ. A window of 46 ppm passes while the phase is settled, and never
-passed during a pull-in in the runs below (every lock held within 0.1 UI on the case
-link). The gear steps narrow the gains only at multiples of 128 words from the start,
+point moves with μ. A window of 46 ppm passes while the phase is settled. On the case link
+every normal start locked within 1,424 UI, but the phase left the 0.1 UI band after
+`locked` in 54 of 64 runs, by up to 0.155 UI (tests/cases/README.md, normal start). The gear steps narrow the gains only at multiples of 128 words from the start,
 so the loop runs the same whether TRACK starts at word 40 or 127.
 
 **Loss watch.** While locked, the same window is judged with LOSS_THR, but the integral
@@ -386,8 +374,9 @@ both end codes follow one rule.
 It holds up to 32 symbols. With c the occupancy after the append, it emits 9 when
 c > 24, 8 when c ≥ 8, and none below 8. It starts emitting once c first reaches 16.
 A word with none out is the normal rate matching. Sticky overflow: c > 32. Sticky
-underflow: a primed buffer emits none in two words running. Neither flag was set in
-the ±300 ppm training runs (3000 words). No case drives the buffer to its limits.
+underflow: a primed buffer emits none in two words running. In `make rtl`'s cases
+neither flag was set at ±300 or ±1,000 ppm over 2,000 words, and clearing run under a
+primed buffer set underflow (benches/rtl/README.md). No case drives it to overflow.
 
 ## Preset export (harness, train mode; design-review R5)
 
@@ -402,9 +391,8 @@ from a least-squares fit of (C(w), 16w + s0(w)) over the tracking words
 - integral preset = round((b − 1)·2²⁸), with the integral's own sign (+ when the ADC is faster)
 
 This is Φ₀ = Φ(N) − F·N modulo one slot, with the wraps counted. F comes from the fit
-rather than from I(N). On the tracking words I(N) wandered by ±60 ppm (the lock point
-moves with μ, see below), which made a single-word extrapolation 0.2 UI wrong at word
-0. The harness also prints `single_word_vs_fit_ui`, the extrapolation from s0(N), I(N)
+rather than from I(N), because I(N) wanders on the tracking words as the lock point
+moves with μ, and a single-word extrapolation back to word 0 carries that error. The harness also prints `single_word_vs_fit_ui`, the extrapolation from s0(N), I(N)
 alone minus the fit, and `phase_rms_ui`, the fit residual.
 
 ## Synthesis and timing
@@ -429,121 +417,77 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   clk_word domain and the register port). `setup_slack_ns` and `hold_slack_ns` are the
   worst of capture and word at both libraries. The adc class is printed apart because
   its setup is the comparator's decision time (design review F1).
-- Results of `make synth` on the integrated logic (Yosys 0.69, OpenROAD's resizer,
-  OpenSTA 3.1.0), slack in ns:
+- `make synth` on this RTL (Yosys 0.69, OpenROAD's resizer, OpenSTA 3.1.0) printed,
+  slack in ns:
 
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | +0.042 | +3.295 | +0.308 | +0.141 |
+  | word | −0.312 | +3.306 | +0.308 | +0.141 |
   | adc | −0.161 | −0.051 | +0.631 | +0.616 |
 
-  kea_rx maps to 20,485 cells (22,958 with the buffer trees), 295,225 µm², 2,143
+  kea_rx maps to 22,055 cells (24,774 with the buffer trees), 311,539 µm², 2,167
   flip-flops and 2 clock gates, over the specification's 20,000 cells. By block:
-  interpolator 6,627, sequencer 2,451, loop filter 2,383, CAL 2,468, checker 1,839
-  (and 34 in its generator), registers 1,527, detector 1,071, NCO 712, elastic buffer
-  436, therm2bin 386, capture 358, top 193. The worst word path is the loop filter's
-  second stage (integ to e at the slow library). The worst capture path is clk_word's own
-  register (phase[3] through a 4-input OR), and the worst capture hold is the gate
-  enable phase[7]. The adc class misses by the comparator's 490 ps at ss, which leaves
-  10 ps for the flip-flop's 0.17 ns setup. The run took 52.2 CPU-s.
-- The word class meets at the slow library through the loop filter's second stage
-  (above), the sequencer's window judged a word after the quarter, and the checker's
-  registered inputs and delayed counters. The synthesis maps adders as ripple chains of
-  about 0.17 ns a bit at the slow library, so no path may chain two wide sums.
+  interpolator 6,317, detector 2,974, CAL 2,468, sequencer 2,451, loop filter 2,360,
+  checker 1,839 (and 34 in its generator), registers 1,527, NCO 712, elastic buffer 436,
+  therm2bin 386, capture 358, top 193. The run took 61.5 CPU-s.
+- The word class misses setup by 0.312 ns at the slow library. Its worst path is the loop
+  filter's second stage, from integ[1] to e[11]. The worst capture path is clk_word's own
+  register (phase[3] into clk_word), and the worst hold path is the clock gate enable
+  phase[7] at the fast library. The adc class misses by the comparator's 490 ps at ss,
+  which leaves 10 ps for the flip-flop's 0.17 ns setup.
+- The synthesis maps adders as ripple chains of about 0.17 ns a bit at the slow library,
+  so no path may chain two wide sums. The detector's products and sum, the sequencer's
+  window (judged a word after the quarter) and the checker's counters (a word behind) are
+  split for that reason.
 - Minimum pulse width is not checked before the clock tree, as the clock nets are not
   buffered yet. Note that the clock gate's CLK needs a high pulse of 0.36 ns at a sharp
   edge and 0.49 ns at a 0.15 ns transition in the slow library, against clk_adc's
   0.5 ns, so the tree must keep the edges at the two gates sharp.
 
-## Checks run on this cut
+## Checks run on this RTL
 
-- `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx
-  rtl/*.sv`): no warnings. The lint_off comments are in kea_nco.sv (bits of the slot
-  positions that are not needed), kea_farrow.sv (bit 0 of the levels, always 1) and
-  kea_seq.sv (sums of which only the sign is used). kea_rx.sv folds kea_ted's transition
-  count, which the lock rules do not use, into one unused wire.
-- `iverilog -g2012 rtl/*.sv` compiles.
-- Yosys 0.69 with ABC on the kit's typical library
-  (`TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv --top kea_rx; synth -top kea_rx
-  -flatten; dfflibmap -liberty LIB; abc -liberty LIB; opt_clean; tee -o FILE stat
-  -liberty LIB"`, LIB = sg13g2_stdcell_typ_1p20V_25C.lib) maps kea_rx to 16,270
-  cells, of which 1,302 are flip-flops (19,512 and 1,341 with the 1/8-level detector).
-  The same script with each module as the top gives the split below (no timing; the
-  official count with OpenSTA is `make synth`).
-
-| module | cells |
+| command | result |
 |---|---|
-| kea_farrow | 6,434 |
-| kea_ted | 2,809 |
-| kea_loopf | 2,065 |
-| kea_prbs_chk | 1,255 |
-| kea_regs | 1,089 |
-| kea_nco | 695 |
-| kea_seq | 686 |
-| kea_capture | 575 |
-| kea_ebuf | 435 |
-| kea_therm2bin | 385 |
-| kea_prbs | 76 |
+| `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx rtl/*.sv`) | no warnings |
+| `iverilog -g2012 -s tb_reset benches/rtl/tb_reset.sv rtl/*.sv` | fails: kea_ted.sv line 102, `tm_q <= tm` assigns a whole unpacked array, which Icarus 13.0 does not take |
+| `make rtl` | stops at that Icarus build, before any case runs |
+| `python3 benches/rtl/rtl.py` with the 23 Verilator cases named | failures = 0, cases = 23 (benches/rtl/README.md) |
+| `python3 tests/cases/run_cases.py` | 60 cases, 5 listed misses, all in the flipped-parity column (c) |
+| `python3 tests/cases/run_sweeps.py --jobs 1` | loop, edge and normal-start figures in tests/cases/README.md |
+| `make synth` | 22,055 cells, word setup −0.312 ns at the slow library (above) |
 
-- The harness cases and the loop sweeps are in tests/cases/README.md.
-- `make rtl` (benches/rtl/README.md) runs the logic's bench around the link model:
-  failures = 0, cases = 24 on this cut.
-- `python3 tests/cases/run_cases.py`: 60 cases, the same 7 listed misses in the
-  flipped-parity column (c).
-- `make synth` is described above. It maps kea_rx to 20,485 cells, over the 20,000 of
-  the specification (below), and every internal path meets setup and hold at both
-  libraries.
-
-**Normal start.** `python3 tests/cases/run_sweeps.py --links case,lane --only normal`
-writes CTRL alone (run, chk_en and the trim override, as a code file cannot answer
-CAL), from 32 starting phases at +100 and −100 ppm, 6,000 UI a run, and checks 3,000
-bits from the data-seeded checker. Lock is LOCK_WORDS, from the first word of ACQUIRE.
-
-| figure | case link | lane link |
-|---|---|---|
-| lock, worst of 32, +100 ppm | 1,232 UI | 1,424 UI |
-| lock, worst of 32, −100 ppm | 1,424 UI | 1,104 UI |
-| lock, mean of 32, +100 ppm / −100 ppm | 736 / 708 UI | 792 / 740 UI |
-| runs that did not lock | 0 | 0 |
-| runs whose phase left 0.1 UI after `locked` | 0 (worst 0.091 UI) | 64 (worst 0.217 UI) |
-| losses of lock, ACQUIRE restarts | 0, 0 | 0, 0 |
-| checker errors, seeds dropped | 0, 0 | 0, 0 |
-
-Before the loop filter's pipeline stage and the later window judgement the same sweep
-gave 1,280 and 1,216 UI (means 722 and 664) on the case link and 1,344 and 1,024 UI
-(means 738 and 710) on the lane link. The extra word of loop latency moves the
-integral's settling, so a few starting phases wait one to three more windows in TRACK.
-On the lane-like link the phase leaves 0.1 UI through the loop's bias there, not through
-the rule (known limits). On the case link's files of run_cases.py (16,000 UI) at 0 and
-±300 ppm, four phases each, `benches/rx/run_rx.sh +codes=FILE +mode=normal
-+check_len=10000` locked after 72 to 176 words (at most 1,408 UI), with no loss of lock,
-no restart and no error in 10,000 bits. The loss watch judged the integral from word 640
-on in these runs (before the pipeline stage, not run again). The loop figures in
-training mode (run_sweeps.py `lock` and `jitter`) are 744 and 280 UI to a
-phase within 0.1 UI at +100 and −100 ppm (728 and 264 before the pipeline stage), and
-0.0103 UI rms of jitter at +100 ppm on the case link, as before. On the lane link they
-are 5,959 and 5,801 UI with 12 and 9 phases never within 0.1 UI, and 0.0215 UI rms
-(5,951 and 5,833 UI, 12 and 9, 0.0216 UI rms before).
+The lint_off comments are in kea_nco.sv (bits of the slot positions that are not
+needed), kea_farrow.sv (bit 0 of the levels, always 1) and kea_seq.sv (sums of which
+only the sign is used). kea_rx.sv folds kea_ted's transition count, which the lock rules
+do not use, into one unused wire. The reset test (reset_unknown) has not run on this RTL
+because of the Icarus build.
 
 ## Known limits
 
-- kea_rx maps to 20,485 cells, over the specification's 20,000 (21,655 before the
-  timing work). The interpolator is 6,627 of them. The steps tried are noted among the
-  design failures of kea_rx.
-- The loop filter's pipeline stage made normal starts slower in the worst case (below).
+- kea_rx maps to 22,055 cells, over the specification's 20,000. The interpolator is 6,317
+  of them. The steps tried are noted among the design failures of kea_rx.
+- The word class misses setup by 0.312 ns at the slow library, in the loop filter's
+  second stage, and the adc class by 0.161 ns (`make synth`).
+- The Icarus build of the reset test fails on kea_ted's registered terms, so `make rtl`
+  does not run.
+- With the detector's extra word the loop latency is 6 words. On links whose detector
+  gain is well above the case link's (the lane-like and edge links of tests/cases) the
+  loop at DET_NORM = 64 does not settle: 0.289 UI rms and wrong symbols at +100 ppm on
+  the lane-like link, and 26 of 32 runs at 0 ppm wander over the UI on the edge link.
+  DET_NORM must be set per link and corner (16 or 20 on the lane-like link).
 - The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
-  error moves 0.065 UI with μ on the case link (tests/cases/run_sweeps.py, bias). Its floor is aliasing, see the
-  interpolator. At ±100 ppm the tracking loop is narrower than the rate at which μ
-  sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
-  the bias. At a smaller frequency offset it does.
-- On the case link the lock point is 0.044 UI early, so with the bias the phase leaves
-  the 0.1 UI band at one μ, and at ±100 ppm lock by that rule is not reached from 17 of
-  64 starting phases in 6,000 UI.
-- On the lane-like link the bias is larger (0.14 UI), lock within 0.1 UI of the
-  long-run crossing is not reached from every starting phase, and the jitter is
-  0.078 UI rms with DET_NORM = 64 and 0.040 UI rms with 20. There were no symbol errors.
-- On the model's one-pole development link the same bias takes the phase beyond 0.1 UI
-  of the eye centre after lock from about half of the starting phases, with no wrong
-  symbol and no checker error. A late lock (LOCK_THR 2048) did not change that count.
-- DET_NORM must be set per link and corner.
+  error moves 0.064 UI with μ on the case link and 0.14 UI on the lane-like link at
+  DET_NORM 16 or 20 (`python3 tests/cases/run_sweeps.py`, bias). Its floor is aliasing,
+  see the interpolator. At ±100 ppm the tracking loop is narrower than the rate at which
+  μ sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
+  the bias.
+- On the case link the lock point is 0.043 UI early, so with the bias the phase leaves
+  the 0.1 UI band at one μ. At ±100 ppm lock by that rule is not reached from 17 of 64
+  starting phases in 6,000 UI, and after the sequencer's `locked` the phase left the
+  band in 54 of 64 normal starts (worst 0.155 UI), with no checker error.
+- Recovered jitter at +100 ppm is 0.0128 UI rms on the case link and 0.034 UI rms on the
+  lane-like link at DET_NORM = 16, over the 0.02 UI target there.
+- On the model's one-pole development link the phase leaves 0.1 UI of the eye centre
+  after lock from 17 and 7 of 32 starting phases at +100 and −100 ppm, with no wrong
+  symbol and no checker error (model/README.md).

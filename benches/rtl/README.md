@@ -46,25 +46,28 @@ words, which start a few words after the run bit, so the bench allows 8 words.
 
 ## Results
 
-`make rtl` on the integrated logic (the full sequencer with the new timing loop, at the reset values of
-rtl/README.md) printed `failures = 0`, `cases = 24` and `cpu_s = 70.0`.
+`make rtl` on this RTL stops before any case: the Icarus build of the reset test fails at kea_ted.sv line 102,
+where `tm_q <= tm` assigns a whole unpacked array, which Icarus 13.0 does not take. It printed `rtl bench: Icarus
+build of the reset test failed` and exited non-zero, so reset_unknown has no result on this RTL.
+
+The 23 Verilator cases, named on the command line (`python3 benches/rtl/rtl.py preset_start normal_start ...
+registers`, every case but reset_unknown), printed `failures = 0`, `cases = 23` and `cpu_s = 65.0`:
 
 | case | result | figures |
 |---|---|---|
-| reset_unknown | pass | 16398 clk_adc cycles after reset release, 0 samples with an unknown output, state 5 at the end |
 | preset_start | pass | sof 1, errors 0, bits 127, path RESET CHECK |
-| normal_start | pass | lock 576 UI (LOCK_WORDS 72), errors 0 in 4911 bits, output 4800 bits with 0 PRBS7 breaks |
+| normal_start | pass | lock 2000 UI (LOCK_WORDS 250), errors 0 in 4895 bits, output 4800 bits with 0 PRBS7 breaks |
 | cal_p34 | pass | comparator 2 at 34 mV: code 0 (right 1), cal_fail 0, mask 0000, index 15, fifth block 1 |
 | cal_p50 | pass | comparator 5 at 50 mV: code 0 (right 0), cal_fail 1, mask 0020, index 5, fifth block 1 |
 | cal_m50 | pass | comparator 8 at -50 mV: code 15 (right 15), cal_fail 1, mask 0100, index 8, fifth block 1 |
 | cal_range | pass | comparator 12 at 90 mV: code 0 (right 0), cal_fail 1, mask 1000, index 12, fifth block 1 |
 | cal_noise | pass | noise 2.3 mV rms, offsets within +-2.35 mV, codes 7 8 7 8 7 8 7 8 7 8 7 8 7 7 |
-| silent_line | pass | silent 1200 words: locked 0, lock 1312 UI after the far end started, errors 0 in 1600 bits |
-| prbs31_seed | pass | framed 1, seeds dropped 0, errors 0 in 6409 bits, 0 PRBS31 breaks in 6400 output bits |
-| ebuf_p300 | pass | 300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 7.99760), flags 0 0, breaks 0, errors 0 in 16267 bits |
-| ebuf_m300 | pass | -300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 8.00240), flags 0 0, breaks 0, errors 0 in 16277 bits |
-| ebuf_p1000 | pass | 1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 2 with 0, 0 with 9 symbols, 7.99200 a word (far end 7.99201), flags 0 0, breaks 0, errors 0 in 16256 bits |
-| ebuf_m1000 | pass | -1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 10 with 9 symbols, 8.00500 a word (far end 8.00801), flags 0 0, breaks 0, errors 0 in 16288 bits |
+| silent_line | pass | silent 1200 words: locked 0, lock 752 UI after the far end started, errors 0 in 1584 bits |
+| prbs31_seed | pass | framed 1, seeds dropped 0, errors 0 in 6393 bits, 0 PRBS31 breaks in 6400 output bits |
+| ebuf_p300 | pass | 300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 7.99760), flags 0 0, breaks 0, errors 0 in 16252 bits |
+| ebuf_m300 | pass | -300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 8.00240), flags 0 0, breaks 0, errors 0 in 16261 bits |
+| ebuf_p1000 | pass | 1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 2 with 0, 0 with 9 symbols, 7.99200 a word (far end 7.99201), flags 0 0, breaks 0, errors 0 in 16232 bits |
+| ebuf_m1000 | pass | -1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 14 with 9 symbols, 8.00700 a word (far end 8.00801), flags 0 0, breaks 0, errors 0 in 16272 bits |
 | ebuf_stop | pass | running: underflow 0 overflow 0; 16 words after the stop: underflow 1 overflow 0 |
 | timeout_cal | pass | time-out 256 words: CAL left after 259 words, timed_out 1, done 0 |
 | timeout_acquire | pass | time-out 512 words: restarts 0 at about ACQUIRE word 496, 1 at about word 529, state ACQUIRE |
@@ -72,12 +75,12 @@ rtl/README.md) printed `failures = 0`, `cases = 24` and `cpu_s = 70.0`.
 | timeout_check | pass | time-out 256 words: sync_fail 0 at about CHECK word 240, 1 at about word 273 |
 | timeout_acquire_lost | pass | time-out 512 words: FAIL 513 words after the loss took it to ACQUIRE, lock_fail 1 |
 | timeout_track_lost | pass | time-out 256 words: FAIL 257 words after TRACK began again, lock_fail 1, path RESET CAL ACQUIRE TRACK LOCKED CHECK ACQUIRE TRACK FAIL |
-| lock_loss | pass | lost after 35 words of silence, relocked 416 UI after the far end returned, then errors 0 in 1655 bits (11 counted before), lock_fail 33 words into the second silence |
-| reset_training | pass | outputs clean after reset 1, restart path RESET CAL ACQUIRE TRACK LOCKED CHECK, lock 576 UI, errors 0 in 2400 bits |
+| lock_loss | pass | lost after 35 words of silence, relocked 496 UI after the far end returned, then errors 0 in 1656 bits (11 counted before), lock_fail 33 words into the second silence |
+| reset_training | pass | outputs clean after reset 1, restart path RESET CAL ACQUIRE TRACK LOCKED CHECK, lock 2064 UI, errors 0 in 2384 bits |
 | registers | pass | 27 registers, 0 reset values wrong, 0 of 54 writes wrong |
 
-The lock at ±1,000 ppm (ebuf_p1000, ebuf_m1000) now comes on the first ACQUIRE, so the slips at ACQUIRE restarts
-(doc/failures.md, kea_rx) no longer show. The specification's rows stop at ±300 ppm.
+normal_start and reset_training lock after 2,000 and 2,064 UI, within the 3,000 UI of the check. At ±1,000 ppm
+(ebuf_p1000, ebuf_m1000) the lock comes on the first ACQUIRE, so no slip at an ACQUIRE restart shows (doc/failures.md,
+kea_rx). The specification's rows stop at ±300 ppm.
 
-With tests/faults/cal_wrong_way.patch applied to a copy, the same command printed `failures = 19`: normal_start,
-every CAL case and cal_noise failed.
+The planted fault tests/faults/cal_wrong_way.patch was not applied on this RTL, because `make rtl` does not build.

@@ -11,8 +11,10 @@ point, on the same links. `farrow_error.py` prints the error of kea_farrow's int
 arithmetic against the exact parabola.
 
 Commands: `python3 tests/cases/run_cases.py`, `python3 tests/cases/run_sweeps.py`,
-`python3 tests/cases/detector_curves.py` (the first two build the harness through
-benches/rx/run_rx.sh).
+`python3 tests/cases/detector_curves.py`, `python3 tests/cases/farrow_error.py` (the
+first two build the harness through benches/rx/run_rx.sh). Every figure below was
+printed by these commands on the RTL of this branch, with the 6-word loop latency
+(rtl/README.md).
 
 ## The links
 
@@ -53,56 +55,32 @@ The ideal symbol phase is that crossing + 0.5 UI.
 - **(c) wrong preset**: as (b), with the strobe parity flipped (the preset phase 0.5 UI
   wrong). A miss is a run that still passes (0 errors, 127 bits, SOF found).
 
-`python3 tests/cases/run_cases.py` on the integrated RTL (the full sequencer and checker with this
-loop) printed:
+`python3 tests/cases/run_cases.py` printed:
 
 ```
 ppm phase | lock_word lock_ui | errs/sym after w1000 | perr mean rms (UI) | integral ppm | preset err bits sof | land_ui | flipped err bits sof
-   +0 0.000 | 7 56 | 0/15992 | +0.067 0.001 | +0.1 | 0 127 1 | -0.001 | 2 127 1
-   +0 0.250 | 21 168 | 0/15992 | -0.018 0.000 | +0.0 | 0 127 1 | -0.001 | 1 127 1
-   +0 0.500 | 12 96 | 0/15992 | +0.060 0.001 | +0.1 | 0 127 1 | -0.001 | 1 127 1
-   +0 0.750 | 0 0 | 0/15992 | -0.018 0.000 | +0.0 | 0 127 1 | -0.001 | 5 127 1
- +100 0.000 | 6 48 | 0/15998 | +0.023 0.013 | +100.5 | 0 127 1 | +0.014 | 0 127 1
- +100 0.250 | 20 160 | 0/15998 | -0.019 0.017 | +100.0 | 0 127 1 | -0.021 | 1 127 1
- +100 0.500 | 13 104 | 0/15999 | +0.018 0.012 | +100.4 | 0 127 1 | +0.013 | 1 127 1
- +100 0.750 | 0 0 | 0/15998 | -0.018 0.018 | +99.9 | 0 127 1 | -0.021 | 5 127 1
- -100 0.000 | 7 56 | 0/15994 | +0.007 0.009 | -98.5 | 0 127 1 | -0.013 | 0 127 1
- -100 0.250 | 22 176 | 0/15993 | +0.014 0.009 | -101.3 | 0 127 1 | +0.014 | 69 127 1
- -100 0.500 | 12 96 | 0/15994 | +0.009 0.009 | -98.4 | 0 127 1 | -0.012 | 0 127 1
- -100 0.750 | 0 0 | 0/15994 | +0.016 0.011 | -101.6 | 0 127 1 | +0.022 | 0 127 1
- +300 0.000 | 6 48 | 0/15995 | +0.001 0.005 | +300.6 | 0 127 1 | -0.014 | 0 127 1
- +300 0.250 | 19 152 | 0/15995 | +0.005 0.003 | +300.6 | 0 127 1 | -0.008 | 69 127 1
- +300 0.500 | 14 112 | 0/15995 | +0.002 0.004 | +300.4 | 0 127 1 | -0.010 | 1 127 1
- +300 0.750 | 6 48 | 0/15995 | +0.001 0.005 | +300.6 | 0 127 1 | -0.013 | 69 127 1
- -300 0.000 | 18 144 | 0/15997 | -0.004 0.007 | -299.8 | 0 127 1 | -0.012 | 0 127 1
- -300 0.250 | 23 184 | 0/15997 | +0.002 0.005 | -299.2 | 0 127 1 | -0.013 | 2 127 1
- -300 0.500 | 11 88 | 0/15996 | -0.001 0.007 | -299.7 | 0 127 1 | -0.013 | 0 127 1
- -300 0.750 | 0 0 | 0/15997 | +0.006 0.004 | -299.5 | 0 127 1 | -0.004 | 70 127 1
+   +0 0.000 | 9 72 | 0/15992 | +0.021 0.001 | +0.3 | 0 127 1 | -0.007 | 5 127 1
+   +0 0.250 | 120 960 | 0/15992 | -0.073 0.000 | -0.0 | 0 127 1 | +0.000 | 5 127 1
+   +0 0.500 | 21 168 | 0/15992 | +0.006 0.007 | +0.6 | 0 127 1 | -0.017 | 5 127 1
+   +0 0.750 | 0 0 | 0/15992 | -0.073 0.000 | -0.0 | 0 127 1 | +0.000 | 7 127 1
+ +100 0.000 | 267 2136 | 0/15998 | -0.016 0.018 | +100.1 | 0 127 1 | +0.025 | 1 127 1
+ +100 0.250 | 1539 12311 | 0/15999 | -0.081 0.025 | +100.8 | 0 127 1 | -0.042 | 5 127 1
+ +100 0.500 | 241 1928 | 0/15999 | -0.021 0.016 | +100.1 | 0 127 1 | +0.021 | 3 127 1
+ +100 0.750 | 1506 12047 | 0/15998 | -0.075 0.023 | +100.5 | 0 127 1 | -0.036 | 6 127 1
+ -100 0.000 | 337 2696 | 0/15993 | -0.043 0.010 | -98.2 | 0 127 1 | -0.021 | 0 127 1
+ -100 0.250 | 179 1432 | 0/15993 | -0.020 0.015 | -102.0 | 0 127 1 | +0.034 | 59 125 1
+ -100 0.500 | 20 160 | 0/15994 | -0.045 0.011 | -98.1 | 0 127 1 | -0.024 | 0 127 1
+ -100 0.750 | 158 1264 | 0/15994 | -0.014 0.018 | -102.2 | 0 127 1 | +0.044 | 60 126 1
+ +300 0.000 | 338 2703 | 0/15995 | -0.048 0.007 | +301.1 | 0 127 1 | -0.023 | 0 127 1
+ +300 0.250 | 209 1671 | 0/15995 | -0.047 0.004 | +300.7 | 0 127 1 | -0.014 | 13 127 1
+ +300 0.500 | 373 2983 | 0/15995 | -0.051 0.005 | +300.8 | 0 127 1 | -0.019 | 1 127 1
+ +300 0.750 | 209 1671 | 0/15995 | -0.047 0.005 | +300.6 | 0 127 1 | -0.014 | 14 127 1
+ -300 0.000 | 174 1392 | 0/15997 | -0.057 0.010 | -299.8 | 0 127 1 | -0.016 | 0 127 1
+ -300 0.250 | 295 2361 | 0/15997 | -0.050 0.008 | -298.8 | 0 127 1 | -0.023 | 16 127 1
+ -300 0.500 | 19 152 | 0/15996 | -0.054 0.009 | -299.6 | 0 127 1 | -0.021 | 0 127 1
+ -300 0.750 | 284 2273 | 0/15997 | -0.044 0.005 | -299.1 | 0 127 1 | -0.013 | 17 127 1
 cases = 60
-misses = 7 c(p+100_ph0.000) c(p-100_ph0.000) c(p-100_ph0.500) c(p-100_ph0.750) c(p+300_ph0.000) c(p-300_ph0.000) c(p-300_ph0.500)
-
-   +0 0.000 | 7 56 | 0/15992 | +0.022 0.001 | +0.4 | 0 127 1 | -0.007 | 5 127 1
-   +0 0.250 | 118 944 | 0/15992 | -0.073 0.000 | -0.0 | 0 127 1 | -0.000 | 5 127 1
-   +0 0.500 | 19 152 | 0/15992 | +0.007 0.007 | +0.5 | 0 127 1 | -0.016 | 5 127 1
-   +0 0.750 | 0 0 | 0/15992 | -0.073 0.000 | -0.0 | 0 127 1 | -0.000 | 7 127 1
- +100 0.000 | 267 2136 | 0/15998 | -0.017 0.018 | +100.3 | 0 127 1 | +0.020 | 3 127 1
- +100 0.250 | 1521 12167 | 0/15999 | -0.079 0.024 | +100.8 | 0 127 1 | -0.040 | 5 127 1
- +100 0.500 | 240 1920 | 0/15999 | -0.021 0.016 | +100.2 | 0 127 1 | +0.018 | 5 127 1
- +100 0.750 | 1491 11927 | 0/15998 | -0.074 0.022 | +100.5 | 0 127 1 | -0.033 | 6 127 1
- -100 0.000 | 334 2672 | 0/15993 | -0.044 0.010 | -98.2 | 0 127 1 | -0.022 | 1 127 1
- -100 0.250 | 176 1408 | 0/15993 | -0.020 0.015 | -101.9 | 0 127 1 | +0.034 | 63 127 1
- -100 0.500 | 18 144 | 0/15994 | -0.046 0.011 | -98.1 | 0 127 1 | -0.024 | 0 127 1
- -100 0.750 | 156 1248 | 0/15994 | -0.013 0.018 | -102.2 | 0 127 1 | +0.044 | 68 127 1
- +300 0.000 | 94 752 | 0/15995 | -0.048 0.006 | +301.0 | 0 127 1 | -0.021 | 1 127 1
- +300 0.250 | 214 1711 | 0/15995 | -0.046 0.004 | +300.7 | 0 127 1 | -0.014 | 14 127 1
- +300 0.500 | 365 2919 | 0/15995 | -0.051 0.005 | +300.7 | 0 127 1 | -0.017 | 3 127 1
- +300 0.750 | 206 1648 | 0/15995 | -0.046 0.005 | +300.6 | 0 127 1 | -0.014 | 16 127 1
- -300 0.000 | 176 1408 | 0/15997 | -0.054 0.008 | -299.9 | 0 127 1 | -0.013 | 2 127 1
- -300 0.250 | 290 2321 | 0/15997 | -0.051 0.008 | -298.9 | 0 127 1 | -0.023 | 16 127 1
- -300 0.500 | 17 136 | 0/15996 | -0.053 0.008 | -299.6 | 0 127 1 | -0.020 | 1 127 1
- -300 0.750 | 280 2241 | 0/15997 | -0.044 0.005 | -299.1 | 0 127 1 | -0.014 | 17 127 1
-cases = 60
-misses = 1 c(p-100_ph0.500)
+misses = 5 c(p-100_ph0.000) c(p-100_ph0.500) c(p+300_ph0.000) c(p-300_ph0.000) c(p-300_ph0.500)
 ```
 
 Columns, in order:
@@ -116,156 +94,114 @@ Columns, in order:
 7. land_ui
 8. flipped-parity run: prbs_errors, prbs_bits, sof_found
 
-- **(a)**: 20 of 20 locked, within 184 UI. No symbol error after word 1000 in any run
-  (about 16,000 symbols each).
-- **(b)**: 20 of 20 pass, with 0 errors, 127 bits and the SOF found. |land_ui| ≤ 0.022 UI.
-- **(c)**: **7 misses**, listed: p+100 ph0.000, p−100 ph0.000, p−100 ph0.500, p−100
-  ph0.750, p+300 ph0.000, p−300 ph0.000 and p−300 ph0.500 pass with 0 errors in 127 bits.
-  The other 13 fail as they should (1 to 70 errors). On the one-pole link the eye is open
-  for nearly a full UI, so a strobe on the crossings can still read the whole pattern.
-  With the first-cut checker and this loop the same runs gave no miss; the cause of the
-  change with the integrated checker was not run down.
-
-- **(a)**: 20 of 20 locked, within 12,167 UI. No symbol error after word 1000 in any run
-  (about 16,000 symbols each). The mean phase error is −0.079 to +0.022 UI, mostly
-  early, where the detector's products put it (see the loop sweeps), so at +100 ppm
-  the 0.1 UI band is left as μ sweeps and lock_word comes late.
+- **(a)**: 20 of 20 locked, the latest at word 1,539 (12,311 UI, +100 ppm from 0.25 UI).
+  No symbol was wrong after word 1000 in any run (about 16,000 symbols each). The mean
+  phase error is −0.081 to +0.021 UI, mostly early, where the detector's products put
+  the lock point (loop sweeps below). At +100 ppm the phase leaves the 0.1 UI band as μ
+  sweeps, so lock_word comes late there.
 - **(b)**: 20 of 20 pass, with 0 errors, 127 bits and the SOF found. |land_ui| ≤ 0.044 UI.
-- **(c)**: 19 of 20 fail as they should (1 to 68 errors). The run at −100 ppm from
-  0.5 UI counts 0 errors in 127 bits and is listed as a miss.
-
-With the detector's operands in 1/8 level (the previous kea_ted and kea_farrow) the same
-command gave lock within 12,215 UI, mean phase errors of −0.080 to +0.013 UI,
-|land_ui| ≤ 0.046 UI and two misses in (c), at −100 ppm from 0 and 0.5 UI.
+- **(c)**: 15 of 20 fail as they should (1 to 60 errors). **5 misses**, listed: p−100
+  ph0.000, p−100 ph0.500, p+300 ph0.000, p−300 ph0.000 and p−300 ph0.500 count 0 errors
+  in 127 bits. On the one-pole link the eye is open for nearly a full UI, so a strobe half
+  a UI off can still read the short pattern.
 
 ## Loop sweeps (run_sweeps.py)
 
-`python3 tests/cases/run_sweeps.py` printed the first two columns, and
-`python3 tests/cases/run_sweeps.py --links lane +det_norm=20` the third:
+`python3 tests/cases/run_sweeps.py --jobs 1` printed the case and lane columns (DET_NORM
+= 64 on both), and `python3 tests/cases/run_sweeps.py --links lane +det_norm=20` and
+`... +det_norm=16` the other two. 16 is the value the model and lane benches write for
+the lane's link.
 
-| figure | case link | lane link | lane link, DET_NORM = 20 | target |
-|---|---|---|---|---|
-| lock, worst of 32 starting phases, +100 ppm | not reached from 10 phases in 6,000 UI (others ≤ 4,696 UI) | not reached from 10 phases | not reached from 18 phases | ≤ 1,500 UI |
-| lock, worst of 32 starting phases, −100 ppm | not reached from 7 phases (others ≤ 5,857 UI) | not reached from 12 phases | not reached from 14 phases | ≤ 1,500 UI |
-| wrong symbols after lock, all 64 lock runs | 0 | 0 | 0 | 0 |
-| sequencer rule, threshold 4,096: latest first window in TRACK, ±100 ppm | word 320 (2,560 UI) | word 544 (4,352 UI) | word 448 (3,584 UI) | |
-| sequencer rule, threshold 1,024: the same | word 544 (4,352 UI) | word 672 (5,376 UI) | word 672 (5,376 UI) | |
-| recovered phase rms, +100 ppm, 112,000 UI | 0.0127 UI | 0.0775 UI | 0.0402 UI | ≤ 0.02 UI |
-| mean phase error in that run | −0.039 UI | +0.014 UI | +0.018 UI | |
-| mean static phase error at 0 ppm, 16 starting phases | −0.044 UI | +0.027 UI | +0.029 UI | |
-| μ-dependent bias at 0 ppm, largest distance from the mean | 0.065 UI | 0.144 UI | 0.142 UI | ≤ 0.01 UI |
-| wrong symbols at +300 ppm, 4 phases × 120,000 UI | 0 of 472,954 | 0 of 463,181 | 0 of 467,883 | 0 |
-| wrong symbols at −300 ppm, 4 phases × 120,000 UI | 0 of 473,878 | 0 of 8,907 | 0 of 466,429 | 0 |
+| figure | case link | lane link | lane, DET_NORM = 20 | lane, DET_NORM = 16 | target |
+|---|---|---|---|---|---|
+| lock not reached in 6,000 UI, of 32 phases, +100 / −100 ppm | 10 / 7 | 21 / 22 | 18 / 14 | 20 / 16 | 0 |
+| worst lock reached, +100 / −100 ppm | 4,688 / 5,889 UI | 5,983 / 5,985 UI | 5,159 / 5,705 UI | 5,983 / 5,745 UI | ≤ 1,500 UI |
+| wrong symbols after lock, all 64 lock runs | 0 | 0 | 0 | 0 | 0 |
+| sequencer rule, threshold 4,096: latest first window in TRACK, ±100 ppm | word 416 | word 640 | word 544 | word 480 | |
+| sequencer rule, threshold 1,024: the same | word 576 | not passed in every run at +100 ppm (word 704 at −100 ppm) | word 704 | word 672 | |
+| recovered phase rms, +100 ppm, 112,000 UI | 0.0128 UI | 0.2885 UI | 0.0405 UI | 0.0337 UI | ≤ 0.02 UI |
+| mean phase error in that run | −0.039 UI | +0.004 UI | +0.018 UI | +0.020 UI | |
+| wrong symbols in that run | 0 of 111,997 | 4,748 of 113,235 | 0 of 111,997 | 0 of 111,997 | 0 |
+| mean static phase error at 0 ppm, 16 starting phases | −0.043 UI | +0.004 UI | +0.029 UI | +0.031 UI | |
+| μ-dependent bias at 0 ppm, largest distance from the mean | 0.064 UI | 0.136 UI | 0.143 UI | 0.141 UI | ≤ 0.01 UI |
+| wrong symbols at +300 ppm, 4 phases × 120,000 UI | 0 of 470,954 | 2 of 230,723 | 0 of 467,803 | 0 of 467,851 | 0 |
+| wrong symbols at −300 ppm, 4 phases × 120,000 UI | 0 of 473,806 | 1 of 1,913 | 0 of 466,349 | 0 of 466,300 | 0 |
 
 Lock is counted in UI from the start of the run, which has no CAL, to the first word
 from which the phase stays within 0.1 UI and no symbol is wrong (rxtrace.lock_word), in
 runs of 6,000 UI. The two rows on the sequencer's rule are computed from the integral in
 the same traces (32-word windows counted from the start of the run, the first in TRACK
-ending at word 160), with the thresholds of the first-cut sequencer. The sequencer's own
-lock declaration at its reset values is the `normal` sweep below. Gains as in the
-harness cases, DET_NORM = 64 on both links (16, 24, 32, 48 and 96 were also run on the
-lane link and gave 0.069, 0.045, 0.033, 0.024 and 0.025 UI rms).
+ending at word 160). The sequencer's own lock declaration is the `normal` sweep below.
+Gains as in the harness cases. Wrong symbols at ±300 ppm are counted from each run's lock
+word, so where the phase keeps leaving the 0.1 UI band few symbols are counted.
 
-runs of 6,000 UI. The sequencer's own lock declaration was not run; the two rows on its
-rule are computed from the integral in the same traces (32-word windows counted from
-the start of the run, the first in TRACK ending at word 160). Gains as in the
-harness cases. Wrong symbols at ±300 ppm are counted from each run's lock word, so at
-−300 ppm on the lane link with DET_NORM = 64, where the phase kept leaving the 0.1 UI
-band, only 8,907 symbols were counted.
+On the lane link with DET_NORM = 64 the loop does not settle. The detector's gain there
+is about 7 times that of the case link (detector curves below), and with the 6-word
+latency the loop at that gain rings: the jitter run wanders over the whole UI (0.29 UI
+rms, 4,748 wrong symbols), and 10 of the 16 bias runs do the same, so the bias figure of
+that column describes a loop that has not settled. With DET_NORM = 20 or 16 the loop
+settles in every jitter, bias and ±300 ppm run, with no wrong symbol.
 
-The case link's lock figures are set by the lock point, not by the loop's speed: the
+The case link's lock figures are set by the lock point, not by the loop's speed. The
 products weight each transition by its swing, and after a short run the one-pole link
-crosses early, so the phase settles 0.044 UI early on average and 0.090 UI early at the
-worst μ. At ±100 ppm μ sweeps once in about 5,000 UI, and the phase leaves the 0.1 UI
-band near that μ. On the lane link the detector's gain is 3.1 times that of the case
-link (detector curves below), so DET_NORM = 20 gives it the case link's loop gain.
-There, as before, the loop locks to the sample grid over part of the μ cycle. The full
-per-phase output of the bias sweep is printed by the script.
-
-The interpolants go to the detector in ½ level. With 1/8 level, as before (kea_ted 4,922
-cells and kea_farrow 8,037 against 2,809 and 6,434), the same command gave the figures
-below. The rounding moves them by a few thousandths of a UI and a phase or two of 32,
-either way:
-
-| figure | case, 1/8 level | case, ½ level | lane, 1/8 level | lane, ½ level |
-|---|---|---|---|---|
-| lock not reached, +100 / −100 ppm (of 32 phases each) | 10 / 7 | 10 / 7 | 9 / 12 | 10 / 12 |
-| worst lock reached, +100 / −100 ppm | 4,504 / 5,985 UI | 4,696 / 5,857 UI | 5,991 / 5,593 UI | 5,991 / 5,585 UI |
-| sequencer rule, threshold 4,096 / 1,024 | word 352 / 544 | word 320 / 544 | word 480 / 672 | word 544 / 672 |
-| recovered phase rms, +100 ppm (mean) | 0.0133 UI (−0.039) | 0.0127 UI (−0.039) | 0.0775 UI (+0.013) | 0.0775 UI (+0.014) |
-| μ-dependent bias at 0 ppm (mean) | 0.060 UI (−0.044) | 0.065 UI (−0.044) | 0.143 UI (+0.026) | 0.144 UI (+0.027) |
-| wrong symbols at ±300 ppm | 0 | 0 | 0 | 0 |
-
-The decision-directed detector 8(d[k] − d[k−2])·y[k−1] with blind mid slots, which this
-detector replaced, gave with the same command and gains:
-
-| figure | case link | lane link |
-|---|---|---|
-| lock, worst of 32 starting phases, +100 ppm | 728 UI | not reached from 12 phases |
-| lock, worst of 32 starting phases, −100 ppm | 264 UI | not reached from 9 phases |
-| sequencer rule, threshold 4,096 / 1,024 | word 288 / 544 | word 416 / 672 |
-| recovered phase rms, +100 ppm (mean) | 0.0103 UI (+0.008) | 0.0216 UI (+0.025) |
-| μ-dependent bias at 0 ppm (mean) | 0.062 UI (+0.005) | 0.103 UI (−0.003) |
-| wrong symbols at +300 / −300 ppm | 0 of 479,624 / 0 of 479,568 | 0 of 473,194 / 0 of 469,565 |
+crosses early, so the phase settles 0.043 UI early on average and moves 0.064 UI with
+μ. At ±100 ppm μ sweeps once in about 5,000 UI, and the phase leaves the 0.1 UI band
+near the worst μ. The full per-phase output of the bias sweep is printed by the script.
 
 ## Edge link (run_sweeps.py)
 
-12,000 UI runs, 32 starting phases at 0 ppm and 8 at +100 ppm, with the gains above.
-*Blind runs* have v_sum = 0 on every word from word 160 on. *Rule off* counts the runs
-in which the phase was more than 0.1 UI off at the first 32-word window in TRACK whose
-integral changed by at most 1,024. A run counts as locked when rxtrace.lock_word finds a
-word, which for 1 Gardner run at 0 ppm, 2 at +100 ppm and 1 decision-directed run at
-+100 ppm is one of the last 7 words.
+12,000 UI runs, 32 starting phases at 0 ppm and 8 at +100 ppm, with the gains above and
+DET_NORM = 64, from the same `python3 tests/cases/run_sweeps.py --jobs 1`. *Blind runs*
+have v_sum = 0 on every word from word 160 on. *Rule off* counts the runs in which the
+phase was more than 0.1 UI off at the first 32-word window in TRACK whose integral
+changed by at most 1,024.
 
-| figure | Gardner, 0 ppm | Gardner, +100 ppm | decision-directed with blind slots, 0 ppm | the same, +100 ppm |
-|---|---|---|---|---|
-| runs not locked within 0.1 UI | 16 of 32 | 4 of 8 | 19 of 32 | 4 of 8 |
-| blind runs | 0 | 0 | 22 | 0 |
-| rule off | 17 | 1 | 21 | 7 |
-| largest mean phase error from word 1,000 | 0.174 UI | 0.044 UI | 0.382 UI | 0.231 UI |
-| phase error rms from word 1,000 | ≤ 0.0011 UI | 0.085 to 0.110 UI | ≤ 0.002 UI | 0.017 to 0.071 UI |
-| wrong symbols | 0 | 0 | 0 | 0 |
+| figure | 0 ppm | +100 ppm |
+|---|---|---|
+| runs not locked within 0.1 UI | 28 of 32 | 8 of 8 |
+| runs whose phase wanders over the UI (rms 0.28 to 0.29 UI) | 26 | 6 |
+| wrong symbols, all runs | 5,212 | 1,133 |
+| blind runs | 0 | 0 |
+| rule off | 29 | 7 |
+| the other runs: largest mean phase error from word 1,000 | 0.173 UI (rms ≤ 0.0022 UI) | 0.058 UI (rms 0.094 UI) |
 
-At 0 ppm every transition meets the sample grid at the same place. From 24 of the 32
-starting phases neither sample next to a crossing lies in the 0.11 UI where the link is
-not at an end code. The samples then tell only which half-UI between two samples the
-crossing is in, the Gardner loop settles with the mid slot half-way between them (the
-mid interpolant is 7 − 14μ levels there), and the static error follows the starting
-phase, up to 0.174 UI. From the other 8 a sample near the crossing has level ±5 or ±3,
-and the parabola through it and the end codes is a poor fit to a 0.1 UI edge: the
-error is up to 0.173 UI. Up to 687 of the 1,339 tracking words have v_sum = 0 because
-the mid interpolants are exactly 0 at the settled place, not because terms are left
-out, and the integral still follows any phase change. At +100 ppm the crossing moves
-across the sample interval, and the phase error follows it (0.08 to 0.11 UI rms).
-
-With the operands in 1/8 level the Gardner columns were 15 of 32 and 2 of 8 not
-locked, rule off 16 and 1, largest mean error 0.188 and 0.048 UI, and rms ≤ 0.0007 and
-0.084 to 0.110 UI.
+The edge link's detector gain is about 7.5 times the case link's, and at DET_NORM = 64
+the loop rings as on the lane link, so most runs never settle and make wrong symbols.
+The edge link was not run at a lower DET_NORM. Where a run settles at 0 ppm, the static
+error follows the starting phase: when neither sample next to a crossing lies in the
+0.11 UI where the link is not at an end code, the samples tell only which half-UI
+between two samples the crossing is in, the mid interpolant is 7 − 14μ levels there,
+and the loop puts the mid slot half-way between them.
 
 ## Normal start (run_sweeps.py, normal)
 
-`python3 tests/cases/run_sweeps.py --links case,lane --only normal` writes CTRL alone (the
-trim override set, as a code file cannot answer CAL), 32 starting phases at ±100 ppm,
-6,000 UI a run, 3,000 bits checked by the data-seeded checker. Lock is LOCK_WORDS, from
-the first word of ACQUIRE. It printed:
+The `normal` sweep writes CTRL alone (the trim override set, as a code file cannot
+answer CAL), 32 starting phases at ±100 ppm, 6,000 UI a run, 3,000 bits checked by the
+data-seeded checker, every other register at its reset value (DET_NORM included unless
+a plusarg sets it). Lock is LOCK_WORDS, from the first word of ACQUIRE. The same three
+commands as the loop sweeps printed:
 
-| figure | case link | lane link |
-|---|---|---|
-| lock, worst of 32, +100 ppm | 1,280 UI | 1,344 UI |
-| lock, worst of 32, −100 ppm | 1,216 UI | 1,024 UI |
-| runs whose phase left 0.1 UI after `locked` | 0 of 64 (worst 0.091 UI) | 64 of 64 (worst 0.216 UI) |
-| runs not locked, losses of lock, ACQUIRE restarts | 0, 0, 0 | 0, 0, 0 |
-| checker errors, seeds dropped | 0, 0 | 0, 0 |
+| figure | case link | lane link | lane, DET_NORM = 20 | lane, DET_NORM = 16 |
+|---|---|---|---|---|
+| lock, worst of 32, +100 ppm | 1,424 UI | 5,391 UI (9 locked) | 1,296 UI | 1,232 UI |
+| lock, worst of 32, −100 ppm | 1,296 UI | 4,880 UI (11 locked) | 1,296 UI | 1,296 UI |
+| lock, mean, +100 / −100 ppm | 914 / 864 UI | 3,643 / 3,635 UI | 1,022 / 1,004 UI | 724 / 736 UI |
+| runs that did not lock, +100 / −100 ppm | 0 / 0 | 23 / 21 | 0 / 0 | 0 / 0 |
+| runs whose phase left 0.1 UI after `locked`, +100 / −100 ppm | 26 / 28 (worst 0.155 UI) | 9 / 11 (worst 0.500 UI) | 32 / 32 (worst 0.219 UI) | 32 / 32 (worst 0.239 UI) |
+| losses of lock, ACQUIRE restarts | 0, 0 | 0, 44 | 0, 0 | 0, 0 |
+| checker errors, seeds dropped | 0, 0 | 5,149, 661 | 0, 0 | 0, 0 |
 
-On the lane link the phase leaves the band through the loop's bias, as in the lock rows
-above.
+Every lock on the case link came within the ≤ 1,500 UI target, but with the 6-word
+latency the phase no longer stays within 0.1 UI of the ideal after `locked` in most runs.
+On the lane link the phase leaves the band through the loop's bias there (0.14 UI), and
+at DET_NORM = 64 the loop does not settle at all in most runs.
 
 ## Detector curves (detector_curves.py)
 
 Open-loop lock points against the sample phase, floating point, 3,000 bits, 16 sample
 phases over one sample, and the gain (slope of the mean v a symbol at the lock point,
-per UI, with y in 1/8 level and before kea_ted's scale, which is 5/16 in those units). `python3 tests/cases/detector_curves.py`
-printed:
+per UI, with y in 1/8 level and before kea_ted's scale, which is 5/16 in those units).
+The script does not use the RTL. `python3 tests/cases/detector_curves.py` printed:
 
 ```
 link interpolator k detector spacing_ui quantised | lock point mean, bias (UI) | gain
@@ -284,16 +220,27 @@ edge pp4 0 gardner 0.50 1 | +0.008 0.177 | 17442
 edge pp4 0 decision 0.50 1 | +0.008 0.177 | 1868
 ```
 
-The precompensation k does not move the lock point. A 16-tap sinc interpolator on
-unquantised samples still has ±0.048 UI of bias at 2 samples a UI and ±0.011 UI at 4:
-the bias is aliasing, and no interpolator or filter on the samples at 2 samples a UI
-removes it. On the case link, pp4 with the Gardner detector has 2,340 / 731 = 3.2 times
-the decision-directed gain, so kea_ted scales its sum by 5/16 (731 after the scale). The
-decision rows here keep every mid slot.
+q3 is the 3-point interpolator with the 3-tap precompensation k that came before pp4,
+kept here because its rows show that k does not move the lock point. A 16-tap sinc
+interpolator on unquantised samples still has ±0.048 UI of bias at 2 samples a UI and
+±0.011 UI at 4, so the bias is aliasing, and no interpolator or filter on the samples at
+2 samples a UI removes it. The decision rows are the decision-directed form
+8(d[k] − d[k−2])·y[k−1], for comparison only. pp4 with the Gardner detector, the form in
+kea_ted, has 2,340 per UI on the case link, 16,031 on the lane link and 17,442 on the
+edge link.
+
+## Interpolator error (farrow_error.py)
+
+`python3 tests/cases/farrow_error.py` compares kea_farrow's integer arithmetic with the
+exact parabola over every code pattern and μ:
+
+| form | max error | rms error |
+|---|---|---|
+| kea_farrow (y in ½ level) | 0.315 level | 0.145 level |
+| y in 1/8 level, weights in 1/512 and 1/1024 (for comparison) | 0.076 level | 0.036 level |
 
 ## Not run
 
-- the normal-mode lock rule (LOCKED/CHECK by the integral and transition count)
-- PRBS31
-- the elastic buffer at its limits
+- the edge link at a DET_NORM other than 64
 - noise other than the one seed
+- PRBS31 in these harness runs (the logic's bench runs it, benches/rtl/README.md)
