@@ -450,9 +450,8 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
 | command | result |
 |---|---|
 | `make -C benches/rx lint` (`verilator --lint-only -Wall --top-module kea_rx rtl/*.sv`) | no warnings |
-| `iverilog -g2012 -s tb_reset benches/rtl/tb_reset.sv rtl/*.sv` | fails: kea_ted.sv line 102, `tm_q <= tm` assigns a whole unpacked array, which Icarus 13.0 does not take |
-| `make rtl` | stops at that Icarus build, before any case runs |
-| `python3 benches/rtl/rtl.py` with the 23 Verilator cases named | failures = 0, cases = 23 (benches/rtl/README.md) |
+| `iverilog -g2012 -s tb_reset benches/rtl/tb_reset.sv rtl/*.sv` | compiles (kea_ted's registered terms are copied one by one: Icarus 13.0 takes no whole unpacked-array assignment) |
+| `make rtl` | failures = 0, cases = 24, 71.8 CPU-s (benches/rtl/README.md) |
 | `python3 tests/cases/run_cases.py` | 60 cases, 5 listed misses, all in the flipped-parity column (c) |
 | `python3 tests/cases/run_sweeps.py --jobs 1` | loop, edge and normal-start figures in tests/cases/README.md |
 | `make synth` | 22,055 cells, word setup −0.312 ns at the slow library (above) |
@@ -460,8 +459,7 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
 The lint_off comments are in kea_nco.sv (bits of the slot positions that are not
 needed), kea_farrow.sv (bit 0 of the levels, always 1) and kea_seq.sv (sums of which
 only the sign is used). kea_rx.sv folds kea_ted's transition count, which the lock rules
-do not use, into one unused wire. The reset test (reset_unknown) has not run on this RTL
-because of the Icarus build.
+do not use, into one unused wire.
 
 ## Known limits
 
@@ -469,8 +467,6 @@ because of the Icarus build.
   of them. The steps tried are noted among the design failures of kea_rx.
 - The word class misses setup by 0.312 ns at the slow library, in the loop filter's
   second stage, and the adc class by 0.161 ns (`make synth`).
-- The Icarus build of the reset test fails on kea_ted's registered terms, so `make rtl`
-  does not run.
 - With the detector's extra word the loop latency is 6 words. On links whose detector
   gain is well above the case link's (the lane-like and edge links of tests/cases) the
   loop at DET_NORM = 64 does not settle: 0.289 UI rms and wrong symbols at +100 ppm on

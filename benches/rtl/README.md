@@ -46,12 +46,11 @@ words, which start a few words after the run bit, so the bench allows 8 words.
 
 ## Results
 
-`make rtl` on this RTL stops before any case: the Icarus build of the reset test fails at kea_ted.sv line 102,
-where `tm_q <= tm` assigns a whole unpacked array, which Icarus 13.0 does not take. It printed `rtl bench: Icarus
-build of the reset test failed` and exited non-zero, so reset_unknown has no result on this RTL.
-
-The 23 Verilator cases, named on the command line (`python3 benches/rtl/rtl.py preset_start normal_start ...
-registers`, every case but reset_unknown), printed `failures = 0`, `cases = 23` and `cpu_s = 65.0`:
+`make rtl` on this RTL printed `failures = 0`, `cases = 24` and `cpu_s = 71.8`. reset_unknown passed (16,398
+clk_adc cycles after reset release, no unknown output sample). The table below is of the 23 Verilator cases from a run
+just before, in which the Icarus build of the reset test still failed on kea_ted's whole-array copy of its terms
+(`failures = 0`, `cases = 23`, `cpu_s = 65.0`); the copy is now made one term at a time, and the RTL is otherwise the
+same:
 
 | case | result | figures |
 |---|---|---|
