@@ -82,4 +82,4 @@ normal_start and reset_training lock after 2,000 and 2,064 UI, within the 3,000 
 (ebuf_p1000, ebuf_m1000) the lock comes on the first ACQUIRE, so no slip at an ACQUIRE restart shows (doc/failures.md,
 kea_rx). The specification's rows stop at ±300 ppm.
 
-The planted fault tests/faults/cal_wrong_way.patch was not applied on this RTL, because `make rtl` does not build.
+With tests/faults/cal_wrong_way.patch applied to a copy of this tree, `python3 benches/rtl/rtl.py` printed `failures = 19`: normal_start, the four CAL cases and cal_noise miss.
