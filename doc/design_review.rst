@@ -1,35 +1,243 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-A second reading of the plan and the specification raised three cases; each held for the plan as written. They sit
-beside the first review's findings R1–R9 in the review table (doc/review.md), rows C1–C3.
+The plan was reviewed before any design work (R1–R9, with the second reading's cases C1–C3), again after the first
+lane in transistors (F1–F10) and before the logic, model, layout and flow were built (P1–P4). The change of the
+interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). Each finding below is a failing case that a reviewer could show. The table gives
+its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
+changed this file. A figure in the status column names the run that printed it: ``signoff sim
+signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
 
-C1. The ladder was scaled the wrong way
----------------------------------------
+Findings
+--------
 
-The comparator compares the *held* value, which is the T/H input times the T/H gain g, against the ladder's
-reference difference. A threshold of 50 mV at the ADC input therefore needs a reference of 50·g mV, not 50/g mV: the
-plan's division by g puts the ±150 mV thresholds near ±230 mV at g = 0.8 and stretches full scale to about
-625 mVppd, which eats the vertical budget at μ = 0.5. The ladder now spaces its taps by 25 mV × g, with g the reference difference that a comparator needs for each volt
-at kea_th's input, measured through kea_th and kea_cmp by the ``adc`` bench. A first ladder sized for the T/H's gain
-alone (g = 0.85) put the thresholds at −70 … +62 mV (full scale 177 mVppd), because the comparator also weighs its
-reference pair at about 0.77; sized for the measured 1.91, the ``adc`` bench at tt puts them at −149.9, −99.5, −48.1,
-−1.9, +44.4, +91.5 and +142.9 mV (full scale 390 mVppd). The residual, up to 8.5 mV, is listed in signoff/pending.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 22 20 18
 
-C2. Lock declared on a silent line
-----------------------------------
-
-With no signal the Gardner output is zero, the frequency integral does not move, and a lock rule that only watches
-the integral declares lock, leaving the loop on tracking gains when the far end starts. The rule for the sequencer is
-written into its description (rtl/README.md): a minimum count of symbol transitions over the same 32 words is needed to
-leave ACQUIRE, to declare lock and to keep it. The full sequencer and its silent-line case come with the logic's bench
-in the next issue (open, in signoff/pending).
-
-C3. The checker's start word cannot be timed by a real far end
----------------------------------------------------------------
-
-After normal training a far end sending continuous PRBS31 cannot place an 8-bit start word where the framer expects
-it, and an 8-bit hunt matches random data about every 256 bits, so the checker would start at the wrong place and count
-half the bits as errors. The rule is written into the checker's description (rtl/README.md): once locked, the checker
-seeds itself from 7 (PRBS7) or 31 (PRBS31) received bits, rejects an all-zero seed, and reseeds when errors persist;
-the start word stays for the preset start. Built in the next issue (open, in signoff/pending).
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+     - status
+   * - R1
+     - A's comparators and hold switch shared buffered clk180, so the StrongARMs integrated a held node still settling
+       from vcm.
+     - serious
+     - Comparators clocked by kea_clkbuf's delayed output, about 120 ps after the hold.
+     - ``th`` bench, held-value error at the strobe (``th.held_error_mv``, ≤ 2 mV at ss).
+     - met: 0.015 mV at tt, 0.095 mV at ss (``th``, first-cut cells)
+   * - R2
+     - clk_adc captured A and started A's next decision on one edge, so a thermometer word could mix two samples.
+     - serious
+     - qa on the falling and qb on the rising edge of clk_adc, each inside its validity window.
+     - ``lane`` bench, setup and hold of both interleaves (≥ 100 ps at every corner).
+     - met at tt and ff; **missed at ss** (setup/hold 16/2 ps for A and 22/2 ps for B at ss; 309/627 and 196/638 ps at tt), through the comparator's 490 ps at ss (F1); listed as cmp_decision
+   * - R3
+     - An NMOS bottom-plate switch to 0.80 V could not conduct at ss.
+     - serious
+     - CMOS bottom-plate switch to a separate 0.70 V ADC common mode.
+     - ``th`` bench, track bandwidth and switch resistance at ss.
+     - met: 3.52 GHz at tt, 2.42 GHz at ss (``th``)
+   * - R4
+     - Training and lock take thousands of UI, so the transistor lane never reached CHECK within its 127 bits.
+     - serious
+     - Preset start: phase, integral, parity and trim loaded at word 0, tracking gains, CHECK from word 0.
+     - ``lane`` bench (``prbs_bits`` ≥ 127 at every corner); ``rtl`` bench case preset_start.
+     - met: 0 errors in 127 bits at tt, ss and ff (``lane``, CI); ``rtl`` case preset_start passes
+   * - R5
+     - Presets from the model had the wrong ppm sign and a phase read long after the lane's word 0.
+     - serious
+     - One ppm convention (positive when the ADC clock is faster); Φ₀ = Φ(N) − F·N exported with parity; group delay
+       and clock insertion delay in the model.
+     - ``model`` bench case preset_landing (≤ 0.05 UI at word 0); lane on the model's presets.
+     - presets and trim codes come from the model's export with the lane's timing, and the lane's 127 bits pass at every corner on them; the model's landing error at word 0 is 0.074, 0.066 and 0.059 UI at tt, ss and ff against 0.05 UI (open, preset_landing)
+   * - R6
+     - The trim search never tested its end code, so a +34 mV and a +50 mV comparator both end at code 0 untold.
+     - serious
+     - A fifth block at an end code; cal_fail with the index only when the output stays biased the same way.
+     - ``rtl`` bench cases cal_p34, cal_p50, cal_m50, cal_out_of_range; fault cal_wrong_way.
+     - met: the four CAL cases pass and the fault is caught (``make rtl``); the trim bench comes with the comparator's repair
+   * - R7
+     - At μ = 0.5 the decision is an interpolant of three 3-bit codes and the vertical budget left 4 mV.
+     - serious
+     - Design targets above the rows (eye ≥ 150 mVppd, jitter ≤ 0.02 UI rms); margins at μ = 0 and 0.5 in the
+       budget.
+     - ``model`` bench case mu_hold (μ at 0.5, 0 ppm, 10⁶ bits); ``make budget``.
+     - ``model`` case mu_hold: μ held at 0.50, 0 errors in 1,020,464 bits at tt (0.53 and 0.52 at ss and ff, also error-free); the budget is not built
+   * - R8
+     - Seven comparators loaded the floating hold node and shifted the thresholds.
+     - serious
+     - Cs 200–300 fF; T/H gain into its comparators measured and used by the ladder and the model.
+     - ``adc`` bench (thresholds, gain, kickback); ``th`` bench.
+     - thresholds measured through the T/H (``adc`` at tt); T/H gain 0.776 (below 0.8) and kickback 13.9 mV open
+   * - R9
+     - The ladder could not be both ≤ 100 µA and settled within a strobe.
+     - serious
+     - String ≤ 0.4 mA, ≥ 2 pF MIM a tap, threshold error at each strobe ≤ 1 mV.
+     - ``ladder`` and ``adc`` benches (``kick_err_mv``, ``ladder_err_mv``).
+     - met at tt: 0.49 mV (``ladder``), 0.78 mV (``adc``)
+   * - C1
+     - The ladder was scaled by 1/gain of the T/H instead of the gain.
+     - serious
+     - Taps spaced by 25 mV × the measured gain through kea_th and kea_cmp.
+     - ``adc`` bench thresholds; project rows adc_full_scale and adc_threshold_error.
+     - fixed in the ladder; thresholds within 8.5 mV at tt, full scale 390 mVppd; the residual is open (adc_threshold_error)
+   * - C2
+     - With no signal the integral does not move, so a lock rule on the integral alone locks a silent line.
+     - serious
+     - A minimum of symbol transitions to leave ACQUIRE, to declare lock and to keep it.
+     - ``rtl`` bench case silent_line; ``model`` bench case silent.
+     - met: ``rtl`` case silent_line and ``model`` case silent at tt, ss and ff (no lock while silent, lock once the far end starts)
+   * - C3
+     - A far end sending continuous PRBS31 cannot place the start-of-frame word, so the checker starts anywhere.
+     - serious
+     - The checker seeds itself from received bits once locked, rejects an all-zero seed and reseeds on errors.
+     - ``rtl`` bench case prbs31_seed; ``model`` bench case prbs31_seed.
+     - met: ``rtl`` case prbs31_seed (0 errors in 6,408 bits) and ``model`` case prbs31_seed (0 errors in 20,470 bits at every corner)
+   * - F1
+     - At ss a 2 mV input decides in 490 ps and the lane's capture margins fall to 25 ps (A) and 11 ps (B).
+     - serious
+     - A faster comparator with its integrating nodes restored in reset (with the layout of kea_cmp).
+     - ``cmp`` bench decision and hysteresis at every corner; ``lane`` capture margins.
+     - open: 490 ps at ss; a wider latch mended ss −40 °C but moved the thresholds and was put back (crossed corners)
+   * - F2
+     - The loop locked after 4,976 UI and its recovered phase was 0.045–0.047 UI rms, because its lock point moved with
+       μ.
+     - serious
+     - Four-point piecewise-parabolic Farrow with one μ a word, Gardner's detector on the interpolants, gains normalised by DET_NORM, a settled-window lock rule.
+     - ``model`` bench rows lock, jitter and case mu_sweep; tests/cases sweeps.
+     - partly met: jitter 0.029, 0.029 and 0.025 UI rms at tt, ss and ff (row met, 0.02 target missed); lock declared within 1,424 UI on the case link, but on the corner's link the phase leaves 0.1 UI after lock (lock rows open, doc/failures.md); μ-bias 0.065 UI on the case link (target 0.01, open)
+   * - F3
+     - kea_rx mapped to 49,901 cells, mostly multipliers wider than their operands.
+     - serious
+     - Exact product widths, products only at symbols.
+     - ``make synth`` (bench ``synth``, figure cells ≤ 20,000).
+     - missed: 22,055 cells (from 49,901); internal setup −0.312 ns at the slow library (``synth``)
+   * - F4
+     - CI took 22–36 min before half the rows existed.
+     - serious
+     - Presets from the model (no training run), the lane's step and tolerance chosen against a reference run, CI
+       ≤ 30 min.
+     - Every bench prints its CPU seconds; .ci/run prints its wall time; doc/lane_step.md.
+     - lane transistor stage 842–938 CPU-s a corner for the whole lane bench, blocks and model included (doc/lane_step.md); CI 17 min wall on 8 cores (1,032 s); the adc bench takes about 17 CPU-min (open)
+   * - F5
+     - kea_lane carries ideal dummy capacitors to balance the clock buffers.
+     - moderate
+     - Early-phase buffers without the delayed branch, buffers sized for their real loads (with the layout of kea_cmp).
+     - ``clkbuf`` bench on the real loads.
+     - open (clkbuf_energy)
+   * - F6
+     - The bench clocks have no source impedance.
+     - moderate
+     - Each phase through a source resistance with seeded jitter (with the layout work).
+     - ``lane`` deck.
+     - open (bench_clocks)
+   * - F7
+     - The CTLE over-equalises and the ADC mostly sees end codes.
+     - moderate
+     - Peaking matched to the channel and the eye inside full scale (with the front-end rework).
+     - ``frontend`` bench boost against the channel; ``lane`` figure end_code_share.
+     - open: end-code share 1.000, 0.827 and 0.976 at tt, ss, ff (``lane``)
+   * - F8
+     - Project files spoke of issues instead of naming what is missing.
+     - minor
+     - Each open item names what is missing and why.
+     - signoff/pending, README, this file.
+     - done
+   * - F9
+     - ``make lane`` on a fresh machine lacked the Python packages.
+     - minor
+     - Every make target installs requirements.txt first, once (build/.requirements).
+     - ``make lane`` on a clean clone.
+     - done
+   * - F10
+     - Two review tables in two places.
+     - minor
+     - One table, this one.
+     - This file.
+     - done
+   * - P1
+     - 256-decision blocks in the SPICE trim bench cost 5–16 times its budget.
+     - moderate
+     - One decision a step in SPICE plus a repeat from the opposite decision; the majority of N is tested in the
+       logic's bench.
+     - ``rtl`` bench case cal_majority; the trim bench with the layout of kea_cmp.
+     - met: ``rtl`` case cal_noise lands within one code of the right one; the SPICE trim bench comes with the comparator's repair
+   * - P2
+     - The 1 GHz capture needed about 1.5 ns against 0.475 ns at the slow library.
+     - serious
+     - The clk_adc domain rebuilt from full-cycle paths.
+     - ``make synth`` with OpenSTA at the slow and fast libraries, 5 % derate.
+     - met for every path inside the logic: capture setup +0.202 ns, hold +0.139 ns (``synth``); the adc inputs miss by the comparator's 490 ps (F1)
+   * - P3
+     - The out-of-trim comparator fault moved no row of the model.
+     - moderate
+     - The model runs the logic's CAL on the comparators it measured; project row cal_fail.
+     - ``model`` bench figure cal_fail at every corner.
+     - met: ``model`` figure cal_fail = 0 at tt, ss and ff, the logic's CAL on the measured comparators
+   * - P4
+     - The run-cost allowances added up to more than CI holds.
+     - moderate
+     - Block measurements ≤ 2 CPU-min inside the lane and model benches, configurations side by side.
+     - CPU seconds printed by every bench; CI wall time.
+     - the model bench takes 207–211 CPU-s a corner, its block measurements 3.1–3.6 CPU-min against 2 (open, model_block_cpu)
+   * - I1
+     - The sequencer's lock rule, on the four-point loop, declared lock after 3,000 UI from half the starting phases
+       on the case link, and on a lane-like link declared it with the phase up to 0.22 UI off.
+     - serious
+     - A settled window of four quarter means of the integral with reset thresholds set for this loop (ACQ_THR 16384,
+       LOCK_THR 12288), and a normal-start sweep in the cases.
+     - tests/cases/run_sweeps.py (normal); ``model`` rows lock_p100 and lock_m100.
+     - lock declared within 1,424/1,296 UI on the case link; on the corner's link the phase still leaves 0.1 UI after
+       lock (lock rows open, doc/failures.md)
+   * - I2
+     - The gain sets the project shipped (reset values and the lane's) made the new loop slip cycles.
+     - serious
+     - Reset gains set for the new loop (kp 1/6, ki 2/12); the model and lane benches use them with DET_NORM 16 for
+       the lane's link; the lane's own gain set is gone.
+     - ``model`` rows errors and bits at ±300 ppm and jitter; ``rtl`` bench.
+     - met at every corner (0 errors in 1,020,466–1,020,470 bits at ±300 ppm, tt, ss and ff)
+   * - I3
+     - With every sample an end code, the blind rule switched the decision-directed detector off and the lock rule
+       then declared lock with no timing information.
+     - serious
+     - The detector as the requirements state it, on the interpolants, with no blind rule.
+     - tests/cases/run_sweeps.py (edge link): no run with v_sum = 0 on every word.
+     - fixed; on that link the phase still settles up to 0.19 UI off at 0 ppm, because no sample falls off an end
+       code from most phases
+   * - I4
+     - The lane's training run ended before the tracking gains were reached.
+     - moderate
+     - The ideal-ADC training run is gone; the model's export fits the tracking words up to word 8,000.
+     - ``lane`` bench (export from the model).
+     - fixed
+   * - I5
+     - The budget was not recomputed for the new weights at μ = 0.5 (−0.125, 0.625, 0.625, −0.125): rounding noise
+       13.0 mV rms, margin −5.5 mV at the 100 mVppd row limit.
+     - moderate
+     - The budget is computed by ``make budget``, which is not built yet.
+     - ``make budget``.
+     - open (budget)
+   * - I6
+     - The change removed the precompensation and made the detector decision-directed, where the requirements name
+       both.
+     - moderate
+     - The detector is back to the requirements' form. The four-point interpolator takes the place of the
+       precompensation, as the plan allows; the cases show precompensation moves no lock point
+       (tests/cases/detector_curves.py).
+     - rtl/README.md, "Interpolator".
+     - detector fixed; the missing precompensation stays a deviation for the specification's owner
+   * - I7
+     - The integral hold let the lock rule pass on an integral of zero in the first words.
+     - minor
+     - ACQUIRE lasts at least 32 words, and the window restarts on entering TRACK.
+     - ``rtl`` bench timeout and lock cases; run_sweeps.py (normal).
+     - fixed
+   * - I8
+     - Noise on a silent line made transitions enough for the lock rule.
+     - minor
+     - Transitions counted on the levels with hysteresis through the ±50 mV thresholds.
+     - ``rtl`` case silent_line; ``model`` case silent.
+     - fixed

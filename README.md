@@ -3,9 +3,10 @@
 kea-strobe is a 1 GBd NRZ receiver slice for an accelerator's host link, in IHP SG13G2 1.2 V CMOS. It takes the
 pads to 8-symbol words at 125 MHz: a kit-resistor termination, two source-degenerated CTLE stages, a two-way
 interleaved 3-bit flash ADC at 2 GS/s (bottom-plate T/H, StrongARM comparators with a 4-bit trim each, an rppd
-reference ladder), and all-digital timing recovery in SystemVerilog (precompensation, quadratic Farrow interpolator,
-Gardner detector, PI loop and phase integrator, modulo-2 strobe, elastic buffer, PRBS7/31 checker). There is no VCO and
-no phase interpolator: the bench supplies four 1 GHz phases and the logic interpolates.
+reference ladder), and all-digital timing recovery in SystemVerilog (a four-point piecewise-parabolic Farrow
+interpolator, Gardner detector, PI loop and phase integrator, modulo-2 strobe, elastic buffer, PRBS7/31 checker,
+training sequencer with offset calibration). There is no VCO and no phase interpolator: the bench supplies four 1 GHz
+phases and the logic interpolates. A real-number model of the link runs the same logic for training and long runs.
 
 ```
  TX (bench) ─► channel (bench) ─► padp/padn
@@ -17,42 +18,88 @@ no phase interpolator: the bench supplies four 1 GHz phases and the logic interp
 │ 4 × kea_clkbuf: bench phases ─► T/H switches, comparator clocks, clk_adc                  │
 └──────────────────────────────────────────────────────────────────────────────────────────┘
 ┌──────────────── kea_rx (SystemVerilog, rtl/) ────────────────────────────────────────────┐
-│ capture + 1:8 deserialiser ─► therm→binary ─► precomp ─► Farrow ─► Gardner ─► PI loop ─┐ │
+│ capture + 1:8 deserialiser ─► therm→binary ─► Farrow ─► Gardner ─► PI loop ───────────┐ │
 │                                   μ, strobe ◄── phase integrator, modulo-2 strobe ◄────┘ │
 │ symbols (7/8/9 a word) ─► elastic buffer ─► rx_data, rx_count; PRBS checker; registers  │
+│ sequencer: RESET ─► CAL (trim[55:0], cal) ─► ACQUIRE ─► TRACK ─► LOCKED ─► CHECK        │
 └──────────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below was printed by the run named beside it (`signoff sim signoff/kea_strobe.toml BENCH --corner C`,
-or the CI run of `signoff run signoff/kea_strobe.toml`); the block figures are from the first-cut cells of this
-issue. Rows of the specification that are not met, and every part not built yet, stand in
+Every figure below was printed by a CI run of `signoff run signoff/kea_strobe.toml` (the run that .ci/run makes),
+unless a line names another run: the lane, model, adc, crossed-corner and synthesis figures by the run on commit
+1914f46, the logic bench's by the run on the commit that carries this README (the only change between them copies the
+detector's registered terms one by one, so that Icarus builds the reset test). "Schematic" figures come
+from transistor netlists with estimated wire loads (nothing is drawn yet); "model" figures from the real-number model
+around the unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
 
-### The lane (rows of the specification), bench `lane`
+### The lane in transistors (schematic), bench `lane`
 
-`signoff sim signoff/kea_strobe.toml lane --corner C` on the cells of this commit (every leaf in transistors;
-presets from the training run with an ideal ADC; trim codes at the mid code 8):
+The lane starts from the phase, integral, strobe parity and trim codes that the logic found on the model at the
+same corner (training on the model's link, export to the lane's word 0).
 
 | figure | row | tt | ss | ff |
 |---|---|---|---|---|
 | prbs_errors (PRBS7 after the start-of-frame word) | = 0 | 0 | 0 | 0 |
 | prbs_bits | ≥ 127 | 127 | 127 | 127 |
-| eye_height_mv at kea_th's input | ≥ 100 | 347.4 | 353.9 | 342.1 |
+| eye_height_mv at kea_th's input | ≥ 100 | 343.7 | 351.6 | 338.9 |
 | eye_width_ui | ≥ 0.5 | 0.91 | 0.86 | 0.93 |
-| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 11.40 | 9.63 | 13.31 |
-| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 309 / 628 | **25 / 7** | 277 / 597 |
-| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 214 / 639 | **11 / 27** | 203 / 604 |
-| model_gap_pct | ≤ 20 | the model is not built yet (signoff/pending) | | |
+| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 11.39 | 9.63 | 13.30 |
+| model_gap_pct (model 315.0 / 324.9 / 306.1 mVppd) | ≤ 20 | 8.35 | 7.60 | 9.66 |
+| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 309 / 627 | **16 / 2** | 200 / 596 |
+| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 196 / 638 | **22 / 2** | 158 / 603 |
+| end_code_share (data samples at ±7; review F7) | printed | 1.000 | 0.827 | 0.976 |
+| trim codes from the model's CAL (A0–A6, B0–B6) | | 7 7 8 7 7 7 7 7 7 8 7 7 7 7 | all 7 | all 7 |
+| CPU seconds, whole bench | ≤ 15 min transistors | 842 | 881 | 938 |
 
-The capture margins at ss miss review R2's 100 ps: the comparator decides in 490 ps at ss for a 2 mV overdrive
-(bench `cmp`), against the 250 ps of the plan, and with the thresholds now at ±150 mV some samples come close to a
-threshold. The other rows of the specification (trim bench, model, logic's bench, flow) are not built yet.
+The capture margins at ss miss review R2's 100 ps, because the comparator decides a 2 mV input in 490 ps at ss
+(bench `cmp`) against the 250 ps of the plan; the 127 bits pass. The comparator's repair comes with its layout.
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
-### Blocks (first cut), one bench a block
+### The model around the logic, bench `model`
+
+Noise assumed at each decision: 2.20 / 2.08 / 2.18 mV rms at kea_th's input (front end .noise plus 1 mV rms at the
+comparator's input, not measured); jitter 1 ps rms a bench phase. DET_NORM is 16 for this link.
+
+| figure | row | tt | ss | ff |
+|---|---|---|---|---|
+| lock_ui_p100, worst of 32 phases (phases that left 0.1 UI after lock) | ≤ 3000 | **20000 (31)** | **20000 (26)** | **20000 (19)** |
+| lock_ui_m100 | ≤ 3000 | **20000 (27)** | **20000 (26)** | **20000 (22)** |
+| errors_p300 / bits_p300 (PRBS31, self-seeded checker) | 0 / ≥ 10⁶ | 0 / 1,020,470 | 0 / 1,020,470 | 0 / 1,020,470 |
+| errors_m300 / bits_m300 | 0 / ≥ 10⁶ | 0 / 1,020,466 | 0 / 1,020,466 | 0 / 1,020,466 |
+| jitter_ui_rms at +100 ppm | ≤ 0.05 | 0.0287 | 0.0294 | 0.0247 |
+| ber_log10, an estimate with the noise and jitter above (stretch) | ≤ −12 | −966 | −1091 | −926 |
+| cal_fail (project row: the logic's CAL on the measured comparators) | = 0 | 0 | 0 | 0 |
+| preset landing at the lane's word 0 (review R5) | ≤ 0.05 UI | **−0.074** | **−0.066** | **−0.059** |
+| μ held at 0.5, 0 ppm: μ mean, errors / bits (review R7) | 0 errors | 0.501, 0 / 1,020,464 | 0.531, 0 / 1,020,464 | 0.515, 0 / 1,020,464 |
+| μ sweep at 0 ppm: largest bias, peak to peak (review F2) | 0.01 target | 0.133, 0.242 UI | 0.151, 0.234 UI | 0.102, 0.180 UI |
+| silent far end: locked while silent / after it starts (case C2) | never / locks | 0 / 1 | 0 / 1 | 0 / 1 |
+| PRBS31 with no start word: errors / bits (case C3) | | 0 / 20,470 | **145 / 19,220** | 0 / 20,470 |
+| CPU seconds, whole bench (blocks 191–197) | ≤ 5 min | 207 | 208 | 211 |
+
+The sequencer declares lock within the row's time, but on this link the recovered phase then wanders more than 0.1 UI
+from the eye centre as μ sweeps, with no symbol error, so the lock rows are missed: the ADC sees end codes on almost
+every data sample (end_code_share above), and the detector's lock point moves with μ. The front end matched to the
+channel (review F7) is the planned fix.
+
+### The logic
+
+| figure | run | value | bound |
+|---|---|---|---|
+| failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI) | 0 / 24 | 0 / ≥ 10 |
+| planted CAL fault (tests/faults/cal_wrong_way.patch) | on a copy, `python3 benches/rtl/rtl.py` | 19 failures | caught |
+| cells, Yosys and ABC on the typical library | `make synth` (CI) | 22,055 | ≤ 20,000 (**missed**) |
+| worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | **−0.312** / +0.139 ns | ≥ 0 |
+| setup slack of the comparator outputs into the first flip-flops | `make synth` (CI) | −0.161 ns | comparator repair (F1) |
+| normal start, case link, worst of 32 phases at +100 / −100 ppm | `python3 tests/cases/run_sweeps.py` | 1,424 / 1,296 UI | 1,500 UI target |
+
+tests/cases/README.md has the harness cases and loop sweeps, rtl/README.md the registers, formats and rules, and
+benches/rtl/README.md the logic bench's cases.
+
+### Blocks, one bench a block (schematic)
 
 | block | figure (bench, corner) | value | target (architecture, "Blocks") |
 |---|---|---|---|
@@ -63,53 +110,58 @@ threshold. The other rows of the specification (trim bench, model, logic's bench
 | kea_bias | tail current tt / ss / ff (`frontend`) | 0.879 / 0.781 / 0.953 mA | ± 15 % |
 | kea_ctle | peaking at 500 MHz, stage 1 / 2, tt (`frontend`) | 9.6 / 8.7 dB | ≥ 7 dB |
 | kea_ctle | DC gain, stage 1 / 2, tt (`frontend`) | −2.1 / −2.2 dB | −3 … 0 dB |
+| kea_ctle | DC gain, stage 1 / 2, ff 1.14 V 125 °C (`frontend`, CI) | **−3.21 / −3.19 dB** | project rows ctle*_dc_gain_hot_low |
 | kea_ctle | supply current a stage, worst (ff) (`frontend`) | 1.98 mA | ≤ 2.0 mA |
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
-| kea_th | input / bottom-plate switch, ss (`th`) | 85.6 / 87.3 Ω | (review R3) |
+| kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI) | **1.79 GHz** | project row th_track_bw_cold |
 | kea_th | held-value error at the strobe tt / ss (`th`) | 0.015 / 0.095 mV | ≤ 2 mV (review R1) |
 | kea_th | gain into 7 comparators tt / ss (`th`) | 0.776 / 0.777 | ≥ 0.8 (**missed**) |
 | kea_th | kickback tt / ss (`th`) | 13.9 / 13.0 mV | ≤ 2 mV (**missed**) |
-| kea_adc | 7 thresholds at kea_th's input, tt (`adc`) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | 0, ±50, ±100, ±150 mV within 2 mV (project row adc_threshold_error, second review C1: **missed**, 8.5 mV) |
-| kea_adc | full scale, tt (`adc`) | 390 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
+| kea_adc | 7 thresholds at kea_th's input, tt (`adc`, CI) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | within 2 mV (project row adc_threshold_error: **missed**, 8.5 mV) |
+| kea_adc | full scale, tt (`adc`, CI) | 390 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
 | kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
 | kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.49 / 0.78 mV | ≤ 1 mV (review R9) |
 | kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 370 / 490 / 262 ps | ≤ 250 ps at ss (**missed**) |
+| kea_cmp | decision at 2 mV, ss 1.14 V −40 °C (`cmp`, CI) | **no decision** | project row cmp_decision_cold |
 | kea_cmp | clock-to-q min (ff) / max (ss) (`cmp`) | 116 / 490 ps | printed |
 | kea_cmp | energy a decision, tt (`cmp`) | 160 fJ | ≤ 60 fJ (**missed**) |
 | kea_cmp | trim step, tt (`cmp`) | 5.06 mV, monotonic, −43.8 … +32.2 mV | ≈ 4.7 mV over ± 35 mV (upper end short) |
-| kea_cmp | transistors | 30 | (lane run time) |
 | kea_clkbuf | d (out to outd) tt / ss / ff (`clkbuf`) | 129 / 129 / 126 ps | 100 … 150 ps |
 | kea_clkbuf | early lead after buffering (`clkbuf`) | 50.0 ps | 50 ± 10 ps |
 | kea_clkbuf | energy, all four, tt (`clkbuf`) | 2.79 pJ/bit | ≈ 2.5 (budget) |
 
-The block benches run on their own loads; the `clkbuf` figures assume the planned loads of its bench, lighter than
-the T/H's switch gates and the 30-transistor comparator's 25 fF clock pin that the lane carries (kea_lane adds dummy
-loads so the four buffers match). The logic: `verilator --lint-only -Wall` is clean; Yosys (read_slang, generic
-synth) maps kea_rx to about 55,000 cells; tests/cases/run_cases.py runs 60 ideal-link cases with 4 listed misses.
+Block figures without "CI" are from `signoff sim signoff/kea_strobe.toml BENCH --corner C` on these cells, run when
+each block was last changed. The crossings of the specification's range that the locked corners leave out (slow and
+cold, fast and hot at low supply, passives against transistors) were run once with `make crossed`, outside CI:
+doc/crossed_corners.md has every figure.
 
 ## Commands
 
     make lane                 # the whole lane at one corner (CORNER=tt by default; CORNER=ss, CORNER=ff)
     signoff run signoff/kea_strobe.toml   # the test command: every check (also `make test`; CI runs it)
 
-`make channel|frontend|cmp|th|adc|clkbuf|ladder CORNER=…` runs one block bench; `make rx-cases` runs the logic's
-ideal-link cases (tests/cases/README.md). `make cal`, `make model`, `make budget` and `make layout` are not built yet
-and say so.
+Both install the benches' Python packages first (requirements.txt, once a clone). `make model CORNER=…` runs the
+model bench, `make rtl` the logic's bench, `make synth` the logic's synthesis and timing, `make rx-cases` the harness
+cases, `make crossed` the crossed corners, and `make channel|frontend|cmp|th|adc|clkbuf|ladder CORNER=…` one block
+bench. `make cal`, `make budget` and `make layout` are not built yet and say so.
 
 ## What the project needs
 
 - **signoff**, the project's sign-off tool (on PATH on the project's machines). Its last line is the verdict, and
   only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
   signoff/kea_strobe.limits.toml is the specification's locked copy; signoff/kea_strobe.toml adds the cells and benches.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models), Verilator 5, Yosys (read_slang), Python 3
-  with numpy, scipy and matplotlib (requirements.txt).
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models), Verilator 5, Icarus Verilog (the reset
+  test), Yosys (read_slang) and OpenROAD's `openroad` and `sta` with the kit's standard-cell libraries under
+  `$FLOW_HOME` (make synth), Python 3 with numpy, scipy and matplotlib (requirements.txt).
 
 ## Layout of the repository
 
 circuits/ one leaf cell a file (kea_term, kea_bias, kea_ctle, kea_th, kea_cmp, kea_ladder, kea_clkbuf) and the
 parents kea_frontend, kea_adc, kea_lane, which decks `.include`; benches/ the command benches (Python driving
 ngspice), the channel (generated by benches/fit_channel.py), the Verilator harness of kea_rx (benches/rx/) and a
-behavioural comparator for development (benches/behav/); rtl/ the logic, one module a file (rtl/README.md: formats,
-registers, ppm sign); tests/cases/ the TX and code generators and the logic's ideal-link cases; signoff/ the
-configuration, the locked limits and the pending list; doc/ the review table (review.md), the second review's cases
-(design_review.rst), design failures (failures.md) and plots.
+behavioural comparator for development (benches/behav/), the model's block measurements (benches/modelblocks.py)
+and the logic's bench (benches/rtl/); rtl/ the logic, one module a file (rtl/README.md: formats, registers, rules);
+model/ the real-number link model and its runner (model/README.md); flow/ the logic's synthesis and timing;
+tests/cases/ the TX, code and parameter generators and the logic's generated-link cases; tests/faults/ the planted
+bugs; signoff/ the configuration, the locked limits and the pending list; doc/ the design review table
+(design_review.rst), design failures (failures.md), the crossed corners, the lane's step study and plots.

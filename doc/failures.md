@@ -144,6 +144,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   (+5), CAL's ones counted as a tree with one limit sum in the loop filter (+67 in the whole run), ABC with a 7 ns
   delay target (no change). ABC's area mapping moves a block by some tens of cells between near-equal forms.
 
+- **The Gardner products missed the word's cycle.** With the detector in the requirements' form, the path from the
+  interpolator's output through the nine products and their sum into the loop filter took about 10.3 ns at the slow
+  library against 8 ns (`make synth`: −2.346 ns). Fix: the terms are registered and v_sum follows a word later
+  (−0.312 ns left, in the loop filter's integral-to-step path; loop latency 6 words). A third register that summed the
+  two shifted products ahead of the step moved the miss into the product stage (−4.571 ns) and was dropped.
+- **Icarus refused the registered terms.** `tm_q <= tm` on an unpacked array built in Verilator but not in Icarus 13,
+  so the reset test of `make rtl` did not build. Fix: the terms are copied one by one.
+
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
 - **First CTLE**: the tails (36/0.5 µm) were in triode under a 0.20 V source node (gds 2 mS), losing half the
@@ -281,6 +289,13 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   (bias ±0.25 UI). Fix to the test input: ±134 mV settled and ±300 mV peaks, like the lane.
 - **μ averaged near its wrap** (0.02 ± 0.11 printed for slots sitting near μ = 0) was meaningless. Fix: a circular
   mean and spread.
+
+- **The reset DET_NORM left the loop too wide on the lane's link.** On the model's tt, ss and ff parameter files with
+  the reset gains, DET_NORM 64 gave 0.069 UI rms of recovered jitter at tt, and with the detector's extra word of
+  latency the lane-like link of tests/cases slipped symbols at 64. Swept on the model's jitter case (seed 1, on the logic before the detector's terms were registered): 12, 16,
+  20, 24, 32, 64 gave 0.051, 0.029, 0.030, 0.034 UI rms at ss (12 to 24) and 0.018, 0.025, 0.030, 0.034 at ff; 0.029,
+  0.035, 0.041, 0.050, 0.069 at tt (16 to 64). Fix: the model and lane benches write DET_NORM 16. Open: the value is
+  not derived from a detector gain measured at the corner.
 
 ## Model (block measurements, benches/modelblocks.py)
 - **Thresholds from the comparator alone, referred by the T/H gain**, came out at −119 … +119 mV at tt against
