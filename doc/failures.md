@@ -149,6 +149,12 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   library against 8 ns (`make synth`: −2.346 ns). Fix: the terms are registered and v_sum follows a word later
   (−0.312 ns left, in the loop filter's integral-to-step path; loop latency 6 words). A third register that summed the
   two shifted products ahead of the step moved the miss into the product stage (−4.571 ns) and was dropped.
+- **The loop filter's step path still missed by 0.312 ns.** Clamping the two shifted product terms to 26 bits (beyond
+  that the integral and the step saturate alike, so the clamp changes no output: 800,000 random words against the
+  unclamped filter, none differed) cut the step's sums from 32 to 28 bits. Done after the shift in the first stage,
+  it moved the miss there (−0.388 ns); done at the second stage's inputs, the filter met and the interpolator's
+  a·|h2| path to y became the worst at −0.293 ns. Not kept: the interpolator needs its own stage, which adds a word
+  of loop latency.
 - **Icarus refused the registered terms.** `tm_q <= tm` on an unpacked array built in Verilator but not in Icarus 13,
   so the reset test of `make rtl` did not build. Fix: the terms are copied one by one.
 
