@@ -114,14 +114,14 @@ Findings
      - serious
      - Exact product widths, products only at symbols.
      - ``make synth`` (bench ``synth``, figure cells ≤ 20,000).
-     - missed: 22,055 cells (from 49,901); internal setup −0.312 ns at the slow library (``synth``)
+     - missed: 22,076 cells (from 49,901); internal setup −0.293 ns at the slow library (``synth``, CI)
    * - F4
      - CI took 22–36 min before half the rows existed.
      - serious
      - Presets from the model (no training run), the lane's step and tolerance chosen against a reference run, CI
        ≤ 30 min.
      - Every bench prints its CPU seconds; .ci/run prints its wall time; doc/lane_step.md.
-     - lane transistor stage 842–938 CPU-s a corner for the whole lane bench, blocks and model included (doc/lane_step.md); CI 17 min wall on 8 cores (1,032 s); the adc bench takes about 17 CPU-min (open)
+     - lane transistor stage 842–938 CPU-s a corner for the whole lane bench, blocks and model included (doc/lane_step.md); CI 23 min wall on 8 cores (1,362 s, the run on commit deff2c5); the adc bench takes about 17 CPU-min (open)
    * - F5
      - kea_lane carries ideal dummy capacitors to balance the clock buffers.
      - moderate

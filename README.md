@@ -28,9 +28,10 @@ phases and the logic interpolates. A real-number model of the link runs the same
 ## Results
 
 Every figure below was printed by a CI run of `signoff run signoff/kea_strobe.toml` (the run that .ci/run makes),
-unless a line names another run: the lane, model, adc, crossed-corner and synthesis figures by the run on commit
-1914f46, the logic bench's by the run on the commit that carries this README (the only change between them copies the
-detector's registered terms one by one, so that Icarus builds the reset test). "Schematic" figures come
+unless a line names another run: the lane, model, adc and crossed-corner figures by the run on commit 1914f46, the
+logic bench's and the synthesis figures by the run on commit deff2c5 (the only change to the logic between them copies
+the detector's registered terms one by one, so that Icarus builds the reset test; the lane and model figures of both
+runs agree). "Schematic" figures come
 from transistor netlists with estimated wire loads (nothing is drawn yet); "model" figures from the real-number model
 around the unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
@@ -91,8 +92,8 @@ channel (review F7) is the planned fix.
 |---|---|---|---|
 | failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI) | 0 / 24 | 0 / ≥ 10 |
 | planted CAL fault (tests/faults/cal_wrong_way.patch) | on a copy, `python3 benches/rtl/rtl.py` | 19 failures | caught |
-| cells, Yosys and ABC on the typical library | `make synth` (CI) | 22,055 | ≤ 20,000 (**missed**) |
-| worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | **−0.312** / +0.139 ns | ≥ 0 |
+| cells, Yosys and ABC on the typical library | `make synth` (CI) | 22,076 | ≤ 20,000 (**missed**) |
+| worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | **−0.293** / +0.139 ns | ≥ 0 |
 | setup slack of the comparator outputs into the first flip-flops | `make synth` (CI) | −0.161 ns | comparator repair (F1) |
 | normal start, case link, worst of 32 phases at +100 / −100 ppm | `python3 tests/cases/run_sweeps.py` | 1,424 / 1,296 UI | 1,500 UI target |
 

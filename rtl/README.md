@@ -417,8 +417,11 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   clk_word domain and the register port). `setup_slack_ns` and `hold_slack_ns` are the
   worst of capture and word at both libraries. The adc class is printed apart because
   its setup is the comparator's decision time (design review F1).
-- `make synth` on this RTL (Yosys 0.69, OpenROAD's resizer, OpenSTA 3.1.0) printed,
-  slack in ns:
+- `make synth` (Yosys 0.69, OpenROAD's resizer, OpenSTA 3.1.0) printed, slack in ns, on
+  the RTL before the detector's terms were copied one by one (the CI run on commit deff2c5,
+  with that copy, printed 22,076 cells and a word setup slack of −0.293 ns, on the
+  interpolator's a·|h2| path to y; ABC moves the netlist by tens of cells and picoseconds
+  between near-equal sources):
 
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
@@ -454,7 +457,7 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
 | `make rtl` | failures = 0, cases = 24, 71.8 CPU-s (benches/rtl/README.md) |
 | `python3 tests/cases/run_cases.py` | 60 cases, 5 listed misses, all in the flipped-parity column (c) |
 | `python3 tests/cases/run_sweeps.py --jobs 1` | loop, edge and normal-start figures in tests/cases/README.md |
-| `make synth` | 22,055 cells, word setup −0.312 ns at the slow library (above) |
+| `make synth` | 22,055 cells, word setup −0.312 ns at the slow library (above); 22,076 and −0.293 ns in the CI run on deff2c5 |
 
 The lint_off comments are in kea_nco.sv (bits of the slot positions that are not
 needed), kea_farrow.sv (bit 0 of the levels, always 1) and kea_seq.sv (sums of which
@@ -463,10 +466,11 @@ do not use, into one unused wire.
 
 ## Known limits
 
-- kea_rx maps to 22,055 cells, over the specification's 20,000. The interpolator is 6,317
-  of them. The steps tried are noted among the design failures of kea_rx.
-- The word class misses setup by 0.312 ns at the slow library, in the loop filter's
-  second stage, and the adc class by 0.161 ns (`make synth`).
+- kea_rx maps to 22,055–22,076 cells, over the specification's 20,000. The interpolator
+  is about 6,300 of them. The steps tried are noted among the design failures of kea_rx.
+- The word class misses setup by 0.293–0.312 ns at the slow library, in the loop
+  filter's second stage or the interpolator's a·|h2| path, and the adc class by
+  0.161 ns (`make synth`).
 - With the detector's extra word the loop latency is 6 words. On links whose detector
   gain is well above the case link's (the lane-like and edge links of tests/cases) the
   loop at DET_NORM = 64 does not settle: 0.289 UI rms and wrong symbols at +100 ppm on
