@@ -4,5 +4,8 @@
 # Products go to build/rx/ (not committed).
 set -e
 HERE=$(cd "$(dirname "$0")" && pwd)
-make -s -C "$HERE" build
+OUT="$HERE/../../build/rx"
+mkdir -p "$OUT"
+# lane corners run side by side and share one build: take it under a lock
+flock "$OUT/.build.lock" make -s -C "$HERE" build
 exec "$HERE/../../build/rx/obj/Vtb" "$@"

@@ -262,6 +262,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   CTLE cascade over-equalises, and the ADC input swings beyond the 400 mVppd full scale (design review F7). Fix: open
   in the front end. The 127 bits still pass.
 
+- **Two lane corners linked the logic's harness at once.** In the CI run on 307690e the three lane corners reached
+  their preset-start run together and each rebuilt benches/rx's Verilator harness into the same build/rx/obj: one link
+  died with a bus error, another run found no binary (exit 127). Fix: benches/rx/run_rx.sh takes the build under a
+  lock, as model/run_model.sh does.
+
 ## kea_ladder and the ADC's thresholds (second review, C1)
 - **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the
   adc bench at tt then put the seven thresholds at −70 … +62 mV (full scale 177 mVppd). Cause: the comparator also
