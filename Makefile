@@ -8,7 +8,7 @@ $(PYDEPS): requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal model budget layout rx-cases clean
+.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal cal-test model budget layout rx-cases clean
 
 # The whole lane in transistors at one corner: TX, channel, kea_lane, the RTL on its codes.
 lane: $(PYDEPS)
@@ -37,8 +37,19 @@ model:
 synth:
 	python3 flow/synth.py
 
+# The trim bench over the fixed mismatch samples at tt, two at a time; the run stays in build/cal/.
+CAL_SAMPLES ?= 100
+CAL_JOBS ?= 2
+cal: $(PYDEPS)
+	signoff sim $(CONFIG) comparator --corner tt --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal | tee build/cal.log
+	python3 benches/cal_summary.py build/cal --samples $(CAL_SAMPLES) | tee build/cal/summary.txt
+
+# The trim bench's own measurement code on synthetic comparators.
+cal-test:
+	python3 tests/test_comparator.py
+
 # Not built yet: each stands in signoff/pending.
-cal budget layout:
+budget layout:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 # ---- crossed corners (outside CI) ----

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+
+import spicelib
+
+# ---- SEARCH ----
+SPAN = 0.080                  # bisection from +-80 mV at the comparator's input
+RESOLUTION = 0.1e-3
+BISECT = math.ceil(math.log2(2 * SPAN / RESOLUTION))      # 11 decisions, 0.078 mV
+FORCE = 0.200                 # input of a cycle that sets the previous decision
+MID_CODE = 8
+END_CODES = (0, 15)
+
+# ---- BENCH ----
+T = 1e-9                      # comparator clock, as in the ADC
+TEDGE = 30e-12
+T_STROBE = 0.2e-9 + TEDGE / 2  # 50 % of the first rising edge
+READ_AFTER = 0.55e-9          # decision read after the clock's fall, then the next input is set
+TMAX = 20e-12
+CS = "w=14.14u l=14.14u"      # kea_th's sampling capacitor, 300 fF
+C_WIRE = "10f"                # kea_th's output route and kea_adc's route along the bank
+C_LOADS = "78f"               # six comparators' inputs, 13 fF each while they evaluate
+R_BOTTOM = 90                 # kea_th's bottom-plate switch at ss, a side
+CLOAD = "9f"                  # capture flop and route on q and qb
+RUN_CYCLES = 1000             # length of the one transient; a sample stops it far earlier
+
+ERRORS = spicelib.ERRORS
+# what ngspice prints at each planned pause of the transient
+PAUSE = re.compile(r"^\s*((tran )?simulation interrupted|doAnalyses: pause requested|\d+ : condition met: stop)", re.I)
+
+
+class Fault(Exception):
+    """The bench cannot give a figure: ngspice failed or printed something unexpected."""
+
+
+# ---- THE LOGIC'S SEARCH (rtl/kea_cal.sv), ON ANY COMPARATOR ----
+# A comparator here has decide(code, vin) -> bool (q = 1, one decision a clock) and last, the
+# decision of its latest cycle; the trim bench's is a transistor simulation, the tests' a formula.
+
+def bisect(cmp, code, span=SPAN, steps=BISECT):
+    """Threshold at CODE: the input where q turns to 1, to 2 span / 2^steps."""
+    lo, hi = -span, span
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if cmp.decide(code, mid):
+            hi = mid
+        else:
+            lo = mid
+    if lo == -span or hi == span:
+        raise Fault("threshold at code %d outside +-%g mV" % (code, span * 1e3))
+    return (lo + hi) / 2
+
+
+def step_decisions(cmp, code):
+    """One decision at zero input after the comparator's own previous one, then a repeat after
+    a forced opposite previous decision; differing answers are a memory fault."""
+    before = cmp.last
+    first = cmp.decide(code, 0.0)
+    if first == before:
+        forced = not before
+        if cmp.decide(code, FORCE if forced else -FORCE) != forced:
+            raise Fault("a forcing cycle of %g mV at code %d did not set q = %d" % (FORCE * 1e3, code, forced))
+    repeat = cmp.decide(code, 0.0)
+    return first, repeat
+
+
+def cal_search(cmp):
+    """kea_cal's search from code 8: a 1 (threshold below zero) keeps the bit under test, then the
+    next bit is set; a final end code gets a fifth block, and a comparator still biased the same
+    way there fails. Returns the code, the fail flag, whether the fifth block ran and the steps
+    as (code, first, repeat)."""
+    code = MID_CODE
+    steps = []
+    for n in range(4):
+        bit = 8 >> n
+        first, repeat = step_decisions(cmp, code)
+        steps.append((code, first, repeat))
+        kept = code if first else code & ~bit
+        code = kept | (bit >> 1)
+    fifth = code in END_CODES
+    fail = False
+    if fifth:
+        first, repeat = step_decisions(cmp, code)
+        steps.append((code, first, repeat))
+        fail = first == (code == 15)
+    return code, fail, fifth, steps
+
+
+def memory_faults(steps):
+    return [(code, first, repeat) for code, first, repeat in steps if first != repeat]
+
+
+def nearest_zero(offsets):
+    """Code whose offset is nearest zero; the lower code on a tie."""
+    best = None
+    for code, off in enumerate(offsets):
+        if best is None or abs(off) < abs(offsets[best]):
+            best = code
+    return best
+
+
+# ---- NGSPICE SESSION ----
+def trim_lines(code):
+    return ["alter vtrim%d dc=%s" % (k, "{vdd}" if (code >> k) & 1 else "0") for k in range(4)]
+
+
+def deck(vdd):
+    vcm = vdd * 8.25 / 14.125         # the ladder's vcm tap, where the T/H samples in cal
+    s = ["* kea_cmp in the ADC with cal high: held node, ladder taps, trim under the search",
+         spicelib.includes(),
+         ".option noinit",
+         "vdd vdd 0 {vdd}",
+         "vclk clk 0 pulse(0 {vdd} %g %g %g %g %g)" % (T_STROBE - TEDGE / 2, TEDGE, TEDGE, T / 2 - TEDGE, T),
+         "vcal cal 0 {vdd}",
+         "* held node: kea_th in cal samples vcm on its bottom plates while the comparators precharge",
+         "vcm vcm 0 %.6f" % vcm,
+         "vinp srcp vcm 0",
+         "vinn srcn vcm 0",
+         "vhold hold 0 pulse({vdd} 0 %g 10p 10p %g %g)" % (T_STROBE - 50e-12 - 5e-12, T / 2 + 100e-12 - 10e-12, T),
+         "sbp srcp thp hold 0 bottom",
+         "sbn srcn thn hold 0 bottom",
+         ".model bottom sw vt=0.6 vh=0 ron=%g roff=1e12" % R_BOTTOM,
+         "xcsp thp vcm cap_cmim %s" % CS,
+         "xcsn thn vcm cap_cmim %s" % CS,
+         "cwp thp 0 %s" % C_WIRE,
+         "cwn thn 0 %s" % C_WIRE,
+         "clp thp 0 %s" % C_LOADS,
+         "cln thn 0 %s" % C_LOADS,
+         "* reference side: kea_ladder's vcm tap, 5.875 U of string above it and 8.25 U below, its 10 pF",
+         "xrtop vdd vtap 0 rppd w=4u l=22.69u",
+         "xrbot vtap 0 0 rppd w=4u l=31.97u",
+         "xcm1 vtap 0 cap_cmim w=57.8u l=57.8u",
+         "xcm2 vtap 0 cap_cmim w=57.8u l=57.8u",
+         "cwtap vtap 0 100f",
+         "rrp rp vtap 2",
+         "rrn rn vtap 2",
+         "cwrp rp 0 60f",
+         "cwrn rn 0 60f",
+         "vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 0 {vdd}",
+         "xdut thp thn rp rn clk trim0 trim1 trim2 trim3 cal q qb vdd 0 kea_cmp",
+         "cq q 0 %s" % CLOAD,
+         "cqb qb 0 %s" % CLOAD,
+         ".save v(q) v(qb)",
+         ".end"]
+    return "\n".join(s) + "\n"
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def parse_decision(lines, vdd):
+    """q - qb at the end of a cycle from ngspice's 'dq = value' line."""
+    for line in lines:
+        if ERRORS.search(line):
+            raise Fault("ngspice: " + line.strip())
+    values = [m.group(1) for m in (re.match(r"\s*dq\s*=\s*(%s)\s*$" % NUMBER, l) for l in lines) if m]
+    if len(values) != 1:
+        raise Fault("no single 'dq = value' line in ngspice's answer: %r" % lines[-6:])
+    dq = float(values[0])
+    if abs(dq) > 1.5 * vdd:
+        raise Fault("q - qb = %g V is not a logic level" % dq)
+    return dq
+
+
+class Session:
+    """kea_cmp in one paused and resumed transient: every decision is one clock cycle, and the
+    trim and the input are set between cycles while the held node tracks."""
+
+    def __init__(self, d, vdd, command=("ngspice", "-p")):
+        self.vdd = vdd
+        self.cycle = 0
+        self.last = False
+        self.undecided = 0
+        self.code = MID_CODE
+        self.vin = 0.0
+        self.tag = 0
+        self.log = open(os.path.join(d, "comparator.log"), "w")
+        with open(os.path.join(d, "comparator.sp"), "w") as fh:
+            fh.write(deck(vdd))
+        try:
+            self.proc = subprocess.Popen(list(command) + ["comparator.sp"], cwd=d, stdin=subprocess.PIPE,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as e:
+            raise Fault("ngspice did not start: %s" % e)
+        self.send([])
+        self.send(["tran %g %g 0 %g" % (TMAX, RUN_CYCLES * T, TMAX)], stop=self.read_time(0))
+
+    def read_time(self, k):
+        return T_STROBE + k * T + READ_AFTER
+
+    def send(self, commands, stop=None):
+        self.tag += 1
+        mark = "@@done%d" % self.tag
+        lines = list(commands)
+        if stop is not None:
+            lines = ["delete all", "stop when time > %g" % stop] + lines
+        text = "\n".join(lines + ["echo " + mark]) + "\n"
+        self.log.write(text)
+        try:
+            self.proc.stdin.write(text)
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise Fault("ngspice stopped (see comparator.log)")
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.write("".join(x + "\n" for x in out))
+                raise Fault("ngspice ended before '%s' (see comparator.log)" % mark)
+            line = line.rstrip("\n")
+            if line.strip() == mark:
+                break
+            out.append(line)
+        self.log.write("".join(x + "\n" for x in out))
+        for line in out:
+            if ERRORS.search(line) and not PAUSE.match(line):
+                raise Fault("ngspice: " + line.strip())
+        return out
+
+    def decide(self, code, vin):
+        """Sets the trim and the input for the next cycle, runs it and returns q."""
+        cmds = []
+        if code != self.code:
+            cmds += [l.replace("{vdd}", "%g" % self.vdd) for l in trim_lines(code)]
+            self.code = code
+        if vin != self.vin:
+            cmds += ["alter vinp dc=%.7g" % (vin / 2), "alter vinn dc=%.7g" % (-vin / 2)]
+            self.vin = vin
+        self.cycle += 1
+        self.send(cmds + ["resume"], stop=self.read_time(self.cycle))
+        out = self.send(["let dq = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]", "print dq"])
+        dq = parse_decision(out, self.vdd)
+        if abs(dq) < 0.5 * self.vdd:
+            self.undecided += 1
+        self.last = dq > 0
+        return self.last
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+            self.proc.wait(timeout=20)
+        except (OSError, subprocess.TimeoutExpired):
+            self.proc.kill()
+            self.proc.wait()
+        self.log.close()
+
+
+# ---- FIGURES ----
+def report(raw, trimmed, code, fail, fifth, steps, session, offsets=None):
+    spicelib.figure("offset_raw_mv", raw * 1e3)
+    spicelib.figure("offset_trimmed_mv", abs(trimmed) * 1e3)
+    spicelib.figure("offset_trimmed_signed_mv", trimmed * 1e3)
+    spicelib.figure("trim_code", code, "%d")
+    spicelib.figure("fifth_block", int(fifth), "%d")
+    spicelib.figure("end_code_fail", int(fail), "%d")
+    faults = memory_faults(steps)
+    spicelib.figure("memory_faults", len(faults), "%d")
+    spicelib.figure("decisions", session.cycle, "%d")
+    spicelib.figure("undecided", session.undecided, "%d")
+    for code_, first, repeat in steps:
+        print("# step at code %2d: q %d, after the opposite previous decision %d%s"
+              % (code_, first, repeat, "  MEMORY FAULT" if first != repeat else ""))
+    if offsets is not None:
+        for c, off in enumerate(offsets):
+            spicelib.figure("offset_code%d_mv" % c, off * 1e3)
+
+
+def codes_wanted():
+    """Every code's offset as well, for the samples that KEA_CMP_ALL_CODES lists (comma-separated
+    sample numbers, or 'all'): the generator of the logic's CAL cases uses them."""
+    want = os.environ.get("KEA_CMP_ALL_CODES", "").strip()
+    if not want:
+        return False
+    if want == "all":
+        return True
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    return seed in [w.strip() for w in want.split(",")]
+
+
+def main():
+    c = spicelib.corner()
+    d = spicelib.workdir()
+    session = None
+    try:
+        session = Session(d, c["vdd"])
+        raw = bisect(session, MID_CODE)
+        code, fail, fifth, steps = cal_search(session)
+        trimmed = bisect(session, code)
+        offsets = None
+        if codes_wanted():
+            offsets = [bisect(session, k) if k not in (MID_CODE, code) else None for k in range(16)]
+            offsets[MID_CODE] = raw
+            offsets[code] = trimmed
+    except Fault as e:
+        spicelib.fail(str(e))
+    finally:
+        if session is not None:
+            session.close()
+    report(raw, trimmed, code, fail, fifth, steps, session, offsets)
+
+
+if __name__ == "__main__":
+    main()
