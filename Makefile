@@ -41,8 +41,8 @@ synth:
 CAL_SAMPLES ?= 100
 CAL_JOBS ?= 2
 cal: $(PYDEPS)
-	signoff sim $(CONFIG) comparator --corner tt --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal | tee build/cal.log
-	python3 benches/cal_summary.py build/cal --samples $(CAL_SAMPLES) | tee build/cal/summary.txt
+	signoff sim $(CONFIG) comparator --corner tt --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal
+	python3 benches/cal_summary.py build/cal --samples $(CAL_SAMPLES) --write build/cal/summary.txt
 
 # The trim bench's own measurement code on synthetic comparators.
 cal-test:

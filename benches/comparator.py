@@ -11,6 +11,8 @@ import spicelib
 SPAN = 0.080                  # bisection from +-80 mV at the comparator's input
 RESOLUTION = 0.1e-3
 BISECT = math.ceil(math.log2(2 * SPAN / RESOLUTION))      # 11 decisions, 0.078 mV
+SPAN_ALL = 0.240              # every code's offset, for the logic's cases: the end codes reach further
+BISECT_ALL = math.ceil(math.log2(2 * SPAN_ALL / RESOLUTION))
 FORCE = 0.200                 # input of a cycle that sets the previous decision
 MID_CODE = 8
 END_CODES = (0, 15)
@@ -293,7 +295,8 @@ def main():
         trimmed = bisect(session, code)
         offsets = None
         if codes_wanted():
-            offsets = [bisect(session, k) if k not in (MID_CODE, code) else None for k in range(16)]
+            offsets = [bisect(session, k, SPAN_ALL, BISECT_ALL) if k not in (MID_CODE, code) else None
+                       for k in range(16)]
             offsets[MID_CODE] = raw
             offsets[code] = trimmed
     except Fault as e:

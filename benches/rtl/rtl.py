@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 HERE = os.path.join(ROOT, "benches", "rtl")
 BUILD = os.path.join(ROOT, "build", "rtl")
 PARAMS = os.path.join(BUILD, "rtl_link.params")
+CAL_SAMPLES = os.path.join(ROOT, "tests", "cases", "cal_samples.txt")
 SEED = 11
 
 CASES = [
@@ -21,6 +22,7 @@ CASES = [
     "cal_m50",
     "cal_range",
     "cal_noise",
+    "cal_samples",
     "silent_line",
     "prbs31_seed",
     "ebuf_p300",
@@ -91,7 +93,7 @@ def build_verilator(rtl, model):
 
 
 def run_case(binary, name):
-    r = run([binary, "+case=" + name, "+params=" + PARAMS, "+seed=%d" % SEED])
+    r = run([binary, "+case=" + name, "+params=" + PARAMS, "+seed=%d" % SEED, "+cal_file=" + CAL_SAMPLES])
     m = re.search(r"^case (\S+) (pass|MISS) ?(.*)$", r.stdout, re.M)
     n_checks = re.search(r"^checks = (\d+)$", r.stdout, re.M)
     n_failed = re.search(r"^failed = (\d+)$", r.stdout, re.M)
@@ -126,6 +128,8 @@ def main():
             fail("unknown case " + w)
     os.makedirs(BUILD, exist_ok=True)
     rtl, model = sources()
+    if not os.path.isfile(CAL_SAMPLES):
+        fail("%s is missing (python3 tests/cases/gen_cal_cases.py)" % CAL_SAMPLES)
     r = run([sys.executable, os.path.join(ROOT, "tests", "cases", "rtl_params.py"), PARAMS])
     if r.returncode != 0:
         fail("parameter file not written", r.stdout)

@@ -459,6 +459,69 @@ module tb_rtl;
         note($sformatf("noise %.1f mV rms, offsets within +-2.35 mV, codes %s", link.noise_mv_rms, codes));
     endtask
 
+    // CAL on the trim bench's samples: all 14 comparators take one sample's offset at every code, without
+    // noise, and must end on the code the trim bench's search picked, and fail where it failed. A sample
+    // whose search met a memory fault is a listed miss: its decisions followed the previous one, which
+    // the model does not carry.
+    task automatic c_cal_samples();
+        int    fd, n_samples, n_match, n_listed;
+        string file, text;
+        if (!$value$plusargs("cal_file=%s", file)) $fatal(1, "tb_rtl: +cal_file=FILE is required");
+        fd = $fopen(file, "r");
+        if (fd == 0) $fatal(1, "tb_rtl: cannot read %s", file);
+        n_samples = 0;
+        n_match = 0;
+        n_listed = 0;
+        while (!$feof(fd)) begin
+            string line;
+            int    sample, want_code, want_fail, faults, got;
+            real   off [16];
+            logic [15:0] cs, mask;
+            int    far, codes_a, codes_b;
+            bit    same;
+            line = "";
+            void'($fgets(line, fd));
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            got = $sscanf(line, "sample %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f",
+                          sample, want_code, want_fail, faults, off[0], off[1], off[2], off[3], off[4], off[5],
+                          off[6], off[7], off[8], off[9], off[10], off[11], off[12], off[13], off[14], off[15]);
+            if (got != 20) $fatal(1, "tb_rtl: %s: unreadable line '%s'", file, line);
+            n_samples++;
+
+            reset_dut();
+            for (int c = 0; c < 16; c++) link.trim_mv[c] = off[c] - off[8];
+            for (int i = 0; i < 14; i++) set_offset(i, off[8]);
+            link.noise_mv_rms = 0.0;
+            link.set_ppm(100.0);
+            link.set_pattern("prbs7");
+            start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+            wait_state(S_ACQUIRE, 600);
+            rd(A_CAL_STATUS, cs);
+            rd(A_CAL_FAIL_MASK, mask);
+            far = 0;
+            for (int i = 0; i < 14; i++) if (code_of(i) != want_code) far++;
+            codes_a = code_of(0);
+            codes_b = code_of(13);
+            same = (far == 0) && (cal_fail == 1'(want_fail)) && (mask == (want_fail ? 16'h3FFF : 16'h0000));
+            check(cs[CS_DONE] && !cs[CS_TIMED_OUT], $sformatf("sample %0d: CAL status %h", sample, cs));
+            if (faults == 0)
+                check(same, $sformatf("sample %0d: codes %0d..%0d (%0d off), cal_fail %0d, mask %h; the trim bench gave code %0d, fail %0d",
+                                      sample, codes_a, codes_b, far, cal_fail, mask, want_code, want_fail));
+            else if (!same) begin
+                n_listed++;
+                $display("  listed miss: sample %0d with %0d memory faults: code %0d, cal_fail %0d; the trim bench gave code %0d, fail %0d",
+                         sample, faults, codes_a, cal_fail, want_code, want_fail);
+            end
+            if (same) n_match++;
+            note($sformatf("sample %0d: code %0d fail %0d (bench %0d %0d%s)", sample, codes_a, cal_fail, want_code,
+                           want_fail, (faults > 0) ? ", memory faults" : ""));
+            stop_run();
+        end
+        $fclose(fd);
+        check(n_samples > 0, $sformatf("no sample in %s", file));
+        note($sformatf("%0d of %0d samples on the trim bench's code, %0d listed misses", n_match, n_samples, n_listed));
+    endtask
+
     // The silent line: no lock while silent, lock once the far end starts.
     task automatic c_silent_line();
         logic [31:0] errs, bits;
@@ -849,6 +912,7 @@ module tb_rtl;
             "cal_m50":       c_cal_one(8, -50.0, 1'b1);
             "cal_range":     c_cal_one(12, +90.0, 1'b1);
             "cal_noise":     c_cal_noise();
+            "cal_samples":   c_cal_samples();
             "silent_line":   c_silent_line();
             "prbs31_seed":   c_prbs31_seed();
             "ebuf_p300":     c_ebuf(+300.0, 1'b1);
