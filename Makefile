@@ -38,11 +38,20 @@ synth:
 	python3 flow/synth.py
 
 # The trim bench over the fixed mismatch samples at tt, two at a time; the run stays in build/cal/.
+# The summary is printed whether or not the rows are met; the exit status is signoff's.
 CAL_SAMPLES ?= 100
 CAL_JOBS ?= 2
 cal: $(PYDEPS)
-	signoff sim $(CONFIG) comparator --corner tt --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal
-	python3 benches/cal_summary.py build/cal --samples $(CAL_SAMPLES) --write build/cal/summary.txt
+	signoff sim $(CONFIG) comparator --corner tt --samples $(CAL_SAMPLES) -j $(CAL_JOBS) --out build/cal; \
+	status=$$?; \
+	python3 benches/cal_summary.py build/cal --samples $(CAL_SAMPLES) --write build/cal/summary.txt || exit 1; \
+	exit $$status
+
+# The logic's CAL cases from the trim bench: make cal, then every code's offset of four of its samples
+# into tests/cases/cal_samples.txt (tests/cases/README.md).
+.PHONY: cal-cases
+cal-cases: cal
+	python3 tests/cases/gen_cal_cases.py --samples $(CAL_SAMPLES) --jobs $(CAL_JOBS)
 
 # The trim bench's own measurement code on synthetic comparators.
 cal-test:

@@ -239,6 +239,33 @@ exact parabola over every code pattern and μ:
 | kea_farrow (y in ½ level) | 0.315 level | 0.145 level |
 | y in 1/8 level, weights in 1/512 and 1/1024 (for comparison) | 0.076 level | 0.036 level |
 
+## CAL on the trim bench's samples (gen_cal_cases.py)
+
+`cal_samples.txt` holds the offsets of a few mismatch samples of kea_cmp at each of the
+16 trim codes, as the trim bench (bench `comparator`) measured them at tt, with the code
+its replay of the CAL search picked, its end-code fail flag and its count of memory
+faults. The logic's bench reads it in case `cal_samples` (benches/rtl/README.md). The
+file is generated, and it must be made again whenever kea_cmp or the trim bench
+changes, with one command:
+
+    make cal-cases
+
+which runs `make cal` and then `python3 tests/cases/gen_cal_cases.py` (the latter alone
+when build/cal/ already holds the run).
+
+The generator reads the `make cal` run in build/cal/ and picks four samples: the one
+whose code is nearest an end code, then the samples without a memory fault, then the
+others, each in sample order. It runs the trim bench again on samples 1 to the highest
+one picked, with `KEA_CMP_ALL_CODES` naming the picked ones, so that those also bisect
+every other code (±240 mV, 0.06 mV). A picked sample whose code, fail flag, raw offset
+or memory faults differ from the make cal run stops it, since the two runs would then
+be of different circuits. It takes about 4 minutes on two cores when the highest sample
+is near 80.
+
+The offsets are at the comparator's input, where the trim bench applies its DC input.
+The search only uses their signs, so the case loads them into the link model as they
+are.
+
 ## Not run
 
 - the edge link at a DET_NORM other than 64
