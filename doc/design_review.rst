@@ -58,7 +58,9 @@ Findings
      - serious
      - A fifth block at an end code; cal_fail with the index only when the output stays biased the same way.
      - ``rtl`` bench cases cal_p34, cal_p50, cal_m50, cal_out_of_range; fault cal_wrong_way.
-     - met: the four CAL cases pass and the fault is caught (``make rtl``); the trim bench comes with the comparator's repair
+     - met: the four CAL cases pass and the fault is caught (``make rtl``); the trim bench (``make cal``) runs the
+       search with its fifth block on 100 samples at tt, where 3 end at code 15 and fail there; the planted
+       out-of-range comparator waits for kea_cmp's drawing script
    * - R7
      - At μ = 0.5 the decision is an interpolant of three 3-bit codes and the vertical budget left 4 mV.
      - serious
@@ -164,7 +166,9 @@ Findings
      - One decision a step in SPICE plus a repeat from the opposite decision; the majority of N is tested in the
        logic's bench.
      - ``rtl`` bench case cal_majority; the trim bench with the layout of kea_cmp.
-     - met: ``rtl`` case cal_noise lands within one code of the right one; the SPICE trim bench comes with the comparator's repair
+     - met: ``rtl`` case cal_noise lands within one code of the right one; the SPICE trim bench (``make cal``) takes one
+       decision a step and a repeat, 4.93 CPU-s a sample on average and 6.5 at most against 5 (open,
+       comparator_bench_cpu), and finds memory faults in 97 of 100 samples (open, cmp_cal_memory)
    * - P2
      - The 1 GHz capture needed about 1.5 ns against 0.475 ns at the slow library.
      - serious

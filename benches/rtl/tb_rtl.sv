@@ -465,7 +465,7 @@ module tb_rtl;
     // the model does not carry.
     task automatic c_cal_samples();
         int    fd, n_samples, n_match, n_listed;
-        string file, text;
+        string file, tag;
         if (!$value$plusargs("cal_file=%s", file)) $fatal(1, "tb_rtl: +cal_file=FILE is required");
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "tb_rtl: cannot read %s", file);
@@ -513,13 +513,16 @@ module tb_rtl;
                          sample, faults, codes_a, cal_fail, want_code, want_fail);
             end
             if (same) n_match++;
+            tag = "";
+            if (faults > 0) tag = ", memory faults";
             note($sformatf("sample %0d: code %0d fail %0d (bench %0d %0d%s)", sample, codes_a, cal_fail, want_code,
-                           want_fail, (faults > 0) ? ", memory faults" : ""));
+                           want_fail, tag));
             stop_run();
         end
         $fclose(fd);
         check(n_samples > 0, $sformatf("no sample in %s", file));
-        note($sformatf("%0d of %0d samples on the trim bench's code, %0d listed misses", n_match, n_samples, n_listed));
+        note($sformatf("%0d of %0d samples on the trim bench's code and fail flag, listed misses %0d", n_match, n_samples,
+                       n_listed));
     endtask
 
     // The silent line: no lock while silent, lock once the far end starts.

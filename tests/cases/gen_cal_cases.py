@@ -69,11 +69,12 @@ def main():
     # the same samples again, each chosen one with its offset at every code
     env = dict(os.environ, KEA_CMP_ALL_CODES=",".join(str(n) for n in chosen))
     cmd = ["signoff", "sim", CONFIG, "comparator", "--corner", "tt", "--samples", str(max(max(chosen), 2)),
-           "-j", str(a.jobs), "--out", OUT_RUN]
-    r = subprocess.run(cmd, cwd=ROOT, env=env)
-    if r.returncode != 0:
-        fail("%s exited %d" % (" ".join(cmd), r.returncode))
+           "-j", str(a.jobs), "--out", os.path.relpath(OUT_RUN, ROOT)]
+    # signoff sim exits 1 when the offset rows are missed; a sample that failed has no figures, and stops us below
+    subprocess.run(cmd, cwd=ROOT, env=env)
     again = cal_summary.samples(OUT_RUN)
+    if sorted(again) != list(range(1, int(cmd[cmd.index("--samples") + 1]) + 1)):
+        fail("%s did not run every sample" % " ".join(cmd))
 
     lines = []
     for n in chosen:

@@ -90,7 +90,7 @@ channel (review F7) is the planned fix.
 
 | figure | run | value | bound |
 |---|---|---|---|
-| failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI) | 0 / 24 | 0 / ≥ 10 |
+| failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI; 0 / 25 with case cal_samples, `make rtl` on this branch) | 0 / 24 | 0 / ≥ 10 |
 | planted CAL fault (tests/faults/cal_wrong_way.patch) | on a copy, `python3 benches/rtl/rtl.py` | 19 failures | caught |
 | cells, Yosys and ABC on the typical library | `make synth` (CI) | 22,076 | ≤ 20,000 (**missed**) |
 | worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | **−0.293** / +0.139 ns | ≥ 0 |
@@ -136,6 +136,43 @@ each block was last changed. The crossings of the specification's range that the
 cold, fast and hot at low supply, passives against transistors) were run once with `make crossed`, outside CI:
 doc/crossed_corners.md has every figure.
 
+### The comparator's trim search, bench `comparator` (make cal)
+
+One kea_cmp as it sits in the ADC, with `cal` high, runs the logic's CAL search (rtl/kea_cal.sv) in one
+ngspice transient a mismatch sample. Its inputs see kea_th's held node in cal: the 300 fF sampling capacitor to
+vcm, the bottom-plate switch (90 Ω) closed while the comparator precharges, 10 fF of route and 78 fF for the
+other six comparators' inputs (13 fF each while they evaluate; their own kickback is left out). Its reference pins sit on the ladder's vcm tap
+(5.875 U of string above it and 8.25 U below, 871 Ω, with its 10 pF). The transient pauses after every
+decision, so the trim code and the DC input change between clock cycles while the held node tracks.
+
+- offset_raw_mv: bisection of the DC input at code 8, from ±80 mV in 11 decisions (0.08 mV).
+- The search: the logic's four steps from code 8, and its fifth block at an end code. A step takes one decision
+  at zero input after the previous decision, and a repeat after the opposite previous decision (with a
+  ±200 mV cycle to force it where needed). Two different answers are a memory fault (review P1), counted in
+  memory_faults. The first answer is the step's vote, since a noiseless block of N decisions returns one.
+- offset_trimmed_mv: the magnitude of the bisected offset at the picked code.
+
+A decision is one 1 GHz cycle, 31 to 37 of them a sample. `make cal` (`signoff sim signoff/kea_strobe.toml
+comparator --corner tt --samples 100 -j 2`, then benches/cal_summary.py) on commit aa5c447 printed:
+
+| figure | row | value |
+|---|---|---|
+| offset_trimmed_mv, worst of 100 samples | ≤ 12 | **26.68** (sample 3, code 15); 51 samples over 12 |
+| offset_raw_mv, sigma of 100 samples | ≤ 11.6 | **27.10** (mean +0.43, −79.8 … +60.0) |
+| codes picked (code: samples) | | 2: 2, 3: 1, 4: 19, 5: 20, 6: 10, 7: 7, 8: 1, 9: 3, 10: 21, 11: 11, 12: 1, 13: 1, 15: 3 |
+| fifth block run / end-code fail | | 3 / 3 |
+| samples with a memory fault (steps) | 0 | **97 (141)** |
+| bench_cpu_s a sample, mean / max | ≤ 5 (review P1) | 4.93 / **6.5** |
+
+Both rows are missed because kea_cmp in cal has a memory. In cal its reference gates are held only by the
+1 µm NMOS cal switches at 0.70 V, which the strobe pumps to about 1.1 V, and the last decision leaves a few
+millivolts between the two gates (a check of the gates at nominal tt made while the bench was written, not in
+the bench). On the same bench at nominal tt the threshold at code 8 is +12.9 mV after a 1 and −12.9 mV after a
+0 with cal high, and ±0.9 mV with cal low. Inside that band the bisections return the band's pattern rather
+than an offset, which is why 21 samples print a trimmed offset of exactly 26.68 mV and 12 print 5.74 mV. The search then often
+decides on the previous decision, and the raw offsets spread far wider than the input pair's mismatch. The
+redesign of kea_cmp is to fix this, and its figures will replace these.
+
 ## Commands
 
     make lane                 # the whole lane at one corner (CORNER=tt by default; CORNER=ss, CORNER=ff)
@@ -144,7 +181,9 @@ doc/crossed_corners.md has every figure.
 Both install the benches' Python packages first (requirements.txt, once a clone). `make model CORNER=…` runs the
 model bench, `make rtl` the logic's bench, `make synth` the logic's synthesis and timing, `make rx-cases` the harness
 cases, `make crossed` the crossed corners, and `make channel|frontend|cmp|th|adc|clkbuf|ladder CORNER=…` one block
-bench. `make cal`, `make budget` and `make layout` are not built yet and say so.
+bench. `make cal` runs the trim bench over the 100 mismatch samples at tt on two cores (about 4.5 minutes) and
+prints a summary, `make cal-cases` regenerates the logic's CAL cases from it (tests/cases/README.md), and
+`make cal-test` runs the trim bench's short tests. `make budget` and `make layout` are not built yet and say so.
 
 ## What the project needs
 

@@ -333,3 +333,21 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   At ss comparator 3 decided 0, 0, 1, 0 at 0 mV in its first four samples and its threshold came out at +10.5 mV,
   6.8 mV off the line fitted through comparators 0, 3 and 6 (review F1: the reset is incomplete at ss). Open: the
   parameter file has one threshold a comparator, so the model carries no such memory.
+
+## Trim bench (benches/comparator.py)
+- **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
+  so a sample's 31 to 37 decisions would have cost 7 to 8 s against the 5 of review P1. Fix: one transient a sample,
+  paused after every decision through ngspice's pipe mode (`stop when time > t`, `alter`, `resume`), with the trim
+  and the input set between cycles while the held node tracks.
+- **The six other comparators in transistors** made a 1.2 ns run cost 1.9 CPU-s instead of 0.23 s. Fix: their
+  input capacitance, 13 fF each while they evaluate (.ac of kea_cmp at 1 GHz with the clock high; 5 fF in
+  precharge), as one capacitor a side. Their own kickback is left out.
+- **kea_ladder's 30 rppd devices** took about 30 % of each cycle. Fix: its vcm tap alone, 5.875 U of string above
+  it and 8.25 U below as two rppd devices, with its two 5 pF MIM. At nominal tt the bench printed the same offsets
+  and code with the whole ladder and with the tap (+11.45 mV raw, code 6, 26.68 mV trimmed).
+- **A time step above 20 ps** moved the bisected offsets: 25 and 30 ps changed the picked code at nominal tt with
+  cal low, while 10 and 20 ps agreed, at no saving of CPU. The bench keeps 20 ps.
+- **Every code's offset for the logic's cases ran out of ±80 mV** at the end codes of the picked samples, which
+  voided those runs. Fix: that sweep alone bisects over ±240 mV (13 decisions).
+- **signoff sim exits 1 when a row is missed**, which stopped `make cal` and the case generator before their
+  summaries. Fix: both read the runs whatever the exit status, and stop on a sample without its figures.

@@ -26,6 +26,7 @@ failures. The bench exits non-zero when a build fails or a simulation ends witho
 | cal_p50, cal_m50 | comparator 5 at +50 mV, comparator 8 at −50 mV | cal_fail, CAL_FAIL and the index name that comparator alone, its code at the end code (R6) |
 | cal_range | comparator 12 at +90 mV | as cal_p50 |
 | cal_noise | all 14 offsets within ±2.35 mV, noise 2.3 mV rms | every code within one of the right one (design review P1) |
+| cal_samples | for each sample of tests/cases/cal_samples.txt, all 14 comparators take its offset at every code, no noise | CAL done, every code and cal_fail as the trim bench gave; a sample whose search had a memory fault in the trim bench is a listed miss, printed and not counted |
 | silent_line | far end silent for 1,200 words, then PRBS7 | no lock and no TRACK while silent, lock and 0 errors once it starts (case C2) |
 | prbs31_seed | mode 0 at −100 ppm, PRBS31 with no start word | checker in sync, 0 errors in ≥ 5,000 bits, output stream unbroken PRBS31 (case C3) |
 | ebuf_p300, ebuf_m300 | ±300 ppm, 2,000 words after CHECK | lock, 0 errors, no buffer flag, rx_count 0, 8 or 9, unbroken PRBS7, output rate within 32 symbols of the far end's |
@@ -44,9 +45,14 @@ failures. The bench exits non-zero when a build fails or a simulation ends witho
 The "right code" of a comparator is the one whose trim brings its threshold nearest zero. The time-outs count NCO
 words, which start a few words after the run bit, so the bench allows 8 words.
 
+The samples of cal_samples come from the trim bench (tests/cases/README.md). Sample 1 is a listed miss because
+its search decided twice on the previous decision. The link model has no memory, so the logic on the bisected
+offsets ends on code 3 where the trim bench ended on 5.
+
 ## Results
 
-`make rtl` on this RTL printed `failures = 0`, `cases = 24` and `cpu_s = 71.8`. reset_unknown passed (16,398
+`make rtl` on this RTL printed `failures = 0`, `cases = 24` and `cpu_s = 71.8`. With case cal_samples added it
+printed `failures = 0`, `cases = 25` and `cpu_s = 71.9`, every other case as below. reset_unknown passed (16,398
 clk_adc cycles after reset release, no unknown output sample). The table below is of the 23 Verilator cases from a run
 just before, in which the Icarus build of the reset test still failed on kea_ted's whole-array copy of its terms
 (`failures = 0`, `cases = 23`, `cpu_s = 65.0`); the copy is now made one term at a time, and the RTL is otherwise the
@@ -61,6 +67,7 @@ same:
 | cal_m50 | pass | comparator 8 at -50 mV: code 15 (right 15), cal_fail 1, mask 0100, index 8, fifth block 1 |
 | cal_range | pass | comparator 12 at 90 mV: code 0 (right 0), cal_fail 1, mask 1000, index 12, fifth block 1 |
 | cal_noise | pass | noise 2.3 mV rms, offsets within +-2.35 mV, codes 7 8 7 8 7 8 7 8 7 8 7 8 7 7 |
+| cal_samples | pass | sample 1: code 3, fail 0 (trim bench 5, 0; memory faults); samples 3, 76, 78: code 15, fail 1 (trim bench 15, 1); 3 of 4 on the trim bench's code and fail flag, 1 listed miss |
 | silent_line | pass | silent 1200 words: locked 0, lock 752 UI after the far end started, errors 0 in 1584 bits |
 | prbs31_seed | pass | framed 1, seeds dropped 0, errors 0 in 6393 bits, 0 PRBS31 breaks in 6400 output bits |
 | ebuf_p300 | pass | 300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 7.99760), flags 0 0, breaks 0, errors 0 in 16252 bits |
@@ -82,4 +89,4 @@ normal_start and reset_training lock after 2,000 and 2,064 UI, within the 3,000 
 (ebuf_p1000, ebuf_m1000) the lock comes on the first ACQUIRE, so no slip at an ACQUIRE restart shows (doc/failures.md,
 kea_rx). The specification's rows stop at ±300 ppm.
 
-With tests/faults/cal_wrong_way.patch applied to a copy of this tree, `python3 benches/rtl/rtl.py` printed `failures = 19`: normal_start, the four CAL cases and cal_noise miss.
+With tests/faults/cal_wrong_way.patch applied to a copy of this tree, `python3 benches/rtl/rtl.py` printed `failures = 19`: normal_start, the four CAL cases and cal_noise miss. On such a copy `python3 benches/rtl/rtl.py cal_samples` printed `failures = 3`: samples 3, 76 and 78 end at code 0 with no cal_fail.
