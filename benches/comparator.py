@@ -3,7 +3,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import spicelib
 
@@ -270,6 +269,7 @@ def report(raw, trimmed, code, fail, fifth, steps, session, offsets=None):
     if offsets is not None:
         for c, off in enumerate(offsets):
             spicelib.figure("offset_code%d_mv" % c, off * 1e3)
+        spicelib.figure("nearest_code", nearest_zero(offsets), "%d")
 
 
 def codes_wanted():

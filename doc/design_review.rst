@@ -167,7 +167,7 @@ Findings
        logic's bench.
      - ``rtl`` bench case cal_majority; the trim bench with the layout of kea_cmp.
      - met: ``rtl`` case cal_noise lands within one code of the right one; the SPICE trim bench (``make cal``) takes one
-       decision a step and a repeat, 4.93 CPU-s a sample on average and 6.5 at most against 5 (open,
+       decision a step and a repeat, 4.26 CPU-s a sample on average and 5.8 at most against 5 (open,
        comparator_bench_cpu), and finds memory faults in 97 of 100 samples (open, cmp_cal_memory)
    * - P2
      - The 1 GHz capture needed about 1.5 ns against 0.475 ns at the slow library.

@@ -200,7 +200,7 @@ for line in sys.stdin:
 '''
 
 
-def run_bench(mode):
+def run_bench(mode, all_codes=None):
     """The bench end to end on a fake ngspice with a known comparator."""
     with tempfile.TemporaryDirectory() as tmp:
         fake = os.path.join(tmp, "ngspice")
@@ -213,6 +213,8 @@ def run_bench(mode):
                    SIGNOFF_HEADER=os.path.join(tmp, "header.spice"), SIGNOFF_NETLIST=os.path.join(tmp, "cells.spice"),
                    SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="25", SIGNOFF_SEED="1")
         env.pop("KEA_CMP_ALL_CODES", None)
+        if all_codes is not None:
+            env["KEA_CMP_ALL_CODES"] = all_codes
         p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "comparator.py")], cwd=ROOT, env=env,
                            capture_output=True, text=True, timeout=120)
     figures = {}
@@ -233,6 +235,17 @@ def test_bench_end_to_end():
     assert abs(f["offset_trimmed_mv"] - 3.0) <= RES / MV
     assert f["memory_faults"] == 0 and f["fifth_block"] == 0 and f["end_code_fail"] == 0
     assert "bench_cpu_s" in f
+
+
+def test_bench_every_code():
+    rc, f, err = run_bench("ok", all_codes="2,1")
+    assert rc == 0, err
+    for c in range(16):
+        assert abs(f["offset_code%d_mv" % c] - (12.0 + 5.0 * (c - 8))) <= RES / MV, c
+    # +2 mV at code 6 is nearer zero than -3 mV at code 5, which the search picks
+    assert f["nearest_code"] == 6 and f["trim_code"] == 5
+    rc, f, err = run_bench("ok", all_codes="2,3")
+    assert rc == 0 and "offset_code0_mv" not in f
 
 
 def test_bench_fails_on_bad_ngspice_output():

@@ -153,7 +153,7 @@ decision, so the trim code and the DC input change between clock cycles while th
 - offset_trimmed_mv: the magnitude of the bisected offset at the picked code.
 
 A decision is one 1 GHz cycle, 31 to 37 of them a sample. `make cal` (`signoff sim signoff/kea_strobe.toml
-comparator --corner tt --samples 100 -j 2`, then benches/cal_summary.py) on commit aa5c447 printed:
+comparator --corner tt --samples 100 -j 2`, then benches/cal_summary.py) on commit fa08b7e printed:
 
 | figure | row | value |
 |---|---|---|
@@ -162,7 +162,7 @@ comparator --corner tt --samples 100 -j 2`, then benches/cal_summary.py) on comm
 | codes picked (code: samples) | | 2: 2, 3: 1, 4: 19, 5: 20, 6: 10, 7: 7, 8: 1, 9: 3, 10: 21, 11: 11, 12: 1, 13: 1, 15: 3 |
 | fifth block run / end-code fail | | 3 / 3 |
 | samples with a memory fault (steps) | 0 | **97 (141)** |
-| bench_cpu_s a sample, mean / max | ≤ 5 (review P1) | 4.93 / **6.5** |
+| bench_cpu_s a sample, mean / max | ≤ 5 (review P1) | 4.26 / **5.8** (4.93 / 6.5 in the same bench's run on commit aa5c447) |
 
 Both rows are missed because kea_cmp in cal has a memory. In cal its reference gates are held only by the
 1 µm NMOS cal switches at 0.70 V, which the strobe pumps to about 1.1 V, and the last decision leaves a few
