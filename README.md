@@ -172,7 +172,10 @@ the bench). On the same bench at nominal tt the threshold at code 8 is +12.9 mV 
 0 with cal high, and ±0.9 mV with cal low. Inside that band the bisections return the band's pattern rather
 than an offset, which is why 21 samples print a trimmed offset of exactly 26.68 mV and 12 print 5.74 mV. The
 search then often decides on the previous decision, and the raw offsets spread far wider than the input pair's
-mismatch. The redesign of kea_cmp is to fix this, and its figures will replace these.
+mismatch. A copy of the bench with `cal` held low (both reference pins on the same tap, so the reference pair
+still sees zero; a diagnostic run of the same 100 samples, not kept in the tree) gave 6.45 mV worst trimmed,
+a sigma of 9.94 mV, codes 2 to 15 and memory faults in 46 samples. The redesign of kea_cmp is to fix the cal
+mode, and its figures will replace these.
 
 ## Commands
 
