@@ -8,7 +8,7 @@ $(PYDEPS): requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal model budget layout rx-cases clean
+.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal model budget layout layout-png rx-cases clean
 
 # The whole lane in transistors at one corner: TX, channel, kea_lane, the RTL on its codes.
 lane: $(PYDEPS)
@@ -37,8 +37,23 @@ model:
 synth:
 	python3 flow/synth.py
 
+# kea_th and kea_cmp drawn in Magic from the kit's device generators, written as GDS to build/layout/.
+# Magic goes on after an error in its script, so the GDS files are removed first and checked after.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/kea_th.gds build/layout/kea_cmp.gds
+layout:
+	mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null > build/layout.log 2>&1 || true
+	@for f in $(LAYOUTS); do test -s $$f || { echo "make layout: $$f not written (build/layout.log)" >&2; exit 1; }; done
+
+# Pictures of the drawn cells for the docs (generated; remake after make layout).
+layout-png:
+	klayout -zz -r layout/png.py -rd gds=build/layout/kea_th.gds -rd png=doc/layout_kea_th.png
+	klayout -zz -r layout/png.py -rd gds=build/layout/kea_cmp.gds -rd png=doc/layout_kea_cmp.png
+
 # Not built yet: each stands in signoff/pending.
-cal budget layout:
+cal budget:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 # ---- crossed corners (outside CI) ----

@@ -36,8 +36,12 @@ switch could not conduct). Per corner:
        kickback_raw_mv   the same without that part taken out
        strobe_after_sample_ps  strobe minus the fall of buffered clk0_e (A's sampling edge)
        hold_after_sample_ps    fall of buffered clk0 (A's hold switch) minus that edge
+
+With --track only part 1 runs, for kea_th's own configuration, where kea_th is the only cell
+signoff hands over: the seven comparators and the ladder then come from their schematics.
 """
 import os
+import sys
 import numpy as np
 import spicelib
 from adcclock import PER, T0, TEDGE, CLOCKS, crossings
@@ -47,7 +51,11 @@ CMS = [0.70, 0.80, 0.90]
 
 cor = spicelib.corner()
 d = spicelib.workdir()
-inc = spicelib.includes(["kea_adc"])
+TRACK_ONLY = "--track" in sys.argv[1:]
+if TRACK_ONLY:
+    inc = spicelib.includes(["kea_cmp", "kea_ladder", "kea_adc"])
+else:
+    inc = spicelib.includes(["kea_adc"])
 vdd = cor["vdd"]
 
 TRIMS = " ".join(["t0", "t0", "t0", "t1"] * 7)   # code 8 = 1000, LSB first
@@ -115,6 +123,13 @@ for vic in CMS:
     rbcs.append(m["rbc"])
     print("# input common mode %.2f V: bw %.3f GHz, r_switch %.1f ohm, r_bottom %.1f ohm (cm %.1f ohm), "
           "dc %.3f dB" % (vic, m["bw"] / 1e9, m["rsw"], m["rbd"], m["rbc"], m["h0"]))
+
+if TRACK_ONLY:
+    spicelib.figure("track_bw_ghz", min(bws) / 1e9)
+    spicelib.figure("r_switch_ohm", max(rsws))
+    spicelib.figure("r_bottom_ohm", max(rbds))
+    spicelib.figure("r_bottom_cm_ohm", max(rbcs))
+    sys.exit(0)
 
 # ---------------- 2. hold: transient with the real clock path ----------------
 VIC_T = 0.70       # the low end of the common-mode range: the weakest switches

@@ -35,8 +35,6 @@
 * ---- sampling capacitors ----
 XCsp outn ap cap_cmim w=14.14u l=14.14u $ Cs p side: 300 fF, top of the 200-300 fF budget for gain into 7 comparators (Cs/(Cs+Cp))
 XCsn outp an cap_cmim w=14.14u l=14.14u $ Cs n side: matched to XCsp
-Cpp ap vss 3f $ Metal5 bottom-plate parasitic of XCsp (200 um2, not in the kit model), on the driven side where it costs only bandwidth
-Cpn an vss 3f $ Metal5 bottom-plate parasitic of XCsn
 
 * ---- input switches (open in hold and in cal) ----
 XMip ap gin_p inp inp sg13_lv_pmos w=80u l=0.13u ng=16 $ input switch PMOS: 86 ohm at 0.7 V, ss (6.7 kohm.um, n-well on the input, no body effect), with the bottom-plate switch >2 GHz at ss; 5 um fingers
@@ -83,24 +81,4 @@ XBn1 gin_n clk_eb vss vss sg13_lv_nmos w=2u l=0.13u $ NOR pull-down on clk_eb: o
 XBn2 gin_n clkb vss vss sg13_lv_nmos w=1u l=0.13u $ NOR pull-down on clkb: holds gin_n low until clk rises
 XBn3 gin_n cal vss vss sg13_lv_nmos w=1u l=0.13u $ NOR pull-down (cal): static
 
-* ---- wire loads (0.2 fF/um of planned route) ----
-Cw_ap ap vss 4f $ * wire load: 20 um planned route, switches to the Cs plate
-Cw_an an vss 4f $ * wire load: 20 um planned route
-Cw_outp outp vss 2f $ * wire load: 10 um planned route, Cs plate to the pin
-Cw_outn outn vss 2f $ * wire load: 10 um planned route
-Cw_inp inp vss 2f $ * wire load: 10 um planned route, pin to the input switch
-Cw_inn inn vss 2f $ * wire load: 10 um planned route
-Cw_vcm vcm vss 6f $ * wire load: 30 um planned route to the four switches
-Cw_gin_p gin_p vss 8f $ * wire load: 40 um planned route over both input switches
-Cw_gin_n gin_n vss 4f $ * wire load: 20 um planned route
-Cw_calb calb vss 4f $ * wire load: 20 um planned route to both cal switches and the drivers
-Cw_cal cal vss 2f $ * wire load: 10 um planned route, pin to the drivers
-Cw_clk clk vss 4f $ * wire load: 20 um planned route, pin to the hold switch and the NAND
-Cw_clkb clkb vss 2f $ * wire load: 10 um planned route, pin to the hold NMOS and the NOR
-Cw_clk_e clk_e vss 4f $ * wire load: 20 um planned route, pin to the NAND and the bottom-plate NMOS
-Cw_clk_eb clk_eb vss 4f $ * wire load: 20 um planned route, pin to the bottom-plate PMOS and the NOR
-Cw_ai1 ai1 vss 0.2f $ * wire load: 1 um planned route, stack node
-Cw_bi1 bi1 vss 0.2f $ * wire load: 1 um planned route, stack node
-Cw_bi2 bi2 vss 0.2f $ * wire load: 1 um planned route, stack node
-Cw_ai2 ai2 vss 0.2f $ * wire load: 1 um planned route, stack node
 .ends kea_th

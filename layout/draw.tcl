@@ -1,0 +1,282 @@
+# Run from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/draw.tcl
+# Writes build/layout/kea_th.gds and build/layout/kea_cmp.gds.
+#
+# Every transistor comes from the kit's generator, one instance a device, stacked in one column
+# (y grows upwards). Drains and sources leave each device on Metal2 below it, the gate above it;
+# every net runs on its own vertical Metal3 track in the channel east of the column, at the x
+# set for it in the cell's track table. The bulk tie (ntap in the device's own n-well, or ptap)
+# sits on the west side of each device.
+
+drc off
+random seed 1
+set out build/layout
+file mkdir $out
+
+# ---- kea_cmp sizes (um): width a finger, fingers, length ----
+set cmp_tail      {8 1 0.13}
+set cmp_input     {4 1 0.25}
+set cmp_latch_n   {2 1 0.13}
+set cmp_latch_p   {1 1 0.13}
+set cmp_precharge {2 1 0.13}
+set cmp_equal     {2 1 0.13}
+set cmp_trim_unit {0.9 0.2}
+set cmp_ref_p     {3 1 0.13}
+set cmp_ref_n     {1 1 0.13}
+set cmp_set_p     {2.5 1 0.13}
+set cmp_hold_p    {0.5 1 0.13}
+set cmp_clear_n   {2 1 0.13}
+
+# ---- drawing primitives ----
+# coordinates on the 5 nm grid
+proc snap {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+}
+
+proc draw_rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc draw_via {n x y {size 0.2}} {
+    set h [expr {$size / 2.0}]
+    setbox [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    # the kit's via procedures read the box in internal units
+    units internal
+    if {$n == 1} {
+        sg13g2::via1_draw horz
+    } else {
+        sg13g2::via${n}_draw
+    }
+    units microns
+}
+
+# Pins wait in ::pins (net y x_from) until the cell's tracks are drawn.
+proc add_pin {net y x} {
+    lappend ::pins [list $net $y $x]
+}
+
+# One device of the column: TYPE nmos or pmos, W a finger, NF fingers, lower edge of its
+# diffusion at Y. D G S B are its nets. Returns the y where the next device may start.
+proc draw_fet {name type w l nf y d g s b} {
+    set x0 $::colx
+    if {$type eq "pmos"} {set dev sg13g2::sg13_lv_pmos; set margin 0.46} else {set dev sg13g2::sg13_lv_nmos; set margin 0.15}
+    set pitch [expr {$l + 0.38}]
+
+    # generator cell, placed by its lower edge: poly end (NMOS) or n-well (PMOS) below the diffusion
+    if {$type eq "pmos"} {set below 0.31} else {set below 0.18}
+    setbox $x0 [expr {$y - $below}] $x0 [expr {$y - $below}]
+    magic::gencell $dev $name w $w l $l nf $nf topc 1 botc 0 conn_gates 1 \
+        viagate 0 viasrc 0 viadrn 0 guard 0 doports 0
+    select cell $name
+    set ury [lindex [box values] 3]
+    select clear
+    if {abs($ury - ($y + $w + 0.37)) > 0.003} {error "$name: generator cell top at $ury, not [expr {$y + $w + 0.37}]"}
+    set ytop [expr {$y + $w}]
+    set xc [expr {$x0 + $margin + $nf * $pitch / 2.0}]
+
+    # source and drain columns: Metal1 down to their Via1, Metal2 strap towards the channel
+    set yd [expr {$y - 0.5}]
+    set ys [expr {$y - 1.05}]
+    set yb [expr {$y - 1.6}]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$xc + ($k - $nf / 2.0) * $pitch}]
+        lappend xs $xk
+        if {$k % 2 == 0} {set yv $yd} else {set yv $ys}
+        draw_rect m1 [expr {$xk - 0.13}] [expr {$yv - 0.1}] [expr {$xk + 0.13}] [expr {$y + 0.1}]
+        draw_via 1 $xk $yv
+        draw_rect m2 [expr {$xk - 0.1}] [expr {$yv - 0.15}] [expr {$xk + 0.1}] [expr {$yv + 0.15}]
+    }
+    set xl [lindex $xs 0]
+    set xr [lindex $xs end]
+    add_pin $d $yd $xl
+    add_pin $s $ys [lindex $xs 1]
+
+    # gate: the generator's Metal1 bar, carried east past the last column to a Via1
+    set yg [expr {$ytop + 0.22}]
+    set xg [expr {$xr + 0.55}]
+    draw_rect m1 $xl [expr {$yg - 0.08}] $xg [expr {$yg + 0.08}]
+    draw_via 1 $xg $yg
+    add_pin $g $yg $xg
+
+    # bulk tie west of the device, in its own n-well for a PMOS
+    set xt [expr {$xl - 0.15 - 0.45 - 0.18}]
+    # a tap of at least 0.25 um2 of implant (pSD.k)
+    set th [expr {$w < 0.8 ? 0.8 : $w}]
+    if {$type eq "pmos"} {
+        draw_rect nsd [expr {$xt - 0.18}] $y [expr {$xt + 0.18}] [expr {$y + $th}]
+        draw_rect nsc [expr {$xt - 0.08}] [expr {$y + 0.07}] [expr {$xt + 0.08}] [expr {$y + $th - 0.07}]
+        draw_rect nwell [expr {$xt - 0.5}] [expr {$y - 0.31}] [expr {$xr + 0.46}] [expr {max($ytop, $y + $th) + 0.31}]
+    } else {
+        draw_rect psd [expr {$xt - 0.18}] $y [expr {$xt + 0.18}] [expr {$y + $th}]
+        draw_rect psc [expr {$xt - 0.08}] [expr {$y + 0.07}] [expr {$xt + 0.08}] [expr {$y + $th - 0.07}]
+    }
+    draw_rect m1 [expr {$xt - 0.13}] [expr {$yb - 0.1}] [expr {$xt + 0.13}] [expr {$y + $th - 0.07}]
+    draw_via 1 $xt $yb
+    add_pin $b $yb $xt
+    return [expr {$ytop + 2.5}]
+}
+
+# Draw every pin's Metal2 strap to its net's track, a Via2 on the track, and the tracks.
+# tracks: net x width
+proc draw_tracks {table} {
+    foreach {net x wt} $table {
+        set tx($net) $x
+        set tw($net) $wt
+    }
+    foreach p $::pins {
+        lassign $p net y x
+        if {![info exists tx($net)]} {error "no track for net $net"}
+        draw_rect m2 $x [expr {$y - 0.15}] [expr {$tx($net) + 0.15}] [expr {$y + 0.15}]
+        draw_via 2 $tx($net) $y
+        lappend ys($net) $y
+    }
+    foreach {net x wt} $table {
+        if {![info exists ys($net)]} continue
+        set lo [tcl::mathfunc::min {*}$ys($net)]
+        set hi [tcl::mathfunc::max {*}$ys($net)]
+        set ::span($net) [list $lo $hi]
+        draw_rect m3 [expr {$x - $wt / 2.0}] [expr {$lo - 0.25}] [expr {$x + $wt / 2.0}] [expr {$hi + 0.25}]
+    }
+    array set ::trackx [array get tx]
+    array set ::trackw [array get tw]
+}
+
+# A port: label on the net's track, at its top end.
+proc label_port {net idx} {
+    lassign $::span($net) lo hi
+    set x $::trackx($net)
+    set h [expr {$::trackw($net) / 2.0}]
+    setbox [expr {$x - $h}] $hi [expr {$x + $h}] [expr {$hi + 0.2}]
+    label $net c m3
+    port make $idx
+}
+
+# Metal3 from a track's drawn span to y, and a Via3 there.
+proc track_tap {net y} {
+    lassign $::span($net) lo hi
+    set x $::trackx($net)
+    set h [expr {$::trackw($net) / 2.0}]
+    draw_rect m3 [expr {$x - $h}] [expr {min($lo, $y) - 0.25}] [expr {$x + $h}] [expr {max($hi, $y) + 0.25}]
+    draw_via 3 $x $y
+}
+
+# A cap_cmim of the schematic's 14.14 um, centred at cx cy. The bottom plate (Metal5) leaves by a
+# tab and a Via4 on its west side; the top plate by a TopMetal1 tab and a TopVia1 beyond the bottom
+# plate. Both reach their tracks on Metal4.
+proc draw_mim {name cx cy top bot} {
+    set half 7.67
+    setbox [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx - $half}] [expr {$cy - $half}]
+    magic::gencell sg13g2::cap_cmim $name w 14.14 l 14.14 doports 0
+    set edge [expr {$cx - $half}]
+
+    # bottom plate
+    set yb [expr {$cy - 5.0}]
+    draw_rect m5 [expr {$edge - 1.2}] [expr {$yb - 0.5}] $edge [expr {$yb + 0.5}]
+    draw_via 4 [expr {$edge - 0.8}] $yb
+    draw_rect m4 [expr {$::trackx($bot)}] [expr {$yb - 0.15}] [expr {$edge - 0.65}] [expr {$yb + 0.15}]
+    track_tap $bot $yb
+
+    # top plate
+    set yt [expr {$cy + 4.0}]
+    set vx [expr {$edge - 2.2}]
+    draw_rect m6 [expr {$vx - 1.0}] [expr {$yt - 1.0}] [expr {$cx - 6.87}] [expr {$yt + 1.0}]
+    draw_via 5 $vx $yt 0.62
+    draw_rect m5 [expr {$vx - 1.2}] [expr {$yt - 0.31}] [expr {$vx - 0.31}] [expr {$yt + 0.31}]
+    draw_via 4 [expr {$vx - 0.9}] $yt
+    draw_rect m4 [expr {$::trackx($top)}] [expr {$yt - 0.15}] [expr {$vx - 0.75}] [expr {$yt + 0.15}]
+    track_tap $top $yt
+}
+
+proc newcell {name} {
+    set ::pins {}
+    array unset ::span
+    array unset ::trackx
+    array unset ::trackw
+    load $name -silent
+    select top cell
+    erase *
+}
+
+# ================================ kea_th ================================
+newcell kea_th
+set colx 2.0
+set y 3.0
+# gate drivers
+set y [draw_fet XIcn nmos 0.3 0.13 1 $y calb cal vss vss]
+set y [draw_fet XIcp pmos 0.6 0.13 1 $y calb cal vdd vdd]
+set y [draw_fet XBn3 nmos 1 0.13 1 $y gin_n cal vss vss]
+set y [draw_fet XBn2 nmos 1 0.13 1 $y gin_n clkb vss vss]
+set y [draw_fet XBn1 nmos 2 0.13 1 $y gin_n clk_eb vss vss]
+set y [draw_fet XBp1 pmos 4 0.13 2 $y gin_n clkb bi1 vdd]
+set y [draw_fet XBp2 pmos 4 0.13 2 $y bi1 clk_eb bi2 vdd]
+set y [draw_fet XBp3 pmos 4 0.13 2 $y bi2 cal vdd vdd]
+set y [draw_fet XAn3 nmos 4 0.13 8 $y ai2 calb vss vss]
+set y [draw_fet XAn2 nmos 5 0.13 4 $y ai1 clk_e ai2 vss]
+set y [draw_fet XAn1 nmos 5 0.13 4 $y gin_p clk ai1 vss]
+set y [draw_fet XAp3 pmos 1 0.13 1 $y gin_p calb vdd vdd]
+set y [draw_fet XAp2 pmos 2 0.13 1 $y gin_p clk vdd vdd]
+set y [draw_fet XAp1 pmos 4 0.13 8 $y gin_p clk_e vdd vdd]
+# input switches, cal switches, hold switch
+set y [draw_fet XMin nmos 4 0.13 1 $y ap gin_n inp vss]
+set y [draw_fet XMip pmos 5 0.13 16 $y ap gin_p inp inp]
+set y [draw_fet XMcn nmos 1 0.13 1 $y ap cal vcm vss]
+set y [draw_fet XMcp pmos 2 0.13 1 $y ap calb vcm vdd]
+set y [draw_fet XMhn nmos 4 0.13 1 $y ap clkb an vss]
+set y [draw_fet XMhp pmos 4 0.13 9 $y ap clk an vdd]
+set y [draw_fet XMcp2 pmos 2 0.13 1 $y an calb vcm vdd]
+set y [draw_fet XMcn2 nmos 1 0.13 1 $y an cal vcm vss]
+set y [draw_fet XMip2 pmos 5 0.13 16 $y an gin_p inn inn]
+set y [draw_fet XMin2 nmos 4 0.13 1 $y an gin_n inn vss]
+# bottom-plate switches
+set y [draw_fet XMbcn nmos 1 0.13 1 $y outn clk_e vcm vss]
+set y [draw_fet XMbcp pmos 3 0.13 2 $y outn clk_eb vcm vcm]
+set y [draw_fet XMbdn nmos 4 0.13 1 $y outn clk_e outp vss]
+set y [draw_fet XMbd pmos 6 0.13 7 $y outn clk_eb outp vcm]
+set y [draw_fet XMbcp2 pmos 3 0.13 2 $y outp clk_eb vcm vcm]
+set y [draw_fet XMbcn2 nmos 1 0.13 1 $y outp clk_e vcm vss]
+set th_top $y
+
+draw_tracks {
+    vss    12.5 1.0
+    vdd    13.9 1.0
+    cal    15.0 0.4
+    calb   15.8 0.4
+    clk    16.6 0.4
+    clkb   17.4 0.4
+    clk_e  18.2 0.4
+    clk_eb 19.0 0.4
+    ai1    19.8 0.4
+    ai2    20.6 0.4
+    bi1    21.4 0.4
+    bi2    22.2 0.4
+    gin_n  23.0 0.4
+    gin_p  23.8 0.4
+    inp    24.8 0.8
+    inn    26.0 0.8
+    vcm    27.2 0.8
+    ap     28.4 0.8
+    an     29.6 0.8
+    outn   30.8 0.8
+    outp   32.0 0.8
+}
+
+# sampling capacitors east of the channel: top plate (TopMetal1) first, as in the schematic
+set capx 44.0
+lassign $span(ap) lo hi
+draw_mim XCsp $capx [expr {($lo + $hi) / 2.0}] outn ap
+lassign $span(an) lo hi
+draw_mim XCsn $capx [expr {($lo + $hi) / 2.0 + 17.0}] outp an
+
+foreach {net} {inp inn outp outn vcm clk clkb clk_e clk_eb cal vdd vss} {idx} {1 2 3 4 5 6 7 8 9 10 11 12} {
+    label_port $net $idx
+}
+gds write $out/kea_th.gds
+
+
+if {![info exists keep_open]} {quit -noprompt}
