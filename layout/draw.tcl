@@ -13,19 +13,23 @@ random seed 1
 set out build/layout
 file mkdir $out
 
-# ---- kea_cmp sizes (um): width a finger, fingers, length ----
-set cmp_tail      {8 1 0.13}
-set cmp_input     {4 1 0.25}
+# ---- kea_cmp sizes (um): total width, fingers, length ----
+set cmp_tail      {8 4 0.13}
+set cmp_input     {4 2 0.25}
 set cmp_latch_n   {2 1 0.13}
 set cmp_latch_p   {1 1 0.13}
 set cmp_precharge {2 1 0.13}
 set cmp_equal     {2 1 0.13}
-set cmp_trim_unit {0.9 0.2}
-set cmp_ref_p     {3 1 0.13}
+set cmp_ref_p     {3 2 0.13}
 set cmp_ref_n     {1 1 0.13}
 set cmp_set_p     {2.5 1 0.13}
 set cmp_hold_p    {0.5 1 0.13}
 set cmp_clear_n   {2 1 0.13}
+# trim varactor unit (width, length) and units a bank: xa's four bits, xb's fixed halves
+set cmp_trim_unit {0.9 0.2}
+set cmp_trim_bits {1 2 4 8}
+set cmp_fixed_on  8
+set cmp_fixed_off 7
 
 # ---- drawing primitives ----
 # coordinates on the 5 nm grid
@@ -77,6 +81,7 @@ proc draw_fet {name type w l nf y d g s b} {
     select clear
     if {abs($ury - ($y + $w + 0.37)) > 0.003} {error "$name: generator cell top at $ury, not [expr {$y + $w + 0.37}]"}
     set ytop [expr {$y + $w}]
+    set ::devy($name) $y
     set xc [expr {$x0 + $margin + $nf * $pitch / 2.0}]
 
     # source and drain columns: Metal1 down to their Via1, Metal2 strap towards the channel
@@ -122,6 +127,12 @@ proc draw_fet {name type w l nf y d g s b} {
     return [expr {$ytop + 2.5}]
 }
 
+# A kea_cmp device from its size variable {total width, fingers, length}.
+proc cmp_fet {name type size y d g s b} {
+    lassign $size total nf l
+    return [draw_fet $name $type [expr {$total / double($nf)}] $l $nf $y $d $g $s $b]
+}
+
 # Draw every pin's Metal2 strap to its net's track, a Via2 on the track, and the tracks.
 # tracks: net x width
 proc draw_tracks {table} {
@@ -142,16 +153,41 @@ proc draw_tracks {table} {
         set hi [tcl::mathfunc::max {*}$ys($net)]
         set ::span($net) [list $lo $hi]
         draw_rect m3 [expr {$x - $wt / 2.0}] [expr {$lo - 0.25}] [expr {$x + $wt / 2.0}] [expr {$hi + 0.25}]
+        lappend ::tracks($net) [list $x $wt $lo $hi]
     }
     array set ::trackx [array get tx]
     array set ::trackw [array get tw]
+    set ::pins {}
+}
+
+# One net's tracks in two channels joined on Metal4 at y (a Via3 on each).
+proc draw_link {net y} {
+    foreach l $::links {
+        if {abs($l - $y) < 0.6} {error "link of $net at $y is too close to another at $l"}
+    }
+    lappend ::links $y
+    set xs {}
+    foreach t $::tracks($net) {
+        lassign $t x wt lo hi
+        set h [expr {$wt / 2.0}]
+        draw_rect m3 [expr {$x - $h}] [expr {min($lo, $y) - 0.25}] [expr {$x + $h}] [expr {max($hi, $y) + 0.25}]
+        draw_via 3 $x $y
+        lappend xs $x
+    }
+    draw_rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+}
+
+# Where two tracks of a net overlap in y, the middle of the overlap; else the gap's middle.
+proc link_y {net} {
+    lassign [lindex $::tracks($net) 0] x1 w1 lo1 hi1
+    lassign [lindex $::tracks($net) 1] x2 w2 lo2 hi2
+    return [expr {(max($lo1, $lo2) + min($hi1, $hi2)) / 2.0}]
 }
 
 # A port: label on the net's track, at its top end.
 proc label_port {net idx} {
-    lassign $::span($net) lo hi
-    set x $::trackx($net)
-    set h [expr {$::trackw($net) / 2.0}]
+    lassign [lindex $::tracks($net) 0] x wt lo hi
+    set h [expr {$wt / 2.0}]
     setbox [expr {$x - $h}] $hi [expr {$x + $h}] [expr {$hi + 0.2}]
     label $net c m3
     port make $idx
@@ -195,6 +231,8 @@ proc draw_mim {name cx cy top bot} {
 
 proc newcell {name} {
     set ::pins {}
+    set ::links {}
+    array unset ::tracks
     array unset ::span
     array unset ::trackx
     array unset ::trackw
@@ -278,5 +316,95 @@ foreach {net} {inp inn outp outn vcm clk clkb clk_e clk_eb cal vdd vss} {idx} {1
 }
 gds write $out/kea_th.gds
 
+
+# ================================ kea_cmp ================================
+# Column A: reference switches, xa's trim bank, the input pairs around the tail, xb's fixed half.
+# Column B: the latch, centred on the equaliser at the tail's height, and the NAND latch at both ends.
+newcell kea_cmp
+lassign $cmp_trim_unit tw tl
+set colx 2.0
+set y 3.0
+set y [cmp_fet XGnn nmos $cmp_ref_n $y rng cal refp vss]
+set y [cmp_fet XGpn pmos $cmp_ref_p $y rng cal refn vdd]
+foreach bit {3 2 1 0} {
+    set y [draw_fet XCa$bit pmos $tw $tl [lindex $cmp_trim_bits $bit] $y trim$bit xa trim$bit vdd]
+}
+set y [cmp_fet XM4 nmos $cmp_input $y xa rng tail vss]
+set y [cmp_fet XM1 nmos $cmp_input $y xa inp tail vss]
+set y [cmp_fet XMt nmos $cmp_tail $y tail clk vss vss]
+set y [cmp_fet XM2 nmos $cmp_input $y xb inn tail vss]
+set y [cmp_fet XM3 nmos $cmp_input $y xb rpg tail vss]
+set y [draw_fet XCb1 pmos $tw $tl $cmp_fixed_on $y vdd xb vdd vdd]
+set y [draw_fet XCb0 pmos $tw $tl $cmp_fixed_off $y vss xb vss vdd]
+set y [cmp_fet XGpp pmos $cmp_ref_p $y rpg cal refp vdd]
+set y [cmp_fet XGnp nmos $cmp_ref_n $y rpg cal refp vss]
+draw_tracks {
+    vss   9.0 1.0
+    vdd   10.4 1.0
+    cal   11.5 0.4
+    refp  12.3 0.4
+    refn  13.1 0.4
+    rng   13.9 0.4
+    rpg   14.7 0.4
+    trim3 15.5 0.4
+    trim2 16.3 0.4
+    trim1 17.1 0.4
+    trim0 17.9 0.4
+    inp   18.7 0.4
+    inn   19.5 0.4
+    clk   20.3 0.4
+    tail  21.1 0.4
+    xa    21.9 0.4
+    xb    22.7 0.4
+}
+
+set colx 24.5
+set y $devy(XMt)
+set y [cmp_fet XMeq pmos $cmp_equal $y xa clk xb vdd]
+set y [cmp_fet XM5 nmos $cmp_latch_n $y oa ob xa vss]
+set y [cmp_fet XM7 pmos $cmp_latch_p $y oa ob vdd vdd]
+set y [cmp_fet XMr1 pmos $cmp_precharge $y oa clk vdd vdd]
+set y [cmp_fet XQn1 nmos $cmp_clear_n $y n1 oa vss vss]
+set y [cmp_fet XQn2 nmos $cmp_clear_n $y q qb n1 vss]
+set y [cmp_fet XQp1 pmos $cmp_set_p $y q oa vdd vdd]
+set y [cmp_fet XQp2 pmos $cmp_hold_p $y q qb vdd vdd]
+set y $devy(XMt)
+foreach {name type size d g s b} {
+    XM6  nmos cmp_latch_n   ob oa xb vss
+    XM8  pmos cmp_latch_p   ob oa vdd vdd
+    XMr2 pmos cmp_precharge ob clk vdd vdd
+    XRn1 nmos cmp_clear_n   n2 ob vss vss
+    XRn2 nmos cmp_clear_n   qb q n2 vss
+    XRp1 pmos cmp_set_p     qb ob vdd vdd
+    XRp2 pmos cmp_hold_p    qb q vdd vdd
+} {
+    # stacked downwards from the equaliser
+    set size [set $size]
+    set y [expr {$y - 2.5 - [lindex $size 0] / double([lindex $size 1])}]
+    cmp_fet $name $type $size $y $d $g $s $b
+}
+draw_tracks {
+    vss  28.0 1.0
+    vdd  29.4 1.0
+    clk  30.5 0.4
+    xa   31.3 0.4
+    xb   32.1 0.4
+    oa   32.9 0.4
+    ob   33.7 0.4
+    n1   34.5 0.4
+    n2   35.3 0.4
+    q    36.1 0.4
+    qb   36.9 0.4
+}
+foreach net {xa xb clk} {
+    draw_link $net [link_y $net]
+}
+draw_link vss [expr {[link_y vss] + 5.0}]
+draw_link vdd [expr {[link_y vdd] - 5.0}]
+
+foreach net {inp inn refp refn clk trim0 trim1 trim2 trim3 cal q qb vdd vss} idx {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
+    label_port $net $idx
+}
+gds write $out/kea_cmp.gds
 
 if {![info exists keep_open]} {quit -noprompt}
