@@ -202,30 +202,30 @@ proc track_tap {net y} {
     draw_via 3 $x $y
 }
 
-# A cap_cmim of the schematic's 14.14 um, centred at cx cy. The bottom plate (Metal5) leaves by a
-# tab and a Via4 on its west side; the top plate by a TopMetal1 tab and a TopVia1 beyond the bottom
-# plate. Both reach their tracks on Metal4.
+# A cap_cmim of the schematic's 14.14 um, centred at cx cy, west of the column. The bottom plate
+# (Metal5) leaves by a tab and a Via4 on its east side; the top plate by a TopMetal1 tab and a
+# TopVia1 beyond the bottom plate. Both reach their tracks on Metal4, over the column.
 proc draw_mim {name cx cy top bot} {
     set half 7.67
     setbox [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx - $half}] [expr {$cy - $half}]
     magic::gencell sg13g2::cap_cmim $name w 14.14 l 14.14 doports 0
-    set edge [expr {$cx - $half}]
+    set edge [expr {$cx + $half}]
 
     # bottom plate
     set yb [expr {$cy - 5.0}]
-    draw_rect m5 [expr {$edge - 1.2}] [expr {$yb - 0.5}] $edge [expr {$yb + 0.5}]
-    draw_via 4 [expr {$edge - 0.8}] $yb
-    draw_rect m4 [expr {$::trackx($bot)}] [expr {$yb - 0.15}] [expr {$edge - 0.65}] [expr {$yb + 0.15}]
+    draw_rect m5 $edge [expr {$yb - 0.5}] [expr {$edge + 1.2}] [expr {$yb + 0.5}]
+    draw_via 4 [expr {$edge + 0.8}] $yb
+    draw_rect m4 [expr {$edge + 0.65}] [expr {$yb - 0.15}] [expr {$::trackx($bot)}] [expr {$yb + 0.15}]
     track_tap $bot $yb
 
     # top plate
     set yt [expr {$cy + 4.0}]
-    set vx [expr {$edge - 2.2}]
-    draw_rect m6 [expr {$vx - 1.0}] [expr {$yt - 1.0}] [expr {$cx - 6.87}] [expr {$yt + 1.0}]
+    set vx [expr {$edge + 2.2}]
+    draw_rect m6 [expr {$cx + 6.87}] [expr {$yt - 1.0}] [expr {$vx + 1.0}] [expr {$yt + 1.0}]
     draw_via 5 $vx $yt 0.62
-    draw_rect m5 [expr {$vx - 1.2}] [expr {$yt - 0.31}] [expr {$vx - 0.31}] [expr {$yt + 0.31}]
-    draw_via 4 [expr {$vx - 0.9}] $yt
-    draw_rect m4 [expr {$::trackx($top)}] [expr {$yt - 0.15}] [expr {$vx - 0.75}] [expr {$yt + 0.15}]
+    draw_rect m5 [expr {$vx + 0.31}] [expr {$yt - 0.31}] [expr {$vx + 1.2}] [expr {$yt + 0.31}]
+    draw_via 4 [expr {$vx + 0.9}] $yt
+    draw_rect m4 [expr {$vx + 0.75}] [expr {$yt - 0.15}] [expr {$::trackx($top)}] [expr {$yt + 0.15}]
     track_tap $top $yt
 }
 
@@ -280,36 +280,39 @@ set y [draw_fet XMbcp2 pmos 3 0.13 2 $y outp clk_eb vcm vcm]
 set y [draw_fet XMbcn2 nmos 1 0.13 1 $y outp clk_e vcm vss]
 set th_top $y
 
+# the held and driven nodes nearest the devices, each pair apart by a quiet net
 draw_tracks {
-    vss    12.5 1.0
-    vdd    13.9 1.0
-    cal    15.0 0.4
-    calb   15.8 0.4
-    clk    16.6 0.4
-    clkb   17.4 0.4
-    clk_e  18.2 0.4
-    clk_eb 19.0 0.4
-    ai1    19.8 0.4
-    ai2    20.6 0.4
-    bi1    21.4 0.4
-    bi2    22.2 0.4
-    gin_n  23.0 0.4
-    gin_p  23.8 0.4
-    inp    24.8 0.8
-    inn    26.0 0.8
-    vcm    27.2 0.8
-    ap     28.4 0.8
-    an     29.6 0.8
-    outn   30.8 0.8
-    outp   32.0 0.8
+    outn   12.3 0.6
+    vcm    13.3 0.6
+    outp   14.3 0.6
+    ap     15.3 0.6
+    calb   16.2 0.4
+    an     17.1 0.6
+    inp    18.1 0.6
+    cal    19.0 0.4
+    inn    19.9 0.6
+    gin_p  20.8 0.4
+    gin_n  21.6 0.4
+    clk    22.4 0.4
+    clkb   23.2 0.4
+    clk_e  24.0 0.4
+    clk_eb 24.8 0.4
+    ai1    25.6 0.4
+    ai2    26.4 0.4
+    bi1    27.2 0.4
+    bi2    28.0 0.4
+    vdd    29.1 1.0
+    vss    30.5 1.0
 }
 
-# sampling capacitors east of the channel: top plate (TopMetal1) first, as in the schematic
-set capx 44.0
+# sampling capacitors west of the column: top plate (TopMetal1) first, as in the schematic
+set capx -9.5
 lassign $span(ap) lo hi
-draw_mim XCsp $capx [expr {($lo + $hi) / 2.0}] outn ap
+set capy_p [expr {($lo + $hi) / 2.0}]
 lassign $span(an) lo hi
-draw_mim XCsn $capx [expr {($lo + $hi) / 2.0 + 17.0}] outp an
+set capy_n [expr {max(($lo + $hi) / 2.0, $capy_p + 17.0)}]
+draw_mim XCsp $capx $capy_p outn ap
+draw_mim XCsn $capx $capy_n outp an
 
 foreach {net} {inp inn outp outn vcm clk clkb clk_e clk_eb cal vdd vss} {idx} {1 2 3 4 5 6 7 8 9 10 11 12} {
     label_port $net $idx
@@ -338,27 +341,28 @@ set y [draw_fet XCb1 pmos $tw $tl $cmp_fixed_on $y vdd xb vdd vdd]
 set y [draw_fet XCb0 pmos $tw $tl $cmp_fixed_off $y vss xb vss vdd]
 set y [cmp_fet XGpp pmos $cmp_ref_p $y rpg cal refp vdd]
 set y [cmp_fet XGnp nmos $cmp_ref_n $y rpg cal refp vss]
+# the integrating nodes and the tail nearest the devices
 draw_tracks {
-    vss   9.0 1.0
-    vdd   10.4 1.0
-    cal   11.5 0.4
-    refp  12.3 0.4
-    refn  13.1 0.4
-    rng   13.9 0.4
-    rpg   14.7 0.4
-    trim3 15.5 0.4
-    trim2 16.3 0.4
-    trim1 17.1 0.4
-    trim0 17.9 0.4
-    inp   18.7 0.4
-    inn   19.5 0.4
-    clk   20.3 0.4
-    tail  21.1 0.4
-    xa    21.9 0.4
-    xb    22.7 0.4
+    xa    8.6  0.4
+    tail  9.4  0.4
+    xb    10.2 0.4
+    rng   11.0 0.4
+    rpg   11.8 0.4
+    inp   12.6 0.4
+    inn   13.4 0.4
+    clk   14.2 0.4
+    trim3 15.0 0.4
+    trim2 15.8 0.4
+    trim1 16.6 0.4
+    trim0 17.4 0.4
+    cal   18.2 0.4
+    refp  19.0 0.4
+    refn  19.8 0.4
+    vdd   20.9 1.0
+    vss   22.3 1.0
 }
 
-set colx 24.5
+set colx 24.0
 set y $devy(XMt)
 set y [cmp_fet XMeq pmos $cmp_equal $y xa clk xb vdd]
 set y [cmp_fet XM5 nmos $cmp_latch_n $y oa ob xa vss]
@@ -383,18 +387,19 @@ foreach {name type size d g s b} {
     set y [expr {$y - 2.5 - [lindex $size 0] / double([lindex $size 1])}]
     cmp_fet $name $type $size $y $d $g $s $b
 }
+# the latch nodes nearest the devices, with a quiet or slower net between each pair
 draw_tracks {
-    vss  28.0 1.0
-    vdd  29.4 1.0
-    clk  30.5 0.4
-    xa   31.3 0.4
-    xb   32.1 0.4
-    oa   32.9 0.4
-    ob   33.7 0.4
-    n1   34.5 0.4
-    n2   35.3 0.4
-    q    36.1 0.4
-    qb   36.9 0.4
+    oa   27.6 0.4
+    clk  28.4 0.4
+    ob   29.2 0.4
+    xa   30.0 0.4
+    n1   30.8 0.4
+    xb   31.6 0.4
+    n2   32.4 0.4
+    q    33.2 0.4
+    vdd  34.3 1.0
+    qb   35.4 0.4
+    vss  36.5 1.0
 }
 foreach net {xa xb clk} {
     draw_link $net [link_y $net]
