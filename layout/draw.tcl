@@ -66,10 +66,14 @@ proc add_pin {net y x} {
 
 # One device of the column: TYPE nmos or pmos, W a finger, NF fingers, lower edge of its
 # diffusion at Y. D G S B are its nets. Returns the y where the next device may start.
+# With ::dir 1 the column's west edge is ::colx and its channel lies east; with ::dir -1 the
+# device is the mirror image: east edge at ::colx, channel west.
 proc draw_fet {name type w l nf y d g s b} {
-    set x0 $::colx
+    set dir $::dir
     if {$type eq "pmos"} {set dev sg13g2::sg13_lv_pmos; set margin 0.46} else {set dev sg13g2::sg13_lv_nmos; set margin 0.15}
     set pitch [expr {$l + 0.38}]
+    set width [expr {2 * $margin + $nf * $pitch}]
+    if {$dir > 0} {set x0 $::colx} else {set x0 [expr {$::colx - $width}]}
 
     # generator cell, placed by its lower edge: poly end (NMOS) or n-well (PMOS) below the diffusion
     if {$type eq "pmos"} {set below 0.31} else {set below 0.18}
@@ -77,46 +81,52 @@ proc draw_fet {name type w l nf y d g s b} {
     magic::gencell $dev $name w $w l $l nf $nf topc 1 botc 0 conn_gates 1 \
         viagate 0 viasrc 0 viadrn 0 guard 0 doports 0
     select cell $name
-    set ury [lindex [box values] 3]
+    if {$dir < 0} {sideways}
+    lassign [box values] llx lly urx ury
     select clear
-    if {abs($ury - ($y + $w + 0.37)) > 0.003} {error "$name: generator cell top at $ury, not [expr {$y + $w + 0.37}]"}
+    if {abs($ury - ($y + $w + 0.37)) > 0.003 || abs($llx - $x0) > 0.003} {
+        error "$name: generator cell at $llx $ury, not $x0 [expr {$y + $w + 0.37}]"
+    }
     set ytop [expr {$y + $w}]
     set ::devy($name) $y
-    set xc [expr {$x0 + $margin + $nf * $pitch / 2.0}]
+    set xc [expr {$x0 + $width / 2.0}]
 
-    # source and drain columns: Metal1 down to their Via1, Metal2 strap towards the channel
+    # source and drain columns (the drain first, from the side away from the channel): Metal1
+    # down to their Via1, Metal2 strap towards the channel
     set yd [expr {$y - 0.5}]
     set ys [expr {$y - 1.05}]
     set yb [expr {$y - 1.6}]
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {
-        set xk [expr {$xc + ($k - $nf / 2.0) * $pitch}]
+        set xk [expr {$xc + $dir * ($k - $nf / 2.0) * $pitch}]
         lappend xs $xk
         if {$k % 2 == 0} {set yv $yd} else {set yv $ys}
         draw_rect m1 [expr {$xk - 0.13}] [expr {$yv - 0.1}] [expr {$xk + 0.13}] [expr {$y + 0.1}]
         draw_via 1 $xk $yv
         draw_rect m2 [expr {$xk - 0.1}] [expr {$yv - 0.15}] [expr {$xk + 0.1}] [expr {$yv + 0.15}]
     }
-    set xl [lindex $xs 0]
-    set xr [lindex $xs end]
-    add_pin $d $yd $xl
+    set xfar [lindex $xs 0]
+    set xnear [lindex $xs end]
+    add_pin $d $yd $xfar
     add_pin $s $ys [lindex $xs 1]
 
-    # gate: the generator's Metal1 bar, carried east past the last column to a Via1
+    # gate: the generator's Metal1 bar, carried past the column nearest the channel to a Via1
     set yg [expr {$ytop + 0.22}]
-    set xg [expr {$xr + 0.55}]
-    draw_rect m1 $xl [expr {$yg - 0.08}] $xg [expr {$yg + 0.08}]
+    set xg [expr {$xnear + $dir * 0.55}]
+    draw_rect m1 [expr {min($xfar, $xg)}] [expr {$yg - 0.08}] [expr {max($xfar, $xg)}] [expr {$yg + 0.08}]
     draw_via 1 $xg $yg
     add_pin $g $yg $xg
 
-    # bulk tie west of the device, in its own n-well for a PMOS
-    set xt [expr {$xl - 0.15 - 0.45 - 0.18}]
+    # bulk tie on the far side, in the device's own n-well for a PMOS
+    set xt [expr {$xfar - $dir * 0.78}]
     # a tap of at least 0.25 um2 of implant (pSD.k)
     set th [expr {$w < 0.8 ? 0.8 : $w}]
     if {$type eq "pmos"} {
         draw_rect nsd [expr {$xt - 0.18}] $y [expr {$xt + 0.18}] [expr {$y + $th}]
         draw_rect nsc [expr {$xt - 0.08}] [expr {$y + 0.07}] [expr {$xt + 0.08}] [expr {$y + $th - 0.07}]
-        draw_rect nwell [expr {$xt - 0.5}] [expr {$y - 0.31}] [expr {$xr + 0.46}] [expr {max($ytop, $y + $th) + 0.31}]
+        set xw1 [expr {$xt - $dir * 0.5}]
+        set xw2 [expr {$xnear + $dir * 0.46}]
+        draw_rect nwell [expr {min($xw1, $xw2)}] [expr {$y - 0.31}] [expr {max($xw1, $xw2)}] [expr {max($ytop, $y + $th) + 0.31}]
     } else {
         draw_rect psd [expr {$xt - 0.18}] $y [expr {$xt + 0.18}] [expr {$y + $th}]
         draw_rect psc [expr {$xt - 0.08}] [expr {$y + 0.07}] [expr {$xt + 0.08}] [expr {$y + $th - 0.07}]
@@ -143,7 +153,8 @@ proc draw_tracks {table} {
     foreach p $::pins {
         lassign $p net y x
         if {![info exists tx($net)]} {error "no track for net $net"}
-        draw_rect m2 $x [expr {$y - 0.15}] [expr {$tx($net) + 0.15}] [expr {$y + 0.15}]
+        set end [expr {$tx($net) + ($tx($net) > $x ? 0.15 : -0.15)}]
+        draw_rect m2 [expr {min($x, $end)}] [expr {$y - 0.15}] [expr {max($x, $end)}] [expr {$y + 0.15}]
         draw_via 2 $tx($net) $y
         lappend ys($net) $y
     }
@@ -243,6 +254,7 @@ proc newcell {name} {
 
 # ================================ kea_th ================================
 newcell kea_th
+set dir 1
 set colx 2.0
 set y 3.0
 # gate drivers
@@ -321,91 +333,102 @@ gds write $out/kea_th.gds
 
 
 # ================================ kea_cmp ================================
-# Column A: reference switches, xa's trim bank, the input pairs around the tail, xb's fixed half.
-# Column B: the latch, centred on the equaliser at the tail's height, and the NAND latch at both ends.
+# Two mirrored columns: the xa half west, the xb half east, their channels between them. A net
+# of both halves has a track in each channel, joined on Metal4 across the middle. The tail and
+# equaliser are split into a half on each side, and xb's fixed varactors into banks of the same
+# sizes as xa's, so that xa and xb, oa and ob see mirrored wiring.
 newcell kea_cmp
 lassign $cmp_trim_unit tw tl
-set colx 2.0
-set y 3.0
-set y [cmp_fet XGnn nmos $cmp_ref_n $y rng cal refp vss]
-set y [cmp_fet XGpn pmos $cmp_ref_p $y rng cal refn vdd]
-foreach bit {3 2 1 0} {
-    set y [draw_fet XCa$bit pmos $tw $tl [lindex $cmp_trim_bits $bit] $y trim$bit xa trim$bit vdd]
+lassign $cmp_tail tail_w tail_nf tail_l
+set cmp_tail_half [list [expr {$tail_w / 2.0}] [expr {max(1, $tail_nf / 2)}] $tail_l]
+lassign $cmp_equal eq_w eq_nf eq_l
+set cmp_equal_half [list [expr {$eq_w / 2.0}] $eq_nf $eq_l]
+# xb's units that are always off mirror xa's bits 2, 1 and 0
+if {$cmp_fixed_off != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
+    error "kea_cmp: xb's off units do not mirror xa's three lower bits"
 }
-set y [cmp_fet XM4 nmos $cmp_input $y xa rng tail vss]
-set y [cmp_fet XM1 nmos $cmp_input $y xa inp tail vss]
-set y [cmp_fet XMt nmos $cmp_tail $y tail clk vss vss]
-set y [cmp_fet XM2 nmos $cmp_input $y xb inn tail vss]
-set y [cmp_fet XM3 nmos $cmp_input $y xb rpg tail vss]
-set y [draw_fet XCb1 pmos $tw $tl $cmp_fixed_on $y vdd xb vdd vdd]
-set y [draw_fet XCb0 pmos $tw $tl $cmp_fixed_off $y vss xb vss vdd]
-set y [cmp_fet XGpp pmos $cmp_ref_p $y rpg cal refp vdd]
-set y [cmp_fet XGnp nmos $cmp_ref_n $y rpg cal refp vss]
-# the integrating nodes and the tail nearest the devices
-draw_tracks {
-    xa    8.6  0.4
-    tail  9.4  0.4
-    xb    10.2 0.4
-    rng   11.0 0.4
-    rpg   11.8 0.4
-    inp   12.6 0.4
-    inn   13.4 0.4
-    clk   14.2 0.4
-    trim3 15.0 0.4
-    trim2 15.8 0.4
-    trim1 16.6 0.4
-    trim0 17.4 0.4
-    cal   18.2 0.4
-    refp  19.0 0.4
-    refn  19.8 0.4
-    vdd   20.9 1.0
-    vss   22.3 1.0
+if {$cmp_fixed_on != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xb's on units do not mirror xa's top bit"}
+
+# each row: the xa half's device, the xb half's mirror
+set rows {
+    {XGnn nmos cmp_ref_n rng cal refp vss}          {XGnp nmos cmp_ref_n rpg cal refp vss}
+    {XGpn pmos cmp_ref_p rng cal refn vdd}          {XGpp pmos cmp_ref_p rpg cal refp vdd}
+    {XCa3 trim 3 trim3 xa trim3 vdd}                {XCb1 trim on vdd xb vdd vdd}
+    {XCa2 trim 2 trim2 xa trim2 vdd}                {XCb0 trim 2 vss xb vss vdd}
+    {XCa1 trim 1 trim1 xa trim1 vdd}                {XCb0_2 trim 1 vss xb vss vdd}
+    {XCa0 trim 0 trim0 xa trim0 vdd}                {XCb0_1 trim 0 vss xb vss vdd}
+    {XM4 nmos cmp_input xa rng tail vss}            {XM3 nmos cmp_input xb rpg tail vss}
+    {XM1 nmos cmp_input xa inp tail vss}            {XM2 nmos cmp_input xb inn tail vss}
+    {XMt nmos cmp_tail_half tail clk vss vss}       {XMt_2 nmos cmp_tail_half tail clk vss vss}
+    {XMeq pmos cmp_equal_half xa clk xb vdd}        {XMeq_2 pmos cmp_equal_half xb clk xa vdd}
+    {XM5 nmos cmp_latch_n oa ob xa vss}             {XM6 nmos cmp_latch_n ob oa xb vss}
+    {XM7 pmos cmp_latch_p oa ob vdd vdd}            {XM8 pmos cmp_latch_p ob oa vdd vdd}
+    {XMr1 pmos cmp_precharge oa clk vdd vdd}        {XMr2 pmos cmp_precharge ob clk vdd vdd}
+    {XQn1 nmos cmp_clear_n n1 oa vss vss}           {XRn1 nmos cmp_clear_n n2 ob vss vss}
+    {XQn2 nmos cmp_clear_n q qb n1 vss}             {XRn2 nmos cmp_clear_n qb q n2 vss}
+    {XQp1 pmos cmp_set_p q oa vdd vdd}              {XRp1 pmos cmp_set_p qb ob vdd vdd}
+    {XQp2 pmos cmp_hold_p q qb vdd vdd}             {XRp2 pmos cmp_hold_p qb q vdd vdd}
 }
 
-set colx 24.0
-set y $devy(XMt)
-set y [cmp_fet XMeq pmos $cmp_equal $y xa clk xb vdd]
-set y [cmp_fet XM5 nmos $cmp_latch_n $y oa ob xa vss]
-set y [cmp_fet XM7 pmos $cmp_latch_p $y oa ob vdd vdd]
-set y [cmp_fet XMr1 pmos $cmp_precharge $y oa clk vdd vdd]
-set y [cmp_fet XQn1 nmos $cmp_clear_n $y n1 oa vss vss]
-set y [cmp_fet XQn2 nmos $cmp_clear_n $y q qb n1 vss]
-set y [cmp_fet XQp1 pmos $cmp_set_p $y q oa vdd vdd]
-set y [cmp_fet XQp2 pmos $cmp_hold_p $y q qb vdd vdd]
-set y $devy(XMt)
-foreach {name type size d g s b} {
-    XM6  nmos cmp_latch_n   ob oa xb vss
-    XM8  pmos cmp_latch_p   ob oa vdd vdd
-    XMr2 pmos cmp_precharge ob clk vdd vdd
-    XRn1 nmos cmp_clear_n   n2 ob vss vss
-    XRn2 nmos cmp_clear_n   qb q n2 vss
-    XRp1 pmos cmp_set_p     qb ob vdd vdd
-    XRp2 pmos cmp_hold_p    qb q vdd vdd
-} {
-    # stacked downwards from the equaliser
-    set size [set $size]
-    set y [expr {$y - 2.5 - [lindex $size 0] / double([lindex $size 1])}]
-    cmp_fet $name $type $size $y $d $g $s $b
+# Channel A from the xa column towards the middle; channel B is its mirror image. Nets whose
+# rows lie apart share a position. The other half's nets sit next to the middle, where the links
+# that join them are shortest.
+set tracks_a {
+    xa 1 tail 2 q 2 oa 3 rng 3 clk 4 trim3 4 trim1 4 inp 5 trim2 5 n1 5
+    trim0 6 cal 6 refn 7 refp 8 ob 9 qb 9 xb 10 vdd 11 vss 12
 }
-# the latch nodes nearest the devices, with a quiet or slower net between each pair
-draw_tracks {
-    oa   27.6 0.4
-    clk  28.4 0.4
-    ob   29.2 0.4
-    xa   30.0 0.4
-    n1   30.8 0.4
-    xb   31.6 0.4
-    n2   32.4 0.4
-    q    33.2 0.4
-    vdd  34.3 1.0
-    qb   35.4 0.4
-    vss  36.5 1.0
+set tracks_b {
+    xb 1 tail 2 qb 2 ob 3 rpg 3 clk 4 inn 5 n2 5
+    cal 6 refp 8 oa 9 q 9 xa 10 vdd 11 vss 12
 }
-foreach net {xa xb clk} {
-    draw_link $net [link_y $net]
+set edge_a 8.6
+proc track_x {edge pos} {
+    # 0.8 um pitch; the two supplies 1.0 um wide
+    if {$pos <= 10} {return [expr {$edge + 0.8 * ($pos - 1)}]}
+    return [expr {$edge + 0.8 * 9 + 1.1 + 1.4 * ($pos - 11)}]
 }
-draw_link vss [expr {[link_y vss] + 5.0}]
-draw_link vdd [expr {[link_y vdd] - 5.0}]
+set middle [expr {[track_x $edge_a 12] + 1.3}]
+
+proc cmp_row {side row y} {
+    lassign $row name kind size d g s b
+    if {$kind eq "trim"} {
+        lassign $::cmp_trim_unit tw tl
+        if {$size eq "on"} {set nf $::cmp_fixed_on} else {set nf [lindex $::cmp_trim_bits $size]}
+        return [draw_fet $name pmos $tw $tl $nf $y $d $g $s $b]
+    }
+    return [cmp_fet $name $kind [set ::$size] $y $d $g $s $b]
+}
+
+foreach side {a b} {
+    if {$side eq "a"} {set dir 1; set colx 2.0} else {set dir -1; set colx [expr {2 * $middle - 2.0}]}
+    set y 3.0
+    foreach {row_a row_b} $rows {
+        if {$side eq "a"} {set row $row_a} else {set row $row_b}
+        set y [cmp_row $side $row $y]
+    }
+    set table {}
+    foreach {net pos} [set tracks_$side] {
+        set x [track_x $edge_a $pos]
+        if {$side eq "b"} {set x [expr {2 * $middle - $x}]}
+        if {$net eq "vdd" || $net eq "vss"} {set wt 1.0} else {set wt 0.4}
+        lappend table $net $x $wt
+    }
+    draw_tracks $table
+}
+
+# links across the middle, a row or more apart for a pair of mirror nets
+draw_link xa [expr {$devy(XMeq) + 1.6}]
+draw_link xb [expr {$devy(XMeq) - 1.3}]
+draw_link tail [expr {$devy(XM1) + 1.0}]
+draw_link oa [expr {$devy(XM5) + 1.0}]
+draw_link ob [expr {$devy(XM7) + 1.0}]
+draw_link clk [expr {$devy(XMr1) + 1.0}]
+draw_link q [expr {$devy(XQn2) + 1.0}]
+draw_link qb [expr {$devy(XQp1) + 1.0}]
+draw_link cal [expr {$devy(XGnn) + 1.0}]
+draw_link refp [expr {$devy(XGpn) + 1.2}]
+draw_link vdd [expr {$devy(XCa2) + 0.6}]
+draw_link vss [expr {$devy(XCa0) + 0.6}]
 
 foreach net {inp inn refp refn clk trim0 trim1 trim2 trim3 cal q qb vdd vss} idx {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
     label_port $net $idx
