@@ -154,7 +154,17 @@ proc draw_tracks {table} {
         lassign $p net y x
         if {![info exists tx($net)]} {error "no track for net $net"}
         set end [expr {$tx($net) + ($tx($net) > $x ? 0.15 : -0.15)}]
-        draw_rect m2 [expr {min($x, $end)}] [expr {$y - 0.15}] [expr {max($x, $end)}] [expr {$y + 0.15}]
+        set x1 [expr {min($x, $end)}]
+        set x2 [expr {max($x, $end)}]
+        # two straps of different nets must not meet (Metal2 width and spacing)
+        foreach q $::straps {
+            lassign $q qnet qy qx1 qx2
+            if {$qnet ne $net && abs($qy - $y) < 0.51 && $x1 < $qx2 + 0.21 && $qx1 < $x2 + 0.21} {
+                error "strap of $net at $y meets a strap of $qnet at $qy"
+            }
+        }
+        lappend ::straps [list $net $y $x1 $x2]
+        draw_rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         draw_via 2 $tx($net) $y
         lappend ys($net) $y
     }
@@ -242,6 +252,7 @@ proc draw_mim {name cx cy top bot} {
 
 proc newcell {name} {
     set ::pins {}
+    set ::straps {}
     set ::links {}
     array unset ::tracks
     array unset ::span
@@ -317,12 +328,13 @@ draw_tracks {
     vss    30.5 1.0
 }
 
-# sampling capacitors west of the column: top plate (TopMetal1) first, as in the schematic
+# Sampling capacitors west of the column, beside the bottom-plate switches: the floating plates'
+# tracks then end where they start, and the driven plates' tracks are carried up to them. Top
+# plate (TopMetal1) first, as in the schematic.
 set capx -9.5
-lassign $span(ap) lo hi
-set capy_p [expr {($lo + $hi) / 2.0}]
-lassign $span(an) lo hi
-set capy_n [expr {max(($lo + $hi) / 2.0, $capy_p + 17.0)}]
+lassign $span(outn) lo hi
+set capy_p [expr {$lo + 8.2}]
+set capy_n [expr {$capy_p + 17.0}]
 draw_mim XCsp $capx $capy_p outn ap
 draw_mim XCsn $capx $capy_n outp an
 
@@ -372,22 +384,22 @@ set rows {
 
 # Channel A from the xa column towards the middle; channel B is its mirror image. Nets whose
 # rows lie apart share a position. The other half's nets sit next to the middle, where the links
-# that join them are shortest.
+# that join them are shortest. The supplies, cal and refp run once, in the middle, for both
+# halves: every row's two devices meet there on the same net.
 set tracks_a {
     xa 1 tail 2 q 2 oa 3 rng 3 clk 4 trim3 4 trim1 4 inp 5 trim2 5 n1 5
-    trim0 6 cal 6 refn 7 refp 8 ob 9 qb 9 xb 10 vdd 11 vss 12
+    trim0 6 refn 6 ob 7 qb 7 xb 8
 }
 set tracks_b {
-    xb 1 tail 2 qb 2 ob 3 rpg 3 clk 4 inn 5 n2 5
-    cal 6 refp 8 oa 9 q 9 xa 10 vdd 11 vss 12
+    xb 1 tail 2 qb 2 ob 3 rpg 3 clk 4 inn 5 n2 5 oa 7 q 7 xa 8
 }
 set edge_a 8.6
 proc track_x {edge pos} {
-    # 0.8 um pitch; the two supplies 1.0 um wide
-    if {$pos <= 10} {return [expr {$edge + 0.8 * ($pos - 1)}]}
-    return [expr {$edge + 0.8 * 9 + 1.1 + 1.4 * ($pos - 11)}]
+    return [expr {$edge + 0.8 * ($pos - 1)}]
 }
-set middle [expr {[track_x $edge_a 12] + 1.3}]
+# the middle's tracks, from its centre line: net offset width
+set tracks_middle {cal -2.2 0.4 vdd -1.0 1.0 vss 1.0 1.0 refp 2.2 0.4}
+set middle [expr {[track_x $edge_a 8] + 3.1}]
 
 proc cmp_row {side row y} {
     lassign $row name kind size d g s b
@@ -410,8 +422,10 @@ foreach side {a b} {
     foreach {net pos} [set tracks_$side] {
         set x [track_x $edge_a $pos]
         if {$side eq "b"} {set x [expr {2 * $middle - $x}]}
-        if {$net eq "vdd" || $net eq "vss"} {set wt 1.0} else {set wt 0.4}
-        lappend table $net $x $wt
+        lappend table $net $x 0.4
+    }
+    foreach {net offset wt} $tracks_middle {
+        lappend table $net [expr {$middle + $offset}] $wt
     }
     draw_tracks $table
 }
@@ -425,10 +439,6 @@ draw_link ob [expr {$devy(XM7) + 1.0}]
 draw_link clk [expr {$devy(XMr1) + 1.0}]
 draw_link q [expr {$devy(XQn2) + 1.0}]
 draw_link qb [expr {$devy(XQp1) + 1.0}]
-draw_link cal [expr {$devy(XGnn) + 1.0}]
-draw_link refp [expr {$devy(XGpn) + 1.2}]
-draw_link vdd [expr {$devy(XCa2) + 0.6}]
-draw_link vss [expr {$devy(XCa0) + 0.6}]
 
 foreach net {inp inn refp refn clk trim0 trim1 trim2 trim3 cal q qb vdd vss} idx {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
     label_port $net $idx
