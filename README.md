@@ -32,7 +32,8 @@ unless a line names another run: the lane, model, adc and crossed-corner figures
 logic bench's and the synthesis figures by the run on commit deff2c5 (the only change to the logic between them copies
 the detector's registered terms one by one, so that Icarus builds the reset test; the lane and model figures of both
 runs agree). "Schematic" figures come
-from transistor netlists with estimated wire loads (nothing is drawn yet); "model" figures from the real-number model
+from transistor netlists with estimated wire loads (run before kea_th and kea_cmp were drawn; the configuration now
+simulates their extracted netlists); "model" figures from the real-number model
 around the unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
 
@@ -144,7 +145,9 @@ doc/crossed_corners.md has every figure.
 Both install the benches' Python packages first (requirements.txt, once a clone). `make model CORNER=…` runs the
 model bench, `make rtl` the logic's bench, `make synth` the logic's synthesis and timing, `make rx-cases` the harness
 cases, `make crossed` the crossed corners, and `make channel|frontend|cmp|th|adc|clkbuf|ladder CORNER=…` one block
-bench. `make cal`, `make budget` and `make layout` are not built yet and say so.
+bench. `make layout` draws kea_th and kea_cmp in Magic into build/layout/ (CI runs it before signoff), and
+`make layout-png` makes the pictures doc/layout_kea_th.png and doc/layout_kea_cmp.png from them. `make cal` and
+`make budget` are not built yet and say so.
 
 ## What the project needs
 
@@ -153,7 +156,8 @@ bench. `make cal`, `make budget` and `make layout` are not built yet and say so.
   signoff/kea_strobe.limits.toml is the specification's locked copy; signoff/kea_strobe.toml adds the cells and benches.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models), Verilator 5, Icarus Verilog (the reset
   test), Yosys (read_slang) and OpenROAD's `openroad` and `sta` with the kit's standard-cell libraries under
-  `$FLOW_HOME` (make synth), Python 3 with numpy, scipy and matplotlib (requirements.txt).
+  `$FLOW_HOME` (make synth), Magic and KLayout (make layout, the layout pictures), Python 3 with numpy, scipy and
+  matplotlib (requirements.txt).
 
 ## Layout of the repository
 
@@ -164,5 +168,6 @@ behavioural comparator for development (benches/behav/), the model's block measu
 and the logic's bench (benches/rtl/); rtl/ the logic, one module a file (rtl/README.md: formats, registers, rules);
 model/ the real-number link model and its runner (model/README.md); flow/ the logic's synthesis and timing;
 tests/cases/ the TX, code and parameter generators and the logic's generated-link cases; tests/faults/ the planted
-bugs; signoff/ the configuration, the locked limits and the pending list; doc/ the design review table
+bugs; layout/ the drawing script of kea_th and kea_cmp and the pictures' generator; signoff/ the configurations
+(the lane's, and kea_th's and kea_cmp's as drawn), the locked limits and the pending list; doc/ the design review table
 (design_review.rst), design failures (failures.md), the crossed corners, the lane's step study and plots.

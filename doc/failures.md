@@ -333,3 +333,28 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   At ss comparator 3 decided 0, 0, 1, 0 at 0 mV in its first four samples and its threshold came out at +10.5 mV,
   6.8 mV off the line fitted through comparators 0, 3 and 6 (review F1: the reset is incomplete at ss). Open: the
   parameter file has one threshold a comparator, so the model carries no such memory.
+
+## Layout (kea_th, kea_cmp)
+- **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
+  pSD against 0.25 µm². Fix: every tie is at least 0.8 µm tall.
+- **Generated devices on top of each other**: Magic's `move` of a freshly generated instance moved it by its own
+  height more than asked, and Magic's DRC reported spacing errors in every row. Fix: each generator cell is placed
+  by its lower edge, and the drawing script stops if the placed cell's top is not where the diffusion plan puts it.
+- **Long straps on the held and integrating nodes** (first drawing, tracks in the order of the netlist): the
+  extracted kea_cmp carried 32 fF of wiring on xa and 17 fF on oa (signoff extract) and decided a 2 mV input in
+  556 ps at tt, against 354 ps on the schematic (`signoff run signoff/kea_cmp.toml --only spec`, and `signoff sim
+  signoff/kea_cmp.toml cmp --corner tt --schematic`), and kea_th's outp and outn carried 49 fF each. Cause: most straps crossed the
+  whole channel to reach their track. Fix: the nodes that set speed and gain take the tracks nearest the devices.
+- **Offset from unequal wiring in kea_cmp**: with the latch in a second column, oa carried 11.9 fF of wiring and ob
+  14.4 fF, and the extracted comparator at tt decided a −20 mV input as if it were +20 mV (a transient of the
+  extracted cell at code 8, outside the benches). Cause: a StrongARM turns
+  a load difference between its halves into offset. Fix: two mirrored halves with their channels between them, and
+  the tail switch, the equaliser and xb's always-off varactors split to mirror xa's half. oa and ob now carry
+  19.2 and 19.1 fF, xa and xb 24.4 and 24.2 fF (signoff extract).
+- **The floating plates' tracks carried to the capacitors**: with the capacitors beside the input switches, outp
+  and outn ran about 40 µm further, beside vcm and ap, to reach the top plates. Fix: the capacitors sit beside the
+  bottom-plate switches, and the driven plates' tracks (ap, an) are carried up instead: outp and outn now carry 33.3
+  and 27.9 fF.
+- **Magic's own DRC flags MIM.e** where the TopMetal1 tab leaves the capacitor's top plate, because the tab is drawn
+  in the parent cell and the plate in the generator's cell. The kit's KLayout deck, which signs off, passes it; the
+  tab is left as drawn.
