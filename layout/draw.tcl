@@ -14,8 +14,8 @@ set out build/layout
 file mkdir $out
 
 # ---- kea_cmp sizes (um): total width, fingers, length ----
-set cmp_tail      {8 4 0.13}
-set cmp_input     {4 2 0.25}
+set cmp_tail      {8 2 0.13}
+set cmp_input     {4 1 0.25}
 set cmp_latch_n   {2 1 0.13}
 set cmp_latch_p   {1 1 0.13}
 set cmp_precharge {2 1 0.13}
@@ -25,8 +25,11 @@ set cmp_ref_n     {1 1 0.13}
 set cmp_set_p     {2.5 1 0.13}
 set cmp_hold_p    {0.5 1 0.13}
 set cmp_clear_n   {2 1 0.13}
-# trim varactor unit (width, length) and units a bank: xa's four bits, xb's fixed halves
+# trim varactor unit (width, length) and units a bank: xa's four bits, xb's fixed halves. Up to
+# four units are drawn as one finger: every device costs the lane's simulation as much as a
+# transistor.
 set cmp_trim_unit {0.9 0.2}
+set cmp_trim_per_finger 4
 set cmp_trim_bits {1 2 4 8}
 set cmp_fixed_on  8
 set cmp_fixed_off 7
@@ -405,8 +408,10 @@ proc cmp_row {side row y} {
     lassign $row name kind size d g s b
     if {$kind eq "trim"} {
         lassign $::cmp_trim_unit tw tl
-        if {$size eq "on"} {set nf $::cmp_fixed_on} else {set nf [lindex $::cmp_trim_bits $size]}
-        return [draw_fet $name pmos $tw $tl $nf $y $d $g $s $b]
+        if {$size eq "on"} {set units $::cmp_fixed_on} else {set units [lindex $::cmp_trim_bits $size]}
+        set nf [expr {($units + $::cmp_trim_per_finger - 1) / $::cmp_trim_per_finger}]
+        if {$units % $nf != 0} {error "$name: $units units do not split into $nf equal fingers"}
+        return [draw_fet $name pmos [expr {$tw * $units / $nf}] $tl $nf $y $d $g $s $b]
     }
     return [cmp_fet $name $kind [set ::$size] $y $d $g $s $b]
 }
