@@ -14,25 +14,29 @@ set out build/layout
 file mkdir $out
 
 # ---- kea_cmp sizes (um): total width, fingers, length ----
-set cmp_tail      {8 2 0.13}
-set cmp_input     {4 1 0.25}
-set cmp_latch_n   {2 1 0.13}
-set cmp_latch_p   {1 1 0.13}
-set cmp_precharge {2 1 0.13}
-set cmp_equal     {2 1 0.13}
-set cmp_ref_p     {3 2 0.13}
-set cmp_ref_n     {1 1 0.13}
-set cmp_set_p     {2.5 1 0.13}
-set cmp_hold_p    {0.5 1 0.13}
-set cmp_clear_n   {2 1 0.13}
-# trim varactor unit (width, length) and units a bank: xa's four bits, xb's fixed halves. Up to
-# four units are drawn as one finger: every device costs the lane's simulation as much as a
-# transistor.
+set cmp_tail       {8 2 0.13}
+set cmp_input      {4 2 0.25}
+set cmp_neutral    {2 1 0.25}
+set cmp_latch_n    {2 1 0.13}
+set cmp_load       {0.3 1 0.13}
+set cmp_inv_p      {1 1 0.13}
+set cmp_inv_n      {0.6 1 0.13}
+set cmp_precharge  {2 1 0.13}
+set cmp_preset     {1 1 0.13}
+set cmp_equal      {1 1 0.13}
+set cmp_ref_p      {6 2 0.13}
+set cmp_ref_n      {1 1 0.13}
+set cmp_drive_p    {2 1 0.13}
+set cmp_drive_n    {1.5 1 0.13}
+set cmp_keep       {0.3 1 0.13}
+# NMOS trim varactor unit (width, length); units of xb's bits 0 to 3; xa's fixed half, always on
+# and always off. Up to four units are drawn as one finger: every device costs the lane's
+# simulation as much as a transistor.
 set cmp_trim_unit {0.9 0.2}
-set cmp_trim_per_finger 4
 set cmp_trim_bits {1 2 4 8}
-set cmp_fixed_on  8
-set cmp_fixed_off 7
+set cmp_fixed_on  7
+set cmp_fixed_off 8
+set cmp_trim_per_finger 4
 
 # ---- drawing primitives ----
 # coordinates on the 5 nm grid
@@ -349,69 +353,69 @@ gds write $out/kea_th.gds
 
 # ================================ kea_cmp ================================
 # Two mirrored columns: the xa half west, the xb half east, their channels between them. A net
-# of both halves has a track in each channel, joined on Metal4 across the middle. The tail and
-# equaliser are split into a half on each side, and xb's fixed varactors into banks of the same
-# sizes as xa's, so that xa and xb, oa and ob see mirrored wiring.
+# of both halves has a track in each channel, joined on Metal4 across the middle. The tail
+# switch and the equaliser are split into a half on each side, and xa's fixed varactors into
+# banks of the sizes of xb's bits, so that xa and xb, oa and ob see mirrored wiring. Each
+# neutraliser sits in the other half, beside the input that drives its gate.
 newcell kea_cmp
-lassign $cmp_trim_unit tw tl
+if {$cmp_fixed_on != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
+    error "kea_cmp: xa's always-on units do not mirror xb's three lower bits"
+}
+if {$cmp_fixed_off != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xa's always-off units do not mirror xb's top bit"}
 lassign $cmp_tail tail_w tail_nf tail_l
 set cmp_tail_half [list [expr {$tail_w / 2.0}] [expr {max(1, $tail_nf / 2)}] $tail_l]
 lassign $cmp_equal eq_w eq_nf eq_l
 set cmp_equal_half [list [expr {$eq_w / 2.0}] $eq_nf $eq_l]
-# xb's units that are always off mirror xa's bits 2, 1 and 0
-if {$cmp_fixed_off != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
-    error "kea_cmp: xb's off units do not mirror xa's three lower bits"
-}
-if {$cmp_fixed_on != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xb's on units do not mirror xa's top bit"}
+lassign $cmp_trim_bits bit0 bit1 bit2 bit3
 
-# each row: the xa half's device, the xb half's mirror
-set rows {
+# Each row: the xa half's device, the xb half's mirror. Kind var is a trim varactor of SIZE units.
+# The input pairs are drawn with the tail on the outer columns, so that their two fingers share
+# one drain on xa or xb.
+set rows [subst {
     {XGnn nmos cmp_ref_n rng cal refp vss}          {XGnp nmos cmp_ref_n rpg cal refp vss}
     {XGpn pmos cmp_ref_p rng cal refn vdd}          {XGpp pmos cmp_ref_p rpg cal refp vdd}
-    {XCa3 trim 3 trim3 xa trim3 vdd}                {XCb1 trim on vdd xb vdd vdd}
-    {XCa2 trim 2 trim2 xa trim2 vdd}                {XCb0 trim 2 vss xb vss vdd}
-    {XCa1 trim 1 trim1 xa trim1 vdd}                {XCb0_2 trim 1 vss xb vss vdd}
-    {XCa0 trim 0 trim0 xa trim0 vdd}                {XCb0_1 trim 0 vss xb vss vdd}
-    {XM4 nmos cmp_input xa rng tail vss}            {XM3 nmos cmp_input xb rpg tail vss}
-    {XM1 nmos cmp_input xa inp tail vss}            {XM2 nmos cmp_input xb inn tail vss}
+    {XCa0 var $bit3 vdd xa vdd vss}                 {XCb3 var $bit3 trim3 xb trim3 vss}
+    {XCa1 var $bit2 vss xa vss vss}                 {XCb2 var $bit2 trim2 xb trim2 vss}
+    {XCa1_2 var $bit1 vss xa vss vss}               {XCb1 var $bit1 trim1 xb trim1 vss}
+    {XCa1_3 var $bit0 vss xa vss vss}               {XCb0 var $bit0 trim0 xb trim0 vss}
+    {XM4 nmos cmp_input tail rng xa vss}            {XM3 nmos cmp_input tail rpg xb vss}
+    {XM1 nmos cmp_input tail inp xa vss}            {XM2 nmos cmp_input tail inn xb vss}
+    {XNa nmos cmp_neutral xb inp xb vss}            {XNb nmos cmp_neutral xa inn xa vss}
     {XMt nmos cmp_tail_half tail clk vss vss}       {XMt_2 nmos cmp_tail_half tail clk vss vss}
+    {XMpa pmos cmp_preset xa clk vdd vdd}           {XMpb pmos cmp_preset xb clk vdd vdd}
     {XMeq pmos cmp_equal_half xa clk xb vdd}        {XMeq_2 pmos cmp_equal_half xb clk xa vdd}
     {XM5 nmos cmp_latch_n oa ob xa vss}             {XM6 nmos cmp_latch_n ob oa xb vss}
-    {XM7 pmos cmp_latch_p oa ob vdd vdd}            {XM8 pmos cmp_latch_p ob oa vdd vdd}
+    {XL1 pmos cmp_load oa sa vdd vdd}               {XL2 pmos cmp_load ob sb vdd vdd}
     {XMr1 pmos cmp_precharge oa clk vdd vdd}        {XMr2 pmos cmp_precharge ob clk vdd vdd}
-    {XQn1 nmos cmp_clear_n n1 oa vss vss}           {XRn1 nmos cmp_clear_n n2 ob vss vss}
-    {XQn2 nmos cmp_clear_n q qb n1 vss}             {XRn2 nmos cmp_clear_n qb q n2 vss}
-    {XQp1 pmos cmp_set_p q oa vdd vdd}              {XRp1 pmos cmp_set_p qb ob vdd vdd}
-    {XQp2 pmos cmp_hold_p q qb vdd vdd}             {XRp2 pmos cmp_hold_p qb q vdd vdd}
-}
+    {XIan nmos cmp_inv_n sa oa vss vss}             {XIbn nmos cmp_inv_n sb ob vss vss}
+    {XIap pmos cmp_inv_p sa oa vdd vdd}             {XIbp pmos cmp_inv_p sb ob vdd vdd}
+    {XQp pmos cmp_drive_p q oa vdd vdd}             {XRp pmos cmp_drive_p qb ob vdd vdd}
+    {XRn nmos cmp_drive_n qb sa vss vss}            {XQn nmos cmp_drive_n q sb vss vss}
+    {XKqp pmos cmp_keep q qb vdd vdd}               {XKbp pmos cmp_keep qb q vdd vdd}
+    {XKqn nmos cmp_keep q qb vss vss}               {XKbn nmos cmp_keep qb q vss vss}
+}]
 
 # Channel A from the xa column towards the middle; channel B is its mirror image. Nets whose
-# rows lie apart share a position. The other half's nets sit next to the middle, where the links
+# rows lie apart share a position; the other half's nets sit next to the middle, where the links
 # that join them are shortest. The supplies, cal and refp run once, in the middle, for both
 # halves: every row's two devices meet there on the same net.
-set tracks_a {
-    xa 1 tail 2 q 2 oa 3 rng 3 clk 4 trim3 4 trim1 4 inp 5 trim2 5 n1 5
-    trim0 6 refn 6 ob 7 qb 7 xb 8
-}
-set tracks_b {
-    xb 1 tail 2 qb 2 ob 3 rpg 3 clk 4 inn 5 n2 5 oa 7 q 7 xa 8
-}
+set tracks_a {xa 1 q 1 tail 2 sa 2 oa 3 rng 3 clk 4 inp 4 refn 4 qb 5 xb 6 ob 6}
+set tracks_b {xb 1 qb 1 tail 2 sb 2 ob 3 rpg 3 clk 4 inn 4 q 5 trim3 5 trim2 5 trim1 5 trim0 5 xa 6 oa 6}
 set edge_a 8.6
 proc track_x {edge pos} {
     return [expr {$edge + 0.8 * ($pos - 1)}]
 }
 # the middle's tracks, from its centre line: net offset width
 set tracks_middle {cal -2.2 0.4 vdd -1.0 1.0 vss 1.0 1.0 refp 2.2 0.4}
-set middle [expr {[track_x $edge_a 8] + 3.1}]
+set middle [expr {[track_x $edge_a 6] + 3.1}]
 
-proc cmp_row {side row y} {
+proc cmp_row {row y} {
     lassign $row name kind size d g s b
-    if {$kind eq "trim"} {
+    if {$kind eq "var"} {
         lassign $::cmp_trim_unit tw tl
-        if {$size eq "on"} {set units $::cmp_fixed_on} else {set units [lindex $::cmp_trim_bits $size]}
-        set nf [expr {($units + $::cmp_trim_per_finger - 1) / $::cmp_trim_per_finger}]
-        if {$units % $nf != 0} {error "$name: $units units do not split into $nf equal fingers"}
-        return [draw_fet $name pmos [expr {$tw * $units / $nf}] $tl $nf $y $d $g $s $b]
+        set nf [expr {($size + $::cmp_trim_per_finger - 1) / $::cmp_trim_per_finger}]
+        if {$size % $nf != 0} {error "$name: $size units do not split into $nf equal fingers"}
+        return [draw_fet $name nmos [expr {$tw * $size / $nf}] $tl $nf $y $d $g $s $b]
     }
     return [cmp_fet $name $kind [set ::$size] $y $d $g $s $b]
 }
@@ -421,7 +425,7 @@ foreach side {a b} {
     set y 3.0
     foreach {row_a row_b} $rows {
         if {$side eq "a"} {set row $row_a} else {set row $row_b}
-        set y [cmp_row $side $row $y]
+        set y [cmp_row $row $y]
     }
     set table {}
     foreach {net pos} [set tracks_$side] {
@@ -436,14 +440,14 @@ foreach side {a b} {
 }
 
 # links across the middle, a row or more apart for a pair of mirror nets
-draw_link xa [expr {$devy(XMeq) + 1.6}]
-draw_link xb [expr {$devy(XMeq) - 1.3}]
 draw_link tail [expr {$devy(XM1) + 1.0}]
-draw_link oa [expr {$devy(XM5) + 1.0}]
-draw_link ob [expr {$devy(XM7) + 1.0}]
+draw_link xb [expr {$devy(XMt) + 1.0}]
+draw_link xa [expr {$devy(XMpa) + 0.5}]
+draw_link oa [expr {$devy(XM5) + 0.3}]
+draw_link ob [expr {$devy(XM5) + 1.5}]
 draw_link clk [expr {$devy(XMr1) + 1.0}]
-draw_link q [expr {$devy(XQn2) + 1.0}]
-draw_link qb [expr {$devy(XQp1) + 1.0}]
+draw_link q [expr {$devy(XKqp) + 0.3}]
+draw_link qb [expr {$devy(XKqn) + 0.3}]
 
 foreach net {inp inn refp refn clk trim0 trim1 trim2 trim3 cal q qb vdd vss} idx {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
     label_port $net $idx
