@@ -123,6 +123,7 @@ proc draw_fet {name type w l nf y d g s b} {
     draw_rect m1 [expr {min($xfar, $xg)}] [expr {$yg - 0.08}] [expr {max($xfar, $xg)}] [expr {$yg + 0.08}]
     draw_via 1 $xg $yg
     add_pin $g $yg $xg
+    if {$dir > 0} {set ::reach [expr {max($::reach, $xg + 0.16)}]}
 
     # bulk tie on the far side, in the device's own n-well for a PMOS
     set xt [expr {$xfar - $dir * 0.78}]
@@ -258,6 +259,7 @@ proc draw_mim {name cx cy top bot} {
 }
 
 proc newcell {name} {
+    set ::reach 0
     set ::pins {}
     set ::straps {}
     set ::links {}
@@ -401,13 +403,11 @@ set rows [subst {
 # halves: every row's two devices meet there on the same net.
 set tracks_a {xa 1 q 1 tail 2 sa 2 oa 3 rng 3 clk 4 inp 4 refn 4 qb 5 xb 6 ob 6}
 set tracks_b {xb 1 qb 1 tail 2 sb 2 ob 3 rpg 3 clk 4 inn 4 q 5 trim3 5 trim2 5 trim1 5 trim0 5 xa 6 oa 6}
-set edge_a 8.6
 proc track_x {edge pos} {
     return [expr {$edge + 0.8 * ($pos - 1)}]
 }
 # the middle's tracks, from its centre line: net offset width
 set tracks_middle {cal -2.2 0.4 vdd -1.0 1.0 vss 1.0 1.0 refp 2.2 0.4}
-set middle [expr {[track_x $edge_a 6] + 3.1}]
 
 proc cmp_row {row y} {
     lassign $row name kind size d g s b
@@ -426,6 +426,11 @@ foreach side {a b} {
     foreach {row_a row_b} $rows {
         if {$side eq "a"} {set row $row_a} else {set row $row_b}
         set y [cmp_row $row $y]
+    }
+    # the first track just clear of the xa column's gate vias
+    if {$side eq "a"} {
+        set edge_a [expr {$reach + 0.6}]
+        set middle [expr {[track_x $edge_a 6] + 3.1}]
     }
     set table {}
     foreach {net pos} [set tracks_$side] {

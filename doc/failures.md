@@ -349,8 +349,10 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   14.4 fF, and the extracted comparator at tt decided a −20 mV input as if it were +20 mV (a transient of the
   extracted cell at code 8, outside the benches). Cause: a StrongARM turns
   a load difference between its halves into offset. Fix: two mirrored halves with their channels between them, and
-  the tail switch, the equaliser and xb's always-off varactors split to mirror xa's half. oa and ob now carry
-  19.2 and 19.1 fF, xa and xb 24.4 and 24.2 fF (signoff extract).
+  the tail switch, the equaliser and the fixed varactors split to mirror the other half. On revision 2 oa and ob then
+  carried 19.2 and 19.1 fF, xa and xb 24.4 and 24.2 fF (signoff extract), and the offset at code 8 was −3.2 mV at
+  tt (cmp bench, `signoff run signoff/kea_cmp.toml`); revision 3 drawn the same way has 18.6 and 18.5 fF on oa and
+  ob, 32.0 and 32.0 fF on xa and xb, and 0.08 mV of offset.
 - **The floating plates' tracks carried to the capacitors**: with the capacitors beside the input switches, outp
   and outn ran about 40 µm further, beside vcm and ap, to reach the top plates. Fix: the capacitors sit beside the
   bottom-plate switches, and the driven plates' tracks (ap, an) are carried up instead: outp and outn now carry 33.3
@@ -358,3 +360,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Magic's own DRC flags MIM.e** where the TopMetal1 tab leaves the capacitor's top plate, because the tab is drawn
   in the parent cell and the plate in the generator's cell. The kit's KLayout deck, which signs off, passes it; the
   tab is left as drawn.
+- **The extracted comparator decides far slower than its schematic.** Revision 3 as drawn decides a 2 mV input in
+  592 ps at tt and 457 ps at ff (`signoff run signoff/kea_cmp.toml`), against 326 and 250 ps on its schematic with
+  wire loads; at ss the cmp bench stops in its hysteresis search, which reads q 490 ps after the strobe, before the
+  decision. Cause: in this drawing every device reaches its nets through Metal2 straps and Metal3 tracks, 20 to 45 µm
+  of wire on each of xa, xb, oa and ob where the schematic planned 5 to 8 µm. Open: a compact hand placement of the
+  input pairs, latch and trim banks with short local wiring.
+- **The held nodes carry the drawn wiring**: with both cells extracted the gain through kea_th into its comparators
+  is 0.698 at tt (`signoff sim signoff/kea_strobe.toml th --corner tt --at temp=25`), against 0.776 on the
+  schematics that kea_ladder was scaled for; outp and outn carry 33.3 and 27.9 fF of wiring, 12 fF of it between
+  them in the seven-finger bottom-plate switch. Open: the ladder scaled again on the adc bench, or less wiring on
+  the held nodes.
