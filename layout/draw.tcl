@@ -399,15 +399,15 @@ set rows [subst {
 
 # Channel A from the xa column towards the middle; channel B is its mirror image. Nets whose
 # rows lie apart share a position; the other half's nets sit next to the middle, where the links
-# that join them are shortest. The supplies, cal and refp run once, in the middle, for both
-# halves: every row's two devices meet there on the same net.
-set tracks_a {xa 1 q 1 tail 2 sa 2 oa 3 rng 3 clk 4 inp 4 refn 4 qb 5 xb 6 ob 6}
-set tracks_b {xb 1 qb 1 tail 2 sb 2 ob 3 rpg 3 clk 4 inn 4 q 5 trim3 5 trim2 5 trim1 5 trim0 5 xa 6 oa 6}
+# that join them are shortest. The supplies run once, in the middle, for both halves: every
+# row's two devices meet there on the same net.
+set tracks_a {xa 1 q 1 tail 2 sa 2 oa 3 rng 3 clk 4 inp 4 refn 4 qb 5 cal 5 xb 6 ob 6 refp 6}
+set tracks_b {xb 1 qb 1 tail 2 sb 2 ob 3 rpg 3 clk 4 inn 4 q 5 trim3 5 trim2 5 trim1 5 trim0 5 cal 5 xa 6 oa 6 refp 6}
 proc track_x {edge pos} {
     return [expr {$edge + 0.8 * ($pos - 1)}]
 }
 # the middle's tracks, from its centre line: net offset width
-set tracks_middle {cal -2.2 0.4 vdd -1.0 1.0 vss 1.0 1.0 refp 2.2 0.4}
+set tracks_middle {vdd -0.9 1.0 vss 0.9 1.0}
 
 proc cmp_row {row y} {
     lassign $row name kind size d g s b
@@ -430,7 +430,7 @@ foreach side {a b} {
     # the first track just clear of the xa column's gate vias
     if {$side eq "a"} {
         set edge_a [expr {$reach + 0.6}]
-        set middle [expr {[track_x $edge_a 6] + 3.1}]
+        set middle [expr {[track_x $edge_a 6] + 2.2}]
     }
     set table {}
     foreach {net pos} [set tracks_$side] {
@@ -453,6 +453,8 @@ draw_link ob [expr {$devy(XM5) + 1.5}]
 draw_link clk [expr {$devy(XMr1) + 1.0}]
 draw_link q [expr {$devy(XKqp) + 0.3}]
 draw_link qb [expr {$devy(XKqn) + 0.3}]
+draw_link cal [expr {$devy(XGnn) + 0.5}]
+draw_link refp [expr {$devy(XGpn) + 0.5}]
 
 foreach net {inp inn refp refn clk trim0 trim1 trim2 trim3 cal q qb vdd vss} idx {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
     label_port $net $idx
