@@ -1,19 +1,9 @@
-# Run from the project's root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/draw.tcl
-# Writes build/layout/kea_th.gds and build/layout/kea_cmp.gds.
-#
-# Every transistor comes from the kit's generator, one instance a device, stacked in one column
-# (y grows upwards). Drains and sources leave each device on Metal2 below it, the gate above it;
-# every net runs on its own vertical Metal3 track in the channel east of the column, at the x
-# set for it in the cell's track table. The bulk tie (ntap in the device's own n-well, or ptap)
-# sits on the west side of each device.
-
 drc off
 random seed 1
 set out build/layout
 file mkdir $out
 
-# ---- kea_cmp sizes (um): total width, fingers, length ----
+# KEA_CMP SIZES (um): total width, fingers, length
 set cmp_tail       {8 2 0.13}
 set cmp_input      {4 2 0.25}
 set cmp_neutral    {2 1 0.25}
@@ -38,7 +28,9 @@ set cmp_fixed_on  7
 set cmp_fixed_off 8
 set cmp_trim_per_finger 4
 
-# ---- drawing primitives ----
+# DRAWING PRIMITIVES
+# Each device leaves by Metal2 straps below it (drain, source, bulk) and above it (gate), each to
+# its net's Metal3 track in the channel beside the device's column.
 # coordinates on the 5 nm grid
 proc snap {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -272,7 +264,7 @@ proc newcell {name} {
     erase *
 }
 
-# ================================ kea_th ================================
+# KEA_TH
 newcell kea_th
 set dir 1
 set colx 2.0
@@ -310,7 +302,6 @@ set y [draw_fet XMbdn nmos 4 0.13 1 $y outn clk_e outp vss]
 set y [draw_fet XMbd pmos 6 0.13 7 $y outn clk_eb outp vcm]
 set y [draw_fet XMbcp2 pmos 3 0.13 2 $y outp clk_eb vcm vcm]
 set y [draw_fet XMbcn2 nmos 1 0.13 1 $y outp clk_e vcm vss]
-set th_top $y
 
 # the held and driven nodes nearest the devices, each pair apart by a quiet net
 draw_tracks {
@@ -353,7 +344,7 @@ foreach {net} {inp inn outp outn vcm clk clkb clk_e clk_eb cal vdd vss} {idx} {1
 gds write $out/kea_th.gds
 
 
-# ================================ kea_cmp ================================
+# KEA_CMP
 # Two mirrored columns: the xa half west, the xb half east, their channels between them. A net
 # of both halves has a track in each channel, joined on Metal4 across the middle. The tail
 # switch and the equaliser are split into a half on each side, and xa's fixed varactors into

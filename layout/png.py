@@ -1,4 +1,3 @@
-# klayout -zz -r layout/png.py -rd gds=build/layout/kea_th.gds -rd png=doc/layout_kea_th.png [-rd box=x1,y1,x2,y2]
 import os
 import pya
 

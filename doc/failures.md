@@ -351,8 +351,12 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   a load difference between its halves into offset. Fix: two mirrored halves with their channels between them, and
   the tail switch, the equaliser and the fixed varactors split to mirror the other half. On revision 2 oa and ob then
   carried 19.2 and 19.1 fF, xa and xb 24.4 and 24.2 fF (signoff extract), and the offset at code 8 was −3.2 mV at
-  tt (cmp bench, `signoff run signoff/kea_cmp.toml`); revision 3 drawn the same way has 18.6 and 18.5 fF on oa and
+  tt (cmp bench, `signoff run signoff/kea_cmp.toml`); revision 3 drawn the same way had 18.6 and 18.5 fF on oa and
   ob, 32.0 and 32.0 fF on xa and xb, and 0.08 mV of offset.
+- **Every strap as long as the widest device**: the first track of kea_cmp's channels stood at a fixed 8.6 µm,
+  cleared for revision 2's widest row, while revision 3's rows end by 5 µm. Fix: the first track is set 0.6 µm
+  beyond the xa column's gate vias, and only the supplies run in the middle between the channels: xa and xb carry
+  21.6 and 21.5 fF, oa and ob 13.3 and 13.1 fF (signoff extract).
 - **The floating plates' tracks carried to the capacitors**: with the capacitors beside the input switches, outp
   and outn ran about 40 µm further, beside vcm and ap, to reach the top plates. Fix: the capacitors sit beside the
   bottom-plate switches, and the driven plates' tracks (ap, an) are carried up instead: outp and outn now carry 33.3
@@ -361,13 +365,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   in the parent cell and the plate in the generator's cell. The kit's KLayout deck, which signs off, passes it; the
   tab is left as drawn.
 - **The extracted comparator decides far slower than its schematic.** Revision 3 as drawn decides a 2 mV input in
-  592 ps at tt and 457 ps at ff (`signoff run signoff/kea_cmp.toml`), against 326 and 250 ps on its schematic with
-  wire loads; at ss the cmp bench stops in its hysteresis search, which reads q 490 ps after the strobe, before the
-  decision. Cause: in this drawing every device reaches its nets through Metal2 straps and Metal3 tracks, 20 to 45 µm
-  of wire on each of xa, xb, oa and ob where the schematic planned 5 to 8 µm. Open: a compact hand placement of the
-  input pairs, latch and trim banks with short local wiring.
+  503 ps at tt and 381 ps at ff (`signoff run signoff/kea_cmp.toml`), against 308 ps at tt on its schematic without
+  wire loads (`signoff sim signoff/kea_cmp.toml cmp --corner tt --schematic`); at ss the cmp bench stops in its
+  hysteresis search, which reads q 490 ps after the strobe, before the decision. The trim also shrinks, to
+  −31.7 … +30.6 mV in 4.2 mV steps at tt against −51.6 … +53.4 mV in 7.0 mV steps. Cause: in this drawing every
+  device reaches its nets through Metal2 straps and Metal3 tracks, 13 to 22 fF of wiring on each of xa, xb, oa
+  and ob where the schematic planned 1 to 1.6 fF. Open: a compact hand placement of the input pairs, latch and trim
+  banks with short local wiring.
 - **The held nodes carry the drawn wiring**: with both cells extracted the gain through kea_th into its comparators
-  is 0.698 at tt (`signoff sim signoff/kea_strobe.toml th --corner tt --at temp=25`), against 0.776 on the
-  schematics that kea_ladder was scaled for; outp and outn carry 33.3 and 27.9 fF of wiring, 12 fF of it between
+  is 0.665 at tt with kea_cmp's revision 3 (`signoff sim signoff/kea_strobe.toml th --corner tt --at temp=25`;
+  0.698 with revision 2), against 0.776 on the revision-2 schematics that kea_ladder was scaled for; outp and outn carry 33.3 and 27.9 fF of wiring, 12 fF of it between
   them in the seven-finger bottom-plate switch. Open: the ladder scaled again on the adc bench, or less wiring on
   the held nodes.
