@@ -39,6 +39,7 @@ synth:
 
 # kea_th and kea_cmp drawn in Magic from the kit's device generators, written as GDS to build/layout/.
 # Magic goes on after an error in its script, so the GDS files are removed first and checked after.
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/layout/kea_th.gds build/layout/kea_cmp.gds
 layout:
