@@ -152,7 +152,7 @@ were extracted).
 | LVS, Magic and netgen | match | match |
 | area (bounding box) | 7,906 µm² | 1,726 µm² |
 | wiring capacitance, extracted (C only) | 485 fF | 170 fF |
-| row, tt / ss / ff | track_bw_ghz 3.29 / 2.27 / 5.18 (≥ 2.0, **met**) | decision_ps 503 / no value / 381 (≤ 250, **missed**) |
+| row, tt / ss / ff | track_bw_ghz 3.28 / 2.26 / 5.15 (≥ 2.0, **met**) | decision_ps 503 / no value / 381 (≤ 250, **missed**) |
 | gain through kea_th into its comparators, tt (th bench, both cells extracted) | 0.665 (0.776 on the schematics) | |
 | layout fault planted, caught by | p-side capacitor's plates swapped: lvs | trim bit 1 on xa: lvs |
 
