@@ -62,9 +62,11 @@ model-dev:
 	model/run_model.sh +params=build/model/onepole.txt +out=build/model/lock_onepole
 	model/run_model.sh +params=build/model/peaked.txt +out=build/model/lock_peaked +kp_acq=4 +ki_acq=3 +kp_trk=7 +ki_trk=10
 
-# ---- Lane (benches/lane.py): the short tests of its own measurements
+# ---- Lane and bench clocks: the short tests of their own measurements (benches/lane.py, benches/clkbuf.py,
+# the clock sources of benches/spicelib.py)
 lane-test:
 	python3 tests/test_lane.py
+	python3 tests/test_clocks.py
 
 # The logic's self-checking bench around the link model, with the Icarus reset test.
 .PHONY: rtl

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Bench `adc`: one ADC interleave (kea_adc: kea_th and seven kea_cmp) with kea_ladder and four
-kea_clkbuf, thresholds referred to kea_th's INPUT (design review R8, R9).
+"""Bench `adc`: one ADC interleave (kea_adc: kea_th and seven kea_cmp) with kea_ladder and the four
+clock buffers, thresholds referred to kea_th's INPUT (design review R8, R9).
 
 The clock path is loaded as in the lane: interleave A (kea_adc on clk0, comparators strobed by
 clk180's delayed copy) is measured, interleave B (kea_adc on clk180, comparators on clk0's delayed
@@ -32,7 +32,7 @@ Printed:
 import os
 import numpy as np
 import spicelib
-from adcclock import PER, T0, TEDGE, CLOCKS, crossings
+from adcclock import PER, T0, clocks, crossings
 
 VIC = 0.80
 TMOVE = 440e-12
@@ -56,7 +56,7 @@ REFS = ("refp0 refp1 refp2 refp3 refp4 refp5 refp6 "
 # ---- pre-run: where the buffered sampling edge falls, and the ladder's DC references ----
 pre = ("* adc bench: clock-path pre-run and ladder DC\n" + inc +
        "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\n" + RSHUNT +
-       "Vip inp 0 %.4f\nVin inn 0 %.4f\n" % (VIC, VIC) + CLOCKS +
+       "Vip inp 0 %.4f\nVin inn 0 %.4f\n" % (VIC, VIC) + clocks(T0 + 1.5 * PER) +
        "xlad %s vcm vdd vss kea_ladder\n" % REFS +
        "xtha inp inn tap tan vcm c0 c180 c0e c180e cal vdd vss kea_th\n"
        "xthb inp inn tbp tbn vcm c180 c0 c180e c0e cal vdd vss kea_th\n"
@@ -106,7 +106,7 @@ def run_samples(levels_mv, tag):
             " ".join("v(refp%d)-v(refn%d)" % (i, i) for i in range(7)))
     deck = ("* adc bench: %s\n" % tag + inc +
             "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\n" + RSHUNT +
-            "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + CLOCKS +
+            "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + clocks(tstop) +
             "xlad %s vcm vdd vss kea_ladder\n" % REFS +
             adc_inst("a", "c0", "c180", "c0e", "c180e", "c180d", "qa") +
             adc_inst("b", "c180", "c0", "c180e", "c0e", "c0d", "qb") +

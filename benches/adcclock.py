@@ -1,30 +1,28 @@
-"""Shared pieces of the th and adc benches: the four bench phases through kea_clkbuf, and edge crossings.
+"""Shared pieces of the th and adc benches: the four bench phases through the clock buffers, and edge crossings.
 
-Both benches drive kea_th (and kea_adc) from ideal 1 GHz bench phases through the four clock buffers, as kea_lane
-does; their first sampling edge (clk0_e's 50 % fall, before buffering) is at T0.
+Both benches drive kea_th (and kea_adc) from the bench phases of spicelib.clock_sources through the four clock
+buffers, as kea_lane does; their first sampling edge (clk0_e's 50 % fall at the source) is at T0. The phases carry no
+jitter here: both benches hold the input through each sampling edge and read averages, so jitter would only add
+noise to their figures.
 """
 import numpy as np
 
+import spicelib
+
 PER = 1e-9          # bench clock period
-T0 = 1.0e-9         # first sampling edge (clk0_e 50 % fall, before buffering); one warm-up cycle
-TEDGE = 30e-12      # bench phase edges
+T0 = 1.0e-9         # first sampling edge (clk0_e 50 % fall at the source); one warm-up cycle
+LEAD = 50e-12       # the early copies lead by 50 ps
 
 
-def phase(name, t_edge, high_first):
-    """A 1 GHz, 50 % bench phase; its first edge (falling if high_first) has its 50 % point at t_edge."""
-    td = t_edge - TEDGE / 2
-    pw = PER / 2 - TEDGE
-    lv = ("{vdd} 0", "0 {vdd}")[0 if high_first else 1]
-    return "V%s %s 0 PULSE(%s %.6g %.3g %.3g %.6g %.6g)\n" % (name, name, lv, td, TEDGE, TEDGE, pw, PER)
-
-
-CLOCKS = ("* bench phases: clk0 high = A tracks; the early copies lead by 50 ps\n" +
-          phase("clk0_e", T0, True) + phase("clk0", T0 + 50e-12, True) +
-          phase("clk180_e", T0, False) + phase("clk180", T0 + 50e-12, False) +
-          "xck0 clk0 c0 c0d vdd vss kea_clkbuf\n"
-          "xck180 clk180 c180 c180d vdd vss kea_clkbuf\n"
-          "xck0e clk0_e c0e c0ed vdd vss kea_clkbuf\n"
-          "xck180e clk180_e c180e c180ed vdd vss kea_clkbuf\n")
+def clocks(t_stop):
+    """The four bench phases (clk0 high = A tracks) and the clock buffers, for a run of t_stop."""
+    sources, _ = spicelib.clock_sources([("clk0_e", T0, True), ("clk0", T0 + LEAD, True),
+                                         ("clk180_e", T0, False), ("clk180", T0 + LEAD, False)], PER, t_stop)
+    return (sources +
+            "xck0 clk0 c0 c0d vdd vss kea_clkbuf\n"
+            "xck180 clk180 c180 c180d vdd vss kea_clkbuf\n"
+            "xck0e clk0_e c0e vdd vss kea_clkbuf_early\n"
+            "xck180e clk180_e c180e vdd vss kea_clkbuf_early\n")
 
 
 def crossings(t, v, level, rising):

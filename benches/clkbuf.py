@@ -1,28 +1,20 @@
-"""Bench `clkbuf`: the four clock buffers of the lane (kea_clkbuf) with their planned loads.
+"""Bench `clkbuf`: the lane's four clock buffers on the lane's own loads.
 
-Four instances, one a bench phase: clk0, clk180 and the early copies clk0_e, clk180_e leading by
-50 ps. Each phase is ideal: 1 GHz, rail to rail, 50 % duty, linear edges of 30 ps 20-80 % (50 ps
-0-100 %). Every instance carries the same load (architecture, "Blocks"; the lane adds the dummies):
+kea_clkbuf on clk0 and clk180, kea_clkbuf_early on clk0_e and clk180_e, wired as in kea_lane to both interleaves
+(two kea_adc, each a kea_th and 7 kea_cmp), the ladder, and 10 fF of the logic's capture input on clk_adc (c180d).
+The bench phases come from spicelib.clock_sources with 1 ps rms jitter; the buffers have their own supply.
+Times are taken at VDD/2 over cycles 4 to 7, and every delay is measured from the source's own (jittered) edge, so
+the figures below are the buffers' and not the jitter's:
 
-  out : 60 fF of switch gates. c0 and c180 drive the T/H input and hold switches of both
-        interleaves; c0e and c180e drive the bottom-plate switches (30 fF) plus a 30 fF dummy.
-  outd: 7 comparator clocks of CMP_CLK_FF each plus 10 fF: c180d = clk_adc (the logic's capture
-        input, 10 fF); c0d carries a 10 fF dummy in its place; c0ed and c180ed carry a dummy of the
-        whole load.
-The route of out and outd is inside the cell (its wire loads).
-
-Figures (all from the transient below, measured over cycles 4 to 7, crossings at VDD/2):
-  delay_out_ps    in -> out of clk0, mean of the rising and falling edge
-  d_ps            out -> outd of clk180 (clk_adc), mean of both edges; d_min_ps, d_max_ps the
-                  extremes over the four phases and both edges
-  skew_ps         worst over out and outd of the spacing of the complementary pair minus 500 ps
-                  (c0/c180 and c0e/c180e; rising edge against rising edge, falling against falling)
-  cross_out_ps    worst misalignment at out of one phase's rising edge with the other's falling edge
-                  (the T/H's CMOS switches take clk and clkb from the pair); cross_outd_ps at outd
-  early_lead_ps   fall of c0 minus fall of c0e at out (early_lead_c180_ps likewise)
-  duty_out_pct, duty_outd_pct   high time over the period, the phase farthest from 50 %
-  energy_pj_bit   all four buffers (with the loads they drive), from the supply, per 1 ns (1 bit)
-  edge_ps         worst 20-80 % rise or fall time at out; edge_outd_ps at outd
+  delay_out_ps, delay_early_ps   clk0 to c0 and clk0_e to c0e, mean of both edges
+  d_ps                           c180 to c180d (clk_adc), mean of both edges; d_min_ps, d_max_ps over both main
+                                 phases and both edges
+  skew_ps                        worst difference in delay, same edge, within c0/c180, c0e/c180e and c0d/c180d
+  cross_out_ps, cross_outd_ps    the same between one phase's rise and the other's fall (the T/H's CMOS switches)
+  early_lead_ps                  50 ps plus the fall delay of c0 minus that of c0e (early_lead_c180_ps likewise)
+  duty_out_pct, duty_outd_pct    50 % plus the fall delay minus the rise delay, the phase farthest from 50 %
+  energy_pj_bit                  the four buffers' supply over four cycles (1 ns a bit), the loads' gates included
+  edge_ps, edge_outd_ps          worst 20-80 % rise or fall at out and outd
 """
 import os
 import sys
@@ -32,180 +24,134 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 
-# Comparator clock pin capacitance. Until the comparator bench prints clk_cap_ff this is the
-# brief's planning value; replace it with that figure once kea_cmp is settled.
-CMP_CLK_FF = 8.0
-CLK_ADC_FF = 10.0          # the logic's capture input on clk_adc (and its dummy on c0d)
-TH_GATE_FF = 60.0          # T/H input and hold switch gates of both interleaves, per phase
-BP_GATE_FF = 30.0          # bottom-plate switch gates, per early phase
-OUTD_FF = 7 * CMP_CLK_FF + CLK_ADC_FF
-
 PERIOD = 1e-9
-T_RAMP = 50e-12            # 0-100 % of a linear edge whose 20-80 % is 30 ps
 LEAD = 50e-12
-T_STOP = 8.8e-9
+T0 = 1.0e-9                # first fall of clk0_e
+T_STOP = 8.0e-9
 WINDOW = (3.9e-9, 7.9e-9)  # four whole cycles in steady state
+CLK_ADC_FF = 10.0          # the logic's capture input on clk_adc, as in the lane bench
+VIC = 0.80                 # the T/H input common mode; +25 mV between two thresholds, so every decision is quick
+VID = 0.025
 
-PHASES = [  # name, delay of the source's rising-edge start, out load, dummy on out, outd load
-    ("c0", 200e-12, TH_GATE_FF, 0.0, OUTD_FF),
-    ("c180", 700e-12, TH_GATE_FF, 0.0, OUTD_FF),
-    ("c0e", 200e-12 - LEAD, BP_GATE_FF, TH_GATE_FF - BP_GATE_FF, OUTD_FF),
-    ("c180e", 700e-12 - LEAD, BP_GATE_FF, TH_GATE_FF - BP_GATE_FF, OUTD_FF),
-]
+PHASES = [("clk0_e", T0, True), ("clk0", T0 + LEAD, True), ("clk180_e", T0, False), ("clk180", T0 + LEAD, False)]
+BUFFERED = {"c0": "clk0", "c180": "clk180", "c0e": "clk0_e", "c180e": "clk180_e", "c0d": "clk0", "c180d": "clk180"}
+REFS = "refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6"
+TRIMS = " ".join(["0", "0", "0", "vdd"] * 7)   # mid code 8, LSB first
 
 
 def deck():
-    lines = ["* clkbuf bench: four kea_clkbuf with their planned loads", spicelib.includes()]
-    lines.append("Vck vddck 0 {vdd}")
-    for name, td, cout, cdummy, coutd in PHASES:
-        lines.append("V%s %s_in 0 PULSE(0 {vdd} %.4gp %.4gp %.4gp %.4gp %.4gp)" % (
-            name, name, td * 1e12, T_RAMP * 1e12, T_RAMP * 1e12,
-            (PERIOD / 2 - T_RAMP) * 1e12, PERIOD * 1e12))
-        lines.append("X%s %s_in %s %sd vddck 0 kea_clkbuf" % (name, name, name, name))
-        lines.append("Cg_%s %s 0 %gf" % (name, name, cout))
-        if cdummy > 0:
-            lines.append("Cdum_%s %s 0 %gf" % (name, name, cdummy))
-        lines.append("Cg_%sd %sd 0 %gf" % (name, name, coutd))
-    nodes = []
-    for name, *_ in PHASES:
-        nodes += ["v(%s_in)" % name, "v(%s)" % name, "v(%sd)" % name]
-    lines += [
-        ".tran 1p %g 0 1p" % T_STOP,
-        ".control",
-        "run",
-        "wrdata clkbuf_wave.txt %s i(Vck)" % " ".join(nodes),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    sources, edges = spicelib.clock_sources(PHASES, PERIOD, T_STOP, jitter=spicelib.CLOCK_JITTER)
+    lines = ["* clkbuf bench: four clock buffers on the lane's loads", spicelib.includes(["kea_adc"]).rstrip(),
+             "Vdd vdd 0 {vdd}", "Vck vddck 0 {vdd}",
+             "Vip inp 0 %.4f" % (VIC + VID / 2), "Vin inn 0 %.4f" % (VIC - VID / 2), sources.rstrip(),
+             "xck0 clk0 c0 c0d vddck 0 kea_clkbuf",
+             "xck180 clk180 c180 c180d vddck 0 kea_clkbuf",
+             "xck0e clk0_e c0e vddck 0 kea_clkbuf_early",
+             "xck180e clk180_e c180e vddck 0 kea_clkbuf_early",
+             "xlad %s vcm vdd 0 kea_ladder" % REFS,
+             "xa inp inn c0 c180 c0e c180e c180d 0 vcm %s\n+ %s\n+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 vdd 0 kea_adc" % (REFS, TRIMS),
+             "xb inp inn c180 c0 c180e c0e c0d 0 vcm %s\n+ %s\n+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 vdd 0 kea_adc" % (REFS, TRIMS)]
+    lines += ["Cff_%s%d %s%d 0 5f" % (s, i, s, i) for s in ("qa", "qb") for i in range(7)]
+    lines.append("Cff_clk c180d 0 %gf" % CLK_ADC_FF)
+    # B's vcm-side plates float before the first track phase; 1 Tohm to ground gives them an operating point
+    lines.append(".option rshunt=1e12")
+    lines += [".control",
+              "tran 1p %g 0 2p" % T_STOP,
+              "wrdata clkbuf_wave.txt %s i(Vck)" % " ".join("v(%s)" % n for n in BUFFERED),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", edges
 
 
 def crossings(t, v, level, rising):
-    """Times where v crosses level in the given direction, linearly interpolated, in WINDOW."""
+    """Times where v crosses level in the given direction, linearly interpolated."""
     a, b = v[:-1] - level, v[1:] - level
     idx = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
-    tc = t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
-    return tc[(tc >= WINDOW[0]) & (tc <= WINDOW[1])]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+def delays(source_edges, buffered_edges):
+    """Delay from each source edge in WINDOW to the next buffered edge of the same direction."""
+    out = []
+    for x in source_edges[(source_edges >= WINDOW[0]) & (source_edges <= WINDOW[1])]:
+        later = buffered_edges[buffered_edges > x]
+        if len(later) == 0:
+            spicelib.fail("no buffered edge follows the source edge at %.4g s" % x)
+        out.append(later[0] - x)
+    if len(out) < 3:
+        spicelib.fail("fewer than three source edges in the window")
+    return np.array(out)
+
+
+def edge_time(t, v, vdd):
+    """Worst 20-80 % rise or fall time in WINDOW."""
+    worst = 0.0
+    for rising in (True, False):
+        lo = crossings(t, v, 0.2 * vdd, rising)
+        hi = crossings(t, v, 0.8 * vdd, rising)
+        first, second = (lo, hi) if rising else (hi, lo)
+        for x in first[(first >= WINDOW[0]) & (first <= WINDOW[1])]:
+            later = second[second > x]
+            if len(later):
+                worst = max(worst, later[0] - x)
+    if worst == 0.0:
+        spicelib.fail("no whole edge in the window")
+    return worst
 
 
 def main():
-    c = spicelib.corner()
-    vdd = c["vdd"]
+    vdd = spicelib.corner()["vdd"]
     d = spicelib.workdir()
-    spicelib.run(deck(), d, "clkbuf")
+    text, src = deck()
+    spicelib.run(text, d, "clkbuf")
     t, cols = spicelib.read_wrdata(os.path.join(d, "clkbuf_wave.txt"))
-    wave = {}
-    k = 0
-    for name, *_ in PHASES:
-        for suffix in ("_in", "", "d"):
-            wave[name + suffix] = cols[k]
-            k += 1
-    ivdd = cols[k]
+    wave = dict(zip(BUFFERED, cols))
+    ivdd = cols[len(BUFFERED)]
 
-    def crossings_all(v, rising):
-        """Every crossing of VDD/2 after the first cycle (so edges after the window count)."""
-        a, b = v[:-1] - vdd / 2, v[1:] - vdd / 2
-        idx = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
-        tc = t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
-        return tc[tc > PERIOD]
-
-    edges = {}
-    for key, v in wave.items():
-        r = crossings(t, v, vdd / 2, True)
-        f = crossings(t, v, vdd / 2, False)
-        if len(r) < 4 or len(f) < 4:
-            spicelib.fail("%s does not toggle at VDD/2 four times in the window" % key)
-        edges[key] = (r[:4], f[:4])
-
-    def delay(src, dst, rising):
-        """Delay from each edge of src to the next same-direction edge of dst."""
-        a = edges[src][0 if rising else 1]
-        b_all = crossings_all(wave[dst], rising)
-        out = []
-        for x in a:
-            later = b_all[b_all > x]
-            if len(later) == 0:
-                continue
-            out.append(later[0] - x)
-        if not out:
-            spicelib.fail("no %s edge of %s follows %s" % ("rising" if rising else "falling", dst, src))
-        return np.array(out)
+    # rise and fall delays of every buffered net from its own source edges
+    dl = {}
+    for net, phase in BUFFERED.items():
+        rise, fall = src[phase]
+        dl[net] = (delays(rise, crossings(t, wave[net], vdd / 2, True)),
+                   delays(fall, crossings(t, wave[net], vdd / 2, False)))
+    mean = {net: (r.mean(), f.mean()) for net, (r, f) in dl.items()}
 
     ps = 1e12
-    d_out = np.concatenate([delay("c0_in", "c0", True), delay("c0_in", "c0", False)])
-    spicelib.figure("delay_out_ps", ps * d_out.mean(), "%.2f")
-    dd = {n: (delay(n, n + "d", True), delay(n, n + "d", False)) for n, *_ in PHASES}
-    spicelib.figure("d_ps", ps * np.concatenate(dd["c180"]).mean(), "%.2f")
-    alld = np.concatenate([np.concatenate(x) for x in dd.values()])
-    spicelib.figure("d_min_ps", ps * alld.min(), "%.2f")
-    spicelib.figure("d_max_ps", ps * alld.max(), "%.2f")
-    spicelib.figure("d_rise_ps", ps * dd["c180"][0].mean(), "%.2f")
-    spicelib.figure("d_fall_ps", ps * dd["c180"][1].mean(), "%.2f")
+    spicelib.figure("delay_out_ps", ps * np.mean(mean["c0"]), "%.2f")
+    spicelib.figure("delay_early_ps", ps * np.mean(mean["c0e"]), "%.2f")
 
-    def pair_skew(a, b):
-        """Worst timing error between the complementary phases a and b (b ideally 500 ps later)."""
-        ra, fa = edges[a]
-        rb, fb = crossings_all(wave[b], True), crossings_all(wave[b], False)
-        worst = 0.0
-        for x in ra:   # same edge: b rises 500 ps after a; complementary: b falls as a rises
-            worst = max(worst, abs(rb[rb > x][0] - x - PERIOD / 2), np.min(np.abs(fb - x)))
-        for x in fa:
-            worst = max(worst, abs(fb[fb > x][0] - x - PERIOD / 2), np.min(np.abs(rb - x)))
-        return worst
+    dd = {n: (mean[n + "d"][0] - mean[n][0], mean[n + "d"][1] - mean[n][1]) for n in ("c0", "c180")}
+    spicelib.figure("d_ps", ps * np.mean(dd["c180"]), "%.2f")
+    spicelib.figure("d_min_ps", ps * min(min(x) for x in dd.values()), "%.2f")
+    spicelib.figure("d_max_ps", ps * max(max(x) for x in dd.values()), "%.2f")
+    spicelib.figure("d_rise_ps", ps * dd["c180"][0], "%.2f")
+    spicelib.figure("d_fall_ps", ps * dd["c180"][1], "%.2f")
 
-    def same_edge_skew(a, b):
-        """b's edges against a's edges 500 ps earlier, rising with rising and falling with falling."""
-        ra, fa = edges[a]
-        rb, fb = crossings_all(wave[b], True), crossings_all(wave[b], False)
-        return max(max(abs(rb[rb > x][0] - x - PERIOD / 2) for x in ra),
-                   max(abs(fb[fb > x][0] - x - PERIOD / 2) for x in fa))
+    pairs = (("c0", "c180"), ("c0e", "c180e"), ("c0d", "c180d"))
+    skew = max(abs(mean[a][k] - mean[b][k]) for a, b in pairs for k in (0, 1))
+    spicelib.figure("skew_ps", ps * skew, "%.2f")
 
-    pairs_out = (("c0", "c180"), ("c0e", "c180e"))
-    pairs_outd = (("c0d", "c180d"), ("c0ed", "c180ed"))
-    spicelib.figure("skew_ps", ps * max(same_edge_skew(a, b) for a, b in pairs_out + pairs_outd), "%.2f")
-    spicelib.figure("cross_out_ps", ps * max(pair_skew(a, b) for a, b in pairs_out), "%.2f")
-    spicelib.figure("cross_outd_ps", ps * max(pair_skew(a, b) for a, b in pairs_outd), "%.2f")
+    def cross(a, b):
+        return max(abs(mean[a][0] - mean[b][1]), abs(mean[a][1] - mean[b][0]))
 
-    def lead(late, early):
-        fe = crossings_all(wave[early], False)
-        return np.array([x - fe[fe < x][-1] for x in edges[late][1]])
+    spicelib.figure("cross_out_ps", ps * max(cross("c0", "c180"), cross("c0e", "c180e")), "%.2f")
+    spicelib.figure("cross_outd_ps", ps * cross("c0d", "c180d"), "%.2f")
 
-    lead0 = lead("c0", "c0e")
-    lead180 = lead("c180", "c180e")
-    spicelib.figure("early_lead_ps", ps * lead0.mean(), "%.2f")
-    spicelib.figure("early_lead_c180_ps", ps * lead180.mean(), "%.2f")
+    spicelib.figure("early_lead_ps", ps * (LEAD + mean["c0"][1] - mean["c0e"][1]), "%.2f")
+    spicelib.figure("early_lead_c180_ps", ps * (LEAD + mean["c180"][1] - mean["c180e"][1]), "%.2f")
 
-    def duty(key):
-        r, f = edges[key]
-        high = [f[f > x][0] - x for x in r if np.any(f > x)]
-        return 100.0 * np.mean(high) / PERIOD
-
-    def worst_duty(keys):
-        vals = [duty(k) for k in keys]
+    def worst_duty(nets):
+        vals = [50.0 + 100.0 * (mean[n][1] - mean[n][0]) / PERIOD for n in nets]
         return vals[int(np.argmax([abs(v - 50.0) for v in vals]))]
 
     spicelib.figure("duty_out_pct", worst_duty(["c0", "c180", "c0e", "c180e"]), "%.3f")
-    spicelib.figure("duty_outd_pct", worst_duty(["c0d", "c180d", "c0ed", "c180ed"]), "%.3f")
+    spicelib.figure("duty_outd_pct", worst_duty(["c0d", "c180d"]), "%.3f")
 
     sel = (t >= WINDOW[0]) & (t <= WINDOW[0] + 4 * PERIOD)
-    energy = -vdd * np.trapezoid(ivdd[sel], t[sel]) / 4.0       # J per 1 ns cycle, all four buffers
+    energy = -vdd * np.trapezoid(ivdd[sel], t[sel]) / 4.0
     spicelib.figure("energy_pj_bit", energy * 1e12, "%.4f")
 
-    def edge_time(key):
-        v = wave[key]
-        worst = 0.0
-        for rising in (True, False):
-            lo = crossings(t, v, 0.2 * vdd, rising)
-            hi = crossings(t, v, 0.8 * vdd, rising)
-            first, second = (lo, hi) if rising else (hi, lo)
-            for x in first:
-                later = second[second > x]
-                if len(later):
-                    worst = max(worst, later[0] - x)
-        return worst
-
-    spicelib.figure("edge_ps", ps * max(edge_time(k) for k in ("c0", "c180", "c0e", "c180e")), "%.2f")
-    spicelib.figure("edge_outd_ps", ps * max(edge_time(k) for k in ("c0d", "c180d", "c0ed", "c180ed")), "%.2f")
+    spicelib.figure("edge_ps", ps * max(edge_time(t, wave[n], vdd) for n in ("c0", "c180", "c0e", "c180e")), "%.2f")
+    spicelib.figure("edge_outd_ps", ps * max(edge_time(t, wave[n], vdd) for n in ("c0d", "c180d")), "%.2f")
 
 
 if __name__ == "__main__":

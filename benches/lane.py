@@ -20,7 +20,7 @@ PPM = 100.0               # ADC clock offset, positive when the ADC clock is fas
 TCLK = 1e-9 / (1 + PPM * 1e-6)
 T_CLK0 = 0.5e-9           # first rise of bench clk0
 EARLY = 50e-12            # early copies lead by 50 ps
-CLK_EDGE = 50e-12         # 0-100 % edge of the bench phases (30 ps 20-80 %)
+CLK_EDGE = spicelib.CLOCK_EDGE   # 0-100 % edge of the bench phases (30 ps 20-80 %)
 LANE_BITS = 190           # preamble 24, SOF 8, PRBS7 127, idle to flush the channel (11.5 ns) and the logic
 FLUSH_LINES = 16          # code lines the logic needs after the last PRBS7 bit
 T_START = 3e-9            # line 0 of the code files: first clk_adc fall after this
@@ -60,16 +60,14 @@ class Stopwatch:
         return out
 
 
-def clock_sources():
-    """Four bench phases, rail to rail, 50 % duty, at +PPM; clk180 and clk180_e start high."""
-    pw = TCLK / 2 - CLK_EDGE
-    rows = []
-    for name, td, inv in (("clk0", T_CLK0, False), ("clk180", T_CLK0, True),
-                          ("clk0_e", T_CLK0 - EARLY, False), ("clk180_e", T_CLK0 - EARLY, True)):
-        v1, v2 = ("{vdd}", "0") if inv else ("0", "{vdd}")
-        rows.append("V%s %s 0 PULSE(%s %s %.6g %.6g %.6g %.9g %.12g)"
-                    % (name, name, v1, v2, td, CLK_EDGE, CLK_EDGE, pw, TCLK))
-    return "\n".join(rows) + "\n"
+def clock_sources(t_stop):
+    """Four bench phases, rail to rail, 50 % duty, at +PPM, each behind the bench's source resistance with 1 ps rms
+    of seeded jitter on every edge; clk180 and clk180_e start high."""
+    first = T_CLK0 + CLK_EDGE / 2
+    text, _ = spicelib.clock_sources([("clk0", first, False), ("clk180", first, True),
+                                      ("clk0_e", first - EARLY, False), ("clk180_e", first - EARLY, True)],
+                                     TCLK, t_stop, jitter=spicelib.CLOCK_JITTER)
+    return text
 
 
 def clk0_e_fall(k):
@@ -138,11 +136,11 @@ def lane_deck(d, trims, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbi
         deck += ".include %s\n" % os.path.join(spicelib.CIRCUITS, p + ".sp")
     body, tx = link(d, nbits)
     deck += body
-    deck += "VDDL vddl 0 {vdd}\nVthi thi 0 {vdd}\n"
-    deck += clock_sources()
+    deck += "VDDL vddl 0 {vdd}\nVDDCK vddck 0 {vdd}\nVthi thi 0 {vdd}\n"
+    deck += clock_sources(tx["t_end"])
     qa = " ".join("qa%d" % i for i in range(7))
     qb = " ".join("qb%d" % i for i in range(7))
-    deck += ("xlane padp padn clk0 clk180 clk0_e clk180_e 0 %s %s %s clk_adc vddl 0 kea_lane\n"
+    deck += ("xlane padp padn clk0 clk180 clk0_e clk180_e 0 %s %s %s clk_adc vddck vddl 0 kea_lane\n"
              % (trim_nets(trims), qa, qb))
 
     # the logic's capture flops: a small load on every code line and on clk_adc
@@ -151,7 +149,7 @@ def lane_deck(d, trims, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbi
     deck += "Cff_clk clk_adc 0 10f\n"
 
     vecs = (["v(xlane.thp)", "v(xlane.thn)", "v(clk_adc)", "v(xlane.c0e)", "v(xlane.c180e)"]
-            + ["v(%s)" % n for n in qa.split() + qb.split()] + ["i(VDDL)"])
+            + ["v(%s)" % n for n in qa.split() + qb.split()] + ["i(VDDL)", "i(VDDCK)"])
     # The lane's own simulator options come after the header's, so they override its reltol.
     deck += ".options %s\n" % options
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -287,8 +285,10 @@ def transistor_run(d, c, trims, clock, step=TRAN_STEP, tmax=TRAN_MAX, options=LA
     t_a = tx["t0"] + e["delay_s"] + (PRE + SOF) * UI
     t_b = t_a + PRBS * UI
     sel = (t >= t_a) & (t <= t_b)
-    p = -vdd * w["i(VDDL)"]
+    p_clock = -vdd * w["i(VDDCK)"]
+    p = -vdd * w["i(VDDL)"] + p_clock
     energy = np.trapezoid(p[sel], t[sel]) / (t_b - t_a) / 1e9 * 1e12
+    energy_clock = np.trapezoid(p_clock[sel], t[sel]) / (t_b - t_a) / 1e9 * 1e12
 
     # the line-0 sample against the bench edge the model is told
     ta, tb = sampling_instants(w, lines, vdd)
@@ -303,6 +303,7 @@ def transistor_run(d, c, trims, clock, step=TRAN_STEP, tmax=TRAN_MAX, options=LA
         spicelib.fail("only %d code lines after the last PRBS7 bit, %d needed" % (np.sum(ta > t_last), FLUSH_LINES))
     share, n_data = end_code_share(lines, ta, tb, tx, e)
     return {"lines": lines, "margins": margins, "eye": e, "energy_pj_bit": energy, "tx": tx,
+            "energy_clock_pj_bit": energy_clock,
             "dclk_s": dclk, "clk_adc_delay_s": lines[0][0] - clk180_fall(k0),
             "end_code_share": share, "data_samples": n_data, "steps": len(t)}
 
@@ -313,6 +314,7 @@ def print_transistor_figures(r):
     spicelib.figure("eye_width_ui", e["width_ui"])
     spicelib.figure("channel_frontend_delay_ns", e["delay_s"] * 1e9)
     spicelib.figure("energy_pj_bit", r["energy_pj_bit"])
+    spicelib.figure("energy_clock_pj_bit", r["energy_clock_pj_bit"])
     for side in "ab":
         spicelib.figure("setup_%s_ps" % side, r["margins"][side][0] * 1e12)
         spicelib.figure("hold_%s_ps" % side, r["margins"][side][1] * 1e12)

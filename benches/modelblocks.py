@@ -7,7 +7,7 @@ parameter file (keys in model/README.md) and a dict of the figures it printed:
   chain    .ac of TX, pads, channel, kea_frontend and both interleaves (A tracking, B holding): the channel
            to the pads, each CTLE stage (fitted), and kea_th's track response
   noise    .noise of the same chain at kea_th's input
-  servo    the lane's ADC around A (four kea_clkbuf, kea_ladder, kea_adc, B's kea_th), one run a comparator
+  servo    the lane's ADC around A (the four clock buffers, kea_ladder, kea_adc, B's kea_th), one run a comparator
            for comparators 0, 3 and 6: four decisions to let the held common mode build up, then six
            steps of successive approximation on the comparator's own decisions
   cmp      kea_cmp alone from ideal sources at that held common mode: all seven ladder positions with cal
@@ -260,32 +260,27 @@ SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps after decision WARM-
 UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling edge
 
 
-def bench_phase(name, t_edge, high_first, edge=30e-12):
-    lv = "{vdd} 0" if high_first else "0 {vdd}"
-    return "V%s %s 0 PULSE(%s %.6g %.3g %.3g %.6g %.6g)\n" % (name, name, lv, t_edge - edge / 2, edge, edge,
-                                                              UI / 2 - edge, UI)
-
-
-def adc_around_a(inp, inn):
-    """The lane's ADC around interleave A: four kea_clkbuf with kea_lane's loads, the ladder, A's kea_adc,
-    B's kea_th. B's comparators (on c0d) are left out: between A's decisions they only kick the ladder,
-    whose taps hold 2 pF each."""
-    d = bench_phase("clk0_e", T0, True) + bench_phase("clk0", T0 + EARLY, True)
-    d += bench_phase("clk180_e", T0, False) + bench_phase("clk180", T0 + EARLY, False)
+def adc_around_a(inp, inn, t_stop):
+    """The lane's ADC around interleave A: the four clock buffers as in kea_lane, the ladder, A's kea_adc, B's kea_th.
+    B's comparators (on c0d) are left out: between A's decisions they only kick the ladder, whose taps hold 2 pF
+    each. The bench phases carry no jitter, so d_clk is the buffers' mean delay; the model adds the stated jitter."""
+    sources, _ = spicelib.clock_sources([("clk0_e", T0, True), ("clk0", T0 + EARLY, True),
+                                         ("clk180_e", T0, False), ("clk180", T0 + EARLY, False)], UI, t_stop)
+    d = sources
     d += ("xck0 clk0 c0 c0d vdd 0 kea_clkbuf\nxck180 clk180 c180 c180d vdd 0 kea_clkbuf\n"
-          "xck0e clk0_e c0e c0ed vdd 0 kea_clkbuf\nxck180e clk180_e c180e c180ed vdd 0 kea_clkbuf\n")
+          "xck0e clk0_e c0e vdd 0 kea_clkbuf_early\nxck180e clk180_e c180e vdd 0 kea_clkbuf_early\n")
     d += "xlad %s vcm vdd 0 kea_ladder\n" % " ".join(REFS)
     d += adc_line("a", inp, inn, "c0", "c180", "c0e", "c180e", "c180d", "0", "vcm", REFS,
                   " ".join(trim_nodes(8) for _ in range(7)), ["q%d" % i for i in range(7)])
     d += "xthb %s %s tbp tbn vcm c180 c0 c180e c0e 0 vdd 0 kea_th\n" % (inp, inn)
     d += "".join("Cq%d q%d 0 5f\n" % (i, i) for i in range(7))
-    d += "Cclk c180d 0 10f\nCd0 c0 0 55f\nCd180 c180 0 55f\nCd0ed c0ed 0 185f\nCd180ed c180ed 0 185f\nCd0d c0d 0 10f\n"
+    d += "Cclk c180d 0 10f\n"
     return d
 
 
 def clock_deck(vdd):
     return ("* clock path: A's sampling edge\n" + spicelib.includes(["kea_adc"]) + "Vdd vdd 0 {vdd}\n"
-            "Vip inp 0 %g\nVin inn 0 %g\n" % (VIC, VIC) + adc_around_a("inp", "inn") +
+            "Vip inp 0 %g\nVin inn 0 %g\n" % (VIC, VIC) + adc_around_a("inp", "inn", T0 + 0.6e-9) +
             ".control\ntran 1p %g 0 5p\n" % (T0 + 0.6e-9) +
             "meas tran t_c0e when v(c0e)=%g fall=1\nmeas tran t_c180e when v(c180e)=%g rise=1\n" % (vdd / 2, vdd / 2) +
             ".endc\n.end\n")
@@ -308,7 +303,7 @@ def servo_deck(j, target, t_sample, vdd):
     d += "Cx xs 0 1\nRx xs 0 1e12\n"
     d += "Bx 0 xs I = v(rate) * (1 - 2 * u(v(q%d) - v(xa.qb%d)))\n" % (j, j)
     d += "Bip inp 0 V = %.6f + (%.6f + v(xs)) / 2\nBin inn 0 V = %.6f - (%.6f + v(xs)) / 2\n" % (VIC, target, VIC, target)
-    d += adc_around_a("inp", "inn")
+    d += adc_around_a("inp", "inn", tstop)
     d += ".control\ntran 1p %g 0 5p\n" % tstop
     d += "let hd = v(xa.thp) - v(xa.thn)\nlet hc = (v(xa.thp) + v(xa.thn))/2\nlet xin = v(inp) - v(inn)\n"
     n = WARM + len(SERVO_MV) - 1

@@ -139,3 +139,47 @@ def figure(name, value, fmt="%.6g"):
     """Print one figure the way signoff reads it."""
     print(("%s = " + fmt) % (name, value))
     sys.stdout.flush()
+
+
+# ---- BENCH CLOCKS ----
+# Each phase is a PWL with linear 30 ps (20-80 %) edges behind 100 ohm, the output resistance of a clock-tree driver
+# that makes such edges on about 200 fF of distribution route; the last 100 um of that route (20 fF) sits at the
+# buffer's pin. Random jitter is drawn for every edge from a fixed seed, a separate stream for each phase.
+CLOCK_EDGE = 50e-12        # 0-100 % of the linear edge
+CLOCK_R = 100.0
+CLOCK_ROUTE = 20e-15
+CLOCK_JITTER = 1e-12       # rms, every edge of every phase
+CLOCK_SEED = 1
+
+
+def clock_sources(phases, period, t_stop, jitter=0.0, seed=CLOCK_SEED, edge=CLOCK_EDGE, high="{vdd}"):
+    """Deck lines for the bench phases and the 50 % times of their open-circuit source edges.
+
+    phases holds (node, t_first, high_first): t_first is the 50 % point of the first edge, a fall when high_first.
+    Each phase gets V<node> on node_src, R<node> to node and the route capacitance on node. Returns (text,
+    {node: (rising times, falling times)})."""
+    import numpy as np
+    if not 0 <= jitter < period / 20:
+        fail("clock jitter %g s is out of range for a %g s period" % (jitter, period))
+    lines, edges = [], {}
+    for i, (node, t_first, high_first) in enumerate(phases):
+        if t_first - edge / 2 - 5 * jitter <= 0:
+            fail("the first edge of %s starts before time zero" % node)
+        n = int(np.floor((t_stop - t_first) / (period / 2))) + 2
+        times = t_first + np.arange(n) * period / 2
+        if jitter > 0:
+            times = times + jitter * np.random.default_rng([seed, i]).standard_normal(n)
+        level = [high, "0"] if high_first else ["0", high]
+        points = ["0 %s" % level[0]]
+        for k, t in enumerate(times):
+            before, after = level[k % 2], level[(k + 1) % 2]
+            points.append("%.6e %s %.6e %s" % (t - edge / 2, before, t + edge / 2, after))
+        body = ""
+        for k in range(0, len(points), 6):
+            body += "\n+ " + " ".join(points[k:k + 6])
+        lines.append("V%s %s_src 0 PWL(%s )" % (node, node, body))
+        lines.append("R%s %s_src %s %g" % (node, node, node, CLOCK_R))
+        lines.append("C%s_route %s 0 %g" % (node, node, CLOCK_ROUTE))
+        first, second = times[0::2], times[1::2]
+        edges[node] = (second, first) if high_first else (first, second)
+    return "\n".join(lines) + "\n", edges

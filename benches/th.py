@@ -13,10 +13,10 @@ switch could not conduct). Per corner:
                          a test current between the two vcm-side plates (the resistance each side
                          sees to vcm for the signal)
        r_bottom_cm_ohm   bottom-plate switches, common mode: dV/dI for the same current into both
-  2. Hold, transient: bench phases clk0, clk180, clk0_e, clk180_e (1 GHz, 30 ps edges, the early
-     copies 50 ps ahead) through four kea_clkbuf, loaded as in the lane by interleave A (the
-     device under test: kea_adc on clk0, its comparators on clk180's delayed copy) and
-     interleave B (kea_adc on clk180, comparators on clk0's delayed copy); one kea_ladder;
+  2. Hold, transient: bench phases clk0, clk180, clk0_e, clk180_e (1 GHz, 30 ps edges behind the
+     bench's source resistance, the early copies 50 ps ahead) through the four clock buffers, loaded
+     as in the lane by interleave A (the device under test: kea_adc on clk0, its comparators on
+     clk180's delayed copy) and interleave B (kea_adc on clk180, comparators on clk0's delayed copy); one kea_ladder;
      trims at mid code 8; cal low; input common mode 0.70 V. Two runs of the same deck: "fire"
      and "quiet", where A's comparator clock is held low. One sample a nanosecond, input held
      through A's sampling edge and moved 440 ps after it (a pre-run of the clock path gives the
@@ -40,7 +40,7 @@ switch could not conduct). Per corner:
 import os
 import numpy as np
 import spicelib
-from adcclock import PER, T0, TEDGE, CLOCKS, crossings
+from adcclock import PER, T0, clocks, crossings
 
 LEVELS_MV = [150.0, -100.0, 40.0, -200.0, 200.0, -40.0, 100.0, -150.0]
 CMS = [0.70, 0.80, 0.90]
@@ -129,7 +129,7 @@ RSHUNT = ".option rshunt=1e12\n"
 # 2a. pre-run: where the buffered sampling edge falls (clock path loaded by both T/H, no comparators)
 pre = ("* th bench: clock-path pre-run for the stimulus timing\n" + inc +
        "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVcm vcm 0 0.7\n" + RSHUNT +
-       "Vip inp 0 %.4f\nVin inn 0 %.4f\n" % (VIC_T, VIC_T) + CLOCKS +
+       "Vip inp 0 %.4f\nVin inn 0 %.4f\n" % (VIC_T, VIC_T) + clocks(T0 + 1.5 * PER) +
        "xtha inp inn tap tan vcm c0 c180 c0e c180e cal vdd vss kea_th\n"
        "xthb inp inn tbp tbn vcm c180 c0 c180e c0e cal vdd vss kea_th\n"
        "Cla tap vss 100f\nClb tan vss 100f\nClc tbp vss 100f\nCld tbn vss 100f\n"
@@ -157,7 +157,7 @@ pwl_n = " ".join("%.5gs %.6g" % (t, VIC_T - v / 2000.0) for t, v in pts)
 def hold_deck(fire):
     return ("* th bench: hold transient, A's comparators %s\n" % ("strobed" if fire else "held off") + inc +
             "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\nVoff off 0 0\n" + RSHUNT +
-            "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + CLOCKS + ladder_inst("") +
+            "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + clocks(tstop) + ladder_inst("") +
             adc_inst("a", "inp", "inn", "c0", "c180", "c0e", "c180e", "c180d" if fire else "off", "") .replace(
                 " q0 q1 q2 q3 q4 q5 q6 ", " qa0 qa1 qa2 qa3 qa4 qa5 qa6 ") +
             adc_inst("b", "inp", "inn", "c180", "c0", "c180e", "c0e", "c0d", "").replace(

@@ -6,15 +6,15 @@
 * trim0..trim27 belong to interleave A (comparator i: trim[4i..4i+3], LSB first), trim28..trim55 to B.
 .subckt kea_lane padp padn clk0 clk180 clk0_e clk180_e cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55
-+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 clk_adc vdd vss
++ qa0 qa1 qa2 qa3 qa4 qa5 qa6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 clk_adc vddck vdd vss
 * front end: the ADC input (kea_th input) is thp/thn
 xfe padp padn thp thn vdd vss kea_frontend
-* clock buffers, one a bench phase; cX = buffered phase, cXd = its delayed copy for the comparators;
-* clk180's delayed copy is clk_adc itself
-xck0   clk0     c0    c0d    vdd vss kea_clkbuf
-xck180 clk180   c180  clk_adc vdd vss kea_clkbuf
-xck0e  clk0_e   c0e   c0ed   vdd vss kea_clkbuf
-xck180e clk180_e c180e c180ed vdd vss kea_clkbuf
+* clock buffers, one a bench phase, on their own supply vddck; cX = buffered phase, cXd = its delayed copy for the
+* comparators; the early phases have no delayed copy; clk180's delayed copy is clk_adc itself
+xck0   clk0     c0    c0d     vddck vss kea_clkbuf
+xck180 clk180   c180  clk_adc vddck vss kea_clkbuf
+xck0e  clk0_e   c0e           vddck vss kea_clkbuf_early
+xck180e clk180_e c180e        vddck vss kea_clkbuf_early
 * reference ladder shared by both interleaves; vcm is the ADC common mode for the T/H bottom plates
 xlad refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6 vcm vdd vss kea_ladder
 * interleave A: tracks while clk0 is high, strobed by clk_adc (c180d)
@@ -25,13 +25,4 @@ xadca thp thn c0 c180 c0e c180e clk_adc cal vcm refp0 refp1 refp2 refp3 refp4 re
 xadcb thp thn c180 c0 c180e c0e c0d cal vcm refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6
 + trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 vdd vss kea_adc
-* dummy loads so the clock buffers carry the loads they were sized against: the T/H switch gates load the early
-* phases (clk_e of one interleave and clk_eb of the other, about 160 fF) more than the main ones (about 100 fF, th
-* bench at ss), so the main phases get the difference and the early lead holds; the early phases' delayed copies drive
-* nothing, and c0d lacks the logic's clk_adc pin that c180d carries
-Cdum_c0    c0     vss 55f $ dummy: matches the early phases' larger switch-gate load
-Cdum_c180  c180   vss 55f $ dummy: matches the early phases' larger switch-gate load
-Cdum_c0ed  c0ed   vss 185f $ dummy: stands for 7 comparator clocks (25 fF each, cmp bench) and clk_adc
-Cdum_c180ed c180ed vss 185f $ dummy: stands for 7 comparator clocks (25 fF each, cmp bench) and clk_adc
-Cdum_c0d   c0d    vss 10f $ dummy: stands for the logic's clk_adc pin on c180d
 .ends kea_lane
