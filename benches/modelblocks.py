@@ -328,16 +328,26 @@ def thr_servo(d, vdd, comparators):
     targets = (np.asarray(comparators) - 3) * 0.050
     jobs = [(servo_deck(j, x, t_sample, vdd), d, "servo%d" % j, ()) for j, x in zip(comparators, targets)]
     n = WARM + len(SERVO_MV) - 1
-    out = []
-    for j, x, log in zip(comparators, targets, parallel(jobs)):
+    span = 1e-3 * sum(SERVO_MV)
+
+    def read(j, log):
         m = spicelib.measures(log)
         r = {k: need(m, k, "servo%d" % j) for k in ("xfinal", "t_strobe") + tuple(REFS)}
         for key in ("held", "cm", "x", "q", "qb"):
             r[key] = np.array([need(m, "s_%s%d" % (key, k), "servo%d" % j) for k in range(1, n + 1)])
-        ups = (r["q"] > r["qb"])[WARM - 1:]
+        return r, (r["q"] > r["qb"])[WARM - 1:]
+
+    out = []
+    for j, x, log in zip(comparators, targets, parallel(jobs)):
+        r, ups = read(j, log)
         if ups.all() or not ups.any():
-            spicelib.fail("comparator %d: every search decision went one way; its threshold is %g mV or more "
-                          "from %g mV" % (j, sum(SERVO_MV), 1e3 * x))
+            # One more search, a span further the way the decisions pointed: at ss the slow decisions near the
+            # threshold can put it just outside the first span.
+            x = x - span if ups.all() else x + span
+            r, ups = read(j, spicelib.run(servo_deck(j, x, t_sample, vdd), d, "servo%d_shifted" % j))
+            if ups.all() or not ups.any():
+                spicelib.fail("comparator %d: every search decision went one way in two spans; its threshold is "
+                              "%g mV or more from %g mV" % (j, 1e3 * span, 1e3 * x))
         r["thr"] = x + r["xfinal"]
         out.append(r)
     return t_sample - T0, out
