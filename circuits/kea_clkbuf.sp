@@ -1,8 +1,9 @@
 * kea_clkbuf: clock buffer of a main phase (clk0, clk180), with the comparators' delayed copy outd.
-* out is four inverters from in. outd branches off n1 through an rppd-gate delay and two inverters, so d is mostly
-* an RC delay. The rppd units are minimum size, whose end resistance falls with temperature, so the RC is shortest
-* at ss; the inverter part of d (branch inverters minus n2..out) is kept slightly positive and grows at ss, which
-* cancels it. Sizes were swept at tt, ss and ff on the lane's loads (clkbuf bench).
+* out is four inverters from in. outd branches off n1 through an inverter, an rppd-gate delay and two inverters, so
+* d is mostly an RC delay. The rppd units are minimum size, whose end resistance falls with temperature, so the RC is
+* shortest at ss; the inverter part of d (branch inverters minus n2..out) is kept slightly positive and grows at ss,
+* which cancels it. Sizes were swept at tt, ss and ff on capacitors of the lane's load charge and checked on the
+* lane's own loads (clkbuf bench).
 .subckt kea_clkbuf in out outd vdd vss
 
 * ---- main path ----

@@ -125,15 +125,22 @@ Findings
    * - F5
      - kea_lane carries ideal dummy capacitors to balance the clock buffers.
      - moderate
-     - Early-phase buffers without the delayed branch, buffers sized for their real loads (with the layout of kea_cmp).
-     - ``clkbuf`` bench on the real loads.
-     - open (clkbuf_energy)
+     - The early phases get their own leaf, kea_clkbuf_early, without the delayed branch; both buffers are sized on
+       the lane's loads, and kea_lane holds instances only.
+     - ``clkbuf`` bench on the lane's loads (both kea_adc, the ladder, 10 fF of capture input on clk_adc), at tt,
+       ss and ff.
+     - met: early lead 53.8 / 50.6 / 55.3 ps, d 128–134 / 126–133 / 123–132 ps, skew 1.70 / 2.50 / 1.26 ps at tt /
+       ss / ff, 2.46 pJ/bit at tt (``clkbuf``, commit a04389d); the lane's clock supply takes 2.48 pJ/bit of 9.79 at
+       tt (``lane``)
    * - F6
      - The bench clocks have no source impedance.
      - moderate
-     - Each phase through a source resistance with seeded jitter (with the layout work).
-     - ``lane`` deck.
-     - open (bench_clocks)
+     - Each phase a PWL with 30 ps edges behind 100 Ω and 20 fF of route (benches/spicelib.py), with 1 ps rms of
+       seeded jitter on every edge in the lane and clkbuf benches; the th, adc and model benches hold their input
+       through each sampling edge and run without jitter.
+     - ``lane`` deck (and ``clkbuf``, ``th``, ``adc``, ``model``).
+     - met in those benches: ``lane`` 0 errors in 127 bits at tt (commit a04389d) and ss (commit 18c4d11); open
+       for the ``cmp`` bench (bench_clocks)
    * - F7
      - The CTLE over-equalises and the ADC mostly sees end codes.
      - moderate

@@ -15,7 +15,7 @@ phases and the logic interpolates. A real-number model of the link runs the same
 │ kea_term ─► kea_ctle ─► kea_ctle ─┬─► kea_th A (clk0, clk0_e)    ─► 7 × kea_cmp ─► qa[6:0]│
 │ 2×50 Ω rppd  stage 1    stage 2   └─► kea_th B (clk180, clk180_e) ─► 7 × kea_cmp ─► qb[6:0]│
 │ kea_bias ─► tails      kea_ladder: 7 thresholds 0, ±50, ±100, ±150 mV ─► 14 × kea_cmp     │
-│ 4 × kea_clkbuf: bench phases ─► T/H switches, comparator clocks, clk_adc                  │
+│ 2 × kea_clkbuf, 2 × kea_clkbuf_early: bench phases ─► T/H, comparator clocks, clk_adc     │
 └──────────────────────────────────────────────────────────────────────────────────────────┘
 ┌──────────────── kea_rx (SystemVerilog, rtl/) ────────────────────────────────────────────┐
 │ capture + 1:8 deserialiser ─► therm→binary ─► Farrow ─► Gardner ─► PI loop ───────────┐ │
@@ -31,7 +31,10 @@ Every figure below was printed by a CI run of `signoff run signoff/kea_strobe.to
 unless a line names another run: the lane, model, adc and crossed-corner figures by the run on commit 1914f46, the
 logic bench's and the synthesis figures by the run on commit deff2c5 (the only change to the logic between them copies
 the detector's registered terms one by one, so that Icarus builds the reset test; the lane and model figures of both
-runs agree). "Schematic" figures come
+runs agree). The clock buffers' change (kea_clkbuf_early, no dummy loads, bench phases behind 100 Ω with jitter)
+came after those runs: the lane's tt and ss columns, the clock buffers' figures and the T/H's tt and ss figures are
+from `signoff sim signoff/kea_strobe.toml BENCH --corner C` on commits a04389d and 18c4d11 (the T/H at 25 and 125 °C
+with `--at temp=`), and the lane's ff column and the model's table are from before it. "Schematic" figures come
 from transistor netlists with estimated wire loads (nothing is drawn yet); "model" figures from the real-number model
 around the unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
@@ -45,18 +48,22 @@ same corner (training on the model's link, export to the lane's word 0).
 |---|---|---|---|---|
 | prbs_errors (PRBS7 after the start-of-frame word) | = 0 | 0 | 0 | 0 |
 | prbs_bits | ≥ 127 | 127 | 127 | 127 |
-| eye_height_mv at kea_th's input | ≥ 100 | 343.7 | 351.6 | 338.9 |
-| eye_width_ui | ≥ 0.5 | 0.91 | 0.86 | 0.93 |
-| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 11.39 | 9.63 | 13.30 |
-| model_gap_pct (model 315.0 / 324.9 / 306.1 mVppd) | ≤ 20 | 8.35 | 7.60 | 9.66 |
-| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 309 / 627 | **16 / 2** | 200 / 596 |
-| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 196 / 638 | **22 / 2** | 158 / 603 |
-| end_code_share (data samples at ±7; review F7) | printed | 1.000 | 0.827 | 0.976 |
-| trim codes from the model's CAL (A0–A6, B0–B6) | | 7 7 8 7 7 7 7 7 7 8 7 7 7 7 | all 7 | all 7 |
-| CPU seconds, whole bench | ≤ 15 min transistors | 842 | 881 | 938 |
+| eye_height_mv at kea_th's input | ≥ 100 | 340.7 | 341.4 | 338.9 |
+| eye_width_ui | ≥ 0.5 | 0.915 | 0.865 | 0.93 |
+| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.79 | 8.22 | 13.30 |
+| energy_clock_pj_bit (the four clock buffers' supply, in the line above) | printed | 2.48 | 2.12 | not run |
+| model_gap_pct (model 315.0 / 324.9 / 306.1 mVppd) | ≤ 20 | 7.56 | 4.84 | 9.66 |
+| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 303 / 628 | **20 / 42** | 200 / 596 |
+| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 113 / 631 | **14 / 16** | 158 / 603 |
+| end_code_share (data samples at ±7; review F7) | printed | 1.000 | 0.496 | 0.976 |
+| trim codes from the model's CAL (A0–A6, B0–B6) | | 8 7 8 7 7 7 7 8 7 8 7 7 7 7 | all 8 | all 7 |
+| CPU seconds, whole bench | ≤ 15 min transistors | 944 | 942 | 938 |
 
 The capture margins at ss miss review R2's 100 ps, because the comparator decides a 2 mV input in 490 ps at ss
 (bench `cmp`) against the 250 ps of the plan; the 127 bits pass. The comparator's repair comes with its layout.
+With the new clock buffers the model's search at ss puts A's outer thresholds at −192.5 and +192.5 mV at kea_th's
+input, where the old buffers put comparator 0 at −161 mV, so the ADC's full scale at ss is wider and fewer data
+samples are end codes (doc/failures.md, kea_clkbuf).
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
@@ -85,6 +92,10 @@ The sequencer declares lock within the row's time, but on this link the recovere
 from the eye centre as μ sweeps, with no symbol error, so the lock rows are missed: the ADC sees end codes on almost
 every data sample (end_code_share above), and the detector's lock point moves with μ. The front end matched to the
 channel (review F7) is the planned fix.
+
+After the clock buffers' change the model bench at tt (`signoff sim signoff/kea_strobe.toml model --corner tt`,
+commit a04389d) gave cal_fail 0, jitter 0.0290 UI rms, 0 errors in 1,020,470 and 1,020,466 bits at +300 and
+−300 ppm, lock 20000 UI at ±100 ppm, a BER estimate of 10^−922, a preset landing of −0.075 UI and d_clk 226.3 ps.
 
 ### The logic
 
@@ -115,9 +126,10 @@ benches/rtl/README.md the logic bench's cases.
 | kea_ctle | supply current a stage, worst (ff) (`frontend`) | 1.98 mA | ≤ 2.0 mA |
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
 | kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI) | **1.79 GHz** | project row th_track_bw_cold |
-| kea_th | held-value error at the strobe tt / ss (`th`) | 0.015 / 0.095 mV | ≤ 2 mV (review R1) |
-| kea_th | gain into 7 comparators tt / ss (`th`) | 0.776 / 0.777 | ≥ 0.8 (**missed**) |
-| kea_th | kickback tt / ss (`th`) | 13.9 / 13.0 mV | ≤ 2 mV (**missed**) |
+| kea_th | held-value error at the strobe tt / ss (`th`) | 0.052 / 0.266 mV | ≤ 2 mV (review R1) |
+| kea_th | gain into 7 comparators tt / ss (`th`) | 0.774 / 0.766 | ≥ 0.8 (**missed**) |
+| kea_th | kickback tt / ss (`th`) | 14.7 / 13.9 mV | ≤ 2 mV (**missed**) |
+| kea_th | hold switch after the sampling edge tt / ss (`th`) | 54.0 / 50.5 ps | 50 ± 10 ps |
 | kea_adc | 7 thresholds at kea_th's input, tt (`adc`, CI) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | within 2 mV (project row adc_threshold_error: **missed**, 8.5 mV) |
 | kea_adc | full scale, tt (`adc`, CI) | 390 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
 | kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
@@ -127,9 +139,11 @@ benches/rtl/README.md the logic bench's cases.
 | kea_cmp | clock-to-q min (ff) / max (ss) (`cmp`) | 116 / 490 ps | printed |
 | kea_cmp | energy a decision, tt (`cmp`) | 160 fJ | ≤ 60 fJ (**missed**) |
 | kea_cmp | trim step, tt (`cmp`) | 5.06 mV, monotonic, −43.8 … +32.2 mV | ≈ 4.7 mV over ± 35 mV (upper end short) |
-| kea_clkbuf | d (out to outd) tt / ss / ff (`clkbuf`) | 129 / 129 / 126 ps | 100 … 150 ps |
-| kea_clkbuf | early lead after buffering (`clkbuf`) | 50.0 ps | 50 ± 10 ps |
-| kea_clkbuf | energy, all four, tt (`clkbuf`) | 2.79 pJ/bit | ≈ 2.5 (budget) |
+| kea_clkbuf | d (out to outd), both main phases and edges, tt / ss / ff (`clkbuf`) | 128–134 / 126–133 / 123–132 ps | 100 … 150 ps |
+| kea_clkbuf_early | early lead after buffering tt / ss / ff (`clkbuf`) | 53.8 / 50.6 / 55.3 ps | 50 ± 10 ps |
+| kea_clkbuf, kea_clkbuf_early | skew within each phase pair, tt / ss / ff (`clkbuf`) | 1.70 / 2.50 / 1.26 ps | ≤ 3 ps |
+| kea_clkbuf, kea_clkbuf_early | energy, all four on the lane's loads, tt (`clkbuf`) | 2.46 pJ/bit | ≤ 2.5 (budget) |
+| kea_clkbuf, kea_clkbuf_early | 20–80 % edges at out / outd, tt / ss / ff (`clkbuf`) | 66 / 66, 93 / 85, 51 / 52 ps | printed |
 
 Block figures without "CI" are from `signoff sim signoff/kea_strobe.toml BENCH --corner C` on these cells, run when
 each block was last changed. The crossings of the specification's range that the locked corners leave out (slow and
@@ -157,12 +171,13 @@ bench. `make cal`, `make budget` and `make layout` are not built yet and say so.
 
 ## Layout of the repository
 
-circuits/ one leaf cell a file (kea_term, kea_bias, kea_ctle, kea_th, kea_cmp, kea_ladder, kea_clkbuf) and the
-parents kea_frontend, kea_adc, kea_lane, which decks `.include`; benches/ the command benches (Python driving
-ngspice), the channel (generated by benches/fit_channel.py), the Verilator harness of kea_rx (benches/rx/) and a
-behavioural comparator for development (benches/behav/), the model's block measurements (benches/modelblocks.py)
-and the logic's bench (benches/rtl/); rtl/ the logic, one module a file (rtl/README.md: formats, registers, rules);
-model/ the real-number link model and its runner (model/README.md); flow/ the logic's synthesis and timing;
-tests/cases/ the TX, code and parameter generators and the logic's generated-link cases; tests/faults/ the planted
-bugs; signoff/ the configuration, the locked limits and the pending list; doc/ the design review table
-(design_review.rst), design failures (failures.md), the crossed corners, the lane's step study and plots.
+circuits/ one leaf cell a file (kea_term, kea_bias, kea_ctle, kea_th, kea_cmp, kea_ladder, kea_clkbuf,
+kea_clkbuf_early) and the parents kea_frontend, kea_adc, kea_lane, which decks `.include`; benches/ the command
+benches (Python driving ngspice), the channel (generated by benches/fit_channel.py), the Verilator harness of kea_rx
+(benches/rx/) and a behavioural comparator for development (benches/behav/), the model's block measurements
+(benches/modelblocks.py) and the logic's bench (benches/rtl/); rtl/ the logic, one module a file (rtl/README.md:
+formats, registers, rules); model/ the real-number link model and its runner (model/README.md); flow/ the logic's
+synthesis and timing; tests/cases/ the TX, code and parameter generators and the logic's generated-link cases;
+tests/faults/ the planted bugs; signoff/ the configuration, the locked limits and the pending list; doc/ the design
+review table (design_review.rst), design failures (failures.md), the crossed corners, the lane's step study and
+plots.

@@ -24,6 +24,31 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   stages paired with equal fan-out (≤ 1.8 ps).
 - **Bench bug**: early_lead_ps first read −950 ps because edges were paired across the window boundary. Fix: each fall
   paired with the nearest earlier early-phase fall.
+- **Planned loads, not the lane's.** The buffers were sized for 60 fF of switch gates and 66 fF of comparator clocks,
+  and kea_lane balanced them with 0.5 pF of ideal dummies (about 0.7 pJ/bit). Measured as charge a cycle on the real
+  loads at tt, the main phases carry 116 fF, the early phases 174 fF and the delayed copies 175 fF (186 fF with
+  clk_adc), and without the dummies the T/H's hold switch closed only 37–43 ps after the sampling edge. Fix: the
+  clkbuf bench drives both kea_adc and the ladder, the early phases got kea_clkbuf_early without the delayed branch,
+  and every stage was sized again on those loads (2.46 pJ/bit at tt, from 2.79 on the planned loads).
+- **A 0.25 µm input inverter in the early buffer** made the early lead corner-dependent (42 to 51 ps, against a 2 ps
+  spread before). Cause: the narrow stage slowed down more at ss than the main path's stages. Fix: the input
+  stays at 0.3 µm and the taper behind it is made slower instead.
+- **d's rise against its fall.** The receiver after the RC moved d's rise against its fall by about 10 ps between P/N
+  1.8 and 2.0 (cross_outd up to 11 ps at ff). Fix: P/N 1.9 (d 123–134 ps over rise, fall and corners).
+- **The RC part of d falls at ss.** The first sizing assumed that the rppd delay grows at ss. In sweeps on capacitors of
+  the real loads' charge, a resistor unit added 14.3 ps to d at tt, 11.7 ps at ss and 15.1 ps at ff, because the
+  minimum rppd's end resistance falls with temperature (125 °C at ss).
+  Fix: the inverter part of d is kept positive, so that it grows at ss and offsets the RC.
+- **The model's threshold search stopped at ss** with the new buffers: comparators 0 and 6 of A sit at −192.5 and
+  +192.5 mV at kea_th's input (comparator 0 at −161 mV with the old buffers), beyond the search's ±31.5 mV around ±150 mV. Swapping
+  buffers in the model's servo deck put the cause in the main-phase buffers (the old ones with their dummies give
+  −161 mV again), while their outd edge rate (85 or 108 ps), outd high time (500 to 517 ps), strobe time (173 to
+  184 ps after the sample) and c0 edge rate did not move it. In every variant the decisions near the threshold are
+  still open when the search reads q, which is the comparator's 490 ps decision at ss (review F1). Fix to the
+  bench: a search that ends one way runs once more a span further. The full scale at ss stays open.
+- **Jittered bench phases and the skew.** With 1 ps rms on every source edge, a skew read between buffered edges
+  carries about 1.4 ps rms of the sources' own jitter. Fix: the clkbuf bench measures each buffered edge from its own
+  source edge, whose time the clock writer returns.
 
 ## kea_ladder
 - **The kickback model without return charge** drew 14 × 5 fC every 500 ps as DC (140 µA) and drifted the string
