@@ -139,8 +139,8 @@ Findings
        seeded jitter on every edge in the lane and clkbuf benches; the th, adc and model benches hold their input
        through each sampling edge and run without jitter.
      - ``lane`` deck (and ``clkbuf``, ``th``, ``adc``, ``model``).
-     - met in those benches: ``lane`` 0 errors in 127 bits at tt (commit a04389d) and ss (commit 18c4d11); open
-       for the ``cmp`` bench (bench_clocks)
+     - met in those benches: ``lane`` 0 errors in 127 bits at tt (commit a04389d), ss (commit 18c4d11) and ff
+       (commit 3ce9e34); open for the ``cmp`` bench (bench_clocks)
    * - F7
      - The CTLE over-equalises and the ADC mostly sees end codes.
      - moderate

@@ -29,14 +29,14 @@ phases and the logic interpolates. A real-number model of the link runs the same
 
 Every figure below was printed by a CI run of `signoff run signoff/kea_strobe.toml` (the run that .ci/run makes),
 unless a line names another run: the lane, model, adc and crossed-corner figures by the run on commit 1914f46, the
-logic bench's and the synthesis figures by the run on commit deff2c5 (the only change to the logic between them copies
-the detector's registered terms one by one, so that Icarus builds the reset test; the lane and model figures of both
-runs agree). The clock buffers' change (kea_clkbuf_early, no dummy loads, bench phases behind 100 Ω with jitter)
-came after those runs: the lane's tt and ss columns, the clock buffers' figures and the T/H's tt and ss figures are
-from `signoff sim signoff/kea_strobe.toml BENCH --corner C` on commits a04389d and 18c4d11 (the T/H at 25 and 125 °C
-with `--at temp=`), and the lane's ff column and the model's table are from before it. "Schematic" figures come
-from transistor netlists with estimated wire loads (nothing is drawn yet); "model" figures from the real-number model
-around the unmodified logic. Rows that are not met, and every part not built yet, stand in
+logic bench's and the synthesis figures by the run on commit deff2c5 (the only change to the logic between them
+copies the detector's registered terms one by one, so that Icarus builds the reset test; the lane and model figures
+of both runs agree). The clock buffers' change (kea_clkbuf_early, no dummy loads, bench phases behind 100 Ω with
+jitter) came after those runs: the lane's columns, the clock buffers' figures and the T/H's tt and ss figures are
+from `signoff sim signoff/kea_strobe.toml BENCH --corner C` on commits a04389d to 3ce9e34 (the T/H at 25 and 125 °C
+with `--at temp=`; the lane's ff column on 3ce9e34), and the model's table is from before it. "Schematic" figures
+come from transistor netlists with estimated wire loads (nothing is drawn yet); "model" figures from the real-number
+model around the unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
 
 ### The lane in transistors (schematic), bench `lane`
@@ -48,16 +48,16 @@ same corner (training on the model's link, export to the lane's word 0).
 |---|---|---|---|---|
 | prbs_errors (PRBS7 after the start-of-frame word) | = 0 | 0 | 0 | 0 |
 | prbs_bits | ≥ 127 | 127 | 127 | 127 |
-| eye_height_mv at kea_th's input | ≥ 100 | 340.7 | 341.4 | 338.9 |
+| eye_height_mv at kea_th's input | ≥ 100 | 340.7 | 341.4 | 336.6 |
 | eye_width_ui | ≥ 0.5 | 0.915 | 0.865 | 0.93 |
-| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.79 | 8.22 | 13.30 |
-| energy_clock_pj_bit (the four clock buffers' supply, in the line above) | printed | 2.48 | 2.12 | not run |
-| model_gap_pct (model 315.0 / 324.9 / 306.1 mVppd) | ≤ 20 | 7.56 | 4.84 | 9.66 |
-| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 303 / 628 | **20 / 42** | 200 / 596 |
-| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 113 / 631 | **14 / 16** | 158 / 603 |
-| end_code_share (data samples at ±7; review F7) | printed | 1.000 | 0.496 | 0.976 |
+| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.79 | 8.22 | 11.49 |
+| energy_clock_pj_bit (the four clock buffers' supply, in the line above) | printed | 2.48 | 2.12 | 2.90 |
+| model_gap_pct (model 315.0 / 324.9 / 306.1 mVppd) | ≤ 20 | 7.56 | 4.84 | 9.05 |
+| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 303 / 628 | **20 / 42** | 204 / 600 |
+| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 113 / 631 | **14 / 16** | 175 / 597 |
+| end_code_share (data samples at ±7; review F7) | printed | 1.000 | 0.496 | 0.843 |
 | trim codes from the model's CAL (A0–A6, B0–B6) | | 8 7 8 7 7 7 7 8 7 8 7 7 7 7 | all 8 | all 7 |
-| CPU seconds, whole bench | ≤ 15 min transistors | 944 | 942 | 938 |
+| CPU seconds, whole bench | ≤ 15 min transistors | 944 | 942 | 1300 |
 
 The capture margins at ss miss review R2's 100 ps, because the comparator decides a 2 mV input in 490 ps at ss
 (bench `cmp`) against the 250 ps of the plan; the 127 bits pass. The comparator's repair comes with its layout.
