@@ -130,8 +130,8 @@ benches/rtl/README.md the logic bench's cases.
 | kea_th | gain into 7 comparators tt / ss (`th`) | 0.774 / 0.766 | ≥ 0.8 (**missed**) |
 | kea_th | kickback tt / ss (`th`) | 14.7 / 13.9 mV | ≤ 2 mV (**missed**) |
 | kea_th | hold switch after the sampling edge tt / ss (`th`) | 54.0 / 50.5 ps | 50 ± 10 ps |
-| kea_adc | 7 thresholds at kea_th's input, tt (`adc`, CI) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | within 2 mV (project row adc_threshold_error: **missed**, 8.5 mV) |
-| kea_adc | full scale, tt (`adc`, CI) | 390 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
+| kea_adc | 7 thresholds at kea_th's input, tt (`adc`, commit 3ce9e34) | −174.9, −107.1, −52.2, −1.1, +47.9, +97.4, +151.9 mV | within 2 mV (project row adc_threshold_error: **missed**, 24.9 mV; 8.5 mV with the old clock buffers) |
+| kea_adc | full scale, tt (`adc`, commit 3ce9e34) | 436 mVppd | 400 mVppd ± 10 % (project row adc_full_scale; 390 with the old clock buffers) |
 | kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
 | kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.49 / 0.78 mV | ≤ 1 mV (review R9) |
 | kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 370 / 490 / 262 ps | ≤ 250 ps at ss (**missed**) |
