@@ -131,7 +131,7 @@ Findings
        ss and ff.
      - met: early lead 53.8 / 50.6 / 55.3 ps, d 128–134 / 126–133 / 123–132 ps, skew 1.70 / 2.50 / 1.26 ps at tt /
        ss / ff, 2.46 pJ/bit at tt (``clkbuf``, commit a04389d); the lane's clock supply takes 2.48 pJ/bit of 9.79 at
-       tt (``lane``)
+       tt (``lane``); open: the outer ADC thresholds moved with the new buffers (clock_thresholds)
    * - F6
      - The bench clocks have no source impedance.
      - moderate

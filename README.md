@@ -61,9 +61,9 @@ same corner (training on the model's link, export to the lane's word 0).
 
 The capture margins at ss miss review R2's 100 ps, because the comparator decides a 2 mV input in 490 ps at ss
 (bench `cmp`) against the 250 ps of the plan; the 127 bits pass. The comparator's repair comes with its layout.
-With the new clock buffers the model's search at ss puts A's outer thresholds at −192.5 and +192.5 mV at kea_th's
-input, where the old buffers put comparator 0 at −161 mV, so the ADC's full scale at ss is wider and fewer data
-samples are end codes (doc/failures.md, kea_clkbuf).
+With the new clock buffers the model's search puts A's outer thresholds at ±192.5 mV at ss and ±190.5 mV at ff at
+kea_th's input (±155 mV at tt), where the old buffers put comparator 0 at −161 mV at ss, so the ADC's full scale at
+ss and ff is wider and fewer data samples are end codes (doc/failures.md, kea_clkbuf).
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 

@@ -40,14 +40,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   minimum rppd's end resistance falls with temperature (125 °C at ss).
   Fix: the inverter part of d is kept positive, so that it grows at ss and offsets the RC.
 - **The model's threshold search stopped at ss** with the new buffers: comparators 0 and 6 of A sit at −192.5 and
-  +192.5 mV at kea_th's input (comparator 0 at −161 mV with the old buffers), beyond the search's ±31.5 mV around ±150 mV. Swapping
-  buffers in the model's servo deck put the cause in the main-phase buffers (the old ones with their dummies give
-  −161 mV again), while their outd edge rate (85 or 108 ps), outd high time (500 to 517 ps), strobe time (173 to
-  184 ps after the sample) and c0 edge rate did not move it. In every variant the decisions near the threshold are
-  still open when the search reads q, which is the comparator's 490 ps decision at ss (review F1). Fix to the
-  bench: a search that ends one way runs once more a span further. The full scale at ss stays open, and the adc
-  bench at tt moved comparator 0 from −149.9 to −174.9 mV (worst threshold error 24.9 mV, from 8.5) while the other
-  six moved by 9 mV or less; the cause is not found yet.
+  +192.5 mV at kea_th's input (−190.5 and +190.5 mV at ff, ±155 mV at tt; comparator 0 at −161 mV at ss with the old
+  buffers), beyond the search's ±31.5 mV around ±150 mV. Swapping buffers in the model's servo deck put the cause in
+  the main-phase buffers (the old ones with their dummies give −161 mV again), while their outd edge rate (85 or 108
+  ps), outd high time (500 to 517 ps), strobe time (173 to 184 ps after the sample) and c0 edge rate did not move it.
+  In every variant the decisions near the threshold are still open when the search reads q, which is the comparator's
+  490 ps decision at ss (review F1). Fix to the bench: a search that ends one way runs once more a span further. The
+  full scale at ss and ff stays open, and the adc bench at tt moved comparator 0 from −149.9 to −174.9 mV (worst
+  threshold error 24.9 mV, from 8.5) while the other six moved by 9 mV or less; the cause is not found yet.
 - **Jittered bench phases and the skew.** With 1 ps rms on every source edge, a skew read between buffered edges
   carries about 1.4 ps rms of the sources' own jitter. Fix: the clkbuf bench measures each buffered edge from its own
   source edge, whose time the clock writer returns.
