@@ -9,12 +9,6 @@ XM2 xb inn tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ signal input: matched to XM
 XM3 xb rpg tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ reference input (refp side): matched to XM1 so the reference adds one-to-one
 XM4 xa rng tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ reference input (refn side): matched to XM1
 
-* KICKBACK NEUTRALISATION
-* Each signal gate also sees the opposite integrating node through a device of half its width with
-* source and drain joined, so the decision's swing on xa - xb reaches inp - inn only as a difference.
-XNa xb inp xb vss sg13_lv_nmos w=1.5u l=0.25u $ inp to xb: near half of XM1 (two overlaps against one); 2 um left the same 0.6-1 mV of decision kick and more load on xb
-XNb xa inn xa vss sg13_lv_nmos w=1.5u l=0.25u $ inn to xa: matched to XNa
-
 * NMOS LATCH
 * Only the NMOS pair regenerates. At 1.14 V an inverter pair near mid-rail barely conducts (Vtn + |Vtp|
 * is close to the supply, worst at ss -40 C), so the loads XL1/XL2 (gates at 0 V) hold oa and ob up while
@@ -70,8 +64,8 @@ XKbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper: minimum
 
 * WIRE LOADS (0.2 fF/um of planned route)
 Cw_tail tail vss 0.6f $ * wire load: 3 um planned route
-Cw_xa xa vss 1.6f $ * wire load: 8 um planned route, inputs, neutraliser and fixed half
-Cw_xb xb vss 1.6f $ * wire load: 8 um planned route, inputs, neutraliser and trim bank
+Cw_xa xa vss 1.4f $ * wire load: 7 um planned route, inputs, precharge and fixed half
+Cw_xb xb vss 1.4f $ * wire load: 7 um planned route, inputs, precharge and trim bank
 Cw_oa oa vss 1f $ * wire load: 5 um planned route
 Cw_ob ob vss 1f $ * wire load: 5 um planned route
 Cw_sa sa vss 0.6f $ * wire load: 3 um planned route

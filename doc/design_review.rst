@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work (R1–R9, with the second reading's cases C1–C3), again after the first
 lane in transistors (F1–F10) and before the logic, model, layout and flow were built (P1–P4). The change of the
-interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). Each finding below is a failing case that a reviewer could show. The table gives
+interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
+revision (finding F1) was reviewed by its designer, who worked the failing cases below through it (K1–K7). Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
@@ -101,7 +102,8 @@ Findings
      - serious
      - A faster comparator with its integrating nodes restored in reset (with the layout of kea_cmp).
      - ``cmp`` bench decision and hysteresis at every corner; ``lane`` capture margins.
-     - open: 490 ps at ss; a wider latch mended ss −40 °C but moved the thresholds and was put back (crossed corners)
+     - open: revision 3 decides in 304 / 415 / 230 ps at tt / ss / ff and 412 ps at ss −40 °C (``cmp``, ss −40 °C with
+       ``--at temp=-40``), against 250 ps; hysteresis −2.2 / −0.6 / −2.5 mV. Cases K1–K7
    * - F2
      - The loop locked after 4,976 UI and its recovered phase was 0.045–0.047 UI rms, because its lock point moved with
        μ.
@@ -241,3 +243,52 @@ Findings
      - Transitions counted on the levels with hysteresis through the ±50 mV thresholds.
      - ``rtl`` case silent_line; ``model`` case silent.
      - fixed
+   * - K1
+     - At 1.14 V the cross-coupled pair of revision 2 stalls with oa and ob near 0.6 V, where both halves sit near
+       threshold: no decision at ss −40 °C, 490 ps at ss.
+     - serious
+     - Only the NMOS pair regenerates; PMOS loads, turned off by each output's own inverter, hold oa and ob up.
+     - ``cmp`` at tt, ss, ff and ss −40 °C (q moves in every cycle, decision_ps).
+     - decides at every corner; 250 ps missed (F1)
+   * - K2
+     - A load stronger than the NMOS pair holds oa and ob apart at a stable point with no decision (0.5 µm loads
+       against 2 µm latch NMOS at ss).
+     - serious
+     - 0.3 µm loads, so gm(XM5) × r(load) stays above one.
+     - ``cmp`` at every corner and ss −40 °C (the bench stops if q does not move).
+     - met
+   * - K3
+     - Integrating nodes left at vdd − Vt carry the last decision (−4 to −5 mV of hysteresis), and the alternating
+       ±2 mV of the bench then reads faster than the comparator is.
+     - serious
+     - xa and xb precharged to vdd and equalised; 2 µm output precharge.
+     - ``cmp`` hysteresis_mv at every corner.
+     - −2.2 / −0.6 / −2.5 mV at tt / ss / ff, −0.3 mV at ss −40 °C; 1 mV missed at tt and ff (cmp_hysteresis)
+   * - K4
+     - With NMOS varactors a bit at 1 turns units off, so a fixed half of 8 on and 7 off (as for the PMOS bank)
+       leaves code 8 unbalanced by one unit (7 mV).
+     - moderate
+     - Fixed half of 7 units on and 8 off, the bank's state at code 8.
+     - ``cmp`` offset_mid_mv; the planted out-of-range fault changes this count.
+     - met: 0.08 mV at tt, ss, ff
+   * - K5
+     - PMOS varactors on a node precharged to vdd invert only below vdd − |Vtp|, so cold the trim shrinks
+       (−27 … +21 mV at ss −40 °C).
+     - moderate
+     - NMOS varactors on xb, inverted while xb is above Vtn.
+     - ``cmp`` trim_range at every corner and ss −40 °C.
+     - ±42 mV or more at tt, ss, ff; ±24 mV at ss −40 °C (cmp_trim_cold)
+   * - K6
+     - The strobe's kick stays on the reference gates behind weak cal switches, so the reference weighs 0.46 at
+       ss −40 °C and 0.67 at tt; a MOS reservoir on the gates holds the last decision's kick instead.
+     - moderate
+     - 6 µm switch PMOS, no reservoir.
+     - ``cmp`` ref_gain at every corner; ``adc`` thresholds.
+     - 1.03 / 1.04 / 1.02 at tt / ss / ff, 0.99 at ss −40 °C
+   * - K7
+     - Precharged integrating nodes swing from vdd to 0 at every strobe and couple that swing into the floating
+       held node through the input devices.
+     - serious
+     - Neutralisers cross-coupled to xa and xb take out the decision's own kick; the common-mode swing remains.
+     - ``th`` kickback_mv; ``cmp`` kickback_small_mv and kickback_cm_mv.
+     - open: 20.5 / 15.9 mV through kea_th at tt / ss (13.9 / 13.0 mV with revision 2); own kick 0.6 mV (cmp_kickback)

@@ -216,6 +216,48 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   conduct and the strobe's kick stays on the reference gates. A well on each switch's source gave 0.73 there, but it
   moves tt from 0.80 to 0.84 (about 5 % on every threshold), so it must come with a ladder rescaled on the adc bench:
   open.
+- **Revision 2 stalled at mid-rail at ss** (490 ps for 2 mV, `cmp` at ss; review F1). Cause: after the
+  integrating nodes collapse, oa and ob settle together near 0.6 V, where both halves of the cross-coupled pair sit
+  near threshold at 1.14 V. A bare pair of 1 µm inverters started 1 mV apart at mid-rail grows tenfold in 100 ps at
+  ss (τ ≈ 43 ps) and in 187 ps at ss −40 °C; a cross-coupled NMOS pair held up by PMOS loads at 0.83 V grows
+  tenfold in 68 ps at ss and 51 ps at ss −40 °C (transient of the pair alone, ss and ss −40 °C models). Fix: below.
+- **First attempt, the same StrongARM with xa/xb precharged** (sweep of tail, input, latch NMOS and PMOS widths and
+  a lighter set/reset latch, 36 sizings; design runs on the `cmp` bench's ±2 mV stimulus, not kept): 500 ps at best, and no
+  decision at ss −40 °C in most sizings. Precharging adds an integration phase and the stall at mid-rail remains.
+- **Second attempt, a double-tail comparator** (four-input first stage, PMOS-tailed latch reset low, NOR latch; design runs as above):
+  536 ps at tt, 661 ps at ss, no decision at ss −40 °C, 40 mV of hysteresis at ss; 16 further sizings gave
+  668–720 ps at ss. Cause: the latch's outputs rise together to about 0.5 V before they part, the same mid-rail
+  point.
+- **Third attempt, adopted (revision 3): only the NMOS pair regenerates.** PMOS loads with their gates on the
+  outputs' own inverters hold oa and ob up while the NMOS pair parts them, and turn off on the side that falls.
+  With xa/xb left at vdd − Vt it decided 2 mV in 361 ps at ss, but with −4 to −5 mV of hysteresis, which favours
+  the bench's alternating ±2 mV and flatters the figure (the false speed met in revision 2). With xa/xb precharged
+  and equalised the hysteresis is −0.6 mV at ss and the decision 415 ps at ss, 304 ps at tt, 230 ps at ff and
+  412 ps at ss −40 °C (`cmp` at each corner). Still short of 250 ps: see the next note.
+- **The large-signal delay alone is near the 250 ps.** At ss a 200 mV input takes 229 ps (clk_to_q_min) and a
+  32 mV input 323 ps on the same cell; every inverter stage after the latch takes 50–60 ps there. So a
+  preamplifier's gain would not bring 2 mV to 250 ps at ss; the decision row stays open (pending
+  cmp_decision_cold, and the locked kea_cmp row once drawn).
+- **Reference weight 0.37 with 6 µm inputs behind 3 µm switches** (0.67 at tt, 0.46 at ss −40 °C with 4 µm inputs).
+  Cause: the strobe's kick on the reference gates through the cal switches. A 60 fF MOS reservoir on each gate
+  gave 0.84 and 0.80, but kept the last decision's kick and added 1.2 mV of hysteresis. Fix: 6 µm switch PMOS and
+  no reservoir: 1.03 at tt, 1.04 at ss, 0.99 at ss −40 °C.
+- **The set pull-up on oa makes a memory.** q's PMOS pull-up with its gate on oa loads oa differently after a 1 and
+  after a 0 (about −3 mV of the hysteresis). Two inverters between oa and that gate removed it but cost 40–60 ps
+  at ss; the pull-up stays on oa and −2.2 mV (tt) and −2.5 mV (ff) remain against 1 mV.
+- **A current-steering trim did not track.** Small NMOS units from xb to the tail, switched by the trim lines,
+  spanned ±55 mV at ss but more than ±80 mV at ss −40 °C, where the inputs are weak and the units' gates sit at
+  vdd. Fix: varactors, whose step is a capacitance ratio.
+- **PMOS varactors on a precharged node** spanned −27 … +21 mV at ss −40 °C: they invert only below vdd − |Vtp|.
+  Fix: NMOS varactors on xb, inverted while the node is above Vtn; ±24 mV at ss −40 °C and ±42 mV or more at tt,
+  ss and ff.
+- **A fixed half copied from the PMOS bank left 7 mV at code 8.** With NMOS varactors a bit at 1 turns its units
+  off, so code 8 leaves 7 units on and 8 off on xb. Fix: the fixed half on xa is 7 on and 8 off.
+- **Kickback through the T/H grew to 20.5 mV at tt** (`th`; 13.9 mV with revision 2), although the comparator's own
+  decision kick from ideal sources fell to 0.6 mV with the neutralisers (`cmp`, kickback_small_mv). Cause: xa and xb
+  now swing from vdd to 0 at every strobe and the input devices couple that swing (150–180 mV of common-mode kick
+  from 36 fF, `cmp`) into the floating held node. Narrower inputs (2 and 3 µm) cut it but took 540 and 449 ps at ss.
+  Open.
 
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
