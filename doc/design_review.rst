@@ -102,7 +102,7 @@ Findings
      - serious
      - A faster comparator with its integrating nodes restored in reset (with the layout of kea_cmp).
      - ``cmp`` bench decision and hysteresis at every corner; ``lane`` capture margins.
-     - open: revision 3 decides in 304 / 415 / 230 ps at tt / ss / ff and 412 ps at ss −40 °C (``cmp``, ss −40 °C with
+     - open: revision 3 decides in 297 / 410 / 225 ps at tt / ss / ff and 406 ps at ss −40 °C (``cmp``, ss −40 °C with
        ``--at temp=-40``), against 250 ps; hysteresis −2.2 / −0.6 / −2.5 mV. Cases K1–K7
    * - F2
      - The loop locked after 4,976 UI and its recovered phase was 0.045–0.047 UI rms, because its lock point moved with
@@ -277,18 +277,19 @@ Findings
      - moderate
      - NMOS varactors on xb, inverted while xb is above Vtn.
      - ``cmp`` trim_range at every corner and ss −40 °C.
-     - ±42 mV or more at tt, ss, ff; ±24 mV at ss −40 °C (cmp_trim_cold)
+     - ±45 mV or more at tt, ss, ff; ±26 mV at ss −40 °C (cmp_trim_cold)
    * - K6
      - The strobe's kick stays on the reference gates behind weak cal switches, so the reference weighs 0.46 at
        ss −40 °C and 0.67 at tt; a MOS reservoir on the gates holds the last decision's kick instead.
      - moderate
      - 6 µm switch PMOS, no reservoir.
      - ``cmp`` ref_gain at every corner; ``adc`` thresholds.
-     - 1.03 / 1.04 / 1.02 at tt / ss / ff, 0.99 at ss −40 °C
+     - 1.03 / 1.05 / 1.03 at tt / ss / ff, 0.96 at ss −40 °C
    * - K7
      - Precharged integrating nodes swing from vdd to 0 at every strobe and couple that swing into the floating
-       held node through the input devices.
+       held node through the input devices; neutralisers cross-coupled to xa and xb cancel the small-signal part
+       but add gate load on the held node and fail at large overdrive.
      - serious
-     - Neutralisers cross-coupled to xa and xb take out the decision's own kick; the common-mode swing remains.
-     - ``th`` kickback_mv; ``cmp`` kickback_small_mv and kickback_cm_mv.
-     - open: 20.5 / 15.9 mV through kea_th at tt / ss (13.9 / 13.0 mV with revision 2); own kick 0.6 mV (cmp_kickback)
+     - Neutralisers left out (20.5 mV with them at tt); the common-mode swing remains.
+     - ``th`` kickback_mv and gain; ``cmp`` kickback_small_mv and kickback_cm_mv.
+     - open: 15.8 / 12.6 mV through kea_th at tt / ss against 2 mV (13.9 / 13.0 mV with revision 2); T/H gain 0.788 (cmp_kickback, th_gain)

@@ -232,16 +232,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   outputs' own inverters hold oa and ob up while the NMOS pair parts them, and turn off on the side that falls.
   With xa/xb left at vdd − Vt it decided 2 mV in 361 ps at ss, but with −4 to −5 mV of hysteresis, which favours
   the bench's alternating ±2 mV and flatters the figure (the false speed met in revision 2). With xa/xb precharged
-  and equalised the hysteresis is −0.6 mV at ss and the decision 415 ps at ss, 304 ps at tt, 230 ps at ff and
-  412 ps at ss −40 °C (`cmp` at each corner). Still short of 250 ps: see the next note.
-- **The large-signal delay alone is near the 250 ps.** At ss a 200 mV input takes 229 ps (clk_to_q_min) and a
-  32 mV input 323 ps on the same cell; every inverter stage after the latch takes 50–60 ps there. So a
+  and equalised the hysteresis is −0.6 mV at ss and the decision 410 ps at ss, 297 ps at tt, 225 ps at ff and
+  406 ps at ss −40 °C (`cmp` at each corner, final sizes). Still short of 250 ps: see the next note.
+- **The large-signal delay alone is near the 250 ps.** At ss a 200 mV input takes 221 ps (clk_to_q_min, final sizes) and
+  a 32 mV input 323 ps (a design run with the neutralisers in); every inverter stage after the latch takes 50–60 ps there. So a
   preamplifier's gain would not bring 2 mV to 250 ps at ss; the decision row stays open (pending
   cmp_decision_cold, and the locked kea_cmp row once drawn).
 - **Reference weight 0.37 with 6 µm inputs behind 3 µm switches** (0.67 at tt, 0.46 at ss −40 °C with 4 µm inputs).
   Cause: the strobe's kick on the reference gates through the cal switches. A 60 fF MOS reservoir on each gate
   gave 0.84 and 0.80, but kept the last decision's kick and added 1.2 mV of hysteresis. Fix: 6 µm switch PMOS and
-  no reservoir: 1.03 at tt, 1.04 at ss, 0.99 at ss −40 °C.
+  no reservoir: 1.03 at tt, 1.05 at ss, 0.96 at ss −40 °C (`cmp`, final sizes).
 - **The set pull-up on oa makes a memory.** q's PMOS pull-up with its gate on oa loads oa differently after a 1 and
   after a 0 (about −3 mV of the hysteresis). Two inverters between oa and that gate removed it but cost 40–60 ps
   at ss; the pull-up stays on oa and −2.2 mV (tt) and −2.5 mV (ff) remain against 1 mV.
@@ -249,16 +249,18 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   spanned ±55 mV at ss but more than ±80 mV at ss −40 °C, where the inputs are weak and the units' gates sit at
   vdd. Fix: varactors, whose step is a capacitance ratio.
 - **PMOS varactors on a precharged node** spanned −27 … +21 mV at ss −40 °C: they invert only below vdd − |Vtp|.
-  Fix: NMOS varactors on xb, inverted while the node is above Vtn; ±24 mV at ss −40 °C and ±42 mV or more at tt,
-  ss and ff.
+  Fix: NMOS varactors on xb, inverted while the node is above Vtn; ±26 mV at ss −40 °C and ±45 mV or more at tt,
+  ss and ff (`cmp`, final sizes).
 - **A fixed half copied from the PMOS bank left 7 mV at code 8.** With NMOS varactors a bit at 1 turns its units
   off, so code 8 leaves 7 units on and 8 off on xb. Fix: the fixed half on xa is 7 on and 8 off.
-- **Kickback through the T/H grew to 20.5 mV at tt** (`th`; 13.9 mV with revision 2), although the comparator's own
-  decision kick from ideal sources fell to 0.6 mV with the neutralisers (`cmp`, kickback_small_mv). Cause: xa and xb
-  now swing from vdd to 0 at every strobe and the input devices couple that swing (150–180 mV of common-mode kick
-  from 36 fF, `cmp`) into the floating held node. Narrower inputs (2 and 3 µm) cut it but took 540 and 449 ps at ss.
-  Open.
-
+- **Neutralisers raised the kickback through the T/H.** Devices of half the input width from each signal gate to
+  the opposite integrating node cut the comparator's own decision kick from 5 to 0.6 mV (`cmp`, kickback_small_mv),
+  but through kea_th with seven comparators the kickback rose to 20.5 mV at tt and the T/H's gain fell to 0.760
+  (`th`; 15.8 mV and 0.788 without them). Cause: their gates add to the held node, and at large overdrive the
+  neutraliser and the input device leave triode at different times, so the cancellation fails in the transient the
+  th bench reads. Fix: neutralisers out. The kickback through kea_th (15.8 / 12.6 mV at tt / ss, against 2 mV) is
+  open: xa and xb swing from vdd to 0 at every strobe. Narrower inputs (2 and 3 µm) cut it but took 540 and 449 ps
+  at ss.
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
   strobe was 5–20 mV off (review R1). Cause: gate delay into ~200 fF of switch gates. Fix: bottom-plate and hold
