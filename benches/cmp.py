@@ -20,8 +20,8 @@ node's common mode 0.70 V, references at 0.70 V.
    0.16 mV); hysteresis_mv = threshold after a 0 minus threshold after a 1.
 2. Timing and energy at code 8, with ideal input sources: cycles alternate threshold +2 mV /
    -2 mV (q toggles every cycle), then +-200 mV. decision_ps = slowest clock-50 % to q-50 % of
-   the 2 mV cycles (both polarities: q rises as oa falls, through q's pull-up; q falls as ob falls,
-   through ob's inverter and q's pull-down, one stage more);
+   the 2 mV cycles (both polarities: q rises as oa falls, through the latch's set PMOS; q falls
+   as ob falls, through qb and the q pull-down, one stage more);
    clk_to_q_min_ps = fastest of the 200 mV cycles. energy_fj = charge from the cell's vdd over
    the 2 mV cycles x vdd / cycles. clk_cap_ff = the charge the clock source gives on a rising
    edge / vdd.

@@ -5,45 +5,38 @@
 * (i-3) x 50 mV at the T/H input. refp_i = vcm + (i-3) x 25 mV x g, refn_i = vcm - (i-3) x 25 mV x g,
 * so refp_i and refn_(6-i) are one tap; refp3 = refn3 = vcm.
 *
-* SIZING CHOICE g = 1.036: the reference difference a comparator needs for each volt at the T/H input,
-* measured through kea_th and kea_cmp by the adc bench at tt. With kea_cmp revision 2 it was 1.91 (the
-* T/H's gain of 0.78 and a reference weight of ~0.77). Revision 3 weighs its reference pair at ~1.03: a
-* ladder for g = 1.128 (from the adc staircase) gave thresholds at -169.6 ... +156.0 mV and a fitted 1.035.
-* Realised: a tap step of 9/16 U in a 26.0625 U string, 46.33 steps across VDD, step = 25.9 mV at 1.20 V,
-* g = 2 x 25.9 / 50 = 1.036. For another g, the string is 2 x 9/16 U x VDD / (g x 50 mV), and the sections
-* below refp0 and above refp6 keep vcm at 16.25/26.0625 of VDD (0.702 V).
+* SIZING CHOICE g = 1.91: the reference difference a comparator needs for each volt at the T/H input,
+* measured through kea_th and kea_cmp by the adc bench at tt (first ladder sized for the T/H gain alone,
+* g = 0.85, gave thresholds at -70 ... +62 mV and an effective 1.94: the T/H's gain of 0.78 and the
+* comparator's reference weight of ~0.77 both scale the threshold, and the held common mode sits above vcm).
+* Realised: a tap step of 9/16 U in a 14.125 U string, 25.11 steps across VDD, step = 47.8 mV at 1.20 V,
+* g = 2 x 47.8 / 50 = 1.91. For another g, the tap step is g x 25 mV x 14.125 U / VDD, and the sections
+* below refp0 and above refp6 keep vcm at 8.25/14.125 of VDD (0.701 V).
 *
 * Ratiometric by construction: every resistor is the same rppd unit (w=4u l=3.64u, ~254 ohm with the
 * two 35 ohm.um/W ends counted) in series or in parallel (m = 2, 8, 16), so each tap is an exact
 * fraction of VDD whatever the sheet resistance, the end resistance and their temperature
 * coefficients do. In units U:
-*   vss -> refp0 : 13 U + U/2 + U/16     = 13.5625 U
+*   vss -> refp0 : 6 U + U/2 + U/16      = 6.5625 U
 *   refp0 .. refp6: six steps of U/2 + U/16 = 9/16 U each
-*   refp6 -> vdd : U/8 + 9 U             = 9.125 U
-*   vcm = refp3 tap = 16.25/26.0625 VDD = 0.7022 V at 1.20 V.
-* String: 26.0625 U ~ 6.6 kohm, 0.181 mA at tt: <= 0.4 mA at every corner.
+*   refp6 -> vdd : U/8 + U/16 + 4 U      = 4.1875 U
+*   vcm = refp3 tap = 8.25/14.125 VDD = 0.7009 V at 1.20 V.
+* String: 14.125 U ~ 3.75 kohm, 0.335 mA at tt, 0.39 mA at ff (sheet 234 ohm/sq, 1.26 V, -40 C): <= 0.4 mA.
 * Charge budget (design review R9): 2 pF MIM from each tap to vss, 10 pF on vcm (vcm also feeds
 * both T/H bottom-plate switches), and 2 pF across each symmetric tap pair (refp_i to refn_i);
 * area carried: 6 x 2 pF + 3 x 2 pF + 10 pF = 28 pF of MIM, ~18,700 um2 (architecture carried
 * ~14 pF: this is twice that).
 .subckt kea_ladder refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6 vcm vdd vss
 
-* ---- bottom section, vss to refp0: 13.5625 U ----
-XRb1 nb1 vss vss rppd w=4u l=3.64u $ ladder unit U: 4 um wide so the 35 ohm.um/W ends stay fixed fractions; 254 ohm a unit, 0.181 mA through the string
+* ---- bottom section, vss to refp0: 6.5625 U ----
+XRb1 nb1 vss vss rppd w=4u l=3.64u $ ladder unit U: 4 um wide so the 35 ohm.um/W ends stay fixed fractions; 254 ohm sets 0.335 mA
 XRb2 nb2 nb1 vss rppd w=4u l=3.64u $ ladder unit U
 XRb3 nb3 nb2 vss rppd w=4u l=3.64u $ ladder unit U
 XRb4 nb4 nb3 vss rppd w=4u l=3.64u $ ladder unit U
 XRb5 nb5 nb4 vss rppd w=4u l=3.64u $ ladder unit U
 XRb6 nb6 nb5 vss rppd w=4u l=3.64u $ ladder unit U
-XRb7 nb7 nb6 vss rppd w=4u l=3.64u $ ladder unit U
-XRb8 nb8 nb7 vss rppd w=4u l=3.64u $ ladder unit U
-XRb9 nb9 nb8 vss rppd w=4u l=3.64u $ ladder unit U
-XRb10 nb10 nb9 vss rppd w=4u l=3.64u $ ladder unit U
-XRb11 nb11 nb10 vss rppd w=4u l=3.64u $ ladder unit U
-XRb12 nb12 nb11 vss rppd w=4u l=3.64u $ ladder unit U
-XRb13 nb13 nb12 vss rppd w=4u l=3.64u $ ladder unit U
-XRb14 nb14 nb13 vss rppd w=4u l=3.64u m=2 $ U/2: two units in parallel
-XRb15 refp0 nb14 vss rppd w=4u l=3.64u m=16 $ U/16: sixteen units in parallel; the bottom section is 13 + 1/2 + 1/16 U, vcm at 16.25/26.0625 of VDD
+XRb7 nb7 nb6 vss rppd w=4u l=3.64u m=2 $ U/2: two units in parallel
+XRb8 refp0 nb7 vss rppd w=4u l=3.64u m=16 $ U/16: sixteen units in parallel; the bottom section is 6 + 1/2 + 1/16 U, vcm at 8.25/14.125 of VDD
 
 XRs1a m1 refp0 vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
 XRs1b refp1 m1 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (47.8 mV at 1.20 V)
@@ -58,16 +51,12 @@ XRs5b refp5 m5 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a st
 XRs6a m6 refp5 vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
 XRs6b refp6 m6 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (47.8 mV at 1.20 V)
 
-XRt0 nt1 refp6 vss rppd w=4u l=3.64u m=8 $ U/8: eight units in parallel; the top section is 1/8 + 9 U, which closes the string at 26.0625 U
-XRt1 nt2 nt1 vss rppd w=4u l=3.64u $ ladder unit U
+XRt0 nt1 refp6 vss rppd w=4u l=3.64u m=8 $ U/8: eight units in parallel
+XRt6 nt0 nt1 vss rppd w=4u l=3.64u m=16 $ U/16: the top section is 4 + 1/8 + 1/16 U, which closes the string at 14.125 U
+XRt1 nt2 nt0 vss rppd w=4u l=3.64u $ ladder unit U
 XRt2 nt3 nt2 vss rppd w=4u l=3.64u $ ladder unit U
 XRt3 nt4 nt3 vss rppd w=4u l=3.64u $ ladder unit U
-XRt4 nt5 nt4 vss rppd w=4u l=3.64u $ ladder unit U
-XRt5 nt6 nt5 vss rppd w=4u l=3.64u $ ladder unit U
-XRt6 nt7 nt6 vss rppd w=4u l=3.64u $ ladder unit U
-XRt7 nt8 nt7 vss rppd w=4u l=3.64u $ ladder unit U
-XRt8 nt9 nt8 vss rppd w=4u l=3.64u $ ladder unit U
-XRt9 vdd nt9 vss rppd w=4u l=3.64u $ ladder unit U
+XRt5 vdd nt4 vss rppd w=4u l=3.64u $ ladder unit U
 
 Rr_n6 refn6 refp0 2 $ route tap to the refn6 bus: ~40 um of 2 um Metal2 (~0.1 ohm/sq); no DC current flows
 Rr_n5 refn5 refp1 2 $ route tap to the refn5 bus, as Rr_n6
@@ -97,34 +86,23 @@ XCm2 vcm vss cap_cmim w=57.8u l=57.8u $ 5.0 pF: second half of the vcm reservoir
 
 * ---- wire loads (0.2 fF/um of planned route) ----
 Cw_nb1 nb1 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb2 nb2 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb3 nb3 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb4 nb4 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb5 nb5 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb6 nb6 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb7 nb7 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb8 nb8 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb9 nb9 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb10 nb10 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb11 nb11 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb12 nb12 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb13 nb13 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nb14 nb14 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt1 nt1 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt2 nt2 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt3 nt3 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt4 nt4 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt5 nt5 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt6 nt6 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt7 nt7 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt8 nt8 vss 0.8f $ * wire load: 4 um planned route between string units
-Cw_nt9 nt9 vss 0.8f $ * wire load: 4 um planned route between string units
+Cw_nb2 nb2 vss 0.8f $ * wire load: 4 um planned route
+Cw_nb3 nb3 vss 0.8f $ * wire load: 4 um planned route
+Cw_nb4 nb4 vss 0.8f $ * wire load: 4 um planned route
+Cw_nb5 nb5 vss 0.8f $ * wire load: 4 um planned route
+Cw_nb6 nb6 vss 0.8f $ * wire load: 4 um planned route
+Cw_nb7 nb7 vss 0.8f $ * wire load: 4 um planned route
+Cw_nt1 nt1 vss 0.8f $ * wire load: 4 um planned route
+Cw_nt2 nt2 vss 0.8f $ * wire load: 4 um planned route
+Cw_nt3 nt3 vss 0.8f $ * wire load: 4 um planned route
+Cw_nt4 nt4 vss 0.8f $ * wire load: 4 um planned route
 Cw_m1 m1 vss 0.8f $ * wire load: 4 um planned route inside a tap step
 Cw_m2 m2 vss 0.8f $ * wire load: 4 um planned route inside a tap step
 Cw_m3 m3 vss 0.8f $ * wire load: 4 um planned route inside a tap step
 Cw_m4 m4 vss 0.8f $ * wire load: 4 um planned route inside a tap step
 Cw_m5 m5 vss 0.8f $ * wire load: 4 um planned route inside a tap step
 Cw_m6 m6 vss 0.8f $ * wire load: 4 um planned route inside a tap step
+Cw_nt0 nt0 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_refp0 refp0 vss 60f $ * wire load: 300 um planned route, tap to comparator 0 of both interleaves
 Cw_refp1 refp1 vss 60f $ * wire load: 300 um planned route
 Cw_refp2 refp2 vss 60f $ * wire load: 300 um planned route

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work (R1–R9, with the second reading's cases C1–C3), again after the first
 lane in transistors (F1–F10) and before the logic, model, layout and flow were built (P1–P4). The change of the
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
-revision (finding F1) was reviewed by its designer, who worked the failing cases below through it (K1–K7). Each finding below is a failing case that a reviewer could show. The table gives
+revision (finding F1) was reviewed by its designer, who worked the failing cases below through it (K1–K8); it was
+not kept (K8), and the status of K1–K7 is that of revision 3. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
@@ -102,8 +103,9 @@ Findings
      - serious
      - A faster comparator with its integrating nodes restored in reset (with the layout of kea_cmp).
      - ``cmp`` bench decision and hysteresis at every corner; ``lane`` capture margins.
-     - open: revision 3 decides in 297 / 410 / 225 ps at tt / ss / ff and 406 ps at ss −40 °C (``cmp``, ss −40 °C with
-       ``--at temp=-40``), against 250 ps; hysteresis −2.2 / −0.6 / −2.5 mV. Cases K1–K7
+     - open: 490 ps at ss with revision 2, which the project keeps. Revision 3 (cases K1–K8) decided in 297 / 410 / 225
+       ps at tt / ss / ff and 406 ps at ss −40 °C (``cmp``, ss −40 °C with ``--at temp=-40``) but stopped the model's
+       threshold servo at ss (K8) and was not kept
    * - F2
      - The loop locked after 4,976 UI and its recovered phase was 0.045–0.047 UI rms, because its lock point moved with
        μ.
@@ -263,7 +265,7 @@ Findings
      - serious
      - xa and xb precharged to vdd and equalised; 2 µm output precharge.
      - ``cmp`` hysteresis_mv at every corner.
-     - −2.2 / −0.6 / −2.5 mV at tt / ss / ff, −0.3 mV at ss −40 °C; 1 mV missed at tt and ff (cmp_hysteresis)
+     - −2.2 / −0.6 / −2.5 mV at tt / ss / ff, −0.3 mV at ss −40 °C; 1 mV missed at tt and ff
    * - K4
      - With NMOS varactors a bit at 1 turns units off, so a fixed half of 8 on and 7 off (as for the PMOS bank)
        leaves code 8 unbalanced by one unit (7 mV).
@@ -277,7 +279,7 @@ Findings
      - moderate
      - NMOS varactors on xb, inverted while xb is above Vtn.
      - ``cmp`` trim_range at every corner and ss −40 °C.
-     - ±45 mV or more at tt, ss, ff; ±26 mV at ss −40 °C (cmp_trim_cold)
+     - ±45 mV or more at tt, ss, ff; ±26 mV at ss −40 °C
    * - K6
      - The strobe's kick stays on the reference gates behind weak cal switches, so the reference weighs 0.46 at
        ss −40 °C and 0.67 at tt; a MOS reservoir on the gates holds the last decision's kick instead.
@@ -292,4 +294,13 @@ Findings
      - serious
      - Neutralisers left out (20.5 mV with them at tt); the common-mode swing remains.
      - ``th`` kickback_mv and gain; ``cmp`` kickback_small_mv and kickback_cm_mv.
-     - open: 15.8 / 12.6 mV through kea_th at tt / ss against 2 mV (13.9 / 13.0 mV with revision 2); T/H gain 0.788 (cmp_kickback, th_gain)
+     - open: 15.8 / 12.6 mV through kea_th at tt / ss against 2 mV (13.9 / 13.0 mV with revision 2); T/H gain 0.788
+   * - K8
+     - Through kea_th at ss the held common mode sits 0.13–0.19 V above the references, and a comparator within a
+       millivolt of its threshold is still undecided when its clock falls; the weak keeper leaves q mid-rail, and
+       the model's threshold servo steps the wrong way.
+     - serious
+     - Revision 3 not kept: kea_cmp and kea_ladder are back at revision 2 (490 ps at ss, F1 open).
+     - ``lane`` and ``model`` at ss (block measurements, servo of comparators 0, 3 and 6).
+     - revision 3 stopped the lane bench at ss (comparator 3 beyond 31.5 mV); passed the lane (0 of 127, setup 319 /
+       260 ps) and model (cal_fail 0) at tt

@@ -55,21 +55,8 @@ same corner (training on the model's link, export to the lane's word 0).
 | trim codes from the model's CAL (A0–A6, B0–B6) | | 7 7 8 7 7 7 7 7 7 8 7 7 7 7 | all 7 | all 7 |
 | CPU seconds, whole bench | ≤ 15 min transistors | 842 | 881 | 938 |
 
-The table is from kea_cmp revision 2, whose capture margins at ss missed review R2's 100 ps. Revision 3 of the
-comparator (only its NMOS pair regenerates, its integrating nodes are precharged) with the ladder sized for it was run
-at tt and ss with `signoff sim signoff/kea_strobe.toml lane --corner C` (ff is not rerun):
-
-| figure | row | tt | ss |
-|---|---|---|---|
-| prbs_errors / prbs_bits | = 0 / ≥ 127 | 0 / 127 | LANESS_PRBS |
-| eye_height_mv / eye_width_ui | ≥ 100 / ≥ 0.5 | 345.4 / 0.91 | LANESS_EYE |
-| energy_pj_bit | ≤ 25 at tt | 11.52 | LANESS_ENERGY |
-| model_gap_pct | ≤ 20 | 8.80 | LANESS_GAP |
-| setup_a_ps / hold_a_ps | ≥ 100 (R2) | 319 / 646 | LANESS_A |
-| setup_b_ps / hold_b_ps | ≥ 100 (R2) | 260 / 655 | LANESS_B |
-| CPU seconds, whole bench | | 1160 | LANESS_CPU |
-
-The comparator still decides 2 mV in 410 ps at ss against the plan's 250 ps (bench `cmp`).
+The capture margins at ss miss review R2's 100 ps, because the comparator decides a 2 mV input in 490 ps at ss
+(bench `cmp`) against the 250 ps of the plan; the 127 bits pass. The comparator's repair comes with its layout.
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
@@ -129,19 +116,17 @@ benches/rtl/README.md the logic bench's cases.
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
 | kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI) | **1.79 GHz** | project row th_track_bw_cold |
 | kea_th | held-value error at the strobe tt / ss (`th`) | 0.015 / 0.095 mV | ≤ 2 mV (review R1) |
-| kea_th | gain into 7 comparators tt / ss (`th`) | 0.788 / 0.788 | ≥ 0.8 (**missed**) |
-| kea_th | kickback tt / ss (`th`) | 15.8 / 12.6 mV | ≤ 2 mV (**missed**) |
+| kea_th | gain into 7 comparators tt / ss (`th`) | 0.776 / 0.777 | ≥ 0.8 (**missed**) |
+| kea_th | kickback tt / ss (`th`) | 13.9 / 13.0 mV | ≤ 2 mV (**missed**) |
 | kea_adc | 7 thresholds at kea_th's input, tt (`adc`, CI) | −149.9, −99.5, −48.1, −1.9, +44.4, +91.5, +142.9 mV | within 2 mV (project row adc_threshold_error: **missed**, 8.5 mV) |
 | kea_adc | full scale, tt (`adc`, CI) | 390 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
-| kea_ladder | string current, tt (`ladder`) | 0.198 mA | ≤ 0.4 mA |
-| kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.43 / LADADC mV | ≤ 1 mV (review R9) |
-| kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 297 / 410 / 225 ps | ≤ 250 ps at every corner (**missed** at tt and ss) |
-| kea_cmp | decision at 2 mV, ss 1.14 V −40 °C (`cmp`, `--at temp=-40`) | **406 ps** | project row cmp_decision_cold |
-| kea_cmp | clock-to-q min (ff) / max (ss) (`cmp`) | 131 / 410 ps | printed |
-| kea_cmp | hysteresis (threshold after a 0 minus after a 1) tt / ss / ff (`cmp`) | −2.2 / −0.6 / −2.5 mV | ≤ 1 mV (**missed** at tt and ff) |
-| kea_cmp | energy a decision, tt (`cmp`) | 180 fJ | ≤ 60 fJ (**missed**) |
-| kea_cmp | trim step, tt (`cmp`) | 6.1 mV, monotonic, −45.6 … +46.4 mV (ss −40 °C: 3.5 mV, −26.9 … +25.9 mV) | ≈ 4.7 mV over ± 35 mV |
-| kea_cmp | reference weight tt / ss / ff (`cmp`, ref_gain) | 1.03 / 1.05 / 1.03 (0.96 at ss −40 °C) | printed |
+| kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
+| kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.49 / 0.78 mV | ≤ 1 mV (review R9) |
+| kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 370 / 490 / 262 ps | ≤ 250 ps at ss (**missed**) |
+| kea_cmp | decision at 2 mV, ss 1.14 V −40 °C (`cmp`, CI) | **no decision** | project row cmp_decision_cold |
+| kea_cmp | clock-to-q min (ff) / max (ss) (`cmp`) | 116 / 490 ps | printed |
+| kea_cmp | energy a decision, tt (`cmp`) | 160 fJ | ≤ 60 fJ (**missed**) |
+| kea_cmp | trim step, tt (`cmp`) | 5.06 mV, monotonic, −43.8 … +32.2 mV | ≈ 4.7 mV over ± 35 mV (upper end short) |
 | kea_clkbuf | d (out to outd) tt / ss / ff (`clkbuf`) | 129 / 129 / 126 ps | 100 … 150 ps |
 | kea_clkbuf | early lead after buffering (`clkbuf`) | 50.0 ps | 50 ± 10 ps |
 | kea_clkbuf | energy, all four, tt (`clkbuf`) | 2.79 pJ/bit | ≈ 2.5 (budget) |

@@ -228,7 +228,7 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   536 ps at tt, 661 ps at ss, no decision at ss −40 °C, 40 mV of hysteresis at ss; 16 further sizings gave
   668–720 ps at ss. Cause: the latch's outputs rise together to about 0.5 V before they part, the same mid-rail
   point.
-- **Third attempt, adopted (revision 3): only the NMOS pair regenerates.** PMOS loads with their gates on the
+- **Third attempt (revision 3, not kept): only the NMOS pair regenerates.** PMOS loads with their gates on the
   outputs' own inverters hold oa and ob up while the NMOS pair parts them, and turn off on the side that falls.
   With xa/xb left at vdd − Vt it decided 2 mV in 361 ps at ss, but with −4 to −5 mV of hysteresis, which favours
   the bench's alternating ±2 mV and flatters the figure (the false speed met in revision 2). With xa/xb precharged
@@ -258,9 +258,17 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   but through kea_th with seven comparators the kickback rose to 20.5 mV at tt and the T/H's gain fell to 0.760
   (`th`; 15.8 mV and 0.788 without them). Cause: their gates add to the held node, and at large overdrive the
   neutraliser and the input device leave triode at different times, so the cancellation fails in the transient the
-  th bench reads. Fix: neutralisers out. The kickback through kea_th (15.8 / 12.6 mV at tt / ss, against 2 mV) is
-  open: xa and xb swing from vdd to 0 at every strobe. Narrower inputs (2 and 3 µm) cut it but took 540 and 449 ps
-  at ss.
+  th bench reads. Fix: neutralisers out. The kickback through kea_th stayed at 15.8 / 12.6 mV at tt / ss (13.9 /
+  13.0 mV with revision 2): xa and xb swing from vdd to 0 at every strobe. Narrower inputs (2 and 3 µm) cut it but
+  took 540 and 449 ps at ss.
+- **Revision 3 stopped the model's threshold servo at ss, so it was not kept.** Through kea_th the held common mode
+  is 0.83–0.89 V against the references' 0.70 V, and near its threshold comparator 3 was still undecided when its
+  clock fell (q and qb at 0.62 and 0.71 V, lane bench at ss, blocks/servo3): its 2 mV decision takes 410 ps from
+  ideal sources, 0.5 mV takes longer than the 500 ps evaluate phase, and the 0.3 µm keeper does not settle q before
+  the servo reads it, so the search stepped the wrong way and ended 31.5 mV out. The lane at tt passed on it (0 of
+  127 errors, setup 319 / 260 ps for A / B, model gap 8.8 %, 1160 CPU-s) and the model at tt gave cal_fail 0, but
+  the lane and model benches at ss would stop. The cell and the ladder are back at revision 2; the revision 3
+  netlist is in this branch's history (commit 1e91da9 and the ladder of 97d860a).
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
   strobe was 5–20 mV off (review R1). Cause: gate delay into ~200 fF of switch gates. Fix: bottom-plate and hold
@@ -323,6 +331,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   to an outer threshold and the comparator, at 490 ps for 2 mV at ss, resolves them near the capture edge; the
   compressed ladder had hidden this with large overdrive. The 127 bits still pass at ss. Fix: open — a faster
   comparator (the plan's 250 ps at ss), listed in signoff/pending (cmp_decision).
+- **Revision 3 of the comparator moved the gain to 1.13, then 1.04** (not kept). With the ladder for g = 1.91 the
+  adc bench at tt found comparator 0 at 1 over the whole ±250 mV staircase: revision 3 weighs its reference pair at
+  about 1.03. A ladder for 1.128 (a fit to the staircase) gave −169.6, −112.8, −56.7, −1.5, +53.4, +106.4, +156.0 mV
+  (19.6 mV worst, full scale 434 mVppd, fitted gain 1.035), and one for 1.036 followed. Both were put back with the
+  comparator.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
