@@ -268,7 +268,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the servo reads it, so the search stepped the wrong way and ended 31.5 mV out. The lane at tt passed on it (0 of
   127 errors, setup 319 / 260 ps for A / B, model gap 8.8 %, 1160 CPU-s) and the model at tt gave cal_fail 0, but
   the lane and model benches at ss would stop. The cell and the ladder are back at revision 2; the revision 3
-  netlist is in this branch's history (commit 1e91da9 and the ladder of 97d860a).
+  netlist is in this branch's history (commit 1e91da9 and the ladder of 97d860a). A 0.6 µm keeper did not mend it
+  (model bench at ss on a copy of the tree: comparator 0 then stopped the same way). In both runs the search stepped
+  down after decisions read as 0 at the clock's fall, so the servo saw another q at its own update time; q's
+  pull-ups, gated by oa and ob, both conduct while oa and ob dip together early in each evaluation, which may be
+  the cause. Not analysed further.
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
   strobe was 5–20 mV off (review R1). Cause: gate delay into ~200 fF of switch gates. Fix: bottom-plate and hold
