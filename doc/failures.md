@@ -338,8 +338,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Revision 3 of the comparator moved the gain to 1.13, then 1.04** (not kept). With the ladder for g = 1.91 the
   adc bench at tt found comparator 0 at 1 over the whole ±250 mV staircase: revision 3 weighs its reference pair at
   about 1.03. A ladder for 1.128 (a fit to the staircase) gave −169.6, −112.8, −56.7, −1.5, +53.4, +106.4, +156.0 mV
-  (19.6 mV worst, full scale 434 mVppd, fitted gain 1.035), and one for 1.036 followed. Both were put back with the
-  comparator.
+  (19.6 mV worst, full scale 434 mVppd, fitted gain 1.035); one for 1.036 gave −149.9, −103.8, −52.1, −1.5, +48.9,
+  +97.9, +144.2 mV (5.8 mV worst, full scale 392 mVppd; `adc` at tt). Both were put back with the comparator.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
