@@ -300,6 +300,35 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   down after decisions read as 0 at the clock's fall, so the servo saw another q at its own update time; q's
   pull-ups, gated by oa and ob, both conduct while oa and ob dip together early in each evaluation, which may be
   the cause. Not analysed further.
+
+- **Double-tail comparator too slow at 1.14 V** (a faster topology tried for review F1): the four inputs on their own
+  tail with PMOS precharge of xa/xb, and a second stage of cross-coupled inverters on a clkb PMOS tail, reset by
+  xa/xb-gated NMOS. On the cmp bench's timing deck (±2 mV at code 8, run outside the bench while designing) it decided
+  in 550 ps at ss, 338 ps at tt and 618 ps at ss −40 °C, against 398–415 ps at ss for revision 3; inputs of 8 × 0.13 µm
+  and a latch twice as wide gave 465 ps at ss. Cause: the second stage resolves with oa and ob near mid-rail, where
+  the NMOS sees about 0.55 V against a Vtn of 0.47 V at ss 125 °C (higher cold), so its time constant was about 80 ps.
+  Dropped: a latch that regenerates with its gates near vdd is the StrongARM's.
+- **PMOS pairs on oa/ob** (revision 3 pushed, on the 8 × 0.13 µm inputs below before their precharge was widened):
+  cross-coupled PMOS of 1 and 2 µm beside the switched loads gave 356 and 373 ps at ss against 339 ps without them (same
+  timing deck), and in place of the loads 349 ps at ss and 458 ps at
+  ss −40 °C. Their gate and drain load on oa outweighs their late help.
+- **False speed from an incomplete reset, again**: with 16 µm inputs and no xa/xb precharge (only the equaliser) the
+  alternating ±2 mV cycles decided in 154–170 ps at ss, while at tt the 2 mV cycles decided the wrong way and the cmp
+  bench at ss stopped with "hysteresis search ran into its +-20 mV window" (a separate deck found −60 mV). Cause: xa
+  and xb (about 60 fF each) recharge only through the latch NMOS, and ob recharges through xb. With 2 µm PMOS
+  precharge the same cell took 312 ps at ss and 339 fJ, with −6.8 mV of hysteresis; precharge to vdd − Vtn through
+  clkb-driven NMOS took 258 ps at ss (its memory not measured). Fix: every speed figure is read beside the hysteresis
+  of the same cell.
+- **Minimum-length inputs** (branch work, not kept in circuits/): 8 × 0.13 µm inputs, the same
+  area as 4 × 0.25 µm, carry twice the current. With the 0.7 µm xa/xb precharge they left −6.3 mV of hysteresis at ss
+  (separate deck), so the precharge is 1.4 µm and the equaliser 2 µm; the trim unit is 1 µm wide for range. On the cmp
+  bench (`signoff sim signoff/kea_strobe.toml cmp --corner ss --at temp=125`, and `--corner tt --at temp=25`,
+  `--corner ff`, `--corner ss` for ss −40 °C) it decides in 287, 373 and 225 ps at tt, ss and ff against revision 3's
+  304, 415 and 230, at 213–275 fJ, with ±30–34 mV of trim and −0.9 to −1.6 mV of hysteresis; at ss −40 °C it is slower
+  than revision 3 (448 against 412 ps, trim ±17 mV). It is not taken: it misses the trim range and, like revision 3
+  (−2.2 and −2.5 mV at tt and ff), the hysteresis, and the 250 ps row stays out of reach of this StrongARM at ss by
+  sizing alone.
+
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
   strobe was 5–20 mV off (review R1). Cause: gate delay into ~200 fF of switch gates. Fix: bottom-plate and hold
