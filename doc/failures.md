@@ -243,6 +243,91 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   conduct and the strobe's kick stays on the reference gates. A well on each switch's source gave 0.73 there, but it
   moves tt from 0.80 to 0.84 (about 5 % on every threshold), so it must come with a ladder rescaled on the adc bench:
   open.
+- **Revision 2 stalled at mid-rail at ss** (490 ps for 2 mV, `cmp` at ss; review F1). Cause: after the
+  integrating nodes collapse, oa and ob settle together near 0.6 V, where both halves of the cross-coupled pair sit
+  near threshold at 1.14 V. A bare pair of 1 µm inverters started 1 mV apart at mid-rail grows tenfold in 100 ps at
+  ss (τ ≈ 43 ps) and in 187 ps at ss −40 °C; a cross-coupled NMOS pair held up by PMOS loads at 0.83 V grows
+  tenfold in 68 ps at ss and 51 ps at ss −40 °C (transient of the pair alone, ss and ss −40 °C models). Fix: below.
+- **First attempt, the same StrongARM with xa/xb precharged** (sweep of tail, input, latch NMOS and PMOS widths and
+  a lighter set/reset latch, 36 sizings; design runs on the `cmp` bench's ±2 mV stimulus, not kept): 500 ps at best, and no
+  decision at ss −40 °C in most sizings. Precharging adds an integration phase and the stall at mid-rail remains.
+- **Second attempt, a double-tail comparator** (four-input first stage, PMOS-tailed latch reset low, NOR latch; design runs as above):
+  536 ps at tt, 661 ps at ss, no decision at ss −40 °C, 40 mV of hysteresis at ss; 16 further sizings gave
+  668–720 ps at ss. Cause: the latch's outputs rise together to about 0.5 V before they part, the same mid-rail
+  point.
+- **Third attempt (revision 3, not kept): only the NMOS pair regenerates.** PMOS loads with their gates on the
+  outputs' own inverters hold oa and ob up while the NMOS pair parts them, and turn off on the side that falls.
+  With xa/xb left at vdd − Vt it decided 2 mV in 361 ps at ss, but with −4 to −5 mV of hysteresis, which favours
+  the bench's alternating ±2 mV and flatters the figure (the false speed met in revision 2). With xa/xb precharged
+  and equalised the hysteresis is −0.6 mV at ss and the decision 410 ps at ss, 297 ps at tt, 225 ps at ff and
+  406 ps at ss −40 °C (`cmp` at each corner, final sizes). Still short of 250 ps: see the next note.
+- **The large-signal delay alone is near the 250 ps.** At ss a 200 mV input takes 221 ps (clk_to_q_min, final sizes) and
+  a 32 mV input 323 ps (a design run with the neutralisers in); every inverter stage after the latch takes 50–60 ps there. So a
+  preamplifier's gain would not bring 2 mV to 250 ps at ss; the decision row stays open (pending
+  cmp_decision_cold, and the locked kea_cmp row once drawn).
+- **Reference weight 0.37 with 6 µm inputs behind 3 µm switches** (0.67 at tt, 0.46 at ss −40 °C with 4 µm inputs).
+  Cause: the strobe's kick on the reference gates through the cal switches. A 60 fF MOS reservoir on each gate
+  gave 0.84 and 0.80, but kept the last decision's kick and added 1.2 mV of hysteresis. Fix: 6 µm switch PMOS and
+  no reservoir: 1.03 at tt, 1.05 at ss, 0.96 at ss −40 °C (`cmp`, final sizes).
+- **The set pull-up on oa makes a memory.** q's PMOS pull-up with its gate on oa loads oa differently after a 1 and
+  after a 0 (about −3 mV of the hysteresis). Two inverters between oa and that gate removed it but cost 40–60 ps
+  at ss; the pull-up stays on oa and −2.2 mV (tt) and −2.5 mV (ff) remain against 1 mV.
+- **A current-steering trim did not track.** Small NMOS units from xb to the tail, switched by the trim lines,
+  spanned ±55 mV at ss but more than ±80 mV at ss −40 °C, where the inputs are weak and the units' gates sit at
+  vdd. Fix: varactors, whose step is a capacitance ratio.
+- **PMOS varactors on a precharged node** spanned −27 … +21 mV at ss −40 °C: they invert only below vdd − |Vtp|.
+  Fix: NMOS varactors on xb, inverted while the node is above Vtn; ±26 mV at ss −40 °C and ±45 mV or more at tt,
+  ss and ff (`cmp`, final sizes).
+- **A fixed half copied from the PMOS bank left 7 mV at code 8.** With NMOS varactors a bit at 1 turns its units
+  off, so code 8 leaves 7 units on and 8 off on xb. Fix: the fixed half on xa is 7 on and 8 off.
+- **Neutralisers raised the kickback through the T/H.** Devices of half the input width from each signal gate to
+  the opposite integrating node cut the comparator's own decision kick from 5 to 0.6 mV (`cmp`, kickback_small_mv),
+  but through kea_th with seven comparators the kickback rose to 20.5 mV at tt and the T/H's gain fell to 0.760
+  (`th`; 15.8 mV and 0.788 without them). Cause: their gates add to the held node, and at large overdrive the
+  neutraliser and the input device leave triode at different times, so the cancellation fails in the transient the
+  th bench reads. Fix: neutralisers out. The kickback through kea_th stayed at 15.8 / 12.6 mV at tt / ss (13.9 /
+  13.0 mV with revision 2): xa and xb swing from vdd to 0 at every strobe. Narrower inputs (2 and 3 µm) cut it but
+  took 540 and 449 ps at ss.
+- **Revision 3 stopped the model's threshold servo at ss, so it was not kept.** Through kea_th the held common mode
+  is 0.83–0.89 V against the references' 0.70 V, and near its threshold comparator 3 was still undecided when its
+  clock fell (q and qb at 0.62 and 0.71 V, lane bench at ss, blocks/servo3): its 2 mV decision takes 410 ps from
+  ideal sources, 0.5 mV takes longer than the 500 ps evaluate phase, and the 0.3 µm keeper does not settle q before
+  the servo reads it, so the search stepped the wrong way and ended 31.5 mV out. The lane at tt passed on it (0 of
+  127 errors, setup 319 / 260 ps for A / B, model gap 8.8 %, 1160 CPU-s) and the model at tt gave cal_fail 0, but
+  the lane and model benches at ss would stop. The cell and the ladder are back at revision 2; the revision 3
+  netlist is in this branch's history (commit 1e91da9 and the ladder of 97d860a). A 0.6 µm keeper did not mend it
+  (model bench at ss on a copy of the tree: comparator 0 then stopped the same way). In both runs the search stepped
+  down after decisions read as 0 at the clock's fall, so the servo saw another q at its own update time; q's
+  pull-ups, gated by oa and ob, both conduct while oa and ob dip together early in each evaluation, which may be
+  the cause. Not analysed further.
+
+- **Double-tail comparator too slow at 1.14 V** (a faster topology tried for review F1): the four inputs on their own
+  tail with PMOS precharge of xa/xb, and a second stage of cross-coupled inverters on a clkb PMOS tail, reset by
+  xa/xb-gated NMOS. On the cmp bench's timing deck (±2 mV at code 8, run outside the bench while designing) it decided
+  in 550 ps at ss, 338 ps at tt and 618 ps at ss −40 °C, against 398–415 ps at ss for revision 3; inputs of 8 × 0.13 µm
+  and a latch twice as wide gave 465 ps at ss. Cause: the second stage resolves with oa and ob near mid-rail, where
+  the NMOS sees about 0.55 V against a Vtn of 0.47 V at ss 125 °C (higher cold), so its time constant was about 80 ps.
+  Dropped: a latch that regenerates with its gates near vdd is the StrongARM's.
+- **PMOS pairs on oa/ob** (revision 3 pushed, on the 8 × 0.13 µm inputs below before their precharge was widened):
+  cross-coupled PMOS of 1 and 2 µm beside the switched loads gave 356 and 373 ps at ss against 339 ps without them (same
+  timing deck), and in place of the loads 349 ps at ss and 458 ps at
+  ss −40 °C. Their gate and drain load on oa outweighs their late help.
+- **False speed from an incomplete reset, again**: with 16 µm inputs and no xa/xb precharge (only the equaliser) the
+  alternating ±2 mV cycles decided in 154–170 ps at ss, while at tt the 2 mV cycles decided the wrong way and the cmp
+  bench at ss stopped with "hysteresis search ran into its +-20 mV window" (a separate deck found −60 mV). Cause: xa
+  and xb (about 60 fF each) recharge only through the latch NMOS, and ob recharges through xb. With 2 µm PMOS
+  precharge the same cell took 312 ps at ss and 339 fJ, with −6.8 mV of hysteresis; precharge to vdd − Vtn through
+  clkb-driven NMOS took 258 ps at ss (its memory not measured). Fix: every speed figure is read beside the hysteresis
+  of the same cell.
+- **Minimum-length inputs** (branch work, not kept in circuits/): 8 × 0.13 µm inputs, the same
+  area as 4 × 0.25 µm, carry twice the current. With the 0.7 µm xa/xb precharge they left −6.3 mV of hysteresis at ss
+  (separate deck), so the precharge is 1.4 µm and the equaliser 2 µm; the trim unit is 1 µm wide for range. On the cmp
+  bench (`signoff sim signoff/kea_strobe.toml cmp --corner ss --at temp=125`, and `--corner tt --at temp=25`,
+  `--corner ff`, `--corner ss` for ss −40 °C) it decides in 287, 373 and 225 ps at tt, ss and ff against revision 3's
+  304, 415 and 230, at 213–275 fJ, with ±30–34 mV of trim and −0.9 to −1.6 mV of hysteresis; at ss −40 °C it is slower
+  than revision 3 (448 against 412 ps, trim ±17 mV). It is not taken: it misses the trim range and, like revision 3
+  (−2.2 and −2.5 mV at tt and ff), the hysteresis, and the 250 ps row stays out of reach of this StrongARM at ss by
+  sizing alone.
 
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
@@ -306,6 +391,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   to an outer threshold and the comparator, at 490 ps for 2 mV at ss, resolves them near the capture edge; the
   compressed ladder had hidden this with large overdrive. The 127 bits still pass at ss. Fix: open — a faster
   comparator (the plan's 250 ps at ss), listed in signoff/pending (cmp_decision).
+- **Revision 3 of the comparator moved the gain to 1.13, then 1.04** (not kept). With the ladder for g = 1.91 the
+  adc bench at tt found comparator 0 at 1 over the whole ±250 mV staircase: revision 3 weighs its reference pair at
+  about 1.03. A ladder for 1.128 (a fit to the staircase) gave −169.6, −112.8, −56.7, −1.5, +53.4, +106.4, +156.0 mV
+  (19.6 mV worst, full scale 434 mVppd, fitted gain 1.035); one for 1.036 gave −149.9, −103.8, −52.1, −1.5, +48.9,
+  +97.9, +144.2 mV (5.8 mV worst, full scale 392 mVppd; `adc` at tt). Both were put back with the comparator.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
