@@ -9,12 +9,6 @@ XM2 xb inn tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ signal input: matched to XM
 XM3 xb rpg tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ reference input (refp side): matched to XM1 so the reference adds one-to-one
 XM4 xa rng tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ reference input (refn side): matched to XM1
 
-* KICKBACK NEUTRALISATION
-* Each signal gate also sees the opposite integrating node through a device of half its width with
-* source and drain joined, so the decision's swing on xa - xb reaches inp - inn only as a difference.
-XNa xb inp xb vss sg13_lv_nmos w=2u l=0.25u $ inp to xb: half of XM1 (two overlaps against one, and half the channel XM1 shows its drain in triode)
-XNb xa inn xa vss sg13_lv_nmos w=2u l=0.25u $ inn to xa: matched to XNa
-
 * NMOS LATCH
 * Only the NMOS pair regenerates. At 1.14 V an inverter pair near mid-rail barely conducts (Vtn + |Vtp|
 * is close to the supply, worst at ss -40 C), so the loads XL1/XL2 (gates at 0 V) hold oa and ob up while
@@ -31,8 +25,8 @@ XIbn sb ob vss vss sg13_lv_nmos w=0.6u l=0.13u $ ob inverter NMOS: matched to XI
 * RESET
 XMr1 oa clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ output precharge: 1 um left oa 50 mV short at ss and a memory of the last decision
 XMr2 ob clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ output precharge: matched to XMr1
-XMpa xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ integrating node precharge: 0.5 um left 2-5 mV of hysteresis with the trim bank on
-XMpb xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ integrating node precharge: matched to XMpa
+XMpa xa clk vdd vdd sg13_lv_pmos w=0.7u l=0.13u $ integrating node precharge: 0.7 um restores xa within the low phase; without it 3-5 mV of hysteresis
+XMpb xb clk vdd vdd sg13_lv_pmos w=0.7u l=0.13u $ integrating node precharge: matched to XMpa
 XMeq xa clk xb vdd sg13_lv_pmos w=1u l=0.13u $ equaliser: xa and xb end the reset equal whichever side fell last
 
 * TRIM BANK
@@ -41,12 +35,12 @@ XMeq xa clk xb vdd sg13_lv_pmos w=1u l=0.13u $ equaliser: xa and xb end the rese
 * gave +-24 mV at ss -40 C. Bit k = 1 (line at vdd) turns its units off, xb falls faster and the
 * threshold moves up. xa carries the fixed half: 7 units always on and 8 always off, the state of the bank
 * at code 8 (1000), so code 8 balances.
-XCb0 trim0 xb trim0 vss sg13_lv_nmos w=0.9u l=0.2u m=1 $ trim LSB unit: 0.9 x 0.2 um, ~5 mV a code at tt and +-31 mV over the codes at ss -40 C
-XCb1 trim1 xb trim1 vss sg13_lv_nmos w=0.9u l=0.2u m=2 $ trim bit 1: 2 units
-XCb2 trim2 xb trim2 vss sg13_lv_nmos w=0.9u l=0.2u m=4 $ trim bit 2: 4 units
-XCb3 trim3 xb trim3 vss sg13_lv_nmos w=0.9u l=0.2u m=8 $ trim MSB: 8 units
-XCa1 vss xa vss vss sg13_lv_nmos w=0.9u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
-XCa0 vdd xa vdd vss sg13_lv_nmos w=0.9u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
+XCb0 trim0 xb trim0 vss sg13_lv_nmos w=0.6u l=0.2u m=1 $ trim LSB unit: 0.6 x 0.2 um, 5.6-6.0 mV a code at tt, ss and ff; 0.9 um cost 25 ps and 20 fJ at ss for range not needed
+XCb1 trim1 xb trim1 vss sg13_lv_nmos w=0.6u l=0.2u m=2 $ trim bit 1: 2 units
+XCb2 trim2 xb trim2 vss sg13_lv_nmos w=0.6u l=0.2u m=4 $ trim bit 2: 4 units
+XCb3 trim3 xb trim3 vss sg13_lv_nmos w=0.6u l=0.2u m=8 $ trim MSB: 8 units
+XCa1 vss xa vss vss sg13_lv_nmos w=0.6u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
+XCa0 vdd xa vdd vss sg13_lv_nmos w=0.6u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
 
 * CAL SWITCHES
 * cal = 1 switches the refn-side gate to refp, so the reference pair sees zero. Both gates see the same

@@ -6,13 +6,12 @@ file mkdir $out
 # KEA_CMP SIZES (um): total width, fingers, length
 set cmp_tail       {8 2 0.13}
 set cmp_input      {4 2 0.25}
-set cmp_neutral    {2 1 0.25}
 set cmp_latch_n    {2 1 0.13}
 set cmp_load       {0.3 1 0.13}
 set cmp_inv_p      {1 1 0.13}
 set cmp_inv_n      {0.6 1 0.13}
 set cmp_precharge  {2 1 0.13}
-set cmp_preset     {1 1 0.13}
+set cmp_preset     {0.7 1 0.13}
 set cmp_equal      {1 1 0.13}
 set cmp_ref_p      {6 2 0.13}
 set cmp_ref_n      {1 1 0.13}
@@ -22,7 +21,7 @@ set cmp_keep       {0.3 1 0.13}
 # NMOS trim varactor unit (width, length); units of xb's bits 0 to 3; xa's fixed half, always on
 # and always off. Up to four units are drawn as one finger: every device costs the lane's
 # simulation as much as a transistor.
-set cmp_trim_unit {0.9 0.2}
+set cmp_trim_unit {0.6 0.2}
 set cmp_trim_bits {1 2 4 8}
 set cmp_fixed_on  7
 set cmp_fixed_off 8
@@ -348,8 +347,7 @@ gds write $out/kea_th.gds
 # Two mirrored columns: the xa half west, the xb half east, their channels between them. A net
 # of both halves has a track in each channel, joined on Metal4 across the middle. The tail
 # switch and the equaliser are split into a half on each side, and xa's fixed varactors into
-# banks of the sizes of xb's bits, so that xa and xb, oa and ob see mirrored wiring. Each
-# neutraliser sits in the other half, beside the input that drives its gate.
+# banks of the sizes of xb's bits, so that xa and xb, oa and ob see mirrored wiring.
 newcell kea_cmp
 if {$cmp_fixed_on != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
     error "kea_cmp: xa's always-on units do not mirror xb's three lower bits"
@@ -373,7 +371,6 @@ set rows [subst {
     {XCa1_3 var $bit0 vss xa vss vss}               {XCb0 var $bit0 trim0 xb trim0 vss}
     {XM4 nmos cmp_input tail rng xa vss}            {XM3 nmos cmp_input tail rpg xb vss}
     {XM1 nmos cmp_input tail inp xa vss}            {XM2 nmos cmp_input tail inn xb vss}
-    {XNa nmos cmp_neutral xb inp xb vss}            {XNb nmos cmp_neutral xa inn xa vss}
     {XMt nmos cmp_tail_half tail clk vss vss}       {XMt_2 nmos cmp_tail_half tail clk vss vss}
     {XMpa pmos cmp_preset xa clk vdd vdd}           {XMpb pmos cmp_preset xb clk vdd vdd}
     {XMeq pmos cmp_equal_half xa clk xb vdd}        {XMeq_2 pmos cmp_equal_half xb clk xa vdd}
