@@ -4,16 +4,16 @@ set out build/layout
 file mkdir $out
 
 # KEA_CMP SIZES (um): total width, fingers, length
-set cmp_tail       {8 2 0.13}
+set cmp_tail       {8 4 0.13}
 set cmp_input      {4 2 0.25}
-set cmp_latch_n    {2 1 0.13}
+set cmp_latch_n    {2 2 0.13}
 set cmp_load       {0.3 1 0.13}
 set cmp_inv_p      {1 1 0.13}
 set cmp_inv_n      {0.6 1 0.13}
 set cmp_precharge  {2 1 0.13}
 set cmp_preset     {0.7 1 0.13}
 set cmp_equal      {1 1 0.13}
-set cmp_ref_p      {6 2 0.13}
+set cmp_ref_p      {6 3 0.13}
 set cmp_ref_n      {1 1 0.13}
 set cmp_drive_p    {2 1 0.13}
 set cmp_drive_n    {1.5 1 0.13}
@@ -36,7 +36,7 @@ proc snap {v} {
 }
 
 proc setbox {x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
 }
 
 proc draw_rect {layer x1 y1 x2 y2} {
@@ -136,12 +136,6 @@ proc draw_fet {name type w l nf y d g s b} {
     return [expr {$ytop + 2.5}]
 }
 
-# A kea_cmp device from its size variable {total width, fingers, length}.
-proc cmp_fet {name type size y d g s b} {
-    lassign $size total nf l
-    return [draw_fet $name $type [expr {$total / double($nf)}] $l $nf $y $d $g $s $b]
-}
-
 # Draw every pin's Metal2 strap to its net's track, a Via2 on the track, and the tracks.
 # tracks: net x width
 proc draw_tracks {table} {
@@ -178,30 +172,6 @@ proc draw_tracks {table} {
     array set ::trackx [array get tx]
     array set ::trackw [array get tw]
     set ::pins {}
-}
-
-# One net's tracks in two channels joined on Metal4 at y (a Via3 on each).
-proc draw_link {net y} {
-    foreach l $::links {
-        if {abs($l - $y) < 0.6} {error "link of $net at $y is too close to another at $l"}
-    }
-    lappend ::links $y
-    set xs {}
-    foreach t $::tracks($net) {
-        lassign $t x wt lo hi
-        set h [expr {$wt / 2.0}]
-        draw_rect m3 [expr {$x - $h}] [expr {min($lo, $y) - 0.25}] [expr {$x + $h}] [expr {max($hi, $y) + 0.25}]
-        draw_via 3 $x $y
-        lappend xs $x
-    }
-    draw_rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
-}
-
-# Where two tracks of a net overlap in y, the middle of the overlap; else the gap's middle.
-proc link_y {net} {
-    lassign [lindex $::tracks($net) 0] x1 w1 lo1 hi1
-    lassign [lindex $::tracks($net) 1] x2 w2 lo2 hi2
-    return [expr {(max($lo1, $lo2) + min($hi1, $hi2)) / 2.0}]
 }
 
 # A port: label on the net's track, at its top end.
@@ -253,7 +223,6 @@ proc newcell {name} {
     set ::reach 0
     set ::pins {}
     set ::straps {}
-    set ::links {}
     array unset ::tracks
     array unset ::span
     array unset ::trackx
@@ -344,109 +313,520 @@ gds write $out/kea_th.gds
 
 
 # KEA_CMP
-# Two mirrored columns: the xa half west, the xb half east, their channels between them. A net
-# of both halves has a track in each channel, joined on Metal4 across the middle. The tail
-# switch and the equaliser are split into a half on each side, and xa's fixed varactors into
-# banks of the sizes of xb's bits, so that xa and xb, oa and ob see mirrored wiring.
+# Rows from the bottom: a substrate rail; the input pairs and the tail switch in one diffusion,
+# with the trim varactors beside them; the latch NMOS; the PMOS row; the n-well rail; the NMOS
+# row of the inverters, drivers, keepers and cal switches; a second substrate rail; the lines
+# that cross the cell. The xa half is drawn west of x = 0 and the xb half is its mirror image.
+# Inside the rows Metal2 runs across and Metal3 along, each on its own level or column.
 newcell kea_cmp
 if {$cmp_fixed_on != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
     error "kea_cmp: xa's always-on units do not mirror xb's three lower bits"
 }
 if {$cmp_fixed_off != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xa's always-off units do not mirror xb's top bit"}
+
+# A device centred at x = XC, lower edge of its diffusion at YB, its gates joined by the
+# generator's Metal1 bar above (top) or below (bottom) the diffusion. Records its source and
+# drain columns in ::cols and the bar's centre in ::bar.
+proc mos {name type size xc yb contact} {
+    lassign $size total nf l
+    set w [expr {$total / double($nf)}]
+    set pitch [expr {$l + 0.38}]
+    if {$type eq "pmos"} {set dev sg13g2::sg13_lv_pmos; set margin 0.46} else {set dev sg13g2::sg13_lv_nmos; set margin 0.15}
+    if {$contact eq "top"} {
+        set topc 1; set botc 0
+        if {$type eq "pmos"} {set below 0.31} else {set below 0.18}
+        set above 0.37
+        set ::bar($name) [expr {$yb + $w + 0.22}]
+    } else {
+        set topc 0; set botc 1
+        set below 0.37
+        if {$type eq "pmos"} {set above 0.31} else {set above 0.18}
+        set ::bar($name) [expr {$yb - 0.22}]
+    }
+    set x0 [expr {$xc - $nf * $pitch / 2.0 - $margin}]
+    setbox $x0 [expr {$yb - $below}] $x0 [expr {$yb - $below}]
+    magic::gencell $dev $name w $w l $l nf $nf topc $topc botc $botc conn_gates 1 \
+        viagate 0 viasrc 0 viadrn 0 guard 0 doports 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    if {abs($ury - ($yb + $w + $above)) > 0.003 || abs($llx - $x0) > 0.003} {
+        error "$name: generator cell at $llx $ury, not $x0 [expr {$yb + $w + $above}]"
+    }
+    set ::cols($name) {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend ::cols($name) [expr {$xc + ($k - $nf / 2.0) * $pitch}]
+    }
+    set ::yb($name) $yb
+    set ::yt($name) [expr {$yb + $w}]
+}
+
+# column K of a device
+proc col {name k} {
+    return [lindex $::cols($name) $k]
+}
+
+proc draw_line {layer x1 y1 x2 y2 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        draw_rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    } else {
+        draw_rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# Via1 whose Metal1 pad runs along a column (vert) or a gate bar (horz)
+proc via1 {x y dir} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    units internal
+    sg13g2::via1_draw $dir
+    units microns
+}
+
+# Metal1 column of a device extended to y
+proc col_to {x y0 y} {
+    draw_rect m1 [expr {$x - 0.13}] [expr {min($y0, $y)}] [expr {$x + 0.13}] [expr {max($y0, $y)}]
+}
+
+# A substrate (psd) or n-well (nsd) tie strip with its Metal1 rail, centred at y
+proc rail {kind y x1 x2} {
+    if {$kind eq "nwell"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    draw_rect $diff [expr {$x1 + 0.35}] [expr {$y - 0.18}] [expr {$x2 - 0.35}] [expr {$y + 0.18}]
+    draw_rect $cont [expr {$x1 + 0.45}] [expr {$y - 0.08}] [expr {$x2 - 0.45}] [expr {$y + 0.08}]
+    draw_rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+}
+
+proc pin {net idx layer x y} {
+    setbox [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $net c $layer
+    port make $idx
+}
+
+# ROW HEIGHTS
+lassign $cmp_input input_w input_nf
+set input_w [expr {$input_w / double($input_nf)}]
+lassign $cmp_latch_n latch_w latch_nf
+set latch_w [expr {$latch_w / double($latch_nf)}]
+set pmos_w 0
+foreach size {cmp_precharge cmp_load cmp_inv_p cmp_drive_p cmp_keep cmp_preset cmp_equal cmp_ref_p} {
+    lassign [set $size] total nf
+    set pmos_w [expr {max($pmos_w, $total / double($nf))}]
+}
+set nmos_w 0
+foreach size {cmp_inv_n cmp_drive_n cmp_keep cmp_ref_n} {
+    lassign [set $size] total nf
+    set nmos_w [expr {max($nmos_w, $total / double($nf))}]
+}
+lassign $cmp_trim_unit unit_w unit_l
+set var_w [expr {$unit_w * $cmp_trim_per_finger}]
+set y_input 0.0
+set y_latch [expr {$y_input + $input_w + 1.2}]
+set y_pmos [expr {$y_latch + $latch_w + 1.0}]
+set y_vdd [expr {$y_pmos + $pmos_w + 0.63}]
+set y_nmos [expr {$y_vdd + 0.87}]
+set y_vss2 [expr {$y_nmos + $nmos_w + 0.63}]
+set y_vss1 [expr {$y_input - max(0, $var_w - $input_w) - 0.7}]
+set half 11.2
+
+# TAIL AND INPUT PAIRS
+# One diffusion: XM4 XM1 XMt XM2 XM3, each outer column shared with the next device. Tail
+# columns are even, so the pairs' sources and the switch's drains merge; the signal pair
+# takes its gates below, the others above, so that no two bars meet on a shared column.
 lassign $cmp_tail tail_w tail_nf tail_l
-set cmp_tail_half [list [expr {$tail_w / 2.0}] [expr {max(1, $tail_nf / 2)}] $tail_l]
-lassign $cmp_equal eq_w eq_nf eq_l
-set cmp_equal_half [list [expr {$eq_w / 2.0}] $eq_nf $eq_l]
+lassign $cmp_input in_total in_nf in_l
+set tail_pitch [expr {$tail_l + 0.38}]
+set in_pitch [expr {$in_l + 0.38}]
+set tail_edge [expr {$tail_nf * $tail_pitch / 2.0}]
+set in_span [expr {$in_nf * $in_pitch}]
+mos XMt nmos $cmp_tail 0 $y_input top
+foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} {
+    mos $sig nmos $cmp_input [expr {$s * ($tail_edge + $in_span / 2.0)}] $y_input bottom
+    mos $ref nmos $cmp_input [expr {$s * ($tail_edge + 1.5 * $in_span)}] $y_input top
+}
+set tails {}
+foreach k [list 0 2 4] {lappend tails [col XMt $k]}
+foreach d {XM1 XM2 XM3 XM4} {lappend tails [col $d 0] [col $d 2]}
+set tails [lsort -real -unique $tails]
+set y_tail [expr {$y_input + 0.45}]
+draw_line m2 [lindex $tails 0] $y_tail [lindex $tails end] $y_tail
+foreach x $tails {via1 $x $y_tail vert}
+# the switch's sources down to the substrate rail
+foreach k {1 3} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
+
+# VARACTORS
+# Trim bank on xb, fixed half on xa, top-aligned with the inputs so that their gate bars
+# line up with xa's or xb's Metal2 over them.
 lassign $cmp_trim_bits bit0 bit1 bit2 bit3
-
-# Each row: the xa half's device, the xb half's mirror. Kind var is a trim varactor of SIZE units.
-# The input pairs are drawn with the tail on the outer columns, so that their two fingers share
-# one drain on xa or xb.
-set rows [subst {
-    {XGnn nmos cmp_ref_n rng cal refp vss}          {XGnp nmos cmp_ref_n rpg cal refp vss}
-    {XGpn pmos cmp_ref_p rng cal refn vdd}          {XGpp pmos cmp_ref_p rpg cal refp vdd}
-    {XCa0 var $bit3 vdd xa vdd vss}                 {XCb3 var $bit3 trim3 xb trim3 vss}
-    {XCa1 var $bit2 vss xa vss vss}                 {XCb2 var $bit2 trim2 xb trim2 vss}
-    {XCa1_2 var $bit1 vss xa vss vss}               {XCb1 var $bit1 trim1 xb trim1 vss}
-    {XCa1_3 var $bit0 vss xa vss vss}               {XCb0 var $bit0 trim0 xb trim0 vss}
-    {XM4 nmos cmp_input tail rng xa vss}            {XM3 nmos cmp_input tail rpg xb vss}
-    {XM1 nmos cmp_input tail inp xa vss}            {XM2 nmos cmp_input tail inn xb vss}
-    {XMt nmos cmp_tail_half tail clk vss vss}       {XMt_2 nmos cmp_tail_half tail clk vss vss}
-    {XMpa pmos cmp_preset xa clk vdd vdd}           {XMpb pmos cmp_preset xb clk vdd vdd}
-    {XMeq pmos cmp_equal_half xa clk xb vdd}        {XMeq_2 pmos cmp_equal_half xb clk xa vdd}
-    {XM5 nmos cmp_latch_n oa ob xa vss}             {XM6 nmos cmp_latch_n ob oa xb vss}
-    {XL1 pmos cmp_load oa sa vdd vdd}               {XL2 pmos cmp_load ob sb vdd vdd}
-    {XMr1 pmos cmp_precharge oa clk vdd vdd}        {XMr2 pmos cmp_precharge ob clk vdd vdd}
-    {XIan nmos cmp_inv_n sa oa vss vss}             {XIbn nmos cmp_inv_n sb ob vss vss}
-    {XIap pmos cmp_inv_p sa oa vdd vdd}             {XIbp pmos cmp_inv_p sb ob vdd vdd}
-    {XQp pmos cmp_drive_p q oa vdd vdd}             {XRp pmos cmp_drive_p qb ob vdd vdd}
-    {XRn nmos cmp_drive_n qb sa vss vss}            {XQn nmos cmp_drive_n q sb vss vss}
-    {XKqp pmos cmp_keep q qb vdd vdd}               {XKbp pmos cmp_keep qb q vdd vdd}
-    {XKqn nmos cmp_keep q qb vss vss}               {XKbn nmos cmp_keep qb q vss vss}
-}]
-
-# Channel A from the xa column towards the middle; channel B is its mirror image. Nets whose
-# rows lie apart share a position; the other half's nets sit next to the middle, where the links
-# that join them are shortest. The supplies run once, in the middle, for both halves: every
-# row's two devices meet there on the same net.
-set tracks_a {xa 1 q 1 tail 2 sa 2 oa 3 rng 3 clk 4 inp 4 refn 4 qb 5 cal 5 xb 6 ob 6 refp 6}
-set tracks_b {xb 1 qb 1 tail 2 sb 2 ob 3 rpg 3 clk 4 inn 4 q 5 trim3 5 trim2 5 trim1 5 trim0 5 cal 5 xa 6 oa 6 refp 6}
-proc track_x {edge pos} {
-    return [expr {$edge + 0.8 * ($pos - 1)}]
-}
-# the middle's tracks, from its centre line: net offset width
-set tracks_middle {vdd -0.9 1.0 vss 0.9 1.0}
-
-proc cmp_row {row y} {
-    lassign $row name kind size d g s b
-    if {$kind eq "var"} {
-        lassign $::cmp_trim_unit tw tl
-        set nf [expr {($size + $::cmp_trim_per_finger - 1) / $::cmp_trim_per_finger}]
-        if {$size % $nf != 0} {error "$name: $size units do not split into $nf equal fingers"}
-        return [draw_fet $name nmos [expr {$tw * $size / $nf}] $tl $nf $y $d $g $s $b]
+set banks_a [list XCa0 $bit3 vdd XCa1 $bit2 vss XCa1_2 $bit1 vss XCa1_3 $bit0 vss]
+set banks_b [list XCb3 $bit3 trim3 XCb2 $bit2 trim2 XCb1 $bit1 trim1 XCb0 $bit0 trim0]
+set y_x [expr {$y_input + $input_w + 0.22}]
+set y_trim [expr {$y_input + $input_w - 0.35}]
+set var_pitch [expr {$unit_l + 0.38}]
+foreach s {-1 1} banks [list $banks_a $banks_b] {
+    set u [expr {[col XM3 2] + 0.5}]
+    set bars {}
+    foreach {name units net} $banks {
+        set nf [expr {($units + $cmp_trim_per_finger - 1) / $cmp_trim_per_finger}]
+        if {$units % $nf != 0} {error "$name: $units units do not split into $nf equal fingers"}
+        set w [expr {$unit_w * $units / $nf}]
+        set width [expr {$nf * $var_pitch + 0.3}]
+        mos $name nmos [list [expr {$w * $nf}] $nf $unit_l] [expr {$s * ($u + $width / 2.0)}] [expr {$y_input + $input_w - $w}] top
+        set u [expr {$u + $width + 0.3}]
+        set xs $cols($name)
+        draw_line m2 [lindex $xs 0] $y_trim [lindex $xs end] $y_trim
+        foreach x $xs {via1 $x $y_trim vert}
+        if {$net eq "vss"} {
+            foreach x $xs {col_to $x [expr {$yb($name) + 0.1}] $y_vss1}
+        }
+        lappend bars [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set trimx($name) [lindex $xs [expr {$nf / 2}]]
     }
-    return [cmp_fet $name $kind [set ::$size] $y $d $g $s $b]
+    foreach x $bars {via1 $x $y_x horz}
+    set varend($s) [lindex $bars end]
 }
 
-foreach side {a b} {
-    if {$side eq "a"} {set dir 1; set colx 2.0} else {set dir -1; set colx [expr {2 * $middle - 2.0}]}
-    set y 3.0
-    foreach {row_a row_b} $rows {
-        if {$side eq "a"} {set row $row_a} else {set row $row_b}
-        set y [cmp_row $row $y]
-    }
-    # the first track just clear of the xa column's gate vias
-    if {$side eq "a"} {
-        set edge_a [expr {$reach + 0.6}]
-        set middle [expr {[track_x $edge_a 6] + 2.2}]
-    }
-    set table {}
-    foreach {net pos} [set tracks_$side] {
-        set x [track_x $edge_a $pos]
-        if {$side eq "b"} {set x [expr {2 * $middle - $x}]}
-        lappend table $net $x 0.4
-    }
-    foreach {net offset wt} $tracks_middle {
-        lappend table $net [expr {$middle + $offset}] $wt
-    }
-    draw_tracks $table
+# XA AND XB IN THE INPUT ROW
+# The signal input's drain column runs straight up to the latch NMOS; the reference input's
+# drain joins it lower down, under its own gate bar.
+set y_xlow [expr {$y_input + 1.2}]
+foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} {
+    set xs [col $sig 1]
+    set xr [col $ref 1]
+    draw_line m2 $xs $y_xlow $xr $y_xlow
+    via1 $xs $y_xlow vert
+    via1 $xr $y_xlow vert
+    draw_line m2 $xs $y_x $varend($s) $y_x
+    via1 $xs $y_x vert
 }
 
-# links across the middle, a row or more apart for a pair of mirror nets
-draw_link tail [expr {$devy(XM1) + 1.0}]
-draw_link xb [expr {$devy(XMt) + 1.0}]
-draw_link xa [expr {$devy(XMpa) + 0.5}]
-draw_link oa [expr {$devy(XM5) + 0.3}]
-draw_link ob [expr {$devy(XM5) + 1.5}]
-draw_link clk [expr {$devy(XMr1) + 1.0}]
-draw_link q [expr {$devy(XKqp) + 0.3}]
-draw_link qb [expr {$devy(XKqn) + 0.3}]
-draw_link cal [expr {$devy(XGnn) + 0.5}]
-draw_link refp [expr {$devy(XGpn) + 0.5}]
-
-foreach net {inp inn refp refn clk trim0 trim1 trim2 trim3 cal q qb vdd vss} idx {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
-    label_port $net $idx
+# LATCH NMOS
+# Two fingers with oa (ob) on the middle column; the outer columns are xa (xb), the outer one
+# straight above the signal input's drain.
+foreach s {-1 1} d {XM5 XM6} sig {XM1 XM2} {
+    lassign $cmp_latch_n total nf l
+    set xc [expr {[col $sig 1] - $s * ($l + 0.38)}]
+    mos $d nmos $cmp_latch_n $xc $y_latch top
 }
+set y_xlink [expr {$y_latch - 0.55}]
+foreach s {-1 1} d {XM5 XM6} {
+    set inner [col $d 0]
+    set outer [col $d 2]
+    if {$s < 0} {lassign [list $inner $outer] outer inner}
+    col_to $outer [expr {$y_input + $input_w - 0.1}] [expr {$y_latch + 0.1}]
+    col_to $inner [expr {$y_latch + 0.1}] [expr {$y_xlink - 0.1}]
+    draw_rect m1 [expr {min($inner, $outer) - 0.13}] [expr {$y_xlink - 0.1}] [expr {max($inner, $outer) + 0.13}] [expr {$y_xlink + 0.1}]
+    set xinner($s) $inner
+}
+
+# reference gates: a Metal1 stub up from the bar, clear of xa's (xb's) Metal2
+set y_rg [expr {$y_x + 0.58}]
+foreach s {-1 1} ref {XM4 XM3} {
+    set x [expr {[col $ref 2] - $s * 0.14}]
+    if {$s < 0} {set x [expr {[col $ref 0] + 0.14}]}
+    draw_rect m1 [expr {$x - 0.13}] [expr {$bar($ref) - 0.08}] [expr {$x + 0.13}] [expr {$y_rg + 0.15}]
+    via1 $x $y_rg vert
+    set rgx($s) $x
+}
+
+# PMOS ROW AND NMOS ROW
+# Devices placed outward from the middle, each list in the xa half's names with the xb
+# half's mirror beside it: name, size, gap before its diffusion (um).
+proc place_row {s type y contact start devices} {
+    set u $start
+    foreach {name size gap} $devices {
+        lassign [set ::$size] total nf l
+        set half_width [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+        set u [expr {$u + $gap}]
+        mos $name $type [set ::$size] [expr {$s * ($u + $half_width)}] $y $contact
+        set ::inedge($name) [expr {$s * $u}]
+        set u [expr {$u + 2 * $half_width}]
+        set ::outedge($name) [expr {$s * $u}]
+        # columns from the middle outward
+        if {$s < 0} {set ::ucols($name) [lreverse $::cols($name)]} else {set ::ucols($name) $::cols($name)}
+    }
+}
+proc ucol {name k} {
+    return [lindex $::ucols($name) $k]
+}
+
+mos XMeq pmos $cmp_equal 0 $y_pmos bottom
+lassign $cmp_equal eq_total eq_nf eq_l
+set eq_edge [expr {$eq_nf * ($eq_l + 0.38) / 2.0 + 0.15}]
+set names_pmos {
+    {XMpa XMr1 XL1 XIap XQp XKqp XGpn}
+    {XMpb XMr2 XL2 XIbp XRp XKbp XGpp}
+}
+set names_nmos {
+    {XIan XRn XKqn XGnn}
+    {XIbn XQn XKbn XGnp}
+}
+foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
+    lassign $pnames preset precharge load inv_p drive_p keep_p ref_p
+    lassign $nnames inv_n drive_n keep_n ref_n
+    place_row $s pmos $y_pmos bottom $eq_edge [list \
+        $preset cmp_preset 0.21  $precharge cmp_precharge 0.21  $load cmp_load 0.21 \
+        $inv_p cmp_inv_p 0.8  $drive_p cmp_drive_p 0.21  $keep_p cmp_keep 0.8  $ref_p cmp_ref_p 0.5]
+    # the inverter NMOS under oa's (ob's) Metal3
+    set u_o [expr {abs([col XM5 1]) + 0.21}]
+    lassign $cmp_inv_n total nf l
+    set start [expr {$u_o - $nf * ($l + 0.38) / 2.0 - 0.15}]
+    place_row $s nmos $y_nmos bottom $start [list \
+        $inv_n cmp_inv_n 0  $drive_n cmp_drive_n 0.9  $keep_n cmp_keep 0.9  $ref_n cmp_ref_n 0.9]
+}
+
+# Metal3 columns, from the middle (um)
+set u_o [expr {abs([col XM5 1]) + 0.21}]
+set u_x [expr {abs([col XM1 1]) + 0.45}]
+set u_s [expr {abs($outedge(XL1)) + 0.4}]
+set u_vdd [expr {abs($trimx(XCa0))}]
+set u_q [expr {abs([ucol XQp 0])}]
+set u_qb [expr {abs($inedge(XKqp)) - 0.4}]
+set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
+set u_refp [expr {$u_rg - 0.6}]
+set u_cal [expr {abs($outedge(XGpn)) + 0.3}]
+set u_vss [expr {$u_cal + 0.5}]
+set half [expr {$u_vss + 0.4}]
+
+# Metal2 levels (um)
+set y_bar_p [expr {$y_pmos - 0.22}]
+set y_bar_n [expr {$y_nmos - 0.22}]
+set y_o_jog [expr {$y_latch + 0.5}]
+set y_xp [expr {$y_pmos + 0.35}]
+set y_op [expr {$y_pmos + 0.85}]
+set y_rgp [expr {$y_pmos + 1.0}]
+set y_qp [expr {$y_pmos + 1.4}]
+set y_refp [expr {$y_pmos + 1.85}]
+set y_sn [expr {$y_nmos + 0.25}]
+set y_qn [expr {$y_nmos + 0.75}]
+set y_qbn [expr {$y_nmos + 1.3}]
+set y_lines [expr {$y_vss2 + 0.6}]
+
+proc m3col {s u y1 y2} {
+    draw_line m3 [expr {$s * $u}] $y1 [expr {$s * $u}] $y2
+}
+# Metal2 of 0.15 um2 across a stacked via (M2.d)
+proc m2patch {x y} {
+    draw_rect m2 [expr {$x - 0.375}] [expr {$y - 0.1}] [expr {$x + 0.375}] [expr {$y + 0.1}]
+}
+proc via2 {x y} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    units internal
+    sg13g2::via2_draw
+    units microns
+}
+
+# SUPPLIES
+rail psub $y_vss1 -$half $half
+rail nwell $y_vdd -$half $half
+rail psub $y_vss2 -$half $half
+draw_rect nwell -$half [expr {$y_pmos - 0.31}] $half [expr {$y_vdd + 0.49}]
+foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
+    foreach name [lrange $pnames 0 5] {
+        set x [ucol $name end]
+        col_to $x [expr {$yt($name) - 0.1}] $y_vdd
+    }
+    lassign $nnames inv_n drive_n keep_n ref_n
+    col_to [ucol $inv_n 0] [expr {$yt($inv_n) - 0.1}] $y_vss2
+    foreach name [list $drive_n $keep_n] {
+        col_to [ucol $name end] [expr {$yt($name) - 0.1}] $y_vss2
+    }
+    foreach y [list $y_vss1 $y_vss2] {
+        via1 [expr {$s * $u_vss}] $y horz
+        via2 [expr {$s * $u_vss}] $y
+        m2patch [expr {$s * $u_vss}] $y
+    }
+    m3col $s $u_vss $y_vss1 $y_vss2
+}
+# xa's always-off units to vdd
+via2 -$u_vdd $y_trim
+m3col -1 $u_vdd $y_trim $y_vdd
+via2 -$u_vdd $y_vdd
+via1 -$u_vdd $y_vdd horz
+m2patch -$u_vdd $y_vdd
+
+# CLOCK
+# One Metal1 bar under the PMOS row's clocked devices, and a Metal1 column up the middle
+# from the tail switch's gates.
+draw_rect m1 [ucol XMr1 end] [expr {$y_bar_p - 0.08}] [ucol XMr2 end] [expr {$y_bar_p + 0.08}]
+draw_rect m1 -0.13 $bar(XMt) 0.13 $y_bar_p
+
+# XA AND XB TO THE PMOS ROW
+foreach s {-1 1} preset {XMpa XMpb} {
+    set xe [expr {$s * abs([col XMeq 0])}]
+    draw_line m2 $xe $y_xp [expr {$s * $u_x}] $y_xp
+    via1 $xe $y_xp vert
+    via1 [ucol $preset 0] $y_xp vert
+    via2 [expr {$s * $u_x}] $y_xp
+    via2 [expr {$s * $u_x}] $y_x
+    m3col $s $u_x $y_x $y_xp
+}
+
+# OA AND OB
+# Each leaves its latch NMOS on a Metal3 column beside the drain. The cross-coupled gates:
+# ob reaches XM5's bar on Metal2, oa reaches XM6's bar on Metal3, crossing in the middle.
+set u_bar [expr {abs($xinner(1)) + 0.07}]
+foreach s {-1 1} d {XM5 XM6} load {XL1 XL2} precharge {XMr1 XMr2} inv_p {XIap XIbp} drive_p {XQp XRp} inv_n {XIan XIbn} {
+    set xo [col $d 1]
+    via1 $xo $y_o_jog vert
+    draw_line m2 [expr {$xo - $s * 0.3}] $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
+    via2 [expr {$s * $u_o}] $y_o_jog
+    m3col $s $u_o $y_o_jog $y_bar_n
+    # the inverter and the q driver: one bar, reached on Metal2 under the PMOS row
+    draw_rect m1 [ucol $inv_p 0] [expr {$y_bar_p - 0.08}] [ucol $drive_p end] [expr {$y_bar_p + 0.08}]
+    set xg [expr {([ucol $inv_p 0] + [ucol $inv_p 1]) / 2.0}]
+    via1 $xg $y_bar_p horz
+    via2 [expr {$s * $u_o}] $y_bar_p
+    # the precharge and the load
+    set xl [ucol $load 0]
+    col_to $xl [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
+    draw_line m2 [expr {$s * $u_o}] $y_op $xl $y_op
+    via1 [ucol $precharge 0] $y_op vert
+    via1 $xl $y_op vert
+    via2 [expr {$s * $u_o}] $y_op
+    # the inverter NMOS's gate
+    via2 [expr {$s * $u_o}] $y_bar_n
+    via1 [expr {$s * $u_o}] $y_bar_n horz
+    m2patch [expr {$s * $u_o}] $y_bar_n
+    set xbar($s) [expr {$s * $u_bar}]
+    set xgate($s) $xg
+}
+# ob: Metal2 from XM5's bar to the xb half's inverter bar
+via1 $xbar(-1) $bar(XM5) horz
+draw_line m2 $xbar(-1) $bar(XM5) $xbar(-1) $y_bar_p
+draw_line m2 $xbar(-1) $y_bar_p $xgate(1) $y_bar_p
+# oa: Metal3 from XM6's bar to oa's column, Metal2 on to the xa half's inverter bar
+via1 $xbar(1) $bar(XM6) horz
+via2 $xbar(1) $bar(XM6)
+m2patch $xbar(1) $bar(XM6)
+draw_line m3 $xbar(1) $bar(XM6) -$u_o $bar(XM6)
+draw_line m2 -$u_o $y_bar_p $xgate(-1) $y_bar_p
+
+# SA AND SB
+# The load's gate bar reaches the inverter's drain on Metal1 through the gap before the
+# inverter, and a Metal3 column takes sa (sb) to the NMOS row.
+foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv_n {XIan XIbn} drive_n {XRn XQn} {
+    set xs [expr {$s * $u_s}]
+    set y_top [expr {$y_pmos + 0.65}]
+    draw_rect m1 [ucol $load end] [expr {$y_bar_p - 0.08}] [expr {$xs + $s * 0.1}] [expr {$y_bar_p + 0.08}]
+    draw_rect m1 [expr {$xs - 0.11}] [expr {$y_bar_p - 0.08}] [expr {$xs + 0.11}] [expr {$y_top + 0.1}]
+    draw_rect m1 $xs [expr {$y_top - 0.1}] [ucol $inv_p 0] [expr {$y_top + 0.1}]
+    set y_via [expr {$y_pmos + 0.25}]
+    via1 $xs $y_via vert
+    via2 $xs $y_via
+    m2patch $xs $y_via
+    m3col $s $u_s $y_via $y_sn
+    via1 [ucol $inv_n end] $y_sn vert
+    draw_line m2 [ucol $inv_n end] $y_sn $xs $y_sn
+    via2 $xs $y_sn
+    via1 [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}] $y_bar_n horz
+    draw_line m2 [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}] $y_bar_n $xs $y_bar_n
+    via2 $xs $y_bar_n
+    draw_line m2 $xs $y_bar_n $xs $y_sn
+}
+
+# Q AND QB
+# In each half the PMOS driver's drain, the keeper drains and the NMOS driver's drain of the
+# other output; the keepers' gates with the NMOS driver's drain.
+foreach s {-1 1} drive_p {XQp XRp} keep_p {XKqp XKbp} keep_n {XKqn XKbn} drive_n {XRn XQn} {
+    set xq [expr {$s * $u_q}]
+    set xqb [expr {$s * $u_qb}]
+    # drains: PMOS driver, PMOS keeper, NMOS keeper
+    col_to [ucol $keep_p 0] [expr {$y_pmos + 0.1}] [expr {$y_qp + 0.15}]
+    draw_line m2 $xq $y_qp [ucol $keep_p 0] $y_qp
+    via1 $xq $y_qp vert
+    via1 [ucol $keep_p 0] $y_qp vert
+    via2 $xq $y_qp
+    col_to [ucol $keep_n 0] [expr {$y_nmos + 0.1}] [expr {$y_qn + 0.15}]
+    via1 [ucol $keep_n 0] $y_qn vert
+    draw_line m2 [ucol $keep_n 0] $y_qn $xq $y_qn
+    via2 $xq $y_qn
+    m3col $s $u_q $y_qp $y_lines
+    # the keepers' gates and the NMOS driver's drain
+    set xk [expr {([col $keep_p 0] + [col $keep_p 1]) / 2.0}]
+    via1 $xk $y_bar_p horz
+    draw_line m2 $xk $y_bar_p $xqb $y_bar_p
+    via2 $xqb $y_bar_p
+    set xk [expr {([col $keep_n 0] + [col $keep_n 1]) / 2.0}]
+    via1 $xk $y_bar_n horz
+    draw_line m2 $xk $y_bar_n $xqb $y_bar_n
+    via2 $xqb $y_bar_n
+    via1 [ucol $drive_n 0] $y_qbn vert
+    draw_line m2 [ucol $drive_n 0] $y_qbn $xqb $y_qbn
+    via2 $xqb $y_qbn
+    m3col $s $u_qb $y_bar_p [expr {$y_lines + 0.5}]
+}
+
+# REFERENCE GATES, REFERENCES AND CAL
+foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} {
+    set xr [expr {$s * $u_rg}]
+    set xp [expr {$s * $u_refp}]
+    set xc [expr {$s * $u_cal}]
+    draw_line m2 $rgx($s) $y_rg $xr $y_rg
+    via2 $xr $y_rg
+    m3col $s $u_rg $y_rg $y_sn
+    draw_line m2 $xr $y_rgp [ucol $ref_p 2] $y_rgp
+    via1 [ucol $ref_p 0] $y_rgp vert
+    via1 [ucol $ref_p 2] $y_rgp vert
+    via2 $xr $y_rgp
+    via1 [ucol $ref_n 0] $y_sn vert
+    draw_line m2 [ucol $ref_n 0] $y_sn $xr $y_sn
+    via2 $xr $y_sn
+    # refn (xa half) or refp (xb half) on the PMOS switch's sources
+    via1 [ucol $ref_p 1] $y_refp vert
+    via1 [ucol $ref_p 3] $y_refp vert
+    if {$s > 0} {
+        draw_line m2 $xp $y_refp [ucol $ref_p 3] $y_refp
+        via2 $xp $y_refp
+        m3col $s $u_refp $y_refp [expr {$y_lines + 1.0}]
+    } else {
+        draw_line m2 [ucol $ref_p 1] $y_refp [ucol $ref_p 3] $y_refp
+        m3col $s $u_refp $y_qn [expr {$y_lines + 1.0}]
+    }
+    via1 [ucol $ref_n 1] $y_qn vert
+    draw_line m2 [ucol $ref_n 1] $y_qn $xp $y_qn
+    via2 $xp $y_qn
+    via2 $xp [expr {$y_lines + 1.0}]
+    # cal: both switches' bars
+    set xg [expr {([ucol $ref_p 2] + [ucol $ref_p 3]) / 2.0}]
+    via1 $xg $y_bar_p horz
+    draw_line m2 $xg $y_bar_p $xc $y_bar_p
+    via2 $xc $y_bar_p
+    set xg [expr {[ucol $ref_n 1] + $s * 0.265}]
+    draw_rect m1 [ucol $ref_n 1] [expr {$y_bar_n - 0.08}] [expr {$xg + $s * 0.15}] [expr {$y_bar_n + 0.08}]
+    via1 $xg $y_bar_n horz
+    draw_line m2 $xg $y_bar_n $xc $y_bar_n
+    via2 $xc $y_bar_n
+    m3col $s $u_cal $y_bar_p [expr {$y_lines + 1.5}]
+    via2 $xc [expr {$y_lines + 1.5}]
+}
+
+# LINES ACROSS THE CELL
+# q and qb, each from one half's PMOS driver to the other half's NMOS driver; refp; cal.
+draw_line m2 -$u_q $y_lines $u_qb $y_lines
+via2 -$u_q $y_lines
+via2 $u_qb $y_lines
+draw_line m2 -$u_qb [expr {$y_lines + 0.5}] $u_q [expr {$y_lines + 0.5}]
+via2 -$u_qb [expr {$y_lines + 0.5}]
+via2 $u_q [expr {$y_lines + 0.5}]
+m3col 1 $u_q $y_lines [expr {$y_lines + 0.5}]
+m3col -1 $u_qb $y_lines [expr {$y_lines + 0.5}]
+draw_line m2 -$u_refp [expr {$y_lines + 1.0}] $u_refp [expr {$y_lines + 1.0}]
+draw_line m2 -$u_cal [expr {$y_lines + 1.5}] $u_cal [expr {$y_lines + 1.5}]
+
+# PORTS
+pin inp 1 m1 [col XM1 1] $bar(XM1)
+pin inn 2 m1 [col XM2 1] $bar(XM2)
+pin refp 3 m2 0 [expr {$y_lines + 1.0}]
+pin refn 4 m2 [expr {([ucol XGpn 1] + [ucol XGpn 3]) / 2.0}] $y_refp
+pin clk 5 m1 0 [expr {($bar(XMt) + $y_bar_p) / 2.0}]
+foreach name {XCb0 XCb1 XCb2 XCb3} net {trim0 trim1 trim2 trim3} idx {6 7 8 9} {
+    pin $net $idx m2 $trimx($name) $y_trim
+}
+pin cal 10 m2 0 [expr {$y_lines + 1.5}]
+pin q 11 m2 0 $y_lines
+pin qb 12 m2 0 [expr {$y_lines + 0.5}]
+pin vdd 13 m1 0 $y_vdd
+pin vss 14 m1 0 $y_vss1
 gds write $out/kea_cmp.gds
 
 if {![info exists keep_open]} {quit -noprompt}
