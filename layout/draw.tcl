@@ -519,7 +519,7 @@ foreach s {-1 1} d {XM5 XM6} {
 }
 
 # reference gates: a Metal1 stub up from the bar, clear of xa's (xb's) Metal2
-set y_rg [expr {$y_x + 0.58}]
+set y_rg [expr {$y_x + 1.3}]
 foreach s {-1 1} ref {XM4 XM3} {
     set x [expr {[col $ref 2] - $s * 0.14}]
     if {$s < 0} {set x [expr {[col $ref 0] + 0.14}]}
@@ -567,7 +567,7 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
         $preset cmp_preset 0.21  $precharge cmp_precharge 0.21  $load cmp_load 0.21 \
         $inv_p cmp_inv_p 0.8  $drive_p cmp_drive_p 0.21  $keep_p cmp_keep 0.8  $ref_p cmp_ref_p 0.5]
     # the inverter NMOS under oa's (ob's) Metal3
-    set u_o [expr {abs([col XM5 1]) + 0.21}]
+    set u_o [expr {abs([col XM5 1]) + 0.36}]
     lassign $cmp_inv_n total nf l
     set start [expr {$u_o - $nf * ($l + 0.38) / 2.0 - 0.15}]
     place_row $s nmos $y_nmos bottom $start [list \
@@ -575,7 +575,7 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
 }
 
 # Metal3 columns, from the middle (um)
-set u_o [expr {abs([col XM5 1]) + 0.21}]
+set u_o [expr {abs([col XM5 1]) + 0.36}]
 set u_x [expr {abs([col XM1 1]) + 0.45}]
 set u_s [expr {abs($outedge(XL1)) + 0.4}]
 set u_vdd [expr {abs($trimx(XCa0))}]
