@@ -662,8 +662,8 @@ foreach s {-1 1} preset {XMpa XMpb} {
 }
 
 # OA AND OB
-# Each leaves its latch NMOS on a Metal3 column beside the drain. The cross-coupled gates:
-# ob reaches XM5's bar on Metal2, oa reaches XM6's bar on Metal3, crossing in the middle.
+# Each leaves its latch NMOS on a Metal3 column beside the drain. The cross-coupled gates are
+# reached on Metal3 across the middle, oa's at the latch's bar level and ob's higher up.
 set u_bar [expr {abs($xinner(1)) + 0.07}]
 foreach s {-1 1} d {XM5 XM6} load {XL1 XL2} precharge {XMr1 XMr2} inv_p {XIap XIbp} drive_p {XQp XRp} inv_n {XIan XIbn} {
     set xo [col $d 1]
@@ -690,16 +690,19 @@ foreach s {-1 1} d {XM5 XM6} load {XL1 XL2} precharge {XMr1 XMr2} inv_p {XIap XI
     set xbar($s) [expr {$s * $u_bar}]
     set xgate($s) $xg
 }
-# ob: Metal2 from XM5's bar to the xb half's inverter bar
+# ob: from XM5's bar up to the PMOS row's bar level, then Metal3 to ob's column
 via1 $xbar(-1) $bar(XM5) horz
 draw_line m2 $xbar(-1) $bar(XM5) $xbar(-1) $y_bar_p
-draw_line m2 $xbar(-1) $y_bar_p $xgate(1) $y_bar_p
-# oa: Metal3 from XM6's bar to oa's column, Metal2 on to the xa half's inverter bar
+via2 $xbar(-1) $y_bar_p
+draw_line m3 $xbar(-1) $y_bar_p $u_o $y_bar_p
+# oa: Metal3 from XM6's bar to oa's column
 via1 $xbar(1) $bar(XM6) horz
 via2 $xbar(1) $bar(XM6)
 m2patch $xbar(1) $bar(XM6)
 draw_line m3 $xbar(1) $bar(XM6) -$u_o $bar(XM6)
-draw_line m2 -$u_o $y_bar_p $xgate(-1) $y_bar_p
+foreach s {-1 1} {
+    draw_line m2 [expr {$s * $u_o}] $y_bar_p $xgate($s) $y_bar_p
+}
 
 # SA AND SB
 # The load's gate bar reaches the inverter's drain on Metal1 through the gap before the
