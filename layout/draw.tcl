@@ -4,7 +4,7 @@ set out build/layout
 file mkdir $out
 
 # KEA_CMP SIZES (um): total width, fingers, length
-set cmp_tail       {8 4 0.13}
+set cmp_tail       {8 4 0.13}   ;# 2 um fingers, the height of the input row
 set cmp_input      {4 2 0.25}
 set cmp_latch_n    {2 2 0.13}
 set cmp_load       {0.3 1 0.13}
@@ -521,8 +521,7 @@ foreach s {-1 1} d {XM5 XM6} {
 # reference gates: a Metal1 stub up from the bar, clear of xa's (xb's) Metal2
 set y_rg [expr {$y_x + 1.3}]
 foreach s {-1 1} ref {XM4 XM3} {
-    set x [expr {[col $ref 2] - $s * 0.14}]
-    if {$s < 0} {set x [expr {[col $ref 0] + 0.14}]}
+    set x [expr {$s * (abs([col $ref 1]) + $in_pitch - 0.14)}]
     draw_rect m1 [expr {$x - 0.13}] [expr {$bar($ref) - 0.08}] [expr {$x + 0.13}] [expr {$y_rg + 0.15}]
     via1 $x $y_rg vert
     set rgx($s) $x
