@@ -408,6 +408,10 @@ proc m3col {s u y1 y2} {
 proc m2patch {x y} {
     draw_rect m2 [expr {$x - 0.375}] [expr {$y - 0.1}] [expr {$x + 0.375}] [expr {$y + 0.1}]
 }
+# the same, upright
+proc m2patch_up {x y} {
+    draw_rect m2 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+}
 proc via2 {x y} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     units internal
@@ -474,7 +478,7 @@ lassign $cmp_trim_bits bit0 bit1 bit2 bit3
 set banks_a [list XCa0 $bit0 trim0 XCa1 $bit1 trim1 XCa2 $bit2 trim2 XCa3 $bit3 trim3]
 set banks_b [list XCb0_3 $bit0 vss XCb0_2 $bit1 vss XCb0 $bit2 vss XCb1 $bit3 vdd]
 set y_x [expr {$y_input + $input_w + 0.22}]
-set y_trim [expr {$y_input + $input_w - 0.35}]
+set y_trim [expr {$y_input + $input_w - 0.75}]
 set y_tie [expr {$y_trim - 0.6}]
 set var_pitch [expr {$unit_l + 0.38}]
 set var_low [expr {$y_input + $input_w - $var_w}]
@@ -603,7 +607,6 @@ foreach s {-1 1} pnames $names_pmos {
 
 # Metal3 columns, from the middle (um)
 set u_o [expr {abs($outedge(XM7)) + 0.3}]
-set u_x [expr {$u_o + 0.6}]
 set u_q [expr {abs([ucol XQp1 0])}]
 set u_qb [expr {abs($inedge(XQp2)) - 0.4}]
 set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
@@ -645,7 +648,8 @@ draw_rect nwell -$half [expr {$y_pmos - 0.31}] $half [expr {$y_vdd + 0.49}]
 foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
     lassign $pnames precharge latch_p set_p hold_p ref_p
     lassign $nnames clear_low clear_high reservoir ref_n
-    foreach name [list $precharge $latch_p $set_p $hold_p] {
+    col_to [ucol $precharge 0] [expr {$yt($precharge) - 0.1}] $y_vdd
+    foreach name [list $latch_p $set_p $hold_p] {
         col_to [ucol $name end] [expr {$yt($name) - 0.1}] $y_vdd
     }
     col_to [ucol $clear_low 0] [expr {$yt($clear_low) - 0.1}] $y_vss2
@@ -667,32 +671,34 @@ draw_rect m1 [ucol XMr1 end] [expr {$y_bar_p - 0.08}] [ucol XMr2 end] [expr {$y_
 draw_rect m1 -0.13 $bar(XMt) 0.13 $y_bar_p
 
 # XA AND XB TO THE EQUALISER
+# Metal2 up the middle from the latch NMOS's inner column, beside the clock's Metal1
 foreach s {-1 1} {
     set xe [expr {$s * abs([col XMeq 0])}]
-    draw_line m2 $xe $y_xp [expr {$s * $u_x}] $y_xp
+    set xm [expr {$s * 0.5}]
+    draw_rect m1 [expr {min($xm, $xinner($s)) - 0.13}] [expr {$y_xlink - 0.1}] [expr {max($xm, $xinner($s)) + 0.13}] [expr {$y_xlink + 0.1}]
+    via1 $xm $y_xlink horz
+    draw_line m2 $xm $y_xlink $xm $y_xp
+    draw_line m2 $xm $y_xp $xe $y_xp
     via1 $xe $y_xp vert
-    via2 [expr {$s * $u_x}] $y_xp
-    via2 [expr {$s * $u_x}] $y_x
-    m3col $s $u_x $y_x $y_xp
 }
 
 # OA AND OB
 # Each leaves its latch NMOS on a Metal3 column beyond the latch PMOS. The other half's output
 # reaches both latch gates of a half: ob on Metal3 at the PMOS bar level, oa on Metal3 at the
 # latch NMOS bar level and a Metal2 column up to the PMOS bar.
-set u_bar [expr {abs($xinner(1)) + 0.07}]
+set u_bar [expr {abs([col XM6 2]) - ([lindex $cmp_latch_n 2] + 0.38) / 2.0}]
 foreach s {-1 1} d {XM5 XM6} latch_p {XM7 XM8} precharge {XMr1 XMr2} set_p {XQp1 XRp1} clear_low {XQn1 XRn1} {
     set xo [col $d 1]
     via1 $xo $y_o_jog vert
-    draw_line m2 [expr {$xo - $s * 0.3}] $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
+    draw_line m2 $xo $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
     via2 [expr {$s * $u_o}] $y_o_jog
     m3col $s $u_o $y_o_jog $y_bar_n
-    # the precharge and the latch PMOS
+    # the precharge and the latch PMOS, drains side by side
     set xl [ucol $latch_p 0]
     col_to $xl [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
-    col_to [ucol $precharge 0] [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
-    draw_line m2 [expr {$s * $u_o}] $y_op [ucol $precharge 0] $y_op
-    via1 [ucol $precharge 0] $y_op vert
+    col_to [ucol $precharge end] [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
+    draw_line m2 [expr {$s * $u_o}] $y_op [ucol $precharge end] $y_op
+    via1 [ucol $precharge end] $y_op vert
     via1 $xl $y_op vert
     via2 [expr {$s * $u_o}] $y_op
     # the set PMOS's gate
@@ -713,12 +719,12 @@ draw_line m2 $xbar(-1) $bar(XM5) $xbar(-1) $y_bar_p
 via2 $xbar(-1) $y_bar_p
 draw_line m3 $xlg(-1) $y_bar_p $u_o $y_bar_p
 via2 $xlg(-1) $y_bar_p
-m2patch $xlg(-1) $y_bar_p
+m2patch_up $xlg(-1) $y_bar_p
 via1 $xlg(-1) $y_bar_p horz
 # oa: Metal3 from oa's column across XM6's bar to a Metal2 column up to XM8's gate
 via1 $xbar(1) $bar(XM6) horz
 via2 $xbar(1) $bar(XM6)
-m2patch $xbar(1) $bar(XM6)
+m2patch_up $xbar(1) $bar(XM6)
 draw_line m3 $xlg(1) $bar(XM6) -$u_o $bar(XM6)
 via2 $xlg(1) $bar(XM6)
 draw_line m2 $xlg(1) $bar(XM6) $xlg(1) $y_bar_p
