@@ -63,16 +63,4 @@ XRp2 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ hold PMOS of qb: matched to XQp2
 XRn2 qb q n2 vss sg13_lv_nmos w=2u l=0.13u $ clear NMOS of qb (top): matched to XQn2
 XRn1 n2 ob vss vss sg13_lv_nmos w=2u l=0.13u $ clear NMOS of qb (bottom, gate ob): matched to XQn1
 
-* ---- wire loads (0.2 fF/um of planned route) ----
-Cw_tail tail vss 0.6f $ * wire load: 3 um planned route
-Cw_xa xa vss 1f $ * wire load: 5 um planned route
-Cw_xb xb vss 1f $ * wire load: 5 um planned route
-Cw_oa oa vss 1f $ * wire load: 5 um planned route
-Cw_ob ob vss 1f $ * wire load: 5 um planned route
-Cw_rng rng vss 0.6f $ * wire load: 3 um planned route
-Cw_rpg rpg vss 0.6f $ * wire load: 3 um planned route
-Cw_n1 n1 vss 0.2f $ * wire load: 1 um planned route
-Cw_n2 n2 vss 0.2f $ * wire load: 1 um planned route
-Cw_q q vss 1f $ * wire load: 5 um planned route inside the cell
-Cw_qb qb vss 1f $ * wire load: 5 um planned route inside the cell
 .ends kea_cmp
