@@ -56,6 +56,15 @@ def bisect(cmp, code, span=SPAN, steps=BISECT):
     return (lo + hi) / 2
 
 
+def threshold(cmp, code):
+    """bisect within +-SPAN, and within +-SPAN_ALL when the threshold lies beyond it: a comparator
+    far out of trim range still gets its figure."""
+    try:
+        return bisect(cmp, code)
+    except Fault:
+        return bisect(cmp, code, SPAN_ALL, BISECT_ALL)
+
+
 def step_decisions(cmp, code):
     """One decision at zero input after the comparator's own previous one, then a repeat after
     a forced opposite previous decision; differing answers are a memory fault."""
@@ -290,9 +299,9 @@ def main():
     session = None
     try:
         session = Session(d, c["vdd"])
-        raw = bisect(session, MID_CODE)
+        raw = threshold(session, MID_CODE)
         code, fail, fifth, steps = cal_search(session)
-        trimmed = bisect(session, code)
+        trimmed = threshold(session, code)
         offsets = None
         if codes_wanted():
             offsets = [bisect(session, k, SPAN_ALL, BISECT_ALL) if k not in (MID_CODE, code) else None

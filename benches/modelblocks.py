@@ -257,6 +257,7 @@ EARLY = 50e-12
 VIC = 0.80                           # kea_th's input common mode (the CTLE's output)
 WARM = 4                             # decisions before the search: the held common mode builds up over them
 SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps after decision WARM-1, WARM, ...
+SERVO_SHIFTS = 4                      # further searches, a span each, for a threshold beyond the first span
 UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling edge
 
 
@@ -340,14 +341,16 @@ def thr_servo(d, vdd, comparators):
     out = []
     for j, x, log in zip(comparators, targets, parallel(jobs)):
         r, ups = read(j, log)
-        if ups.all() or not ups.any():
-            # One more search, a span further the way the decisions pointed: at ss the slow decisions near the
-            # threshold can put it just outside the first span.
+        shifts = 0
+        while ups.all() or not ups.any():
+            # Search again a span further the way the decisions pointed: the outer thresholds move with the
+            # comparator's reference weight over the corners (at ss they sit 20-40 % beyond tt's).
+            if shifts == SERVO_SHIFTS:
+                spicelib.fail("comparator %d: every search decision went one way in %d spans; its threshold is "
+                              "%g mV or more from %g mV" % (j, shifts + 1, 1e3 * span, 1e3 * x))
+            shifts += 1
             x = x - span if ups.all() else x + span
-            r, ups = read(j, spicelib.run(servo_deck(j, x, t_sample, vdd), d, "servo%d_shifted" % j))
-            if ups.all() or not ups.any():
-                spicelib.fail("comparator %d: every search decision went one way in two spans; its threshold is "
-                              "%g mV or more from %g mV" % (j, 1e3 * span, 1e3 * x))
+            r, ups = read(j, spicelib.run(servo_deck(j, x, t_sample, vdd), d, "servo%d_shift%d" % (j, shifts)))
         r["thr"] = x + r["xfinal"]
         out.append(r)
     return t_sample - T0, out

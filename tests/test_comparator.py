@@ -80,6 +80,15 @@ def search(offsets, **kw):
     return code, fail, fifth, [s[0] for s in steps]
 
 
+def test_threshold_beyond_the_first_span():
+    got = comparator.threshold(Synthetic([-150 * MV] * 16), 8)
+    assert abs(got - (-150 * MV)) <= 0.1 * MV, got
+    got = comparator.threshold(Synthetic([20 * MV] * 16), 8)
+    assert abs(got - 20 * MV) <= 0.1 * MV, got
+    assert raises(comparator.threshold, Synthetic([250 * MV] * 16), 8)
+    assert raises(comparator.threshold, Synthetic([0.0] * 16, stuck=True), 8)
+
+
 def test_search_positive_offset():
     # +12 mV, 5 mV a code: 8 (+12, 0) -> 4 (-8, 1) -> 6 (+2, 0) -> 5 (-3, 1), ends at 5
     assert search(linear(12, 5)) == (5, False, False, [8, 4, 6, 5])
