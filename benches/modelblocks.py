@@ -357,7 +357,7 @@ def thr_servo(d, vdd, comparators):
 
 
 # ---------------------------------------------------------------- KEA_CMP ALONE: TRIM AND CAL
-CMP_BISECT = 8                       # 80 mV / 2^8 = 0.3 mV at the comparator's input (trim 0.4 mV)
+CMP_BISECT = 10                      # 96 mV / 2^10 = 0.09 mV at the comparator's input, 0.23 mV on the ladder's taps
 
 
 def cmp_deck(inst, ys, cm, vdd):
@@ -507,7 +507,7 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     for i in range(7):
         inst.append(("p%d" % i, 8, 0, ladder["refp%d" % i], ladder["refn%d" % i]))
         centre.append(h0 + 0.6 * gain * targets[i])
-        span.append(0.040)
+        span.append(0.120)          # the reference weight moves the outer ones by tens of mV over the corners
     for i in range(7):
         inst.append(("c%d" % i, 8, 1, ladder["refp%d" % i], ladder["refn%d" % i]))
         centre.append(h0)
