@@ -377,3 +377,21 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   0.698 with revision 2), against 0.776 on the revision-2 schematics that kea_ladder was scaled for; outp and outn carry 33.3 and 27.9 fF of wiring, 12 fF of it between
   them in the seven-finger bottom-plate switch. Open: the ladder scaled again on the adc bench, or less wiring on
   the held nodes.
+- **vdd shorted to vss in the compact drawing of revision 2**: signoff extract reported the ports vdd and vss shorted.
+  Cause: the supplies' Metal3 column at the cell's edge was placed from the PMOS and NMOS rows only, and fell on the
+  Metal3 column that takes the varactors' n-well tie up to the n-well rail, since the PMOS varactor bank in the input
+  row reaches further out. Fix: the supplies' column stands 0.5 µm beyond the tie.
+- **Varactor gates left open**: LVS found 19 PMOS against 17 and a single varactor gate on xa. Cause: with the bank's
+  order reversed (largest bank outermost, beside the tie), xa's Metal2 still ended at the first bar placed, the
+  innermost. Fix: the Metal2 runs to the outermost bar.
+- **xa's route to the equaliser beside oa's column**: the first compact drawing of revision 2 took xa and xb to the
+  equaliser on a Metal3 column next to oa's (ob's) and a Metal2 strap over the precharge and latch PMOS. xa and xb
+  carried 6.15 and 6.13 fF of wiring, oa and ob 5.29 and 5.39 fF (signoff extract), 1.43 fF of it between xa and
+  oa. Fix: xa and xb rise on Metal2 in the middle from the latch NMOS's inner column, the precharge and latch PMOS
+  have their drains side by side, and the trim lines run 0.4 µm further below xa's Metal2. xa and xb now carry 5.19
+  and 5.21 fF, oa and ob 4.18 and 4.19 fF (signoff run signoff/kea_cmp.toml, pex netlist), still above the 3 fF
+  aimed at. The rest is in the input row's alternating xa and tail columns (0.93 fF), the varactor bank under xa's
+  Metal2 and the two outputs' crossings (1.24 fF between oa and ob).
+- **Metal2 and Metal3 spacing at stacked vias**: KLayout's deck refused M2.b and M3.b where a stacked via's pad met a
+  neighbouring column (xa's Metal3 0.45 µm from oa's, a flat Metal2 patch beside the latch gates' column). Fix:
+  columns 0.6 µm apart and upright Metal2 patches there.
