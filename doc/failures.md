@@ -377,3 +377,22 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   0.698 with revision 2), against 0.776 on the revision-2 schematics that kea_ladder was scaled for; outp and outn carry 33.3 and 27.9 fF of wiring, 12 fF of it between
   them in the seven-finger bottom-plate switch. Open: the ladder scaled again on the adc bench, or less wiring on
   the held nodes.
+- **The column drawing of the comparator's latest schematic** (no neutralisers, 0.6 × 0.2 µm trim unit) decided a
+  2 mV input in 475 ps at tt against 279 ps on its schematic, with its trim at −29.4 … +28.1 mV and 4.1 mV of
+  offset at code 8 (cmp bench, `signoff sim signoff/kea_cmp.toml cmp --corner tt`, with and without
+  `--schematic`). Cause: the Metal2 straps and Metal3 tracks of the one-column style. Fix: kea_cmp is drawn by hand
+  in rows. The input pairs and the tail switch share one diffusion, the latch NMOS sits over the signal inputs'
+  drains, the precharge, load, inverter and driver PMOS form one row above, and the trim varactors sit beside the
+  inputs with their gate bars under xa's and xb's Metal2. Wiring on xa and xb went from 16.5 and 17.2 fF to 5.4
+  fF, on oa and ob from 13.3 and 13.1 fF to 4.6 fF, and on the tail from 14.9 to 4.4 fF (the extracted netlist's
+  capacitors summed per net, `signoff run signoff/kea_cmp.toml --only drc,lvs,pex`). Most of what is left is metal
+  over the substrate and the n-well, not coupling between the halves.
+- **The first compact drawing failed DRC** with 20 errors: Metal2 under 0.144 µm² at stacked vias that join no line
+  (M2.d, 12), Metal2 levels 0.45 µm apart whose via pads came 0.205 µm close (M2.b, 6), a via pad 5 nm wider than
+  the sa strap, which left a notch (M1.b, 2), and the n-well tie ending 0.2 µm from the well's edge (NW.e, 2). Fix:
+  a 0.15 µm² Metal2 patch at each such via, 0.5 µm between levels where pads face, a 0.22 µm strap, and the tie
+  strips ending 0.35 µm inside the well.
+- **Offset from the cross-coupled gates' crossing**: with ob reaching XM5's gate on Metal2 and oa reaching XM6's
+  on Metal3, ob carried 4.55 fF and oa 4.42 fF, and the drawn comparator's threshold at code 8 was +2.7 mV at tt
+  (cmp bench). Fix: both cross on Metal3, oa at the latch's bar level and ob at the PMOS row's: oa 4.55 fF, ob
+  4.56 fF, offset +0.39 mV at tt, ss and ff (`signoff run signoff/kea_cmp.toml`).
