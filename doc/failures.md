@@ -386,7 +386,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   inputs with their gate bars under xa's and xb's Metal2. Wiring on xa and xb went from 16.5 and 17.2 fF to 5.4
   fF, on oa and ob from 13.3 and 13.1 fF to 4.6 fF, and on the tail from 14.9 to 4.4 fF (the extracted netlist's
   capacitors summed per net, `signoff run signoff/kea_cmp.toml --only drc,lvs,pex`). Most of what is left is metal
-  over the substrate and the n-well, not coupling between the halves.
+  over the substrate and the n-well, not coupling between the halves. The gain through kea_th into its comparators
+  rose from 0.665 to 0.715 at tt (`signoff sim signoff/kea_strobe.toml th --corner tt --at temp=25`).
 - **The first compact drawing failed DRC** with 20 errors: Metal2 under 0.144 µm² at stacked vias that join no line
   (M2.d, 12), Metal2 levels 0.45 µm apart whose via pads came 0.205 µm close (M2.b, 6), a via pad 5 nm wider than
   the sa strap, which left a notch (M1.b, 2), and the n-well tie ending 0.2 µm from the well's edge (NW.e, 2). Fix:
