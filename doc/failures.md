@@ -511,3 +511,41 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   0.698 with revision 2), against 0.776 on the revision-2 schematics that kea_ladder was scaled for; outp and outn carry 33.3 and 27.9 fF of wiring, 12 fF of it between
   them in the seven-finger bottom-plate switch. Open: the ladder scaled again on the adc bench, or less wiring on
   the held nodes.
+- **The column drawing of the comparator's latest schematic** (no neutralisers, 0.6 × 0.2 µm trim unit) decided a
+  2 mV input in 475 ps at tt against 279 ps on its schematic, with its trim at −29.4 … +28.1 mV and 4.1 mV of
+  offset at code 8 (cmp bench, `signoff sim signoff/kea_cmp.toml cmp --corner tt`, with and without
+  `--schematic`). Cause: the Metal2 straps and Metal3 tracks of the one-column style. Fix: kea_cmp is drawn by hand
+  in rows. The input pairs and the tail switch share one diffusion, the latch NMOS sits over the signal inputs'
+  drains, the precharge, load, inverter and driver PMOS form one row above, and the trim varactors sit beside the
+  inputs with their gate bars under xa's and xb's Metal2. Wiring on xa and xb went from 16.5 and 17.2 fF to 5.4
+  fF, on oa and ob from 13.3 and 13.1 fF to 4.6 fF, and on the tail from 14.9 to 4.4 fF (the extracted netlist's
+  capacitors summed per net, `signoff run signoff/kea_cmp.toml --only drc,lvs,pex`). Most of what is left is metal
+  over the substrate and the n-well, not coupling between the halves. The gain through kea_th into its comparators
+  rose from 0.665 to 0.715 at tt (`signoff sim signoff/kea_strobe.toml th --corner tt --at temp=25`).
+- **The first compact drawing failed DRC** with 20 errors: Metal2 under 0.144 µm² at stacked vias that join no line
+  (M2.d, 12), Metal2 levels 0.45 µm apart whose via pads came 0.205 µm close (M2.b, 6), a via pad 5 nm wider than
+  the sa strap, which left a notch (M1.b, 2), and the n-well tie ending 0.2 µm from the well's edge (NW.e, 2). Fix:
+  a 0.15 µm² Metal2 patch at each such via, 0.5 µm between levels where pads face, a 0.22 µm strap, and the tie
+  strips ending 0.35 µm inside the well.
+- **Offset from the cross-coupled gates' crossing**: with ob reaching XM5's gate on Metal2 and oa reaching XM6's
+  on Metal3, ob carried 4.55 fF and oa 4.42 fF, and the drawn comparator's threshold at code 8 was +2.7 mV at tt
+  (cmp bench). Fix: both cross on Metal3, oa at the latch's bar level and ob at the PMOS row's: oa 4.55 fF, ob
+  4.56 fF, offset +0.39 mV at tt, ss and ff (`signoff run signoff/kea_cmp.toml`).
+- **vdd shorted to vss in the compact drawing of revision 2**: signoff extract reported the ports vdd and vss shorted.
+  Cause: the supplies' Metal3 column at the cell's edge was placed from the PMOS and NMOS rows only, and fell on the
+  Metal3 column that takes the varactors' n-well tie up to the n-well rail, since the PMOS varactor bank in the input
+  row reaches further out. Fix: the supplies' column stands 0.5 µm beyond the tie.
+- **Varactor gates left open**: LVS found 19 PMOS against 17 and a single varactor gate on xa. Cause: with the bank's
+  order reversed (largest bank outermost, beside the tie), xa's Metal2 still ended at the first bar placed, the
+  innermost. Fix: the Metal2 runs to the outermost bar.
+- **xa's route to the equaliser beside oa's column**: the first compact drawing of revision 2 took xa and xb to the
+  equaliser on a Metal3 column next to oa's (ob's) and a Metal2 strap over the precharge and latch PMOS. xa and xb
+  carried 6.15 and 6.13 fF of wiring, oa and ob 5.29 and 5.39 fF (signoff extract), 1.43 fF of it between xa and
+  oa. Fix: xa and xb rise on Metal2 in the middle from the latch NMOS's inner column, the precharge and latch PMOS
+  have their drains side by side, and the trim lines run 0.4 µm further below xa's Metal2. xa and xb now carry 5.19
+  and 5.21 fF, oa and ob 4.18 and 4.19 fF (signoff run signoff/kea_cmp.toml, pex netlist), still above the 3 fF
+  aimed at. The rest is in the input row's alternating xa and tail columns (0.93 fF), the varactor bank under xa's
+  Metal2 and the two outputs' crossings (1.24 fF between oa and ob).
+- **Metal2 and Metal3 spacing at stacked vias**: KLayout's deck refused M2.b and M3.b where a stacked via's pad met a
+  neighbouring column (xa's Metal3 0.45 µm from oa's, a flat Metal2 patch beside the latch gates' column). Fix:
+  columns 0.6 µm apart and upright Metal2 patches there.
