@@ -498,20 +498,22 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     thr = runs
 
     # KEA_CMP ALONE, from ideal sources at the held common mode and the ladder's taps at the strobe
+    # Every search spans +-120 mV: the reference weight moves the outer thresholds by tens of mV over the
+    # corners, and a comparator out of its trim range must still give its thresholds.
     ladder = runs[1]
     inst, centre, span = [], [], []
     for c in range(16):
         inst.append(("t%d" % c, c, 0, ladder["refp3"], ladder["refn3"]))
         centre.append(h0 + (c - 8) * 0.0075)
-        span.append(0.048)
+        span.append(0.120)
     for i in range(7):
         inst.append(("p%d" % i, 8, 0, ladder["refp%d" % i], ladder["refn%d" % i]))
         centre.append(h0 + 0.6 * gain * targets[i])
-        span.append(0.120)          # the reference weight moves the outer ones by tens of mV over the corners
+        span.append(0.120)
     for i in range(7):
         inst.append(("c%d" % i, 8, 1, ladder["refp%d" % i], ladder["refn%d" % i]))
         centre.append(h0)
-        span.append(0.040)
+        span.append(0.120)
     th = cmp_bisect(d, inst, np.array(centre), np.array(span), cm, vdd)
     fig("cpu_cmp_s", clock.lap(), "%.1f")
 

@@ -450,6 +450,13 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   At ss comparator 3 decided 0, 0, 1, 0 at 0 mV in its first four samples and its threshold came out at +10.5 mV,
   6.8 mV off the line fitted through comparators 0, 3 and 6 (review F1: the reset is incomplete at ss). Open: the
   parameter file has one threshold a comparator, so the model carries no such memory.
+- **The threshold servo ran out of its span at ss** with the drawn cells (lane bench at ss: "comparator 0: every
+  search decision went one way in two spans"). Cause: the outer thresholds through kea_th move with the
+  comparator's reference weight over the corners, beyond −213 mV at ss for a ladder sized at tt. Fix: up to four
+  further searches, a span each, the way the decisions point. The comparator-alone thresholds on the ladder's taps
+  then ran out of their ±40 mV ("threshold of p0 at the end of its search"), and under the planted comparator out
+  of trim range the trim and cal instances ran out of ±48 and ±40 mV. Fix: every comparator-alone search spans
+  ±120 mV, in 10 bisection steps (0.23 mV).
 
 ## Trim bench (benches/comparator.py)
 - **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
@@ -468,6 +475,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   voided those runs. Fix: that sweep alone bisects over ±240 mV (13 decisions).
 - **signoff sim exits 1 when a row is missed**, which stopped `make cal` and the case generator before their
   summaries. Fix: both read the runs whatever the exit status, and stop on a sample without its figures.
+- **kea_cmp in cal remembered its last decision by ±12.9 mV** (make cal on fa08b7e: 26.68 mV worst trimmed, 97 of
+  100 samples with a memory fault). Cause: in cal each reference gate is held only by a 1 µm NMOS switch, and the
+  strobe pumps it by about 0.4 V with a share that depends on the decision. Fix: a 4 × 1 µm NMOS capacitor on each
+  reference gate (XDn, XDp). Over the 100 samples on the drawn cell (`signoff sim signoff/kea_strobe.toml comparator
+  --corner tt --samples 100`) the worst trimmed offset fell to 13.32 mV and σ to 15.6 mV, with 0 to 2 memory faults a
+  sample; 21 samples still end at 11.7–13.3 mV, the pattern of the comparator's own hysteresis (−4.1 mV on the cmp
+  bench at tt), so offset_trimmed stays open.
+- **A comparator out of its trim range voided the run** (the fault cmp_fixed_half_off: "threshold at code 8
+  outside ±80 mV"), which would count as a crash, not a catch. Fix: a threshold beyond ±80 mV is bisected again
+  over ±240 mV, so such a comparator gets its figure.
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
   pSD against 0.25 µm². Fix: every tie is at least 0.8 µm tall.
