@@ -2,7 +2,7 @@
 
 DC (.op): every tap against its ideal share of the string. The reference of tap_err_max_mv is
 the ladder's design fraction of the supply across it: tap k (k = -3..3, refp_(k+3) = refn_(3-k))
-ideally sits at VDD x (B + 3 + k) / N, with N = 31.67 tap steps across the string and B = 15.44 steps
+ideally sits at VDD x (B + 3 + k) / N, with N = 43.22 tap steps across the string and B = 22.22 steps
 below refp0 (kea_ladder's header), so the figure shows what the resistor ends, the route and
 loading do to the taps, not what VDD does (the full scale is meant to track VDD and rppd).
   vcm_v             centre tap
@@ -45,9 +45,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 
 # The gain the ladder is sized for (kea_ladder's header): a tap step is 9/16 of the unit U and the
-# string 17.8125 U, so 31.67 steps across VDD with 15.44 below refp0; g = 2 x 1200 mV / 31.67 / 50 mV.
-N_STEPS = 17.8125 * 16 / 9
-B_STEPS = 8.6875 * 16 / 9
+# string 24.3125 U, so 43.22 steps across VDD with 22.22 below refp0; g = 2 x 1200 mV / 43.22 / 50 mV.
+N_STEPS = 24.3125 * 16 / 9
+B_STEPS = 12.5 * 16 / 9
 G_SIZED = 2 * 1200.0 / N_STEPS / 50.0
 
 KICK_FC = 5.0              # fC drawn from a reference input at a strobe (see the model above)

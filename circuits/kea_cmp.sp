@@ -1,5 +1,5 @@
 * kea_cmp: 4-input StrongARM comparator, NAND set/reset latch, 4-bit MOS-varactor offset trim, cal switches.
-* Revision 2: 30 transistors (the first cut had 58), for the lane's run time.
+* Revision 2: 32 devices (the first cut had 58), for the lane's run time, with reservoirs on the reference gates.
 *
 * Decision: q = 1 when v(inp) - v(inn) > v(refp) - v(refn) (+ offset). clk high = evaluate,
 * clk low = reset; the NAND latch holds the last decision while the StrongARM is reset.

@@ -5,29 +5,31 @@
 * (i-3) x 50 mV at the T/H input. refp_i = vcm + (i-3) x 25 mV x g, refn_i = vcm - (i-3) x 25 mV x g,
 * so refp_i and refn_(6-i) are one tap; refp3 = refn3 = vcm.
 *
-* SIZING CHOICE g = 1.516: the reference difference a comparator needs for each volt at the T/H input,
-* measured through kea_th and kea_cmp as drawn (extracted), predicted from the T/H's gain and the comparator's reference weight
-* Realised: a tap step of 9/16 U in a 17.8125 U string, 31.67 steps across VDD, step = 37.9 mV at 1.20 V.
+* SIZING CHOICE g = 1.111: the reference difference a comparator needs for each volt at the T/H input,
+* measured through the drawn kea_th and kea_cmp by the adc bench at tt, where a ladder for 1.516 put the
+* thresholds at -222.9 ... +196.4 mV with a fitted gain of 1.110. The schematics without the reference-gate
+* reservoirs needed 1.91, as the strobe's kick on loosely held reference gates weighed the reference at ~0.77.
+* Realised: a tap step of 9/16 U in a 24.3125 U string, 43.22 steps across VDD, step = 27.8 mV at 1.20 V.
 * For another g, the string is 2 x 9/16 U x VDD / (g x 50 mV), and the sections below refp0 and above
 * refp6 keep vcm near 0.70 V.
 *
 * Ratiometric by construction: every resistor is the same rppd unit (w=4u l=3.64u, ~254 ohm with the
-* two 35 ohm.um/W ends counted) in series or in parallel (m = 2, 8, 16), so each tap is an exact
+* two 35 ohm.um/W ends counted) in series or in parallel (m = 2, 4, 8, 16), so each tap is an exact
 * fraction of VDD whatever the sheet resistance, the end resistance and their temperature
 * coefficients do. In units U:
-*   vss -> refp0 : 8 U + U/2 + U/8 + U/16 = 8.6875 U
+*   vss -> refp0 : 12 U + U/2 = 12.5 U
 *   refp0 .. refp6: six steps of U/2 + U/16 = 9/16 U each
-*   refp6 -> vdd : 5 U + U/2 + U/4 = 5.75 U
-*   vcm = refp3 tap = 10.375/17.8125 VDD = 0.6989 V at 1.20 V.
-* String: 17.8125 U ~ 4.52 kohm, 0.265 mA at tt: <= 0.4 mA at every corner.
+*   refp6 -> vdd : 8 U + U/4 + U/8 + U/16 = 8.4375 U
+*   vcm = refp3 tap = 14.1875/24.3125 VDD = 0.7003 V at 1.20 V.
+* String: 24.3125 U ~ 6.18 kohm, 0.194 mA at tt: <= 0.4 mA at every corner.
 * Charge budget (design review R9): 2 pF MIM from each tap to vss, 10 pF on vcm (vcm also feeds
 * both T/H bottom-plate switches), and 2 pF across each symmetric tap pair (refp_i to refn_i);
 * area carried: 6 x 2 pF + 3 x 2 pF + 10 pF = 28 pF of MIM, ~18,700 um2 (architecture carried
 * ~14 pF: this is twice that).
 .subckt kea_ladder refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6 vcm vdd vss
 
-* ---- bottom section, vss to refp0: 8.6875 U ----
-XRb1 nb1 vss vss rppd w=4u l=3.64u $ ladder unit U: 4 um wide so the 35 ohm.um/W ends stay fixed fractions; 254 ohm a unit, 0.265 mA through the string
+* ---- bottom section, vss to refp0: 12.5 U ----
+XRb1 nb1 vss vss rppd w=4u l=3.64u $ ladder unit U: 4 um wide so the 35 ohm.um/W ends stay fixed fractions; 254 ohm a unit, 0.194 mA through the string
 XRb2 nb2 nb1 vss rppd w=4u l=3.64u $ ladder unit U
 XRb3 nb3 nb2 vss rppd w=4u l=3.64u $ ladder unit U
 XRb4 nb4 nb3 vss rppd w=4u l=3.64u $ ladder unit U
@@ -35,30 +37,36 @@ XRb5 nb5 nb4 vss rppd w=4u l=3.64u $ ladder unit U
 XRb6 nb6 nb5 vss rppd w=4u l=3.64u $ ladder unit U
 XRb7 nb7 nb6 vss rppd w=4u l=3.64u $ ladder unit U
 XRb8 nb8 nb7 vss rppd w=4u l=3.64u $ ladder unit U
-XRb9 nb9 nb8 vss rppd w=4u l=3.64u m=2 $ U/2: 2 units in parallel
-XRb10 nb10 nb9 vss rppd w=4u l=3.64u m=8 $ U/8: 8 units in parallel
-XRb11 refp0 nb10 vss rppd w=4u l=3.64u m=16 $ U/16: 16 units in parallel
+XRb9 nb9 nb8 vss rppd w=4u l=3.64u $ ladder unit U
+XRb10 nb10 nb9 vss rppd w=4u l=3.64u $ ladder unit U
+XRb11 nb11 nb10 vss rppd w=4u l=3.64u $ ladder unit U
+XRb12 nb12 nb11 vss rppd w=4u l=3.64u $ ladder unit U
+XRb13 refp0 nb12 vss rppd w=4u l=3.64u m=2 $ U/2: 2 units in parallel
 
 XRs1a m1 refp0 vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
-XRs1b refp1 m1 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (37.9 mV at 1.20 V)
+XRs1b refp1 m1 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (27.8 mV at 1.20 V)
 XRs2a m2 refp1 vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
-XRs2b refp2 m2 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (37.9 mV at 1.20 V)
+XRs2b refp2 m2 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (27.8 mV at 1.20 V)
 XRs3a m3 refp2 vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
-XRs3b vcm m3 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (37.9 mV at 1.20 V)
+XRs3b vcm m3 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (27.8 mV at 1.20 V)
 XRs4a m4 vcm vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
-XRs4b refp4 m4 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (37.9 mV at 1.20 V)
+XRs4b refp4 m4 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (27.8 mV at 1.20 V)
 XRs5a m5 refp4 vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
-XRs5b refp5 m5 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (37.9 mV at 1.20 V)
+XRs5b refp5 m5 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (27.8 mV at 1.20 V)
 XRs6a m6 refp5 vss rppd w=4u l=3.64u m=2 $ tap step, first part: U/2
-XRs6b refp6 m6 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (37.9 mV at 1.20 V)
+XRs6b refp6 m6 vss rppd w=4u l=3.64u m=16 $ tap step, second part: U/16, so a step is 9/16 U (27.8 mV at 1.20 V)
 
 XRt1 nt1 refp6 vss rppd w=4u l=3.64u $ ladder unit U
 XRt2 nt2 nt1 vss rppd w=4u l=3.64u $ ladder unit U
 XRt3 nt3 nt2 vss rppd w=4u l=3.64u $ ladder unit U
 XRt4 nt4 nt3 vss rppd w=4u l=3.64u $ ladder unit U
 XRt5 nt5 nt4 vss rppd w=4u l=3.64u $ ladder unit U
-XRt6 nt6 nt5 vss rppd w=4u l=3.64u m=2 $ U/2: 2 units in parallel
-XRt7 vdd nt6 vss rppd w=4u l=3.64u m=4 $ U/4: 4 units in parallel
+XRt6 nt6 nt5 vss rppd w=4u l=3.64u $ ladder unit U
+XRt7 nt7 nt6 vss rppd w=4u l=3.64u $ ladder unit U
+XRt8 nt8 nt7 vss rppd w=4u l=3.64u $ ladder unit U
+XRt9 nt9 nt8 vss rppd w=4u l=3.64u m=4 $ U/4: 4 units in parallel
+XRt10 nt10 nt9 vss rppd w=4u l=3.64u m=8 $ U/8: 8 units in parallel
+XRt11 vdd nt10 vss rppd w=4u l=3.64u m=16 $ U/16: 16 units in parallel
 
 Rr_n6 refn6 refp0 2 $ route tap to the refn6 bus: ~40 um of 2 um Metal2 (~0.1 ohm/sq); no DC current flows
 Rr_n5 refn5 refp1 2 $ route tap to the refn5 bus, as Rr_n6
@@ -97,12 +105,18 @@ Cw_nb7 nb7 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nb8 nb8 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nb9 nb9 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nb10 nb10 vss 0.8f $ * wire load: 4 um planned route between string units
+Cw_nb11 nb11 vss 0.8f $ * wire load: 4 um planned route between string units
+Cw_nb12 nb12 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nt1 nt1 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nt2 nt2 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nt3 nt3 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nt4 nt4 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nt5 nt5 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_nt6 nt6 vss 0.8f $ * wire load: 4 um planned route between string units
+Cw_nt7 nt7 vss 0.8f $ * wire load: 4 um planned route between string units
+Cw_nt8 nt8 vss 0.8f $ * wire load: 4 um planned route between string units
+Cw_nt9 nt9 vss 0.8f $ * wire load: 4 um planned route between string units
+Cw_nt10 nt10 vss 0.8f $ * wire load: 4 um planned route between string units
 Cw_m1 m1 vss 0.8f $ * wire load: 4 um planned route inside a tap step
 Cw_m2 m2 vss 0.8f $ * wire load: 4 um planned route inside a tap step
 Cw_m3 m3 vss 0.8f $ * wire load: 4 um planned route inside a tap step
