@@ -482,9 +482,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   --corner tt --samples 100`) the worst trimmed offset fell to 13.32 mV and σ to 15.6 mV, with 0 to 2 memory faults a
   sample; 21 samples still end at 11.7–13.3 mV, the pattern of the comparator's own hysteresis (−4.1 mV on the cmp
   bench at tt), so offset_trimmed stays open.
-- **A comparator out of its trim range voided the run** (the fault cmp_fixed_half_off: "threshold at code 8
-  outside ±80 mV"), which would count as a crash, not a catch. Fix: a threshold beyond ±80 mV is bisected again
-  over ±240 mV, so such a comparator gets its figure.
+- **A comparator out of its trim range voided the run** (a copy with the fixed half's always-on block tied to vss:
+  "threshold at code 8 outside ±80 mV"), which a planted fault would count as a crash, not a catch. Fix: a
+  threshold beyond ±80 mV is bisected again over ±240 mV, so such a comparator gets its figure (8 samples at tt on
+  that copy: raw +26.7 … +85.0 mV, worst trimmed 28.7 mV).
+- **That slip did not put the model's comparators out of range.** Tying off the fixed half's eight always-on units
+  moves every threshold by about eight trim codes, which the bank's own eight codes just cover: the model bench at tt
+  on the copy trimmed every nominal comparator at code 0 and printed cal_fail 0. Cause: the fixed half holds exactly
+  the mid code's units, so no slip inside it can exceed the range. Open: the planted comparator out of range needs a
+  slip outside the bank, such as a reference input of the wrong size.
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
   pSD against 0.25 µm². Fix: every tie is at least 0.8 µm tall.
