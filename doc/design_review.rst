@@ -315,3 +315,23 @@ Findings
      - ``lane`` and ``model`` at ss (block measurements, servo of comparators 0, 3 and 6).
      - revision 3 stopped the lane bench at ss (comparator 3 beyond 31.5 mV); passed the lane (0 of 127, setup 319 /
        260 ps) and model (cal_fail 0) at tt
+   * - T1
+     - In cal, kea_cmp's reference gates are held only by 1 µm NMOS switches; the strobe pumps them by about 0.4 V
+       with a share that follows the decision, so the trim search reads a ±12.9 mV memory of the last decision and
+       51 of the 100 samples end above 12 mV (``make cal`` on fa08b7e: 26.68 mV worst).
+     - serious
+     - A 4 × 1 µm NMOS capacitor on each reference gate (XDn, XDp); the ladder refitted for the higher reference
+       weight they give.
+     - ``comparator`` over the 100 samples at tt (memory_faults, offset_trimmed_mv); ``adc`` thresholds.
+     - memory down to 0–2 faults a sample; offset_trimmed still missed at 13.32 mV worst (the comparator's own
+       hysteresis, F1), σ 15.6 mV (``signoff sim signoff/kea_strobe.toml comparator --corner tt --samples 100``)
+   * - L1
+     - kea_cmp drawn as a column of devices with every net on its own Metal3 track put 13 fF on oa/ob and 22 fF on
+       xa/xb, against 1–1.6 fF planned: the extracted comparator decided 2 mV in 503 ps at tt against 308 ps on its
+       schematic, and its trim range shrank to ±31 mV.
+     - serious
+     - The comparator redrawn in rows of abutting devices, mirror-symmetric halves, Metal2 across and Metal3 along.
+     - ``signoff run signoff/kea_cmp.toml`` (drc, lvs, decision on the extracted cell); wiring per net from the
+       extracted netlist.
+     - xa/xb 5.2 fF, oa/ob 4.2 fF; decision 376 / 531 / 269 ps extracted against 335 / 469 / 243 ps on the
+       schematic at tt / ss / ff; the 250 ps row stays open with F1
