@@ -5,7 +5,8 @@ The plan was reviewed before any design work (R1–R9, with the second reading's
 lane in transistors (F1–F10) and before the logic, model, layout and flow were built (P1–P4). The change of the
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
 revision (finding F1) was reviewed by its designer, who worked the failing cases below through it (K1–K8); it was
-not kept (K8), and the status of K1–K7 is that of revision 3. Each finding below is a failing case that a reviewer could show. The table gives
+not kept (K8), and the status of K1–K7 is that of revision 3. The trim bench and the first drawing of kea_cmp
+added T1 and L1. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
