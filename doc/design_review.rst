@@ -324,8 +324,9 @@ Findings
      - A 4 × 1 µm NMOS capacitor on each reference gate (XDn, XDp); the ladder refitted for the higher reference
        weight they give.
      - ``comparator`` over the 100 samples at tt (memory_faults, offset_trimmed_mv); ``adc`` thresholds.
-     - memory down to 0–2 faults a sample; offset_trimmed still missed at 13.32 mV worst (the comparator's own
-       hysteresis, F1), σ 15.6 mV (``signoff sim signoff/kea_strobe.toml comparator --corner tt --samples 100``)
+     - open: worst trimmed 13.32 mV (26.68 before), σ 15.6 mV (27.1 before), and 99 of 100 samples still show a
+       memory fault, now the comparator's own hysteresis (F1) (``signoff sim signoff/kea_strobe.toml comparator
+       --corner tt --samples 100`` on the drawn cell)
    * - L1
      - kea_cmp drawn as a column of devices with every net on its own Metal3 track put 13 fF on oa/ob and 22 fF on
        xa/xb, against 1–1.6 fF planned: the extracted comparator decided 2 mV in 503 ps at tt against 308 ps on its

@@ -479,9 +479,9 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   100 samples with a memory fault). Cause: in cal each reference gate is held only by a 1 µm NMOS switch, and the
   strobe pumps it by about 0.4 V with a share that depends on the decision. Fix: a 4 × 1 µm NMOS capacitor on each
   reference gate (XDn, XDp). Over the 100 samples on the drawn cell (`signoff sim signoff/kea_strobe.toml comparator
-  --corner tt --samples 100`) the worst trimmed offset fell to 13.32 mV and σ to 15.6 mV, with 0 to 2 memory faults a
-  sample; 21 samples still end at 11.7–13.3 mV, the pattern of the comparator's own hysteresis (−4.1 mV on the cmp
-  bench at tt), so offset_trimmed stays open.
+  --corner tt --samples 100`) the worst trimmed offset fell to 13.32 mV and σ to 15.6 mV, but 99 samples still show
+  a memory fault (126 steps) and 21 end at 11.7–13.3 mV, the pattern of the comparator's own hysteresis (−4.1 mV on
+  the cmp bench at tt), so offset_trimmed stays open.
 - **A comparator out of its trim range voided the run** (a copy with the fixed half's always-on block tied to vss:
   "threshold at code 8 outside ±80 mV"), which a planted fault would count as a crash, not a catch. Fix: a
   threshold beyond ±80 mV is bisected again over ±240 mV, so such a comparator gets its figure (8 samples at tt on
