@@ -168,29 +168,26 @@ held node tracks.
   memory_faults. The first answer is the step's vote, since a noiseless block of N decisions returns one.
 - offset_trimmed_mv: the magnitude of the bisected offset at the picked code.
 
-A decision is one 1 GHz cycle, 31 to 37 of them a sample. `make cal` (`signoff sim signoff/kea_strobe.toml
-comparator --corner tt --samples 100 -j 2`, then benches/cal_summary.py) on commit fa08b7e printed:
+A decision is one 1 GHz cycle, 30 to 33 of them a sample. `signoff sim signoff/kea_strobe.toml comparator
+--corner tt --samples 100 -j 4` on the drawn kea_cmp with its reference-gate reservoirs (commit d1da136,
+summarised by benches/cal_summary.py, the second half of `make cal`) printed:
 
 | figure | row | value |
 |---|---|---|
-| offset_trimmed_mv, worst of 100 samples | ≤ 12 | **26.68** (sample 3, code 15); 51 samples over 12 |
-| offset_raw_mv, sigma of 100 samples | ≤ 11.6 | **27.10** (mean +0.43, −79.8 … +60.0) |
-| codes picked (code: samples) | | 2: 2, 3: 1, 4: 19, 5: 20, 6: 10, 7: 7, 8: 1, 9: 3, 10: 21, 11: 11, 12: 1, 13: 1, 15: 3 |
-| fifth block run / end-code fail | | 3 / 3 |
-| samples with a memory fault (steps) | 0 | **97 (141)** |
-| bench_cpu_s a sample, mean / max | ≤ 5 (review P1) | 4.26 / **5.8** (4.93 / 6.5 in the same bench's run on commit aa5c447) |
+| offset_trimmed_mv, worst of 100 samples | ≤ 12 | **13.32** (sample 15, code 4); 21 samples over 12 |
+| offset_raw_mv, sigma of 100 samples | ≤ 11.6 | **15.56** (mean −0.03, −26.7 … +33.3) |
+| codes picked (code: samples) | | 2: 2, 4: 11, 5: 18, 6: 11, 7: 7, 8: 9, 9: 8, 10: 19, 11: 14, 13: 1 |
+| fifth block run / end-code fail | | 0 / 0 |
+| samples with a memory fault (steps) | 0 | **99 (126)** |
+| bench_cpu_s a sample, mean / max | ≤ 5 (review P1) | **8.25 / 8.90** |
 
-Both rows are missed because kea_cmp in cal has a memory. In cal its reference gates are held only by the
-1 µm NMOS cal switches at 0.70 V, which the strobe pumps to about 1.1 V, and the last decision leaves a few
-millivolts between the two gates (a check of the gates at nominal tt made while the bench was written, not in
-the bench). On the same bench at nominal tt the threshold at code 8 is +12.9 mV after a 1 and −12.9 mV after a
-0 with cal high, and ±0.9 mV with cal low. Inside that band the bisections return the band's pattern rather
-than an offset, which is why 21 samples print a trimmed offset of exactly 26.68 mV and 12 print 5.74 mV. The
-search then often decides on the previous decision, and the raw offsets spread far wider than the input pair's
-mismatch. A copy of the bench with `cal` held low (both reference pins on the same tap, so the reference pair
-still sees zero; a diagnostic run of the same 100 samples, not kept in the tree) gave 6.45 mV worst trimmed,
-a sigma of 9.94 mV, codes 2 to 15 and memory faults in 46 samples. The redesign of kea_cmp is to fix the cal
-mode, and its figures will replace these.
+Both rows are missed, and the comparator's memory is why. Before the reservoirs (make cal on commit fa08b7e) the
+reference gates in cal were held only by the 1 µm NMOS cal switches, the strobe pumped them by about 0.4 V, and the
+threshold at code 8 moved by ±12.9 mV with the last decision: 26.68 mV worst trimmed, σ 27.1 mV, memory faults in
+97 samples. With the reservoirs what remains is the comparator's own hysteresis (−4.1 mV on the cmp bench at tt,
+review F1), and the samples over 12 mV end on its pattern (11.7 to 13.3 mV). A copy of the bench with `cal` held
+low, run before the reservoirs (a diagnostic run of the same 100 samples, not kept in the tree), gave 6.45 mV worst
+trimmed and a sigma of 9.94 mV.
 ### Drawn cells, `make layout`
 
 kea_th and kea_cmp are drawn in Magic by layout/draw.tcl from the kit's device generators, with the paint and
