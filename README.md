@@ -169,7 +169,7 @@ held node tracks.
 - offset_trimmed_mv: the magnitude of the bisected offset at the picked code.
 
 A decision is one 1 GHz cycle, 30 to 33 of them a sample. `signoff sim signoff/kea_strobe.toml comparator
---corner tt --samples 100 -j 4` on the drawn kea_cmp with its reference-gate reservoirs (commit d1da136,
+--corner tt --samples 100 -j 4` on the drawn kea_cmp with its reference-gate reservoirs (commit c1066db,
 summarised by benches/cal_summary.py, the second half of `make cal`) printed:
 
 | figure | row | value |
