@@ -331,16 +331,19 @@ def thr_servo(d, vdd, comparators):
     n = WARM + len(SERVO_MV) - 1
     span = 1e-3 * sum(SERVO_MV)
 
-    def read(j, log):
+    def read(j, x, log):
         m = spicelib.measures(log)
         r = {k: need(m, k, "servo%d" % j) for k in ("xfinal", "t_strobe") + tuple(REFS)}
         for key in ("held", "cm", "x", "q", "qb"):
             r[key] = np.array([need(m, "s_%s%d" % (key, k), "servo%d" % j) for k in range(1, n + 1)])
-        return r, (r["q"] > r["qb"])[WARM - 1:]
+        # A decision is read from the servo's own step after it, not from q at the clock's fall: near its
+        # threshold a slow comparator is still resolving at the fall, and its set/reset latch settles later.
+        steps = np.diff(np.append(r["x"], x + r["xfinal"]))
+        return r, (steps < 0)[WARM - 1:]
 
     out = []
     for j, x, log in zip(comparators, targets, parallel(jobs)):
-        r, ups = read(j, log)
+        r, ups = read(j, x, log)
         shifts = 0
         while ups.all() or not ups.any():
             # Search again a span further the way the decisions pointed: the outer thresholds move with the
@@ -350,7 +353,7 @@ def thr_servo(d, vdd, comparators):
                               "%g mV or more from %g mV" % (j, shifts + 1, 1e3 * span, 1e3 * x))
             shifts += 1
             x = x - span if ups.all() else x + span
-            r, ups = read(j, spicelib.run(servo_deck(j, x, t_sample, vdd), d, "servo%d_shift%d" % (j, shifts)))
+            r, ups = read(j, x, spicelib.run(servo_deck(j, x, t_sample, vdd), d, "servo%d_shift%d" % (j, shifts)))
         r["thr"] = x + r["xfinal"]
         out.append(r)
     return t_sample - T0, out

@@ -451,9 +451,13 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   6.8 mV off the line fitted through comparators 0, 3 and 6 (review F1: the reset is incomplete at ss). Open: the
   parameter file has one threshold a comparator, so the model carries no such memory.
 - **The threshold servo ran out of its span at ss** with the drawn cells (lane bench at ss: "comparator 0: every
-  search decision went one way in two spans"). Cause: the outer thresholds through kea_th move with the
-  comparator's reference weight over the corners, beyond −213 mV at ss for a ladder sized at tt. Fix: up to four
-  further searches, a span each, the way the decisions point. The comparator-alone thresholds on the ladder's taps
+  search decision went one way in two spans"). Two causes. The outer thresholds through kea_th move with the
+  comparator's reference weight over the corners, beyond −213 mV at ss for a ladder sized at tt: fix, up to four
+  further searches, a span each, the way the decisions point. And near its threshold the drawn comparator at ss is
+  still resolving when its clock falls, where the search read q (q 0.4–0.98 V against qb 1.0–1.2 V in the CI run on
+  c7ebfee, comparator 6), so a converging search looked one-way and the shifted searches swung back and forth
+  between two spans: fix, each decision is read from the servo's own step after it, which its integrator takes
+  after the set/reset latch has settled (comparator 6 at ss then converges at +160.5 mV in its first span). The comparator-alone thresholds on the ladder's taps
   then ran out of their ±40 mV ("threshold of p0 at the end of its search"), and under the planted comparator out
   of trim range the trim and cal instances ran out of ±48 and ±40 mV. Fix: every comparator-alone search spans
   ±120 mV, in 10 bisection steps (0.23 mV).
