@@ -27,20 +27,14 @@ phases and the logic interpolates. A real-number model of the link runs the same
 
 ## Results
 
-Every figure below was printed by a CI run of `signoff run signoff/kea_strobe.toml` (the run that .ci/run makes),
-unless a line names another run: the lane, model, adc and crossed-corner figures by the run on commit 1914f46, the
-logic bench's and the synthesis figures by the run on commit deff2c5 (the only change to the logic between them
-copies the detector's registered terms one by one, so that Icarus builds the reset test; the lane and model figures
-of both runs agree). The clock buffers' change (kea_clkbuf_early, no dummy loads, bench phases behind 100 Ω with
-jitter) came after those runs: the lane's columns, the clock buffers' figures and the T/H's tt and ss figures are
-from `signoff sim signoff/kea_strobe.toml BENCH --corner C` on commits a04389d to 3ce9e34 (the T/H at 25 and 125 °C
-with `--at temp=`; the lane's ff column on 3ce9e34), and the model's table is from before it. "Schematic" figures
-come from transistor netlists with estimated wire loads (run before kea_th and kea_cmp were drawn; the
-configuration now simulates their extracted netlists); "model" figures from the real-number model around the
+Every figure below was printed by the CI run of `bash .ci/run` on a clean clone of commit 0af93f5 (exit 0, SIGNOFF
+OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 2,004 s wall on 8 cores), unless a line names another run.
+In that run every bench simulates kea_th and kea_cmp extracted from their drawings (capacitance only) and the other
+leaf cells as schematics with estimated wire loads; "model" figures come from the real-number model around the
 unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
 
-### The lane in transistors (schematic), bench `lane`
+### The lane in transistors (drawn kea_th and kea_cmp extracted), bench `lane`
 
 The lane starts from the phase, integral, strobe parity and trim codes that the logic found on the model at the
 same corner (training on the model's link, export to the lane's word 0).
@@ -49,40 +43,40 @@ same corner (training on the model's link, export to the lane's word 0).
 |---|---|---|---|---|
 | prbs_errors (PRBS7 after the start-of-frame word) | = 0 | 0 | 0 | 0 |
 | prbs_bits | ≥ 127 | 127 | 127 | 127 |
-| eye_height_mv at kea_th's input | ≥ 100 | 340.7 | 341.4 | 336.6 |
-| eye_width_ui | ≥ 0.5 | 0.915 | 0.865 | 0.93 |
-| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.79 | 8.22 | 11.49 |
-| energy_clock_pj_bit (the four clock buffers' supply, in the line above) | printed | 2.48 | 2.12 | 2.90 |
-| model_gap_pct (model 315.0 / 324.9 / 306.1 mVppd) | ≤ 20 | 7.56 | 4.84 | 9.05 |
-| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 303 / 628 | **20 / 42** | 204 / 600 |
-| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 113 / 631 | **14 / 16** | 175 / 597 |
-| end_code_share (data samples at ±7; review F7) | printed | 1.000 | 0.496 | 0.843 |
-| trim codes from the model's CAL (A0–A6, B0–B6) | | 8 7 8 7 7 7 7 8 7 8 7 7 7 7 | all 8 | all 7 |
-| CPU seconds, whole bench | ≤ 15 min transistors | 944 | 942 | 1300 |
+| eye_height_mv at kea_th's input | ≥ 100 | 307.7 | 304.8 | 305.5 |
+| eye_width_ui | ≥ 0.5 | 0.915 | 0.875 | 0.935 |
+| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.85 | 8.36 | 11.44 |
+| energy_clock_pj_bit (the four clock buffers' supply, in the line above) | printed | 2.71 | 2.35 | 3.12 |
+| model_gap_pct (model 316.3 / 325.8 / 306.4 mVppd) | ≤ 20 | 2.79 | 6.87 | 0.31 |
+| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 284 / 633 | **2.7 / 32** | 203 / 603 |
+| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 126 / 636 | **2.6 / 5.9** | 154 / **29** |
+| end_code_share (data samples at ±7; review F7) | printed | 0.929 | 0.488 | 0.772 |
+| CPU seconds, whole bench | ≤ 15 min transistors | 1,709 | 1,709 | 1,738 |
 
-The capture margins at ss miss review R2's 100 ps, because the comparator decides a 2 mV input in 490 ps at ss
-(bench `cmp`) against the 250 ps of the plan; the 127 bits pass. The comparator's repair comes with its layout.
-With the new clock buffers the model's search puts A's outer thresholds at ±192.5 mV at ss and ±190.5 mV at ff at
-kea_th's input (±155 mV at tt), where the old buffers put comparator 0 at −161 mV at ss, so the ADC's full scale at
-ss and ff is wider and fewer data samples are end codes (doc/failures.md, kea_clkbuf).
+The capture margins at ss all but vanish, because the drawn comparator decides a 2 mV input in 531 ps at ss
+(kea_cmp's configuration) against the 250 ps of the plan (review F1); the 127 bits pass at every corner. The lane's
+CPU time doubled with the extracted cells (51 devices and their wiring in each of 14 comparators) and now exceeds the
+15 CPU-minutes of the budget.
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 ### The model around the logic, bench `model`
 
-Noise assumed at each decision: 2.20 / 2.08 / 2.18 mV rms at kea_th's input (front end .noise plus 1 mV rms at the
-comparator's input, not measured); jitter 1 ps rms a bench phase. DET_NORM is 16 for this link.
+Noise assumed at each decision: 1.78 / 2.12 / 1.85 mV rms at kea_th's input (front end .noise, kT/C and 1 mV rms at
+the comparator's input, not measured, referred through the T/H); jitter 1 ps rms a bench phase. DET_NORM is 16 for
+this link. The μ, silent, PRBS31-without-start-word and CPU lines of this table are from the CI run on commit 1914f46,
+before the drawn cells.
 
 | figure | row | tt | ss | ff |
 |---|---|---|---|---|
-| lock_ui_p100, worst of 32 phases (phases that left 0.1 UI after lock) | ≤ 3000 | **20000 (31)** | **20000 (26)** | **20000 (19)** |
-| lock_ui_m100 | ≤ 3000 | **20000 (27)** | **20000 (26)** | **20000 (22)** |
+| lock_ui_p100, worst of 32 phases (phases that did not count as locked) | ≤ 3000 | **20000 (31)** | **20000 (25)** | **20000 (32)** |
+| lock_ui_m100 | ≤ 3000 | **20000 (29)** | **20000 (26)** | **20000 (29)** |
 | errors_p300 / bits_p300 (PRBS31, self-seeded checker) | 0 / ≥ 10⁶ | 0 / 1,020,470 | 0 / 1,020,470 | 0 / 1,020,470 |
 | errors_m300 / bits_m300 | 0 / ≥ 10⁶ | 0 / 1,020,466 | 0 / 1,020,466 | 0 / 1,020,466 |
-| jitter_ui_rms at +100 ppm | ≤ 0.05 | 0.0287 | 0.0294 | 0.0247 |
-| ber_log10, an estimate with the noise and jitter above (stretch) | ≤ −12 | −966 | −1091 | −926 |
+| jitter_ui_rms at +100 ppm | ≤ 0.05 | 0.0289 | 0.0307 | 0.0261 |
+| ber_log10, an estimate with the noise and jitter above (stretch) | ≤ −12 | −1473 | −1065 | −1298 |
 | cal_fail (project row: the logic's CAL on the measured comparators) | = 0 | 0 | 0 | 0 |
-| preset landing at the lane's word 0 (review R5) | ≤ 0.05 UI | **−0.074** | **−0.066** | **−0.059** |
+| preset landing at the lane's word 0 (review R5) | ≤ 0.05 UI | **−0.072** | **−0.061** | **−0.067** |
 | μ held at 0.5, 0 ppm: μ mean, errors / bits (review R7) | 0 errors | 0.501, 0 / 1,020,464 | 0.531, 0 / 1,020,464 | 0.515, 0 / 1,020,464 |
 | μ sweep at 0 ppm: largest bias, peak to peak (review F2) | 0.01 target | 0.133, 0.242 UI | 0.151, 0.234 UI | 0.102, 0.180 UI |
 | silent far end: locked while silent / after it starts (case C2) | never / locks | 0 / 1 | 0 / 1 | 0 / 1 |
@@ -94,15 +88,11 @@ from the eye centre as μ sweeps, with no symbol error, so the lock rows are mis
 every data sample (end_code_share above), and the detector's lock point moves with μ. The front end matched to the
 channel (review F7) is the planned fix.
 
-After the clock buffers' change the model bench at tt (`signoff sim signoff/kea_strobe.toml model --corner tt`,
-commit a04389d) gave cal_fail 0, jitter 0.0290 UI rms, 0 errors in 1,020,470 and 1,020,466 bits at +300 and
-−300 ppm, lock 20000 UI at ±100 ppm, a BER estimate of 10^−922, a preset landing of −0.075 UI and d_clk 226.3 ps.
-
 ### The logic
 
 | figure | run | value | bound |
 |---|---|---|---|
-| failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI; 0 / 25 with case cal_samples, `make rtl` on this branch) | 0 / 24 | 0 / ≥ 10 |
+| failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI) | 0 / 25 | 0 / ≥ 10 |
 | planted CAL fault (tests/faults/cal_wrong_way.patch) | on a copy, `python3 benches/rtl/rtl.py` | 19 failures | caught |
 | cells, Yosys and ABC on the typical library | `make synth` (CI) | 22,076 | ≤ 20,000 (**missed**) |
 | worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | **−0.293** / +0.139 ns | ≥ 0 |
@@ -131,8 +121,8 @@ benches/rtl/README.md the logic bench's cases.
 | kea_th | gain into 7 comparators tt / ss (`th`) | 0.774 / 0.766 | ≥ 0.8 (**missed**) |
 | kea_th | kickback tt / ss (`th`) | 14.7 / 13.9 mV | ≤ 2 mV (**missed**) |
 | kea_th | hold switch after the sampling edge tt / ss (`th`) | 54.0 / 50.5 ps | 50 ± 10 ps |
-| kea_adc | 7 thresholds at kea_th's input, tt (`adc`, commit 3ce9e34) | −174.9, −107.1, −52.2, −1.1, +47.9, +97.4, +151.9 mV | within 2 mV (project row adc_threshold_error: **missed**, 24.9 mV; 8.5 mV with the old clock buffers) |
-| kea_adc | full scale, tt (`adc`, commit 3ce9e34) | 436 mVppd | 400 mVppd ± 10 % (project row adc_full_scale; 390 with the old clock buffers) |
+| kea_adc | 7 thresholds at kea_th's input, tt (`adc`, CI, drawn cells, ladder for g = 1.111) | −149.9, −99.1, −48.7, −2.4, +43.3, +90.1, +139.0 mV | within 2 mV (project row adc_threshold_error: **missed**, 11.0 mV) |
+| kea_adc | full scale, tt (`adc`, CI) | 385 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
 | kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
 | kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.49 / 0.78 mV | ≤ 1 mV (review R9) |
 | kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 370 / 490 / 262 ps | ≤ 250 ps at ss (**missed**) |
