@@ -36,7 +36,7 @@ Findings
      - serious
      - qa on the falling and qb on the rising edge of clk_adc, each inside its validity window.
      - ``lane`` bench, setup and hold of both interleaves (≥ 100 ps at every corner).
-     - met at tt and ff; **missed at ss** (setup/hold 16/2 ps for A and 22/2 ps for B at ss; 309/627 and 196/638 ps at tt), through the comparator's 490 ps at ss (F1); listed as cmp_decision
+     - met at tt; **missed at ss and ff** with the drawn cells (setup/hold 2.7/32 ps for A and 2.6/5.9 ps for B at ss, hold B 29 ps at ff; 284/633 and 126/636 ps at tt; CI run on 0af93f5), through the comparator's 531 ps at ss (F1); listed as cmp_decision
    * - R3
      - An NMOS bottom-plate switch to 0.80 V could not conduct at ss.
      - serious
@@ -106,9 +106,11 @@ Findings
      - serious
      - A faster comparator with its integrating nodes restored in reset (with the layout of kea_cmp).
      - ``cmp`` bench decision and hysteresis at every corner; ``lane`` capture margins.
-     - open: 490 ps at ss with revision 2, which the project keeps. Revision 3 (cases K1–K8) decided in 297 / 410 / 225
-       ps at tt / ss / ff and 406 ps at ss −40 °C (``cmp``, ss −40 °C with ``--at temp=-40``) but stopped the model's
-       threshold servo at ss (K8) and was not kept
+     - open: revision 2, which the project keeps, decides in 376 / 531 / 269 ps at tt / ss / ff as drawn
+       (``signoff run signoff/kea_cmp.toml``, CI run on 0af93f5) and not at all at ss −40 °C. Revision 3 (cases K1–K8)
+       decided in 297 / 410 / 225 ps at tt / ss / ff and 406 ps at ss −40 °C on its schematic (``cmp``, ss −40 °C with
+       ``--at temp=-40``) but stopped the model's threshold servo at ss (K8) and was not kept; a double-tail variant
+       and wider sizings were slower (doc/failures.md, kea_cmp)
    * - F2
      - The loop locked after 4,976 UI and its recovered phase was 0.045–0.047 UI rms, because its lock point moved with
        μ.
