@@ -10,9 +10,9 @@
 XMP1 n1 in vdd vdd sg13_lv_pmos w=1.1u l=0.13u $ input: about 3 fF on the bench phase; P/N 2.2 through the path keeps rise and fall within 5 ps
 XMN1 n1 in vss vss sg13_lv_nmos w=0.5u l=0.13u $ input
 XMP2 n2 n1 vdd vdd sg13_lv_pmos w=1.43u l=0.13u $ small on purpose: its delay sets the early lead against kea_clkbuf_early and the inverter part of d
-XMN2 n2 n1 vss vss sg13_lv_nmos w=0.65u l=0.13u
+XMN2 n2 n1 vss vss sg13_lv_nmos w=0.65u l=0.13u $ the inverter's NMOS at about half the PMOS width, for equal edges
 XMP3 n3 n2 vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 $ taper into the output stage, FO 4
-XMN3 n3 n2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMN3 n3 n2 vss vss sg13_lv_nmos w=1.5u l=0.13u $ the inverter's NMOS at about half the PMOS width, for equal edges
 XMP4 out n3 vdd vdd sg13_lv_pmos w=13.2u l=0.13u ng=6 $ output: about 150 fF (T/H hold and input-switch gates of both interleaves, route) at FO 4
 XMN4 out n3 vss vss sg13_lv_nmos w=6.6u l=0.13u ng=3 $ output: P/N 2 here, as the T/H's clock pins load the fall more than the rise
 

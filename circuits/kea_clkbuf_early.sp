@@ -6,9 +6,9 @@
 XMP1 n1 in vdd vdd sg13_lv_pmos w=0.66u l=0.13u $ input: about 2 fF on the bench phase; smaller than kea_clkbuf's, whose n1 also drives the delay branch
 XMN1 n1 in vss vss sg13_lv_nmos w=0.3u l=0.13u $ input
 XMP2 n2 n1 vdd vdd sg13_lv_pmos w=1.54u l=0.13u $ small on purpose, as kea_clkbuf's n2: together they set the early lead
-XMN2 n2 n1 vss vss sg13_lv_nmos w=0.7u l=0.13u
+XMN2 n2 n1 vss vss sg13_lv_nmos w=0.7u l=0.13u $ the inverter's NMOS at about half the PMOS width, for equal edges
 XMP3 n3 n2 vdd vdd sg13_lv_pmos w=3.52u l=0.13u ng=2 $ taper into the output stage, FO 4
-XMN3 n3 n2 vss vss sg13_lv_nmos w=1.6u l=0.13u
+XMN3 n3 n2 vss vss sg13_lv_nmos w=1.6u l=0.13u $ the inverter's NMOS at about half the PMOS width, for equal edges
 XMP4 out n3 vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=7 $ output: about 200 fF (bottom-plate switches and input-switch NAND/NOR of both T/H, route) at FO 5
 XMN4 out n3 vss vss sg13_lv_nmos w=7u l=0.13u ng=3 $ output
 
