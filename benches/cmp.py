@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Comparator bench (`cmp`): kea_cmp alone, at the corner signoff sets.
 
-Clock: 1 GHz, 30 ps edges, 50 % duty; high = evaluate. Outputs q and qb each load 5 fF (the
+Clock: 1 GHz, 50 % duty, high = evaluate, a bench phase for each instance (spicelib.clock_sources: 50 ps edges
+behind 100 ohm and a 20 fF route). Outputs q and qb each load 5 fF (the
 capture flop's input) plus 4 fF of wire (20 um at 0.2 fF/um). Signal inputs sit at the held
 node's common mode 0.70 V, references at 0.70 V.
 
@@ -48,7 +49,6 @@ SPAN = 0.080         # bisection starts from +-80 mV
 VCM = 0.70           # held node and reference common mode
 VREF = 0.1275        # largest reference difference, 150 mV x 0.85
 T = 1e-9             # clock period
-TEDGE = 30e-12
 CLOAD = "9f"         # capture flop 5 fF + 20 um wire at 0.2 fF/um
 
 c = spicelib.corner()
@@ -57,9 +57,11 @@ d = spicelib.workdir()
 inc = spicelib.includes()
 
 
-def clock(name, node, t0=0.5e-9):
-    # first rising edge starts at t0: its 50 % point is t0 + 15 ps
-    return "%s %s 0 pulse(0 {vdd} %g %g %g %g %g)\n" % (name, node, t0, TEDGE, TEDGE, T / 2 - TEDGE, T)
+def clock(nodes, t_stop, t0=0.5e-9):
+    """A bench phase for each node, its first rising edge starting at t0. No jitter: a deck runs one to nine
+    cycles and every time is read against the clock node's own edge."""
+    text, _ = spicelib.clock_sources([(n, t0 + spicelib.CLOCK_EDGE / 2, False) for n in nodes], T, t_stop)
+    return text
 
 
 def trims(code):
@@ -75,14 +77,14 @@ INST.append(("ref", 8, 0, VREF))
 
 def threshold_deck(vds):
     s = ["* kea_cmp thresholds: one bisection step for every instance", inc,
-         "vdd vdd 0 {vdd}", clock("vclk", "clk", 0.2e-9), "vcal1 calhi 0 {vdd}"]
+         "vdd vdd 0 {vdd}", clock(["clk_" + n for n, *_ in INST], 0.695e-9, 0.2e-9), "vcal1 calhi 0 {vdd}"]
     for (n, code, cal, vr), vd in zip(INST, vds):
         s.append("vp_%s inp_%s 0 %.6f" % (n, n, VCM + vd / 2))
         s.append("vn_%s inn_%s 0 %.6f" % (n, n, VCM - vd / 2))
         s.append("vrp_%s rp_%s 0 %.6f" % (n, n, VCM + vr / 2))
         s.append("vrn_%s rn_%s 0 %.6f" % (n, n, VCM - vr / 2))
-        s.append("x%s inp_%s inn_%s rp_%s rn_%s clk %s %s q_%s qb_%s vdd 0 kea_cmp"
-                 % (n, n, n, n, n, trims(code), "calhi" if cal else "0", n, n))
+        s.append("x%s inp_%s inn_%s rp_%s rn_%s clk_%s %s %s q_%s qb_%s vdd 0 kea_cmp"
+                 % (n, n, n, n, n, n, trims(code), "calhi" if cal else "0", n, n))
         s.append("cq_%s q_%s 0 %s" % (n, n, CLOAD))
         s.append("cqb_%s qb_%s 0 %s" % (n, n, CLOAD))
     s.append(".control")
@@ -123,12 +125,12 @@ thr = {n: th[i] for i, (n, *_) in enumerate(INST)}
 
 def hysteresis_deck(vds):
     s = ["* kea_cmp hysteresis: second decision after a forced first one", inc,
-         "vdd vdd 0 {vdd}", clock("vclk", "clk", 0.2e-9), "vr r 0 %.6f" % VCM]
+         "vdd vdd 0 {vdd}", clock(["clk_h1", "clk_h0"], 1.695e-9, 0.2e-9), "vr r 0 %.6f" % VCM]
     for n, prev, vd in (("h1", +0.05, vds[0]), ("h0", -0.05, vds[1])):
         for node, sg in (("p", 1), ("n", -1)):
             s.append("v%s_%s %s_%s 0 pwl(0 %.6f 0.8n %.6f 0.82n %.6f)"
                      % (node, n, node, n, VCM + sg * prev / 2, VCM + sg * prev / 2, VCM + sg * vd / 2))
-        s.append("x%s p_%s n_%s r r clk 0 0 0 vdd 0 q_%s qb_%s vdd 0 kea_cmp" % (n, n, n, n, n))
+        s.append("x%s p_%s n_%s r r clk_%s 0 0 0 vdd 0 q_%s qb_%s vdd 0 kea_cmp" % (n, n, n, n, n, n))
         s.append("cq_%s q_%s 0 %s" % (n, n, CLOAD))
         s.append("cqb_%s qb_%s 0 %s" % (n, n, CLOAD))
     s.append(".control")
@@ -182,7 +184,7 @@ vals = [mid8 + v for v in SEQ]
 tstop = 0.5e-9 + NCYC * T
 deck = ["* kea_cmp timing, energy, clock load and kickback at code 8", inc,
         "vdda vdda 0 {vdd}", "vddk vddk 0 {vdd}",
-        clock("vclka", "clka"), clock("vclkk", "clkk"),
+        clock(["clka", "clkk"], tstop),
         "vrp rp 0 %.6f" % VCM, "vrn rn 0 %.6f" % VCM, "vcm vcm 0 %.6f" % VCM,
         "vt3 t3 0 {vdd}",
         # instance a: ideal inputs (timing, energy, clock load)
@@ -244,7 +246,7 @@ qclk = []
 for k in range(1, NCYC):
     t0 = 0.5e-9 + k * T
     qclk.append(-integ(t, iclk, t0 - 10e-12, t0 + 200e-12))
-clk_cap = max(qclk) / vdd
+clk_cap = max(qclk) / vdd - spicelib.CLOCK_ROUTE      # the source also charges its route
 
 kick, kick_cm, kick_small = 0.0, 0.0, 0.0
 vdk = vkp - vkn

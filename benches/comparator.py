@@ -18,8 +18,7 @@ END_CODES = (0, 15)
 
 # ---- BENCH ----
 T = 1e-9                      # comparator clock, as in the ADC
-TEDGE = 30e-12
-T_STROBE = 0.2e-9 + TEDGE / 2  # 50 % of the first rising edge
+T_STROBE = 0.2e-9 + spicelib.CLOCK_EDGE / 2  # 50 % of the first rising edge at the source
 READ_AFTER = 0.55e-9          # decision read after the clock's fall, then the next input is set
 TMAX = 20e-12
 CS = "w=14.14u l=14.14u"      # kea_th's sampling capacitor, 300 fF
@@ -124,7 +123,8 @@ def deck(vdd):
          spicelib.includes(),
          ".option noinit",
          "vdd vdd 0 {vdd}",
-         "vclk clk 0 pulse(0 {vdd} %g %g %g %g %g)" % (T_STROBE - TEDGE / 2, TEDGE, TEDGE, T / 2 - TEDGE, T),
+         # no jitter: every decision is read a fixed time after its own edge
+         spicelib.clock_sources([("clk", T_STROBE, False)], T, RUN_CYCLES * T)[0],
          "vcal cal 0 {vdd}",
          "* held node: kea_th in cal samples vcm on its bottom plates while the comparators precharge",
          "vcm vcm 0 %.6f" % vcm,

@@ -360,19 +360,23 @@ def thr_servo(d, vdd, comparators):
 
 
 # ---------------------------------------------------------------- KEA_CMP ALONE: TRIM AND CAL
-CMP_BISECT = 10                      # 96 mV / 2^10 = 0.09 mV at the comparator's input, 0.23 mV on the ladder's taps
+CMP_BISECT = 10                      # 240 mV / 2^10 = 0.23 mV at the comparator's input
+CMP_WIDE = 0.480                     # second search, for a threshold beyond the first (a comparator out of trim range)
+CMP_WIDE_BISECT = 12                 # 960 mV / 2^12 = 0.23 mV
 
 
 def cmp_deck(inst, ys, cm, vdd):
     """Every instance (name, code, cal, refp, refn) with its own DC input difference; q read at the
     end of the first evaluate phase from the precharged operating point, as the cmp bench does."""
-    s = ["* kea_cmp at the held common mode", spicelib.includes(), "Vdd vdd 0 {vdd}",
-         "Vclk clk 0 PULSE(0 {vdd} 0.2n 30p 30p 440p 1n)", "Vcal1 calhi 0 {vdd}"]
+    # a bench phase for each instance, without jitter: one cycle, read at a fixed time
+    clocks, _ = spicelib.clock_sources([("clk_" + n, 0.2e-9 + spicelib.CLOCK_EDGE / 2, False) for n, *_ in inst],
+                                       1e-9, 0.695e-9)
+    s = ["* kea_cmp at the held common mode", spicelib.includes(), "Vdd vdd 0 {vdd}", clocks, "Vcal1 calhi 0 {vdd}"]
     for (n, code, cal, rp, rn), y in zip(inst, ys):
         s.append("Vp_%s p_%s 0 %.7f\nVn_%s n_%s 0 %.7f" % (n, n, cm + y / 2, n, n, cm - y / 2))
         s.append("Vrp_%s rp_%s 0 %.7f\nVrn_%s rn_%s 0 %.7f" % (n, n, rp, n, n, rn))
-        s.append("x%s p_%s n_%s rp_%s rn_%s clk %s %s q_%s qb_%s vdd 0 kea_cmp"
-                 % (n, n, n, n, n, trim_nodes(code), "calhi" if cal else "0", n, n))
+        s.append("x%s p_%s n_%s rp_%s rn_%s clk_%s %s %s q_%s qb_%s vdd 0 kea_cmp"
+                 % (n, n, n, n, n, n, trim_nodes(code), "calhi" if cal else "0", n, n))
         s.append("Cq_%s q_%s 0 5f\nCqb_%s qb_%s 0 1f" % (n, n, n, n))
     s.append(".control\ntran 2p 0.695n 0 5p")
     for n, *_ in inst:
@@ -382,23 +386,38 @@ def cmp_deck(inst, ys, cm, vdd):
     return "\n".join(s) + "\n"
 
 
-def cmp_bisect(d, inst, centre, span, cm, vdd):
-    """Thresholds at the comparator's own input (V), bisected from centre +- span together."""
+def cmp_search(d, inst, centre, span, cm, vdd, steps, tag):
+    """Thresholds at the comparator's own input (V), bisected from centre +- span together, and which of them
+    ended at an end of their span."""
     span = np.broadcast_to(np.asarray(span, float), len(inst))
     lo = np.asarray(centre, float) - span
     hi = np.asarray(centre, float) + span
-    for step in range(CMP_BISECT):
+    for step in range(steps):
         mid = (lo + hi) / 2
-        m = spicelib.measures(spicelib.run(cmp_deck(inst, mid, cm, vdd), d, "cmp%02d" % step))
+        m = spicelib.measures(spicelib.run(cmp_deck(inst, mid, cm, vdd), d, "%s%02d" % (tag, step)))
+        what = "%s step %d" % (tag, step)
         for i, (n, *_) in enumerate(inst):
-            if need(m, "q_" + n.lower(), "cmp step %d" % step) > need(m, "qb_" + n.lower(), "cmp step %d" % step):
+            if need(m, "q_" + n.lower(), what) > need(m, "qb_" + n.lower(), what):
                 hi[i] = mid[i]
             else:
                 lo[i] = mid[i]
     th = (lo + hi) / 2
-    for i, (n, *_) in enumerate(inst):
-        if min(th[i] - centre[i] + span[i], span[i] - th[i] + centre[i]) < 2 * span[i] / 2 ** CMP_BISECT:
-            spicelib.fail("threshold of %s at the end of its +-%g mV search" % (n, span[i] * 1e3))
+    at_end = np.minimum(th - centre + span, span - th + centre) < 2 * span / 2 ** steps
+    return th, at_end
+
+
+def cmp_bisect(d, inst, centre, span, cm, vdd):
+    """Thresholds at the comparator's own input (V): one search of all instances, then a wider one of those
+    that ended at an end of the first."""
+    centre = np.asarray(centre, float)
+    th, at_end = cmp_search(d, inst, centre, span, cm, vdd, CMP_BISECT, "cmp")
+    far = np.nonzero(at_end)[0]
+    if len(far):
+        wide, still = cmp_search(d, [inst[i] for i in far], centre[far], CMP_WIDE, cm, vdd, CMP_WIDE_BISECT, "cmpwide")
+        for i, s in zip(far, still):
+            if s:
+                spicelib.fail("threshold of %s beyond +-%g mV" % (inst[i][0], CMP_WIDE * 1e3))
+        th[far] = wide
     return th
 
 
