@@ -257,7 +257,7 @@ EARLY = 50e-12
 VIC = 0.80                           # kea_th's input common mode (the CTLE's output)
 WARM = 4                             # decisions before the search: the held common mode builds up over them
 SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps after decision WARM-1, WARM, ...
-SERVO_SHIFTS = 4                      # further searches, a span each, for a threshold beyond the first span
+SERVO_WIDE_MV = [256.0, 128.0, 64.0, 32.0] + SERVO_MV   # second search, for a threshold beyond the first span
 UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling edge
 
 
@@ -287,13 +287,13 @@ def clock_deck(vdd):
             ".endc\n.end\n")
 
 
-def servo_deck(j, target, t_sample, vdd):
+def servo_deck(j, target, t_sample, vdd, steps=SERVO_MV):
     """Comparator j of A searched through the T/H in one run: WARM decisions at the ideal threshold, then
     after each decision the input moves by the next step of SERVO_MV against it (a successive
     approximation driven by the comparator's own latch), so the held common mode is the lane's."""
     width = UPDATE[1] - UPDATE[0]
     pts = [(0.0, 0.0)]
-    for k, step in enumerate(SERVO_MV):
+    for k, step in enumerate(steps):
         t1 = t_sample + (WARM - 1 + k) * UI + UPDATE[0]
         a = step * 1e-3 / (width + 1e-12)
         pts += [(t1 - 1e-12, 0.0), (t1, a), (t1 + width, a), (t1 + width + 1e-12, 0.0)]
@@ -307,7 +307,7 @@ def servo_deck(j, target, t_sample, vdd):
     d += adc_around_a("inp", "inn", tstop)
     d += ".control\ntran 1p %g 0 5p\n" % tstop
     d += "let hd = v(xa.thp) - v(xa.thn)\nlet hc = (v(xa.thp) + v(xa.thn))/2\nlet xin = v(inp) - v(inn)\n"
-    n = WARM + len(SERVO_MV) - 1
+    n = WARM + len(steps) - 1
     for k in range(1, n + 1):
         d += "meas tran s_held%d find hd when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
         d += "meas tran s_cm%d find hc when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
@@ -328,10 +328,9 @@ def thr_servo(d, vdd, comparators):
     t_sample = 0.5 * (need(m, "t_c0e", "clock") + need(m, "t_c180e", "clock"))
     targets = (np.asarray(comparators) - 3) * 0.050
     jobs = [(servo_deck(j, x, t_sample, vdd), d, "servo%d" % j, ()) for j, x in zip(comparators, targets)]
-    n = WARM + len(SERVO_MV) - 1
-    span = 1e-3 * sum(SERVO_MV)
 
-    def read(j, x, log):
+    def read(j, x, log, steps=SERVO_MV):
+        n = WARM + len(steps) - 1
         m = spicelib.measures(log)
         r = {k: need(m, k, "servo%d" % j) for k in ("xfinal", "t_strobe") + tuple(REFS)}
         for key in ("held", "cm", "x", "q", "qb"):
@@ -344,16 +343,15 @@ def thr_servo(d, vdd, comparators):
     out = []
     for j, x, log in zip(comparators, targets, parallel(jobs)):
         r, ups = read(j, x, log)
-        shifts = 0
-        while ups.all() or not ups.any():
-            # Search again a span further the way the decisions pointed: the outer thresholds move with the
-            # comparator's reference weight over the corners (at ss they sit 20-40 % beyond tt's).
-            if shifts == SERVO_SHIFTS:
-                spicelib.fail("comparator %d: every search decision went one way in %d spans; its threshold is "
-                              "%g mV or more from %g mV" % (j, shifts + 1, 1e3 * span, 1e3 * x))
-            shifts += 1
-            x = x - span if ups.all() else x + span
-            r, ups = read(j, x, spicelib.run(servo_deck(j, x, t_sample, vdd), d, "servo%d_shift%d" % (j, shifts)))
+        if ups.all() or not ups.any():
+            # The outer thresholds move with the comparator's reference weight over the corners (at ss they sit
+            # 20-40 % beyond tt's), and a comparator out of its trim range moves further: search again from the
+            # same start with steps from 256 mV.
+            log = spicelib.run(servo_deck(j, x, t_sample, vdd, SERVO_WIDE_MV), d, "servo%d_wide" % j)
+            r, ups = read(j, x, log, SERVO_WIDE_MV)
+            if ups.all() or not ups.any():
+                spicelib.fail("comparator %d: every search decision went one way; its threshold is %g mV or more "
+                              "from %g mV" % (j, sum(SERVO_WIDE_MV), 1e3 * x))
         r["thr"] = x + r["xfinal"]
         out.append(r)
     return t_sample - T0, out

@@ -149,7 +149,10 @@ Findings
        through each sampling edge and run without jitter.
      - ``lane`` deck (and ``clkbuf``, ``th``, ``adc``, ``model``).
      - met in those benches: ``lane`` 0 errors in 127 bits at tt (commit a04389d), ss (commit 18c4d11) and ff
-       (commit 3ce9e34); open for the ``cmp`` bench (bench_clocks)
+       (commit 3ce9e34); the ``cmp`` bench, the trim bench and the model's comparator-alone decks now give each
+       kea_cmp its own bench phase from the same source (``cmp`` at tt on the drawn cell: decision 380.4 ps against
+       376.2 ps with the ideal pulse, hysteresis −2.66 mV; ``comparator`` at tt, 100 samples: worst trimmed 13.32 mV,
+       19 over 12 mV, against 21 before)
    * - F7
      - The CTLE over-equalises and the ADC mostly sees end codes.
      - moderate
@@ -193,8 +196,12 @@ Findings
      - The out-of-trim comparator fault moved no row of the model.
      - moderate
      - The model runs the logic's CAL on the comparators it measured; project row cal_fail.
-     - ``model`` bench figure cal_fail at every corner.
-     - met: ``model`` figure cal_fail = 0 at tt, ss and ff, the logic's CAL on the measured comparators
+     - ``model`` bench figure cal_fail at every corner; the planted fault cmp_fixed_half_oversized (signoff/kea_strobe.toml).
+     - met: ``model`` figure cal_fail = 0 at tt, ss and ff, the logic's CAL on the measured comparators. On a copy
+       with the fault (kea_cmp's always-on fixed half at 32 units, netlist and drawing) the model bench printed
+       cal_fail 1 with index 0 and all 14 comparators in the mask at tt and ff (cal offsets −75 … −152 mV and
+       −166 … −248 mV at kea_th's input; ``signoff sim signoff/kea_strobe.toml model`` on the patched copy); the trim
+       bench on 2 samples at tt (schematic) trimmed at code 15 with 20–35 mV left
    * - P4
      - The run-cost allowances added up to more than CI holds.
      - moderate

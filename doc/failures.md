@@ -453,7 +453,7 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The threshold servo ran out of its span at ss** with the drawn cells (lane bench at ss: "comparator 0: every
   search decision went one way in two spans"). Two causes. The outer thresholds through kea_th move with the
   comparator's reference weight over the corners, beyond −213 mV at ss for a ladder sized at tt: fix, up to four
-  further searches, a span each, the way the decisions point. And near its threshold the drawn comparator at ss is
+  further searches, a span each, the way the decisions point (since replaced by one wider run, below). And near its threshold the drawn comparator at ss is
   still resolving when its clock falls, where the search read q (q 0.4–0.98 V against qb 1.0–1.2 V in the CI run on
   c7ebfee, comparator 6), so a converging search looked one-way and the shifted searches swung back and forth
   between two spans: fix, each decision is read from the servo's own step after it, which its integrator takes
@@ -461,6 +461,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   then ran out of their ±40 mV ("threshold of p0 at the end of its search"), and under the planted comparator out
   of trim range the trim and cal instances ran out of ±48 and ±40 mV. Fix: every comparator-alone search spans
   ±120 mV, in 10 bisection steps (0.23 mV).
+- **The planted comparator out of range voided the model bench** ("threshold of t0 at the end of its ±120 mV
+  search", model bench at tt on the patched copy): with 32 units on xb and none on xa, code 0 sits beyond ±120 mV.
+  Fix: instances that end at an end of their search are bisected again over ±480 mV in 12 steps, which costs a run
+  only when a comparator is that far out.
+- **The threshold servo's shifted spans could not reach that comparator** (model bench at ff on the patched copy:
+  "comparator 0: every search decision went one way in 5 spans", beyond −276 mV at kea_th's input), and at tt the
+  patched copy's bench ran past its 15 minutes, with up to four further 9 ns runs a comparator. Fix: a servo run
+  whose decisions all go one way is followed by one run from the same start with steps from 256 mV down (ten
+  steps, ±511.5 mV), in place of the shifted spans. The unpatched model bench at ss needed no second run and gave
+  the thresholds of the CI run on 0af93f5 (−171.5 … +160.5 mV).
 
 ## Trim bench (benches/comparator.py)
 - **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
@@ -493,8 +503,10 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **That slip did not put the model's comparators out of range.** Tying off the fixed half's eight always-on units
   moves every threshold by about eight trim codes, which the bank's own eight codes just cover: the model bench at tt
   on the copy trimmed every nominal comparator at code 0 and printed cal_fail 0. Cause: the fixed half holds exactly
-  the mid code's units, so no slip inside it can exceed the range. Open: the planted comparator out of range needs a
-  slip outside the bank, such as a reference input of the wrong size.
+  the mid code's units, so no wiring slip inside it can exceed the range. Twice the always-on units (16) moved the raw
+  offset to −40 … −30 mV and still trimmed at code 15, 5–18 mV short (trim bench, 2 samples at tt, schematic). The
+  planted fault gives the always-on block the drawn finger of four units for its unit (32 units): −55 … −45 mV raw,
+  20–35 mV left at code 15 (same run), and the copy still passes DRC and LVS.
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
   pSD against 0.25 µm². Fix: every tie is at least 0.8 µm tall.
