@@ -1,20 +1,23 @@
 """Bench `clkbuf`: the lane's four clock buffers on the lane's own loads.
 
 kea_clkbuf on clk0 and clk180, kea_clkbuf_early on clk0_e and clk180_e, wired as in kea_lane to both interleaves
-(two kea_adc, each a kea_th and 7 kea_cmp), the ladder, and 10 fF of the logic's capture input on clk_adc (c180d).
-The bench phases come from spicelib.clock_sources with 1 ps rms jitter; the buffers have their own supply.
+(two kea_adc, each a kea_th and 7 kea_cmp) and the ladder, and kea_clkdly from c180d to clk_adc with 10 fF of the
+logic's capture input. The bench phases come from spicelib.clock_sources with 1 ps rms jitter; the buffers have
+their own supply, and kea_clkdly has one apart so that its energy is read alone.
 Times are taken at VDD/2 over cycles 4 to 7, and every delay is measured from the source's own (jittered) edge, so
 the figures below are the buffers' and not the jitter's:
 
   delay_out_ps, delay_early_ps   clk0 to c0 and clk0_e to c0e, mean of both edges
-  d_ps                           c180 to c180d (clk_adc), mean of both edges; d_min_ps, d_max_ps over both main
-                                 phases and both edges
+  d_ps                           c180 to c180d, mean of both edges; d_min_ps, d_max_ps over both main phases and
+                                 both edges
+  capture_ps                     c180d (A's strobe) to clk_adc, mean of both edges; capture_rise_ps, capture_fall_ps
   skew_ps                        worst difference in delay, same edge, within c0/c180, c0e/c180e and c0d/c180d
   cross_out_ps, cross_outd_ps    the same between one phase's rise and the other's fall (the T/H's CMOS switches)
   early_lead_ps                  50 ps plus the fall delay of c0 minus that of c0e (early_lead_c180_ps likewise)
   duty_out_pct, duty_outd_pct    50 % plus the fall delay minus the rise delay, the phase farthest from 50 %
   energy_pj_bit                  the four buffers' supply over four cycles (1 ns a bit), the loads' gates included
-  edge_ps, edge_outd_ps          worst 20-80 % rise or fall at out and outd
+  energy_capture_pj_bit          kea_clkdly's supply likewise, clk_adc's load included
+  edge_ps, edge_outd_ps          worst 20-80 % rise or fall at out and outd; edge_capture_ps at clk_adc
 """
 import os
 import sys
@@ -27,14 +30,15 @@ import spicelib  # noqa: E402
 PERIOD = 1e-9
 LEAD = 50e-12
 T0 = 1.0e-9                # first fall of clk0_e
-T_STOP = 8.0e-9
+T_STOP = 8.9e-9            # the window's last clk180 edge reaches clk_adc about 0.85 ns later at ss
 WINDOW = (3.9e-9, 7.9e-9)  # four whole cycles in steady state
 CLK_ADC_FF = 10.0          # the logic's capture input on clk_adc, as in the lane bench
 VIC = 0.80                 # the T/H input common mode; +25 mV between two thresholds, so every decision is quick
 VID = 0.025
 
 PHASES = [("clk0_e", T0, True), ("clk0", T0 + LEAD, True), ("clk180_e", T0, False), ("clk180", T0 + LEAD, False)]
-BUFFERED = {"c0": "clk0", "c180": "clk180", "c0e": "clk0_e", "c180e": "clk180_e", "c0d": "clk0", "c180d": "clk180"}
+BUFFERED = {"c0": "clk0", "c180": "clk180", "c0e": "clk0_e", "c180e": "clk180_e", "c0d": "clk0", "c180d": "clk180",
+            "clk_adc": "clk180"}
 REFS = "refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6"
 TRIMS = " ".join(["0", "0", "0", "vdd"] * 7)   # mid code 8, LSB first
 
@@ -42,22 +46,23 @@ TRIMS = " ".join(["0", "0", "0", "vdd"] * 7)   # mid code 8, LSB first
 def deck():
     sources, edges = spicelib.clock_sources(PHASES, PERIOD, T_STOP, jitter=spicelib.CLOCK_JITTER)
     lines = ["* clkbuf bench: four clock buffers on the lane's loads", spicelib.includes(["kea_adc"]).rstrip(),
-             "Vdd vdd 0 {vdd}", "Vck vddck 0 {vdd}",
+             "Vdd vdd 0 {vdd}", "Vck vddck 0 {vdd}", "Vcap vddcap 0 {vdd}",
              "Vip inp 0 %.4f" % (VIC + VID / 2), "Vin inn 0 %.4f" % (VIC - VID / 2), sources.rstrip(),
              "xck0 clk0 c0 c0d vddck 0 kea_clkbuf",
              "xck180 clk180 c180 c180d vddck 0 kea_clkbuf",
              "xck0e clk0_e c0e vddck 0 kea_clkbuf_early",
              "xck180e clk180_e c180e vddck 0 kea_clkbuf_early",
+             "xcap c180d clk_adc vddcap 0 kea_clkdly",
              "xlad %s vcm vdd 0 kea_ladder" % REFS,
              "xa inp inn c0 c180 c0e c180e c180d 0 vcm %s\n+ %s\n+ qa0 qa1 qa2 qa3 qa4 qa5 qa6 vdd 0 kea_adc" % (REFS, TRIMS),
              "xb inp inn c180 c0 c180e c0e c0d 0 vcm %s\n+ %s\n+ qb0 qb1 qb2 qb3 qb4 qb5 qb6 vdd 0 kea_adc" % (REFS, TRIMS)]
     lines += ["Cff_%s%d %s%d 0 5f" % (s, i, s, i) for s in ("qa", "qb") for i in range(7)]
-    lines.append("Cff_clk c180d 0 %gf" % CLK_ADC_FF)
+    lines.append("Cff_clk clk_adc 0 %gf" % CLK_ADC_FF)
     # B's vcm-side plates float before the first track phase; 1 Tohm to ground gives them an operating point
     lines.append(".option rshunt=1e12")
     lines += [".control",
               "tran 1p %g 0 2p" % T_STOP,
-              "wrdata clkbuf_wave.txt %s i(Vck)" % " ".join("v(%s)" % n for n in BUFFERED),
+              "wrdata clkbuf_wave.txt %s i(Vck) i(Vcap)" % " ".join("v(%s)" % n for n in BUFFERED),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
 
@@ -106,6 +111,7 @@ def main():
     t, cols = spicelib.read_wrdata(os.path.join(d, "clkbuf_wave.txt"))
     wave = dict(zip(BUFFERED, cols))
     ivdd = cols[len(BUFFERED)]
+    icap = cols[len(BUFFERED) + 1]
 
     # rise and fall delays of every buffered net from its own source edges
     dl = {}
@@ -125,6 +131,11 @@ def main():
     spicelib.figure("d_max_ps", ps * max(max(x) for x in dd.values()), "%.2f")
     spicelib.figure("d_rise_ps", ps * dd["c180"][0], "%.2f")
     spicelib.figure("d_fall_ps", ps * dd["c180"][1], "%.2f")
+
+    capture = (mean["clk_adc"][0] - mean["c180d"][0], mean["clk_adc"][1] - mean["c180d"][1])
+    spicelib.figure("capture_ps", ps * np.mean(capture), "%.2f")
+    spicelib.figure("capture_rise_ps", ps * capture[0], "%.2f")
+    spicelib.figure("capture_fall_ps", ps * capture[1], "%.2f")
 
     pairs = (("c0", "c180"), ("c0e", "c180e"), ("c0d", "c180d"))
     skew = max(abs(mean[a][k] - mean[b][k]) for a, b in pairs for k in (0, 1))
@@ -149,9 +160,12 @@ def main():
     sel = (t >= WINDOW[0]) & (t <= WINDOW[0] + 4 * PERIOD)
     energy = -vdd * np.trapezoid(ivdd[sel], t[sel]) / 4.0
     spicelib.figure("energy_pj_bit", energy * 1e12, "%.4f")
+    energy_capture = -vdd * np.trapezoid(icap[sel], t[sel]) / 4.0
+    spicelib.figure("energy_capture_pj_bit", energy_capture * 1e12, "%.4f")
 
     spicelib.figure("edge_ps", ps * max(edge_time(t, wave[n], vdd) for n in ("c0", "c180", "c0e", "c180e")), "%.2f")
     spicelib.figure("edge_outd_ps", ps * max(edge_time(t, wave[n], vdd) for n in ("c0d", "c180d")), "%.2f")
+    spicelib.figure("edge_capture_ps", ps * edge_time(t, wave["clk_adc"], vdd), "%.2f")
 
 
 if __name__ == "__main__":

@@ -23,10 +23,10 @@ EARLY = 50e-12            # early copies lead by 50 ps
 CLK_EDGE = spicelib.CLOCK_EDGE   # 0-100 % edge of the bench phases (30 ps 20-80 %)
 LANE_BITS = 190           # preamble 24, SOF 8, PRBS7 127, idle to flush the channel (11.5 ns) and the logic
 FLUSH_LINES = 16          # code lines the logic needs after the last PRBS7 bit
-T_START = 3e-9            # line 0 of the code files: first clk_adc fall after this
+T_START = 3.65e-9         # line 0 of the code files: first clk_adc fall after this
 PRE, SOF, PRBS = 24, 8, 127
 TRIM_MID = 8
-CLK_ADC_NOMINAL = 250e-12   # bench clk180 to clk_adc
+CLK_ADC_NOMINAL = 600e-12   # bench clk180 to clk_adc at tt (476 ps at ff, 786 ps at ss)
 
 # Transient step and tolerance of the transistor deck (doc/lane_step.md compares them with a reference run)
 TRAN_STEP = "10p"
@@ -83,9 +83,10 @@ def clk180_fall(k):
 def line0_sample():
     """Index of bench clk180's fall that becomes line 0, and the bench clk0_e fall whose sample line 0 holds.
 
-    Line 0 is captured at the first clk_adc fall after T_START. clk_adc is clk180 through its buffer (about 250 ps
-    nominal), and A's sample is the clk0_e fall 550 ps before the clk180 fall that strobes and captures it. The
-    transistor run checks both delays against the buffered edges."""
+    Line 0 is captured at the first clk_adc fall after T_START. clk_adc is clk180 through its buffer, its delayed
+    copy and the capture delay (CLK_ADC_NOMINAL at tt); T_START lies about midway between two clk_adc falls at every
+    corner. A's sample is the clk0_e fall 550 ps before that clk180 fall, and the clk180 rise between them strobes
+    it. The transistor run checks both delays against the buffered edges."""
     k = 0
     while clk180_fall(k) + CLK_ADC_NOMINAL <= T_START:
         k += 1
@@ -227,14 +228,18 @@ def capture(w, vdd):
 
 
 def sampling_instants(w, lines, vdd):
-    """A's and B's sampling instants (fall of buffered clk0_e / clk180_e) for each line."""
+    """A's and B's sampling instants (fall of buffered clk0_e / clk180_e) for each line.
+
+    A sample is the last such fall before its strobe, which leads the capture edge by half a cycle and the capture
+    delay. The next sample's fall comes within a few ps of the capture edge at ss, so the search stops half a cycle
+    before that edge."""
     t = w["time"]
     fa = crossings(t, w["v(xlane.c0e)"], vdd / 2, False)
     fb = crossings(t, w["v(xlane.c180e)"], vdd / 2, False)
     ta, tb = [], []
     for tf, tr, _, _ in lines:
-        ta.append(fa[fa < tf][-1])
-        tb.append(fb[fb < tr][-1])
+        ta.append(fa[fa < tf - TCLK / 2][-1])
+        tb.append(fb[fb < tr - TCLK / 2][-1])
     return np.array(ta), np.array(tb)
 
 
@@ -295,7 +300,7 @@ def transistor_run(d, c, trims, clock, step=TRAN_STEP, tmax=TRAN_MAX, options=LA
     _, t_a0 = line0_sample()
     dclk = ta[0] - t_a0
     k0, _ = line0_sample()
-    if not 0 < lines[0][0] - clk180_fall(k0) < TCLK / 2 or not 0 < dclk < TCLK / 2:
+    if not abs(lines[0][0] - clk180_fall(k0) - CLK_ADC_NOMINAL) < TCLK / 2 or not 0 < dclk < TCLK / 2:
         spicelib.fail("line 0 is not the sample of bench clk0_e's fall at %.4g ns (buffered fall %.4g ns)"
                       % (t_a0 * 1e9, ta[0] * 1e9))
     t_last = tx["t0"] + e["delay_s"] + (PRE + SOF + PRBS) * UI

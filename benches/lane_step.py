@@ -18,7 +18,8 @@ import spicelib  # noqa: E402
 OUT = os.path.join(spicelib.ROOT, "build", "lane_step")
 KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 STUDY_BITS = 230   # the lane's length when the study was run; codes are compared line by line
-CELLS = ["kea_term", "kea_bias", "kea_ctle", "kea_th", "kea_cmp", "kea_ladder", "kea_clkbuf"]
+CELLS = ["kea_term", "kea_bias", "kea_ctle", "kea_th", "kea_cmp", "kea_ladder", "kea_clkbuf", "kea_clkbuf_early",
+         "kea_clkdly"]
 
 # the corners of the locked limits, as signoff's model header states them
 CORNERS = {

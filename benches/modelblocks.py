@@ -262,7 +262,8 @@ UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling 
 
 
 def adc_around_a(inp, inn, t_stop):
-    """The lane's ADC around interleave A: the four clock buffers as in kea_lane, the ladder, A's kea_adc, B's kea_th.
+    """The lane's ADC around interleave A: the four clock buffers and the capture clock as in kea_lane, the ladder,
+    A's kea_adc, B's kea_th.
     B's comparators (on c0d) are left out: between A's decisions they only kick the ladder, whose taps hold 2 pF
     each. The bench phases carry no jitter, so d_clk is the buffers' mean delay; the model adds the stated jitter."""
     sources, _ = spicelib.clock_sources([("clk0_e", T0, True), ("clk0", T0 + EARLY, True),
@@ -275,7 +276,7 @@ def adc_around_a(inp, inn, t_stop):
                   " ".join(trim_nodes(8) for _ in range(7)), ["q%d" % i for i in range(7)])
     d += "xthb %s %s tbp tbn vcm c180 c0 c180e c0e 0 vdd 0 kea_th\n" % (inp, inn)
     d += "".join("Cq%d q%d 0 5f\n" % (i, i) for i in range(7))
-    d += "Cclk c180d 0 10f\n"
+    d += "xcap c180d clk_adc vdd 0 kea_clkdly\nCclk clk_adc 0 10f\n"
     return d
 
 

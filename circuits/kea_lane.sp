@@ -1,8 +1,13 @@
 * kea_lane: the receiver slice in transistors, pad to ADC codes (parent; .included by decks, never listed).
 * Front end (termination, bias, two CTLE stages), two interleaved ADCs (T/H and 7 comparators each), the reference
-* ladder and four clock buffers, one a bench phase. Interleave A samples at the fall of buffered clk0_e and is strobed
-* by clk180's delayed copy; B samples 500 ps later and is strobed by clk0's delayed copy (architecture, "Timing of
-* one interleave"). clk_adc is clk180's delayed copy: the logic captures qa on its falling and qb on its rising edge.
+* ladder, four clock buffers (one a bench phase) and the capture clock. Interleave A samples at the fall of buffered
+* clk0_e and is strobed by clk180's delayed copy c180d; B samples 500 ps later and is strobed by clk0's delayed copy
+* (architecture, "Timing of one interleave").
+* clk_adc is c180d delayed once more by kea_clkdly (capture delay D, about 250 ps at tt). The logic captures qa on
+* clk_adc's falling and qb on its rising edge, so each interleave is captured 500 ps + D after its own strobe:
+* setup = 500 + D - slowest decision, hold = 500 - D + fastest decision. From A's sampling instant, A is strobed at
+* about +170, qa is captured at about +920 and qb at about +1420 at tt. D follows the comparator over the corners.
+* A strobe-edge capture is avoided on purpose: at ff a large input resolves within tens of ps of the strobe.
 * trim0..trim27 belong to interleave A (comparator i: trim[4i..4i+3], LSB first), trim28..trim55 to B.
 .subckt kea_lane padp padn clk0 clk180 clk0_e clk180_e cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55
@@ -10,15 +15,17 @@
 * front end: the ADC input (kea_th input) is thp/thn
 xfe padp padn thp thn vdd vss kea_frontend
 * clock buffers, one a bench phase, on their own supply vddck; cX = buffered phase, cXd = its delayed copy for the
-* comparators; the early phases have no delayed copy; clk180's delayed copy is clk_adc itself
+* comparators; the early phases have no delayed copy
 xck0   clk0     c0    c0d     vddck vss kea_clkbuf
-xck180 clk180   c180  clk_adc vddck vss kea_clkbuf
+xck180 clk180   c180  c180d   vddck vss kea_clkbuf
 xck0e  clk0_e   c0e           vddck vss kea_clkbuf_early
 xck180e clk180_e c180e        vddck vss kea_clkbuf_early
+* capture clock for the logic, from c180d
+xcap   c180d    clk_adc       vddck vss kea_clkdly
 * reference ladder shared by both interleaves; vcm is the ADC common mode for the T/H bottom plates
 xlad refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6 vcm vdd vss kea_ladder
-* interleave A: tracks while clk0 is high, strobed by clk_adc (c180d)
-xadca thp thn c0 c180 c0e c180e clk_adc cal vcm refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6
+* interleave A: tracks while clk0 is high, strobed by c180d
+xadca thp thn c0 c180 c0e c180e c180d cal vcm refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
 + qa0 qa1 qa2 qa3 qa4 qa5 qa6 vdd vss kea_adc
 * interleave B: tracks while clk180 is high, strobed by c0d
