@@ -10,7 +10,8 @@ the figures below are the buffers' and not the jitter's:
   delay_out_ps, delay_early_ps   clk0 to c0 and clk0_e to c0e, mean of both edges
   d_ps                           c180 to c180d, mean of both edges; d_min_ps, d_max_ps over both main phases and
                                  both edges
-  capture_ps                     c180d (A's strobe) to clk_adc, mean of both edges; capture_rise_ps, capture_fall_ps
+  capture_ps                     c180d (A's strobe) to clk_adc, mean of both edges, each clk_adc edge from the c180d
+                                 edge before it; capture_rise_ps, capture_fall_ps
   skew_ps                        worst difference in delay, same edge, within c0/c180, c0e/c180e and c0d/c180d
   cross_out_ps, cross_outd_ps    the same between one phase's rise and the other's fall (the T/H's CMOS switches)
   early_lead_ps                  50 ps plus the fall delay of c0 minus that of c0e (early_lead_c180_ps likewise)
@@ -30,15 +31,15 @@ import spicelib  # noqa: E402
 PERIOD = 1e-9
 LEAD = 50e-12
 T0 = 1.0e-9                # first fall of clk0_e
-T_STOP = 8.9e-9            # the window's last clk180 edge reaches clk_adc about 0.85 ns later at ss
+T_STOP = 8.9e-9            # the window's last c180d edge reaches clk_adc about 0.55 ns later at ss
 WINDOW = (3.9e-9, 7.9e-9)  # four whole cycles in steady state
 CLK_ADC_FF = 10.0          # the logic's capture input on clk_adc, as in the lane bench
 VIC = 0.80                 # the T/H input common mode; +25 mV between two thresholds, so every decision is quick
 VID = 0.025
 
 PHASES = [("clk0_e", T0, True), ("clk0", T0 + LEAD, True), ("clk180_e", T0, False), ("clk180", T0 + LEAD, False)]
-BUFFERED = {"c0": "clk0", "c180": "clk180", "c0e": "clk0_e", "c180e": "clk180_e", "c0d": "clk0", "c180d": "clk180",
-            "clk_adc": "clk180"}
+BUFFERED = {"c0": "clk0", "c180": "clk180", "c0e": "clk0_e", "c180e": "clk180_e", "c0d": "clk0", "c180d": "clk180"}
+SAVED = list(BUFFERED) + ["clk_adc"]
 REFS = "refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6"
 TRIMS = " ".join(["0", "0", "0", "vdd"] * 7)   # mid code 8, LSB first
 
@@ -62,7 +63,7 @@ def deck():
     lines.append(".option rshunt=1e12")
     lines += [".control",
               "tran 1p %g 0 2p" % T_STOP,
-              "wrdata clkbuf_wave.txt %s i(Vck) i(Vcap)" % " ".join("v(%s)" % n for n in BUFFERED),
+              "wrdata clkbuf_wave.txt %s i(Vck) i(Vcap)" % " ".join("v(%s)" % n for n in SAVED),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
 
@@ -109,9 +110,9 @@ def main():
     text, src = deck()
     spicelib.run(text, d, "clkbuf")
     t, cols = spicelib.read_wrdata(os.path.join(d, "clkbuf_wave.txt"))
-    wave = dict(zip(BUFFERED, cols))
-    ivdd = cols[len(BUFFERED)]
-    icap = cols[len(BUFFERED) + 1]
+    wave = dict(zip(SAVED, cols))
+    ivdd = cols[len(SAVED)]
+    icap = cols[len(SAVED) + 1]
 
     # rise and fall delays of every buffered net from its own source edges
     dl = {}
@@ -132,7 +133,9 @@ def main():
     spicelib.figure("d_rise_ps", ps * dd["c180"][0], "%.2f")
     spicelib.figure("d_fall_ps", ps * dd["c180"][1], "%.2f")
 
-    capture = (mean["clk_adc"][0] - mean["c180d"][0], mean["clk_adc"][1] - mean["c180d"][1])
+    # clk180 to clk_adc nears a whole period at ss, so each clk_adc edge is timed from the c180d edge before it
+    capture = [delays(crossings(t, wave["c180d"], vdd / 2, rising), crossings(t, wave["clk_adc"], vdd / 2, rising))
+               .mean() for rising in (True, False)]
     spicelib.figure("capture_ps", ps * np.mean(capture), "%.2f")
     spicelib.figure("capture_rise_ps", ps * capture[0], "%.2f")
     spicelib.figure("capture_fall_ps", ps * capture[1], "%.2f")

@@ -23,10 +23,10 @@ EARLY = 50e-12            # early copies lead by 50 ps
 CLK_EDGE = spicelib.CLOCK_EDGE   # 0-100 % edge of the bench phases (30 ps 20-80 %)
 LANE_BITS = 190           # preamble 24, SOF 8, PRBS7 127, idle to flush the channel (11.5 ns) and the logic
 FLUSH_LINES = 16          # code lines the logic needs after the last PRBS7 bit
-T_START = 3.65e-9         # line 0 of the code files: first clk_adc fall after this
+T_START = 3.8e-9          # line 0 of the code files: first clk_adc fall after this
 PRE, SOF, PRBS = 24, 8, 127
 TRIM_MID = 8
-CLK_ADC_NOMINAL = 600e-12   # bench clk180 to clk_adc at tt (476 ps at ff, 786 ps at ss)
+CLK_ADC_NOMINAL = 735e-12   # bench clk180 to clk_adc at tt (575 ps at ff, 963 ps at ss)
 
 # Transient step and tolerance of the transistor deck (doc/lane_step.md compares them with a reference run)
 TRAN_STEP = "10p"

@@ -1,9 +1,17 @@
 # COMPARATOR CLOCK-TO-Q
-# Decision time of kea_cmp after its clock edge, from the cmp bench: 116 ps at ff
-# (minimum) and 490 ps at ss (maximum). A's comparators fire on clk_adc's rising edge
-# and B's on its falling edge.
-set cmp_tcq_min 0.116
-set cmp_tcq_max 0.490
+# Decision time of kea_cmp after its strobe, from the cmp bench on the drawn cell: 111 ps
+# at ff (200 mV, minimum) and 531 ps at ss (2 mV, maximum). A's comparators fire on c180d's
+# rising edge and B's on its falling edge (c0d). clk_adc is c180d through kea_clkdly, so
+# each strobe leads its clk_adc edge by the capture delay, and the input delays are the
+# clock-to-q less that delay. The capture delay is taken at the corner of each bound (clkbuf
+# bench: 341 ps at ss, the shorter edge, and 180 ps at ff, the longer), which makes the
+# minimum negative.
+set cmp_tcq_min 0.111
+set cmp_tcq_max 0.531
+set capture_delay_ff 0.180
+set capture_delay_ss 0.341
+set adc_delay_min [expr {$cmp_tcq_min - $capture_delay_ff}]
+set adc_delay_max [expr {$cmp_tcq_max - $capture_delay_ss}]
 
 # CLOCKS
 create_clock -name clk_adc -period 1.0 [get_ports clk_adc]
@@ -24,10 +32,10 @@ create_generated_clock -name clk_load_b -source [get_ports clk_adc] -edges {3 4 
 set_clock_transition 0.15 [all_clocks]
 
 # ADC INPUTS
-set_input_delay -clock clk_adc -max $cmp_tcq_max [get_ports {adc_a[*]}]
-set_input_delay -clock clk_adc -min $cmp_tcq_min [get_ports {adc_a[*]}]
-set_input_delay -clock clk_adc -clock_fall -max $cmp_tcq_max [get_ports {adc_b[*]}]
-set_input_delay -clock clk_adc -clock_fall -min $cmp_tcq_min [get_ports {adc_b[*]}]
+set_input_delay -clock clk_adc -max $adc_delay_max [get_ports {adc_a[*]}]
+set_input_delay -clock clk_adc -min $adc_delay_min [get_ports {adc_a[*]}]
+set_input_delay -clock clk_adc -clock_fall -max $adc_delay_max [get_ports {adc_b[*]}]
+set_input_delay -clock clk_adc -clock_fall -min $adc_delay_min [get_ports {adc_b[*]}]
 
 # REGISTER PORT AND OUTPUTS
 # The register port is driven on clk_word's falling edge and read on its rising edge,
