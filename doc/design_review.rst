@@ -6,7 +6,7 @@ lane in transistors (F1–F10) and before the logic, model, layout and flow were
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
 revision (finding F1) was reviewed by its designer, who worked the failing cases below through it (K1–K8); it was
 not kept (K8), and the status of K1–K7 is that of revision 3. The trim bench and the first drawing of kea_cmp
-added T1 and L1. Each finding below is a failing case that a reviewer could show. The table gives
+added T1 and L1, and the lane's capture margins with the drawn comparator added M1. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
@@ -34,9 +34,12 @@ Findings
    * - R2
      - clk_adc captured A and started A's next decision on one edge, so a thermometer word could mix two samples.
      - serious
-     - qa on the falling and qb on the rising edge of clk_adc, each inside its validity window.
+     - qa on the falling and qb on the rising edge of clk_adc, each inside its validity window; clk_adc lags the
+       comparators' strobe by kea_clkdly's delay (M1).
      - ``lane`` bench, setup and hold of both interleaves (≥ 100 ps at every corner).
-     - met at tt; **missed at ss and ff** with the drawn cells (setup/hold 2.7/32 ps for A and 2.6/5.9 ps for B at ss, hold B 29 ps at ff; 284/633 and 126/636 ps at tt; CI run on 0af93f5), through the comparator's 531 ps at ss (F1); listed as cmp_decision
+     - met with M1: setup/hold 665/252, 373/175 and 478/322 ps for A and 508/255, 400/161 and 362/323 ps for B at
+       tt / ss / ff (``lane``); 2.7/32 ps (A) and 2.6/5.9 ps (B) at ss and hold B 29 ps at ff without it (CI run on
+       0af93f5)
    * - R3
      - An NMOS bottom-plate switch to 0.80 V could not conduct at ss.
      - serious
@@ -188,7 +191,8 @@ Findings
      - serious
      - The clk_adc domain rebuilt from full-cycle paths.
      - ``make synth`` with OpenSTA at the slow and fast libraries, 5 % derate.
-     - met for every path inside the logic: capture setup +0.202 ns, hold +0.139 ns (``synth``); the adc inputs miss by the comparator's 490 ps (F1)
+     - met for every path inside the logic: capture setup +0.202 ns, hold +0.139 ns (``synth``); the adc inputs meet
+       with the capture delay of M1, setup +0.314 ns and hold +0.332 ns (``make synth``)
    * - P3
      - The out-of-trim comparator fault moved no row of the model.
      - moderate
@@ -339,3 +343,16 @@ Findings
        extracted netlist.
      - xa/xb 5.2 fF, oa/ob 4.2 fF; decision 376 / 531 / 269 ps extracted against 335 / 469 / 243 ps on the
        schematic at tt / ss / ff; the 250 ps row stays open with F1
+   * - M1
+     - With clk_adc on A's strobe node c180d, each interleave was captured 500 ps after its own strobe, and the drawn
+       comparator's decisions at ss straddled that edge: setup/hold 2.7/32 ps (A) and 2.6/5.9 ps (B) at ss, hold B
+       29 ps at ff (``lane``, CI run on 0af93f5).
+     - serious
+     - kea_clkdly delays c180d into clk_adc by 381 / 527 / 278 ps at tt / ss / ff (``clkbuf``), so each interleave is
+       captured 500 ps plus that delay after its strobe; the comparators stay on c180d. The flow's adc input delays
+       are the clock-to-q less that delay.
+     - ``lane`` setup and hold of both interleaves (≥ 100 ps at every corner); ``clkbuf`` capture delay; ``make
+       synth`` adc class.
+     - met: worst 161 ps (hold B at ss), 0 errors in 127 bits at every corner (``lane``, figures in R2). The first
+       sizing (247 / 350 / 179 ps) left hold A 20 ps at ss, where comparator 0 sat within a few mV of its threshold
+       at the bench's idle level and once decided in 852 ps

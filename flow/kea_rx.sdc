@@ -1,15 +1,15 @@
 # COMPARATOR CLOCK-TO-Q
 # Decision time of kea_cmp after its strobe, from the cmp bench on the drawn cell: 111 ps
 # at ff (200 mV, minimum) and 531 ps at ss (2 mV, maximum). A's comparators fire on c180d's
-# rising edge and B's on its falling edge (c0d). clk_adc is c180d through kea_clkdly, so
-# each strobe leads its clk_adc edge by the capture delay, and the input delays are the
-# clock-to-q less that delay. The capture delay is taken at the corner of each bound (clkbuf
-# bench: 341 ps at ss, the shorter edge, and 180 ps at ff, the longer), which makes the
-# minimum negative.
+# rising edge and B's on c0d's, which comes with c180d's fall. clk_adc is c180d through
+# kea_clkdly, so each strobe leads its clk_adc edge by the capture delay, and the input
+# delays are the clock-to-q less that delay. The capture delay is taken at the corner of
+# each bound (clkbuf bench: 516 ps at ss, the shorter edge, and 279 ps at ff, the longer),
+# which makes the minimum negative.
 set cmp_tcq_min 0.111
 set cmp_tcq_max 0.531
-set capture_delay_ff 0.180
-set capture_delay_ss 0.341
+set capture_delay_ff 0.279
+set capture_delay_ss 0.516
 set adc_delay_min [expr {$cmp_tcq_min - $capture_delay_ff}]
 set adc_delay_max [expr {$cmp_tcq_max - $capture_delay_ss}]
 

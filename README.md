@@ -15,7 +15,7 @@ phases and the logic interpolates. A real-number model of the link runs the same
 │ kea_term ─► kea_ctle ─► kea_ctle ─┬─► kea_th A (clk0, clk0_e)    ─► 7 × kea_cmp ─► qa[6:0]│
 │ 2×50 Ω rppd  stage 1    stage 2   └─► kea_th B (clk180, clk180_e) ─► 7 × kea_cmp ─► qb[6:0]│
 │ kea_bias ─► tails      kea_ladder: 7 thresholds 0, ±50, ±100, ±150 mV ─► 14 × kea_cmp     │
-│ 2 × kea_clkbuf, 2 × kea_clkbuf_early: bench phases ─► T/H, comparator clocks, clk_adc     │
+│ 2 × kea_clkbuf, 2 × kea_clkbuf_early, kea_clkdly: phases ─► T/H, comparators, clk_adc     │
 └──────────────────────────────────────────────────────────────────────────────────────────┘
 ┌──────────────── kea_rx (SystemVerilog, rtl/) ────────────────────────────────────────────┐
 │ capture + 1:8 deserialiser ─► therm→binary ─► Farrow ─► Gardner ─► PI loop ───────────┐ │
@@ -48,15 +48,18 @@ same corner (training on the model's link, export to the lane's word 0).
 | energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.85 | 8.36 | 11.44 |
 | energy_clock_pj_bit (the four clock buffers' supply, in the line above) | printed | 2.71 | 2.35 | 3.12 |
 | model_gap_pct (model 316.3 / 325.8 / 306.4 mVppd) | ≤ 20 | 2.79 | 6.87 | 0.31 |
-| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 284 / 633 | **2.7 / 32** | 203 / 603 |
-| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 126 / 636 | **2.6 / 5.9** | 154 / **29** |
+| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2), with kea_clkdly (`lane`, commit 7fcf139) | ≥ 100 (R2) | 665 / 252 | 373 / 175 | 478 / 322 |
+| setup_b_ps / hold_b_ps (qb at clk_adc's rise), with kea_clkdly (`lane`, commit 7fcf139) | ≥ 100 (R2) | 508 / 255 | 400 / 161 | 362 / 323 |
 | end_code_share (data samples at ±7; review F7) | printed | 0.929 | 0.488 | 0.772 |
 | CPU seconds, whole bench | ≤ 15 min transistors | 1,709 | 1,709 | 1,738 |
 
-The capture margins at ss all but vanish, because the drawn comparator decides a 2 mV input in 531 ps at ss
-(kea_cmp's configuration) against the 250 ps of the plan (review F1); the 127 bits pass at every corner. The lane's
-CPU time doubled with the extracted cells (51 devices and their wiring in each of 14 comparators) and now exceeds the
-15 CPU-minutes of the budget.
+In the CI run, with clk_adc on the comparators' strobe node, the capture margins at ss all but vanished (2.7 / 32 ps
+for A, 2.6 / 5.9 ps for B), because the drawn comparator decides a 2 mV input in 531 ps at ss (kea_cmp's
+configuration) against the 250 ps of the plan (review F1). kea_clkdly now lags clk_adc behind the strobe, and the
+margin rows above come from `signoff sim signoff/kea_strobe.toml lane --corner C` on commit 7fcf139, where the lane
+also kept 0 errors in 127 bits and gave 9.94 / 8.44 / 11.54 pJ/bit (kea_clkdly 0.10 pJ/bit of it at tt, `clkbuf`). The
+lane's CPU time doubled with the extracted cells (51 devices and their wiring in each of 14 comparators) and now
+exceeds the 15 CPU-minutes of the budget.
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
@@ -127,7 +130,7 @@ benches/rtl/README.md the logic bench's cases.
 | kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.49 / 0.78 mV | ≤ 1 mV (review R9) |
 | kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 370 / 490 / 262 ps | ≤ 250 ps at ss (**missed**) |
 | kea_cmp | decision at 2 mV, ss 1.14 V −40 °C (`cmp`, CI) | **no decision** | project row cmp_decision_cold |
-| kea_cmp | clock-to-q min (ff) / max (ss) (`cmp`) | 116 / 490 ps | printed |
+| kea_cmp | clock-to-q min (ff) / max (ss), drawn (`signoff sim signoff/kea_cmp.toml cmp`) | 111 / 531 ps | printed (flow/kea_rx.sdc) |
 | kea_cmp | energy a decision, tt (`cmp`) | 160 fJ | ≤ 60 fJ (**missed**) |
 | kea_cmp | trim step, tt (`cmp`) | 5.06 mV, monotonic, −43.8 … +32.2 mV | ≈ 4.7 mV over ± 35 mV (upper end short) |
 | kea_clkbuf | d (out to outd), both main phases and edges, tt / ss / ff (`clkbuf`) | 128–134 / 126–133 / 123–132 ps | 100 … 150 ps |
@@ -135,6 +138,9 @@ benches/rtl/README.md the logic bench's cases.
 | kea_clkbuf, kea_clkbuf_early | skew within each phase pair, tt / ss / ff (`clkbuf`) | 1.70 / 2.50 / 1.26 ps | ≤ 3 ps |
 | kea_clkbuf, kea_clkbuf_early | energy, all four on the lane's loads, tt (`clkbuf`) | 2.46 pJ/bit | ≤ 2.5 (budget) |
 | kea_clkbuf, kea_clkbuf_early | 20–80 % edges at out / outd, tt / ss / ff (`clkbuf`) | 66 / 66, 93 / 85, 51 / 52 ps | printed |
+| kea_clkdly | capture delay c180d to clk_adc, rise / fall, tt / ss / ff (`clkbuf`) | 381 / 381, 539 / 516, 276 / 279 ps | printed (review R2) |
+| kea_clkdly | energy on clk_adc's 10 fF, tt (`clkbuf`) | 0.099 pJ/bit | printed |
+| kea_clkdly | 20–80 % edge at clk_adc, tt / ss / ff (`clkbuf`) | 76 / 115 / 57 ps | printed |
 
 Block figures without "CI" are from `signoff sim signoff/kea_strobe.toml BENCH --corner C` on these cells, run when
 each block was last changed. The crossings of the specification's range that the locked corners leave out (slow and

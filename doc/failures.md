@@ -378,6 +378,19 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   their preset-start run together and each rebuilt benches/rx's Verilator harness into the same build/rx/obj: one link
   died with a bus error, another run found no binary (exit 127). Fix: benches/rx/run_rx.sh takes the build under a
   lock, as model/run_model.sh does.
+- **Capture half a cycle after the strobe missed at ss.** With clk_adc on c180d itself, qa was captured 500 ps after
+  A's strobe and qb 500 ps after B's, and the lane's setup/hold were 2.7/32 ps (A) and 2.6/5.9 ps (B) at ss, with
+  hold B 29 ps at ff (CI run on 0af93f5; review R2 asks 100 ps). Cause: the drawn comparator decides 2 mV in 531 ps
+  at ss, so its slow decisions straddle the capture edge. Fix: kea_clkdly delays c180d into clk_adc, so each
+  interleave is captured 500 ps plus that delay after its strobe, and the delay slows at ss with the decision.
+- **The first kea_clkdly (247 ps at tt) left 20 ps of hold at ss.** Its 247 / 350 / 179 ps at tt / ss / ff gave
+  setup/hold 153/20 ps (A) and 215/342 ps (B) at ss, and above 250 ps at tt and ff (`signoff sim
+  signoff/kea_strobe.toml lane` at each corner, clkbuf bench for the delays). Cause: before the data arrives the T/H
+  input sits at −173 mV at ss, within a few mV of comparator 0's threshold, and that comparator decided once in
+  852 ps. Such near-threshold decisions change from run to run (the next run's slowest at ss took 652 ps), while the
+  hold rests on the fastest decision, about 180 ps at ss. Fix: delay stages at 0.36 µm instead of 0.18 µm (381 / 527
+  / 278 ps). The same benches then gave 161 ps of hold at ss, and 100 ps of setup is left for a decision of up to
+  about 900 ps.
 
 ## kea_ladder and the ADC's thresholds (second review, C1)
 - **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the

@@ -407,11 +407,13 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   with an inverter on their clock.
 - flow/kea_rx.sdc holds the constraints. clk_adc is 1 GHz. clk_word is generated at
   its register (clk_adc / 8, rising at the start of cycle 4), and the two gated clocks
-  are generated clocks that pulse once a word. The comparators' clock-to-q is an input
-  delay on adc_a after clk_adc's rise and on adc_b after its fall (116 ps minimum at
-  ff, 490 ps maximum at ss, from the cmp bench). The register port is driven on
-  clk_word's falling edge. Clocks are ideal with a 0.15 ns transition, and delays are
-  derated by 5 % (late × 1.05, early × 0.95).
+  are generated clocks that pulse once a word. adc_a has an input delay after
+  clk_adc's rise and adc_b after its fall: the comparator's clock-to-q (111 ps minimum
+  at ff, 531 ps maximum at ss, cmp bench on the drawn cell) less the capture delay by
+  which its strobe leads clk_adc (279 ps at ff, 516 ps at ss, clkbuf bench), so
+  −168 ps minimum and 15 ps maximum. The register port is driven on clk_word's falling
+  edge. Clocks are ideal with a 0.15 ns transition, and delays are derated by 5 %
+  (late × 1.05, early × 0.95).
 - Paths fall in three classes: adc (comparator outputs into the first flops), capture
   (launched in the clk_adc domain, the crossing into clk_word included) and word (the
   clk_word domain and the register port). `setup_slack_ns` and `hold_slack_ns` are the
@@ -437,8 +439,10 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
 - The word class misses setup by 0.312 ns at the slow library. Its worst path is the loop
   filter's second stage, from integ[1] to e[11]. The worst capture path is clk_word's own
   register (phase[3] into clk_word), and the worst hold path is the clock gate enable
-  phase[7] at the fast library. The adc class misses by the comparator's 490 ps at ss,
-  which leaves 10 ps for the flip-flop's 0.17 ns setup.
+  phase[7] at the fast library. The adc class missed by the comparator's 490 ps at ss
+  while clk_adc was the comparators' own strobe. With the capture delay of kea_clkdly,
+  `make synth` with the constraints above printed adc setup slack +0.314 ns (slow) and
+  +0.424 ns (fast), and hold slack +0.347 ns (slow) and +0.332 ns (fast).
 - The synthesis maps adders as ripple chains of about 0.17 ns a bit at the slow library,
   so no path may chain two wide sums. The detector's products and sum, the sequencer's
   window (judged a word after the quarter) and the checker's counters (a word behind) are
