@@ -299,7 +299,7 @@ Findings
      - ``cmp`` offset_mid_mv; the planted out-of-range fault changes this count.
      - met: 0.08 mV at tt, ss, ff
    * - K5
-     - PMOS varactors on a node precharged to vdd invert only below vdd − |Vtp|, so cold the trim shrinks
+     - PMOS varactors on a node precharged to vdd invert only below vdd minus the PMOS threshold, so cold the trim shrinks
        (−27 … +21 mV at ss −40 °C).
      - moderate
      - NMOS varactors on xb, inverted while xb is above Vtn.
