@@ -8,7 +8,7 @@ $(PYDEPS): requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal cal-test model budget layout layout-png rx-cases clean
+.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal cal-test model budget layout layout-test layout-png rx-cases clean
 
 # The whole lane in transistors at one corner: TX, channel, kea_lane, the RTL on its codes.
 lane: $(PYDEPS)
@@ -57,16 +57,24 @@ cal-cases: cal
 cal-test:
 	python3 tests/test_comparator.py
 
-# kea_th and kea_cmp drawn in Magic from the kit's device generators, written as GDS to build/layout/.
-# Magic goes on after an error in its script, so the GDS files are removed first and checked after.
+# kea_th and kea_cmp drawn in Magic from the kit's device generators, written as GDS to build/layout/,
+# then extracted (capacitance only) with their parallel fingers merged into build/layout/CELL.spice.
+# Magic goes on after an error in its script, so its products are removed first and checked after.
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/kea_th.gds build/layout/kea_cmp.gds
-layout:
+DRAWN := kea_th kea_cmp
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+layout: layout-test
 	mkdir -p build/layout
-	rm -f $(LAYOUTS)
+	rm -f $(LAYOUTS) build/layout/*.nets build/layout/*.ext build/layout/*.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null > build/layout.log 2>&1 || true
 	@for f in $(LAYOUTS); do test -s $$f || { echo "make layout: $$f not written (build/layout.log)" >&2; exit 1; }; done
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 || true
+	for c in $(DRAWN); do python3 layout/merge_fingers.py build/layout/$$c.magic.spice build/layout/$$c.spice || exit 1; done
+
+# The finger merge's short tests.
+layout-test:
+	python3 tests/test_merge_fingers.py
 
 # Pictures of the drawn cells for the docs (generated; remake after make layout).
 layout-png:

@@ -60,6 +60,18 @@ proc add_pin {net y x} {
     lappend ::pins [list $net $y $x]
 }
 
+# An internal net's name for the extraction (layout/extract.tcl), written beside the GDS and not
+# into it, so that the GDS carries the ports only.
+proc name_net {net layer x y} {
+    lappend ::names [list $net $layer [snap $x] [snap $y]]
+}
+
+proc write_names {path} {
+    set fh [open $path w]
+    foreach name $::names {puts $fh $name}
+    close $fh
+}
+
 # One device of the column: TYPE nmos or pmos, W a finger, NF fingers, lower edge of its
 # diffusion at Y. D G S B are its nets. Returns the y where the next device may start.
 # With ::dir 1 the column's west edge is ::colx and its channel lies east; with ::dir -1 the
@@ -220,6 +232,7 @@ proc draw_mim {name cx cy top bot} {
 proc newcell {name} {
     set ::reach 0
     set ::pins {}
+    set ::names {}
     set ::straps {}
     array unset ::tracks
     array unset ::span
@@ -307,7 +320,12 @@ draw_mim XCsn $capx $capy_n outp an
 foreach {net} {inp inn outp outn vcm clk clkb clk_e clk_eb cal vdd vss} {idx} {1 2 3 4 5 6 7 8 9 10 11 12} {
     label_port $net $idx
 }
+foreach net {ap an calb gin_p gin_n ai1 ai2 bi1 bi2} {
+    lassign [lindex $::tracks($net) 0] x wt lo hi
+    name_net $net m3 $x $hi
+}
 gds write $out/kea_th.gds
+write_names $out/kea_th.nets
 
 
 # KEA_CMP
@@ -466,6 +484,7 @@ foreach d {XM1 XM2 XM3 XM4} {lappend tails [col $d 0] [col $d 2]}
 set tails [lsort -real -unique $tails]
 set y_tail [expr {$y_input + 0.45}]
 draw_line m2 [lindex $tails 0] $y_tail [lindex $tails end] $y_tail
+name_net tail m2 [lindex $tails 0] $y_tail
 foreach x $tails {via1 $x $y_tail vert}
 # the switch's sources down to the substrate rail
 foreach k {1 3} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
@@ -528,11 +547,12 @@ foreach s {-1 1} banks [list $banks_a $banks_b] {
 # The signal input's drain column runs straight up to the latch NMOS; the reference input's
 # drain joins it lower down, under its own gate bar.
 set y_xlow [expr {$y_input + 1.2}]
-foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} {
+foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} net {xa xb} {
     set xs [col $sig 1]
     set xr [col $ref 1]
     draw_line m2 $xs $y_xlow $xr $y_xlow
     via1 $xs $y_xlow vert
+    name_net $net m2 $xs $y_xlow
     via1 $xr $y_xlow vert
     draw_line m2 $xs $y_x $varend($s) $y_x
     via1 $xs $y_x vert
@@ -687,7 +707,7 @@ foreach s {-1 1} {
 # reaches both latch gates of a half: ob on Metal3 at the PMOS bar level, oa on Metal3 at the
 # latch NMOS bar level and a Metal2 column up to the PMOS bar.
 set u_bar [expr {abs([col XM6 2]) - ([lindex $cmp_latch_n 2] + 0.38) / 2.0}]
-foreach s {-1 1} d {XM5 XM6} latch_p {XM7 XM8} precharge {XMr1 XMr2} set_p {XQp1 XRp1} clear_low {XQn1 XRn1} {
+foreach s {-1 1} d {XM5 XM6} latch_p {XM7 XM8} precharge {XMr1 XMr2} set_p {XQp1 XRp1} clear_low {XQn1 XRn1} net {oa ob} {
     set xo [col $d 1]
     via1 $xo $y_o_jog vert
     draw_line m2 $xo $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
@@ -701,6 +721,7 @@ foreach s {-1 1} d {XM5 XM6} latch_p {XM7 XM8} precharge {XMr1 XMr2} set_p {XQp1
     via1 [ucol $precharge end] $y_op vert
     via1 $xl $y_op vert
     via2 [expr {$s * $u_o}] $y_op
+    name_net $net m3 [expr {$s * $u_o}] $y_op
     # the set PMOS's gate
     set xg [expr {([ucol $set_p 0] + [ucol $set_p 1]) / 2.0}]
     via1 $xg $y_bar_p horz
@@ -733,7 +754,7 @@ via1 $xlg(1) $y_bar_p horz
 # Q AND QB
 # In each half the set, hold and upper clear devices' drains (q in the xa half); the hold and
 # upper clear gates come from the other half's output, the stack node joins the clear pair.
-foreach s {-1 1} set_p {XQp1 XRp1} hold_p {XQp2 XRp2} clear_low {XQn1 XRn1} clear_high {XQn2 XRn2} {
+foreach s {-1 1} set_p {XQp1 XRp1} hold_p {XQp2 XRp2} clear_low {XQn1 XRn1} clear_high {XQn2 XRn2} stack {n1 n2} {
     set xq [expr {$s * $u_q}]
     set xqb [expr {$s * $u_qb}]
     # drains
@@ -764,16 +785,18 @@ foreach s {-1 1} set_p {XQp1 XRp1} hold_p {XQp2 XRp2} clear_low {XQn1 XRn1} clea
         via1 $x $y_stack vert
     }
     draw_line m2 [ucol $clear_low end] $y_stack [ucol $clear_high end] $y_stack
+    name_net $stack m2 [ucol $clear_low end] $y_stack
 }
 
 # REFERENCE GATES, REFERENCES AND CAL
-foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} {
+foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {rng rpg} {
     set xr [expr {$s * $u_rg}]
     set xp [expr {$s * $u_refp}]
     set xc [expr {$s * $u_cal}]
     draw_line m2 $rgx($s) $y_rg $xr $y_rg
     via2 $xr $y_rg
     m3col $s $u_rg $y_rg $y_sn
+    name_net $gate m3 $xr $y_rg
     foreach k {0 2} {col_to [ucol $ref_p $k] [expr {$y_pmos + 0.1}] [expr {$y_rgp + 0.15}]}
     foreach k {1 3} {col_to [ucol $ref_p $k] [expr {$y_pmos + 0.1}] [expr {$y_refp + 0.15}]}
     draw_line m2 $xr $y_rgp [ucol $ref_p 2] $y_rgp
@@ -844,5 +867,6 @@ pin qb 12 m2 0 [expr {$y_lines + 0.5}]
 pin vdd 13 m1 0 $y_vdd
 pin vss 14 m1 0 $y_vss1
 gds write $out/kea_cmp.gds
+write_names $out/kea_cmp.nets
 
 if {![info exists keep_open]} {quit -noprompt}

@@ -266,6 +266,17 @@ The offsets are at the comparator's input, where the trim bench applies its DC i
 The search only uses their signs, so the case loads them into the link model as they
 are.
 
+## Finger merge (fingers/)
+
+`tests/test_merge_fingers.py` (`make layout-test`, which `make layout` runs first) feeds
+these netlists to layout/merge_fingers.py. pairs.spice holds two fingers of one device
+drawn the same way and flipped, which must give one device with m = 2 and the junctions
+shared, fingers that must stay apart (another gate, length, width, bulk, model or
+source), a varactor whose source is its drain, and capacitors that must pass unchanged.
+The other files must each stop the merge: a width that is no number, a finger without
+its width, a multiplier, a netlist without `.ends`, and a net that the drawing left
+unnamed. A file that does not exist must stop it too.
+
 ## Not run
 
 - the edge link at a DET_NORM other than 64
