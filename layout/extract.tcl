@@ -1,8 +1,8 @@
 drc off
 cd build/layout
 
-# Capacitance only, on the GDS as written, flattened, so that every wire sees every device's
-# layers at once; ext2spice keeps the ports in their label order.
+# Capacitance only, from the GDS as written. The cell is flattened first, as signoff's extraction
+# is: extracted cell by cell, kea_th's wiring to the substrate came out 12.5 fF lower.
 foreach cell {kea_th kea_cmp} {
     gds read $cell.gds
     load $cell

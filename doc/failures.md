@@ -378,6 +378,20 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   their preset-start run together and each rebuilt benches/rx's Verilator harness into the same build/rx/obj: one link
   died with a bus error, another run found no binary (exit 127). Fix: benches/rx/run_rx.sh takes the build under a
   lock, as model/run_model.sh does.
+- **The lane bench took 1,709 CPU-s at tt with the drawn cells** (CI run on 0af93f5), against the 15 CPU-minutes of
+  the budget, and CI took 33 minutes against 30. Cause: Magic writes every finger as its own transistor, 51 in
+  kea_cmp and 101 in kea_th against 32 in each schematic, and each is a PSP evaluation at every time step.
+  Fix: `make layout` extracts both cells itself (layout/extract.tcl, capacitance only, the same 50.9 and 485.5 fF of
+  wiring as signoff's extraction) and layout/merge_fingers.py merges parallel fingers, which leaves 34 transistors in
+  kea_cmp and 30 in kea_th. Every configuration simulates that netlist (`extracted`), and signoff's LVS matches it.
+  In two lane runs at tt side by side on one commit (`signoff sim signoff/kea_strobe.toml lane --corner tt`, on
+  the merged netlist and on signoff's own extraction) the bench took 967 CPU-s against 1,471 (ngspice 782 against
+  1,176, the block measurements 184 against 294), with the same figures (capture margins within 0.02 ps). It is
+  still over the budget's 900 s. At ss (843 against 1,573 CPU-s) the eye, the energy and the model gap were the
+  same, but hold A moved from 32.1 to 21.9 ps and hold B from 5.9 to 3.6 ps, with every setup margin between 2.2
+  and 2.9 ps on both netlists. kea_cmp alone decides in 533.7 ps at ss on both (kea_cmp's configuration). These
+  margins rest on comparators that are still settling at the capture edge, which the note on the codes at ss found
+  moved by the simulator's step; the difference was not traced further.
 
 ## kea_ladder and the ADC's thresholds (second review, C1)
 - **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the
@@ -576,3 +590,12 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Metal2 and Metal3 spacing at stacked vias**: KLayout's deck refused M2.b and M3.b where a stacked via's pad met a
   neighbouring column (xa's Metal3 0.45 µm from oa's, a flat Metal2 patch beside the latch gates' column). Fix:
   columns 0.6 µm apart and upright Metal2 patches there.
+- **Fingers merged with ng changed the comparator.** The first merge wrote one device with w the fingers' sum and
+  ng their count. On the cmp bench at tt and 25 °C kea_cmp then decided in 363.6 ps against 380.4 ps finger by
+  finger, its clock load fell from 20.9 to 18.2 fF and its trim range grew from −49.8 … +36.7 to −53.1 … +38.6 mV
+  (`signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25` on each netlist), and the lane at tt moved
+  setup_a from 284 to 101 ps. Cause: the kit's model divides the gate's outer fringe capacitance (cfrw) by ng, about
+  0.4 fF per µm of gate (an .ac of one 8 µm NMOS outside the benches: 7.98 fF of gate capacitance as four 2 µm
+  fingers, 5.59 fF with ng = 4, 7.93 fF as one 8 µm finger). A finger drawn alone keeps its whole fringe. Fix: a
+  merged device is m copies of one finger, each with an m-th of the junctions, and the cmp bench then prints every
+  figure of the finger-by-finger netlist.
