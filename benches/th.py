@@ -137,8 +137,10 @@ TMOVE = 440e-12    # input moves this long after A's buffered sampling edge (hol
 WIN = 230e-12      # decisions are due within 250 ps of the strobe
 
 # Interleave B's vcm-side plates float at the start, and at ss -40 C their switches leak too little for
-# an operating point (NaN). 1 Tohm from every node to ground gives them one; on 300 fF that is 0.3 s.
-RSHUNT = ".option rshunt=1e12\n"
+# an operating point (NaN). A shunt from every node to ground gives them one. 1 Tohm was enough with Magic's
+# netlist of one device a finger, not with the fingers merged (hold_quiet at ss -40 C: "timestep too small" at
+# the first time point); 10 Gohm on 300 fF is 3 ms, so the 10 ns decks see under 10 uV of droop.
+RSHUNT = ".option rshunt=1e10\n"
 
 
 # 2a. pre-run: where the buffered sampling edge falls (clock path loaded by both T/H, no comparators)
