@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work (R1–R9, with the second reading's cases C1–C3), again after the first
 lane in transistors (F1–F10) and before the logic, model, layout and flow were built (P1–P4). The change of the
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
-revision (finding F1) was reviewed by its designer, who worked the failing cases below through it (K1–K8); it was
+revision (finding F1) had its failing cases worked through it the same way (K1–K8); it was
 not kept (K8), and the status of K1–K7 is that of revision 3. The trim bench and the first drawing of kea_cmp
 added T1 and L1, and the lane's capture margins with the drawn comparator added M1. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last

@@ -354,6 +354,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **No operating point at ss −40 °C**: the th bench's hold decks ended in NaN. Cause: interleave B's vcm-side plates
   float at t = 0, and cold their switches leak almost nothing. Fix (bench): 1 TΩ from every node to ground in the th
   and adc hold decks.
+- **The th bench stopped at ss −40 °C on the merged netlist** (CI run on 001be67: hold_quiet "timestep too small"
+  at the first time point, trouble at node clk180_e). Cause: with the fingers merged, the 1 TΩ shunt that gives
+  interleave B's floating vcm-side plates an operating point no longer sufficed there; Magic's netlist of one device
+  a finger converged with it. Fix: a 10 GΩ shunt (3 ms on 300 fF). The bench then gave 1.693 GHz, as before
+  (`signoff sim signoff/kea_strobe.toml th --corner ss`, commit 665e3c0).
 
 ## Lane
 - **The first lane bench timed out** after 40 minutes at tt: 260 bits at ~11 CPU-s a simulated ns with the first-cut
