@@ -37,9 +37,9 @@ Findings
      - qa on the falling and qb on the rising edge of clk_adc, each inside its validity window; clk_adc lags the
        comparators' strobe by kea_clkdly's delay (M1).
      - ``lane`` bench, setup and hold of both interleaves (≥ 100 ps at every corner).
-     - met with M1: setup/hold 665/252, 373/175 and 478/322 ps for A and 508/255, 400/161 and 362/323 ps for B at
-       tt / ss / ff (``lane``); 2.7/32 ps (A) and 2.6/5.9 ps (B) at ss and hold B 29 ps at ff without it (CI run on
-       0af93f5)
+     - met with M1: setup/hold 665/252, 373/175 and 476/322 ps for A and 508/255, 395/161 and 274/323 ps for B at
+       tt / ss / ff (``lane``, CI run on bd6de6a); 2.7/32 ps (A) and 2.6/5.9 ps (B) at ss and hold B 29 ps at ff
+       without it (CI run on 0af93f5)
    * - R3
      - An NMOS bottom-plate switch to 0.80 V could not conduct at ss.
      - serious
@@ -133,7 +133,9 @@ Findings
      - Presets from the model (no training run), the lane's step and tolerance chosen against a reference run, CI
        ≤ 30 min.
      - Every bench prints its CPU seconds; .ci/run prints its wall time; doc/lane_step.md.
-     - lane transistor stage 842–938 CPU-s a corner for the whole lane bench, blocks and model included (doc/lane_step.md); CI 23 min wall on 8 cores (1,362 s, the run on commit deff2c5); the adc bench takes about 17 CPU-min (open)
+     - the lane bench takes 1,227 / 1,215 / 1,303 CPU-s at tt / ss / ff and CI 1,860 s wall on 8 cores (CI run
+       on bd6de6a), with the drawn cells' parallel fingers merged (967 CPU-s at tt alone, against 1,471 on one device a
+       finger); the adc bench takes 1,166 CPU-s; both and CI are still over their budgets (open)
    * - F5
      - kea_lane carries ideal dummy capacitors to balance the clock buffers.
      - moderate
@@ -360,6 +362,7 @@ Findings
        are the clock-to-q less that delay.
      - ``lane`` setup and hold of both interleaves (≥ 100 ps at every corner); ``clkbuf`` capture delay; ``make
        synth`` adc class.
-     - met: worst 161 ps (hold B at ss), 0 errors in 127 bits at every corner (``lane``, figures in R2). The first
+     - met: worst 161 ps (hold B at ss), 0 errors in 127 bits at every corner (``lane``, CI run on bd6de6a, figures
+       in R2). The first
        sizing (247 / 350 / 179 ps) left hold A 20 ps at ss, where comparator 0 sat within a few mV of its threshold
        at the bench's idle level and once decided in 852 ps

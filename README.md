@@ -27,10 +27,10 @@ phases and the logic interpolates. A real-number model of the link runs the same
 
 ## Results
 
-Every figure below was printed by the CI run of `bash .ci/run` on a clean clone of commit 0af93f5 (exit 0, SIGNOFF
-OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 2,004 s wall on 8 cores), unless a line names another run.
-In that run every bench simulates kea_th and kea_cmp extracted from their drawings (capacitance only) and the other
-leaf cells as schematics with estimated wire loads; "model" figures come from the real-number model around the
+Every figure below was printed by the CI run of `bash .ci/run` on a clean clone of commit bd6de6a (exit 0, SIGNOFF
+OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 1,905 s wall on 8 cores), unless a line names another run.
+In that run every bench simulates kea_th and kea_cmp extracted from their drawings (capacitance only, parallel
+fingers merged) and the other leaf cells as schematics with estimated wire loads; "model" figures come from the real-number model around the
 unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
 
@@ -45,46 +45,44 @@ same corner (training on the model's link, export to the lane's word 0).
 | prbs_bits | ≥ 127 | 127 | 127 | 127 |
 | eye_height_mv at kea_th's input | ≥ 100 | 307.7 | 304.8 | 305.5 |
 | eye_width_ui | ≥ 0.5 | 0.915 | 0.875 | 0.935 |
-| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.85 | 8.36 | 11.44 |
-| energy_clock_pj_bit (the four clock buffers' supply, in the line above) | printed | 2.71 | 2.35 | 3.12 |
-| model_gap_pct (model 316.3 / 325.8 / 306.4 mVppd) | ≤ 20 | 2.79 | 6.87 | 0.31 |
-| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2), with kea_clkdly (`lane`, commit 7fcf139) | ≥ 100 (R2) | 665 / 252 | 373 / 175 | 478 / 322 |
-| setup_b_ps / hold_b_ps (qb at clk_adc's rise), with kea_clkdly (`lane`, commit 7fcf139) | ≥ 100 (R2) | 508 / 255 | 400 / 161 | 362 / 323 |
-| end_code_share (data samples at ±7; review F7) | printed | 0.929 | 0.488 | 0.772 |
-| CPU seconds, whole bench | ≤ 15 min transistors | 1,709 | 1,709 | 1,738 |
+| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.94 | 8.44 | 11.55 |
+| energy_clock_pj_bit (the clock buffers' supply, kea_clkdly included, in the line above) | printed | 2.80 | 2.43 | 3.22 |
+| model_gap_pct (model 316.3 / 325.8 / 306.4 mVppd) | ≤ 20 | 2.80 | 6.88 | 0.31 |
+| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 665 / 252 | 373 / 175 | 476 / 322 |
+| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 508 / 255 | 395 / 161 | 274 / 323 |
+| end_code_share (data samples at ±7; review F7) | printed | 0.929 | 0.488 | 0.780 |
+| CPU seconds, whole bench | ≤ 15 min transistors | **1,227** | **1,215** | **1,303** |
 
-In the CI run, with clk_adc on the comparators' strobe node, the capture margins at ss all but vanished (2.7 / 32 ps
-for A, 2.6 / 5.9 ps for B), because the drawn comparator decides a 2 mV input in 531 ps at ss (kea_cmp's
-configuration) against the 250 ps of the plan (review F1). kea_clkdly now lags clk_adc behind the strobe, and the
-margin rows above come from `signoff sim signoff/kea_strobe.toml lane --corner C` on commit 7fcf139, where the lane
-also kept 0 errors in 127 bits and gave 9.94 / 8.44 / 11.54 pJ/bit (kea_clkdly 0.10 pJ/bit of it at tt, `clkbuf`). The
-lane's CPU time doubled with the extracted cells (51 devices and their wiring in each of 14 comparators) and now
-exceeds the 15 CPU-minutes of the budget.
+The capture margins rest on kea_clkdly, which lags clk_adc 381 / 527 / 278 ps behind the comparators' strobe at
+tt / ss / ff (`clkbuf`). With clk_adc on the strobe node itself they fell to 2.7 ps at ss (CI run on 0af93f5),
+because the drawn comparator decides a 2 mV input in 534 ps at ss against the 250 ps of the plan (review F1). The
+lane's CPU time doubled with the extracted cells and fell by a third once their parallel fingers were merged into
+one device of m copies (layout/merge_fingers.py, the same figures at tt). It is still over the 15 CPU-minutes of the
+budget, and in CI eight benches share the cores.
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 ### The model around the logic, bench `model`
 
-Noise assumed at each decision: 1.78 / 2.12 / 1.85 mV rms at kea_th's input (front end .noise, kT/C and 1 mV rms at
+Noise assumed at each decision: 1.80 / 2.20 / 1.90 mV rms at kea_th's input (front end .noise, kT/C and 1 mV rms at
 the comparator's input, not measured, referred through the T/H); jitter 1 ps rms a bench phase. DET_NORM is 16 for
-this link. The μ, silent, PRBS31-without-start-word and CPU lines of this table are from the CI run on commit 1914f46,
-before the drawn cells.
+this link.
 
 | figure | row | tt | ss | ff |
 |---|---|---|---|---|
-| lock_ui_p100, worst of 32 phases (phases that did not count as locked) | ≤ 3000 | **20000 (31)** | **20000 (25)** | **20000 (32)** |
-| lock_ui_m100 | ≤ 3000 | **20000 (29)** | **20000 (26)** | **20000 (29)** |
+| lock_ui_p100, worst of 32 phases (phases that did not count as locked) | ≤ 3000 | **20000 (31)** | **20000 (24)** | **20000 (31)** |
+| lock_ui_m100 | ≤ 3000 | **20000 (30)** | **20000 (26)** | **20000 (30)** |
 | errors_p300 / bits_p300 (PRBS31, self-seeded checker) | 0 / ≥ 10⁶ | 0 / 1,020,470 | 0 / 1,020,470 | 0 / 1,020,470 |
 | errors_m300 / bits_m300 | 0 / ≥ 10⁶ | 0 / 1,020,466 | 0 / 1,020,466 | 0 / 1,020,466 |
-| jitter_ui_rms at +100 ppm | ≤ 0.05 | 0.0289 | 0.0307 | 0.0261 |
-| ber_log10, an estimate with the noise and jitter above (stretch) | ≤ −12 | −1473 | −1065 | −1298 |
+| jitter_ui_rms at +100 ppm | ≤ 0.05 | 0.0289 | 0.0310 | 0.0257 |
+| ber_log10, an estimate with the noise and jitter above (stretch) | ≤ −12 | −1446 | −980 | −1235 |
 | cal_fail (project row: the logic's CAL on the measured comparators) | = 0 | 0 | 0 | 0 |
-| preset landing at the lane's word 0 (review R5) | ≤ 0.05 UI | **−0.072** | **−0.061** | **−0.067** |
-| μ held at 0.5, 0 ppm: μ mean, errors / bits (review R7) | 0 errors | 0.501, 0 / 1,020,464 | 0.531, 0 / 1,020,464 | 0.515, 0 / 1,020,464 |
-| μ sweep at 0 ppm: largest bias, peak to peak (review F2) | 0.01 target | 0.133, 0.242 UI | 0.151, 0.234 UI | 0.102, 0.180 UI |
+| preset landing at the lane's word 0 (review R5) | ≤ 0.05 UI | **−0.073** | **−0.058** | **−0.065** |
+| μ held at 0.5, 0 ppm: μ mean, errors / bits (review R7) | 0 errors | 0.530, 0 / 1,020,464 | 0.485, 0 / 1,020,464 | 0.485, 0 / 1,020,464 |
+| μ sweep at 0 ppm: largest bias, peak to peak (review F2) | 0.01 target | 0.136, 0.242 UI | 0.125, 0.195 UI | 0.103, 0.192 UI |
 | silent far end: locked while silent / after it starts (case C2) | never / locks | 0 / 1 | 0 / 1 | 0 / 1 |
-| PRBS31 with no start word: errors / bits (case C3) | | 0 / 20,470 | **145 / 19,220** | 0 / 20,470 |
-| CPU seconds, whole bench (blocks 191–197) | ≤ 5 min | 207 | 208 | 211 |
+| PRBS31 with no start word: errors / bits (case C3) | | 0 / 20,470 | 0 / 20,470 | 0 / 20,470 |
+| CPU seconds, whole bench (blocks 254–260) | ≤ 5 min | 277 | 282 | 272 |
 
 The sequencer declares lock within the row's time, but on this link the recovered phase then wanders more than 0.1 UI
 from the eye centre as μ sweeps, with no symbol error, so the lock rows are missed: the ADC sees end codes on almost
@@ -99,11 +97,28 @@ channel (review F7) is the planned fix.
 | planted CAL fault (tests/faults/cal_wrong_way.patch) | on a copy, `python3 benches/rtl/rtl.py` | 19 failures | caught |
 | cells, Yosys and ABC on the typical library | `make synth` (CI) | 22,076 | ≤ 20,000 (**missed**) |
 | worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | **−0.293** / +0.139 ns | ≥ 0 |
-| setup slack of the comparator outputs into the first flip-flops | `make synth` (CI) | −0.161 ns | comparator repair (F1) |
+| setup / hold slack of the comparator outputs into the first flip-flops, with kea_clkdly's delay | `make synth` (CI) | +0.314 / +0.332 ns | printed |
 | normal start, case link, worst of 32 phases at +100 / −100 ppm | `python3 tests/cases/run_sweeps.py` | 1,424 / 1,296 UI | 1,500 UI target |
 
 tests/cases/README.md has the harness cases and loop sweeps, rtl/README.md the registers, formats and rules, and
 benches/rtl/README.md the logic bench's cases.
+
+### Planted faults
+
+Each is a patch that signoff applies to a copy of the project, whose first lines say it is a deliberate test bug.
+All four were caught in the CI run.
+
+| fault | where | caught by |
+|---|---|---|
+| CAL's trim search steps the wrong way (tests/faults/cal_wrong_way.patch) | logic | rtl_failures (the logic's bench) |
+| kea_cmp's always-on fixed half at four times its units, in its netlist and its drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit, moves a row of the model | cal_fail on the model: 1, comparator 0 first, all 14 in the mask (every comparator out of trim range) |
+| kea_th's p-side sampling capacitor with its plates swapped (tests/faults/th_mim_plates_swapped.patch) | layout | lvs (kea_th's configuration) |
+| kea_cmp's trim bit 1 varactor drawn on xb (tests/faults/cmp_trim_on_xb.patch) | layout | lvs (kea_cmp's configuration) |
+
+The second circuit fault of the specification is not built yet (signoff/pending). On the copy with the oversized
+fixed half the model bench printed cal offsets of −75 … −152 mV at tt and −166 … −248 mV at ff at kea_th's input
+(`signoff sim signoff/kea_strobe.toml model` on the patched copy), and the trim bench on two samples at tt ended at
+code 15 with 20 to 35 mV left (schematic).
 
 ### Blocks, one bench a block (schematic)
 
@@ -119,7 +134,7 @@ benches/rtl/README.md the logic bench's cases.
 | kea_ctle | DC gain, stage 1 / 2, ff 1.14 V 125 °C (`frontend`, CI) | **−3.21 / −3.19 dB** | project rows ctle*_dc_gain_hot_low |
 | kea_ctle | supply current a stage, worst (ff) (`frontend`) | 1.98 mA | ≤ 2.0 mA |
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
-| kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI) | **1.79 GHz** | project row th_track_bw_cold |
+| kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI, drawn cells extracted) | **1.69 GHz** | project row th_track_bw_cold |
 | kea_th | held-value error at the strobe tt / ss (`th`) | 0.052 / 0.266 mV | ≤ 2 mV (review R1) |
 | kea_th | gain into 7 comparators tt / ss (`th`) | 0.774 / 0.766 | ≥ 0.8 (**missed**) |
 | kea_th | kickback tt / ss (`th`) | 14.7 / 13.9 mV | ≤ 2 mV (**missed**) |
@@ -128,11 +143,12 @@ benches/rtl/README.md the logic bench's cases.
 | kea_adc | full scale, tt (`adc`, CI) | 385 mVppd | 400 mVppd ± 10 % (project row adc_full_scale) |
 | kea_ladder | string current, tt (`ladder`) | 0.335 mA | ≤ 0.4 mA |
 | kea_ladder | kickback error at the strobe, tt (`ladder` / `adc`) | 0.49 / 0.78 mV | ≤ 1 mV (review R9) |
-| kea_cmp | decision at 2 mV tt / ss / ff (`cmp`) | 370 / 490 / 262 ps | ≤ 250 ps at ss (**missed**) |
+| kea_cmp | decision at 2 mV tt / ss / ff (`cmp`, kea_cmp's configuration, CI, drawn) | 380 / 534 / 272 ps | ≤ 250 ps (**missed**) |
 | kea_cmp | decision at 2 mV, ss 1.14 V −40 °C (`cmp`, CI) | **no decision** | project row cmp_decision_cold |
-| kea_cmp | clock-to-q min (ff) / max (ss), drawn (`signoff sim signoff/kea_cmp.toml cmp`) | 111 / 531 ps | printed (flow/kea_rx.sdc) |
-| kea_cmp | energy a decision, tt (`cmp`) | 160 fJ | ≤ 60 fJ (**missed**) |
-| kea_cmp | trim step, tt (`cmp`) | 5.06 mV, monotonic, −43.8 … +32.2 mV | ≈ 4.7 mV over ± 35 mV (upper end short) |
+| kea_cmp | clock-to-q min (ff) / max (ss) (`cmp`, kea_cmp's configuration, CI, drawn) | 115 / 534 ps | printed (flow/kea_rx.sdc: 111 / 531 ps, the run before the bench clock) |
+| kea_cmp | energy a decision, tt / ss / ff (`cmp`, CI, drawn) | 149 / 128 / 172 fJ | ≤ 60 fJ (**missed**) |
+| kea_cmp | trim step and range, tt / ss / ff (`cmp`, CI, drawn) | 5.77 / 6.07 / 6.20 mV, monotonic; −49.8 … +36.7, −52.3 … +38.8, −54.1 … +38.9 mV | ± 35 mV at every corner |
+| kea_cmp | hysteresis at code 8, tt / ss / ff (`cmp`, CI, drawn) | −2.66 / +6.09 / −3.13 mV | ≤ 1 mV (**missed**) |
 | kea_clkbuf | d (out to outd), both main phases and edges, tt / ss / ff (`clkbuf`) | 128–134 / 126–133 / 123–132 ps | 100 … 150 ps |
 | kea_clkbuf_early | early lead after buffering tt / ss / ff (`clkbuf`) | 53.8 / 50.6 / 55.3 ps | 50 ± 10 ps |
 | kea_clkbuf, kea_clkbuf_early | skew within each phase pair, tt / ss / ff (`clkbuf`) | 1.70 / 2.50 / 1.26 ps | ≤ 3 ps |
@@ -164,24 +180,26 @@ held node tracks.
   memory_faults. The first answer is the step's vote, since a noiseless block of N decisions returns one.
 - offset_trimmed_mv: the magnitude of the bisected offset at the picked code.
 
-A decision is one 1 GHz cycle, 30 to 33 of them a sample. `signoff sim signoff/kea_strobe.toml comparator
---corner tt --samples 100 -j 4` on the drawn kea_cmp with its reference-gate reservoirs (commit c1066db,
-summarised by benches/cal_summary.py, the second half of `make cal`) printed:
+A decision is one 1 GHz cycle, 30 to 33 of them a sample, and the clock is a bench phase behind 100 Ω. The CI run
+on the drawn kea_cmp with its reference-gate reservoirs and its fingers merged printed (summarised by
+benches/cal_summary.py, the second half of `make cal`):
 
 | figure | row | value |
 |---|---|---|
-| offset_trimmed_mv, worst of 100 samples | ≤ 12 | **13.32** (sample 15, code 4); 21 samples over 12 |
-| offset_raw_mv, sigma of 100 samples | ≤ 11.6 | **15.56** (mean −0.03, −26.7 … +33.3) |
-| codes picked (code: samples) | | 2: 2, 4: 11, 5: 18, 6: 11, 7: 7, 8: 9, 9: 8, 10: 19, 11: 14, 13: 1 |
+| offset_trimmed_mv, worst of 100 samples | ≤ 12 | **13.32** (sample 1, code 2); 18 samples over 12 |
+| offset_raw_mv, sigma of 100 samples | ≤ 11.6 | **16.84** (mean −0.41, −30.0 … +30.0) |
+| codes picked (code: samples) | | 2: 5, 3: 1, 4: 8, 5: 17, 6: 8, 7: 6, 8: 7, 9: 7, 10: 13, 11: 22, 12: 3, 13: 2, 14: 1 |
 | fifth block run / end-code fail | | 0 / 0 |
-| samples with a memory fault (steps) | 0 | **99 (126)** |
-| bench_cpu_s a sample, mean / max | ≤ 5 (review P1) | **8.25 / 8.90** |
+| samples with a memory fault (steps) | 0 | **99 (140)** |
+| bench_cpu_s a sample, mean / max | ≤ 5 (review P1) | **5.21 / 6.30** |
 
 Both rows are missed, and the comparator's memory is why. Before the reservoirs (make cal on commit fa08b7e) the
 reference gates in cal were held only by the 1 µm NMOS cal switches, the strobe pumped them by about 0.4 V, and the
 threshold at code 8 moved by ±12.9 mV with the last decision: 26.68 mV worst trimmed, σ 27.1 mV, memory faults in
-97 samples. With the reservoirs what remains is the comparator's own hysteresis (−4.1 mV on the cmp bench at tt,
-review F1), and the samples over 12 mV end on its pattern (11.7 to 13.3 mV). A copy of the bench with `cal` held
+97 samples. With the reservoirs what remains is the comparator's own hysteresis (−2.66 mV on the cmp bench at tt,
+review F1), and the samples over 12 mV end on its pattern. On Magic's netlist of one device a finger the same run
+gave 13.32 mV worst, 19 samples over 12 mV and a sigma of 15.48 mV (commit fcfec9c): the kit draws one width and
+length deviation for a device of m copies, so the merged netlist's sigma is somewhat pessimistic. A copy of the bench with `cal` held
 low, run before the reservoirs (a diagnostic run of the same 100 samples, not kept in the tree), gave 6.45 mV worst
 trimmed and a sigma of 9.94 mV.
 ### Drawn cells, `make layout`
@@ -193,31 +211,31 @@ reference gates' reservoirs) is placed by hand in rows, with its xb half the mir
 pairs and the tail switch share one diffusion, with the PMOS trim varactors beside them in their own n-well, the
 latch NMOS sits over the signal inputs' drains, and the PMOS row (precharge, latch PMOS, set and hold PMOS, cal
 switches) and the NMOS row (clear stacks, reservoirs, cal switches) follow above. Metal2 runs across the rows and
-Metal3 along them. Each cell has its own configuration
-(signoff/kea_th.toml, signoff/kea_cmp.toml) with its locked row, and signoff/kea_strobe.toml simulates both
-extracted netlists in every bench (the th bench's figures name which cells were extracted).
+Metal3 along them. `make layout` then extracts both cells itself (layout/extract.tcl: Magic, capacitance only, the
+cell flattened) and merges parallel fingers into one device of m copies (layout/merge_fingers.py, with its tests in
+`make layout-test`), which cut the lane's run time by a third with the same figures. Each cell has its own
+configuration (signoff/kea_th.toml, signoff/kea_cmp.toml) with its locked row, and every configuration simulates
+that netlist (`extracted`), which signoff's LVS matches against the schematic.
 
 | figure | kea_th | kea_cmp |
 |---|---|---|
 | DRC, the kit's KLayout deck | 0 errors | 0 errors |
-| LVS, Magic and netgen | match | match (32 devices, 51 drawn) |
+| LVS, Magic and netgen | match (32 devices; 101 fingers drawn) | match (32 devices; 51 fingers drawn) |
 | area (bounding box) | 7,906 µm² | 364 µm² |
 | wiring capacitance, extracted (C only) | 485 fF | 50.9 fF |
 | wiring on the critical nets | outp 33.3 fF, outn 27.9 fF | xa 5.19, xb 5.21, oa 4.18, ob 4.19 fF |
-| row, tt / ss / ff | track_bw_ghz 3.29 / 2.27 / 5.18 (≥ 2.0, **met**) | decision_ps 376 / 531 / 269 (≤ 250, **missed**) |
-| the same on the schematic without wire loads | | decision_ps 335 / 469 / 243 |
-| trim range at tt, extracted (schematic) | | −50.0 … +36.7 mV in 5.78 mV steps (−56.9 … +40.8 mV in 6.51 mV) |
-| gain through kea_th into its comparators, tt (th bench, both cells extracted) | 0.715 with the comparator drawn before revision 2 (0.776 on the schematics) | |
+| row, tt / ss / ff | track_bw_ghz 3.29 / 2.27 / 5.18 (≥ 2.0, **met**) | decision_ps 380 / 534 / 272 (≤ 250, **missed**) |
+| the same on the schematic without wire loads, from the ideal 30 ps pulse | | decision_ps 335 / 469 / 243 |
+| trim range at tt, extracted (schematic) | | −49.8 … +36.7 mV in 5.77 mV steps (−56.9 … +40.8 mV in 6.51 mV) |
+| gain through kea_th into its comparators, tt / ss / ff (model bench, both cells extracted) | 0.703 / 0.657 / 0.690 (0.776 on the schematics) | |
 | layout fault planted, caught by | p-side capacitor's plates swapped: lvs | trim bit 1's varactor swapped onto xb: lvs |
 
-The DRC, LVS, area, total wiring and row figures of both cells are from the CI run on commit 0af93f5
-(`signoff run signoff/kea_th.toml` and `signoff/kea_cmp.toml` after `make layout`; kea_th's row there is
-3.29 / 2.27 / 5.18 GHz, with revision 2 of kea_cmp as its comparators' load). The per-net wiring is summed from the
-extracted netlists of the same drawings (commit 18efd99), the schematic decision times are from `signoff sim
-signoff/kea_cmp.toml cmp --corner C --schematic`, and the gain through kea_th is from `signoff sim
-signoff/kea_strobe.toml th --corner tt --at temp=25` on commit 426df45 (0.702 at tt in the model bench of the CI run).
-The comparator misses its row on its schematic as well at tt and ss; the drawing adds 41 ps at tt, 62 ps at ss and
-26 ps at ff (signoff/pending). kea_th's held nodes still carry the wiring of its column. The pictures
+The DRC, LVS, area, total wiring, row and gain figures of both cells are from the CI run on commit bd6de6a
+(`signoff run signoff/kea_th.toml` and `signoff/kea_cmp.toml` after `make layout`, and the model bench; kea_cmp is
+clocked there by a bench phase behind 100 Ω, which added 3 to 4 ps against the ideal pulse of the run on 0af93f5).
+The per-net wiring is summed from the extracted netlists of the same drawings (commit 18efd99), and the schematic
+decision times are from `signoff sim signoff/kea_cmp.toml cmp --corner C --schematic`. The comparator misses its row
+on its schematic as well at tt and ss (signoff/pending). kea_th's held nodes still carry the wiring of its column. The pictures
 doc/layout_kea_th.png and doc/layout_kea_cmp.png are generated by `make layout-png`.
 
 ![kea_th](doc/layout_kea_th.png) ![kea_cmp](doc/layout_kea_cmp.png)
@@ -233,7 +251,7 @@ cases, `make crossed` the crossed corners, and `make channel|frontend|cmp|th|adc
 bench. `make cal` runs the trim bench over the 100 mismatch samples at tt on two cores (about 4.5 minutes) and
 prints a summary, `make cal-cases` regenerates the logic's CAL cases from it (tests/cases/README.md), and
 `make cal-test` runs the trim bench's short tests. `make layout` draws kea_th and kea_cmp in Magic into
-build/layout/ (CI runs it before signoff), and `make layout-png` makes the pictures doc/layout_kea_th.png and
+build/layout/ and extracts them there with their fingers merged (CI runs it before signoff), and `make layout-png` makes the pictures doc/layout_kea_th.png and
 doc/layout_kea_cmp.png from them. `make budget` is not built yet and says so.
 
 ## What the project needs
