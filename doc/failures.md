@@ -542,6 +542,12 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   offset to −40 … −30 mV and still trimmed at code 15, 5–18 mV short (trim bench, 2 samples at tt, schematic). The
   planted fault gives the always-on block the drawn finger of four units for its unit (32 units): −55 … −45 mV raw,
   20–35 mV left at code 15 (same run), and the copy still passes DRC and LVS.
+- **A wider equaliser did not lower the memory.** On the schematic (no wire loads, as the drawn cells' schematics
+  are) the trim bench at tt over the 100 samples gave 11.68 mV worst trimmed, none over 12 mV, and memory faults in
+  52 samples with XMeq at 2 µm, and 11.68 mV, none over 12 mV, but memory faults in 69 samples and four end-code
+  fails with XMeq at 4 µm (`signoff sim signoff/kea_strobe.toml comparator --corner tt --samples 100 --schematic`,
+  commit bd6de6a and a copy with the wider equaliser). The drawn cell gives 13.32 mV and memory faults in 99
+  samples (CI run on bd6de6a), so the wiring on xa, xb, oa and ob adds the memory that misses the row. Not kept.
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
   pSD against 0.25 µm². Fix: every tie is at least 0.8 µm tall.
