@@ -57,13 +57,6 @@ d = spicelib.workdir()
 inc = spicelib.includes()
 
 
-def clock(nodes, t_stop, t0=0.5e-9):
-    """A bench phase for each node, its first rising edge starting at t0. No jitter: a deck runs one to nine
-    cycles and every time is read against the clock node's own edge."""
-    text, _ = spicelib.clock_sources([(n, t0 + spicelib.CLOCK_EDGE / 2, False) for n in nodes], T, t_stop)
-    return text
-
-
 def trims(code):
     return " ".join(("vdd" if (code >> k) & 1 else "0") for k in range(4))
 
@@ -77,7 +70,8 @@ INST.append(("ref", 8, 0, VREF))
 
 def threshold_deck(vds):
     s = ["* kea_cmp thresholds: one bisection step for every instance", inc,
-         "vdd vdd 0 {vdd}", clock(["clk_" + n for n, *_ in INST], 0.695e-9, 0.2e-9), "vcal1 calhi 0 {vdd}"]
+         "vdd vdd 0 {vdd}", spicelib.strobe_clocks(["clk_" + n for n, *_ in INST], 0.2e-9, T, 0.695e-9),
+         "vcal1 calhi 0 {vdd}"]
     for (n, code, cal, vr), vd in zip(INST, vds):
         s.append("vp_%s inp_%s 0 %.6f" % (n, n, VCM + vd / 2))
         s.append("vn_%s inn_%s 0 %.6f" % (n, n, VCM - vd / 2))
@@ -125,7 +119,7 @@ thr = {n: th[i] for i, (n, *_) in enumerate(INST)}
 
 def hysteresis_deck(vds):
     s = ["* kea_cmp hysteresis: second decision after a forced first one", inc,
-         "vdd vdd 0 {vdd}", clock(["clk_h1", "clk_h0"], 1.695e-9, 0.2e-9), "vr r 0 %.6f" % VCM]
+         "vdd vdd 0 {vdd}", spicelib.strobe_clocks(["clk_h1", "clk_h0"], 0.2e-9, T, 1.695e-9), "vr r 0 %.6f" % VCM]
     for n, prev, vd in (("h1", +0.05, vds[0]), ("h0", -0.05, vds[1])):
         for node, sg in (("p", 1), ("n", -1)):
             s.append("v%s_%s %s_%s 0 pwl(0 %.6f 0.8n %.6f 0.82n %.6f)"
@@ -184,7 +178,7 @@ vals = [mid8 + v for v in SEQ]
 tstop = 0.5e-9 + NCYC * T
 deck = ["* kea_cmp timing, energy, clock load and kickback at code 8", inc,
         "vdda vdda 0 {vdd}", "vddk vddk 0 {vdd}",
-        clock(["clka", "clkk"], tstop),
+        spicelib.strobe_clocks(["clka", "clkk"], 0.5e-9, T, tstop),
         "vrp rp 0 %.6f" % VCM, "vrn rn 0 %.6f" % VCM, "vcm vcm 0 %.6f" % VCM,
         "vt3 t3 0 {vdd}",
         # instance a: ideal inputs (timing, energy, clock load)

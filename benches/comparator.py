@@ -123,8 +123,7 @@ def deck(vdd):
          spicelib.includes(),
          ".option noinit",
          "vdd vdd 0 {vdd}",
-         # no jitter: every decision is read a fixed time after its own edge
-         spicelib.clock_sources([("clk", T_STROBE, False)], T, RUN_CYCLES * T)[0],
+         spicelib.strobe_clocks(["clk"], T_STROBE - spicelib.CLOCK_EDGE / 2, T, RUN_CYCLES * T),
          "vcal cal 0 {vdd}",
          "* held node: kea_th in cal samples vcm on its bottom plates while the comparators precharge",
          "vcm vcm 0 %.6f" % vcm,

@@ -367,9 +367,7 @@ CMP_WIDE_BISECT = 12                 # 960 mV / 2^12 = 0.23 mV
 def cmp_deck(inst, ys, cm, vdd):
     """Every instance (name, code, cal, refp, refn) with its own DC input difference; q read at the
     end of the first evaluate phase from the precharged operating point, as the cmp bench does."""
-    # a bench phase for each instance, without jitter: one cycle, read at a fixed time
-    clocks, _ = spicelib.clock_sources([("clk_" + n, 0.2e-9 + spicelib.CLOCK_EDGE / 2, False) for n, *_ in inst],
-                                       1e-9, 0.695e-9)
+    clocks = spicelib.strobe_clocks(["clk_" + n for n, *_ in inst], 0.2e-9, 1e-9, 0.695e-9)
     s = ["* kea_cmp at the held common mode", spicelib.includes(), "Vdd vdd 0 {vdd}", clocks, "Vcal1 calhi 0 {vdd}"]
     for (n, code, cal, rp, rn), y in zip(inst, ys):
         s.append("Vp_%s p_%s 0 %.7f\nVn_%s n_%s 0 %.7f" % (n, n, cm + y / 2, n, n, cm - y / 2))

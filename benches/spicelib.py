@@ -183,3 +183,11 @@ def clock_sources(phases, period, t_stop, jitter=0.0, seed=CLOCK_SEED, edge=CLOC
         first, second = times[0::2], times[1::2]
         edges[node] = (second, first) if high_first else (first, second)
     return "\n".join(lines) + "\n", edges
+
+
+
+def strobe_clocks(nodes, t_rise, period, t_stop):
+    """A bench phase for each comparator clock node, low at first, its first rising edge starting at t_rise, without
+    jitter: the comparator decks run a few cycles and read every time against the node's own edge."""
+    text, _ = clock_sources([(n, t_rise + CLOCK_EDGE / 2, False) for n in nodes], period, t_stop)
+    return text
