@@ -103,6 +103,16 @@ def test_edge_time():
     assert fails(clkbuf.edge_time, t, np.zeros_like(t), 1.0)
 
 
+def test_strobe_clocks():
+    text = spicelib.strobe_clocks(["c1", "c2"], 0.2e-9, 1e-9, 2.7e-9)
+    for node in ("c1", "c2"):
+        p = pwl_points(text, node)
+        assert p[0][1] == 0 and abs(p[1][0] - 0.2e-9) < 1e-15      # low, then the first rise starts at 0.2 ns
+        assert np.allclose(mid_crossings(p)[:3], [0.225e-9, 0.725e-9, 1.225e-9], atol=1e-15)
+    assert text.count("PWL(") == 2
+    assert text == spicelib.strobe_clocks(["c1", "c2"], 0.2e-9, 1e-9, 2.7e-9)     # no jitter drawn
+
+
 if __name__ == "__main__":
     names = [n for n in sorted(globals()) if n.startswith("test_")]
     for n in names:
