@@ -1,10 +1,13 @@
 """The `frontend` bench: kea_term, kea_bias and two kea_ctle stages, at one corner.
 
-1. .op/.ac of the leaves as kea_frontend wires them, with the T/H load on stage 2: each
-   stage's DC gain and peaking (gain at 500 MHz minus DC), the cascade at 500 MHz, supply
+1. .op/.ac of the leaves as kea_frontend wires them, with the T/H load on stage 2: the
+   termination's tap ratio, each stage's DC gain and peaking (gain at 500 MHz minus DC, stage 1
+   from the taps), the cascade from the pads at DC, 500 MHz and 1 GHz, supply
    current a stage and a tail, common modes, the differential termination and S11 at 1 GHz
    with 200 fF of pad and ESD per line.
    A power-up transient (VDD from 0) shows that kea_bias starts by itself.
+1c. The run level: .op through TX, channel and front end with the TX holding a 1, then a 0;
+   half the difference at kea_th's input is the settled level of a long run of equal bits.
 2. .noise of the cascade behind the TX's 50 ohm a side: output noise at the ADC input.
 3. A transient: TX (tests/cases/gen_tx.py) -> pad -> channel (benches/channel.inc) -> pad ->
    kea_frontend -> T/H load; the eye at the frontend output over the PRBS7 window
@@ -28,6 +31,7 @@ UI = 1e-9
 C_TH = "300f"      # T/H load a side (see the module doc)
 C_PAD = "200f"     # pad and ESD a line, each end of the channel
 VCM = 0.8          # TX common mode
+SWING = 0.4        # TX open-circuit deviation from VCM a side
 TX_BITS = 175      # preamble 24, start of frame 8, PRBS7 127, idle 16
 TAIL = 20e-9       # simulated past the last TX bit: covers the channel's ~11 ns delay
 
@@ -44,9 +48,9 @@ Vddt vddt 0 {vdd}
 * cascade: pads driven by ideal sources, 0.80 V common mode
 Vpp padp 0 dc %g ac 0.5
 Vpn padn 0 dc %g ac -0.5
-xterm padp padn vct vddt 0 kea_term
+xterm padp padn tapp tapn vct vddt 0 kea_term
 xbias vbn vddb 0 kea_bias
-xc1 padp padn midp midn vbn vdd1 0 kea_ctle
+xc1 tapp tapn midp midn vbn vdd1 0 kea_ctle
 xc2 midp midn outp outn vbn vdd2 0 kea_ctle
 Cthp outp 0 %s
 Cthn outn 0 %s
@@ -71,11 +75,13 @@ let i_term = -i(vddt)
 let vct_div = v(xfz.vct)
 print vct_cas mid_cm out_cm i_ctle1 i_ctle2 i_bias i_term vct_div
 ac dec 40 1e6 4e9
-let g1 = db(v(midp)-v(midn))
+let gt = db(v(tapp)-v(tapn))
+let g1 = db(v(midp)-v(midn)) - db(v(tapp)-v(tapn))
 let g2 = db(v(outp)-v(outn)) - db(v(midp)-v(midn))
 let gc = db(v(outp)-v(outn))
 let zd = mag(v(zp)-v(zn))
 let gam = db(mag(((v(zp)-v(zn)) - 100)/((v(zp)-v(zn)) + 100)))
+meas ac tap_dc find gt at=1e6
 meas ac g1_dc find g1 at=1e6
 meas ac g1_500 find g1 at=500e6
 meas ac g2_dc find g2 at=1e6
@@ -115,6 +121,41 @@ print inoise_total
 .endc
 .end
 """ % (spicelib.includes(["kea_frontend"]), VCM, C_PAD, C_PAD, C_TH, C_TH)
+
+
+def run_deck(channel_inc):
+    """TX holding a long 1, then a long 0 (its sources at VCM +- 0.4 V open circuit, 50 ohm a
+    side), pad, channel, pad, kea_frontend, T/H load: the settled differential at kea_th's input."""
+    return """frontend run level
+%s.include %s
+Vdd vdd 0 {vdd}
+Vtp sp 0 dc %g
+Vtn sn 0 dc %g
+Rtp sp padp_tx 50
+Rtn sn padn_tx 50
+Cptp padp_tx 0 %s
+Cptn padn_tx 0 %s
+xch padp_tx padn_tx padp padn kea_channel
+Cprp padp 0 %s
+Cprn padn 0 %s
+xfe padp padn outp outn vdd 0 kea_frontend
+Cthp outp 0 %s
+Cthn outn 0 %s
+.control
+op
+let run_one = v(outp) - v(outn)
+let pad_one = v(padp) - v(padn)
+print run_one pad_one
+alter vtp dc=%g
+alter vtn dc=%g
+op
+let run_zero = v(outp) - v(outn)
+let pad_zero = v(padp) - v(padn)
+print run_zero pad_zero
+.endc
+.end
+""" % (spicelib.includes(["kea_frontend"]), channel_inc, VCM + SWING, VCM - SWING,
+       C_PAD, C_PAD, C_PAD, C_PAD, C_TH, C_TH, VCM - SWING, VCM + SWING)
 
 
 def tran_deck(tx_deck, channel_inc, tstop):
@@ -194,12 +235,13 @@ def main():
     # 1. operating point and small signal
     log = spicelib.run(ac_deck(), d, "ac")
     m = spicelib.measures(log)
-    need = ["vct_cas", "mid_cm", "out_cm", "i_ctle1", "i_ctle2", "i_bias", "i_term", "vct_div",
+    need = ["tap_dc", "vct_cas", "mid_cm", "out_cm", "i_ctle1", "i_ctle2", "i_bias", "i_term", "vct_div",
             "g1_dc", "g1_500", "g2_dc", "g2_500", "gc_dc", "gc_500", "gc_1g", "zd_lf", "s11_1g",
             "s11_max"]
     for k in need:
         if k not in m:
             spicelib.fail("ac deck printed no %s" % k)
+    spicelib.figure("tap_db", m["tap_dc"])
     spicelib.figure("ctle1_dc_db", m["g1_dc"])
     spicelib.figure("ctle1_peak_db", m["g1_500"] - m["g1_dc"])
     spicelib.figure("ctle2_dc_db", m["g2_dc"])
@@ -235,6 +277,21 @@ def main():
     spicelib.figure("startup_ma", u["up_ma"])
     spicelib.figure("startup_vs_op_pct", 100.0 * (u["up_ma"] / i_op - 1.0))
 
+    # 1c. run level at kea_th's input
+    chan = os.path.join(ROOT, "benches", "channel.inc")
+    if not os.path.exists(chan):
+        spicelib.fail("benches/channel.inc is missing")
+    log = spicelib.run(run_deck(chan), d, "run")
+    r = spicelib.measures(log)
+    for k in ("run_one", "run_zero", "pad_one", "pad_zero"):
+        if k not in r:
+            spicelib.fail("run deck printed no %s" % k)
+    if not (r["run_one"] > 0 > r["run_zero"]):
+        spicelib.fail("run deck: a long 1 gave %g V and a long 0 %g V at kea_th's input"
+                      % (r["run_one"], r["run_zero"]))
+    spicelib.figure("run_level_mv", 1e3 * (r["run_one"] - r["run_zero"]) / 2)
+    spicelib.figure("run_pad_mv", 1e3 * (r["pad_one"] - r["pad_zero"]) / 2)
+
     # 2. noise at the ADC input
     log = spicelib.run(noise_deck(), d, "noise")
     n = spicelib.measures(log)
@@ -243,9 +300,6 @@ def main():
     spicelib.figure("noise_mv_rms", 1e3 * n["onoise_total"])
 
     # 3. transient through the channel
-    chan = os.path.join(ROOT, "benches", "channel.inc")
-    if not os.path.exists(chan):
-        spicelib.fail("benches/channel.inc is missing")
     tx = tx_pattern(d)
     # the PRBS window ends at t0 + (first + count) UI at the TX; the channel and the front
     # end add ~12 ns; the rest of the pattern (idle 1010...) fills the time to tstop

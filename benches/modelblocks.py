@@ -479,6 +479,14 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     tp, p_raw = pulse(f, hout, out0[0].real)
     _, p_fit = pulse(f, h_fit, dc_fit)
     _, p_held = pulse(f, h_fit / (1 + 1j * f / bw), dc_fit)
+    k_ui = int(round(UI / PULSE_DT))
+    i_main = int(np.argmax(p_held))
+    if i_main < k_ui or i_main + k_ui >= len(p_held):
+        spicelib.fail("the held pulse's peak has no cursor a UI either side")
+    main = float(p_held[i_main])
+    fig("pulse_main_mv", 1e3 * main)
+    fig("pulse_pre1_pct", 100 * float(p_held[i_main - k_ui]) / main)
+    fig("pulse_post1_pct", 100 * float(p_held[i_main + k_ui]) / main)
     peak = float(np.max(p_raw))
     if peak <= 0:
         spicelib.fail("no positive pulse at kea_th's input")
