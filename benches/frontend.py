@@ -7,7 +7,8 @@
    with 200 fF of pad and ESD per line.
    A power-up transient (VDD from 0) shows that kea_bias starts by itself.
 1c. The run level: .op through TX, channel and front end with the TX holding a 1, then a 0;
-   half the difference at kea_th's input is the settled level of a long run of equal bits.
+   half the difference at kea_th's input is the settled level of a long run of equal bits. An
+   .ac of the same chain gives channel and front end together at 500 MHz and 1 GHz against DC.
 2. .noise of the cascade behind the TX's 50 ohm a side: output noise at the ADC input.
 3. A transient: TX (tests/cases/gen_tx.py) -> pad -> channel (benches/channel.inc) -> pad ->
    kea_frontend -> T/H load; the eye at the frontend output over the PRBS7 window
@@ -129,8 +130,8 @@ def run_deck(channel_inc):
     return """frontend run level
 %s.include %s
 Vdd vdd 0 {vdd}
-Vtp sp 0 dc %g
-Vtn sn 0 dc %g
+Vtp sp 0 dc %g ac 0.5
+Vtn sn 0 dc %g ac -0.5
 Rtp sp padp_tx 50
 Rtn sn padn_tx 50
 Cptp padp_tx 0 %s
@@ -146,6 +147,11 @@ op
 let run_one = v(outp) - v(outn)
 let pad_one = v(padp) - v(padn)
 print run_one pad_one
+ac dec 40 1e6 2e9
+let gl = db(v(outp)-v(outn))
+meas ac gl_dc find gl at=1e6
+meas ac gl_500 find gl at=500e6
+meas ac gl_1g find gl at=1e9
 alter vtp dc=%g
 alter vtn dc=%g
 op
@@ -291,6 +297,12 @@ def main():
                       % (r["run_one"], r["run_zero"]))
     spicelib.figure("run_level_mv", 1e3 * (r["run_one"] - r["run_zero"]) / 2)
     spicelib.figure("run_pad_mv", 1e3 * (r["pad_one"] - r["pad_zero"]) / 2)
+    # channel and front end together, against their DC gain
+    for k in ("gl_dc", "gl_500", "gl_1g"):
+        if k not in r:
+            spicelib.fail("run deck printed no %s" % k)
+    spicelib.figure("link_500m_db", r["gl_500"] - r["gl_dc"])
+    spicelib.figure("link_1g_db", r["gl_1g"] - r["gl_dc"])
 
     # 2. noise at the ADC input
     log = spicelib.run(noise_deck(), d, "noise")

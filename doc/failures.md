@@ -201,9 +201,31 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   ADC input.
 - **CTLE DC gain −3.2 dB at ff, 1.14 V, 125 °C** (crossed corners, ff_hot_low), against −3 … 0 dB. Cause: the DC gain
   goes as x/(1 + x) with x = gm·Rs/2, and hot devices (less gm at the same tail current) with bcs resistors give the
-  smallest x. Not mended: a smaller
+  smallest x. Not mended in that design: a smaller
   Rs costs the same peaking that stage 2 needs at ss with bcs passives (7.1 dB), and a larger load moves the output
-  common mode at the low supply. Open.
+  common mode at the low supply. Superseded by the matched front end below, where a stage no longer has a DC gain
+  window. The run level at kea_th's input holds that corner instead (row run_level_hot_low).
+- **The CTLE over-equalised and overdrove the ADC** (review F7, D1): the cascade boosted 18.3 dB against the
+  channel's 12.3 dB of slope, the held pulse's first post-cursor was −36 % of its main cursor, and 93 % of the data
+  samples at tt were end codes. Cause: each stage was sized for at least 7 dB of peaking and −3 … 0 dB at DC, so a
+  long run sat at ±200 mV, beyond the ±150 mV outer thresholds. Fix: the termination is tapped at 0.4 of each side
+  (−8 dB, a resistor ratio), and each stage runs at 0.42 mA a tail with about 5 dB of peaking.
+- **First cut of the matched front end** (tap at 0.5, 400 Ω loads, Rs 730 Ω, Cs 0.87 pF, 0.44 mA tails): the run level
+  was 75 mV at tt, under 95. Cause: the pair gave 6.9 mS at 0.44 mA, not the 9 mS assumed, so each stage lost 3.4 dB at
+  DC and the cascade sat at −12.9 dB. Fix: 550 Ω loads hung from a shared 163 Ω common-mode resistor (the output
+  common mode stays near 0.8 V), an 80 µm pair and the tap at 0.4.
+- **Cs 1.37 pF (30 µm square)**: the cascade matched the channel's slope at tt, but the held pulse's first post-cursor
+  was −17 % (the stages' output poles and the T/H's track pole add to the roll-off). Fix: Cs 0.95 pF (25 µm square),
+  −2.4 % at tt in an .ac deck of the same chain.
+- **Run level over temperature with the old bias**: with kea_bias's flat Vsg/R current the run level was 146 mV at
+  ss −40 °C and 90 mV at ff 1.14 V 125 °C (an .ac deck of TX, channel and front end at those corners), a spread of
+  1.62 against the window's 1.47. Cause: the pair's gm·R set each stage's DC gain, and it fell 1.7 dB a stage from cold
+  wcs to hot bcs, as rppd fell 19 % while gm fell only 15 %. A larger gm·Rs/2 did not help (Rs 1 kΩ with a 160 µm pair,
+  or 0.6 mA tails: the same 3.3 dB spread of the cascade). A PMOS reference device of 1 to 4 µm, meant to give Vsg a
+  positive temperature coefficient, left nb at 0.01–0.1 V with MN2 out of saturation. Fix: a beta multiplier alone
+  makes gm ∝ 1/R, but it overshot (gm·R 0.74 from cold to hot, a 2.6× current spread, the output common mode near
+  0.55 V hot at 1.14 V). Half of each (the Vsg/R loop and the beta multiplier into the same mirror diode) gave a gm
+  ratio of 0.84 cold to hot against 0.84 needed, and the run level at the five corners now lies within 100–132 mV.
 
 ## kea_cmp
 - **Varactors wired as transistors** (first cut): `d g s` = (xa, tb, tb) made a conducting NMOS from the trim line to
