@@ -9,7 +9,7 @@ XMN outp inn sn vss sg13_lv_nmos w=80u l=0.13u ng=8 $ input pair, as XMP
 XMTP sp vbn vss vss sg13_lv_nmos w=144u l=1u ng=18 $ tail 0.42 mA: 18 units of kea_bias's 8/1 um diode finger at 2/3 of its density
 XMTN sn vbn vss vss sg13_lv_nmos w=144u l=1u ng=18 $ tail, as XMTP
 XRS sp sn vss rppd w=2u l=5.354u $ Rs 731 ohm: DC gain ~ -0.5 dB a stage (gm*Rs/2 ~ 2.4)
-XCS sp sn cap_cmim w=25u l=25u $ Cs 0.95 pF: zero near 230 MHz; with the channel the held pulse's first post-cursor sits near 0
+XCS sp sn cap_cmim w=28u l=28u $ Cs 1.19 pF: zero near 185 MHz, so the held pulse's first post-cursor sits within -4 ... +3 %
 Cw_top top vss 4f $ * wire load: 20 um planned route, RC to both loads
 Cw_outp outp vss 10f $ * wire load: 50 um planned route to the next stage or the T/H
 Cw_outn outn vss 10f $ * wire load: 50 um planned route to the next stage or the T/H
