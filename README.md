@@ -126,13 +126,16 @@ code 15 with 20 to 35 mV left (schematic).
 |---|---|---|---|
 | channel | SDD21 at 500 MHz, pads excluded (`channel`) | −14.008 dB | −14.0 ± 0.3 dB (project row channel_sdd21) |
 | channel | pulse response against the FFT of S21 (`channel`) | 0.026 % of the peak | ≤ 2 % (project row channel_pulse_fft) |
-| kea_term | differential resistance tt / ss / ff (`frontend`) | 100.0 / 110.8 / 90.4 Ω | 100 Ω ± 15 % |
-| kea_term | S11 at 1 GHz with the pads, tt (`frontend`) | −24.4 dB | ≤ −10 dB |
-| kea_bias | tail current tt / ss / ff (`frontend`) | 0.879 / 0.781 / 0.953 mA | ± 15 % |
-| kea_ctle | peaking at 500 MHz, stage 1 / 2, tt (`frontend`) | 9.6 / 8.7 dB | ≥ 7 dB |
-| kea_ctle | DC gain, stage 1 / 2, tt (`frontend`) | −2.1 / −2.2 dB | −3 … 0 dB |
-| kea_ctle | DC gain, stage 1 / 2, ff 1.14 V 125 °C (`frontend`, CI) | **−3.21 / −3.19 dB** | project rows ctle*_dc_gain_hot_low |
-| kea_ctle | supply current a stage, worst (ff) (`frontend`) | 1.98 mA | ≤ 2.0 mA |
+| kea_term | differential resistance tt / ss / ff (`frontend`, b0b3da6) | 99.9 / 109.2 / 91.5 Ω | 100 Ω ± 15 % |
+| kea_term | S11 at 1 GHz with the pads, tt (`frontend`, b0b3da6) | −28.7 dB | ≤ −10 dB |
+| kea_term | tap at 20 of each side's 50 Ω, tt (`frontend`, b0b3da6) | −7.96 dB | fixed attenuation ahead of the CTLE |
+| kea_bias | tail current tt / ss / ff (`frontend`, b0b3da6) | 0.425 / 0.433 / 0.440 mA | ± 15 % |
+| kea_ctle | DC gain and peaking at 500 MHz, stage 1 / 2, tt (`frontend`, b0b3da6) | −0.48 / −0.51 dB, 6.0 / 5.0 dB | channel and CTLE flat to 500 MHz |
+| kea_ctle | supply current a stage, worst (ff) (`frontend`, b0b3da6) | 0.93 mA | ≤ 2.0 mA |
+| front end | cascade from the pads at DC / 500 MHz / 1 GHz, tt (`frontend`, b0b3da6) | −8.95 / +2.02 / +2.69 dB | near −8 dB at DC |
+| front end | channel and front end at 500 MHz / 1 GHz against DC, tt / ss / ff (`frontend`, b0b3da6) | −1.5 / −8.5, −0.7 / −8.6, −2.7 / −8.8 dB | flat to 500 MHz, rolling off above |
+| front end | run level at kea_th's input, tt / ss / ff / ss −40 °C / ff 1.14 V 125 °C (`frontend`, b0b3da6) | 116.8 / 117.7 / 115.3 / 130.5 / 98.9 mV | 95 … 140 mV (project rows run_level, run_level_cold, run_level_hot_low) |
+| front end | held pulse: main cursor, first pre- and post-cursor, tt / ss / ff (`model`, b0b3da6) | 97.2 mV, +1.1 %, −2.3 %; 103.8 mV, +1.7 %, −3.9 %; 88.4 mV, +0.9 %, +2.5 % | post-cursor within ± 10 % |
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
 | kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI, drawn cells extracted) | **1.69 GHz** | project row th_track_bw_cold |
 | kea_th | held-value error at the strobe tt / ss (`th`) | 0.052 / 0.266 mV | ≤ 2 mV (review R1) |
