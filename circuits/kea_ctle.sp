@@ -6,7 +6,7 @@ XRLP top outn vss rppd w=2u l=3.962u $ load 550 ohm: gm*RL ~3.7; with the T/H's 
 XRLN top outp vss rppd w=2u l=3.962u $ load 550 ohm, as XRLP
 XMP outn inp sp vss sg13_lv_nmos w=80u l=0.13u ng=8 $ input pair: gm ~6.7 mS at 0.42 mA, moderate inversion; min L for speed
 XMN outp inn sn vss sg13_lv_nmos w=80u l=0.13u ng=8 $ input pair, as XMP
-XMTP sp vbn vss vss sg13_lv_nmos w=144u l=1u ng=18 $ tail 0.42 mA: 18 units of kea_bias's 8/1 um diode finger at 2/3 of its density
+XMTP sp vbn vss vss sg13_lv_nmos w=144u l=1u ng=18 $ tail 0.42 mA: 18 fingers of 8/1 um, nine times kea_bias's two-finger diode MN1
 XMTN sn vbn vss vss sg13_lv_nmos w=144u l=1u ng=18 $ tail, as XMTP
 XRS sp sn vss rppd w=2u l=5.354u $ Rs 731 ohm: DC gain ~ -0.5 dB a stage (gm*Rs/2 ~ 2.4)
 XCS sp sn cap_cmim w=28u l=28u $ Cs 1.19 pF: zero near 185 MHz, so the held pulse's first post-cursor sits within -4 ... +3 %

@@ -163,7 +163,9 @@ Findings
      - moderate
      - Peaking matched to the channel and the eye inside full scale (with the front-end rework).
      - ``frontend`` bench boost against the channel; ``lane`` figure end_code_share.
-     - open: end-code share 1.000, 0.827 and 0.976 at tt, ss, ff (``lane``)
+     - met on commit b0b3da6: end-code share 0 at tt, ss and ff (``lane``); the held pulse's first post-cursor
+       −2.3, −3.9 and +2.5 % of its main cursor (``model``); the run level at kea_th's input 98.9–130.5 mV at the
+       three corners and two crossings (``frontend``, project rows run_level*)
    * - F8
      - Project files spoke of issues instead of naming what is missing.
      - minor

@@ -60,6 +60,22 @@ lane's CPU time doubled with the extracted cells and fell by a third once their 
 one device of m copies (layout/merge_fingers.py, the same figures at tt). It is still over the 15 CPU-minutes of the
 budget, and in CI eight benches share the cores.
 
+With the front end matched to the channel and the ADC (commit b0b3da6, `signoff sim signoff/kea_strobe.toml lane
+--corner C`, the three corners side by side), the same bench gives:
+
+| figure | row | tt | ss | ff |
+|---|---|---|---|---|
+| prbs_errors / prbs_bits | 0 / ≥ 127 | 0 / 127 | 0 / 127 | 0 / 127 |
+| eye_height_mv / eye_width_ui at kea_th's input | ≥ 100 / ≥ 0.5 | 142.3 / 0.895 | 164.4 / 0.925 | 141.5 / 0.870 |
+| energy_pj_bit | ≤ 25 at tt | 7.72 | 6.83 | 8.83 |
+| model_gap_pct (model 167.9 / 182.1 / 139.6 mVppd) | ≤ 20 | 17.9 | 10.8 | 1.4 |
+| end_code_share | ≤ 0.2 (project row) | 0 | 0 | 0 |
+| setup_a / hold_a / setup_b / hold_b, ps | ≥ 100 (R2) | 300 / 274 / 354 / 293 | 595 / 222 / 424 / 234 | 458 / 339 / 428 / 346 |
+| CPU seconds, whole bench | | 1,119 | 1,064 | 1,170 |
+
+The data samples now sit at about ±100 mV, inside the ±150 mV outer thresholds. The model's eye at tt stands 18 % above
+the transistors', close to the row's 20 %.
+
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 ### The model around the logic, bench `model`
@@ -87,7 +103,10 @@ this link.
 The sequencer declares lock within the row's time, but on this link the recovered phase then wanders more than 0.1 UI
 from the eye centre as μ sweeps, with no symbol error, so the lock rows are missed: the ADC sees end codes on almost
 every data sample (end_code_share above), and the detector's lock point moves with μ. The front end matched to the
-channel (review F7) is the planned fix.
+channel (review F7) is the planned fix. With that front end (model bench on commit b0b3da6) the held pulse's main cursor falls
+from 293 to 97 mV at tt, and DET_NORM 16 leaves the loop too narrow: 0.289 UI rms of jitter and 582 to 8,883 errors
+at −300 ppm. On the same parameter files DET_NORM 64 gives 0.010 / 0.024 / 0.010 UI rms, no error at ±300 ppm, and
+every phase locked at tt and ff (model/run_model.sh, cases jitter, ber and lock); 10 and 8 phases still fail at ss.
 
 ### The logic
 

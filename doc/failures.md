@@ -229,7 +229,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   positive temperature coefficient, left nb at 0.01–0.1 V with MN2 out of saturation. Fix: a beta multiplier alone
   makes gm ∝ 1/R, but it overshot (gm·R 0.74 from cold to hot, a 2.6× current spread, the output common mode near
   0.55 V hot at 1.14 V). Half of each (the Vsg/R loop and the beta multiplier into the same mirror diode) gave a gm
-  ratio of 0.84 cold to hot against 0.84 needed, and the run level at the five corners now lies within 100–132 mV.
+  ratio of 0.84 cold to hot against 0.84 needed (a pair on its own deck), and the frontend bench puts the run level
+  at 98.9–130.5 mV over the three corners and the two crossings (commit b0b3da6).
 
 ## kea_cmp
 - **Varactors wired as transistors** (first cut): `d g s` = (xa, tb, tb) made a conducting NMOS from the trim line to
