@@ -8,7 +8,7 @@ $(PYDEPS): requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-.PHONY: lane test channel frontend cmp th adc clkbuf ladder cal cal-test model budget layout layout-test layout-png rx-cases clean
+.PHONY: lane test frontend-test channel frontend cmp th adc clkbuf ladder cal cal-test model budget layout layout-test layout-png rx-cases clean
 
 # The whole lane in transistors at one corner: TX, channel, kea_lane, the RTL on its codes.
 lane: $(PYDEPS)
@@ -111,6 +111,11 @@ model-dev:
 lane-test:
 	python3 tests/test_lane.py
 	python3 tests/test_clocks.py
+
+# ---- Front end: the short tests of its run level and of the held pulse's cursors (benches/frontend.py,
+# benches/modelblocks.py)
+frontend-test:
+	python3 tests/test_frontend.py
 
 # The logic's self-checking bench around the link model, with the Icarus reset test.
 .PHONY: rtl

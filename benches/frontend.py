@@ -219,6 +219,16 @@ def tx_pattern(d=None):
     return gen_tx.write_tx(d, kind="lane", nbits=TX_BITS)
 
 
+def run_level(m, name):
+    """Half the difference, in mV, between the settled levels NAME_one and NAME_zero (V) of a long 1 and a long 0."""
+    one, zero = m.get(name + "_one"), m.get(name + "_zero")
+    if one is None or zero is None:
+        spicelib.fail("run deck printed no %s_one or %s_zero" % (name, name))
+    if not one > 0 > zero:
+        spicelib.fail("run deck: a long 1 gave %g V and a long 0 %g V at %s" % (one, zero, name))
+    return 1e3 * (one - zero) / 2
+
+
 def eye_and_energy(d, bits, t0, first, count, vdd):
     t, cols = spicelib.read_wrdata(os.path.join(d, "tran_out.txt"))
     vdiff, idd, vpad, vsum = cols
@@ -289,14 +299,8 @@ def main():
         spicelib.fail("benches/channel.inc is missing")
     log = spicelib.run(run_deck(chan), d, "run")
     r = spicelib.measures(log)
-    for k in ("run_one", "run_zero", "pad_one", "pad_zero"):
-        if k not in r:
-            spicelib.fail("run deck printed no %s" % k)
-    if not (r["run_one"] > 0 > r["run_zero"]):
-        spicelib.fail("run deck: a long 1 gave %g V and a long 0 %g V at kea_th's input"
-                      % (r["run_one"], r["run_zero"]))
-    spicelib.figure("run_level_mv", 1e3 * (r["run_one"] - r["run_zero"]) / 2)
-    spicelib.figure("run_pad_mv", 1e3 * (r["pad_one"] - r["pad_zero"]) / 2)
+    spicelib.figure("run_level_mv", run_level(r, "run"))
+    spicelib.figure("run_pad_mv", run_level(r, "pad"))
     # channel and front end together, against their DC gain
     for k in ("gl_dc", "gl_500", "gl_1g"):
         if k not in r:

@@ -219,6 +219,22 @@ def pulse(f, h, h_dc):
     return np.arange(nt) * PULSE_DT, y
 
 
+def cursors(y):
+    """Main cursor (the peak) of a pulse on the PULSE_DT grid, and the samples one UI before and after it in %
+    of the main cursor."""
+    k = int(round(UI / PULSE_DT))
+    y = np.asarray(y, float)
+    if y.ndim != 1 or not np.all(np.isfinite(y)):
+        spicelib.fail("the pulse is not a finite sequence")
+    i = int(np.argmax(y))
+    main = float(y[i])
+    if main <= 0:
+        spicelib.fail("the pulse has no positive peak")
+    if i < k or i + k >= len(y):
+        spicelib.fail("the pulse's peak has no cursor a UI either side")
+    return main, 100 * float(y[i - k]) / main, 100 * float(y[i + k]) / main
+
+
 def trim_pulse(t, y, rel=2e-4):
     """The span where |y| exceeds rel of the peak, with 1 UI either side."""
     big = np.nonzero(np.abs(y) > rel * np.max(np.abs(y)))[0]
@@ -479,14 +495,10 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     tp, p_raw = pulse(f, hout, out0[0].real)
     _, p_fit = pulse(f, h_fit, dc_fit)
     _, p_held = pulse(f, h_fit / (1 + 1j * f / bw), dc_fit)
-    k_ui = int(round(UI / PULSE_DT))
-    i_main = int(np.argmax(p_held))
-    if i_main < k_ui or i_main + k_ui >= len(p_held):
-        spicelib.fail("the held pulse's peak has no cursor a UI either side")
-    main = float(p_held[i_main])
+    main, pre1, post1 = cursors(p_held)
     fig("pulse_main_mv", 1e3 * main)
-    fig("pulse_pre1_pct", 100 * float(p_held[i_main - k_ui]) / main)
-    fig("pulse_post1_pct", 100 * float(p_held[i_main + k_ui]) / main)
+    fig("pulse_pre1_pct", pre1)
+    fig("pulse_post1_pct", post1)
     peak = float(np.max(p_raw))
     if peak <= 0:
         spicelib.fail("no positive pulse at kea_th's input")
