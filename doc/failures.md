@@ -215,20 +215,20 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   DC and the cascade sat at −12.9 dB. Fix: 550 Ω loads hung from a shared 163 Ω common-mode resistor (the output
   common mode stays near 0.8 V), an 80 µm pair and the tap at 0.4.
 - **Cs 1.37 pF (30 µm square)**: the cascade matched the channel's slope at tt, but the held pulse's first post-cursor
-  was −17 % (the stages' output poles and the T/H's track pole add to the roll-off), on an .ac deck that loads stage 2
-  with 300 fF a side. Fix: Cs 0.95 pF (25 µm square), −2.4 % at tt on that deck.
+  was −17 % (the stages' output poles and the T/H's track pole add to the roll-off), on a working .ac deck (not kept) that
+  loads stage 2 with 300 fF a side. Fix: Cs 0.95 pF (25 µm square), −2.4 % at tt on that deck.
 - **Cs 0.95 pF with the ADC's own load**: the model bench at tt (commit c608cd0) put the held pulse's first
   post-cursor at +7.0 % and its main cursor at 84 mV. Cause: both interleaves and their comparators load stage 2 more
   than 300 fF (its fitted pole at 338 MHz), and ff sat about 6 points above tt. Fix: Cs 1.19 pF (28 µm square), which
-  gives −2.3, −3.9 and +2.5 % at tt, ss and ff on the model bench's own chain deck.
+  gives −2.3, −3.9 and +2.5 % at tt, ss and ff (model bench, commit b0b3da6).
 - **Run level over temperature with the old bias**: with kea_bias's flat Vsg/R current the run level was 146 mV at
-  ss −40 °C and 90 mV at ff 1.14 V 125 °C (an .ac deck of TX, channel and front end at those corners), a spread of
-  1.62 against the window's 1.47. Cause: the pair's gm·R set each stage's DC gain, and it fell 1.7 dB a stage from cold
-  wcs to hot bcs, as rppd fell 19 % while gm fell only 15 %. A larger gm·Rs/2 did not help (Rs 1 kΩ with a 160 µm pair,
-  or 0.6 mA tails: the same 3.3 dB spread of the cascade). A PMOS reference device of 1 to 4 µm, meant to give Vsg a
+  ss −40 °C and 90 mV at ff 1.14 V 125 °C (a working .ac deck of TX, channel and front end at those corners, not kept), a spread of
+  1.62 against the window's 1.47. Cause: the pair's gm·R sets each stage's DC gain, and from cold wcs to hot bcs gm fell
+  15 % and rppd 16 %, so each stage lost 1.7 dB. A larger gm·Rs/2 did not help (Rs 1 kΩ with a 160 µm pair,
+  or 0.6 mA tails: the same 3.4 dB spread of the cascade). A PMOS reference device of 1 to 4 µm, meant to give Vsg a
   positive temperature coefficient, left nb at 0.01–0.1 V with MN2 out of saturation. Fix: a beta multiplier alone
-  makes gm ∝ 1/R, but it overshot (gm·R 0.74 from cold to hot, a 2.6× current spread, the output common mode near
-  0.55 V hot at 1.14 V). Half of each (the Vsg/R loop and the beta multiplier into the same mirror diode) gave a gm
+  makes gm ∝ 1/R, but it overshot (gm·R cold at 0.74 of its hot value and a 2.6× current spread, on a pair's own
+  deck). Half of each (the Vsg/R loop and the beta multiplier into the same mirror diode) gave a gm
   ratio of 0.84 cold to hot against 0.84 needed (a pair on its own deck), and the frontend bench puts the run level
   at 98.9–130.5 mV over the three corners and the two crossings (commit b0b3da6).
 
