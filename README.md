@@ -74,7 +74,9 @@ With the front end matched to the channel and the ADC (commit b0b3da6, `signoff 
 | CPU seconds, whole bench | | 1,119 | 1,064 | 1,170 |
 
 The data samples now sit at about ±100 mV, inside the ±150 mV outer thresholds. The model's eye at tt stands 18 % above
-the transistors', close to the row's 20 %.
+the transistors', close to the row's 20 %. The transistor eye has notches 0.15–0.25 UI after each sampling edge, where
+the other interleave's T/H starts to track and draws charge through stage 2's 550 Ω loads (lane.dat of the tt run),
+and the model's linear load has none.
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
