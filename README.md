@@ -60,6 +60,24 @@ lane's CPU time doubled with the extracted cells and fell by a third once their 
 one device of m copies (layout/merge_fingers.py, the same figures at tt). It is still over the 15 CPU-minutes of the
 budget, and in CI eight benches share the cores.
 
+With the front end matched to the channel and the ADC (commit b0b3da6, `signoff sim signoff/kea_strobe.toml lane
+--corner C`, the three corners side by side), the same bench gives:
+
+| figure | row | tt | ss | ff |
+|---|---|---|---|---|
+| prbs_errors / prbs_bits | 0 / ≥ 127 | 0 / 127 | 0 / 127 | 0 / 127 |
+| eye_height_mv / eye_width_ui at kea_th's input | ≥ 100 / ≥ 0.5 | 142.3 / 0.895 | 164.4 / 0.925 | 141.5 / 0.870 |
+| energy_pj_bit | ≤ 25 at tt | 7.72 | 6.83 | 8.83 |
+| model_gap_pct (model 167.9 / 182.1 / 139.6 mVppd) | ≤ 20 | 17.9 | 10.8 | 1.4 |
+| end_code_share | ≤ 0.2 (project row) | 0 | 0 | 0 |
+| setup_a / hold_a / setup_b / hold_b, ps | ≥ 100 (R2) | 300 / 274 / 354 / 293 | 595 / 222 / 424 / 234 | 458 / 339 / 428 / 346 |
+| CPU seconds, whole bench | | 1,119 | 1,064 | 1,170 |
+
+The data samples now sit at about ±100 mV, inside the ±150 mV outer thresholds. The model's eye at tt stands 18 % above
+the transistors', close to the row's 20 %. The transistor eye has notches 0.15–0.25 UI after each sampling edge, where
+the other interleave's T/H starts to track and draws charge through stage 2's 550 Ω loads (lane.dat of the tt run),
+and the model's linear load has none.
+
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 ### The model around the logic, bench `model`
@@ -87,7 +105,10 @@ this link.
 The sequencer declares lock within the row's time, but on this link the recovered phase then wanders more than 0.1 UI
 from the eye centre as μ sweeps, with no symbol error, so the lock rows are missed: the ADC sees end codes on almost
 every data sample (end_code_share above), and the detector's lock point moves with μ. The front end matched to the
-channel (review F7) is the planned fix.
+channel (review F7) is the planned fix. With that front end (model bench on commit b0b3da6) the held pulse's main cursor falls
+from 293 to 97 mV at tt, and DET_NORM 16 leaves the loop too narrow: 0.289 UI rms of jitter and 582 to 8,883 errors
+at −300 ppm. On the same parameter files DET_NORM 64 gives 0.010 / 0.024 / 0.010 UI rms, no error at ±300 ppm, and
+every phase locked at tt and ff (model/run_model.sh, cases jitter, ber and lock); 10 and 8 phases still fail at ss.
 
 ### The logic
 
@@ -126,13 +147,16 @@ code 15 with 20 to 35 mV left (schematic).
 |---|---|---|---|
 | channel | SDD21 at 500 MHz, pads excluded (`channel`) | −14.008 dB | −14.0 ± 0.3 dB (project row channel_sdd21) |
 | channel | pulse response against the FFT of S21 (`channel`) | 0.026 % of the peak | ≤ 2 % (project row channel_pulse_fft) |
-| kea_term | differential resistance tt / ss / ff (`frontend`) | 100.0 / 110.8 / 90.4 Ω | 100 Ω ± 15 % |
-| kea_term | S11 at 1 GHz with the pads, tt (`frontend`) | −24.4 dB | ≤ −10 dB |
-| kea_bias | tail current tt / ss / ff (`frontend`) | 0.879 / 0.781 / 0.953 mA | ± 15 % |
-| kea_ctle | peaking at 500 MHz, stage 1 / 2, tt (`frontend`) | 9.6 / 8.7 dB | ≥ 7 dB |
-| kea_ctle | DC gain, stage 1 / 2, tt (`frontend`) | −2.1 / −2.2 dB | −3 … 0 dB |
-| kea_ctle | DC gain, stage 1 / 2, ff 1.14 V 125 °C (`frontend`, CI) | **−3.21 / −3.19 dB** | project rows ctle*_dc_gain_hot_low |
-| kea_ctle | supply current a stage, worst (ff) (`frontend`) | 1.98 mA | ≤ 2.0 mA |
+| kea_term | differential resistance tt / ss / ff (`frontend`, b0b3da6) | 99.9 / 109.2 / 91.5 Ω | 100 Ω ± 15 % |
+| kea_term | S11 at 1 GHz with the pads, tt (`frontend`, b0b3da6) | −28.7 dB | ≤ −10 dB |
+| kea_term | tap at 20 of each side's 50 Ω, tt (`frontend`, b0b3da6) | −7.96 dB | fixed attenuation ahead of the CTLE |
+| kea_bias | tail current tt / ss / ff (`frontend`, b0b3da6) | 0.425 / 0.433 / 0.440 mA | ± 15 % |
+| kea_ctle | DC gain and peaking at 500 MHz, stage 1 / 2, tt (`frontend`, b0b3da6) | −0.48 / −0.51 dB, 6.0 / 5.0 dB | channel and CTLE flat to 500 MHz |
+| kea_ctle | supply current a stage, worst (ff) (`frontend`, b0b3da6) | 0.93 mA | ≤ 2.0 mA |
+| front end | cascade from the pads at DC / 500 MHz / 1 GHz, tt (`frontend`, b0b3da6) | −8.95 / +2.02 / +2.69 dB | near −8 dB at DC |
+| front end | channel and front end at 500 MHz / 1 GHz against DC, tt / ss / ff (`frontend`, b0b3da6) | −1.5 / −8.5, −0.7 / −8.6, −2.7 / −8.8 dB | flat to 500 MHz, rolling off above |
+| front end | run level at kea_th's input, tt / ss / ff / ss −40 °C / ff 1.14 V 125 °C (`frontend`, b0b3da6) | 116.8 / 117.7 / 115.3 / 130.5 / 98.9 mV | 95 … 140 mV (project rows run_level, run_level_cold, run_level_hot_low) |
+| front end | held pulse: main cursor, first pre- and post-cursor, tt / ss / ff (`model`, b0b3da6) | 97.2 mV, +1.1 %, −2.3 %; 103.8 mV, +1.7 %, −3.9 %; 88.4 mV, +0.9 %, +2.5 % | post-cursor within ± 10 % |
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
 | kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI, drawn cells extracted) | **1.69 GHz** | project row th_track_bw_cold |
 | kea_th | held-value error at the strobe tt / ss (`th`) | 0.052 / 0.266 mV | ≤ 2 mV (review R1) |
