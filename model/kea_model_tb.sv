@@ -26,8 +26,8 @@ module kea_model_tb;
     string  case_name;
     real    ppm_arg;
     bit     ppm_given;
-    int     kp_acq = -1, ki_acq = -1, kp_trk = -1, ki_trk = -1, precomp = 1, train_words = 256;
-    int     lock_thr = -1, min_trans = -1, det_norm = -1;
+    int     kp_acq = -1, ki_acq = -1, kp_trk = -1, ki_trk = -1, precomp = -1, train_words = 256;
+    int     lock_thr = -1, min_trans = -1, det_norm = -1, norm_target = -1;
     longint bound_ui = 20000, hold_ui = 2000, bits_arg = 1000000, jitter_ui = 100000, silence_arg = 10000;
     string  out_file;
     int     trace_fd = 0;
@@ -173,8 +173,8 @@ module kea_model_tb;
             end
             q_cnt.push_back(cnt);
             if (trace_fd != 0)
-                $fwrite(trace_fd, "%0d %0d %0d %0d %0d %0d %.4f %0d\n", word_n, dut.state, dut.s0, dut.integ, dut.par,
-                        dut.nslots, cnt > 0 ? esum / real'(cnt) : 0.0, locked);
+                $fwrite(trace_fd, "%0d %0d %0d %0d %0d %0d %.4f %0d %0d\n", word_n, dut.state, dut.s0, dut.integ, dut.par,
+                        dut.nslots, cnt > 0 ? esum / real'(cnt) : 0.0, locked, dut.norm);
             w_err.push_back(cnt > 0 ? esum / real'(cnt) : 0.0);
             if (word_n == 0) begin
                 word0_err = esum / real'(cnt);
@@ -248,6 +248,7 @@ module kea_model_tb;
     task automatic start_run(input int mode, input real phi, input real ppm, input bit chk, input bit p31,
                              input logic [55:0] trims, input longint phase_pre, input longint integ_pre,
                              input int parity_pre);
+        int pc;
         running = 0;
         rst_n = 1'b0;
         repeat (4) @(posedge clk_adc);
@@ -265,6 +266,9 @@ module kea_model_tb;
         if (lock_thr >= 0) wr(6'h1B, 16'(lock_thr));
         if (min_trans >= 0) wr(6'h1C, 16'(min_trans));
         if (det_norm >= 0) wr(6'h28, 16'(det_norm));
+        if (norm_target >= 0) wr(6'h29, 16'(norm_target));
+        if (precomp > 0) wr(6'h2B, 16'(precomp));
+        pc = (precomp == 0) ? 1 : 0;
         if (mode == M_PRESET) begin
             wr(6'h04, 16'd127);
             wr(6'h05, 16'd0);
@@ -284,7 +288,7 @@ module kea_model_tb;
         link.set_line0(phi, -7);
         #1 running = 1;
         if (trace_fd != 0) $fwrite(trace_fd, "# start phi %.1f t_base %.1f line %0d\n", phi, link.t_base, link.line);
-        wr(6'h00, 16'(1 | (mode << 1) | (int'(chk) << 3) | (int'(p31) << 4) | (precomp << 5)));
+        wr(6'h00, 16'(1 | (mode << 1) | (int'(chk) << 3) | (int'(p31) << 4) | (pc << 5)));
     endtask
 
     task automatic run_lines(input longint n);
@@ -396,6 +400,7 @@ module kea_model_tb;
 
     task automatic case_jitter(input real ppm);
         bit ok;
+        logic [15:0] nr;
         real mean, rms;
         lock_then(0.6 * link.ui_ps, ppm, 1, 500, jitter_ui, 1, ok);
         mean = st_syms > 0 ? st_sum / real'(st_syms) : 0.0;
@@ -405,13 +410,16 @@ module kea_model_tb;
         $display("jitter_phase_mean_ui = %.4f", mean);
         $display("jitter_symbols = %0d", st_syms);
         $display("jitter_symbol_errors = %0d", st_errs);
+        rd(6'h2A, nr);
+        $display("jitter_det_norm = %0d", nr[7:0]);
+        $display("jitter_det_norm_final = %0d", nr[9]);
         $display("noise_mv_rms = %.3f", link.noise_mv_rms);
         $display("jitter_ps_rms = %.3f", link.jitter_ps_rms);
         $display("ber_log10 = %.2f", (ok && ber_n > 0) ? (ber_lmax + $ln(ber_sum) - $ln(real'(ber_n))) / $ln(10.0) : 0.0);
         $display("ber_decisions = %0d", ber_n);
     endtask
 
-    task automatic case_mu_sweep();
+    task automatic mu_sweep(input string name);
         real bmax, bmin, amax;
         bmax = -1.0; bmin = 1.0; amax = 0.0;
         for (int i = 0; i < 16; i++) begin
@@ -424,15 +432,25 @@ module kea_model_tb;
             while (word_n < train_words + 1024) @(posedge clk_word);
             mean = st_syms > 0 ? st_sum / real'(st_syms) : 1.0;
             mu = mu_mean();
-            $display("mu_sweep_%02d_mu = %.3f", i, mu);
-            $display("mu_sweep_%02d_bias_ui = %.4f", i, mean);
+            $display("%s_sweep_%02d_mu = %.3f", name, i, mu);
+            $display("%s_sweep_%02d_bias_ui = %.4f", name, i, mean);
             if (mean > bmax) bmax = mean;
             if (mean < bmin) bmin = mean;
             if (mean > amax) amax = mean;
             if (-mean > amax) amax = -mean;
         end
-        $display("mu_bias_max_ui = %.4f", amax);
-        $display("mu_bias_pp_ui = %.4f", bmax - bmin);
+        $display("%s_bias_max_ui = %.4f", name, amax);
+        $display("%s_bias_pp_ui = %.4f", name, bmax - bmin);
+    endtask
+
+    // the precompensation in force (0x2B at its reset value or +precomp), then none (CTRL[5])
+    task automatic case_mu_sweep();
+        int keep;
+        mu_sweep("mu");
+        keep = precomp;
+        precomp = 0;
+        mu_sweep("mu_uncomp");
+        precomp = keep;
     endtask
 
     task automatic case_mu_hold();
@@ -643,6 +661,7 @@ module kea_model_tb;
         if ($value$plusargs("lock_thr=%d", n)) lock_thr = int'(n);
         if ($value$plusargs("min_trans=%d", n)) min_trans = int'(n);
         if ($value$plusargs("det_norm=%d", n)) det_norm = int'(n);
+        if ($value$plusargs("norm_target=%d", n)) norm_target = int'(n);
         if ($value$plusargs("bound_ui=%d", n)) bound_ui = n;
         if ($value$plusargs("hold_ui=%d", n)) hold_ui = n;
         if ($value$plusargs("bits=%d", n)) bits_arg = n;
@@ -652,7 +671,7 @@ module kea_model_tb;
         if ($value$plusargs("trace=%s", case_name)) begin
             trace_fd = $fopen(case_name, "w");
             if (trace_fd == 0) $fatal(1, "kea_model_tb: cannot write the trace");
-            $fwrite(trace_fd, "# per NCO word, written by model/kea_model_tb.sv: word state s0 integral parity slots phase_err_ui locked\n");
+            $fwrite(trace_fd, "# per NCO word, written by model/kea_model_tb.sv: word state s0 integral parity slots phase_err_ui locked det_norm\n");
         end
         void'($value$plusargs("case=%s", case_name));
         if (!$value$plusargs("t_tx0_ps=%f", t_tx0)) t_tx0 = 1000.0;

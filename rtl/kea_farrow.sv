@@ -1,11 +1,14 @@
-// kea_farrow: four-point piecewise-parabolic interpolator (alpha = 1/2), up to 17 slots a word.
+// kea_farrow: piecewise-parabolic interpolator with its precompensation folded into the taps, up to 17 slots a word.
 //
-// Slot j has basepoint m = j + sel - 1 and the word's one mu = mu6/64 in [0, 1).  With
-// h1 = (x[m+1] - x[m])/2 and h2 = (x[m-1] + x[m+2])/2 - x[m] (whole, as levels are odd)
-//     y = x[m] + 2*w1(mu)*h1 - 2*a(mu)*h2,   w1 = mu(3 - mu)/2,  a = mu(1 - mu)/2
-// which is x[m] + mu*(c1 + mu*c2) with c1 = (-x[m-1] - x[m] + 3x[m+1] - x[m+2])/2 and
-// c2 = (x[m-1] - x[m] - x[m+1] + x[m+2])/2.  It passes through x[m] and x[m+1], so y is
-// continuous as mu wraps from one word to the next.
+// Slot j has basepoint m = j + sel - 1 and the word's one mu = mu6/64 in [0, 1).  The
+// precompensation [-c, 1 + 2c, -c] (c = k/16, k = CTRL[6:5]) ahead of the four-point
+// parabola (alpha = 1/2) gives six taps, quadratic in mu.  With t = mu - 1/2,
+// a = mu(1 - mu)/2 and the codes u = (x + 7)/2,
+//     y_u = e0/2 + B0 d0 + A1 g1 + B1 d1 + A2 g2
+//     B0 = (1 + 3c) t,  A1 = -(1 + 3c) a - c/2,  B1 = -c t,  A2 = c a
+// on the pairs about the interval: e0 = u[m] + u[m+1], d0 = u[m+1] - u[m],
+// d1 = u[m+2] - u[m-1], g1 = u[m-1] + u[m+2] - e0, g2 = u[m-2] + u[m+3] - e0.
+// k = 0 is the plain parabola, which passes through x[m] and x[m+1].
 module kea_farrow (
     input  logic              clk,
     input  logic              rst_n,
@@ -13,6 +16,7 @@ module kea_farrow (
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0][3:0]  x_in,        // levels, -7..+7 odd; bit 0 is always 1
     /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [1:0]        precomp,     // k
     output logic              step,        // to the NCO: the word in hand is taken now
     input  logic [1:0]        sel,         // from the NCO, for the word in hand
     input  logic [0:0][5:0]   mu,
@@ -20,73 +24,128 @@ module kea_farrow (
     input  logic              par,
     output logic              out_valid,
     output logic [16:0][5:0]  y,           // unit 1/2 level; slots >= out_n are not valid
+    output logic [6:0]        slope,       // sum of |d0| over the word's mid slots, in codes
     output logic [4:0]        out_n,
     output logic              out_par
 );
     // WORD IN HAND, as 3-bit codes u = (x + 7)/2
     logic [15:0][2:0] uin, uc;
-    logic [1:0][2:0]  ulast;               // u[-2], u[-1]
+    logic [2:0][2:0]  ulast;               // u[-3], u[-2], u[-1]
     logic             uc_valid;
     always_comb
         for (int j = 0; j < 16; j++) uin[j] = 3'(x_in[j] >> 1) + 3'd4;
     always_ff @(posedge clk) begin
         uc    <= uin;
-        ulast <= uc[15:14];
+        ulast <= uc[15:13];
     end
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) uc_valid <= 1'b0;
         else        uc_valid <= in_valid;
     assign step = in_valid & uc_valid;
 
-    // STAGE A: the window shifted to the word's basepoints, us[k] = u[k + sel - 2]
-    logic [21:0][2:0] win;                 // win[i] = u[i-2]
-    logic [19:0][2:0] us;
+    // STAGE A: pair sums and differences of every slot, around m = j + sel - 1
+    logic [23:0][2:0] win;                 // win[i] = u[i-3]
+    assign win = {uin[4:0], uc, ulast};
+
+    logic [16:0][3:0] e0;
+    logic [16:0][2:0] d0m, d1m;            // magnitudes
+    logic [16:0][3:0] g1m, g2m;
+    logic [16:0]      d0n, d1n, g1n, g2n;  // signs
     logic [5:0]       a_mu;
+    logic [1:0]       a_k;
     logic [4:0]       a_n;
     logic             a_par, a_valid;
-    assign win = {uin[3:0], uc, ulast};
     always_ff @(posedge clk) begin
-        case (sel)
-            2'd0:    us <= win[19:0];
-            2'd1:    us <= win[20:1];
-            default: us <= win[21:2];
-        endcase
+        for (int j = 0; j < 17; j++) begin
+            logic [2:0]        um2, um1, u0, u1, u2, u3;
+            logic signed [3:0] d0s, d1s;
+            logic signed [4:0] g1s, g2s;
+            logic [3:0]        e0s;
+            um2 = win[j + 32'(sel)];
+            um1 = win[j + 32'(sel) + 1];
+            u0  = win[j + 32'(sel) + 2];
+            u1  = win[j + 32'(sel) + 3];
+            u2  = win[j + 32'(sel) + 4];
+            u3  = win[j + 32'(sel) + 5];
+            e0s = 4'(u0) + 4'(u1);
+            d0s = 4'(u1) - 4'(u0);
+            d1s = 4'(u2) - 4'(um1);
+            g1s = 5'(um1) + 5'(u2) - 5'(e0s);
+            g2s = 5'(um2) + 5'(u3) - 5'(e0s);
+            e0[j]  <= e0s;
+            d0n[j] <= d0s[3];
+            d1n[j] <= d1s[3];
+            g1n[j] <= g1s[4];
+            g2n[j] <= g2s[4];
+            d0m[j] <= 3'(d0s[3] ? -d0s : d0s);
+            d1m[j] <= 3'(d1s[3] ? -d1s : d1s);
+            g1m[j] <= 4'(g1s[4] ? -g1s : g1s);
+            g2m[j] <= 4'(g2s[4] ? -g2s : g2s);
+        end
         a_mu  <= mu[0];
+        a_k   <= precomp;
         a_n   <= nslots;
         a_par <= par;
     end
 
-    // weights of the word, w1 in 1/128 and a in 1/256, and their multiples
-    logic [6:0] w1;
-    logic [5:0] a;
-    logic [9:0] w1k [8];                   // w1 * k, k = 0..7
-    logic [8:0] ak [15];                   // a * k, k = 0..14
+    // TAPS OF THE WORD, in 1/256 code, and their multiples
+    logic               tneg;
+    logic [5:0]         tm;                // |t| in 1/64
+    logic [10:0]        q;                 // mu6 (64 - mu6) = 8192 a, at most 1024
+    logic [7:0]         b0;                // |B0|
+    logic [6:0]         a1;                // |A1|
+    logic [4:0]         b1;                // |B1|
+    logic [2:0]         a2;
+    logic [10:0]        b0k [8];
+    logic [10:0]        a1k [15];
+    logic [7:0]         b1k [8];
+    logic [6:0]         a2k [15];
     always_comb begin
-        w1 = 7'((13'(a_mu) * (13'd192 - 13'(a_mu)) + 13'd32) >> 6);
-        a  = 6'((12'(a_mu) * (12'd64 - 12'(a_mu)) + 12'd16) >> 5);
-        for (int k = 0; k < 8; k++)  w1k[k] = 10'(w1) * 10'(k);
-        for (int k = 0; k < 15; k++) ak[k]  = 9'(a) * 9'(k);
+        logic [4:0] r0;
+        tneg = a_mu[5] == 1'b0;
+        tm   = tneg ? 6'd32 - a_mu : a_mu - 6'd32;
+        q    = 11'(12'(a_mu) * (12'd64 - 12'(a_mu)));
+        r0   = 5'd16 + 5'(a_k) + 5'({a_k, 1'b0});
+        b0   = 8'((11'(r0) * 11'(tm) + 11'd2) >> 2);
+        a1   = 7'((17'(r0) * 17'(q) + 17'({a_k, 12'd0}) + 17'd256) >> 9);
+        b1   = 5'((8'(a_k) * 8'(tm) + 8'd2) >> 2);
+        a2   = 3'((13'(a_k) * 13'(q) + 13'd256) >> 9);
+        for (int k = 0; k < 8; k++) begin
+            b0k[k] = 11'(b0) * 11'(k);
+            b1k[k] = 8'(b1) * 8'(k);
+        end
+        for (int k = 0; k < 15; k++) begin
+            a1k[k] = 11'(a1) * 11'(k);
+            a2k[k] = 7'(a2) * 7'(k);
+        end
     end
 
-    // STAGE B: y of every slot, rounded to 1/2 level.  A slot selects its two products
-    // from the word's multiples by |h1| and |h2|; x[m] = 2u[m] - 7.
+    // STAGE B: y of every slot, rounded to 1/2 level.  A slot selects each term from the
+    // word's multiples by its operand's magnitude and applies the sign after.
     always_ff @(posedge clk)
         for (int j = 0; j < 17; j++) begin
-            logic signed [3:0]  h1;
-            logic signed [4:0]  h2;
-            logic [2:0]         m1;
-            logic [3:0]         m2;
-            logic signed [12:0] p1, p2;
-            logic signed [12:0] acc;       // y in 1/128 level, less 7 levels
-            h1  = 4'(us[j+2]) - 4'(us[j+1]);
-            h2  = 5'(us[j]) + 5'(us[j+3]) - 5'({us[j+1], 1'b0});
-            m1  = 3'(h1[3] ? -h1 : h1);
-            m2  = 4'(h2[4] ? -h2 : h2);
-            p1  = 13'({w1k[m1], 1'b0});
-            p2  = 13'(ak[m2]);
-            acc = 13'({us[j+1], 8'd0}) + (h1[3] ? -p1 : p1) - (h2[4] ? -p2 : p2);
+            logic signed [12:0] p0, p1, p2, p3;
+            logic signed [12:0] acc;       // y_u in 1/256 code
+            p0  = 13'(b0k[d0m[j]]);
+            p1  = 13'(a1k[g1m[j]]);
+            p2  = 13'(b1k[d1m[j]]);
+            p3  = 13'(a2k[g2m[j]]);
+            acc = 13'({e0[j], 7'd0})
+                + ((tneg ^ d0n[j]) ? -p0 : p0)
+                + (g1n[j] ? p1 : -p1)
+                + ((tneg ^ d1n[j]) ? p2 : -p2)
+                + (g2n[j] ? -p3 : p3);
             y[j] <= 6'((acc - 13'sd864) >>> 6);
         end
+
+    // DETECTOR SLOPE, from the mid slots' inner differences
+    always_ff @(posedge clk) begin
+        logic [6:0] s;
+        s = 7'd0;
+        for (int j = 0; j < 17; j++)
+            if (j[0] != a_par && 5'(j) < a_n) s = s + 7'(d0m[j]);
+        slope <= s;
+    end
 
     always_ff @(posedge clk) begin
         out_n   <= a_n;

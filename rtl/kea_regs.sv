@@ -21,7 +21,12 @@ module kea_regs (
     output logic [55:0]        trim_ovr,
     output logic [15:0]        lock_thr,
     output logic [15:0]        min_trans,
+    output logic [1:0]         precomp,     // strength in force, 0 when CTRL[5] is set
     output logic [7:0]         det_norm,
+    output logic [15:0]        norm_target,
+    input  logic [7:0]         norm,
+    input  logic               norm_first,
+    input  logic               norm_final,
     // status
     input  logic [2:0]         state,
     input  logic               sof_found,
@@ -65,6 +70,8 @@ module kea_regs (
     logic [23:0] snap_i;
     logic        snap_par;
     logic [15:0] snap_word;   // register 0x0F
+    logic        uncomp;      // CTRL[5]
+    logic [1:0]  strength;    // register 0x2B
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -73,6 +80,7 @@ module kea_regs (
             chk_en       <= 1'b1;
             prbs31       <= 1'b0;
             trim_ovr_en  <= 1'b0;
+            uncomp       <= 1'b0;
             kp_acq       <= 5'd1;
             ki_acq       <= 5'd2;
             kp_trk       <= 5'd6;
@@ -101,6 +109,7 @@ module kea_regs (
                     mode        <= reg_wdata[2:1];
                     chk_en      <= reg_wdata[3];
                     prbs31      <= reg_wdata[4];
+                    uncomp      <= reg_wdata[5];
                     trim_ovr_en <= reg_wdata[7];
                 end
                 6'h01: begin kp_acq <= reg_wdata[4:0]; ki_acq <= reg_wdata[12:8]; end
@@ -134,8 +143,16 @@ module kea_regs (
 
     // TIMING LOOP (0x28-0x2F)
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                           det_norm <= 8'd64;
-        else if (reg_we && reg_addr == 6'h28) det_norm <= reg_wdata[7:0];
+        if (!rst_n) begin
+            det_norm    <= 8'd16;
+            norm_target <= 16'd800;
+            strength    <= 2'd2;
+        end else if (reg_we) begin
+            if (reg_addr == 6'h28) det_norm    <= reg_wdata[7:0];
+            if (reg_addr == 6'h29) norm_target <= reg_wdata;
+            if (reg_addr == 6'h2B) strength    <= reg_wdata[1:0];
+        end
+    assign precomp = uncomp ? 2'd0 : strength;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -160,7 +177,7 @@ module kea_regs (
 
     always_comb begin
         case (reg_addr)
-            6'h00: reg_rdata = {8'd0, trim_ovr_en, 2'd0, prbs31, chk_en, mode, run};
+            6'h00: reg_rdata = {8'd0, trim_ovr_en, 1'b0, uncomp, prbs31, chk_en, mode, run};
             6'h01: reg_rdata = {3'd0, ki_acq, 3'd0, kp_acq};
             6'h02: reg_rdata = {3'd0, ki_trk, 3'd0, kp_trk};
             6'h03: reg_rdata = train_words;
@@ -208,6 +225,9 @@ module kea_regs (
             6'h1B: reg_rdata = lock_thr;
             6'h1C: reg_rdata = min_trans;
             6'h28: reg_rdata = {8'd0, det_norm};
+            6'h29: reg_rdata = norm_target;
+            6'h2A: reg_rdata = {6'd0, norm_final, norm_first, norm};
+            6'h2B: reg_rdata = {14'd0, strength};
             default: reg_rdata = 16'd0;
         endcase
     end

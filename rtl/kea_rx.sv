@@ -28,7 +28,10 @@ module kea_rx (
     logic [28:0]        phase_pre;
     logic signed [23:0] integ_pre;
     logic [55:0]        trim_ovr;
-    logic [7:0]         det_norm;
+    logic [1:0]         precomp;
+    logic [7:0]         det_norm, norm;
+    logic [15:0]        norm_target;
+    logic               norm_first, norm_final;
 
     // datapath
     logic               w_valid;
@@ -43,6 +46,8 @@ module kea_rx (
     logic [28:0]        s0;
     logic               y_valid;
     logic [16:0][5:0]   y;
+    logic [6:0]         y_slope, slope;
+    logic [9:0]         swing;
     logic [4:0]         y_n;
     logic               y_par;
     logic               sym_valid;
@@ -89,16 +94,23 @@ module kea_rx (
         .sel, .mu, .nslots, .par, .s0);
 
     kea_farrow u_far (
-        .clk(clk_word), .rst_n(rst_word_n), .in_valid(x_valid), .x_in(x), .step,
-        .sel, .mu, .nslots, .par, .out_valid(y_valid), .y, .out_n(y_n), .out_par(y_par));
+        .clk(clk_word), .rst_n(rst_word_n), .in_valid(x_valid), .x_in(x), .precomp, .step,
+        .sel, .mu, .nslots, .par, .out_valid(y_valid), .y, .slope(y_slope), .out_n(y_n),
+        .out_par(y_par));
 
     kea_ted u_ted (
-        .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y, .nslots(y_n),
-        .par(y_par), .sym_valid, .sym, .nsym, .ntrans, .v_valid, .v_sum);
+        .clk(clk_word), .rst_n(rst_word_n), .in_valid(y_valid), .y, .slope_in(y_slope),
+        .nslots(y_n), .par(y_par), .sym_valid, .sym, .nsym, .ntrans, .swing, .slope, .v_valid,
+        .v_sum);
+
+    kea_norm u_norm (
+        .clk(clk_word), .rst_n(rst_word_n), .load, .settled(trk_gains), .in_valid(sym_valid),
+        .swing, .slope, .init(det_norm), .target(norm_target), .norm, .first(norm_first),
+        .final_norm(norm_final));
 
     kea_loopf u_lf (
         .clk(clk_word), .rst_n(rst_word_n), .load, .integ_pre, .in_valid(v_valid), .v_sum,
-        .norm(det_norm),
+        .norm,
         .kp(trk_gains ? kp_trk : kp_acq), .ki(trk_gains ? ki_trk : ki_acq), .integ, .e, .geared);
 
     kea_seq u_seq (
@@ -129,7 +141,8 @@ module kea_rx (
         .clk(clk_word), .rst_n(rst_word_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .run, .mode, .chk_en, .prbs31, .trim_ovr_en, .kp_acq, .ki_acq,
         .kp_trk, .ki_trk, .train_words, .check_len, .phase_pre, .integ_pre, .parity_pre,
-        .trim_ovr, .lock_thr, .min_trans, .det_norm, .state, .sof_found, .locked,
+        .trim_ovr, .lock_thr, .min_trans, .precomp, .det_norm, .norm_target, .norm,
+        .norm_first, .norm_final, .state, .sof_found, .locked,
         .cal_fail, .lock_fail, .eb_overflow, .eb_underflow, .check_done,
         .errors(prbs_errors), .bits(prbs_bits), .word, .s0, .integ, .par, .nco_step(step),
         .cal_done, .cal_timed_out, .cal_fifth, .cal_fail_mask, .cal_code, .lost_once,

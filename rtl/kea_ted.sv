@@ -10,12 +10,15 @@ module kea_ted (
     input  logic              rst_n,
     input  logic              in_valid,
     input  logic [16:0][5:0]  y,
+    input  logic [6:0]        slope_in,     // from kea_farrow, with y
     input  logic [4:0]        nslots,
     input  logic              par,
     output logic              sym_valid,
     output logic [8:0]        sym,          // first in time at bit 0
     output logic [3:0]        nsym,
     output logic [3:0]        ntrans,
+    output logic [9:0]        swing,        // sum of |y[k] - y[k-2]| over the word's symbols
+    output logic [6:0]        slope,        // slope_in, with swing
     output logic              v_valid,
     output logic signed [18:0] v_sum
 );
@@ -33,13 +36,14 @@ module kea_ted (
     end
 
     // TERMS AND DECISIONS, symbol slots only
-    // |y| <= 21 (10.5 levels, the interpolator's overshoot), so a term is within
-    // 42 * 21 = 882 and the word's sum within 7,938.
+    // |y| <= 30 (15 levels, the compensated interpolator's overshoot at k = 3), so a term
+    // is within 60 * 30 = 1,800 and the word's sum within 16,200.
     logic signed [11:0] tm [9];            // ones' complement where negative
     logic [8:0]         neg;
     logic signed [12:0] s1 [4];
     logic signed [13:0] s2 [2];
-    logic signed [13:0] s3;
+    logic signed [14:0] s3;
+    logic [9:0]         swing_c;
     logic signed [18:0] v_c;
     logic [8:0]         sym_c;
     logic [3:0]         nsym_c, ntrans_c;
@@ -47,6 +51,7 @@ module kea_ted (
     logic signed [5:0]  last1, last2;
     always_comb begin
         sym_c    = 9'd0;
+        swing_c  = 10'd0;
         nsym_c   = 4'd0;
         ntrans_c = 4'd0;
         last_d   = prev_d;
@@ -72,6 +77,7 @@ module kea_ted (
             tm[i]  = !valid ? 12'sd0 : 12'(pm) ^ {12{neg[i]}};
             if (valid) begin
                 sym_c[i]  = dec;
+                swing_c   = swing_c + 10'(dm);
                 nsym_c    = nsym_c + 4'd1;
                 ntrans_c  = ntrans_c + {3'd0, dec ^ last_d};
                 last_d    = dec;
@@ -94,7 +100,7 @@ module kea_ted (
         // once in place of nine increments
         for (int i = 0; i < 4; i++) s1[i] = 13'(tm_q[2*i]) + 13'(tm_q[2*i+1]);
         for (int i = 0; i < 2; i++) s2[i] = 14'(s1[2*i]) + 14'(s1[2*i+1]);
-        s3  = s2[0] + s2[1] + 14'(tm_q[8]) + 14'(nneg_q);
+        s3  = 15'(s2[0]) + 15'(s2[1]) + 15'(tm_q[8]) + 15'(nneg_q);
         v_c = (19'(s3) <<< 2) + 19'(s3);
     end
 
@@ -103,6 +109,8 @@ module kea_ted (
         nneg_q <= 4'($countones(neg));
         v_sum  <= v_c;
         sym    <= sym_c;
+        swing  <= swing_c;
+        slope  <= slope_in;
         nsym   <= nsym_c;
         ntrans <= ntrans_c;
     end

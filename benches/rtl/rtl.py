@@ -42,6 +42,7 @@ CASES = [
 ]
 
 RESET_CASE = "reset_unknown"
+FARROW_CASE = "farrow_taps"
 
 
 def fail(msg, log=None):
@@ -66,10 +67,10 @@ def sources():
     return rtl, model
 
 
-def build_verilator(rtl, model):
-    tb = os.path.join(HERE, "tb_rtl.sv")
-    obj = os.path.join(BUILD, "obj")
-    binary = os.path.join(obj, "Vtb_rtl")
+def build_verilator(rtl, model, top="tb_rtl"):
+    tb = os.path.join(HERE, top + ".sv")
+    obj = os.path.join(BUILD, "obj" if top == "tb_rtl" else "obj_" + top)
+    binary = os.path.join(obj, "V" + top)
     files = [tb, model] + rtl
     digest = hashlib.sha256()
     for f in files:
@@ -83,7 +84,7 @@ def build_verilator(rtl, model):
     os.makedirs(obj, exist_ok=True)
     if os.path.isfile(stamp):
         os.remove(stamp)
-    r = run(["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "tb_rtl",
+    r = run(["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", top,
              "-Mdir", obj, "-j", "1", "-CFLAGS", "-O1"] + files)
     if r.returncode != 0 or not os.path.isfile(binary):
         fail("Verilator build failed", r.stdout)
@@ -121,10 +122,25 @@ def reset_test(rtl):
         n_cycles, n_unknown, state.group(1)), details
 
 
+def farrow_test(rtl, model):
+    binary = build_verilator(rtl, model, "tb_farrow")
+    r = run([binary])
+    figs = dict(re.findall(r"^(\w+) = (.+)$", r.stdout, re.M))
+    keys = ("checks", "failed", "end_code_checks", "y_range", "err_max")
+    if r.returncode != 0 or any(k not in figs for k in keys):
+        fail("the interpolator test did not finish", r.stdout)
+    n_checks, n_failed, n_end = int(figs["checks"]), int(figs["failed"]), int(figs["end_code_checks"])
+    bad = n_failed + (0 if n_checks > 0 and n_end > 0 else 1)
+    details = [l.strip() for l in r.stdout.splitlines() if l.startswith("  slot")]
+    return n_checks, bad, "%d slots against the exact taps, %d off by more than 1/2 level, %d on end codes 1010 at " \
+        "mu = 0.5 and k = 3, y from %s, largest error %s (1/2 level)" % (
+            n_checks, n_failed, n_end, figs["y_range"].replace(" ", " to "), figs["err_max"]), details
+
+
 def main():
     wanted = sys.argv[1:]
     for w in wanted:
-        if w not in CASES and w != RESET_CASE:
+        if w not in CASES and w not in (RESET_CASE, FARROW_CASE):
             fail("unknown case " + w)
     os.makedirs(BUILD, exist_ok=True)
     rtl, model = sources()
@@ -137,6 +153,8 @@ def main():
     results = []
     if not wanted or RESET_CASE in wanted:
         results.append((RESET_CASE,) + reset_test(rtl))
+    if not wanted or FARROW_CASE in wanted:
+        results.append((FARROW_CASE,) + farrow_test(rtl, model))
     todo = [c for c in CASES if not wanted or c in wanted]
     if todo:
         binary = build_verilator(rtl, model)

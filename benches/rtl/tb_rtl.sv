@@ -20,19 +20,20 @@ module tb_rtl;
     localparam int M_NORMAL = 0, M_PRESET = 1;
 
     // writable registers: address, reset value, writable bits
-    localparam int NREG = 27;
+    localparam int NREG = 29;
     localparam logic [5:0]  REG_ADDR  [NREG] = '{
         6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06, 6'h07, 6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C,
         6'h0D, 6'h0E, 6'h0F, 6'h1B, 6'h1C, 6'h1D, 6'h1E, 6'h1F, 6'h20, 6'h21, 6'h22, 6'h23, 6'h24,
-        6'h28};
+        6'h28, 6'h29, 6'h2B};
     localparam logic [15:0] REG_RESET [NREG] = '{
         16'h0008, 16'h0201, 16'h0C06, 16'd128, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
         16'h0000, 16'h0000, 16'h8888, 16'h8888, 16'h8888, 16'h0088, 16'hFFFF, 16'd12288, 16'd16,
-        16'd256, 16'd256, 16'd32, 16'd512, 16'd16384, 16'd256, 16'd16384, 16'd256, 16'd64};
+        16'd256, 16'd256, 16'd32, 16'd512, 16'd16384, 16'd256, 16'd16384, 16'd256, 16'd16, 16'd800, 16'd2};
     localparam logic [15:0] REG_MASK  [NREG] = '{
-        16'h009F, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
+        16'h00BF, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
         16'h00FF, 16'h0001, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF, 16'hFFFF, 16'hFFFF, 16'hFFFF,
-        16'h0FFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF};
+        16'h0FFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF,
+        16'hFFFF, 16'h0003};
 
     localparam real    UI_PS = 1000.0;
     localparam real    ONE = 268435456.0;          // 2^28

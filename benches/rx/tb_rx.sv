@@ -172,7 +172,7 @@ module tb;
         if (!$value$plusargs("kp_trk=%d", kpt))           kpt = 6;
         if (!$value$plusargs("ki_trk=%d", kit))           kit = 12;
         if (!$value$plusargs("chk=%d", chk))              chk = 1;
-        if (!$value$plusargs("det_norm=%d", dn))          dn = 64;
+        if (!$value$plusargs("det_norm=%d", dn))          dn = 16;
         if (!$value$plusargs("trace=%s", trace))          trace = "";
         if (phase < 0 || phase >= (longint'(1) << 29)) $fatal(1, "tb_rx: +phase out of range");
         if (integral < -8388607 || integral > 8388607) $fatal(1, "tb_rx: +integral out of range");
@@ -222,7 +222,7 @@ module tb;
             wr(6'h0A, 16'(parity));
             wr(6'h0F, 16'(export_w));
         end
-        if (mode != "normal" || $test$plusargs("det_norm=")) wr(6'h28, 16'(dn));
+        if ($test$plusargs("det_norm=")) wr(6'h28, 16'(dn));
         // run: the CTRL write lands on the clk_word edge after the next falling one
         @(negedge clk_word);
         #1 c0 = cyc + 8;
