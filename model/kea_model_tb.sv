@@ -81,7 +81,12 @@ module kea_model_tb;
     real     st_sum, st_sum2, st_mu, st_mu2;     // st_mu, st_mu2: sums of cos and sin of 2 pi mu
     longint  st_mun;
     bit      ber_on;
+    bit      ber_decision;             // the estimate on the interpolants, else on the waveform
+    real     dec_y [$];                // symbol interpolants in 1/2 level, with their taps' norm
+    real     dec_w [$];
+    real     tap_w [$];
     real     ber_lmax, ber_sum;
+    real     ber_worst = -1.0e9;
     longint  ber_n;
     real     word0_err;
     int      word0_cnt;
@@ -114,6 +119,11 @@ module kea_model_tb;
             t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 + t * (-0.82215223 + t * 0.17087277))))))));
         if (x >= 0.0) return $ln(0.5 * t) + p;
         return $ln(1.0 - 0.5 * t * $exp(p));
+    endfunction
+
+    // ADC step: seven thresholds two levels apart
+    function automatic real mv_per_level();
+        return ((link.thr_mv[6] - link.thr_mv[0]) + (link.thr_mv[13] - link.thr_mv[7])) / 24.0;
     endfunction
 
     task automatic ber_add(input real lq);
@@ -186,6 +196,36 @@ module kea_model_tb;
         end
     end
 
+    // TAPS AND INTERPOLANTS of the symbol slots, for the estimate on the decision variable
+    function automatic real tap_norm(input int mu6, input int k);
+        real mu, t, a, c, w [6], sq;
+        mu = real'(mu6) / 64.0;
+        t = mu - 0.5;
+        a = mu * (1.0 - mu) / 2.0;
+        c = real'(k) / 16.0;
+        w[0] = c * a;
+        w[1] = -(1.0 + 3.0 * c) * a - c / 2.0 + c * t;
+        w[2] = 0.5 + c / 2.0 - (1.0 + 3.0 * c) * t + (1.0 + 2.0 * c) * a;
+        w[3] = 0.5 + c / 2.0 + (1.0 + 3.0 * c) * t + (1.0 + 2.0 * c) * a;
+        w[4] = -(1.0 + 3.0 * c) * a - c / 2.0 - c * t;
+        w[5] = c * a;
+        sq = 0.0;
+        foreach (w[i]) sq += w[i] * w[i];
+        return $sqrt(sq);
+    endfunction
+
+    always @(negedge clk_word) begin
+        if (running && dut.u_far.out_valid) begin
+            real w;
+            w = (tap_w.size() > 0) ? tap_w.pop_front() : 1.0;
+            for (int j = int'(dut.u_far.out_par); j < int'(dut.u_far.out_n); j += 2) begin
+                dec_y.push_back(real'($signed(dut.u_far.y[j])));
+                dec_w.push_back(w);
+            end
+        end
+        if (running && dut.u_far.a_valid) tap_w.push_back(tap_norm(int'(dut.u_far.a_mu), int'(dut.u_far.a_k)));
+    end
+
     // detector output: the recovered symbols of the oldest recorded word
     longint sym_word = 0;
     always @(negedge clk_word) begin
@@ -197,13 +237,15 @@ module kea_model_tb;
                 $fatal(1, "kea_model_tb: word %0d: %0d symbols out, %0d symbol slots", sym_word, dut.nsym, cnt);
             for (int k = 0; k < cnt; k++) begin
                 longint n;
-                real    err, t;
+                real    err, t, yd, wd;
                 int     a;
                 bit     wrong;
                 n = q_n.pop_front();
                 err = q_err.pop_front();
                 t = q_t.pop_front();
                 a = link.symbol(n);
+                yd = dec_y.size() > 0 ? dec_y.pop_front() : 0.0;
+                wd = dec_w.size() > 0 ? dec_w.pop_front() : 1.0;
                 wrong = (a != 0) && (dut.sym[k] != (a > 0));
                 if (locked_q) begin
                     if (wrong) bad_symbols++;
@@ -216,7 +258,15 @@ module kea_model_tb;
                     if (wrong) st_errs++;
                     st_sum += err;
                     st_sum2 += err * err;
-                    if (ber_on && a != 0) begin
+                    if (ber_on && a != 0 && ber_decision) begin
+                        // the interpolant of the codes in mV, against the noise through the taps
+                        real v, slope, sigma;
+                        v = yd / 2.0 * mv_per_level();
+                        slope = (link.wave(t + 1.0) - link.wave(t - 1.0)) * 500.0;     // mV/ps
+                        sigma = wd * $sqrt(link.noise_mv_rms * link.noise_mv_rms +
+                                           slope * slope * link.jitter_ps_rms * link.jitter_ps_rms);
+                        ber_add(ln_q(real'(a) * v / sigma));
+                    end else if (ber_on && a != 0) begin
                         real v, slope, sigma;
                         v = link.wave(t) * 1000.0;
                         slope = (link.wave(t + 1.0) - link.wave(t - 1.0)) * 500.0;     // mV/ps
@@ -256,6 +306,7 @@ module kea_model_tb;
         repeat (4) @(posedge clk_word);
         w_s0.delete(); w_i.delete(); w_err.delete(); w_n.delete(); w_par.delete();
         q_n.delete(); q_err.delete(); q_t.delete(); q_cnt.delete();
+        dec_y.delete(); dec_w.delete(); tap_w.delete();
         word_n = 0; sym_word = 0; acq_line = -1; trk_word = -1; state_q = 3'd0; lock_line = -1; locked_q = 0; lock_good = 0;
         bad_symbols = 0; bad_phase = 0; stat_on = 0; ber_on = 0; aligned_seen = 0;
         st_syms = 0; st_errs = 0; st_bits_silent = 0; st_sum = 0; st_sum2 = 0; st_mu = 0; st_mu2 = 0; st_mun = 0;
@@ -386,12 +437,19 @@ module kea_model_tb;
 
     task automatic case_ber(input real ppm);
         bit ok;
+        real ber_log10;
         logic [31:0] e0, b0, e1, b1;
         string tag;
         tag = sgn_name(ppm);
-        lock_then(0.3 * link.ui_ps, ppm, 1, 64, bits_arg + bits_arg / 50, 0, ok);
+        ber_decision = 1;
+        lock_then(0.3 * link.ui_ps, ppm, 1, 64, bits_arg + bits_arg / 50, 1, ok);
+        ber_decision = 0;
         checker_counts(e1, b1);
         $display("locked_%s = %0d", tag, ok);
+        ber_log10 = (ok && ber_n > 0) ? (ber_lmax + $ln(ber_sum) - $ln(real'(ber_n))) / $ln(10.0) : 0.0;
+        $display("ber_log10_%s = %.2f", tag, ber_log10);
+        $display("ber_decisions_%s = %0d", tag, ber_n);
+        if (ber_log10 > ber_worst) ber_worst = ber_log10;
         $display("errors_%s = %0d", tag, e1);
         $display("bits_%s = %0d", tag, b1);
         $display("truth_errors_%s = %0d", tag, st_errs);
@@ -415,8 +473,8 @@ module kea_model_tb;
         $display("jitter_det_norm_final = %0d", nr[9]);
         $display("noise_mv_rms = %.3f", link.noise_mv_rms);
         $display("jitter_ps_rms = %.3f", link.jitter_ps_rms);
-        $display("ber_log10 = %.2f", (ok && ber_n > 0) ? (ber_lmax + $ln(ber_sum) - $ln(real'(ber_n))) / $ln(10.0) : 0.0);
-        $display("ber_decisions = %0d", ber_n);
+        $display("ber_log10_waveform = %.2f", (ok && ber_n > 0) ? (ber_lmax + $ln(ber_sum) - $ln(real'(ber_n))) / $ln(10.0) : 0.0);
+        $display("ber_decisions_waveform = %0d", ber_n);
     endtask
 
     task automatic mu_sweep(input string name);
@@ -694,6 +752,10 @@ module kea_model_tb;
                 case_ber(300.0);
                 case_ber(-300.0);
             end
+            $display("ber_log10 = %.2f", ber_worst);
+            $display("ber_noise_mv_rms = %.3f", link.noise_mv_rms);
+            $display("ber_jitter_ps_rms = %.3f", link.jitter_ps_rms);
+            $display("ber_mv_per_level = %.2f", mv_per_level());
         end else if (case_name == "jitter" || case_name == "ber_estimate") begin
             case_jitter(ppm_given ? ppm_arg : 100.0);
         end else if (case_name == "export") begin

@@ -89,27 +89,35 @@ module kea_farrow (
     end
 
     // TAPS OF THE WORD, in 1/256 code, and their multiples
-    logic               tneg;
-    logic [5:0]         tm;                // |t| in 1/64
-    logic [10:0]        q;                 // mu6 (64 - mu6) = 8192 a, at most 1024
-    logic [7:0]         b0;                // |B0|
-    logic [6:0]         a1;                // |A1|
-    logic [4:0]         b1;                // |B1|
-    logic [2:0]         a2;
-    logic [10:0]        b0k [8];
-    logic [10:0]        a1k [15];
-    logic [7:0]         b1k [8];
-    logic [6:0]         a2k [15];
+    // The taps are a table of mu and k, built at elaboration, because computing them
+    // in the word's cycle left no time for the slots' sums.
+    function automatic logic [22:0] taps_of(input int mu6, input int k);
+        int tm, q, r0;
+        tm = (mu6 < 32) ? 32 - mu6 : mu6 - 32;
+        q  = mu6 * (64 - mu6);
+        r0 = 16 + 3 * k;
+        return {8'((r0 * tm + 2) >> 2), 7'((r0 * q + 4096 * k + 256) >> 9), 5'((k * tm + 2) >> 2),
+                3'((k * q + 256) >> 9)};
+    endfunction
+
+    function automatic logic [256*23-1:0] tap_table();
+        for (int i = 0; i < 256; i++) tap_table[23*i +: 23] = taps_of(i % 64, i / 64);
+    endfunction
+
+    localparam logic [256*23-1:0] TAPS = tap_table();
+
+    logic        tneg;                     // t = mu - 1/2 < 0
+    logic [7:0]  b0;                       // |B0|
+    logic [6:0]  a1;                       // |A1|
+    logic [4:0]  b1;                       // |B1|
+    logic [2:0]  a2;
+    logic [10:0] b0k [8];
+    logic [10:0] a1k [15];
+    logic [7:0]  b1k [8];
+    logic [6:0]  a2k [15];
     always_comb begin
-        logic [4:0] r0;
         tneg = a_mu[5] == 1'b0;
-        tm   = tneg ? 6'd32 - a_mu : a_mu - 6'd32;
-        q    = 11'(12'(a_mu) * (12'd64 - 12'(a_mu)));
-        r0   = 5'd16 + 5'(a_k) + 5'({a_k, 1'b0});
-        b0   = 8'((11'(r0) * 11'(tm) + 11'd2) >> 2);
-        a1   = 7'((17'(r0) * 17'(q) + 17'({a_k, 12'd0}) + 17'd256) >> 9);
-        b1   = 5'((8'(a_k) * 8'(tm) + 8'd2) >> 2);
-        a2   = 3'((13'(a_k) * 13'(q) + 13'd256) >> 9);
+        {b0, a1, b1, a2} = TAPS[23 * {a_k, a_mu} +: 23];
         for (int k = 0; k < 8; k++) begin
             b0k[k] = 11'(b0) * 11'(k);
             b1k[k] = 8'(b1) * 8'(k);
@@ -138,13 +146,48 @@ module kea_farrow (
             y[j] <= 6'((acc - 13'sd864) >>> 6);
         end
 
-    // DETECTOR SLOPE, from the mid slots' inner differences
+    // DETECTOR SLOPE
+    // The parabola's slope at a mid slot is d0 + t g1 a sample.  Summed over the word's
+    // mid slots with the sign of d0 it is S1 + t S2, S1 the sum of |d0| and S2 that of
+    // g1 signed by d0: the odd slots when slot 0 is a symbol, else the even ones.  Slots
+    // 15 and 16 count only in longer words.
+    logic [16:0]             mid;
+    logic [5:0]              s1_odd, s1_even;
+    logic signed [7:0]       s2_odd, s2_even;
+    always_comb begin
+        logic [3:0]        pair [8];
+        logic [4:0]        quad [4];
+        logic signed [4:0] g [17];
+        logic signed [5:0] gp [8];
+        logic signed [6:0] gq [4];
+        for (int j = 0; j < 17; j++) begin
+            mid[j] = (j[0] != a_par) && (5'(j) < a_n);
+            g[j]   = !mid[j] ? 5'sd0 : (d0n[j] == g1n[j]) ? 5'(g1m[j]) : -5'(g1m[j]);
+        end
+        for (int i = 0; i < 4; i++) begin
+            pair[i]     = 4'(mid[4*i + 1] ? d0m[4*i + 1] : 3'd0) + 4'(mid[4*i + 3] ? d0m[4*i + 3] : 3'd0);
+            pair[4 + i] = 4'(mid[4*i] ? d0m[4*i] : 3'd0) + 4'(mid[4*i + 2] ? d0m[4*i + 2] : 3'd0);
+            gp[i]       = 6'(g[4*i + 1]) + 6'(g[4*i + 3]);
+            gp[4 + i]   = 6'(g[4*i]) + 6'(g[4*i + 2]);
+        end
+        for (int i = 0; i < 4; i++) begin
+            quad[i] = 5'(pair[2*i]) + 5'(pair[2*i + 1]);
+            gq[i]   = 7'(gp[2*i]) + 7'(gp[2*i + 1]);
+        end
+        s1_odd  = 6'(quad[0]) + 6'(quad[1]);
+        s1_even = 6'(quad[2]) + 6'(quad[3]) + 6'(mid[16] ? d0m[16] : 3'd0);
+        s2_odd  = 8'(gq[0]) + 8'(gq[1]);
+        s2_even = 8'(gq[2]) + 8'(gq[3]) + 8'(g[16]);
+    end
+
     always_ff @(posedge clk) begin
-        logic [6:0] s;
-        s = 7'd0;
-        for (int j = 0; j < 17; j++)
-            if (j[0] != a_par && 5'(j) < a_n) s = s + 7'(d0m[j]);
-        slope <= s;
+        logic signed [6:0]  t;             // mu - 1/2 in 1/64
+        logic signed [14:0] ts;
+        logic signed [8:0]  sl;
+        t     = 7'(a_mu) - 7'sd32;
+        ts    = 15'(t) * 15'(a_par ? s2_even : s2_odd);
+        sl    = 9'(a_par ? s1_even : s1_odd) + 9'(ts >>> 6);
+        slope <= sl[8] ? 7'd0 : sl[7] ? 7'd127 : sl[6:0];
     end
 
     always_ff @(posedge clk) begin

@@ -104,7 +104,8 @@ module kea_rx (
         .v_sum);
 
     kea_norm u_norm (
-        .clk(clk_word), .rst_n(rst_word_n), .load, .settled(trk_gains), .in_valid(sym_valid),
+        .clk(clk_word), .rst_n(rst_word_n), .load, .settled(trk_gains), .x_valid, .x,
+        .in_valid(sym_valid),
         .swing, .slope, .init(det_norm), .target(norm_target), .norm, .first(norm_first),
         .final_norm(norm_final));
 

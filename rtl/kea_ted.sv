@@ -44,6 +44,7 @@ module kea_ted (
     logic signed [13:0] s2 [2];
     logic signed [14:0] s3;
     logic [9:0]         swing_c;
+    logic [5:0]         dmv [9];           // |y[k] - y[k-2]| of the valid symbols
     logic signed [18:0] v_c;
     logic [8:0]         sym_c;
     logic [3:0]         nsym_c, ntrans_c;
@@ -51,7 +52,6 @@ module kea_ted (
     logic signed [5:0]  last1, last2;
     always_comb begin
         sym_c    = 9'd0;
-        swing_c  = 10'd0;
         nsym_c   = 4'd0;
         ntrans_c = 4'd0;
         last_d   = prev_d;
@@ -74,15 +74,17 @@ module kea_ted (
             mm    = 5'(mneg ? -ym : ym);
             pm    = 11'(dm) * 11'(mm);
             neg[i] = valid & (dneg ^ mneg);
+            dmv[i] = valid ? dm : 6'd0;
             tm[i]  = !valid ? 12'sd0 : 12'(pm) ^ {12{neg[i]}};
             if (valid) begin
                 sym_c[i]  = dec;
-                swing_c   = swing_c + 10'(dm);
                 nsym_c    = nsym_c + 4'd1;
                 ntrans_c  = ntrans_c + {3'd0, dec ^ last_d};
                 last_d    = dec;
             end
         end
+        swing_c = ((10'(dmv[0]) + 10'(dmv[1])) + (10'(dmv[2]) + 10'(dmv[3])))
+                + ((10'(dmv[4]) + 10'(dmv[5])) + (10'(dmv[6]) + 10'(dmv[7]))) + 10'(dmv[8]);
         case (nslots)
             5'd15:   begin last1 = yx[16]; last2 = yx[15]; end
             5'd16:   begin last1 = yx[17]; last2 = yx[16]; end

@@ -1,8 +1,8 @@
 # kea_rx — receiver logic
 
 Synthesisable SystemVerilog, one module a file.  ADC thermometer codes in, recovered
-symbols out. The timing recovery is all-digital: a four-point piecewise-parabolic
-(quadratic) Farrow interpolator, a Gardner detector, a PI loop filter
+symbols out. The timing recovery is all-digital: a quadratic Farrow interpolator with its
+precompensation folded into the taps, a Gardner detector normalised to its own slope, a PI loop filter
 and an NCO with a modulo-2 strobe, after the study of all-digital symbol timing
 recovery for twisted-pair receivers (sections III and VII). Only capture and deserialisation run at clk_adc (1 GHz).
 All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
@@ -16,9 +16,10 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | kea_clkgate.sv | latch-based clock gate (the kit's sg13g2_lgcp_1 after synthesis) |
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
 | kea_nco.sv | interpolant grid: 15–17 slots a word, the word's basepoint offset and μ, symbol/mid parity |
-| kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the 3-bit codes, one μ a word, 17 slots, y in ½ level, two pipeline stages |
+| kea_farrow.sv | precompensated piecewise-parabolic interpolator (6 taps quadratic in μ) on the 3-bit codes, one μ a word, 17 slots, y in ½ level, two pipeline stages |
 | kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] on y in ½ level, nine terms registered, 5 times their sum a word later; decisions (1 when y > 0); transition count |
-| kea_loopf.sv | PI loop filter, 24-bit integral, gain normalisation, gains as shifts reached in steps |
+| kea_norm.sv | detector gain normalisation: the detector's slope measured on the signal over two windows, then frozen |
+| kea_loopf.sv | PI loop filter, 24-bit integral, the normalised detector output, gains as shifts reached in steps |
 | kea_seq.sv | sequencer: states, time-outs, settling window, signal transitions, loss of lock |
 | kea_cal.sv | offset calibration of the 14 comparators (binary trim search, end-code block) |
 | kea_ebuf.sv | 32-symbol elastic buffer, 0/8/9 symbols out a word |
@@ -59,9 +60,9 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | quantity | format |
 |---|---|
 | level x | 4-bit two's complement, odd −7…+7, unit 25 mV |
-| interpolant y | 6-bit signed, unit ½ level (12.5 mV), \|y\| ≤ 21 |
-| weights w1, a | 7-bit unsigned in 1/128 and 6-bit unsigned in 1/256, one pair a word |
-| v_sum | 19-bit signed, 5 times the sum over the word's symbols of (y[k] − y[k−2])·y[k−1], y in ½ level, \|v_sum\| ≤ 39,690 |
+| interpolant y | 6-bit signed, unit ½ level (12.5 mV), \|y\| ≤ 30 (21 with k = 0) |
+| taps \|B0\|, \|A1\|, \|B1\|, A2 | 8, 7, 5 and 3 bits unsigned in 1/256 code, one set a word |
+| v_sum | 19-bit signed, 5 times the sum over the word's symbols of (y[k] − y[k−2])·y[k−1], y in ½ level, \|v_sum\| ≤ 81,000 |
 | NCO phase s0 | 29-bit unsigned, 1 integer + 28 fractional bits, in ADC samples, in [0, 1+e) |
 | step offset e, integral I | 24-bit signed, unit 2⁻²⁸ sample per slot, saturated at ±(2²³−1) (±2⁻⁵) |
 | μ | 6 bits, μ = mu6/64 in [0, 1) |
@@ -75,28 +76,56 @@ The interpolator takes one μ a word, that of slot 8 (u8 = s0 + 8e). Slot j gets
 basepoint m = j + floor(u8) and μ = frac(u8), so it is placed at j + u8, which is
 (j − 8)e off its true place: at most 0.0024 sample at 300 ppm. The word's length and
 the next s0 come from the exact positions of slots 15 and 16, so the error does not
-build up. With h1 = (x[m+1] − x[m])/2 and h2 = (x[m−1] + x[m+2])/2 − x[m],
+build up.
 
-y = x[m] + 2·w1(μ)·h1 − 2·a(μ)·h2,  w1 = μ(3 − μ)/2,  a = μ(1 − μ)/2.
+The interpolator is the four-point piecewise parabola (α = ½) behind the symmetric
+precompensation filter [−c, 1 + 2c, −c] of the study of all-digital symbol timing
+recovery (section III). The two are folded into one filter of six taps, each quadratic
+in μ, so the slots still work on whole 3-bit codes. The levels are held as codes
+u = (x + 7)/2, because bit 0 of an odd level carries nothing. With t = μ − ½ and
+a = μ(1 − μ)/2, and the codes taken in pairs about the interpolated interval,
 
-This is the piecewise-parabolic interpolator with α = ½, y = x[m] + μ(c1 + μc2) with
-c1 = (−x[m−1] − x[m] + 3x[m+1] − x[m+2])/2 and c2 = (x[m−1] − x[m] − x[m+1] + x[m+2])/2.
-It passes through x[m] and x[m+1], so y is continuous as μ wraps between words, and
-its 4 points are symmetric about the interpolated interval. The levels are held as
-3-bit codes u = (x + 7)/2, because bit 0 of an odd level carries nothing, so
-h1 = u[m+1] − u[m] and h2 = u[m−1] + u[m+2] − 2u[m] are whole, 4 and 5 bits. The two
-weights and their multiples w1·k (k = 0…7) and a·k (k = 0…14) are computed once a
-word, and a slot selects its two products by |h1| and |h2|. The sum is kept in 1/128
-level and y is rounded to ½ level, the precision the detector takes (below). Against
-the exact parabola over every code pattern and μ, y is within 0.315 level (0.145 level
-rms) (`python3 tests/cases/farrow_error.py`).
+- e0 = u[m] + u[m+1], d0 = u[m+1] − u[m], d1 = u[m+2] − u[m−1]
+- g1 = u[m−1] + u[m+2] − e0, g2 = u[m−2] + u[m+3] − e0
 
-There is no precompensation filter, and CTRL[6:5] is reserved. The 3-point interpolator
-with a 3-tap precompensation that came before gave the same open-loop lock points for
-k = 0, 1 and 2 on the case link (`python3 tests/cases/detector_curves.py`). The
-μ-dependent error is aliasing of the link's spectrum at 2 samples a UI, which no filter
-on the samples can undo: a 16-tap windowed-sinc interpolator on unquantised samples
-still moved the lock point by 0.048 UI with μ, against 0.011 UI at 4 samples a UI.
+the interpolant in codes is
+
+y_u = e0/2 + B0·d0 + A1·g1 + B1·d1 + A2·g2,
+
+B0 = (1 + 3c)t, A1 = −(1 + 3c)a − c/2, B1 = −c·t, A2 = c·a.
+
+The filter's outer pair has no odd part, so five terms remain. With c = 0 this is the
+parabola y = x[m] + μ(c1 + μc2), which passes through x[m] and x[m+1]. With c > 0 y is
+still continuous as μ wraps between words, because the taps at μ = 1 are those at μ = 0
+moved by one sample. The strength is c = k/16, with k in PRECOMP (0x2B, reset 2).
+CTRL[5] selects the plain parabola (k = 0) whatever PRECOMP holds.
+
+The four taps' magnitudes are computed once a word in 1/256 code and rounded, and so
+are their multiples (\|B0\|·n and \|B1\|·n for n = 0…7, \|A1\|·n and A2·n for
+n = 0…14). Stage A registers every slot's e0 and the magnitudes and signs of d0, d1, g1
+and g2. Stage B selects each slot's four products by those magnitudes, applies the
+signs and rounds y to ½ level, the precision the detector takes (below). The taps come
+from a table of μ and k built at elaboration, because computing them in stage B left no
+time for the slots' sums. Stage B also registers the parabola's slope summed over the
+word's mid slots, S1 + t·S2 with S1 the sum of \|d0\| and S2 the sum of g1 signed by
+d0 (the slope at a mid slot is d0 + t·g1 a sample), for the gain normalisation.
+
+The largest \|y\| is 7·Σ\|W\| over the six taps W, less 7, in levels. At μ = ½ it is
+10.5 + 24.5c levels, so 30 half-levels at k = 3, the largest setting, and 6 bits hold
+it. The rtl bench's farrow_taps case compares every slot of kea_farrow with the six
+taps in real arithmetic, for every μ, k and basepoint offset, on end codes 1010… at two
+samples a UI and on random codes. On the compensated run of `make rtl` below no slot
+was more than 0.611 half-level off, and y spanned −30 to +30 with no wrap.
+
+**Sizing the strength.** The model's mu_sweep case at 0 ppm prints the spread of the
+lock point over 16 starting phases with the setting in force and with CTRL[5] set.
+The precompensation did not move it beyond the case's own scatter (Model, doc/failures.md),
+because the μ-dependent error at 2 samples a UI is aliasing of the link's spectrum,
+which no filter on the samples undoes. A 16-tap windowed-sinc interpolator on
+unquantised samples still moved the lock point by 0.048 UI with μ on the case link,
+against 0.011 UI at 4 samples a UI (`python3 tests/cases/detector_curves.py`). The
+reset value k = 2 gave the smallest sum of the three corners' spreads on the model
+(table in model/README.md).
 
 **Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in ½ level),
 summed over the word's symbols, with one term a symbol (9 a word). The products are
@@ -104,19 +133,20 @@ taken on the magnitudes (6 × 5 bits) and the sign applied after. The nine terms
 registered with the decisions, and the sum follows a word later, because the products
 and the sum together do not fit a clk_word cycle at the slow library. A negative term
 enters the sum as its ones' complement, and the count of negative terms is added once.
-|y| ≤ 21 (the interpolator's overshoot on −7, +7, +7, −7), so a term is within ±882 and
-the word's sum within ±7,938. v_sum is that sum times 5. The tracking gains were set on
-the case link for this scale with DET_NORM = 64, where the slope of the mean v a symbol
-at the lock point is 2,340 per UI before the scale; it is 16,031 on the lane-like link
-and 17,442 on the edge link (`python3 tests/cases/detector_curves.py`). A symbol
-decision is the sign of its ½-level interpolant.
+|y| ≤ 30 at the largest precompensation (the overshoot on −7, −7, +7, +7, −7, −7 at
+μ = ½), so a term is within ±1,800 and the word's sum within ±16,200, and the partial
+sums are sized for it. v_sum is that sum times 5. The slope of the mean v a symbol at
+the lock point is 2,340 per UI before the scale on the case link, 16,031 on the
+lane-like link and 17,442 on the edge link (`python3 tests/cases/detector_curves.py`,
+plain parabola). A symbol decision is the sign of its ½-level interpolant. With the
+terms, kea_ted registers the sum of \|y[k] − y[k−2]\| over the word's symbols (the
+swing) for the gain normalisation.
 
 Every mid slot counts, and no slot is flagged as blind. On the codes +7, +7, −7, −7 the
 mid interpolant is 7 − 14μ levels, so it pulls the slot to half-way between the two
 samples. Where both samples next to a crossing are end codes, they do not tell where
 between them it lies, so no detector on them can do better. On the edge link of
-tests/cases (300 mV, τ = 0.1 UI) no run went without detector output, but at
-DET_NORM = 64 the loop does not settle in most runs there (known limits).
+tests/cases (300 mV, τ = 0.1 UI) no run went without detector output.
 
 The products weight a transition by its swing, and after a short run the one-pole case
 link crosses early, so the lock point sits 0.043 UI early on the case link (bias sweep
@@ -126,12 +156,12 @@ from 17 of 64 starting phases (tests/cases/README.md).
 
 **Loop filter.** It updates once a word:
 
-- I' = sat(I − ((v_sum · DET_NORM) >>> ki))
-- e = sat(I' − ((16 · v_sum · DET_NORM) >>> kp))
+- I' = sat(I − ((v_sum · norm) >>> ki))
+- e = sat(I' − ((16 · v_sum · norm) >>> kp))
 
 v_sum > 0 means the interpolants are late. The latency from the NCO word to the e it
 gets back is 6 words: window, y, terms, v_sum, the shifted products, filter. The
-filter's first stage registers (v_sum · DET_NORM) >>> ki and (16 · v_sum · DET_NORM) >>> kp.
+filter's first stage registers (v_sum · norm) >>> ki and (16 · v_sum · norm) >>> kp.
 The second forms I − vi and I − vi − vp side by side (the three-input sum as one
 carry-save step), and e takes the limit less vp where I − vi saturates, which is the same
 sat(I' − vp). This second stage is the worst path of the word class, and it misses setup
@@ -145,14 +175,41 @@ ACQUIRE kp = 1, ki = 2 for 128 words (TRAIN_WORDS), then TRACK kp = 6, ki = 12, 
 normal start, where TRACK begins before word 128). The loop filter reports `geared`
 to the sequencer once the gains in force are the ones asked for.
 
-**Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
-of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
-DET_NORM = 64. On the lane-like link of tests/cases (end codes on 79 % of the samples,
-steep crossings) the detector's gain is about 7 times higher, and at DET_NORM = 64 the
-loop with its 6-word latency does not settle: recovered phase 0.289 UI rms at +100 ppm
-with wrong symbols, against 0.041 UI with DET_NORM = 20 and 0.034 UI with 16
-(`python3 tests/cases/run_sweeps.py`, tests/cases/README.md). The model and lane benches
-write DET_NORM = 16 for the lane's link (benches/model.py, benches/lane.py).
+**Gain normalisation.** The Gardner product is quadratic in the signal's amplitude and
+follows the slope of its crossings, so its gain at lock spread 7.5 times between the
+case and edge links of tests/cases, and a fixed scale that suits one link leaves the
+loop too slow or ringing on another. kea_norm estimates the detector's slope on the
+signal and sets the scale norm (64 = 1) that multiplies v_sum in the loop filter:
+
+norm = NORM_TARGET · (8W)² / (A·B), held within 1…255,
+
+with A the sum of the swing \|y[k] − y[k−2]\| over the symbols of W words and B the sum
+of the interpolant's slope at the mid slots (above). A·B/(8W)² is the product of the two
+means a symbol, which at lock is about the detector's slope times the share of symbols
+that are transitions (PRBS, so a constant). It holds only once the mid slots sit on the
+crossings: measured from a phase far off, the mid slots sit in the eye where the slope
+is small, and the estimate can read many times low.
+
+- The kept norm is measured over W = 32 words, starting 32 words after the sequencer
+  asks for the tracking gains (TRACK, or word 0 of a preset start). It is kept until the
+  loop is loaded again (an ACQUIRE restart, or a new run).
+- Acquisition takes its norm from the ADC levels, which do not depend on the phase: A'
+  the sum of \|x[n] − x[n−2]\| and B' the sum of \|x[n] − x[n−1]\| over 8 words,
+  starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹² / (A'·B').
+  A floating-point check on the sample streams of the three links of tests/cases (a
+  script that was not kept) put that at 1/1.7 to 1/2.8 of the kept norm, which keeps the
+  acquisition loop from ringing on any of them.
+- A window whose A is below 2 levels a sample (4 half-levels a symbol) on average, as on
+  a silent line, is dropped and measured again, and the norm stays as it was.
+- Until the first window ends the norm is DET_NORM (0x28, reset 16). NORM_TARGET = 0
+  keeps DET_NORM throughout.
+
+The product is formed by shift and add over 11 words, and the quotient by restoring
+division over 9 more, so the acquisition norm takes effect about 37 words after the
+loop starts, and the kept one about 84 words after TRACK begins. NORM (0x2A) reads the
+norm in force and which window set it. NORM_TARGET resets to 800, a loop product of
+about 240 × 800 per UI, between the case link's 150,000 at the old fixed DET_NORM 64
+and the lane-like link's 256,000 at DET_NORM 16.
 
 ## ppm sign
 
@@ -172,7 +229,7 @@ values): every other register resets to a value that trains, calibrates and chec
 
 | addr | name | bits |
 |---|---|---|
-| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [6:5] reserved, [7] trim override (in mode 0 it also skips CAL) |
+| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [5] plain parabola (no precompensation), [6] reserved, [7] trim override (in mode 0 it also skips CAL) |
 | 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 1, 2) |
 | 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 12) |
 | 0x03 | TRAIN_WORDS | mode 2 only: ACQUIRE length in NCO words, reset 128 |
@@ -202,8 +259,11 @@ values): every other register resets to a value that trains, calibrates and chec
 | 0x25 | CAL_STATUS (ro) | [0] done, [1] cal_fail, [2] timed out, [3] end-code block run, [7:4] first failing comparator (15: none) |
 | 0x26 | CAL_FAIL (ro) | [13:0] comparators out of trim range |
 | 0x27 | SEQ_STATUS (ro) | [2:0] state, [3] lock lost once, [4] framed, [5] sync_fail, [15:8] ACQUIRE restarts (saturating) |
-| 0x28 | DET_NORM | [7:0] detector gain normalisation, 64 = 1 (reset 64) |
-| 0x29–0x2F | | kept for the loop settings |
+| 0x28 | DET_NORM | [7:0] detector gain normalisation until the first window ends, 64 = 1 (reset 16) |
+| 0x29 | NORM_TARGET | loop product the normalisation aims at, 0 = DET_NORM throughout (reset 800) |
+| 0x2A | NORM (ro) | [7:0] norm in force, [8] set by the first window, [9] set by the second (kept) |
+| 0x2B | PRECOMP | [1:0] precompensation strength k, c = k/16 (reset 2) |
+| 0x2C–0x2F | | kept for the loop settings |
 | 0x30–0x33 | CAL_CODE (ro) | the 56 trim bits that CAL found, laid out as TRIM_OVR (0x33 uses [7:0]) |
 | 0x34 | RESEEDS (ro) | seeds the checker dropped |
 | 0x35 | LOCK_WORDS (ro) | NCO words from the first entry to ACQUIRE to LOCKED (saturating) |
