@@ -33,10 +33,8 @@ TRAN_STEP = "10p"
 TRAN_MAX = "10p"
 LANE_OPTIONS = "method=gear reltol=1e-3"
 
-# Reset loop gains, with the detector normalised for this link: the ADC input swings about +-300 mV into the
-# end codes, where the reset DET_NORM of 64 (set for a 120 mV link) leaves the loop too wide. 16 gave the lowest
-# recovered jitter on the model at tt, ss and ff among 12, 16, 20, 24, 32 and 64 (doc/failures.md, Model).
-GAINS = ["+det_norm=16"]
+# The loop runs on the registers' reset values: kea_rx normalises the detector's gain to the link itself.
+GAINS = []
 ROOT = spicelib.ROOT
 RX = os.path.join(ROOT, "benches", "rx", "run_rx.sh")
 MODEL = os.path.join(ROOT, "model", "run_model.sh")

@@ -12,10 +12,8 @@ import spicelib  # noqa: E402
 import modelblocks  # noqa: E402
 
 RUNNER = os.path.join(spicelib.ROOT, "model", "run_model.sh")
-# Reset loop gains, with the detector normalised for this link: the ADC input swings about +-300 mV into the
-# end codes, where the reset DET_NORM of 64 (set for a 120 mV link) leaves the loop too wide. 16 gave the lowest
-# recovered jitter on the model at tt, ss and ff among 12, 16, 20, 24, 32 and 64 (doc/failures.md, Model).
-GAINS = ["+det_norm=16"]
+# The loop runs on the registers' reset values: kea_rx normalises the detector's gain to the link itself.
+GAINS = []
 CASES = ["cal", "lock", "ber", "jitter", "export", "preset_landing", "mu_hold", "mu_sweep", "silent",
          "prbs31_seed"]
 ROWS = ["cal_fail", "lock_ui_p100", "lock_ui_m100", "errors_p300", "bits_p300", "errors_m300", "bits_m300",

@@ -24,7 +24,7 @@ module kea_farrow (
     input  logic              par,
     output logic              out_valid,
     output logic [16:0][5:0]  y,           // unit 1/2 level; slots >= out_n are not valid
-    output logic [6:0]        slope,       // sum of |d0| over the word's mid slots, in codes
+    output logic [6:0]        slope,       // the parabola's slope summed over the word's mid slots, codes a sample
     output logic [4:0]        out_n,
     output logic              out_par
 );
@@ -180,14 +180,21 @@ module kea_farrow (
         s2_even = 8'(gq[2]) + 8'(gq[3]) + 8'(g[16]);
     end
 
+    // the product t S2 is left to the next stage, which takes slope with y
+    logic              [5:0] s1_q;
+    logic signed       [7:0] s2_q;
+    logic signed       [6:0] t_q;          // mu - 1/2 in 1/64
     always_ff @(posedge clk) begin
-        logic signed [6:0]  t;             // mu - 1/2 in 1/64
+        s1_q <= a_par ? s1_even : s1_odd;
+        s2_q <= a_par ? s2_even : s2_odd;
+        t_q  <= 7'(a_mu) - 7'sd32;
+    end
+    always_comb begin
         logic signed [14:0] ts;
         logic signed [8:0]  sl;
-        t     = 7'(a_mu) - 7'sd32;
-        ts    = 15'(t) * 15'(a_par ? s2_even : s2_odd);
-        sl    = 9'(a_par ? s1_even : s1_odd) + 9'(ts >>> 6);
-        slope <= sl[8] ? 7'd0 : sl[7] ? 7'd127 : sl[6:0];
+        ts    = 15'(t_q) * 15'(s2_q);
+        sl    = 9'(s1_q) + 9'(ts >>> 6);
+        slope = sl[8] ? 7'd0 : sl[7] ? 7'd127 : sl[6:0];
     end
 
     always_ff @(posedge clk) begin

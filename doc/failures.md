@@ -184,6 +184,27 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   of loop latency.
 - **Icarus refused the registered terms.** `tm_q <= tm` on an unpacked array built in Verilator but not in Icarus 13,
   so the reset test of `make rtl` did not build. Fix: the terms are copied one by one.
+- **The precompensation did not move the lock point's μ sweep on the model.** Folded into the interpolator
+  ([−c, 1 + 2c, −c] ahead of the parabola, six taps quadratic in μ), c = 0, 1/16, 1/8 and 3/16 gave 0.043, 0.058,
+  0.047 and 0.055 UI peak to peak at tt, 0.050, 0.047, 0.048 and 0.055 at ss, and 0.086, 0.089, 0.086 and 0.086 at ff
+  (mu_sweep, scaled tt, ss and ff files, DET_NORM 16 fixed). A smoothing c of −1/8 gave 0.055, 0.070 and 0.098, and
+  −1/4, which nulls Nyquist, left the detector without its mid-slot signal (0.55 UI). Cause: aliasing at 2 samples a
+  UI, as with the 3-tap filter before. Kept: k = 2 (c = 1/8), as the specification names the precompensation.
+- **The taps computed in the slots' cycle missed setup by 2.96 ns** at the slow library (`make synth`, μ to y through
+  two products, the multiples, a selection and a five-term sum). A third interpolator stage met it, but the seventh
+  word of loop latency made lock fail the 0.1 UI rule from 4 phases at tt (−100 ppm), 13 and 14 at ss and 1 at ff
+  (model, scaled files). Fix: the taps are a table of μ and k built at elaboration.
+- **The normalisation's sums as chains missed setup** by 3.28 ns (mid slots' slope, the word's slot count into 17
+  conditional adds) and 0.77 ns (the detector's swing). Fix: trees, with the mid-slot mask decoded apart.
+- **The first normalisation window rang the loop.** Taken from the start of ACQUIRE, it summed words still in the
+  pipeline from CAL and set the norm to 255. With those words skipped, a start 0.5 UI off read the slope up to 8 times
+  low (the mid slots sit in the eye), and acquisition at norm 40 to 52 hunted until ACQUIRE's time-out, 500 words.
+  Fix: the acquisition norm comes from the ADC levels' differences, which do not depend on the phase.
+- **The kept norm followed μ.** With the mid slots' inner difference \|d0\| alone, the kept norm ran from 11 to 24
+  over 32 starting phases at tt. Fix: the parabola's slope d0 + t·g1 (11 to 16). Measured as TRACK began, it read
+  low after a slow acquisition (50 at tt); it is now measured 32 words into the tracking gains.
+- **kea_rx grew to 32,971 cells** (`make synth`, 22,076 before): interpolator 14,268 (6,317), normalisation 2,607,
+  detector 3,294 (2,974). The four products a slot of the folded filter cost most of it. Open, with the cells row.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
@@ -457,8 +478,23 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the reset gains, DET_NORM 64 gave 0.069 UI rms of recovered jitter at tt, and with the detector's extra word of
   latency the lane-like link of tests/cases slipped symbols at 64. Swept on the model's jitter case (seed 1, on the logic before the detector's terms were registered): 12, 16,
   20, 24, 32, 64 gave 0.051, 0.029, 0.030, 0.034 UI rms at ss (12 to 24) and 0.018, 0.025, 0.030, 0.034 at ff; 0.029,
-  0.035, 0.041, 0.050, 0.069 at tt (16 to 64). Fix: the model and lane benches write DET_NORM 16. Open: the value is
-  not derived from a detector gain measured at the corner.
+  0.035, 0.041, 0.050, 0.069 at tt (16 to 64). Fix: the model and lane benches wrote DET_NORM 16, and kea_rx now
+  measures its detector's gain on the link (rtl/README.md, gain normalisation), so the benches write nothing.
+- **lock_p100 and lock_m100 missed at ss on the scaled files** (held_v of the model's tt, ss and ff files times 0.45,
+  the front end's own files not yet there). Three recorded attempts, each at tt, ss and ff: the first normalisation
+  (acquisition norm from the symbols' slope) failed 8 and 3 of 32 phases at ss, and its tt and ff locks took up to
+  5,720 UI after ACQUIRE rang; the acquisition norm halved failed 7 and 7 at ss, and ff took 5,208 UI; the
+  acquisition norm from the ADC levels and the slope of the parabola locked tt in 1,616 and 1,616 UI and ff in 1,616
+  and 1,808 UI, and failed 7 and 11 at ss. Cause: the lock point sits 0.06 UI late of the eye centre at ss (jitter
+  case mean) and moves 0.047 UI with μ, so its late end passes 0.1 UI; the phases that fail had locked and held their
+  symbols, and their slots crossed 0.1 UI late at the worst μ. The precompensation moved neither (mu_sweep). Open: the
+  front end's own files.
+- **+3 dB of front-end gain on the scaled tt file failed the lock rule** from 21 and 21 of 32 phases: the μ sweep grew
+  to 0.164 UI peak to peak (mu_sweep) as more samples reach the end codes, with the norm at 17 and 0.028 UI rms of
+  jitter. −3 dB locked every phase (2,064 and 1,680 UI). Cause: the ADC overdriven, as in the review's finding on the
+  front end, not the loop's gain.
+- **The estimate on the decision variable read −4.7 at ff** (ber case, scaled ff file) against −114 at tt and ss:
+  some symbols' interpolants round to y = 0, which the estimate scores as a decision at zero distance. Open.
 
 ## Model (block measurements, benches/modelblocks.py)
 - **Thresholds from the comparator alone, referred by the T/H gain**, came out at −119 … +119 mV at tt against

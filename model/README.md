@@ -128,10 +128,11 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | +seed=N | 1 | noise and jitter seed |
 | +ppm=X | the case's | ADC clock offset; lock and ber run both signs when it is not given |
 | +kp_acq=, +ki_acq=, +kp_trk=, +ki_trk= | the register reset values | loop gain shifts, each pair given together |
-| +precomp=K | 1 | written to CTRL[6:5], which the RTL keeps reserved (there is no precompensation) |
+| +precomp=K | the register's reset value | precompensation strength k into PRECOMP (0x2B); 0 sets CTRL[5], the plain parabola |
 | +train_words=N | 256 | ACQUIRE length in NCO words in training mode (mu_sweep) |
 | +lock_thr=N, +min_trans=N | the register reset values | lock rule |
-| +det_norm=N | the register reset value | detector gain normalisation, written to 0x28 (the timing loop's register) |
+| +det_norm=N | the register reset value | DET_NORM (0x28), the norm until kea_rx's first measurement |
+| +norm_target=N | the register reset value | NORM_TARGET (0x29); 0 keeps DET_NORM throughout |
 | +bound_ui=N | 20000 | the longest wait for lock, in UI |
 | +hold_ui=N | 2000 | UI a lock must hold (phase within 0.1 UI, no wrong symbol) to count |
 | +bits=N | 1000000 | bits of the ber and mu_hold cases |
@@ -141,7 +142,7 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 | +export_words=N | 8000 | export: the NCO word whose grid is exported (N of the fit); 3,000 words left the fit short enough on the peaked link to miss word 0 by 0.27 UI |
 | +preset_phase=, +preset_integral=, +preset_parity=, +preset_trimI= | from an export run | preset_landing on given presets |
 | +out=PREFIX | none | lock: one file a sign, PREFIX_p100.txt, with each starting phase |
-| +trace=FILE | none | a line for every NCO word: state, s0, integral, parity, slots, phase error, locked |
+| +trace=FILE | none | a line for every NCO word: state, s0, integral, parity, slots, phase error, locked, the norm in force |
 
 ## Cases
 
@@ -149,12 +150,12 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 |---|---|---|
 | cal | normal mode, 0 ppm, until ACQUIRE | cal_done, cal_fail, trim0…trim13, cal_residualI_mv (cal_off + trim shift of the code found) |
 | lock | normal mode, PRBS7, 32 phases phi0 = i/32 UI at +100 and −100 ppm | lock_ui_p100, lock_ui_m100 (worst of 32), lock_fails_*, one line a phase |
-| ber | normal mode, PRBS31, ±300 ppm, +bits after lock | errors_p300, bits_p300, errors_m300, bits_m300 (kea_rx's checker), truth_errors_*, truth_bits_* (the testbench's) |
-| jitter | normal mode, PRBS31, +100 ppm, 500 words after lock then +jitter_ui UI | jitter_ui_rms, jitter_phase_mean_ui, noise_mv_rms, jitter_ps_rms, ber_log10 |
+| ber | normal mode, PRBS31, ±300 ppm, +bits after lock | errors_p300, bits_p300, errors_m300, bits_m300 (kea_rx's checker), truth_errors_*, truth_bits_* (the testbench's), ber_log10_p300, ber_log10_m300, ber_log10 (the larger), and the noise, jitter and ADC step it assumes |
+| jitter | normal mode, PRBS31, +100 ppm, 500 words after lock then +jitter_ui UI | jitter_ui_rms, jitter_phase_mean_ui, jitter_det_norm (the norm in force at the end), noise_mv_rms, jitter_ps_rms, ber_log10_waveform |
 | export | normal mode, the lane's pattern with endless PRBS7 and the lane's timing | preset_phase, preset_integral, preset_parity, trim0…trim13, phase_rms_ui, export_phase_err_ui |
 | preset_landing | export, then a preset start on the lane's pattern | preset_landing_ui, preset_landing_vs_train_ui, the checker's errors, bits and SOF |
 | mu_hold | 0 ppm, PRBS31, phi0 set so that the symbol slots sit at μ = 0.5 | mu_hold_mu_mean, mu_hold_errors, mu_hold_bits |
-| mu_sweep | training mode, 0 ppm, PRBS7, 16 phases over one UI | mu_sweep_I_mu, mu_sweep_I_bias_ui, mu_bias_max_ui, mu_bias_pp_ui |
+| mu_sweep | training mode, 0 ppm, PRBS7, 16 phases over one UI, with the precompensation in force and then with CTRL[5] set | mu_sweep_I_mu, mu_sweep_I_bias_ui, mu_bias_max_ui, mu_bias_pp_ui, and the same as mu_uncomp_* |
 | silent | normal mode, +100 ppm, silent far end for +silent_ui UI, then PRBS7 | silent_locked (during the silence), silent_then_locked, silent_lock_after_data_ui |
 | prbs31_seed | normal mode, +100 ppm, PRBS31 with no start word, 20,000 UI after lock | prbs31_errors, prbs31_bits, prbs31_reseeds |
 
@@ -164,9 +165,15 @@ the alignment checks above). A figure that misses its limit is printed, and is n
   −1, and then lock_ui is the bound, so the worst of 32 fails rather than leaving the phase out.
 - **Jitter** is the rms of the symbol slots' phase error about its mean, over the symbols after the settling words;
   the mean, against the eye centre, is printed beside it.
-- **ber_log10** is log10 of the mean over those decisions of Q(a_n y(t)/σ), with y(t) the noise-free held value at
-  the slot's time and σ² = noise² + (slope · jitter)², the slope of y at t. It leaves out the ADC's quantisation and
-  the interpolator, and it is an estimate with the stated noise and jitter, not a count.
+- **ber_log10** (ber case) is log10 of the mean over the decisions after lock of Q(a_n·y/σ_y), taken on the decision
+  variable: y is the symbol's interpolant of 3-bit codes as kea_farrow gives it, in mV (its ½-level count times
+  half the mV of a level, a level being a twelfth of the span of each interleave's outer thresholds), and
+  σ_y = σ·sqrt(Σ W_j²) with W_j the six taps in force for that word and σ² = noise² + (slope·jitter)², the slope of
+  the held waveform at the slot's time. The rounding of
+  the codes is in y, and the noise is carried through the taps. It is an estimate with the stated noise and jitter,
+  not a count. The larger of the two signs is the row's figure.
+- **ber_log10_waveform** (jitter case) is the earlier figure: the same mean of Q(a_n·v(t)/σ) on the noise-free held
+  value v(t) at the slot's time, which leaves out the ADC and the interpolator.
 - **Export** uses the rule of benches/rx/tb_rx.sv (rtl/README.md, "Preset export"): a least-squares fit of the
   slot grid over the words from 64 after the latest entry into TRACK to the export word, the phase at the first grid point
   at or after sample 0 of word 0, the strobe parity carried back, and the integral from the fitted slope, with the
@@ -188,7 +195,38 @@ the alignment checks above). A figure that misses its limit is printed, and is n
   white, one value a sample, with no correlated or periodic part.
 - pulse_v is read and kept for the record. The decisions use held_v.
 
+## Runs on the corners' files, scaled
+
+The front end's own files for the matched design were not there when this logic was run. The runs below take the
+model's tt, ss and ff files (benches/modelblocks.py) with every value of held_v times 0.45, which brings the held
+pulse's main cursor to 115–141 mV (from 255–313 mV, the ADC overdriven), and the registers' reset values (DET_NORM,
+NORM_TARGET and PRECOMP included) with seed 1. `model/run_model.sh +params=FILE` on the three files printed:
+
+| figure | tt | ss | ff | limit or target |
+|---|---|---|---|---|
+| cal_fail | 0 | 0 | 0 | 0 |
+| lock_ui_p100 (phases that did not lock and hold) | 1,616 (0) | 20,000 (7) | 1,616 (0) | ≤ 3,000 UI |
+| lock_ui_m100 | 1,616 (0) | 20,000 (11) | 1,808 (0) | ≤ 3,000 UI |
+| errors_p300 / bits_p300 | 0 / 1,020,470 | 0 / 1,020,470 | 0 / 1,020,470 | 0 / ≥ 10⁶ |
+| errors_m300 / bits_m300 | 0 / 1,020,466 | 0 / 1,020,466 | 0 / 1,020,466 | 0 / ≥ 10⁶ |
+| jitter_ui_rms, phase mean | 0.0066, +0.046 | 0.0038, +0.060 | 0.0114, +0.024 | ≤ 0.05 (target 0.02) |
+| norm kept in the jitter run | 15 | 31 | 48 | |
+| mu_bias_pp_ui, k = 2 / plain parabola | 0.046 / 0.047 | 0.047 / 0.055 | 0.087 / 0.087 | target 0.05 |
+| preset_landing_ui; checker errors, bits, SOF | +0.032; 0, 127, 1 | +0.056; 0, 127, 1 | +0.012; 0, 127, 1 | target 0.05 |
+| ber_log10 (decision variable), waveform | −114.5, −298.3 | −115.5, −203.7 | −4.7, −252.4 | ≤ −12 (stretch) |
+| mu_hold: μ, errors / bits | 0.454, 0 / 1,020,464 | 0.439, 0 / 1,020,464 | 0.531, 0 / 1,020,464 | error-free |
+| silent: locked while silent, lock after the data | 0, 1,438 UI | 0, 1,502 UI | 0, 1,502 UI | never, then lock |
+| prbs31_seed: errors / bits | 0 / 20,470 | 0 / 20,470 | 0 / 20,469 | |
+
+The phases that failed at ss had locked and held their symbols; their slots passed 0.1 UI late of the eye centre at
+the worst μ, because the lock point sits 0.06 UI late there (doc/failures.md, Model). With held_v scaled by a further
+1.41 and 0.71 (±3 dB) at tt, the lock case failed 21 and 21 phases at +3 dB (μ sweep 0.164 UI peak to peak) and
+locked every phase at −3 dB (2,064 and 1,680 UI). The other corners were not run at ±3 dB.
+
 ## Runs on the development links
+
+The table in this section was printed on the logic before the precompensation and the gain normalisation, and
+`make model-dev` was not run again on this logic.
 
 `make model-dev` writes the two development parameter files and runs every case on each. The one-pole link runs
 with the loop's reset gains, and the peaked link with the lane's gains (acquisition kp 4, ki 3, tracking kp 7,

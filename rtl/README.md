@@ -164,8 +164,8 @@ gets back is 6 words: window, y, terms, v_sum, the shifted products, filter. The
 filter's first stage registers (v_sum · norm) >>> ki and (16 · v_sum · norm) >>> kp.
 The second forms I − vi and I − vi − vp side by side (the three-input sum as one
 carry-save step), and e takes the limit less vp where I − vi saturates, which is the same
-sat(I' − vp). This second stage is the worst path of the word class, and it misses setup
-at the slow library (synthesis below). The integral is held for the first 32
+sat(I' − vp). The norm comes from a register of kea_norm, so it adds nothing to the
+first stage's path. The integral is held for the first 32
 words of a run, so the phase pull-in leaves no frequency error in it. Wider gains take
 effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
 two, which keeps the damping while the integral settles at each step. The steps fall
@@ -480,29 +480,28 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   worst of capture and word at both libraries. The adc class is printed apart because
   its setup is the comparator's decision time (design review F1).
 - `make synth` (Yosys 0.69, OpenROAD's resizer, OpenSTA 3.1.0) printed, slack in ns, on
-  the RTL before the detector's terms were copied one by one (the CI run on commit deff2c5,
-  with that copy, printed 22,076 cells and a word setup slack of −0.293 ns, on the
-  interpolator's a·|h2| path to y; ABC moves the netlist by tens of cells and picoseconds
-  between near-equal sources):
+  this RTL with the precompensation in force (k = 2 is a register value, so the netlist
+  holds the taps of every k):
 
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | −0.312 | +3.306 | +0.308 | +0.141 |
-  | adc | −0.161 | −0.051 | +0.631 | +0.616 |
+  | word | +0.126 | +3.310 | +0.308 | +0.141 |
+  | adc | +0.314 | +0.424 | +0.347 | +0.332 |
 
-  kea_rx maps to 22,055 cells (24,774 with the buffer trees), 311,539 µm², 2,167
+  kea_rx maps to 32,914 cells (36,782 with the buffer trees), 445,924 µm², 2,700
   flip-flops and 2 clock gates, over the specification's 20,000 cells. By block:
-  interpolator 6,317, detector 2,974, CAL 2,468, sequencer 2,451, loop filter 2,360,
-  checker 1,839 (and 34 in its generator), registers 1,527, NCO 712, elastic buffer 436,
-  therm2bin 386, capture 358, top 193. The run took 61.5 CPU-s.
-- The word class misses setup by 0.312 ns at the slow library. Its worst path is the loop
-  filter's second stage, from integ[1] to e[11]. The worst capture path is clk_word's own
-  register (phase[3] into clk_word), and the worst hold path is the clock gate enable
-  phase[7] at the fast library. The adc class missed by the comparator's 490 ps at ss
-  while clk_adc was the comparators' own strobe. With the capture delay of kea_clkdly,
-  `make synth` with the constraints above printed adc setup slack +0.314 ns (slow) and
-  +0.424 ns (fast), and hold slack +0.347 ns (slow) and +0.332 ns (fast).
+  interpolator 14,211, detector 3,294, normalisation 2,607, CAL 2,468, sequencer 2,438,
+  loop filter 2,403, checker 1,809 (and 34 in its generator), registers 1,607, NCO 683,
+  elastic buffer 423, therm2bin 386, capture 358, top 193. The run took 89.2 CPU-s.
+  Before the precompensation and the normalisation the CI run on commit deff2c5 printed
+  22,076 cells and a word setup slack of −0.293 ns. The interpolator's four products a
+  slot account for most of the growth (doc/failures.md).
+- The word class's worst path is the normalisation's division step (the product into
+  the remainder's 34-bit compare). The worst capture path is clk_word's own register
+  (phase[3] into clk_word), and the worst hold path is the clock gate enable phase[7]
+  at the fast library. The adc class is the comparator's decision time against the
+  capture delay of kea_clkdly (design review F1).
 - The synthesis maps adders as ripple chains of about 0.17 ns a bit at the slow library,
   so no path may chain two wide sums. The detector's products and sum, the sequencer's
   window (judged a word after the quarter) and the checker's counters (a word behind) are

@@ -7,6 +7,9 @@ T/H, 2.3 mV rms of noise at each decision, 1 ps rms of jitter, 14 comparator off
 trim of 4.7 mV a code (tests/cases/rtl_params.py writes the file into build/rtl/). A case moves a comparator's
 offset, the ADC clock offset, the far end's pattern or its silence through the model's controls.
 
+The interpolator's own test (tb_farrow.sv, case farrow_taps) drives kea_farrow alone in Verilator and compares
+every slot with the taps computed in real arithmetic, so a wrap of y or a tap of the wrong sign fails it.
+
 The Icarus reset test (tb_reset.sv) runs as one more case. It holds rst_n for 16 clk_adc cycles, starts a normal
 run on a PRBS7 of thermometer codes and reads every register address in turn. Every output of kea_rx must be 0
 or 1 at every clk_adc edge for 16,384 cycles after reset release.
@@ -41,6 +44,7 @@ failures. The bench exits non-zero when a build fails or a simulation ends witho
 | lock_loss | far end silent, back, silent again | lock lost, lock regained with 0 errors after it, lock_fail and state FAIL after the second loss |
 | reset_training | rst_n asserted 16 words into ACQUIRE (it lasts at least ACQ_MIN, 32 words) | outputs and registers at reset, then the full path again with 0 errors |
 | registers | every writable register | reset value, then two written values read back |
+| farrow_taps | kea_farrow alone (tb_farrow.sv): every μ, strength k = 0…3 and basepoint offset, on end codes 1010… at two samples a UI (4 alignments) and on random codes | every slot within ½ level of the six taps in real arithmetic, and at least one window of end codes at μ = ½ with k = 3 |
 
 The "right code" of a comparator is the one whose trim brings its threshold nearest zero. The time-outs count NCO
 words, which start a few words after the run bit, so the bench allows 8 words.
@@ -51,29 +55,27 @@ offsets ends on code 3 where the trim bench ended on 5.
 
 ## Results
 
-`make rtl` on this RTL printed `failures = 0`, `cases = 24` and `cpu_s = 71.8`. With case cal_samples added it
-printed `failures = 0`, `cases = 25` and `cpu_s = 71.9`, every other case as below. reset_unknown passed (16,398
-clk_adc cycles after reset release, no unknown output sample). The table below is of the 23 Verilator cases from a run
-just before, in which the Icarus build of the reset test still failed on kea_ted's whole-array copy of its terms
-(`failures = 0`, `cases = 23`, `cpu_s = 65.0`); the copy is now made one term at a time, and the RTL is otherwise the
-same:
+`make rtl` on this RTL (precompensation k = 2 and the gain normalisation at their reset values) printed
+`failures = 0`, `cases = 26` and `cpu_s = 87.5`:
 
 | case | result | figures |
 |---|---|---|
+| reset_unknown | pass | 16398 clk_adc cycles after reset release, 0 samples with an unknown output, state 5 at the end |
+| farrow_taps | pass | 78370 slots against the exact taps, 0 off by more than 1/2 level, 223 on end codes 1010 at mu = 0.5 and k = 3, y from -30 to 30, largest error 0.611 (1/2 level) |
 | preset_start | pass | sof 1, errors 0, bits 127, path RESET CHECK |
-| normal_start | pass | lock 2000 UI (LOCK_WORDS 250), errors 0 in 4895 bits, output 4800 bits with 0 PRBS7 breaks |
+| normal_start | pass | lock 1232 UI (LOCK_WORDS 154), errors 0 in 4895 bits, output 4800 bits with 0 PRBS7 breaks |
 | cal_p34 | pass | comparator 2 at 34 mV: code 0 (right 1), cal_fail 0, mask 0000, index 15, fifth block 1 |
 | cal_p50 | pass | comparator 5 at 50 mV: code 0 (right 0), cal_fail 1, mask 0020, index 5, fifth block 1 |
 | cal_m50 | pass | comparator 8 at -50 mV: code 15 (right 15), cal_fail 1, mask 0100, index 8, fifth block 1 |
 | cal_range | pass | comparator 12 at 90 mV: code 0 (right 0), cal_fail 1, mask 1000, index 12, fifth block 1 |
 | cal_noise | pass | noise 2.3 mV rms, offsets within +-2.35 mV, codes 7 8 7 8 7 8 7 8 7 8 7 8 7 7 |
-| cal_samples | pass | sample 1: code 3, fail 0 (trim bench 5, 0; memory faults); samples 3, 76, 78: code 15, fail 1 (trim bench 15, 1); 3 of 4 on the trim bench's code and fail flag, 1 listed miss |
-| silent_line | pass | silent 1200 words: locked 0, lock 752 UI after the far end started, errors 0 in 1584 bits |
+| cal_samples | pass | sample 1: code 3 fail 0 (bench 5 0, memory faults), sample 3: code 15 fail 1 (bench 15 1), sample 76: code 15 fail 1 (bench 15 1), sample 78: code 15 fail 1 (bench 15 1), 3 of 4 samples on the trim bench's code and fail flag, listed misses 1; listed miss: sample 1 with 2 memory faults: code 3, cal_fail 0; the trim bench gave code 5, fail 0 |
+| silent_line | pass | silent 1200 words: locked 0, lock 1392 UI after the far end started, errors 0 in 1584 bits |
 | prbs31_seed | pass | framed 1, seeds dropped 0, errors 0 in 6393 bits, 0 PRBS31 breaks in 6400 output bits |
-| ebuf_p300 | pass | 300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 7.99760), flags 0 0, breaks 0, errors 0 in 16252 bits |
+| ebuf_p300 | pass | 300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 7.99760), flags 0 0, breaks 0, errors 0 in 16251 bits |
 | ebuf_m300 | pass | -300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 8.00240), flags 0 0, breaks 0, errors 0 in 16261 bits |
-| ebuf_p1000 | pass | 1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 2 with 0, 0 with 9 symbols, 7.99200 a word (far end 7.99201), flags 0 0, breaks 0, errors 0 in 16232 bits |
-| ebuf_m1000 | pass | -1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 14 with 9 symbols, 8.00700 a word (far end 8.00801), flags 0 0, breaks 0, errors 0 in 16272 bits |
+| ebuf_p1000 | pass | 1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 1 with 0, 0 with 9 symbols, 7.99600 a word (far end 7.99201), flags 0 0, breaks 0, errors 0 in 16239 bits |
+| ebuf_m1000 | pass | -1000 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 10 with 9 symbols, 8.00500 a word (far end 8.00801), flags 0 0, breaks 0, errors 0 in 16272 bits |
 | ebuf_stop | pass | running: underflow 0 overflow 0; 16 words after the stop: underflow 1 overflow 0 |
 | timeout_cal | pass | time-out 256 words: CAL left after 259 words, timed_out 1, done 0 |
 | timeout_acquire | pass | time-out 512 words: restarts 0 at about ACQUIRE word 496, 1 at about word 529, state ACQUIRE |
@@ -81,11 +83,11 @@ same:
 | timeout_check | pass | time-out 256 words: sync_fail 0 at about CHECK word 240, 1 at about word 273 |
 | timeout_acquire_lost | pass | time-out 512 words: FAIL 513 words after the loss took it to ACQUIRE, lock_fail 1 |
 | timeout_track_lost | pass | time-out 256 words: FAIL 257 words after TRACK began again, lock_fail 1, path RESET CAL ACQUIRE TRACK LOCKED CHECK ACQUIRE TRACK FAIL |
-| lock_loss | pass | lost after 35 words of silence, relocked 496 UI after the far end returned, then errors 0 in 1656 bits (11 counted before), lock_fail 33 words into the second silence |
-| reset_training | pass | outputs clean after reset 1, restart path RESET CAL ACQUIRE TRACK LOCKED CHECK, lock 2064 UI, errors 0 in 2384 bits |
-| registers | pass | 27 registers, 0 reset values wrong, 0 of 54 writes wrong |
+| lock_loss | pass | lost after 35 words of silence, relocked 752 UI after the far end returned, then errors 0 in 1655 bits (10 counted before), lock_fail 33 words into the second silence |
+| reset_training | pass | outputs clean after reset 1, restart path RESET CAL ACQUIRE TRACK LOCKED CHECK, lock 1232 UI, errors 0 in 2384 bits |
+| registers | pass | 29 registers, 0 reset values wrong, 0 of 58 writes wrong |
 
-normal_start and reset_training lock after 2,000 and 2,064 UI, within the 3,000 UI of the check. At ±1,000 ppm
+normal_start and reset_training lock after 1,232 UI, within the 3,000 UI of the check. At ±1,000 ppm
 (ebuf_p1000, ebuf_m1000) the lock comes on the first ACQUIRE, so no slip at an ACQUIRE restart shows (doc/failures.md,
 kea_rx). The specification's rows stop at ±300 ppm.
 
