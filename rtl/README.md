@@ -115,7 +115,10 @@ The largest \|y\| is 7·Σ\|W\| over the six taps W, less 7, in levels. At μ = 
 it. The rtl bench's farrow_taps case compares every slot of kea_farrow with the six
 taps in real arithmetic, for every μ, k and basepoint offset, on end codes 1010… at two
 samples a UI and on random codes. On the compensated run of `make rtl` below no slot
-was more than 0.611 half-level off, and y spanned −30 to +30 with no wrap.
+was more than 0.611 half-level off, and y spanned −30 to +30 with no wrap. Over every pattern
+of six codes and every μ, `python3 tests/cases/farrow_error.py` printed a largest error
+against the exact taps of 0.301, 0.321, 0.343 and 0.329 level for k = 0 to 3 (0.144 to
+0.146 level rms).
 
 **Sizing the strength.** The model's mu_sweep case at 0 ppm prints the spread of the
 lock point over 16 starting phases with the setting in force and with CTRL[5] set.

@@ -91,4 +91,5 @@ normal_start and reset_training lock after 1,232 UI, within the 3,000 UI of the 
 (ebuf_p1000, ebuf_m1000) the lock comes on the first ACQUIRE, so no slip at an ACQUIRE restart shows (doc/failures.md,
 kea_rx). The specification's rows stop at ±300 ppm.
 
-With tests/faults/cal_wrong_way.patch applied to a copy of this tree, `python3 benches/rtl/rtl.py` printed `failures = 19`: normal_start, the four CAL cases and cal_noise miss. On such a copy `python3 benches/rtl/rtl.py cal_samples` printed `failures = 3`: samples 3, 76 and 78 end at code 0 with no cal_fail.
+With tests/faults/cal_wrong_way.patch applied to a copy of this tree, `python3 benches/rtl/rtl.py` printed
+`failures = 22` in 26 cases: normal_start, the four CAL cases, cal_noise and cal_samples miss.

@@ -13,8 +13,9 @@ arithmetic against the exact parabola.
 Commands: `python3 tests/cases/run_cases.py`, `python3 tests/cases/run_sweeps.py`,
 `python3 tests/cases/detector_curves.py`, `python3 tests/cases/farrow_error.py` (the
 first two build the harness through benches/rx/run_rx.sh). Every figure below was
-printed by these commands on the RTL of this branch, with the 6-word loop latency
-(rtl/README.md).
+printed by these commands with the 6-word loop latency (rtl/README.md). Each section
+says whether it was printed on this RTL, with the precompensation and the gain
+normalisation, or on the logic before them.
 
 ## The links
 
@@ -40,7 +41,8 @@ The ideal symbol phase is that crossing + 0.5 UI.
 ## The harness cases (case link, three per run, 60 in all)
 
 - **(a) train**: TRAIN_WORDS = 128, ACQUIRE kp = 1, ki = 2, TRACK kp = 6, ki = 12
-  (GAINS in run_cases.py), DET_NORM = 64.
+  (GAINS in run_cases.py), the precompensation and the gain normalisation at their reset
+  values.
   - *lock_word* is the first word from which the symbol phase stays within 0.1 UI of
     the ideal and no symbol is wrong.
   - *errs/sym* counts the wrong symbols from word 1000 to the end.
@@ -55,32 +57,33 @@ The ideal symbol phase is that crossing + 0.5 UI.
 - **(c) wrong preset**: as (b), with the strobe parity flipped (the preset phase 0.5 UI
   wrong). A miss is a run that still passes (0 errors, 127 bits, SOF found).
 
-`python3 tests/cases/run_cases.py` printed:
+`python3 tests/cases/run_cases.py` printed, on this RTL with the precompensation and the gain
+normalisation at their reset values (the harness no longer writes DET_NORM):
 
 ```
 ppm phase | lock_word lock_ui | errs/sym after w1000 | perr mean rms (UI) | integral ppm | preset err bits sof | land_ui | flipped err bits sof
-   +0 0.000 | 9 72 | 0/15992 | +0.021 0.001 | +0.3 | 0 127 1 | -0.007 | 5 127 1
-   +0 0.250 | 120 960 | 0/15992 | -0.073 0.000 | -0.0 | 0 127 1 | +0.000 | 5 127 1
-   +0 0.500 | 21 168 | 0/15992 | +0.006 0.007 | +0.6 | 0 127 1 | -0.017 | 5 127 1
-   +0 0.750 | 0 0 | 0/15992 | -0.073 0.000 | -0.0 | 0 127 1 | +0.000 | 7 127 1
- +100 0.000 | 267 2136 | 0/15998 | -0.016 0.018 | +100.1 | 0 127 1 | +0.025 | 1 127 1
- +100 0.250 | 1539 12311 | 0/15999 | -0.081 0.025 | +100.8 | 0 127 1 | -0.042 | 5 127 1
- +100 0.500 | 241 1928 | 0/15999 | -0.021 0.016 | +100.1 | 0 127 1 | +0.021 | 3 127 1
- +100 0.750 | 1506 12047 | 0/15998 | -0.075 0.023 | +100.5 | 0 127 1 | -0.036 | 6 127 1
- -100 0.000 | 337 2696 | 0/15993 | -0.043 0.010 | -98.2 | 0 127 1 | -0.021 | 0 127 1
- -100 0.250 | 179 1432 | 0/15993 | -0.020 0.015 | -102.0 | 0 127 1 | +0.034 | 59 125 1
- -100 0.500 | 20 160 | 0/15994 | -0.045 0.011 | -98.1 | 0 127 1 | -0.024 | 0 127 1
- -100 0.750 | 158 1264 | 0/15994 | -0.014 0.018 | -102.2 | 0 127 1 | +0.044 | 60 126 1
- +300 0.000 | 338 2703 | 0/15995 | -0.048 0.007 | +301.1 | 0 127 1 | -0.023 | 0 127 1
- +300 0.250 | 209 1671 | 0/15995 | -0.047 0.004 | +300.7 | 0 127 1 | -0.014 | 13 127 1
- +300 0.500 | 373 2983 | 0/15995 | -0.051 0.005 | +300.8 | 0 127 1 | -0.019 | 1 127 1
- +300 0.750 | 209 1671 | 0/15995 | -0.047 0.005 | +300.6 | 0 127 1 | -0.014 | 14 127 1
- -300 0.000 | 174 1392 | 0/15997 | -0.057 0.010 | -299.8 | 0 127 1 | -0.016 | 0 127 1
- -300 0.250 | 295 2361 | 0/15997 | -0.050 0.008 | -298.8 | 0 127 1 | -0.023 | 16 127 1
- -300 0.500 | 19 152 | 0/15996 | -0.054 0.009 | -299.6 | 0 127 1 | -0.021 | 0 127 1
- -300 0.750 | 284 2273 | 0/15997 | -0.044 0.005 | -299.1 | 0 127 1 | -0.013 | 17 127 1
+   +0 0.000 | 15 120 | 0/15992 | +0.013 0.001 | +0.0 | 0 127 1 | -0.000 | 5 127 1
+   +0 0.250 | 230 1840 | 0/15992 | -0.055 0.005 | -0.1 | 0 127 1 | +0.008 | 6 127 1
+   +0 0.500 | 45 360 | 0/15992 | +0.008 0.003 | +0.3 | 0 127 1 | -0.010 | 5 127 1
+   +0 0.750 | 0 0 | 0/15992 | -0.069 0.002 | +0.0 | 0 127 1 | -0.002 | 7 127 1
+ +100 0.000 | 242 1936 | 0/15998 | -0.022 0.019 | +99.6 | 0 127 1 | +0.033 | 3 127 1
+ +100 0.250 | 830 6639 | 0/15999 | -0.058 0.016 | +100.7 | 0 127 1 | -0.021 | 5 127 1
+ +100 0.500 | 242 1936 | 0/15999 | -0.026 0.017 | +99.7 | 0 127 1 | +0.027 | 5 127 1
+ +100 0.750 | 847 6775 | 0/15998 | -0.063 0.019 | +100.7 | 0 127 1 | -0.025 | 6 127 1
+ -100 0.000 | 20 160 | 0/15994 | -0.045 0.014 | -98.7 | 0 127 1 | -0.005 | 1 127 1
+ -100 0.250 | 235 1880 | 0/15993 | -0.025 0.022 | -100.1 | 0 127 1 | -0.015 | 67 127 1
+ -100 0.500 | 269 2152 | 0/15994 | -0.044 0.014 | -98.4 | 0 127 1 | -0.008 | 1 127 1
+ -100 0.750 | 191 1528 | 0/15994 | -0.025 0.015 | -101.9 | 0 127 1 | +0.029 | 58 126 1
+ +300 0.000 | 305 2439 | 0/15995 | -0.043 0.004 | +300.5 | 0 127 1 | -0.009 | 1 127 1
+ +300 0.250 | 101 808 | 0/15995 | -0.048 0.005 | +300.6 | 0 127 1 | -0.011 | 17 127 1
+ +300 0.500 | 361 2887 | 0/15995 | -0.046 0.004 | +300.3 | 0 127 1 | -0.005 | 3 127 1
+ +300 0.750 | 229 1831 | 0/15995 | -0.048 0.006 | +300.7 | 0 127 1 | -0.015 | 19 127 1
+ -300 0.000 | 191 1528 | 0/15997 | -0.043 0.004 | -300.2 | 0 127 1 | -0.000 | 3 127 1
+ -300 0.250 | 292 2337 | 0/15997 | -0.055 0.010 | -298.9 | 0 127 1 | -0.020 | 16 127 1
+ -300 0.500 | 195 1560 | 0/15996 | -0.045 0.005 | -299.7 | 0 127 1 | -0.012 | 2 127 1
+ -300 0.750 | 268 2145 | 0/15997 | -0.053 0.009 | -299.1 | 0 127 1 | -0.012 | 17 127 1
 cases = 60
-misses = 5 c(p-100_ph0.000) c(p-100_ph0.500) c(p+300_ph0.000) c(p-300_ph0.000) c(p-300_ph0.500)
+misses = 0
 ```
 
 Columns, in order:
@@ -94,18 +97,44 @@ Columns, in order:
 7. land_ui
 8. flipped-parity run: prbs_errors, prbs_bits, sof_found
 
-- **(a)**: 20 of 20 locked, the latest at word 1,539 (12,311 UI, +100 ppm from 0.25 UI).
+- **(a)**: 20 of 20 locked, the latest at word 847 (6,775 UI, +100 ppm from 0.75 UI).
   No symbol was wrong after word 1000 in any run (about 16,000 symbols each). The mean
-  phase error is −0.081 to +0.021 UI, mostly early, where the detector's products put
+  phase error is −0.069 to +0.013 UI, mostly early, where the detector's products put
   the lock point (loop sweeps below). At +100 ppm the phase leaves the 0.1 UI band as μ
   sweeps, so lock_word comes late there.
-- **(b)**: 20 of 20 pass, with 0 errors, 127 bits and the SOF found. |land_ui| ≤ 0.044 UI.
-- **(c)**: 15 of 20 fail as they should (1 to 60 errors). **5 misses**, listed: p−100
-  ph0.000, p−100 ph0.500, p+300 ph0.000, p−300 ph0.000 and p−300 ph0.500 count 0 errors
-  in 127 bits. On the one-pole link the eye is open for nearly a full UI, so a strobe half
-  a UI off can still read the short pattern.
+- **(b)**: 20 of 20 pass, with 0 errors, 127 bits and the SOF found. |land_ui| ≤ 0.033 UI.
+- **(c)**: 20 of 20 fail as they should (1 to 67 errors, or 126 bits). On the logic before
+  the precompensation and the normalisation 5 of these runs counted 0 errors in 127 bits
+  (listed misses then): on the one-pole link the eye is open for nearly a full UI, so a
+  strobe half a UI off can still read the short pattern, and how often it does moves with
+  the interpolant.
 
 ## Loop sweeps (run_sweeps.py)
+
+**With the precompensation and the gain normalisation.** `python3 tests/cases/run_sweeps.py
+--jobs 2 --only lock,jitter,normal,edge` on this RTL, every register of the loop at its
+reset value (PRECOMP 2, NORM_TARGET 800, no DET_NORM written), printed:
+
+| figure | case link | lane link | edge link |
+|---|---|---|---|
+| normal start, runs locked of 32, +100 / −100 ppm | 32 / 32 | 32 / 32 | not run |
+| normal start, worst LOCK_WORDS, +100 / −100 ppm | 1,744 / 2,128 UI | 1,296 / 1,296 UI | |
+| normal start, checker errors, seeds dropped, losses of lock | 0, 0, 0 | 0, 0, 0 | |
+| normal start, runs whose phase left 0.1 UI after `locked`, ±100 ppm | 25 / 25 (worst 0.135 UI) | 32 / 32 (worst 0.217 UI) | |
+| lock within 0.1 UI (train mode), not reached in 6,000 UI of 32, +100 / −100 ppm | 11 / 6 | 18 / 22 | |
+| recovered phase rms, +100 ppm, 112,000 UI; wrong symbols | 0.0139 UI; 0 | 0.0458 UI; 0 | |
+| edge sweep (12,000 UI): runs within 0.1 UI, 0 ppm / +100 ppm | | | 15 of 32 / 5 of 8 |
+| edge sweep: worst mean phase error, 0 ppm / +100 ppm | | | 0.188 / 0.254 UI |
+| edge sweep: wrong symbols, runs whose phase wanders over the UI | | | 0, 0 (at DET_NORM 64: 6,345 and 32 of 40) |
+
+Every normal start on the case and lane links locked with no checker error at the one
+setting, where the fixed DET_NORM of 64 had left the lane link unlocked in 44 of 64
+runs. The phase still leaves the 0.1 UI band after `locked` through the lock point's
+bias on these links (below). On the edge link the static error follows the starting
+phase as before (section below), which no gain can change. The tables that follow in
+this section and the next two were printed on the logic before the precompensation and
+the normalisation.
+
 
 `python3 tests/cases/run_sweeps.py --jobs 1` printed the case and lane columns (DET_NORM
 = 64 on both), and `python3 tests/cases/run_sweeps.py --links lane +det_norm=20` and
@@ -231,13 +260,19 @@ edge link.
 
 ## Interpolator error (farrow_error.py)
 
-`python3 tests/cases/farrow_error.py` compares kea_farrow's integer arithmetic with the
-exact parabola over every code pattern and μ:
+`python3 tests/cases/farrow_error.py` compares kea_farrow's integer arithmetic with its
+exact taps (the parabola behind the precompensation [−c, 1 + 2c, −c], c = k/16) over
+every pattern of six codes and every μ:
 
-| form | max error | rms error |
-|---|---|---|
-| kea_farrow (y in ½ level) | 0.315 level | 0.145 level |
-| y in 1/8 level, weights in 1/512 and 1/1024 (for comparison) | 0.076 level | 0.036 level |
+| k | max error | rms error | y range (½ level) |
+|---|---|---|---|
+| 0 (plain parabola) | 0.301 level | 0.144 level | −21 to +21 |
+| 1 | 0.321 level | 0.145 level | −24 to +24 |
+| 2 (reset) | 0.343 level | 0.146 level | −27 to +27 |
+| 3 | 0.329 level | 0.146 level | −30 to +30 |
+
+The earlier interpolator (weights w1 and a, no precompensation) printed 0.315 and 0.145
+level against the exact parabola, and 0.076 and 0.036 level with y in 1/8 level.
 
 ## CAL on the trim bench's samples (gen_cal_cases.py)
 
