@@ -122,13 +122,14 @@ against the exact taps of 0.301, 0.321, 0.343 and 0.329 level for k = 0 to 3 (0.
 
 **Sizing the strength.** The model's mu_sweep case at 0 ppm prints the spread of the
 lock point over 16 starting phases with the setting in force and with CTRL[5] set.
-The precompensation did not move it beyond the case's own scatter (Model, doc/failures.md),
+The precompensation did not move it beyond the case's own scatter (kea_rx, doc/failures.md),
 because the μ-dependent error at 2 samples a UI is aliasing of the link's spectrum,
 which no filter on the samples undoes. A 16-tap windowed-sinc interpolator on
 unquantised samples still moved the lock point by 0.048 UI with μ on the case link,
 against 0.011 UI at 4 samples a UI (`python3 tests/cases/detector_curves.py`). The
-reset value k = 2 gave the smallest sum of the three corners' spreads on the model
-(table in model/README.md).
+reset value k = 2 gave the smallest sum of the three corners' spreads on the model among
+the compensated settings k = 1 to 3, and the plain parabola (k = 0) did as well (the
+figures are in that note, and the run on the reset values is in model/README.md).
 
 **Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in ½ level),
 summed over the word's symbols, with one term a symbol (9 a word). The products are
