@@ -24,6 +24,7 @@ CASES = [
     "cal_noise",
     "cal_samples",
     "silent_line",
+    "norm",
     "prbs31_seed",
     "ebuf_p300",
     "ebuf_m300",

@@ -551,6 +551,41 @@ module tb_rtl;
                        locked_first >= 0 && locked_first < restarts_words, lock_after, errs, bits));
     endtask
 
+    // Gain normalisation: none while the line is silent, then the kept norm of this link.
+    // The link (120 mV, one pole of 0.5 UI) gives a mean swing times mid-slot slope of
+    // about 11.6 level^2 a symbol in floating point, so NORM_TARGET 800 should keep a norm
+    // near 69; the bounds catch a factor of 1.5 either way.  NORM_TARGET 0 keeps DET_NORM.
+    task automatic c_norm();
+        logic [15:0] nr_silent, nr_locked, nr_fixed;
+        link.set_ppm(100.0);
+        link.set_pattern("prbs7");
+        link.silent = 1'b1;
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_words(300);
+        rd(6'h2A, nr_silent);
+        check(nr_silent == 16'd16, $sformatf("NORM %h on a silent line, DET_NORM 16 with no window taken expected",
+                                             nr_silent));
+        link.silent = 1'b0;
+        wait_state(S_CHECK, 1500);
+        check(locked_first >= 0, "no lock");
+        wait_words(200);
+        rd(6'h2A, nr_locked);
+        check(nr_locked[9:8] == 2'b11, "the kept norm is not in force 200 words after CHECK");
+        check(nr_locked[7:0] >= 8'd46 && nr_locked[7:0] <= 8'd104,
+              $sformatf("kept norm %0d, 46 to 104 expected", nr_locked[7:0]));
+        stop_run();
+        wait_words(8);
+        wr(6'h29, 16'd0);
+        wr(6'h28, 16'd40);
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 1500);
+        wait_words(200);
+        rd(6'h2A, nr_fixed);
+        check(nr_fixed[7:0] == 8'd40, $sformatf("NORM %0d with NORM_TARGET 0 and DET_NORM 40", nr_fixed[7:0]));
+        note($sformatf("silent: NORM %h; locked: norm %0d (windows %b); target 0: norm %0d", nr_silent,
+                       nr_locked[7:0], nr_locked[9:8], nr_fixed[7:0]));
+    endtask
+
     // PRBS31 with no start word: the checker seeds itself after lock.
     task automatic c_prbs31_seed();
         logic [31:0] errs, bits;
@@ -918,6 +953,7 @@ module tb_rtl;
             "cal_noise":     c_cal_noise();
             "cal_samples":   c_cal_samples();
             "silent_line":   c_silent_line();
+            "norm":          c_norm();
             "prbs31_seed":   c_prbs31_seed();
             "ebuf_p300":     c_ebuf(+300.0, 1'b1);
             "ebuf_m300":     c_ebuf(-300.0, 1'b1);
