@@ -153,10 +153,10 @@ between them it lies, so no detector on them can do better. On the edge link of
 tests/cases (300 mV, τ = 0.1 UI) no run went without detector output.
 
 The products weight a transition by its swing, and after a short run the one-pole case
-link crosses early, so the lock point sits 0.043 UI early on the case link (bias sweep
-at 0 ppm) and moves 0.064 UI with μ. At ±100 ppm the phase then leaves the 0.1 UI band
-as μ sweeps, and lock by that rule takes up to 5,889 UI or is not reached in 6,000 UI
-from 17 of 64 starting phases (tests/cases/README.md).
+link crosses early, so the lock point sits 0.04 UI early on the case link and moves
+about 0.06 UI with μ. At ±100 ppm the phase then leaves the 0.1 UI band as μ sweeps,
+and lock by that rule is not reached in 6,000 UI from 17 of 64 starting phases (train
+mode, tests/cases/README.md).
 
 **Loop filter.** It updates once a word:
 
@@ -533,28 +533,26 @@ do not use, into one unused wire.
 
 ## Known limits
 
-- kea_rx maps to 22,055–22,076 cells, over the specification's 20,000. The interpolator
-  is about 6,300 of them. The steps tried are noted among the design failures of kea_rx.
-- The word class misses setup by 0.293–0.312 ns at the slow library, in the loop
-  filter's second stage or the interpolator's a·|h2| path, and the adc class by
-  0.161 ns (`make synth`).
-- With the detector's extra word the loop latency is 6 words. On links whose detector
-  gain is well above the case link's (the lane-like and edge links of tests/cases) the
-  loop at DET_NORM = 64 does not settle: 0.289 UI rms and wrong symbols at +100 ppm on
-  the lane-like link, and 26 of 32 runs at 0 ppm wander over the UI on the edge link.
-  DET_NORM must be set per link and corner (16 or 20 on the lane-like link).
-- The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
-  error moves 0.064 UI with μ on the case link and 0.14 UI on the lane-like link at
-  DET_NORM 16 or 20 (`python3 tests/cases/run_sweeps.py`, bias). Its floor is aliasing,
-  see the interpolator. At ±100 ppm the tracking loop is narrower than the rate at which
-  μ sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
-  the bias.
-- On the case link the lock point is 0.043 UI early, so with the bias the phase leaves
-  the 0.1 UI band at one μ. At ±100 ppm lock by that rule is not reached from 17 of 64
-  starting phases in 6,000 UI, and after the sequencer's `locked` the phase left the
-  band in 54 of 64 normal starts (worst 0.155 UI), with no checker error.
-- Recovered jitter at +100 ppm is 0.0128 UI rms on the case link and 0.034 UI rms on the
-  lane-like link at DET_NORM = 16, over the 0.02 UI target there.
+- kea_rx maps to 32,914 cells, over the specification's 20,000. The interpolator with
+  its folded precompensation is 14,211 of them, and the normalisation 2,607. The steps
+  tried are noted among the design failures of kea_rx.
+- The word class meets setup by 0.126 ns at the slow library, in the normalisation's
+  division step (`make synth`).
+- The μ-dependent bias is not within 0.01 UI on any link: at 0 ppm the static phase
+  error moved 0.064 UI with μ on the case link and 0.14 UI on the lane-like link on the
+  logic before the precompensation, and the precompensation does not move it (its floor
+  is aliasing, see the interpolator). On the model's scaled corner files it moves 0.046
+  to 0.087 UI (model/README.md). At ±100 ppm the tracking loop is narrower than the rate
+  at which μ sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not
+  follow the bias.
+- The lock point is 0.04 UI early on the case link and 0.06 UI late on the model's
+  scaled ss file, so with the bias the phase leaves the 0.1 UI band at one μ. With the
+  normalisation every normal start on the case and lane-like links locked with no checker
+  error, and the phase left the band after `locked` in 50 of 64 (case) and 64 of 64
+  (lane-like) runs (worst 0.135 and 0.217 UI).
+- Recovered jitter at +100 ppm is 0.0139 UI rms on the case link and 0.0458 UI rms on
+  the lane-like link with the normalisation's reset target, over the 0.02 UI target
+  there, and 0.004 to 0.011 UI rms on the model's scaled corner files.
 - On the model's one-pole development link the phase leaves 0.1 UI of the eye centre
   after lock from 17 and 7 of 32 starting phases at +100 and −100 ppm, with no wrong
   symbol and no checker error (model/README.md).
