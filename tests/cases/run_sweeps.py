@@ -12,7 +12,7 @@
           from word 2,000 on against the word's mu, and its largest distance from the
           mean
   ppm300  +300 and -300 ppm, 120,000 UI, 4 starting phases: wrong symbols after lock
-  normal  a normal start (CTRL alone, every other register at its reset value, CAL
+  normal  a normal start on each link, the edge link too (CTRL alone, every other register at its reset value, CAL
           skipped by the trim override) from 32 starting phases at +100 and -100 ppm,
           6,000 UI, 3,000 bits checked: the worst LOCK_WORDS in UI, and the runs whose phase leaves 0.1 UI
           after `locked`, that lose lock, restart ACQUIRE, or whose checker makes an
@@ -132,8 +132,11 @@ def main():
         if link == "edge":
             if "edge" in only:
                 edge(pool, a.gains)
-            continue
-        if "lock" in only:
+            # the edge link runs the train-mode sweeps above; of the rest only the normal start
+            only_here = [o for o in only if o == "normal"]
+        else:
+            only_here = only
+        if "lock" in only_here:
             for ppm in (100, -100):
                 rs = list(pool.map(lambda ph: run(link, ppm, ph, 6000, a.gains),
                                    [k / 32 for k in range(32)]))
@@ -158,13 +161,13 @@ def main():
                                                                thr, last))
                 print("%s lock_ui_list_%s = %s" % (link, "p100" if ppm > 0 else "m100", " ".join(
                     "-" if r["lock"] is None else "%.0f" % ui_of(r["lock"], ppm) for r in rs)))
-        if "jitter" in only:
+        if "jitter" in only_here:
             r = run(link, 100, 0.5, 120000, a.gains)
             mean, rms, tot, errs, nsym = stats(r, 1000)
             print("%s jitter_ui_rms = %.4f" % (link, rms))
             print("%s jitter_mean_ui = %+.4f" % (link, mean))
             print("%s jitter_errors = %d / %d" % (link, errs, nsym))
-        if "bias" in only:
+        if "bias" in only_here:
             phs = [k / 32 for k in range(16)]
             rs = list(pool.map(lambda ph: run(link, 0, ph, 40000, a.gains), phs))
             means = []
@@ -176,7 +179,7 @@ def main():
             c = sum(means) / len(means)
             print("%s bias_mean_ui = %+.4f" % (link, c))
             print("%s bias_ui = %.4f" % (link, max(abs(m - c) for m in means)))
-        if "ppm300" in only:
+        if "ppm300" in only_here:
             for ppm in (300, -300):
                 rs = list(pool.map(lambda ph: run(link, ppm, ph, 120000, a.gains),
                                    [0.0, 0.25, 0.5, 0.75]))
@@ -189,7 +192,7 @@ def main():
                     errs += e[3]
                     nsym += e[4]
                 print("%s errors_%s = %d / %d" % (link, "p300" if ppm > 0 else "m300", errs, nsym))
-        if "normal" in only:
+        if "normal" in only_here:
             for ppm in (100, -100):
                 rs = list(pool.map(lambda ph: run_normal(link, ppm, ph, 6000, a.gains),
                                    [k / 32 for k in range(32)]))

@@ -113,22 +113,23 @@ Columns, in order:
 
 **With the precompensation and the gain normalisation.** `python3 tests/cases/run_sweeps.py
 --jobs 2 --only lock,jitter,normal,edge` on this RTL, every register of the loop at its
-reset value (PRECOMP 2, NORM_TARGET 800, no DET_NORM written), printed:
+reset value (PRECOMP 2, NORM_TARGET 800, no DET_NORM written), printed the case and lane
+columns and the edge sweep, and `python3 tests/cases/run_sweeps.py --links edge --only
+normal --jobs 2` the edge link's normal starts:
 
 | figure | case link | lane link | edge link |
 |---|---|---|---|
-| normal start, runs locked of 32, +100 / −100 ppm | 32 / 32 | 32 / 32 | not run |
-| normal start, worst LOCK_WORDS, +100 / −100 ppm | 1,744 / 2,128 UI | 1,296 / 1,296 UI | |
-| normal start, checker errors, seeds dropped, losses of lock | 0, 0, 0 | 0, 0, 0 | |
-| normal start, runs whose phase left 0.1 UI after `locked`, ±100 ppm | 25 / 25 (worst 0.135 UI) | 32 / 32 (worst 0.217 UI) | |
+| normal start, runs locked of 32, +100 / −100 ppm | 32 / 32 | 32 / 32 | 32 / 32 |
+| normal start, worst LOCK_WORDS, +100 / −100 ppm | 1,744 / 2,128 UI | 1,296 / 1,296 UI | 1,872 / 2,128 UI |
+| normal start, checker errors, seeds dropped, losses of lock | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| normal start, runs whose phase left 0.1 UI after `locked`, ±100 ppm | 25 / 25 (worst 0.135 UI) | 32 / 32 (worst 0.217 UI) | 32 / 32 (worst 0.267 UI) |
 | lock within 0.1 UI (train mode), not reached in 6,000 UI of 32, +100 / −100 ppm | 11 / 6 | 18 / 22 | |
 | recovered phase rms, +100 ppm, 112,000 UI; wrong symbols | 0.0139 UI; 0 | 0.0458 UI; 0 | |
 | edge sweep (12,000 UI): runs within 0.1 UI, 0 ppm / +100 ppm | | | 15 of 32 / 5 of 8 |
 | edge sweep: worst mean phase error, 0 ppm / +100 ppm | | | 0.188 / 0.254 UI |
 | edge sweep: wrong symbols, runs whose phase wanders over the UI | | | 0, 0 (at DET_NORM 64: 6,345 and 32 of 40) |
 
-Every normal start on the case and lane links locked with no checker error at the one
-setting, where the fixed DET_NORM of 64 had left the lane link unlocked in 44 of 64
+Every normal start on the three links locked with no checker error at the one setting, where the fixed DET_NORM of 64 had left the lane link unlocked in 44 of 64
 runs. The phase still leaves the 0.1 UI band after `locked` through the lock point's
 bias on these links (below). On the edge link the static error follows the starting
 phase as before (section below), which no gain can change. The tables that follow in
