@@ -220,8 +220,16 @@ NORM_TARGET and PRECOMP included) with seed 1. `model/run_model.sh +params=FILE`
 
 The phases that failed at ss had locked and held their symbols; their slots passed 0.1 UI late of the eye centre at
 the worst μ, because the lock point sits 0.06 UI late there (doc/failures.md, Model). With held_v scaled by a further
-1.41 and 0.71 (±3 dB) at tt, the lock case failed 21 and 21 phases at +3 dB (μ sweep 0.164 UI peak to peak) and
-locked every phase at −3 dB (2,064 and 1,680 UI). The other corners were not run at ±3 dB.
+1.41 and 0.71 (±3 dB), the lock case printed (phases that did not lock and hold, +100 / −100 ppm):
+
+| held_v | tt | ss | ff |
+|---|---|---|---|
+| +3 dB | 20,000 / 20,000 UI (21 / 21) | 20,000 / 20,000 UI (15 / 19) | 1,616 / 1,488 UI (0 / 0) |
+| −3 dB | 2,064 / 1,680 UI (0 / 0) | 20,000 / 20,000 UI (28 / 29) | 1,552 / 20,000 UI (0 / 2) |
+
+At +3 dB tt the μ sweep grows to 0.164 UI peak to peak as more samples reach the end codes, and at −3 dB ss the lock
+point sits 0.073 UI late and reaches 0.103 UI at the worst μ (jitter and mu_sweep cases); the loop's jitter stayed
+at 0.028 and 0.008 UI rms with norms of 17 and 30.
 
 ## Runs on the development links
 
