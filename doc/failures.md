@@ -489,10 +489,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   case mean) and moves 0.047 UI with μ, so its late end passes 0.1 UI; the phases that fail had locked and held their
   symbols, and their slots crossed 0.1 UI late at the worst μ. The precompensation moved neither (mu_sweep). Open: the
   front end's own files.
-- **+3 dB of front-end gain on the scaled tt file failed the lock rule** from 21 and 21 of 32 phases: the μ sweep grew
-  to 0.164 UI peak to peak (mu_sweep) as more samples reach the end codes, with the norm at 17 and 0.028 UI rms of
-  jitter. −3 dB locked every phase (2,064 and 1,680 UI). Cause: the ADC overdriven, as in the review's finding on the
-  front end, not the loop's gain.
+- **±3 dB of front-end gain on the scaled files failed the lock rule at tt, ss and ff in part.** +3 dB failed 21 and
+  21 of 32 phases at tt and 15 and 19 at ss, and locked every phase at ff; −3 dB locked every phase at tt, failed 28
+  and 29 at ss and 0 and 2 at ff. At +3 dB tt the μ sweep grew to 0.164 UI peak to peak as more samples reach the end
+  codes, and at −3 dB ss the lock point sat 0.073 UI late, with the norm at 17 and 30 and 0.028 and 0.008 UI rms of
+  jitter. Cause: the lock point and its μ sweep on these links, as at ss above, not the loop's gain. Open.
 - **The estimate on the decision variable read −4.7 at ff** (ber case, scaled ff file) against −114 at tt and ss:
   some symbols' interpolants round to y = 0, which the estimate scores as a decision at zero distance. Open.
 
