@@ -16,7 +16,7 @@
 //   the word whose state is exported, default the last whole word)
 //   +kp_acq= +ki_acq= +kp_trk= +ki_trk= (gain shifts, default the reset values)
 //   +chk=0|1  +fit_from=W (train: first word of the phase fit)
-//   +det_norm=N (detector gain normalisation, register 0x28, 64 = 1)
+//   +det_norm=N (DET_NORM, register 0x28, the norm until kea_rx measures its own; 64 = 1)
 `timescale 1ps / 1ps
 module tb;
     logic        clk_adc = 1'b0;
