@@ -1,7 +1,7 @@
 // kea_farrow: piecewise-parabolic interpolator with its precompensation folded into the taps, up to 17 slots a word.
 //
 // Slot j has basepoint m = j + sel - 1 and the word's one mu = mu6/64 in [0, 1).  The
-// precompensation [-c, 1 + 2c, -c] (c = k/16, k = CTRL[6:5]) ahead of the four-point
+// precompensation [-c, 1 + 2c, -c] (c = k/16, k from kea_regs) ahead of the four-point
 // parabola (alpha = 1/2) gives six taps, quadratic in mu.  With t = mu - 1/2,
 // a = mu(1 - mu)/2 and the codes u = (x + 7)/2,
 //     y_u = e0/2 + B0 d0 + A1 g1 + B1 d1 + A2 g2
