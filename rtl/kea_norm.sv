@@ -6,7 +6,7 @@
 //     norm = target * (8 W)^2 / (A B),   64 = 1, within 1..255
 // That holds only once the mid slots sit on the crossings, so it is measured over 32
 // words, 32 words after the tracking gains are asked for, and kept until the loop is
-// loaded again.  Acquisition takes its norm from the ADC levels, which do not depend on
+// loaded again; a result over 4 times the acquisition norm is measured again.  Acquisition takes its norm from the ADC levels, which do not depend on
 // the phase: A' = sum of |x[n] - x[n-2]| and B' = sum of |x[n] - x[n-1]| over 8 words,
 // 8 words after the loop starts, with norm = target * 2^12 / (A' B'), about half the
 // kept norm on the links of tests/cases.  Until then the norm is init, and target 0
@@ -24,7 +24,7 @@ module kea_norm (
     input  logic [7:0]  init,
     input  logic [15:0] target,
     output logic [7:0]  norm,
-    output logic        first,       // the acquisition norm is in force
+    output logic        first,       // the acquisition norm is in force, or later the kept one
     output logic        final_norm   // the kept norm is in force
 );
     localparam int FIRST_WORDS = 8;
@@ -170,11 +170,17 @@ module kea_norm (
                             bit_n <= 4'd15;
                         end else bit_n <= 4'd7;
                     end else if (bit_n == 4'd15) begin
-                        measured <= (quot == 8'd0) ? 8'd1 : quot;
-                        if (in_final) begin
+                        if (in_final && {2'd0, quot} > {measured, 2'd0}) begin
+                            // more than 4 times the acquisition norm: the slots were still
+                            // moving, so the window is taken again
+                            words <= '0;
+                            stage <= WAIT_SETTLED;
+                        end else if (in_final) begin
+                            measured   <= (quot == 8'd0) ? 8'd1 : quot;
                             final_norm <= 1'b1;
                             stage      <= DONE;
                         end else begin
+                            measured <= (quot == 8'd0) ? 8'd1 : quot;
                             first    <= 1'b1;
                             in_final <= 1'b1;
                             words    <= '0;

@@ -554,7 +554,8 @@ module tb_rtl;
     // Gain normalisation: none while the line is silent, then the kept norm of this link.
     // The link (120 mV, one pole of 0.5 UI) gives a mean swing times mid-slot slope of
     // about 11.6 level^2 a symbol in floating point, so NORM_TARGET 800 should keep a norm
-    // near 69; the bounds catch a factor of 1.5 either way.  NORM_TARGET 0 keeps DET_NORM.
+    // near 69.  The estimate moves with mu by up to 1.5 times, so the bounds are a factor
+    // of 1.7 either way.  NORM_TARGET 0 keeps DET_NORM.
     task automatic c_norm();
         logic [15:0] nr_silent, nr_locked, nr_fixed;
         link.set_ppm(100.0);
@@ -571,8 +572,8 @@ module tb_rtl;
         wait_words(200);
         rd(6'h2A, nr_locked);
         check(nr_locked[9:8] == 2'b11, "the kept norm is not in force 200 words after CHECK");
-        check(nr_locked[7:0] >= 8'd46 && nr_locked[7:0] <= 8'd104,
-              $sformatf("kept norm %0d, 46 to 104 expected", nr_locked[7:0]));
+        check(nr_locked[7:0] >= 8'd40 && nr_locked[7:0] <= 8'd118,
+              $sformatf("kept norm %0d, 40 to 118 expected", nr_locked[7:0]));
         stop_run();
         wait_words(8);
         wr(6'h29, 16'd0);
