@@ -195,41 +195,50 @@ the alignment checks above). A figure that misses its limit is printed, and is n
   white, one value a sample, with no correlated or periodic part.
 - pulse_v is read and kept for the record. The decisions use held_v.
 
-## Runs on the corners' files, scaled
+## Runs on the corners' files
 
-The front end's own files for the matched design were not there when this logic was run. The runs below take the
-model's tt, ss and ff files (benches/modelblocks.py) with every value of held_v times 0.45, which brings the held
-pulse's main cursor to 115–141 mV (from 255–313 mV, the ADC overdriven), and the registers' reset values (DET_NORM,
-NORM_TARGET and PRECOMP included) with seed 1. `model/run_model.sh +params=FILE` on the three files printed:
+The front end's files for tt, ss and ff (the matched front end of the fe branch, commit b0b3da6: kea_term tapped at
+0.4, kea_ctle with 0.42 mA tails) put the held pulse's main cursor at 97 and 104 mV at tt and ss with a post-cursor
+of 2 to 4 %. `model/run_model.sh +params=FILE` on each, with the registers' reset values (DET_NORM, NORM_TARGET and
+PRECOMP included) and seed 1, printed:
 
 | figure | tt | ss | ff | limit or target |
 |---|---|---|---|---|
 | cal_fail | 0 | 0 | 0 | 0 |
-| lock_ui_p100 (phases that did not lock and hold) | 1,616 (0) | 20,000 (7) | 1,616 (0) | ≤ 3,000 UI |
-| lock_ui_m100 | 1,616 (0) | 20,000 (11) | 1,808 (0) | ≤ 3,000 UI |
+| lock_ui_p100 (phases that did not lock and hold) | 1,808 (0) | 20,000 (11) | 2,128 (0) | ≤ 3,000 UI |
+| lock_ui_m100 | 20,000 (1; the other 31 within 2,192) | 20,000 (8) | 1,616 (0) | ≤ 3,000 UI |
 | errors_p300 / bits_p300 | 0 / 1,020,470 | 0 / 1,020,470 | 0 / 1,020,470 | 0 / ≥ 10⁶ |
 | errors_m300 / bits_m300 | 0 / 1,020,466 | 0 / 1,020,466 | 0 / 1,020,466 | 0 / ≥ 10⁶ |
-| jitter_ui_rms, phase mean | 0.0066, +0.046 | 0.0038, +0.060 | 0.0114, +0.024 | ≤ 0.05 (target 0.02) |
-| norm kept in the jitter run | 15 | 31 | 48 | |
-| mu_bias_pp_ui, k = 2 / plain parabola | 0.046 / 0.047 | 0.047 / 0.055 | 0.087 / 0.087 | target 0.05 |
-| preset_landing_ui; checker errors, bits, SOF | +0.032; 0, 127, 1 | +0.056; 0, 127, 1 | +0.012; 0, 127, 1 | target 0.05 |
-| ber_log10 (decision variable), waveform | −114.5, −298.3 | −115.5, −203.7 | −4.7, −252.4 | ≤ −12 (stretch) |
-| mu_hold: μ, errors / bits | 0.454, 0 / 1,020,464 | 0.439, 0 / 1,020,464 | 0.531, 0 / 1,020,464 | error-free |
-| silent: locked while silent, lock after the data | 0, 1,438 UI | 0, 1,502 UI | 0, 1,502 UI | never, then lock |
-| prbs31_seed: errors / bits | 0 / 20,470 | 0 / 20,470 | 0 / 20,469 | |
+| jitter_ui_rms, phase mean | 0.0080, +0.022 | 0.0066, +0.039 | 0.0080, +0.017 | ≤ 0.05 (target 0.02) |
+| norm kept in the jitter run | 60 | 37 | 73 | |
+| mu_bias_pp_ui, k = 2 / plain parabola | 0.116 / 0.141 | 0.125 / 0.133 | 0.101 / 0.102 | target 0.05 |
+| mu_bias_max_ui, k = 2 | 0.093 | 0.083 | 0.053 | |
+| preset_landing_ui; checker errors, bits, SOF | +0.017; 0, 127, 1 | +0.026; 0, 127, 1 | +0.007; 0, 127, 1 | target 0.05 |
+| ber_log10 (decision variable), waveform | −127.7, −409.2 | −129.0, −309.3 | −13.5, −244.4 | ≤ −12 (stretch) |
+| mu_hold: μ, errors / bits | 0.561, 0 / 1,020,464 | 0.427, 0 / 1,020,464 | 0.449, 0 / 1,020,464 | error-free |
+| silent: locked while silent, lock after the data | 0, 1,438 UI | 0, 1,246 UI | 0, 1,694 UI | never, then lock |
+| prbs31_seed: errors / bits | 0 / 20,470 | 0 / 20,470 | 0 / 20,470 | |
+| CPU seconds, all cases (build aside) | 29.2 | 28.2 | 25.2 | ≤ 180 |
 
-The phases that failed at ss had locked and held their symbols; their slots passed 0.1 UI late of the eye centre at
-the worst μ, because the lock point sits 0.06 UI late there (doc/failures.md, Model). With held_v scaled by a further
-1.41 and 0.71 (±3 dB), the lock case printed (phases that did not lock and hold, +100 / −100 ppm):
+Every phase that failed the lock rule had locked early (592 to 1,232 UI) and held its symbols and the checker; its
+slots left 0.1 UI of the eye centre at the worst μ. The lock point moves 0.10 to 0.13 UI with μ on these files,
+against 0.05 to 0.09 on the scaled files below, because the held signal uses little of the ADC: its runs sit between
+the ±47 and ±93 mV thresholds, so most samples are at levels ±1 and ±3. With held_v scaled by 1.41 and 0.71 (±3 dB)
+the lock case printed (phases that did not lock and hold, +100 / −100 ppm):
 
 | held_v | tt | ss | ff |
 |---|---|---|---|
-| +3 dB | 20,000 / 20,000 UI (21 / 21) | 20,000 / 20,000 UI (15 / 19) | 1,616 / 1,488 UI (0 / 0) |
-| −3 dB | 2,064 / 1,680 UI (0 / 0) | 20,000 / 20,000 UI (28 / 29) | 1,552 / 20,000 UI (0 / 2) |
+| +3 dB | 1,616 / 1,552 UI (0 / 0) | 1,552 / 1,872 UI (0 / 0) | 1,680 / 1,680 UI (0 / 0) |
+| −3 dB | 20,000 / 20,000 UI (3 / 3) | 20,000 / 20,000 UI (12 / 18) | 20,000 / 20,000 UI (4 / 5) |
 
-At +3 dB tt the μ sweep grows to 0.164 UI peak to peak as more samples reach the end codes, and at −3 dB ss the lock
-point sits 0.073 UI late and reaches 0.103 UI at the worst μ (jitter and mu_sweep cases); the loop's jitter stayed
-at 0.028 and 0.008 UI rms with norms of 17 and 30.
+At +3 dB the μ sweep fell to 0.064 and 0.068 UI peak to peak at tt and ss, and at −3 dB tt it rose to 0.135 UI.
+
+**The scaled files.** Before the front end's files were there, the loop was developed on the model's own tt, ss and
+ff files with every value of held_v times 0.45 (main cursor 115–141 mV, post-cursor −33 to −36 %). On this logic
+they printed lock_ui_p100 2,192, 20,000 (8 phases) and 1,616 UI and lock_ui_m100 1,616, 20,000 (7) and 2,256 UI at
+tt, ss and ff, no error at ±300 ppm over 1,020,466 bits or more, jitter 0.0121, 0.0028 and 0.0114 UI rms, μ sweep
+0.047, 0.055 and 0.086 UI, preset landing +0.032, +0.056 and +0.012 UI, and ber_log10 −114.5, −115.4 and −4.7. The
+ff estimate is low because some symbols' interpolants round to y = 0, which it scores as a decision at zero distance.
 
 ## Runs on the development links
 
