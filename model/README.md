@@ -222,8 +222,9 @@ PRECOMP included) and seed 1, printed:
 
 Every phase that failed the lock rule had locked early (592 to 1,232 UI) and held its symbols and the checker; its
 slots left 0.1 UI of the eye centre at the worst μ. The lock point moves 0.10 to 0.13 UI with μ on these files,
-against 0.05 to 0.09 on the scaled files below, because the held signal uses little of the ADC: its runs sit between
-the ±47 and ±93 mV thresholds, so most samples are at levels ±1 and ±3. With held_v scaled by 1.41 and 0.71 (±3 dB)
+against 0.05 to 0.09 on the scaled files below. The held signal uses little of the ADC there: an isolated bit peaks
+near 100 mV and a long run settles near 116 mV, between the ±93 and ±140 mV thresholds, so no sample reaches the
+outer levels ±7 and a crossing is interpolated from few codes. With held_v scaled by 1.41 and 0.71 (±3 dB)
 the lock case printed (phases that did not lock and hold, +100 / −100 ppm):
 
 | held_v | tt | ss | ff |
