@@ -203,8 +203,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The kept norm followed μ.** With the mid slots' inner difference \|d0\| alone, the kept norm ran from 11 to 24
   over 32 starting phases at tt. Fix: the parabola's slope d0 + t·g1 (11 to 16). Measured as TRACK began, it read
   low after a slow acquisition (50 at tt); it is now measured 32 words into the tracking gains.
-- **kea_rx grew to 32,971 cells** (`make synth`, 22,076 before): interpolator 14,268 (6,317), normalisation 2,607,
-  detector 3,294 (2,974). The four products a slot of the folded filter cost most of it. Open, with the cells row.
+- **A kept norm of 255 on the front end's ss file.** From a start half a UI off, ACQUIRE ended before the acquisition
+  norm was set, and the kept window, taken while the slots still moved, read the slope many times low (jitter case
+  0.0207 UI rms). Fix: ACQUIRE ends only once the acquisition norm is set, and a kept norm over 4 times it is measured
+  again 32 words later (norm 37, 0.0066 UI rms). The division step then missed setup by 0.132 ns through its shifter
+  by the step count; the multiplicand and divisor now shift one place a step.
+- **kea_rx grew to 33,280 cells** (`make synth`, 22,076 before): interpolator 14,366 (6,317), normalisation 2,811,
+  detector 3,294 (2,974). The four products a slot of the folded filter cost most of it. Moving the slots' pair sums
+  from stage A's registers into stage B saved nothing (32,959 against 32,914 cells on the run before). Open, with
+  the cells row.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.

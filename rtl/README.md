@@ -494,19 +494,19 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | +0.126 | +3.310 | +0.308 | +0.141 |
+  | word | +0.132 | +3.310 | +0.308 | +0.141 |
   | adc | +0.314 | +0.424 | +0.347 | +0.332 |
 
-  kea_rx maps to 32,914 cells (36,782 with the buffer trees), 445,924 µm², 2,700
+  kea_rx maps to 33,280 cells (37,277 with the buffer trees), 449,766 µm², 2,770
   flip-flops and 2 clock gates, over the specification's 20,000 cells. By block:
-  interpolator 14,211, detector 3,294, normalisation 2,607, CAL 2,468, sequencer 2,438,
-  loop filter 2,403, checker 1,809 (and 34 in its generator), registers 1,607, NCO 683,
-  elastic buffer 423, therm2bin 386, capture 358, top 193. The run took 89.2 CPU-s.
+  interpolator 14,366, detector 3,294, normalisation 2,811, CAL 2,468, sequencer 2,435,
+  loop filter 2,371, checker 1,816 (and 34 in its generator), registers 1,607, NCO 710,
+  elastic buffer 423, therm2bin 386, capture 358, top 201. The run took 104.0 CPU-s.
   Before the precompensation and the normalisation the CI run on commit deff2c5 printed
   22,076 cells and a word setup slack of −0.293 ns. The interpolator's four products a
   slot account for most of the growth (doc/failures.md).
-- The word class's worst path is the normalisation's division step (the product into
-  the remainder's 34-bit compare). The worst capture path is clk_word's own register
+- The word class's worst path is the loop filter's second stage, from integ[2] to e[11].
+  The worst capture path is clk_word's own register
   (phase[3] into clk_word), and the worst hold path is the clock gate enable phase[7]
   at the fast library. The adc class is the comparator's decision time against the
   capture delay of kea_clkdly (design review F1).
@@ -537,11 +537,11 @@ do not use, into one unused wire.
 
 ## Known limits
 
-- kea_rx maps to 32,914 cells, over the specification's 20,000. The interpolator with
-  its folded precompensation is 14,211 of them, and the normalisation 2,607. The steps
+- kea_rx maps to 33,280 cells, over the specification's 20,000. The interpolator with
+  its folded precompensation is 14,366 of them, and the normalisation 2,811. The steps
   tried are noted among the design failures of kea_rx.
-- The word class meets setup by 0.126 ns at the slow library, in the normalisation's
-  division step (`make synth`).
+- The word class meets setup by 0.132 ns at the slow library, in the loop filter's
+  second stage (`make synth`).
 - The μ-dependent bias is not within 0.01 UI on any link: at 0 ppm the static phase
   error moved 0.064 UI with μ on the case link and 0.14 UI on the lane-like link on the
   logic before the precompensation, and the precompensation does not move it (its floor
