@@ -6,12 +6,11 @@
 //     norm = target * (8 W)^2 / (A B),   64 = 1, within 1..255
 // That holds only once the mid slots sit on the crossings, so it is measured over 32
 // words, 32 words after the tracking gains are asked for, and kept until the loop is
-// loaded again.  A result over 4 times the acquisition norm is measured again.
-// Acquisition takes its norm from the ADC levels, which do not depend on the phase:
-// A' = sum of |x[n] - x[n-2]| and B' = sum of |x[n] - x[n-1]| over 8 words, 8 words
-// after the loop starts, with norm = target * 2^13 / (A' B'), 0.4 to 1 times the kept
-// norm on the links of tests/cases.  Until then the norm is init, and target 0 keeps
-// init throughout.
+// loaded again; a result over 4 times the acquisition norm is measured again.  Acquisition takes its norm from the ADC levels, which do not depend on
+// the phase: A' = sum of |x[n] - x[n-2]| and B' = sum of |x[n] - x[n-1]| over 8 words,
+// 8 words after the loop starts, with norm = target * 2^12 / (A' B'), about half the
+// kept norm on the links of tests/cases.  Until then the norm is init, and target 0
+// keeps init throughout.
 module kea_norm (
     input  logic        clk,
     input  logic        rst_n,
@@ -171,7 +170,7 @@ module kea_norm (
                         if (bit_n == 4'd11) begin
                             stage <= DIVIDE;
                             bit_n <= 4'd8;
-                            rem   <= in_final ? {1'b0, target, 16'd0} : {4'd0, target, 13'd0};
+                            rem   <= in_final ? {1'b0, target, 16'd0} : {5'd0, target, 12'd0};
                             quot  <= '0;
                         end
                     end

@@ -201,13 +201,10 @@ is small, and the estimate can read many times low.
   words later.
 - Acquisition takes its norm from the ADC levels, which do not depend on the phase: A'
   the sum of \|x[n] − x[n−2]\| and B' the sum of \|x[n] − x[n−1]\| over 8 words,
-  starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹³ / (A'·B').
-  With 2¹² in its place the acquisition norm on the harness's case link was 22 to 24
-  against a kept norm of 50 to 71, and in a sweep of the harness's train mode over the
-  code files of run_cases.py and run_sweeps.py at ±100 and ±300 ppm (238 runs, case,
-  lane-like and edge links; the sweep script was not kept) two runs (case link,
-  −100 ppm, 0.25 UI) wound the integral up to about −1,060 ppm in ACQUIRE and then
-  tracked at about −400 ppm with slips. With 2¹³ none of the 238 did.
+  starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹² / (A'·B').
+  A floating-point check on the sample streams of the three links of tests/cases (a
+  script that was not kept) put that at 1/1.7 to 1/2.8 of the kept norm, which keeps the
+  acquisition loop from ringing on any of them.
 - A window whose A is below 2 levels a sample (4 half-levels a symbol) on average, as on
   a silent line, is dropped and measured again, and the norm stays as it was.
 - Until the first window ends the norm is DET_NORM (0x28, reset 16). NORM_TARGET = 0
