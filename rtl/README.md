@@ -202,9 +202,12 @@ is small, and the estimate can read many times low.
 - Acquisition takes its norm from the ADC levels, which do not depend on the phase: A'
   the sum of \|x[n] − x[n−2]\| and B' the sum of \|x[n] − x[n−1]\| over 8 words,
   starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹² / (A'·B').
-  A floating-point check on the sample streams of the three links of tests/cases (a
-  script that was not kept) put that at 1/1.7 to 1/2.8 of the kept norm, which keeps the
-  acquisition loop from ringing on any of them.
+  On the harness's case link it came to 22 to 24 against a kept norm of 50 to 71, and on
+  the model's scaled tt file to about 42 against 38. The acquisition gains leave little
+  room either way: at 2¹³, or 1.5 times 2¹², the model's mu_hold case on the scaled tt
+  file wound the integral to about −6,600 ppm and locked there, and at 2¹² two of the
+  harness's train-mode runs on the case link (−100 ppm, 0.25 UI) wind it to about
+  −1,060 ppm and then track at about −400 ppm with slips (tests/cases/README.md).
 - A window whose A is below 2 levels a sample (4 half-levels a symbol) on average, as on
   a silent line, is dropped and measured again, and the norm stays as it was.
 - Until the first window ends the norm is DET_NORM (0x28, reset 16). NORM_TARGET = 0
