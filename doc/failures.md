@@ -208,6 +208,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   0.0207 UI rms). Fix: ACQUIRE ends only once the acquisition norm is set, and a kept norm over 4 times it is measured
   again 32 words later (norm 37, 0.0066 UI rms). The division step then missed setup by 0.132 ns through its shifter
   by the step count; the multiplicand and divisor now shift one place a step.
+- **Two harness runs wind the integral up in ACQUIRE** (case link, −100 ppm, 0.25 UI, train mode, run_cases.py
+  and run_sweeps.py): the integral reaches about −1,060 ppm before TRACK, and the loop then tracks at about −400 ppm
+  with slips (676 wrong symbols after word 1000). The acquisition norm there is 22 to 24 against a kept norm of 50
+  to 71. Raising the level estimate's scale from 2¹² to 2¹³ or 1.5 × 2¹² cleared all 238 train-mode runs of the
+  harness, but on the model's scaled tt file the mu_hold case then wound the integral to about −6,600 ppm, locked
+  there with slips and made 83,000 to 88,000 checker errors, and the relock after a silent line took up to 4,700 UI.
+  Kept: 2¹². Open: the acquisition gains (kp 1, ki 2 with 6 words of latency) tolerate little error in the
+  acquisition norm, and the level estimate spreads about 3 times against the detector's slope over these links.
 - **kea_rx grew to 33,280 cells** (`make synth`, 22,076 before): interpolator 14,366 (6,317), normalisation 2,811,
   detector 3,294 (2,974). The four products a slot of the folded filter cost most of it. Moving the slots' pair sums
   from stage A's registers into stage B saved nothing (32,959 against 32,914 cells on the run before). Open, with

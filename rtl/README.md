@@ -203,8 +203,8 @@ is small, and the estimate can read many times low.
   the sum of \|x[n] − x[n−2]\| and B' the sum of \|x[n] − x[n−1]\| over 8 words,
   starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹² / (A'·B').
   On the harness's case link it came to 22 to 24 against a kept norm of 50 to 71, and on
-  the model's scaled tt file to about 42 against 38. The acquisition gains leave little
-  room either way: at 2¹³, or 1.5 times 2¹², the model's mu_hold case on the scaled tt
+  the model's scaled tt file to 63 at 1.5 times this scale, against a kept norm of 38.
+  The acquisition gains leave little room either way: at 2¹³, or 1.5 times 2¹², the model's mu_hold case on the scaled tt
   file wound the integral to about −6,600 ppm and locked there, and at 2¹² two of the
   harness's train-mode runs on the case link (−100 ppm, 0.25 UI) wind it to about
   −1,060 ppm and then track at about −400 ppm with slips (tests/cases/README.md).

@@ -95,4 +95,4 @@ normal_start and reset_training lock after 1,232 UI, within the 3,000 UI of the 
 kea_rx). The specification's rows stop at ±300 ppm.
 
 With tests/faults/cal_wrong_way.patch applied to a copy of this tree, `python3 benches/rtl/rtl.py` printed
-`failures = 22` in 26 cases: normal_start, the four CAL cases, cal_noise and cal_samples miss.
+`failures = 22` in 27 cases: normal_start, the four CAL cases, cal_noise and cal_samples miss.
