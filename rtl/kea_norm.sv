@@ -6,7 +6,7 @@
 //     norm = target * (8 W)^2 / (A B),   64 = 1, within 1..255
 // That holds only once the mid slots sit on the crossings, so it is measured over 32
 // words, 32 words after the tracking gains are asked for, and kept until the loop is
-// loaded again; a result over 4 times the acquisition norm is measured again.  Acquisition takes its norm from the ADC levels, which do not depend on
+// loaded again.  Acquisition takes its norm from the ADC levels, which do not depend on
 // the phase: A' = sum of |x[n] - x[n-2]| and B' = sum of |x[n] - x[n-1]| over 8 words,
 // 8 words after the loop starts, with norm = target * 2^12 / (A' B'), about half the
 // kept norm on the links of tests/cases.  Until then the norm is init, and target 0
@@ -24,7 +24,7 @@ module kea_norm (
     input  logic [7:0]  init,
     input  logic [15:0] target,
     output logic [7:0]  norm,
-    output logic        first,       // the acquisition norm is in force, or later the kept one
+    output logic        first,       // the acquisition norm is in force
     output logic        final_norm   // the kept norm is in force
 );
     localparam int FIRST_WORDS = 8;
@@ -42,9 +42,6 @@ module kea_norm (
     logic [5:0]  words;
     logic [3:0]  bit_n;
     logic [25:0] product;
-    logic [25:0] mcand;              // A shifted to the bit of B in hand
-    logic [10:0] mplier;             // B shifted down
-    logic [32:0] divisor;            // the product shifted to the quotient bit in hand
     logic [32:0] rem;                // target << 16 at most
     logic [7:0]  quot;
     logic        in_final;
@@ -92,6 +89,7 @@ module kea_norm (
     // average, as on a silent line, where noise alone would set the norm to its limit.
     wire [5:0]  win_words = in_final ? 6'(FINAL_WORDS) : 6'(FIRST_WORDS);
     wire [14:0] min_a     = in_final ? 15'(FINAL_WORDS * 32) : 15'(FIRST_WORDS * 32);
+    wire [33:0] dsub      = {8'd0, product} << bit_n;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -101,9 +99,6 @@ module kea_norm (
             words      <= '0;
             bit_n      <= '0;
             product    <= '0;
-            mcand      <= '0;
-            mplier     <= '0;
-            divisor    <= '0;
             rem        <= '0;
             quot       <= '0;
             in_final   <= 1'b0;
@@ -152,22 +147,14 @@ module kea_norm (
                     end
                 MULTIPLY: begin
                     // shift and add, one bit of B a cycle
-                    if (bit_n == 4'd0) begin
-                        if (sum_a < min_a) begin
-                            if (in_final) stage <= WAIT_SETTLED;
-                            else          stage <= WAIT_FIRST;
-                            words <= '0;
-                        end else begin
-                            mcand  <= 26'(sum_a);
-                            mplier <= sum_b;
-                            bit_n  <= 4'd1;
-                        end
+                    if (sum_a < min_a) begin
+                        if (in_final) stage <= WAIT_SETTLED;
+                        else          stage <= WAIT_FIRST;
+                        words <= '0;
                     end else begin
-                        if (mplier[0]) product <= product + mcand;
-                        mcand  <= mcand << 1;
-                        mplier <= mplier >> 1;
-                        bit_n  <= bit_n + 4'd1;
-                        if (bit_n == 4'd11) begin
+                        if (sum_b[bit_n]) product <= product + (26'(sum_a) << bit_n);
+                        bit_n <= bit_n + 4'd1;
+                        if (bit_n == 4'd10) begin
                             stage <= DIVIDE;
                             bit_n <= 4'd8;
                             rem   <= in_final ? {1'b0, target, 16'd0} : {5'd0, target, 12'd0};
@@ -178,37 +165,27 @@ module kea_norm (
                 DIVIDE: begin
                     // restoring division, the quotient held to 8 bits
                     if (bit_n == 4'd8) begin
-                        if (product == '0 || {1'b0, rem} >= {product, 8'd0}) begin
+                        if (product == '0 || {1'b0, rem} >= dsub) begin
                             quot  <= 8'd255;
                             bit_n <= 4'd15;
-                        end else begin
-                            divisor <= {product, 7'd0};
-                            bit_n   <= 4'd7;
-                        end
+                        end else bit_n <= 4'd7;
                     end else if (bit_n == 4'd15) begin
-                        if (in_final && {2'd0, quot} > {measured, 2'd0}) begin
-                            // more than 4 times the acquisition norm: the slots were still
-                            // moving, so the window is taken again
-                            words <= '0;
-                            stage <= WAIT_SETTLED;
-                        end else if (in_final) begin
-                            measured   <= (quot == 8'd0) ? 8'd1 : quot;
+                        measured <= (quot == 8'd0) ? 8'd1 : quot;
+                        if (in_final) begin
                             final_norm <= 1'b1;
                             stage      <= DONE;
                         end else begin
-                            measured <= (quot == 8'd0) ? 8'd1 : quot;
                             first    <= 1'b1;
                             in_final <= 1'b1;
                             words    <= '0;
                             stage    <= WAIT_SETTLED;
                         end
                     end else begin
-                        if (rem >= divisor) begin
-                            rem              <= rem - divisor;
+                        if ({1'b0, rem} >= dsub) begin
+                            rem         <= 33'({1'b0, rem} - dsub);
                             quot[bit_n[2:0]] <= 1'b1;
                         end
-                        divisor <= divisor >> 1;
-                        bit_n   <= (bit_n == 4'd0) ? 4'd15 : bit_n - 4'd1;
+                        bit_n <= (bit_n == 4'd0) ? 4'd15 : bit_n - 4'd1;
                     end
                 end
                 default: ;

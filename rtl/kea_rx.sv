@@ -117,8 +117,7 @@ module kea_rx (
     kea_seq u_seq (
         .clk(clk_word), .rst_n(rst_word_n), .run, .mode, .skip_cal(trim_ovr_en), .chk_en,
         .train_words, .acq_min, .acq_thr, .lock_thr, .loss_thr, .min_trans, .cal_timeout,
-        .acq_timeout, .trk_timeout, .sync_timeout, .step, .integ, .geared,
-        .norm_ready(norm_first || norm_target == '0), .x_valid, .x, .cal_done,
+        .acq_timeout, .trk_timeout, .sync_timeout, .step, .integ, .geared, .x_valid, .x, .cal_done,
         .chk_framed, .state, .trk_gains, .locked, .lock_fail, .cal_start, .cal_active,
         .cal_timed_out, .loop_reload, .chk_selfseed, .chk_active, .lost_once, .sync_fail,
         .acq_restarts, .lock_words, .word);

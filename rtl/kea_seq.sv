@@ -19,7 +19,6 @@ module kea_seq (
     input  logic               step,         // NCO takes a word
     input  logic signed [23:0] integ,
     input  logic               geared,       // the loop filter has reached the gains asked for
-    input  logic               norm_ready,   // kea_norm has set the acquisition norm
     input  logic               x_valid,
     input  logic [15:0][3:0]   x,
     input  logic               cal_done,
@@ -166,7 +165,7 @@ module kea_seq (
             S_ACQUIRE:
                 if (!normal) begin
                     if (word >= {16'd0, train_words}) next = S_TRACK;
-                end else if (win_ok && min_met && norm_ready) next = S_TRACK;
+                end else if (win_ok && min_met) next = S_TRACK;
                 else if (timed_out) begin
                     if (lost_once) next = S_FAIL;
                     else          reload = 1'b1;

@@ -203,11 +203,13 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The kept norm followed μ.** With the mid slots' inner difference \|d0\| alone, the kept norm ran from 11 to 24
   over 32 starting phases at tt. Fix: the parabola's slope d0 + t·g1 (11 to 16). Measured as TRACK began, it read
   low after a slow acquisition (50 at tt); it is now measured 32 words into the tracking gains.
-- **A kept norm of 255 on the front end's ss file.** From a start half a UI off, ACQUIRE ended before the acquisition
-  norm was set, and the kept window, taken while the slots still moved, read the slope many times low (jitter case
-  0.0207 UI rms). Fix: ACQUIRE ends only once the acquisition norm is set, and a kept norm over 4 times it is measured
-  again 32 words later (norm 37, 0.0066 UI rms). The division step then missed setup by 0.132 ns through its shifter
-  by the step count; the multiplicand and divisor now shift one place a step.
+- **A kept norm of 255 on the front end's ss file** (jitter case, 0.0207 UI rms). From a start half a UI off, ACQUIRE
+  ended before the acquisition norm was set, and the kept window, taken while the slots still moved, read the slope
+  many times low. Tried: ACQUIRE ending only once the acquisition norm is set, and a kept norm over 4 times it
+  measured again (norm 37 and 0.0066 UI rms there), with the division step's shifter replaced by shifting registers
+  to meet setup. The harness's normal starts then made checker errors (case link at −100 ppm, one run slipping with
+  22 errors; edge link at +100 ppm, 9 errors) where they had made none, and the lock rows on the front end's files
+  did not improve (ss 11 and 8 phases, tt one phase at −100 ppm). Not kept. Open.
 - **Two harness runs wind the integral up in ACQUIRE** (case link, −100 ppm, 0.25 UI, train mode, run_cases.py
   and run_sweeps.py): the integral reaches about −1,060 ppm before TRACK, and the loop then tracks at about −400 ppm
   with slips (676 wrong symbols after word 1000). The acquisition norm there is 22 to 24 against a kept norm of 50

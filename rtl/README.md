@@ -196,9 +196,7 @@ is small, and the estimate can read many times low.
 
 - The kept norm is measured over W = 32 words, starting 32 words after the sequencer
   asks for the tracking gains (TRACK, or word 0 of a preset start). It is kept until the
-  loop is loaded again (an ACQUIRE restart, or a new run). A result over 4 times the
-  acquisition norm means the slots were still moving, and the window is taken again 32
-  words later.
+  loop is loaded again (an ACQUIRE restart, or a new run).
 - Acquisition takes its norm from the ADC levels, which do not depend on the phase: A'
   the sum of \|x[n] − x[n−2]\| and B' the sum of \|x[n] − x[n−1]\| over 8 words,
   starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹² / (A'·B').
@@ -215,7 +213,7 @@ is small, and the estimate can read many times low.
 
 The product is formed by shift and add over 11 words, and the quotient by restoring
 division over 9 more, so the acquisition norm takes effect about 37 words after the
-loop starts, and ACQUIRE does not end before it, and the kept one about 84 words after TRACK begins. NORM (0x2A) reads the
+loop starts, and the kept one about 84 words after TRACK begins. NORM (0x2A) reads the
 norm in force and which window set it. NORM_TARGET resets to 800, a loop product of
 about 240 × 800 per UI, between the case link's 150,000 at the old fixed DET_NORM 64
 and the lane-like link's 256,000 at DET_NORM 16.
@@ -308,7 +306,7 @@ returns it to RESET from any state.
 | RESET | CAL | run, mode 0, trim override clear |
 | RESET | ACQUIRE | run, mode 0 with the trim override set |
 | CAL | ACQUIRE | CAL done, or CAL_TIMEOUT words (sets cal_fail and CAL_STATUS[2]) |
-| ACQUIRE | TRACK | at least ACQ_MIN words in ACQUIRE, a good window with ACQ_THR, and the acquisition norm set (kea_norm; always with NORM_TARGET 0) |
+| ACQUIRE | TRACK | at least ACQ_MIN words in ACQUIRE, and a good window with ACQ_THR |
 | ACQUIRE | ACQUIRE | ACQ_TIMEOUT words, lock not yet lost: restart |
 | ACQUIRE | FAIL | ACQ_TIMEOUT words after a loss of lock |
 | TRACK | LOCKED | a good window with LOCK_THR |
@@ -341,9 +339,9 @@ word late). It is good with threshold T when both hold:
 I is in 2⁻²⁸ sample a slot whatever the gains, so a threshold keeps its meaning as the
 gains narrow (268 is 1 ppm). Windows are judged every 8 words, so at the reset values
 ACQUIRE ends at word 41 at the earliest and the earliest lock comes 74 words (592 UI)
-after ACQUIRE starts, if the acquisition norm is set by then (in the model's traces it was
-set 38 to 57 words into ACQUIRE). ACQ_MIN is compared with the words in ACQUIRE as the
-quarter ends.
+after ACQUIRE starts. ACQ_MIN is compared with the words in ACQUIRE as the quarter ends.
+The acquisition norm (gain normalisation, above) was set 38 to 57 words into ACQUIRE
+in the model's traces, so ACQUIRE can end before it.
 
 **Lock rule at the reset values.** The integral is held for the first 32 words of a run
 (loop filter), so ACQUIRE nearly always ends at the first window judged after ACQ_MIN =
