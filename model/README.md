@@ -205,41 +205,44 @@ PRECOMP included) and seed 1, printed:
 | figure | tt | ss | ff | limit or target |
 |---|---|---|---|---|
 | cal_fail | 0 | 0 | 0 | 0 |
-| lock_ui_p100 (phases that did not lock and hold) | 1,808 (0) | 20,000 (11) | 2,128 (0) | ≤ 3,000 UI |
-| lock_ui_m100 | 20,000 (1; the other 31 within 2,192) | 20,000 (8) | 1,616 (0) | ≤ 3,000 UI |
+| lock_ui_p100 (phases that did not lock and hold) | 1,680 (0) | 20,000 (11) | 1,744 (0) | ≤ 3,000 UI |
+| lock_ui_m100 | 1,936 (0) | 20,000 (7) | 1,744 (0) | ≤ 3,000 UI |
 | errors_p300 / bits_p300 | 0 / 1,020,470 | 0 / 1,020,470 | 0 / 1,020,470 | 0 / ≥ 10⁶ |
 | errors_m300 / bits_m300 | 0 / 1,020,466 | 0 / 1,020,466 | 0 / 1,020,466 | 0 / ≥ 10⁶ |
-| jitter_ui_rms, phase mean | 0.0080, +0.022 | 0.0066, +0.039 | 0.0080, +0.017 | ≤ 0.05 (target 0.02) |
-| norm kept in the jitter run | 60 | 37 | 73 | |
-| mu_bias_pp_ui, k = 2 / plain parabola | 0.116 / 0.141 | 0.125 / 0.133 | 0.101 / 0.102 | target 0.05 |
+| jitter_ui_rms, phase mean | 0.0079, +0.022 | 0.0207, +0.032 | 0.0118, +0.011 | ≤ 0.05 (target 0.02) |
+| norm kept in the jitter run | 59 | 255 | 188 | |
+| mu_bias_pp_ui, k = 2 / plain parabola | 0.117 / 0.141 | 0.124 / 0.133 | 0.101 / 0.104 | target 0.05 |
 | mu_bias_max_ui, k = 2 | 0.093 | 0.083 | 0.053 | |
 | preset_landing_ui; checker errors, bits, SOF | +0.017; 0, 127, 1 | +0.026; 0, 127, 1 | +0.007; 0, 127, 1 | target 0.05 |
-| ber_log10 (decision variable), waveform | −127.7, −409.2 | −129.0, −309.3 | −13.5, −244.4 | ≤ −12 (stretch) |
-| mu_hold: μ, errors / bits | 0.561, 0 / 1,020,464 | 0.427, 0 / 1,020,464 | 0.449, 0 / 1,020,464 | error-free |
-| silent: locked while silent, lock after the data | 0, 1,438 UI | 0, 1,246 UI | 0, 1,694 UI | never, then lock |
+| ber_log10 (decision variable), waveform | −127.7, −409.2 | −126.0, −309.8 | −13.5, −240.0 | ≤ −12 (stretch) |
+| mu_hold: μ, errors / bits | 0.514, 0 / 1,020,464 | 0.532, 0 / 1,020,464 | 0.552, 0 / 1,020,464 | error-free |
+| silent: locked while silent, lock after the data | 0, 1,310 UI | 0, 1,438 UI | 0, 1,374 UI | never, then lock |
 | prbs31_seed: errors / bits | 0 / 20,470 | 0 / 20,470 | 0 / 20,470 | |
-| CPU seconds, all cases (build aside) | 29.2 | 28.2 | 25.2 | ≤ 180 |
+| CPU seconds, all cases (build aside) | 34.3 | 31.4 | 28.1 | ≤ 180 |
 
-Every phase that failed the lock rule had locked early (592 to 1,232 UI) and held its symbols and the checker; its
-slots left 0.1 UI of the eye centre at the worst μ. The lock point moves 0.10 to 0.13 UI with μ on these files,
-against 0.05 to 0.09 on the scaled files below. The held signal uses little of the ADC there: an isolated bit peaks
-near 100 mV and a long run settles near 116 mV, between the ±93 and ±140 mV thresholds, so no sample reaches the
-outer levels ±7 and a crossing is interpolated from few codes. With held_v scaled by 1.41 and 0.71 (±3 dB)
-the lock case printed (phases that did not lock and hold, +100 / −100 ppm):
+Every phase that failed the lock rule had locked early and held its symbols and the checker; its slots left 0.1 UI
+of the eye centre at the worst μ. The lock point moves 0.10 to 0.13 UI with μ on these files, against 0.05 to 0.09
+on the scaled files below. The held signal uses little of the ADC there: an isolated bit peaks near 100 mV and a long
+run settles near 116 mV, between the ±93 and ±140 mV thresholds, so no sample reaches the outer levels ±7 and a
+crossing is interpolated from few codes. The kept norm of 255 at ss came from a start half a UI off, whose window
+was taken while the slots still moved (doc/failures.md, kea_rx). With held_v scaled by 1.41 and 0.71 (±3 dB) the
+lock case printed (phases that did not lock and hold, +100 / −100 ppm):
 
 | held_v | tt | ss | ff |
 |---|---|---|---|
-| +3 dB | 1,616 / 1,552 UI (0 / 0) | 1,552 / 1,872 UI (0 / 0) | 1,680 / 1,680 UI (0 / 0) |
-| −3 dB | 20,000 / 20,000 UI (3 / 3) | 20,000 / 20,000 UI (12 / 18) | 20,000 / 20,000 UI (4 / 5) |
+| +3 dB | 1,744 / 1,680 UI (0 / 0) | 2,000 / 1,872 UI (0 / 0) | 1,744 / 1,488 UI (0 / 0) |
+| −3 dB | 20,000 / 20,000 UI (3 / 2) | 20,000 / 20,000 UI (11 / 18) | 20,000 / 20,000 UI (5 / 7) |
 
-At +3 dB the μ sweep fell to 0.064 and 0.068 UI peak to peak at tt and ss, and at −3 dB tt it rose to 0.135 UI.
+At +3 dB the μ sweep fell to 0.064 and 0.068 UI peak to peak at tt and ss, and at −3 dB tt it rose to 0.135 UI (on
+the logic with the ACQUIRE gate of doc/failures.md, which leaves the μ sweep's training runs as they are).
 
 **The scaled files.** Before the front end's files were there, the loop was developed on the model's own tt, ss and
 ff files with every value of held_v times 0.45 (main cursor 115–141 mV, post-cursor −33 to −36 %). On this logic
-they printed lock_ui_p100 2,192, 20,000 (8 phases) and 1,616 UI and lock_ui_m100 1,616, 20,000 (7) and 2,256 UI at
-tt, ss and ff, no error at ±300 ppm over 1,020,466 bits or more, jitter 0.0121, 0.0028 and 0.0114 UI rms, μ sweep
-0.047, 0.055 and 0.086 UI, preset landing +0.032, +0.056 and +0.012 UI, and ber_log10 −114.5, −115.4 and −4.7. The
+they printed lock_ui_p100 1,616, 20,000 (7 phases) and 1,616 UI and lock_ui_m100 1,616, 20,000 (11) and 1,808 UI at
+tt, ss and ff, no error at ±300 ppm over 1,020,466 bits or more, jitter 0.0066, 0.0038 and 0.0114 UI rms, μ sweep
+0.046, 0.047 and 0.087 UI, preset landing +0.032, +0.056 and +0.012 UI, and ber_log10 −114.5, −115.5 and −4.7. The
 ff estimate is low because some symbols' interpolants round to y = 0, which it scores as a decision at zero distance.
+At ±3 dB the scaled files failed the lock rule in part at every corner (doc/failures.md, Model).
 
 ## Runs on the development links
 
