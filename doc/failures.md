@@ -511,17 +511,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   and 29 at ss and 0 and 2 at ff. At +3 dB tt the μ sweep grew to 0.164 UI peak to peak as more samples reach the end
   codes, and at −3 dB ss the lock point sat 0.073 UI late, with the norm at 17 and 30 and 0.028 and 0.008 UI rms of
   jitter. Cause: the lock point and its μ sweep on these links, as at ss above, not the loop's gain. Open.
-- **lock_p100 and lock_m100 missed at ss on the front end's files** (fe branch, commit b0b3da6), and at tt from one
-  phase at −100 ppm. Three recorded attempts at tt, ss and ff, each on the normalisation as kept: as it stands it
-  locked tt in 1,808 UI at +100 ppm and 31 of 32 phases within 2,192 UI at −100 ppm, ff in 2,128 and 1,616 UI, and
-  failed 11 and 8 phases at ss; a tighter lock rule (LOCK_THR 8,192, 6,144 and 4,096 in place of 12,288) failed 12
-  and 8, 8 and 5, and 6 and 5 phases at ss; interpolants in ¼ level (a copy of the logic, not kept) failed 11 and 6 at
-  ss and moved the μ sweep by less than its scatter (0.110 against 0.125 UI). Cause: the lock point moves 0.10 to
-  0.13 UI peak to peak with μ (mu_sweep), its late end at 0.08 to 0.09 UI, and the phases that fail locked early
-  and held their symbols but crossed 0.1 UI at the worst μ. The held signal reaches only the inner thresholds (runs
-  near 116 mV, the outer ones at ±140 mV), so each crossing is interpolated from few codes. +3 dB of held_v locked
-  every phase at tt, ss and ff (μ sweep 0.064 and 0.068 UI at tt and ss), and −3 dB failed at all three. Open: the
-  front end's gain into the ADC, for the front end.
+- **lock_p100 and lock_m100 missed at ss on the front end's files** (fe branch, commit b0b3da6). Three recorded
+  attempts at tt, ss and ff: the normalisation as kept locked tt in 1,680 and 1,936 UI and ff in 1,744 and 1,744 UI,
+  and failed 11 and 7 phases at ss; a tighter lock rule (LOCK_THR 8,192, 6,144 and 4,096 in place of 12,288) failed
+  12 and 8, 8 and 5, and 6 and 5 phases at ss; interpolants in ¼ level (a copy of the logic, not kept) failed 11 and
+  6 at ss and moved the μ sweep by less than its scatter (0.110 against 0.125 UI). The ACQUIRE gate of the kea_rx
+  notes failed 11 and 8 at ss. Cause: the lock point moves 0.10 to 0.13 UI peak to peak with μ (mu_sweep), its late
+  end at 0.08 to 0.09 UI, and the phases that fail locked early and held their symbols but crossed 0.1 UI at the
+  worst μ. The held signal reaches only the inner thresholds (runs near 116 mV, the outer ones at ±140 mV), so each
+  crossing is interpolated from few codes. +3 dB of held_v locked every phase at tt, ss and ff (μ sweep 0.063 and
+  0.069 UI at tt and ss), and −3 dB failed at all three. Open: the front end's gain into the ADC, for the front end.
 - **The estimate on the decision variable read −4.7 at ff** (ber case, scaled ff file) against −114 at tt and ss:
   some symbols' interpolants round to y = 0, which the estimate scores as a decision at zero distance. Open.
 

@@ -233,8 +233,7 @@ lock case printed (phases that did not lock and hold, +100 / −100 ppm):
 | +3 dB | 1,744 / 1,680 UI (0 / 0) | 2,000 / 1,872 UI (0 / 0) | 1,744 / 1,488 UI (0 / 0) |
 | −3 dB | 20,000 / 20,000 UI (3 / 2) | 20,000 / 20,000 UI (11 / 18) | 20,000 / 20,000 UI (5 / 7) |
 
-At +3 dB the μ sweep fell to 0.064 and 0.068 UI peak to peak at tt and ss, and at −3 dB tt it rose to 0.135 UI (on
-the logic with the ACQUIRE gate of doc/failures.md, which leaves the μ sweep's training runs as they are).
+At +3 dB the μ sweep fell to 0.063 and 0.069 UI peak to peak at tt and ss, and at −3 dB tt it rose to 0.135 UI.
 
 **The scaled files.** Before the front end's files were there, the loop was developed on the model's own tt, ss and
 ff files with every value of held_v times 0.45 (main cursor 115–141 mV, post-cursor −33 to −36 %). On this logic
