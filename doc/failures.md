@@ -210,18 +210,18 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   to meet setup. The harness's normal starts then made checker errors (case link at −100 ppm, one run slipping with
   22 errors; edge link at +100 ppm, 9 errors) where they had made none, and the lock rows on the front end's files
   did not improve (ss 11 and 8 phases, tt one phase at −100 ppm). Not kept. Open.
-- **Two harness runs wind the integral up in ACQUIRE** (case link, −100 ppm, 0.25 UI, train mode, run_cases.py
-  and run_sweeps.py): the integral reaches about −1,060 ppm before TRACK, and the loop then tracks at about −400 ppm
-  with slips (676 wrong symbols after word 1000). The acquisition norm there is 22 to 24 against a kept norm of 50
-  to 71. Raising the level estimate's scale from 2¹² to 2¹³ or 1.5 × 2¹² cleared all 238 train-mode runs of the
-  harness, but on the model's scaled tt file the mu_hold case then wound the integral to about −6,600 ppm, locked
-  there with slips and made 83,000 to 88,000 checker errors, and the relock after a silent line took up to 4,700 UI.
-  Kept: 2¹². Open: the acquisition gains (kp 1, ki 2 with 6 words of latency) tolerate little error in the
-  acquisition norm, and the level estimate spreads about 3 times against the detector's slope over these links.
-- **kea_rx grew to 33,280 cells** (`make synth`, 22,076 before): interpolator 14,366 (6,317), normalisation 2,811,
+- **The acquisition norm's scale has little room.** With the ACQUIRE gate above, which sets the acquisition norm a
+  word later, two harness runs (case link, −100 ppm, 0.25 UI, train mode) wound the integral to about −1,060 ppm in
+  ACQUIRE and then tracked at about −400 ppm with slips (676 wrong symbols after word 1000), at an acquisition norm of
+  22 to 24 against a kept norm of 50 to 71. Raising the level estimate's scale from 2¹² to 2¹³ or 1.5 × 2¹² cleared
+  all 238 train-mode runs of the harness, but on the model's scaled tt file the mu_hold case then wound the integral
+  to about −6,600 ppm, locked there with slips and made 83,000 to 88,000 checker errors, and the relock after a
+  silent line took up to 4,700 UI. Kept: 2¹² without the gate, where none of the 238 runs winds up. Open: the
+  acquisition gains (kp 1, ki 2 with 6 words of latency) tolerate little error in the acquisition norm, and the level
+  estimate spreads about 3 times against the detector's slope over these links.
+- **kea_rx grew to 32,914 cells** (`make synth`, 22,076 before): interpolator 14,211 (6,317), normalisation 2,607,
   detector 3,294 (2,974). The four products a slot of the folded filter cost most of it. Moving the slots' pair sums
-  from stage A's registers into stage B saved nothing (32,959 against 32,914 cells on the run before). Open, with
-  the cells row.
+  from stage A's registers into stage B saved nothing (32,959 cells). Open, with the cells row.
 
 ## Front end (kea_term, kea_bias, kea_ctle)
 - **Inline comments**: ngspice rejects ` * ` after a device line. Fix: ` $ ` before an inline comment.
@@ -514,8 +514,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **lock_p100 and lock_m100 missed at ss on the front end's files** (fe branch, commit b0b3da6). Three recorded
   attempts at tt, ss and ff: the normalisation as kept locked tt in 1,680 and 1,936 UI and ff in 1,744 and 1,744 UI,
   and failed 11 and 7 phases at ss; a tighter lock rule (LOCK_THR 8,192, 6,144 and 4,096 in place of 12,288) failed
-  12 and 8, 8 and 5, and 6 and 5 phases at ss; interpolants in ¼ level (a copy of the logic, not kept) failed 11 and
-  6 at ss and moved the μ sweep by less than its scatter (0.110 against 0.125 UI). The ACQUIRE gate of the kea_rx
+  12 and 8, 8 and 5, and 6 and 5 phases at ss; interpolants in ¼ level (a copy of the logic with the ACQUIRE gate of
+  the kea_rx notes, not kept) failed 11 and 6 at ss and moved the μ sweep by less than its scatter (0.110 against 0.125 UI). The ACQUIRE gate of the kea_rx
   notes failed 11 and 8 at ss. Cause: the lock point moves 0.10 to 0.13 UI peak to peak with μ (mu_sweep), its late
   end at 0.08 to 0.09 UI, and the phases that fail locked early and held their symbols but crossed 0.1 UI at the
   worst μ. The held signal reaches only the inner thresholds (runs near 116 mV, the outer ones at ±140 mV), so each

@@ -200,12 +200,14 @@ is small, and the estimate can read many times low.
 - Acquisition takes its norm from the ADC levels, which do not depend on the phase: A'
   the sum of \|x[n] − x[n−2]\| and B' the sum of \|x[n] − x[n−1]\| over 8 words,
   starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹² / (A'·B').
-  On the harness's case link it came to 22 to 24 against a kept norm of 50 to 71, and on
-  the model's scaled tt file to 63 at 1.5 times this scale, against a kept norm of 38.
-  The acquisition gains leave little room either way: at 2¹³, or 1.5 times 2¹², the model's mu_hold case on the scaled tt
-  file wound the integral to about −6,600 ppm and locked there, and at 2¹² two of the
-  harness's train-mode runs on the case link (−100 ppm, 0.25 UI) wind it to about
-  −1,060 ppm and then track at about −400 ppm with slips (tests/cases/README.md).
+  On the harness's case link it came to 22 to 24 against a kept norm of 50 to 71, and
+  on the model's scaled tt file to 63 at 1.5 times this scale, against a kept norm of 38.
+  The acquisition gains leave little room either way. At 2¹³, or 1.5 times 2¹², the
+  model's mu_hold case on the scaled tt file wound the integral to about −6,600 ppm and
+  locked there. At 2¹², a sweep of the harness's train mode over the code files of
+  run_cases.py and run_sweeps.py at ±100 and ±300 ppm (238 runs on the case, lane-like
+  and edge links; the sweep script was not kept) had no run whose integral ended more
+  than 150 ppm off or that made a wrong symbol after word 1000.
 - A window whose A is below 2 levels a sample (4 half-levels a symbol) on average, as on
   a silent line, is dropped and measured again, and the norm stays as it was.
 - Until the first window ends the norm is DET_NORM (0x28, reset 16). NORM_TARGET = 0
@@ -495,19 +497,19 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | +0.132 | +3.310 | +0.308 | +0.141 |
+  | word | +0.126 | +3.310 | +0.308 | +0.141 |
   | adc | +0.314 | +0.424 | +0.347 | +0.332 |
 
-  kea_rx maps to 33,280 cells (37,277 with the buffer trees), 449,766 µm², 2,770
+  kea_rx maps to 32,914 cells (36,782 with the buffer trees), 445,924 µm², 2,700
   flip-flops and 2 clock gates, over the specification's 20,000 cells. By block:
-  interpolator 14,366, detector 3,294, normalisation 2,811, CAL 2,468, sequencer 2,435,
-  loop filter 2,371, checker 1,816 (and 34 in its generator), registers 1,607, NCO 710,
-  elastic buffer 423, therm2bin 386, capture 358, top 201. The run took 104.0 CPU-s.
+  interpolator 14,211, detector 3,294, normalisation 2,607, CAL 2,468, sequencer 2,438,
+  loop filter 2,403, checker 1,809 (and 34 in its generator), registers 1,607, NCO 683,
+  elastic buffer 423, therm2bin 386, capture 358, top 193. The run took 100.9 CPU-s.
   Before the precompensation and the normalisation the CI run on commit deff2c5 printed
   22,076 cells and a word setup slack of −0.293 ns. The interpolator's four products a
   slot account for most of the growth (doc/failures.md).
-- The word class's worst path is the loop filter's second stage, from integ[2] to e[11].
-  The worst capture path is clk_word's own register
+- The word class's worst path is the normalisation's division step (the product into
+  the remainder's 34-bit compare). The worst capture path is clk_word's own register
   (phase[3] into clk_word), and the worst hold path is the clock gate enable phase[7]
   at the fast library. The adc class is the comparator's decision time against the
   capture delay of kea_clkdly (design review F1).
@@ -538,11 +540,11 @@ do not use, into one unused wire.
 
 ## Known limits
 
-- kea_rx maps to 33,280 cells, over the specification's 20,000. The interpolator with
-  its folded precompensation is 14,366 of them, and the normalisation 2,811. The steps
+- kea_rx maps to 32,914 cells, over the specification's 20,000. The interpolator with
+  its folded precompensation is 14,211 of them, and the normalisation 2,607. The steps
   tried are noted among the design failures of kea_rx.
-- The word class meets setup by 0.132 ns at the slow library, in the loop filter's
-  second stage (`make synth`).
+- The word class meets setup by 0.126 ns at the slow library, in the normalisation's
+  division step (`make synth`).
 - The μ-dependent bias is not within 0.01 UI on any link: at 0 ppm the static phase
   error moved 0.064 UI with μ on the case link and 0.14 UI on the lane-like link on the
   logic before the precompensation, and the precompensation does not move it (its floor
