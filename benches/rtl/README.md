@@ -57,8 +57,7 @@ offsets ends on code 3 where the trim bench ended on 5.
 ## Results
 
 `make rtl` on this RTL (precompensation k = 2 and the gain normalisation at their reset values) printed
-`failures = 0`, `cases = 27` and `cpu_s = 32.5` (the Verilator builds reused from an earlier run of the same sources;
-a run that builds both took 87.5 to 117.1 CPU-s here):
+`failures = 0`, `cases = 27` and `cpu_s = 107.7`:
 
 | case | result | figures |
 |---|---|---|
@@ -72,8 +71,8 @@ a run that builds both took 87.5 to 117.1 CPU-s here):
 | cal_range | pass | comparator 12 at 90 mV: code 0 (right 0), cal_fail 1, mask 1000, index 12, fifth block 1 |
 | cal_noise | pass | noise 2.3 mV rms, offsets within +-2.35 mV, codes 7 8 7 8 7 8 7 8 7 8 7 8 7 7 |
 | cal_samples | pass | sample 1: code 3 fail 0 (bench 5 0, memory faults), sample 3: code 15 fail 1 (bench 15 1), sample 76: code 15 fail 1 (bench 15 1), sample 78: code 15 fail 1 (bench 15 1), 3 of 4 samples on the trim bench's code and fail flag, listed misses 1; listed miss: sample 1 with 2 memory faults: code 3, cal_fail 0; the trim bench gave code 5, fail 0 |
-| silent_line | pass | silent 1200 words: locked 0, lock 1648 UI after the far end started, errors 0 in 1584 bits |
-| norm | pass | silent: NORM 0010; locked: norm 47 (windows 11); target 0: norm 40 |
+| silent_line | pass | silent 1200 words: locked 0, lock 1392 UI after the far end started, errors 0 in 1584 bits |
+| norm | pass | silent: NORM 0010; locked: norm 59 (windows 11); target 0: norm 40 |
 | prbs31_seed | pass | framed 1, seeds dropped 0, errors 0 in 6393 bits, 0 PRBS31 breaks in 6400 output bits |
 | ebuf_p300 | pass | 300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 7.99760), flags 0 0, breaks 0, errors 0 in 16251 bits |
 | ebuf_m300 | pass | -300 ppm: path RESET CAL ACQUIRE TRACK LOCKED CHECK, 2000 words, 0 with 0, 0 with 9 symbols, 8.00000 a word (far end 8.00240), flags 0 0, breaks 0, errors 0 in 16261 bits |
@@ -86,7 +85,7 @@ a run that builds both took 87.5 to 117.1 CPU-s here):
 | timeout_check | pass | time-out 256 words: sync_fail 0 at about CHECK word 240, 1 at about word 273 |
 | timeout_acquire_lost | pass | time-out 512 words: FAIL 513 words after the loss took it to ACQUIRE, lock_fail 1 |
 | timeout_track_lost | pass | time-out 256 words: FAIL 257 words after TRACK began again, lock_fail 1, path RESET CAL ACQUIRE TRACK LOCKED CHECK ACQUIRE TRACK FAIL |
-| lock_loss | pass | lost after 35 words of silence, relocked 1264 UI after the far end returned, then errors 0 in 1656 bits (10 counted before), lock_fail 33 words into the second silence |
+| lock_loss | pass | lost after 35 words of silence, relocked 752 UI after the far end returned, then errors 0 in 1655 bits (10 counted before), lock_fail 33 words into the second silence |
 | reset_training | pass | outputs clean after reset 1, restart path RESET CAL ACQUIRE TRACK LOCKED CHECK, lock 1232 UI, errors 0 in 2384 bits |
 | registers | pass | 29 registers, 0 reset values wrong, 0 of 58 writes wrong |
 
