@@ -10,12 +10,15 @@ module kea_ted (
     input  logic              rst_n,
     input  logic              in_valid,
     input  logic [16:0][5:0]  y,
+    input  logic [6:0]        slope_in,     // from kea_farrow, with y
     input  logic [4:0]        nslots,
     input  logic              par,
     output logic              sym_valid,
     output logic [8:0]        sym,          // first in time at bit 0
     output logic [3:0]        nsym,
     output logic [3:0]        ntrans,
+    output logic [9:0]        swing,        // sum of |y[k] - y[k-2]| over the word's symbols
+    output logic [6:0]        slope,        // slope_in, with swing
     output logic              v_valid,
     output logic signed [18:0] v_sum
 );
@@ -33,13 +36,15 @@ module kea_ted (
     end
 
     // TERMS AND DECISIONS, symbol slots only
-    // |y| <= 21 (10.5 levels, the interpolator's overshoot), so a term is within
-    // 42 * 21 = 882 and the word's sum within 7,938.
+    // |y| <= 30 (15 levels, the compensated interpolator's overshoot at k = 3), so a term
+    // is within 60 * 30 = 1,800 and the word's sum within 16,200.
     logic signed [11:0] tm [9];            // ones' complement where negative
     logic [8:0]         neg;
     logic signed [12:0] s1 [4];
     logic signed [13:0] s2 [2];
-    logic signed [13:0] s3;
+    logic signed [14:0] s3;
+    logic [9:0]         swing_c;
+    logic [5:0]         dmv [9];           // |y[k] - y[k-2]| of the valid symbols
     logic signed [18:0] v_c;
     logic [8:0]         sym_c;
     logic [3:0]         nsym_c, ntrans_c;
@@ -69,6 +74,7 @@ module kea_ted (
             mm    = 5'(mneg ? -ym : ym);
             pm    = 11'(dm) * 11'(mm);
             neg[i] = valid & (dneg ^ mneg);
+            dmv[i] = valid ? dm : 6'd0;
             tm[i]  = !valid ? 12'sd0 : 12'(pm) ^ {12{neg[i]}};
             if (valid) begin
                 sym_c[i]  = dec;
@@ -77,6 +83,8 @@ module kea_ted (
                 last_d    = dec;
             end
         end
+        swing_c = ((10'(dmv[0]) + 10'(dmv[1])) + (10'(dmv[2]) + 10'(dmv[3])))
+                + ((10'(dmv[4]) + 10'(dmv[5])) + (10'(dmv[6]) + 10'(dmv[7]))) + 10'(dmv[8]);
         case (nslots)
             5'd15:   begin last1 = yx[16]; last2 = yx[15]; end
             5'd16:   begin last1 = yx[17]; last2 = yx[16]; end
@@ -94,7 +102,7 @@ module kea_ted (
         // once in place of nine increments
         for (int i = 0; i < 4; i++) s1[i] = 13'(tm_q[2*i]) + 13'(tm_q[2*i+1]);
         for (int i = 0; i < 2; i++) s2[i] = 14'(s1[2*i]) + 14'(s1[2*i+1]);
-        s3  = s2[0] + s2[1] + 14'(tm_q[8]) + 14'(nneg_q);
+        s3  = 15'(s2[0]) + 15'(s2[1]) + 15'(tm_q[8]) + 15'(nneg_q);
         v_c = (19'(s3) <<< 2) + 19'(s3);
     end
 
@@ -103,6 +111,8 @@ module kea_ted (
         nneg_q <= 4'($countones(neg));
         v_sum  <= v_c;
         sym    <= sym_c;
+        swing  <= swing_c;
+        slope  <= slope_in;
         nsym   <= nsym_c;
         ntrans <= ntrans_c;
     end

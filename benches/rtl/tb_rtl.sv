@@ -20,19 +20,20 @@ module tb_rtl;
     localparam int M_NORMAL = 0, M_PRESET = 1;
 
     // writable registers: address, reset value, writable bits
-    localparam int NREG = 27;
+    localparam int NREG = 29;
     localparam logic [5:0]  REG_ADDR  [NREG] = '{
         6'h00, 6'h01, 6'h02, 6'h03, 6'h04, 6'h05, 6'h06, 6'h07, 6'h08, 6'h09, 6'h0A, 6'h0B, 6'h0C,
         6'h0D, 6'h0E, 6'h0F, 6'h1B, 6'h1C, 6'h1D, 6'h1E, 6'h1F, 6'h20, 6'h21, 6'h22, 6'h23, 6'h24,
-        6'h28};
+        6'h28, 6'h29, 6'h2B};
     localparam logic [15:0] REG_RESET [NREG] = '{
         16'h0008, 16'h0201, 16'h0C06, 16'd128, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
         16'h0000, 16'h0000, 16'h8888, 16'h8888, 16'h8888, 16'h0088, 16'hFFFF, 16'd12288, 16'd16,
-        16'd256, 16'd256, 16'd32, 16'd512, 16'd16384, 16'd256, 16'd16384, 16'd256, 16'd64};
+        16'd256, 16'd256, 16'd32, 16'd512, 16'd16384, 16'd256, 16'd16384, 16'd256, 16'd16, 16'd800, 16'd2};
     localparam logic [15:0] REG_MASK  [NREG] = '{
-        16'h009F, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
+        16'h00BF, 16'h1F1F, 16'h1F1F, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h1FFF, 16'hFFFF,
         16'h00FF, 16'h0001, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF, 16'hFFFF, 16'hFFFF, 16'hFFFF,
-        16'h0FFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF};
+        16'h0FFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'hFFFF, 16'h00FF,
+        16'hFFFF, 16'h0003};
 
     localparam real    UI_PS = 1000.0;
     localparam real    ONE = 268435456.0;          // 2^28
@@ -550,6 +551,42 @@ module tb_rtl;
                        locked_first >= 0 && locked_first < restarts_words, lock_after, errs, bits));
     endtask
 
+    // Gain normalisation: none while the line is silent, then the kept norm of this link.
+    // The link (120 mV, one pole of 0.5 UI) gives a mean swing times mid-slot slope of
+    // about 11.6 level^2 a symbol in floating point, so NORM_TARGET 800 should keep a norm
+    // near 69.  The estimate moves with mu by up to 1.5 times, so the bounds are a factor
+    // of 1.7 either way.  NORM_TARGET 0 keeps DET_NORM.
+    task automatic c_norm();
+        logic [15:0] nr_silent, nr_locked, nr_fixed;
+        link.set_ppm(100.0);
+        link.set_pattern("prbs7");
+        link.silent = 1'b1;
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_words(300);
+        rd(6'h2A, nr_silent);
+        check(nr_silent == 16'd16, $sformatf("NORM %h on a silent line, DET_NORM 16 with no window taken expected",
+                                             nr_silent));
+        link.silent = 1'b0;
+        wait_state(S_CHECK, 1500);
+        check(locked_first >= 0, "no lock");
+        wait_words(200);
+        rd(6'h2A, nr_locked);
+        check(nr_locked[9:8] == 2'b11, "the kept norm is not in force 200 words after CHECK");
+        check(nr_locked[7:0] >= 8'd40 && nr_locked[7:0] <= 8'd118,
+              $sformatf("kept norm %0d, 40 to 118 expected", nr_locked[7:0]));
+        stop_run();
+        wait_words(8);
+        wr(6'h29, 16'd0);
+        wr(6'h28, 16'd40);
+        start_run(M_NORMAL, 1'b1, 1'b0, 1'b0, 300.0);
+        wait_state(S_CHECK, 1500);
+        wait_words(200);
+        rd(6'h2A, nr_fixed);
+        check(nr_fixed[7:0] == 8'd40, $sformatf("NORM %0d with NORM_TARGET 0 and DET_NORM 40", nr_fixed[7:0]));
+        note($sformatf("silent: NORM %h; locked: norm %0d (windows %b); target 0: norm %0d", nr_silent,
+                       nr_locked[7:0], nr_locked[9:8], nr_fixed[7:0]));
+    endtask
+
     // PRBS31 with no start word: the checker seeds itself after lock.
     task automatic c_prbs31_seed();
         logic [31:0] errs, bits;
@@ -917,6 +954,7 @@ module tb_rtl;
             "cal_noise":     c_cal_noise();
             "cal_samples":   c_cal_samples();
             "silent_line":   c_silent_line();
+            "norm":          c_norm();
             "prbs31_seed":   c_prbs31_seed();
             "ebuf_p300":     c_ebuf(+300.0, 1'b1);
             "ebuf_m300":     c_ebuf(-300.0, 1'b1);

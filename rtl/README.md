@@ -1,8 +1,8 @@
 # kea_rx — receiver logic
 
 Synthesisable SystemVerilog, one module a file.  ADC thermometer codes in, recovered
-symbols out. The timing recovery is all-digital: a four-point piecewise-parabolic
-(quadratic) Farrow interpolator, a Gardner detector, a PI loop filter
+symbols out. The timing recovery is all-digital: a quadratic Farrow interpolator with its
+precompensation folded into the taps, a Gardner detector normalised to its own slope, a PI loop filter
 and an NCO with a modulo-2 strobe, after the study of all-digital symbol timing
 recovery for twisted-pair receivers (sections III and VII). Only capture and deserialisation run at clk_adc (1 GHz).
 All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
@@ -16,9 +16,10 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | kea_clkgate.sv | latch-based clock gate (the kit's sg13g2_lgcp_1 after synthesis) |
 | kea_therm2bin.sv | thermometer to level: ones counted, level = 2·ones − 7 (a bubble moves the level by at most one step) |
 | kea_nco.sv | interpolant grid: 15–17 slots a word, the word's basepoint offset and μ, symbol/mid parity |
-| kea_farrow.sv | 4-point piecewise-parabolic interpolator (α = ½) on the 3-bit codes, one μ a word, 17 slots, y in ½ level, two pipeline stages |
+| kea_farrow.sv | precompensated piecewise-parabolic interpolator (6 taps quadratic in μ) on the 3-bit codes, one μ a word, 17 slots, y in ½ level, two pipeline stages |
 | kea_ted.sv | Gardner TED v = (y[k] − y[k−2])·y[k−1] on y in ½ level, nine terms registered, 5 times their sum a word later; decisions (1 when y > 0); transition count |
-| kea_loopf.sv | PI loop filter, 24-bit integral, gain normalisation, gains as shifts reached in steps |
+| kea_norm.sv | detector gain normalisation: the detector's slope measured on the signal over two windows, then frozen |
+| kea_loopf.sv | PI loop filter, 24-bit integral, the normalised detector output, gains as shifts reached in steps |
 | kea_seq.sv | sequencer: states, time-outs, settling window, signal transitions, loss of lock |
 | kea_cal.sv | offset calibration of the 14 comparators (binary trim search, end-code block) |
 | kea_ebuf.sv | 32-symbol elastic buffer, 0/8/9 symbols out a word |
@@ -59,9 +60,9 @@ All DSP runs in the clk_word domain (125 MHz), on 16 samples a word in parallel.
 | quantity | format |
 |---|---|
 | level x | 4-bit two's complement, odd −7…+7, unit 25 mV |
-| interpolant y | 6-bit signed, unit ½ level (12.5 mV), \|y\| ≤ 21 |
-| weights w1, a | 7-bit unsigned in 1/128 and 6-bit unsigned in 1/256, one pair a word |
-| v_sum | 19-bit signed, 5 times the sum over the word's symbols of (y[k] − y[k−2])·y[k−1], y in ½ level, \|v_sum\| ≤ 39,690 |
+| interpolant y | 6-bit signed, unit ½ level (12.5 mV), \|y\| ≤ 30 (21 with k = 0) |
+| taps \|B0\|, \|A1\|, \|B1\|, A2 | 8, 7, 5 and 3 bits unsigned in 1/256 code, one set a word |
+| v_sum | 19-bit signed, 5 times the sum over the word's symbols of (y[k] − y[k−2])·y[k−1], y in ½ level, \|v_sum\| ≤ 81,000 |
 | NCO phase s0 | 29-bit unsigned, 1 integer + 28 fractional bits, in ADC samples, in [0, 1+e) |
 | step offset e, integral I | 24-bit signed, unit 2⁻²⁸ sample per slot, saturated at ±(2²³−1) (±2⁻⁵) |
 | μ | 6 bits, μ = mu6/64 in [0, 1) |
@@ -75,28 +76,60 @@ The interpolator takes one μ a word, that of slot 8 (u8 = s0 + 8e). Slot j gets
 basepoint m = j + floor(u8) and μ = frac(u8), so it is placed at j + u8, which is
 (j − 8)e off its true place: at most 0.0024 sample at 300 ppm. The word's length and
 the next s0 come from the exact positions of slots 15 and 16, so the error does not
-build up. With h1 = (x[m+1] − x[m])/2 and h2 = (x[m−1] + x[m+2])/2 − x[m],
+build up.
 
-y = x[m] + 2·w1(μ)·h1 − 2·a(μ)·h2,  w1 = μ(3 − μ)/2,  a = μ(1 − μ)/2.
+The interpolator is the four-point piecewise parabola (α = ½) behind the symmetric
+precompensation filter [−c, 1 + 2c, −c] of the study of all-digital symbol timing
+recovery (section III). The two are folded into one filter of six taps, each quadratic
+in μ, so the slots still work on whole 3-bit codes. The levels are held as codes
+u = (x + 7)/2, because bit 0 of an odd level carries nothing. With t = μ − ½ and
+a = μ(1 − μ)/2, and the codes taken in pairs about the interpolated interval,
 
-This is the piecewise-parabolic interpolator with α = ½, y = x[m] + μ(c1 + μc2) with
-c1 = (−x[m−1] − x[m] + 3x[m+1] − x[m+2])/2 and c2 = (x[m−1] − x[m] − x[m+1] + x[m+2])/2.
-It passes through x[m] and x[m+1], so y is continuous as μ wraps between words, and
-its 4 points are symmetric about the interpolated interval. The levels are held as
-3-bit codes u = (x + 7)/2, because bit 0 of an odd level carries nothing, so
-h1 = u[m+1] − u[m] and h2 = u[m−1] + u[m+2] − 2u[m] are whole, 4 and 5 bits. The two
-weights and their multiples w1·k (k = 0…7) and a·k (k = 0…14) are computed once a
-word, and a slot selects its two products by |h1| and |h2|. The sum is kept in 1/128
-level and y is rounded to ½ level, the precision the detector takes (below). Against
-the exact parabola over every code pattern and μ, y is within 0.315 level (0.145 level
-rms) (`python3 tests/cases/farrow_error.py`).
+- e0 = u[m] + u[m+1], d0 = u[m+1] − u[m], d1 = u[m+2] − u[m−1]
+- g1 = u[m−1] + u[m+2] − e0, g2 = u[m−2] + u[m+3] − e0
 
-There is no precompensation filter, and CTRL[6:5] is reserved. The 3-point interpolator
-with a 3-tap precompensation that came before gave the same open-loop lock points for
-k = 0, 1 and 2 on the case link (`python3 tests/cases/detector_curves.py`). The
-μ-dependent error is aliasing of the link's spectrum at 2 samples a UI, which no filter
-on the samples can undo: a 16-tap windowed-sinc interpolator on unquantised samples
-still moved the lock point by 0.048 UI with μ, against 0.011 UI at 4 samples a UI.
+the interpolant in codes is
+
+y_u = e0/2 + B0·d0 + A1·g1 + B1·d1 + A2·g2,
+
+B0 = (1 + 3c)t, A1 = −(1 + 3c)a − c/2, B1 = −c·t, A2 = c·a.
+
+The filter's outer pair has no odd part, so five terms remain. With c = 0 this is the
+parabola y = x[m] + μ(c1 + μc2), which passes through x[m] and x[m+1]. With c > 0 y is
+still continuous as μ wraps between words, because the taps at μ = 1 are those at μ = 0
+moved by one sample. The strength is c = k/16, with k in PRECOMP (0x2B, reset 2).
+CTRL[5] selects the plain parabola (k = 0) whatever PRECOMP holds.
+
+The four taps' magnitudes are computed once a word in 1/256 code and rounded, and so
+are their multiples (\|B0\|·n and \|B1\|·n for n = 0…7, \|A1\|·n and A2·n for
+n = 0…14). Stage A registers every slot's e0 and the magnitudes and signs of d0, d1, g1
+and g2. Stage B selects each slot's four products by those magnitudes, applies the
+signs and rounds y to ½ level, the precision the detector takes (below). The taps come
+from a table of μ and k built at elaboration, because computing them in stage B left no
+time for the slots' sums. Stage B also registers the parabola's slope summed over the
+word's mid slots, S1 + t·S2 with S1 the sum of \|d0\| and S2 the sum of g1 signed by
+d0 (the slope at a mid slot is d0 + t·g1 a sample), for the gain normalisation.
+
+The largest \|y\| is 7·Σ\|W\| over the six taps W, less 7, in levels. At μ = ½ it is
+10.5 + 24.5c levels, so 30 half-levels at k = 3, the largest setting, and 6 bits hold
+it. The rtl bench's farrow_taps case compares every slot of kea_farrow with the six
+taps in real arithmetic, for every μ, k and basepoint offset, on end codes 1010… at two
+samples a UI and on random codes. On the compensated run of `make rtl` below no slot
+was more than 0.611 half-level off, and y spanned −30 to +30 with no wrap. Over every pattern
+of six codes and every μ, `python3 tests/cases/farrow_error.py` printed a largest error
+against the exact taps of 0.301, 0.321, 0.343 and 0.329 level for k = 0 to 3 (0.144 to
+0.146 level rms).
+
+**Sizing the strength.** The model's mu_sweep case at 0 ppm prints the spread of the
+lock point over 16 starting phases with the setting in force and with CTRL[5] set.
+The precompensation did not move it beyond the case's own scatter (kea_rx, doc/failures.md),
+because the μ-dependent error at 2 samples a UI is aliasing of the link's spectrum,
+which no filter on the samples undoes. A 16-tap windowed-sinc interpolator on
+unquantised samples still moved the lock point by 0.048 UI with μ on the case link,
+against 0.011 UI at 4 samples a UI (`python3 tests/cases/detector_curves.py`). The
+reset value k = 2 gave the smallest sum of the three corners' spreads on the model among
+the compensated settings k = 1 to 3, and the plain parabola (k = 0) did as well (the
+figures are in that note, and the run on the reset values is in model/README.md).
 
 **Detector.** v[k] = (y[k] − y[k−2])·y[k−1] on the interpolants (y in ½ level),
 summed over the word's symbols, with one term a symbol (9 a word). The products are
@@ -104,38 +137,39 @@ taken on the magnitudes (6 × 5 bits) and the sign applied after. The nine terms
 registered with the decisions, and the sum follows a word later, because the products
 and the sum together do not fit a clk_word cycle at the slow library. A negative term
 enters the sum as its ones' complement, and the count of negative terms is added once.
-|y| ≤ 21 (the interpolator's overshoot on −7, +7, +7, −7), so a term is within ±882 and
-the word's sum within ±7,938. v_sum is that sum times 5. The tracking gains were set on
-the case link for this scale with DET_NORM = 64, where the slope of the mean v a symbol
-at the lock point is 2,340 per UI before the scale; it is 16,031 on the lane-like link
-and 17,442 on the edge link (`python3 tests/cases/detector_curves.py`). A symbol
-decision is the sign of its ½-level interpolant.
+|y| ≤ 30 at the largest precompensation (the overshoot on −7, −7, +7, +7, −7, −7 at
+μ = ½), so a term is within ±1,800 and the word's sum within ±16,200, and the partial
+sums are sized for it. v_sum is that sum times 5. The slope of the mean v a symbol at
+the lock point is 2,340 per UI before the scale on the case link, 16,031 on the
+lane-like link and 17,442 on the edge link (`python3 tests/cases/detector_curves.py`,
+plain parabola). A symbol decision is the sign of its ½-level interpolant. With the
+terms, kea_ted registers the sum of \|y[k] − y[k−2]\| over the word's symbols (the
+swing) for the gain normalisation.
 
 Every mid slot counts, and no slot is flagged as blind. On the codes +7, +7, −7, −7 the
 mid interpolant is 7 − 14μ levels, so it pulls the slot to half-way between the two
 samples. Where both samples next to a crossing are end codes, they do not tell where
 between them it lies, so no detector on them can do better. On the edge link of
-tests/cases (300 mV, τ = 0.1 UI) no run went without detector output, but at
-DET_NORM = 64 the loop does not settle in most runs there (known limits).
+tests/cases (300 mV, τ = 0.1 UI) no run went without detector output.
 
 The products weight a transition by its swing, and after a short run the one-pole case
-link crosses early, so the lock point sits 0.043 UI early on the case link (bias sweep
-at 0 ppm) and moves 0.064 UI with μ. At ±100 ppm the phase then leaves the 0.1 UI band
-as μ sweeps, and lock by that rule takes up to 5,889 UI or is not reached in 6,000 UI
-from 17 of 64 starting phases (tests/cases/README.md).
+link crosses early, so the lock point sits 0.04 UI early on the case link and moves
+about 0.06 UI with μ. At ±100 ppm the phase then leaves the 0.1 UI band as μ sweeps,
+and lock by that rule is not reached in 6,000 UI from 17 of 64 starting phases (train
+mode, tests/cases/README.md).
 
 **Loop filter.** It updates once a word:
 
-- I' = sat(I − ((v_sum · DET_NORM) >>> ki))
-- e = sat(I' − ((16 · v_sum · DET_NORM) >>> kp))
+- I' = sat(I − ((v_sum · norm) >>> ki))
+- e = sat(I' − ((16 · v_sum · norm) >>> kp))
 
 v_sum > 0 means the interpolants are late. The latency from the NCO word to the e it
 gets back is 6 words: window, y, terms, v_sum, the shifted products, filter. The
-filter's first stage registers (v_sum · DET_NORM) >>> ki and (16 · v_sum · DET_NORM) >>> kp.
+filter's first stage registers (v_sum · norm) >>> ki and (16 · v_sum · norm) >>> kp.
 The second forms I − vi and I − vi − vp side by side (the three-input sum as one
 carry-save step), and e takes the limit less vp where I − vi saturates, which is the same
-sat(I' − vp). This second stage is the worst path of the word class, and it misses setup
-at the slow library (synthesis below). The integral is held for the first 32
+sat(I' − vp). The norm comes from a register of kea_norm, so it adds nothing to the
+first stage's path. The integral is held for the first 32
 words of a run, so the phase pull-in leaves no frequency error in it. Wider gains take
 effect at once. Narrower ones are reached one step every 128 words, kp by one and ki by
 two, which keeps the damping while the integral settles at each step. The steps fall
@@ -145,14 +179,46 @@ ACQUIRE kp = 1, ki = 2 for 128 words (TRAIN_WORDS), then TRACK kp = 6, ki = 12, 
 normal start, where TRACK begins before word 128). The loop filter reports `geared`
 to the sequencer once the gains in force are the ones asked for.
 
-**Gain normalisation.** DET_NORM (0x28, reset 64 = 1) scales the detector output ahead
-of the shifts. The gains above are set on the case link (120 mV, τ = 0.5 UI) with
-DET_NORM = 64. On the lane-like link of tests/cases (end codes on 79 % of the samples,
-steep crossings) the detector's gain is about 7 times higher, and at DET_NORM = 64 the
-loop with its 6-word latency does not settle: recovered phase 0.289 UI rms at +100 ppm
-with wrong symbols, against 0.041 UI with DET_NORM = 20 and 0.034 UI with 16
-(`python3 tests/cases/run_sweeps.py`, tests/cases/README.md). The model and lane benches
-write DET_NORM = 16 for the lane's link (benches/model.py, benches/lane.py).
+**Gain normalisation.** The Gardner product is quadratic in the signal's amplitude and
+follows the slope of its crossings, so its gain at lock spread 7.5 times between the
+case and edge links of tests/cases, and a fixed scale that suits one link leaves the
+loop too slow or ringing on another. kea_norm estimates the detector's slope on the
+signal and sets the scale norm (64 = 1) that multiplies v_sum in the loop filter:
+
+norm = NORM_TARGET · (8W)² / (A·B), held within 1…255,
+
+with A the sum of the swing \|y[k] − y[k−2]\| over the symbols of W words and B the sum
+of the interpolant's slope at the mid slots (above). A·B/(8W)² is the product of the two
+means a symbol, which at lock is about the detector's slope times the share of symbols
+that are transitions (PRBS, so a constant). It holds only once the mid slots sit on the
+crossings: measured from a phase far off, the mid slots sit in the eye where the slope
+is small, and the estimate can read many times low.
+
+- The kept norm is measured over W = 32 words, starting 32 words after the sequencer
+  asks for the tracking gains (TRACK, or word 0 of a preset start). It is kept until the
+  loop is loaded again (an ACQUIRE restart, or a new run).
+- Acquisition takes its norm from the ADC levels, which do not depend on the phase: A'
+  the sum of \|x[n] − x[n−2]\| and B' the sum of \|x[n] − x[n−1]\| over 8 words,
+  starting 8 words after the loop is loaded, and norm = NORM_TARGET · 2¹² / (A'·B').
+  On the harness's case link it came to 22 to 24 against a kept norm of 50 to 71, and
+  on the model's scaled tt file to 63 at 1.5 times this scale, against a kept norm of 38.
+  The acquisition gains leave little room either way. At 2¹³, or 1.5 times 2¹², the
+  model's mu_hold case on the scaled tt file wound the integral to about −6,600 ppm and
+  locked there. At 2¹², a sweep of the harness's train mode over the code files of
+  run_cases.py and run_sweeps.py at ±100 and ±300 ppm (238 runs on the case, lane-like
+  and edge links; the sweep script was not kept) had no run whose integral ended more
+  than 150 ppm off or that made a wrong symbol after word 1000.
+- A window whose A is below 2 levels a sample (4 half-levels a symbol) on average, as on
+  a silent line, is dropped and measured again, and the norm stays as it was.
+- Until the first window ends the norm is DET_NORM (0x28, reset 16). NORM_TARGET = 0
+  keeps DET_NORM throughout.
+
+The product is formed by shift and add over 11 words, and the quotient by restoring
+division over 9 more, so the acquisition norm takes effect about 37 words after the
+loop starts, and the kept one about 84 words after TRACK begins. NORM (0x2A) reads the
+norm in force and which window set it. NORM_TARGET resets to 800, a loop product of
+about 240 × 800 per UI, between the case link's 150,000 at the old fixed DET_NORM 64
+and the lane-like link's 256,000 at DET_NORM 16.
 
 ## ppm sign
 
@@ -172,7 +238,7 @@ values): every other register resets to a value that trains, calibrates and chec
 
 | addr | name | bits |
 |---|---|---|
-| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [6:5] reserved, [7] trim override (in mode 0 it also skips CAL) |
+| 0x00 | CTRL | [0] run, [2:1] mode (0 normal, 1 preset start, 2 training, 3 acts as 0), [3] chk_en (reset 1), [4] prbs31, [5] plain parabola (no precompensation), [6] reserved, [7] trim override (in mode 0 it also skips CAL) |
 | 0x01 | GAIN_ACQ | [4:0] kp, [12:8] ki (reset 1, 2) |
 | 0x02 | GAIN_TRK | [4:0] kp, [12:8] ki (reset 6, 12) |
 | 0x03 | TRAIN_WORDS | mode 2 only: ACQUIRE length in NCO words, reset 128 |
@@ -202,8 +268,11 @@ values): every other register resets to a value that trains, calibrates and chec
 | 0x25 | CAL_STATUS (ro) | [0] done, [1] cal_fail, [2] timed out, [3] end-code block run, [7:4] first failing comparator (15: none) |
 | 0x26 | CAL_FAIL (ro) | [13:0] comparators out of trim range |
 | 0x27 | SEQ_STATUS (ro) | [2:0] state, [3] lock lost once, [4] framed, [5] sync_fail, [15:8] ACQUIRE restarts (saturating) |
-| 0x28 | DET_NORM | [7:0] detector gain normalisation, 64 = 1 (reset 64) |
-| 0x29–0x2F | | kept for the loop settings |
+| 0x28 | DET_NORM | [7:0] detector gain normalisation until the first window ends, 64 = 1 (reset 16) |
+| 0x29 | NORM_TARGET | loop product the normalisation aims at, 0 = DET_NORM throughout (reset 800) |
+| 0x2A | NORM (ro) | [7:0] norm in force, [8] set by the first window, [9] set by the second (kept) |
+| 0x2B | PRECOMP | [1:0] precompensation strength k, c = k/16 (reset 2) |
+| 0x2C–0x2F | | kept for the loop settings |
 | 0x30–0x33 | CAL_CODE (ro) | the 56 trim bits that CAL found, laid out as TRIM_OVR (0x33 uses [7:0]) |
 | 0x34 | RESEEDS (ro) | seeds the checker dropped |
 | 0x35 | LOCK_WORDS (ro) | NCO words from the first entry to ACQUIRE to LOCKED (saturating) |
@@ -273,6 +342,8 @@ I is in 2⁻²⁸ sample a slot whatever the gains, so a threshold keeps its mea
 gains narrow (268 is 1 ppm). Windows are judged every 8 words, so at the reset values
 ACQUIRE ends at word 41 at the earliest and the earliest lock comes 74 words (592 UI)
 after ACQUIRE starts. ACQ_MIN is compared with the words in ACQUIRE as the quarter ends.
+The acquisition norm (gain normalisation, above) was set 38 to 57 words into ACQUIRE
+in the model's traces, so ACQUIRE can end before it.
 
 **Lock rule at the reset values.** The integral is held for the first 32 words of a run
 (loop filter), so ACQUIRE nearly always ends at the first window judged after ACQ_MIN =
@@ -420,29 +491,28 @@ netlist with OpenSTA at the slow and fast libraries. Products go to build/synth/
   worst of capture and word at both libraries. The adc class is printed apart because
   its setup is the comparator's decision time (design review F1).
 - `make synth` (Yosys 0.69, OpenROAD's resizer, OpenSTA 3.1.0) printed, slack in ns, on
-  the RTL before the detector's terms were copied one by one (the CI run on commit deff2c5,
-  with that copy, printed 22,076 cells and a word setup slack of −0.293 ns, on the
-  interpolator's a·|h2| path to y; ABC moves the netlist by tens of cells and picoseconds
-  between near-equal sources):
+  this RTL with the precompensation in force (k = 2 is a register value, so the netlist
+  holds the taps of every k):
 
   | class | setup, slow | setup, fast | hold, slow | hold, fast |
   |---|---|---|---|---|
   | capture | +0.202 | +0.666 | +0.307 | +0.139 |
-  | word | −0.312 | +3.306 | +0.308 | +0.141 |
-  | adc | −0.161 | −0.051 | +0.631 | +0.616 |
+  | word | +0.126 | +3.310 | +0.308 | +0.141 |
+  | adc | +0.314 | +0.424 | +0.347 | +0.332 |
 
-  kea_rx maps to 22,055 cells (24,774 with the buffer trees), 311,539 µm², 2,167
+  kea_rx maps to 32,914 cells (36,782 with the buffer trees), 445,924 µm², 2,700
   flip-flops and 2 clock gates, over the specification's 20,000 cells. By block:
-  interpolator 6,317, detector 2,974, CAL 2,468, sequencer 2,451, loop filter 2,360,
-  checker 1,839 (and 34 in its generator), registers 1,527, NCO 712, elastic buffer 436,
-  therm2bin 386, capture 358, top 193. The run took 61.5 CPU-s.
-- The word class misses setup by 0.312 ns at the slow library. Its worst path is the loop
-  filter's second stage, from integ[1] to e[11]. The worst capture path is clk_word's own
-  register (phase[3] into clk_word), and the worst hold path is the clock gate enable
-  phase[7] at the fast library. The adc class missed by the comparator's 490 ps at ss
-  while clk_adc was the comparators' own strobe. With the capture delay of kea_clkdly,
-  `make synth` with the constraints above printed adc setup slack +0.314 ns (slow) and
-  +0.424 ns (fast), and hold slack +0.347 ns (slow) and +0.332 ns (fast).
+  interpolator 14,211, detector 3,294, normalisation 2,607, CAL 2,468, sequencer 2,438,
+  loop filter 2,403, checker 1,809 (and 34 in its generator), registers 1,607, NCO 683,
+  elastic buffer 423, therm2bin 386, capture 358, top 193. The run took 100.9 CPU-s.
+  Before the precompensation and the normalisation the CI run on commit deff2c5 printed
+  22,076 cells and a word setup slack of −0.293 ns. The interpolator's four products a
+  slot account for most of the growth (doc/failures.md).
+- The word class's worst path is the normalisation's division step (the product into
+  the remainder's 34-bit compare). The worst capture path is clk_word's own register
+  (phase[3] into clk_word), and the worst hold path is the clock gate enable phase[7]
+  at the fast library. The adc class is the comparator's decision time against the
+  capture delay of kea_clkdly (design review F1).
 - The synthesis maps adders as ripple chains of about 0.17 ns a bit at the slow library,
   so no path may chain two wide sums. The detector's products and sum, the sequencer's
   window (judged a word after the quarter) and the checker's counters (a word behind) are
@@ -470,28 +540,26 @@ do not use, into one unused wire.
 
 ## Known limits
 
-- kea_rx maps to 22,055–22,076 cells, over the specification's 20,000. The interpolator
-  is about 6,300 of them. The steps tried are noted among the design failures of kea_rx.
-- The word class misses setup by 0.293–0.312 ns at the slow library, in the loop
-  filter's second stage or the interpolator's a·|h2| path, and the adc class by
-  0.161 ns (`make synth`).
-- With the detector's extra word the loop latency is 6 words. On links whose detector
-  gain is well above the case link's (the lane-like and edge links of tests/cases) the
-  loop at DET_NORM = 64 does not settle: 0.289 UI rms and wrong symbols at +100 ppm on
-  the lane-like link, and 26 of 32 runs at 0 ppm wander over the UI on the edge link.
-  DET_NORM must be set per link and corner (16 or 20 on the lane-like link).
-- The μ-dependent bias is not within 0.01 UI on either link: at 0 ppm the static phase
-  error moves 0.064 UI with μ on the case link and 0.14 UI on the lane-like link at
-  DET_NORM 16 or 20 (`python3 tests/cases/run_sweeps.py`, bias). Its floor is aliasing,
-  see the interpolator. At ±100 ppm the tracking loop is narrower than the rate at which
-  μ sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not follow
-  the bias.
-- On the case link the lock point is 0.043 UI early, so with the bias the phase leaves
-  the 0.1 UI band at one μ. At ±100 ppm lock by that rule is not reached from 17 of 64
-  starting phases in 6,000 UI, and after the sequencer's `locked` the phase left the
-  band in 54 of 64 normal starts (worst 0.155 UI), with no checker error.
-- Recovered jitter at +100 ppm is 0.0128 UI rms on the case link and 0.034 UI rms on the
-  lane-like link at DET_NORM = 16, over the 0.02 UI target there.
+- kea_rx maps to 32,914 cells, over the specification's 20,000. The interpolator with
+  its folded precompensation is 14,211 of them, and the normalisation 2,607. The steps
+  tried are noted among the design failures of kea_rx.
+- The word class meets setup by 0.126 ns at the slow library, in the normalisation's
+  division step (`make synth`).
+- The μ-dependent bias is not within 0.01 UI on any link: at 0 ppm the static phase
+  error moved 0.064 UI with μ on the case link and 0.14 UI on the lane-like link on the
+  logic before the precompensation, and the precompensation does not move it (its floor
+  is aliasing, see the interpolator). On the model's scaled corner files it moves 0.046
+  to 0.087 UI (model/README.md). At ±100 ppm the tracking loop is narrower than the rate
+  at which μ sweeps (one sample in 625 words at 100 ppm), so the recovered phase does not
+  follow the bias.
+- The lock point is 0.04 UI early on the case link and 0.06 UI late on the model's
+  scaled ss file, so with the bias the phase leaves the 0.1 UI band at one μ. With the
+  normalisation every normal start on the case and lane-like links locked with no checker
+  error, and the phase left the band after `locked` in 50 of 64 (case) and 64 of 64
+  (lane-like) runs (worst 0.135 and 0.217 UI).
+- Recovered jitter at +100 ppm is 0.0139 UI rms on the case link and 0.0458 UI rms on
+  the lane-like link with the normalisation's reset target, over the 0.02 UI target
+  there, and 0.004 to 0.011 UI rms on the model's scaled corner files.
 - On the model's one-pole development link the phase leaves 0.1 UI of the eye centre
   after lock from 17 and 7 of 32 starting phases at +100 and −100 ppm, with no wrong
   symbol and no checker error (model/README.md).
