@@ -124,6 +124,19 @@ print inoise_total
 """ % (spicelib.includes(["kea_frontend"]), VCM, C_PAD, C_PAD, C_TH, C_TH)
 
 
+def link_lines():
+    """Pads, channel, pads, kea_frontend and the T/H load, behind a TX on padp_tx/padn_tx."""
+    return ("""Cptp padp_tx 0 %s
+Cptn padn_tx 0 %s
+xch padp_tx padn_tx padp padn kea_channel
+Cprp padp 0 %s
+Cprn padn 0 %s
+xfe padp padn outp outn vdd 0 kea_frontend
+Cthp outp 0 %s
+Cthn outn 0 %s
+""" % (C_PAD, C_PAD, C_PAD, C_PAD, C_TH, C_TH))
+
+
 def run_deck(channel_inc):
     """TX holding a long 1, then a long 0 (its sources at VCM +- 0.4 V open circuit, 50 ohm a
     side), pad, channel, pad, kea_frontend, T/H load: the settled differential at kea_th's input."""
@@ -134,15 +147,7 @@ Vtp sp 0 dc %g ac 0.5
 Vtn sn 0 dc %g ac -0.5
 Rtp sp padp_tx 50
 Rtn sn padn_tx 50
-Cptp padp_tx 0 %s
-Cptn padn_tx 0 %s
-xch padp_tx padn_tx padp padn kea_channel
-Cprp padp 0 %s
-Cprn padn 0 %s
-xfe padp padn outp outn vdd 0 kea_frontend
-Cthp outp 0 %s
-Cthn outn 0 %s
-.control
+%s.control
 op
 let run_one = v(outp) - v(outn)
 let pad_one = v(padp) - v(padn)
@@ -161,7 +166,7 @@ print run_zero pad_zero
 .endc
 .end
 """ % (spicelib.includes(["kea_frontend"]), channel_inc, VCM + SWING, VCM - SWING,
-       C_PAD, C_PAD, C_PAD, C_PAD, C_TH, C_TH, VCM - SWING, VCM + SWING)
+       link_lines(), VCM - SWING, VCM + SWING)
 
 
 def tran_deck(tx_deck, channel_inc, tstop):
@@ -170,21 +175,13 @@ def tran_deck(tx_deck, channel_inc, tstop):
 %s
 %s.include %s
 Vdd vdd 0 {vdd}
-Cptp padp_tx 0 %s
-Cptn padn_tx 0 %s
-xch padp_tx padn_tx padp padn kea_channel
-Cprp padp 0 %s
-Cprn padn 0 %s
-xfe padp padn outp outn vdd 0 kea_frontend
-Cthp outp 0 %s
-Cthn outn 0 %s
-.control
+%s.control
 tran 2p %g 0 5p
 wrdata tran_out.txt v(outp)-v(outn) i(vdd) v(padp)-v(padn) v(outp)+v(outn)
 .endc
 .end
 """ % (spicelib.includes(["kea_frontend"]), tx_deck, channel_inc,
-       C_PAD, C_PAD, C_PAD, C_PAD, C_TH, C_TH, tstop)
+       link_lines(), tstop)
 
 
 def startup_deck():

@@ -6,7 +6,7 @@ lane in transistors (F1–F10) and before the logic, model, layout and flow were
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
 revision (finding F1) had its failing cases worked through it the same way (K1–K8); it was
 not kept (K8), and the status of K1–K7 is that of revision 3. The trim bench and the first drawing of kea_cmp
-added T1 and L1, and the lane's capture margins with the drawn comparator added M1. Each finding below is a failing case that a reviewer could show. The table gives
+added T1 and L1, and the lane's capture margins with the drawn comparator added M1. The review of the drawn cells added D1–D7 and the reading of the work that answers them N1–N5; those of the comparator (D3, D4, D6, N3, N5) are open with its next revision. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
@@ -118,9 +118,13 @@ Findings
      - The loop locked after 4,976 UI and its recovered phase was 0.045–0.047 UI rms, because its lock point moved with
        μ.
      - serious
-     - Four-point piecewise-parabolic Farrow with one μ a word, Gardner's detector on the interpolants, gains normalised by DET_NORM, a settled-window lock rule.
+     - Four-point piecewise-parabolic Farrow with one μ a word and precompensation in its taps, Gardner's detector on
+       the interpolants, the loop gain normalised to a measured detector slope (kea_norm), a settled-window lock rule.
      - ``model`` bench rows lock, jitter and case mu_sweep; tests/cases sweeps.
-     - partly met: jitter 0.029, 0.029 and 0.025 UI rms at tt, ss and ff (row met, 0.02 target missed); lock declared within 1,424 UI on the case link, but on the corner's link the phase leaves 0.1 UI after lock (lock rows open, doc/failures.md); μ-bias 0.065 UI on the case link (target 0.01, open)
+     - partly met: jitter 0.0079, 0.0207 and 0.0118 UI rms at tt, ss and ff (row met, 0.02 target missed at ss);
+       lock 1,680 / 1,936 UI at tt and 1,744 / 1,744 UI at ff, missed at ss (11 and 7 of 32 phases leave 0.1 UI after
+       lock, doc/failures.md); μ sweep 0.117, 0.124 and 0.101 UI peak to peak (target 0.01, open) (``model``, merge
+       commit f1d5771)
    * - F3
      - kea_rx mapped to 49,901 cells, mostly multipliers wider than their operands.
      - serious
@@ -228,8 +232,8 @@ Findings
    * - I2
      - The gain sets the project shipped (reset values and the lane's) made the new loop slip cycles.
      - serious
-     - Reset gains set for the new loop (kp 1/6, ki 2/12); the model and lane benches use them with DET_NORM 16 for
-       the lane's link; the lane's own gain set is gone.
+     - Reset gains set for the new loop (kp 1/6, ki 2/12); the model and lane benches use them with the reset
+       normalisation (DET_NORM 16 until kea_norm's first window, NORM_TARGET 800); the lane's own gain set is gone.
      - ``model`` rows errors and bits at ±300 ppm and jitter; ``rtl`` bench.
      - met at every corner (0 errors in 1,020,466–1,020,470 bits at ±300 ppm, tt, ss and ff)
    * - I3
@@ -368,3 +372,97 @@ Findings
        in R2). The first
        sizing (247 / 350 / 179 ps) left hold A 20 ps at ss, where comparator 0 sat within a few mV of its threshold
        at the bench's idle level and once decided in 852 ps
+   * - D1
+     - The front end overdrove the ADC: the held pulse's first post-cursor was −36 % of its main cursor, 93, 49 and
+       78 % of the data samples were end codes at tt, ss and ff, and the lock point moved 0.24 UI with μ.
+     - serious
+     - kea_term tapped at 20 of each side's 50 Ω (−8 dB ahead of the first stage), both CTLE stages at 0.42 mA a tail
+       with their zero near 185 MHz, kea_bias half constant-gm; the loop gain normalised to its signal (N2).
+     - ``lane`` end_code_share (project row ≤ 0.2) and the held pulse's cursors (``model`` and ``lane``); ``model``
+       rows lock_p100 and lock_m100, case mu_sweep.
+     - end codes met: LANE_END at tt, ss and ff; post-cursor −2.3, −3.9 and +2.5 % (``model``, merge commit f1d5771);
+       lock met at tt (1,680 / 1,936 UI) and ff (1,744 / 1,744 UI), missed at ss (11 and 7 of 32 phases), four
+       attempts in doc/failures.md (Model)
+   * - D2
+     - The interpolator had no precompensation, which the specification names.
+     - serious
+     - The filter [−c, 1 + 2c, −c] folded into the interpolator's taps, quadratic in μ, c = k/16 with k in PRECOMP
+       (reset 2); CTRL[5] selects the plain parabola.
+     - ``model`` case mu_sweep both ways; ``rtl`` case farrow_taps.
+     - met: μ sweep 0.117 / 0.141, 0.124 / 0.133 and 0.101 / 0.104 UI peak to peak with and without it at tt, ss and
+       ff (``model``, merge commit f1d5771); farrow_taps passes (``rtl``)
+   * - D3
+     - Revision 3 of the comparator was set aside because the model's threshold servo read a metastable latch at the
+       clock's fall.
+     - serious
+     - The servo reading the decision where kea_rx captures it, and revision 3 (or better) drawn.
+     - ``cmp`` hysteresis at every corner and ss −40 °C; the trim bench's memory faults; ``model`` at ss.
+     - open: revision 2 is drawn (hysteresis −2.66 / +6.09 / −3.13 mV, signoff/pending cmp_cal_memory)
+   * - D4
+     - The references sit below the held common mode, so the reference weight is 0.78 at tt and 0.53 at ss −40 °C
+       and one ladder cannot place the thresholds at every corner.
+     - serious
+     - A reference weight of 1 at every corner (the comparator's revision, N5).
+     - ``adc`` thresholds; ``model`` thresholds at tt, ss and ff.
+     - open: adc_threshold_error 11.0 mV at tt; outer thresholds ±139.5, ±171.5 and ±160.5 mV at tt, ss and ff
+       (``model``, merge commit f1d5771), which is what keeps lock at ss open (D1)
+   * - D5
+     - The BER estimate was taken on the analog waveform, not on the decisions.
+     - moderate
+     - The ``ber`` case scores each symbol's interpolant of 3-bit codes against the noise through the taps in force
+       (σ·√ΣW²); the waveform figure is kept as ber_log10_waveform.
+     - ``model`` row ber_estimate (stretch).
+     - met: −127.7, −126.0 and −13.5 at tt, ss and ff (``model``, merge commit f1d5771)
+   * - D6
+     - The comparator's noise is assumed (1 mV rms).
+     - moderate
+     - Measured on the ``cmp`` bench from .noise over the integration time.
+     - ``cmp`` noise figure at every corner.
+     - open (signoff/pending cmp_noise)
+   * - D7
+     - CI took 1,264 to 2,036 s, over its aim, with the flow still to come.
+     - moderate
+     - The comparator fault aimed at a row at tt alone (cal_fail_tt), so the fault stage reruns one model corner;
+       the lane's and adc bench's step and window still to choose against a reference run.
+     - .ci/run's wall time; each bench's CPU seconds.
+     - CI_STATUS
+   * - N1
+     - A CTLE window of −3 … 0 dB a stage puts a long run past the outer threshold, so end codes stay above half the
+       data samples.
+     - serious
+     - The window moved to the run level at kea_th's input, 95–140 mV at every corner and crossing, reached by the
+       tapped termination.
+     - ``frontend`` project rows run_level, run_level_cold and run_level_hot_low (in place of ctle*_dc_gain_hot_low).
+     - met: 116.8, 117.7 and 115.3 mV at tt, ss and ff, 130.5 mV at ss −40 °C and 98.9 mV at ff 1.14 V 125 °C
+       (``frontend``, commit b0b3da6)
+   * - N2
+     - A mean \|y\| does not normalise a Gardner detector, whose product is quadratic in amplitude and follows the
+       crossings' slope.
+     - serious
+     - kea_norm: the norm from the symbols' swing times the parabola's slope at the mid slots, measured over 32 words
+       once the tracking gains are asked for and then kept; during acquisition a norm from the ADC levels.
+     - tests/cases/run_sweeps.py (case, lane and edge links, one setting); ``model`` lock at ±3 dB of held_v.
+     - partly met: every normal start on the three links locks at ±100 ppm with no checker error; +3 dB locks every
+       phase at tt, ss and ff, −3 dB fails at all three (doc/failures.md, Model)
+   * - N3
+     - Revision 3's trim spans only ±26 mV at ss −40 °C.
+     - serious
+     - A trim range row at ss −40 °C and the bank sized there.
+     - ``cmp`` trim range at ss −40 °C.
+     - open with the comparator's revision (signoff/pending cmp_trim_cold)
+   * - N4
+     - A precompensation FIR ahead of the interpolator rounds its correction away on 3-bit codes or turns the slots'
+       picks into multipliers, and a strong one wraps y in 6 bits.
+     - serious
+     - The FIR folded into the per-word taps, each slot picking its four products from the word's multiples; widths
+       from Σ\|W\|·7, so \|y\| ≤ 30 half levels at k = 3.
+     - ``rtl`` case farrow_taps (end codes 1010… at μ = 0.5, k = 3); ``make synth``.
+     - met in function: y within −30 … +30, no wrap (``rtl``); the interpolator maps to 14,211 cells and kea_rx to
+       32,914 against 20,000 (project row synth_cells, missed), setup slack +0.126 ns (``synth``)
+   * - N5
+     - The ladder's vcm tap also biases the T/H's bottom plates, so re-centring the ladder moves the held common mode
+       with it.
+     - serious
+     - Separate taps for the T/H's common mode and the references' centre, or less common-mode kickback.
+     - The comparator's reference weight at every corner; ``adc`` thresholds.
+     - open with the comparator's revision (D4)

@@ -548,6 +548,20 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   worst μ. The held signal reaches only the inner thresholds (runs near 116 mV, the outer ones at ±140 mV), so each
   crossing is interpolated from few codes. +3 dB of held_v locked every phase at tt, ss and ff (μ sweep 0.063 and
   0.069 UI at tt and ss), and −3 dB failed at all three. Open: the front end's gain into the ADC, for the front end.
+- **A fourth attempt at ss, on the merged logic and the front end's files** (copies of the logic, none kept). A word
+  trace at +100 ppm (case lock, `+trace`) showed where the failing phases go wrong. The integral is held for the first
+  32 words of a run and ACQUIRE ends after ACQ_MIN = 32 words, so the frequency is acquired in TRACK. There the
+  integral swings from −41,000 to +87,000 around its 26,800 (100 ppm), and the 32-word window passes on that swing
+  about 40 words into TRACK. About 50 words later the kept norm replaces the acquisition norm (31 to 79 at ss), and the
+  loop rings once more. The phase crosses 0.1 UI during these swings, 0.11 to 0.12 UI at its worst. We tried ACQ_MIN
+  96 (11 and 8 phases failed at ss, none at tt and ff), acquisition gains kp/ki 1/4, 2/5 and 2/6 (5 and 13, 6 and 20,
+  12 and 21 at ss, and 2, 9 and 17 failures at tt), and LOCKED only once the kept norm is in force (8 and 4 at ss, and
+  one phase failed at tt). Tracking gains 7/12, 7/14 and 8/16 gave exactly the failures of 6/12 (12 and 8 at ss),
+  because lock is judged before the gear shift reaches them. Gain with a 6 % step up to 19 % on the ss file (held_v
+  times 1.06, 1.12, 1.19) failed 14 and 16, 12 and 15, and 3 and 2 phases. Cause: the ringing of frequency acquisition
+  in TRACK and the step of the norm, at the corner whose thresholds sit 23 % wider (±171.5 mV at ss against ±139.5 mV
+  at tt at kea_th's input, clock_thresholds). Open: a frequency acquisition that settles before TRACK, a norm that
+  does not step after lock, and the thresholds at ss (the comparator's reference weight).
 - **The estimate on the decision variable read −4.7 at ff** (ber case, scaled ff file) against −114 at tt and ss:
   some symbols' interpolants round to y = 0, which the estimate scores as a decision at zero distance. Open.
 
