@@ -373,6 +373,8 @@ def main():
         spicelib.figure("model_" + key, need(m, key, "the model's export"))
     for key in ("dclk_ps", "noise_mv_rms", "th_gain", "th_bw_ghz", "model_eye_width_ui"):
         spicelib.figure(key if key.startswith("model_") else "model_" + key, need(blocks, key, "modelblocks"))
+    for key in ("pulse_main_mv", "pulse_pre1_pct", "pulse_post1_pct"):
+        spicelib.figure(key, need(blocks, key, "modelblocks"))
     for i, code in enumerate(trims):
         spicelib.figure("trim%d" % i, code, "%d")
 
