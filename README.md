@@ -4,8 +4,9 @@ kea-strobe is a 1 GBd NRZ receiver slice for an accelerator's host link, in IHP 
 pads to 8-symbol words at 125 MHz: a kit-resistor termination, two source-degenerated CTLE stages, a two-way
 interleaved 3-bit flash ADC at 2 GS/s (bottom-plate T/H, StrongARM comparators with a 4-bit trim each, an rppd
 reference ladder), and all-digital timing recovery in SystemVerilog (a four-point piecewise-parabolic Farrow
-interpolator, Gardner detector, PI loop and phase integrator, modulo-2 strobe, elastic buffer, PRBS7/31 checker,
-training sequencer with offset calibration). There is no VCO and no phase interpolator: the bench supplies four 1 GHz
+interpolator with precompensation folded into its taps, Gardner detector with its gain normalised to a measured
+slope, PI loop and phase integrator, modulo-2 strobe, elastic buffer, PRBS7/31 checker, training sequencer with
+offset calibration). There is no VCO and no phase interpolator: the bench supplies four 1 GHz
 phases and the logic interpolates. A real-number model of the link runs the same logic for training and long runs.
 
 ```
@@ -13,7 +14,7 @@ phases and the logic interpolates. A real-number model of the link runs the same
  800 mVppd, 50 Ω/side    14 dB at 500 MHz, coupled RLGC ladder + T line, 200 fF pad+ESD each end
 ┌──────────────── kea_lane (transistors, circuits/) ───────────────────────────────────────┐
 │ kea_term ─► kea_ctle ─► kea_ctle ─┬─► kea_th A (clk0, clk0_e)    ─► 7 × kea_cmp ─► qa[6:0]│
-│ 2×50 Ω rppd  stage 1    stage 2   └─► kea_th B (clk180, clk180_e) ─► 7 × kea_cmp ─► qb[6:0]│
+│ tap at 0.4   stage 1    stage 2   └─► kea_th B (clk180, clk180_e) ─► 7 × kea_cmp ─► qb[6:0]│
 │ kea_bias ─► tails      kea_ladder: 7 thresholds 0, ±50, ±100, ±150 mV ─► 14 × kea_cmp     │
 │ 2 × kea_clkbuf, 2 × kea_clkbuf_early, kea_clkdly: phases ─► T/H, comparators, clk_adc     │
 └──────────────────────────────────────────────────────────────────────────────────────────┘
@@ -43,83 +44,75 @@ same corner (training on the model's link, export to the lane's word 0).
 |---|---|---|---|---|
 | prbs_errors (PRBS7 after the start-of-frame word) | = 0 | 0 | 0 | 0 |
 | prbs_bits | ≥ 127 | 127 | 127 | 127 |
-| eye_height_mv at kea_th's input | ≥ 100 | 307.7 | 304.8 | 305.5 |
-| eye_width_ui | ≥ 0.5 | 0.915 | 0.875 | 0.935 |
-| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 9.94 | 8.44 | 11.55 |
+| eye_height_mv at kea_th's input | ≥ 100 | 142.3 | 164.4 | 141.5 |
+| eye_width_ui | ≥ 0.5 | 0.895 | 0.925 | 0.870 |
+| energy_pj_bit (kea_lane, clock buffers included) | ≤ 25 at tt | 7.72 | 6.83 | 8.84 |
 | energy_clock_pj_bit (the clock buffers' supply, kea_clkdly included, in the line above) | printed | 2.80 | 2.43 | 3.22 |
-| model_gap_pct (model 316.3 / 325.8 / 306.4 mVppd) | ≤ 20 | 2.80 | 6.88 | 0.31 |
-| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 665 / 252 | 373 / 175 | 476 / 322 |
-| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 508 / 255 | 395 / 161 | 274 / 323 |
-| end_code_share (data samples at ±7; review F7) | printed | 0.929 | 0.488 | 0.780 |
-| CPU seconds, whole bench | ≤ 15 min transistors | **1,227** | **1,215** | **1,303** |
+| model_gap_pct (model 167.9 / 182.1 / 139.6 mVppd) | ≤ 20 | 17.97 | 10.76 | 1.37 |
+| end_code_share (data samples at ±7) | ≤ 0.2 (project row) | 0 | 0 | 0 |
+| held pulse: main cursor mV, first pre- / post-cursor % of it | post-cursor ± 10 % (target) | 97.2, +1.1 / −2.3 | 103.8, +1.7 / −3.9 | 88.4, +0.9 / +2.5 |
+| setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 333 / 274 | 595 / 222 | 462 / 339 |
+| setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 355 / 293 | 424 / 234 | 428 / 346 |
+| CPU seconds, whole bench | ≤ 15 min transistors | **CPU_TT** | **CPU_SS** | **CPU_FF** |
 
-The capture margins rest on kea_clkdly, which lags clk_adc 381 / 527 / 278 ps behind the comparators' strobe at
-tt / ss / ff (`clkbuf`). With clk_adc on the strobe node itself they fell to 2.7 ps at ss (CI run on 0af93f5),
+The front end is matched to the channel and to the ADC. kea_term takes the first CTLE stage's input from a tap at 20
+of each side's 50 Ω (−8 dB), and the two stages, at 0.42 mA a tail, lift the cascade from −9 dB at DC to about +2 dB at
+500 MHz, so channel and front end together are flat to 500 MHz within 3 dB and 8.5 to 8.8 dB down at 1 GHz. A long
+run settles at 115 to 118 mV at kea_th's input (98.9 to 130.5 mV at the crossings, `frontend`), inside the ±150 mV
+outer thresholds. Before this rework the cascade boosted 18 dB, 93, 49 and 78 % of the data samples were end codes
+and the lane took 9.94 pJ/bit at tt (CI run on bd6de6a).
+
+The model's eye at tt stands 18 % above the transistors', close to the row's 20 %. In the transistor eye each T/H's
+track start pulls stage 2's output by about 40 mV for 0.1 UI after every sampling edge (the notches of the plot
+below), and the model's linear load has no such dip (signoff/pending, lane_th_kickback). The capture margins rest on
+kea_clkdly, which lags clk_adc behind the comparators' strobe by 381 / 527 / 278 ps at tt / ss / ff (`clkbuf`),
 because the drawn comparator decides a 2 mV input in 534 ps at ss against the 250 ps of the plan (review F1). The
-lane's CPU time doubled with the extracted cells and fell by a third once their parallel fingers were merged into
-one device of m copies (layout/merge_fingers.py, the same figures at tt). It is still over the 15 CPU-minutes of the
-budget, and in CI eight benches share the cores.
-
-With the front end matched to the channel and the ADC (commit b0b3da6, `signoff sim signoff/kea_strobe.toml lane
---corner C`, the three corners side by side), the same bench gives:
-
-| figure | row | tt | ss | ff |
-|---|---|---|---|---|
-| prbs_errors / prbs_bits | 0 / ≥ 127 | 0 / 127 | 0 / 127 | 0 / 127 |
-| eye_height_mv / eye_width_ui at kea_th's input | ≥ 100 / ≥ 0.5 | 142.3 / 0.895 | 164.4 / 0.925 | 141.5 / 0.870 |
-| energy_pj_bit | ≤ 25 at tt | 7.72 | 6.83 | 8.83 |
-| model_gap_pct (model 167.9 / 182.1 / 139.6 mVppd) | ≤ 20 | 17.9 | 10.8 | 1.4 |
-| end_code_share | ≤ 0.2 (project row) | 0 | 0 | 0 |
-| setup_a / hold_a / setup_b / hold_b, ps | ≥ 100 (R2) | 300 / 274 / 354 / 293 | 595 / 222 / 424 / 234 | 458 / 339 / 428 / 346 |
-| CPU seconds, whole bench | | 1,119 | 1,064 | 1,170 |
-
-The data samples now sit at about ±100 mV, inside the ±150 mV outer thresholds. The model's eye at tt stands 18 % above
-the transistors', close to the row's 20 %. The transistor eye has notches 0.15–0.25 UI after each sampling edge, where
-the other interleave's T/H starts to track and draws charge through stage 2's 550 Ω loads (lane.dat of the tt run),
-and the model's linear load has none.
+lane is over its 15 CPU-minutes, and in CI eight benches share the cores.
 
 ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 ### The model around the logic, bench `model`
 
-Noise assumed at each decision: 1.80 / 2.20 / 1.90 mV rms at kea_th's input (front end .noise, kT/C and 1 mV rms at
-the comparator's input, not measured, referred through the T/H); jitter 1 ps rms a bench phase. DET_NORM is 16 for
-this link.
+Noise assumed at each decision: 1.76 / 2.18 / 1.86 mV rms at kea_th's input (front end .noise, kT/C and 1 mV rms at
+the comparator's input, not measured, referred through the T/H); jitter 1 ps rms a bench phase. The logic runs with
+its reset settings: precompensation k = 2, and the loop gain normalised by kea_norm to the detector slope it measures.
 
 | figure | row | tt | ss | ff |
 |---|---|---|---|---|
-| lock_ui_p100, worst of 32 phases (phases that did not count as locked) | ≤ 3000 | **20000 (31)** | **20000 (24)** | **20000 (31)** |
-| lock_ui_m100 | ≤ 3000 | **20000 (30)** | **20000 (26)** | **20000 (30)** |
+| lock_ui_p100, worst of 32 phases (phases that did not count as locked) | ≤ 3000 | 1,680 (0) | **20000 (11)** | 1,744 (0) |
+| lock_ui_m100 | ≤ 3000 | 1,936 (0) | **20000 (7)** | 1,744 (0) |
 | errors_p300 / bits_p300 (PRBS31, self-seeded checker) | 0 / ≥ 10⁶ | 0 / 1,020,470 | 0 / 1,020,470 | 0 / 1,020,470 |
 | errors_m300 / bits_m300 | 0 / ≥ 10⁶ | 0 / 1,020,466 | 0 / 1,020,466 | 0 / 1,020,466 |
-| jitter_ui_rms at +100 ppm | ≤ 0.05 | 0.0289 | 0.0310 | 0.0257 |
-| ber_log10, an estimate with the noise and jitter above (stretch) | ≤ −12 | −1446 | −980 | −1235 |
-| cal_fail (project row: the logic's CAL on the measured comparators) | = 0 | 0 | 0 | 0 |
-| preset landing at the lane's word 0 (review R5) | ≤ 0.05 UI | **−0.073** | **−0.058** | **−0.065** |
-| μ held at 0.5, 0 ppm: μ mean, errors / bits (review R7) | 0 errors | 0.530, 0 / 1,020,464 | 0.485, 0 / 1,020,464 | 0.485, 0 / 1,020,464 |
-| μ sweep at 0 ppm: largest bias, peak to peak (review F2) | 0.01 target | 0.136, 0.242 UI | 0.125, 0.195 UI | 0.103, 0.192 UI |
+| jitter_ui_rms at +100 ppm | ≤ 0.05 | 0.0079 | 0.0207 | 0.0118 |
+| ber_log10 on the decision variable, an estimate with the noise and jitter above (stretch) | ≤ −12 | −127.7 | −126.0 | −13.5 |
+| ber_log10_waveform, the analog waveform at the recovered phase (the earlier estimate) | printed | −409 | −310 | −240 |
+| cal_fail (project rows cal_fail and cal_fail_tt: the logic's CAL on the measured comparators) | = 0 | 0 | 0 | 0 |
+| preset landing at the lane's word 0 (review R5) | ≤ 0.05 UI | +0.017 | +0.026 | +0.007 |
+| μ held at 0.5, 0 ppm: μ mean, errors / bits (review R7) | 0 errors | 0.514, 0 / 1,020,464 | 0.532, 0 / 1,020,464 | 0.552, 0 / 1,020,464 |
+| μ sweep at 0 ppm, peak to peak, with / without precompensation (review D2) | 0.01 target | 0.117 / 0.141 UI | 0.124 / 0.133 UI | 0.101 / 0.104 UI |
 | silent far end: locked while silent / after it starts (case C2) | never / locks | 0 / 1 | 0 / 1 | 0 / 1 |
 | PRBS31 with no start word: errors / bits (case C3) | | 0 / 20,470 | 0 / 20,470 | 0 / 20,470 |
-| CPU seconds, whole bench (blocks 254–260) | ≤ 5 min | 277 | 282 | 272 |
+| CPU seconds, whole bench (block measurements in it) | ≤ 5 min | MCPU_TT | MCPU_SS | MCPU_FF |
 
-The sequencer declares lock within the row's time, but on this link the recovered phase then wanders more than 0.1 UI
-from the eye centre as μ sweeps, with no symbol error, so the lock rows are missed: the ADC sees end codes on almost
-every data sample (end_code_share above), and the detector's lock point moves with μ. The front end matched to the
-channel (review F7) is the planned fix. With that front end (model bench on commit b0b3da6) the held pulse's main cursor falls
-from 293 to 97 mV at tt, and DET_NORM 16 leaves the loop too narrow: 0.289 UI rms of jitter and 582 to 8,883 errors
-at −300 ppm. On the same parameter files DET_NORM 64 gives 0.010 / 0.024 / 0.010 UI rms, no error at ±300 ppm, and
-every phase locked at tt and ff (model/run_model.sh, cases jitter, ber and lock); 10 and 8 phases still fail at ss.
+The lock rows are met at tt and ff and missed at ss, where 11 and 7 of the 32 phases lock but then let the phase
+cross 0.1 UI, with no symbol or checker error. At ss the outer thresholds sit at ±171.5 mV at kea_th's input against
+±139.5 mV at tt (the comparator's reference weight moves with the corner, review D4), so the held signal reaches fewer
+codes and the lock point moves more with μ. A word trace shows the failing phases crossing 0.1 UI while the integral
+still rings from frequency acquisition in TRACK, and again as the kept norm replaces the acquisition norm. Four
+attempts are recorded in doc/failures.md (Model). The held pulse 3 dB larger locks every phase at every corner,
+and 3 dB smaller fails at all three (signoff/pending, norm_gain_range).
 
 ### The logic
 
 | figure | run | value | bound |
 |---|---|---|---|
-| failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI) | 0 / 25 | 0 / ≥ 10 |
-| planted CAL fault (tests/faults/cal_wrong_way.patch) | on a copy, `python3 benches/rtl/rtl.py` | 19 failures | caught |
-| cells, Yosys and ABC on the typical library | `make synth` (CI) | 22,076 | ≤ 20,000 (**missed**) |
-| worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | **−0.293** / +0.139 ns | ≥ 0 |
+| failures / cases of the logic's bench (rows rtl_failures, rtl_cases) | `make rtl` (CI) | 0 / 27 | 0 / ≥ 10 |
+| planted CAL fault (tests/faults/cal_wrong_way.patch) | on a copy, `python3 benches/rtl/rtl.py` | 22 failures | caught |
+| cells, Yosys and ABC on the typical library | `make synth` (CI) | 32,914 | ≤ 20,000 (**missed**) |
+| of which the interpolator with its precompensation / kea_norm | `make synth` (CI) | 14,211 / 2,607 | |
+| worst setup / hold slack inside the logic, slow and fast libraries, 5 % derate | `make synth` (CI) | +0.126 / +0.139 ns | ≥ 0 |
 | setup / hold slack of the comparator outputs into the first flip-flops, with kea_clkdly's delay | `make synth` (CI) | +0.314 / +0.332 ns | printed |
-| normal start, case link, worst of 32 phases at +100 / −100 ppm | `python3 tests/cases/run_sweeps.py` | 1,424 / 1,296 UI | 1,500 UI target |
+| harness cases on ideal links (tests/cases/README.md) | `python3 tests/cases/run_cases.py` | 60 cases, 0 misses | listed misses |
 
 tests/cases/README.md has the harness cases and loop sweeps, rtl/README.md the registers, formats and rules, and
 benches/rtl/README.md the logic bench's cases.
@@ -132,7 +125,7 @@ All four were caught in the CI run.
 | fault | where | caught by |
 |---|---|---|
 | CAL's trim search steps the wrong way (tests/faults/cal_wrong_way.patch) | logic | rtl_failures (the logic's bench) |
-| kea_cmp's always-on fixed half at four times its units, in its netlist and its drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit, moves a row of the model | cal_fail on the model: 1, comparator 0 first, all 14 in the mask (every comparator out of trim range) |
+| kea_cmp's always-on fixed half at four times its units, in its netlist and its drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit, moves a row of the model | cal_fail_tt (the model at tt): cal_fail 1, comparator 0 first, all 14 in the mask (every comparator out of trim range) |
 | kea_th's p-side sampling capacitor with its plates swapped (tests/faults/th_mim_plates_swapped.patch) | layout | lvs (kea_th's configuration) |
 | kea_cmp's trim bit 1 varactor drawn on xb (tests/faults/cmp_trim_on_xb.patch) | layout | lvs (kea_cmp's configuration) |
 
@@ -274,7 +267,7 @@ model bench, `make rtl` the logic's bench, `make synth` the logic's synthesis an
 cases, `make crossed` the crossed corners, and `make channel|frontend|cmp|th|adc|clkbuf|ladder CORNER=…` one block
 bench. `make cal` runs the trim bench over the 100 mismatch samples at tt on two cores (about 4.5 minutes) and
 prints a summary, `make cal-cases` regenerates the logic's CAL cases from it (tests/cases/README.md), and
-`make cal-test` runs the trim bench's short tests. `make layout` draws kea_th and kea_cmp in Magic into
+`make cal-test`, `make lane-test` and `make frontend-test` run the short tests of the trim, lane and front-end benches' own measurements (CI runs all three). `make layout` draws kea_th and kea_cmp in Magic into
 build/layout/ and extracts them there with their fingers merged (CI runs it before signoff), and `make layout-png` makes the pictures doc/layout_kea_th.png and
 doc/layout_kea_cmp.png from them. `make budget` is not built yet and says so.
 

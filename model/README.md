@@ -275,7 +275,7 @@ Every phase that failed the lock rule had locked and was locked at the end, with
 error; its symbol slots left the 0.1 UI band around the eye centre as μ moved (per-phase files from +out,
 build/model/lock_*.txt). On the peaked link DET_NORM = 64 leaves the loop too wide for the link's detector gain:
 the ber case at +300 ppm made 94 wrong decisions in 1,020,038 (11 in the 3,007 bits the checker counted), and at
-−300 ppm it did not lock. benches/model.py writes DET_NORM = 16 for the lane's link, and `make model-dev` does not.
+−300 ppm it did not lock. benches/model.py wrote DET_NORM = 16 for the lane's link until kea_norm measured its own norm, and now keeps the reset settings; `make model-dev` never wrote it.
 The Verilator build adds about 50 CPU seconds once, shared by every run until a source changes.
 
 The cal runs with a comparator moved out of the trim range (`gen_params.py --bad N --bad-mv V`) and the mu_sweep on

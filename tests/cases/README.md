@@ -139,8 +139,8 @@ the normalisation.
 
 `python3 tests/cases/run_sweeps.py --jobs 1` printed the case and lane columns (DET_NORM
 = 64 on both), and `python3 tests/cases/run_sweeps.py --links lane +det_norm=20` and
-`... +det_norm=16` the other two. 16 is the value the model and lane benches write for
-the lane's link.
+`... +det_norm=16` the other two. 16 is the value the model and lane benches wrote for
+the lane's link before kea_norm.
 
 | figure | case link | lane link | lane, DET_NORM = 20 | lane, DET_NORM = 16 | target |
 |---|---|---|---|---|---|
