@@ -123,8 +123,8 @@ Findings
      - ``model`` bench rows lock, jitter and case mu_sweep; tests/cases sweeps.
      - partly met: jitter 0.0079, 0.0207 and 0.0118 UI rms at tt, ss and ff (row met, 0.02 target missed at ss);
        lock 1,680 / 1,936 UI at tt and 1,744 / 1,744 UI at ff, missed at ss (11 and 7 of 32 phases leave 0.1 UI after
-       lock, doc/failures.md); μ sweep 0.117, 0.124 and 0.101 UI peak to peak (target 0.01, open) (``model``, merge
-       commit f1d5771)
+       lock, doc/failures.md); μ sweep 0.117, 0.124 and 0.101 UI peak to peak (target 0.01, open) (``model``, CI
+       run on aa4b03e)
    * - F3
      - kea_rx mapped to 49,901 cells, mostly multipliers wider than their operands.
      - serious
@@ -380,7 +380,8 @@ Findings
        with their zero near 185 MHz, kea_bias half constant-gm; the loop gain normalised to its signal (N2).
      - ``lane`` end_code_share (project row ≤ 0.2) and the held pulse's cursors (``model`` and ``lane``); ``model``
        rows lock_p100 and lock_m100, case mu_sweep.
-     - end codes met: LANE_END at tt, ss and ff; post-cursor −2.3, −3.9 and +2.5 % (``model``, merge commit f1d5771);
+     - end codes met: none at tt, ss and ff (``lane``, CI run on aa4b03e); post-cursor −2.3, −3.9 and +2.5 %
+       (``lane``, the same run);
        lock met at tt (1,680 / 1,936 UI) and ff (1,744 / 1,744 UI), missed at ss (11 and 7 of 32 phases), four
        attempts in doc/failures.md (Model)
    * - D2
@@ -390,7 +391,7 @@ Findings
        (reset 2); CTRL[5] selects the plain parabola.
      - ``model`` case mu_sweep both ways; ``rtl`` case farrow_taps.
      - met: μ sweep 0.117 / 0.141, 0.124 / 0.133 and 0.101 / 0.104 UI peak to peak with and without it at tt, ss and
-       ff (``model``, merge commit f1d5771); farrow_taps passes (``rtl``)
+       ff (``model``, CI run on aa4b03e); farrow_taps passes (``rtl``)
    * - D3
      - Revision 3 of the comparator was set aside because the model's threshold servo read a metastable latch at the
        clock's fall.
@@ -405,14 +406,14 @@ Findings
      - A reference weight of 1 at every corner (the comparator's revision, N5).
      - ``adc`` thresholds; ``model`` thresholds at tt, ss and ff.
      - open: adc_threshold_error 11.0 mV at tt; outer thresholds ±139.5, ±171.5 and ±160.5 mV at tt, ss and ff
-       (``model``, merge commit f1d5771), which is what keeps lock at ss open (D1)
+       (``model``, CI run on aa4b03e), which is what keeps lock at ss open (D1)
    * - D5
      - The BER estimate was taken on the analog waveform, not on the decisions.
      - moderate
      - The ``ber`` case scores each symbol's interpolant of 3-bit codes against the noise through the taps in force
        (σ·√ΣW²); the waveform figure is kept as ber_log10_waveform.
      - ``model`` row ber_estimate (stretch).
-     - met: −127.7, −126.0 and −13.5 at tt, ss and ff (``model``, merge commit f1d5771)
+     - met: −127.7, −126.0 and −13.5 at tt, ss and ff (``model``, CI run on aa4b03e)
    * - D6
      - The comparator's noise is assumed (1 mV rms).
      - moderate
@@ -425,7 +426,8 @@ Findings
      - The comparator fault aimed at a row at tt alone (cal_fail_tt), so the fault stage reruns one model corner;
        the lane's and adc bench's step and window still to choose against a reference run.
      - .ci/run's wall time; each bench's CPU seconds.
-     - CI_STATUS
+     - open: CI 1,936 s wall on aa4b03e (1,860 s on bd6de6a); the fault stage 518 s, the lane 1,209–1,350 CPU-s a
+       corner and the adc bench 1,153 CPU-s, over their budgets (signoff/pending)
    * - N1
      - A CTLE window of −3 … 0 dB a stage puts a long run past the outer threshold, so end codes stay above half the
        data samples.

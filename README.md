@@ -28,9 +28,10 @@ phases and the logic interpolates. A real-number model of the link runs the same
 
 ## Results
 
-The lane, model and logic figures below were printed by `signoff sim signoff/kea_strobe.toml BENCH --corner C` on
-the merge commit f1d5771 (benches lane and model at tt, ss and ff side by side, `make rtl`, `make synth`); the other
-figures by the CI run of `bash .ci/run` on a clean clone of commit bd6de6a, unless a line names another run.
+The lane, model, logic and front-end figures below were printed by the CI run of `bash .ci/run` on a clean clone of
+commit aa4b03e (exit 0, SIGNOFF OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 1,936 s wall on 8 cores);
+the same figures, CPU seconds aside, came from `signoff sim` of the lane and model benches on the merge commit
+f1d5771. The other figures are from the CI run on commit bd6de6a, unless a line names another run.
 In that run every bench simulates kea_th and kea_cmp extracted from their drawings (capacitance only, parallel
 fingers merged) and the other leaf cells as schematics with estimated wire loads; "model" figures come from the real-number model around the
 unmodified logic. Rows that are not met, and every part not built yet, stand in
@@ -54,7 +55,7 @@ same corner (training on the model's link, export to the lane's word 0).
 | held pulse: main cursor mV, first pre- / post-cursor % of it | post-cursor ± 10 % (target) | 97.2, +1.1 / −2.3 | 103.8, +1.7 / −3.9 | 88.4, +0.9 / +2.5 |
 | setup_a_ps / hold_a_ps (qa at clk_adc's fall; review R2) | ≥ 100 (R2) | 333 / 274 | 595 / 222 | 462 / 339 |
 | setup_b_ps / hold_b_ps (qb at clk_adc's rise) | ≥ 100 (R2) | 355 / 293 | 424 / 234 | 428 / 346 |
-| CPU seconds, whole bench | ≤ 15 min transistors | **1,255** | **1,244** | **1,271** |
+| CPU seconds, whole bench | ≤ 15 min transistors | **1,233** | **1,209** | **1,350** |
 
 The front end is matched to the channel and to the ADC. kea_term takes the first CTLE stage's input from a tap at 20
 of each side's 50 Ω (−8 dB), and the two stages, at 0.42 mA a tail, lift the cascade from −9 dB at DC to about +2 dB at
@@ -93,7 +94,7 @@ its reset settings: precompensation k = 2, and the loop gain normalised by kea_n
 | μ sweep at 0 ppm, peak to peak, with / without precompensation (review D2) | 0.01 target | 0.117 / 0.141 UI | 0.124 / 0.133 UI | 0.101 / 0.104 UI |
 | silent far end: locked while silent / after it starts (case C2) | never / locks | 0 / 1 | 0 / 1 | 0 / 1 |
 | PRBS31 with no start word: errors / bits (case C3) | | 0 / 20,470 | 0 / 20,470 | 0 / 20,470 |
-| CPU seconds, whole bench (block measurements in it) | ≤ 5 min | 282 (249) | 272 (241) | 278 (253) |
+| CPU seconds, whole bench (block measurements in it) | ≤ 5 min | 266 (235) | 264 (232) | 269 (245) |
 
 The lock rows are met at tt and ff and missed at ss, where 11 and 7 of the 32 phases lock but then let the phase
 cross 0.1 UI, with no symbol or checker error. At ss the outer thresholds sit at ±171.5 mV at kea_th's input against
@@ -149,7 +150,7 @@ code 15 with 20 to 35 mV left (schematic).
 | kea_ctle | supply current a stage, worst (ff) (`frontend`, b0b3da6) | 0.93 mA | ≤ 2.0 mA |
 | front end | cascade from the pads at DC / 500 MHz / 1 GHz, tt (`frontend`, b0b3da6) | −8.95 / +2.02 / +2.69 dB | near −8 dB at DC |
 | front end | channel and front end at 500 MHz / 1 GHz against DC, tt / ss / ff (`frontend`, b0b3da6) | −1.5 / −8.5, −0.7 / −8.6, −2.7 / −8.8 dB | flat to 500 MHz, rolling off above |
-| front end | run level at kea_th's input, tt / ss / ff / ss −40 °C / ff 1.14 V 125 °C (`frontend`, b0b3da6) | 116.8 / 117.7 / 115.3 / 130.5 / 98.9 mV | 95 … 140 mV (project rows run_level, run_level_cold, run_level_hot_low) |
+| front end | run level at kea_th's input, tt / ss / ff / ss −40 °C / ff 1.14 V 125 °C (`frontend`, CI) | 116.8 / 117.7 / 115.3 / 130.5 / 98.9 mV | 95 … 140 mV (project rows run_level, run_level_cold, run_level_hot_low) |
 | front end | held pulse: main cursor, first pre- and post-cursor, tt / ss / ff (`model`, b0b3da6) | 97.2 mV, +1.1 %, −2.3 %; 103.8 mV, +1.7 %, −3.9 %; 88.4 mV, +0.9 %, +2.5 % | post-cursor within ± 10 % |
 | kea_th | track bandwidth tt / ss (`th`) | 3.52 / 2.42 GHz | ≥ 2 GHz at ss (review R3) |
 | kea_th | track bandwidth ss 1.14 V −40 °C (`th`, CI, drawn cells extracted) | **1.69 GHz** | project row th_track_bw_cold |
