@@ -7,12 +7,12 @@ parameter file (keys in model/README.md) and a dict of the figures it printed:
   chain    .ac of TX, pads, channel, kea_frontend and both interleaves (A tracking, B holding): the channel
            to the pads, each CTLE stage (fitted), and kea_th's track response
   noise    .noise of the same chain at kea_th's input
-  servo    the lane's ADC around A (the four clock buffers, kea_ladder, kea_adc, B's kea_th), one run a comparator
-           for comparators 0, 3 and 6: four decisions to let the held common mode build up, then six
-           steps of successive approximation on the comparator's own decisions
+  servo    the lane's ADC around A (the four clock buffers, kea_ladder, kea_adc, B's kea_th, kea_clkdly), one run
+           a comparator for comparators 0, 3 and 6: four decisions to let the held common mode build up, then six
+           steps of successive approximation on the comparator's own decisions, each read at A's clk_adc fall
   cmp      kea_cmp alone from ideal sources at that held common mode: all seven ladder positions with cal
-           low and high, and the sixteen trim codes; mapped onto kea_th's input by a line through the
-           three thresholds of the servo runs
+           low and high, and the sixteen trim codes, q read as long after the strobe as clk_adc falls after A's;
+           mapped onto kea_th's input by a line through the three thresholds of the servo runs
 """
 import os
 import resource
@@ -77,24 +77,6 @@ def trim_nodes(code, hi="vdd", lo="0"):
     return " ".join(hi if (code >> k) & 1 else lo for k in range(4))
 
 
-
-
-def parallel(jobs, workers=2):
-    """Run ngspice decks (deck, folder, name, may_fail) two at a time; any failure stops the bench."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    def one(job):
-        try:
-            return spicelib.run(*job)
-        except SystemExit as e:
-            return e
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        logs = list(pool.map(one, jobs))
-    for log in logs:
-        if isinstance(log, SystemExit):
-            raise log
-    return logs
 
 
 def need(m, key, what):
@@ -272,9 +254,17 @@ T0 = 0.1e-9                          # first fall of bench clk0_e: A samples fir
 EARLY = 50e-12
 VIC = 0.80                           # kea_th's input common mode (the CTLE's output)
 WARM = 4                             # decisions before the search: the held common mode builds up over them
-SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps after decision WARM-1, WARM, ...
+SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps, one a decision
 SERVO_WIDE_MV = [256.0, 128.0, 64.0, 32.0] + SERVO_MV   # second search, for a threshold beyond the first span
 UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling edge
+RETRIES = 2                          # further runs of a search that met an unresolved decision
+HOLD_TAU = "20k"                     # with 1 fF: the held decision follows q - qb for about 15 ps after clk_adc falls
+
+
+def decision_samples(steps):
+    """Samples whose decisions steer the search. clk_adc falls about 50 ps (tt) to 230 ps (ss) after A's next
+    sampling edge, so a decision can move only the sample after next, and each input is held for two samples."""
+    return [WARM - 1 + 2 * k for k in range(len(steps))]
 
 
 def adc_around_a(inp, inn, t_stop):
@@ -304,86 +294,143 @@ def clock_deck(vdd):
             ".endc\n.end\n")
 
 
-def servo_deck(j, target, t_sample, vdd, steps=SERVO_MV):
-    """Comparator j of A searched through the T/H in one run: WARM decisions at the ideal threshold, then
-    after each decision the input moves by the next step of SERVO_MV against it (a successive
-    approximation driven by the comparator's own latch), so the held common mode is the lane's."""
+def servo_deck(j, start, t_sample, vdd, steps=SERVO_MV):
+    """Comparator j of A searched through the T/H in one run: WARM decisions at START, then a successive
+    approximation that its own decisions drive. Each decision is held as q - qb just after A's clk_adc falls,
+    where kea_rx captures it, and moves the input by its step against it in the update window after the next
+    sample; held q and qb closer than RESOLVED * vdd move nothing."""
     width = UPDATE[1] - UPDATE[0]
     pts = [(0.0, 0.0)]
-    for k, step in enumerate(steps):
-        t1 = t_sample + (WARM - 1 + k) * UI + UPDATE[0]
+    for k, step in zip(decision_samples(steps), steps):
+        t1 = t_sample + (k + 1) * UI + UPDATE[0]
         a = step * 1e-3 / (width + 1e-12)
         pts += [(t1 - 1e-12, 0.0), (t1, a), (t1 + width, a), (t1 + width + 1e-12, 0.0)]
     tstop = pts[-1][0] + 20e-12
+    half = 0.5 * vdd
+    settle = spicelib.RESOLVED * vdd
     d = "* servo: comparator %d of A through the T/H\n" % j + spicelib.includes(["kea_adc"])
     d += "Vdd vdd 0 {vdd}\n"
     d += "Vrate rate 0 PWL(%s)\n" % " ".join("%.6g %.6g" % p for p in pts)
+    d += "* decision held at the capture edge\n"
+    d += "Bcka cka 0 V = v(clk_adc)\nRcka cka ckd %s\nCcka ckd 0 1f\n" % HOLD_TAU
+    d += "Bhold 0 dh I = u(%g - v(clk_adc)) * u(v(ckd) - %g) * 0.5 * (v(q%d) - v(xa.qb%d) - v(dh))\n" % (half, half, j, j)
+    d += "Chold dh 0 1p\nRhold dh 0 1e12\n"
+    d += "* input search\n"
     d += "Cx xs 0 1\nRx xs 0 1e12\n"
-    d += "Bx 0 xs I = v(rate) * (1 - 2 * u(v(q%d) - v(xa.qb%d)))\n" % (j, j)
-    d += "Bip inp 0 V = %.6f + (%.6f + v(xs)) / 2\nBin inn 0 V = %.6f - (%.6f + v(xs)) / 2\n" % (VIC, target, VIC, target)
+    d += "Bx 0 xs I = v(rate) * (u(-v(dh) - %g) - u(v(dh) - %g))\n" % (settle, settle)
+    d += "Bip inp 0 V = %.6f + (%.6f + v(xs)) / 2\nBin inn 0 V = %.6f - (%.6f + v(xs)) / 2\n" % (VIC, start, VIC, start)
     d += adc_around_a("inp", "inn", tstop)
     d += ".control\ntran 1p %g 0 5p\n" % tstop
     d += "let hd = v(xa.thp) - v(xa.thn)\nlet hc = (v(xa.thp) + v(xa.thn))/2\nlet xin = v(inp) - v(inn)\n"
-    n = WARM + len(steps) - 1
+    n = decision_samples(steps)[-1] + 2
     for k in range(1, n + 1):
-        d += "meas tran s_held%d find hd when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
-        d += "meas tran s_cm%d find hc when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
-        d += "meas tran s_x%d find xin when v(c180d)=%g rise=%d\n" % (k, 0.5 * vdd, k)
-        d += "meas tran s_q%d find v(q%d) when v(c180d)=%g fall=%d\n" % (k, j, 0.9 * vdd, k)
-        d += "meas tran s_qb%d find v(xa.qb%d) when v(c180d)=%g fall=%d\n" % (k, j, 0.9 * vdd, k)
-    d += "meas tran t_strobe when v(c180d)=%g rise=%d\n" % (0.5 * vdd, n)
+        d += "meas tran s_held%d find hd when v(c180d)=%g rise=%d\n" % (k, half, k)
+        d += "meas tran s_cm%d find hc when v(c180d)=%g rise=%d\n" % (k, half, k)
+        d += "meas tran s_x%d find xin when v(c180d)=%g rise=%d\n" % (k, half, k)
+    for m, k in enumerate(decision_samples(steps)):
+        d += "meas tran s_dh%d find v(dh) at=%g\n" % (m, t_sample + (k + 1) * UI + UPDATE[0])
+    k = decision_samples(steps)[0]
+    d += "meas tran t_strobe when v(c180d)=%g rise=%d\n" % (half, k + 1)
+    d += "meas tran t_capture when v(clk_adc)=%g fall=%d\n" % (half, k + 1)
     d += "meas tran xfinal find v(xs) at=%g\n" % (tstop - 5e-12)
     for r in REFS:
-        d += "meas tran %s find v(%s) when v(c180d)=%g rise=%d\n" % (r, r, 0.5 * vdd, n)
+        d += "meas tran %s find v(%s) when v(c180d)=%g rise=%d\n" % (r, r, half, n)
     d += ".endc\n.end\n"
     return d
 
 
+def servo_read(m, steps, vdd, what):
+    """Inputs, held decisions and the first unresolved one from a servo run's measures. The run must have moved
+    its input exactly as its held decisions say."""
+    ks = decision_samples(steps)
+    n = ks[-1] + 2
+    r = {k: need(m, k, what) for k in ("xfinal", "t_strobe", "t_capture") + tuple(REFS)}
+    for key in ("held", "cm", "x"):
+        r[key] = np.array([need(m, "s_%s%d" % (key, k), what) for k in range(1, n + 1)])
+    r["dh"] = np.array([need(m, "s_dh%d" % i, what) for i in range(len(steps))])
+    ds = [spicelib.decision(h, 0.0, vdd) for h in r["dh"]]
+    xs = np.append(r["x"][ks], r["x"][0] + r["xfinal"])
+    for i, (dm, step) in enumerate(zip(ds, steps)):
+        want = 0.0 if dm is None else (-step if dm else step) * 1e-3
+        if abs(xs[i + 1] - xs[i] - want) > 0.05e-3 * steps[-1]:
+            spicelib.fail("%s: the input moved %.4g mV after decision %d, its held decision says %.4g mV"
+                          % (what, 1e3 * (xs[i + 1] - xs[i]), i, 1e3 * want))
+    r["decisions"] = ds
+    r["inputs"] = xs
+    return r
+
+
+def servo_search(run, start, steps, vdd, what, retries=RETRIES):
+    """A search from START over STEPS through RUN(start, steps, tag) -> measures. A decision still unresolved at
+    the capture edge ends its run's use: the search runs again from twice that step beyond the input it met, with
+    steps from twice that step down, the last step's half added so that no input of the new run lands on it."""
+    first = start
+    for attempt in range(retries + 1):
+        r = servo_read(run(start, steps, attempt), steps, vdd, "%s run %d" % (what, attempt))
+        open_ = [i for i, dm in enumerate(r["decisions"]) if dm is None]
+        if not open_:
+            r["thr"] = r["inputs"][-1]
+            r["retries"] = attempt
+            r["start"] = first
+            return r
+        i = open_[0]
+        start = r["inputs"][i] + (2 * steps[i] + 0.5 * steps[-1]) * 1e-3
+        steps = [2 * steps[i]] + list(steps[i:])
+    spicelib.fail("%s: a decision was still unresolved at the capture edge in %d runs" % (what, retries + 1))
+
+
+def one_way(r):
+    ds = r["decisions"]
+    return all(ds) or not any(ds)
+
+
 def thr_servo(d, vdd, comparators):
-    """A's sampling edge from the clock path, then each listed comparator's threshold through the T/H."""
+    """A's sampling edge from the clock path, then each listed comparator's threshold through the T/H. Returns the
+    sampling delay, the capture edge's delay after the strobe, and the searches."""
     m = spicelib.measures(spicelib.run(clock_deck(vdd), d, "clock"))
     t_sample = 0.5 * (need(m, "t_c0e", "clock") + need(m, "t_c180e", "clock"))
     targets = (np.asarray(comparators) - 3) * 0.050
-    jobs = [(servo_deck(j, x, t_sample, vdd), d, "servo%d" % j, ()) for j, x in zip(comparators, targets)]
 
-    def read(j, x, log, steps=SERVO_MV):
-        n = WARM + len(steps) - 1
-        m = spicelib.measures(log)
-        r = {k: need(m, k, "servo%d" % j) for k in ("xfinal", "t_strobe") + tuple(REFS)}
-        for key in ("held", "cm", "x", "q", "qb"):
-            r[key] = np.array([need(m, "s_%s%d" % (key, k), "servo%d" % j) for k in range(1, n + 1)])
-        # A decision is read from the servo's own step after it, not from q at the clock's fall: near its
-        # threshold a slow comparator is still resolving at the fall, and its set/reset latch settles later.
-        steps = np.diff(np.append(r["x"], x + r["xfinal"]))
-        return r, (steps < 0)[WARM - 1:]
+    def runner(j, tag):
+        def run(start, steps, attempt):
+            name = "servo%d%s" % (j, tag) + ("_retry%d" % attempt if attempt else "")
+            return spicelib.measures(spicelib.run(servo_deck(j, start, t_sample, vdd, steps), d, name))
+        return run
 
-    out = []
-    for j, x, log in zip(comparators, targets, parallel(jobs)):
-        r, ups = read(j, x, log)
-        if ups.all() or not ups.any():
+    def search(job):
+        j, x = job
+        what = "comparator %d" % j
+        r = servo_search(runner(j, ""), x, SERVO_MV, vdd, what)
+        if one_way(r):
             # The outer thresholds move with the comparator's reference weight over the corners (at ss they sit
             # 20-40 % beyond tt's), and a comparator out of its trim range moves further: search again from the
             # same start with steps from 256 mV.
-            log = spicelib.run(servo_deck(j, x, t_sample, vdd, SERVO_WIDE_MV), d, "servo%d_wide" % j)
-            r, ups = read(j, x, log, SERVO_WIDE_MV)
-            if ups.all() or not ups.any():
+            r = servo_search(runner(j, "_wide"), x, SERVO_WIDE_MV, vdd, what + " (wide)")
+            if one_way(r):
                 spicelib.fail("comparator %d: every search decision went one way; its threshold is %g mV or more "
                               "from %g mV" % (j, sum(SERVO_WIDE_MV), 1e3 * x))
-        r["thr"] = x + r["xfinal"]
-        out.append(r)
-    return t_sample - T0, out
+        return r
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(search, job) for job in zip(comparators, targets)]
+        out = [f.result() for f in futures]
+    dcap = float(np.mean([r["t_capture"] - r["t_strobe"] for r in out]))
+    return t_sample - T0, dcap, out
 
 
 # ---------------------------------------------------------------- KEA_CMP ALONE: TRIM AND CAL
 CMP_BISECT = 10                      # 240 mV / 2^10 = 0.23 mV at the comparator's input
 CMP_WIDE = 0.480                     # second search, for a threshold beyond the first (a comparator out of trim range)
 CMP_WIDE_BISECT = 12                 # 960 mV / 2^12 = 0.23 mV
+CMP_STROBE = 0.2e-9 + spicelib.CLOCK_EDGE / 2   # 50 % of the strobe's source edge
 
 
-def cmp_deck(inst, ys, cm, vdd):
-    """Every instance (name, code, cal, refp, refn) with its own DC input difference; q read at the
-    end of the first evaluate phase from the precharged operating point, as the cmp bench does."""
+def cmp_deck(inst, ys, cm, vdd, dcap):
+    """Every instance (name, code, cal, refp, refn) with its own DC input difference, one strobe from the
+    precharged operating point; q and qb read DCAP after the strobe, where clk_adc falls in the servo runs."""
     clocks = spicelib.strobe_clocks(["clk_" + n for n, *_ in inst], 0.2e-9, 1e-9, 0.695e-9)
+    t_read = CMP_STROBE + dcap
     s = ["* kea_cmp at the held common mode", spicelib.includes(), "Vdd vdd 0 {vdd}", clocks, "Vcal1 calhi 0 {vdd}"]
     for (n, code, cal, rp, rn), y in zip(inst, ys):
         s.append("Vp_%s p_%s 0 %.7f\nVn_%s n_%s 0 %.7f" % (n, n, cm + y / 2, n, n, cm - y / 2))
@@ -391,47 +438,52 @@ def cmp_deck(inst, ys, cm, vdd):
         s.append("x%s p_%s n_%s rp_%s rn_%s clk_%s %s %s q_%s qb_%s vdd 0 kea_cmp"
                  % (n, n, n, n, n, n, trim_nodes(code), "calhi" if cal else "0", n, n))
         s.append("Cq_%s q_%s 0 5f\nCqb_%s qb_%s 0 1f" % (n, n, n, n))
-    s.append(".control\ntran 2p 0.695n 0 5p")
+    s.append(".control\ntran 2p %g 0 5p" % (t_read + 5e-12))
     for n, *_ in inst:
-        s.append("meas tran q_%s find v(q_%s) at=0.69n" % (n, n))
-        s.append("meas tran qb_%s find v(qb_%s) at=0.69n" % (n, n))
+        s.append("meas tran q_%s find v(q_%s) at=%g" % (n, n, t_read))
+        s.append("meas tran qb_%s find v(qb_%s) at=%g" % (n, n, t_read))
     s.append(".endc\n.end")
     return "\n".join(s) + "\n"
 
 
-def cmp_search(d, inst, centre, span, cm, vdd, steps, tag):
-    """Thresholds at the comparator's own input (V), bisected from centre +- span together, and which of them
-    ended at an end of their span."""
+def cmp_search(d, inst, centre, span, cm, vdd, steps, tag, dcap):
+    """Thresholds at the comparator's own input (V), bisected from centre +- span together, which of them ended at
+    an end of their span, and the retried decisions."""
     span = np.broadcast_to(np.asarray(span, float), len(inst))
-    lo = np.asarray(centre, float) - span
-    hi = np.asarray(centre, float) + span
-    for step in range(steps):
-        mid = (lo + hi) / 2
-        m = spicelib.measures(spicelib.run(cmp_deck(inst, mid, cm, vdd), d, "%s%02d" % (tag, step)))
-        what = "%s step %d" % (tag, step)
-        for i, (n, *_) in enumerate(inst):
-            if need(m, "q_" + n.lower(), what) > need(m, "qb_" + n.lower(), what):
-                hi[i] = mid[i]
-            else:
-                lo[i] = mid[i]
-    th = (lo + hi) / 2
-    at_end = np.minimum(th - centre + span, span - th + centre) < 2 * span / 2 ** steps
-    return th, at_end
-
-
-def cmp_bisect(d, inst, centre, span, cm, vdd):
-    """Thresholds at the comparator's own input (V): one search of all instances, then a wider one of those
-    that ended at an end of the first."""
     centre = np.asarray(centre, float)
-    th, at_end = cmp_search(d, inst, centre, span, cm, vdd, CMP_BISECT, "cmp")
+    searches = [spicelib.Bisection(c - s, c + s, steps) for c, s in zip(centre, span)]
+    rnd = 0
+    while not all(b.done() for b in searches):
+        ys = np.array([b.x for b in searches])
+        m = spicelib.measures(spicelib.run(cmp_deck(inst, ys, cm, vdd, dcap), d, "%s%02d" % (tag, rnd)))
+        what = "%s step %d" % (tag, rnd)
+        for (n, *_), b in zip(inst, searches):
+            if b.done():
+                continue
+            dm = spicelib.decision(need(m, "q_" + n.lower(), what), need(m, "qb_" + n.lower(), what), vdd)
+            if not b.take(dm):
+                spicelib.fail("%s: %s still unresolved at the capture delay after %d retries" % (what, n, b.limit))
+        rnd += 1
+    th = np.array([b.threshold() for b in searches])
+    at_end = np.array([b.at_end() for b in searches])
+    return th, at_end, sum(b.retries for b in searches)
+
+
+def cmp_bisect(d, inst, centre, span, cm, vdd, dcap):
+    """Thresholds at the comparator's own input (V): one search of all instances, then a wider one of those
+    that ended at an end of the first; and the retried decisions."""
+    centre = np.asarray(centre, float)
+    th, at_end, retries = cmp_search(d, inst, centre, span, cm, vdd, CMP_BISECT, "cmp", dcap)
     far = np.nonzero(at_end)[0]
     if len(far):
-        wide, still = cmp_search(d, [inst[i] for i in far], centre[far], CMP_WIDE, cm, vdd, CMP_WIDE_BISECT, "cmpwide")
+        wide, still, more = cmp_search(d, [inst[i] for i in far], centre[far], CMP_WIDE, cm, vdd, CMP_WIDE_BISECT,
+                                       "cmpwide", dcap)
+        retries += more
         for i, s in zip(far, still):
             if s:
                 spicelib.fail("threshold of %s beyond +-%g mV" % (inst[i][0], CMP_WIDE * 1e3))
         th[far] = wide
-    return th
+    return th, retries
 
 
 # ---------------------------------------------------------------- MEASURE AND WRITE
@@ -521,7 +573,7 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     # THRESHOLDS THROUGH THE T/H, searched for A's comparators 0, 3 and 6
     direct = [0, 3, 6]
     targets = (np.arange(7) - 3) * 0.050
-    dclk, runs = thr_servo(d, vdd, direct)
+    dclk, dcap, runs = thr_servo(d, vdd, direct)
     thr_direct = np.array([r["thr"] for r in runs])
     held = np.array([r["held"][-1] for r in runs])
     gain, h0 = np.polyfit([r["x"][-1] for r in runs], held, 1)
@@ -533,6 +585,8 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fig("held_cm_v", cm)
     fig("held_cm_last_step_mv", 1e3 * float(np.mean([r["cm"][-1] - r["cm"][-2] for r in runs])))
     fig("dclk_ps", 1e12 * dclk)
+    fig("capture_after_strobe_ps", 1e12 * dcap)
+    fig("servo_retries", sum(r["retries"] for r in runs), "%d")
     fig("cpu_thr_s", clock.lap(), "%.1f")
     thr = runs
 
@@ -553,7 +607,8 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
         inst.append(("c%d" % i, 8, 1, ladder["refp%d" % i], ladder["refn%d" % i]))
         centre.append(h0)
         span.append(0.120)
-    th = cmp_bisect(d, inst, np.array(centre), np.array(span), cm, vdd)
+    th, retries = cmp_bisect(d, inst, np.array(centre), np.array(span), cm, vdd, dcap)
+    fig("cmp_retries", retries, "%d")
     fig("cpu_cmp_s", clock.lap(), "%.1f")
 
     # the comparator's own thresholds mapped onto kea_th's input by the three bisected through the T/H

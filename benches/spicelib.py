@@ -191,3 +191,60 @@ def strobe_clocks(nodes, t_rise, period, t_stop):
     jitter: the comparator decks run a few cycles and read every time against the node's own edge."""
     text, _ = clock_sources([(n, t_rise + CLOCK_EDGE / 2, False) for n in nodes], period, t_stop)
     return text
+
+
+# ---- THRESHOLD SEARCHES ----
+# kea_rx takes q on clk_adc, 500 ps plus kea_clkdly's delay after the strobe, so every search reads q and qb there.
+# Closer than half the supply, they are still resolving: such a decision is retried and never read as a 0 or a 1.
+RESOLVED = 0.5                 # of vdd between q and qb
+
+
+def decision(q, qb, vdd):
+    """True (q = 1), False, or None while q and qb are less than RESOLVED * vdd apart."""
+    if abs(q - qb) < RESOLVED * vdd:
+        return None
+    return q > qb
+
+
+class Bisection:
+    """Threshold search between lo and hi (q = 1 above it) down to a bracket of (hi - lo) / 2^steps.
+
+    An unresolved decision narrows nothing. The point is retried a quarter of the bracket away from it, above and
+    below in turn, where the comparator sees that much more input, and the search runs on until the bracket is as
+    narrow as with every decision resolved."""
+
+    def __init__(self, lo, hi, steps, retries=4):
+        self.lo0, self.hi0 = float(lo), float(hi)
+        self.lo, self.hi = float(lo), float(hi)
+        self.width = (self.hi - self.lo) / 2 ** steps
+        self.x = (self.lo + self.hi) / 2
+        self.retries = 0
+        self.limit = retries
+        self.decisions = 0
+
+    def done(self):
+        return self.hi - self.lo <= self.width * (1 + 1e-9)
+
+    def take(self, d):
+        """Moves the search on by one decision at self.x; returns False once the retries are spent."""
+        self.decisions += 1
+        mid = (self.lo + self.hi) / 2
+        if d is None:
+            self.retries += 1
+            if self.retries > self.limit:
+                return False
+            self.x = mid + (1 if self.retries % 2 else -1) * (self.hi - self.lo) / 4
+            return True
+        if d:
+            self.hi = self.x
+        else:
+            self.lo = self.x
+        self.x = (self.lo + self.hi) / 2
+        return True
+
+    def threshold(self):
+        return (self.lo + self.hi) / 2
+
+    def at_end(self):
+        """The bracket still touches an end of the first span: the threshold may lie beyond it."""
+        return self.lo <= self.lo0 or self.hi >= self.hi0
