@@ -8,7 +8,7 @@ $(PYDEPS): requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-.PHONY: lane test frontend-test channel frontend cmp th adc clkbuf ladder cal cal-test model budget layout layout-test layout-png rx-cases clean
+.PHONY: lane test servo-test frontend-test channel frontend cmp th adc clkbuf ladder cal cal-test model budget layout layout-test layout-png rx-cases clean
 
 # The whole lane in transistors at one corner: TX, channel, kea_lane, the RTL on its codes.
 lane: $(PYDEPS)
@@ -111,6 +111,11 @@ model-dev:
 lane-test:
 	python3 tests/test_lane.py
 	python3 tests/test_clocks.py
+
+# ---- Threshold searches: decisions read at the capture edge and unresolved ones retried, on a stand-in latch
+# (benches/spicelib.py, benches/modelblocks.py)
+servo-test:
+	python3 tests/test_servo.py
 
 # ---- Front end: the short tests of its run level and of the held pulse's cursors (benches/frontend.py,
 # benches/modelblocks.py)

@@ -1,0 +1,210 @@
+"""Short tests of the benches' threshold searches on a stand-in latch: python3 tests/test_servo.py (or pytest)."""
+import math
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicelib  # noqa: E402
+import modelblocks  # noqa: E402
+
+VDD = 1.2
+MV = 1e-3
+FALL = 0.50e-9                 # clock's fall after the strobe
+CAPTURE = 0.88e-9              # clk_adc's fall after the strobe at tt
+
+
+class Latch:
+    """q - qb after the strobe for an input x against a threshold: both outputs dip together by DIP first, then
+    the difference grows as exp(t / TAU) from GAIN x (x - threshold) until it reaches the rails. Near the
+    threshold the dip still leads at the clock's fall, so q - qb there has the wrong sign."""
+
+    TAU = 45e-12
+    GAIN = 1.0e-2
+    DIP = -0.09
+    DIP_TAU = 300e-12
+
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.reads = []
+
+    def dq(self, x, t):
+        grown = self.GAIN * (x - self.threshold) * math.exp(t / self.TAU)
+        grown = max(-VDD, min(VDD, grown))
+        dip = self.DIP * math.exp(-t / self.DIP_TAU)
+        return max(-VDD, min(VDD, grown + dip))
+
+    def decide(self, x, t):
+        self.reads.append(x)
+        return spicelib.decision(self.dq(x, t), 0.0, VDD)
+
+
+def bisect(latch, lo, hi, steps, t):
+    b = spicelib.Bisection(lo, hi, steps)
+    brackets = [(b.lo, b.hi)]
+    while not b.done():
+        assert b.take(latch.decide(b.x, t)), "retries spent"
+        brackets.append((b.lo, b.hi))
+    return b, brackets
+
+
+def test_decision():
+    assert spicelib.decision(1.2, 0.0, VDD) is True
+    assert spicelib.decision(0.0, 1.2, VDD) is False
+    assert spicelib.decision(0.62, 0.71, VDD) is None
+    assert spicelib.decision(0.9, 0.31, VDD) is None
+
+
+def test_late_decision_is_read_at_capture():
+    """An input 10 uV above the threshold: unresolved and of the wrong sign at the clock's fall, resolved at
+    the capture edge. Read at the fall by its sign it would say 0; the search reads 1."""
+    latch = Latch(0.0)
+    x = 0.01 * MV
+    assert latch.dq(x, FALL) < 0 and spicelib.decision(latch.dq(x, FALL), 0.0, VDD) is None
+    assert spicelib.decision(latch.dq(x, CAPTURE), 0.0, VDD) is True
+
+
+def test_bisection_never_moves_the_wrong_way():
+    for threshold in (0.0, 0.07 * MV, -0.2 * MV, 3.1 * MV):
+        latch = Latch(threshold)
+        b, brackets = bisect(latch, -16 * MV, 16 * MV, 10, CAPTURE)
+        for lo, hi in brackets:
+            assert lo <= threshold <= hi, (threshold, lo, hi)
+        assert abs(b.threshold() - threshold) <= 32 * MV / 2 ** 11 + 1e-12
+        assert not b.at_end()
+
+
+def test_unresolved_at_capture_is_retried():
+    """A threshold exactly at the first test point: still unresolved at the capture edge. The point is retried a
+    quarter of the bracket away, the bracket never moves past the threshold, and it ends as narrow as ever."""
+    latch = Latch(0.0)
+    b, brackets = bisect(latch, -16 * MV, 16 * MV, 10, CAPTURE)
+    assert b.retries >= 1
+    assert latch.reads[1] == 8 * MV
+    for lo, hi in brackets:
+        assert lo <= 0.0 <= hi
+    assert b.hi - b.lo <= 32 * MV / 2 ** 10 + 1e-12
+
+
+def test_retries_are_limited():
+    b = spicelib.Bisection(-1.0, 1.0, 4, retries=2)
+    assert b.take(None) and b.take(None)
+    assert not b.take(None)
+
+
+def servo_measures(latch, start, steps, t_read):
+    """What a servo deck prints, from the stand-in: each decision sample's input, q - qb held at T_READ after its
+    strobe, and an input that moves by the step against a resolved decision and stays on an unresolved one."""
+    ks = modelblocks.decision_samples(steps)
+    n = ks[-1] + 2
+    x = start
+    xs = []
+    m = {"t_strobe": 1e-9, "t_capture": 1e-9 + t_read}
+    for k in range(n):
+        if k in ks:
+            i = ks.index(k)
+            dq = latch.dq(x, t_read)
+            m["s_dh%d" % i] = dq
+            d = spicelib.decision(dq, 0.0, VDD)
+            xs.append(x)
+            xs.append(x)
+            if d is not None:
+                x += (-steps[i] if d else steps[i]) * MV
+        elif len(xs) < k + 1:
+            xs.append(x)
+    for k in range(1, n + 1):
+        m["s_x%d" % k] = xs[k - 1]
+        m["s_held%d" % k] = 0.7 * xs[k - 1]
+        m["s_cm%d" % k] = 0.9
+    m["xfinal"] = x - start
+    for r in modelblocks.REFS:
+        m[r] = 0.7
+    return m
+
+
+def servo(latch, start, t_read):
+    runs = []
+
+    def run(s, steps, attempt):
+        runs.append((s, list(steps)))
+        return servo_measures(latch, s, steps, t_read)
+
+    return modelblocks.servo_search(run, start, modelblocks.SERVO_MV, VDD, "stand-in"), runs
+
+
+def test_servo_reads_at_capture():
+    """Thresholds a fraction of a step from the search's test points, whose decisions are still resolving at the
+    clock's fall: the search ends within its last step of each."""
+    for threshold in (0.1 * MV, -0.2 * MV, 0.4 * MV, 7.9 * MV, -12.3 * MV):
+        latch = Latch(threshold)
+        r, runs = servo(latch, 0.0, CAPTURE)
+        assert len(runs) == 1
+        assert abs(r["thr"] - threshold) <= 0.5 * MV + 1e-12, (threshold, r["thr"])
+        for x, d in zip(r["inputs"], r["decisions"]):
+            assert d == (x > threshold)
+
+
+def test_servo_read_at_the_fall_never_steps_wrong():
+    """The same latch read at the clock's fall leaves every decision within about 1 mV unresolved. The search
+    never steps on one: it runs again from further away each time, and stops when its runs are spent."""
+    threshold = 0.1 * MV
+    latch = Latch(threshold)
+    runs = []
+
+    def run(s, steps, attempt):
+        runs.append((s, list(steps)))
+        return servo_measures(latch, s, steps, FALL)
+
+    try:
+        modelblocks.servo_search(run, 0.0, modelblocks.SERVO_MV, VDD, "stand-in")
+    except SystemExit:
+        pass
+    else:
+        raise AssertionError("a search read at the fall ended")
+    assert len(runs) == modelblocks.RETRIES + 1
+    assert abs(runs[1][0] - (2 * 16.0 + 0.25) * MV) < 1e-12 and runs[1][1][0] == 32.0
+    for start, steps in runs[1:]:
+        assert start > threshold
+
+
+def test_servo_retries_an_unresolved_decision():
+    """A threshold on the search's third test point (8 mV, before its 4 mV step), unresolved at the capture
+    edge: the search runs again from twice that step above it with steps from 8 mV, and ends within its last
+    step."""
+    latch = Latch(8.0 * MV)
+    r, runs = servo(latch, 0.0, CAPTURE)
+    assert len(runs) == 2
+    assert abs(runs[1][0] - (8.0 + 2 * 4.0 + 0.25) * MV) < 1e-12
+    assert runs[1][1] == [8.0, 4.0, 2.0, 1.0, 0.5]
+    assert abs(r["thr"] - 8.0 * MV) <= 0.5 * MV + 1e-12
+    assert r["retries"] == 1
+
+
+def test_servo_stops_on_a_step_against_its_decision():
+    latch = Latch(0.1 * MV)
+    m = servo_measures(latch, 0.0, modelblocks.SERVO_MV, CAPTURE)
+    m["s_dh2"] = -m["s_dh2"]
+    try:
+        modelblocks.servo_read(m, modelblocks.SERVO_MV, VDD, "stand-in")
+    except SystemExit:
+        return
+    raise AssertionError("a step against its held decision passed")
+
+
+def main():
+    tests = [v for k, v in sorted(globals().items()) if k.startswith("test_") and callable(v)]
+    failed = 0
+    for t in tests:
+        try:
+            t()
+            print("ok   " + t.__name__)
+        except AssertionError as e:
+            failed += 1
+            print("FAIL %s: %s" % (t.__name__, e))
+    print("%d of %d servo tests passed" % (len(tests) - failed, len(tests)))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
