@@ -8,11 +8,13 @@ copy) shares the input, the ladder and the clocks. Trims at mid code 8 (1000), c
 common mode 0.80 V (the middle of the second CTLE stage's 0.7-0.9 V).
 
 One sample a nanosecond: A's input difference is held through A's sampling edge and moved 440 ps
-after it (a pre-run of the clock path gives the buffered edge times). A's bits are read at the
-next sampling edge, after the decision and before the next one. Searches:
+after it (a pre-run of the clock path gives the buffered edge times). A's bits are read where kea_rx
+captures them, at the fall of clk_adc (c180d through kea_clkdly, as in kea_lane) after each strobe;
+q and qb closer than half the supply there are unresolved. Searches:
   1. a staircase of input differences, -250 to +250 mV in 25 mV steps, brackets each threshold
-     (each comparator's bit must be monotonic in it);
-  2. bisection of all seven brackets together, one sample a comparator a round, BISECT rounds.
+     (each comparator's resolved bits must be monotonic in it; an unresolved one widens its bracket);
+  2. bisection of all seven brackets together, one sample a comparator a round, BISECT rounds, and a
+     round more for each unresolved decision, which is retried a quarter of its bracket away.
 Printed:
   thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket;
                       the target is (i-3)*50 mV)
@@ -42,6 +44,7 @@ WIN = 230e-12
 RSHUNT = ".option rshunt=1e12\n"
 STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
 BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
+CAPTURE_TAIL = 300e-12           # run on past the last sampling edge's strobe to its clk_adc fall
 
 cor = spicelib.corner()
 d = spicelib.workdir()
@@ -92,10 +95,11 @@ run_no = [0]
 
 def run_samples(levels_mv, tag):
     """One transient: a warm-up sample at 0 mV, then one sample a level. Returns, per level,
-    (A's bits, held difference at the strobe and 230 ps later, reference differences at the strobe)."""
+    (A's decisions at the capture edge (True, False or None), held difference at the strobe and 230 ps later,
+    reference differences at the strobe)."""
     lev = [0.0] + list(levels_mv)
     n = len(lev)
-    tstop = T0 + n * PER + delay + 50e-12
+    tstop = T0 + n * PER + delay + 50e-12 + CAPTURE_TAIL
     pts = [(0.0, lev[0])]
     for k in range(n - 1):
         tm = T0 + k * PER + delay + TMOVE
@@ -103,22 +107,25 @@ def run_samples(levels_mv, tag):
     pwl_p = " ".join("%.5gs %.6g" % (t, VIC + v / 2000.0) for t, v in pts)
     pwl_n = " ".join("%.5gs %.6g" % (t, VIC - v / 2000.0) for t, v in pts)
     vecs = ("v(xa.thp)-v(xa.thn) v(c180d) v(c0e) " + " ".join("v(qa%d)" % i for i in range(7)) + " " +
-            " ".join("v(refp%d)-v(refn%d)" % (i, i) for i in range(7)))
+            " ".join("v(refp%d)-v(refn%d)" % (i, i) for i in range(7)) + " v(clk_adc) " +
+            " ".join("v(xa.qb%d)" % i for i in range(7)))
     deck = ("* adc bench: %s\n" % tag + inc +
             "Vdd vdd 0 {vdd}\nVss vss 0 0\nVcal cal 0 0\nVt0 t0 0 0\nVt1 t1 0 {vdd}\n" + RSHUNT +
             "Vip inp 0 PWL(%s)\nVin inn 0 PWL(%s)\n" % (pwl_p, pwl_n) + clocks(tstop) +
             "xlad %s vcm vdd vss kea_ladder\n" % REFS +
             adc_inst("a", "c0", "c180", "c0e", "c180e", "c180d", "qa") +
             adc_inst("b", "c180", "c0", "c180e", "c0e", "c0d", "qb") +
-            ".control\nsave v(xa.thp) v(xa.thn) v(c180d) v(c0e) " +
-            " ".join("v(qa%d)" % i for i in range(7)) + " " +
+            "xcap c180d clk_adc vdd vss kea_clkdly\nCclk clk_adc vss 10f\n" +
+            ".control\nsave v(xa.thp) v(xa.thn) v(c180d) v(c0e) v(clk_adc) " +
+            " ".join("v(qa%d) v(xa.qb%d)" % (i, i) for i in range(7)) + " " +
             " ".join("v(refp%d) v(refn%d)" % (i, i) for i in range(7)) + "\n"
             "tran 1p %.6g 0 2p\nwrdata %s.txt %s\n.endc\n.end\n" % (tstop, tag, vecs))
     spicelib.run(deck, d, tag)
     t, cols = spicelib.read_wrdata(os.path.join(d, tag + ".txt"))
     vd, cclk, c0e = cols[0], cols[1], cols[2]
-    qs, refs = cols[3:10], cols[10:17]
+    qs, refs, cap, qbs = cols[3:10], cols[10:17], cols[17], cols[18:25]
     strobes = crossings(t, cclk, vdd / 2, True)
+    captures = crossings(t, cap, vdd / 2, False)
     samples = crossings(t, c0e, vdd / 2, False)
     out = []
     for k in range(1, n):
@@ -131,7 +138,13 @@ def run_samples(levels_mv, tag):
         if len(st) != 1:
             spicelib.fail("%s sample %d: no single strobe after the sampling edge" % (tag, k))
         tst = st[0]
-        bits = [int(np.interp(nx[0] - 5e-12, t, q) > vdd / 2) for q in qs]
+        # clk_adc falls 500 ps plus kea_clkdly's delay after its strobe; at ss the previous strobe's fall comes
+        # just after this strobe, so the first fall after c180d's own fall is taken
+        tc = captures[(captures > tst + 0.5 * PER) & (captures < tst + 1.5 * PER)]
+        if len(tc) == 0:
+            spicelib.fail("%s sample %d: no clk_adc fall after the strobe" % (tag, k))
+        bits = [spicelib.decision(float(np.interp(tc[0], t, q)), float(np.interp(tc[0], t, qb)), vdd)
+                for q, qb in zip(qs, qbs)]
         out.append((bits, float(np.interp(tst, t, vd)), float(np.interp(tst + WIN, t, vd)),
                     [float(np.interp(tst, t, r)) for r in refs]))
     return out
@@ -139,26 +152,26 @@ def run_samples(levels_mv, tag):
 
 # ---- 1. staircase ----
 stair = run_samples(STAIR_MV, "adc_stair")
-lo, hi = [], []
+searches = []
 for i in range(7):
     b = [s[0][i] for s in stair]
-    print("# comparator %d over the staircase: %s" % (i, "".join(str(x) for x in b)))
-    if b[0] != 0 or b[-1] != 1 or any(b[j] > b[j + 1] for j in range(len(b) - 1)):
+    print("# comparator %d over the staircase: %s" % (i, "".join("x" if x is None else str(int(x)) for x in b)))
+    known = [x for x in b if x is not None]
+    if b[0] is not False or b[-1] is not True or any(known[j] > known[j + 1] for j in range(len(known) - 1)):
         spicelib.fail("comparator %d: bit not monotonic from 0 to 1 over -250..+250 mV" % i)
-    j = b.index(1)
-    lo.append(STAIR_MV[j - 1])
-    hi.append(STAIR_MV[j])
+    lo = max(j for j, x in enumerate(b) if x is False)
+    hi = min(j for j, x in enumerate(b) if x is True)
+    searches.append(spicelib.Bisection(STAIR_MV[lo], STAIR_MV[hi], BISECT + int(round(np.log2(hi - lo)))))
 
 # ---- 2. bisection, all comparators together ----
-for rnd in range(BISECT):
-    mids = [(lo[i] + hi[i]) / 2.0 for i in range(7)]
-    res = run_samples(mids, "adc_bisect%d" % rnd)
-    for i in range(7):
-        if res[i][0][i]:
-            hi[i] = mids[i]
-        else:
-            lo[i] = mids[i]
-thr = np.array([(lo[i] + hi[i]) / 2.0 for i in range(7)])
+rnd = 0
+while not all(b.done() for b in searches):
+    res = run_samples([b.x for b in searches], "adc_bisect%d" % rnd)
+    for i, b in enumerate(searches):
+        if not b.done() and not b.take(res[i][0][i]):
+            spicelib.fail("comparator %d: unresolved at the capture edge after %d retries" % (i, b.limit))
+    rnd += 1
+thr = np.array([b.threshold() for b in searches])
 target = np.array([(i - 3) * 50.0 for i in range(7)])
 
 # ---- figures ----
@@ -178,3 +191,4 @@ spicelib.figure("thr_offset_mv", float(np.mean(thr)))
 spicelib.figure("kickback_mv", 1e3 * kick)
 spicelib.figure("kickback_raw_mv", 1e3 * kick_raw)
 spicelib.figure("ladder_err_mv", 1e3 * lerr)
+spicelib.figure("retries", sum(b.retries for b in searches), "%d")

@@ -11,14 +11,18 @@ node's common mode 0.70 V, references at 0.70 V.
    by +127.5 mV (the largest ladder tap, 150 mV x 0.85), which cal must hide. One more at code 8
    with refp - refn = +127.5 mV and cal = 0 shows the reference pair's weight (ref_gain).
    Each instance has its own DC differential input; a run starts from the precharged operating
-   point and reads q - qb at the end of the first evaluate phase. Bisection from +-80 mV about
+   point, strobes once and reads q - qb where kea_rx would capture it: 500 ps after the strobe plus
+   kea_clkdly's delay, measured at the corner by a pre-run of kea_clkdly on a bench phase (capture_ps).
+   q and qb closer than half the supply there are unresolved, and that decision is retried a quarter of
+   its bracket away (spicelib.Bisection), a run more. Bisection from +-80 mV about
    each instance's expected threshold: BISECT runs for all instances together (one ngspice run
    a step), so each threshold is known to 160 mV / 2^BISECT. The first decision from the
    precharged operating point gave the same threshold as the second and third decisions of a
    run at a constant input (tt, code 8, a check made while designing, not in this bench).
    Hysteresis (extra figure): two more instances, code 8, whose first cycle decides +50 mV or
    -50 mV and whose second cycle is bisected within +-20 mV of the code-8 threshold (8 runs,
-   0.16 mV); hysteresis_mv = threshold after a 0 minus threshold after a 1.
+   0.16 mV), read at the second cycle's capture time; hysteresis_mv = threshold after a 0 minus
+   threshold after a 1.
 2. Timing and energy at code 8, with ideal input sources: cycles alternate threshold +2 mV /
    -2 mV (q toggles every cycle), then +-200 mV. decision_ps = slowest clock-50 % to q-50 % of
    the 2 mV cycles (both polarities: q rises as oa falls, through the latch's set PMOS; q falls
@@ -61,6 +65,20 @@ def trims(code):
     return " ".join(("vdd" if (code >> k) & 1 else "0") for k in range(4))
 
 
+# ---------------------------------------------------------------- CAPTURE DELAY
+T_STROBE = 0.2e-9 + spicelib.CLOCK_EDGE / 2     # 50 % of the first strobe's source edge
+clkdly = ("* kea_clkdly on a bench phase\n" + inc + "vdd vdd 0 {vdd}\n" +
+          spicelib.strobe_clocks(["clk"], 0.2e-9, T, 1.5e-9) +
+          "xcap clk clk_adc vdd 0 kea_clkdly\ncclk clk_adc 0 10f\n"
+          ".control\ntran 2p 1.5n 0 5p\n"
+          "meas tran t_fall when v(clk)=%g fall=1\nmeas tran t_cap when v(clk_adc)=%g fall=1\n.endc\n.end\n"
+          % (vdd / 2, vdd / 2))
+mc = spicelib.measures(spicelib.run(clkdly, d, "clkdly"))
+if "t_fall" not in mc or "t_cap" not in mc:
+    spicelib.fail("kea_clkdly pre-run: no clock or clk_adc fall")
+CAPTURE = T / 2 + (mc["t_cap"] - mc["t_fall"])    # capture after the strobe
+
+
 # ---------------------------------------------------------------- 1. thresholds
 # instance list: (name, code, cal, refp - refn)
 INST = [("c%d" % k, k, 0, 0.0) for k in range(16)]
@@ -72,6 +90,7 @@ def threshold_deck(vds):
     s = ["* kea_cmp thresholds: one bisection step for every instance", inc,
          "vdd vdd 0 {vdd}", spicelib.strobe_clocks(["clk_" + n for n, *_ in INST], 0.2e-9, T, 0.695e-9),
          "vcal1 calhi 0 {vdd}"]
+    t_read = T_STROBE + CAPTURE
     for (n, code, cal, vr), vd in zip(INST, vds):
         s.append("vp_%s inp_%s 0 %.6f" % (n, n, VCM + vd / 2))
         s.append("vn_%s inn_%s 0 %.6f" % (n, n, VCM - vd / 2))
@@ -82,35 +101,30 @@ def threshold_deck(vds):
         s.append("cq_%s q_%s 0 %s" % (n, n, CLOAD))
         s.append("cqb_%s qb_%s 0 %s" % (n, n, CLOAD))
     s.append(".control")
-    s.append("tran 2p 0.695n")
-    # q and qb at the end of the first evaluate phase (the operating point is the precharged state)
+    s.append("tran 2p %g" % (t_read + 5e-12))
+    # q and qb at the capture time of the one strobe (the operating point is the precharged state)
     for n, *_ in INST:
-        s.append("meas tran q_%s find v(q_%s) at=0.69n" % (n, n))
-        s.append("meas tran qb_%s find v(qb_%s) at=0.69n" % (n, n))
+        s.append("meas tran q_%s find v(q_%s) at=%g" % (n, n, t_read))
+        s.append("meas tran qb_%s find v(qb_%s) at=%g" % (n, n, t_read))
     s.append(".endc")
     s.append(".end")
     return "\n".join(s) + "\n"
 
 
 centre = np.array([vr for (_, _, cal, vr) in INST]) * np.array([0 if cal else 1 for (_, _, cal, _) in INST])
-lo = centre - SPAN
-hi = centre + SPAN
-undecided = 0
-for step in range(BISECT):
-    mid = (lo + hi) / 2
-    m = spicelib.measures(spicelib.run(threshold_deck(mid), d, "thr%02d" % step))
-    for i, (n, *_) in enumerate(INST):
+searches = [spicelib.Bisection(c - SPAN, c + SPAN, BISECT) for c in centre]
+step = 0
+while not all(b.done() for b in searches):
+    m = spicelib.measures(spicelib.run(threshold_deck([b.x for b in searches]), d, "thr%02d" % step))
+    for (n, *_), b in zip(INST, searches):
         q, qb = m.get("q_" + n), m.get("qb_" + n)
         if q is None or qb is None:
             spicelib.fail("threshold step %d: no q for %s" % (step, n))
-        if abs(q - qb) < 0.5 * vdd:
-            # still resolving at the end of the phase: the input sits within microvolts of the threshold
-            undecided += 1
-        if q > qb:      # q = 1: the input is above the threshold
-            hi[i] = mid[i]
-        else:
-            lo[i] = mid[i]
-th = (lo + hi) / 2
+        if not b.done() and not b.take(spicelib.decision(q, qb, vdd)):
+            spicelib.fail("threshold step %d: %s unresolved at the capture time after %d retries" % (step, n, b.limit))
+    step += 1
+undecided = sum(b.retries for b in searches)
+th = np.array([b.threshold() for b in searches])
 for i, (n, *_) in enumerate(INST):
     if min(th[i] - centre[i] + SPAN, SPAN - th[i] + centre[i]) < 1e-3:
         spicelib.fail("threshold of %s at the end of the +-%g mV search" % (n, SPAN * 1e3))
@@ -128,28 +142,28 @@ def hysteresis_deck(vds):
         s.append("cq_%s q_%s 0 %s" % (n, n, CLOAD))
         s.append("cqb_%s qb_%s 0 %s" % (n, n, CLOAD))
     s.append(".control")
-    s.append("tran 2p 1.695n")
+    t_read = T_STROBE + T + CAPTURE
+    s.append("tran 2p %g" % (t_read + 5e-12))
     for n in ("h1", "h0"):
-        s.append("meas tran q_%s find v(q_%s) at=1.69n" % (n, n))
-        s.append("meas tran qb_%s find v(qb_%s) at=1.69n" % (n, n))
+        s.append("meas tran q_%s find v(q_%s) at=%g" % (n, n, t_read))
+        s.append("meas tran qb_%s find v(qb_%s) at=%g" % (n, n, t_read))
     s.append(".endc")
     s.append(".end")
     return "\n".join(s) + "\n"
 
 
-hlo = np.full(2, thr["c8"] - 0.02)
-hhi = np.full(2, thr["c8"] + 0.02)
-for step in range(BISECT - 2):     # 40 mV / 2^8 = 0.16 mV
-    mid = (hlo + hhi) / 2
-    m = spicelib.measures(spicelib.run(hysteresis_deck(mid), d, "hys%02d" % step))
-    for i, n in enumerate(("h1", "h0")):
+hsearch = [spicelib.Bisection(thr["c8"] - 0.02, thr["c8"] + 0.02, BISECT - 2) for _ in range(2)]  # 0.16 mV
+step = 0
+while not all(b.done() for b in hsearch):
+    m = spicelib.measures(spicelib.run(hysteresis_deck([b.x for b in hsearch]), d, "hys%02d" % step))
+    for n, b in zip(("h1", "h0"), hsearch):
         if m.get("q_" + n) is None or m.get("qb_" + n) is None:
             spicelib.fail("hysteresis step %d: no q for %s" % (step, n))
-        if m["q_" + n] > m["qb_" + n]:
-            hhi[i] = mid[i]
-        else:
-            hlo[i] = mid[i]
-hth = (hlo + hhi) / 2
+        if not b.done() and not b.take(spicelib.decision(m["q_" + n], m["qb_" + n], vdd)):
+            spicelib.fail("hysteresis step %d: %s unresolved at the capture time after %d retries" % (step, n, b.limit))
+    step += 1
+undecided += sum(b.retries for b in hsearch)
+hth = np.array([b.threshold() for b in hsearch])
 for i in range(2):
     if min(hth[i] - thr["c8"] + 0.02, 0.02 - hth[i] + thr["c8"]) < 0.5e-3:
         spicelib.fail("hysteresis search ran into its +-20 mV window")
@@ -300,6 +314,7 @@ spicelib.figure("kickback_cm_mv", kick_cm * 1e3)
 spicelib.figure("kickback_small_mv", kick_small * 1e3)
 spicelib.figure("devices", devices, "%d")
 spicelib.figure("clk_cap_ff", clk_cap * 1e15)
-print("# threshold runs still resolving 400 ps after the strobe: %d" % undecided)
+spicelib.figure("capture_ps", CAPTURE * 1e12)
+spicelib.figure("retries", undecided, "%d")
 for k in range(16):
     print("# code %2d threshold %+8.3f mV" % (k, codes[k] * 1e3))

@@ -19,7 +19,8 @@ END_CODES = (0, 15)
 # ---- BENCH ----
 T = 1e-9                      # comparator clock, as in the ADC
 T_STROBE = 0.2e-9 + spicelib.CLOCK_EDGE / 2  # 50 % of the first rising edge at the source
-READ_AFTER = 0.55e-9          # decision read after the clock's fall, then the next input is set
+READ_AFTER = 0.55e-9          # the next input and trim are set this long after a strobe, after the clock's fall
+RETRIES = 2                   # further decisions at a point whose q and qb were not apart at the capture edge
 TMAX = 20e-12
 CS = "w=14.14u l=14.14u"      # kea_th's sampling capacitor, 300 fF
 C_WIRE = "10f"                # kea_th's output route and kea_adc's route along the bank
@@ -38,21 +39,30 @@ class Fault(Exception):
 
 
 # ---- THE LOGIC'S SEARCH (rtl/kea_cal.sv), ON ANY COMPARATOR ----
-# A comparator here has decide(code, vin) -> bool (q = 1, one decision a clock) and last, the
-# decision of its latest cycle; the trim bench's is a transistor simulation, the tests' a formula.
+# A comparator here has decide(code, vin) -> True, False or None (q = 1, q = 0, or q and qb not yet
+# apart where kea_rx captures q) and last, its latest resolved decision; the trim bench's is a transistor
+# simulation, the tests' a formula.
 
 def bisect(cmp, code, span=SPAN, steps=BISECT):
-    """Threshold at CODE: the input where q turns to 1, to 2 span / 2^steps."""
-    lo, hi = -span, span
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if cmp.decide(code, mid):
-            hi = mid
-        else:
-            lo = mid
-    if lo == -span or hi == span:
+    """Threshold at CODE: the input where q turns to 1, to 2 span / 2^steps. An unresolved decision is
+    retried a quarter of the bracket away (spicelib.Bisection)."""
+    search = spicelib.Bisection(-span, span, steps)
+    while not search.done():
+        if not search.take(cmp.decide(code, search.x)):
+            raise Fault("code %d: unresolved at the capture edge %d times" % (code, search.retries))
+    if search.at_end():
         raise Fault("threshold at code %d outside +-%g mV" % (code, span * 1e3))
-    return (lo + hi) / 2
+    return search.threshold()
+
+
+def resolved(cmp, code, vin):
+    """A decision of the logic's search. The logic's input is fixed, so an unresolved one is taken again at
+    the same point, after another decision there."""
+    for _ in range(RETRIES + 1):
+        d = cmp.decide(code, vin)
+        if d is not None:
+            return d
+    raise Fault("code %d, %g mV: unresolved at the capture edge %d times" % (code, vin * 1e3, RETRIES + 1))
 
 
 def threshold(cmp, code):
@@ -68,12 +78,12 @@ def step_decisions(cmp, code):
     """One decision at zero input after the comparator's own previous one, then a repeat after
     a forced opposite previous decision; differing answers are a memory fault."""
     before = cmp.last
-    first = cmp.decide(code, 0.0)
+    first = resolved(cmp, code, 0.0)
     if first == before:
         forced = not before
-        if cmp.decide(code, FORCE if forced else -FORCE) != forced:
+        if resolved(cmp, code, FORCE if forced else -FORCE) != forced:
             raise Fault("a forcing cycle of %g mV at code %d did not set q = %d" % (FORCE * 1e3, code, forced))
-    repeat = cmp.decide(code, 0.0)
+    repeat = resolved(cmp, code, 0.0)
     return first, repeat
 
 
@@ -153,7 +163,11 @@ def deck(vdd):
          "xdut thp thn rp rn clk trim0 trim1 trim2 trim3 cal q qb vdd 0 kea_cmp",
          "cq q 0 %s" % CLOAD,
          "cqb qb 0 %s" % CLOAD,
-         ".save v(q) v(qb)",
+         "* capture clock: kea_clkdly on its own copy of the strobe, as clk_adc follows c180d",
+         spicelib.strobe_clocks(["clkc"], T_STROBE - spicelib.CLOCK_EDGE / 2, T, RUN_CYCLES * T),
+         "xcap clkc clk_adc vdd 0 kea_clkdly",
+         "cclk clk_adc 0 10f",
+         ".save v(q) v(qb) v(clk_adc)",
          ".end"]
     return "\n".join(s) + "\n"
 
@@ -176,8 +190,10 @@ def parse_decision(lines, vdd):
 
 
 class Session:
-    """kea_cmp in one paused and resumed transient: every decision is one clock cycle, and the
-    trim and the input are set between cycles while the held node tracks."""
+    """kea_cmp in one paused and resumed transient: every decision takes two clock cycles at the same
+    trim and input, because clk_adc falls 500 ps plus kea_clkdly's delay after the strobe (at ss after the
+    next strobe). q - qb is read where clk_adc falls, and the trim and the input are set after the
+    second cycle's fall while the held node tracks."""
 
     def __init__(self, d, vdd, command=("ngspice", "-p")):
         self.vdd = vdd
@@ -201,12 +217,14 @@ class Session:
     def read_time(self, k):
         return T_STROBE + k * T + READ_AFTER
 
-    def send(self, commands, stop=None):
+    def send(self, commands, stop=None, until=None):
         self.tag += 1
         mark = "@@done%d" % self.tag
         lines = list(commands)
         if stop is not None:
             lines = ["delete all", "stop when time > %g" % stop] + lines
+        if until is not None:
+            lines = ["delete all", "stop when %s" % until] + lines
         text = "\n".join(lines + ["echo " + mark]) + "\n"
         self.log.write(text)
         try:
@@ -231,7 +249,8 @@ class Session:
         return out
 
     def decide(self, code, vin):
-        """Sets the trim and the input for the next cycle, runs it and returns q."""
+        """Sets the trim and the input, runs two cycles and returns q of the first where clk_adc falls
+        (None while q and qb are not yet apart there)."""
         cmds = []
         if code != self.code:
             cmds += [l.replace("{vdd}", "%g" % self.vdd) for l in trim_lines(code)]
@@ -241,12 +260,17 @@ class Session:
             self.vin = vin
         self.cycle += 1
         self.send(cmds + ["resume"], stop=self.read_time(self.cycle))
+        self.send(["resume"], until="v(clk_adc) < %g" % (0.5 * self.vdd))
         out = self.send(["let dq = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]", "print dq"])
         dq = parse_decision(out, self.vdd)
-        if abs(dq) < 0.5 * self.vdd:
+        self.cycle += 1
+        self.send(["resume"], stop=self.read_time(self.cycle))
+        d = spicelib.decision(dq, 0.0, self.vdd)
+        if d is None:
             self.undecided += 1
-        self.last = dq > 0
-        return self.last
+        else:
+            self.last = d
+        return d
 
     def close(self):
         try:
