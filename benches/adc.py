@@ -48,7 +48,7 @@ CAPTURE_TAIL = 300e-12           # run on past the last sampling edge's strobe t
 
 cor = spicelib.corner()
 d = spicelib.workdir()
-inc = spicelib.includes(["kea_adc"])
+inc = spicelib.includes(["kea_adc"]) + spicelib.capture_clock()
 vdd = cor["vdd"]
 
 TRIMS = " ".join(["t0", "t0", "t0", "t1"] * 7)   # code 8 = 1000, LSB first

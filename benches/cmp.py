@@ -67,7 +67,7 @@ def trims(code):
 
 # ---------------------------------------------------------------- CAPTURE DELAY
 T_STROBE = 0.2e-9 + spicelib.CLOCK_EDGE / 2     # 50 % of the first strobe's source edge
-clkdly = ("* kea_clkdly on a bench phase\n" + inc + "vdd vdd 0 {vdd}\n" +
+clkdly = ("* kea_clkdly on a bench phase\n" + inc + spicelib.capture_clock() + "vdd vdd 0 {vdd}\n" +
           spicelib.strobe_clocks(["clk"], 0.2e-9, T, 1.5e-9) +
           "xcap clk clk_adc vdd 0 kea_clkdly\ncclk clk_adc 0 10f\n"
           ".control\ntran 2p 1.5n 0 5p\n"

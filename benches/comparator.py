@@ -130,7 +130,7 @@ def trim_lines(code):
 def deck(vdd):
     vcm = vdd * 8.25 / 14.125         # the ladder's vcm tap, where the T/H samples in cal
     s = ["* kea_cmp in the ADC with cal high: held node, ladder taps, trim under the search",
-         spicelib.includes(),
+         spicelib.includes() + spicelib.capture_clock(),
          ".option noinit",
          "vdd vdd 0 {vdd}",
          spicelib.strobe_clocks(["clk"], T_STROBE - spicelib.CLOCK_EDGE / 2, T, RUN_CYCLES * T),

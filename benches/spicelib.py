@@ -199,6 +199,15 @@ def strobe_clocks(nodes, t_rise, period, t_stop):
 RESOLVED = 0.5                 # of vdd between q and qb
 
 
+def capture_clock():
+    """kea_clkdly for a bench whose cells signoff hands over leave it out: the capture clock is read from
+    circuits/ (it is not drawn), unless the netlist defines it."""
+    with open(env("SIGNOFF_NETLIST")) as fh:
+        if re.search(r"^\s*\.subckt\s+kea_clkdly\b", fh.read(), re.I | re.M):
+            return ""
+    return ".include %s\n" % os.path.join(CIRCUITS, "kea_clkdly.sp")
+
+
 def decision(q, qb, vdd):
     """True (q = 1), False, or None while q and qb are less than RESOLVED * vdd apart."""
     if abs(q - qb) < RESOLVED * vdd:

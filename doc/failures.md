@@ -611,6 +611,30 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   whose decisions all go one way is followed by one run from the same start with steps from 256 mV down (ten
   steps, ±511.5 mV), in place of the shifted spans. The unpatched model bench at ss needed no second run and gave
   the thresholds of the CI run on 0af93f5 (−171.5 … +160.5 mV).
+- **The servo read its decisions before kea_rx does.** It stepped on q − qb in its update window, about 570 ps after
+  the strobe, while kea_rx takes q on clk_adc, 878 ps after A's strobe at tt and 1016 ps at ss in the servo runs
+  (capture_after_strobe_ps). Revision 3 at ss was still resolving there and the search stepped the wrong way (kea_cmp,
+  "Revision 3 stopped the model's threshold servo at ss"), and revision 2 was caught the same way at tt: in main's
+  model run at tt (build/v_model_tt) comparator 0 at −140 mV stood at q 1.17 V, qb 0.78 V at the clock's fall and the
+  servo stepped up, where the capture edge reads a 1 (this run, below). Fix: each search decision is held as q − qb just after A's
+  clk_adc falls, and moves the input in the update window after the next sample, because clk_adc falls after that
+  sample (each input is now held for two samples). Held q and qb less than half the supply apart move nothing, and
+  the search runs again from twice that step above the input it met, with steps from twice that step down (at most
+  two more runs). The comparator-alone search reads q at the same delay after its one strobe, and a decision not
+  resolved there is retried a quarter of its bracket away, a run more. Short test: tests/test_servo.py.
+  With revision 3 (kea_cmp and kea_ladder of 97d860a in circuits/, `signoff sim signoff/kea_strobe.toml model
+  --schematic` on c3ce813) the model bench found all three thresholds with no retry and printed cal_fail 0 at tt
+  (thr0, thr3, thr6 −154.5, −1.5, +155.5 mV) and at ss (−134.5, −1.5, +134.5 mV). On the drawn revision 2 at tt (the
+  same bench without --schematic, on fad32d6, whose servo is c3ce813's) thr3 stayed at +0.5 mV and thr0 and thr6 moved from −139.5 and +139.5 to −140.5 and
+  +138.5 mV (the other four follow through the map by 0.7–1.1 mV). Comparator 0 moved by the read above. Comparator 6
+  decided 139 mV as 0 in main's run and as 1 here, both resolved, with two samples at each input before it here and
+  one before; we take it for the memory of the last samples ("Thresholds hang on the previous decision", above),
+  not analysed further.
+- **Over the run-cost allowance, further** (open). With two samples a step the servo runs took 167–191 CPU-s and the
+  comparator-alone search, read at the capture delay, 134–155 CPU-s; the block measurements took 312–360 CPU-s against
+  241–249 in main's model runs at tt and ss (the three runs above, against build/v_model_tt and v_model_ss of
+  main). A decision resolved long before the capture could steer the next sample
+  at once and be checked against the capture edge, which would save most of the servo's extra samples; not done.
 
 ## Trim bench (benches/comparator.py)
 - **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
