@@ -198,6 +198,7 @@ class Session:
     def __init__(self, d, vdd, command=("ngspice", "-p")):
         self.vdd = vdd
         self.cycle = 0
+        self.decisions = 0
         self.last = False
         self.undecided = 0
         self.code = MID_CODE
@@ -259,6 +260,7 @@ class Session:
             cmds += ["alter vinp dc=%.7g" % (vin / 2), "alter vinn dc=%.7g" % (-vin / 2)]
             self.vin = vin
         self.cycle += 1
+        self.decisions += 1
         self.send(cmds + ["resume"], stop=self.read_time(self.cycle))
         self.send(["resume"], until="v(clk_adc) < %g" % (0.5 * self.vdd))
         out = self.send(["let dq = v(q)[length(v(q)) - 1] - v(qb)[length(v(qb)) - 1]", "print dq"])
@@ -293,7 +295,7 @@ def report(raw, trimmed, code, fail, fifth, steps, session, offsets=None):
     spicelib.figure("end_code_fail", int(fail), "%d")
     faults = memory_faults(steps)
     spicelib.figure("memory_faults", len(faults), "%d")
-    spicelib.figure("decisions", session.cycle, "%d")
+    spicelib.figure("decisions", session.decisions, "%d")
     spicelib.figure("undecided", session.undecided, "%d")
     for code_, first, repeat in steps:
         print("# step at code %2d: q %d, after the opposite previous decision %d%s"

@@ -677,6 +677,21 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   fails with XMeq at 4 µm (`signoff sim signoff/kea_strobe.toml comparator --corner tt --samples 100 --schematic`,
   commit bd6de6a and a copy with the wider equaliser). The drawn cell gives 13.32 mV and memory faults in 99
   samples (CI run on bd6de6a), so the wiring on xa, xb, oa and ob adds the memory that misses the row. Not kept.
+- **The session read q before kea_rx does.** It read q − qb 550 ps after the strobe, 50 ps after the clock's fall,
+  while kea_rx takes q on clk_adc, 500 ps plus kea_clkdly's delay after the strobe (881 ps at tt, 1027 ps at ss, after the next strobe). Fix: each decision takes
+  two cycles at the same trim and input. The session pauses where kea_clkdly's output, driven by a copy of the
+  strobe, falls, reads q − qb there, and sets the next trim and input after the second cycle's fall while the held
+  node tracks. q and qb less than half the supply apart are unresolved: the bisection retries the point a quarter of
+  its bracket away, and the logic's steps, whose input is fixed, decide again at the same point, at most twice more
+  (the undecided figure counts them). Over the 100 samples at tt on the drawn cell (`signoff sim
+  signoff/kea_strobe.toml comparator --corner tt` on f037e56) the worst trimmed offset came out at 15.74 mV with
+  17 samples over 12 mV, σ 17.2 mV, memory faults in 5 samples (5 steps), 2 decisions retried, no end-code fail,
+  against 13.32 mV, 18 samples, σ 16.84 mV and memory faults in 99 samples (140 steps) in the CI run on bd6de6a.
+  The same bench before this change on samples 1 to 6 (eada7d6, `--samples 6 -j 1`) counted 4 unresolved reads
+  and 8 memory-fault steps where this one counts no retry and 1 step. The cost is 13.1 CPU-s a sample on average
+  and up to 15.3 (10.7–11.9 on samples 1 to 6 against 4.6–6.7 before), further over the 5 of review P1 (open). The
+  100 samples ran side by side on several cores.
+
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
   pSD against 0.25 µm². Fix: every tie is at least 0.8 µm tall.
