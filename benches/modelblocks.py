@@ -340,8 +340,8 @@ def servo_deck(j, start, t_sample, vdd, steps=SERVO_MV):
 
 
 def servo_read(m, steps, vdd, what):
-    """Inputs, held decisions and the first unresolved one from a servo run's measures. The run must have moved
-    its input exactly as its held decisions say."""
+    """Inputs and held decisions from a servo run's measures. The run must have moved its input as its held
+    decisions say, to a twentieth of the last step and a thousandth of the step (the integrator's error)."""
     ks = decision_samples(steps)
     n = ks[-1] + 2
     r = {k: need(m, k, what) for k in ("xfinal", "t_strobe", "t_capture") + tuple(REFS)}
@@ -352,7 +352,7 @@ def servo_read(m, steps, vdd, what):
     xs = np.append(r["x"][ks], r["x"][0] + r["xfinal"])
     for i, (dm, step) in enumerate(zip(ds, steps)):
         want = 0.0 if dm is None else (-step if dm else step) * 1e-3
-        if abs(xs[i + 1] - xs[i] - want) > 0.05e-3 * steps[-1]:
+        if abs(xs[i + 1] - xs[i] - want) > 0.05e-3 * steps[-1] + 1e-3 * abs(want):
             spicelib.fail("%s: the input moved %.4g mV after decision %d, its held decision says %.4g mV"
                           % (what, 1e3 * (xs[i + 1] - xs[i]), i, 1e3 * want))
     r["decisions"] = ds
