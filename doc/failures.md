@@ -635,6 +635,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   241–249 in main's model runs at tt and ss (the three runs above, against build/v_model_tt and v_model_ss of
   main). A decision resolved long before the capture could steer the next sample
   at once and be checked against the capture edge, which would save most of the servo's extra samples; not done.
+- **The step check stopped the wide search** on the planted comparator out of trim range (model bench at tt on a
+  copy with tests/faults/cmp_fixed_half_oversized.patch and its `make layout`, on f037e56): the integrator moved the
+  input by −255.975 mV for a −256 mV step, against the check's 25 µV. Fix: the check allows a thousandth of the
+  step besides. On 3333337 the same copy found all three thresholds with the wide search (thr0 −279.5 mV), printed
+  cal_fail 1 as the fault expects, and cost 839 CPU-s (servo 446, comparator alone 295).
 
 ## Trim bench (benches/comparator.py)
 - **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
