@@ -636,7 +636,7 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   main). A decision resolved long before the capture could steer the next sample
   at once and be checked against the capture edge, which would save most of the servo's extra samples; not done.
 - **The step check stopped the wide search** on the planted comparator out of trim range (model bench at tt on a
-  copy with tests/faults/cmp_fixed_half_oversized.patch and its `make layout`, on f037e56): the integrator moved the
+  copy with tests/faults/cmp_fixed_half_oversized.patch and its `make layout`, on a8c87f4): the integrator moved the
   input by −255.975 mV for a −256 mV step, against the check's 25 µV. Fix: the check allows a thousandth of the
   step besides. On 3333337 the same copy found all three thresholds with the wide search (thr0 −279.5 mV), printed
   cal_fail 1 as the fault expects, and cost 839 CPU-s (servo 446, comparator alone 295).
