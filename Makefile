@@ -57,6 +57,11 @@ cal-cases: cal
 cal-test:
 	python3 tests/test_comparator.py
 
+# kea_cmp's noise method against a seeded trrandom source at tt (build/test_cmp_noise/).
+.PHONY: cmp-noise-test
+cmp-noise-test:
+	python3 tests/test_cmp_noise.py
+
 # kea_th and kea_cmp drawn in Magic from the kit's device generators, written as GDS to build/layout/,
 # then extracted (capacitance only) with their parallel fingers merged into build/layout/CELL.spice.
 # Magic goes on after an error in its script, so its products are removed first and checked after.

@@ -43,6 +43,7 @@ node's common mode 0.70 V, references at 0.70 V.
 import os
 import numpy as np
 import spicelib
+import cmpnoise
 
 BISECT = 10          # runs of the threshold bisection (160 mV / 2^10 = 0.16 mV)
 SPAN = 0.080         # bisection starts from +-80 mV
@@ -303,3 +304,8 @@ spicelib.figure("clk_cap_ff", clk_cap * 1e15)
 print("# threshold runs still resolving 400 ps after the strobe: %d" % undecided)
 for k in range(16):
     print("# code %2d threshold %+8.3f mV" % (k, codes[k] * 1e3))
+
+# INPUT-REFERRED NOISE
+noise = cmpnoise.measure(inc, d)
+spicelib.figure("noise_mv_rms", noise["noise_mv_rms"])
+spicelib.figure("noise_tint_ps", noise["tint_ps"])

@@ -27,6 +27,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tests", "cases"))
 import spicelib  # noqa: E402
+import cmpnoise  # noqa: E402
 import eye  # noqa: E402
 import gen_tx  # noqa: E402
 
@@ -45,7 +46,6 @@ TRIM8 = [0, 0, 0, 1]                 # code 8, LSB first
 REFS = ["refp%d" % i for i in range(7)] + ["refn%d" % i for i in range(7)]
 K_BOLTZMANN = 1.380649e-23
 C_SAMPLE = 300e-15                   # kea_th's Cs a side (kT/C term)
-CMP_NOISE_MV = 1.0                   # kea_cmp noise budget at its own input (architecture, kea_cmp), not measured
 JITTER_PS = 1.0                      # stated bench jitter a phase
 
 
@@ -579,11 +579,14 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
 
     # NOISE AT A DECISION
     ktc = np.sqrt(2 * K_BOLTZMANN * (corner["temp"] + 273.15) / C_SAMPLE)
-    cmp_in = CMP_NOISE_MV * 1e-3 * slope
+    own = cmpnoise.measure(spicelib.includes(), os.path.join(d, "cmpnoise"))
+    cmp_in = own["noise_mv_rms"] * 1e-3 * slope
     total = np.sqrt(fe ** 2 + ktc ** 2 + cmp_in ** 2)
     if report:
         print("# noise at a decision: the front end's .noise through the T/H's track response, kT/C of Cs, and "
-              "kea_cmp's budget of %g mV rms at its own input (not measured) referred by the map" % CMP_NOISE_MV)
+              "kea_cmp's .noise over its integration time at its own input referred by the map")
+    fig("cmp_noise_own_mv_rms", own["noise_mv_rms"])
+    fig("cmp_noise_tint_ps", own["tint_ps"])
     fig("ktc_noise_mv_rms", 1e3 * ktc)
     fig("cmp_noise_mv_rms", 1e3 * cmp_in)
     fig("noise_mv_rms", 1e3 * total)
