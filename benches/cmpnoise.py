@@ -118,7 +118,8 @@ def noise_deck(inc, values, pinned, name):
 
 
 def sigma_from_psd(f, density, tint):
-    """rms of the input averaged over tint: one-sided density (V/sqrt(Hz)) weighted by sinc^2(pi f tint)."""
+    """rms of the input averaged over tint: one-sided density (V/sqrt(Hz)) weighted by sinc^2(pi f tint), which
+    for a white density S_v gives S_v / (2 tint)."""
     fg = np.geomspace(f[0], f[-1], 40000)
     s = np.exp(np.interp(np.log(fg), np.log(f), np.log(np.asarray(density) ** 2)))
     return float(np.sqrt(np.trapezoid(s * np.sinc(fg * tint) ** 2, fg)))
@@ -126,7 +127,11 @@ def sigma_from_psd(f, density, tint):
 
 def measure(inc, d, name="cmpnoise"):
     """Input-referred rms noise of kea_cmp over its integration time at the corner of INC (the lines that
-    include the corner's models and the netlist). Returns a dict: noise_mv_rms, tint_ps and the record."""
+    include the corner's models and the netlist). Returns a dict: noise_mv_rms, tint_ps and the record.
+
+    The input pairs are taken to integrate their noise onto xa and xb as a boxcar of the integration time, at
+    the small-signal point of mid-integration. Left out: the latch's noise once it regenerates, noise on a
+    node pinned for the analysis (a reference gate kicked by the strobe), and drift below F_LOW."""
     os.makedirs(d, exist_ok=True)
     spicelib.write_spiceinit(d)
     tr = integration(inc, d, name + "_tran")
@@ -149,7 +154,7 @@ def measure(inc, d, name="cmpnoise"):
     if len(f) < 200 or not np.all(np.isfinite(sv)) or np.any(sv <= 0):
         spicelib.fail("%s: unreadable input-referred spectrum" % name)
     sigma = sigma_from_psd(f, sv, tr["tint"])
-    return {"noise_mv_rms": 1e3 * sigma, "tint_ps": 1e12 * tr["tint"],
+    return {"noise_mv_rms": 1e3 * sigma, "tint_ps": 1e12 * float(tr["tint"]),
             "white_nv": 1e9 * float(np.interp(1e9, f, sv)),
             "v_start": tr["v_start"], "v_op": values["x1.xa"] / 2 + values["x1.xb"] / 2, "v_end": tr["v_end"],
             "pinned": len(pinned), "free_off_mv": 1e3 * off}

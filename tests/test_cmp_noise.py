@@ -46,7 +46,8 @@ def decisions_deck(inc, offsets):
     for i in range(n):
         for k in range(1, CYCLES):
             t_read = 0.5e-9 + k * cmpnoise.T + 0.45e-9
-            deck.append("meas tran d%d_%d find v(q%d,qb%d) at=%g" % (i, k, i, i, t_read))
+            deck.append("meas tran q%d_%d find v(q%d) at=%g" % (i, k, i, t_read))
+            deck.append("meas tran b%d_%d find v(qb%d) at=%g" % (i, k, i, t_read))
     deck += [".endc", ".end"]
     return "\n".join(deck) + "\n"
 
@@ -89,12 +90,12 @@ def main():
     for i, v in enumerate(offsets):
         last = None
         for k in range(1, CYCLES):
-            key = "d%d_%d" % (i, k)
-            if key not in m:
-                spicelib.fail("decisions printed no %s" % key)
-            if abs(m[key]) < vdd / 2:
+            q, qb = m.get("q%d_%d" % (i, k)), m.get("b%d_%d" % (i, k))
+            if q is None or qb is None:
+                spicelib.fail("decisions printed no q or qb for comparator %d, cycle %d" % (i, k))
+            if abs(q - qb) < vdd / 2:
                 undecided += 1
-            one = m[key] > 0
+            one = q > qb
             if last is not None:
                 x.append(v)
                 prev.append(last)

@@ -94,7 +94,7 @@ missing key, a key given twice, a value that is not a number, and a line with to
 | thr_mv | 14 | thresholds at trim code 8, A's comparators 0…6 then B's |
 | cal_off_mv | 14 | threshold of each comparator with cal high, at code 8 |
 | trim_mv | 16 | threshold shift of code c against code 8 (trim_mv[8] = 0) |
-| noise_mv_rms | 1 | Gaussian noise at each decision |
+| noise_mv_rms | 1 | Gaussian noise at each decision at kea_th's input: the front end's .noise, kT/C of Cs, and kea_cmp's own .noise over its integration time (benches/cmpnoise.py) referred by the threshold map |
 | jitter_ps_rms | 1 | random jitter of a sampling instant |
 | dclk_ps | 1 | delay from a bench early phase's falling edge to the T/H's sampling instant |
 | th_gain, th_bw_ghz | 1 each | T/H gain and track bandwidth, for the record |
