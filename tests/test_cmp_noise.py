@@ -31,7 +31,7 @@ def predicted(tint):
     return cmpnoise.sigma_from_psd(f, np.maximum(source_density(f), 1e-30), tint)
 
 
-def decisions_deck(inc, offsets):
+def decisions_deck(inc, offsets, seed):
     n = len(offsets)
     t_stop = 0.5e-9 + CYCLES * cmpnoise.T
     deck = ["* kea_cmp decisions with a seeded noise source at the input", inc, "vdd vdd 0 {vdd}",
@@ -42,7 +42,7 @@ def decisions_deck(inc, offsets):
         deck += ["vn%d nz%d 0 dc %.6f trrandom(2 %g %g %g 0)" % (i, i, v, STEP, DELAY, SIGMA_SOURCE),
                  "ep%d inp%d cm nz%d 0 0.5" % (i, i, i), "en%d inn%d cm nz%d 0 -0.5" % (i, i, i)]
         deck += cmpnoise.cell_lines("inp%d" % i, "inn%d" % i, "clk%d" % i, "q%d" % i, "qb%d" % i, "x%d" % i)
-    deck += [".control", "set rndseed=%d" % SEED, "tran 5p %g" % t_stop]
+    deck += [".control", "set rndseed=%d" % seed, "tran 5p %g" % t_stop]
     for i in range(n):
         for k in range(1, CYCLES):
             t_read = 0.5e-9 + k * cmpnoise.T + 0.45e-9
@@ -62,13 +62,23 @@ def fit(x, prev, ones):
                  options={"xatol": 1e-7, "fatol": 1e-9, "maxiter": 4000})
     if not r.success:
         spicelib.fail("probit fit did not converge: %s" % r.message)
-    return r.x[0], r.x[1], float(np.exp(r.x[2]))
+
+    # standard error of sigma from the curvature of the likelihood
+    h = np.array([1e-5, 1e-5, 1e-3])
+    hess = np.zeros((3, 3))
+    for i in range(3):
+        for j in range(3):
+            ei, ej = np.eye(3)[i] * h[i], np.eye(3)[j] * h[j]
+            hess[i, j] = (nll(r.x + ei + ej) - nll(r.x + ei - ej) - nll(r.x - ei + ej) + nll(r.x - ei - ej)) / (4 * h[i] * h[j])
+    sigma = float(np.exp(r.x[2]))
+    return r.x[0], r.x[1], sigma, sigma * float(np.sqrt(np.linalg.inv(hess)[2, 2]))
 
 
 def main():
     ap = argparse.ArgumentParser(description="The noise method against a seeded trrandom source, at tt.")
     ap.add_argument("--netlist", default=os.path.join(spicelib.CIRCUITS, "kea_cmp.sp"))
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "test_cmp_noise"))
+    ap.add_argument("--seed", type=int, default=SEED)
     a = ap.parse_args()
     d = os.path.abspath(a.out)
     os.makedirs(d, exist_ok=True)
@@ -80,12 +90,12 @@ def main():
     tr = cmpnoise.integration(inc, d)
     sigma_pred = predicted(tr["tint"])
     print("integration time %.1f ps, source %.1f mV rms held %g ps, seed %d"
-          % (tr["tint"] * 1e12, SIGMA_SOURCE * 1e3, STEP * 1e12, SEED))
+          % (tr["tint"] * 1e12, SIGMA_SOURCE * 1e3, STEP * 1e12, a.seed))
     print("predicted sigma %.3f mV" % (sigma_pred * 1e3))
 
     # DECISIONS
     offsets = [k * sigma_pred for k in LEVELS]
-    m = spicelib.measures(spicelib.run(decisions_deck(inc, offsets), d, "decisions"))
+    m = spicelib.measures(spicelib.run(decisions_deck(inc, offsets, a.seed), d, "decisions"))
     x, prev, ones, undecided = [], [], [], 0
     for i, v in enumerate(offsets):
         last = None
@@ -102,11 +112,11 @@ def main():
                 ones.append(one)
             last = one
     x, prev, ones = np.array(x), np.array(prev), np.array(ones)
-    mu1, mu0, sigma_fit = fit(x, prev, ones)
+    mu1, mu0, sigma_fit, sigma_se = fit(x, prev, ones)
     print("decisions %d (%d ones, %d unresolved at the read), threshold after a 1 %+.3f mV, after a 0 %+.3f mV"
           % (len(x), int(np.sum(ones)), undecided, mu1 * 1e3, mu0 * 1e3))
-    print("fitted sigma %.3f mV, fitted / predicted %.3f, tolerance %.2f"
-          % (sigma_fit * 1e3, sigma_fit / sigma_pred, TOLERANCE))
+    print("fitted sigma %.3f mV (standard error %.3f mV), fitted / predicted %.3f, tolerance %.2f"
+          % (sigma_fit * 1e3, sigma_se * 1e3, sigma_fit / sigma_pred, TOLERANCE))
     if abs(sigma_fit / sigma_pred - 1) > TOLERANCE:
         print("test_cmp_noise: FAIL")
         sys.exit(1)
