@@ -169,8 +169,9 @@ CORNERS = {
 }
 
 
-def header(corner, temp, path):
-    """The corner's model header in the form signoff writes it."""
+def header(corner, temp, path, seed_option=True):
+    """The corner's model header in the form signoff writes it. Its seed option fixes the random stream of
+    every source whatever rndseed says, so a deck that sets rndseed leaves it out."""
     mos, rc, dio, t_corner, vdd = CORNERS[corner]
     temp = t_corner if temp is None else temp
     with open(path, "w") as fh:
@@ -179,7 +180,7 @@ def header(corner, temp, path):
                          ("cornerCAP", "cap_" + rc), ("cornerHBT", "hbt_" + rc), ("cornerDIO", "dio_" + dio)):
             fh.write(".lib %s/%s.lib %s\n" % (KIT, lib, sec))
         fh.write(".include %s/sg13g2_bondpad.lib\n" % KIT)
-        fh.write(".option seed=1 reltol=1e-4\n.temp %g\n.param vdd=%g\n" % (temp, vdd))
+        fh.write(".option %sreltol=1e-4\n.temp %g\n.param vdd=%g\n" % ("seed=1 " if seed_option else "", temp, vdd))
     return vdd, temp
 
 

@@ -83,7 +83,7 @@ def main():
     d = os.path.abspath(a.out)
     os.makedirs(d, exist_ok=True)
     spicelib.write_spiceinit(d)
-    vdd, _ = cmpnoise.header("tt", None, os.path.join(d, "header.spice"))
+    vdd, _ = cmpnoise.header("tt", None, os.path.join(d, "header.spice"), seed_option=False)
     inc = ".include %s\n.include %s\n" % (os.path.join(d, "header.spice"), os.path.abspath(a.netlist))
 
     # PREDICTION
