@@ -745,11 +745,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   figure of the finger-by-finger netlist.
 
 ## Comparator noise (benches/cmpnoise.py, tests/test_cmp_noise.py)
-- **The noise check's seed did nothing.** With rndseed 11 and 12 the check gave the same 168 decisions (revision 2
-  at tt, 4.576 mV fitted), and a bare trrandom deck gave the same first value under two seeds once the header was
+- **The noise check's seed did nothing.** With rndseed 11 and 12 the check of commit f7df821 gave the same 168
+  decisions (revision 2 at tt, 4.576 mV fitted), and a bare trrandom deck gave the same first value under two seeds once the header was
   included. Cause: the model header's `.option seed=1` fixes the random stream of every trrandom source, and
-  `set rndseed` is then ignored. Fix: the check writes its header without the seed option; rndseed 11 and 12 now
-  give different decisions.
+  `set rndseed` is then ignored. Fix: the check writes its header without the seed option. On revision 2 at tt
+  rndseed 11 and 12 then fitted 5.03 and 6.04 mV against the 5.14 mV predicted (`tests/test_cmp_noise.py --seed`).
 - **A trrandom source held 2 ps stopped the transient** with "Timestep too small" at the first clock corner. Cause:
   the source's step times fell on the clock's PWL corners. Fix: the source starts 0.5 ps late, off the 25 ps grid
   of the clock's corners.
