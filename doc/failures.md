@@ -754,3 +754,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the source's step times fell on the clock's PWL corners. Fix: the source starts 0.5 ps late, off the 25 ps grid
   of the clock's corners.
 - **A differential `find v(q0,qb0) at=` measure failed** in every cycle of the check. Fix: q and qb measured apart.
+- **The check missed its tolerance on revision 3 with rndseed 12.** It fitted 5.76 ± 0.93 mV against the 4.53 mV
+  predicted (ratio 1.27, tolerance 0.25), where rndseed 11 fitted 4.76 ± 0.74 mV (ratio 1.05), both with
+  `tests/test_cmp_noise.py --netlist` on revision 3 at tt. Cause: 168 decisions fix sigma to 15–20 %, so the
+  tolerance is under two standard errors. Listed as a miss; the check's own case (revision 2, rndseed 11, ratio
+  0.98) is unchanged.
