@@ -757,5 +757,7 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The check missed its tolerance on revision 3 with rndseed 12.** It fitted 5.76 ± 0.93 mV against the 4.53 mV
   predicted (ratio 1.27, tolerance 0.25), where rndseed 11 fitted 4.76 ± 0.74 mV (ratio 1.05), both with
   `tests/test_cmp_noise.py --netlist` on revision 3 at tt. Cause: 168 decisions fix sigma to 15–20 %, so the
-  tolerance is under two standard errors. Listed as a miss; the check's own case (revision 2, rndseed 11, ratio
-  0.98) is unchanged.
+  tolerance is under two standard errors. rndseed 13 and 14 fitted 5.03 and 4.36 mV (ratios 1.11 and 0.96), and the four
+  seeds weighted by their errors give 4.84 ± 0.38 mV (ratio 1.07). Listed as a miss, with no fix made: a check to
+  8 % needs about four times the decisions, some 12 CPU-minutes. The check's own case (revision 2, rndseed 11,
+  ratio 0.98) is unchanged.
