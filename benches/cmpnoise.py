@@ -74,7 +74,7 @@ def integration(inc, d, name="cmpnoise_tran"):
     if rate[k] <= 0 or len(after) == 0:
         spicelib.fail("the integrating nodes do not discharge after the strobe")
     t1 = ts[k + after[0]]
-    nodes = {n: v for n, v in w.items() if n.startswith("x1.") and not n.startswith("x1.#")}
+    nodes = {n: v for n, v in w.items() if n.startswith("x1.")}
     return {"t_strobe": t0, "t_end": t1, "tint": t1 - t0, "t": t, "nodes": nodes, "q": w["q"], "qb": w["qb"],
             "v_start": float(np.interp(t0, t, cm)), "v_end": float(np.interp(t1, t, cm))}
 
@@ -109,7 +109,8 @@ def noise_deck(inc, values, pinned, name):
     ia, ib = pinned.index("x1.xa"), pinned.index("x1.xb")
     deck += ["hsa out mid vpin%d 1" % ia, "hsb mid 0 vpin%d -1" % ib]
     free = [n for n in values if n not in pinned]
-    deck += [".control", "op"]
+    # KLU breaks .noise, so Sparse 1.3 is asked for whatever the defaults
+    deck += [".option sparse", ".control", "op"]
     for i, n in enumerate(free):
         deck += ["let free%d = v(%s)" % (i, n), "print free%d" % i]
     deck += ["noise v(out) vd dec 40 %g %g" % (F_LOW, F_HIGH), "setplot noise1", "set wr_singlescale",
