@@ -171,8 +171,8 @@ CORNERS = {
 
 
 def header(corner, temp, path, seed_option=True):
-    """The corner's model header in the form signoff writes it. Its seed option fixes the random stream of
-    every source whatever rndseed says, so a deck that sets rndseed leaves it out."""
+    """The corner's model header in the form signoff writes it. The first seed option of a deck is the one
+    ngspice keeps, so a deck with its own seed leaves it out."""
     mos, rc, dio, t_corner, vdd = CORNERS[corner]
     temp = t_corner if temp is None else temp
     with open(path, "w") as fh:

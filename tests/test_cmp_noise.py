@@ -34,7 +34,9 @@ def predicted(tint):
 def decisions_deck(inc, offsets, seed):
     n = len(offsets)
     t_stop = 0.5e-9 + CYCLES * cmpnoise.T
-    deck = ["* kea_cmp decisions with a seeded noise source at the input", inc, "vdd vdd 0 {vdd}",
+    # rndseed leaves trrandom on a time-based stream here; the seed option fixes it
+    deck = ["* kea_cmp decisions with a seeded noise source at the input", inc, ".option seed=%d" % seed,
+            "vdd vdd 0 {vdd}",
             spicelib.strobe_clocks(["clk%d" % i for i in range(n)], 0.5e-9 - spicelib.CLOCK_EDGE / 2,
                                    cmpnoise.T, t_stop),
             "vcm cm 0 %g" % cmpnoise.VCM, "vrp rp 0 %g" % cmpnoise.VCM, "vrn rn 0 %g" % cmpnoise.VCM]
@@ -42,7 +44,7 @@ def decisions_deck(inc, offsets, seed):
         deck += ["vn%d nz%d 0 dc %.6f trrandom(2 %g %g %g 0)" % (i, i, v, STEP, DELAY, SIGMA_SOURCE),
                  "ep%d inp%d cm nz%d 0 0.5" % (i, i, i), "en%d inn%d cm nz%d 0 -0.5" % (i, i, i)]
         deck += cmpnoise.cell_lines("inp%d" % i, "inn%d" % i, "clk%d" % i, "q%d" % i, "qb%d" % i, "x%d" % i)
-    deck += [".control", "set rndseed=%d" % seed, "tran 5p %g" % t_stop]
+    deck += [".control", "tran 5p %g" % t_stop]
     for i in range(n):
         for k in range(1, CYCLES):
             t_read = 0.5e-9 + k * cmpnoise.T + 0.45e-9

@@ -746,18 +746,19 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 
 ## Comparator noise (benches/cmpnoise.py, tests/test_cmp_noise.py)
 - **The noise check's seed did nothing.** With rndseed 11 and 12 the check of commit f7df821 gave the same 168
-  decisions (revision 2 at tt, 4.576 mV fitted), and a bare trrandom deck gave the same first value under two seeds once the header was
-  included. Cause: the model header's `.option seed=1` fixes the random stream of every trrandom source, and
-  `set rndseed` is then ignored. Fix: the check writes its header without the seed option. On revision 2 at tt
-  rndseed 11 and 12 then fitted 5.03 and 6.04 mV against the 5.14 mV predicted (`tests/test_cmp_noise.py --seed`).
+  decisions (revision 2 at tt, 4.576 mV fitted). Cause: the model header's `.option seed=1` fixes the stream of
+  every trrandom source, and ngspice keeps the first seed option of a deck. With that option left out, `set
+  rndseed` in the control block or in .spiceinit still left trrandom on a time-based stream: the same rndseed gave
+  different values in a bare trrandom deck, and the check of commits 49868aa and e34e9e1 fitted 5.03 and 5.29 mV
+  with rndseed 11. Fix: the check's header has no seed option and its deck sets `.option seed`, which gives the
+  same values for the same seed.
 - **A trrandom source held 2 ps stopped the transient** with "Timestep too small" at the first clock corner. Cause:
   the source's step times fell on the clock's PWL corners. Fix: the source starts 0.5 ps late, off the 25 ps grid
   of the clock's corners.
 - **A differential `find v(q0,qb0) at=` measure failed** in every cycle of the check. Fix: q and qb measured apart.
-- **The check missed its tolerance on revision 3 with rndseed 12.** It fitted 5.76 ± 0.93 mV against the 4.53 mV
-  predicted (ratio 1.27, tolerance 0.25), where rndseed 11 fitted 4.76 ± 0.74 mV (ratio 1.05), both with
-  `tests/test_cmp_noise.py --netlist` on revision 3 at tt. Cause: 168 decisions fix sigma to 15–20 %, so the
-  tolerance is under two standard errors. rndseed 13 and 14 fitted 5.03 and 4.36 mV (ratios 1.11 and 0.96), and the four
-  seeds weighted by their errors give 4.84 ± 0.38 mV (ratio 1.07). Listed as a miss, with no fix made: a check to
-  8 % needs about four times the decisions, some 12 CPU-minutes. The check's own case (revision 2, rndseed 11,
-  ratio 0.98) is unchanged.
+- **One run of the check on revision 3 missed its tolerance.** Four runs at tt on time-based streams (before the
+  seed fix, `tests/test_cmp_noise.py --netlist` on revision 3) fitted 4.76, 5.76, 5.03 and 4.36 mV against the
+  4.53 mV predicted; the second (ratio 1.27, standard error 0.93 mV) is beyond the 0.25 tolerance. Weighted by
+  their errors the four give 4.84 ± 0.38 mV (ratio 1.07). Cause: 168 decisions fix sigma to 15–20 %, so the
+  tolerance is under two standard errors. Listed as a miss, with no fix made: a check to 8 % needs about four
+  times the decisions, some 12 CPU-minutes.
