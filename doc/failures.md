@@ -787,3 +787,22 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   fingers, 5.59 fF with ng = 4, 7.93 fF as one 8 µm finger). A finger drawn alone keeps its whole fringe. Fix: a
   merged device is m copies of one finger, each with an m-th of the junctions, and the cmp bench then prints every
   figure of the finger-by-finger netlist.
+
+## Comparator noise (benches/cmpnoise.py, tests/test_cmp_noise.py)
+- **The noise check's seed did nothing.** With rndseed 11 and 12 the check of commit f7df821 gave the same 168
+  decisions (revision 2 at tt, 4.576 mV fitted). Cause: the model header's `.option seed=1` fixes the stream of
+  every trrandom source, and ngspice keeps the first seed option of a deck. With that option left out, `set
+  rndseed` in the control block or in .spiceinit still left trrandom on a time-based stream: the same rndseed gave
+  different values in a bare trrandom deck, and the check of commits 49868aa and e34e9e1 fitted 5.03 and 5.29 mV
+  with rndseed 11. Fix: the check's header has no seed option and its deck sets `.option seed`, which gives the
+  same values for the same seed.
+- **A trrandom source held 2 ps stopped the transient** with "Timestep too small" at the first clock corner. Cause:
+  the source's step times fell on the clock's PWL corners. Fix: the source starts 0.5 ps late, off the 25 ps grid
+  of the clock's corners.
+- **A differential `find v(q0,qb0) at=` measure failed** in every cycle of the check. Fix: q and qb measured apart.
+- **One run of the check on revision 3 missed its tolerance.** Four runs at tt on time-based streams (before the
+  seed fix, `tests/test_cmp_noise.py --netlist` on revision 3) fitted 4.76, 5.76, 5.03 and 4.36 mV against the
+  4.53 mV predicted; the second (ratio 1.27, standard error 0.93 mV) is beyond the 0.25 tolerance. Weighted by
+  their errors the four give 4.84 ± 0.38 mV (ratio 1.07). Cause: 168 decisions fix sigma to 15–20 %, so the
+  tolerance is under two standard errors. Listed as a miss, with no fix made: a check to 8 % needs about four
+  times the decisions, some 12 CPU-minutes.
