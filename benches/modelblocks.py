@@ -9,7 +9,8 @@ parameter file (keys in model/README.md) and a dict of the figures it printed:
   noise    .noise of the same chain at kea_th's input
   servo    the lane's ADC around A (the four clock buffers, kea_ladder, kea_adc, B's kea_th, kea_clkdly), one run
            a comparator for comparators 0, 3 and 6: four decisions to let the held common mode build up, then six
-           steps of successive approximation on the comparator's own decisions, each read at A's clk_adc fall
+           steps of successive approximation on the comparator's own decisions, each taken where it is resolved
+           early or else at A's clk_adc fall, and checked there
   cmp      kea_cmp alone from ideal sources at that held common mode: all seven ladder positions with cal
            low and high, and the sixteen trim codes, q read as long after the strobe as clk_adc falls after A's;
            mapped onto kea_th's input by a line through the three thresholds of the servo runs
@@ -257,14 +258,28 @@ WARM = 4                             # decisions before the search: the held com
 SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps, one a decision
 SERVO_WIDE_MV = [256.0, 128.0, 64.0, 32.0] + SERVO_MV   # second search, for a threshold beyond the first span
 UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling edge
+EARLY_READ = (0.69e-9, 0.72e-9)      # q - qb tracked here after A's sampling edge, before the update window
+COPY = (0.81e-9, 0.84e-9)            # schedule state copied
+STATE = (0.86e-9, 0.89e-9)           # schedule state set from its copy
+CAPTURE_READ = 0.50e-9               # after the next sampling edge: the capture edge has passed
+LATE = 2                             # samples a run keeps for decisions that wait for the capture edge
 RETRIES = 2                          # further runs of a search that met an unresolved decision
 HOLD_TAU = "20k"                     # with 1 fF: the held decision follows q - qb for about 15 ps after clk_adc falls
 
 
-def decision_samples(steps):
-    """Samples whose decisions steer the search. clk_adc falls about 50 ps (tt) to 230 ps (ss) after A's next
-    sampling edge, so a decision can move only the sample after next, and each input is held for two samples."""
-    return [WARM - 1 + 2 * k for k in range(len(steps))]
+def run_samples(steps):
+    """Samples of a servo run with an update window: WARM - 1 before the first decision, one for each decision
+    read early, and LATE more for decisions that wait for the capture edge."""
+    return WARM - 1 + len(steps) + LATE
+
+
+def gate(t_sample, first, count, window):
+    points = [(0.0, 0.0)]
+    for n in range(first, first + count):
+        t0 = t_sample + n * UI + window[0]
+        t1 = t_sample + n * UI + window[1]
+        points += [(t0, 0.0), (t0 + 1e-12, 1.0), (t1, 1.0), (t1 + 1e-12, 0.0)]
+    return " ".join("%.6g %g" % p for p in points)
 
 
 def adc_around_a(inp, inn, t_stop):
@@ -296,82 +311,140 @@ def clock_deck(vdd):
 
 def servo_deck(j, start, t_sample, vdd, steps=SERVO_MV):
     """Comparator j of A searched through the T/H in one run: WARM decisions at START, then a successive
-    approximation that its own decisions drive. Each decision is held as q - qb just after A's clk_adc falls,
-    where kea_rx captures it, and moves the input by its step against it in the update window after the next
-    sample; held q and qb closer than RESOLVED * vdd move nothing."""
-    width = UPDATE[1] - UPDATE[0]
-    pts = [(0.0, 0.0)]
-    for k, step in zip(decision_samples(steps), steps):
-        t1 = t_sample + (k + 1) * UI + UPDATE[0]
-        a = step * 1e-3 / (width + 1e-12)
-        pts += [(t1 - 1e-12, 0.0), (t1, a), (t1 + width, a), (t1 + width + 1e-12, 0.0)]
-    tstop = pts[-1][0] + 20e-12
+    approximation that its own decisions drive. q - qb is held twice a sample, early (just before the update
+    window) and just after A's clk_adc falls, where kea_rx captures it after the next sampling edge. A decision
+    resolved early moves the input in its own sample's update window, and the next sample decides again. One
+    unresolved early waits: the next sample is held, and the decision held at the capture edge moves the input in
+    that sample's update window. Held q and qb closer than RESOLVED * vdd move nothing."""
+    if any(abs(b - a / 2) > 1e-9 * a for a, b in zip(steps, steps[1:])):
+        spicelib.fail("servo steps %s do not halve" % steps)
+    first = WARM - 1
+    last = run_samples(steps)
+    tstop = t_sample + last * UI + CAPTURE_READ + 20e-12
     half = 0.5 * vdd
     settle = spicelib.RESOLVED * vdd
+    rate = steps[0] * 1e-3 / (UPDATE[1] - UPDATE[0])     # the gate's area is the window
+    early = "u(abs(v(de)) - %g)" % settle
     d = "* servo: comparator %d of A through the T/H\n" % j + spicelib.includes(["kea_adc"])
     d += "Vdd vdd 0 {vdd}\n"
-    d += "Vrate rate 0 PWL(%s)\n" % " ".join("%.6g %.6g" % p for p in pts)
+    d += "* read and update windows\n"
+    for name, window in (("ge", EARLY_READ), ("gu", UPDATE), ("gc", COPY), ("gs", STATE)):
+        d += "V%s %s 0 PWL(%s)\n" % (name, name, gate(t_sample, first, last - first, window))
+    d += "* decision held early\n"
+    d += "Bearly 0 de I = v(ge) * 0.5 * (v(q%d) - v(xa.qb%d) - v(de))\n" % (j, j)
+    d += "Cearly de 0 1p\nRearly de 0 1e12\n"
     d += "* decision held at the capture edge\n"
     d += "Bcka cka 0 V = v(clk_adc)\nRcka cka ckd %s\nCcka ckd 0 1f\n" % HOLD_TAU
     d += "Bhold 0 dh I = u(%g - v(clk_adc)) * u(v(ckd) - %g) * 0.5 * (v(q%d) - v(xa.qb%d) - v(dh))\n" % (half, half, j, j)
     d += "Chold dh 0 1p\nRhold dh 0 1e12\n"
+    d += "* schedule: wt waits for the capture edge, nd counts decisions\n"
+    d += "Bwc 0 wc I = v(gc) * (v(wt) - v(wc))\nCwc wc 0 1p\nRwc wc 0 1e12\n"
+    d += "Bnc 0 nc I = v(gc) * (v(nd) - v(nc))\nCnc nc 0 1p\nRnc nc 0 1e12\n"
+    d += ("Bwt 0 wt I = v(gs) * ((1 - v(wc)) * (1 - %s) * u(%g - v(nc)) - v(wt))\nCwt wt 0 1p\nRwt wt 0 1e12\n"
+          % (early, len(steps) - 0.5))
+    d += "Bnd 0 nd I = v(gs) * (v(nc) + (1 - v(wc)) * %s + v(wc) - v(nd))\nCnd nd 0 1p\nRnd nd 0 1e12\n" % early
     d += "* input search\n"
     d += "Cx xs 0 1\nRx xs 0 1e12\n"
-    d += "Bx 0 xs I = v(rate) * (u(-v(dh) - %g) - u(v(dh) - %g))\n" % (settle, settle)
+    d += ("Bx 0 xs I = v(gu) * %g * exp(-0.69314718 * v(nd)) * u(%g - v(nd)) * ((1 - v(wt)) *\n"
+          "+ (u(-v(de) - %g) - u(v(de) - %g)) + v(wt) * (u(-v(dh) - %g) - u(v(dh) - %g)))\n"
+          % (rate, len(steps) - 0.5, settle, settle, settle, settle))
     d += "Bip inp 0 V = %.6f + (%.6f + v(xs)) / 2\nBin inn 0 V = %.6f - (%.6f + v(xs)) / 2\n" % (VIC, start, VIC, start)
     d += adc_around_a("inp", "inn", tstop)
     d += ".control\ntran 1p %g 0 5p\n" % tstop
     d += "let hd = v(xa.thp) - v(xa.thn)\nlet hc = (v(xa.thp) + v(xa.thn))/2\nlet xin = v(inp) - v(inn)\n"
-    n = decision_samples(steps)[-1] + 2
-    for k in range(1, n + 1):
+    for k in range(1, last + 2):
         d += "meas tran s_held%d find hd when v(c180d)=%g rise=%d\n" % (k, half, k)
         d += "meas tran s_cm%d find hc when v(c180d)=%g rise=%d\n" % (k, half, k)
         d += "meas tran s_x%d find xin when v(c180d)=%g rise=%d\n" % (k, half, k)
-    for m, k in enumerate(decision_samples(steps)):
-        d += "meas tran s_dh%d find v(dh) at=%g\n" % (m, t_sample + (k + 1) * UI + UPDATE[0])
-    k = decision_samples(steps)[0]
-    d += "meas tran t_strobe when v(c180d)=%g rise=%d\n" % (half, k + 1)
-    d += "meas tran t_capture when v(clk_adc)=%g fall=%d\n" % (half, k + 1)
+    for n in range(first, last):
+        t_read = t_sample + n * UI + UPDATE[0] - 5e-12
+        d += "meas tran s_de%d find v(de) at=%g\n" % (n, t_read)
+        d += "meas tran s_wt%d find v(wt) at=%g\n" % (n, t_read)
+        d += "meas tran s_dc%d find v(dh) at=%g\n" % (n, t_sample + (n + 1) * UI + CAPTURE_READ)
+    d += "meas tran t_strobe when v(c180d)=%g rise=%d\n" % (half, first + 1)
+    d += "meas tran t_capture when v(clk_adc)=%g fall=%d\n" % (half, first + 1)
     d += "meas tran xfinal find v(xs) at=%g\n" % (tstop - 5e-12)
     for r in REFS:
-        d += "meas tran %s find v(%s) when v(c180d)=%g rise=%d\n" % (r, r, half, n)
+        d += "meas tran %s find v(%s) when v(c180d)=%g rise=%d\n" % (r, r, half, last + 1)
     d += ".endc\n.end\n"
     return d
 
 
 def servo_read(m, steps, vdd, what):
-    """Inputs and held decisions from a servo run's measures. The run must have moved its input as its held
-    decisions say, to a twentieth of the last step and a thousandth of the step (the integrator's error)."""
-    ks = decision_samples(steps)
-    n = ks[-1] + 2
+    """Inputs and decisions from a servo run's measures, its schedule followed from the held decisions. The run
+    must have waited and moved its input as they say, the input to a twentieth of the last step and a thousandth
+    of the step (the integrator's error). A decision taken early stands only where the capture edge reads it the
+    same: one unresolved or the other way there is open, as is one the run had no samples left for."""
+    first = WARM - 1
+    last = run_samples(steps)
     r = {k: need(m, k, what) for k in ("xfinal", "t_strobe", "t_capture") + tuple(REFS)}
     for key in ("held", "cm", "x"):
-        r[key] = np.array([need(m, "s_%s%d" % (key, k), what) for k in range(1, n + 1)])
-    r["dh"] = np.array([need(m, "s_dh%d" % i, what) for i in range(len(steps))])
-    ds = [spicelib.decision(h, 0.0, vdd) for h in r["dh"]]
-    xs = np.append(r["x"][ks], r["x"][0] + r["xfinal"])
-    for i, (dm, step) in enumerate(zip(ds, steps)):
-        want = 0.0 if dm is None else (-step if dm else step) * 1e-3
-        if abs(xs[i + 1] - xs[i] - want) > 0.05e-3 * steps[-1] + 1e-3 * abs(want):
-            spicelib.fail("%s: the input moved %.4g mV after decision %d, its held decision says %.4g mV"
-                          % (what, 1e3 * (xs[i + 1] - xs[i]), i, 1e3 * want))
+        r[key] = np.array([need(m, "s_%s%d" % (key, k), what) for k in range(1, last + 2)])
+    de = {n: need(m, "s_de%d" % n, what) for n in range(first, last)}
+    wt = {n: need(m, "s_wt%d" % n, what) for n in range(first, last)}
+    dc = {n: need(m, "s_dc%d" % n, what) for n in range(first, last)}
+    x = r["x"]
+    ds, xs, early, flips = [], [], [], 0
+    waiting = False
+    for n in range(first, last):
+        if abs(wt[n] - waiting) > 0.01:
+            spicelib.fail("%s: the run waited %.3g at sample %d, its held decisions say %d" % (what, wt[n], n, waiting))
+        want = 0.0
+        i = len(ds)
+        if i < len(steps) and waiting:
+            dm = spicelib.decision(dc[n - 1], 0.0, vdd)
+            want = 0.0 if dm is None else (-steps[i] if dm else steps[i]) * 1e-3
+            ds.append(dm)
+            xs.append(x[n - 1])
+            early.append(False)
+            waiting = False
+        elif i < len(steps):
+            dm = spicelib.decision(de[n], 0.0, vdd)
+            if dm is None:
+                waiting = True
+            else:
+                want = (-steps[i] if dm else steps[i]) * 1e-3
+                if spicelib.decision(dc[n], 0.0, vdd) != dm:
+                    flips += 1
+                    dm = None
+                ds.append(dm)
+                xs.append(x[n])
+                early.append(True)
+        moved = x[n + 1] - x[n]
+        if abs(moved - want) > 0.05e-3 * steps[-1] + 1e-3 * abs(want):
+            spicelib.fail("%s: the input moved %.4g mV after sample %d, its held decisions say %.4g mV"
+                          % (what, 1e3 * moved, n, 1e3 * want))
+    end = x[0] + r["xfinal"]
+    if abs(end - x[last]) > 0.05e-3 * steps[-1]:
+        spicelib.fail("%s: the input moved %.4g mV after its last sample" % (what, 1e3 * (end - x[last])))
+    while len(ds) < len(steps):
+        ds.append(None)
+        xs.append(end)
+        early.append(False)
+    r["dh"] = np.array([dc[n] for n in range(first, last)])
     r["decisions"] = ds
-    r["inputs"] = xs
+    r["inputs"] = np.append(xs, end)
+    r["early"] = early
+    r["late_flips"] = flips
     return r
 
 
 def servo_search(run, start, steps, vdd, what, retries=RETRIES):
     """A search from START over STEPS through RUN(start, steps, tag) -> measures. A decision still unresolved at
-    the capture edge ends its run's use: the search runs again from twice that step beyond the input it met, with
-    steps from twice that step down, the last step's half added so that no input of the new run lands on it."""
+    the capture edge, read the other way there than early, or left without a sample ends its run's use: the search
+    runs again from twice that step beyond the input it met, with steps from twice that step down, the last step's
+    half added so that no input of the new run lands on it."""
     first = start
+    flips = 0
     for attempt in range(retries + 1):
         r = servo_read(run(start, steps, attempt), steps, vdd, "%s run %d" % (what, attempt))
+        flips += r["late_flips"]
         open_ = [i for i, dm in enumerate(r["decisions"]) if dm is None]
         if not open_:
             r["thr"] = r["inputs"][-1]
             r["retries"] = attempt
             r["start"] = first
+            r["late_flips"] = flips
             return r
         i = open_[0]
         start = r["inputs"][i] + (2 * steps[i] + 0.5 * steps[-1]) * 1e-3
@@ -415,6 +488,11 @@ def thr_servo(d, vdd, comparators):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [pool.submit(search, job) for job in zip(comparators, targets)]
         out = [f.result() for f in futures]
+    first = t_sample + (WARM - 1) * UI
+    for r in out:
+        if r["t_strobe"] > first + EARLY_READ[0] or r["t_capture"] > first + UI + CAPTURE_READ - 20e-12:
+            spicelib.fail("strobe %.0f ps and capture edge %.0f ps after the first decision's sampling edge, outside "
+                          "the servo's read windows" % (1e12 * (r["t_strobe"] - first), 1e12 * (r["t_capture"] - first)))
     dcap = float(np.mean([r["t_capture"] - r["t_strobe"] for r in out]))
     return t_sample - T0, dcap, out
 
@@ -587,6 +665,8 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fig("dclk_ps", 1e12 * dclk)
     fig("capture_after_strobe_ps", 1e12 * dcap)
     fig("servo_retries", sum(r["retries"] for r in runs), "%d")
+    fig("servo_early", sum(sum(r["early"]) for r in runs), "%d")
+    fig("servo_late_flips", sum(r["late_flips"] for r in runs), "%d")
     fig("cpu_thr_s", clock.lap(), "%.1f")
     thr = runs
 

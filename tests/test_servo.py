@@ -13,6 +13,7 @@ VDD = 1.2
 MV = 1e-3
 FALL = 0.50e-9                 # clock's fall after the strobe
 CAPTURE = 0.88e-9              # clk_adc's fall after the strobe at tt
+EARLY = 0.55e-9                # the servo's early read after the strobe
 
 
 class Latch:
@@ -93,27 +94,42 @@ def test_retries_are_limited():
     assert not b.take(None)
 
 
-def servo_measures(latch, start, steps, t_read):
-    """What a servo deck prints, from the stand-in: each decision sample's input, q - qb held at T_READ after its
-    strobe, and an input that moves by the step against a resolved decision and stays on an unresolved one."""
-    ks = modelblocks.decision_samples(steps)
-    n = ks[-1] + 2
+def servo_measures(latch, start, steps, t_early, t_read):
+    """What a servo deck prints, from the stand-in: each sample's input, q - qb held at T_EARLY and at T_READ after
+    its strobe, and the run's schedule. A decision resolved early moves the input after its own sample; one
+    unresolved early holds the input a sample and moves it on the decision read at T_READ, or not at all."""
+    first = modelblocks.WARM - 1
+    last = modelblocks.run_samples(steps)
     x = start
     xs = []
     m = {"t_strobe": 1e-9, "t_capture": 1e-9 + t_read}
-    for k in range(n):
-        if k in ks:
-            i = ks.index(k)
-            dq = latch.dq(x, t_read)
-            m["s_dh%d" % i] = dq
-            d = spicelib.decision(dq, 0.0, VDD)
-            xs.append(x)
-            xs.append(x)
-            if d is not None:
-                x += (-steps[i] if d else steps[i]) * MV
-        elif len(xs) < k + 1:
-            xs.append(x)
-    for k in range(1, n + 1):
+    waiting = False
+    taken = 0
+    held = None
+    for n in range(last):
+        xs.append(x)
+        if n < first:
+            continue
+        early = latch.dq(x, t_early)
+        m["s_de%d" % n] = early
+        m["s_wt%d" % n] = 1.0 if waiting else 0.0
+        m["s_dc%d" % n] = latch.dq(x, t_read)
+        if taken == len(steps):
+            continue
+        if waiting:
+            d = spicelib.decision(held, 0.0, VDD)
+            waiting = False
+        else:
+            d = spicelib.decision(early, 0.0, VDD)
+            if d is None:
+                waiting = True
+                held = m["s_dc%d" % n]
+                continue
+        taken += 1
+        if d is not None:
+            x += (-steps[taken - 1] if d else steps[taken - 1]) * MV
+    xs.append(x)
+    for k in range(1, last + 2):
         m["s_x%d" % k] = xs[k - 1]
         m["s_held%d" % k] = 0.7 * xs[k - 1]
         m["s_cm%d" % k] = 0.9
@@ -123,12 +139,12 @@ def servo_measures(latch, start, steps, t_read):
     return m
 
 
-def servo(latch, start, t_read):
+def servo(latch, start, t_read, t_early=EARLY):
     runs = []
 
     def run(s, steps, attempt):
         runs.append((s, list(steps)))
-        return servo_measures(latch, s, steps, t_read)
+        return servo_measures(latch, s, steps, t_early, t_read)
 
     return modelblocks.servo_search(run, start, modelblocks.SERVO_MV, VDD, "stand-in"), runs
 
@@ -145,6 +161,71 @@ def test_servo_reads_at_capture():
             assert d == (x > threshold)
 
 
+def test_servo_takes_early_decisions_at_once():
+    """Decisions resolved at the early read and the same at the capture edge steer the next sample: with every
+    test point well away from the threshold, the six decisions take six samples."""
+    latch = Latch(-3.5 * MV)
+    r, runs = servo(latch, 0.0, CAPTURE)
+    assert len(runs) == 1 and r["retries"] == 0
+    assert all(r["early"]), r["early"]
+    first = modelblocks.WARM - 1
+    assert list(r["inputs"][:-1]) == list(r["x"][first:first + len(modelblocks.SERVO_MV)])
+    assert abs(r["thr"] - latch.threshold) <= 0.5 * MV + 1e-12
+
+
+def test_servo_waits_for_an_unresolved_early_read():
+    """The first test point 0.1 mV under the threshold is not resolved at the early read: the input is held a
+    sample, and the decision read at the capture edge moves it."""
+    latch = Latch(0.1 * MV)
+    first = modelblocks.WARM - 1
+    assert spicelib.decision(latch.dq(0.0, EARLY), 0.0, VDD) is None
+    assert spicelib.decision(latch.dq(0.0, CAPTURE), 0.0, VDD) is False
+    r, runs = servo(latch, 0.0, CAPTURE)
+    assert len(runs) == 1
+    assert r["early"][0] is False and r["decisions"][0] is False
+    assert r["x"][first + 1] == r["x"][first] == 0.0
+    assert abs(r["x"][first + 2] - 16 * MV) < 1e-12
+    assert abs(r["thr"] - latch.threshold) <= 0.5 * MV + 1e-12
+
+
+class LateFlip(Latch):
+    """Resolved at the early read as if its threshold were BAND lower, and the other way at the capture edge for
+    inputs within BAND under the threshold."""
+
+    BAND = 3.0 * MV
+
+    def dq(self, x, t):
+        if t < CAPTURE and self.threshold - self.BAND < x <= self.threshold:
+            return 0.8
+        return Latch.dq(self, x, t)
+
+
+def test_servo_never_takes_a_late_flip():
+    """A decision apart at the early read that turns before the capture edge is not taken: its run is used only up
+    to it, and the search either ends within its last step of the threshold or stops."""
+    for threshold in (2.0 * MV, 9.5 * MV, -4.5 * MV):
+        latch = LateFlip(threshold)
+        runs = []
+        reads = []
+
+        def run(s, steps, attempt):
+            runs.append((s, list(steps)))
+            m = servo_measures(latch, s, steps, EARLY, CAPTURE)
+            reads.append(modelblocks.servo_read(m, steps, VDD, "stand-in"))
+            return m
+
+        try:
+            r = modelblocks.servo_search(run, 0.0, modelblocks.SERVO_MV, VDD, "stand-in")
+        except SystemExit:
+            r = None
+        assert reads[0]["late_flips"] >= 1, threshold
+        for read in reads:
+            for x, d in zip(read["inputs"], read["decisions"]):
+                assert d is None or d == (x > threshold), (threshold, x, d)
+        if r is not None:
+            assert abs(r["thr"] - threshold) <= 0.5 * MV + 1e-12, (threshold, r["thr"])
+
+
 def test_servo_read_at_the_fall_never_steps_wrong():
     """The same latch read at the clock's fall leaves every decision within about 1 mV unresolved. The search
     never steps on one: it runs again from further away each time, and stops when its runs are spent."""
@@ -154,7 +235,7 @@ def test_servo_read_at_the_fall_never_steps_wrong():
 
     def run(s, steps, attempt):
         runs.append((s, list(steps)))
-        return servo_measures(latch, s, steps, FALL)
+        return servo_measures(latch, s, steps, FALL, FALL)
 
     try:
         modelblocks.servo_search(run, 0.0, modelblocks.SERVO_MV, VDD, "stand-in")
@@ -182,9 +263,10 @@ def test_servo_retries_an_unresolved_decision():
 
 
 def test_servo_stops_on_a_step_against_its_decision():
-    latch = Latch(0.1 * MV)
-    m = servo_measures(latch, 0.0, modelblocks.SERVO_MV, CAPTURE)
-    m["s_dh2"] = -m["s_dh2"]
+    latch = Latch(-3.5 * MV)
+    m = servo_measures(latch, 0.0, modelblocks.SERVO_MV, EARLY, CAPTURE)
+    n = modelblocks.WARM + 1
+    m["s_de%d" % n] = -m["s_de%d" % n]
     try:
         modelblocks.servo_read(m, modelblocks.SERVO_MV, VDD, "stand-in")
     except SystemExit:
