@@ -633,13 +633,43 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Over the run-cost allowance, further** (open). With two samples a step the servo runs took 167–191 CPU-s and the
   comparator-alone search, read at the capture delay, 134–155 CPU-s; the block measurements took 312–360 CPU-s against
   241–249 in main's model runs at tt and ss (the three runs above, against build/v_model_tt and v_model_ss of
-  main). A decision resolved long before the capture could steer the next sample
-  at once and be checked against the capture edge, which would save most of the servo's extra samples; not done.
+  main). The servo's share is taken up below ("Each servo input was held for two samples").
 - **The step check stopped the wide search** on the planted comparator out of trim range (model bench at tt on a
   copy with tests/faults/cmp_fixed_half_oversized.patch and its `make layout`, on a8c87f4): the integrator moved the
   input by −255.975 mV for a −256 mV step, against the check's 25 µV. Fix: the check allows a thousandth of the
   step besides. On 3333337 the same copy found all three thresholds with the wide search (thr0 −279.5 mV), printed
   cal_fail 1 as the fault expects, and cost 839 CPU-s (servo 446, comparator alone 295).
+- **Each servo input was held for two samples** (the cost above). Fix: q − qb is also held early, 720 ps after A's
+  sampling edge (about 550 ps after the strobe, past the clock's fall). A decision apart there by half the supply
+  moves the input in its own sample's update window, and the next sample decides again. One not apart there waits:
+  the input is held a sample and moved on the decision held at the capture edge, as before. Two behavioural state
+  nodes keep the schedule in the deck (waiting, decisions taken). The read follows it from both held decisions of
+  every sample, checks every wait and every move, and takes an early decision only where the capture edge reads it
+  the same; one read otherwise there counts as unresolved and the search runs again. A run keeps two spare samples
+  for decisions that wait (a decision left without one counts as unresolved too), so it is 11 samples long
+  instead of 15. Short tests: tests/test_servo.py (a decision taken early, one that waits, one apart early that
+  turns before the capture edge). Model bench on the drawn revision 2 (`signoff sim signoff/kea_strobe.toml model
+  --corner tt|ss --out build/model_tt_early|model_ss_early` on fc62d7d) against the run on fad32d6 above at tt and
+  a run of d5db026 at ss:
+
+  | corner | servo CPU-s | comparator alone CPU-s | blocks CPU-s | decisions taken early | thr0 … thr6 (mV) |
+  |---|---|---|---|---|---|
+  | tt, before | 191 | 155 | 360 | none | −140.5, −94.2, −47.5, +0.5, +46.5, +93.2, +138.5 |
+  | tt, early read | 145.4 | 158.2 | 320.1 | 17 of 18 | −139.5, −93.1, −46.5, +0.5, +47.2, +93.4, +139.5 |
+  | ss, before | 188.9 | 169.9 | 376.7 | none | −158.5, −107.2, −53.9, −3.5, +51.7, +104.5, +158.5 |
+  | ss, early read | 165.9 | 193.9 | 377.1 | 16 of 18 | −171.5, −115.8, −58.5, −3.5, +56.2, +113.5, +171.5 |
+
+  No decision turned after its early read and none was retried. The comparator-alone search is unchanged,
+  because each of its runs is one strobe that must still reach the capture edge for the check (it retried 3
+  decisions at ss against 1, from centres that follow the servo). The machine ran 6 to 9 other
+  processes at the time, so the CPU figures move by some 10 % from run to run. The blocks stay far over the
+  allowance (open).
+- **At ss the outer thresholds hang on the servo's schedule by 13 mV** (the two ss runs above). Comparator 0 at
+  −166 mV, with the same held input (−111.2 mV) and the same decision before it, decided 1 with one sample at each
+  input and 0 with two, and the searches ended at −171.5 and −158.5 mV. A one-off deck with the first decision a
+  sample later (WARM 5, comparator 0, not kept) decided −166 mV as 0 and then −162 mV as 1, where the two-sample
+  run decided 0. Revision 2 at ss so remembers more than its last decision ("Thresholds hang on the previous
+  decision", above), and neither schedule gives the threshold on data. Open.
 
 ## Trim bench (benches/comparator.py)
 - **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
@@ -696,6 +726,17 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   and 8 memory-fault steps where this one counts no retry and 1 step. The cost is 13.1 CPU-s a sample on average
   and up to 15.3 (10.7–11.9 on samples 1 to 6 against 4.6–6.7 before), further over the 5 of review P1 (open). The
   100 samples ran side by side on several cores.
+- **One strobe a decision changed what the bench measures.** A session that reads q − qb early, 550 ps after the
+  strobe where the next trim and input are set, takes a decision resolved there at once, and checks it where
+  clk_adc falls once the next trim and input are set (a decision read otherwise there fails the sample). Over
+  samples 1 to 20 at tt on the drawn cell (`signoff sim signoff/kea_strobe.toml comparator --corner tt --samples 20
+  -j 2`, with the change and on a copy of d5db026) it cost 7.8 CPU-s a sample on average (6.9–9.2) against 13.9
+  (11.2–17.4), and 623 of 631 decisions were taken early, none of them turned. But every sample then showed a
+  memory fault (26 steps, against 1 step in one sample), 6 samples ended over 12 mV against 3, and 6 picked another
+  code. The decisions at zero input depend on the strobes just before them, which come one at each input
+  instead of two; not analysed further. The stand-in ngspice of the bench's own test also answers q from the
+  present input, so a check made after the next input is set fails there. Not kept: the bench stays at two cycles
+  a decision, over the 5 CPU-s of review P1 (open).
 
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
