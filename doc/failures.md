@@ -669,7 +669,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   input and 0 with two, and the searches ended at −171.5 and −158.5 mV. A one-off deck with the first decision a
   sample later (WARM 5, comparator 0, not kept) decided −166 mV as 0 and then −162 mV as 1, where the two-sample
   run decided 0. Revision 2 at ss so remembers more than its last decision ("Thresholds hang on the previous
-  decision", above), and neither schedule gives the threshold on data. Open.
+  decision", above), and neither schedule gives the threshold on data. Revision 4 (its schematic in an uncommitted
+  copy in circuits/, `signoff sim signoff/kea_strobe.toml model --corner ss --schematic`, on fc62d7d and on a copy
+  of d5db026) moves less: thr0, thr3 and thr6 came out at −176.5, +2.5 and +176.5 mV with the early read (18 of 18
+  decisions taken early) against −174.5, +3.5 and +174.5 mV with two samples at each input, the others by 0.2 to
+  1.7 mV. Servo runs 187.8 against 205.5 CPU-s, blocks 363.7 against 402.8. Open.
 
 ## Trim bench (benches/comparator.py)
 - **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
