@@ -393,6 +393,20 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   than revision 3 (448 against 412 ps, trim ±17 mV). It is not taken: it misses the trim range and, like revision 3
   (−2.2 and −2.5 mV at tt and ff), the hysteresis, and the 250 ps row stays out of reach of this StrongARM at ss by
   sizing alone.
+- **Revision 4 was built and drawn but not landed: its inputs load the held node.** Revision 4 (branch rev4:
+  revision 3's latch with the q and qb drivers two inverters behind oa and ob, 8 × 0.25 µm inputs, 1.7 µm NMOS trim
+  varactors, 12 µm reference switches with 2 × 2 µm MIM reservoirs) met its own targets on the cmp bench: drawn, at
+  the references' centre (0.925 V at tt), it decides 2 mV in 312, 227 and 392 ps at tt, ff and ss −40 °C with −0.31,
+  −0.06 and −3.59 mV of hysteresis, a reference weight of 0.961, 0.958 and 0.985 and a trim reach of 80, 90 and
+  52 mV (`signoff sim signoff/kea_strobe.toml cmp` on branch rev4). In the ADC it failed. Seven such input pairs on
+  each held node take much of the held difference: the adc bench's references weigh 1.8–2.1 times the held
+  difference, and the model's map puts one trim step at 40.7 mV at kea_th's input at ff. After CAL the model at ff
+  then errs on 4 % of symbols (42,491 of 1,035,868 at +300 ppm, so bits_p300 is 2,040), with the references centred
+  on their own tap at the held common mode and a tap step of U/6. At tt the lane's model gap rose to 20.65 %
+  against 20 (the T/H's larger kick, 3/16 U ladder), and at ss the lane stopped on its 188-bit window. What worked:
+  the lock rows were met at tt, ss and ff (1,552 / 1,872, 2,192 / 2,000 and 1,424 / 1,424 UI, model bench, U/6
+  ladder). Next: revision 3's 4 µm inputs with revision 4's output stage and a trim unit sized for the step at
+  kea_th's input. Main keeps revision 2.
 
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
