@@ -37,6 +37,35 @@ fingers merged) and the other leaf cells as schematics with estimated wire loads
 unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
 
+### Changes in the CI run on ead39d0
+
+Since that run every bench that searches a comparator threshold reads q and qb where kea_rx captures them, at
+clk_adc's fall, and retries a decision that is still unresolved there (`make servo-test`); the model takes kea_cmp's
+input-referred noise from .noise over its integration time (benches/cmpnoise.py, checked against a seeded source by
+`make cmp-noise-test`) in place of an assumed 1 mV rms. The CI run of `bash .ci/run` on a clean clone of commit
+ead39d0 (exit 0, SIGNOFF OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 2,523 s wall on 8 cores)
+printed the figures below where they differ from the tables that follow. The lane's figures did not move (prbs 0 of
+127, model gap 17.97 / 10.76 / 1.37 %, energy 7.72 pJ/bit at tt).
+
+| figure | bound | tt | ss | ff |
+|---|---|---|---|---|
+| kea_cmp noise at its input (`cmp`, drawn) | printed | 0.578 mV | 0.799 mV | 0.454 mV |
+| noise at each decision, at kea_th's input (`model`) | printed | 1.07 mV | 1.76 mV | 0.91 mV |
+| lock_ui_p100 (`model`) | ≤ 3000 | 1,616 | **20000** (12 phases) | 1,680 |
+| lock_ui_m100 (`model`) | ≤ 3000 | **20000** (phase 11) | **20000** | 1,552 |
+| ber_log10 on the decision variable (stretch) | ≤ −12 | −334.7 | −188.3 | −38.8 |
+| kea_cmp hysteresis read at the capture edge (kea_cmp's configuration) | ≤ 1 mV | −3.28 mV | −5.31 mV | −3.13 mV |
+| offset_trimmed, worst of 100 samples (`comparator`) | ≤ 12 mV | **15.74** (17 over 12) | | |
+| offset_sigma (`comparator`) | ≤ 11.6 mV | **17.20** | | |
+| trim bench memory faults | printed | 5 of 100 samples | | |
+| adc_threshold_error (`adc`) | ≤ 2 mV | **11.23** | | |
+| CPU seconds: lane / model (blocks) / adc / trim bench a sample | | 1,434 / 424 (393) / 1,284 / 15.2 | 1,398 / 412 (387) | 1,534 / 406 (377) |
+
+Comparator revision 4 and a ladder with the references at the held common mode were built and drawn on branch rev4
+and not landed: the comparator met its own hysteresis, speed, reference-weight and trim rows, and the model met
+both lock rows at every corner with it, but its larger input pair takes much of the held difference, so the model's
+BER at ff fails (doc/failures.md, kea_cmp).
+
 ### The lane in transistors (drawn kea_th and kea_cmp extracted), bench `lane`
 
 The lane starts from the phase, integral, strobe parity and trim codes that the logic found on the model at the
