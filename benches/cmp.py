@@ -21,8 +21,8 @@ node's common mode 0.70 V, references at 0.70 V.
    0.16 mV); hysteresis_mv = threshold after a 0 minus threshold after a 1.
 2. Timing and energy at code 8, with ideal input sources: cycles alternate threshold +2 mV /
    -2 mV (q toggles every cycle), then +-200 mV. decision_ps = slowest clock-50 % to q-50 % of
-   the 2 mV cycles (both polarities: q rises as oa falls, through the latch's set PMOS; q falls
-   as ob falls, through qb and the q pull-down, one stage more);
+   the 2 mV cycles (both polarities: q rises as oa falls and q falls as ob falls, through
+   paths of different depth in the output stage);
    clk_to_q_min_ps = fastest of the 200 mV cycles. energy_fj = charge from the cell's vdd over
    the 2 mV cycles x vdd / cycles. clk_cap_ff = the charge the clock source gives on a rising
    edge / vdd.
@@ -37,6 +37,8 @@ node's common mode 0.70 V, references at 0.70 V.
    kickback_small_mv (extra) is kickback_mv over the 2 mV cycles only: at 200 mV most of the
    change is the input pair's channel charge taking a share of the held difference (a gain,
    which the ADC bench measures through the T/H), at 2 mV it is the decision's own kick.
+   hysteresis_abs_mv is its size. trim_cover_mv is the trim range both ways from code 8,
+   min(-trim_range_lo_mv, trim_range_hi_mv), and 0 when the codes are not monotonic.
 4. devices: the transistors of kea_cmp, counted in the netlist this bench was given (each
    device line once, whatever its m): the lane's run time goes with this count.
 """
@@ -55,6 +57,13 @@ c = spicelib.corner()
 vdd = c["vdd"]
 d = spicelib.workdir()
 inc = spicelib.includes()
+
+
+def trim_cover(lo_mv, hi_mv, monotonic):
+    """Trim range both ways from code 8; none when the codes do not step monotonically."""
+    if not monotonic:
+        return 0.0
+    return min(-lo_mv, hi_mv)
 
 
 def trims(code):
@@ -280,6 +289,9 @@ if devices == 0:
     spicelib.fail("kea_cmp in the netlist has no transistor")
 mono = int(np.all(np.diff(codes) > 0))
 steps = np.diff(codes)
+trim_lo = (codes[0] - mid8) * 1e3
+trim_hi = (codes[15] - mid8) * 1e3
+hysteresis = (hth[1] - hth[0]) * 1e3
 spicelib.figure("decision_ps", decision * 1e12)
 spicelib.figure("clk_to_q_min_ps", cq_min * 1e12)
 spicelib.figure("clk_to_q_max_ps", decision * 1e12)
@@ -288,13 +300,15 @@ spicelib.figure("energy_large_fj", e_large * 1e15)
 spicelib.figure("trim_step_mv", np.mean(steps) * 1e3)
 spicelib.figure("trim_step_min_mv", np.min(steps) * 1e3)
 spicelib.figure("trim_step_max_mv", np.max(steps) * 1e3)
-spicelib.figure("trim_range_lo_mv", (codes[0] - mid8) * 1e3)
-spicelib.figure("trim_range_hi_mv", (codes[15] - mid8) * 1e3)
+spicelib.figure("trim_range_lo_mv", trim_lo)
+spicelib.figure("trim_range_hi_mv", trim_hi)
 spicelib.figure("trim_monotonic", mono, "%d")
+spicelib.figure("trim_cover_mv", trim_cover(trim_lo, trim_hi, mono))
 spicelib.figure("offset_mid_mv", mid8 * 1e3)
 spicelib.figure("cal_offset_mv", thr["cal"] * 1e3)
 spicelib.figure("ref_gain", (thr["ref"] - mid8) / VREF)
-spicelib.figure("hysteresis_mv", (hth[1] - hth[0]) * 1e3)
+spicelib.figure("hysteresis_mv", hysteresis)
+spicelib.figure("hysteresis_abs_mv", abs(hysteresis))
 spicelib.figure("kickback_mv", kick * 1e3)
 spicelib.figure("kickback_cm_mv", kick_cm * 1e3)
 spicelib.figure("kickback_small_mv", kick_small * 1e3)
