@@ -48,7 +48,7 @@ XGpn rng cal refn vdd sg13_lv_pmos w=12u l=0.13u $ refn switch (on at cal 0): 1.
 XGnn rng cal refp vss sg13_lv_nmos w=1u l=0.13u $ cal switch (on at cal 1): ties the refn-side gate to refp; static, so 1 um
 XGpp rpg cal refp vdd sg13_lv_pmos w=12u l=0.13u $ refp switch (on at cal 0): matched to XGpn
 XGnp rpg cal refp vss sg13_lv_nmos w=1u l=0.13u $ refp switch (on at cal 1): matched to XGnn
-XCrn rng vss cap_cmim w=2u l=2u $ reference gate reservoir: brings the weight from 1.06 to 1.0 at ss; 20 fF took ss -40 C to 0.93
+XCrn rng vss cap_cmim w=2u l=2u $ reference gate reservoir: weight 1.06 to 1.03 at ss; 20 fF took ss -40 C to 0.93
 XCrp rpg vss cap_cmim w=2u l=2u $ reference gate reservoir: matched to XCrn
 
 * OUTPUT LATCH
