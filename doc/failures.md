@@ -393,6 +393,42 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   than revision 3 (448 against 412 ps, trim ±17 mV). It is not taken: it misses the trim range and, like revision 3
   (−2.2 and −2.5 mV at tt and ff), the hysteresis, and the 250 ps row stays out of reach of this StrongARM at ss by
   sizing alone.
+- **Revision 3's hysteresis is the q and qb pull-ups on oa and ob.** Their gates on oa and ob turn on during the
+  common-mode dip (oa and ob sink to about 0.67 V at ss before they part), and a PMOS whose drain sits at vdd loads its
+  gate differently from one whose drain sits at 0 V. With those two gates fed through ideal buffers the hysteresis went
+  from −2.3 to +0.1 mV at tt and the repeated +2 mV decisions took as long as the alternating ones (design deck
+  with the `cmp` bench's stimulus, not kept); buffering the q and qb pull-downs on sa and sb changed nothing at tt.
+  Read from oa and ob directly, revision 3's repeated +2 mV decisions at ss resolved 76 ps later than the alternating
+  ones, so its 410 ps at ss was partly the memory's.
+- **A balancing varactor on oa and ob did not track the corners.** A PMOS varactor of 0.7 µm on oa with source and
+  drain on qb (and on ob, on q) took tt to −0.2 mV but ss to +2.4 and ss −40 °C to +1.6 mV, and 448 ps at ss (same
+  deck). The pull-up's triode and saturated capacitances do not scale like one varactor's. Not kept.
+- **An NMOS pass between the oa-gated pull-up and q** (gate sa) kept the pull-up's drain at vdd after either decision,
+  but the pull-up then loaded oa at its full gate capacitance and q rose only to vdd − Vtn: 528 ps at ss (same deck).
+  Not kept.
+- **Two inverters between oa and the pull-up, on revision 3's 4 µm inputs**, removed the state from oa but took
+  469–480 ps at ss (q rises one stage later than it falls), with +1.8 to +2.1 mV of hysteresis at ss −40 °C (same
+  deck). Kept, with faster inputs: below.
+- **The bench reads a slow decision as hysteresis.** At ss the hysteresis search narrows onto inputs whose output
+  flip is still under way when q − qb is read, 490 ps after the strobe (q and qb both near 0.3 V in the last step).
+  The threshold after a 1 and after a 0 then differ by about twice the input that resolves in 490 ps, so cells taking
+  420–465 ps on 2 mV at ss showed +1.0 to +2.1 mV with no charge left on any node at the strobe (xa, xb, oa, ob,
+  tail and the reference gates within 0.1 mV after a 1 and after a 0). Weaker keepers (0.15 × 0.5 µm) did not
+  change it. Fix: a faster cell, 8 µm inputs on a 16 µm tail (about 400 ps at ss).
+- **Wider trim units left the integrating nodes short of their precharge.** 1 µm units behind the 0.7 µm precharge
+  gave −3.4 mV of hysteresis at ss and a wrong repeated +2 mV decision. Fix: the precharge grows with the bank
+  (1.6 µm for the 1.7 µm units).
+- **Trim range at ss −40 °C with wider inputs.** The step is a capacitance ratio against the inputs' current, so the
+  8 µm inputs with 1.5 µm units spanned ±34.1 mV there. Fix: 1.7 µm units (±36.9 mV on the `cmp` bench). Inputs of
+  8 × 0.2 µm with 1.6 µm units spanned only ±33 mV and were slower, so L stays 0.25 µm.
+- **Reference weight above 1 at ss and tt with 12 µm switches** (1.059 at ss, 1.054 at tt; design deck). Wider
+  switches raised it (16 µm: 1.074 at ss), narrower ones took ss −40 °C down (8 µm: 0.82). Fix: a 2 × 2 µm MIM
+  reservoir on each reference gate, 1.027 at ss and 0.971 at ss −40 °C on the `cmp` bench; 20 fF took ss −40 °C to
+  0.93 (design deck).
+- **Revision 4 costs energy and kickback.** The 8 µm inputs, 16 µm tail and wider trim bank take 267–357 fJ a
+  decision (revision 3: 149–178 fJ) and the bench's kickback into its held-node model is 52.6–61.3 mV (revision 3:
+  39 mV at tt). Both rows were already unmet; the inputs' gate load on kea_th and the ladder's fit must be checked
+  again on the th and adc benches with this cell.
 
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
