@@ -52,8 +52,9 @@ XCrn rng vss cap_cmim w=2u l=2u $ reference gate reservoir: weight 1.06 to 1.03 
 XCrp rpg vss cap_cmim w=2u l=2u $ reference gate reservoir: matched to XCrn
 
 * OUTPUT LATCH
-* Every gate that sees q or qb on a drain sits two stages behind oa and ob. A pull-up gated by oa
-* itself loaded oa differently after a 1 and after a 0 and left -2.3 mV of hysteresis at tt.
+* No device gated by oa or ob has q or qb on its drain: the pull-ups are driven two inverters behind.
+* A pull-up gated by oa itself loaded oa differently after a 1 and after a 0 and left -2.3 mV of
+* hysteresis at tt.
 XJap san sa vdd vdd sg13_lv_pmos w=0.22u l=0.13u $ second oa inverter: skewed low so san falls early
 XJan san sa vss vss sg13_lv_nmos w=0.8u l=0.13u $ second oa inverter NMOS: 0.8 um pulls XQp's gate down fast
 XJbp sbn sb vdd vdd sg13_lv_pmos w=0.22u l=0.13u $ second ob inverter: matched to XJap
@@ -62,7 +63,7 @@ XQp q san vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ q pull-up: drives the 9 fF captu
 XQn q sb vss vss sg13_lv_nmos w=1.5u l=0.13u $ q pull-down on ob's inverter: 1.5 um into the capture load
 XRp qb sbn vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ qb pull-up: matched to XQp
 XRn qb sa vss vss sg13_lv_nmos w=1.5u l=0.13u $ qb pull-down: matched to XQn
-XKqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper: weak, so an unresolved output does not lean to the last decision
+XKqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper: holds q through the reset only
 XKqn q qb vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper: weak
 XKbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper: weak
 XKbn qb q vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper: weak
