@@ -429,6 +429,20 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   decision (revision 3: 149–178 fJ) and the bench's kickback into its held-node model is 52.6–61.3 mV (revision 3:
   39 mV at tt). Both rows were already unmet; the inputs' gate load on kea_th and the ladder's fit must be checked
   again on the th and adc benches with this cell.
+- **Revision 4 on the trim bench misses offset_trimmed on its trim step.** Over the 100 samples at tt on the
+  schematic (benches/comparator.py run once a seed, seeds 1–100 with the kit's mismatch libraries, two at a time;
+  summary by benches/cal_summary.py) the worst trimmed offset is 16.7 mV and 12 samples end over 12 mV; memory faults
+  fell to 19 samples (revision 2: 99). In the ADC's held-node setting the trim spans −93 … +102 mV at tt (sample 19,
+  every code), about 13 mV a code against 8 mV on the `cmp` bench, and the search keeps a residue of up to one step.
+  The 1.7 µm units were sized for ±35 mV at ss −40 °C on the `cmp` bench, so the two aims leave a 4-bit bank almost no
+  room. Open.
+- **The trim bench's first decision leans.** In 28 of those samples the raw bisection ends within 0.04 mV of zero:
+  the run's first decision, from the operating point, came out the other way from every later one at inputs down to
+  −40 mV. The offset_raw sigma of 10.9 mV therefore undercounts those samples. Cause not found; the settling of the
+  held node and the reference gates over the first cycles is the suspect.
+- **4 µm cal switches made the cal mode worse.** With XGnn and XGnp at 4 µm the same 100 samples gave memory faults
+  in 41, a raw sigma of 15.3 mV and 13.3 mV worst trimmed. Without the reference reservoirs, samples 1–20 gave 2
+  memory faults (5 with them) but trimmed offsets up to 16.8 mV. Neither kept.
 
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
