@@ -437,8 +437,9 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   The 1.7 µm units were sized for ±35 mV at ss −40 °C on the `cmp` bench, so the two aims leave a 4-bit bank almost no
   room. Open.
 - **The trim bench's first decision leans.** In 28 of those samples the raw bisection ends within 0.04 mV of zero:
-  the run's first decision, from the operating point, came out the other way from every later one at inputs down to
-  −40 mV. The offset_raw sigma of 10.9 mV therefore undercounts those samples. Cause not found; the settling of the
+  in the two read (samples 1 and 11) the run's first decision, at zero input from the operating point, was a 1 while
+  later decisions at zero input were 0, so the bisection closed on zero. The offset_raw sigma of 10.9 mV therefore
+  undercounts such samples. Cause not found; the settling of the
   held node and the reference gates over the first cycles is the suspect.
 - **4 µm cal switches made the cal mode worse.** With XGnn and XGnp at 4 µm the same 100 samples gave memory faults
   in 41, a raw sigma of 15.3 mV and 13.3 mV worst trimmed. Without the reference reservoirs, samples 1–20 gave 2
