@@ -273,6 +273,28 @@ def test_summary_fails_on_missing_figures():
         assert exits_nonzero(cal_summary.samples, tmp)
 
 
+# ---- the cmp bench's derived figures ----
+def cmp_function(name):
+    """One function of benches/cmp.py, which runs its bench at import."""
+    import ast
+    path = os.path.join(ROOT, "benches", "cmp.py")
+    with open(path) as fh:
+        tree = ast.parse(fh.read(), path)
+    found = [n for n in tree.body if isinstance(n, ast.FunctionDef) and n.name == name]
+    assert len(found) == 1, name
+    space = {}
+    exec(compile(ast.Module(body=found, type_ignores=[]), path, "exec"), space)
+    return space[name]
+
+
+def test_trim_cover():
+    cover = cmp_function("trim_cover")
+    assert cover(-37.5, 41.0, 1) == 37.5
+    assert cover(-52.0, 36.9, 1) == 36.9
+    assert cover(-52.0, 36.9, 0) == 0.0
+    assert cover(12.0, 40.0, 1) == -12.0
+
+
 if __name__ == "__main__":
     names = [n for n in sorted(globals()) if n.startswith("test_")]
     for n in names:
