@@ -1,66 +1,65 @@
-* kea_cmp: 4-input StrongARM comparator, NAND set/reset latch, 4-bit MOS-varactor offset trim, cal switches.
-* Revision 2: 32 devices (the first cut had 58), for the lane's run time, with reservoirs on the reference gates.
-*
-* Decision: q = 1 when v(inp) - v(inn) > v(refp) - v(refn) (+ offset). clk high = evaluate,
-* clk low = reset; the NAND latch holds the last decision while the StrongARM is reset.
-* The signal pair (inp/inn) and the reference pair (refp/refn) share the tail and the two
-* integrating nodes: xa collects the inp and refn devices, xb the inn and refp devices, so xa
-* falls first, and oa with it, when inp - inn > refp - refn; oa low sets q.
-* Reset: oa/ob are precharged to vdd; xa/xb are not precharged but follow oa/ob through the
-* latch NMOS to about vdd - Vt, and an equaliser makes them equal. Starting the integrating
-* nodes at ~0.6 V instead of vdd saves energy and lowers the drain step seen by the inputs.
-* Trim: PMOS varactors (bulk vdd, source/drain on the trim port) on xa only. Bit k = 1 puts
-* vdd on its source/drain, so the channel inverts once xa falls below vdd - |Vt| and adds
-* capacitance to xa: xa falls more slowly and the threshold moves UP. Bit k = 0 (0 V on
-* source/drain) leaves the varactor depleted. xb carries the fixed half: 8 units always on and
-* 7 units always off, so code 8 is the mid code. The trim ports drive the varactors directly
-* (static lines from the logic's flops), so the bank needs no inverters.
-* cal = 1: the refn-side gate is switched to refp, so the reference pair sees zero. Each
-* reference gate has the same two switches (PMOS on at cal 0, NMOS on at cal 1), so both
-* gates see the same series impedance in both modes.
 .subckt kea_cmp inp inn refp refn clk trim0 trim1 trim2 trim3 cal q qb vdd vss
 
-* ---- StrongARM core ----
-XMt tail clk vss vss sg13_lv_nmos w=8u l=0.13u $ tail switch: min L; 8 um pulls the tail to ~50 mV within 20 ps so the four inputs start integrating at once
-XM1 xa inp tail vss sg13_lv_nmos w=4u l=0.25u $ signal input: 4 x 0.25 = 1 um2 for sigma(Vt) 3.9 mV at A_VT 3.9 mV.um; short L for current at ss
-XM2 xb inn tail vss sg13_lv_nmos w=4u l=0.25u $ signal input: matched to XM1
-XM3 xb rpg tail vss sg13_lv_nmos w=4u l=0.25u $ reference input (refp side): matched to XM1 so the reference adds one-to-one
-XM4 xa rng tail vss sg13_lv_nmos w=4u l=0.25u $ reference input (refn side): matched to XM1
-XM5 oa ob xa vss sg13_lv_nmos w=2u l=0.13u $ latch NMOS: min L; 2 um regenerates faster than 3.5 um (less self-load on oa/ob)
+* INPUT PAIRS AND TAIL
+* xa collects the inp and refn-side devices, xb the inn and refp-side devices, so xa falls first, and
+* oa with it, when inp - inn > refp - refn; oa falling sets q.
+XMt tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tail switch: 4 um fingers, pulls the tail to ~50 mV within 20 ps so the four inputs start together
+XM1 xa inp tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ signal input: 1 um2 a device for sigma(Vt) 3.9 mV; the shared middle drain halves the junction on xa
+XM2 xb inn tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ signal input: matched to XM1
+XM3 xb rpg tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ reference input (refp side): matched to XM1 so the reference adds one-to-one
+XM4 xa rng tail vss sg13_lv_nmos w=4u l=0.25u ng=2 $ reference input (refn side): matched to XM1
+
+* NMOS LATCH
+* Only the NMOS pair regenerates. At 1.14 V an inverter pair near mid-rail barely conducts (Vtn + |Vtp|
+* is close to the supply, worst at ss -40 C), so the loads XL1/XL2 (gates at 0 V) hold oa and ob up while
+* the NMOS pair works. Each load is turned off by its own output's inverter once that side falls.
+XM5 oa ob xa vss sg13_lv_nmos w=2u l=0.13u $ latch NMOS: min L; 3 and 4 um were slower (gate load on the other side)
 XM6 ob oa xb vss sg13_lv_nmos w=2u l=0.13u $ latch NMOS: matched to XM5
-XM7 oa ob vdd vdd sg13_lv_pmos w=1u l=0.13u $ latch PMOS: min L; 0.5 um slowed the regeneration, wider self-loads oa/ob
-XM8 ob oa vdd vdd sg13_lv_pmos w=1u l=0.13u $ latch PMOS: matched to XM7
-XMr1 oa clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ output precharge: 2 um restores oa, and xa through XM5, within the low phase; 1 um left 100 mV of memory (anti-hysteresis)
+XL1 oa sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ load: 0.3 um keeps gm(XM5) x r(load) above 1; 0.5 um held oa and ob apart with no decision
+XL2 ob sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ load: matched to XL1
+XIap sa oa vdd vdd sg13_lv_pmos w=1u l=0.13u $ oa inverter: turns XL1 off and drives qb's pull-down
+XIan sa oa vss vss sg13_lv_nmos w=0.6u l=0.13u $ oa inverter NMOS: trip point below the level the loads hold
+XIbp sb ob vdd vdd sg13_lv_pmos w=1u l=0.13u $ ob inverter: matched to XIap
+XIbn sb ob vss vss sg13_lv_nmos w=0.6u l=0.13u $ ob inverter NMOS: matched to XIan
+
+* RESET
+XMr1 oa clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ output precharge: 1 um left oa 50 mV short at ss and a memory of the last decision
 XMr2 ob clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ output precharge: matched to XMr1
-XMeq xa clk xb vdd sg13_lv_pmos w=2u l=0.13u $ equaliser: xa and xb end the reset equal, whichever side fell last; 2 um for the varactor load
+XMpa xa clk vdd vdd sg13_lv_pmos w=0.7u l=0.13u $ integrating node precharge: 0.7 um restores xa within the low phase; without it 3-5 mV of hysteresis
+XMpb xb clk vdd vdd sg13_lv_pmos w=0.7u l=0.13u $ integrating node precharge: matched to XMpa
+XMeq xa clk xb vdd sg13_lv_pmos w=1u l=0.13u $ equaliser: xa and xb end the reset equal whichever side fell last
 
-* ---- trim bank: PMOS varactors, gate on the integrating node, source/drain on the trim port, bulk vdd ----
-XCa0 trim0 xa trim0 vdd sg13_lv_pmos w=0.9u l=0.2u m=1 $ trim LSB varactor on xa: unit 0.9 x 0.2 um gives ~4.7 mV a code at tt
-XCa1 trim1 xa trim1 vdd sg13_lv_pmos w=0.9u l=0.2u m=2 $ trim bit 1 varactor on xa: 2 units
-XCa2 trim2 xa trim2 vdd sg13_lv_pmos w=0.9u l=0.2u m=4 $ trim bit 2 varactor on xa: 4 units
-XCa3 trim3 xa trim3 vdd sg13_lv_pmos w=0.9u l=0.2u m=8 $ trim MSB varactor on xa: 8 units
-XCb1 vdd xb vdd vdd sg13_lv_pmos w=0.9u l=0.2u m=8 $ fixed half on xb, always on: balances code 8 on xa
-XCb0 vss xb vss vdd sg13_lv_pmos w=0.9u l=0.2u m=7 $ fixed half on xb, always off: matches the off units on xa at code 8
+* TRIM BANK
+* NMOS varactors (source and drain on the line, bulk vss) stay inverted while the precharged node is
+* above Vtn, which covers the integration at every corner; PMOS ones invert only below vdd - |Vtp| and
+* gave +-24 mV at ss -40 C. Bit k = 1 (line at vdd) turns its units off, xb falls faster and the
+* threshold moves up. xa carries the fixed half: 7 units always on and 8 always off, the state of the bank
+* at code 8 (1000), so code 8 balances.
+XCb0 trim0 xb trim0 vss sg13_lv_nmos w=0.6u l=0.2u m=1 $ trim LSB unit: 0.6 x 0.2 um, 5.6-6.0 mV a code at tt, ss and ff; 0.9 um cost 25 ps and 20 fJ at ss for range not needed
+XCb1 trim1 xb trim1 vss sg13_lv_nmos w=0.6u l=0.2u m=2 $ trim bit 1: 2 units
+XCb2 trim2 xb trim2 vss sg13_lv_nmos w=0.6u l=0.2u m=4 $ trim bit 2: 4 units
+XCb3 trim3 xb trim3 vss sg13_lv_nmos w=0.6u l=0.2u m=8 $ trim MSB: 8 units
+XCa1 vss xa vss vss sg13_lv_nmos w=0.6u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
+XCa0 vdd xa vdd vss sg13_lv_nmos w=0.6u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
 
-* ---- cal: each reference gate has a PMOS (on at cal 0) and an NMOS (on at cal 1) ----
-XGpn rng cal refn vdd sg13_lv_pmos w=3u l=0.13u $ refn switch (on at cal 0): 3 um so the gate recovers from the strobe's kick within ~20 ps
-XGnn rng cal refp vss sg13_lv_nmos w=1u l=0.13u $ cal switch (on at cal 1): ties the refn-side gate to refp; static in cal, so 1 um
-XGpp rpg cal refp vdd sg13_lv_pmos w=3u l=0.13u $ refp switch (on at cal 0): matched to XGpn so both gates see the same series impedance
-XGnp rpg cal refp vss sg13_lv_nmos w=1u l=0.13u $ refp cal switch (on at cal 1): matched to XGnn
-XDn vss rng vss vss sg13_lv_nmos w=4u l=1u $ reference gate reservoir: ~50 fF holds the gate against the strobe's kick, which the 1 um cal switch alone let pump up by ~0.4 V with a memory of the last decision
-XDp vss rpg vss vss sg13_lv_nmos w=4u l=1u $ reference gate reservoir: matched to XDn
+* CAL SWITCHES
+* cal = 1 switches the refn-side gate to refp, so the reference pair sees zero. Both gates see the same
+* two switches in both modes.
+XGpn rng cal refn vdd sg13_lv_pmos w=6u l=0.13u $ refn switch (on at cal 0): 6 um so the gate recovers from the strobe's kick; at 3 um the reference weighed 0.53 at ss -40 C
+XGnn rng cal refp vss sg13_lv_nmos w=1u l=0.13u $ cal switch (on at cal 1): ties the refn-side gate to refp; static, so 1 um
+XGpp rpg cal refp vdd sg13_lv_pmos w=6u l=0.13u $ refp switch (on at cal 0): matched to XGpn
+XGnp rpg cal refp vss sg13_lv_nmos w=1u l=0.13u $ refp switch (on at cal 1): matched to XGnn
 
-* ---- NAND set/reset latch: q = NAND(oa, qb), qb = NAND(ob, q) ----
-* oa falling lifts q in one stage; the oa/ob-gated NMOS sits at the bottom of each stack, with
-* its source on vss and its channel on during reset whatever the state, so oa and ob see the
-* same load after a 1 or a 0.
-XQp1 q oa vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ set PMOS: lifts q (10 fF) as oa falls; wider only loads oa
-XQp2 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ hold PMOS: keeps q high through reset; small so qb's load stays light
-XQn2 q qb n1 vss sg13_lv_nmos w=2u l=0.13u $ clear NMOS (top): pulls q down once qb rises; 2 um halved the qb-to-q delay of 1 um
-XQn1 n1 oa vss vss sg13_lv_nmos w=2u l=0.13u $ clear NMOS (bottom, gate oa): matched to XQn2
-XRp1 qb ob vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ set PMOS of qb: matched to XQp1
-XRp2 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ hold PMOS of qb: matched to XQp2
-XRn2 qb q n2 vss sg13_lv_nmos w=2u l=0.13u $ clear NMOS of qb (top): matched to XQn2
-XRn1 n2 ob vss vss sg13_lv_nmos w=2u l=0.13u $ clear NMOS of qb (bottom, gate ob): matched to XQn1
+* OUTPUT LATCH
+* q rises straight from oa falling and falls through ob's inverter; the keeper holds q and qb while oa
+* and ob are precharged.
+XQp q oa vdd vdd sg13_lv_pmos w=2u l=0.13u $ q pull-up on oa: drives the 9 fF capture load
+XQn q sb vss vss sg13_lv_nmos w=1.5u l=0.13u $ q pull-down on ob's inverter: 1.5 um against the keeper and the load
+XRp qb ob vdd vdd sg13_lv_pmos w=2u l=0.13u $ qb pull-up: matched to XQp
+XRn qb sa vss vss sg13_lv_nmos w=1.5u l=0.13u $ qb pull-down: matched to XQn
+XKqp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper: minimum, overridden by the drivers
+XKqn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper: minimum
+XKbp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper: minimum
+XKbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper: minimum
 
 .ends kea_cmp

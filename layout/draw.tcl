@@ -7,22 +7,24 @@ file mkdir $out
 set cmp_tail       {8 4 0.13}   ;# 2 um fingers, the height of the input row
 set cmp_input      {4 2 0.25}
 set cmp_latch_n    {2 2 0.13}
-set cmp_latch_p    {1 1 0.13}
+set cmp_load       {0.3 1 0.13}
+set cmp_inv_p      {1 1 0.13}
+set cmp_inv_n      {0.6 1 0.13}
 set cmp_precharge  {2 1 0.13}
-set cmp_equal      {2 1 0.13}
-set cmp_set_p      {2.5 1 0.13}
-set cmp_hold_p     {0.5 1 0.13}
-set cmp_clear_n    {2 1 0.13}
-set cmp_ref_p      {3 3 0.13}
+set cmp_preset     {0.7 1 0.13}
+set cmp_equal      {1 1 0.13}
+set cmp_ref_p      {6 3 0.13}
 set cmp_ref_n      {1 1 0.13}
-set cmp_reservoir  {4 2 1.0}
-# PMOS trim varactor unit (width, length); units of xa's bits 0 to 3; xb's fixed half, always on
+set cmp_drive_p    {2 1 0.13}
+set cmp_drive_n    {1.5 1 0.13}
+set cmp_keep       {0.3 1 0.13}
+# NMOS trim varactor unit (width, length); units of xb's bits 0 to 3; xa's fixed half, always on
 # and always off. Up to four units are drawn as one finger: every device costs the lane's
 # simulation as much as a transistor.
-set cmp_trim_unit {0.9 0.2}
+set cmp_trim_unit {0.6 0.2}
 set cmp_trim_bits {1 2 4 8}
-set cmp_fixed_on  8
-set cmp_fixed_off 7
+set cmp_fixed_on  7
+set cmp_fixed_off 8
 set cmp_trim_per_finger 4
 
 # DRAWING PRIMITIVES
@@ -330,16 +332,15 @@ write_names $out/kea_th.nets
 
 # KEA_CMP
 # Rows from the bottom: a substrate rail; the input pairs and the tail switch in one diffusion,
-# with the trim varactors in their own n-well beside them; the latch NMOS; the PMOS row; the
-# n-well rail; the NMOS row of the set/reset latch, the cal switches and the reference gates'
-# reservoirs; a second substrate rail; the lines that cross the cell. The xa half is drawn west
-# of x = 0 and the xb half is its mirror image. Inside the rows Metal2 runs across and Metal3
-# along, each on its own level or column.
+# with the trim varactors beside them; the latch NMOS; the PMOS row; the n-well rail; the NMOS
+# row of the inverters, drivers, keepers and cal switches; a second substrate rail; the lines
+# that cross the cell. The xa half is drawn west of x = 0 and the xb half is its mirror image.
+# Inside the rows Metal2 runs across and Metal3 along, each on its own level or column.
 newcell kea_cmp
-if {$cmp_fixed_on != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xb's always-on units do not mirror xa's top bit"}
-if {$cmp_fixed_off != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
-    error "kea_cmp: xb's always-off units do not mirror xa's three lower bits"
+if {$cmp_fixed_on != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
+    error "kea_cmp: xa's always-on units do not mirror xb's three lower bits"
 }
+if {$cmp_fixed_off != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xa's always-off units do not mirror xb's top bit"}
 
 # A device centred at x = XC, lower edge of its diffusion at YB, its gates joined by the
 # generator's Metal1 bar above (top) or below (bottom) the diffusion. Records its source and
@@ -443,12 +444,12 @@ set input_w [expr {$input_w / double($input_nf)}]
 lassign $cmp_latch_n latch_w latch_nf
 set latch_w [expr {$latch_w / double($latch_nf)}]
 set pmos_w 0
-foreach size {cmp_precharge cmp_latch_p cmp_set_p cmp_hold_p cmp_equal cmp_ref_p} {
+foreach size {cmp_precharge cmp_load cmp_inv_p cmp_drive_p cmp_keep cmp_preset cmp_equal cmp_ref_p} {
     lassign [set $size] total nf
     set pmos_w [expr {max($pmos_w, $total / double($nf))}]
 }
 set nmos_w 0
-foreach size {cmp_clear_n cmp_ref_n cmp_reservoir} {
+foreach size {cmp_inv_n cmp_drive_n cmp_keep cmp_ref_n} {
     lassign [set $size] total nf
     set nmos_w [expr {max($nmos_w, $total / double($nf))}]
 }
@@ -460,8 +461,7 @@ set y_pmos [expr {$y_latch + $latch_w + 1.0}]
 set y_vdd [expr {$y_pmos + $pmos_w + 0.63}]
 set y_nmos [expr {$y_vdd + 0.87}]
 set y_vss2 [expr {$y_nmos + $nmos_w + 0.63}]
-# the varactors' n-well clear of the substrate rail
-set y_vss1 [expr {$y_input - max(0, $var_w - $input_w) - 1.0}]
+set y_vss1 [expr {$y_input - max(0, $var_w - $input_w) - 0.7}]
 
 # TAIL AND INPUT PAIRS
 # One diffusion: XM4 XM1 XMt XM2 XM3, each outer column shared with the next device. Tail
@@ -490,33 +490,26 @@ foreach x $tails {via1 $x $y_tail vert}
 foreach k {1 3} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
 
 # VARACTORS
-# Trim bank on xa, fixed half on xb, each in an n-well beyond the reference input with its tie
-# at the outer end, top-aligned with the inputs so that their gate bars line up with xa's or
-# xb's Metal2 over them. The largest bank sits outermost, beside the tie, which is vdd.
+# Trim bank on xb, fixed half on xa, top-aligned with the inputs so that their gate bars
+# line up with xa's or xb's Metal2 over them.
 lassign $cmp_trim_bits bit0 bit1 bit2 bit3
-set banks_a [list XCa0 $bit0 trim0 XCa1 $bit1 trim1 XCa2 $bit2 trim2 XCa3 $bit3 trim3]
-set banks_b [list XCb0_3 $bit0 vss XCb0_2 $bit1 vss XCb0 $bit2 vss XCb1 $bit3 vdd]
+set banks_a [list XCa0 $bit3 vdd XCa1 $bit2 vss XCa1_2 $bit1 vss XCa1_3 $bit0 vss]
+set banks_b [list XCb3 $bit3 trim3 XCb2 $bit2 trim2 XCb1 $bit1 trim1 XCb0 $bit0 trim0]
 set y_x [expr {$y_input + $input_w + 0.22}]
-set y_trim [expr {$y_input + $input_w - 0.75}]
-set y_tie [expr {$y_trim - 0.6}]
+set y_trim [expr {$y_input + $input_w - 0.35}]
 set var_pitch [expr {$unit_l + 0.38}]
-set var_low [expr {$y_input + $input_w - $var_w}]
 foreach s {-1 1} banks [list $banks_a $banks_b] {
-    set u0 [expr {[col XM3 2] + 0.15 + 0.7}]
-    set u $u0
+    set u [expr {[col XM3 2] + 0.5}]
     set bars {}
     foreach {name units net} $banks {
         set nf [expr {($units + $cmp_trim_per_finger - 1) / $cmp_trim_per_finger}]
         if {$units % $nf != 0} {error "$name: $units units do not split into $nf equal fingers"}
         set w [expr {$unit_w * $units / $nf}]
         set width [expr {$nf * $var_pitch + 0.3}]
-        mos $name pmos [list [expr {$w * $nf}] $nf $unit_l] [expr {$s * ($u + $width / 2.0)}] [expr {$y_input + $input_w - $w}] top
+        mos $name nmos [list [expr {$w * $nf}] $nf $unit_l] [expr {$s * ($u + $width / 2.0)}] [expr {$y_input + $input_w - $w}] top
         set u [expr {$u + $width + 0.3}]
         set xs $cols($name)
-        set xlast [lindex $xs [expr {$s < 0 ? 0 : "end"}]]
-        set xfirst [lindex $xs [expr {$s < 0 ? "end" : 0}]]
-        if {$net eq "vdd"} {set xlast [expr {$s * ($u + 0.18)}]}
-        draw_line m2 $xfirst $y_trim $xlast $y_trim
+        draw_line m2 [lindex $xs 0] $y_trim [lindex $xs end] $y_trim
         foreach x $xs {via1 $x $y_trim vert}
         if {$net eq "vss"} {
             foreach x $xs {col_to $x [expr {$yb($name) + 0.1}] $y_vss1}
@@ -524,21 +517,6 @@ foreach s {-1 1} banks [list $banks_a $banks_b] {
         lappend bars [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
         set trimx($name) [lindex $xs [expr {$nf / 2}]]
     }
-    # n-well tie (vdd), up to the n-well rail on Metal3
-    set xt [expr {$s * ($u + 0.18)}]
-    draw_rect nsd [expr {$xt - 0.18}] $var_low [expr {$xt + 0.18}] [expr {$y_input + $input_w}]
-    draw_rect nsc [expr {$xt - 0.08}] [expr {$var_low + 0.07}] [expr {$xt + 0.08}] [expr {$y_input + $input_w - 0.07}]
-    draw_rect m1 [expr {$xt - 0.13}] $var_low [expr {$xt + 0.13}] [expr {$y_input + $input_w}]
-    draw_rect nwell [expr {$s * ($u0 - 0.31)}] [expr {$var_low - 0.31}] [expr {$xt + $s * 0.49}] [expr {$y_input + $input_w + 0.31}]
-    if {$s > 0} {via1 $xt $y_trim vert}
-    via1 $xt $y_tie vert
-    via2 $xt $y_tie
-    m2patch $xt $y_tie
-    draw_line m3 $xt $y_tie $xt $y_vdd
-    via2 $xt $y_vdd
-    via1 $xt $y_vdd horz
-    m2patch $xt $y_vdd
-    set tiex($s) $xt
     foreach x $bars {via1 $x $y_x horz}
     set varend($s) [lindex $bars end]
 }
@@ -611,38 +589,38 @@ mos XMeq pmos $cmp_equal 0 $y_pmos bottom
 lassign $cmp_equal eq_total eq_nf eq_l
 set eq_edge [expr {$eq_nf * ($eq_l + 0.38) / 2.0 + 0.15}]
 set names_pmos {
-    {XMr1 XM7 XQp1 XQp2 XGpn}
-    {XMr2 XM8 XRp1 XRp2 XGpp}
+    {XMpa XMr1 XL1 XIap XQp XKqp XGpn}
+    {XMpb XMr2 XL2 XIbp XRp XKbp XGpp}
 }
 set names_nmos {
-    {XQn1 XQn2 XDn XGnn}
-    {XRn1 XRn2 XDp XGnp}
+    {XIan XRn XKqn XGnn}
+    {XIbn XQn XKbn XGnp}
 }
-foreach s {-1 1} pnames $names_pmos {
-    lassign $pnames precharge latch_p set_p hold_p ref_p
+foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
+    lassign $pnames preset precharge load inv_p drive_p keep_p ref_p
+    lassign $nnames inv_n drive_n keep_n ref_n
     place_row $s pmos $y_pmos bottom $eq_edge [list \
-        $precharge cmp_precharge 0.21  $latch_p cmp_latch_p 0.21  $set_p cmp_set_p 1.0 \
-        $hold_p cmp_hold_p 0.8  $ref_p cmp_ref_p 0.5]
+        $preset cmp_preset 0.21  $precharge cmp_precharge 0.21  $load cmp_load 0.21 \
+        $inv_p cmp_inv_p 0.8  $drive_p cmp_drive_p 0.21  $keep_p cmp_keep 0.8  $ref_p cmp_ref_p 0.5]
+    # the inverter NMOS under oa's (ob's) Metal3
+    set u_o [expr {abs([col XM5 1]) + 0.36}]
+    lassign $cmp_inv_n total nf l
+    set start [expr {$u_o - $nf * ($l + 0.38) / 2.0 - 0.15}]
+    place_row $s nmos $y_nmos bottom $start [list \
+        $inv_n cmp_inv_n 0  $drive_n cmp_drive_n 0.9  $keep_n cmp_keep 0.9  $ref_n cmp_ref_n 0.9]
 }
 
 # Metal3 columns, from the middle (um)
-set u_o [expr {abs($outedge(XM7)) + 0.3}]
-set u_q [expr {abs([ucol XQp1 0])}]
-set u_qb [expr {abs($inedge(XQp2)) - 0.4}]
+set u_o [expr {abs([col XM5 1]) + 0.36}]
+set u_x [expr {abs([col XM1 1]) + 0.45}]
+set u_s [expr {abs($outedge(XL1)) + 0.4}]
+set u_vdd [expr {abs($trimx(XCa0))}]
+set u_q [expr {abs([ucol XQp 0])}]
+set u_qb [expr {abs($inedge(XKqp)) - 0.4}]
 set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
 set u_refp [expr {$u_rg - 0.6}]
 set u_cal [expr {abs($outedge(XGpn)) + 0.3}]
-
-# the first NMOS (gate oa) under oa's Metal3
-foreach s {-1 1} nnames $names_nmos {
-    lassign $nnames clear_low clear_high reservoir ref_n
-    lassign $cmp_clear_n total nf l
-    set start [expr {$u_o - $nf * ($l + 0.38) / 2.0 - 0.15}]
-    place_row $s nmos $y_nmos bottom $start [list \
-        $clear_low cmp_clear_n 0  $clear_high cmp_clear_n 0.5  $reservoir cmp_reservoir 0.5  $ref_n cmp_ref_n 0.5]
-}
-# the supplies' columns apart from the varactors' tie
-set u_vss [expr {max(max($u_cal, abs([ucol XGnn 1]) + 0.3) + 0.5, abs($tiex(1)) + 0.5)}]
+set u_vss [expr {$u_cal + 0.5}]
 set half [expr {$u_vss + 0.4}]
 
 # Metal2 levels (um)
@@ -656,7 +634,7 @@ set y_qp [expr {$y_pmos + 1.4}]
 set y_refp [expr {$y_pmos + 1.85}]
 set y_sn [expr {$y_nmos + 0.25}]
 set y_qn [expr {$y_nmos + 0.75}]
-set y_stack [expr {$y_nmos + 1.3}]
+set y_qbn [expr {$y_nmos + 1.3}]
 set y_lines [expr {$y_vss2 + 0.6}]
 
 
@@ -666,15 +644,14 @@ rail nwell $y_vdd -$half $half
 rail psub $y_vss2 -$half $half
 draw_rect nwell -$half [expr {$y_pmos - 0.31}] $half [expr {$y_vdd + 0.49}]
 foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
-    lassign $pnames precharge latch_p set_p hold_p ref_p
-    lassign $nnames clear_low clear_high reservoir ref_n
-    col_to [ucol $precharge 0] [expr {$yt($precharge) - 0.1}] $y_vdd
-    foreach name [list $latch_p $set_p $hold_p] {
-        col_to [ucol $name end] [expr {$yt($name) - 0.1}] $y_vdd
+    foreach name [lrange $pnames 0 5] {
+        set x [ucol $name end]
+        col_to $x [expr {$yt($name) - 0.1}] $y_vdd
     }
-    col_to [ucol $clear_low 0] [expr {$yt($clear_low) - 0.1}] $y_vss2
-    foreach x $cols($reservoir) {
-        col_to $x [expr {$yt($reservoir) - 0.1}] $y_vss2
+    lassign $nnames inv_n drive_n keep_n ref_n
+    col_to [ucol $inv_n 0] [expr {$yt($inv_n) - 0.1}] $y_vss2
+    foreach name [list $drive_n $keep_n] {
+        col_to [ucol $name end] [expr {$yt($name) - 0.1}] $y_vss2
     }
     foreach y [list $y_vss1 $y_vss2] {
         via1 [expr {$s * $u_vss}] $y horz
@@ -683,113 +660,132 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
     }
     m3col $s $u_vss $y_vss1 $y_vss2
 }
+# xa's always-off units to vdd
+via2 -$u_vdd $y_trim
+m3col -1 $u_vdd $y_trim $y_vdd
+via2 -$u_vdd $y_vdd
+via1 -$u_vdd $y_vdd horz
+m2patch -$u_vdd $y_vdd
 
 # CLOCK
-# One Metal1 bar under the precharge devices and the equaliser, and a Metal1 column up the
-# middle from the tail switch's gates.
+# One Metal1 bar under the PMOS row's clocked devices, and a Metal1 column up the middle
+# from the tail switch's gates.
 draw_rect m1 [ucol XMr1 end] [expr {$y_bar_p - 0.08}] [ucol XMr2 end] [expr {$y_bar_p + 0.08}]
 draw_rect m1 -0.13 $bar(XMt) 0.13 $y_bar_p
 
-# XA AND XB TO THE EQUALISER
-# Metal2 up the middle from the latch NMOS's inner column, beside the clock's Metal1
-foreach s {-1 1} {
+# XA AND XB TO THE PMOS ROW
+foreach s {-1 1} preset {XMpa XMpb} {
     set xe [expr {$s * abs([col XMeq 0])}]
-    set xm [expr {$s * 0.5}]
-    draw_rect m1 [expr {min($xm, $xinner($s)) - 0.13}] [expr {$y_xlink - 0.1}] [expr {max($xm, $xinner($s)) + 0.13}] [expr {$y_xlink + 0.1}]
-    via1 $xm $y_xlink horz
-    draw_line m2 $xm $y_xlink $xm $y_xp
-    draw_line m2 $xm $y_xp $xe $y_xp
+    draw_line m2 $xe $y_xp [expr {$s * $u_x}] $y_xp
     via1 $xe $y_xp vert
+    via1 [ucol $preset 0] $y_xp vert
+    via2 [expr {$s * $u_x}] $y_xp
+    via2 [expr {$s * $u_x}] $y_x
+    m3col $s $u_x $y_x $y_xp
 }
 
 # OA AND OB
-# Each leaves its latch NMOS on a Metal3 column beyond the latch PMOS. The other half's output
-# reaches both latch gates of a half: ob on Metal3 at the PMOS bar level, oa on Metal3 at the
-# latch NMOS bar level and a Metal2 column up to the PMOS bar.
-set u_bar [expr {abs([col XM6 2]) - ([lindex $cmp_latch_n 2] + 0.38) / 2.0}]
-foreach s {-1 1} d {XM5 XM6} latch_p {XM7 XM8} precharge {XMr1 XMr2} set_p {XQp1 XRp1} clear_low {XQn1 XRn1} net {oa ob} {
+# Each leaves its latch NMOS on a Metal3 column beside the drain. The cross-coupled gates are
+# reached on Metal3 across the middle, oa's at the latch's bar level and ob's higher up.
+set u_bar [expr {abs($xinner(1)) + 0.07}]
+foreach s {-1 1} d {XM5 XM6} load {XL1 XL2} precharge {XMr1 XMr2} inv_p {XIap XIbp} drive_p {XQp XRp} inv_n {XIan XIbn} net {oa ob} {
     set xo [col $d 1]
     via1 $xo $y_o_jog vert
-    draw_line m2 $xo $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
+    draw_line m2 [expr {$xo - $s * 0.3}] $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
     via2 [expr {$s * $u_o}] $y_o_jog
     m3col $s $u_o $y_o_jog $y_bar_n
-    # the precharge and the latch PMOS, drains side by side
-    set xl [ucol $latch_p 0]
+    # the inverter and the q driver: one bar, reached on Metal2 under the PMOS row
+    draw_rect m1 [ucol $inv_p 0] [expr {$y_bar_p - 0.08}] [ucol $drive_p end] [expr {$y_bar_p + 0.08}]
+    set xg [expr {([ucol $inv_p 0] + [ucol $inv_p 1]) / 2.0}]
+    via1 $xg $y_bar_p horz
+    via2 [expr {$s * $u_o}] $y_bar_p
+    # the precharge and the load
+    set xl [ucol $load 0]
     col_to $xl [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
-    col_to [ucol $precharge end] [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
-    draw_line m2 [expr {$s * $u_o}] $y_op [ucol $precharge end] $y_op
-    via1 [ucol $precharge end] $y_op vert
+    draw_line m2 [expr {$s * $u_o}] $y_op $xl $y_op
+    via1 [ucol $precharge 0] $y_op vert
     via1 $xl $y_op vert
     via2 [expr {$s * $u_o}] $y_op
     name_net $net m3 [expr {$s * $u_o}] $y_op
-    # the set PMOS's gate
-    set xg [expr {([ucol $set_p 0] + [ucol $set_p 1]) / 2.0}]
-    via1 $xg $y_bar_p horz
-    draw_line m2 [expr {$s * $u_o}] $y_bar_p $xg $y_bar_p
-    via2 [expr {$s * $u_o}] $y_bar_p
-    # the lower clear NMOS's gate
+    # the inverter NMOS's gate
     via2 [expr {$s * $u_o}] $y_bar_n
     via1 [expr {$s * $u_o}] $y_bar_n horz
     m2patch [expr {$s * $u_o}] $y_bar_n
     set xbar($s) [expr {$s * $u_bar}]
-    set xlg($s) [expr {([ucol $latch_p 0] + [ucol $latch_p 1]) / 2.0}]
+    set xgate($s) $xg
 }
-# ob: from XM5's bar up to the PMOS bar level, then Metal3 across to ob's column and on to XM7's gate
+# ob: from XM5's bar up to the PMOS row's bar level, then Metal3 to ob's column
 via1 $xbar(-1) $bar(XM5) horz
 draw_line m2 $xbar(-1) $bar(XM5) $xbar(-1) $y_bar_p
 via2 $xbar(-1) $y_bar_p
-draw_line m3 $xlg(-1) $y_bar_p $u_o $y_bar_p
-via2 $xlg(-1) $y_bar_p
-m2patch_up $xlg(-1) $y_bar_p
-via1 $xlg(-1) $y_bar_p horz
-# oa: Metal3 from oa's column across XM6's bar to a Metal2 column up to XM8's gate
+draw_line m3 $xbar(-1) $y_bar_p $u_o $y_bar_p
+# oa: Metal3 from XM6's bar to oa's column
 via1 $xbar(1) $bar(XM6) horz
 via2 $xbar(1) $bar(XM6)
-m2patch_up $xbar(1) $bar(XM6)
-draw_line m3 $xlg(1) $bar(XM6) -$u_o $bar(XM6)
-via2 $xlg(1) $bar(XM6)
-draw_line m2 $xlg(1) $bar(XM6) $xlg(1) $y_bar_p
-via1 $xlg(1) $y_bar_p horz
+m2patch $xbar(1) $bar(XM6)
+draw_line m3 $xbar(1) $bar(XM6) -$u_o $bar(XM6)
+foreach s {-1 1} {
+    draw_line m2 [expr {$s * $u_o}] $y_bar_p $xgate($s) $y_bar_p
+}
+
+# SA AND SB
+# The load's gate bar reaches the inverter's drain on Metal1 through the gap before the
+# inverter, and a Metal3 column takes sa (sb) to the NMOS row.
+foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv_n {XIan XIbn} drive_n {XRn XQn} net {sa sb} {
+    set xs [expr {$s * $u_s}]
+    set y_top [expr {$y_pmos + 0.65}]
+    draw_rect m1 [ucol $load end] [expr {$y_bar_p - 0.08}] [expr {$xs + $s * 0.1}] [expr {$y_bar_p + 0.08}]
+    draw_rect m1 [expr {$xs - 0.11}] [expr {$y_bar_p - 0.08}] [expr {$xs + 0.11}] [expr {$y_top + 0.1}]
+    draw_rect m1 $xs [expr {$y_top - 0.1}] [ucol $inv_p 0] [expr {$y_top + 0.1}]
+    set y_via [expr {$y_pmos + 0.25}]
+    via1 $xs $y_via vert
+    via2 $xs $y_via
+    m2patch $xs $y_via
+    m3col $s $u_s $y_via $y_sn
+    name_net $net m3 $xs $y_sn
+    via1 [ucol $inv_n end] $y_sn vert
+    draw_line m2 [ucol $inv_n end] $y_sn $xs $y_sn
+    via2 $xs $y_sn
+    via1 [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}] $y_bar_n horz
+    draw_line m2 [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}] $y_bar_n $xs $y_bar_n
+    via2 $xs $y_bar_n
+    draw_line m2 $xs $y_bar_n $xs $y_sn
+}
 
 # Q AND QB
-# In each half the set, hold and upper clear devices' drains (q in the xa half); the hold and
-# upper clear gates come from the other half's output, the stack node joins the clear pair.
-foreach s {-1 1} set_p {XQp1 XRp1} hold_p {XQp2 XRp2} clear_low {XQn1 XRn1} clear_high {XQn2 XRn2} stack {n1 n2} {
+# In each half the PMOS driver's drain, the keeper drains and the NMOS driver's drain of the
+# other output; the keepers' gates with the NMOS driver's drain.
+foreach s {-1 1} drive_p {XQp XRp} keep_p {XKqp XKbp} keep_n {XKqn XKbn} drive_n {XRn XQn} {
     set xq [expr {$s * $u_q}]
     set xqb [expr {$s * $u_qb}]
-    # drains
-    col_to [ucol $hold_p 0] [expr {$y_pmos + 0.1}] [expr {$y_qp + 0.15}]
-    draw_line m2 $xq $y_qp [ucol $hold_p 0] $y_qp
+    # drains: PMOS driver, PMOS keeper, NMOS keeper
+    col_to [ucol $keep_p 0] [expr {$y_pmos + 0.1}] [expr {$y_qp + 0.15}]
+    draw_line m2 $xq $y_qp [ucol $keep_p 0] $y_qp
     via1 $xq $y_qp vert
-    via1 [ucol $hold_p 0] $y_qp vert
+    via1 [ucol $keep_p 0] $y_qp vert
     via2 $xq $y_qp
-    col_to [ucol $clear_high 0] [expr {$y_nmos + 0.1}] [expr {$y_qn + 0.15}]
-    via1 [ucol $clear_high 0] $y_qn vert
-    draw_line m2 [ucol $clear_high 0] $y_qn $xq $y_qn
+    col_to [ucol $keep_n 0] [expr {$y_nmos + 0.1}] [expr {$y_qn + 0.15}]
+    via1 [ucol $keep_n 0] $y_qn vert
+    draw_line m2 [ucol $keep_n 0] $y_qn $xq $y_qn
     via2 $xq $y_qn
-    m2patch $xq $y_qn
     m3col $s $u_q $y_qp $y_lines
-    # gates of the other output
-    set xk [expr {([col $hold_p 0] + [col $hold_p 1]) / 2.0}]
+    # the keepers' gates and the NMOS driver's drain
+    set xk [expr {([col $keep_p 0] + [col $keep_p 1]) / 2.0}]
     via1 $xk $y_bar_p horz
     draw_line m2 $xk $y_bar_p $xqb $y_bar_p
     via2 $xqb $y_bar_p
-    set xk [expr {([col $clear_high 0] + [col $clear_high 1]) / 2.0}]
+    set xk [expr {([col $keep_n 0] + [col $keep_n 1]) / 2.0}]
     via1 $xk $y_bar_n horz
     draw_line m2 $xk $y_bar_n $xqb $y_bar_n
     via2 $xqb $y_bar_n
+    via1 [ucol $drive_n 0] $y_qbn vert
+    draw_line m2 [ucol $drive_n 0] $y_qbn $xqb $y_qbn
+    via2 $xqb $y_qbn
     m3col $s $u_qb $y_bar_p [expr {$y_lines + 0.5}]
-    # stack node
-    foreach x [list [ucol $clear_low end] [ucol $clear_high end]] {
-        col_to $x [expr {$y_nmos + 0.1}] [expr {$y_stack + 0.15}]
-        via1 $x $y_stack vert
-    }
-    draw_line m2 [ucol $clear_low end] $y_stack [ucol $clear_high end] $y_stack
-    name_net $stack m2 [ucol $clear_low end] $y_stack
 }
 
 # REFERENCE GATES, REFERENCES AND CAL
-foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {rng rpg} {
+foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} gate {rng rpg} {
     set xr [expr {$s * $u_rg}]
     set xp [expr {$s * $u_refp}]
     set xc [expr {$s * $u_cal}]
@@ -797,8 +793,6 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {r
     via2 $xr $y_rg
     m3col $s $u_rg $y_rg $y_sn
     name_net $gate m3 $xr $y_rg
-    foreach k {0 2} {col_to [ucol $ref_p $k] [expr {$y_pmos + 0.1}] [expr {$y_rgp + 0.15}]}
-    foreach k {1 3} {col_to [ucol $ref_p $k] [expr {$y_pmos + 0.1}] [expr {$y_refp + 0.15}]}
     draw_line m2 $xr $y_rgp [ucol $ref_p 2] $y_rgp
     via1 [ucol $ref_p 0] $y_rgp vert
     via1 [ucol $ref_p 2] $y_rgp vert
@@ -806,10 +800,6 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {r
     via1 [ucol $ref_n 0] $y_sn vert
     draw_line m2 [ucol $ref_n 0] $y_sn $xr $y_sn
     via2 $xr $y_sn
-    # the reservoir's gate under the column
-    via2 $xr $y_bar_n
-    via1 $xr $y_bar_n horz
-    draw_line m2 $xr $y_bar_n $xr $y_sn
     # refn (xa half) or refp (xb half) on the PMOS switch's sources
     via1 [ucol $ref_p 1] $y_refp vert
     via1 [ucol $ref_p 3] $y_refp vert
@@ -840,7 +830,7 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {r
 }
 
 # LINES ACROSS THE CELL
-# q and qb, each from one half's drains to the other half's gates; refp; cal.
+# q and qb, each from one half's PMOS driver to the other half's NMOS driver; refp; cal.
 draw_line m2 -$u_q $y_lines $u_qb $y_lines
 via2 -$u_q $y_lines
 via2 $u_qb $y_lines
@@ -858,7 +848,7 @@ pin inn 2 m1 [col XM2 1] $bar(XM2)
 pin refp 3 m2 0 [expr {$y_lines + 1.0}]
 pin refn 4 m2 [expr {([ucol XGpn 1] + [ucol XGpn 3]) / 2.0}] $y_refp
 pin clk 5 m1 0 [expr {($bar(XMt) + $y_bar_p) / 2.0}]
-foreach name {XCa0 XCa1 XCa2 XCa3} net {trim0 trim1 trim2 trim3} idx {6 7 8 9} {
+foreach name {XCb0 XCb1 XCb2 XCb3} net {trim0 trim1 trim2 trim3} idx {6 7 8 9} {
     pin $net $idx m2 $trimx($name) $y_trim
 }
 pin cal 10 m2 0 [expr {$y_lines + 1.5}]
