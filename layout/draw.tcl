@@ -496,7 +496,7 @@ lassign $cmp_trim_bits bit0 bit1 bit2 bit3
 set banks_a [list XCa0 $bit3 vdd XCa1 $bit2 vss XCa1_2 $bit1 vss XCa1_3 $bit0 vss]
 set banks_b [list XCb3 $bit3 trim3 XCb2 $bit2 trim2 XCb1 $bit1 trim1 XCb0 $bit0 trim0]
 set y_x [expr {$y_input + $input_w + 0.22}]
-set y_trim [expr {$y_input + $input_w - 0.35}]
+set y_trim [expr {$y_input + $input_w - 0.75}]
 set var_pitch [expr {$unit_l + 0.38}]
 foreach s {-1 1} banks [list $banks_a $banks_b] {
     set u [expr {[col XM3 2] + 0.5}]
@@ -510,7 +510,10 @@ foreach s {-1 1} banks [list $banks_a $banks_b] {
         set u [expr {$u + $width + 0.3}]
         set xs $cols($name)
         draw_line m2 [lindex $xs 0] $y_trim [lindex $xs end] $y_trim
-        foreach x $xs {via1 $x $y_trim vert}
+        foreach x $xs {
+            if {$yb($name) > $y_trim - 0.2} {col_to $x [expr {$yb($name) + 0.1}] [expr {$y_trim - 0.15}]}
+            via1 $x $y_trim vert
+        }
         if {$net eq "vss"} {
             foreach x $xs {col_to $x [expr {$yb($name) + 0.1}] $y_vss1}
         }
@@ -612,7 +615,6 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
 
 # Metal3 columns, from the middle (um)
 set u_o [expr {abs([col XM5 1]) + 0.36}]
-set u_x [expr {abs([col XM1 1]) + 0.45}]
 set u_s [expr {abs($outedge(XL1)) + 0.4}]
 set u_vdd [expr {abs($trimx(XCa0))}]
 set u_q [expr {abs([ucol XQp 0])}]
@@ -674,14 +676,19 @@ draw_rect m1 [ucol XMr1 end] [expr {$y_bar_p - 0.08}] [ucol XMr2 end] [expr {$y_
 draw_rect m1 -0.13 $bar(XMt) 0.13 $y_bar_p
 
 # XA AND XB TO THE PMOS ROW
+# Metal2 up the middle from the latch NMOS's inner column, over the clock's Metal1, to the
+# equaliser and the precharge
 foreach s {-1 1} preset {XMpa XMpb} {
     set xe [expr {$s * abs([col XMeq 0])}]
-    draw_line m2 $xe $y_xp [expr {$s * $u_x}] $y_xp
+    set xl [expr {$s * 0.5}]
+    set xm [expr {$s * 0.29}]
+    draw_rect m1 [expr {min($xl, $xinner($s)) - 0.13}] [expr {$y_xlink - 0.1}] [expr {max($xl, $xinner($s)) + 0.13}] [expr {$y_xlink + 0.1}]
+    via1 $xl $y_xlink horz
+    draw_rect m2 [expr {min($xl, $xm) - 0.1}] [expr {$y_xlink - 0.145}] [expr {max($xl, $xm) + 0.1}] [expr {$y_xlink + 0.145}]
+    draw_line m2 $xm $y_xlink $xm $y_xp
+    draw_line m2 $xe $y_xp [ucol $preset 0] $y_xp
     via1 $xe $y_xp vert
     via1 [ucol $preset 0] $y_xp vert
-    via2 [expr {$s * $u_x}] $y_xp
-    via2 [expr {$s * $u_x}] $y_x
-    m3col $s $u_x $y_x $y_xp
 }
 
 # OA AND OB
@@ -722,7 +729,7 @@ draw_line m3 $xbar(-1) $y_bar_p $u_o $y_bar_p
 # oa: Metal3 from XM6's bar to oa's column
 via1 $xbar(1) $bar(XM6) horz
 via2 $xbar(1) $bar(XM6)
-m2patch $xbar(1) $bar(XM6)
+m2patch_up $xbar(1) $bar(XM6)
 draw_line m3 $xbar(1) $bar(XM6) -$u_o $bar(XM6)
 foreach s {-1 1} {
     draw_line m2 [expr {$s * $u_o}] $y_bar_p $xgate($s) $y_bar_p
