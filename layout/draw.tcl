@@ -491,10 +491,11 @@ foreach k {1 3} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
 
 # VARACTORS
 # Trim bank on xb, fixed half on xa, top-aligned with the inputs so that their gate bars
-# line up with xa's or xb's Metal2 over them.
+# line up with xa's or xb's Metal2 over them. The largest block sits outermost, so that the
+# always-off units reach vdd beyond the bank.
 lassign $cmp_trim_bits bit0 bit1 bit2 bit3
-set banks_a [list XCa0 $bit3 vdd XCa1 $bit2 vss XCa1_2 $bit1 vss XCa1_3 $bit0 vss]
-set banks_b [list XCb3 $bit3 trim3 XCb2 $bit2 trim2 XCb1 $bit1 trim1 XCb0 $bit0 trim0]
+set banks_a [list XCa1_3 $bit0 vss XCa1_2 $bit1 vss XCa1 $bit2 vss XCa0 $bit3 vdd]
+set banks_b [list XCb0 $bit0 trim0 XCb1 $bit1 trim1 XCb2 $bit2 trim2 XCb3 $bit3 trim3]
 set y_x [expr {$y_input + $input_w + 0.22}]
 set y_trim [expr {$y_input + $input_w - 0.75}]
 set var_pitch [expr {$unit_l + 0.38}]
@@ -522,6 +523,7 @@ foreach s {-1 1} banks [list $banks_a $banks_b] {
     }
     foreach x $bars {via1 $x $y_x horz}
     set varend($s) [lindex $bars end]
+    set bankend($s) $u
 }
 
 # XA AND XB IN THE INPUT ROW
@@ -616,14 +618,14 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
 # Metal3 columns, from the middle (um)
 set u_o [expr {abs([col XM5 1]) + 0.36}]
 set u_s [expr {abs($outedge(XL1)) + 0.4}]
-set u_vdd [expr {abs($trimx(XCa0))}]
 set u_q [expr {abs([ucol XQp 0])}]
 set u_qb [expr {abs($inedge(XKqp)) - 0.4}]
 set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
 set u_refp [expr {$u_rg - 0.6}]
 set u_cal [expr {abs($outedge(XGpn)) + 0.3}]
 set u_vss [expr {$u_cal + 0.5}]
-set half [expr {$u_vss + 0.4}]
+set u_vdd [expr {max($bankend(-1) + 0.3, $u_vss + 0.6)}]
+set half [expr {$u_vdd + 0.4}]
 
 # Metal2 levels (um)
 set y_bar_p [expr {$y_pmos - 0.22}]
@@ -663,6 +665,7 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
     m3col $s $u_vss $y_vss1 $y_vss2
 }
 # xa's always-off units to vdd
+draw_line m2 [lindex $cols(XCa0) 0] $y_trim -$u_vdd $y_trim
 via2 -$u_vdd $y_trim
 m3col -1 $u_vdd $y_trim $y_vdd
 via2 -$u_vdd $y_vdd
