@@ -640,6 +640,11 @@ set y_sn [expr {$y_nmos + 0.25}]
 set y_qn [expr {$y_nmos + 0.75}]
 set y_qbn [expr {$y_nmos + 1.3}]
 set y_lines [expr {$y_vss2 + 0.6}]
+# q and qb apart, with refp between them, as they switch in opposite directions
+set y_q $y_lines
+set y_refl [expr {$y_lines + 0.5}]
+set y_qb [expr {$y_lines + 1.0}]
+set y_cal [expr {$y_lines + 1.5}]
 
 
 # SUPPLIES
@@ -791,7 +796,7 @@ foreach s {-1 1} drive_p {XQp XRp} keep_p {XKqp XKbp} keep_n {XKqn XKbn} drive_n
     via1 [ucol $drive_n 0] $y_qbn vert
     draw_line m2 [ucol $drive_n 0] $y_qbn $xqb $y_qbn
     via2 $xqb $y_qbn
-    m3col $s $u_qb $y_bar_p [expr {$y_lines + 0.5}]
+    m3col $s $u_qb $y_bar_p [expr {$s < 0 ? $y_qb : $y_q}]
 }
 
 # REFERENCE GATES, REFERENCES AND CAL
@@ -816,15 +821,15 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} gate {rng rpg} {
     if {$s > 0} {
         draw_line m2 $xp $y_refp [ucol $ref_p 3] $y_refp
         via2 $xp $y_refp
-        m3col $s $u_refp $y_refp [expr {$y_lines + 1.0}]
+        m3col $s $u_refp $y_refp $y_refl
     } else {
         draw_line m2 [ucol $ref_p 1] $y_refp [ucol $ref_p 3] $y_refp
-        m3col $s $u_refp $y_qn [expr {$y_lines + 1.0}]
+        m3col $s $u_refp $y_qn $y_refl
     }
     via1 [ucol $ref_n 1] $y_qn vert
     draw_line m2 [ucol $ref_n 1] $y_qn $xp $y_qn
     via2 $xp $y_qn
-    via2 $xp [expr {$y_lines + 1.0}]
+    via2 $xp $y_refl
     # cal: both switches' bars
     set xg [expr {([ucol $ref_p 2] + [ucol $ref_p 3]) / 2.0}]
     via1 $xg $y_bar_p horz
@@ -835,35 +840,34 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} gate {rng rpg} {
     via1 $xg $y_bar_n horz
     draw_line m2 $xg $y_bar_n $xc $y_bar_n
     via2 $xc $y_bar_n
-    m3col $s $u_cal $y_bar_p [expr {$y_lines + 1.5}]
-    via2 $xc [expr {$y_lines + 1.5}]
+    m3col $s $u_cal $y_bar_p $y_cal
+    via2 $xc $y_cal
 }
 
 # LINES ACROSS THE CELL
-# q and qb, each from one half's PMOS driver to the other half's NMOS driver; refp; cal.
-draw_line m2 -$u_q $y_lines $u_qb $y_lines
-via2 -$u_q $y_lines
-via2 $u_qb $y_lines
-draw_line m2 -$u_qb [expr {$y_lines + 0.5}] $u_q [expr {$y_lines + 0.5}]
-via2 -$u_qb [expr {$y_lines + 0.5}]
-via2 $u_q [expr {$y_lines + 0.5}]
-m3col 1 $u_q $y_lines [expr {$y_lines + 0.5}]
-m3col -1 $u_qb $y_lines [expr {$y_lines + 0.5}]
-draw_line m2 -$u_refp [expr {$y_lines + 1.0}] $u_refp [expr {$y_lines + 1.0}]
-draw_line m2 -$u_cal [expr {$y_lines + 1.5}] $u_cal [expr {$y_lines + 1.5}]
+# q and qb, each from one half's PMOS driver to the other half's NMOS driver; refp; cal
+draw_line m2 -$u_q $y_q $u_qb $y_q
+via2 -$u_q $y_q
+via2 $u_qb $y_q
+draw_line m2 -$u_qb $y_qb $u_q $y_qb
+via2 -$u_qb $y_qb
+via2 $u_q $y_qb
+m3col 1 $u_q $y_q $y_qb
+draw_line m2 -$u_refp $y_refl $u_refp $y_refl
+draw_line m2 -$u_cal $y_cal $u_cal $y_cal
 
 # PORTS
 pin inp 1 m1 [col XM1 1] $bar(XM1)
 pin inn 2 m1 [col XM2 1] $bar(XM2)
-pin refp 3 m2 0 [expr {$y_lines + 1.0}]
+pin refp 3 m2 0 $y_refl
 pin refn 4 m2 [expr {([ucol XGpn 1] + [ucol XGpn 3]) / 2.0}] $y_refp
 pin clk 5 m1 0 [expr {($bar(XMt) + $y_bar_p) / 2.0}]
 foreach name {XCb0 XCb1 XCb2 XCb3} net {trim0 trim1 trim2 trim3} idx {6 7 8 9} {
     pin $net $idx m2 $trimx($name) $y_trim
 }
-pin cal 10 m2 0 [expr {$y_lines + 1.5}]
-pin q 11 m2 0 $y_lines
-pin qb 12 m2 0 [expr {$y_lines + 0.5}]
+pin cal 10 m2 0 $y_cal
+pin q 11 m2 0 $y_q
+pin qb 12 m2 0 $y_qb
 pin vdd 13 m1 0 $y_vdd
 pin vss 14 m1 0 $y_vss1
 gds write $out/kea_cmp.gds
