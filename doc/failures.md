@@ -743,3 +743,30 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   fingers, 5.59 fF with ng = 4, 7.93 fF as one 8 µm finger). A finger drawn alone keeps its whole fringe. Fix: a
   merged device is m copies of one finger, each with an m-th of the junctions, and the cmp bench then prints every
   figure of the finger-by-finger netlist.
+- **Revision 3's schematic with its wire loads failed LVS**: signoff's LVS refused the netlist of revision 3 as
+  designed ("the schematic holds ideal elements, which can't be drawn: Cw_tail, Cw_xa, ..."). Fix: the drawn
+  comparator's schematic carries no wire-load capacitors, since the extracted netlist holds the drawn wiring.
+- **Notch at the foot of xa's Metal2 up the middle**: the first drawing of revision 3 with xa and xb rising in the
+  middle failed KLayout's M2.b at (±0.395, 2.877). The Via1 pad at the latch's inner column stood 0.01 µm beside the
+  upright Metal2. Fix: the jog is drawn as tall as the via's pad.
+- **Trim lines below the smallest varactor**: with the trim lines 0.4 µm lower, as in revision 2's drawing, the
+  one-unit varactor's 0.6 µm finger ended above its line, and LVS found port trim0 without 2 source/drain (KLayout
+  also flagged M1.d and M1.b at the lone via pads). Fix: a column that ends above its line is carried down to it.
+- **The planted oversized fixed half shorted qb to vdd**: with xa's fixed half at four times its units, the
+  always-off block's column up to vdd, placed on the block's middle column, moved out with the block onto qb's
+  Metal3 column (LVS: ports qb and vdd shorted; merge_fingers: a net without a name). Cause: the column's place
+  followed the bank's size. Fix: the largest block sits outermost and its vdd column stands beyond the bank and
+  the supplies' column, so every bank size draws. xa's wiring to vdd fell from 0.53 to 0.43 fF with it.
+- **q and qb side by side across the cell**: the two output lines ran 0.5 µm apart for about 13 µm, 3.08 fF
+  between them, which their opposite swings double. Fix: refp's line runs between them. 1.36 fF remain between q
+  and qb (mostly their Metal3 columns in each half), and refp takes about 2.1 fF from each, in opposite
+  directions. With this and the bank's new order, the decision at tt 25 °C moved from 326.4 to 325.2 ps and at
+  ss −40 °C from 456.0 to 453.0 ps (cmp bench, `signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25`
+  and `--corner ss`, which runs at −40 °C, on commits 3254454 and 9230d99), so the output lines are not what holds
+  the comparator back.
+- **Revision 3 drawn in rows still carries more wiring than planned.** Open. xa and xb carry 5.15 and 5.12 fF of
+  wiring, oa and ob 4.23 and 4.29 fF (make layout, the extracted netlist's capacitors summed per net), against the
+  3 fF aimed at. Taking xa and xb up the middle on Metal2, as in revision 2's drawing, cut oa's wiring by 0.3 fF but
+  left xa's where it was: the 0.48 fF between xa and oa became 0.32 fF to xb and 0.21 fF to ob. The rest is the
+  input row's alternating xa and tail columns (0.93 fF), the bank's Metal2 over the substrate and its lines, and
+  the reference gate's strap beside xa's Metal2 (0.40 fF).
