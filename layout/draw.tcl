@@ -478,16 +478,19 @@ foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} {
     mos $sig nmos $cmp_input [expr {$s * ($tail_edge + $in_span / 2.0)}] $y_input bottom
     mos $ref nmos $cmp_input [expr {$s * ($tail_edge + 1.5 * $in_span)}] $y_input top
 }
+if {$tail_nf % 2 || $in_nf % 2} {error "kea_cmp: the tail switch and the inputs need even finger counts"}
 set tails {}
-foreach k [list 0 2 4] {lappend tails [col XMt $k]}
-foreach d {XM1 XM2 XM3 XM4} {lappend tails [col $d 0] [col $d 2]}
+for {set k 0} {$k <= $tail_nf} {incr k 2} {lappend tails [col XMt $k]}
+foreach d {XM1 XM2 XM3 XM4} {
+    for {set k 0} {$k <= $in_nf} {incr k 2} {lappend tails [col $d $k]}
+}
 set tails [lsort -real -unique $tails]
 set y_tail [expr {$y_input + 0.45}]
 draw_line m2 [lindex $tails 0] $y_tail [lindex $tails end] $y_tail
 name_net tail m2 [lindex $tails 0] $y_tail
 foreach x $tails {via1 $x $y_tail vert}
 # the switch's sources down to the substrate rail
-foreach k {1 3} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
+for {set k 1} {$k < $tail_nf} {incr k 2} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
 
 # VARACTORS
 # Trim bank on xb, fixed half on xa, top-aligned with the inputs so that their gate bars
@@ -500,7 +503,7 @@ set y_x [expr {$y_input + $input_w + 0.22}]
 set y_trim [expr {$y_input + $input_w - 0.75}]
 set var_pitch [expr {$unit_l + 0.38}]
 foreach s {-1 1} banks [list $banks_a $banks_b] {
-    set u [expr {[col XM3 2] + 0.5}]
+    set u [expr {[col XM3 end] + 0.5}]
     set bars {}
     foreach {name units net} $banks {
         set nf [expr {($units + $cmp_trim_per_finger - 1) / $cmp_trim_per_finger}]
@@ -527,16 +530,20 @@ foreach s {-1 1} banks [list $banks_a $banks_b] {
 }
 
 # XA AND XB IN THE INPUT ROW
-# The signal input's drain column runs straight up to the latch NMOS; the reference input's
-# drain joins it lower down, under its own gate bar.
+# The signal input's inner drain column runs straight up to the latch NMOS; the other drain
+# columns join it lower down, under the reference input's gate bar.
 set y_xlow [expr {$y_input + 1.2}]
 foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} net {xa xb} {
-    set xs [col $sig 1]
-    set xr [col $ref 1]
-    draw_line m2 $xs $y_xlow $xr $y_xlow
-    via1 $xs $y_xlow vert
+    set xs [col $sig [expr {$s < 0 ? $in_nf - 1 : 1}]]
+    set drains {}
+    foreach d [list $sig $ref] {
+        for {set k 1} {$k < $in_nf} {incr k 2} {lappend drains [col $d $k]}
+    }
+    set drains [lsort -real $drains]
+    draw_line m2 [lindex $drains 0] $y_xlow [lindex $drains end] $y_xlow
+    foreach x $drains {via1 $x $y_xlow vert}
     name_net $net m2 $xs $y_xlow
-    via1 $xr $y_xlow vert
+    set xsig($s) $xs
     draw_line m2 $xs $y_x $varend($s) $y_x
     via1 $xs $y_x vert
 }
@@ -546,7 +553,7 @@ foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} net {xa xb} {
 # straight above the signal input's drain.
 foreach s {-1 1} d {XM5 XM6} sig {XM1 XM2} {
     lassign $cmp_latch_n total nf l
-    set xc [expr {[col $sig 1] - $s * ($l + 0.38)}]
+    set xc [expr {$xsig($s) - $s * ($l + 0.38)}]
     mos $d nmos $cmp_latch_n $xc $y_latch top
 }
 set y_xlink [expr {$y_latch - 0.55}]
@@ -563,7 +570,7 @@ foreach s {-1 1} d {XM5 XM6} {
 # reference gates: a Metal1 stub up from the bar, clear of xa's (xb's) Metal2
 set y_rg [expr {$y_x + 1.3}]
 foreach s {-1 1} ref {XM4 XM3} {
-    set x [expr {$s * (abs([col $ref 1]) + $in_pitch - 0.14)}]
+    set x [expr {$s * (abs([col $ref [expr {$s < 0 ? 0 : "end"}]]) - 0.14)}]
     draw_rect m1 [expr {$x - 0.13}] [expr {$bar($ref) - 0.08}] [expr {$x + 0.13}] [expr {$y_rg + 0.15}]
     via1 $x $y_rg vert
     set rgx($s) $x
