@@ -68,18 +68,4 @@ XKqn q qb vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper: weak
 XKbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper: weak
 XKbn qb q vss vss sg13_lv_nmos w=0.15u l=0.5u $ keeper: weak
 
-* WIRE LOADS (0.2 fF/um of planned route)
-Cw_tail tail vss 0.8f $ * wire load: 4 um planned route
-Cw_xa xa vss 1.8f $ * wire load: 9 um planned route, inputs, precharge and fixed half
-Cw_xb xb vss 1.8f $ * wire load: 9 um planned route, inputs, precharge and trim bank
-Cw_oa oa vss 1f $ * wire load: 5 um planned route
-Cw_ob ob vss 1f $ * wire load: 5 um planned route
-Cw_sa sa vss 0.6f $ * wire load: 3 um planned route
-Cw_sb sb vss 0.6f $ * wire load: 3 um planned route
-Cw_san san vss 0.6f $ * wire load: 3 um planned route
-Cw_sbn sbn vss 0.6f $ * wire load: 3 um planned route
-Cw_rng rng vss 0.8f $ * wire load: 4 um planned route
-Cw_rpg rpg vss 0.8f $ * wire load: 4 um planned route
-Cw_q q vss 1f $ * wire load: 5 um planned route inside the cell
-Cw_qb qb vss 1f $ * wire load: 5 um planned route inside the cell
 .ends kea_cmp

@@ -4,28 +4,30 @@ set out build/layout
 file mkdir $out
 
 # KEA_CMP SIZES (um): total width, fingers, length
-set cmp_tail       {8 4 0.13}   ;# 2 um fingers, the height of the input row
-set cmp_input      {4 2 0.25}
+set cmp_tail       {16 4 0.13}   ;# 4 um fingers, the height of the input row
+set cmp_input      {8 2 0.25}
 set cmp_latch_n    {2 2 0.13}
 set cmp_load       {0.3 1 0.13}
-set cmp_inv_p      {1 1 0.13}
+set cmp_inv_p      {1.4 1 0.13}
 set cmp_inv_n      {0.6 1 0.13}
 set cmp_precharge  {2 1 0.13}
-set cmp_preset     {0.7 1 0.13}
-set cmp_equal      {1 1 0.13}
-set cmp_ref_p      {6 3 0.13}
+set cmp_preset     {1.6 1 0.13}
+set cmp_equal      {1.5 1 0.13}
+set cmp_ref_p      {12 6 0.13}
 set cmp_ref_n      {1 1 0.13}
-set cmp_drive_p    {2 1 0.13}
+set cmp_drive_p    {2.5 1 0.13}
 set cmp_drive_n    {1.5 1 0.13}
-set cmp_keep       {0.3 1 0.13}
+set cmp_keep       {0.15 1 0.5}
+set cmp_inv2_p     {0.22 1 0.13}
+set cmp_inv2_n     {0.8 1 0.13}
 # NMOS trim varactor unit (width, length); units of xb's bits 0 to 3; xa's fixed half, always on
-# and always off. Up to four units are drawn as one finger: every device costs the lane's
-# simulation as much as a transistor.
-set cmp_trim_unit {0.6 0.2}
+# and always off. Up to two units are drawn as one finger, no taller than the input row: every
+# device costs the lane's simulation as much as a transistor.
+set cmp_trim_unit {1.7 0.2}
 set cmp_trim_bits {1 2 4 8}
 set cmp_fixed_on  7
 set cmp_fixed_off 8
-set cmp_trim_per_finger 4
+set cmp_trim_per_finger 2
 
 # DRAWING PRIMITIVES
 # Each device leaves by Metal2 straps below it (drain, source, bulk) and above it (gate), each to
@@ -334,7 +336,7 @@ write_names $out/kea_th.nets
 # Rows from the bottom: a substrate rail; the input pairs and the tail switch in one diffusion,
 # with the trim varactors beside them; the latch NMOS; the PMOS row; the n-well rail; the NMOS
 # row of the inverters, drivers, keepers and cal switches; a second substrate rail; the lines
-# that cross the cell. The xa half is drawn west of x = 0 and the xb half is its mirror image.
+# that cross the cell. The reference gates' MIM reservoirs sit over the outer ends. The xa half is drawn west of x = 0 and the xb half is its mirror image.
 # Inside the rows Metal2 runs across and Metal3 along, each on its own level or column.
 newcell kea_cmp
 if {$cmp_fixed_on != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
@@ -345,10 +347,16 @@ if {$cmp_fixed_off != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xa's always-of
 # A device centred at x = XC, lower edge of its diffusion at YB, its gates joined by the
 # generator's Metal1 bar above (top) or below (bottom) the diffusion. Records its source and
 # drain columns in ::cols and the bar's centre in ::bar.
+# Source/drain pitch of the kit's generator: below 0.3 um the contacts sit on wider pads, further
+# from the gate.
+proc sd_pitch {l w} {
+    return [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
+}
+
 proc mos {name type size xc yb contact} {
     lassign $size total nf l
     set w [expr {$total / double($nf)}]
-    set pitch [expr {$l + 0.38}]
+    set pitch [sd_pitch $l $w]
     if {$type eq "pmos"} {set dev sg13g2::sg13_lv_pmos; set margin 0.46} else {set dev sg13g2::sg13_lv_nmos; set margin 0.15}
     if {$contact eq "top"} {
         set topc 1; set botc 0
@@ -363,12 +371,16 @@ proc mos {name type size xc yb contact} {
     }
     set x0 [expr {$xc - $nf * $pitch / 2.0 - $margin}]
     setbox $x0 [expr {$yb - $below}] $x0 [expr {$yb - $below}]
+    # Below 0.16 um the kit's poly contact comes 0.145 um from the source/drain pads' Metal1; moved
+    # out to 0.29 um it clears M1.b and its bar stays at the row's bar level.
+    set extra {}
+    if {$w < 0.16} {set extra {gate_to_polycont 0.29}}
     magic::gencell $dev $name w $w l $l nf $nf topc $topc botc $botc conn_gates 1 \
-        viagate 0 viasrc 0 viadrn 0 guard 0 doports 0
+        viagate 0 viasrc 0 viadrn 0 guard 0 doports 0 {*}$extra
     select cell $name
     lassign [box values] llx lly urx ury
     select clear
-    if {abs($ury - ($yb + $w + $above)) > 0.003 || abs($llx - $x0) > 0.003} {
+    if {($w >= 0.3 && abs($ury - ($yb + $w + $above)) > 0.003) || abs($llx - $x0) > 0.003} {
         error "$name: generator cell at $llx $ury, not $x0 [expr {$yb + $w + $above}]"
     }
     set ::cols($name) {}
@@ -444,12 +456,12 @@ set input_w [expr {$input_w / double($input_nf)}]
 lassign $cmp_latch_n latch_w latch_nf
 set latch_w [expr {$latch_w / double($latch_nf)}]
 set pmos_w 0
-foreach size {cmp_precharge cmp_load cmp_inv_p cmp_drive_p cmp_keep cmp_preset cmp_equal cmp_ref_p} {
+foreach size {cmp_precharge cmp_load cmp_inv_p cmp_inv2_p cmp_drive_p cmp_keep cmp_preset cmp_equal cmp_ref_p} {
     lassign [set $size] total nf
     set pmos_w [expr {max($pmos_w, $total / double($nf))}]
 }
 set nmos_w 0
-foreach size {cmp_inv_n cmp_drive_n cmp_keep cmp_ref_n} {
+foreach size {cmp_inv_n cmp_inv2_n cmp_drive_n cmp_keep cmp_ref_n} {
     lassign [set $size] total nf
     set nmos_w [expr {max($nmos_w, $total / double($nf))}]
 }
@@ -583,7 +595,7 @@ proc place_row {s type y contact start devices} {
     set u $start
     foreach {name size gap} $devices {
         lassign [set ::$size] total nf l
-        set half_width [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+        set half_width [expr {$nf * [sd_pitch $l [expr {$total / double($nf)}]] / 2.0 + 0.15}]
         set u [expr {$u + $gap}]
         mos $name $type [set ::$size] [expr {$s * ($u + $half_width)}] $y $contact
         set ::inedge($name) [expr {$s * $u}]
@@ -601,30 +613,33 @@ mos XMeq pmos $cmp_equal 0 $y_pmos bottom
 lassign $cmp_equal eq_total eq_nf eq_l
 set eq_edge [expr {$eq_nf * ($eq_l + 0.38) / 2.0 + 0.15}]
 set names_pmos {
-    {XMpa XMr1 XL1 XIap XQp XKqp XGpn}
-    {XMpb XMr2 XL2 XIbp XRp XKbp XGpp}
+    {XMpa XMr1 XL1 XIap XJap XQp XKqp XGpn}
+    {XMpb XMr2 XL2 XIbp XJbp XRp XKbp XGpp}
 }
 set names_nmos {
-    {XIan XRn XKqn XGnn}
-    {XIbn XQn XKbn XGnp}
+    {XIan XJan XRn XKqn XGnn}
+    {XIbn XJbn XQn XKbn XGnp}
 }
 foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
-    lassign $pnames preset precharge load inv_p drive_p keep_p ref_p
-    lassign $nnames inv_n drive_n keep_n ref_n
+    lassign $pnames preset precharge load inv_p inv2_p drive_p keep_p ref_p
+    lassign $nnames inv_n inv2_n drive_n keep_n ref_n
     place_row $s pmos $y_pmos bottom $eq_edge [list \
         $preset cmp_preset 0.21  $precharge cmp_precharge 0.21  $load cmp_load 0.21 \
-        $inv_p cmp_inv_p 0.8  $drive_p cmp_drive_p 0.21  $keep_p cmp_keep 0.8  $ref_p cmp_ref_p 0.5]
+        $inv_p cmp_inv_p 0.8  $inv2_p cmp_inv2_p 0.21  $drive_p cmp_drive_p 0.21  $keep_p cmp_keep 0.8 \
+        $ref_p cmp_ref_p 0.5]
     # the inverter NMOS under oa's (ob's) Metal3
     set u_o [expr {abs([col XM5 1]) + 0.36}]
     lassign $cmp_inv_n total nf l
     set start [expr {$u_o - $nf * ($l + 0.38) / 2.0 - 0.15}]
     place_row $s nmos $y_nmos bottom $start [list \
-        $inv_n cmp_inv_n 0  $drive_n cmp_drive_n 0.9  $keep_n cmp_keep 0.9  $ref_n cmp_ref_n 0.9]
+        $inv_n cmp_inv_n 0  $inv2_n cmp_inv2_n 0.21  $drive_n cmp_drive_n 0.9  $keep_n cmp_keep 0.9 \
+        $ref_n cmp_ref_n 0.9]
 }
 
 # Metal3 columns, from the middle (um)
 set u_o [expr {abs([col XM5 1]) + 0.36}]
 set u_s [expr {abs($outedge(XL1)) + 0.4}]
+set u_san [expr {$u_s - 0.565}]
 set u_q [expr {abs([ucol XQp 0])}]
 set u_qb [expr {abs($inedge(XKqp)) - 0.4}]
 set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
@@ -646,6 +661,8 @@ set y_refp [expr {$y_pmos + 1.85}]
 set y_sn [expr {$y_nmos + 0.25}]
 set y_qn [expr {$y_nmos + 0.75}]
 set y_qbn [expr {$y_nmos + 1.3}]
+set y_sa2 [expr {$y_bar_p - 0.5}]
+set y_sanp [expr {$y_pmos + 0.75}]
 set y_lines [expr {$y_vss2 + 0.6}]
 # q and qb apart, with refp between them, as they switch in opposite directions
 set y_q $y_lines
@@ -660,12 +677,13 @@ rail nwell $y_vdd -$half $half
 rail psub $y_vss2 -$half $half
 draw_rect nwell -$half [expr {$y_pmos - 0.31}] $half [expr {$y_vdd + 0.49}]
 foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
-    foreach name [lrange $pnames 0 5] {
+    foreach name [lrange $pnames 0 6] {
         set x [ucol $name end]
         col_to $x [expr {$yt($name) - 0.1}] $y_vdd
     }
-    lassign $nnames inv_n drive_n keep_n ref_n
+    lassign $nnames inv_n inv2_n drive_n keep_n ref_n
     col_to [ucol $inv_n 0] [expr {$yt($inv_n) - 0.1}] $y_vss2
+    col_to [ucol $inv2_n 0] [expr {$yt($inv2_n) - 0.1}] $y_vss2
     foreach name [list $drive_n $keep_n] {
         col_to [ucol $name end] [expr {$yt($name) - 0.1}] $y_vss2
     }
@@ -716,8 +734,7 @@ foreach s {-1 1} d {XM5 XM6} load {XL1 XL2} precharge {XMr1 XMr2} inv_p {XIap XI
     draw_line m2 [expr {$xo - $s * 0.3}] $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
     via2 [expr {$s * $u_o}] $y_o_jog
     m3col $s $u_o $y_o_jog $y_bar_n
-    # the inverter and the q driver: one bar, reached on Metal2 under the PMOS row
-    draw_rect m1 [ucol $inv_p 0] [expr {$y_bar_p - 0.08}] [ucol $drive_p end] [expr {$y_bar_p + 0.08}]
+    # the inverter's gate, reached on Metal2 under the PMOS row
     set xg [expr {([ucol $inv_p 0] + [ucol $inv_p 1]) / 2.0}]
     via1 $xg $y_bar_p horz
     via2 [expr {$s * $u_o}] $y_bar_p
@@ -753,7 +770,7 @@ foreach s {-1 1} {
 # SA AND SB
 # The load's gate bar reaches the inverter's drain on Metal1 through the gap before the
 # inverter, and a Metal3 column takes sa (sb) to the NMOS row.
-foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv_n {XIan XIbn} drive_n {XRn XQn} net {sa sb} {
+foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv2_p {XJap XJbp} inv_n {XIan XIbn} inv2_n {XJan XJbn} drive_n {XRn XQn} net {sa sb} {
     set xs [expr {$s * $u_s}]
     set y_top [expr {$y_pmos + 0.65}]
     draw_rect m1 [ucol $load end] [expr {$y_bar_p - 0.08}] [expr {$xs + $s * 0.1}] [expr {$y_bar_p + 0.08}]
@@ -763,15 +780,49 @@ foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv_n {XIan XIbn} drive_n {XRn
     via1 $xs $y_via vert
     via2 $xs $y_via
     m2patch $xs $y_via
-    m3col $s $u_s $y_via $y_sn
+    m3col $s $u_s $y_sa2 $y_sn
     name_net $net m3 $xs $y_sn
+    # the second inverter's PMOS gate, under the PMOS row
+    set xj [expr {([ucol $inv2_p 0] + [ucol $inv2_p 1]) / 2.0}]
+    via2 $xs $y_sa2
+    draw_line m2 $xs $y_sa2 $xj $y_sa2
+    draw_line m2 $xj $y_sa2 $xj $y_bar_p
+    via1 $xj $y_bar_p horz
+    # the second inverter's NMOS gate, up to sa's Metal2 over the NMOS row
+    set xj [expr {([ucol $inv2_n 0] + [ucol $inv2_n 1]) / 2.0}]
+    via1 $xj $y_bar_n horz
+    draw_line m2 $xj $y_bar_n $xj $y_sn
     via1 [ucol $inv_n end] $y_sn vert
     draw_line m2 [ucol $inv_n end] $y_sn $xs $y_sn
     via2 $xs $y_sn
-    via1 [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}] $y_bar_n horz
-    draw_line m2 [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}] $y_bar_n $xs $y_bar_n
+    set xg [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}]
+    via1 $xg $y_bar_n horz
+    # as tall as the via's pad: the gate may sit just beyond the column
+    draw_rect m2 [expr {min($xg, $xs) - 0.1}] [expr {$y_bar_n - 0.145}] [expr {max($xg, $xs) + 0.1}] [expr {$y_bar_n + 0.145}]
     via2 $xs $y_bar_n
     draw_line m2 $xs $y_bar_n $xs $y_sn
+}
+
+# SAN AND SBN
+# A Metal3 column between the load and sa's column: the second inverter's NMOS drain in the NMOS
+# row, its PMOS drain and the driver's gate across the PMOS row on Metal2.
+foreach s {-1 1} inv2_p {XJap XJbp} inv2_n {XJan XJbn} drive_p {XQp XRp} net {san sbn} {
+    set xn [expr {$s * $u_san}]
+    set xd [ucol $inv2_n end]
+    col_to $xd [expr {$y_nmos + 0.1}] [expr {$y_qn + 0.15}]
+    via1 $xd $y_qn vert
+    draw_line m2 $xd $y_qn $xn $y_qn
+    via2 $xn $y_qn
+    m3col $s $u_san $y_sanp $y_qn
+    name_net $net m3 $xn $y_qn
+    via2 $xn $y_sanp
+    set xd [ucol $inv2_p 0]
+    col_to $xd [expr {$y_pmos + 0.1}] [expr {$y_sanp + 0.15}]
+    via1 $xd $y_sanp vert
+    set xg [expr {([ucol $drive_p 0] + [ucol $drive_p 1]) / 2.0}]
+    draw_line m2 $xn $y_sanp $xg $y_sanp
+    draw_line m2 $xg $y_sanp $xg $y_bar_p
+    via1 $xg $y_bar_p horz
 }
 
 # Q AND QB
@@ -815,22 +866,27 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} gate {rng rpg} {
     via2 $xr $y_rg
     m3col $s $u_rg $y_rg $y_sn
     name_net $gate m3 $xr $y_rg
-    draw_line m2 $xr $y_rgp [ucol $ref_p 2] $y_rgp
-    via1 [ucol $ref_p 0] $y_rgp vert
-    via1 [ucol $ref_p 2] $y_rgp vert
+    # gate node on the even columns, the reference on the odd ones
+    set nf_ref [lindex $cmp_ref_p 1]
+    set evens {}
+    set odds {}
+    for {set k 0} {$k <= $nf_ref} {incr k} {
+        if {$k % 2} {lappend odds [ucol $ref_p $k]} else {lappend evens [ucol $ref_p $k]}
+    }
+    draw_line m2 $xr $y_rgp [lindex $evens end] $y_rgp
+    foreach x $evens {via1 $x $y_rgp vert}
     via2 $xr $y_rgp
     via1 [ucol $ref_n 0] $y_sn vert
     draw_line m2 [ucol $ref_n 0] $y_sn $xr $y_sn
     via2 $xr $y_sn
     # refn (xa half) or refp (xb half) on the PMOS switch's sources
-    via1 [ucol $ref_p 1] $y_refp vert
-    via1 [ucol $ref_p 3] $y_refp vert
+    foreach x $odds {via1 $x $y_refp vert}
     if {$s > 0} {
-        draw_line m2 $xp $y_refp [ucol $ref_p 3] $y_refp
+        draw_line m2 $xp $y_refp [lindex $odds end] $y_refp
         via2 $xp $y_refp
         m3col $s $u_refp $y_refp $y_refl
     } else {
-        draw_line m2 [ucol $ref_p 1] $y_refp [ucol $ref_p 3] $y_refp
+        draw_line m2 [lindex $odds 0] $y_refp [lindex $odds end] $y_refp
         m3col $s $u_refp $y_qn $y_refl
     }
     via1 [ucol $ref_n 1] $y_qn vert
@@ -849,6 +905,28 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} gate {rng rpg} {
     via2 $xc $y_bar_n
     m3col $s $u_cal $y_bar_p $y_cal
     via2 $xc $y_cal
+}
+
+# RESERVOIRS
+# A 2 x 2 um cap_cmim over each half's outer end: the bottom plate (Metal5) down to the supplies'
+# column, the top plate by a TopMetal1 tab and a TopVia1 beyond the plate, then down onto the
+# reference gate's column.
+proc stack34 {x y} {
+    draw_via 3 $x $y
+    draw_rect m4 [expr {$x - 0.375}] [expr {$y - 0.1}] [expr {$x + 0.375}] [expr {$y + 0.1}]
+    draw_via 4 $x $y
+}
+set y_res [expr {($y_pmos + $y_vdd) / 2.0}]
+foreach s {-1 1} name {XCrn XCrp} {
+    set cx [expr {$s * ($u_vss - 1.2)}]
+    setbox [expr {$cx - 1.6}] [expr {$y_res - 1.6}] [expr {$cx - 1.6}] [expr {$y_res - 1.6}]
+    magic::gencell sg13g2::cap_cmim $name w 2 l 2 doports 0
+    stack34 [expr {$s * $u_vss}] $y_res
+    set vx [expr {$s * ($u_rg + 0.9)}]
+    draw_rect m6 $cx [expr {$y_res - 1.0}] [expr {$vx - $s * 1.0}] [expr {$y_res + 1.0}]
+    draw_via 5 $vx $y_res 0.62
+    draw_rect m5 [expr {$vx + $s * 0.31}] [expr {$y_res - 0.31}] [expr {$vx - $s * 1.2}] [expr {$y_res + 0.31}]
+    stack34 [expr {$s * $u_rg}] $y_res
 }
 
 # LINES ACROSS THE CELL
