@@ -770,3 +770,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   left xa's where it was: the 0.48 fF between xa and oa became 0.32 fF to xb and 0.21 fF to ob. The rest is the
   input row's alternating xa and tail columns (0.93 fF), the bank's Metal2 over the substrate and its lines, and
   the reference gate's strap beside xa's Metal2 (0.40 fF).
+- **The weak keepers stopped the drawing script**: revision 4's 0.15 × 0.5 µm keepers came out of the kit's generator
+  0.09 µm taller than planned, so the placement check stopped the script. Below 0.3 µm the source and drain
+  contacts sit on wider pads, further from the gate (pitch L + 0.44 µm instead of L + 0.38 µm). Fix: the row
+  placement uses that pitch below 0.3 µm and checks the lower edge only.
+- **M1.b at the keepers**: at W = 0.15 µm the generator put the poly contact's Metal1 0.145 µm from the source and
+  drain pads' Metal1 (KLayout M1.b, 8 places). Fix: below 0.16 µm the gate contact is generated 0.29 µm from the
+  gate, which clears the rule and keeps its bar at the row's bar level. The 0.22 µm second-inverter PMOS needs no
+  change (0.21 µm).
+- **Notch at the qb pull-down's gate**: with the second inverters in the NMOS row, XRn's gate moved just beyond sa's
+  Metal3 column, and its 0.2 µm strap met the 0.29 µm via pad in a notch (KLayout M2.b, 4 places). Fix: the strap
+  is drawn as tall as the pad.
