@@ -4,26 +4,30 @@ set out build/layout
 file mkdir $out
 
 # KEA_CMP SIZES (um): total width, fingers, length
-set cmp_tail       {8 4 0.13}   ;# 2 um fingers, the height of the input row
-set cmp_input      {4 2 0.25}
+set cmp_tail       {16 4 0.13}   ;# 4 um fingers, the height of the input row
+set cmp_input      {8 2 0.25}
 set cmp_latch_n    {2 2 0.13}
-set cmp_latch_p    {1 1 0.13}
+set cmp_load       {0.3 1 0.13}
+set cmp_inv_p      {1.4 1 0.13}
+set cmp_inv_n      {0.6 1 0.13}
 set cmp_precharge  {2 1 0.13}
-set cmp_equal      {2 1 0.13}
-set cmp_set_p      {2.5 1 0.13}
-set cmp_hold_p     {0.5 1 0.13}
-set cmp_clear_n    {2 1 0.13}
-set cmp_ref_p      {3 3 0.13}
+set cmp_preset     {1.6 1 0.13}
+set cmp_equal      {1.5 1 0.13}
+set cmp_ref_p      {12 6 0.13}
 set cmp_ref_n      {1 1 0.13}
-set cmp_reservoir  {4 2 1.0}
-# PMOS trim varactor unit (width, length); units of xa's bits 0 to 3; xb's fixed half, always on
-# and always off. Up to four units are drawn as one finger: every device costs the lane's
-# simulation as much as a transistor.
-set cmp_trim_unit {0.9 0.2}
+set cmp_drive_p    {2.5 1 0.13}
+set cmp_drive_n    {1.5 1 0.13}
+set cmp_keep       {0.15 1 0.5}
+set cmp_inv2_p     {0.22 1 0.13}
+set cmp_inv2_n     {0.8 1 0.13}
+# NMOS trim varactor unit (width, length); units of xb's bits 0 to 3; xa's fixed half, always on
+# and always off. Up to two units are drawn as one finger, no taller than the input row: every
+# device costs the lane's simulation as much as a transistor.
+set cmp_trim_unit {1.7 0.2}
 set cmp_trim_bits {1 2 4 8}
-set cmp_fixed_on  8
-set cmp_fixed_off 7
-set cmp_trim_per_finger 4
+set cmp_fixed_on  7
+set cmp_fixed_off 8
+set cmp_trim_per_finger 2
 
 # DRAWING PRIMITIVES
 # Each device leaves by Metal2 straps below it (drain, source, bulk) and above it (gate), each to
@@ -330,24 +334,29 @@ write_names $out/kea_th.nets
 
 # KEA_CMP
 # Rows from the bottom: a substrate rail; the input pairs and the tail switch in one diffusion,
-# with the trim varactors in their own n-well beside them; the latch NMOS; the PMOS row; the
-# n-well rail; the NMOS row of the set/reset latch, the cal switches and the reference gates'
-# reservoirs; a second substrate rail; the lines that cross the cell. The xa half is drawn west
-# of x = 0 and the xb half is its mirror image. Inside the rows Metal2 runs across and Metal3
-# along, each on its own level or column.
+# with the trim varactors beside them; the latch NMOS; the PMOS row; the n-well rail; the NMOS
+# row of the inverters, drivers, keepers and cal switches; a second substrate rail; the lines
+# that cross the cell. The reference gates' MIM reservoirs sit over the outer ends. The xa half is drawn west of x = 0 and the xb half is its mirror image.
+# Inside the rows Metal2 runs across and Metal3 along, each on its own level or column.
 newcell kea_cmp
-if {$cmp_fixed_on != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xb's always-on units do not mirror xa's top bit"}
-if {$cmp_fixed_off != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
-    error "kea_cmp: xb's always-off units do not mirror xa's three lower bits"
+if {$cmp_fixed_on != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
+    error "kea_cmp: xa's always-on units do not mirror xb's three lower bits"
 }
+if {$cmp_fixed_off != [lindex $cmp_trim_bits 3]} {error "kea_cmp: xa's always-off units do not mirror xb's top bit"}
 
 # A device centred at x = XC, lower edge of its diffusion at YB, its gates joined by the
 # generator's Metal1 bar above (top) or below (bottom) the diffusion. Records its source and
 # drain columns in ::cols and the bar's centre in ::bar.
+# Source/drain pitch of the kit's generator: below 0.3 um the contacts sit on wider pads, further
+# from the gate.
+proc sd_pitch {l w} {
+    return [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
+}
+
 proc mos {name type size xc yb contact} {
     lassign $size total nf l
     set w [expr {$total / double($nf)}]
-    set pitch [expr {$l + 0.38}]
+    set pitch [sd_pitch $l $w]
     if {$type eq "pmos"} {set dev sg13g2::sg13_lv_pmos; set margin 0.46} else {set dev sg13g2::sg13_lv_nmos; set margin 0.15}
     if {$contact eq "top"} {
         set topc 1; set botc 0
@@ -362,12 +371,16 @@ proc mos {name type size xc yb contact} {
     }
     set x0 [expr {$xc - $nf * $pitch / 2.0 - $margin}]
     setbox $x0 [expr {$yb - $below}] $x0 [expr {$yb - $below}]
+    # Below 0.16 um the kit's poly contact comes 0.145 um from the source/drain pads' Metal1; moved
+    # out to 0.29 um it clears M1.b and its bar stays at the row's bar level.
+    set extra {}
+    if {$w < 0.16} {set extra {gate_to_polycont 0.29}}
     magic::gencell $dev $name w $w l $l nf $nf topc $topc botc $botc conn_gates 1 \
-        viagate 0 viasrc 0 viadrn 0 guard 0 doports 0
+        viagate 0 viasrc 0 viadrn 0 guard 0 doports 0 {*}$extra
     select cell $name
     lassign [box values] llx lly urx ury
     select clear
-    if {abs($ury - ($yb + $w + $above)) > 0.003 || abs($llx - $x0) > 0.003} {
+    if {($w >= 0.3 && abs($ury - ($yb + $w + $above)) > 0.003) || abs($llx - $x0) > 0.003} {
         error "$name: generator cell at $llx $ury, not $x0 [expr {$yb + $w + $above}]"
     }
     set ::cols($name) {}
@@ -443,12 +456,12 @@ set input_w [expr {$input_w / double($input_nf)}]
 lassign $cmp_latch_n latch_w latch_nf
 set latch_w [expr {$latch_w / double($latch_nf)}]
 set pmos_w 0
-foreach size {cmp_precharge cmp_latch_p cmp_set_p cmp_hold_p cmp_equal cmp_ref_p} {
+foreach size {cmp_precharge cmp_load cmp_inv_p cmp_inv2_p cmp_drive_p cmp_keep cmp_preset cmp_equal cmp_ref_p} {
     lassign [set $size] total nf
     set pmos_w [expr {max($pmos_w, $total / double($nf))}]
 }
 set nmos_w 0
-foreach size {cmp_clear_n cmp_ref_n cmp_reservoir} {
+foreach size {cmp_inv_n cmp_inv2_n cmp_drive_n cmp_keep cmp_ref_n} {
     lassign [set $size] total nf
     set nmos_w [expr {max($nmos_w, $total / double($nf))}]
 }
@@ -460,8 +473,7 @@ set y_pmos [expr {$y_latch + $latch_w + 1.0}]
 set y_vdd [expr {$y_pmos + $pmos_w + 0.63}]
 set y_nmos [expr {$y_vdd + 0.87}]
 set y_vss2 [expr {$y_nmos + $nmos_w + 0.63}]
-# the varactors' n-well clear of the substrate rail
-set y_vss1 [expr {$y_input - max(0, $var_w - $input_w) - 1.0}]
+set y_vss1 [expr {$y_input - max(0, $var_w - $input_w) - 0.7}]
 
 # TAIL AND INPUT PAIRS
 # One diffusion: XM4 XM1 XMt XM2 XM3, each outer column shared with the next device. Tail
@@ -478,82 +490,72 @@ foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} {
     mos $sig nmos $cmp_input [expr {$s * ($tail_edge + $in_span / 2.0)}] $y_input bottom
     mos $ref nmos $cmp_input [expr {$s * ($tail_edge + 1.5 * $in_span)}] $y_input top
 }
+if {$tail_nf % 2 || $in_nf % 2} {error "kea_cmp: the tail switch and the inputs need even finger counts"}
 set tails {}
-foreach k [list 0 2 4] {lappend tails [col XMt $k]}
-foreach d {XM1 XM2 XM3 XM4} {lappend tails [col $d 0] [col $d 2]}
+for {set k 0} {$k <= $tail_nf} {incr k 2} {lappend tails [col XMt $k]}
+foreach d {XM1 XM2 XM3 XM4} {
+    for {set k 0} {$k <= $in_nf} {incr k 2} {lappend tails [col $d $k]}
+}
 set tails [lsort -real -unique $tails]
 set y_tail [expr {$y_input + 0.45}]
 draw_line m2 [lindex $tails 0] $y_tail [lindex $tails end] $y_tail
 name_net tail m2 [lindex $tails 0] $y_tail
 foreach x $tails {via1 $x $y_tail vert}
 # the switch's sources down to the substrate rail
-foreach k {1 3} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
+for {set k 1} {$k < $tail_nf} {incr k 2} {col_to [col XMt $k] [expr {$y_input + 0.1}] $y_vss1}
 
 # VARACTORS
-# Trim bank on xa, fixed half on xb, each in an n-well beyond the reference input with its tie
-# at the outer end, top-aligned with the inputs so that their gate bars line up with xa's or
-# xb's Metal2 over them. The largest bank sits outermost, beside the tie, which is vdd.
+# Trim bank on xb, fixed half on xa, top-aligned with the inputs so that their gate bars
+# line up with xa's or xb's Metal2 over them. The largest block sits outermost, so that the
+# always-off units reach vdd beyond the bank.
 lassign $cmp_trim_bits bit0 bit1 bit2 bit3
-set banks_a [list XCa0 $bit0 trim0 XCa1 $bit1 trim1 XCa2 $bit2 trim2 XCa3 $bit3 trim3]
-set banks_b [list XCb0_3 $bit0 vss XCb0_2 $bit1 vss XCb0 $bit2 vss XCb1 $bit3 vdd]
+set banks_a [list XCa1_3 $bit0 vss XCa1_2 $bit1 vss XCa1 $bit2 vss XCa0 $bit3 vdd]
+set banks_b [list XCb0 $bit0 trim0 XCb1 $bit1 trim1 XCb2 $bit2 trim2 XCb3 $bit3 trim3]
 set y_x [expr {$y_input + $input_w + 0.22}]
 set y_trim [expr {$y_input + $input_w - 0.75}]
-set y_tie [expr {$y_trim - 0.6}]
 set var_pitch [expr {$unit_l + 0.38}]
-set var_low [expr {$y_input + $input_w - $var_w}]
 foreach s {-1 1} banks [list $banks_a $banks_b] {
-    set u0 [expr {[col XM3 2] + 0.15 + 0.7}]
-    set u $u0
+    set u [expr {[col XM3 end] + 0.5}]
     set bars {}
     foreach {name units net} $banks {
         set nf [expr {($units + $cmp_trim_per_finger - 1) / $cmp_trim_per_finger}]
         if {$units % $nf != 0} {error "$name: $units units do not split into $nf equal fingers"}
         set w [expr {$unit_w * $units / $nf}]
         set width [expr {$nf * $var_pitch + 0.3}]
-        mos $name pmos [list [expr {$w * $nf}] $nf $unit_l] [expr {$s * ($u + $width / 2.0)}] [expr {$y_input + $input_w - $w}] top
+        mos $name nmos [list [expr {$w * $nf}] $nf $unit_l] [expr {$s * ($u + $width / 2.0)}] [expr {$y_input + $input_w - $w}] top
         set u [expr {$u + $width + 0.3}]
         set xs $cols($name)
-        set xlast [lindex $xs [expr {$s < 0 ? 0 : "end"}]]
-        set xfirst [lindex $xs [expr {$s < 0 ? "end" : 0}]]
-        if {$net eq "vdd"} {set xlast [expr {$s * ($u + 0.18)}]}
-        draw_line m2 $xfirst $y_trim $xlast $y_trim
-        foreach x $xs {via1 $x $y_trim vert}
+        draw_line m2 [lindex $xs 0] $y_trim [lindex $xs end] $y_trim
+        foreach x $xs {
+            if {$yb($name) > $y_trim - 0.2} {col_to $x [expr {$yb($name) + 0.1}] [expr {$y_trim - 0.15}]}
+            via1 $x $y_trim vert
+        }
         if {$net eq "vss"} {
             foreach x $xs {col_to $x [expr {$yb($name) + 0.1}] $y_vss1}
         }
         lappend bars [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
         set trimx($name) [lindex $xs [expr {$nf / 2}]]
     }
-    # n-well tie (vdd), up to the n-well rail on Metal3
-    set xt [expr {$s * ($u + 0.18)}]
-    draw_rect nsd [expr {$xt - 0.18}] $var_low [expr {$xt + 0.18}] [expr {$y_input + $input_w}]
-    draw_rect nsc [expr {$xt - 0.08}] [expr {$var_low + 0.07}] [expr {$xt + 0.08}] [expr {$y_input + $input_w - 0.07}]
-    draw_rect m1 [expr {$xt - 0.13}] $var_low [expr {$xt + 0.13}] [expr {$y_input + $input_w}]
-    draw_rect nwell [expr {$s * ($u0 - 0.31)}] [expr {$var_low - 0.31}] [expr {$xt + $s * 0.49}] [expr {$y_input + $input_w + 0.31}]
-    if {$s > 0} {via1 $xt $y_trim vert}
-    via1 $xt $y_tie vert
-    via2 $xt $y_tie
-    m2patch $xt $y_tie
-    draw_line m3 $xt $y_tie $xt $y_vdd
-    via2 $xt $y_vdd
-    via1 $xt $y_vdd horz
-    m2patch $xt $y_vdd
-    set tiex($s) $xt
     foreach x $bars {via1 $x $y_x horz}
     set varend($s) [lindex $bars end]
+    set bankend($s) $u
 }
 
 # XA AND XB IN THE INPUT ROW
-# The signal input's drain column runs straight up to the latch NMOS; the reference input's
-# drain joins it lower down, under its own gate bar.
+# The signal input's inner drain column runs straight up to the latch NMOS; the other drain
+# columns join it lower down, under the reference input's gate bar.
 set y_xlow [expr {$y_input + 1.2}]
 foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} net {xa xb} {
-    set xs [col $sig 1]
-    set xr [col $ref 1]
-    draw_line m2 $xs $y_xlow $xr $y_xlow
-    via1 $xs $y_xlow vert
+    set xs [col $sig [expr {$s < 0 ? $in_nf - 1 : 1}]]
+    set drains {}
+    foreach d [list $sig $ref] {
+        for {set k 1} {$k < $in_nf} {incr k 2} {lappend drains [col $d $k]}
+    }
+    set drains [lsort -real $drains]
+    draw_line m2 [lindex $drains 0] $y_xlow [lindex $drains end] $y_xlow
+    foreach x $drains {via1 $x $y_xlow vert}
     name_net $net m2 $xs $y_xlow
-    via1 $xr $y_xlow vert
+    set xsig($s) $xs
     draw_line m2 $xs $y_x $varend($s) $y_x
     via1 $xs $y_x vert
 }
@@ -563,7 +565,7 @@ foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} net {xa xb} {
 # straight above the signal input's drain.
 foreach s {-1 1} d {XM5 XM6} sig {XM1 XM2} {
     lassign $cmp_latch_n total nf l
-    set xc [expr {[col $sig 1] - $s * ($l + 0.38)}]
+    set xc [expr {$xsig($s) - $s * ($l + 0.38)}]
     mos $d nmos $cmp_latch_n $xc $y_latch top
 }
 set y_xlink [expr {$y_latch - 0.55}]
@@ -580,7 +582,7 @@ foreach s {-1 1} d {XM5 XM6} {
 # reference gates: a Metal1 stub up from the bar, clear of xa's (xb's) Metal2
 set y_rg [expr {$y_x + 1.3}]
 foreach s {-1 1} ref {XM4 XM3} {
-    set x [expr {$s * (abs([col $ref 1]) + $in_pitch - 0.14)}]
+    set x [expr {$s * (abs([col $ref [expr {$s < 0 ? 0 : "end"}]]) - 0.14)}]
     draw_rect m1 [expr {$x - 0.13}] [expr {$bar($ref) - 0.08}] [expr {$x + 0.13}] [expr {$y_rg + 0.15}]
     via1 $x $y_rg vert
     set rgx($s) $x
@@ -593,7 +595,7 @@ proc place_row {s type y contact start devices} {
     set u $start
     foreach {name size gap} $devices {
         lassign [set ::$size] total nf l
-        set half_width [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+        set half_width [expr {$nf * [sd_pitch $l [expr {$total / double($nf)}]] / 2.0 + 0.15}]
         set u [expr {$u + $gap}]
         mos $name $type [set ::$size] [expr {$s * ($u + $half_width)}] $y $contact
         set ::inedge($name) [expr {$s * $u}]
@@ -611,39 +613,41 @@ mos XMeq pmos $cmp_equal 0 $y_pmos bottom
 lassign $cmp_equal eq_total eq_nf eq_l
 set eq_edge [expr {$eq_nf * ($eq_l + 0.38) / 2.0 + 0.15}]
 set names_pmos {
-    {XMr1 XM7 XQp1 XQp2 XGpn}
-    {XMr2 XM8 XRp1 XRp2 XGpp}
+    {XMpa XMr1 XL1 XIap XJap XQp XKqp XGpn}
+    {XMpb XMr2 XL2 XIbp XJbp XRp XKbp XGpp}
 }
 set names_nmos {
-    {XQn1 XQn2 XDn XGnn}
-    {XRn1 XRn2 XDp XGnp}
+    {XIan XJan XRn XKqn XGnn}
+    {XIbn XJbn XQn XKbn XGnp}
 }
-foreach s {-1 1} pnames $names_pmos {
-    lassign $pnames precharge latch_p set_p hold_p ref_p
+foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
+    lassign $pnames preset precharge load inv_p inv2_p drive_p keep_p ref_p
+    lassign $nnames inv_n inv2_n drive_n keep_n ref_n
     place_row $s pmos $y_pmos bottom $eq_edge [list \
-        $precharge cmp_precharge 0.21  $latch_p cmp_latch_p 0.21  $set_p cmp_set_p 1.0 \
-        $hold_p cmp_hold_p 0.8  $ref_p cmp_ref_p 0.5]
+        $preset cmp_preset 0.21  $precharge cmp_precharge 0.21  $load cmp_load 0.21 \
+        $inv_p cmp_inv_p 0.8  $inv2_p cmp_inv2_p 0.21  $drive_p cmp_drive_p 0.21  $keep_p cmp_keep 0.8 \
+        $ref_p cmp_ref_p 0.5]
+    # the inverter NMOS under oa's (ob's) Metal3
+    set u_o [expr {abs([col XM5 1]) + 0.36}]
+    lassign $cmp_inv_n total nf l
+    set start [expr {$u_o - $nf * ($l + 0.38) / 2.0 - 0.15}]
+    place_row $s nmos $y_nmos bottom $start [list \
+        $inv_n cmp_inv_n 0  $inv2_n cmp_inv2_n 0.21  $drive_n cmp_drive_n 0.9  $keep_n cmp_keep 0.9 \
+        $ref_n cmp_ref_n 0.9]
 }
 
 # Metal3 columns, from the middle (um)
-set u_o [expr {abs($outedge(XM7)) + 0.3}]
-set u_q [expr {abs([ucol XQp1 0])}]
-set u_qb [expr {abs($inedge(XQp2)) - 0.4}]
+set u_o [expr {abs([col XM5 1]) + 0.36}]
+set u_s [expr {abs($outedge(XL1)) + 0.4}]
+set u_san [expr {$u_s - 0.565}]
+set u_q [expr {abs([ucol XQp 0])}]
+set u_qb [expr {abs($inedge(XKqp)) - 0.4}]
 set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
 set u_refp [expr {$u_rg - 0.6}]
 set u_cal [expr {abs($outedge(XGpn)) + 0.3}]
-
-# the first NMOS (gate oa) under oa's Metal3
-foreach s {-1 1} nnames $names_nmos {
-    lassign $nnames clear_low clear_high reservoir ref_n
-    lassign $cmp_clear_n total nf l
-    set start [expr {$u_o - $nf * ($l + 0.38) / 2.0 - 0.15}]
-    place_row $s nmos $y_nmos bottom $start [list \
-        $clear_low cmp_clear_n 0  $clear_high cmp_clear_n 0.5  $reservoir cmp_reservoir 0.5  $ref_n cmp_ref_n 0.5]
-}
-# the supplies' columns apart from the varactors' tie
-set u_vss [expr {max(max($u_cal, abs([ucol XGnn 1]) + 0.3) + 0.5, abs($tiex(1)) + 0.5)}]
-set half [expr {$u_vss + 0.4}]
+set u_vss [expr {$u_cal + 0.5}]
+set u_vdd [expr {max($bankend(-1) + 0.3, $u_vss + 0.6)}]
+set half [expr {$u_vdd + 0.4}]
 
 # Metal2 levels (um)
 set y_bar_p [expr {$y_pmos - 0.22}]
@@ -656,8 +660,15 @@ set y_qp [expr {$y_pmos + 1.4}]
 set y_refp [expr {$y_pmos + 1.85}]
 set y_sn [expr {$y_nmos + 0.25}]
 set y_qn [expr {$y_nmos + 0.75}]
-set y_stack [expr {$y_nmos + 1.3}]
+set y_qbn [expr {$y_nmos + 1.3}]
+set y_sa2 [expr {$y_bar_p - 0.5}]
+set y_sanp [expr {$y_pmos + 0.75}]
 set y_lines [expr {$y_vss2 + 0.6}]
+# q and qb apart, with refp between them, as they switch in opposite directions
+set y_q $y_lines
+set y_refl [expr {$y_lines + 0.5}]
+set y_qb [expr {$y_lines + 1.0}]
+set y_cal [expr {$y_lines + 1.5}]
 
 
 # SUPPLIES
@@ -666,15 +677,15 @@ rail nwell $y_vdd -$half $half
 rail psub $y_vss2 -$half $half
 draw_rect nwell -$half [expr {$y_pmos - 0.31}] $half [expr {$y_vdd + 0.49}]
 foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
-    lassign $pnames precharge latch_p set_p hold_p ref_p
-    lassign $nnames clear_low clear_high reservoir ref_n
-    col_to [ucol $precharge 0] [expr {$yt($precharge) - 0.1}] $y_vdd
-    foreach name [list $latch_p $set_p $hold_p] {
-        col_to [ucol $name end] [expr {$yt($name) - 0.1}] $y_vdd
+    foreach name [lrange $pnames 0 6] {
+        set x [ucol $name end]
+        col_to $x [expr {$yt($name) - 0.1}] $y_vdd
     }
-    col_to [ucol $clear_low 0] [expr {$yt($clear_low) - 0.1}] $y_vss2
-    foreach x $cols($reservoir) {
-        col_to $x [expr {$yt($reservoir) - 0.1}] $y_vss2
+    lassign $nnames inv_n inv2_n drive_n keep_n ref_n
+    col_to [ucol $inv_n 0] [expr {$yt($inv_n) - 0.1}] $y_vss2
+    col_to [ucol $inv2_n 0] [expr {$yt($inv2_n) - 0.1}] $y_vss2
+    foreach name [list $drive_n $keep_n] {
+        col_to [ucol $name end] [expr {$yt($name) - 0.1}] $y_vss2
     }
     foreach y [list $y_vss1 $y_vss2] {
         via1 [expr {$s * $u_vss}] $y horz
@@ -683,113 +694,171 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
     }
     m3col $s $u_vss $y_vss1 $y_vss2
 }
+# xa's always-off units to vdd
+draw_line m2 [lindex $cols(XCa0) 0] $y_trim -$u_vdd $y_trim
+via2 -$u_vdd $y_trim
+m3col -1 $u_vdd $y_trim $y_vdd
+via2 -$u_vdd $y_vdd
+via1 -$u_vdd $y_vdd horz
+m2patch -$u_vdd $y_vdd
 
 # CLOCK
-# One Metal1 bar under the precharge devices and the equaliser, and a Metal1 column up the
-# middle from the tail switch's gates.
+# One Metal1 bar under the PMOS row's clocked devices, and a Metal1 column up the middle
+# from the tail switch's gates.
 draw_rect m1 [ucol XMr1 end] [expr {$y_bar_p - 0.08}] [ucol XMr2 end] [expr {$y_bar_p + 0.08}]
 draw_rect m1 -0.13 $bar(XMt) 0.13 $y_bar_p
 
-# XA AND XB TO THE EQUALISER
-# Metal2 up the middle from the latch NMOS's inner column, beside the clock's Metal1
-foreach s {-1 1} {
+# XA AND XB TO THE PMOS ROW
+# Metal2 up the middle from the latch NMOS's inner column, over the clock's Metal1, to the
+# equaliser and the precharge
+foreach s {-1 1} preset {XMpa XMpb} {
     set xe [expr {$s * abs([col XMeq 0])}]
-    set xm [expr {$s * 0.5}]
-    draw_rect m1 [expr {min($xm, $xinner($s)) - 0.13}] [expr {$y_xlink - 0.1}] [expr {max($xm, $xinner($s)) + 0.13}] [expr {$y_xlink + 0.1}]
-    via1 $xm $y_xlink horz
+    set xl [expr {$s * 0.5}]
+    set xm [expr {$s * 0.29}]
+    draw_rect m1 [expr {min($xl, $xinner($s)) - 0.13}] [expr {$y_xlink - 0.1}] [expr {max($xl, $xinner($s)) + 0.13}] [expr {$y_xlink + 0.1}]
+    via1 $xl $y_xlink horz
+    draw_rect m2 [expr {min($xl, $xm) - 0.1}] [expr {$y_xlink - 0.145}] [expr {max($xl, $xm) + 0.1}] [expr {$y_xlink + 0.145}]
     draw_line m2 $xm $y_xlink $xm $y_xp
-    draw_line m2 $xm $y_xp $xe $y_xp
+    draw_line m2 $xe $y_xp [ucol $preset 0] $y_xp
     via1 $xe $y_xp vert
+    via1 [ucol $preset 0] $y_xp vert
 }
 
 # OA AND OB
-# Each leaves its latch NMOS on a Metal3 column beyond the latch PMOS. The other half's output
-# reaches both latch gates of a half: ob on Metal3 at the PMOS bar level, oa on Metal3 at the
-# latch NMOS bar level and a Metal2 column up to the PMOS bar.
-set u_bar [expr {abs([col XM6 2]) - ([lindex $cmp_latch_n 2] + 0.38) / 2.0}]
-foreach s {-1 1} d {XM5 XM6} latch_p {XM7 XM8} precharge {XMr1 XMr2} set_p {XQp1 XRp1} clear_low {XQn1 XRn1} net {oa ob} {
+# Each leaves its latch NMOS on a Metal3 column beside the drain. The cross-coupled gates are
+# reached on Metal3 across the middle, oa's at the latch's bar level and ob's higher up.
+set u_bar [expr {abs($xinner(1)) + 0.07}]
+foreach s {-1 1} d {XM5 XM6} load {XL1 XL2} precharge {XMr1 XMr2} inv_p {XIap XIbp} drive_p {XQp XRp} inv_n {XIan XIbn} net {oa ob} {
     set xo [col $d 1]
     via1 $xo $y_o_jog vert
-    draw_line m2 $xo $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
+    draw_line m2 [expr {$xo - $s * 0.3}] $y_o_jog [expr {$s * ($u_o + 0.1)}] $y_o_jog
     via2 [expr {$s * $u_o}] $y_o_jog
     m3col $s $u_o $y_o_jog $y_bar_n
-    # the precharge and the latch PMOS, drains side by side
-    set xl [ucol $latch_p 0]
+    # the inverter's gate, reached on Metal2 under the PMOS row
+    set xg [expr {([ucol $inv_p 0] + [ucol $inv_p 1]) / 2.0}]
+    via1 $xg $y_bar_p horz
+    via2 [expr {$s * $u_o}] $y_bar_p
+    # the precharge and the load
+    set xl [ucol $load 0]
     col_to $xl [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
-    col_to [ucol $precharge end] [expr {$y_pmos + 0.1}] [expr {$y_op + 0.15}]
-    draw_line m2 [expr {$s * $u_o}] $y_op [ucol $precharge end] $y_op
-    via1 [ucol $precharge end] $y_op vert
+    draw_line m2 [expr {$s * $u_o}] $y_op $xl $y_op
+    via1 [ucol $precharge 0] $y_op vert
     via1 $xl $y_op vert
     via2 [expr {$s * $u_o}] $y_op
     name_net $net m3 [expr {$s * $u_o}] $y_op
-    # the set PMOS's gate
-    set xg [expr {([ucol $set_p 0] + [ucol $set_p 1]) / 2.0}]
-    via1 $xg $y_bar_p horz
-    draw_line m2 [expr {$s * $u_o}] $y_bar_p $xg $y_bar_p
-    via2 [expr {$s * $u_o}] $y_bar_p
-    # the lower clear NMOS's gate
+    # the inverter NMOS's gate
     via2 [expr {$s * $u_o}] $y_bar_n
     via1 [expr {$s * $u_o}] $y_bar_n horz
     m2patch [expr {$s * $u_o}] $y_bar_n
     set xbar($s) [expr {$s * $u_bar}]
-    set xlg($s) [expr {([ucol $latch_p 0] + [ucol $latch_p 1]) / 2.0}]
+    set xgate($s) $xg
 }
-# ob: from XM5's bar up to the PMOS bar level, then Metal3 across to ob's column and on to XM7's gate
+# ob: from XM5's bar up to the PMOS row's bar level, then Metal3 to ob's column
 via1 $xbar(-1) $bar(XM5) horz
 draw_line m2 $xbar(-1) $bar(XM5) $xbar(-1) $y_bar_p
 via2 $xbar(-1) $y_bar_p
-draw_line m3 $xlg(-1) $y_bar_p $u_o $y_bar_p
-via2 $xlg(-1) $y_bar_p
-m2patch_up $xlg(-1) $y_bar_p
-via1 $xlg(-1) $y_bar_p horz
-# oa: Metal3 from oa's column across XM6's bar to a Metal2 column up to XM8's gate
+draw_line m3 $xbar(-1) $y_bar_p $u_o $y_bar_p
+# oa: Metal3 from XM6's bar to oa's column
 via1 $xbar(1) $bar(XM6) horz
 via2 $xbar(1) $bar(XM6)
 m2patch_up $xbar(1) $bar(XM6)
-draw_line m3 $xlg(1) $bar(XM6) -$u_o $bar(XM6)
-via2 $xlg(1) $bar(XM6)
-draw_line m2 $xlg(1) $bar(XM6) $xlg(1) $y_bar_p
-via1 $xlg(1) $y_bar_p horz
+draw_line m3 $xbar(1) $bar(XM6) -$u_o $bar(XM6)
+foreach s {-1 1} {
+    draw_line m2 [expr {$s * $u_o}] $y_bar_p $xgate($s) $y_bar_p
+}
+
+# SA AND SB
+# The load's gate bar reaches the inverter's drain on Metal1 through the gap before the
+# inverter, and a Metal3 column takes sa (sb) to the NMOS row.
+foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv2_p {XJap XJbp} inv_n {XIan XIbn} inv2_n {XJan XJbn} drive_n {XRn XQn} net {sa sb} {
+    set xs [expr {$s * $u_s}]
+    set y_top [expr {$y_pmos + 0.65}]
+    draw_rect m1 [ucol $load end] [expr {$y_bar_p - 0.08}] [expr {$xs + $s * 0.1}] [expr {$y_bar_p + 0.08}]
+    draw_rect m1 [expr {$xs - 0.11}] [expr {$y_bar_p - 0.08}] [expr {$xs + 0.11}] [expr {$y_top + 0.1}]
+    draw_rect m1 $xs [expr {$y_top - 0.1}] [ucol $inv_p 0] [expr {$y_top + 0.1}]
+    set y_via [expr {$y_pmos + 0.25}]
+    via1 $xs $y_via vert
+    via2 $xs $y_via
+    m2patch $xs $y_via
+    m3col $s $u_s $y_sa2 $y_sn
+    name_net $net m3 $xs $y_sn
+    # the second inverter's PMOS gate, under the PMOS row
+    set xj [expr {([ucol $inv2_p 0] + [ucol $inv2_p 1]) / 2.0}]
+    via2 $xs $y_sa2
+    draw_line m2 $xs $y_sa2 $xj $y_sa2
+    draw_line m2 $xj $y_sa2 $xj $y_bar_p
+    via1 $xj $y_bar_p horz
+    # the second inverter's NMOS gate, up to sa's Metal2 over the NMOS row
+    set xj [expr {([ucol $inv2_n 0] + [ucol $inv2_n 1]) / 2.0}]
+    via1 $xj $y_bar_n horz
+    draw_line m2 $xj $y_bar_n $xj $y_sn
+    via1 [ucol $inv_n end] $y_sn vert
+    draw_line m2 [ucol $inv_n end] $y_sn $xs $y_sn
+    via2 $xs $y_sn
+    set xg [expr {$s * abs([col $drive_n 0] + [col $drive_n 1]) / 2.0}]
+    via1 $xg $y_bar_n horz
+    # as tall as the via's pad: the gate may sit just beyond the column
+    draw_rect m2 [expr {min($xg, $xs) - 0.1}] [expr {$y_bar_n - 0.145}] [expr {max($xg, $xs) + 0.1}] [expr {$y_bar_n + 0.145}]
+    via2 $xs $y_bar_n
+    draw_line m2 $xs $y_bar_n $xs $y_sn
+}
+
+# SAN AND SBN
+# A Metal3 column between the load and sa's column: the second inverter's NMOS drain in the NMOS
+# row, its PMOS drain and the driver's gate across the PMOS row on Metal2.
+foreach s {-1 1} inv2_p {XJap XJbp} inv2_n {XJan XJbn} drive_p {XQp XRp} net {san sbn} {
+    set xn [expr {$s * $u_san}]
+    set xd [ucol $inv2_n end]
+    col_to $xd [expr {$y_nmos + 0.1}] [expr {$y_qn + 0.15}]
+    via1 $xd $y_qn vert
+    draw_line m2 $xd $y_qn $xn $y_qn
+    via2 $xn $y_qn
+    m3col $s $u_san $y_sanp $y_qn
+    name_net $net m3 $xn $y_qn
+    via2 $xn $y_sanp
+    set xd [ucol $inv2_p 0]
+    col_to $xd [expr {$y_pmos + 0.1}] [expr {$y_sanp + 0.15}]
+    via1 $xd $y_sanp vert
+    set xg [expr {([ucol $drive_p 0] + [ucol $drive_p 1]) / 2.0}]
+    draw_line m2 $xn $y_sanp $xg $y_sanp
+    draw_line m2 $xg $y_sanp $xg $y_bar_p
+    via1 $xg $y_bar_p horz
+}
 
 # Q AND QB
-# In each half the set, hold and upper clear devices' drains (q in the xa half); the hold and
-# upper clear gates come from the other half's output, the stack node joins the clear pair.
-foreach s {-1 1} set_p {XQp1 XRp1} hold_p {XQp2 XRp2} clear_low {XQn1 XRn1} clear_high {XQn2 XRn2} stack {n1 n2} {
+# In each half the PMOS driver's drain, the keeper drains and the NMOS driver's drain of the
+# other output; the keepers' gates with the NMOS driver's drain.
+foreach s {-1 1} drive_p {XQp XRp} keep_p {XKqp XKbp} keep_n {XKqn XKbn} drive_n {XRn XQn} {
     set xq [expr {$s * $u_q}]
     set xqb [expr {$s * $u_qb}]
-    # drains
-    col_to [ucol $hold_p 0] [expr {$y_pmos + 0.1}] [expr {$y_qp + 0.15}]
-    draw_line m2 $xq $y_qp [ucol $hold_p 0] $y_qp
+    # drains: PMOS driver, PMOS keeper, NMOS keeper
+    col_to [ucol $keep_p 0] [expr {$y_pmos + 0.1}] [expr {$y_qp + 0.15}]
+    draw_line m2 $xq $y_qp [ucol $keep_p 0] $y_qp
     via1 $xq $y_qp vert
-    via1 [ucol $hold_p 0] $y_qp vert
+    via1 [ucol $keep_p 0] $y_qp vert
     via2 $xq $y_qp
-    col_to [ucol $clear_high 0] [expr {$y_nmos + 0.1}] [expr {$y_qn + 0.15}]
-    via1 [ucol $clear_high 0] $y_qn vert
-    draw_line m2 [ucol $clear_high 0] $y_qn $xq $y_qn
+    col_to [ucol $keep_n 0] [expr {$y_nmos + 0.1}] [expr {$y_qn + 0.15}]
+    via1 [ucol $keep_n 0] $y_qn vert
+    draw_line m2 [ucol $keep_n 0] $y_qn $xq $y_qn
     via2 $xq $y_qn
-    m2patch $xq $y_qn
     m3col $s $u_q $y_qp $y_lines
-    # gates of the other output
-    set xk [expr {([col $hold_p 0] + [col $hold_p 1]) / 2.0}]
+    # the keepers' gates and the NMOS driver's drain
+    set xk [expr {([col $keep_p 0] + [col $keep_p 1]) / 2.0}]
     via1 $xk $y_bar_p horz
     draw_line m2 $xk $y_bar_p $xqb $y_bar_p
     via2 $xqb $y_bar_p
-    set xk [expr {([col $clear_high 0] + [col $clear_high 1]) / 2.0}]
+    set xk [expr {([col $keep_n 0] + [col $keep_n 1]) / 2.0}]
     via1 $xk $y_bar_n horz
     draw_line m2 $xk $y_bar_n $xqb $y_bar_n
     via2 $xqb $y_bar_n
-    m3col $s $u_qb $y_bar_p [expr {$y_lines + 0.5}]
-    # stack node
-    foreach x [list [ucol $clear_low end] [ucol $clear_high end]] {
-        col_to $x [expr {$y_nmos + 0.1}] [expr {$y_stack + 0.15}]
-        via1 $x $y_stack vert
-    }
-    draw_line m2 [ucol $clear_low end] $y_stack [ucol $clear_high end] $y_stack
-    name_net $stack m2 [ucol $clear_low end] $y_stack
+    via1 [ucol $drive_n 0] $y_qbn vert
+    draw_line m2 [ucol $drive_n 0] $y_qbn $xqb $y_qbn
+    via2 $xqb $y_qbn
+    m3col $s $u_qb $y_bar_p [expr {$s < 0 ? $y_qb : $y_q}]
 }
 
 # REFERENCE GATES, REFERENCES AND CAL
-foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {rng rpg} {
+foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} gate {rng rpg} {
     set xr [expr {$s * $u_rg}]
     set xp [expr {$s * $u_refp}]
     set xc [expr {$s * $u_cal}]
@@ -797,34 +866,33 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {r
     via2 $xr $y_rg
     m3col $s $u_rg $y_rg $y_sn
     name_net $gate m3 $xr $y_rg
-    foreach k {0 2} {col_to [ucol $ref_p $k] [expr {$y_pmos + 0.1}] [expr {$y_rgp + 0.15}]}
-    foreach k {1 3} {col_to [ucol $ref_p $k] [expr {$y_pmos + 0.1}] [expr {$y_refp + 0.15}]}
-    draw_line m2 $xr $y_rgp [ucol $ref_p 2] $y_rgp
-    via1 [ucol $ref_p 0] $y_rgp vert
-    via1 [ucol $ref_p 2] $y_rgp vert
+    # gate node on the even columns, the reference on the odd ones
+    set nf_ref [lindex $cmp_ref_p 1]
+    set evens {}
+    set odds {}
+    for {set k 0} {$k <= $nf_ref} {incr k} {
+        if {$k % 2} {lappend odds [ucol $ref_p $k]} else {lappend evens [ucol $ref_p $k]}
+    }
+    draw_line m2 $xr $y_rgp [lindex $evens end] $y_rgp
+    foreach x $evens {via1 $x $y_rgp vert}
     via2 $xr $y_rgp
     via1 [ucol $ref_n 0] $y_sn vert
     draw_line m2 [ucol $ref_n 0] $y_sn $xr $y_sn
     via2 $xr $y_sn
-    # the reservoir's gate under the column
-    via2 $xr $y_bar_n
-    via1 $xr $y_bar_n horz
-    draw_line m2 $xr $y_bar_n $xr $y_sn
     # refn (xa half) or refp (xb half) on the PMOS switch's sources
-    via1 [ucol $ref_p 1] $y_refp vert
-    via1 [ucol $ref_p 3] $y_refp vert
+    foreach x $odds {via1 $x $y_refp vert}
     if {$s > 0} {
-        draw_line m2 $xp $y_refp [ucol $ref_p 3] $y_refp
+        draw_line m2 $xp $y_refp [lindex $odds end] $y_refp
         via2 $xp $y_refp
-        m3col $s $u_refp $y_refp [expr {$y_lines + 1.0}]
+        m3col $s $u_refp $y_refp $y_refl
     } else {
-        draw_line m2 [ucol $ref_p 1] $y_refp [ucol $ref_p 3] $y_refp
-        m3col $s $u_refp $y_qn [expr {$y_lines + 1.0}]
+        draw_line m2 [lindex $odds 0] $y_refp [lindex $odds end] $y_refp
+        m3col $s $u_refp $y_qn $y_refl
     }
     via1 [ucol $ref_n 1] $y_qn vert
     draw_line m2 [ucol $ref_n 1] $y_qn $xp $y_qn
     via2 $xp $y_qn
-    via2 $xp [expr {$y_lines + 1.0}]
+    via2 $xp $y_refl
     # cal: both switches' bars
     set xg [expr {([ucol $ref_p 2] + [ucol $ref_p 3]) / 2.0}]
     via1 $xg $y_bar_p horz
@@ -835,35 +903,56 @@ foreach s {-1 1} ref_p {XGpn XGpp} ref_n {XGnn XGnp} reservoir {XDn XDp} gate {r
     via1 $xg $y_bar_n horz
     draw_line m2 $xg $y_bar_n $xc $y_bar_n
     via2 $xc $y_bar_n
-    m3col $s $u_cal $y_bar_p [expr {$y_lines + 1.5}]
-    via2 $xc [expr {$y_lines + 1.5}]
+    m3col $s $u_cal $y_bar_p $y_cal
+    via2 $xc $y_cal
+}
+
+# RESERVOIRS
+# A 2 x 2 um cap_cmim over each half's outer end: the bottom plate (Metal5) down to the supplies'
+# column, the top plate by a TopMetal1 tab and a TopVia1 beyond the plate, then down onto the
+# reference gate's column.
+proc stack34 {x y} {
+    draw_via 3 $x $y
+    draw_rect m4 [expr {$x - 0.375}] [expr {$y - 0.1}] [expr {$x + 0.375}] [expr {$y + 0.1}]
+    draw_via 4 $x $y
+}
+set y_res [expr {($y_pmos + $y_vdd) / 2.0}]
+foreach s {-1 1} name {XCrn XCrp} {
+    set cx [expr {$s * ($u_vss - 1.2)}]
+    setbox [expr {$cx - 1.6}] [expr {$y_res - 1.6}] [expr {$cx - 1.6}] [expr {$y_res - 1.6}]
+    magic::gencell sg13g2::cap_cmim $name w 2 l 2 doports 0
+    stack34 [expr {$s * $u_vss}] $y_res
+    set vx [expr {$s * ($u_rg + 0.9)}]
+    draw_rect m6 $cx [expr {$y_res - 1.0}] [expr {$vx - $s * 1.0}] [expr {$y_res + 1.0}]
+    draw_via 5 $vx $y_res 0.62
+    draw_rect m5 [expr {$vx + $s * 0.31}] [expr {$y_res - 0.31}] [expr {$vx - $s * 1.2}] [expr {$y_res + 0.31}]
+    stack34 [expr {$s * $u_rg}] $y_res
 }
 
 # LINES ACROSS THE CELL
-# q and qb, each from one half's drains to the other half's gates; refp; cal.
-draw_line m2 -$u_q $y_lines $u_qb $y_lines
-via2 -$u_q $y_lines
-via2 $u_qb $y_lines
-draw_line m2 -$u_qb [expr {$y_lines + 0.5}] $u_q [expr {$y_lines + 0.5}]
-via2 -$u_qb [expr {$y_lines + 0.5}]
-via2 $u_q [expr {$y_lines + 0.5}]
-m3col 1 $u_q $y_lines [expr {$y_lines + 0.5}]
-m3col -1 $u_qb $y_lines [expr {$y_lines + 0.5}]
-draw_line m2 -$u_refp [expr {$y_lines + 1.0}] $u_refp [expr {$y_lines + 1.0}]
-draw_line m2 -$u_cal [expr {$y_lines + 1.5}] $u_cal [expr {$y_lines + 1.5}]
+# q and qb, each from one half's PMOS driver to the other half's NMOS driver; refp; cal
+draw_line m2 -$u_q $y_q $u_qb $y_q
+via2 -$u_q $y_q
+via2 $u_qb $y_q
+draw_line m2 -$u_qb $y_qb $u_q $y_qb
+via2 -$u_qb $y_qb
+via2 $u_q $y_qb
+m3col 1 $u_q $y_q $y_qb
+draw_line m2 -$u_refp $y_refl $u_refp $y_refl
+draw_line m2 -$u_cal $y_cal $u_cal $y_cal
 
 # PORTS
 pin inp 1 m1 [col XM1 1] $bar(XM1)
 pin inn 2 m1 [col XM2 1] $bar(XM2)
-pin refp 3 m2 0 [expr {$y_lines + 1.0}]
+pin refp 3 m2 0 $y_refl
 pin refn 4 m2 [expr {([ucol XGpn 1] + [ucol XGpn 3]) / 2.0}] $y_refp
 pin clk 5 m1 0 [expr {($bar(XMt) + $y_bar_p) / 2.0}]
-foreach name {XCa0 XCa1 XCa2 XCa3} net {trim0 trim1 trim2 trim3} idx {6 7 8 9} {
+foreach name {XCb0 XCb1 XCb2 XCb3} net {trim0 trim1 trim2 trim3} idx {6 7 8 9} {
     pin $net $idx m2 $trimx($name) $y_trim
 }
-pin cal 10 m2 0 [expr {$y_lines + 1.5}]
-pin q 11 m2 0 $y_lines
-pin qb 12 m2 0 [expr {$y_lines + 0.5}]
+pin cal 10 m2 0 $y_cal
+pin q 11 m2 0 $y_q
+pin qb 12 m2 0 $y_qb
 pin vdd 13 m1 0 $y_vdd
 pin vss 14 m1 0 $y_vss1
 gds write $out/kea_cmp.gds
