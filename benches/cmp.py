@@ -41,8 +41,9 @@ node's common mode 0.70 V, references at 0.70 V.
    kickback_small_mv (extra) is kickback_mv over the 2 mV cycles only: at 200 mV most of the
    change is the input pair's channel charge taking a share of the held difference (a gain,
    which the ADC bench measures through the T/H), at 2 mV it is the decision's own kick.
-   hysteresis_abs_mv is its size. trim_cover_mv is the trim range both ways from code 8,
-   min(-trim_range_lo_mv, trim_range_hi_mv), and 0 when the codes are not monotonic.
+   hysteresis_abs_mv is its size. trim_cover_mv is the offset the trim can cancel either way,
+   min(-threshold at code 0, threshold at code 15) from a zero input, and 0 when the codes are
+   not monotonic; an offset at code 8 narrows one side.
 4. devices: the transistors of kea_cmp, counted in the netlist this bench was given (each
    device line once, whatever its m): the lane's run time goes with this count.
 """
@@ -65,7 +66,7 @@ inc = spicelib.includes()
 
 
 def trim_cover(lo_mv, hi_mv, monotonic):
-    """Trim range both ways from code 8; none when the codes do not step monotonically."""
+    """Trim reach both ways from a zero input; none when the codes do not step monotonically."""
     if not monotonic:
         return 0.0
     return min(-lo_mv, hi_mv)
@@ -318,7 +319,7 @@ spicelib.figure("trim_step_max_mv", np.max(steps) * 1e3)
 spicelib.figure("trim_range_lo_mv", trim_lo)
 spicelib.figure("trim_range_hi_mv", trim_hi)
 spicelib.figure("trim_monotonic", mono, "%d")
-spicelib.figure("trim_cover_mv", trim_cover(trim_lo, trim_hi, mono))
+spicelib.figure("trim_cover_mv", trim_cover(codes[0] * 1e3, codes[15] * 1e3, mono))
 spicelib.figure("offset_mid_mv", mid8 * 1e3)
 spicelib.figure("cal_offset_mv", thr["cal"] * 1e3)
 spicelib.figure("ref_gain", (thr["ref"] - mid8) / VREF)
