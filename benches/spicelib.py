@@ -220,7 +220,10 @@ class Bisection:
 
     An unresolved decision narrows nothing. The point is retried a quarter of the bracket away from it, above and
     below in turn, where the comparator sees that much more input, and the search runs on until the bracket is as
-    narrow as with every decision resolved."""
+    narrow as with every decision resolved. Once the bracket is within META widths, an unresolved point is taken as
+    the threshold: the latch balanced there, and a slow cold latch stays unresolved over more than the final width."""
+
+    META = 8
 
     def __init__(self, lo, hi, steps, retries=4):
         self.lo0, self.hi0 = float(lo), float(hi)
@@ -239,6 +242,9 @@ class Bisection:
         self.decisions += 1
         mid = (self.lo + self.hi) / 2
         if d is None:
+            if self.hi - self.lo <= self.META * self.width * (1 + 1e-9):
+                self.lo = self.hi = self.x
+                return True
             self.retries += 1
             if self.retries > self.limit:
                 return False

@@ -87,6 +87,20 @@ def test_unresolved_at_capture_is_retried():
     assert b.hi - b.lo <= 32 * MV / 2 ** 10 + 1e-12
 
 
+def test_wide_metastable_window_ends_on_the_balanced_point():
+    """A slow latch unresolved at capture for inputs within 0.1 mV of its threshold, wider than the final bracket:
+    the search takes the unresolved point inside a narrow bracket as the threshold and never reads it as 0 or 1."""
+    class Slow(Latch):
+        TAU = 120e-12
+        GAIN = 4.0
+    latch = Slow(0.137 * MV)
+    b, brackets = bisect(latch, -16 * MV, 16 * MV, 10, CAPTURE)
+    for lo, hi in brackets[:-1]:
+        assert lo <= latch.threshold <= hi
+    assert b.done()
+    assert abs(b.threshold() - latch.threshold) <= spicelib.Bisection.META * 32 * MV / 2 ** 10
+
+
 def test_retries_are_limited():
     b = spicelib.Bisection(-1.0, 1.0, 4, retries=2)
     assert b.take(None) and b.take(None)
