@@ -42,6 +42,7 @@ WIN = 230e-12
 RSHUNT = ".option rshunt=1e12\n"
 STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
 BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
+TRAN = ("1p", "2p", "")          # step, maximum step and deck options of the sample runs
 
 cor = spicelib.corner()
 d = spicelib.workdir()
@@ -110,10 +111,11 @@ def run_samples(levels_mv, tag):
             "xlad %s vcm vdd vss kea_ladder\n" % REFS +
             adc_inst("a", "c0", "c180", "c0e", "c180e", "c180d", "qa") +
             adc_inst("b", "c180", "c0", "c180e", "c0e", "c0d", "qb") +
+            (".options %s\n" % TRAN[2] if TRAN[2] else "") +
             ".control\nsave v(xa.thp) v(xa.thn) v(c180d) v(c0e) " +
             " ".join("v(qa%d)" % i for i in range(7)) + " " +
             " ".join("v(refp%d) v(refn%d)" % (i, i) for i in range(7)) + "\n"
-            "tran 1p %.6g 0 2p\nwrdata %s.txt %s\n.endc\n.end\n" % (tstop, tag, vecs))
+            "tran %s %.6g 0 %s\nwrdata %s.txt %s\n.endc\n.end\n" % (TRAN[0], tstop, TRAN[1], tag, vecs))
     spicelib.run(deck, d, tag)
     t, cols = spicelib.read_wrdata(os.path.join(d, tag + ".txt"))
     vd, cclk, c0e = cols[0], cols[1], cols[2]

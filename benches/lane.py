@@ -21,7 +21,7 @@ TCLK = 1e-9 / (1 + PPM * 1e-6)
 T_CLK0 = 0.5e-9           # first rise of bench clk0
 EARLY = 50e-12            # early copies lead by 50 ps
 CLK_EDGE = spicelib.CLOCK_EDGE   # 0-100 % edge of the bench phases (30 ps 20-80 %)
-LANE_BITS = 190           # preamble 24, SOF 8, PRBS7 127, idle to flush the channel (11.5 ns) and the logic
+LANE_BITS = 188           # preamble 24, SOF 8, PRBS7 127, idle to flush the channel (11.6 ns) and the logic
 FLUSH_LINES = 16          # code lines the logic needs after the last PRBS7 bit
 T_START = 3.8e-9          # line 0 of the code files: first clk_adc fall after this
 PRE, SOF, PRBS = 24, 8, 127
@@ -31,7 +31,7 @@ CLK_ADC_NOMINAL = 735e-12   # bench clk180 to clk_adc at tt (575 ps at ff, 963 p
 # Transient step and tolerance of the transistor deck (doc/lane_step.md compares them with a reference run)
 TRAN_STEP = "10p"
 TRAN_MAX = "10p"
-LANE_OPTIONS = "method=gear reltol=1e-3"
+LANE_OPTIONS = "method=gear reltol=1e-3 klu"
 
 # The loop runs on the registers' reset values: kea_rx normalises the detector's gain to the link itself.
 GAINS = []
@@ -152,6 +152,7 @@ def lane_deck(d, trims, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbi
     # The lane's own simulator options come after the header's, so they override its reltol.
     deck += ".options %s\n" % options
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    deck += "save %s\n" % " ".join(vecs)
     deck += "tran %s %.6g 0 %s\n" % (step, tx["t_end"], tmax)
     deck += "wrdata lane.dat %s\n" % " ".join(vecs)
     deck += ".endc\n.end\n"

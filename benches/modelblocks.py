@@ -275,6 +275,12 @@ WARM = 4                             # decisions before the search: the held com
 SERVO_MV = [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]   # search steps after decision WARM-1, WARM, ...
 SERVO_WIDE_MV = [256.0, 128.0, 64.0, 32.0] + SERVO_MV   # second search, for a threshold beyond the first span
 UPDATE = (0.74e-9, 0.79e-9)          # input moves this long after A's sampling edge
+SERVO_TRAN = ("1p", "5p", "")        # step, maximum step and deck options of the clock and servo decks
+
+
+def tran(setting, t_stop):
+    step, tmax, options = setting
+    return (".options %s\n" % options if options else "") + ".control\ntran %s %.6g 0 %s\n" % (step, t_stop, tmax)
 
 
 def adc_around_a(inp, inn, t_stop):
@@ -299,7 +305,7 @@ def adc_around_a(inp, inn, t_stop):
 def clock_deck(vdd):
     return ("* clock path: A's sampling edge\n" + spicelib.includes(["kea_adc"]) + "Vdd vdd 0 {vdd}\n"
             "Vip inp 0 %g\nVin inn 0 %g\n" % (VIC, VIC) + adc_around_a("inp", "inn", T0 + 0.6e-9) +
-            ".control\ntran 1p %g 0 5p\n" % (T0 + 0.6e-9) +
+            tran(SERVO_TRAN, T0 + 0.6e-9) +
             "meas tran t_c0e when v(c0e)=%g fall=1\nmeas tran t_c180e when v(c180e)=%g rise=1\n" % (vdd / 2, vdd / 2) +
             ".endc\n.end\n")
 
@@ -322,7 +328,7 @@ def servo_deck(j, target, t_sample, vdd, steps=SERVO_MV):
     d += "Bx 0 xs I = v(rate) * (1 - 2 * u(v(q%d) - v(xa.qb%d)))\n" % (j, j)
     d += "Bip inp 0 V = %.6f + (%.6f + v(xs)) / 2\nBin inn 0 V = %.6f - (%.6f + v(xs)) / 2\n" % (VIC, target, VIC, target)
     d += adc_around_a("inp", "inn", tstop)
-    d += ".control\ntran 1p %g 0 5p\n" % tstop
+    d += tran(SERVO_TRAN, tstop)
     d += "let hd = v(xa.thp) - v(xa.thn)\nlet hc = (v(xa.thp) + v(xa.thn))/2\nlet xin = v(inp) - v(inn)\n"
     n = WARM + len(steps) - 1
     for k in range(1, n + 1):
@@ -378,6 +384,7 @@ def thr_servo(d, vdd, comparators):
 CMP_BISECT = 10                      # 240 mV / 2^10 = 0.23 mV at the comparator's input
 CMP_WIDE = 0.480                     # second search, for a threshold beyond the first (a comparator out of trim range)
 CMP_WIDE_BISECT = 12                 # 960 mV / 2^12 = 0.23 mV
+CMP_TRAN = ("2p", "5p", "")          # step, maximum step and deck options of the comparator decks
 
 
 def cmp_deck(inst, ys, cm, vdd):
@@ -391,7 +398,7 @@ def cmp_deck(inst, ys, cm, vdd):
         s.append("x%s p_%s n_%s rp_%s rn_%s clk_%s %s %s q_%s qb_%s vdd 0 kea_cmp"
                  % (n, n, n, n, n, n, trim_nodes(code), "calhi" if cal else "0", n, n))
         s.append("Cq_%s q_%s 0 5f\nCqb_%s qb_%s 0 1f" % (n, n, n, n))
-    s.append(".control\ntran 2p 0.695n 0 5p")
+    s.append(tran(CMP_TRAN, 0.695e-9).rstrip("\n"))
     for n, *_ in inst:
         s.append("meas tran q_%s find v(q_%s) at=0.69n" % (n, n))
         s.append("meas tran qb_%s find v(qb_%s) at=0.69n" % (n, n))
