@@ -42,7 +42,7 @@ WIN = 230e-12
 RSHUNT = ".option rshunt=1e12\n"
 STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
 BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
-TRAN = ("1p", "2p", "")          # step, maximum step and deck options of the sample runs
+TRAN = ("1p", "5p", "")          # step, maximum step and deck options of the sample runs
 
 cor = spicelib.corner()
 d = spicelib.workdir()

@@ -440,6 +440,13 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the codes of a 2 ps, reltol 1e-5 reference. Cause: at ss those comparators settle within the 7–25 ps capture margin,
   so picoseconds of integration error decide what clk_adc captures. Fix: none in the step (doc/lane_step.md); the
   faster comparator of signoff/pending (cmp_decision) is the fix.
+- **The codes at tt moved with the simulator step on the matched front end.** Against a 5 ps, reltol 1e-4 reference
+  at tt, the bench's 10 ps, reltol 1e-3 setting changed 11 of 185 code lines and a 20 ps maximum step changed 19
+  (doc/lane_step.md, runs ref_tt, ks10_tt and k20_tt), each in one comparator. Cause: A's samples sit at the data
+  levels close to the thresholds of comparators 1 and 5, and B's sit at the crossings close to comparator 3's, so
+  a sample within a fraction of a millivolt of a threshold is decided by the integration error. Fix: none in the
+  step. The data decision (comparator 3 of A) was the same in every line and the preset start checked 127 bits with
+  no error on each run's codes. We kept the 10 ps maximum step, which changes fewer lines.
 - **Every data sample at tt is an end code** (end_code_share 1.000 at tt, 0.827 at ss, lane bench). Cause: the
   CTLE cascade over-equalises, and the ADC input swings beyond the 400 mVppd full scale (design review F7). Fix: open
   in the front end. The 127 bits still pass.

@@ -1,88 +1,105 @@
-# Transient step and tolerance of the lane
+# Transient step, tolerance and window of the lane
 
-The transistor deck of the lane bench runs `tran 10p TSTOP 0 10p` with `.options method=gear reltol=1e-3` in the
-deck itself. The global `reltol=1e-4` of the [spice] options stays in force for every other bench. At tt this setting
-gives the same codes as a reference run with a 2 ps step and reltol 1e-5, and it costs about half the CPU time of the
-earlier setting (5 ps maximum step, reltol 1e-4).
+The transistor deck of the lane bench runs `tran 10p TSTOP 0 10p` with `.options method=gear reltol=1e-3 klu` in the
+deck itself, saves only the 21 vectors it writes, and simulates 188 bits. The global `reltol=1e-4` of the [spice]
+options stays in force for every other bench. KLU and the saved vectors change the cost, not the method: in a 30 ns
+cut of the tt deck they gave the same time points and the same codes as the default solver with every vector saved.
+
+## Window
+
+The pattern is the preamble (24 bits), the SOF word (8) and PRBS7 (127), followed by idle bits. The last PRBS7 bit
+reaches kea_th 11.6 ns after its launch (channel_frontend_delay_ns at every corner), and the bench fails unless at
+least 16 code lines follow it. With 190 bits, 18 lines followed it at tt, ss and ff in the CI run on aa4b03e. With
+188 bits 16 lines follow, the first of them 0.6 ns after the last bit. A shorter run would need a shorter flush of
+the logic, which we did not study.
+
+The first bit leaves the TX at 1 ns, and the channel delay before the preamble reaches kea_th is part of the
+physical window, so we kept both.
 
 ## How the settings were compared
 
-We ran the transistor lane alone for each setting with `benches/lane_step.py`. Each run uses the bench's own deck and
-measurements (benches/lane.py) on the cells of circuits/ as of commit 600de16, with all trim codes at 8, the 230-bit
-pattern of that time and the corner's model sections as signoff loads them. A run gives:
+We ran the transistor lane alone for each setting with `benches/lane_step.py run` on commit fad9566. Each run uses
+the bench's own deck and measurements (benches/lane.py) with all trim codes at 8 and the corner's model sections as
+signoff loads them. The leaf cells are the netlist that signoff hands to the lane and model benches (the drawn
+kea_th and kea_cmp with merged fingers, copied from the cells.spice of a model run on eada7d6 into
+build/study/cells_drawn.spice). A run gives:
 
-- the codes, qa at every clk_adc fall and qb at every rise (227 lines from the first fall after 3 ns),
+- the codes, qa at every clk_adc fall and qb at every rise (187 lines at 190 bits, 185 at 188),
 - the setup and hold margins of both interleaves at those edges,
 - the eye at kea_th's input and the lane's energy over the PRBS window,
 - the share of end codes among the data samples of the PRBS window.
 
-The CPU seconds are ngspice's user and system time. The machine carried 9 to 10 busy processes on 8 cores during
-the study, so they read higher than on an idle machine. The earlier setting took 13 to 18 CPU-minutes a corner
-before, and 23.6 here.
+We then ran the logic's preset start on each run's codes (`benches/rx/run_rx.sh +codes=codes_lane.txt
++mode=preset +check_len=127`) with the presets of the lane's CI run at tt (phase 11459674, integral 26878, parity
+0). The model's eye does not depend on the lane's step, so the model gap moves only with the transistor eye.
 
-    python3 benches/lane_step.py run ref --corner tt --step 2p --max 2p --options "method=gear reltol=1e-5"
-    python3 benches/lane_step.py run today --corner tt --step 10p --max 5p --options "method=gear reltol=1e-4"
-    python3 benches/lane_step.py run g10r3 --corner tt --step 10p --max 10p --options "method=gear reltol=1e-3"
-    python3 benches/lane_step.py run g20r3 --corner tt --step 20p --max 20p --options "method=gear reltol=1e-3"
-    python3 benches/lane_step.py run ss_today --corner ss --step 10p --max 5p --options "method=gear reltol=1e-4"
-    python3 benches/lane_step.py run ss_g10r3 --corner ss --step 10p --max 10p --options "method=gear reltol=1e-3"
-    python3 benches/lane_step.py table ref today g10r3 g20r3
-    python3 benches/lane_step.py table ss_today ss_g10r3
+    python3 benches/lane_step.py run ref_tt --corner tt --step 5p --max 5p --options "method=gear reltol=1e-4" --bits 190 --netlist build/study/cells_drawn.spice
+    python3 benches/lane_step.py run ks10_tt --corner tt --step 10p --max 10p --options "method=gear reltol=1e-3 klu" --bits 188 --netlist build/study/cells_drawn.spice
+    python3 benches/lane_step.py run k20_tt --corner tt --step 10p --max 20p --options "method=gear reltol=1e-3 klu" --bits 188 --netlist build/study/cells_drawn.spice
+    python3 benches/lane_step.py table ref_tt ks10_tt k20_tt
+
+The CPU seconds are ngspice's user and system time. Other benches ran on the machine at the same time (8 to 12 busy
+processes on 8 cores), so they read higher than on an idle machine and differ between runs by the load.
 
 ## Runs at tt
 
-Code lines are compared with the reference run `ref`.
+Code lines are compared with the reference run `ref_tt` (5 ps, reltol 1e-4), line by line over the 185 lines that
+both lengths hold.
 
-| run | tran step / max | options | CPU s | points | lines differing | setup / hold A (ps) | setup / hold B (ps) | eye (mV) | eye (UI) | energy (pJ/bit) | end codes |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ref | 2p / 2p | gear, reltol 1e-5 | 3107 | 124512 | reference | 309 / 628 | 213 / 639 | 348.1 | 0.91 | 11.40 | 1.000 |
-| today | 10p / 5p | gear, reltol 1e-4 | 1417 | 53235 | 0 of 227 | 309 / 628 | 214 / 639 | 347.4 | 0.91 | 11.40 | 1.000 |
-| g10r3 | 10p / 10p | gear, reltol 1e-3 | 762 | 28532 | 0 of 227 | 309 / 627 | 213 / 638 | 343.7 | 0.91 | 11.40 | 1.000 |
-| g20r3 | 20p / 20p | gear, reltol 1e-3 | 799 | 22223 | 0 of 227 | 311 / 626 | 215 / 636 | 342.7 | 0.91 | 11.40 | 1.000 |
+| run | tran step / max | options | bits | CPU s | points | lines differing | setup / hold A (ps) | setup / hold B (ps) | eye (mV) | eye (UI) | energy (pJ/bit) | end codes | PRBS errors / bits |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ref_tt | 5p / 5p | gear, reltol 1e-4 | 190 | 1409 | 56003 | reference | 411 / 274 | 337 / 295 | 143.4 | 0.90 | 7.73 | 0.000 | 0 / 127 |
+| ks10_tt | 10p / 10p | gear, reltol 1e-3, KLU | 188 | 917 | 36283 | 11 of 185 | 328 / 274 | 369 / 294 | 142.3 | 0.90 | 7.74 | 0.000 | 0 / 127 |
+| k20_tt | 10p / 20p | gear, reltol 1e-3, KLU | 188 | 741 | 29272 | 19 of 185 | 401 / 272 | 364 / 291 | 139.8 | 0.90 | 7.74 | 0.000 | 0 / 127 |
 
-- Every setting gives exactly the reference's codes. The margins agree within 2 ps and the energy within 0.01
-  pJ/bit.
-- The eye reads 4.4 mV (1.3 %) low at a 10 ps step, because the waveform is folded on a coarser time grid. That is
-  small against the 100 mV row and the 20 % of the model's agreement.
-- At reltol 1e-3 the maximum step sets almost every step (69 % of the steps are exactly 10 ps). A 20 ps maximum
-  takes 22 % fewer points but more Newton iterations a point, so it costs no less.
+- Neither setting gives exactly the reference's codes. Each differing line differs in one comparator of one
+  interleave. In ks10_tt these are comparators 1 and 5 of A (7 lines) and comparator 3 of B (4 lines). At tt A's
+  samples sit at the data levels, close to the ±93 mV thresholds of comparators 1 and 5, and B's sit at the
+  crossings, close to comparator 3's. A sample within a fraction of a millivolt of a threshold is decided by the
+  integration error, so such lines move with any change of step.
+- Comparator 3 of A, the data decision, is the same in every line of every run, and the preset start checked 127
+  bits with no error on each run's codes.
+- The 20 ps maximum step saves about 20 % of the CPU time and nearly doubles the changed lines (19 against 11), and
+  it reads the eye 3.6 mV low. We kept the 10 ps maximum step.
+- The margins move by up to 83 ps (setup A). A margin is the smallest over all lines, and it is set by the slowest
+  decision, which is again a sample near a threshold.
+
+The setting of ks10_tt differs from the bench's earlier one only in KLU and the saved vectors, so the same number
+of changed lines is to be expected from the earlier setting. That setting was not run against this reference.
+
+## Cost of the solver and the saved vectors
+
+A 30 ns cut of the CI run's tt deck (the same deck with `tran 10p 30n 0 10p`), four variants side by side on one
+machine load, gave these CPU seconds:
+
+| variant | CPU s | points | codes against the first |
+|---|---|---|---|
+| default solver, every vector saved | 169.5 | 5961 | reference |
+| KLU | 163.0 | 5961 | same 26 lines |
+| 21 vectors saved | 163.2 | 5961 | same 26 lines, identical waveforms |
+| KLU, 21 vectors saved | 154.9 | 5961 | same 26 lines |
+| KLU, 21 vectors saved, 20 ps maximum step | 125.3 | 4832 | 1 of 26 lines differs |
+| KLU, 21 vectors saved, trtol 14 | 142.2 | 5910 | same 26 lines |
+
+The five-fold longer run then costs about 9 % less with KLU and the saved vectors, and 1 % less for the two bits
+dropped from the window. KLU gave no singular-matrix warning in the first 2 ns of the lane at ss and ff, where the
+operating point is solved.
 
 ## Check at ss
 
-At ss there is no reference run, since one would take about an hour of CPU. The chosen setting is compared with the
-earlier one.
+SS_PLACEHOLDER
 
-| run | tran step / max | options | CPU s | points | lines differing | setup / hold A (ps) | setup / hold B (ps) | eye (mV) | eye (UI) | energy (pJ/bit) | end codes |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_today | 10p / 5p | gear, reltol 1e-4 | 1416 | 51640 | base | 25 / 7 | 11 / 27 | 353.9 | 0.86 | 9.63 | 0.827 |
-| ss_g10r3 | 10p / 10p | gear, reltol 1e-3 | 883 | 28532 | 5 of 227 | 17 / 10 | 10 / 28 | 351.5 | 0.86 | 9.64 | 0.827 |
+## Revision 3 of kea_cmp
 
-The five lines that differ each differ in one comparator (comparator 1 of A on lines 51 and 75, comparator 1 of B
-on lines 57 and 64, comparator 5 of B on line 126). These are comparators with the input near their threshold,
-which decide late at ss (490 ps at 2 mV in the cmp bench). Their outputs change within the 7 to 25 ps capture margin
-of ss, so a few picoseconds of integration error move them across the capture edge. The codes at ss therefore
-depend on the step while the capture margin misses its 100 ps (design review R2). A faster comparator is the fix,
-not a finer step. The eye, its width, the energy and the end-code share at ss agree as at tt.
+REV3_PLACEHOLDER
 
-## Choice and cost
+## Cost against the budget
 
-We chose a 10 ps maximum step and reltol 1e-3, both in the lane deck's own `.tran` and `.options` lines. With it
-the transistor run took 762 CPU-s at tt and 883 CPU-s at ss for 230 bits on the loaded machine.
+COST_PLACEHOLDER
 
-The pattern was also shortened from 230 to 190 bits. The last PRBS7 bit reaches kea_th 11.5 ns after its launch, and
-a preset start on an ideal-link file passes with 160 code lines and gives an error with 150. The bench now fails
-unless at least 16 code lines follow the last PRBS7 bit at kea_th, and 190 bits leave about 19.
+## Earlier study
 
-The whole bench at the three corners, `signoff sim signoff/kea_strobe.toml lane --corner C` on commit d484ecf,
-run side by side on the loaded machine, printed these CPU seconds a stage (190 bits):
-
-| stage | tt | ss | ff |
-|---|---|---|---|
-| block measurements (modelblocks, ngspice) | 205 | 210 | 218 |
-| model export (Verilator) | 0.3 | 56 (with the model's build) | 0.2 |
-| transistor lane (ngspice) | 681 | 674 | 796 |
-| RTL preset start (Verilator) | 0.02 | 0.02 | 0.02 |
-| total | 886 | 941 | 1014 |
-
-The transistor lane stays within its 15 CPU-minutes at every corner. The block measurements take 3.4 to 3.6
-CPU-minutes against their allowance of 2.
+The setting before this one (10 ps maximum step, reltol 1e-3) was chosen on the cells of commit 600de16, when every
+data sample at tt was an end code. There a 2 ps, reltol 1e-5 reference at tt gave exactly the codes of the 10 ps and
+20 ps settings over 227 lines, and at ss 5 of 227 lines moved between a 5 ps, reltol 1e-4 run and the 10 ps one, each
+in one comparator near its threshold. With the matched front end the same kind of change now appears at tt.
