@@ -31,7 +31,8 @@ build/study/cells_drawn.spice). A run gives:
 
 We then ran the logic's preset start on each run's codes (`benches/rx/run_rx.sh +codes=codes_lane.txt
 +mode=preset +check_len=127`) with the presets of the lane's CI run at tt (phase 11459674, integral 26878, parity
-0). The model's eye does not depend on the lane's step, so the model gap moves only with the transistor eye.
+0). The model's eye does not depend on the lane's step, so the model gap moves only with the transistor eye. With
+the model's eye of that CI run (167.9 mV at tt, 182.1 mV at ss) we give the gap for each run.
 
     python3 benches/lane_step.py run ref_tt --corner tt --step 5p --max 5p --options "method=gear reltol=1e-4" --bits 190 --netlist build/study/cells_drawn.spice
     python3 benches/lane_step.py run ks10_tt --corner tt --step 10p --max 10p --options "method=gear reltol=1e-3 klu" --bits 188 --netlist build/study/cells_drawn.spice
@@ -52,6 +53,7 @@ both lengths hold.
 | ks10_tt | 10p / 10p | gear, reltol 1e-3, KLU | 188 | 917 | 36283 | 11 of 185 | 328 / 274 | 369 / 294 | 142.3 | 0.90 | 7.74 | 0.000 | 0 / 127 |
 | k20_tt | 10p / 20p | gear, reltol 1e-3, KLU | 188 | 741 | 29272 | 19 of 185 | 401 / 272 | 364 / 291 | 139.8 | 0.90 | 7.74 | 0.000 | 0 / 127 |
 
+- The model gap reads 17.1 % on ref_tt, 18.0 % on ks10_tt and 20.1 % on k20_tt.
 - Neither setting gives exactly the reference's codes. Each differing line differs in one comparator of one
   interleave. In ks10_tt these are comparators 1 and 5 of A (7 lines) and comparator 3 of B (4 lines). At tt A's
   samples sit at the data levels, close to the ±93 mV thresholds of comparators 1 and 5, and B's sit at the
@@ -87,7 +89,21 @@ operating point is solved.
 
 ## Check at ss
 
-SS_PLACEHOLDER
+We ran the chosen setting and a 5 ps, reltol 1e-4 reference at ss (the slowest corner) in the same way, and the
+preset start with the presets of the lane's CI run at ss (phase 263099995, integral 26912, parity 1).
+
+    python3 benches/lane_step.py run ref_ss --corner ss --step 5p --max 5p --options "method=gear reltol=1e-4" --bits 190 --netlist build/study/cells_drawn.spice
+    python3 benches/lane_step.py run ks10_ss --corner ss --step 10p --max 10p --options "method=gear reltol=1e-3 klu" --bits 188 --netlist build/study/cells_drawn.spice
+    python3 benches/lane_step.py table ref_ss ks10_ss
+
+| run | tran step / max | options | bits | CPU s | points | lines differing | setup / hold A (ps) | setup / hold B (ps) | eye (mV) | eye (UI) | energy (pJ/bit) | end codes | PRBS errors / bits |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ref_ss | 5p / 5p | gear, reltol 1e-4 | 190 | 1354 | 55844 | reference | 595 / 222 | 420 / 234 | 164.9 | 0.93 | 6.83 | 0.000 | 0 / 127 |
+| ks10_ss | 10p / 10p | gear, reltol 1e-3, KLU | 188 | 820 | 36252 | 2 of 185 | 595 / 222 | 424 / 234 | 164.4 | 0.93 | 6.83 | 0.000 | 0 / 127 |
+
+The two lines differ in comparator 3 of B, at the crossings. The margins agree within 4 ps, the eye within 0.5 mV
+and the energy within 0.01 pJ/bit. The model gap reads 10.4 % on ref_ss and 10.8 % on ks10_ss. The preset start
+checked 127 bits with no error on both, with the presets of tt as well.
 
 ## Revision 3 of kea_cmp
 
