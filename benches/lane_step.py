@@ -76,7 +76,8 @@ def run(args):
     lane.print_transistor_figures(r)
     spicelib.figure("cpu_ngspice_s", clock.stages["ngspice"])
     res = {"name": args.name, "corner": args.corner, "step": args.step, "max": args.max, "options": args.options,
-           "bits": args.bits, "cells": args.netlist or args.cmp or "circuits", "cpu_s": clock.stages["ngspice"], "points": r["steps"],
+           "bits": args.bits, "cells": args.netlist or args.cmp or "circuits",
+           "cpu_s": clock.stages["ngspice"], "points": r["steps"],
            "codes": ["%s %s" % (a, b) for _, _, a, b in r["lines"]],
            "setup_a_ps": r["margins"]["a"][0] * 1e12, "hold_a_ps": r["margins"]["a"][1] * 1e12,
            "setup_b_ps": r["margins"]["b"][0] * 1e12, "hold_b_ps": r["margins"]["b"][1] * 1e12,
@@ -143,8 +144,12 @@ def compare(args):
         cells = []
         for r in runs:
             b = r["params"].get(key, [])
-            cells.append("%d values" % len(a) if r is ref else
-                         ("max diff %.4g" % max(abs(x - y) for x, y in zip(a, b)) if len(b) == len(a) else "length differs"))
+            if r is ref:
+                cells.append("%d values" % len(a))
+            elif len(b) != len(a):
+                cells.append("length differs")
+            else:
+                cells.append("max diff %.4g" % max(abs(x - y) for x, y in zip(a, b)))
         print("| %s | %s |" % (key, " | ".join(cells)))
 
 

@@ -16,7 +16,7 @@ unchanged. They cost 16 CPU-s of a block measurement.
 
 We ran each setting with `benches/lane_step.py blocks` or `benches/lane_step.py adc` on commit fad9566, on the
 corner's model sections as signoff loads them and on the leaf cells that signoff hands to these benches (the drawn
-kea_th and kea_cmp with merged fingers, build/study/cells_drawn.spice, copied from a model run on eada7d6). The
+kea_th and kea_cmp with merged fingers, build/study/cells_drawn.spice, copied from the model run of `signoff sim` at tt on f1d5771). The
 block study runs one ngspice process at a time where the bench runs two, which changes no figure. The reference of
 each is the setting the bench had before.
 

@@ -447,6 +447,12 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   a sample within a fraction of a millivolt of a threshold is decided by the integration error. Fix: none in the
   step. The data decision (comparator 3 of A) was the same in every line and the preset start checked 127 bits with
   no error on each run's codes. We kept the 10 ps maximum step, which changes fewer lines.
+- **The lane stayed over its 900 CPU-s after the step and window study.** The transistor deck took 820 to 920 CPU-s
+  at tt and ss with the kept 10 ps step, and the block measurements 217 to 252 against their 120 (doc/lane_step.md,
+  doc/bench_step.md). Cause: the 20 ps step that would save about 20 % changes the codes of near-threshold samples
+  (note above), and the block measurements are ten kea_cmp runs and three servo runs whose cost hardly moves with
+  the step. Fix so far: KLU, only the written vectors saved and 188 bits, about 10 % of the transistor deck. The
+  rest is open (signoff/pending, lane_bench_cpu).
 - **Every data sample at tt is an end code** (end_code_share 1.000 at tt, 0.827 at ss, lane bench). Cause: the
   CTLE cascade over-equalises, and the ADC input swings beyond the 400 mVppd full scale (design review F7). Fix: open
   in the front end. The 127 bits still pass.

@@ -9,7 +9,7 @@ cut of the tt deck they gave the same time points and the same codes as the defa
 
 The pattern is the preamble (24 bits), the SOF word (8) and PRBS7 (127), followed by idle bits. The last PRBS7 bit
 reaches kea_th 11.6 ns after its launch (channel_frontend_delay_ns at every corner), and the bench fails unless at
-least 16 code lines follow it. With 190 bits, 18 lines followed it at tt, ss and ff in the CI run on aa4b03e. With
+least 16 code lines follow it. With 190 bits, 18 lines followed it at tt, ss and ff in the lane runs of `signoff sim` on f1d5771. With
 188 bits 16 lines follow, the first of them 0.6 ns after the last bit. A shorter run would need a shorter flush of
 the logic, which we did not study.
 
@@ -21,7 +21,7 @@ physical window, so we kept both.
 We ran the transistor lane alone for each setting with `benches/lane_step.py run` on commit fad9566. Each run uses
 the bench's own deck and measurements (benches/lane.py) with all trim codes at 8 and the corner's model sections as
 signoff loads them. The leaf cells are the netlist that signoff hands to the lane and model benches (the drawn
-kea_th and kea_cmp with merged fingers, copied from the cells.spice of a model run on eada7d6 into
+kea_th and kea_cmp with merged fingers, copied from the cells.spice of the model run of `signoff sim` at tt on f1d5771 into
 build/study/cells_drawn.spice). A run gives:
 
 - the codes, qa at every clk_adc fall and qb at every rise (187 lines at 190 bits, 185 at 188),
@@ -111,7 +111,23 @@ REV3_PLACEHOLDER
 
 ## Cost against the budget
 
-COST_PLACEHOLDER
+The lane bench runs the block measurements (benches/modelblocks.py, unchanged, doc/bench_step.md) and then the
+transistor deck. Before this change the CI run on aa4b03e printed 1,233, 1,209 and 1,350 CPU-s for the whole bench
+at tt, ss and ff, and the `signoff sim` runs on f1d5771 printed 1,002, 962 and 1,019 CPU-s of ngspice for the transistor
+deck at tt, ss and ff (252, 244 and 252 for the blocks).
+
+| stage | tt | ss | ff |
+|---|---|---|---|
+| transistor deck, earlier setting (`signoff sim` on f1d5771) | 1,002 | 962 | 1,019 |
+| transistor deck, this setting (ks10_tt, ks10_ss) | 917 | 820 | FF_RUN |
+| block measurements, unchanged (bref_tt; `signoff sim` on f1d5771 at ss and ff) | 217 | 244 | 252 |
+
+The study's runs and the earlier runs were made under different loads of the machine, so the rows compare only
+roughly. In the cut of the tt deck, where the variants ran side by side, this setting saves about 9 % of the
+transistor deck and the shorter window 1 % more. The transistor deck takes 820 to 920 CPU-s in the study's runs,
+about its 15 CPU-minutes, and with the block measurements the lane takes about 1,050 to 1,250 CPU-s a corner, over
+its 900 in all. A 20 ps maximum step would bring the transistor deck to about 750 CPU-s at tt, at the cost of the
+changed code lines shown above.
 
 ## Earlier study
 
