@@ -107,7 +107,23 @@ checked 127 bits with no error on both, with the presets of tt as well.
 
 ## Revision 3 of kea_cmp
 
-REV3_PLACEHOLDER
+Revision 3 of kea_cmp (commit 97d860a) is to replace the drawn revision. We ran the chosen setting and the 5 ps,
+reltol 1e-4 reference at tt with the schematics of circuits/ and revision 3's kea_cmp (build/study/kea_cmp_rev3.sp,
+from `git show 97d860a:circuits/kea_cmp.sp`), and the preset start with the presets of tt as above.
+
+    python3 benches/lane_step.py run r3ref_tt --corner tt --step 5p --max 5p --options "method=gear reltol=1e-4" --bits 190 --cmp build/study/kea_cmp_rev3.sp
+    python3 benches/lane_step.py run r3ks10_tt --corner tt --step 10p --max 10p --options "method=gear reltol=1e-3 klu" --bits 188 --cmp build/study/kea_cmp_rev3.sp
+    python3 benches/lane_step.py table r3ref_tt r3ks10_tt
+
+| run | tran step / max | options | bits | CPU s | points | lines differing | setup / hold A (ps) | setup / hold B (ps) | eye (mV) | eye (UI) | energy (pJ/bit) | end codes | PRBS errors / bits |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| r3ref_tt | 5p / 5p | gear, reltol 1e-4 | 190 | 1619 | 56490 | reference | 455 / 279 | 450 / 288 | 164.2 | 0.90 | 7.76 | 0.000 | 0 / 127 |
+| r3ks10_tt | 10p / 10p | gear, reltol 1e-3, KLU | 188 | 915 | 36283 | 4 of 185 | 481 / 278 | 497 / 288 | 163.1 | 0.90 | 7.76 | 0.000 | 0 / 127 |
+
+The four lines differ in one comparator each (comparator 5 of A in two, comparators 5 and 3 of B in one each).
+Comparator 3 of A was the same in every line, the eye agrees within 1.1 mV and the energy within 0.01 pJ/bit, and
+the preset start checked 127 bits with no error on both. The setting holds on revision 3 as it does on the drawn
+revision 2. The model's eye was not measured on these cells, so no model gap is given. Revision 3 was not run at ss.
 
 ## Cost against the budget
 
@@ -119,7 +135,7 @@ deck at tt, ss and ff (252, 244 and 252 for the blocks).
 | stage | tt | ss | ff |
 |---|---|---|---|
 | transistor deck, earlier setting (`signoff sim` on f1d5771) | 1,002 | 962 | 1,019 |
-| transistor deck, this setting (ks10_tt, ks10_ss) | 917 | 820 | FF_RUN |
+| transistor deck, this setting (ks10_tt, ks10_ss) | 917 | 820 | not run |
 | block measurements, unchanged (bref_tt; `signoff sim` on f1d5771 at ss and ff) | 217 | 244 | 252 |
 
 The study's runs and the earlier runs were made under different loads of the machine, so the rows compare only
