@@ -30,9 +30,9 @@ build/study/cells_drawn.spice). A run gives:
 - the share of end codes among the data samples of the PRBS window.
 
 We then ran the logic's preset start on each run's codes (`benches/rx/run_rx.sh +codes=codes_lane.txt
-+mode=preset +check_len=127`) with the presets of the lane's CI run at tt (phase 11459674, integral 26878, parity
-0). The model's eye does not depend on the lane's step, so the model gap moves only with the transistor eye. With
-the model's eye of that CI run (167.9 mV at tt, 182.1 mV at ss) we give the gap for each run.
++mode=preset +check_len=127`) with the presets of the `signoff sim` lane run on f1d5771 at tt (phase 11459674, integral
+26878, parity 0). The model's eye does not depend on the lane's step, so the model gap moves only with the transistor eye. With
+the model's eye of those runs (167.9 mV at tt, 182.1 mV at ss) we give the gap for each run.
 
     python3 benches/lane_step.py run ref_tt --corner tt --step 5p --max 5p --options "method=gear reltol=1e-4" --bits 190 --netlist build/study/cells_drawn.spice
     python3 benches/lane_step.py run ks10_tt --corner tt --step 10p --max 10p --options "method=gear reltol=1e-3 klu" --bits 188 --netlist build/study/cells_drawn.spice
@@ -55,7 +55,8 @@ both lengths hold.
 
 - The model gap reads 17.1 % on ref_tt, 18.0 % on ks10_tt and 20.1 % on k20_tt.
 - Neither setting gives exactly the reference's codes. Each differing line differs in one comparator of one
-  interleave. In ks10_tt these are comparators 1 and 5 of A (7 lines) and comparator 3 of B (4 lines). At tt A's
+  interleave. In ks10_tt these are comparators 1 and 5 of A (7 lines), comparator 3 of B (3 lines) and comparator 1 of B
+  (1 line). At tt A's
   samples sit at the data levels, close to the ±93 mV thresholds of comparators 1 and 5, and B's sit at the
   crossings, close to comparator 3's. A sample within a fraction of a millivolt of a threshold is decided by the
   integration error, so such lines move with any change of step.
@@ -66,13 +67,13 @@ both lengths hold.
 - The margins move by up to 83 ps (setup A). A margin is the smallest over all lines, and it is set by the slowest
   decision, which is again a sample near a threshold.
 
-The setting of ks10_tt differs from the bench's earlier one only in KLU and the saved vectors, so the same number
+The setting of ks10_tt differs from the bench's earlier one only in KLU and the saved vectors, so a similar number
 of changed lines is to be expected from the earlier setting. That setting was not run against this reference.
 
 ## Cost of the solver and the saved vectors
 
-A 30 ns cut of the CI run's tt deck (the same deck with `tran 10p 30n 0 10p`), four variants side by side on one
-machine load, gave these CPU seconds:
+A 30 ns cut of the tt deck of the `signoff sim` lane run on f1d5771 (the same deck with `tran 10p 30n 0 10p`),
+six variants run two at a time on one machine load, gave these CPU seconds:
 
 | variant | CPU s | points | codes against the first |
 |---|---|---|---|
@@ -83,14 +84,16 @@ machine load, gave these CPU seconds:
 | KLU, 21 vectors saved, 20 ps maximum step | 125.3 | 4832 | 1 of 26 lines differs |
 | KLU, 21 vectors saved, trtol 14 | 142.2 | 5910 | same 26 lines |
 
-The five-fold longer run then costs about 9 % less with KLU and the saved vectors, and 1 % less for the two bits
-dropped from the window. KLU gave no singular-matrix warning in the first 2 ns of the lane at ss and ff, where the
-operating point is solved.
+The whole run then costs about 9 % less with KLU and the saved vectors, and 1 % less for the two bits dropped from
+the window. A trtol of 14 was not tried on a whole run. KLU gave no singular-matrix warning in the first 2 ns of the
+lane at ss and ff (ks10_tt's deck cut to 2 ns on those corners' model sections), where the operating point is
+solved. The whole lane was not run at ff.
 
 ## Check at ss
 
 We ran the chosen setting and a 5 ps, reltol 1e-4 reference at ss (the slowest corner) in the same way, and the
-preset start with the presets of the lane's CI run at ss (phase 263099995, integral 26912, parity 1).
+preset start with the presets of the `signoff sim` lane run on f1d5771 at ss (phase 263099995, integral 26912,
+parity 1).
 
     python3 benches/lane_step.py run ref_ss --corner ss --step 5p --max 5p --options "method=gear reltol=1e-4" --bits 190 --netlist build/study/cells_drawn.spice
     python3 benches/lane_step.py run ks10_ss --corner ss --step 10p --max 10p --options "method=gear reltol=1e-3 klu" --bits 188 --netlist build/study/cells_drawn.spice
