@@ -18,7 +18,8 @@ We ran each setting with `benches/lane_step.py blocks` or `benches/lane_step.py 
 corner's model sections as signoff loads them and on the leaf cells that signoff hands to these benches (the drawn
 kea_th and kea_cmp with merged fingers, build/study/cells_drawn.spice, copied from the model run of `signoff sim` at tt on f1d5771). The
 block study runs one ngspice process at a time where the bench runs two, which changes no figure. The reference of
-each is the setting the bench had before.
+each is the setting the bench had before. The parameter file of bref_tt is identical, line for line, to that of
+the model run of `signoff sim` at tt on f1d5771.
 
     python3 benches/lane_step.py blocks bref_tt --corner tt --netlist build/study/cells_drawn.spice
     python3 benches/lane_step.py blocks b10_tt --corner tt --netlist build/study/cells_drawn.spice --servo 10p 10p "reltol=1e-3" --cmp-tran 10p 10p "reltol=1e-3"
