@@ -336,8 +336,9 @@ write_names $out/kea_th.nets
 # Rows from the bottom: a substrate rail; the input pairs and the tail switch in one diffusion,
 # with the trim varactors beside them; the latch NMOS; the PMOS row; the n-well rail; the NMOS
 # row of the inverters, drivers, keepers and cal switches; a second substrate rail; the lines
-# that cross the cell. The reference gates' MIM reservoirs sit over the outer ends. The xa half is drawn west of x = 0 and the xb half is its mirror image.
-# Inside the rows Metal2 runs across and Metal3 along, each on its own level or column.
+# that cross the cell. The reference gates' MIM reservoirs sit over the outer ends. The xa half
+# is drawn west of x = 0 and the xb half is its mirror image. Inside the rows Metal2 runs across
+# and Metal3 along, each on its own level or column.
 newcell kea_cmp
 if {$cmp_fixed_on != [lindex $cmp_trim_bits 0] + [lindex $cmp_trim_bits 1] + [lindex $cmp_trim_bits 2]} {
     error "kea_cmp: xa's always-on units do not mirror xb's three lower bits"

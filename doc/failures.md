@@ -784,7 +784,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Revision 4 as drawn keeps a memory at ss and loses trim range at ss −40 °C.** Open. The drawn cell (commit
   284ec81) decides a 2 mV input in 334.9, 455.3 and 453.9 ps at tt 25 °C, ss 125 °C and ss −40 °C against 301.1,
   401.9 and 395.4 ps on its schematic, with +2.5 and +1.9 mV of hysteresis at ss 125 °C and ss −40 °C against −0.3
-  and +0.3 mV, and its trim spans −31.9 … +33.0 mV at ss −40 °C against −36.9 … +37.3 mV (cmp bench, `signoff sim
+  and +0.3 mV, and its trim spans −31.9 … +33.0 mV at ss −40 °C against −36.9 … +37.3 mV. At ff it decides in
+  247.4 ps with no hysteresis (`signoff run signoff/kea_cmp.toml`; the others from the cmp bench, `signoff sim
   signoff/kea_strobe.toml cmp --corner C --at temp=T`, with `--schematic` for the schematic). Probable cause, not yet
   tested by a run: the drawing puts
   7.40 and 7.35 fF of wiring on xa and xb, 4.22 and 4.28 fF on oa and ob, 3.51 fF on sa and sb and 2.33 fF on san
