@@ -782,14 +782,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   Metal3 column, and its 0.2 µm strap met the 0.29 µm via pad in a notch (KLayout M2.b, 4 places). Fix: the strap
   is drawn as tall as the pad.
 - **Revision 4 as drawn keeps a memory at ss and loses trim range at ss −40 °C.** Open. The drawn cell (commit
-  284ec81) decides a 2 mV input in 334.9, 455.3 and 453.9 ps at tt 25 °C, ss 125 °C and ss −40 °C against 301.1,
-  401.9 and 395.4 ps on its schematic, with +2.5 and +1.9 mV of hysteresis at ss 125 °C and ss −40 °C against −0.3
-  and +0.3 mV, and its trim spans −31.9 … +33.0 mV at ss −40 °C against −36.9 … +37.3 mV. At ff it decides in
-  247.4 ps with no hysteresis (`signoff run signoff/kea_cmp.toml`; the others from the cmp bench, `signoff sim
-  signoff/kea_strobe.toml cmp --corner C --at temp=T`, with `--schematic` for the schematic). Probable cause, not yet
-  tested by a run: the drawing puts
-  7.40 and 7.35 fF of wiring on xa and xb, 4.22 and 4.28 fF on oa and ob, 3.51 fF on sa and sb and 2.33 fF on san
-  and sbn, where the schematic plans 1.8, 1, 0.6 and 0.6 fF (make layout, the extracted netlist's capacitors summed
-  per net). The 4 µm input row alone puts 1.68 fF between xa and tail, and xa's bank of 1.7 µm units carries 2.2 fF
-  to the substrate and 0.9 fF to vdd. With that wiring the trim units are a smaller share of xa's and xb's
-  capacitance, so each code moves the threshold less. Which node holds the memory was not traced.
+  284ec81) decides a 2 mV input in 334.9, 455.3 and 453.9 ps at tt 25 °C, ss 125 °C and ss −40 °C, has +2.5 and
+  +1.9 mV of hysteresis at ss 125 °C and ss −40 °C, and its trim spans −31.9 … +33.0 mV at ss −40 °C (cmp bench,
+  `signoff sim signoff/kea_strobe.toml cmp --corner C --at temp=T`). At ff it decides in 247.4 ps with no hysteresis
+  (`signoff run signoff/kea_cmp.toml`). Its schematic with the planned wire loads gave 301.1, 401.9 and 395.4 ps,
+  −0.3 and +0.3 mV and −36.9 … +37.3 mV in the comparator's own runs of the same bench with `--schematic`, which
+  were not repeated here. Probable cause, not yet tested by a run: the drawing puts 7.40 and 7.35 fF of wiring on
+  xa and xb, 4.22 and 4.28 fF on oa and ob, 3.51 fF on sa and sb and 2.33 fF on san and sbn, where the schematic
+  plans 1.8, 1, 0.6 and 0.6 fF (make layout, the extracted netlist's capacitors summed per net). The 4 µm input row
+  alone puts 1.68 fF between xa and tail, and xa's bank of 1.7 µm units carries 2.2 fF to the substrate and 0.9 fF
+  to vdd. With that wiring the trim units are a smaller share of xa's and xb's capacitance, so each code moves the
+  threshold less. Which node holds the memory was not traced.
