@@ -764,9 +764,9 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   ss −40 °C from 456.0 to 453.0 ps (cmp bench, `signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25`
   and `--corner ss`, which runs at −40 °C, on commits 3254454 and 9230d99), so the output lines are not what holds
   the comparator back.
-- **Revision 3 drawn in rows still carries more wiring than planned.** Open. xa and xb carry 5.15 and 5.12 fF of
-  wiring, oa and ob 4.23 and 4.29 fF (make layout, the extracted netlist's capacitors summed per net), against the
-  3 fF aimed at. Taking xa and xb up the middle on Metal2, as in revision 2's drawing, cut oa's wiring by 0.3 fF but
+- **Revision 3 drawn in rows still carried more wiring than planned** (replaced by revision 4, below). xa and xb
+  carried 5.15 and 5.12 fF of wiring, oa and ob 4.23 and 4.29 fF (make layout, the extracted netlist's capacitors
+  summed per net), against the 3 fF aimed at. Taking xa and xb up the middle on Metal2, as in revision 2's drawing, cut oa's wiring by 0.3 fF but
   left xa's where it was: the 0.48 fF between xa and oa became 0.32 fF to xb and 0.21 fF to ob. The rest is the
   input row's alternating xa and tail columns (0.93 fF), the bank's Metal2 over the substrate and its lines, and
   the reference gate's strap beside xa's Metal2 (0.40 fF).
