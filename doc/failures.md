@@ -766,10 +766,10 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the comparator back.
 - **Revision 3 drawn in rows still carried more wiring than planned** (replaced by revision 4, below). xa and xb
   carried 5.15 and 5.12 fF of wiring, oa and ob 4.23 and 4.29 fF (make layout, the extracted netlist's capacitors
-  summed per net), against the 3 fF aimed at. Taking xa and xb up the middle on Metal2, as in revision 2's drawing, cut oa's wiring by 0.3 fF but
-  left xa's where it was: the 0.48 fF between xa and oa became 0.32 fF to xb and 0.21 fF to ob. The rest is the
-  input row's alternating xa and tail columns (0.93 fF), the bank's Metal2 over the substrate and its lines, and
-  the reference gate's strap beside xa's Metal2 (0.40 fF).
+  summed per net), against the 3 fF aimed at. Taking xa and xb up the middle on Metal2, as in revision 2's
+  drawing, cut oa's wiring by 0.3 fF but left xa's where it was: the 0.48 fF between xa and oa became 0.32 fF to
+  xb and 0.21 fF to ob. The rest is the input row's alternating xa and tail columns (0.93 fF), the bank's Metal2
+  over the substrate and its lines, and the reference gate's strap beside xa's Metal2 (0.40 fF).
 - **The weak keepers stopped the drawing script**: revision 4's 0.15 × 0.5 µm keepers came out of the kit's generator
   0.09 µm taller than planned, so the placement check stopped the script. Below 0.3 µm the source and drain
   contacts sit on wider pads, further from the gate (pitch L + 0.44 µm instead of L + 0.38 µm). Fix: the row
