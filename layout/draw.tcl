@@ -640,7 +640,7 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
 # Metal3 columns, from the middle (um)
 set u_o [expr {abs([col XM5 1]) + 0.36}]
 set u_s [expr {abs($outedge(XL1)) + 0.4}]
-set u_san [expr {$u_s - 0.565}]
+set u_san [expr {$u_o + 0.6}]
 set u_q [expr {abs([ucol XQp 0])}]
 set u_qb [expr {abs($inedge(XKqp)) - 0.4}]
 set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
@@ -663,7 +663,7 @@ set y_sn [expr {$y_nmos + 0.25}]
 set y_qn [expr {$y_nmos + 0.75}]
 set y_qbn [expr {$y_nmos + 1.3}]
 set y_sa2 [expr {$y_bar_p - 0.5}]
-set y_sanp [expr {$y_pmos + 0.75}]
+set y_sanp [expr {$y_pmos + 0.35}]
 set y_lines [expr {$y_vss2 + 0.6}]
 # q and qb apart, with refp between them, as they switch in opposite directions
 set y_q $y_lines
@@ -775,12 +775,9 @@ foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv2_p {XJap XJbp} inv_n {XIan
     set xs [expr {$s * $u_s}]
     set y_top [expr {$y_pmos + 0.65}]
     draw_rect m1 [ucol $load end] [expr {$y_bar_p - 0.08}] [expr {$xs + $s * 0.1}] [expr {$y_bar_p + 0.08}]
-    draw_rect m1 [expr {$xs - 0.11}] [expr {$y_bar_p - 0.08}] [expr {$xs + 0.11}] [expr {$y_top + 0.1}]
+    draw_rect m1 [expr {$xs - 0.11}] [expr {$y_sa2 - 0.1}] [expr {$xs + 0.11}] [expr {$y_top + 0.1}]
     draw_rect m1 $xs [expr {$y_top - 0.1}] [ucol $inv_p 0] [expr {$y_top + 0.1}]
-    set y_via [expr {$y_pmos + 0.25}]
-    via1 $xs $y_via vert
-    via2 $xs $y_via
-    m2patch $xs $y_via
+    via1 $xs $y_sa2 vert
     m3col $s $u_s $y_sa2 $y_sn
     name_net $net m3 $xs $y_sn
     # the second inverter's PMOS gate, under the PMOS row
@@ -805,8 +802,8 @@ foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv2_p {XJap XJbp} inv_n {XIan
 }
 
 # SAN AND SBN
-# A Metal3 column between the load and sa's column: the second inverter's NMOS drain in the NMOS
-# row, its PMOS drain and the driver's gate across the PMOS row on Metal2.
+# A Metal3 column beside oa's, away from sa's, as san swings against sa: the second inverter's
+# NMOS drain in the NMOS row, its PMOS drain and the driver's gate across the PMOS row on Metal2.
 foreach s {-1 1} inv2_p {XJap XJbp} inv2_n {XJan XJbn} drive_p {XQp XRp} net {san sbn} {
     set xn [expr {$s * $u_san}]
     set xd [ucol $inv2_n end]
