@@ -781,15 +781,25 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Notch at the qb pull-down's gate**: with the second inverters in the NMOS row, XRn's gate moved just beyond sa's
   Metal3 column, and its 0.2 µm strap met the 0.29 µm via pad in a notch (KLayout M2.b, 4 places). Fix: the strap
   is drawn as tall as the pad.
-- **Revision 4 as drawn keeps a memory at ss and loses trim range at ss −40 °C.** Open. The drawn cell (commit
-  284ec81) decides a 2 mV input in 334.9, 455.3 and 453.9 ps at tt 25 °C, ss 125 °C and ss −40 °C, has +2.5 and
-  +1.9 mV of hysteresis at ss 125 °C and ss −40 °C, and its trim spans −31.9 … +33.0 mV at ss −40 °C (cmp bench,
-  `signoff sim signoff/kea_strobe.toml cmp --corner C --at temp=T`). At ff it decides in 247.4 ps with no hysteresis
-  (`signoff run signoff/kea_cmp.toml`). Its schematic with the planned wire loads gave 301.1, 401.9 and 395.4 ps,
-  −0.3 and +0.3 mV and −36.9 … +37.3 mV in the comparator's own runs of the same bench with `--schematic`, which
-  were not repeated here. Probable cause, not yet tested by a run: the drawing puts 7.40 and 7.35 fF of wiring on
-  xa and xb, 4.22 and 4.28 fF on oa and ob, 3.51 fF on sa and sb and 2.33 fF on san and sbn, where the schematic
-  plans 1.8, 1, 0.6 and 0.6 fF (make layout, the extracted netlist's capacitors summed per net). The 4 µm input row
-  alone puts 1.68 fF between xa and tail, and xa's bank of 1.7 µm units carries 2.2 fF to the substrate and 0.9 fF
-  to vdd. With that wiring the trim units are a smaller share of xa's and xb's capacitance, so each code moves the
-  threshold less. Which node holds the memory was not traced.
+- **Revision 4's first drawing kept a memory at ss.** The drawn cell of commit 284ec81 decided a 2 mV input in
+  334.9, 455.3 and 453.9 ps at tt 25 °C, ss 125 °C and ss −40 °C with 0, +2.5 and +1.9 mV of hysteresis (cmp bench,
+  `signoff sim signoff/kea_strobe.toml cmp --corner C --at temp=T`). Its schematic with the planned wire loads gave
+  301.1, 401.9 and 395.4 ps with 0, −0.3 and +0.3 mV in the comparator's own runs of the same bench with
+  `--schematic`, which were not repeated here. On copies of the extracted netlist at ss 125 °C, the same bench gave
+  440.7 ps and +1.6 mV without any capacitor on xa and xb, and 346.0 ps and −0.2 mV without any on oa, ob, sa, sb,
+  san and sbn, so the output side's wiring held both the delay and the memory. Cause: san's Metal3 column ran
+  0.565 µm beside sa's, 0.95 fF between two nodes that swing against each other. Fix: san (sbn) rises beside oa's
+  (ob's) column, which swings with it, and sa's via stack moves under the PMOS row. sa and san now share 0.55 fF,
+  and the cell decides in 430.8 ps with −0.9 mV of hysteresis at ss 125 °C and in 444.7 ps with +1.3 mV at
+  ss −40 °C (commit fa91607, same bench).
+- **Revision 4 as drawn still carries more wiring than planned.** Open. The drawing of commit fa91607 puts 7.41 and
+  7.36 fF of wiring on xa and xb, 4.80 and 4.86 fF on oa and ob (0.94 fF of it to san and sbn), 3.02 fF on sa and
+  sb and 2.56 fF on san and sbn, where the schematic plans 1.8, 1, 0.6 and 0.6 fF (make layout, the extracted
+  netlist's capacitors summed per net). The 4 µm input row alone puts 1.68 fF between xa and tail, and xa's bank
+  of 1.7 µm units carries about 2.2 fF to the substrate and 0.9 fF to vdd. The cell decides in 331.7, 430.8 and
+  245.4 ps at tt, ss and ff with 0, −0.9 and 0 mV of hysteresis (`signoff run signoff/kea_cmp.toml`), but at
+  ss −40 °C it keeps +1.3 mV of hysteresis and its trim spans only −31.9 … +32.5 mV (cmp bench, `--corner ss
+  --at temp=-40`), against −36.9 … +37.3 mV on the schematic in the comparator's own run: with the added wiring
+  the trim units are a smaller share of xa's and xb's capacitance. Drawing two units a finger was chosen over
+  four: four units a finger (6.8 µm) took xa's wiring from 7.40 to 6.81 fF on the earlier drawing of commit
+  284ec81 (make layout in a copy, not simulated) but made the cell 2.8 µm taller.
