@@ -54,6 +54,8 @@ import cmpnoise
 
 BISECT = 10          # runs of the threshold bisection (160 mV / 2^10 = 0.16 mV)
 SPAN = 0.080         # bisection starts from +-80 mV
+WIDE = 0.480         # second search of a threshold beyond the first span
+WIDE_BISECT = 12     # 960 mV / 2^12 = 0.23 mV
 VCM = 0.70           # held node and reference common mode
 VREF = 0.1275        # largest reference difference, 150 mV x 0.85
 T = 1e-9             # clock period
@@ -134,11 +136,30 @@ while not all(b.done() for b in searches):
         if not b.done() and not b.take(spicelib.decision(q, qb, vdd)):
             spicelib.fail("threshold step %d: %s unresolved at the capture time after %d retries" % (step, n, b.limit))
     step += 1
-undecided = sum(b.retries for b in searches)
 th = np.array([b.threshold() for b in searches])
-for i, (n, *_) in enumerate(INST):
-    if min(th[i] - centre[i] + SPAN, SPAN - th[i] + centre[i]) < 1e-3:
-        spicelib.fail("threshold of %s at the end of the +-%g mV search" % (n, SPAN * 1e3))
+
+# a threshold at an end of its span is searched again over a wider one
+wide = {i: spicelib.Bisection(centre[i] - WIDE, centre[i] + WIDE, WIDE_BISECT)
+        for i, b in enumerate(searches) if b.at_end()}
+step = 0
+while not all(b.done() for b in wide.values()):
+    xs = list(th)
+    for i, b in wide.items():
+        xs[i] = b.x
+    m = spicelib.measures(spicelib.run(threshold_deck(xs), d, "wide%02d" % step))
+    for i, b in wide.items():
+        n = INST[i][0]
+        q, qb = m.get("q_" + n), m.get("qb_" + n)
+        if q is None or qb is None:
+            spicelib.fail("wide step %d: no q for %s" % (step, n))
+        if not b.done() and not b.take(spicelib.decision(q, qb, vdd)):
+            spicelib.fail("wide step %d: %s unresolved at the capture time after %d retries" % (step, n, b.limit))
+    step += 1
+for i, b in wide.items():
+    if b.at_end():
+        spicelib.fail("threshold of %s beyond +-%g mV" % (INST[i][0], WIDE * 1e3))
+    th[i] = b.threshold()
+undecided = sum(b.retries for b in searches) + sum(b.retries for b in wide.values())
 thr = {n: th[i] for i, (n, *_) in enumerate(INST)}
 
 
