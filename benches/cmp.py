@@ -19,8 +19,8 @@ node's common mode 0.70 V, references at 0.70 V.
    a step), so each threshold is known to 160 mV / 2^BISECT. The first decision from the
    precharged operating point gave the same threshold as the second and third decisions of a
    run at a constant input (tt, code 8, a check made while designing, not in this bench).
-   Hysteresis (extra figure): two more instances, code 8, whose first cycle decides +50 mV or
-   -50 mV and whose second cycle is bisected within +-20 mV of the code-8 threshold (8 runs,
+   Hysteresis (extra figure): two more instances, code 8, whose first cycle decides 50 mV above or
+   below the code-8 threshold and whose second cycle is bisected within +-20 mV of the code-8 threshold (8 runs,
    0.16 mV), read at the second cycle's capture time; hysteresis_mv = threshold after a 0 minus
    threshold after a 1.
 2. Timing and energy at code 8, with ideal input sources: cycles alternate threshold +2 mV /
@@ -166,7 +166,7 @@ thr = {n: th[i] for i, (n, *_) in enumerate(INST)}
 def hysteresis_deck(vds):
     s = ["* kea_cmp hysteresis: second decision after a forced first one", inc,
          "vdd vdd 0 {vdd}", spicelib.strobe_clocks(["clk_h1", "clk_h0"], 0.2e-9, T, 1.695e-9), "vr r 0 %.6f" % VCM]
-    for n, prev, vd in (("h1", +0.05, vds[0]), ("h0", -0.05, vds[1])):
+    for n, prev, vd in (("h1", thr["c8"] + 0.05, vds[0]), ("h0", thr["c8"] - 0.05, vds[1])):
         for node, sg in (("p", 1), ("n", -1)):
             s.append("v%s_%s %s_%s 0 pwl(0 %.6f 0.8n %.6f 0.82n %.6f)"
                      % (node, n, node, n, VCM + sg * prev / 2, VCM + sg * prev / 2, VCM + sg * vd / 2))
