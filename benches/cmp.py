@@ -163,10 +163,10 @@ undecided = sum(b.retries for b in searches) + sum(b.retries for b in wide.value
 thr = {n: th[i] for i, (n, *_) in enumerate(INST)}
 
 
-def hysteresis_deck(vds):
+def hysteresis_deck(vds, force):
     s = ["* kea_cmp hysteresis: second decision after a forced first one", inc,
          "vdd vdd 0 {vdd}", spicelib.strobe_clocks(["clk_h1", "clk_h0"], 0.2e-9, T, 1.695e-9), "vr r 0 %.6f" % VCM]
-    for n, prev, vd in (("h1", thr["c8"] + 0.05, vds[0]), ("h0", thr["c8"] - 0.05, vds[1])):
+    for n, prev, vd in (("h1", thr["c8"] + force, vds[0]), ("h0", thr["c8"] - force, vds[1])):
         for node, sg in (("p", 1), ("n", -1)):
             s.append("v%s_%s %s_%s 0 pwl(0 %.6f 0.8n %.6f 0.82n %.6f)"
                      % (node, n, node, n, VCM + sg * prev / 2, VCM + sg * prev / 2, VCM + sg * vd / 2))
@@ -184,21 +184,29 @@ def hysteresis_deck(vds):
     return "\n".join(s) + "\n"
 
 
-hsearch = [spicelib.Bisection(thr["c8"] - 0.02, thr["c8"] + 0.02, BISECT - 2) for _ in range(2)]  # 0.16 mV
-step = 0
-while not all(b.done() for b in hsearch):
-    m = spicelib.measures(spicelib.run(hysteresis_deck([b.x for b in hsearch]), d, "hys%02d" % step))
-    for n, b in zip(("h1", "h0"), hsearch):
-        if m.get("q_" + n) is None or m.get("qb_" + n) is None:
-            spicelib.fail("hysteresis step %d: no q for %s" % (step, n))
-        if not b.done() and not b.take(spicelib.decision(m["q_" + n], m["qb_" + n], vdd)):
-            spicelib.fail("hysteresis step %d: %s unresolved at the capture time after %d retries" % (step, n, b.limit))
-    step += 1
+def hysteresis_search(half, steps, force, tag):
+    hsearch = [spicelib.Bisection(thr["c8"] - half, thr["c8"] + half, steps) for _ in range(2)]
+    step = 0
+    while not all(b.done() for b in hsearch):
+        m = spicelib.measures(spicelib.run(hysteresis_deck([b.x for b in hsearch], force), d, "%s%02d" % (tag, step)))
+        for n, b in zip(("h1", "h0"), hsearch):
+            if m.get("q_" + n) is None or m.get("qb_" + n) is None:
+                spicelib.fail("%s step %d: no q for %s" % (tag, step, n))
+            if not b.done() and not b.take(spicelib.decision(m["q_" + n], m["qb_" + n], vdd)):
+                spicelib.fail("%s step %d: %s unresolved at the capture time after %d retries" % (tag, step, n, b.limit))
+        step += 1
+    return hsearch
+
+
+# a memory beyond +-20 mV is searched again over +-160 mV, after a first decision 200 mV off
+hsearch = hysteresis_search(0.02, BISECT - 2, 0.05, "hys")                        # 0.16 mV
+if any(b.at_end() for b in hsearch):
+    undecided += sum(b.retries for b in hsearch)
+    hsearch = hysteresis_search(0.16, BISECT + 1, 0.2, "hyswide")
+    if any(b.at_end() for b in hsearch):
+        spicelib.fail("hysteresis search ran into its +-160 mV window")
 undecided += sum(b.retries for b in hsearch)
 hth = np.array([b.threshold() for b in hsearch])
-for i in range(2):
-    if min(hth[i] - thr["c8"] + 0.02, 0.02 - hth[i] + thr["c8"]) < 0.5e-3:
-        spicelib.fail("hysteresis search ran into its +-20 mV window")
 codes = np.array([thr["c%d" % k] for k in range(16)])
 mid8 = codes[8]
 
