@@ -14,10 +14,10 @@ next sampling edge, after the decision and before the next one. Searches:
      (each comparator's bit must be monotonic in it);
   2. bisection of all seven brackets together, one sample a comparator a round, BISECT rounds.
 Printed:
-  thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket;
-                      the target is (i-3)*50 mV)
-  thr_err_max_mv      worst |thr_i - (i-3)*50 mV|
-  full_scale_mvppd    8 x the mean step (thr6 - thr0)/6
+  thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket)
+  full_scale_mvppd    FS = 8 x the mean step (thr6 - thr0)/6
+  thr_err_max_mv      worst |thr_i - (i-3) x FS/8|: each threshold against its share of the full scale it
+                      makes (the ladder tracks VDD, so the full scale moves with the supply)
   gain                effective gain of kea_th into its comparators: slope of the ladder's
                       differential references (refp_i - refn_i, at DC) over the thresholds
   thr_offset_mv       mean of the thresholds (a common shift)
@@ -159,7 +159,8 @@ for rnd in range(BISECT):
         else:
             lo[i] = mids[i]
 thr = np.array([(lo[i] + hi[i]) / 2.0 for i in range(7)])
-target = np.array([(i - 3) * 50.0 for i in range(7)])
+full_scale = 8.0 * (thr[6] - thr[0]) / 6.0
+target = np.array([(i - 3) * full_scale / 8.0 for i in range(7)])
 
 # ---- figures ----
 gain = float(np.polyfit(thr / 1e3, np.array(dref), 1)[0])
@@ -172,7 +173,7 @@ lerr = max(abs(s[3][i] - dref[i]) for s in stair for i in range(7))
 for i in range(7):
     spicelib.figure("thr%d_mv" % i, thr[i])
 spicelib.figure("thr_err_max_mv", float(np.max(np.abs(thr - target))))
-spicelib.figure("full_scale_mvppd", 8.0 * (thr[6] - thr[0]) / 6.0)
+spicelib.figure("full_scale_mvppd", full_scale)
 spicelib.figure("gain", gain)
 spicelib.figure("thr_offset_mv", float(np.mean(thr)))
 spicelib.figure("kickback_mv", 1e3 * kick)

@@ -1,11 +1,12 @@
 """Bench `ladder`: the reference ladder kea_ladder, DC taps and comparator kickback.
 
 DC (.op): every tap against its ideal share of the string. The reference of tap_err_max_mv is
-the ladder's design fraction of the supply across it: tap k (k = -3..3, refp_(k+3) = refn_(3-k))
-ideally sits at VDD x (B + 3 + k) / N, with N = 43.22 tap steps across the string and B = 22.22 steps
-below refp0 (kea_ladder's header), so the figure shows what the resistor ends, the route and
-loading do to the taps, not what VDD does (the full scale is meant to track VDD and rppd).
-  vcm_v             centre tap
+the ladder's design fraction of the supply: in units U of kea_ladder's string (N_U = 25.3125 in all),
+refp_i ideally sits at VDD x (REFP0_U + i x STEP_U) / N_U, refn_i at refp_(6-i)'s, and vcm at
+VDD x VCM_U / N_U, so the figure shows what the resistor ends, the route and loading do to the taps,
+not what VDD does (the full scale is meant to track VDD and rppd).
+  vcm_v             vcm tap (the T/H's common mode)
+  centre_v          refp3 tap (the references' centre)
   step_mv           mean differential threshold step at the held node,
                     mean over i of (refp_(i+1) - refn_(i+1)) - (refp_i - refn_i)
   thr_inl_mv        worst differential threshold (refp_i - refn_i) against (i-3) x step_mv
@@ -44,11 +45,14 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 
-# The gain the ladder is sized for (kea_ladder's header): a tap step is 9/16 of the unit U and the
-# string 24.3125 U, so 43.22 steps across VDD with 22.22 below refp0; g = 2 x 1200 mV / 43.22 / 50 mV.
-N_STEPS = 24.3125 * 16 / 9
-B_STEPS = 12.5 * 16 / 9
-G_SIZED = 2 * 1200.0 / N_STEPS / 50.0
+# kea_ladder's string in units U: vss to vcm, vcm to refp0, one tap step, and the whole string.
+VCM_U = 14.75
+REFP0_U = 18.1875
+STEP_U = 0.25
+N_U = 25.3125
+# The reference difference a comparator needs for each volt at kea_th's input, measured through kea_th
+# and kea_cmp at tt with the references at the held common mode (kea_ladder's tap step comment).
+G_SIZED = 0.502
 
 KICK_FC = 5.0              # fC drawn from a reference input at a strobe (see the model above)
 DIFF_FRAC = 0.2            # share of it that depends on the decision
@@ -130,10 +134,11 @@ def main():
     inl = np.max(np.abs(thr - (np.arange(7) - 3) * step))
     err = []
     for i in range(7):
-        err.append(v["refp%d" % i] - vdd * (B_STEPS + i) / N_STEPS)
-        err.append(v["refn%d" % i] - vdd * (B_STEPS + 6 - i) / N_STEPS)
-    err.append(v["vcm"] - vdd * (B_STEPS + 3) / N_STEPS)
+        err.append(v["refp%d" % i] - vdd * (REFP0_U + i * STEP_U) / N_U)
+        err.append(v["refn%d" % i] - vdd * (REFP0_U + (6 - i) * STEP_U) / N_U)
+    err.append(v["vcm"] - vdd * VCM_U / N_U)
     spicelib.figure("vcm_v", v["vcm"], "%.5f")
+    spicelib.figure("centre_v", v["refp3"], "%.5f")
     spicelib.figure("step_mv", 1e3 * step, "%.4f")
     spicelib.figure("thr_inl_mv", 1e3 * inl, "%.4f")
     spicelib.figure("tap_err_max_mv", 1e3 * np.max(np.abs(err)), "%.4f")
