@@ -5,7 +5,7 @@
 * The references are centred on refp3, above vcm: the comparators kick the held nodes up by about 0.2 V
 * above vcm, and a reference pair at the signal pair's common mode weighs the same at every corner.
 
-* ---- vss to vcm: 14.75 U ----
+* ---- vss to vcm: 15.4375 U ----
 XRb1 nb1 vss vss rppd w=4u l=3.64u $ unit U: 4 um wide so the 35 ohm.um/W ends stay a fixed share of every unit
 XRb2 nb2 nb1 vss rppd w=4u l=3.64u $ unit U
 XRb3 nb3 nb2 vss rppd w=4u l=3.64u $ unit U
@@ -20,33 +20,36 @@ XRb11 nb11 nb10 vss rppd w=4u l=3.64u $ unit U
 XRb12 nb12 nb11 vss rppd w=4u l=3.64u $ unit U
 XRb13 nb13 nb12 vss rppd w=4u l=3.64u $ unit U
 XRb14 nb14 nb13 vss rppd w=4u l=3.64u $ unit U
-XRb15 nb15 nb14 vss rppd w=4u l=3.64u m=2 $ U/2
-XRb16 vcm nb15 vss rppd w=4u l=3.64u m=4 $ U/4: vcm = 14.75/25.3125 VDD, 0.699 V at 1.20 V, where kea_th's switches were sized
+XRb15 nb15 nb14 vss rppd w=4u l=3.64u $ unit U
+XRb16 nb16 nb15 vss rppd w=4u l=3.64u m=4 $ U/4
+XRb17 nb17 nb16 vss rppd w=4u l=3.64u m=8 $ U/8
+XRb18 vcm nb17 vss rppd w=4u l=3.64u m=16 $ U/16: vcm = 15.4375/26.5 VDD, 0.699 V at 1.20 V, where kea_th's switches were sized
 
-* ---- vcm to refp0: 3.4375 U ----
+* ---- vcm to refp0: 3.625 U ----
 XRm1 nm1 vcm vss rppd w=4u l=3.64u $ unit U
 XRm2 nm2 nm1 vss rppd w=4u l=3.64u $ unit U
 XRm3 nm3 nm2 vss rppd w=4u l=3.64u $ unit U
-XRm4 nm4 nm3 vss rppd w=4u l=3.64u m=4 $ U/4
-XRm5 nm5 nm4 vss rppd w=4u l=3.64u m=8 $ U/8
-XRm6 refp0 nm5 vss rppd w=4u l=3.64u m=16 $ U/16: refp3 = 18.9375/25.3125 VDD, 0.898 V at 1.20 V, the held common mode at tt
+XRm4 nm4 nm3 vss rppd w=4u l=3.64u m=2 $ U/2
+XRm5 refp0 nm4 vss rppd w=4u l=3.64u m=8 $ U/8: refp3 = 19.8125/26.5 VDD, 0.897 V at 1.20 V, the held common mode at tt
 
 * ---- tap steps: U/4 each ----
-XRs1 refp1 refp0 vss rppd w=4u l=3.64u m=4 $ tap step U/4: 11.85 mV at 1.20 V, 0.0099 VDD, for a full scale near 380 mVppd at tt
+XRs1 refp1 refp0 vss rppd w=4u l=3.64u m=4 $ tap step U/4: 11.32 mV at 1.20 V; sets the full scale, 363-436 mVppd over the corners
 XRs2 refp2 refp1 vss rppd w=4u l=3.64u m=4 $ tap step
 XRs3 refp3 refp2 vss rppd w=4u l=3.64u m=4 $ tap step
 XRs4 refp4 refp3 vss rppd w=4u l=3.64u m=4 $ tap step
 XRs5 refp5 refp4 vss rppd w=4u l=3.64u m=4 $ tap step
 XRs6 refp6 refp5 vss rppd w=4u l=3.64u m=4 $ tap step
 
-* ---- refp6 to vdd: 5.625 U ----
+* ---- refp6 to vdd: 5.9375 U ----
 XRt1 nt1 refp6 vss rppd w=4u l=3.64u $ unit U
 XRt2 nt2 nt1 vss rppd w=4u l=3.64u $ unit U
 XRt3 nt3 nt2 vss rppd w=4u l=3.64u $ unit U
 XRt4 nt4 nt3 vss rppd w=4u l=3.64u $ unit U
 XRt5 nt5 nt4 vss rppd w=4u l=3.64u $ unit U
 XRt6 nt6 nt5 vss rppd w=4u l=3.64u m=2 $ U/2
-XRt7 vdd nt6 vss rppd w=4u l=3.64u m=8 $ U/8: string 25.3125 U, ~6.4 kohm, 0.19 mA at tt
+XRt7 nt7 nt6 vss rppd w=4u l=3.64u m=4 $ U/4
+XRt8 nt8 nt7 vss rppd w=4u l=3.64u m=8 $ U/8
+XRt9 vdd nt8 vss rppd w=4u l=3.64u m=16 $ U/16: string 26.5 U, ~6.7 kohm, 0.18 mA at tt
 
 * ---- routes to the refn buses ----
 Rr_n0 refn0 refp6 2 $ ~40 um of 2 um Metal2; no DC current
@@ -90,17 +93,20 @@ Cw_nb12 nb12 vss 0.8f $ * wire load: 4 um between string units
 Cw_nb13 nb13 vss 0.8f $ * wire load: 4 um between string units
 Cw_nb14 nb14 vss 0.8f $ * wire load: 4 um between string units
 Cw_nb15 nb15 vss 0.8f $ * wire load: 4 um between string units
+Cw_nb16 nb16 vss 0.8f $ * wire load: 4 um between string units
+Cw_nb17 nb17 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm1 nm1 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm2 nm2 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm3 nm3 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm4 nm4 vss 0.8f $ * wire load: 4 um between string units
-Cw_nm5 nm5 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt1 nt1 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt2 nt2 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt3 nt3 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt4 nt4 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt5 nt5 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt6 nt6 vss 0.8f $ * wire load: 4 um between string units
+Cw_nt7 nt7 vss 0.8f $ * wire load: 4 um between string units
+Cw_nt8 nt8 vss 0.8f $ * wire load: 4 um between string units
 Cw_refp0 refp0 vss 60f $ * wire load: 300 um, tap to comparator 0 of both interleaves
 Cw_refp1 refp1 vss 60f $ * wire load: 300 um, tap to comparator 1 of both interleaves
 Cw_refp2 refp2 vss 60f $ * wire load: 300 um, tap to comparator 2 of both interleaves
