@@ -47,8 +47,8 @@ import spicelib  # noqa: E402
 
 # kea_ladder's string in units U: vss to vcm, vcm to refp0, one tap step, and the whole string.
 VCM_U = 15.4375
-REFP0_U = 19.0625
-STEP_U = 0.25
+REFP0_U = 19.875
+STEP_U = 0.1875
 N_U = 26.5
 # The reference difference a comparator needs for each volt at kea_th's input, measured through kea_th
 # and kea_cmp at tt with the references at the held common mode (kea_ladder's tap step comment).

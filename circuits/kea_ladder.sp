@@ -2,8 +2,8 @@
 
 * Every resistor is one rppd unit U (4 x 3.64 um, ~254 ohm with its ends), alone or m in parallel, so each
 * tap is an exact fraction of VDD whatever the sheet, the ends and their temperature coefficients do.
-* The references are centred on refp3, above vcm: the comparators kick the held nodes up by about 0.2 V
-* above vcm, and a reference pair at the signal pair's common mode weighs the same at every corner.
+* The references are centred on refp3, above vcm: the comparators kick the held nodes up by 0.2 V and
+* more, and a reference pair at the signal pair's common mode weighs alike at every corner.
 
 * ---- vss to vcm: 15.4375 U ----
 XRb1 nb1 vss vss rppd w=4u l=3.64u $ unit U: 4 um wide so the 35 ohm.um/W ends stay a fixed share of every unit
@@ -25,31 +25,36 @@ XRb16 nb16 nb15 vss rppd w=4u l=3.64u m=4 $ U/4
 XRb17 nb17 nb16 vss rppd w=4u l=3.64u m=8 $ U/8
 XRb18 vcm nb17 vss rppd w=4u l=3.64u m=16 $ U/16: vcm = 15.4375/26.5 VDD, 0.699 V at 1.20 V, where kea_th's switches were sized
 
-* ---- vcm to refp0: 3.625 U ----
+* ---- vcm to refp0: 4.4375 U ----
 XRm1 nm1 vcm vss rppd w=4u l=3.64u $ unit U
 XRm2 nm2 nm1 vss rppd w=4u l=3.64u $ unit U
 XRm3 nm3 nm2 vss rppd w=4u l=3.64u $ unit U
-XRm4 nm4 nm3 vss rppd w=4u l=3.64u m=2 $ U/2
-XRm5 refp0 nm4 vss rppd w=4u l=3.64u m=8 $ U/8: refp3 = 19.8125/26.5 VDD, 0.897 V at 1.20 V, the held common mode at tt
+XRm4 nm4 nm3 vss rppd w=4u l=3.64u $ unit U
+XRm5 nm5 nm4 vss rppd w=4u l=3.64u m=4 $ U/4
+XRm6 nm6 nm5 vss rppd w=4u l=3.64u m=8 $ U/8
+XRm7 refp0 nm6 vss rppd w=4u l=3.64u m=16 $ U/16: refp3 = 20.4375/26.5 VDD, 0.925 V at 1.20 V, the held common mode at tt
 
-* ---- tap steps: U/4 each ----
-XRs1 refp1 refp0 vss rppd w=4u l=3.64u m=4 $ tap step U/4: 11.32 mV at 1.20 V; sets the full scale, 363-436 mVppd over the corners
-XRs2 refp2 refp1 vss rppd w=4u l=3.64u m=4 $ tap step
-XRs3 refp3 refp2 vss rppd w=4u l=3.64u m=4 $ tap step
-XRs4 refp4 refp3 vss rppd w=4u l=3.64u m=4 $ tap step
-XRs5 refp5 refp4 vss rppd w=4u l=3.64u m=4 $ tap step
-XRs6 refp6 refp5 vss rppd w=4u l=3.64u m=4 $ tap step
+* ---- tap steps: 0.1875 U each ----
+XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=8 $ tap step 0.1875 U: 8.49 mV at 1.20 V; sets the full scale
+XRs1b refp1 ns1a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
+XRs2a ns2a refp1 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
+XRs2b refp2 ns2a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
+XRs3a ns3a refp2 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
+XRs3b refp3 ns3a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
+XRs4a ns4a refp3 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
+XRs4b refp4 ns4a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
+XRs5a ns5a refp4 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
+XRs5b refp5 ns5a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
+XRs6a ns6a refp5 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
+XRs6b refp6 ns6a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
 
-* ---- refp6 to vdd: 5.9375 U ----
+* ---- refp6 to vdd: 5.5 U ----
 XRt1 nt1 refp6 vss rppd w=4u l=3.64u $ unit U
 XRt2 nt2 nt1 vss rppd w=4u l=3.64u $ unit U
 XRt3 nt3 nt2 vss rppd w=4u l=3.64u $ unit U
 XRt4 nt4 nt3 vss rppd w=4u l=3.64u $ unit U
 XRt5 nt5 nt4 vss rppd w=4u l=3.64u $ unit U
-XRt6 nt6 nt5 vss rppd w=4u l=3.64u m=2 $ U/2
-XRt7 nt7 nt6 vss rppd w=4u l=3.64u m=4 $ U/4
-XRt8 nt8 nt7 vss rppd w=4u l=3.64u m=8 $ U/8
-XRt9 vdd nt8 vss rppd w=4u l=3.64u m=16 $ U/16: string 26.5 U, ~6.7 kohm, 0.18 mA at tt
+XRt6 vdd nt5 vss rppd w=4u l=3.64u m=2 $ U/2: string 26.5 U, ~6.7 kohm, 0.18 mA at tt
 
 * ---- routes to the refn buses ----
 Rr_n0 refn0 refp6 2 $ ~40 um of 2 um Metal2; no DC current
@@ -99,14 +104,19 @@ Cw_nm1 nm1 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm2 nm2 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm3 nm3 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm4 nm4 vss 0.8f $ * wire load: 4 um between string units
+Cw_nm5 nm5 vss 0.8f $ * wire load: 4 um between string units
+Cw_nm6 nm6 vss 0.8f $ * wire load: 4 um between string units
+Cw_ns1a ns1a vss 0.8f $ * wire load: 4 um between string units
+Cw_ns2a ns2a vss 0.8f $ * wire load: 4 um between string units
+Cw_ns3a ns3a vss 0.8f $ * wire load: 4 um between string units
+Cw_ns4a ns4a vss 0.8f $ * wire load: 4 um between string units
+Cw_ns5a ns5a vss 0.8f $ * wire load: 4 um between string units
+Cw_ns6a ns6a vss 0.8f $ * wire load: 4 um between string units
 Cw_nt1 nt1 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt2 nt2 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt3 nt3 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt4 nt4 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt5 nt5 vss 0.8f $ * wire load: 4 um between string units
-Cw_nt6 nt6 vss 0.8f $ * wire load: 4 um between string units
-Cw_nt7 nt7 vss 0.8f $ * wire load: 4 um between string units
-Cw_nt8 nt8 vss 0.8f $ * wire load: 4 um between string units
 Cw_refp0 refp0 vss 60f $ * wire load: 300 um, tap to comparator 0 of both interleaves
 Cw_refp1 refp1 vss 60f $ * wire load: 300 um, tap to comparator 1 of both interleaves
 Cw_refp2 refp2 vss 60f $ * wire load: 300 um, tap to comparator 2 of both interleaves

@@ -496,6 +496,20 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   about 1.03. A ladder for 1.128 (a fit to the staircase) gave −169.6, −112.8, −56.7, −1.5, +53.4, +106.4, +156.0 mV
   (19.6 mV worst, full scale 434 mVppd, fitted gain 1.035); one for 1.036 gave −149.9, −103.8, −52.1, −1.5, +48.9,
   +97.9, +144.2 mV (5.8 mV worst, full scale 392 mVppd; `adc` at tt). Both were put back with the comparator.
+- **References centred on the vcm tap** (second review, D4 and N5). With revision 3 through the drawn kea_th the held
+  common mode sat 0.20 V above the vcm tap, which also centred the references (0.904, 0.846 and 0.936 V against 0.707,
+  0.662 and 0.744 V at tt, ss and ff after nine decisions), and the comparator weighed its references 0.84, 0.78 and
+  0.93 of its signal pair. The ladder for g = 1.111 then put the outer thresholds at ±192, ±178 and ±232 mV, full
+  scales in the ratio 1 : 0.93 : 1.21. Cause: one tap set both the T/H's bottom plates and the references, and the
+  comparators' kick lifts the floating held nodes. Fix: the references' centre on its own tap, refp3, at the held
+  common mode's share of VDD, and the vcm tap kept at 0.70 V for kea_th's switches; the ratio became 1 : 0.97 : 1.15.
+  These figures come from the model bench's threshold servo (thr_servo of benches/modelblocks.py, comparators 0, 3
+  and 6) on the drawn kea_th and revision 3's schematic, run on its own outside signoff.
+- **A tap step sized for the comparator's weight from ideal sources** (3/8 U, 17.3 mV at 1.20 V, for a weight of
+  1.04) put the outer thresholds at ±204 mV at tt (545 mVppd) once the references sat at the held common mode (the
+  same servo). Cause: through the T/H the references weigh 1.40 to 1.56 of the held difference, because the held
+  nodes float and the comparators take part of the held difference while they evaluate, and the taps hold. Fix: the
+  step fitted on the adc bench through the drawn cells.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
