@@ -1,7 +1,7 @@
 """Bench `ladder`: the reference ladder kea_ladder, DC taps and comparator kickback.
 
 DC (.op): every tap against its ideal share of the string. The reference of tap_err_max_mv is
-the ladder's design fraction of the supply: in units U of kea_ladder's string (N_U = 26.5 in all),
+the ladder's design fraction of the supply: in units U of kea_ladder's string (N_U = 27.3125 in all),
 refp_i ideally sits at VDD x (REFP0_U + i x STEP_U) / N_U, refn_i at refp_(6-i)'s, and vcm at
 VDD x VCM_U / N_U, so the figure shows what the resistor ends, the route and loading do to the taps,
 not what VDD does (the full scale is meant to track VDD and rppd).
@@ -46,13 +46,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 
 # kea_ladder's string in units U: vss to vcm, vcm to refp0, one tap step, and the whole string.
-VCM_U = 15.4375
-REFP0_U = 19.875
+VCM_U = 15.9375
+REFP0_U = 20.5
 STEP_U = 0.1875
-N_U = 26.5
-# The reference difference a comparator needs for each volt at kea_th's input, measured through kea_th
-# and kea_cmp at tt with the references at the held common mode (kea_ladder's tap step comment).
-G_SIZED = 0.469
+N_U = 27.3125
+# The reference difference a comparator needs for each volt at kea_th's input: the adc bench's gain at tt
+# through the drawn kea_th and kea_cmp, with the references at the held common mode.
+G_SIZED = 0.310
 
 KICK_FC = 5.0              # fC drawn from a reference input at a strobe (see the model above)
 DIFF_FRAC = 0.2            # share of it that depends on the decision

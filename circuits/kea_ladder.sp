@@ -5,7 +5,7 @@
 * The references are centred on refp3, above vcm: the comparators kick the held nodes up by 0.2 V and
 * more, and a reference pair at the signal pair's common mode weighs alike at every corner.
 
-* ---- vss to vcm: 15.4375 U ----
+* ---- vss to vcm: 15.9375 U ----
 XRb1 nb1 vss vss rppd w=4u l=3.64u $ unit U: 4 um wide so the 35 ohm.um/W ends stay a fixed share of every unit
 XRb2 nb2 nb1 vss rppd w=4u l=3.64u $ unit U
 XRb3 nb3 nb2 vss rppd w=4u l=3.64u $ unit U
@@ -21,21 +21,21 @@ XRb12 nb12 nb11 vss rppd w=4u l=3.64u $ unit U
 XRb13 nb13 nb12 vss rppd w=4u l=3.64u $ unit U
 XRb14 nb14 nb13 vss rppd w=4u l=3.64u $ unit U
 XRb15 nb15 nb14 vss rppd w=4u l=3.64u $ unit U
-XRb16 nb16 nb15 vss rppd w=4u l=3.64u m=4 $ U/4
-XRb17 nb17 nb16 vss rppd w=4u l=3.64u m=8 $ U/8
-XRb18 vcm nb17 vss rppd w=4u l=3.64u m=16 $ U/16: vcm = 15.4375/26.5 VDD, 0.699 V at 1.20 V, where kea_th's switches were sized
+XRb16 nb16 nb15 vss rppd w=4u l=3.64u m=2 $ U/2
+XRb17 nb17 nb16 vss rppd w=4u l=3.64u m=4 $ U/4
+XRb18 nb18 nb17 vss rppd w=4u l=3.64u m=8 $ U/8
+XRb19 vcm nb18 vss rppd w=4u l=3.64u m=16 $ U/16: vcm = 15.9375/27.3125 VDD, 0.700 V at 1.20 V, where kea_th's switches were sized
 
-* ---- vcm to refp0: 4.4375 U ----
+* ---- vcm to refp0: 4.5625 U ----
 XRm1 nm1 vcm vss rppd w=4u l=3.64u $ unit U
 XRm2 nm2 nm1 vss rppd w=4u l=3.64u $ unit U
 XRm3 nm3 nm2 vss rppd w=4u l=3.64u $ unit U
 XRm4 nm4 nm3 vss rppd w=4u l=3.64u $ unit U
-XRm5 nm5 nm4 vss rppd w=4u l=3.64u m=4 $ U/4
-XRm6 nm6 nm5 vss rppd w=4u l=3.64u m=8 $ U/8
-XRm7 refp0 nm6 vss rppd w=4u l=3.64u m=16 $ U/16: refp3 = 20.4375/26.5 VDD, 0.925 V at 1.20 V, the held common mode at tt
+XRm5 nm5 nm4 vss rppd w=4u l=3.64u m=2 $ U/2
+XRm6 refp0 nm5 vss rppd w=4u l=3.64u m=16 $ U/16: refp3 = 21.0625/27.3125 VDD, 0.925 V at 1.20 V, the held common mode at tt
 
 * ---- tap steps: 0.1875 U each ----
-XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=8 $ tap step 0.1875 U: 8.49 mV at 1.20 V; sets the full scale
+XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=8 $ tap step 0.1875 U: 8.24 mV at 1.20 V; sets the full scale
 XRs1b refp1 ns1a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
 XRs2a ns2a refp1 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
 XRs2b refp2 ns2a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
@@ -48,13 +48,15 @@ XRs5b refp5 ns5a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
 XRs6a ns6a refp5 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
 XRs6b refp6 ns6a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
 
-* ---- refp6 to vdd: 5.5 U ----
+* ---- refp6 to vdd: 5.6875 U ----
 XRt1 nt1 refp6 vss rppd w=4u l=3.64u $ unit U
 XRt2 nt2 nt1 vss rppd w=4u l=3.64u $ unit U
 XRt3 nt3 nt2 vss rppd w=4u l=3.64u $ unit U
 XRt4 nt4 nt3 vss rppd w=4u l=3.64u $ unit U
 XRt5 nt5 nt4 vss rppd w=4u l=3.64u $ unit U
-XRt6 vdd nt5 vss rppd w=4u l=3.64u m=2 $ U/2: string 26.5 U, ~6.7 kohm, 0.18 mA at tt
+XRt6 nt6 nt5 vss rppd w=4u l=3.64u m=2 $ U/2
+XRt7 nt7 nt6 vss rppd w=4u l=3.64u m=8 $ U/8
+XRt8 vdd nt7 vss rppd w=4u l=3.64u m=16 $ U/16: string 27.3125 U, ~6.9 kohm, 0.17 mA at tt
 
 * ---- routes to the refn buses ----
 Rr_n0 refn0 refp6 2 $ ~40 um of 2 um Metal2; no DC current
@@ -100,12 +102,12 @@ Cw_nb14 nb14 vss 0.8f $ * wire load: 4 um between string units
 Cw_nb15 nb15 vss 0.8f $ * wire load: 4 um between string units
 Cw_nb16 nb16 vss 0.8f $ * wire load: 4 um between string units
 Cw_nb17 nb17 vss 0.8f $ * wire load: 4 um between string units
+Cw_nb18 nb18 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm1 nm1 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm2 nm2 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm3 nm3 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm4 nm4 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm5 nm5 vss 0.8f $ * wire load: 4 um between string units
-Cw_nm6 nm6 vss 0.8f $ * wire load: 4 um between string units
 Cw_ns1a ns1a vss 0.8f $ * wire load: 4 um between string units
 Cw_ns2a ns2a vss 0.8f $ * wire load: 4 um between string units
 Cw_ns3a ns3a vss 0.8f $ * wire load: 4 um between string units
@@ -117,6 +119,8 @@ Cw_nt2 nt2 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt3 nt3 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt4 nt4 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt5 nt5 vss 0.8f $ * wire load: 4 um between string units
+Cw_nt6 nt6 vss 0.8f $ * wire load: 4 um between string units
+Cw_nt7 nt7 vss 0.8f $ * wire load: 4 um between string units
 Cw_refp0 refp0 vss 60f $ * wire load: 300 um, tap to comparator 0 of both interleaves
 Cw_refp1 refp1 vss 60f $ * wire load: 300 um, tap to comparator 1 of both interleaves
 Cw_refp2 refp2 vss 60f $ * wire load: 300 um, tap to comparator 2 of both interleaves

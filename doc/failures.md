@@ -510,6 +510,23 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   same servo). Cause: through the T/H the references weigh 1.40 to 1.56 of the held difference, because the held
   nodes float and the comparators take part of the held difference while they evaluate, and the taps hold. Fix: the
   step fitted on the adc bench through the drawn cells.
+- **Full scale over the corners with revision 4 of the comparator** (drawn kea_th and kea_cmp, references at the held
+  common mode, string 26.5 U with a 3/16 U step). The adc bench gave 443.0, 378.4 and 522.4 mVppd at tt, ss and ff
+  (`signoff sim signoff/kea_strobe.toml adc --corner C`), a ratio of 1.38 between ff and ss where 400 mVppd ± 10 %
+  allows 1.22. Revision 3 drawn gave 380.5 and 456.5 mVppd at ss and ff on the 25.3125 U string (ratio 1.20). Cause:
+  the bench's gain through the T/H falls from 0.341 at ss to 0.275 at ff, and the ladder adds the supply's 1.105.
+  The comparators' evaluation and decisions take more of the floating held difference at ff (kickback_raw_mv 19.6 at
+  ss, 32.0 at ff), and revision 4's inputs are twice revision 3's. A ratiometric ladder cannot move one corner
+  against another. Fix: open. The string was set to 27.3125 U for tt and ss, and ff stays out. A
+  smaller kick into the held nodes (kea_cmp) or a larger Cs (kea_th) is needed.
+- **Thresholds read while the held common mode still rises.** The adc bench at tt put comparator 0 at −174.9 mV and
+  the rest at −109.3 … +157.3 mV (8.8 mV worst), and at ss −149.9 … +133.9 mV (8.0 mV). Cause: every bisection
+  transient starts from the operating point with one warm-up sample, and comparator i is read at sample i + 1. The
+  held common mode is still rising over those samples (0.79 to 0.875 V over nine decisions at ss in the servo on revision 4's schematic), and
+  the references weigh more against a lower one. With six warm-up samples at 0 mV (a copy of the bench run outside
+  signoff at ss, drawn cells, string 26.5 U) the ends came out symmetric at −129.8 and +129.6 mV and the full scale
+  fell from 378.4 to 345.8 mVppd. Comparator 1 then sat 5.8 mV off its share. Fix: open. The adc bench's warm-up
+  belongs to its transient, and the ladder must be fitted again once the bench reads settled thresholds.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
