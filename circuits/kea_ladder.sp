@@ -2,8 +2,8 @@
 
 * Every resistor is one rppd unit U (4 x 3.64 um, ~254 ohm with its ends), alone or m in parallel, so each
 * tap is an exact fraction of VDD whatever the sheet, the ends and their temperature coefficients do.
-* The references are centred on refp3, above vcm: the comparators kick the held nodes up by 0.2 V and
-* more, and a reference pair at the signal pair's common mode weighs alike at every corner.
+* The references are centred on their own tap, refp3, at the held common mode. The comparators kick the
+* floating held nodes about 0.23 V above vcm, and vcm stays at 0.70 V, where kea_th's switches conduct.
 
 * ---- vss to vcm: 15.9375 U ----
 XRb1 nb1 vss vss rppd w=4u l=3.64u $ unit U: 4 um wide so the 35 ohm.um/W ends stay a fixed share of every unit
@@ -32,10 +32,10 @@ XRm2 nm2 nm1 vss rppd w=4u l=3.64u $ unit U
 XRm3 nm3 nm2 vss rppd w=4u l=3.64u $ unit U
 XRm4 nm4 nm3 vss rppd w=4u l=3.64u $ unit U
 XRm5 nm5 nm4 vss rppd w=4u l=3.64u m=2 $ U/2
-XRm6 refp0 nm5 vss rppd w=4u l=3.64u m=16 $ U/16: refp3 = 21.0625/27.3125 VDD, 0.925 V at 1.20 V, the held common mode at tt
+XRm6 refp0 nm5 vss rppd w=4u l=3.64u m=16 $ U/16: refp3 = 21.0625/27.3125 VDD, 0.925 V at 1.20 V; the held common mode is 0.93 V at tt
 
-* ---- tap steps: 0.1875 U each ----
-XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=8 $ tap step 0.1875 U: 8.24 mV at 1.20 V; sets the full scale
+* ---- tap steps: 3/16 U each ----
+XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=8 $ tap step U/8 + U/16: 8.24 mV at 1.20 V, 427 mVppd at tt through the drawn T/H and comparators (gain 0.31)
 XRs1b refp1 ns1a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
 XRs2a ns2a refp1 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
 XRs2b refp2 ns2a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
