@@ -518,7 +518,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   The comparators' evaluation and decisions take more of the floating held difference at ff (kickback_raw_mv 19.6 at
   ss, 32.0 at ff), and revision 4's inputs are twice revision 3's. A ratiometric ladder cannot move one corner
   against another. Fix: open. The string was set to 27.3125 U for tt and ss, and ff stays out: at tt the adc bench then gave
-  −170.6, −99.9, −49.9, +1.3, +51.9, +99.9, +149.9 mV (427.3 mVppd). A
+  −170.6, −99.9, −49.9, +1.3, +51.9, +99.9, +149.9 mV (427.3 mVppd), and at ss −149.9, −99.9, −48.1, −1.7,
+  +42.3, +85.8, +124.9 mV (366.4 mVppd). ff was not run on this string. A
   smaller kick into the held nodes (kea_cmp) or a larger Cs (kea_th) is needed.
 - **Thresholds read while the held common mode still rises.** The adc bench at tt put comparator 0 at −174.9 mV and
   the rest at −109.3 … +157.3 mV (8.8 mV worst), and at ss −149.9 … +133.9 mV (8.0 mV). Cause: every bisection
