@@ -16,10 +16,10 @@ q and qb closer than half the supply there are unresolved. Searches:
   2. bisection of all seven brackets together, one sample a comparator a round, BISECT rounds, and a
      round more for each unresolved decision, which is retried a quarter of its bracket away.
 Printed:
-  thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket;
-                      the target is (i-3)*50 mV)
-  thr_err_max_mv      worst |thr_i - (i-3)*50 mV|
-  full_scale_mvppd    8 x the mean step (thr6 - thr0)/6
+  thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket)
+  full_scale_mvppd    FS = 8 x the mean step (thr6 - thr0)/6
+  thr_err_max_mv      worst |thr_i - (i-3) x FS/8|: each threshold against its share of the full scale it
+                      makes (the ladder tracks VDD, so the full scale moves with the supply)
   gain                effective gain of kea_th into its comparators: slope of the ladder's
                       differential references (refp_i - refn_i, at DC) over the thresholds
   thr_offset_mv       mean of the thresholds (a common shift)
@@ -174,7 +174,8 @@ while not all(b.done() for b in searches):
             spicelib.fail("comparator %d: unresolved at the capture edge after %d retries" % (i, b.limit))
     rnd += 1
 thr = np.array([b.threshold() for b in searches])
-target = np.array([(i - 3) * 50.0 for i in range(7)])
+full_scale = 8.0 * (thr[6] - thr[0]) / 6.0
+target = np.array([(i - 3) * full_scale / 8.0 for i in range(7)])
 
 # ---- figures ----
 gain = float(np.polyfit(thr / 1e3, np.array(dref), 1)[0])
@@ -187,7 +188,7 @@ lerr = max(abs(s[3][i] - dref[i]) for s in stair for i in range(7))
 for i in range(7):
     spicelib.figure("thr%d_mv" % i, thr[i])
 spicelib.figure("thr_err_max_mv", float(np.max(np.abs(thr - target))))
-spicelib.figure("full_scale_mvppd", 8.0 * (thr[6] - thr[0]) / 6.0)
+spicelib.figure("full_scale_mvppd", full_scale)
 spicelib.figure("gain", gain)
 spicelib.figure("thr_offset_mv", float(np.mean(thr)))
 spicelib.figure("kickback_mv", 1e3 * kick)

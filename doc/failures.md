@@ -560,6 +560,39 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   about 1.03. A ladder for 1.128 (a fit to the staircase) gave −169.6, −112.8, −56.7, −1.5, +53.4, +106.4, +156.0 mV
   (19.6 mV worst, full scale 434 mVppd, fitted gain 1.035); one for 1.036 gave −149.9, −103.8, −52.1, −1.5, +48.9,
   +97.9, +144.2 mV (5.8 mV worst, full scale 392 mVppd; `adc` at tt). Both were put back with the comparator.
+- **References centred on the vcm tap** (second review, D4 and N5). With revision 3 through the drawn kea_th the held
+  common mode sat 0.20 V above the vcm tap, which also centred the references (0.904, 0.846 and 0.936 V against 0.707,
+  0.662 and 0.744 V at tt, ss and ff after nine decisions), and the comparator weighed its references 0.84, 0.78 and
+  0.93 of its signal pair. The ladder for g = 1.111 then put the outer thresholds at ±192, ±178 and ±232 mV, full
+  scales in the ratio 1 : 0.93 : 1.21. Cause: one tap set both the T/H's bottom plates and the references, and the
+  comparators' kick lifts the floating held nodes. Fix: the references' centre on its own tap, refp3, at the held
+  common mode's share of VDD, and the vcm tap kept at 0.70 V for kea_th's switches; the ratio became 1 : 0.97 : 1.15.
+  These figures come from the model bench's threshold servo (thr_servo of benches/modelblocks.py, comparators 0, 3
+  and 6) on the drawn kea_th and revision 3's schematic, run on its own outside signoff.
+- **A tap step sized for the comparator's weight from ideal sources** (3/8 U, 17.3 mV at 1.20 V, for a weight of
+  1.04) put the outer thresholds at ±204 mV at tt (545 mVppd) once the references sat at the held common mode (the
+  same servo). Cause: through the T/H the references weigh 1.40 to 1.56 of the held difference, because the held
+  nodes float and the comparators take part of the held difference while they evaluate, and the taps hold. Fix: the
+  step fitted on the adc bench through the drawn cells.
+- **Full scale over the corners with revision 4 of the comparator** (drawn kea_th and kea_cmp, references at the held
+  common mode, string 26.5 U with a 3/16 U step). The adc bench gave 443.0, 378.4 and 522.4 mVppd at tt, ss and ff
+  (`signoff sim signoff/kea_strobe.toml adc --corner C`), a ratio of 1.38 between ff and ss where 400 mVppd ± 10 %
+  allows 1.22. Revision 3 drawn gave 380.5 and 456.5 mVppd at ss and ff on the 25.3125 U string (ratio 1.20). Cause:
+  the bench's gain through the T/H falls from 0.341 at ss to 0.275 at ff, and the ladder adds the supply's 1.105.
+  The comparators' evaluation and decisions take more of the floating held difference at ff (kickback_raw_mv 19.6 at
+  ss, 32.0 at ff), and revision 4's inputs are twice revision 3's. A ratiometric ladder cannot move one corner
+  against another. Fix: open. The string was set to 27.3125 U for tt and ss, and ff stays out: at tt the adc bench then gave
+  −170.6, −99.9, −49.9, +1.3, +51.9, +99.9, +149.9 mV (427.3 mVppd), and at ss −149.9, −99.9, −48.1, −1.7,
+  +42.3, +85.8, +124.9 mV (366.4 mVppd). ff was not run on this string. A
+  smaller kick into the held nodes (kea_cmp) or a larger Cs (kea_th) is needed.
+- **Thresholds read while the held common mode still rises.** The adc bench at tt put comparator 0 at −174.9 mV and
+  the rest at −109.3 … +157.3 mV (8.8 mV worst), and at ss −149.9 … +133.9 mV (8.0 mV). Cause: every bisection
+  transient starts from the operating point with one warm-up sample, and comparator i is read at sample i + 1. The
+  held common mode is still rising over those samples (0.79 to 0.875 V over nine decisions at ss in the servo on revision 4's schematic), and
+  the references weigh more against a lower one. With six warm-up samples at 0 mV (a copy of the bench run outside
+  signoff at ss, drawn cells, string 26.5 U) the ends came out symmetric at −129.8 and +129.6 mV and the full scale
+  fell from 378.4 to 345.8 mVppd. Comparator 1 then sat 5.8 mV off its share. Fix: open. The adc bench's warm-up
+  belongs to its transient, and the ladder must be fitted again once the bench reads settled thresholds.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
