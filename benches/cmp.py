@@ -272,20 +272,26 @@ def integ(tt, y, t0, t1):
     return np.trapezoid(y[sel], tt[sel])
 
 
+# A cycle that does not toggle leaves the timing figures out, so their rows fail as not measured, while the
+# thresholds, trim and memory above are still printed.
 half = vdd / 2
 tcq = {}
+timing_miss = None
 for k in range(1, NCYC):
     t0 = 0.5e-9 + k * T
     tc = cross(t, vclk, half, t0 - 5e-12, t0 + 50e-12)
     tq = cross(t, vq, half, t0, t0 + T)
     want_up = SEQ[k] > 0
     if tc is None or tq is None:
-        spicelib.fail("cycle %d: q did not move (clock %s, q %s)" % (k, tc, tq))
+        timing_miss = "cycle %d: q did not move (clock %s, q %s)" % (k, tc, tq)
+        break
     if (vq[np.searchsorted(t, t0 + 0.9 * T)] > half) != want_up:
-        spicelib.fail("cycle %d: q decided the wrong way" % k)
+        timing_miss = "cycle %d: q decided the wrong way" % k
+        break
     tcq[k] = tq - tc
-decision = max(tcq[k] for k in SMALL)
-cq_min = min(tcq[k] for k in LARGE)
+if timing_miss is None:
+    decision = max(tcq[k] for k in SMALL)
+    cq_min = min(tcq[k] for k in LARGE)
 
 e_small = -vdd * integ(t, idd, 0.5e-9 + SMALL[0] * T, 0.5e-9 + (SMALL[-1] + 1) * T) / len(SMALL)
 e_large = -vdd * integ(t, idd, 0.5e-9 + LARGE[0] * T, 0.5e-9 + (LARGE[-1] + 1) * T) / len(LARGE)
@@ -337,9 +343,12 @@ steps = np.diff(codes)
 trim_lo = (codes[0] - mid8) * 1e3
 trim_hi = (codes[15] - mid8) * 1e3
 hysteresis = (hth[1] - hth[0]) * 1e3
-spicelib.figure("decision_ps", decision * 1e12)
-spicelib.figure("clk_to_q_min_ps", cq_min * 1e12)
-spicelib.figure("clk_to_q_max_ps", decision * 1e12)
+if timing_miss is None:
+    spicelib.figure("decision_ps", decision * 1e12)
+    spicelib.figure("clk_to_q_min_ps", cq_min * 1e12)
+    spicelib.figure("clk_to_q_max_ps", decision * 1e12)
+else:
+    print("# timing not measured: " + timing_miss)
 spicelib.figure("energy_fj", e_small * 1e15)
 spicelib.figure("energy_large_fj", e_large * 1e15)
 spicelib.figure("trim_step_mv", np.mean(steps) * 1e3)
