@@ -3,8 +3,9 @@
 
 Clock: 1 GHz, 50 % duty, high = evaluate, a bench phase for each instance (spicelib.clock_sources: 50 ps edges
 behind 100 ohm and a 20 fF route). Outputs q and qb each load 5 fF (the
-capture flop's input) plus 4 fF of wire (20 um at 0.2 fF/um). Signal inputs sit at the held
-node's common mode 0.70 V, references at 0.70 V.
+capture flop's input) plus 4 fF of wire (20 um at 0.2 fF/um). Signal inputs and references sit at
+kea_ladder's reference centre, 21.0625/27.3125 of the corner's vdd (0.925 V at 1.20 V), the held
+node's common mode at the decision.
 
 1. Thresholds (offset and trim). Seventeen comparator instances in one deck: the sixteen trim
    codes with zero reference difference, and code 8 with cal = 1 and the reference pair apart
@@ -33,7 +34,7 @@ node's common mode 0.70 V, references at 0.70 V.
 3. Kickback, in the same deck, on a second instance: the held-node model. The T/H's held node
    is a floating 250 fF shared by 7 comparators; seen by one comparator with the others
    kicking the same way (the worst case, all deciding alike), each of inp and inn is a 36 fF
-   capacitor to the bottom plate at vcm = 0.70 V, driven by an ideal switch (100 ohm) from
+   capacitor to a bottom plate at that common mode, driven by an ideal switch (100 ohm) from
    the source while the comparator precharges and left floating from 50 ps before the
    strobe until 50 ps after the clock falls. kickback_mv = largest change of v(inp) - v(inn)
    between the strobe and the clock's fall, over 2 mV and 200 mV cycles of both signs;
@@ -56,13 +57,13 @@ BISECT = 10          # runs of the threshold bisection (160 mV / 2^10 = 0.16 mV)
 SPAN = 0.080         # bisection starts from +-80 mV
 WIDE = 0.480         # second search of a threshold beyond the first span
 WIDE_BISECT = 12     # 960 mV / 2^12 = 0.23 mV
-VCM = 0.70           # held node and reference common mode
 VREF = 0.1275        # largest reference difference, 150 mV x 0.85
 T = 1e-9             # clock period
 CLOAD = "9f"         # capture flop 5 fF + 20 um wire at 0.2 fF/um
 
 c = spicelib.corner()
 vdd = c["vdd"]
+VCM = spicelib.LADDER_CENTRE * vdd
 d = spicelib.workdir()
 inc = spicelib.includes()
 

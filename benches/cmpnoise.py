@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 
-VCM = 0.70            # inputs and references
+VCM = "{%.7f*vdd}" % spicelib.LADDER_CENTRE   # inputs and references at the ladder's reference centre
 CLOAD = "9f"          # capture flop 5 fF + 20 um wire
 T = 1e-9              # clock period
 T_STROBE = 1.5e-9     # second strobe: the cell starts from its own reset
@@ -53,7 +53,7 @@ def integration(inc, d, name="cmpnoise_tran"):
     rate: the input pairs have left saturation and the latch carries the decision from there."""
     deck = ["* kea_cmp integration time", inc, "vdd vdd 0 {vdd}",
             spicelib.strobe_clocks(["clk"], 0.5e-9 - spicelib.CLOCK_EDGE / 2, T, 2.2e-9),
-            "vp inp 0 %g" % VCM, "vn inn 0 %g" % VCM, "vrp rp 0 %g" % VCM, "vrn rn 0 %g" % VCM]
+            "vp inp 0 %s" % VCM, "vn inn 0 %s" % VCM, "vrp rp 0 %s" % VCM, "vrn rn 0 %s" % VCM]
     deck += cell_lines()
     deck += [".control", "tran 1p 2.2n", "set wr_vecnames", "set wr_singlescale",
              "wrdata %s.dat all" % name, ".endc", ".end"]
@@ -101,8 +101,8 @@ def noise_deck(inc, values, pinned, name):
     # Pinning the moving nodes freezes the cell at the instant; the noise current each device injects into
     # xa and xb is then read in the pins, where the integrating capacitances would have collected it.
     deck = ["* kea_cmp input-referred noise at mid-integration", inc, "vdd vdd 0 {vdd}", "vclk clk 0 {vdd}",
-            "vd d 0 dc 0 ac 1", "vcm cm 0 %g" % VCM, "ep inp cm d 0 0.5", "en inn cm d 0 -0.5",
-            "vrp rp 0 %g" % VCM, "vrn rn 0 %g" % VCM]
+            "vd d 0 dc 0 ac 1", "vcm cm 0 %s" % VCM, "ep inp cm d 0 0.5", "en inn cm d 0 -0.5",
+            "vrp rp 0 %s" % VCM, "vrn rn 0 %s" % VCM]
     deck += cell_lines()
     for i, n in enumerate(pinned):
         deck.append("vpin%d %s 0 %.6f" % (i, n, values[n]))

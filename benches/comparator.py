@@ -128,7 +128,9 @@ def trim_lines(code):
 
 
 def deck(vdd):
-    vcm = vdd * 8.25 / 14.125         # the ladder's vcm tap, where the T/H samples in cal
+    # In the ADC the T/H samples the vcm tap in cal, and the seven comparators' common-mode kick lifts the held
+    # node to the references' centre by the decision; one comparator here cannot, so the held node starts there.
+    vcm = vdd * spicelib.LADDER_CENTRE
     s = ["* kea_cmp in the ADC with cal high: held node, ladder taps, trim under the search",
          spicelib.includes() + spicelib.capture_clock(),
          ".option noinit",
@@ -149,11 +151,10 @@ def deck(vdd):
          "cwn thn 0 %s" % C_WIRE,
          "clp thp 0 %s" % C_LOADS,
          "cln thn 0 %s" % C_LOADS,
-         "* reference side: kea_ladder's vcm tap, 5.875 U of string above it and 8.25 U below, its 10 pF",
-         "xrtop vdd vtap 0 rppd w=4u l=22.69u",
-         "xrbot vtap 0 0 rppd w=4u l=31.97u",
-         "xcm1 vtap 0 cap_cmim w=57.8u l=57.8u",
-         "xcm2 vtap 0 cap_cmim w=57.8u l=57.8u",
+         "* reference side: kea_ladder's refp3 tap, 6.25 U of string above it and 21.0625 U below, its 2 pF",
+         "xrtop vdd vtap 0 rppd w=4u l=24.16u",
+         "xrbot vtap 0 0 rppd w=4u l=82.07u",
+         "xcm1 vtap 0 cap_cmim w=36.5u l=36.5u",
          "cwtap vtap 0 100f",
          "rrp rp vtap 2",
          "rrn rn vtap 2",

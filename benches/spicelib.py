@@ -215,6 +215,12 @@ def decision(q, qb, vdd):
     return q > qb
 
 
+# kea_ladder's taps as fractions of vdd: the T/H's vcm tap, and the references' centre (refp3 = refn3), which sits
+# where the comparators' common-mode kickback holds the held node at the decision
+LADDER_VCM = 15.9375 / 27.3125
+LADDER_CENTRE = 21.0625 / 27.3125
+
+
 class Bisection:
     """Threshold search between lo and hi (q = 1 above it) down to a bracket of (hi - lo) / 2^steps.
 

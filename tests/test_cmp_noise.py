@@ -39,7 +39,7 @@ def decisions_deck(inc, offsets, seed):
             "vdd vdd 0 {vdd}",
             spicelib.strobe_clocks(["clk%d" % i for i in range(n)], 0.5e-9 - spicelib.CLOCK_EDGE / 2,
                                    cmpnoise.T, t_stop),
-            "vcm cm 0 %g" % cmpnoise.VCM, "vrp rp 0 %g" % cmpnoise.VCM, "vrn rn 0 %g" % cmpnoise.VCM]
+            "vcm cm 0 %s" % cmpnoise.VCM, "vrp rp 0 %s" % cmpnoise.VCM, "vrn rn 0 %s" % cmpnoise.VCM]
     for i, v in enumerate(offsets):
         deck += ["vn%d nz%d 0 dc %.6f trrandom(2 %g %g %g 0)" % (i, i, v, STEP, DELAY, SIGMA_SOURCE),
                  "ep%d inp%d cm nz%d 0 0.5" % (i, i, i), "en%d inn%d cm nz%d 0 -0.5" % (i, i, i)]
