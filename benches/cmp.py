@@ -15,9 +15,9 @@ node's common mode at the decision.
    point, strobes once and reads q - qb where kea_rx would capture it: 500 ps after the strobe plus
    kea_clkdly's delay, measured at the corner by a pre-run of kea_clkdly on a bench phase (capture_ps).
    q and qb closer than half the supply there are unresolved, and that decision is retried a quarter of
-   its bracket away (spicelib.Bisection), a run more. Bisection from +-80 mV about
+   its bracket away (spicelib.Bisection), a run more. Bisection from +-120 mV about
    each instance's expected threshold: BISECT runs for all instances together (one ngspice run
-   a step), so each threshold is known to 160 mV / 2^BISECT. The first decision from the
+   a step), so each threshold is known to 240 mV / 2^BISECT. The first decision from the
    precharged operating point gave the same threshold as the second and third decisions of a
    run at a constant input (tt, code 8, a check made while designing, not in this bench).
    Hysteresis (extra figure): two more instances, code 8, whose first cycle decides 50 mV above or
@@ -53,8 +53,8 @@ import numpy as np
 import spicelib
 import cmpnoise
 
-BISECT = 10          # runs of the threshold bisection (160 mV / 2^10 = 0.16 mV)
-SPAN = 0.080         # bisection starts from +-80 mV
+BISECT = 11          # runs of the threshold bisection (240 mV / 2^11 = 0.12 mV)
+SPAN = 0.120         # bisection starts from +-120 mV
 WIDE = 0.480         # second search of a threshold beyond the first span
 WIDE_BISECT = 12     # 960 mV / 2^12 = 0.23 mV
 VREF = 0.1275        # largest reference difference, 150 mV x 0.85
@@ -200,10 +200,10 @@ def hysteresis_search(half, steps, force, tag):
 
 
 # a memory beyond +-20 mV is searched again over +-160 mV, after a first decision 200 mV off
-hsearch = hysteresis_search(0.02, BISECT - 2, 0.05, "hys")                        # 0.16 mV
+hsearch = hysteresis_search(0.02, 8, 0.05, "hys")                                 # 0.16 mV
 if any(b.at_end() for b in hsearch):
     undecided += sum(b.retries for b in hsearch)
-    hsearch = hysteresis_search(0.16, BISECT + 1, 0.2, "hyswide")
+    hsearch = hysteresis_search(0.16, 11, 0.2, "hyswide")
     if any(b.at_end() for b in hsearch):
         spicelib.fail("hysteresis search ran into its +-160 mV window")
 undecided += sum(b.retries for b in hsearch)
