@@ -3,11 +3,11 @@
 * INPUT PAIRS AND TAIL
 * xa collects the inp and refn-side devices, xb the inn and refp-side devices, so xa falls first, and
 * oa with it, when inp - inn > refp - refn; oa falling sets q.
-XMt tail clk vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ tail switch: scaled with the inputs, 4 um fingers
-XM1 xa inp tail vss sg13_lv_nmos w=8u l=0.25u ng=2 $ signal input: 2 um2 for sigma(Vt) 2.8 mV; 6 um took 425 ps at ss
-XM2 xb inn tail vss sg13_lv_nmos w=8u l=0.25u ng=2 $ signal input: matched to XM1
-XM3 xb rpg tail vss sg13_lv_nmos w=8u l=0.25u ng=2 $ reference input (refp side): matched to XM1 so the reference adds one-to-one
-XM4 xa rng tail vss sg13_lv_nmos w=8u l=0.25u ng=2 $ reference input (refn side): matched to XM1
+XMt tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ tail switch: scaled with the inputs, 4 um fingers
+XM1 xa inp tail vss sg13_lv_nmos w=4u l=0.25u $ signal input: 1 um2; 8 um inputs kicked the floating held node to a T/H gain of 0.31
+XM2 xb inn tail vss sg13_lv_nmos w=4u l=0.25u $ signal input: matched to XM1
+XM3 xb rpg tail vss sg13_lv_nmos w=4u l=0.25u $ reference input (refp side): matched to XM1 so the reference adds one-to-one
+XM4 xa rng tail vss sg13_lv_nmos w=4u l=0.25u $ reference input (refn side): matched to XM1
 
 * NMOS LATCH
 * Only the NMOS pair regenerates. At 1.14 V an inverter pair near mid-rail barely conducts (Vtn + |Vtp|
@@ -34,12 +34,12 @@ XMeq xa clk xb vdd sg13_lv_pmos w=1.5u l=0.13u $ equaliser: xa and xb end the re
 * above Vtn, which covers the integration at every corner. Bit k = 1 (line at vdd) turns its units off,
 * xb falls faster and the threshold moves up. xa carries the fixed half: 7 units always on and 8 always
 * off, the state of the bank at code 8 (1000), so code 8 balances.
-XCb0 trim0 xb trim0 vss sg13_lv_nmos w=1.7u l=0.2u m=1 $ trim LSB unit: 1.7 x 0.2 um for +-35 mV at ss -40 C behind the 8 um inputs
-XCb1 trim1 xb trim1 vss sg13_lv_nmos w=1.7u l=0.2u m=2 $ trim bit 1: 2 units
-XCb2 trim2 xb trim2 vss sg13_lv_nmos w=1.7u l=0.2u m=4 $ trim bit 2: 4 units
-XCb3 trim3 xb trim3 vss sg13_lv_nmos w=1.7u l=0.2u m=8 $ trim MSB: 8 units
-XCa1 vss xa vss vss sg13_lv_nmos w=1.7u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
-XCa0 vdd xa vdd vss sg13_lv_nmos w=1.7u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
+XCb0 trim0 xb trim0 vss sg13_lv_nmos w=0.65u l=0.2u m=1 $ trim LSB unit: 0.65 um for +-35 mV at ss -40 C with margin; 0.85 um stepped 11.4 mV at tt
+XCb1 trim1 xb trim1 vss sg13_lv_nmos w=0.65u l=0.2u m=2 $ trim bit 1: 2 units
+XCb2 trim2 xb trim2 vss sg13_lv_nmos w=0.65u l=0.2u m=4 $ trim bit 2: 4 units
+XCb3 trim3 xb trim3 vss sg13_lv_nmos w=0.65u l=0.2u m=8 $ trim MSB: 8 units
+XCa1 vss xa vss vss sg13_lv_nmos w=0.65u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
+XCa0 vdd xa vdd vss sg13_lv_nmos w=0.65u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
 
 * CAL SWITCHES
 * cal = 1 switches the refn-side gate to refp, so the reference pair sees zero. Both gates see the same
