@@ -43,6 +43,9 @@ WIN = 230e-12
 # an operating point (NaN). 1 Tohm from every node to ground gives them one; on 300 fF that is 0.3 s.
 RSHUNT = ".option rshunt=1e12\n"
 STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
+# The comparators' kick lifts the floating held nodes' common mode over the first decisions of a run, and a
+# reference weighs more against a lower one, so thresholds are read from the fourth sample on.
+WARMUP = 3
 BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
 CAPTURE_TAIL = 300e-12           # run on past the last sampling edge's strobe to its clk_adc fall
 TRAN = ("1p", "5p", "")          # step, maximum step and deck options of the sample runs
@@ -95,10 +98,10 @@ run_no = [0]
 
 
 def run_samples(levels_mv, tag):
-    """One transient: a warm-up sample at 0 mV, then one sample a level. Returns, per level,
+    """One transient: WARMUP samples at 0 mV, then one sample a level. Returns, per level,
     (A's decisions at the capture edge (True, False or None), held difference at the strobe and 230 ps later,
     reference differences at the strobe)."""
-    lev = [0.0] + list(levels_mv)
+    lev = [0.0] * WARMUP + list(levels_mv)
     n = len(lev)
     tstop = T0 + n * PER + delay + 50e-12 + CAPTURE_TAIL
     pts = [(0.0, lev[0])]
@@ -130,7 +133,7 @@ def run_samples(levels_mv, tag):
     captures = crossings(t, cap, vdd / 2, False)
     samples = crossings(t, c0e, vdd / 2, False)
     out = []
-    for k in range(1, n):
+    for k in range(WARMUP, n):
         tk = T0 + k * PER + delay
         ss_ = samples[(samples > tk - 100e-12) & (samples < tk + 100e-12)]
         nx = samples[(samples > tk + 0.9 * PER) & (samples < tk + 1.1 * PER)]

@@ -47,12 +47,12 @@ import spicelib  # noqa: E402
 
 # kea_ladder's string in units U: vss to vcm, vcm to refp0, one tap step, and the whole string.
 VCM_U = 15.9375
-REFP0_U = 20.5
-STEP_U = 0.1875
+REFP0_U = 20.265625
+STEP_U = 0.265625
 N_U = 27.3125
 # The reference difference a comparator needs for each volt at kea_th's input: the adc bench's gain at tt
 # through the drawn kea_th and kea_cmp, with the references at the held common mode.
-G_SIZED = 0.310
+G_SIZED = 0.470
 
 KICK_FC = 5.0              # fC drawn from a reference input at a strobe (see the model above)
 DIFF_FRAC = 0.2            # share of it that depends on the decision

@@ -26,37 +26,39 @@ XRb17 nb17 nb16 vss rppd w=4u l=3.64u m=4 $ U/4
 XRb18 nb18 nb17 vss rppd w=4u l=3.64u m=8 $ U/8
 XRb19 vcm nb18 vss rppd w=4u l=3.64u m=16 $ U/16: vcm = 15.9375/27.3125 VDD, 0.700 V at 1.20 V, where kea_th's switches were sized
 
-* ---- vcm to refp0: 4.5625 U ----
+* ---- vcm to refp0: 4.328125 U ----
 XRm1 nm1 vcm vss rppd w=4u l=3.64u $ unit U
 XRm2 nm2 nm1 vss rppd w=4u l=3.64u $ unit U
 XRm3 nm3 nm2 vss rppd w=4u l=3.64u $ unit U
 XRm4 nm4 nm3 vss rppd w=4u l=3.64u $ unit U
-XRm5 nm5 nm4 vss rppd w=4u l=3.64u m=2 $ U/2
-XRm6 refp0 nm5 vss rppd w=4u l=3.64u m=16 $ U/16: refp3 = 21.0625/27.3125 VDD, 0.925 V at 1.20 V; the held common mode is 0.93 V at tt
+XRm5 nm5 nm4 vss rppd w=4u l=3.64u m=4 $ U/4
+XRm6 nm6 nm5 vss rppd w=4u l=3.64u m=16 $ U/16
+XRm7 refp0 nm6 vss rppd w=4u l=3.64u m=64 $ U/64: refp3 = 21.0625/27.3125 VDD, 0.925 V at 1.20 V, the held common mode at the strobe at tt
 
-* ---- tap steps: 3/16 U each ----
-XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=8 $ tap step U/8 + U/16: 8.24 mV at 1.20 V, 427 mVppd at tt through the drawn T/H and comparators (gain 0.31)
-XRs1b refp1 ns1a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
-XRs2a ns2a refp1 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
-XRs2b refp2 ns2a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
-XRs3a ns3a refp2 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
-XRs3b refp3 ns3a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
-XRs4a ns4a refp3 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
-XRs4b refp4 ns4a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
-XRs5a ns5a refp4 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
-XRs5b refp5 ns5a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
-XRs6a ns6a refp5 vss rppd w=4u l=3.64u m=8 $ tap step, U/8
-XRs6b refp6 ns6a vss rppd w=4u l=3.64u m=16 $ tap step, U/16
+* ---- tap steps: 17/64 U each ----
+XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=4 $ tap step U/4 + U/64: 11.7 mV at 1.20 V, 400 mVppd at tt through kea_th and revision 5 (gain 0.47)
+XRs1b refp1 ns1a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
+XRs2a ns2a refp1 vss rppd w=4u l=3.64u m=4 $ tap step, U/4
+XRs2b refp2 ns2a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
+XRs3a ns3a refp2 vss rppd w=4u l=3.64u m=4 $ tap step, U/4
+XRs3b refp3 ns3a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
+XRs4a ns4a refp3 vss rppd w=4u l=3.64u m=4 $ tap step, U/4
+XRs4b refp4 ns4a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
+XRs5a ns5a refp4 vss rppd w=4u l=3.64u m=4 $ tap step, U/4
+XRs5b refp5 ns5a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
+XRs6a ns6a refp5 vss rppd w=4u l=3.64u m=4 $ tap step, U/4
+XRs6b refp6 ns6a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
 
-* ---- refp6 to vdd: 5.6875 U ----
+* ---- refp6 to vdd: 5.453125 U ----
 XRt1 nt1 refp6 vss rppd w=4u l=3.64u $ unit U
 XRt2 nt2 nt1 vss rppd w=4u l=3.64u $ unit U
 XRt3 nt3 nt2 vss rppd w=4u l=3.64u $ unit U
 XRt4 nt4 nt3 vss rppd w=4u l=3.64u $ unit U
 XRt5 nt5 nt4 vss rppd w=4u l=3.64u $ unit U
-XRt6 nt6 nt5 vss rppd w=4u l=3.64u m=2 $ U/2
+XRt6 nt6 nt5 vss rppd w=4u l=3.64u m=4 $ U/4
 XRt7 nt7 nt6 vss rppd w=4u l=3.64u m=8 $ U/8
-XRt8 vdd nt7 vss rppd w=4u l=3.64u m=16 $ U/16: string 27.3125 U, ~6.9 kohm, 0.17 mA at tt
+XRt8 nt8 nt7 vss rppd w=4u l=3.64u m=16 $ U/16
+XRt9 vdd nt8 vss rppd w=4u l=3.64u m=64 $ U/64: string 27.3125 U, ~6.9 kohm, 0.17 mA at tt
 
 * ---- routes to the refn buses ----
 Rr_n0 refn0 refp6 2 $ ~40 um of 2 um Metal2; no DC current
@@ -108,6 +110,7 @@ Cw_nm2 nm2 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm3 nm3 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm4 nm4 vss 0.8f $ * wire load: 4 um between string units
 Cw_nm5 nm5 vss 0.8f $ * wire load: 4 um between string units
+Cw_nm6 nm6 vss 0.8f $ * wire load: 4 um between string units
 Cw_ns1a ns1a vss 0.8f $ * wire load: 4 um between string units
 Cw_ns2a ns2a vss 0.8f $ * wire load: 4 um between string units
 Cw_ns3a ns3a vss 0.8f $ * wire load: 4 um between string units
@@ -121,6 +124,7 @@ Cw_nt4 nt4 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt5 nt5 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt6 nt6 vss 0.8f $ * wire load: 4 um between string units
 Cw_nt7 nt7 vss 0.8f $ * wire load: 4 um between string units
+Cw_nt8 nt8 vss 0.8f $ * wire load: 4 um between string units
 Cw_refp0 refp0 vss 60f $ * wire load: 300 um, tap to comparator 0 of both interleaves
 Cw_refp1 refp1 vss 60f $ * wire load: 300 um, tap to comparator 1 of both interleaves
 Cw_refp2 refp2 vss 60f $ * wire load: 300 um, tap to comparator 2 of both interleaves
