@@ -41,6 +41,13 @@ XCb3 trim3 xb trim3 vss sg13_lv_nmos w=0.5u l=0.2u m=8 $ trim MSB: 8 units
 XCa1 vss xa vss vss sg13_lv_nmos w=0.5u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
 XCa0 vdd xa vdd vss sg13_lv_nmos w=0.5u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
 
+* HALF STEP FOR CAL
+* kea_cal ends on the largest code whose threshold in cal is below zero, up to a whole step low. A half
+* unit on xa that is on only outside cal raises every threshold by half a step after the search, so the
+* trimmed threshold lands within half a step of zero.
+XCah cal xa cal vss sg13_lv_nmos w=0.25u l=0.2u $ half unit on xa: on at cal 0, off at cal 1
+XCbh vss xb vss vss sg13_lv_nmos w=0.25u l=0.2u $ half unit on xb, always on: balances XCah outside cal
+
 * CAL SWITCHES
 * cal = 1 switches the refn-side gate to refp, so the reference pair sees zero. Both gates see the same
 * two switches in both modes.
