@@ -131,7 +131,7 @@ def deck(vdd):
     # In the ADC the T/H samples the vcm tap in cal, and the seven comparators' common-mode kick lifts the held
     # node to the references' centre by the decision; one comparator here cannot, so the held node starts there.
     vcm = vdd * spicelib.LADDER_CENTRE
-    s = ["* kea_cmp in the ADC with cal high: held node, ladder taps, trim under the search",
+    s = ["* kea_cmp in the ADC: held node, ladder taps, trim under the search",
          spicelib.includes() + spicelib.capture_clock(),
          ".option noinit",
          "vdd vdd 0 {vdd}",
@@ -204,6 +204,8 @@ class Session:
         self.undecided = 0
         self.code = MID_CODE
         self.vin = 0.0
+        self.cal = True
+        self.cal_set = True
         self.tag = 0
         self.log = open(os.path.join(d, "comparator.log"), "w")
         with open(os.path.join(d, "comparator.sp"), "w") as fh:
@@ -254,6 +256,9 @@ class Session:
         """Sets the trim and the input, runs two cycles and returns q of the first where clk_adc falls
         (None while q and qb are not yet apart there)."""
         cmds = []
+        if self.cal != self.cal_set:
+            cmds.append("alter vcal dc=%g" % (self.vdd if self.cal else 0.0))
+            self.cal_set = self.cal
         if code != self.code:
             cmds += [l.replace("{vdd}", "%g" % self.vdd) for l in trim_lines(code)]
             self.code = code
@@ -325,15 +330,22 @@ def main():
     session = None
     try:
         session = Session(d, c["vdd"])
+
+        # The offsets are read in operation, cal low with both references on the refp3 tap, as comparator 3
+        # runs; the search runs in cal, as kea_cal's does. kea_cmp's half unit on xa moves every threshold by
+        # half a step between the two.
+        session.cal = False
         raw = threshold(session, MID_CODE)
+        session.cal = True
         code, fail, fifth, steps = cal_search(session)
+        session.cal = False
         trimmed = threshold(session, code)
+
+        # every code in cal, the view of the logic's search
         offsets = None
         if codes_wanted():
-            offsets = [bisect(session, k, SPAN_ALL, BISECT_ALL) if k not in (MID_CODE, code) else None
-                       for k in range(16)]
-            offsets[MID_CODE] = raw
-            offsets[code] = trimmed
+            session.cal = True
+            offsets = [bisect(session, k, SPAN_ALL, BISECT_ALL) for k in range(16)]
     except Fault as e:
         spicelib.fail(str(e))
     finally:

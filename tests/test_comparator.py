@@ -181,7 +181,9 @@ FAKE = r'''#!/usr/bin/env python3
 import re, sys
 MODE = %r
 THRESHOLD = [(12.0 + 5.0 * (c - 8)) * 1e-3 for c in range(16)]
-vinp, trim = 0.0, [0, 0, 0, 1]
+vinp, trim, cal = 0.0, [0, 0, 0, 1], True
+# "halfstep": thresholds half a step (2.5 mV) higher with cal low, as kea_cmp's half unit on xa sets them
+SHIFT = 2.5e-3 if MODE == "halfstep" else 0.0
 if MODE == "dies":
     print("garbage at start")
     sys.exit(0)
@@ -193,11 +195,13 @@ for line in sys.stdin:
         print(" ".join(w[1:]), flush=True)
     elif w[0] == "alter" and w[1] == "vinp":
         vinp = float(w[2].split("=")[1])
+    elif w[0] == "alter" and w[1] == "vcal":
+        cal = float(w[2].split("=")[1]) > 0.5
     elif w[0] == "alter" and w[1].startswith("vtrim"):
         trim[int(w[1][5:])] = 1 if float(w[2].split("=")[1]) > 0.5 else 0
     elif w[0] == "print" and w[1] == "dq":
         code = sum(b << k for k, b in enumerate(trim))
-        q = 2 * vinp > THRESHOLD[code]
+        q = 2 * vinp > THRESHOLD[code] + (0.0 if cal else SHIFT)
         if MODE == "garbled":
             print("dq = 1.2e+00e")
         elif MODE == "silent":
@@ -244,6 +248,15 @@ def test_bench_end_to_end():
     assert abs(f["offset_trimmed_mv"] - 3.0) <= RES / MV
     assert f["memory_faults"] == 0 and f["fifth_block"] == 0 and f["end_code_fail"] == 0
     assert "bench_cpu_s" in f
+
+
+def test_bench_reads_offsets_in_operation():
+    rc, f, err = run_bench("halfstep")
+    assert rc == 0, err
+    # the search in cal still ends at code 5 (-3 mV there); in operation code 8 is at +14.5 mV, code 5 at -0.5 mV
+    assert f["trim_code"] == 5
+    assert abs(f["offset_raw_mv"] - 14.5) <= RES / MV
+    assert abs(f["offset_trimmed_signed_mv"] + 0.5) <= RES / MV
 
 
 def test_bench_every_code():

@@ -445,6 +445,22 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   in 41, a raw sigma of 15.3 mV and 13.3 mV worst trimmed. Without the reference reservoirs, samples 1–20 gave 2
   memory faults (5 with them) but trimmed offsets up to 16.8 mV. Neither kept.
 
+- **Revision 5's trim step hardly follows the unit's width.** Revision 5 is revision 4 with 4 × 0.25 µm inputs (one
+  finger each) and an 8 µm tail, which halves the gate load on the held node. On the `cmp` bench at the references'
+  centre (schematic, tt 25 °C and ss −40 °C) 0.85, 0.65 and 0.45 µm trim units stepped 11.4, 10.1 and 8.3 mV a code
+  at tt and reached 55.7, 49.4 and 40.3 mV at ss −40 °C. Cause: the bank is most of the capacitance it trims, so the
+  step goes with the unit's share of xa's and xb's load, not with its width. Fix: 0.5 µm units, which keep about
+  5 mV of margin on the ±35 mV reach at ss −40 °C for the drawn wiring. The step at tt stays near 8.6 mV, which is
+  about 18 mV at kea_th's input through the T/H.
+- **The search's residue sat a whole step low.** With revision 5 and no mismatch, the model at tt (`signoff sim
+  signoff/kea_strobe.toml model --schematic --corner tt --at temp=25`) ended all 14 comparators at code 7 with their
+  thresholds 17.4 mV below zero at kea_th's input, because code 8 sat 0.75 mV above zero and kea_cal keeps the
+  largest code whose threshold is below zero. A residue of up to one step then adds to every trimmed threshold. Fix:
+  a half unit on xa (XCah, 0.25 µm) whose line is cal, so it is on in operation and off during the search, matched
+  by an always-on half unit on xb (XCbh). The search's residue is then centred: the same model run ended on code 8
+  with the cal-mode offset at −6.75 mV (half of the 18.1 mV step), and the `cmp` bench's cal_offset_mv is −4.0 mV
+  against a step of 8.6 mV at tt.
+
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
   strobe was 5–20 mV off (review R1). Cause: gate delay into ~200 fF of switch gates. Fix: bottom-plate and hold
