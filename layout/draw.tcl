@@ -4,8 +4,8 @@ set out build/layout
 file mkdir $out
 
 # KEA_CMP SIZES (um): total width, fingers, length
-set cmp_tail       {16 4 0.13}   ;# 4 um fingers, the height of the input row
-set cmp_input      {8 2 0.25}
+set cmp_tail       {8 2 0.13}    ;# 4 um fingers, the height of the input row
+set cmp_input      {4 1 0.25}
 set cmp_latch_n    {2 2 0.13}
 set cmp_load       {0.3 1 0.13}
 set cmp_inv_p      {1.4 1 0.13}
@@ -21,13 +21,13 @@ set cmp_keep       {0.15 1 0.5}
 set cmp_inv2_p     {0.22 1 0.13}
 set cmp_inv2_n     {0.8 1 0.13}
 # NMOS trim varactor unit (width, length); units of xb's bits 0 to 3; xa's fixed half, always on
-# and always off. Up to two units are drawn as one finger, no taller than the input row: every
-# device costs the lane's simulation as much as a transistor.
-set cmp_trim_unit {1.7 0.2}
+# and always off. Up to four units are drawn as one finger, no taller than the input row, which
+# keeps the bank and xa's (xb's) Metal2 over it short.
+set cmp_trim_unit {0.65 0.2}
 set cmp_trim_bits {1 2 4 8}
 set cmp_fixed_on  7
 set cmp_fixed_off 8
-set cmp_trim_per_finger 2
+set cmp_trim_per_finger 4
 
 # DRAWING PRIMITIVES
 # Each device leaves by Metal2 straps below it (drain, source, bulk) and above it (gate), each to
@@ -477,9 +477,11 @@ set y_vss2 [expr {$y_nmos + $nmos_w + 0.63}]
 set y_vss1 [expr {$y_input - max(0, $var_w - $input_w) - 0.7}]
 
 # TAIL AND INPUT PAIRS
-# One diffusion: XM4 XM1 XMt XM2 XM3, each outer column shared with the next device. Tail
-# columns are even, so the pairs' sources and the switch's drains merge; the signal pair
-# takes its gates below, the others above, so that no two bars meet on a shared column.
+# One diffusion: XM4 XM1 XMt XM2 XM3, each outer column shared with the next device. Counted
+# outward from the switch's outer column, even columns are tail and odd ones xa (xb), so the
+# pairs' sources and the switch's drains merge, and with one finger a device both inputs of a
+# half share their drain. The signal pair takes its gates below, the others above, so that no
+# two bars meet on a shared column.
 lassign $cmp_tail tail_w tail_nf tail_l
 lassign $cmp_input in_total in_nf in_l
 set tail_pitch [expr {$tail_l + 0.38}]
@@ -491,11 +493,18 @@ foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} {
     mos $sig nmos $cmp_input [expr {$s * ($tail_edge + $in_span / 2.0)}] $y_input bottom
     mos $ref nmos $cmp_input [expr {$s * ($tail_edge + 1.5 * $in_span)}] $y_input top
 }
-if {$tail_nf % 2 || $in_nf % 2} {error "kea_cmp: the tail switch and the inputs need even finger counts"}
+if {$tail_nf % 2} {error "kea_cmp: the tail switch needs an even finger count"}
 set tails {}
-for {set k 0} {$k <= $tail_nf} {incr k 2} {lappend tails [col XMt $k]}
-foreach d {XM1 XM2 XM3 XM4} {
-    for {set k 0} {$k <= $in_nf} {incr k 2} {lappend tails [col $d $k]}
+for {set k 0} {$k <= $tail_nf} {incr k 2} {lappend tails [snap [col XMt $k]]}
+foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} {
+    set outward {}
+    foreach x [concat $cols($sig) $cols($ref)] {lappend outward [snap $x]}
+    set outward [lsort -real -unique $outward]
+    if {$s < 0} {set outward [lreverse $outward]}
+    set drains($s) {}
+    foreach x $outward k [lsearch -all $outward *] {
+        if {$k % 2} {lappend drains($s) $x} else {lappend tails $x}
+    }
 }
 set tails [lsort -real -unique $tails]
 set y_tail [expr {$y_input + 0.45}]
@@ -516,7 +525,7 @@ set y_x [expr {$y_input + $input_w + 0.22}]
 set y_trim [expr {$y_input + $input_w - 0.75}]
 set var_pitch [expr {$unit_l + 0.38}]
 foreach s {-1 1} banks [list $banks_a $banks_b] {
-    set u [expr {[col XM3 end] + 0.5}]
+    set u [expr {[col XM3 end] + 0.7}]
     set bars {}
     foreach {name units net} $banks {
         set nf [expr {($units + $cmp_trim_per_finger - 1) / $cmp_trim_per_finger}]
@@ -542,48 +551,48 @@ foreach s {-1 1} banks [list $banks_a $banks_b] {
     set bankend($s) $u
 }
 
-# XA AND XB IN THE INPUT ROW
-# The signal input's inner drain column runs straight up to the latch NMOS; the other drain
-# columns join it lower down, under the reference input's gate bar.
-set y_xlow [expr {$y_input + 1.2}]
-foreach s {-1 1} sig {XM1 XM2} ref {XM4 XM3} net {xa xb} {
-    set xs [col $sig [expr {$s < 0 ? $in_nf - 1 : 1}]]
-    set drains {}
-    foreach d [list $sig $ref] {
-        for {set k 1} {$k < $in_nf} {incr k 2} {lappend drains [col $d $k]}
-    }
-    set drains [lsort -real $drains]
-    draw_line m2 [lindex $drains 0] $y_xlow [lindex $drains end] $y_xlow
-    foreach x $drains {via1 $x $y_xlow vert}
-    name_net $net m2 $xs $y_xlow
-    set xsig($s) $xs
-    draw_line m2 $xs $y_x $varend($s) $y_x
-    via1 $xs $y_x vert
-}
-
 # LATCH NMOS
-# Two fingers with oa (ob) on the middle column; the outer columns are xa (xb), the outer one
-# straight above the signal input's drain.
-foreach s {-1 1} d {XM5 XM6} sig {XM1 XM2} {
-    lassign $cmp_latch_n total nf l
-    set xc [expr {$xsig($s) - $s * ($l + 0.38)}]
-    mos $d nmos $cmp_latch_n $xc $y_latch top
-}
+# Two fingers with oa (ob) on the middle column and xa (xb) on the outer ones, joined on Metal1
+# below the device. The inner column stands 0.63 um from the middle, clear of the clock's Metal1
+# and xa's Metal2 rising there.
 set y_xlink [expr {$y_latch - 0.55}]
 foreach s {-1 1} d {XM5 XM6} {
+    lassign $cmp_latch_n total nf l
+    mos $d nmos $cmp_latch_n [expr {$s * (0.63 + $l + 0.38)}] $y_latch top
     set inner [col $d 0]
     set outer [col $d 2]
     if {$s < 0} {lassign [list $inner $outer] outer inner}
-    col_to $outer [expr {$y_input + $input_w - 0.1}] [expr {$y_latch + 0.1}]
-    col_to $inner [expr {$y_latch + 0.1}] [expr {$y_xlink - 0.1}]
+    foreach x [list $inner $outer] {col_to $x [expr {$y_latch + 0.1}] [expr {$y_xlink - 0.1}]}
     draw_rect m1 [expr {min($inner, $outer) - 0.13}] [expr {$y_xlink - 0.1}] [expr {max($inner, $outer) + 0.13}] [expr {$y_xlink + 0.1}]
     set xinner($s) $inner
+    set xouter($s) $outer
 }
 
-# reference gates: a Metal1 stub up from the bar, clear of xa's (xb's) Metal2
-set y_rg [expr {$y_x + 1.3}]
+# XA AND XB IN THE INPUT ROW
+# The drain column nearest the middle rises on Metal2, past the reference input's gate bar, to
+# the latch NMOS's Metal1 below it; further drain columns join it under that bar.
+set y_xlow [expr {$y_input + $input_w - 0.3}]
+foreach s {-1 1} net {xa xb} {
+    set xs [lindex $drains($s) 0]
+    foreach x $drains($s) {via1 $x $y_xlow vert}
+    if {[llength $drains($s)] > 1} {
+        draw_line m2 [lindex $drains($s) 0] $y_xlow [lindex $drains($s) end] $y_xlow
+    }
+    draw_line m2 $xs $y_xlow $xs $y_xlink
+    via1 $xs $y_xlink horz
+    if {$s * $xs > $s * $xouter($s) || $s * $xs < $s * $xinner($s)} {error "kea_cmp: $net's drain is not under the latch NMOS"}
+    draw_line m2 $xs $y_x $varend($s) $y_x
+    name_net $net m2 $xs $y_x
+}
+
+# reference gates: the bar carried beyond the reference input's outer column, clear of the
+# latch NMOS's Metal1, and a Metal1 stub up from there
+set y_rg [expr {$y_x + 1.05}]
 foreach s {-1 1} ref {XM4 XM3} {
-    set x [expr {$s * (abs([col $ref [expr {$s < 0 ? 0 : "end"}]]) - 0.14)}]
+    set xo [col $ref [expr {$s < 0 ? 0 : "end"}]]
+    set x [expr {$xo + $s * 0.35}]
+    set xg [expr {([col $ref 0] + [col $ref end]) / 2.0}]
+    draw_rect m1 [expr {min($xg, $x) - 0.13}] [expr {$bar($ref) - 0.08}] [expr {max($xg, $x) + 0.13}] [expr {$bar($ref) + 0.08}]
     draw_rect m1 [expr {$x - 0.13}] [expr {$bar($ref) - 0.08}] [expr {$x + 0.13}] [expr {$y_rg + 0.15}]
     via1 $x $y_rg vert
     set rgx($s) $x
@@ -940,8 +949,8 @@ draw_line m2 -$u_refp $y_refl $u_refp $y_refl
 draw_line m2 -$u_cal $y_cal $u_cal $y_cal
 
 # PORTS
-pin inp 1 m1 [col XM1 1] $bar(XM1)
-pin inn 2 m1 [col XM2 1] $bar(XM2)
+pin inp 1 m1 [expr {([col XM1 0] + [col XM1 end]) / 2.0}] $bar(XM1)
+pin inn 2 m1 [expr {([col XM2 0] + [col XM2 end]) / 2.0}] $bar(XM2)
 pin refp 3 m2 0 $y_refl
 pin refn 4 m2 [expr {([ucol XGpn 1] + [ucol XGpn 3]) / 2.0}] $y_refp
 pin clk 5 m1 0 [expr {($bar(XMt) + $y_bar_p) / 2.0}]
