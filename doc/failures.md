@@ -979,7 +979,7 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   (ob's) column, which swings with it, and sa's via stack moves under the PMOS row. sa and san now share 0.55 fF,
   and the cell decides in 430.8 ps with −0.9 mV of hysteresis at ss 125 °C and in 444.7 ps with +1.3 mV at
   ss −40 °C (commit fa91607, same bench).
-- **Revision 4 as drawn still carries more wiring than planned.** Open. The drawing of commit fa91607 puts 7.41 and
+- **Revision 4 as drawn still carries more wiring than planned** (replaced by revision 5, below). The drawing of commit fa91607 puts 7.41 and
   7.36 fF of wiring on xa and xb, 4.80 and 4.86 fF on oa and ob (0.94 fF of it to san and sbn), 3.02 fF on sa and
   sb and 2.56 fF on san and sbn, where the schematic plans 1.8, 1, 0.6 and 0.6 fF (make layout, the extracted
   netlist's capacitors summed per net). The 4 µm input row alone puts 1.68 fF between xa and tail, and xa's bank
@@ -990,6 +990,14 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the trim units are a smaller share of xa's and xb's capacitance. Drawing two units a finger was chosen over
   four: four units a finger (6.8 µm) took xa's wiring from 7.40 to 6.81 fF on the earlier drawing of commit
   284ec81 (make layout in a copy, not simulated) but made the cell 2.8 µm taller.
+- **Revision 5's first drawing put xa and xb on the tail**: the extracted netlist had no xa or xb net, and every
+  input's drain sat on tail. Cause: with one finger a device, XM1 and XM4 share their drain column, which the two
+  generator cells placed at −1.14 and −1.1400000000000001 µm, so the de-duplicated column list kept it twice and
+  the alternation of tail and drain columns slipped by one. The drain column took a via to the tail's Metal2.
+  Fix: the columns are snapped to the 5 nm grid before they are merged.
+- **Pin.e at inp and inn**: KLayout's deck flagged both signal pins at (−0.485, −0.22) and (1.165, −0.22). The
+  labels stood on the signal input's second column, which with one finger is the tail column beside the gate's
+  bar, where no Metal1 of the bar lies. Fix: each label sits at its gate's centre.
 
 ## Comparator noise (benches/cmpnoise.py, tests/test_cmp_noise.py)
 - **The noise check's seed did nothing.** With rndseed 11 and 12 the check of commit f7df821 gave the same 168
