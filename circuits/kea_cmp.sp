@@ -34,12 +34,19 @@ XMeq xa clk xb vdd sg13_lv_pmos w=1.5u l=0.13u $ equaliser: xa and xb end the re
 * above Vtn, which covers the integration at every corner. Bit k = 1 (line at vdd) turns its units off,
 * xb falls faster and the threshold moves up. xa carries the fixed half: 7 units always on and 8 always
 * off, the state of the bank at code 8 (1000), so code 8 balances.
-XCb0 trim0 xb trim0 vss sg13_lv_nmos w=0.65u l=0.2u m=1 $ trim LSB unit: 0.65 um for +-35 mV at ss -40 C with margin; 0.85 um stepped 11.4 mV at tt
-XCb1 trim1 xb trim1 vss sg13_lv_nmos w=0.65u l=0.2u m=2 $ trim bit 1: 2 units
-XCb2 trim2 xb trim2 vss sg13_lv_nmos w=0.65u l=0.2u m=4 $ trim bit 2: 4 units
-XCb3 trim3 xb trim3 vss sg13_lv_nmos w=0.65u l=0.2u m=8 $ trim MSB: 8 units
-XCa1 vss xa vss vss sg13_lv_nmos w=0.65u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
-XCa0 vdd xa vdd vss sg13_lv_nmos w=0.65u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
+XCb0 trim0 xb trim0 vss sg13_lv_nmos w=0.5u l=0.2u m=1 $ trim LSB unit: 0.5 um for +-35 mV at ss -40 C and the wiring (0.45 um reached 40 mV there); 0.65 um stepped 10.1 mV at tt
+XCb1 trim1 xb trim1 vss sg13_lv_nmos w=0.5u l=0.2u m=2 $ trim bit 1: 2 units
+XCb2 trim2 xb trim2 vss sg13_lv_nmos w=0.5u l=0.2u m=4 $ trim bit 2: 4 units
+XCb3 trim3 xb trim3 vss sg13_lv_nmos w=0.5u l=0.2u m=8 $ trim MSB: 8 units
+XCa1 vss xa vss vss sg13_lv_nmos w=0.5u l=0.2u m=7 $ fixed half on xa, always on: the 7 units bits 0-2 leave on at code 8
+XCa0 vdd xa vdd vss sg13_lv_nmos w=0.5u l=0.2u m=8 $ fixed half on xa, always off: the 8 units of bit 3 at code 8
+
+* HALF STEP FOR CAL
+* kea_cal ends on the largest code whose threshold in cal is below zero, up to a whole step low. A half
+* unit on xa that is on only outside cal raises every threshold by half a step after the search, so the
+* trimmed threshold lands within half a step of zero.
+XCah cal xa cal vss sg13_lv_nmos w=0.25u l=0.2u $ half unit on xa: on at cal 0, off at cal 1
+XCbh vss xb vss vss sg13_lv_nmos w=0.25u l=0.2u $ half unit on xb, always on: balances XCah outside cal
 
 * CAL SWITCHES
 * cal = 1 switches the refn-side gate to refp, so the reference pair sees zero. Both gates see the same

@@ -23,10 +23,11 @@ set cmp_inv2_n     {0.8 1 0.13}
 # NMOS trim varactor unit (width, length); units of xb's bits 0 to 3; xa's fixed half, always on
 # and always off. Up to four units are drawn as one finger, no taller than the input row, which
 # keeps the bank and xa's (xb's) Metal2 over it short.
-set cmp_trim_unit {0.65 0.2}
+set cmp_trim_unit {0.5 0.2}
 set cmp_trim_bits {1 2 4 8}
 set cmp_fixed_on  7
 set cmp_fixed_off 8
+set cmp_trim_half 0.5   ;# units of the cal step's half unit on xa (on outside cal) and its match on xb
 set cmp_trim_per_finger 4
 
 # DRAWING PRIMITIVES
@@ -372,10 +373,10 @@ proc mos {name type size xc yb contact} {
     }
     set x0 [expr {$xc - $nf * $pitch / 2.0 - $margin}]
     setbox $x0 [expr {$yb - $below}] $x0 [expr {$yb - $below}]
-    # Below 0.16 um the kit's poly contact comes 0.145 um from the source/drain pads' Metal1; moved
-    # out to 0.29 um it clears M1.b and its bar stays at the row's bar level.
+    # Below 0.16 um (an NMOS below 0.3 um) the kit's poly contact comes too close to the source/drain
+    # pads' Metal1; moved out to 0.29 um it clears M1.b and its bar stays at the row's bar level.
     set extra {}
-    if {$w < 0.16} {set extra {gate_to_polycont 0.29}}
+    if {$w < 0.16 || ($type eq "nmos" && $w < 0.3)} {set extra {gate_to_polycont 0.29}}
     magic::gencell $dev $name w $w l $l nf $nf topc $topc botc $botc conn_gates 1 \
         viagate 0 viasrc 0 viadrn 0 guard 0 doports 0 {*}$extra
     select cell $name
@@ -519,35 +520,43 @@ for {set k 1} {$k < $tail_nf} {incr k 2} {col_to [col XMt $k] [expr {$y_input + 
 # line up with xa's or xb's Metal2 over them. The largest block sits outermost, so that the
 # always-off units reach vdd beyond the bank.
 lassign $cmp_trim_bits bit0 bit1 bit2 bit3
-set banks_a [list XCa1_3 $bit0 vss XCa1_2 $bit1 vss XCa1 $bit2 vss XCa0 $bit3 vdd]
-set banks_b [list XCb0 $bit0 trim0 XCb1 $bit1 trim1 XCb2 $bit2 trim2 XCb3 $bit3 trim3]
+set banks_a [list XCah $cmp_trim_half cal XCa1_3 $bit0 vss XCa1_2 $bit1 vss XCa1 $bit2 vss XCa0 $bit3 vdd]
+set banks_b [list XCbh $cmp_trim_half vss XCb0 $bit0 trim0 XCb1 $bit1 trim1 XCb2 $bit2 trim2 XCb3 $bit3 trim3]
 set y_x [expr {$y_input + $input_w + 0.22}]
 set y_trim [expr {$y_input + $input_w - 0.75}]
-set var_pitch [expr {$unit_l + 0.38}]
+# the half unit's cal line runs out under the bank, below the trim lines
+set y_caltrim [expr {$y_trim - 0.5}]
 foreach s {-1 1} banks [list $banks_a $banks_b] {
     set u [expr {[col XM3 end] + 0.7}]
     set bars {}
     foreach {name units net} $banks {
-        set nf [expr {($units + $cmp_trim_per_finger - 1) / $cmp_trim_per_finger}]
-        if {$units % $nf != 0} {error "$name: $units units do not split into $nf equal fingers"}
+        if {$units < 1} {
+            set nf 1
+        } else {
+            set nf [expr {($units + $cmp_trim_per_finger - 1) / $cmp_trim_per_finger}]
+            if {$units % $nf != 0} {error "$name: $units units do not split into $nf equal fingers"}
+        }
         set w [expr {$unit_w * $units / $nf}]
-        set width [expr {$nf * $var_pitch + 0.3}]
+        set width [expr {$nf * [sd_pitch $unit_l $w] + 0.3}]
         mos $name nmos [list [expr {$w * $nf}] $nf $unit_l] [expr {$s * ($u + $width / 2.0)}] [expr {$y_input + $input_w - $w}] top
         set u [expr {$u + $width + 0.3}]
         set xs $cols($name)
-        draw_line m2 [lindex $xs 0] $y_trim [lindex $xs end] $y_trim
+        if {$net eq "cal"} {set yl $y_caltrim; set calx $xs} else {set yl $y_trim}
+        draw_line m2 [lindex $xs 0] $yl [lindex $xs end] $yl
         foreach x $xs {
-            if {$yb($name) > $y_trim - 0.2} {col_to $x [expr {$yb($name) + 0.1}] [expr {$y_trim - 0.15}]}
-            via1 $x $y_trim vert
+            if {$yb($name) > $yl - 0.2} {col_to $x [expr {$yb($name) + 0.1}] [expr {$yl - 0.15}]}
+            via1 $x $yl vert
         }
         if {$net eq "vss"} {
             foreach x $xs {col_to $x [expr {$yb($name) + 0.1}] $y_vss1}
         }
-        lappend bars [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        # a narrow unit's poly contact sits further out (gate_to_polycont), its via with it
+        set yv [expr {$w < 0.3 ? $y_x + 0.095 : $y_x}]
+        lappend bars [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $yv
         set trimx($name) [lindex $xs [expr {$nf / 2}]]
     }
-    foreach x $bars {via1 $x $y_x horz}
-    set varend($s) [lindex $bars end]
+    foreach {x yv} $bars {via1 $x $yv horz}
+    set varend($s) [lindex $bars end-1]
     set bankend($s) $u
 }
 
@@ -704,6 +713,11 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
     }
     m3col $s $u_vss $y_vss1 $y_vss2
 }
+# xa's half unit to cal
+draw_line m2 [lindex $calx end] $y_caltrim -$u_cal $y_caltrim
+via2 -$u_cal $y_caltrim
+m3col -1 $u_cal $y_caltrim $y_bar_p
+
 # xa's always-off units to vdd
 draw_line m2 [lindex $cols(XCa0) 0] $y_trim -$u_vdd $y_trim
 via2 -$u_vdd $y_trim
