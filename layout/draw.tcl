@@ -518,7 +518,7 @@ for {set k 1} {$k < $tail_nf} {incr k 2} {col_to [col XMt $k] [expr {$y_input + 
 # VARACTORS
 # Trim bank on xb, fixed half on xa, top-aligned with the inputs so that their gate bars
 # line up with xa's or xb's Metal2 over them. The largest block sits outermost, so that the
-# always-off units reach vdd beyond the bank.
+# always-off units reach vdd beyond the bank, and the cal step's half units sit innermost.
 lassign $cmp_trim_bits bit0 bit1 bit2 bit3
 set banks_a [list XCah $cmp_trim_half cal XCa1_3 $bit0 vss XCa1_2 $bit1 vss XCa1 $bit2 vss XCa0 $bit3 vdd]
 set banks_b [list XCbh $cmp_trim_half vss XCb0 $bit0 trim0 XCb1 $bit1 trim1 XCb2 $bit2 trim2 XCb3 $bit3 trim3]
