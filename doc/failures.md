@@ -998,31 +998,39 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Pin.e at inp and inn**: KLayout's deck flagged both signal pins at (−0.485, −0.22) and (1.165, −0.22). The
   labels stood on the signal input's second column, which with one finger is the tail column beside the gate's
   bar, where no Metal1 of the bar lies. Fix: each label sits at its gate's centre.
-- **Revision 5 as drawn keeps a memory at ss −40 °C.** Open. The drawing of commit f3df2a4 puts 5.33 and 5.29 fF of
-  wiring on xa and xb (7.41 and 7.36 fF on revision 4's drawing), 4.82 and 4.88 fF on oa and ob, 3.86 fF on the
-  tail, 2.99 fF on sa and sb and 2.56 fF on san and sbn (make layout, the extracted netlist's capacitors summed per
-  net). On the cmp bench it decides in 330.3 ps at tt 25 °C and 428.1 ps at ss −40 °C with −0.16 and −1.41 mV of
-  hysteresis, against 274.1 and 360.1 ps with no hysteresis on its schematic, which carries no wire loads
-  (`signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25` and `--corner ss --at temp=-40`, with and
-  without `--schematic`). Row cmp_hysteresis_cold (1 mV) is missed as drawn. On copies of the extracted netlist at
-  ss −40 °C the same bench gave −1.25 mV and 402.7 ps without any capacitor on xa and xb, 0 mV and 311.2 ps
-  without any on oa, ob, sa, sb, san and sbn, 0 mV and 380.7 ps without the 15 capacitors between those six nets,
-  −0.94 mV and 422.9 ps with the oa–sa and sa–san capacitors and their mirrors moved to ground, and −1.41 mV
-  with every capacitor between q or qb and those nets moved to ground. Cause: the coupling among the output side's
+- **M1.b at the half units**: the 0.25 µm half units of the cal step (XCah, XCbh) failed KLayout's M1.b in 8 places
+  at (−3.11, 4.035), (−2.77, 4.035) and their mirrors. Below 0.3 µm the generator's source and drain pads reach
+  above the diffusion, and the gate's via under xa's Metal2 stood 0.16 µm from them. Fix: an NMOS below 0.3 µm is
+  generated with its poly contact 0.29 µm out, as the keepers are, and its gate via sits on that contact.
+- **Revision 5 as drawn keeps a memory at ss −40 °C.** Open. The drawing of commit 74c970d (0.5 µm trim units and
+  the cal step's half units) puts 5.59 and 5.55 fF of wiring on xa and xb (7.41 and 7.36 fF on revision 4's
+  drawing), 4.82 and 4.88 fF on oa and ob, 3.87 fF on the tail, 2.99 fF on sa and sb and 2.56 fF on san and sbn
+  (make layout, the extracted netlist's capacitors summed per net). On the cmp bench it decides in 330.1 ps at tt
+  25 °C and 427.3 ps at ss −40 °C with −0.16 and −1.56 mV of hysteresis, and its trim covers 54.3 and 35.1 mV
+  (`signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25` and `--corner ss --at temp=-40`). Row
+  cmp_hysteresis_cold (1 mV) is missed as drawn. The earlier drawing of 0.65 µm units (commit f3df2a4) gave 330.3
+  and 428.1 ps with −0.16 and −1.41 mV on the same bench, against 274.1 and 360.1 ps with no hysteresis on that
+  schematic, which carries no wire loads (the same commands with `--schematic`). On copies of that drawing's
+  extracted netlist at ss −40 °C the same bench gave −1.25 mV and 402.7 ps without any capacitor on xa and xb,
+  0 mV and 311.2 ps without any on oa, ob, sa, sb, san and sbn, 0 mV and 380.7 ps without the 15 capacitors
+  between those six nets, −0.94 mV and 422.9 ps with the oa–sa and sa–san capacitors and their mirrors moved to
+  ground, and −1.41 mV with every capacitor between q or qb and those nets moved to ground. Cause: the coupling among the output side's
   own nodes holds the memory, the coupling to q and qb none of it. The opposite-swinging pairs oa–sa and sa–san
   (0.50 and 0.55 fF) carry about a third of it, so the rest sits in the other pairs, oa–san (0.94 fF) and oa–ob
   (0.55 fF) the largest. This output side is revision 4's, drawn unchanged; oa's Metal2 to the inverter's gate,
   for one, runs over the load's gate bar, which is sa. Open: the output side redrawn with less coupling among oa,
   ob, sa, sb, san and sbn.
-- **The planted oversized fixed half stops the cmp bench on revision 5.** Open. With 0.65 µm units behind 4 µm
-  inputs, xa's fixed half at four times its units (tests/faults/cmp_fixed_half_oversized.patch) moves every
-  code's threshold beyond the bench's first ±120 mV search: at tt 25 °C code 0's lies at +357 mV and code 11's at
-  +469 mV, and codes 12 to 15 lie beyond the second search's +480 mV, so the bench exits without trim_cover_mv
-  (`signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25` on a patched copy), and a crash is no catch.
-  A copy with the fixed half at twice its units prints trim_cover_mv = −114.8 with 183.6 mV of offset at code 8
-  (same bench). Cause: the 21 always-on and 24 always-off units added on xa outweigh xb's whole bank by more than
-  the searches span, most at the high codes, where xb's units are off. Open: the bench printing a threshold beyond
-  its search as out of the trim's reach, or the planted fault at twice its units.
+- **The planted oversized fixed half stopped the cmp bench on revision 5's first netlist.** With 0.65 µm units
+  behind 4 µm inputs (commit f3df2a4), xa's fixed half at four times its units
+  (tests/faults/cmp_fixed_half_oversized.patch) moved every code's threshold beyond the bench's first ±120 mV
+  search: at tt 25 °C code 0's lay at +357 mV and code 11's at +469 mV, and codes 12 to 15 beyond the second
+  search's +480 mV, so the bench exited without trim_cover_mv (`signoff sim signoff/kea_strobe.toml cmp --corner
+  tt --at temp=25` on a patched copy), and a crash is no catch. A copy with the fixed half at twice its units
+  printed trim_cover_mv = −114.8 with 183.6 mV of offset at code 8. Cause: the 21 always-on and 24 always-off
+  units added on xa outweigh xb's whole bank by more than the searches span, most at the high codes, where xb's
+  units are off. With the rewritten netlist's 0.5 µm units (commit 74c970d) the same bench on a patched copy
+  prints trim_cover_mv = −320.3 with 383.8 mV of offset at code 8 at tt, so the row catches it there; the other
+  corners were not run on the patched copy, and code 8's offset leaves less than 100 mV to the search's end.
 
 ## Comparator noise (benches/cmpnoise.py, tests/test_cmp_noise.py)
 - **The noise check's seed did nothing.** With rndseed 11 and 12 the check of commit f7df821 gave the same 168
