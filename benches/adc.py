@@ -16,10 +16,10 @@ q and qb closer than half the supply there are unresolved. Searches:
   2. bisection of all seven brackets together, one sample a comparator a round, BISECT rounds, and a
      round more for each unresolved decision, which is retried a quarter of its bracket away.
 Printed:
-  thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket;
-                      the target is (i-3)*50 mV)
-  thr_err_max_mv      worst |thr_i - (i-3)*50 mV|
-  full_scale_mvppd    8 x the mean step (thr6 - thr0)/6
+  thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket)
+  full_scale_mvppd    FS = 8 x the mean step (thr6 - thr0)/6
+  thr_err_max_mv      worst |thr_i - (i-3) x FS/8|: each threshold against its share of the full scale it
+                      makes (the ladder tracks VDD, so the full scale moves with the supply)
   gain                effective gain of kea_th into its comparators: slope of the ladder's
                       differential references (refp_i - refn_i, at DC) over the thresholds
   thr_offset_mv       mean of the thresholds (a common shift)
@@ -43,8 +43,12 @@ WIN = 230e-12
 # an operating point (NaN). 1 Tohm from every node to ground gives them one; on 300 fF that is 0.3 s.
 RSHUNT = ".option rshunt=1e12\n"
 STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
+# The comparators' kick lifts the floating held nodes' common mode over the first decisions of a run, and a
+# reference weighs more against a lower one, so thresholds are read from the fourth sample on.
+WARMUP = 3
 BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
 CAPTURE_TAIL = 300e-12           # run on past the last sampling edge's strobe to its clk_adc fall
+TRAN = ("1p", "5p", "")          # step, maximum step and deck options of the sample runs
 
 cor = spicelib.corner()
 d = spicelib.workdir()
@@ -94,10 +98,10 @@ run_no = [0]
 
 
 def run_samples(levels_mv, tag):
-    """One transient: a warm-up sample at 0 mV, then one sample a level. Returns, per level,
+    """One transient: WARMUP samples at 0 mV, then one sample a level. Returns, per level,
     (A's decisions at the capture edge (True, False or None), held difference at the strobe and 230 ps later,
     reference differences at the strobe)."""
-    lev = [0.0] + list(levels_mv)
+    lev = [0.0] * WARMUP + list(levels_mv)
     n = len(lev)
     tstop = T0 + n * PER + delay + 50e-12 + CAPTURE_TAIL
     pts = [(0.0, lev[0])]
@@ -116,10 +120,11 @@ def run_samples(levels_mv, tag):
             adc_inst("a", "c0", "c180", "c0e", "c180e", "c180d", "qa") +
             adc_inst("b", "c180", "c0", "c180e", "c0e", "c0d", "qb") +
             "xcap c180d clk_adc vdd vss kea_clkdly\nCclk clk_adc vss 10f\n" +
+            (".options %s\n" % TRAN[2] if TRAN[2] else "") +
             ".control\nsave v(xa.thp) v(xa.thn) v(c180d) v(c0e) v(clk_adc) " +
             " ".join("v(qa%d) v(xa.qb%d)" % (i, i) for i in range(7)) + " " +
             " ".join("v(refp%d) v(refn%d)" % (i, i) for i in range(7)) + "\n"
-            "tran 1p %.6g 0 2p\nwrdata %s.txt %s\n.endc\n.end\n" % (tstop, tag, vecs))
+            "tran %s %.6g 0 %s\nwrdata %s.txt %s\n.endc\n.end\n" % (TRAN[0], tstop, TRAN[1], tag, vecs))
     spicelib.run(deck, d, tag)
     t, cols = spicelib.read_wrdata(os.path.join(d, tag + ".txt"))
     vd, cclk, c0e = cols[0], cols[1], cols[2]
@@ -128,7 +133,7 @@ def run_samples(levels_mv, tag):
     captures = crossings(t, cap, vdd / 2, False)
     samples = crossings(t, c0e, vdd / 2, False)
     out = []
-    for k in range(1, n):
+    for k in range(WARMUP, n):
         tk = T0 + k * PER + delay
         ss_ = samples[(samples > tk - 100e-12) & (samples < tk + 100e-12)]
         nx = samples[(samples > tk + 0.9 * PER) & (samples < tk + 1.1 * PER)]
@@ -172,7 +177,8 @@ while not all(b.done() for b in searches):
             spicelib.fail("comparator %d: unresolved at the capture edge after %d retries" % (i, b.limit))
     rnd += 1
 thr = np.array([b.threshold() for b in searches])
-target = np.array([(i - 3) * 50.0 for i in range(7)])
+full_scale = 8.0 * (thr[6] - thr[0]) / 6.0
+target = np.array([(i - 3) * full_scale / 8.0 for i in range(7)])
 
 # ---- figures ----
 gain = float(np.polyfit(thr / 1e3, np.array(dref), 1)[0])
@@ -185,7 +191,7 @@ lerr = max(abs(s[3][i] - dref[i]) for s in stair for i in range(7))
 for i in range(7):
     spicelib.figure("thr%d_mv" % i, thr[i])
 spicelib.figure("thr_err_max_mv", float(np.max(np.abs(thr - target))))
-spicelib.figure("full_scale_mvppd", 8.0 * (thr[6] - thr[0]) / 6.0)
+spicelib.figure("full_scale_mvppd", full_scale)
 spicelib.figure("gain", gain)
 spicelib.figure("thr_offset_mv", float(np.mean(thr)))
 spicelib.figure("kickback_mv", 1e3 * kick)

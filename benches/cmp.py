@@ -3,8 +3,9 @@
 
 Clock: 1 GHz, 50 % duty, high = evaluate, a bench phase for each instance (spicelib.clock_sources: 50 ps edges
 behind 100 ohm and a 20 fF route). Outputs q and qb each load 5 fF (the
-capture flop's input) plus 4 fF of wire (20 um at 0.2 fF/um). Signal inputs sit at the held
-node's common mode 0.70 V, references at 0.70 V.
+capture flop's input) plus 4 fF of wire (20 um at 0.2 fF/um). Signal inputs and references sit at
+kea_ladder's reference centre, 21.0625/27.3125 of the corner's vdd (0.925 V at 1.20 V), the held
+node's common mode at the decision.
 
 1. Thresholds (offset and trim). Seventeen comparator instances in one deck: the sixteen trim
    codes with zero reference difference, and code 8 with cal = 1 and the reference pair apart
@@ -14,9 +15,9 @@ node's common mode 0.70 V, references at 0.70 V.
    point, strobes once and reads q - qb where kea_rx would capture it: 500 ps after the strobe plus
    kea_clkdly's delay, measured at the corner by a pre-run of kea_clkdly on a bench phase (capture_ps).
    q and qb closer than half the supply there are unresolved, and that decision is retried a quarter of
-   its bracket away (spicelib.Bisection), a run more. Bisection from +-80 mV about
+   its bracket away (spicelib.Bisection), a run more. Bisection from +-120 mV about
    each instance's expected threshold: BISECT runs for all instances together (one ngspice run
-   a step), so each threshold is known to 160 mV / 2^BISECT. The first decision from the
+   a step), so each threshold is known to 240 mV / 2^BISECT. The first decision from the
    precharged operating point gave the same threshold as the second and third decisions of a
    run at a constant input (tt, code 8, a check made while designing, not in this bench).
    Hysteresis (extra figure): two more instances, code 8, whose first cycle decides 50 mV above or
@@ -25,15 +26,15 @@ node's common mode 0.70 V, references at 0.70 V.
    threshold after a 1.
 2. Timing and energy at code 8, with ideal input sources: cycles alternate threshold +2 mV /
    -2 mV (q toggles every cycle), then +-200 mV. decision_ps = slowest clock-50 % to q-50 % of
-   the 2 mV cycles (both polarities: q rises as oa falls, through the latch's set PMOS; q falls
-   as ob falls, through qb and the q pull-down, one stage more);
+   the 2 mV cycles (both polarities: q rises as oa falls and q falls as ob falls, through
+   paths of different depth in the output stage);
    clk_to_q_min_ps = fastest of the 200 mV cycles. energy_fj = charge from the cell's vdd over
    the 2 mV cycles x vdd / cycles. clk_cap_ff = the charge the clock source gives on a rising
    edge / vdd.
 3. Kickback, in the same deck, on a second instance: the held-node model. The T/H's held node
    is a floating 250 fF shared by 7 comparators; seen by one comparator with the others
    kicking the same way (the worst case, all deciding alike), each of inp and inn is a 36 fF
-   capacitor to the bottom plate at vcm = 0.70 V, driven by an ideal switch (100 ohm) from
+   capacitor to a bottom plate at that common mode, driven by an ideal switch (100 ohm) from
    the source while the comparator precharges and left floating from 50 ps before the
    strobe until 50 ps after the clock falls. kickback_mv = largest change of v(inp) - v(inn)
    between the strobe and the clock's fall, over 2 mV and 200 mV cycles of both signs;
@@ -41,6 +42,9 @@ node's common mode 0.70 V, references at 0.70 V.
    kickback_small_mv (extra) is kickback_mv over the 2 mV cycles only: at 200 mV most of the
    change is the input pair's channel charge taking a share of the held difference (a gain,
    which the ADC bench measures through the T/H), at 2 mV it is the decision's own kick.
+   hysteresis_abs_mv is its size. trim_cover_mv is the offset the trim can cancel either way,
+   min(-threshold at code 0, threshold at code 15) from a zero input, and 0 when the codes are
+   not monotonic; an offset at code 8 narrows one side.
 4. devices: the transistors of kea_cmp, counted in the netlist this bench was given (each
    device line once, whatever its m): the lane's run time goes with this count.
 """
@@ -49,19 +53,26 @@ import numpy as np
 import spicelib
 import cmpnoise
 
-BISECT = 10          # runs of the threshold bisection (160 mV / 2^10 = 0.16 mV)
-SPAN = 0.080         # bisection starts from +-80 mV
+BISECT = 11          # runs of the threshold bisection (240 mV / 2^11 = 0.12 mV)
+SPAN = 0.120         # bisection starts from +-120 mV
 WIDE = 0.480         # second search of a threshold beyond the first span
 WIDE_BISECT = 12     # 960 mV / 2^12 = 0.23 mV
-VCM = 0.70           # held node and reference common mode
 VREF = 0.1275        # largest reference difference, 150 mV x 0.85
 T = 1e-9             # clock period
 CLOAD = "9f"         # capture flop 5 fF + 20 um wire at 0.2 fF/um
 
 c = spicelib.corner()
 vdd = c["vdd"]
+VCM = spicelib.LADDER_CENTRE * vdd
 d = spicelib.workdir()
 inc = spicelib.includes()
+
+
+def trim_cover(lo_mv, hi_mv, monotonic):
+    """Trim reach both ways from a zero input; none when the codes do not step monotonically."""
+    if not monotonic:
+        return 0.0
+    return min(-lo_mv, hi_mv)
 
 
 def trims(code):
@@ -189,10 +200,10 @@ def hysteresis_search(half, steps, force, tag):
 
 
 # a memory beyond +-20 mV is searched again over +-160 mV, after a first decision 200 mV off
-hsearch = hysteresis_search(0.02, BISECT - 2, 0.05, "hys")                        # 0.16 mV
+hsearch = hysteresis_search(0.02, 8, 0.05, "hys")                                 # 0.16 mV
 if any(b.at_end() for b in hsearch):
     undecided += sum(b.retries for b in hsearch)
-    hsearch = hysteresis_search(0.16, BISECT + 1, 0.2, "hyswide")
+    hsearch = hysteresis_search(0.16, 11, 0.2, "hyswide")
     if any(b.at_end() for b in hsearch):
         spicelib.fail("hysteresis search ran into its +-160 mV window")
 undecided += sum(b.retries for b in hsearch)
@@ -330,6 +341,9 @@ if devices == 0:
     spicelib.fail("kea_cmp in the netlist has no transistor")
 mono = int(np.all(np.diff(codes) > 0))
 steps = np.diff(codes)
+trim_lo = (codes[0] - mid8) * 1e3
+trim_hi = (codes[15] - mid8) * 1e3
+hysteresis = (hth[1] - hth[0]) * 1e3
 if timing_miss is None:
     spicelib.figure("decision_ps", decision * 1e12)
     spicelib.figure("clk_to_q_min_ps", cq_min * 1e12)
@@ -341,13 +355,15 @@ spicelib.figure("energy_large_fj", e_large * 1e15)
 spicelib.figure("trim_step_mv", np.mean(steps) * 1e3)
 spicelib.figure("trim_step_min_mv", np.min(steps) * 1e3)
 spicelib.figure("trim_step_max_mv", np.max(steps) * 1e3)
-spicelib.figure("trim_range_lo_mv", (codes[0] - mid8) * 1e3)
-spicelib.figure("trim_range_hi_mv", (codes[15] - mid8) * 1e3)
+spicelib.figure("trim_range_lo_mv", trim_lo)
+spicelib.figure("trim_range_hi_mv", trim_hi)
 spicelib.figure("trim_monotonic", mono, "%d")
+spicelib.figure("trim_cover_mv", trim_cover(codes[0] * 1e3, codes[15] * 1e3, mono))
 spicelib.figure("offset_mid_mv", mid8 * 1e3)
 spicelib.figure("cal_offset_mv", thr["cal"] * 1e3)
 spicelib.figure("ref_gain", (thr["ref"] - mid8) / VREF)
-spicelib.figure("hysteresis_mv", (hth[1] - hth[0]) * 1e3)
+spicelib.figure("hysteresis_mv", hysteresis)
+spicelib.figure("hysteresis_abs_mv", abs(hysteresis))
 spicelib.figure("kickback_mv", kick * 1e3)
 spicelib.figure("kickback_cm_mv", kick_cm * 1e3)
 spicelib.figure("kickback_small_mv", kick_small * 1e3)

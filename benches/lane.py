@@ -31,7 +31,7 @@ CLK_ADC_NOMINAL = 735e-12   # bench clk180 to clk_adc at tt (575 ps at ff, 963 p
 # Transient step and tolerance of the transistor deck (doc/lane_step.md compares them with a reference run)
 TRAN_STEP = "10p"
 TRAN_MAX = "10p"
-LANE_OPTIONS = "method=gear reltol=1e-3"
+LANE_OPTIONS = "method=gear reltol=1e-3 klu"
 
 # The loop runs on the registers' reset values: kea_rx normalises the detector's gain to the link itself.
 GAINS = []
@@ -152,6 +152,7 @@ def lane_deck(d, trims, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbi
     # The lane's own simulator options come after the header's, so they override its reltol.
     deck += ".options %s\n" % options
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    deck += "save %s\n" % " ".join(vecs)
     deck += "tran %s %.6g 0 %s\n" % (step, tx["t_end"], tmax)
     deck += "wrdata lane.dat %s\n" % " ".join(vecs)
     deck += ".endc\n.end\n"

@@ -181,7 +181,9 @@ FAKE = r'''#!/usr/bin/env python3
 import re, sys
 MODE = %r
 THRESHOLD = [(12.0 + 5.0 * (c - 8)) * 1e-3 for c in range(16)]
-vinp, trim = 0.0, [0, 0, 0, 1]
+vinp, trim, cal = 0.0, [0, 0, 0, 1], True
+# "halfstep": thresholds half a step (2.5 mV) higher with cal low, as kea_cmp's half unit on xa sets them
+SHIFT = 2.5e-3 if MODE == "halfstep" else 0.0
 if MODE == "dies":
     print("garbage at start")
     sys.exit(0)
@@ -193,11 +195,13 @@ for line in sys.stdin:
         print(" ".join(w[1:]), flush=True)
     elif w[0] == "alter" and w[1] == "vinp":
         vinp = float(w[2].split("=")[1])
+    elif w[0] == "alter" and w[1] == "vcal":
+        cal = float(w[2].split("=")[1]) > 0.5
     elif w[0] == "alter" and w[1].startswith("vtrim"):
         trim[int(w[1][5:])] = 1 if float(w[2].split("=")[1]) > 0.5 else 0
     elif w[0] == "print" and w[1] == "dq":
         code = sum(b << k for k, b in enumerate(trim))
-        q = 2 * vinp > THRESHOLD[code]
+        q = 2 * vinp > THRESHOLD[code] + (0.0 if cal else SHIFT)
         if MODE == "garbled":
             print("dq = 1.2e+00e")
         elif MODE == "silent":
@@ -246,6 +250,15 @@ def test_bench_end_to_end():
     assert "bench_cpu_s" in f
 
 
+def test_bench_reads_offsets_in_operation():
+    rc, f, err = run_bench("halfstep")
+    assert rc == 0, err
+    # the search in cal still ends at code 5 (-3 mV there); in operation code 8 is at +14.5 mV, code 5 at -0.5 mV
+    assert f["trim_code"] == 5
+    assert abs(f["offset_raw_mv"] - 14.5) <= RES / MV
+    assert abs(f["offset_trimmed_signed_mv"] + 0.5) <= RES / MV
+
+
 def test_bench_every_code():
     rc, f, err = run_bench("ok", all_codes="2,1")
     assert rc == 0, err
@@ -271,6 +284,28 @@ def test_summary_fails_on_missing_figures():
         with open(os.path.join(d, "command.log"), "w") as fh:
             fh.write("offset_raw_mv = 1.0\noffset_trimmed_mv = 2.0\n")
         assert exits_nonzero(cal_summary.samples, tmp)
+
+
+# ---- the cmp bench's derived figures ----
+def cmp_function(name):
+    """One function of benches/cmp.py, which runs its bench at import."""
+    import ast
+    path = os.path.join(ROOT, "benches", "cmp.py")
+    with open(path) as fh:
+        tree = ast.parse(fh.read(), path)
+    found = [n for n in tree.body if isinstance(n, ast.FunctionDef) and n.name == name]
+    assert len(found) == 1, name
+    space = {}
+    exec(compile(ast.Module(body=found, type_ignores=[]), path, "exec"), space)
+    return space[name]
+
+
+def test_trim_cover():
+    cover = cmp_function("trim_cover")
+    assert cover(-37.5, 41.0, 1) == 37.5
+    assert cover(-52.0, 36.9, 1) == 36.9
+    assert cover(-52.0, 36.9, 0) == 0.0
+    assert cover(12.0, 40.0, 1) == -12.0
 
 
 if __name__ == "__main__":

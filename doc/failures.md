@@ -393,6 +393,57 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   than revision 3 (448 against 412 ps, trim ±17 mV). It is not taken: it misses the trim range and, like revision 3
   (−2.2 and −2.5 mV at tt and ff), the hysteresis, and the 250 ps row stays out of reach of this StrongARM at ss by
   sizing alone.
+- **Revision 3's hysteresis is the q and qb pull-ups on oa and ob.** Their gates on oa and ob turn on during the
+  common-mode dip (oa and ob sink to about 0.67 V at ss before they part), and a PMOS whose drain sits at vdd loads its
+  gate differently from one whose drain sits at 0 V. With those two gates fed through ideal buffers the hysteresis went
+  from −2.3 to +0.1 mV at tt and the repeated +2 mV decisions took as long as the alternating ones (design deck
+  with the `cmp` bench's stimulus, not kept); buffering the q and qb pull-downs on sa and sb changed nothing at tt.
+  Read from oa and ob directly, revision 3's repeated +2 mV decisions at ss resolved 76 ps later than the alternating
+  ones, so its 410 ps at ss was partly the memory's.
+- **A balancing varactor on oa and ob did not track the corners.** A PMOS varactor of 0.7 µm on oa with source and
+  drain on qb (and on ob, on q) took tt to −0.2 mV but ss to +2.4 and ss −40 °C to +1.6 mV, and 448 ps at ss (same
+  deck). The pull-up's triode and saturated capacitances do not scale like one varactor's. Not kept.
+- **An NMOS pass between the oa-gated pull-up and q** (gate sa) kept the pull-up's drain at vdd after either decision,
+  but the pull-up then loaded oa at its full gate capacitance and q rose only to vdd − Vtn: 528 ps at ss (same deck).
+  Not kept.
+- **Two inverters between oa and the pull-up, on revision 3's 4 µm inputs**, removed the state from oa but took
+  469–480 ps at ss (q rises one stage later than it falls), with +1.8 to +2.1 mV of hysteresis at ss −40 °C (same
+  deck). Kept, with faster inputs: below.
+- **The bench reads a slow decision as hysteresis.** At ss the hysteresis search narrows onto inputs whose output
+  flip is still under way when q − qb is read, 490 ps after the strobe (q and qb both near 0.3 V in the last step).
+  The threshold after a 1 and after a 0 then differ by about twice the input that resolves in 490 ps, so cells taking
+  420–465 ps on 2 mV at ss showed +1.0 to +2.1 mV with no charge left on any node at the strobe (xa, xb, oa, ob,
+  tail and the reference gates within 0.1 mV after a 1 and after a 0). Weaker keepers (0.15 × 0.5 µm) did not
+  change it. Fix: a faster cell, 8 µm inputs on a 16 µm tail (about 400 ps at ss).
+- **Wider trim units left the integrating nodes short of their precharge.** 1 µm units behind the 0.7 µm precharge
+  gave −3.4 mV of hysteresis at ss and a wrong repeated +2 mV decision. Fix: the precharge grows with the bank
+  (1.6 µm for the 1.7 µm units).
+- **Trim range at ss −40 °C with wider inputs.** The step is a capacitance ratio against the inputs' current, so the
+  8 µm inputs with 1.5 µm units spanned ±34.1 mV there. Fix: 1.7 µm units (±36.9 mV on the `cmp` bench). Inputs of
+  8 × 0.2 µm with 1.6 µm units spanned only ±33 mV and were slower, so L stays 0.25 µm.
+- **Reference weight above 1 at ss and tt with 12 µm switches** (1.059 at ss, 1.054 at tt; design deck). Wider
+  switches raised it (16 µm: 1.074 at ss), narrower ones took ss −40 °C down (8 µm: 0.82). Fix: a 2 × 2 µm MIM
+  reservoir on each reference gate, 1.027 at ss and 0.971 at ss −40 °C on the `cmp` bench; 20 fF took ss −40 °C to
+  0.93 (design deck).
+- **Revision 4 costs energy and kickback.** The 8 µm inputs, 16 µm tail and wider trim bank take 267–357 fJ a
+  decision (revision 3: 149–178 fJ) and the bench's kickback into its held-node model is 52.6–61.3 mV (revision 3:
+  39 mV at tt). Both rows were already unmet; the inputs' gate load on kea_th and the ladder's fit must be checked
+  again on the th and adc benches with this cell.
+- **Revision 4 on the trim bench misses offset_trimmed on its trim step.** Over the 100 samples at tt on the
+  schematic (benches/comparator.py run once a seed, seeds 1–100 with the kit's mismatch libraries, two at a time;
+  summary by benches/cal_summary.py) the worst trimmed offset is 16.7 mV and 12 samples end over 12 mV; memory faults
+  fell to 19 samples (revision 2: 99). In the ADC's held-node setting the trim spans −93 … +102 mV at tt (sample 19,
+  every code), about 13 mV a code against 8 mV on the `cmp` bench, and the search keeps a residue of up to one step.
+  The 1.7 µm units were sized for ±35 mV at ss −40 °C on the `cmp` bench, so the two aims leave a 4-bit bank almost no
+  room. Open.
+- **The trim bench's first decision leans.** In 28 of those samples the raw bisection ends within 0.04 mV of zero:
+  in the two read (samples 1 and 11) the run's first decision, at zero input from the operating point, was a 1 while
+  later decisions at zero input were 0, so the bisection closed on zero. The offset_raw sigma of 10.9 mV therefore
+  undercounts such samples. Cause not found; the settling of the
+  held node and the reference gates over the first cycles is the suspect.
+- **4 µm cal switches made the cal mode worse.** With XGnn and XGnp at 4 µm the same 100 samples gave memory faults
+  in 41, a raw sigma of 15.3 mV and 13.3 mV worst trimmed. Without the reference reservoirs, samples 1–20 gave 2
+  memory faults (5 with them) but trimmed offsets up to 16.8 mV. Neither kept.
 - **Revision 4 was built and drawn but not landed: its inputs load the held node.** Revision 4 (branch rev4:
   revision 3's latch with the q and qb drivers two inverters behind oa and ob, 8 × 0.25 µm inputs, 1.7 µm NMOS trim
   varactors, 12 µm reference switches with 2 × 2 µm MIM reservoirs) met its own targets on the cmp bench: drawn, at
@@ -406,7 +457,22 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   against 20 (the T/H's larger kick, 3/16 U ladder), and at ss the lane stopped on its 188-bit window. What worked:
   the lock rows were met at tt, ss and ff (1,552 / 1,872, 2,192 / 2,000 and 1,424 / 1,424 UI, model bench, U/6
   ladder). Next: revision 3's 4 µm inputs with revision 4's output stage and a trim unit sized for the step at
-  kea_th's input. Main keeps revision 2.
+  kea_th's input, which revision 5 below is.
+- **Revision 5's trim step hardly follows the unit's width.** Revision 5 is revision 4 with 4 × 0.25 µm inputs (one
+  finger each) and an 8 µm tail, which halves the gate load on the held node. On the `cmp` bench at the references'
+  centre (schematic, tt 25 °C and ss −40 °C) 0.85, 0.65 and 0.45 µm trim units stepped 11.4, 10.1 and 8.3 mV a code
+  at tt and reached 55.7, 49.4 and 40.3 mV at ss −40 °C. Cause: the bank is most of the capacitance it trims, so the
+  step goes with the unit's share of xa's and xb's load, not with its width. Fix: 0.5 µm units, which keep about
+  5 mV of margin on the ±35 mV reach at ss −40 °C for the drawn wiring. The step at tt stays near 8.6 mV, which is
+  about 18 mV at kea_th's input through the T/H.
+- **The search's residue sat a whole step low.** With revision 5 and no mismatch, the model at tt (`signoff sim
+  signoff/kea_strobe.toml model --schematic --corner tt --at temp=25`) ended all 14 comparators at code 7 with their
+  thresholds 17.4 mV below zero at kea_th's input, because code 8 sat 0.75 mV above zero and kea_cal keeps the
+  largest code whose threshold is below zero. A residue of up to one step then adds to every trimmed threshold. Fix:
+  a half unit on xa (XCah, 0.25 µm) whose line is cal, so it is on in operation and off during the search, matched
+  by an always-on half unit on xb (XCbh). The search's residue is then centred: the same model run ended on code 8
+  with the cal-mode offset at −6.75 mV (half of the 18.1 mV step), and the `cmp` bench's cal_offset_mv is −4.0 mV
+  against a step of 8.6 mV at tt.
 
 ## kea_th
 - **Hold switch driven through local gates**: at ss the hold started ~120 ps after sampling and the held value at the
@@ -454,6 +520,19 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the codes of a 2 ps, reltol 1e-5 reference. Cause: at ss those comparators settle within the 7–25 ps capture margin,
   so picoseconds of integration error decide what clk_adc captures. Fix: none in the step (doc/lane_step.md); the
   faster comparator of signoff/pending (cmp_decision) is the fix.
+- **The codes at tt moved with the simulator step on the matched front end.** Against a 5 ps, reltol 1e-4 reference
+  at tt, the bench's 10 ps, reltol 1e-3 setting changed 11 of 185 code lines and a 20 ps maximum step changed 19
+  (doc/lane_step.md, runs ref_tt, ks10_tt and k20_tt), each in one comparator. Cause: A's samples sit at the data
+  levels close to the thresholds of comparators 1 and 5, and B's sit at the crossings close to comparator 3's, so
+  a sample within a fraction of a millivolt of a threshold is decided by the integration error. Fix: none in the
+  step. The data decision (comparator 3 of A) was the same in every line and the preset start checked 127 bits with
+  no error on each run's codes. We kept the 10 ps maximum step, which changes fewer lines.
+- **The lane stayed over its 900 CPU-s after the step and window study.** The transistor deck took 820 to 920 CPU-s
+  at tt and ss with the kept 10 ps step, and the block measurements 217 to 252 against their 120 (doc/lane_step.md,
+  doc/bench_step.md). Cause: the 20 ps step that would save about 20 % changes the codes of near-threshold samples
+  (note above), and the block measurements are ten kea_cmp runs and three servo runs whose cost hardly moves with
+  the step. Fix so far: KLU, only the written vectors saved and 188 bits, about 10 % of the transistor deck. The
+  rest is open (signoff/pending, lane_bench_cpu).
 - **Every data sample at tt is an end code** (end_code_share 1.000 at tt, 0.827 at ss, lane bench). Cause: the
   CTLE cascade over-equalises, and the ADC input swings beyond the 400 mVppd full scale (design review F7). Fix: open
   in the front end. The 127 bits still pass.
@@ -510,6 +589,39 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   about 1.03. A ladder for 1.128 (a fit to the staircase) gave −169.6, −112.8, −56.7, −1.5, +53.4, +106.4, +156.0 mV
   (19.6 mV worst, full scale 434 mVppd, fitted gain 1.035); one for 1.036 gave −149.9, −103.8, −52.1, −1.5, +48.9,
   +97.9, +144.2 mV (5.8 mV worst, full scale 392 mVppd; `adc` at tt). Both were put back with the comparator.
+- **References centred on the vcm tap** (second review, D4 and N5). With revision 3 through the drawn kea_th the held
+  common mode sat 0.20 V above the vcm tap, which also centred the references (0.904, 0.846 and 0.936 V against 0.707,
+  0.662 and 0.744 V at tt, ss and ff after nine decisions), and the comparator weighed its references 0.84, 0.78 and
+  0.93 of its signal pair. The ladder for g = 1.111 then put the outer thresholds at ±192, ±178 and ±232 mV, full
+  scales in the ratio 1 : 0.93 : 1.21. Cause: one tap set both the T/H's bottom plates and the references, and the
+  comparators' kick lifts the floating held nodes. Fix: the references' centre on its own tap, refp3, at the held
+  common mode's share of VDD, and the vcm tap kept at 0.70 V for kea_th's switches; the ratio became 1 : 0.97 : 1.15.
+  These figures come from the model bench's threshold servo (thr_servo of benches/modelblocks.py, comparators 0, 3
+  and 6) on the drawn kea_th and revision 3's schematic, run on its own outside signoff.
+- **A tap step sized for the comparator's weight from ideal sources** (3/8 U, 17.3 mV at 1.20 V, for a weight of
+  1.04) put the outer thresholds at ±204 mV at tt (545 mVppd) once the references sat at the held common mode (the
+  same servo). Cause: through the T/H the references weigh 1.40 to 1.56 of the held difference, because the held
+  nodes float and the comparators take part of the held difference while they evaluate, and the taps hold. Fix: the
+  step fitted on the adc bench through the drawn cells.
+- **Full scale over the corners with revision 4 of the comparator** (drawn kea_th and kea_cmp, references at the held
+  common mode, string 26.5 U with a 3/16 U step). The adc bench gave 443.0, 378.4 and 522.4 mVppd at tt, ss and ff
+  (`signoff sim signoff/kea_strobe.toml adc --corner C`), a ratio of 1.38 between ff and ss where 400 mVppd ± 10 %
+  allows 1.22. Revision 3 drawn gave 380.5 and 456.5 mVppd at ss and ff on the 25.3125 U string (ratio 1.20). Cause:
+  the bench's gain through the T/H falls from 0.341 at ss to 0.275 at ff, and the ladder adds the supply's 1.105.
+  The comparators' evaluation and decisions take more of the floating held difference at ff (kickback_raw_mv 19.6 at
+  ss, 32.0 at ff), and revision 4's inputs are twice revision 3's. A ratiometric ladder cannot move one corner
+  against another. Fix: open. The string was set to 27.3125 U for tt and ss, and ff stays out: at tt the adc bench then gave
+  −170.6, −99.9, −49.9, +1.3, +51.9, +99.9, +149.9 mV (427.3 mVppd), and at ss −149.9, −99.9, −48.1, −1.7,
+  +42.3, +85.8, +124.9 mV (366.4 mVppd). ff was not run on this string. A
+  smaller kick into the held nodes (kea_cmp) or a larger Cs (kea_th) is needed.
+- **Thresholds read while the held common mode still rises.** The adc bench at tt put comparator 0 at −174.9 mV and
+  the rest at −109.3 … +157.3 mV (8.8 mV worst), and at ss −149.9 … +133.9 mV (8.0 mV). Cause: every bisection
+  transient starts from the operating point with one warm-up sample, and comparator i is read at sample i + 1. The
+  held common mode is still rising over those samples (0.79 to 0.875 V over nine decisions at ss in the servo on revision 4's schematic), and
+  the references weigh more against a lower one. With six warm-up samples at 0 mV (a copy of the bench run outside
+  signoff at ss, drawn cells, string 26.5 U) the ends came out symmetric at −129.8 and +129.6 mV and the full scale
+  fell from 378.4 to 345.8 mVppd. Comparator 1 then sat 5.8 mV off its share. Fix: open. The adc bench's warm-up
+  belongs to its transient, and the ladder must be fitted again once the bench reads settled thresholds.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
@@ -846,6 +958,108 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   fingers, 5.59 fF with ng = 4, 7.93 fF as one 8 µm finger). A finger drawn alone keeps its whole fringe. Fix: a
   merged device is m copies of one finger, each with an m-th of the junctions, and the cmp bench then prints every
   figure of the finger-by-finger netlist.
+
+- **Revision 3's schematic with its wire loads failed LVS**: signoff's LVS refused the netlist of revision 3 as
+  designed ("the schematic holds ideal elements, which can't be drawn: Cw_tail, Cw_xa, ..."). Fix: the drawn
+  comparator's schematic carries no wire-load capacitors, since the extracted netlist holds the drawn wiring.
+- **Notch at the foot of xa's Metal2 up the middle**: the first drawing of revision 3 with xa and xb rising in the
+  middle failed KLayout's M2.b at (±0.395, 2.877). The Via1 pad at the latch's inner column stood 0.01 µm beside the
+  upright Metal2. Fix: the jog is drawn as tall as the via's pad.
+- **Trim lines below the smallest varactor**: with the trim lines 0.4 µm lower, as in revision 2's drawing, the
+  one-unit varactor's 0.6 µm finger ended above its line, and LVS found port trim0 without 2 source/drain (KLayout
+  also flagged M1.d and M1.b at the lone via pads). Fix: a column that ends above its line is carried down to it.
+- **The planted oversized fixed half shorted qb to vdd**: with xa's fixed half at four times its units, the
+  always-off block's column up to vdd, placed on the block's middle column, moved out with the block onto qb's
+  Metal3 column (LVS: ports qb and vdd shorted; merge_fingers: a net without a name). Cause: the column's place
+  followed the bank's size. Fix: the largest block sits outermost and its vdd column stands beyond the bank and
+  the supplies' column, so every bank size draws. xa's wiring to vdd fell from 0.53 to 0.43 fF with it.
+- **q and qb side by side across the cell**: the two output lines ran 0.5 µm apart for about 13 µm, 3.08 fF
+  between them, which their opposite swings double. Fix: refp's line runs between them. 1.36 fF remain between q
+  and qb (mostly their Metal3 columns in each half), and refp takes about 2.1 fF from each, in opposite
+  directions. With this and the bank's new order, the decision at tt 25 °C moved from 326.4 to 325.2 ps and at
+  ss −40 °C from 456.0 to 453.0 ps (cmp bench, `signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25`
+  and `--corner ss`, which runs at −40 °C, on commits 3254454 and 9230d99), so the output lines are not what holds
+  the comparator back.
+- **Revision 3 drawn in rows still carried more wiring than planned** (replaced by revision 4, below). xa and xb
+  carried 5.15 and 5.12 fF of wiring, oa and ob 4.23 and 4.29 fF (make layout, the extracted netlist's capacitors
+  summed per net), against the 3 fF aimed at. Taking xa and xb up the middle on Metal2, as in revision 2's
+  drawing, cut oa's wiring by 0.3 fF but left xa's where it was: the 0.48 fF between xa and oa became 0.32 fF to
+  xb and 0.21 fF to ob. The rest is the input row's alternating xa and tail columns (0.93 fF), the bank's Metal2
+  over the substrate and its lines, and the reference gate's strap beside xa's Metal2 (0.40 fF).
+- **The weak keepers stopped the drawing script**: revision 4's 0.15 × 0.5 µm keepers came out of the kit's generator
+  0.09 µm taller than planned, so the placement check stopped the script. Below 0.3 µm the source and drain
+  contacts sit on wider pads, further from the gate (pitch L + 0.44 µm instead of L + 0.38 µm). Fix: the row
+  placement uses that pitch below 0.3 µm and checks the lower edge only.
+- **M1.b at the keepers**: at W = 0.15 µm the generator put the poly contact's Metal1 0.145 µm from the source and
+  drain pads' Metal1 (KLayout M1.b, 8 places). Fix: below 0.16 µm the gate contact is generated 0.29 µm from the
+  gate, which clears the rule and keeps its bar at the row's bar level. The 0.22 µm second-inverter PMOS needs no
+  change (0.21 µm).
+- **Notch at the qb pull-down's gate**: with the second inverters in the NMOS row, XRn's gate moved just beyond sa's
+  Metal3 column, and its 0.2 µm strap met the 0.29 µm via pad in a notch (KLayout M2.b, 4 places). Fix: the strap
+  is drawn as tall as the pad.
+- **Revision 4's first drawing kept a memory at ss.** The drawn cell of commit 284ec81 decided a 2 mV input in
+  334.9, 455.3 and 453.9 ps at tt 25 °C, ss 125 °C and ss −40 °C with 0, +2.5 and +1.9 mV of hysteresis (cmp bench,
+  `signoff sim signoff/kea_strobe.toml cmp --corner C --at temp=T`). Its schematic with the planned wire loads gave
+  301.1, 401.9 and 395.4 ps with 0, −0.3 and +0.3 mV in the comparator's own runs of the same bench with
+  `--schematic`, which were not repeated here. On copies of the extracted netlist at ss 125 °C, the same bench gave
+  440.7 ps and +1.6 mV without any capacitor on xa and xb, and 346.0 ps and −0.2 mV without any on oa, ob, sa, sb,
+  san and sbn, so the output side's wiring held both the delay and the memory. Cause: san's Metal3 column ran
+  0.565 µm beside sa's, 0.95 fF between two nodes that swing against each other. Fix: san (sbn) rises beside oa's
+  (ob's) column, which swings with it, and sa's via stack moves under the PMOS row. sa and san now share 0.55 fF,
+  and the cell decides in 430.8 ps with −0.9 mV of hysteresis at ss 125 °C and in 444.7 ps with +1.3 mV at
+  ss −40 °C (commit fa91607, same bench).
+- **Revision 4 as drawn still carries more wiring than planned** (replaced by revision 5, below). The drawing of commit fa91607 puts 7.41 and
+  7.36 fF of wiring on xa and xb, 4.80 and 4.86 fF on oa and ob (0.94 fF of it to san and sbn), 3.02 fF on sa and
+  sb and 2.56 fF on san and sbn, where the schematic plans 1.8, 1, 0.6 and 0.6 fF (make layout, the extracted
+  netlist's capacitors summed per net). The 4 µm input row alone puts 1.68 fF between xa and tail, and xa's bank
+  of 1.7 µm units carries about 2.2 fF to the substrate and 0.9 fF to vdd. The cell decides in 331.7, 430.8 and
+  245.4 ps at tt, ss and ff with 0, −0.9 and 0 mV of hysteresis (`signoff run signoff/kea_cmp.toml`), but at
+  ss −40 °C it keeps +1.3 mV of hysteresis and its trim spans only −31.9 … +32.5 mV (cmp bench, `--corner ss
+  --at temp=-40`), against −36.9 … +37.3 mV on the schematic in the comparator's own run: with the added wiring
+  the trim units are a smaller share of xa's and xb's capacitance. Drawing two units a finger was chosen over
+  four: four units a finger (6.8 µm) took xa's wiring from 7.40 to 6.81 fF on the earlier drawing of commit
+  284ec81 (make layout in a copy, not simulated) but made the cell 2.8 µm taller.
+- **Revision 5's first drawing put xa and xb on the tail**: the extracted netlist had no xa or xb net, and every
+  input's drain sat on tail. Cause: with one finger a device, XM1 and XM4 share their drain column, which the two
+  generator cells placed at −1.14 and −1.1400000000000001 µm, so the de-duplicated column list kept it twice and
+  the alternation of tail and drain columns slipped by one. The drain column took a via to the tail's Metal2.
+  Fix: the columns are snapped to the 5 nm grid before they are merged.
+- **Pin.e at inp and inn**: KLayout's deck flagged both signal pins at (−0.485, −0.22) and (1.165, −0.22). The
+  labels stood on the signal input's second column, which with one finger is the tail column beside the gate's
+  bar, where no Metal1 of the bar lies. Fix: each label sits at its gate's centre.
+- **M1.b at the half units**: the 0.25 µm half units of the cal step (XCah, XCbh) failed KLayout's M1.b in 8 places
+  at (−3.11, 4.035), (−2.77, 4.035) and their mirrors. Below 0.3 µm the generator's source and drain pads reach
+  above the diffusion, and the gate's via under xa's Metal2 stood 0.16 µm from them. Fix: an NMOS below 0.3 µm is
+  generated with its poly contact 0.29 µm out, as the keepers are, and its gate via sits on that contact.
+- **Revision 5 as drawn keeps a memory at ss −40 °C.** Open. The drawing of commit 74c970d (0.5 µm trim units and
+  the cal step's half units) puts 5.59 and 5.55 fF of wiring on xa and xb (7.41 and 7.36 fF on revision 4's
+  drawing), 4.82 and 4.88 fF on oa and ob, 3.87 fF on the tail, 2.99 fF on sa and sb and 2.56 fF on san and sbn
+  (make layout, the extracted netlist's capacitors summed per net). On the cmp bench it decides in 330.1 ps at tt
+  25 °C and 427.3 ps at ss −40 °C with −0.16 and −1.56 mV of hysteresis, and its trim covers 54.3 and 35.1 mV
+  (`signoff sim signoff/kea_strobe.toml cmp --corner tt --at temp=25` and `--corner ss --at temp=-40`). Row
+  cmp_hysteresis_cold (1 mV) is missed as drawn. The earlier drawing of 0.65 µm units (commit f3df2a4) gave 330.3
+  and 428.1 ps with −0.16 and −1.41 mV on the same bench, against 274.1 and 360.1 ps with no hysteresis on that
+  schematic, which carries no wire loads (the same commands with `--schematic`). On copies of that drawing's
+  extracted netlist at ss −40 °C the same bench gave −1.25 mV and 402.7 ps without any capacitor on xa and xb,
+  0 mV and 311.2 ps without any on oa, ob, sa, sb, san and sbn, 0 mV and 380.7 ps without the 15 capacitors
+  between those six nets, −0.94 mV and 422.9 ps with the oa–sa and sa–san capacitors and their mirrors moved to
+  ground, and −1.41 mV with every capacitor between q or qb and those nets moved to ground. Cause: the coupling among the output side's
+  own nodes holds the memory, the coupling to q and qb none of it. The opposite-swinging pairs oa–sa and sa–san
+  (0.50 and 0.55 fF) carry about a third of it, so the rest sits in the other pairs, oa–san (0.94 fF) and oa–ob
+  (0.55 fF) the largest. This output side is revision 4's, drawn unchanged; oa's Metal2 to the inverter's gate,
+  for one, runs over the load's gate bar, which is sa. Open: the output side redrawn with less coupling among oa,
+  ob, sa, sb, san and sbn.
+- **The planted oversized fixed half stopped the cmp bench on revision 5's first netlist.** With 0.65 µm units
+  behind 4 µm inputs (commit f3df2a4), xa's fixed half at four times its units
+  (tests/faults/cmp_fixed_half_oversized.patch) moved every code's threshold beyond the bench's first ±120 mV
+  search: at tt 25 °C code 0's lay at +357 mV and code 11's at +469 mV, and codes 12 to 15 beyond the second
+  search's +480 mV, so the bench exited without trim_cover_mv (`signoff sim signoff/kea_strobe.toml cmp --corner
+  tt --at temp=25` on a patched copy), and a crash is no catch. A copy with the fixed half at twice its units
+  printed trim_cover_mv = −114.8 with 183.6 mV of offset at code 8. Cause: the 21 always-on and 24 always-off
+  units added on xa outweigh xb's whole bank by more than the searches span, most at the high codes, where xb's
+  units are off. With the rewritten netlist's 0.5 µm units (commit 74c970d) the same bench on a patched copy
+  prints trim_cover_mv = −320.3 with 383.8 mV of offset at code 8 at tt, so the row catches it there; the other
+  corners were not run on the patched copy, and code 8's offset leaves less than 100 mV to the search's end.
 
 ## Comparator noise (benches/cmpnoise.py, tests/test_cmp_noise.py)
 - **The noise check's seed did nothing.** With rndseed 11 and 12 the check of commit f7df821 gave the same 168
