@@ -6,7 +6,7 @@ lane in transistors (F1–F10) and before the logic, model, layout and flow were
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
 revision (finding F1) had its failing cases worked through it the same way (K1–K8); it was
 not kept (K8), and the status of K1–K7 is that of revision 3. The trim bench and the first drawing of kea_cmp
-added T1 and L1, and the lane's capture margins with the drawn comparator added M1. The review of the drawn cells added D1–D7 and the reading of the work that answers them N1–N5; those of the comparator (D3, D4, N3, N5) are open with its next revision, which was built on branch rev4 and not landed. Each finding below is a failing case that a reviewer could show. The table gives
+added T1 and L1, and the lane's capture margins with the drawn comparator added M1. The review of the drawn cells added D1–D7 and the reading of the work that answers them N1–N5; those of the comparator (D3, D4, N3, N5) are answered in part by its revision 5, drawn. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
@@ -399,21 +399,21 @@ Findings
      - The servo reading the decision where kea_rx captures it, and revision 3 (or better) drawn.
      - ``cmp`` hysteresis at every corner and ss −40 °C; the trim bench's memory faults; ``model`` at ss;
        ``make servo-test`` (a late decision, one unresolved at the capture edge, one that turns after an early read).
-     - partly met: every threshold search reads q and qb at the capture edge and retries an unresolved decision;
-       revision 3's schematic then passed the model bench at ss and tt with cal_fail 0. Revision 4 (branch rev4)
-       met the hysteresis at tt, ss and ff but loads the held node (doc/failures.md, kea_cmp), so revision 2 stays
-       drawn: open (signoff/pending cmp_cal_memory)
+     - partly met: every threshold search reads q and qb at the capture edge and retries an unresolved decision.
+       Revision 5 (revision 4's output stage on 4 µm inputs) is drawn in place of revision 2: its schematic has no
+       memory (0, +0.16, −0.06 mV at tt, ss, ff), but as drawn it keeps −4.53 mV at ss and −1.56 mV at ss −40 °C
+       from the coupling on its output side (``cmp``, development runs on the merge commit 605616a); open (signoff/pending cmp_hysteresis,
+       cmp_hysteresis_cold)
    * - D4
      - The references sit below the held common mode, so the reference weight is 0.78 at tt and 0.53 at ss −40 °C
        and one ladder cannot place the thresholds at every corner.
      - serious
      - A reference weight of 1 at every corner (the comparator's revision, N5).
      - ``adc`` thresholds; ``model`` thresholds at tt, ss and ff.
-     - open: adc_threshold_error 11.0 mV at tt; outer thresholds ±139.5, ±171.5 and ±160.5 mV at tt, ss and ff
-       (``model``, CI run on aa4b03e), which is what keeps lock at ss open (D1). On branch rev4 (revision 4 and the
-       references at the held common mode) the weight is 0.96–0.99 on the cmp bench and the lock rows were met at
-       every corner, but the adc bench's thresholds sit 10.4 mV from their share of full scale at tt and the
-       model's BER at ff fails (N5, doc/failures.md, kea_cmp)
+     - partly met: revision 5 as drawn weighs its references 0.982, 0.990 and 0.980 at tt, ss and ff and 0.997 at
+       ss −40 °C (``cmp``), and the adc bench puts the thresholds within 2.38 mV of their share of full scale at tt
+       (11.0 mV with revision 2), where the drawn cell's +2 mV offset is most of the error; the full scale is 383.9,
+       435.4 and 497.5 mVppd at ss, tt and ff, so ff stays out (``adc``, development runs on the merge commit 605616a; N5)
    * - D5
      - The BER estimate was taken on the analog waveform, not on the decisions.
      - moderate
@@ -426,14 +426,15 @@ Findings
      - moderate
      - Measured on the ``cmp`` bench from .noise over the integration time.
      - ``cmp`` noise figure at every corner; ``make cmp-noise-test`` (a seeded trrandom source of known rms).
-     - met: noise_mv_rms from .noise over the integration time, 0.58 / 0.80 / 0.45 mV at tt / ss / ff on the drawn
-       cell (development runs of benches/cmpnoise.py), and the model takes it; the reference gates' noise is left
-       out (signoff/pending cmp_noise_reference_gates)
+     - met: noise_mv_rms from .noise over the integration time, 0.51 / 0.63 / 0.43 mV at tt / ss / ff on revision 5
+       as drawn (``cmp``, development runs on the merge commit 605616a; 0.58 / 0.80 / 0.45 mV on revision 2), and the model takes it; the reference gates'
+       noise is left out (signoff/pending cmp_noise_reference_gates)
    * - D7
      - CI took 1,264 to 2,036 s, over its aim, with the flow still to come.
      - moderate
-     - The comparator fault aimed at a row at tt alone (cal_fail_tt), so the fault stage reruns one model corner;
-       the lane's and adc bench's step and window still to choose against a reference run.
+     - The comparator fault aimed at the cmp bench's trim reach (cmp_trim_cover), so the fault stage reruns the
+       short cmp bench in place of the model; the lane on KLU with the 190-bit window, chosen against a reference
+       run (doc/lane_step.md).
      - .ci/run's wall time; each bench's CPU seconds.
      - open: CI 2,523 s wall on ead39d0 (1,936 s on aa4b03e): reading every decision at the capture edge raised the
        block measurements to 377–393 CPU-s a corner and the trim bench to 15.2 CPU-s a sample; the lane 1,398–1,534
@@ -462,8 +463,8 @@ Findings
      - serious
      - A trim range row at ss −40 °C and the bank sized there.
      - ``cmp`` trim range at ss −40 °C.
-     - open: revision 4 (branch rev4) reaches 52 mV at ss −40 °C at the references' centre but is not landed
-       (signoff/pending cmp_trim_cold)
+     - met: revision 5 as drawn trims monotonically over ±35.1 mV at ss −40 °C (row cmp_trim_cover_cold) and 54.3,
+       50.6 and 61.8 mV at tt, ss and ff (``cmp``, development runs on the merge commit 605616a)
    * - N4
      - A precompensation FIR ahead of the interpolator rounds its correction away on 3-bit codes or turns the slots'
        picks into multipliers, and a strong one wraps y in 6 bits.
@@ -479,6 +480,7 @@ Findings
      - serious
      - Separate taps for the T/H's common mode and the references' centre, or less common-mode kickback.
      - The comparator's reference weight at every corner; ``adc`` thresholds.
-     - open: on branch rev4 the references are centred on their own tap at the held common mode with vcm kept at
-       0.70 V for the T/H, which met the lock rows at every corner on the model, but with revision 4 the full
-       scale spreads 1.38 times from ss to ff (branch rev4, doc/failures.md, kea_ladder and the ADC's thresholds)
+     - partly met: the references are centred on their own tap at the held common mode (0.771 VDD) with vcm kept at
+       0.70 V for the T/H; with revision 5 the full scale still spreads 1.30 times from ss to ff as drawn, as the
+       gain through the T/H into the comparators moves with temperature and devices (doc/failures.md, kea_ladder
+       and the ADC's thresholds); open (signoff/pending adc_full_scale)

@@ -572,6 +572,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   netlist is pessimistic in those terms (offset_sigma 16.84 mV against 15.48 mV on 100 samples at tt, trim bench);
   the threshold term scales with m and is unchanged.
 
+- **A near-threshold decision left q and qb at mid-supply through the capture edge** (revision 5, schematic, lane at
+  tt, hold margin of interleave A 81.7 ps). Comparator 1 of A saw 6.7 mV between its held difference and its
+  references at the strobe. oa and ob both sank to about 0.55 V, where both of their inverters had turned the loads
+  off, and the NMOS pair alone parted them by 80 mV in 500 ps. At the clock's fall sa and sb were both high, so the q
+  and qb drivers fought, and the weak keepers held q and qb near 0.6 V until the next decision (a rerun of the lane
+  deck to 103 ns with the comparator's nodes saved). Cause: the latch's loads, each switched off by its own side,
+  leave no regeneration once both sides fall together, which the held common mode's fall during the evaluation
+  makes more likely than on the `cmp` bench's fixed inputs. The PRBS still passed. Fix: open.
+
 ## kea_ladder and the ADC's thresholds (second review, C1)
 - **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the
   adc bench at tt then put the seven thresholds at −70 … +62 mV (full scale 177 mVppd). Cause: the comparator also
@@ -622,6 +631,23 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   signoff at ss, drawn cells, string 26.5 U) the ends came out symmetric at −129.8 and +129.6 mV and the full scale
   fell from 378.4 to 345.8 mVppd. Comparator 1 then sat 5.8 mV off its share. Fix: open. The adc bench's warm-up
   belongs to its transient, and the ladder must be fitted again once the bench reads settled thresholds.
+
+- **Full scale over the corners with revision 5.** With revision 5 (4 µm inputs) and the 17/64 U tap step fitted at
+  tt, the adc bench gave 333.1, 390.6 and 454.4 mVppd at ss, tt and ff on the schematics (`signoff sim
+  signoff/kea_strobe.toml adc --schematic`, ss at 125 °C, ff at −40 °C), a ratio of 1.36 where 400 mVppd ± 10 %
+  allows 1.22. Revision 3's 6 µm reference switches without the reservoirs gave 332.3 mVppd at ss, no change. tt at
+  −40 and 125 °C gave 412.2 and 372.1 mVppd, so the spread is the supply's 1.105 (the ladder tracks VDD), about 1.11
+  from temperature and about 1.11 from the devices. Cause: the gain through the T/H into the comparators (0.53 at ss,
+  0.43 at ff) rises with temperature and with slow devices, as the held common mode falls during the evaluation and
+  the signal pair then weighs less against the stiff references. Fix: open. A ratiometric ladder cannot move one
+  corner against another; a held common mode held by the T/H in hold, or references that see the same kick, is the
+  next step. Drawn, the full scale is 383.9, 435.4 and 497.5 mVppd at ss, tt and ff (development runs on the merge
+  commit 605616a), so ff stays out.
+- **The drawn comparator's offset misses adc_threshold_error at tt.** With the drawn cells the seven thresholds sit
+  within 2.38 mV of their share of a 435.4 mVppd full scale at tt (1.46 mV on the schematics), and comparator 3's
+  threshold is +2.25 mV. Cause: the drawn revision 5 carries +2.05 mV of offset at code 8 on the `cmp` bench (+1.8 to
+  +2.1 mV at every corner), which moves every threshold alike. Fix: open, with the drawing's asymmetry on xa, xb, oa
+  and ob.
 
 ## Model
 - **Icarus crashed compiling the parameter reader** (a segmentation fault in code generation). Cause: a string
@@ -867,6 +893,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   instead of two; not analysed further. The stand-in ngspice of the bench's own test also answers q from the
   present input, so a check made after the next input is set fails there. Not kept: the bench stays at two cycles
   a decision, over the 5 CPU-s of review P1 (open).
+
+- **The trim bench read the cal mode's threshold after the search.** With kea_cmp's half unit on xa the cal mode
+  and operation differ by half a step by design, and the bench, which ran with cal high throughout, gave trimmed
+  offsets of −13.32 … −0.20 mV over the 100 samples at tt (schematic), all on one side. Fix: the bench reads the raw
+  and trimmed thresholds with cal low and both references on the refp3 tap, as comparator 3 runs, and the search
+  still runs in cal. On the schematic the trimmed offsets then span −16.60 … +16.76 mV (5 samples over 12 mV, sigma
+  of the raw offsets 15.56 mV), from one development run of `signoff sim signoff/kea_strobe.toml comparator
+  --schematic --corner tt --samples 100 -j 2`. The residue is centred, but its extremes still reach a whole step at
+  kea_th's input (about 18 mV), because the cal mode's own path (the refn-side gate tied to refp through a 1 µm NMOS)
+  moves each sample's threshold by a different amount. Open.
 
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of

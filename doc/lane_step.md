@@ -1,7 +1,7 @@
 # Transient step, tolerance and window of the lane
 
 The transistor deck of the lane bench runs `tran 10p TSTOP 0 10p` with `.options method=gear reltol=1e-3 klu` in the
-deck itself, saves only the 21 vectors it writes, and simulates 188 bits. The global `reltol=1e-4` of the [spice]
+deck itself, saves only the 21 vectors it writes, and simulates 190 bits. The global `reltol=1e-4` of the [spice]
 options stays in force for every other bench. KLU and the saved vectors change the cost, not the method: in a 30 ns
 cut of the tt deck they gave the same time points and the same codes as the default solver with every vector saved.
 
@@ -10,8 +10,9 @@ cut of the tt deck they gave the same time points and the same codes as the defa
 The pattern is the preamble (24 bits), the SOF word (8) and PRBS7 (127), followed by idle bits. The last PRBS7 bit
 reaches kea_th 11.6 ns after its launch (channel_frontend_delay_ns at every corner), and the bench fails unless at
 least 16 code lines follow it. With 190 bits, 18 lines followed it at tt, ss and ff in the lane runs of `signoff sim` on f1d5771. With
-188 bits 16 lines follow, the first of them 0.6 ns after the last bit. A shorter run would need a shorter flush of
-the logic, which we did not study.
+188 bits 16 lines follow, the first of them 0.6 ns after the last bit, and at ss with kea_cmp revision 4 only 15
+followed, so the bench stopped. We went back to 190 bits. A shorter run would need a shorter flush of the logic,
+which we did not study.
 
 The first bit leaves the TX at 1 ns, and the channel delay before the preamble reaches kea_th is part of the
 physical window, so we kept both.
