@@ -904,6 +904,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   kea_th's input (about 18 mV), because the cal mode's own path (the refn-side gate tied to refp through a 1 µm NMOS)
   moves each sample's threshold by a different amount. Open.
 
+- **Revision 5 as drawn misses offset_trimmed by more than revision 2.** Over the 100 samples at tt with both cells
+  drawn (`signoff sim signoff/kea_strobe.toml comparator --corner tt --samples 100 -j 2` on the merge commit 605616a)
+  the trimmed offsets span −16.29 … +21.60 mV and 22 samples end over 12 mV; offset_sigma is 15.67 mV (revision 2:
+  15.74 mV worst, 17 over 12, sigma 17.20 in the CI run on ead39d0). One sample ended at an end code. Cause, not
+  confirmed by a run: in cal the refn-side gate is tied to refp through XGnn, a 1 µm NMOS whose gate is at VDD while
+  refp sits at 0.771 VDD, so it hardly conducts and the gate is left to the kicks of each cycle. Each sample's cal
+  mode then differs from operation by its own amount, which the half unit cannot centre. Next: a CMOS cal switch (an
+  inverter for calb in the cell), drawn with it.
+
 ## Layout (kea_th, kea_cmp)
 - **pSD.k on the smallest ties**: KLayout's deck refused the ptap beside XIcn (a 0.3 µm device), 0.36 × 0.5 µm of
   pSD against 0.25 µm². Fix: every tie is at least 0.8 µm tall.
