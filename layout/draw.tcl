@@ -658,7 +658,7 @@ foreach s {-1 1} pnames $names_pmos nnames $names_nmos {
 # Metal3 columns, from the middle (um)
 set u_o [expr {abs([col XM5 1]) + 0.36}]
 set u_s [expr {abs($outedge(XL1)) + 0.4}]
-set u_san [expr {$u_o + 0.6}]
+set u_san [expr {$u_s + 1.1}]
 set u_q [expr {abs([ucol XQp 0])}]
 set u_qb [expr {abs($inedge(XKqp)) - 0.4}]
 set u_rg [expr {abs($inedge(XGpn)) - 0.25}]
@@ -825,8 +825,10 @@ foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv2_p {XJap XJbp} inv_n {XIan
 }
 
 # SAN AND SBN
-# A Metal3 column beside oa's, away from sa's, as san swings against sa: the second inverter's
-# NMOS drain in the NMOS row, its PMOS drain and the driver's gate across the PMOS row on Metal2.
+# A Metal3 column between sa's and q's, over 1 um from each: beside oa's column, san's dip in the
+# common-mode phase follows the last decision through the q (qb) driver's gate and coupled it onto oa
+# as a memory. The second inverter's NMOS drain in the NMOS row, its PMOS drain and the driver's gate
+# across the PMOS row on Metal2.
 foreach s {-1 1} inv2_p {XJap XJbp} inv2_n {XJan XJbn} drive_p {XQp XRp} net {san sbn} {
     set xn [expr {$s * $u_san}]
     set xd [ucol $inv2_n end]
