@@ -825,10 +825,9 @@ foreach s {-1 1} load {XL1 XL2} inv_p {XIap XIbp} inv2_p {XJap XJbp} inv_n {XIan
 }
 
 # SAN AND SBN
-# A Metal3 column between sa's and q's, over 1 um from each: beside oa's column, san's dip in the
-# common-mode phase follows the last decision through the q (qb) driver's gate and coupled it onto oa
-# as a memory. The second inverter's NMOS drain in the NMOS row, its PMOS drain and the driver's gate
-# across the PMOS row on Metal2.
+# A Metal3 column between sa's and q's, away from oa's, as san's coupling to oa held a memory of
+# the last decision. The second inverter's NMOS drain in the NMOS row, its PMOS drain and the
+# driver's gate across the PMOS row on Metal2.
 foreach s {-1 1} inv2_p {XJap XJbp} inv2_n {XJan XJbn} drive_p {XQp XRp} net {san sbn} {
     set xn [expr {$s * $u_san}]
     set xd [ucol $inv2_n end]
