@@ -1031,7 +1031,7 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   at (−3.11, 4.035), (−2.77, 4.035) and their mirrors. Below 0.3 µm the generator's source and drain pads reach
   above the diffusion, and the gate's via under xa's Metal2 stood 0.16 µm from them. Fix: an NMOS below 0.3 µm is
   generated with its poly contact 0.29 µm out, as the keepers are, and its gate via sits on that contact.
-- **Revision 5 as drawn keeps a memory at ss −40 °C.** Open. The drawing of commit 74c970d (0.5 µm trim units and
+- **Revision 5 as drawn keeps a memory at ss −40 °C.** The drawing of commit 74c970d (0.5 µm trim units and
   the cal step's half units) puts 5.59 and 5.55 fF of wiring on xa and xb (7.41 and 7.36 fF on revision 4's
   drawing), 4.82 and 4.88 fF on oa and ob, 3.87 fF on the tail, 2.99 fF on sa and sb and 2.56 fF on san and sbn
   (make layout, the extracted netlist's capacitors summed per net). On the cmp bench it decides in 330.1 ps at tt
@@ -1047,8 +1047,31 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   own nodes holds the memory, the coupling to q and qb none of it. The opposite-swinging pairs oa–sa and sa–san
   (0.50 and 0.55 fF) carry about a third of it, so the rest sits in the other pairs, oa–san (0.94 fF) and oa–ob
   (0.55 fF) the largest. This output side is revision 4's, drawn unchanged; oa's Metal2 to the inverter's gate,
-  for one, runs over the load's gate bar, which is sa. Open: the output side redrawn with less coupling among oa,
-  ob, sa, sb, san and sbn.
+  for one, runs over the load's gate bar, which is sa. Fix: below.
+- **The memory is san's coupling to oa.** The drawing of commit 605616a showed −4.53 mV of hysteresis at ss 125 °C
+  and −1.56 mV at ss −40 °C (cmp bench, `signoff sim signoff/kea_strobe.toml cmp --corner ss --at temp=125` and
+  `--at temp=-40`). Its couplings among oa, ob, sa, sb, san and sbn were equal in the two halves (oa–san 0.94 fF,
+  oa–ob 0.55, sa–san 0.55, oa–sa 0.50 fF and their mirrors), and none ran from one half to the other's (oa–sb,
+  oa–sbn and their mirrors under 0.02 fF; make layout, the extracted netlist's capacitors summed per pair). The
+  bench's hysteresis deck was rerun outside the bench at ss 125 °C, with its eight bisection runs about the bench's
+  own code-8 threshold, on copies of the extracted netlist with chosen capacitors moved to vss at both ends: the
+  unchanged copy gave −4.53 mV as the bench did, all 15 between the six nets +0.16 mV, oa–san and ob–sbn alone
+  +0.63 mV (+0.31 mV at ss −40 °C, from −1.56), sa–san and its mirror −3.59 mV, oa–sa −4.22 mV and oa–ob −4.38 mV.
+  Cause: san's Metal3 column ran 0.6 µm beside oa's through both rows, and san's Metal2 crossed oa's at the load.
+  Fix: san (sbn) rises between sa's and q's columns, 1.1 µm beyond sa's, and its Metal2 in the PMOS row starts
+  there. oa–san falls below 0.02 fF and san carries 1.97 fF of wiring instead of 2.56 fF, while sa–san rises to
+  0.62 fF and oa–sa to 0.60 fF. The cell (commit 6631acb) shows +0.39 mV of hysteresis at ss 125 °C and
+  +0.16 mV at ss −40 °C on the same bench, with the trim covering 50.7 and 35.1 mV and a reference weight of 0.990
+  and 0.997. DRC and LVS pass (`signoff run signoff/kea_cmp.toml --only drc,lvs,pex`).
+- **Without the memory the drawn cell decides more slowly at ss 125 °C.** The same bench gives 475.9 ps against
+  441.8 ps before the fix (ss 125 °C) and 434.2 against 427.3 ps at ss −40 °C. Both polarities slowed at
+  ss 125 °C: q falling, behind ob and sb, from 400.5 to 432.2 ps, and q rising, behind sa and san, from 441.8 to
+  475.8 ps (the bench's timing deck, read cycle by cycle). The bench alternates +2 and −2 mV, so a memory that
+  favours the opposite decision flattered the old figure, as in the earlier notes. The bench's timing deck rerun
+  outside the bench on copies of the new netlist gave 468.8 ps with sa–san and its mirror moved to vss,
+  448.4 ps with no capacitor on san and sbn, and 405.9 ps with none on sa, sb, san and sbn. Cause: the wiring on
+  sa and san, which cross the n-well's rail on Metal3 columns about 5 µm long, sets most of what is left above
+  the aim of 450 ps at ss 125 °C. Open: a shorter route for sa and san between the two rows.
 - **The planted oversized fixed half stopped the cmp bench on revision 5's first netlist.** With 0.65 µm units
   behind 4 µm inputs (commit f3df2a4), xa's fixed half at four times its units
   (tests/faults/cmp_fixed_half_oversized.patch) moved every code's threshold beyond the bench's first ±120 mV
