@@ -1062,14 +1062,16 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   there. oa–san falls below 0.02 fF and san carries 1.97 fF of wiring instead of 2.56 fF, while sa–san rises to
   0.62 fF and oa–sa to 0.60 fF. The cell (commit 6631acb) shows +0.39 mV of hysteresis at ss 125 °C and
   +0.16 mV at ss −40 °C on the same bench, with the trim covering 50.7 and 35.1 mV and a reference weight of 0.990
-  and 0.997. DRC and LVS pass (`signoff run signoff/kea_cmp.toml --only drc,lvs,pex`).
+  and 0.997. At tt 25 °C it shows no hysteresis and decides in 326.5 ps (330.1 ps before), with the trim covering
+  54.4 mV (`--corner tt --at temp=25`). DRC and LVS pass (`signoff run signoff/kea_cmp.toml --only drc,lvs,pex`).
 - **Without the memory the drawn cell decides more slowly at ss 125 °C.** The same bench gives 475.9 ps against
   441.8 ps before the fix (ss 125 °C) and 434.2 against 427.3 ps at ss −40 °C. Both polarities slowed at
   ss 125 °C: q falling, behind ob and sb, from 400.5 to 432.2 ps, and q rising, behind sa and san, from 441.8 to
   475.8 ps (the bench's timing deck, read cycle by cycle). The bench alternates +2 and −2 mV, so a memory that
   favours the opposite decision flattered the old figure, as in the earlier notes. The bench's timing deck rerun
   outside the bench on copies of the new netlist gave 468.8 ps with sa–san and its mirror moved to vss,
-  448.4 ps with no capacitor on san and sbn, and 405.9 ps with none on sa, sb, san and sbn. Cause: the wiring on
+  448.4 ps with no capacitor on san and sbn, 405.9 ps with none on sa, sb, san and sbn, 465.1 ps with oa–sa and
+  its mirror moved to vss, and 461.5 ps without sa's and sb's capacitors to vdd and vss. Cause: the wiring on
   sa and san, which cross the n-well's rail on Metal3 columns about 5 µm long, sets most of what is left above
   the aim of 450 ps at ss 125 °C. Open: a shorter route for sa and san between the two rows.
 - **The planted oversized fixed half stopped the cmp bench on revision 5's first netlist.** With 0.65 µm units
