@@ -400,10 +400,10 @@ Findings
      - ``cmp`` hysteresis at every corner and ss −40 °C; the trim bench's memory faults; ``model`` at ss;
        ``make servo-test`` (a late decision, one unresolved at the capture edge, one that turns after an early read).
      - partly met: every threshold search reads q and qb at the capture edge and retries an unresolved decision.
-       Revision 5 (revision 4's output stage on 4 µm inputs) is drawn in place of revision 2: its schematic has no
-       memory (0, +0.16, −0.06 mV at tt, ss, ff), but as drawn it keeps −4.53 mV at ss and −1.56 mV at ss −40 °C
-       from the coupling on its output side (``cmp``, development runs on the merge commit 605616a); open (signoff/pending cmp_hysteresis,
-       cmp_hysteresis_cold)
+       Revision 5 (revision 4's output stage on 4 µm inputs) is drawn in place of revision 2, with san's column
+       moved away from oa: 0, +0.39 and +0.16 mV of hysteresis at tt, ss and ss −40 °C (``cmp``, development runs
+       on branch draw6), the rows cmp_hysteresis and cmp_hysteresis_cold. Without the memory the drawn cell takes
+       476 ps at ss against the 450 ps evaluate phase (signoff/pending cmp_decision_eval)
    * - D4
      - The references sit below the held common mode, so the reference weight is 0.78 at tt and 0.53 at ss −40 °C
        and one ladder cannot place the thresholds at every corner.
