@@ -401,9 +401,10 @@ Findings
        ``make servo-test`` (a late decision, one unresolved at the capture edge, one that turns after an early read).
      - partly met: every threshold search reads q and qb at the capture edge and retries an unresolved decision.
        Revision 5 (revision 4's output stage on 4 µm inputs) is drawn in place of revision 2, with san's column
-       moved away from oa: 0, +0.39 and +0.16 mV of hysteresis at tt, ss and ss −40 °C (``cmp``, development runs
-       on branch draw6), the rows cmp_hysteresis and cmp_hysteresis_cold. Without the memory the drawn cell takes
-       476 ps at ss against the 450 ps evaluate phase (signoff/pending cmp_decision_eval)
+       moved away from oa: 0, +0.39 and 0 mV of hysteresis at tt, ss and ff and +0.16 mV at ss −40 °C (``cmp``,
+       CI run on f77ef69), so the rows cmp_hysteresis and cmp_hysteresis_cold are met, and the trim bench finds a memory fault
+       in 5 of 100 samples. Without the memory the drawn cell takes 476 ps at ss against the 450 ps evaluate phase
+       (signoff/pending cmp_decision_eval)
    * - D4
      - The references sit below the held common mode, so the reference weight is 0.78 at tt and 0.53 at ss −40 °C
        and one ladder cannot place the thresholds at every corner.
@@ -411,9 +412,9 @@ Findings
      - A reference weight of 1 at every corner (the comparator's revision, N5).
      - ``adc`` thresholds; ``model`` thresholds at tt, ss and ff.
      - partly met: revision 5 as drawn weighs its references 0.982, 0.990 and 0.980 at tt, ss and ff and 0.997 at
-       ss −40 °C (``cmp``), and the adc bench puts the thresholds within 2.38 mV of their share of full scale at tt
-       (11.0 mV with revision 2), where the drawn cell's +2 mV offset is most of the error; the full scale is 383.9,
-       435.4 and 497.5 mVppd at ss, tt and ff, so ff stays out (``adc``, development runs on the merge commit 605616a; N5)
+       ss −40 °C (``cmp``), and the adc bench puts the thresholds within 2.77 mV of their share of full scale at tt
+       (11.2 mV with revision 2), where the drawn cell's +2 mV offset is most of the error; the full scale is 395.4,
+       436.5 and 498.3 mVppd at ss, tt and ff, so ff stays out (``adc``, CI run on f77ef69; N5)
    * - D5
      - The BER estimate was taken on the analog waveform, not on the decisions.
      - moderate
@@ -427,8 +428,8 @@ Findings
      - Measured on the ``cmp`` bench from .noise over the integration time.
      - ``cmp`` noise figure at every corner; ``make cmp-noise-test`` (a seeded trrandom source of known rms).
      - met: noise_mv_rms from .noise over the integration time, 0.51 / 0.63 / 0.43 mV at tt / ss / ff on revision 5
-       as drawn (``cmp``, development runs on the merge commit 605616a; 0.58 / 0.80 / 0.45 mV on revision 2), and the model takes it; the reference gates'
-       noise is left out (signoff/pending cmp_noise_reference_gates)
+       as drawn (``cmp``, CI run on f77ef69; 0.58 / 0.80 / 0.45 mV on revision 2), and the model takes it; the reference
+       gates' noise is left out (signoff/pending cmp_noise_reference_gates)
    * - D7
      - CI took 1,264 to 2,036 s, over its aim, with the flow still to come.
      - moderate
@@ -436,10 +437,10 @@ Findings
        short cmp bench in place of the model; the lane on KLU with the 190-bit window, chosen against a reference
        run (doc/lane_step.md).
      - .ci/run's wall time; each bench's CPU seconds.
-     - open: CI 2,523 s wall on ead39d0 (1,936 s on aa4b03e): reading every decision at the capture edge raised the
-       block measurements to 377–393 CPU-s a corner and the trim bench to 15.2 CPU-s a sample; the lane 1,398–1,534
-       CPU-s a corner and the adc bench 1,284 CPU-s, over their budgets (signoff/pending). Branch citime chose the
-       lane's KLU deck and the adc bench's 5 ps step against reference runs (doc/lane_step.md there), not landed
+     - open: CI 2,829 s wall on f77ef69 (2,523 s on ead39d0): the comparator fault's stage took 691 s, the block
+       measurements 439–543 CPU-s a corner, the trim bench 21.0 CPU-s a sample, the lane 1,631–1,735 CPU-s a corner
+       and the adc bench 926–1,071 CPU-s at each of three corners, over their budgets (signoff/pending). The adc
+       bench's 5 ps step (branch citime) is not landed
    * - N1
      - A CTLE window of −3 … 0 dB a stage puts a long run past the outer threshold, so end codes stay above half the
        data samples.
@@ -463,8 +464,8 @@ Findings
      - serious
      - A trim range row at ss −40 °C and the bank sized there.
      - ``cmp`` trim range at ss −40 °C.
-     - met: revision 5 as drawn trims monotonically over ±35.1 mV at ss −40 °C (row cmp_trim_cover_cold) and 54.3,
-       50.6 and 61.8 mV at tt, ss and ff (``cmp``, development runs on the merge commit 605616a)
+     - met: revision 5 as drawn trims monotonically over ±35.1 mV at ss −40 °C (row cmp_trim_cover_cold) and 54.4,
+       50.7 and 61.9 mV at tt, ss and ff (``cmp``, CI run on f77ef69)
    * - N4
      - A precompensation FIR ahead of the interpolator rounds its correction away on 3-bit codes or turns the slots'
        picks into multipliers, and a strong one wraps y in 6 bits.

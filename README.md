@@ -37,6 +37,48 @@ fingers merged) and the other leaf cells as schematics with estimated wire loads
 unmodified logic. Rows that are not met, and every part not built yet, stand in
 [signoff/pending](signoff/pending) with their reasons.
 
+### Changes in the CI run on f77ef69
+
+kea_cmp revision 5 is drawn in place of revision 2. It keeps revision 3's NMOS-only latch with precharged and
+equalised integrating nodes, drives q and qb two inverters behind oa and ob, and has 4 × 0.25 µm inputs on an
+8 µm tail, a bank of 0.5 µm NMOS varactors, 12 µm reference switches with MIM reservoirs, and a half trim unit on xa
+that is on only outside cal, so that kea_cal's search leaves a residue centred on zero. kea_ladder centres the
+references on their own tap at the held common mode (0.771 VDD) with vcm kept at 0.70 V for kea_th, and its tap
+step is 17/64 U. The adc bench reads its thresholds after three warm-up samples, and the trim bench reads the raw
+and trimmed offsets in operation (cal low) while the search runs in cal. The CI run of `bash .ci/run` on a clean
+clone of commit f77ef69 (exit 0, SIGNOFF OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 2,829 s wall on 8 cores) printed:
+
+| figure | bound | tt | ss | ff |
+|---|---|---|---|---|
+| kea_cmp decision at 2 mV (`cmp`, drawn; ss −40 °C: 434 ps) | ≤ 450 ps | 326 ps | **476 ps** | 233 ps |
+| kea_cmp hysteresis (`cmp`, drawn; ss −40 °C: +0.16 mV) | ≤ 1 mV | 0 mV | +0.39 mV | 0 mV |
+| kea_cmp reference weight (`cmp`, drawn; ss −40 °C: 0.997) | 0.95–1.05 | 0.982 | 0.990 | 0.979 |
+| kea_cmp trim reach either side (`cmp`, drawn; ss −40 °C: 35.1 mV) | ≥ 35 mV | 54.4 mV | 50.7 mV | 61.9 mV |
+| kea_cmp offset at code 8 / energy a decision (`cmp`, drawn) | printed | +2.05 mV / 209 fJ | +1.99 mV / 187 fJ | +2.17 mV / 237 fJ |
+| kea_cmp noise at its input (`cmp`, drawn) | printed | 0.509 mV | 0.635 mV | 0.432 mV |
+| adc full scale (`adc`) | 360–440 mVppd | 436.5 | 395.4 | **498.3** |
+| adc_threshold_error (`adc`) | ≤ 2 mV | **2.77** | (4.42) | (2.43) |
+| lock_ui_p100 (`model`) | ≤ 3000 | **20000** (7 phases) | **20000** (3 phases) | 1,872 |
+| lock_ui_m100 (`model`) | ≤ 3000 | **20000** (12 phases) | **20000** (3 phases) | 1,744 |
+| cal_fail, errors at ±300 ppm (`model`) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| ber_log10 on the decision variable (stretch) | ≤ −12 | −357.5 | −235.8 | −120.2 |
+| lane: PRBS errors of 127, model gap (`lane`) | 0, ≤ 20 % | 0, 18.72 % | 0, 12.28 % | 0, 1.36 % |
+| lane: capture margins setup / hold, A and B (`lane`) | ≥ 100 ps (review R2) | 537 / 309, 443 / 322 ps | 500 / 261, 598 / 249 ps | 526 / 361, 500 / 369 ps |
+| lane energy (`lane`) | ≤ 25 pJ/bit | 8.48 pJ/bit | | |
+| offset_trimmed, worst of 100 samples (`comparator`) | ≤ 12 mV | **21.91** (22 over 12) | | |
+| offset_sigma (`comparator`) | ≤ 11.6 mV | **15.65** | | |
+| trim bench memory faults | printed | 5 of 100 samples | | |
+| CPU seconds: lane / model (blocks) / adc / trim bench a sample | | 1,631 / 477 (452) / 967 / 21.0 | 1,735 / 579 (543) / 1,071 | 1,686 / 460 (439) / 926 |
+
+The planted comparator fault now holds twice the fixed half (four times put code 8 beyond the cmp bench's ±480 mV
+search at ff, where a crash is no catch) and is caught by cmp_trim_cover at every corner.
+
+kea_cmp revision 5 is drawn in 490 µm² (44 devices after the merge of parallel fingers), DRC clean and LVS matched
+(`signoff run signoff/kea_cmp.toml` in the same run). Its first drawing kept 4.5 mV of memory at ss from san's
+coupling to oa; with san's column moved, the memory is gone and the decision at ss takes 476 ps (doc/failures.md,
+Layout). With revision 5's schematic the lane at tt once held q and qb near mid-supply through a capture edge after a
+near-threshold decision (signoff/pending lane_unresolved_decision).
+
 ### Changes in the CI run on ead39d0
 
 Since that run every bench that searches a comparator threshold reads q and qb where kea_rx captures them, at
@@ -156,14 +198,14 @@ All four were caught in the CI run.
 | fault | where | caught by |
 |---|---|---|
 | CAL's trim search steps the wrong way (tests/faults/cal_wrong_way.patch) | logic | rtl_failures (the logic's bench) |
-| kea_cmp's always-on fixed half at four times its units, in its netlist and its drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit, moves a row of the model | cal_fail_tt (the model at tt): cal_fail 1, comparator 0 first, all 14 in the mask (every comparator out of trim range) |
+| kea_cmp's fixed half at twice its units, in its netlist and its drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit | cmp_trim_cover (the cmp bench): the trim reaches −102 … −105 mV at tt, ss and ff, as every code leaves the comparator above zero (development runs of a patched copy of commit 69aa0f5, before the memory fix); caught in the CI run on f77ef69 |
 | kea_th's p-side sampling capacitor with its plates swapped (tests/faults/th_mim_plates_swapped.patch) | layout | lvs (kea_th's configuration) |
-| kea_cmp's trim bit 1 varactor drawn on xb (tests/faults/cmp_trim_on_xb.patch) | layout | lvs (kea_cmp's configuration) |
+| kea_cmp's trim bit 1 varactor drawn on xa, swapped with xa's matching fixed unit (tests/faults/cmp_trim_on_xa.patch) | layout | lvs (kea_cmp's configuration) |
 
-The second circuit fault of the specification is not built yet (signoff/pending). On the copy with the oversized
-fixed half the model bench printed cal offsets of −75 … −152 mV at tt and −166 … −248 mV at ff at kea_th's input
-(`signoff sim signoff/kea_strobe.toml model` on the patched copy), and the trim bench on two samples at tt ended at
-code 15 with 20 to 35 mV left (schematic).
+The second circuit fault of the specification is not built yet (signoff/pending). With revision 2 of kea_cmp the
+oversized fixed half held four times its units and was aimed at cal_fail on the model; with revision 5 four times
+put code 8 beyond the cmp bench's ±480 mV search at ff, where the bench stops and a crash is no catch, so the patch
+holds twice the units and is aimed at the trim reach.
 
 ### Blocks, one bench a block (schematic)
 
@@ -254,12 +296,12 @@ trimmed and a sigma of 9.94 mV.
 
 kea_th and kea_cmp are drawn in Magic by layout/draw.tcl from the kit's device generators, with the paint and
 vias written out in the script. kea_th's transistors stand in one column, with Metal2 straps to one Metal3 track a
-net, and its two cap_cmim beside the bottom-plate switches. kea_cmp (revision 2, with its trim bank and the
-reference gates' reservoirs) is placed by hand in rows, with its xb half the mirror image of its xa half. The input
-pairs and the tail switch share one diffusion, with the PMOS trim varactors beside them in their own n-well, the
-latch NMOS sits over the signal inputs' drains, and the PMOS row (precharge, latch PMOS, set and hold PMOS, cal
-switches) and the NMOS row (clear stacks, reservoirs, cal switches) follow above. Metal2 runs across the rows and
-Metal3 along them. `make layout` then extracts both cells itself (layout/extract.tcl: Magic, capacitance only, the
+net, and its two cap_cmim beside the bottom-plate switches. kea_cmp (revision 5) is placed by hand in rows, with
+its xb half the mirror image of its xa half. Each pair of 4 µm inputs shares one drain column beside the 8 µm tail,
+xa and xb rise on Metal2 to the latch NMOS, the 0.5 µm trim varactors stand up to four to a finger with the cal half
+units innermost, and the PMOS row (precharge, loads, inverters, reference switches) and the output stage follow
+above, with the reference gates' MIM reservoirs over the outer ends. san and sbn rise on their own Metal3 columns
+away from oa and ob. Metal2 runs across the rows and Metal3 along them. `make layout` then extracts both cells itself (layout/extract.tcl: Magic, capacitance only, the
 cell flattened) and merges parallel fingers into one device of m copies (layout/merge_fingers.py, with its tests in
 `make layout-test`), which cut the lane's run time by a third with the same figures. Each cell has its own
 configuration (signoff/kea_th.toml, signoff/kea_cmp.toml) with its locked row, and every configuration simulates
@@ -268,22 +310,20 @@ that netlist (`extracted`), which signoff's LVS matches against the schematic.
 | figure | kea_th | kea_cmp |
 |---|---|---|
 | DRC, the kit's KLayout deck | 0 errors | 0 errors |
-| LVS, Magic and netgen | match (32 devices; 101 fingers drawn) | match (32 devices; 51 fingers drawn) |
-| area (bounding box) | 7,906 µm² | 364 µm² |
-| wiring capacitance, extracted (C only) | 485 fF | 50.9 fF |
-| wiring on the critical nets | outp 33.3 fF, outn 27.9 fF | xa 5.19, xb 5.21, oa 4.18, ob 4.19 fF |
-| row, tt / ss / ff | track_bw_ghz 3.29 / 2.27 / 5.18 (≥ 2.0, **met**) | decision_ps 380 / 534 / 272 (≤ 250, **missed**) |
-| the same on the schematic without wire loads, from the ideal 30 ps pulse | | decision_ps 335 / 469 / 243 |
-| trim range at tt, extracted (schematic) | | −49.8 … +36.7 mV in 5.77 mV steps (−56.9 … +40.8 mV in 6.51 mV) |
-| gain through kea_th into its comparators, tt / ss / ff (model bench, both cells extracted) | 0.703 / 0.657 / 0.690 (0.776 on the schematics) | |
-| layout fault planted, caught by | p-side capacitor's plates swapped: lvs | trim bit 1's varactor swapped onto xb: lvs |
+| LVS, Magic and netgen | match (32 devices; 101 fingers drawn) | match (44 devices after the merge) |
+| area (bounding box) | 7,906 µm² | 490 µm² |
+| wiring capacitance, extracted (C only) | 485 fF | not summed for revision 5 (revision 2: 50.9 fF) |
+| wiring on the critical nets | outp 33.3 fF, outn 27.9 fF | xa 5.59, xb 5.55, oa 4.82, ob 4.88 fF (first drawing of revision 5) |
+| row, tt / ss / ff | track_bw_ghz 3.29 / 2.27 / 5.18 (≥ 2.0, **met**) | decision_ps 326 / 476 / 233 (≤ 250, **missed**) |
+| the same on the schematic without wire loads | | decision_ps 272 / 391 / 201 |
+| trim reach either side at tt, extracted | | 54.4 mV in 7.52 mV steps |
+| gain through kea_th into its comparators, tt / ss / ff (model bench, both cells extracted) | 0.720 / 0.707 / 0.701 (0.781 on the schematics) | |
+| layout fault planted, caught by | p-side capacitor's plates swapped: lvs | trim bit 1's varactor swapped onto xa: lvs |
 
-The DRC, LVS, area, total wiring, row and gain figures of both cells are from the CI run on commit bd6de6a
-(`signoff run signoff/kea_th.toml` and `signoff/kea_cmp.toml` after `make layout`, and the model bench; kea_cmp is
-clocked there by a bench phase behind 100 Ω, which added 3 to 4 ps against the ideal pulse of the run on 0af93f5).
-The per-net wiring is summed from the extracted netlists of the same drawings (commit 18efd99), and the schematic
-decision times are from `signoff sim signoff/kea_cmp.toml cmp --corner C --schematic`. The comparator misses its row
-on its schematic as well at tt and ss (signoff/pending). kea_th's held nodes still carry the wiring of its column. The pictures
+kea_th's figures are from the CI run on commit bd6de6a; kea_cmp's DRC, LVS, area, row and gain figures are from the
+CI run on f77ef69 (`signoff run signoff/kea_cmp.toml` after `make layout`, and the model bench), its per-net wiring
+from the extracted netlist of revision 5's first drawing (before san's column moved), and its schematic decision
+times from `signoff sim signoff/kea_strobe.toml cmp --schematic` on the schematic. kea_th's held nodes still carry the wiring of its column. The pictures
 doc/layout_kea_th.png and doc/layout_kea_cmp.png are generated by `make layout-png`.
 
 ![kea_th](doc/layout_kea_th.png) ![kea_cmp](doc/layout_kea_cmp.png)

@@ -642,10 +642,11 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the signal pair then weighs less against the stiff references. Fix: open. A ratiometric ladder cannot move one
   corner against another; a held common mode held by the T/H in hold, or references that see the same kick, is the
   next step. Drawn, the full scale is 383.9, 435.4 and 497.5 mVppd at ss, tt and ff (development runs on the merge
-  commit 605616a), so ff stays out.
+  commit 605616a) and 395.4, 436.5 and 498.3 mVppd once the drawing's memory was mended (CI run on f77ef69), so
+  ff stays out.
 - **The drawn comparator's offset misses adc_threshold_error at tt.** With the drawn cells the seven thresholds sit
-  within 2.38 mV of their share of a 435.4 mVppd full scale at tt (1.46 mV on the schematics), and comparator 3's
-  threshold is +2.25 mV. Cause: the drawn revision 5 carries +2.05 mV of offset at code 8 on the `cmp` bench (+1.8 to
+  within 2.38 mV of their share of a 435.4 mVppd full scale at tt (1.46 mV on the schematics; 2.77 mV in the CI run
+  on f77ef69), and comparator 3's threshold is +2.25 mV. Cause: the drawn revision 5 carries +2.05 mV of offset at code 8 on the `cmp` bench (+1.8 to
   +2.1 mV at every corner), which moves every threshold alike. Fix: open, with the drawing's asymmetry on xa, xb, oa
   and ob.
 
@@ -907,7 +908,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **Revision 5 as drawn misses offset_trimmed by more than revision 2.** Over the 100 samples at tt with both cells
   drawn (`signoff sim signoff/kea_strobe.toml comparator --corner tt --samples 100 -j 2` on the merge commit 605616a)
   the trimmed offsets span −16.29 … +21.60 mV and 22 samples end over 12 mV; offset_sigma is 15.67 mV (revision 2:
-  15.74 mV worst, 17 over 12, sigma 17.20 in the CI run on ead39d0). One sample ended at an end code. Cause, not
+  15.74 mV worst, 17 over 12, sigma 17.20 in the CI run on ead39d0). One sample ended at an end code. The CI run on
+  f77ef69, with the drawing's memory mended, gave 21.91 mV worst, 22 over 12 and a sigma of 15.65 mV. Cause, not
   confirmed by a run: in cal the refn-side gate is tied to refp through XGnn, a 1 µm NMOS whose gate is at VDD while
   refp sits at 0.771 VDD, so it hardly conducts and the gate is left to the kicks of each cycle. Each sample's cal
   mode then differs from operation by its own amount, which the half unit cannot centre. Next: a CMOS cal switch (an
