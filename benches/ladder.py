@@ -51,7 +51,7 @@ REFP0_U = 20.265625
 STEP_U = 0.265625
 N_U = 27.3125
 # The reference difference a comparator needs for each volt at kea_th's input: the adc bench's gain at tt
-# through the drawn kea_th and kea_cmp, with the references at the held common mode.
+# through the schematics of kea_th and kea_cmp revision 5, with the references at the held common mode.
 G_SIZED = 0.470
 
 KICK_FC = 5.0              # fC drawn from a reference input at a strobe (see the model above)

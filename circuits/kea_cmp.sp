@@ -51,7 +51,7 @@ XCbh vss xb vss vss sg13_lv_nmos w=0.25u l=0.2u $ half unit on xb, always on: ba
 * CAL SWITCHES
 * cal = 1 switches the refn-side gate to refp, so the reference pair sees zero. Both gates see the same
 * two switches in both modes.
-XGpn rng cal refn vdd sg13_lv_pmos w=12u l=0.13u $ refn switch (on at cal 0): 1.5 x the input width; 8 um weighed the reference 0.82 at ss -40 C
+XGpn rng cal refn vdd sg13_lv_pmos w=12u l=0.13u $ refn switch (on at cal 0): 12 um; 8 um weighed the reference 0.82 at ss -40 C with revision 4's inputs
 XGnn rng cal refp vss sg13_lv_nmos w=1u l=0.13u $ cal switch (on at cal 1): ties the refn-side gate to refp; static, so 1 um
 XGpp rpg cal refp vdd sg13_lv_pmos w=12u l=0.13u $ refp switch (on at cal 0): matched to XGpn
 XGnp rpg cal refp vss sg13_lv_nmos w=1u l=0.13u $ refp switch (on at cal 1): matched to XGnn

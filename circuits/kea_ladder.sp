@@ -36,7 +36,7 @@ XRm6 nm6 nm5 vss rppd w=4u l=3.64u m=16 $ U/16
 XRm7 refp0 nm6 vss rppd w=4u l=3.64u m=64 $ U/64: refp3 = 21.0625/27.3125 VDD, 0.925 V at 1.20 V, the held common mode at the strobe at tt
 
 * ---- tap steps: 17/64 U each ----
-XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=4 $ tap step U/4 + U/64: 11.7 mV at 1.20 V, 400 mVppd at tt through kea_th and revision 5 (gain 0.47)
+XRs1a ns1a refp0 vss rppd w=4u l=3.64u m=4 $ tap step U/4 + U/64: 11.7 mV at 1.20 V, fitted for 400 mVppd at tt on the schematics (gain 0.47); 436 mVppd drawn
 XRs1b refp1 ns1a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
 XRs2a ns2a refp1 vss rppd w=4u l=3.64u m=4 $ tap step, U/4
 XRs2b refp2 ns2a vss rppd w=4u l=3.64u m=64 $ tap step, U/64
