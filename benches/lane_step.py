@@ -129,11 +129,16 @@ def adc(args):
                    "params": {}}, fh, indent=1)
 
 
-def compare(args):
+def load_runs(args):
     runs = []
     for name in [args.ref] + args.names:
         with open(os.path.join(OUT, name, "result.json")) as fh:
             runs.append(json.load(fh))
+    return runs
+
+
+def compare(args):
+    runs = load_runs(args)
     ref = runs[0]
     print("| quantity | %s |" % " | ".join(r["name"] for r in runs))
     print("|---|%s" % ("---|" * len(runs)))
@@ -154,10 +159,7 @@ def compare(args):
 
 
 def table(args):
-    runs = []
-    for name in [args.ref] + args.names:
-        with open(os.path.join(OUT, name, "result.json")) as fh:
-            runs.append(json.load(fh))
+    runs = load_runs(args)
     ref = runs[0]
     print("| run | corner | tran step / max | options | CPU s | points | lines differing | setup A / hold A ps "
           "| setup B / hold B ps | eye mV | eye UI | pJ/bit | end codes |")

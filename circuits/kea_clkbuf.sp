@@ -1,9 +1,3 @@
-* kea_clkbuf: clock buffer of a main phase (clk0, clk180), with the comparators' delayed copy outd.
-* out is four inverters from in. outd branches off n1 through an inverter, an rppd-gate delay and two inverters, so
-* d is mostly an RC delay. The rppd units are minimum size, whose end resistance falls with temperature, so the RC is
-* shortest at ss; the inverter part of d (branch inverters minus n2..out) is kept slightly positive and grows at ss,
-* which cancels it. Sizes were swept at tt, ss and ff on capacitors of the lane's load charge and checked on the
-* lane's own loads (clkbuf bench).
 .subckt kea_clkbuf in out outd vdd vss
 
 * ---- main path ----
@@ -17,6 +11,8 @@ XMP4 out n3 vdd vdd sg13_lv_pmos w=13.2u l=0.13u ng=6 $ output: about 150 fF (T/
 XMN4 out n3 vss vss sg13_lv_nmos w=6.6u l=0.13u ng=3 $ output: P/N 2 here, as the T/H's clock pins load the fall more than the rise
 
 * ---- delay branch ----
+* outd is mostly an RC delay. Minimum rppd units have ends whose resistance falls with temperature, so the RC
+* is shortest at ss, where the branch inverters are slowest.
 XMPa na n1 vdd vdd sg13_lv_pmos w=2.2u l=0.13u $ RC driver: about 1 kohm, small against the 4 kohm string
 XMNa na n1 vss vss sg13_lv_nmos w=1u l=0.13u $ RC driver
 XRd1 na nr1 vss rppd w=0.5u l=0.5u $ delay unit, about 400 ohm: minimum rppd, so its ends set the temperature slope

@@ -1,20 +1,7 @@
-* kea_lane: the receiver slice in transistors, pad to ADC codes (parent; .included by decks, never listed).
-* Front end (termination, bias, two CTLE stages), two interleaved ADCs (T/H and 7 comparators each), the reference
-* ladder, four clock buffers (one a bench phase) and the capture clock. Interleave A samples at the fall of buffered
-* clk0_e and is strobed by clk180's delayed copy c180d; B samples 500 ps later and is strobed by clk0's delayed copy
-* (architecture, "Timing of one interleave").
-* clk_adc is c180d delayed once more by kea_clkdly (capture delay D). The logic captures qa on clk_adc's falling and
-* qb on its rising edge, so each interleave is captured 500 ps + D after its own strobe: setup = 500 + D - slowest
-* decision, hold = 500 - D + fastest decision. From A's sampling instant, A is strobed at about +170, qa is captured
-* at about +1050 and qb at about +1550 at tt. D is 381, 527 and 278 ps at tt, ss and ff (clkbuf bench), following
-* the comparator's decision over the corners. D is long on purpose. The hold rests on the fastest decision (about
-* 180 ps at ss), while a comparator within a few mV of its threshold took up to 852 ps at ss, so the capture is
-* placed as late as leaves about 160 ps of hold. Capture on the strobe edge itself is avoided, because at ff a large
-* input resolves within tens of ps.
-* trim0..trim27 belong to interleave A (comparator i: trim[4i..4i+3], LSB first), trim28..trim55 to B.
 .subckt kea_lane padp padn clk0 clk180 clk0_e clk180_e cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55
 + qa0 qa1 qa2 qa3 qa4 qa5 qa6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 clk_adc vddck vdd vss
+* trim0..trim27 are interleave A's (comparator i on trim[4i..4i+3], LSB first), trim28..trim55 B's
 * front end: the ADC input (kea_th input) is thp/thn
 xfe padp padn thp thn vdd vss kea_frontend
 * clock buffers, one a bench phase, on their own supply vddck; cX = buffered phase, cXd = its delayed copy for the
@@ -23,7 +10,9 @@ xck0   clk0     c0    c0d     vddck vss kea_clkbuf
 xck180 clk180   c180  c180d   vddck vss kea_clkbuf
 xck0e  clk0_e   c0e           vddck vss kea_clkbuf_early
 xck180e clk180_e c180e        vddck vss kea_clkbuf_early
-* capture clock for the logic, from c180d
+* capture clock: qa is captured on clk_adc's fall and qb on its rise, 500 ps + D after each interleave's strobe.
+* D (381 / 527 / 278 ps at tt / ss / ff) is long on purpose: a decision within a few mV of threshold took up to
+* 852 ps at ss, and the hold rests on the fastest decision, about 180 ps.
 xcap   c180d    clk_adc       vddck vss kea_clkdly
 * reference ladder shared by both interleaves; vcm is the ADC common mode for the T/H bottom plates
 xlad refp0 refp1 refp2 refp3 refp4 refp5 refp6 refn0 refn1 refn2 refn3 refn4 refn5 refn6 vcm vdd vss kea_ladder

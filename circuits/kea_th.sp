@@ -1,38 +1,8 @@
-* kea_th: bottom-plate track-and-hold of one ADC interleave, differential.
-*
-* Per side a sampling capacitor Cs (cap_cmim, 300 fF). Its input-side plate (MINUS, the Metal5
-* plate with the larger parasitic) is ap / an; its vcm-side plate (PLUS) is the output, crossed:
-* the p side's plate is outn, the n side's plate is outp.
-* Track (clk and clk_e high, cal low): ap, an follow inp, inn through the input switches; the
-* vcm-side plates sit at vcm through the bottom-plate switches.
-* Sample: clk_e falls (clk_eb rises) and floats the vcm-side plates: the sampling instant; their
-* charge no longer depends on the input. One gate delay later (the NAND3 below, ~40 ps at ss) the
-* input switches open, and as clk falls ~50 ps after clk_e the hold switch joins ap and an. With
-* ap = an the charge on the floating plates gives
-*   v(outp) - v(outn) = +Cs/(Cs + Cp) * (v(inp) - v(inn)) at the sampling instant
-* (the redistribution inverts; the crossing restores the sign). Cp is all that hangs on an output:
-* the seven comparator inputs (most of it), the switch junctions and the wire.
-* Track start: clk_e rises and closes the bottom-plate switches; clk rises and opens the hold
-* switch; one gate delay later the input switches close (break before make on both edges).
-* Bottom-plate switches: one CMOS switch across the two vcm-side plates carries the differential
-* current (it counts half for each side, so it needs half the width, and puts half the junction
-* on each floating plate, of two switches to vcm); two small CMOS switches to vcm set the common
-* mode. vcm is the ADC common mode (0.70 V from the ladder), where an NMOS at ss hardly conducts
-* (260 kohm.um), so the PMOS carries the current with its n-well at vcm (6.7 kohm.um at ss instead
-* of 9.5 with the well at vdd). The input switch is likewise a PMOS (n-well on its input pin) with a
-* small NMOS: the input common mode is 0.7-0.9 V.
-* Gates: the bottom-plate switches take clk_e / clk_eb and the hold switch clk / clkb straight from
-* the buffered phases, so no gate delay sits between the sampling edge, the hold and the comparator
-* strobe. The input switches are driven by NAND3(clk_e, clk, not cal) and NOR3(clk_eb, clkb, cal):
-* cal must gate them anyway, and opening them from clk_e keeps the gate delay out of the hold's
-* critical path while it always follows the sampling edge.
-* cal = 1: the input switches stay open and ap, an are tied to vcm (the hold switch keeps running),
-* so every comparator sees zero while the bottom-plate switches sample vcm.
-* Clock-pin loads (charge a cycle / VDD, ss, kea_th alone): clk 79 fF, clkb 23 fF, clk_e 87 fF,
-* clk_eb 70 fF; in the lane each phase drives one pin of A and the complementary pin of B.
 .subckt kea_th inp inn outp outn vcm clk clkb clk_e clk_eb cal vdd vss
 
 * ---- sampling capacitors ----
+* The input-side plate (MINUS, the Metal5 plate with the larger parasitic) is ap / an; the other plate is the
+* output, crossed, because the redistribution in hold inverts: outp - outn = +Cs/(Cs + Cp) x the sampled input.
 XCsp outn ap cap_cmim w=14.14u l=14.14u $ Cs p side: 300 fF, top of the 200-300 fF budget for gain into 7 comparators (Cs/(Cs+Cp))
 XCsn outp an cap_cmim w=14.14u l=14.14u $ Cs n side: matched to XCsp
 
@@ -43,6 +13,9 @@ XMip2 an gin_p inn inn sg13_lv_pmos w=80u l=0.13u ng=16 $ input switch PMOS n si
 XMin2 an gin_n inn vss sg13_lv_nmos w=4u l=0.13u $ input switch NMOS n side: matched to XMin
 
 * ---- bottom-plate switches (the sampling instant), gates straight from the buffered early phases ----
+* clk_e falls and floats the output plates: that is the sampling instant. The input switches open one gate delay
+* later and the hold switch closes on clk about 50 ps after, break before make on both edges. The PMOS carries the
+* current at vcm (0.70 V), where an NMOS at ss hardly conducts; its n-well sits at vcm.
 XMbd outn clk_eb outp vcm sg13_lv_pmos w=42u l=0.13u ng=7 $ differential bottom-plate switch PMOS: 175 ohm at 0.7 V, ss = 87 ohm a side; n-well at vcm; odd ng so both plates see the same junction (no offset from its injection)
 XMbdn outn clk_e outp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ differential bottom-plate switch NMOS: conducts at tt/ff only; small, its junction loads the floating node
 XMbcp outn clk_eb vcm vcm sg13_lv_pmos w=6u l=0.13u ng=2 $ common-mode switch PMOS p side: 1.1 kohm at ss, the common mode settles over the 450 ps track
@@ -55,6 +28,7 @@ XMhp ap clk an vdd sg13_lv_pmos w=36u l=0.13u ng=9 $ hold switch PMOS: ~160 ohm 
 XMhn ap clkb an vss sg13_lv_nmos w=4u l=0.13u ng=1 $ hold switch NMOS: conducts only at the low end of the common-mode range and at tt/ff; small
 
 * ---- cal switches: tie ap, an to vcm ----
+* In cal the input switches stay open and every comparator sees zero while the hold switch keeps running.
 XMcp ap calb vcm vdd sg13_lv_pmos w=2u l=0.13u $ cal switch PMOS: static, settles over many cycles of cal; minimum junction on ap
 XMcn ap cal vcm vss sg13_lv_nmos w=1u l=0.13u $ cal switch NMOS: minimum
 XMcp2 an calb vcm vdd sg13_lv_pmos w=2u l=0.13u $ cal switch PMOS n side: matched to XMcp
