@@ -131,3 +131,17 @@ frontend-test:
 .PHONY: rtl
 rtl:
 	python3 benches/rtl/rtl.py
+
+# ---- Lock window: the model bench at tt, ss and ff, then its lock case with the front end's gain from -4 to +4 dB
+# in 0.5 dB steps on each corner's parameter file (model/lock_window.py); results in model/README.md
+WINDOW_CORNERS := tt ss ff
+.PHONY: lock-window lock-window-test
+lock-window: $(PYDEPS)
+	mkdir -p build/window
+	for c in $(WINDOW_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c --out build/window/$$c > build/window/$$c.log 2>&1 & \
+	done; wait
+	python3 model/lock_window.py -j 6 $(foreach c,$(WINDOW_CORNERS),$(c)=build/window/$(c)/spec/model/$(c)/blocks/model_params.txt)
+
+lock-window-test:
+	python3 tests/test_lock_window.py

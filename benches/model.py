@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The `model` bench: block measurements at the corner (benches/modelblocks.py), then the real-number
-model around the unmodified kea_rx (model/run_model.sh) on that corner's parameter file."""
 import os
 import re
 import subprocess
@@ -16,16 +14,21 @@ RUNNER = os.path.join(spicelib.ROOT, "model", "run_model.sh")
 GAINS = []
 CASES = ["cal", "lock", "ber", "jitter", "export", "preset_landing", "mu_hold", "mu_sweep", "silent",
          "prbs31_seed"]
+# the lock case again with the front end's gain 2 dB under and over the measured one
+SCALED = [("low", 0.79), ("high", 1.26)]
 ROWS = ["cal_fail", "lock_ui_p100", "lock_ui_m100", "errors_p300", "bits_p300", "errors_m300", "bits_m300",
-        "jitter_ui_rms", "ber_log10"]
+        "jitter_ui_rms", "ber_log10", "run_ratio"]
+ROWS += ["lock_ui_%s_%s" % (ppm, name) for name, _ in SCALED for ppm in ("p100", "m100")]
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
-def run_case(name, params, d, printed):
-    """One model case; its figures are printed once each, and a failed case is reported, not fatal here."""
+def run_case(name, params, d, printed, extra=(), suffix=""):
+    """One model case; its figures are printed once each, SUFFIX on their names, and a failed case is reported,
+    not fatal here."""
     clock = modelblocks.Clock()
-    p = subprocess.run(["bash", RUNNER, "+params=" + params, "+case=" + name] + GAINS,
+    p = subprocess.run(["bash", RUNNER, "+params=" + params, "+case=" + name] + GAINS + list(extra),
                        cwd=d, capture_output=True, text=True)
+    name += suffix
     with open(os.path.join(d, "model_%s.log" % name), "w") as fh:
         fh.write(p.stdout + p.stderr)
     figs = {}
@@ -33,7 +36,7 @@ def run_case(name, params, d, printed):
         m = LINE.match(line)
         if not m:
             continue
-        key, value = m.group(1), m.group(2)
+        key, value = m.group(1) + suffix, m.group(2)
         try:
             figs[key] = float(value)
         except ValueError:
@@ -59,10 +62,20 @@ def main():
     spicelib.figure("cpu_stage_blocks_s", clock.lap(), "%.1f")
     printed = set(figs)
 
+    # the long run against the ADC's outer thresholds
+    what = "the block measurements"
+    outer = 0.5 * (modelblocks.need(figs, "thr6_mv", what) - modelblocks.need(figs, "thr0_mv", what))
+    spicelib.figure("outer_thr_mv", outer)
+    spicelib.figure("run_ratio", modelblocks.need(figs, "run_level_mv", what) / outer)
+    printed.update(("outer_thr_mv", "run_ratio"))
+
     failed = []
     for name in CASES:
         if run_case(name, params, d, printed) is None:
             failed.append(name)
+    for suffix, scale in SCALED:
+        if run_case("lock", params, d, printed, ["+held_scale=%g" % scale], "_" + suffix) is None:
+            failed.append("lock_" + suffix)
     spicelib.figure("cpu_stage_model_s", clock.lap(), "%.1f")
     spicelib.figure("model_cases_failed", len(failed), "%d")
 

@@ -22,10 +22,12 @@ module kea_link (
     real   cal_off_mv [14];
     real   trim_mv [16];
     real   noise_mv_rms, jitter_ps_rms, dclk_ps, th_gain, th_bw_ghz;
+    real   stage2_sat_mv;               // stage 2's static curve at kea_th's input: S tanh(x / S)
     /* verilator lint_on UNUSEDSIGNAL */
 
     // CONTROL
     real    ppm = 0.0;                  // ADC clock offset, > 0 when the ADC clock is faster
+    real    held_scale = 1.0;           // front end's gain against the measured one, ahead of stage 2's curve
     real    phi0_ps = 0.0;              // time of sample 0 (line 0's A sample) before d_clk, from bit 0's launch
     string  pattern = "lane";           // lane, lane_long, prbs7, prbs31; read as each bit is sent
     string  pat_name = "lane";
@@ -77,7 +79,8 @@ module kea_link (
 
     // keys in the file's order of the table; K_* index seen[] and want[]
     localparam int K_CORNER = 0, K_UI = 1, K_DT = 2, K_T0 = 3, K_PULSE = 4, K_HELD = 5, K_THR = 6, K_CALOFF = 7,
-                   K_TRIM = 8, K_NOISE = 9, K_JITTER = 10, K_DCLK = 11, K_GAIN = 12, K_BW = 13, NKEYS = 14;
+                   K_TRIM = 8, K_NOISE = 9, K_JITTER = 10, K_DCLK = 11, K_GAIN = 12, K_BW = 13, K_SAT = 14,
+                   NKEYS = 15;
     string key_name [NKEYS];
     int    want [NKEYS];            // values a line; 0 for a pulse of any length from 2
     bit    seen [NKEYS];
@@ -98,6 +101,7 @@ module kea_link (
         key_name[K_DCLK]   = "dclk_ps";     want[K_DCLK]   = 1;
         key_name[K_GAIN]   = "th_gain";     want[K_GAIN]   = 1;
         key_name[K_BW]     = "th_bw_ghz";   want[K_BW]     = 1;
+        key_name[K_SAT]    = "stage2_sat_mv"; want[K_SAT]  = 1;
         for (int k = 0; k < NKEYS; k++) seen[k] = 0;
     endtask
 
@@ -120,6 +124,7 @@ module kea_link (
             K_DCLK:   dclk_ps = x;
             K_GAIN:   th_gain = x;
             K_BW:     th_bw_ghz = x;
+            K_SAT:    stage2_sat_mv = x;
             K_THR:    thr_mv[i] = x;
             K_CALOFF: cal_off_mv[i] = x;
             K_TRIM:   trim_mv[i] = x;
@@ -198,6 +203,7 @@ module kea_link (
         if (ui_ps <= 0.0 || pulse_dt_ps <= 0.0) $fatal(1, "kea_link: %s: ui_ps and pulse_dt_ps must be positive", rd_file);
         if (trim_mv[8] != 0.0) $fatal(1, "kea_link: %s: trim_mv of code 8 must be 0", rd_file);
         if (noise_mv_rms < 0.0 || jitter_ps_rms < 0.0) $fatal(1, "kea_link: %s: negative noise or jitter", rd_file);
+        if (stage2_sat_mv <= 0.0) $fatal(1, "kea_link: %s: stage2_sat_mv must be positive", rd_file);
     endtask
 
     // NOISE AND JITTER: xorshift64 and Box-Muller, the same numbers in every simulator
@@ -380,12 +386,21 @@ module kea_link (
         eye_centre_ps += ui_ps * $floor((tp - eye_centre_ps) / ui_ps + 0.5);
     endtask
 
+    // STAGE 2'S CURVE: the linear held value (mV) scaled by the front end's gain, then S tanh(x / S)
+    function automatic real stage2(input real x_mv);
+        real u;
+        u = held_scale * x_mv / stage2_sat_mv;
+        if (u > 20.0) return stage2_sat_mv;
+        if (u < -20.0) return -stage2_sat_mv;
+        return stage2_sat_mv * ($exp(u) - $exp(-u)) / ($exp(u) + $exp(-u));
+    endfunction
+
     // ADC
     function automatic logic [6:0] convert(input int side, input real t);
         logic [6:0] q;
         real v, nz;
         // the far end goes on sending while cal is high
-        v = wave(t) * 1000.0;
+        v = stage2(wave(t) * 1000.0);
         if (cal) v = 0.0;
         nz = noise_mv_rms * gauss();
         last_v_mv[side] = v;
@@ -414,6 +429,8 @@ module kea_link (
         read_params(f);
         if ($value$plusargs("seed=%d", n)) seed = longint'(n);
         if ($value$plusargs("ppm=%f", x)) ppm = x;
+        if ($value$plusargs("held_scale=%f", x)) held_scale = x;
+        if (held_scale <= 0.0) $fatal(1, "kea_link: +held_scale must be positive");
         if ($value$plusargs("phi0_ps=%f", x)) phi0_ps = x;
         if ($value$plusargs("pattern=%s", f)) set_pattern(f);
         if ($value$plusargs("lane_prbs_bits=%d", n)) lane_prbs_bits = n;

@@ -262,14 +262,16 @@ module kea_model_tb;
                         // the interpolant of the codes in mV, against the noise through the taps
                         real v, slope, sigma;
                         v = yd / 2.0 * mv_per_level();
-                        slope = (link.wave(t + 1.0) - link.wave(t - 1.0)) * 500.0;     // mV/ps
+                        slope = (link.stage2(link.wave(t + 1.0) * 1000.0) -
+                                 link.stage2(link.wave(t - 1.0) * 1000.0)) / 2.0;              // mV/ps
                         sigma = wd * $sqrt(link.noise_mv_rms * link.noise_mv_rms +
                                            slope * slope * link.jitter_ps_rms * link.jitter_ps_rms);
                         ber_add(ln_q(real'(a) * v / sigma));
                     end else if (ber_on && a != 0) begin
                         real v, slope, sigma;
-                        v = link.wave(t) * 1000.0;
-                        slope = (link.wave(t + 1.0) - link.wave(t - 1.0)) * 500.0;     // mV/ps
+                        v = link.stage2(link.wave(t) * 1000.0);
+                        slope = (link.stage2(link.wave(t + 1.0) * 1000.0) -
+                                 link.stage2(link.wave(t - 1.0) * 1000.0)) / 2.0;              // mV/ps
                         sigma = $sqrt(link.noise_mv_rms * link.noise_mv_rms +
                                       slope * slope * link.jitter_ps_rms * link.jitter_ps_rms);
                         ber_add(ln_q(real'(a) * v / sigma));

@@ -113,6 +113,7 @@ def main():
         f.write("dclk_ps %g\n" % args.dclk_ps)
         f.write("th_gain %g\n" % gain)
         f.write("th_bw_ghz %g\n" % bw)
+        f.write("stage2_sat_mv 1e6\n")   # linear front end
 
 
 if __name__ == "__main__":

@@ -55,6 +55,7 @@ def main():
         f.write("trim_mv " + " ".join("%.2f" % ((c - 8) * TRIM_STEP_MV) for c in range(16)) + "\n")
         f.write("noise_mv_rms 2.3\njitter_ps_rms 1.0\ndclk_ps 120\n")
         f.write("th_gain 1.0\nth_bw_ghz %g\n" % TH_BW_GHZ)
+        f.write("stage2_sat_mv 1e6\n")   # linear front end
 
 
 if __name__ == "__main__":
