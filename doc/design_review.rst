@@ -6,7 +6,7 @@ lane in transistors (F1–F10) and before the logic, model, layout and flow were
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
 revision (finding F1) had its failing cases worked through it the same way (K1–K8); it was
 not kept (K8), and the status of K1–K7 is that of revision 3. The trim bench and the first drawing of kea_cmp
-added T1 and L1, and the lane's capture margins with the drawn comparator added M1. The review of the drawn cells added D1–D7 and the reading of the work that answers them N1–N5; those of the comparator (D3, D4, N3, N5) are answered in part by its revision 5, drawn. Each finding below is a failing case that a reviewer could show. The table gives
+added T1 and L1, and the lane's capture margins with the drawn comparator added M1. The review of the drawn cells added D1–D7 and the reading of the work that answers them N1–N5; those of the comparator (D3, D4, N3, N5) are answered in part by its revision 5, drawn. The review of the lock rows and the comparator's revision added E1–E5, and one reader's review of E1's fix V1–V5. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
@@ -448,8 +448,8 @@ Findings
      - The window moved to the run level at kea_th's input, 95–140 mV at every corner and crossing, reached by the
        tapped termination.
      - ``frontend`` project rows run_level, run_level_cold and run_level_hot_low (in place of ctle*_dc_gain_hot_low).
-     - met: 116.8, 117.7 and 115.3 mV at tt, ss and ff, 130.5 mV at ss −40 °C and 98.9 mV at ff 1.14 V 125 °C
-       (``frontend``, commit b0b3da6)
+     - replaced by E1: the 95–140 mV window put the data samples on the ±100 mV thresholds (116.8, 117.7 and
+       115.3 mV at tt, ss and ff, ``frontend``, commit b0b3da6)
    * - N2
      - A mean \|y\| does not normalise a Gardner detector, whose product is quadratic in amplitude and follows the
        crossings' slope.
@@ -485,3 +485,72 @@ Findings
        0.70 V for the T/H; with revision 5 the full scale still spreads 1.30 times from ss to ff as drawn, as the
        gain through the T/H into the comparators moves with temperature and devices (doc/failures.md, kea_ladder
        and the ADC's thresholds); open (signoff/pending adc_full_scale)
+   * - E1
+     - The front end's level puts the PRBS7 data samples on the ADC's ±100 mV thresholds (81–111 mV at tt against
+       −97.3 and +103.0 mV), so a sample's code flips with the pattern and 7 and 12 of 32 phases fail to lock at tt.
+     - serious
+     - The front end about 5 dB up, a long run 1.1–1.5 times the ADC's outer threshold at every corner, stage 2
+       linear there; end_code_share no longer a row (the lane prints it), as the end codes did not break the loop.
+     - ``model`` rows lock_p100, lock_m100 and run_ratio at tt, ss and ff; the lane's rows with the new front end.
+     - STATUS_E1
+   * - E2
+     - In cal the refn-side gate reaches refp through a 1 µm NMOS that barely conducts at 0.771 VDD, so each
+       sample's threshold in cal differs from its threshold in operation.
+     - serious
+     - Both reference gates reach one node in cal through the switches that serve them in operation.
+     - ``comparator`` rows offset_trimmed and offset_sigma over the 100 samples, offsets read in operation.
+     - open: 21.91 mV worst trimmed, 22 samples over 12 mV (``comparator``, CI run on f77ef69); not built yet
+   * - E3
+     - Nothing says which devices set the raw offset (σ 15.65 mV against 11.6 mV).
+     - moderate
+     - A breakdown with mismatch on one pair at a time over the same seeds, then area where it pays.
+     - The breakdown printed by the trim bench; row offset_sigma.
+     - open: not built yet
+   * - E4
+     - The README reads as a change log, with one figure in two tables from two runs.
+     - moderate
+     - One table of results from the latest CI run, each figure naming it; the history in doc/failures.md.
+     - Reading the README against that CI run's log.
+     - STATUS_E4
+   * - V1
+     - With a linear model a 1 dB compression of the eye breaks model_agreement (18.7 % of 20 % at tt).
+     - serious
+     - The model applies stage 2's measured curve, S·tanh(x/S) fitted at the corner from two drive levels, and
+       stage 2's compression is held to ≤ 0.5 dB.
+     - ``lane`` row model_agreement at tt, ss and ff.
+     - STATUS_V1
+   * - V2
+     - Lock rows at ±3 dB sit on the edges of the measured lock window.
+     - moderate
+     - Rows at ±2 dB (held pulse × 0.79 and × 1.26, the model's +held_scale); ±3 dB kept as a target
+       (signoff/pending norm_gain_range); the window's edges on a 0.5 dB grid by ``make lock-window``.
+     - ``model`` rows lock_p100_low, lock_m100_low, lock_p100_high and lock_m100_high at tt, ss and ff.
+     - STATUS_V2
+   * - V3
+     - A level window in millivolts cannot hold the crossings and the lock window together.
+     - moderate
+     - The level held as its ratio to the ADC's outer threshold at the same corner; the crossings within 2 dB of
+       tt's level.
+     - ``model`` row run_ratio; ``frontend`` rows run_level_cold and run_level_hot_low.
+     - STATUS_V3
+   * - V4
+     - Stage 2 nearly runs out of tail current charging its load on 1010 at ss −40 °C.
+     - serious
+     - Stage 2 sized for its real capacitive load within 2.0 mA a stage.
+     - ``frontend`` compression at 500 MHz on 1010 at the run level against one tenth of it, the extracted kea_th
+       cells as its load, at tt, ss, ff and both crossings (rows ctle2_compression*).
+     - STATUS_V4
+   * - V5
+     - The model's thresholds are not the ADC's (full scales 401.3, 390.7 and 452.0 against 436.5, 395.4 and 498.3
+       mVppd at tt, ss and ff).
+     - serious
+     - STATUS_V5_FIX
+     - STATUS_V5_TEST
+     - STATUS_V5
+   * - E5
+     - No circuit fault moves a row of the model.
+     - moderate
+     - The comparator fault, or another slip in kea_cmp, aimed at cal_fail_tt with a size that every bench still
+       measures.
+     - A [[fault]] entry with fails = "spec:cal_fail_tt", caught.
+     - open: the comparator fault is aimed at cmp_trim_cover (caught in the CI run on f77ef69)
