@@ -5,7 +5,8 @@ SystemVerilog. The logic around it, kea_rx, runs unmodified. The model follows t
 
     y(t)  = sum over n of a_n p(t - n UI)
     t_k   = k Ts / (1 + ppm) + phi0 + d_clk + j_k,    Ts = UI / 2
-    q_i,k = 1 when 1000 y(t_k) + n_k > thr_i + trim_mv[code_i]
+    v_k   = S tanh(g · 1000 y(t_k) / S)
+    q_i,k = 1 when v_k + n_k > thr_i + trim_mv[code_i]
 
 - a_n is +1 or −1 for bit n of the far end's pattern, and 0 while the far end is silent. Bit n is launched at
   n·UI. Before bit 0 the far end idles at a 0 (a_n = −1), as the bench's TX does.
@@ -16,6 +17,10 @@ SystemVerilog. The logic around it, kea_rx, runs unmodified. The model follows t
   interleave B (adc_b). Clock cycle (line) L of clk_adc carries samples 2L and 2L + 1. ppm > 0 means the ADC clock
   is faster than the far end. clk_adc itself stays at exactly 1 ns in simulation time, so the ppm lives only in
   t_k.
+- S is `stage2_sat_mv` of the parameter file: the second CTLE stage's large-signal curve at kea_th's input,
+  fitted at the corner from its 500 MHz compression at two drive levels. g is +held_scale (1 by default), the
+  front end's gain against the one measured, used to find the lock window. The development files set S = 10⁶ mV,
+  so their front end is linear.
 - j_k is Gaussian with σ = `jitter_ps_rms`, and n_k is Gaussian with σ = `noise_mv_rms`. Each sample draws one
   of each, in that order, and n_k is shared by the sample's 7 comparators. The numbers come from a xorshift64
   generator with a Box–Muller transform written in the model, so Verilator and Icarus give the same samples (a
@@ -51,6 +56,7 @@ overrides of noise and jitter reach them. The others serve other testbenches.
 | +lane_prbs_bits=N | 127 | PRBS7 bits of the lane pattern before its idle |
 | +silence_ui=N | 0 | far-end bits 0 … N−1 are silent; the pattern starts after them |
 | +noise_mv_rms=X, +jitter_ps_rms=X | the file's | overrides, for development only |
+| +held_scale=X | 1 | g: the held pulse times X ahead of stage 2's curve (the model bench's ±2 dB lock rows, make lock-window) |
 
 Patterns:
 
@@ -98,6 +104,7 @@ missing key, a key given twice, a value that is not a number, and a line with to
 | jitter_ps_rms | 1 | random jitter of a sampling instant |
 | dclk_ps | 1 | delay from a bench early phase's falling edge to the T/H's sampling instant |
 | th_gain, th_bw_ghz | 1 each | T/H gain and track bandwidth, for the record |
+| stage2_sat_mv | 1 | S of stage 2's curve S tanh(x/S) at kea_th's input (mV), positive |
 
 All voltages are referred to kea_th's input. The development files come from tests/cases/gen_params.py
 (a one-pole link and a peaked CTLE-like link), and benches/modelblocks.py writes the files of the corners.
@@ -185,8 +192,8 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 
 ## What the model leaves out
 
-- Every stage is linear: pulses add, so neither compression in the CTLE or the T/H nor any other nonlinearity is
-  modelled.
+- Pulses add up to stage 2's static curve: its compression is fitted at 500 MHz and applied to the held value, so
+  the curve's dependence on frequency and the T/H's own nonlinearity are not modelled.
 - The comparators decide at once and without memory. Decision time, hysteresis, metastability and the capture
   margins at clk_adc are not in the model (the lane bench measures them).
 - Both interleaves sample exactly Ts apart: there is no skew between A and B and no duty-cycle error.
