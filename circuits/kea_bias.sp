@@ -5,7 +5,7 @@
 XRREF vdd na vss rppd w=1u l=82.04u $ 21.4 kohm: M1's Vsg over it sets the flat half, about 25 uA
 XM1 nb na vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ reference device; fingers of 4 um (a wider finger shows a higher Vth in the kit's model)
 XM2 vbn nb na na sg13_lv_pmos w=80u l=0.5u ng=20 $ follower, own n-well (bulk at source): wide for low Vsg, so nb keeps MN2 saturated at ss
-XMN1 vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 $ tail-mirror diode: both halves, about 47 uA; each CTLE tail is 9 of its 2-finger units
+XMN1 vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 $ tail-mirror diode: both halves, about 47 uA; a tail of stage 1 is 9 of its 2-finger units, of stage 2 14
 XMN2 nb vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 $ copies MN1's current into M1, which closes the Vsg/R loop
 XMS1 nb su vss vss sg13_lv_nmos w=0.15u l=4u $ start-up: pulls nb low to turn M2 on from the zero state; weak, L 4 um
 XMS2 su vbn vss vss sg13_lv_nmos w=4u l=0.5u $ start-up off switch: vbn up pulls su to vss
