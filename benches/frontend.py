@@ -1,4 +1,4 @@
-"""The `frontend` bench: kea_term, kea_bias and two kea_ctle stages, at one corner.
+"""The `frontend` bench: kea_term, kea_bias, kea_ctle (stage 1) and kea_ctle2 (stage 2), at one corner.
 
 1. .op/.ac of the leaves as kea_frontend wires them, with the T/H load on stage 2: the
    termination's tap ratio, each stage's DC gain and peaking (gain at 500 MHz minus DC, stage 1
@@ -9,6 +9,9 @@
 1c. The run level: .op through TX, channel and front end with the TX holding a 1, then a 0;
    half the difference at kea_th's input is the settled level of a long run of equal bits. An
    .ac of the same chain gives channel and front end together at 500 MHz and 1 GHz against DC.
+1d. Compression on the real load (benches/compression.py): a 1010 at 500 MHz into kea_lane, both interleaves of
+   extracted kea_th and kea_cmp clocked by its buffers, at the drive that puts kea_th's input at the run level and
+   at a tenth of it; each stage's gain at the fundamental, high drive against low.
 2. .noise of the cascade behind the TX's 50 ohm a side: output noise at the ADC input.
 3. A transient: TX (tests/cases/gen_tx.py) -> pad -> channel (benches/channel.inc) -> pad ->
    kea_frontend -> T/H load; the eye at the frontend output over the PRBS7 window
@@ -26,6 +29,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicelib  # noqa: E402
 import eye  # noqa: E402
+import compression  # noqa: E402
 
 ROOT = spicelib.ROOT
 UI = 1e-9
@@ -52,7 +56,7 @@ Vpn padn 0 dc %g ac -0.5
 xterm padp padn tapp tapn vct vddt 0 kea_term
 xbias vbn vddb 0 kea_bias
 xc1 tapp tapn midp midn vbn vdd1 0 kea_ctle
-xc2 midp midn outp outn vbn vdd2 0 kea_ctle
+xc2 midp midn outp outn vbn vdd2 0 kea_ctle2
 Cthp outp 0 %s
 Cthn outn 0 %s
 * input impedance: a second front end, pads driven by a differential AC current,
@@ -296,7 +300,8 @@ def main():
         spicelib.fail("benches/channel.inc is missing")
     log = spicelib.run(run_deck(chan), d, "run")
     r = spicelib.measures(log)
-    spicelib.figure("run_level_mv", run_level(r, "run"))
+    run_mv = run_level(r, "run")
+    spicelib.figure("run_level_mv", run_mv)
     spicelib.figure("run_pad_mv", run_level(r, "pad"))
     # channel and front end together, against their DC gain
     for k in ("gl_dc", "gl_500", "gl_1g"):
@@ -304,6 +309,18 @@ def main():
             spicelib.fail("run deck printed no %s" % k)
     spicelib.figure("link_500m_db", r["gl_500"] - r["gl_dc"])
     spicelib.figure("link_1g_db", r["gl_1g"] - r["gl_dc"])
+
+    # 1d. compression on the ADC's load at the run level
+    k = compression.stage2_curve(os.path.join(d, "compression"), run_mv)
+    spicelib.figure("ctle1_compression_db", k["ctle1_compression_db"])
+    spicelib.figure("ctle2_compression_db", k["ctle2_compression_db"])
+    spicelib.figure("frontend_compression_db", k["frontend_compression_db"])
+    spicelib.figure("compression_peak_mv", k["linear_peak_mv"])
+    spicelib.figure("compression_out_mv", k["out_fund_mv"])
+    spicelib.figure("compression_mid_mv", k["mid_fund_mv"])
+    spicelib.figure("compression_drive_tx", k["drive_tx"])
+    spicelib.figure("stage2_sat_mv", k["sat_mv"])
+    spicelib.figure("cpu_compression_s", k["cpu_s"], "%.1f")
 
     # 2. noise at the ADC input
     log = spicelib.run(noise_deck(), d, "noise")
