@@ -269,6 +269,15 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   deck). Half of each (the Vsg/R loop and the beta multiplier into the same mirror diode) gave a gm
   ratio of 0.84 cold to hot against 0.84 needed (a pair on its own deck), and the frontend bench puts the run level
   at 98.9–130.5 mV over the three corners and the two crossings (commit b0b3da6).
+- **Stage 1 with all its drop on the loads** (no common-mode resistor, 877 Ω loads; stage 2 at 0.65 mA with a
+  120 µm pair; development run /work/runs/fe_dev/t1): the run level came to 267–307 mV, 2 dB over the 212 mV aimed at,
+  and at ff the held pulse's first post-cursor was +9.7 % and link_500m −4.5 dB. Cause: the larger loads and stage
+  2's wider pair put stage 1's output pole lower, and the boost fell with it. Fix: a 75 Ω common-mode resistor with
+  672 Ω loads.
+- **The new stages on the old Cs** (development run /work/runs/fe_dev/t2): 218–222 mV at tt, ss and ff, but link_500m
+  −3.9 dB and the first post-cursor +7.4 % at ff. Cause: the output poles moved down with the larger loads, and the
+  Cs of 1.19 pF no longer made up for them. Fix: Cs 1.46 pF in stage 1 and 2.25 pF in stage 2 (zeros near 150 and
+  145 MHz), which gives −3.0, −2.3 and −0.8 % at tt, ss and ff (/work/runs/fe_dev/t4).
 
 ## kea_cmp
 - **Varactors wired as transistors** (first cut): `d g s` = (xa, tb, tb) made a conducting NMOS from the trim line to
