@@ -591,6 +591,8 @@ def line(key, values, fmt="%.6g"):
 def measure(workdir, corner, report=spicelib.figure, path=None):
     """Block measurements at CORNER (spicelib.corner()) in WORKDIR; returns (parameter file, figures).
     The parameter file goes to PATH, by default WORKDIR/model_params.txt."""
+    import compression
+    import frontend
     vdd = corner["vdd"]
     d = workdir
     os.makedirs(d, exist_ok=True)
@@ -648,6 +650,10 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fig("pulse_cut_err_mv", 1e3 * max(symbol_sum(p_fit, a, b), symbol_sum(p_held, a, b)))
     fig("cpu_chain_s", clock.lap(), "%.1f")
 
+    # RUN LEVEL: the frontend bench's .op with the TX holding a long 1, then a long 0
+    run_mv = frontend.run_level(spicelib.measures(spicelib.run(frontend.run_deck(CHANNEL), d, "run")), "run")
+    fig("run_level_mv", run_mv)
+
     # NOISE
     log = spicelib.run(noise_deck(), d, "noise")
     fig("frontend_noise_total_mv_rms", 1e3 * need(spicelib.measures(log), "onoise_total", "noise"))
@@ -656,6 +662,14 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fe = np.sqrt(np.trapezoid(sn ** 2 / (1 + (fn / bw) ** 2), fn))
     fig("frontend_noise_mv_rms", 1e3 * fe)
     fig("cpu_noise_s", clock.lap(), "%.1f")
+
+    # STAGE 2'S CURVE: a 1010 into the lane's ADC at a tenth of, at and 3 dB over the run level
+    curve = compression.stage2_curve(os.path.join(d, "compression"), run_mv, levels=(0.1, 1.0, 1.41))
+    sat = 1e-3 * curve["sat_mv"]
+    fig("stage2_sat_mv", curve["sat_mv"])
+    fig("ctle2_compression_db", curve["ctle2_compression_db"])
+    fig("frontend_compression_db", curve["frontend_compression_db"])
+    fig("cpu_curve_s", clock.lap(), "%.1f")
 
     # THRESHOLDS THROUGH THE T/H, searched for A's comparators 0, 3 and 6
     direct = [0, 3, 6]
@@ -742,11 +756,13 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     bits = gen_tx.tx_bits("lane", LANE_BITS)
     first, count = gen_tx.PRE + len(gen_tx.SOF), gen_tx.NPRBS
     tw, yw = waveform(pv, t0_p, bits, 1e-9)
+    yw = sat * np.tanh(yw / sat)
     e = eye.eye_opening(tw, yw, bits, 1e-9, UI, first=first, count=count)
     fig("model_eye_height_mv", e["height_mv"])
     fig("model_eye_width_ui", e["width_ui"])
     fig("model_eye_delay_ns", e["delay_s"] * 1e9)
     th_t, th_y = waveform(hv, t0_p, bits, 1e-9)
+    th_y = sat * np.tanh(th_y / sat)
     k = np.arange(first, first + count)
     ts = 1e-9 + e["delay_s"] + (k + e["best_phase_ui"]) * UI
     fig("data_amplitude_mv", 1e3 * float(np.mean(np.abs(np.interp(ts, th_t, th_y)))))
@@ -772,6 +788,7 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
         fh.write(line("dclk_ps", 1e12 * dclk, "%.3f"))
         fh.write(line("th_gain", gain, "%.5f"))
         fh.write(line("th_bw_ghz", bw / 1e9, "%.4f"))
+        fh.write(line("stage2_sat_mv", curve["sat_mv"], "%.2f"))
     fig("cpu_blocks_s", cpu_all.lap(), "%.1f")
     return path, figs
 
