@@ -663,8 +663,8 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fig("frontend_noise_mv_rms", 1e3 * fe)
     fig("cpu_noise_s", clock.lap(), "%.1f")
 
-    # STAGE 2'S CURVE: a 1010 into the lane's ADC at a tenth of, at and 3 dB over the run level
-    curve = compression.stage2_curve(os.path.join(d, "compression"), run_mv, levels=(0.1, 1.0, 1.41))
+    # STAGE 2'S CURVE: a 1010 into the lane's ADC at a tenth of and at the run level
+    curve = compression.stage2_curve(os.path.join(d, "compression"), run_mv, levels=(0.1, 1.0))
     sat = 1e-3 * curve["sat_mv"]
     fig("stage2_sat_mv", curve["sat_mv"])
     fig("ctle2_compression_db", curve["ctle2_compression_db"])
