@@ -7,7 +7,7 @@ parameter file (keys in model/README.md) and a dict of the figures it printed:
   chain    .ac of TX, pads, channel, kea_frontend and both interleaves (A tracking, B holding): the channel
            to the pads, each CTLE stage (fitted), and kea_th's track response
   noise    .noise of the same chain at kea_th's input
-  servo    the lane's ADC around A (the four clock buffers, kea_ladder, kea_adc, B's kea_th, kea_clkdly), one run
+  servo    the lane's ADC (the four clock buffers, kea_ladder, both kea_adc, kea_clkdly), one run
            a comparator for comparators 0, 3 and 6: four decisions to let the held common mode build up, then six
            steps of successive approximation on the comparator's own decisions, each taken where it is resolved
            early or else at A's clk_adc fall, and checked there
@@ -292,19 +292,21 @@ def tran(setting, t_stop):
 
 def adc_around_a(inp, inn, t_stop):
     """The lane's ADC around interleave A: the four clock buffers and the capture clock as in kea_lane, the ladder,
-    A's kea_adc, B's kea_th.
-    B's comparators (on c0d) are left out: between A's decisions they only kick the ladder, whose taps hold 2 pF
-    each. The bench phases carry no jitter, so d_clk is the buffers' mean delay; the model adds the stated jitter."""
+    both kea_adc and the capture flops' 5 fF on every code line. B's comparators stay in, because their kick through
+    the shared vcm tap and the ladder's taps holds A's held common mode 15 mV lower and its references 3 % wider.
+    The bench phases carry no jitter, so d_clk is the buffers' mean delay; the model adds the stated jitter."""
     sources, _ = spicelib.clock_sources([("clk0_e", T0, True), ("clk0", T0 + EARLY, True),
                                          ("clk180_e", T0, False), ("clk180", T0 + EARLY, False)], UI, t_stop)
+    trims = " ".join(trim_nodes(8) for _ in range(7))
     d = sources
     d += ("xck0 clk0 c0 c0d vdd 0 kea_clkbuf\nxck180 clk180 c180 c180d vdd 0 kea_clkbuf\n"
           "xck0e clk0_e c0e vdd 0 kea_clkbuf_early\nxck180e clk180_e c180e vdd 0 kea_clkbuf_early\n")
     d += "xlad %s vcm vdd 0 kea_ladder\n" % " ".join(REFS)
-    d += adc_line("a", inp, inn, "c0", "c180", "c0e", "c180e", "c180d", "0", "vcm", REFS,
-                  " ".join(trim_nodes(8) for _ in range(7)), ["q%d" % i for i in range(7)])
-    d += "xthb %s %s tbp tbn vcm c180 c0 c180e c0e 0 vdd 0 kea_th\n" % (inp, inn)
-    d += "".join("Cq%d q%d 0 5f\n" % (i, i) for i in range(7))
+    d += adc_line("a", inp, inn, "c0", "c180", "c0e", "c180e", "c180d", "0", "vcm", REFS, trims,
+                  ["q%d" % i for i in range(7)])
+    d += adc_line("b", inp, inn, "c180", "c0", "c180e", "c0e", "c0d", "0", "vcm", REFS, trims,
+                  ["bq%d" % i for i in range(7)])
+    d += "".join("Cq%d q%d 0 5f\nCbq%d bq%d 0 5f\n" % (i, i, i, i) for i in range(7))
     d += "xcap c180d clk_adc vdd 0 kea_clkdly\nCclk clk_adc 0 10f\n"
     return d
 
@@ -465,7 +467,7 @@ def one_way(r):
     return all(ds) or not any(ds)
 
 
-def thr_servo(d, vdd, comparators):
+def thr_servo(d, vdd, comparators, workers=2):
     """A's sampling edge from the clock path, then each listed comparator's threshold through the T/H. Returns the
     sampling delay, the capture edge's delay after the strobe, and the searches."""
     m = spicelib.measures(spicelib.run(clock_deck(vdd), d, "clock"))
@@ -493,7 +495,7 @@ def thr_servo(d, vdd, comparators):
         return r
 
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(search, job) for job in zip(comparators, targets)]
         out = [f.result() for f in futures]
     first = t_sample + (WARM - 1) * UI
@@ -571,6 +573,66 @@ def cmp_bisect(d, inst, centre, span, cm, vdd, dcap):
                 spicelib.fail("threshold of %s beyond +-%g mV" % (inst[i][0], CMP_WIDE * 1e3))
         th[far] = wide
     return th, retries
+
+
+# ---------------------------------------------------------------- THE MAP ONTO KEA_TH'S INPUT
+DIRECT = [0, 3, 6]                   # comparators searched through the T/H
+POSITION_SPAN = 0.120                # the reference weight moves the outer thresholds by tens of mV over the corners
+
+
+def servo_fit(runs):
+    """Gain and offset of the held difference against the input over the searches' last samples, and the held
+    common mode there."""
+    gain, h0 = np.polyfit([r["x"][-1] for r in runs], [r["held"][-1] for r in runs], 1)
+    return float(gain), float(h0), float(np.mean([r["cm"][-1] for r in runs]))
+
+
+def position_instances(ladder, h0, gain):
+    """kea_cmp alone on each ladder position at code 8 with cal low, the taps as the servo read them at the strobe:
+    instances, search centres and spans."""
+    targets = (np.arange(7) - 3) * 0.050
+    inst = [("p%d" % i, 8, 0, ladder["refp%d" % i], ladder["refn%d" % i]) for i in range(7)]
+    return inst, [h0 + 0.6 * gain * t for t in targets], [POSITION_SPAN] * 7
+
+
+def threshold_map(positions, direct):
+    """The line through the comparator-alone thresholds of the DIRECT positions and their thresholds through the
+    T/H, and all seven at kea_th's input with the DIRECT ones as searched: (slope, offset, thresholds)."""
+    positions = np.asarray(positions, float)
+    direct = np.asarray(direct, float)
+    if positions.shape != (7,) or direct.shape != (len(DIRECT),):
+        spicelib.fail("threshold map: 7 positions and %d thresholds through the T/H are needed, got %s and %s"
+                      % (len(DIRECT), positions.shape, direct.shape))
+    if not (np.all(np.isfinite(positions)) and np.all(np.isfinite(direct))):
+        spicelib.fail("threshold map: a threshold is not a number")
+    if np.any(np.diff(positions) <= 0) or np.any(np.diff(direct) <= 0):
+        spicelib.fail("threshold map: thresholds do not rise with the comparator's index")
+    slope, offset = np.polyfit(positions[DIRECT], direct, 1)
+    thr = slope * positions + offset
+    thr[DIRECT] = direct
+    return float(slope), float(offset), thr
+
+
+def model_thresholds(d, vdd, workers=1):
+    """The model's seven thresholds at kea_th's input (V) as measure() finds them, without the trim and cal
+    instances, for a bench that compares them with its own; and the figures of the search."""
+    clock = Clock()
+    _, dcap, runs = thr_servo(d, vdd, DIRECT, workers)
+    cpu_servo = clock.lap()
+    gain, h0, cm = servo_fit(runs)
+    inst, centre, span = position_instances(runs[1], h0, gain)
+    th, retries = cmp_bisect(d, inst, np.array(centre), np.array(span), cm, vdd, dcap)
+    slope, _, thr = threshold_map(th, [r["thr"] for r in runs])
+    return thr, {"held_cm_v": cm, "map_gain": 1.0 / slope, "retries": sum(r["retries"] for r in runs) + retries,
+                 "cpu_servo_s": cpu_servo, "cpu_cmp_s": clock.lap()}
+
+
+def threshold_gap(first, second):
+    """Worst |difference| of two sets of seven thresholds."""
+    a, b = np.asarray(first, float), np.asarray(second, float)
+    if a.shape != (7,) or b.shape != (7,) or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        spicelib.fail("threshold gap: two sets of seven thresholds are needed, got %s and %s" % (a, b))
+    return float(np.max(np.abs(a - b)))
 
 
 # ---------------------------------------------------------------- MEASURE AND WRITE
@@ -658,13 +720,11 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fig("cpu_noise_s", clock.lap(), "%.1f")
 
     # THRESHOLDS THROUGH THE T/H, searched for A's comparators 0, 3 and 6
-    direct = [0, 3, 6]
+    direct = DIRECT
     targets = (np.arange(7) - 3) * 0.050
     dclk, dcap, runs = thr_servo(d, vdd, direct)
     thr_direct = np.array([r["thr"] for r in runs])
-    held = np.array([r["held"][-1] for r in runs])
-    gain, h0 = np.polyfit([r["x"][-1] for r in runs], held, 1)
-    cm = float(np.mean([r["cm"][-1] for r in runs]))
+    gain, h0, cm = servo_fit(runs)
     fig("th_gain", gain)
     fig("th_gain_first", float(np.polyfit([r["x"][0] for r in runs], [r["held"][0] for r in runs], 1)[0]))
     fig("th_offset_mv", 1e3 * h0)
@@ -677,7 +737,6 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fig("servo_early", sum(sum(r["early"]) for r in runs), "%d")
     fig("servo_late_flips", sum(r["late_flips"] for r in runs), "%d")
     fig("cpu_thr_s", clock.lap(), "%.1f")
-    thr = runs
 
     # KEA_CMP ALONE, from ideal sources at the held common mode and the ladder's taps at the strobe
     # Every search spans +-120 mV: the reference weight moves the outer thresholds by tens of mV over the
@@ -687,26 +746,24 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     for c in range(16):
         inst.append(("t%d" % c, c, 0, ladder["refp3"], ladder["refn3"]))
         centre.append(h0 + (c - 8) * 0.0075)
-        span.append(0.120)
-    for i in range(7):
-        inst.append(("p%d" % i, 8, 0, ladder["refp%d" % i], ladder["refn%d" % i]))
-        centre.append(h0 + 0.6 * gain * targets[i])
-        span.append(0.120)
+        span.append(POSITION_SPAN)
+    more = position_instances(ladder, h0, gain)
+    inst += more[0]
+    centre += more[1]
+    span += more[2]
     for i in range(7):
         inst.append(("c%d" % i, 8, 1, ladder["refp%d" % i], ladder["refn%d" % i]))
         centre.append(h0)
-        span.append(0.120)
+        span.append(POSITION_SPAN)
     th, retries = cmp_bisect(d, inst, np.array(centre), np.array(span), cm, vdd, dcap)
     fig("cmp_retries", retries, "%d")
     fig("cpu_cmp_s", clock.lap(), "%.1f")
 
     # the comparator's own thresholds mapped onto kea_th's input by the three bisected through the T/H
     t_pos = th[16:23]
-    slope, offset = np.polyfit(t_pos[direct], thr_direct, 1)
+    slope, offset, thr_a = threshold_map(t_pos, thr_direct)
     fig("map_gain", 1.0 / slope)
     fig("map_residual_mv", 1e3 * float(np.max(np.abs(slope * t_pos[direct] + offset - thr_direct))))
-    thr_a = slope * t_pos + offset
-    thr_a[direct] = thr_direct
     cal_a = slope * th[23:30] + offset
     trim = slope * (th[:16] - th[8])
     for i in range(7):
