@@ -288,6 +288,62 @@ def test_servo_stops_on_a_step_against_its_decision():
     raise AssertionError("a step against its held decision passed")
 
 
+def fails(call, *args):
+    try:
+        call(*args)
+    except SystemExit:
+        return True
+    return False
+
+
+# kea_cmp alone: 0.49 mV at its input a mV at kea_th's, offset -1.4 mV there (the model bench's map at tt)
+MAP_SLOPE = 1 / 0.49
+MAP_OFFSET = -1.4 * MV
+POSITIONS = [(-75.0 + 25.0 * i + 0.3 * (i == 2)) * MV for i in range(7)]
+
+
+def test_map_finds_a_known_line():
+    direct = [MAP_SLOPE * POSITIONS[i] + MAP_OFFSET for i in modelblocks.DIRECT]
+    slope, offset, thr = modelblocks.threshold_map(POSITIONS, direct)
+    assert abs(slope - MAP_SLOPE) < 1e-9 and abs(offset - MAP_OFFSET) < 1e-12, (slope, offset)
+    assert abs(thr[2] - (MAP_SLOPE * POSITIONS[2] + MAP_OFFSET)) < 1e-9
+    assert abs(thr[6] - 151.66 * MV) < 0.01 * MV, thr[6]
+    assert abs(thr[0] + 154.46 * MV) < 0.01 * MV, thr[0]
+
+
+def test_map_keeps_the_thresholds_searched_through_the_t_h():
+    direct = [MAP_SLOPE * POSITIONS[i] + MAP_OFFSET for i in modelblocks.DIRECT]
+    direct[2] += 0.8 * MV
+    _, _, thr = modelblocks.threshold_map(POSITIONS, direct)
+    assert [thr[i] for i in modelblocks.DIRECT] == direct
+    assert abs(thr[5] - (MAP_SLOPE * POSITIONS[5] + MAP_OFFSET)) > 0.1 * MV
+
+
+def test_map_refuses_a_missing_garbled_or_falling_input():
+    direct = [MAP_SLOPE * POSITIONS[i] + MAP_OFFSET for i in modelblocks.DIRECT]
+    assert fails(modelblocks.threshold_map, POSITIONS[:6], direct)
+    assert fails(modelblocks.threshold_map, POSITIONS, direct[:2])
+    assert fails(modelblocks.threshold_map, POSITIONS[:3] + [float("nan")] + POSITIONS[4:], direct)
+    assert fails(modelblocks.threshold_map, POSITIONS[::-1], direct)
+    assert fails(modelblocks.threshold_map, POSITIONS, [-x for x in direct])
+
+
+def test_gap_is_the_worst_difference():
+    adc = [-162.0, -106.3, -51.9, 2.2, 56.5, 110.6, 165.3]
+    model = [-160.9, -106.0, -52.3, 2.5, 56.1, 112.4, 164.6]
+    assert abs(modelblocks.threshold_gap(adc, model) - 1.8) < 1e-6
+    assert abs(modelblocks.threshold_gap(model, adc) - 1.8) < 1e-6
+    assert modelblocks.threshold_gap(adc, adc) == 0.0
+    assert abs(modelblocks.threshold_gap(adc, [-x for x in adc[::-1]]) - 4.6) < 1e-6
+
+
+def test_gap_refuses_a_missing_or_garbled_set():
+    adc = [-162.0, -106.3, -51.9, 2.2, 56.5, 110.6, 165.3]
+    assert fails(modelblocks.threshold_gap, adc, adc[:6])
+    assert fails(modelblocks.threshold_gap, adc, adc[:3] + [float("nan")] + adc[4:])
+    assert fails(modelblocks.threshold_gap, [], adc)
+
+
 def main():
     tests = [v for k, v in sorted(globals().items()) if k.startswith("test_") and callable(v)]
     failed = 0
