@@ -13,8 +13,8 @@ captures them, at the fall of clk_adc (c180d through kea_clkdly, as in kea_lane)
 q and qb closer than half the supply there are unresolved. Searches:
   1. a staircase of input differences, -250 to +250 mV in 25 mV steps, brackets each threshold
      (each comparator's resolved bits must be monotonic in it; an unresolved one widens its bracket);
-  2. bisection of all seven brackets together, one sample a comparator a round, BISECT rounds, and a
-     round more for each unresolved decision, which is retried a quarter of its bracket away.
+  2. bisection of all seven brackets together, one sample a comparator a round (middle ones first), BISECT
+     rounds, and a round more for each unresolved decision, which is retried a quarter of its bracket away.
 Printed:
   thr0_mv .. thr6_mv  input-referred threshold of comparator i (the mid-point of its last bracket)
   full_scale_mvppd    FS = 8 x the mean step (thr6 - thr0)/6
@@ -30,9 +30,14 @@ Printed:
   kickback_raw_mv     the same without that part taken out
   ladder_err_mv       worst |(refp_i - refn_i) at one of A's strobes - its DC value| over the
                       staircase, every tap (both interleaves' comparators kick the ladder)
+  model_thr0_mv .. model_thr6_mv, model_full_scale_mvppd
+                      the same thresholds found the model bench's way (benches/modelblocks.py: the servo through
+                      the T/H for comparators 0, 3 and 6, kea_cmp alone on the seven positions, the map)
+  model_thr_gap_mv    worst |thr_i - model_thr_i|
 """
 import os
 import numpy as np
+import modelblocks
 import spicelib
 from adcclock import PER, T0, clocks, crossings
 
@@ -44,8 +49,10 @@ WIN = 230e-12
 RSHUNT = ".option rshunt=1e12\n"
 STAIR_MV = [-250.0 + 25.0 * i for i in range(21)]
 # The comparators' kick lifts the floating held nodes' common mode over the first decisions of a run, and a
-# reference weighs more against a lower one, so thresholds are read from the fourth sample on.
+# reference weighs more against a lower one, so thresholds are read from the fourth sample on, the outer ones
+# last: a bisection round probes the comparators in ORDER, where the common mode has settled for the outer two.
 WARMUP = 3
+ORDER = [3, 2, 4, 1, 5, 0, 6]
 BISECT = 7                       # 25 mV / 2^7 = 0.2 mV final bracket (the staircase makes 1 step more)
 CAPTURE_TAIL = 300e-12           # run on past the last sampling edge's strobe to its clk_adc fall
 TRAN = ("1p", "5p", "")          # step, maximum step and deck options of the sample runs
@@ -120,6 +127,7 @@ def run_samples(levels_mv, tag):
             adc_inst("a", "c0", "c180", "c0e", "c180e", "c180d", "qa") +
             adc_inst("b", "c180", "c0", "c180e", "c0e", "c0d", "qb") +
             "xcap c180d clk_adc vdd vss kea_clkdly\nCclk clk_adc vss 10f\n" +
+            "".join("Cqa%d qa%d vss 5f\nCqb%d qb%d vss 5f\n" % (i, i, i, i) for i in range(7)) +
             (".options %s\n" % TRAN[2] if TRAN[2] else "") +
             ".control\nsave v(xa.thp) v(xa.thn) v(c180d) v(c0e) v(clk_adc) " +
             " ".join("v(qa%d) v(xa.qb%d)" % (i, i) for i in range(7)) + " " +
@@ -171,9 +179,10 @@ for i in range(7):
 # ---- 2. bisection, all comparators together ----
 rnd = 0
 while not all(b.done() for b in searches):
-    res = run_samples([b.x for b in searches], "adc_bisect%d" % rnd)
-    for i, b in enumerate(searches):
-        if not b.done() and not b.take(res[i][0][i]):
+    res = run_samples([searches[i].x for i in ORDER], "adc_bisect%d" % rnd)
+    for slot, i in enumerate(ORDER):
+        b = searches[i]
+        if not b.done() and not b.take(res[slot][0][i]):
             spicelib.fail("comparator %d: unresolved at the capture edge after %d retries" % (i, b.limit))
     rnd += 1
 thr = np.array([b.threshold() for b in searches])
@@ -188,8 +197,6 @@ kg, kc = np.polyfit(vst, vend, 1)
 kick = float(np.max(np.abs(vend - (kg * vst + kc))))
 kick_raw = float(np.max(np.abs(vend - vst)))
 lerr = max(abs(s[3][i] - dref[i]) for s in stair for i in range(7))
-for i in range(7):
-    spicelib.figure("thr%d_mv" % i, thr[i])
 spicelib.figure("thr_err_max_mv", float(np.max(np.abs(thr - target))))
 spicelib.figure("full_scale_mvppd", full_scale)
 spicelib.figure("gain", gain)
@@ -198,3 +205,16 @@ spicelib.figure("kickback_mv", 1e3 * kick)
 spicelib.figure("kickback_raw_mv", 1e3 * kick_raw)
 spicelib.figure("ladder_err_mv", 1e3 * lerr)
 spicelib.figure("retries", sum(b.retries for b in searches), "%d")
+
+# ---- the model bench's thresholds beside the bench's own ----
+clock = modelblocks.Clock()
+model_thr, model_figs = modelblocks.model_thresholds(spicelib.workdir("model"), vdd)
+model_thr = 1e3 * model_thr
+for i in range(7):
+    spicelib.figure("thr%d_mv" % i, thr[i])
+    spicelib.figure("model_thr%d_mv" % i, model_thr[i])
+spicelib.figure("model_full_scale_mvppd", 8.0 * (model_thr[6] - model_thr[0]) / 6.0)
+spicelib.figure("model_thr_gap_mv", modelblocks.threshold_gap(thr, model_thr))
+spicelib.figure("model_held_cm_v", model_figs["held_cm_v"])
+spicelib.figure("model_retries", model_figs["retries"], "%d")
+spicelib.figure("cpu_model_thr_s", clock.lap(), "%.1f")
