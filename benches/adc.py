@@ -197,6 +197,8 @@ kg, kc = np.polyfit(vst, vend, 1)
 kick = float(np.max(np.abs(vend - (kg * vst + kc))))
 kick_raw = float(np.max(np.abs(vend - vst)))
 lerr = max(abs(s[3][i] - dref[i]) for s in stair for i in range(7))
+for i in range(7):
+    spicelib.figure("thr%d_mv" % i, thr[i])
 spicelib.figure("thr_err_max_mv", float(np.max(np.abs(thr - target))))
 spicelib.figure("full_scale_mvppd", full_scale)
 spicelib.figure("gain", gain)
@@ -206,12 +208,15 @@ spicelib.figure("kickback_raw_mv", 1e3 * kick_raw)
 spicelib.figure("ladder_err_mv", 1e3 * lerr)
 spicelib.figure("retries", sum(b.retries for b in searches), "%d")
 
+spicelib.figure("cpu_search_s", modelblocks.Clock.now(), "%.1f")
+
 # ---- the model bench's thresholds beside the bench's own ----
 clock = modelblocks.Clock()
 model_thr, model_figs = modelblocks.model_thresholds(spicelib.workdir("model"), vdd)
 model_thr = 1e3 * model_thr
+print("# comparator: threshold by this bench / by the model bench's search (mV)")
 for i in range(7):
-    spicelib.figure("thr%d_mv" % i, thr[i])
+    print("# %d: %+.2f / %+.2f" % (i, thr[i], model_thr[i]))
     spicelib.figure("model_thr%d_mv" % i, model_thr[i])
 spicelib.figure("model_full_scale_mvppd", 8.0 * (model_thr[6] - model_thr[0]) / 6.0)
 spicelib.figure("model_thr_gap_mv", modelblocks.threshold_gap(thr, model_thr))
