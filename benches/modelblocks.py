@@ -292,8 +292,8 @@ def tran(setting, t_stop):
 
 def adc_around_a(inp, inn, t_stop):
     """The lane's ADC around interleave A: the four clock buffers and the capture clock as in kea_lane, the ladder,
-    both kea_adc and the capture flops' 5 fF on every code line. B's comparators stay in, because their kick through
-    the shared vcm tap and the ladder's taps holds A's held common mode 15 mV lower and its references 3 % wider.
+    both kea_adc and the capture flops' 5 fF on every code line. B's comparators stay in: through what the two
+    interleaves share, they hold A's held common mode about 15 mV lower and its references 3 % wider at tt.
     The bench phases carry no jitter, so d_clk is the buffers' mean delay; the model adds the stated jitter."""
     sources, _ = spicelib.clock_sources([("clk0_e", T0, True), ("clk0", T0 + EARLY, True),
                                          ("clk180_e", T0, False), ("clk180", T0 + EARLY, False)], UI, t_stop)

@@ -827,6 +827,38 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   of d5db026) moves less: thr0, thr3 and thr6 came out at −176.5, +2.5 and +176.5 mV with the early read (18 of 18
   decisions taken early) against −174.5, +3.5 and +174.5 mV with two samples at each input, the others by 0.2 to
   1.7 mV. Servo runs 187.8 against 205.5 CPU-s, blocks 363.7 against 402.8. Open.
+- **The model's thresholds were not the ADC's** (review of E1's fix, V5). The model's search gave full scales of
+  401.3, 390.7 and 452.0 mVppd at tt, ss and ff and the adc bench 436.5, 395.4 and 498.3 (the CI run on f77ef69). At
+  tt the model put comparators 0 and 6 at −147.5 and +153.5 mV and the adc bench at −162.0 and +165.3 mV, the
+  middle comparator at +2.5 and +2.2 mV (`signoff sim ... model` and `adc --corner tt`, runs base_model and
+  base_adc on dcc7ee7). The held difference at the threshold was what differed, not the T/H's gain (0.728 in both):
+  comparator 0 needed −117.7 mV held in the adc bench and −107.5 mV in the servo. Cause: the servo's deck left
+  interleave B's comparators out, on the view that they only kick the ladder. With them, through what the two
+  interleaves share, A's held common mode at the strobe sits at 0.873 to 0.878 V against 0.891 to 0.894 V without
+  them, and refp0 − refn0 at −70.9 against −68.5 mV. Which shared node carries most of it was not isolated. We tested the candidates one at a time on
+  copies of the adc bench's deck at tt, run outside signoff (runs thr_exp/*, on the cells of base_adc):
+  - B's kea_adc replaced by B's kea_th alone, as in the servo (run noB): the bisection gave −147.8, −97.2,
+    −47.3, +2.5, +52.9, +104.1, +156.2 mV, within 2.7 mV of the model's thresholds.
+  - The servo with B's comparators (thr_servo on 7bfac1a, run srvB): −158.5, +2.5 and +166.5 mV against the adc
+    bench's −162.0, +2.2 and +165.3 mV.
+  - The warm-up count (run warm10, stopped after its first round): the held common mode rises 0.850, 0.862,
+    0.869, 0.872 V over the first four samples and 0.878 V by the eleventh. The adc bench read comparator 0 at the
+    fourth sample, which left it 3.5 mV wide of the servo, whose last decisions come about the tenth.
+  - The T/H's track memory: after a 164 mV step the held difference at the strobe differs from a held input's by
+    0.03 mV (run hold, stopped after its first round), and its gain is 0.728 in both benches.
+  - The decisions' history: on a PRBS7 pattern at ±100 mV the held common mode is about 2 mV higher after a −100
+    mV sample than after a +100 mV one (run settle), about 1 mV at an outer threshold.
+  The capture read (clk_adc's fall in both benches) was not tested separately. Fix: the servo's deck holds B's
+  kea_adc and the capture flops' 5 fF on both interleaves' code lines, and the adc bench probes its comparators in
+  the order 3, 2, 4, 1, 5, 0, 6 in every round, so the outer two are read at the ninth and tenth samples. The adc
+  bench also finds the thresholds the model bench's way (modelblocks.model_thresholds, without the trim and cal
+  instances) and prints model_thr_gap_mv, the worst difference of the two sets (row model_thr_gap, ≤ 2 mV).
+  Short tests: tests/test_servo.py (the map and the gap).
+- **Neither bench reads the thresholds on a settled ADC** (open). On the PRBS7 run above the held common mode still
+  rises from 0.876 V at the tenth sample to 0.880 V at the fortieth, and refp0 − refn0 falls from −70.9 to −70.3
+  mV as the ladder's reservoirs settle, so on data the outer thresholds likely sit 2 to 3 mV inside what both benches
+  give (an estimate from the common mode's and the references' weights above, not measured). A warm-up of 40
+  samples in every transient would cost the adc bench about 2,500 CPU-s more a corner.
 
 ## Trim bench (benches/comparator.py)
 - **A transient for each decision** cost about 0.2 CPU-s for kea_cmp alone (a 1.2 ns run from its operating point),
