@@ -853,7 +853,19 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   the order 3, 2, 4, 1, 5, 0, 6 in every round, so the outer two are read at the ninth and tenth samples. The adc
   bench also finds the thresholds the model bench's way (modelblocks.model_thresholds, without the trim and cal
   instances) and prints model_thr_gap_mv, the worst difference of the two sets (row model_thr_gap, ≤ 2 mV).
-  Short tests: tests/test_servo.py (the map and the gap).
+  Short tests: tests/test_servo.py (the map and the gap). The adc bench with this fix (`signoff sim
+  signoff/kea_strobe.toml adc --corner C`, runs thr_adc_tt on 61f342f and thr_adc_ss, thr_adc_ff on 9d5ce76) printed:
+
+  | corner | adc bench: thr0 … thr6 (mV), full scale | model's search in the same bench | gap |
+  |---|---|---|---|
+  | tt | −159.9, −106.2, −52.2, +2.2, +56.7, +111.2, +165.9; 434.4 | −158.5, −104.7, −50.8, +2.5, +57.8, +111.7, +166.5; 433.3 | 1.49 mV |
+  | ss | −145.0, −96.2, −47.4, +2.8, +52.6, +99.9, +149.9; 393.2 | −142.5, −94.4, −45.7, +1.5, +52.1, +100.8, +150.5; 390.7 | **2.52 mV** |
+  | ff | −182.4, −121.6, −60.3, +2.2, +64.6, +124.9, +188.6; 494.7 | −182.5, −120.7, −59.4, +2.5, +63.8, +125.1, +186.5; 491.9 | **2.10 mV** |
+
+  The model bench at tt and ss (runs thr_model_tt and thr_model_ss on 61f342f) printed the same seven thresholds as
+  the model's search in the adc bench. The row is missed at ss and ff (signoff/pending). The servo runs cost 370 to
+  377 CPU-s with B's comparators against 205 without, and 816 CPU-s in the adc bench at ff, where the outer searches
+  need their wide second run.
 - **Neither bench reads the thresholds on a settled ADC** (open). On the PRBS7 run above the held common mode still
   rises from 0.876 V at the tenth sample to 0.880 V at the fortieth, and refp0 − refn0 falls from −70.9 to −70.3
   mV as the ladder's reservoirs settle, so on data the outer thresholds likely sit 2 to 3 mV inside what both benches
