@@ -862,8 +862,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   | ss | −145.0, −96.2, −47.4, +2.8, +52.6, +99.9, +149.9; 393.2 | −142.5, −94.4, −45.7, +1.5, +52.1, +100.8, +150.5; 390.7 | **2.52 mV** |
   | ff | −182.4, −121.6, −60.3, +2.2, +64.6, +124.9, +188.6; 494.7 | −182.5, −120.7, −59.4, +2.5, +63.8, +125.1, +186.5; 491.9 | **2.10 mV** |
 
-  The model bench at tt and ss (runs thr_model_tt and thr_model_ss on 61f342f) printed the same seven thresholds as
-  the model's search in the adc bench. The row is missed at ss and ff (signoff/pending). The servo runs cost 370 to
+  The model bench (runs thr_model_tt and thr_model_ss on 61f342f, thr_model_ff on 1843c3b) printed the same seven
+  thresholds as the model's search in the adc bench at every corner. The row is missed at ss and ff (signoff/pending). The servo runs cost 370 to
   377 CPU-s with B's comparators against 205 without, and 816 CPU-s in the adc bench at ff, where the outer searches
   need their wide second run.
 - **Neither bench reads the thresholds on a settled ADC** (open). On the PRBS7 run above the held common mode still
