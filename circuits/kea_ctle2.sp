@@ -1,3 +1,4 @@
+* kea_ctle2: the second CTLE stage, NMOS pair with split tails, Rs || Cs between the sources, rppd loads to vdd
 .subckt kea_ctle2 inp inn outp outn vbn vdd vss
 * The loads hang from vdd: the stage's whole drop is on them, so they are as large as the output common mode allows.
 XRLP vdd outn vss rppd w=2u l=4.123u $ load 571 ohm: 0.66 mA gives 0.38 V, out CM ~0.82 V; with the ADC's ~0.86 pF the output pole sits near 300 MHz
