@@ -1,11 +1,3 @@
-"""The front end's large-signal gain on its real load: a 1010 at 500 MHz through kea_lane.
-
-The pads are driven by the 1010 as it arrives through the channel: the TX's odd harmonics times the transfer from
-the TX to the pads, from an .ac of TX, channel and kea_lane. At level 1 the fundamental at kea_th's input, scaled
-linearly from the lowest level's run, is the run level. kea_lane carries both interleaves of extracted kea_th and kea_cmp,
-clocked by its own buffers. Each stage's gain at the fundamental is compared against the lowest drive, and a static
-curve y = S tanh(x / S) at kea_th's input is fitted to the higher drives.
-"""
 import os
 import sys
 
@@ -114,6 +106,8 @@ def saturation(linear, measured, periods):
 
 
 # ---------------------------------------------------------------- DECKS
+# The pads see the 1010 as it arrives through the channel: the TX's odd harmonics times the .ac transfer from the TX
+# to the pads, driven into kea_lane with both interleaves clocked by its own buffers.
 def tx_coefficients():
     """Complex amplitudes of the TX's open-circuit differential 1010 at HARMONICS of F0, rising edge centred on t = 0."""
     k = np.asarray(HARMONICS, float)
