@@ -204,6 +204,31 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 
 ## Runs on the corners' files
 
+The front end is set against the ADC: a long run settles at 212.4, 212.9 and 210.0 mV at kea_th's input at tt, ss
+and ff, 1.31 and 1.45 times the outer threshold at tt and ss, and stage 2's curve has S = 669, 779 and 631 mV. On
+the parameter files of the model bench at tt and ss (development runs m1_model_tt and m1_model_ss on 93ccbd0), the
+registers' reset values and seed 1, every case ran:
+
+| figure | tt | ss | limit or target |
+|---|---|---|---|
+| cal_fail | 0 | 0 | 0 |
+| lock_ui_p100 / lock_ui_m100 (phases that did not lock and hold) | 1,360 / 1,552 UI (0 / 0) | 1,424 / 1,552 UI (0 / 0) | ≤ 3,000 UI |
+| the same, held pulse × 0.79 | 1,936 / 1,808 UI (0 / 0) | 1,872 / 1,680 UI (0 / 0) | ≤ 3,000 UI |
+| the same, held pulse × 1.26 | 1,744 / 1,680 UI (0 / 0) | 1,488 / 1,680 UI (0 / 0) | ≤ 3,000 UI |
+| errors / bits at +300 and −300 ppm | 0 / 1,020,470, 0 / 1,020,466 | 0 / 1,020,470, 0 / 1,020,466 | 0 / ≥ 10⁶ |
+| jitter_ui_rms | 0.0037 | 0.0072 | ≤ 0.05 (target 0.02) |
+| mu_bias_pp_ui, k = 2 | 0.041 | 0.039 | target 0.01 |
+| ber_log10 (decision variable) | −1,366.8 | −1,912.5 | ≤ −12 (stretch) |
+
+`model/lock_window.py` (the second half of `make lock-window`) on the same two files ran the lock case from −4 to
++4 dB of the front end's gain in 0.5 dB steps. Every phase locked within 3,000 UI at +100 and −100 ppm from −3.5 to
++4.0 dB at tt and from −4.0 to +3.5 dB at ss, except at +0.5 dB at ss, where one phase at −100 ppm locked and then let
+its slots leave 0.1 UI. −4.0 dB at tt failed 1 and 2 phases, +4.0 dB at ss 2 and 5. The script reports the window as
+the run of locking points that holds 0 dB, so it prints −3.5 … +4.0 dB at tt and −4.0 … 0 dB at ss. ff was not swept
+outside CI.
+
+## Runs on the earlier front end's files
+
 The front end's files for tt, ss and ff (the matched front end of the fe branch, commit b0b3da6: kea_term tapped at
 0.4, kea_ctle with 0.42 mA tails) put the held pulse's main cursor at 97 and 104 mV at tt and ss with a post-cursor
 of 2 to 4 %. `model/run_model.sh +params=FILE` on each, with the registers' reset values (DET_NORM, NORM_TARGET and
