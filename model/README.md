@@ -222,8 +222,8 @@ registers' reset values and seed 1, every case ran:
 
 `model/lock_window.py` (the second half of `make lock-window`) on the same two files ran the lock case from −4 to
 +4 dB of the front end's gain in 0.5 dB steps. Every phase locked within 3,000 UI at +100 and −100 ppm from −3.5 to
-+4.0 dB at tt and from −4.0 to +3.5 dB at ss, except at +0.5 dB at ss, where one phase at −100 ppm locked and then let
-its slots leave 0.1 UI. −4.0 dB at tt failed 1 and 2 phases, +4.0 dB at ss 2 and 5. The script reports the window as
++4.0 dB at tt and from −4.0 to +3.5 dB at ss, except at +0.5 dB at ss, where one phase at −100 ppm had no lock that held
+within the bound. −4.0 dB at tt failed 1 and 2 phases, +4.0 dB at ss 2 and 5. The script reports the window as
 the run of locking points that holds 0 dB, so it prints −3.5 … +4.0 dB at tt and −4.0 … 0 dB at ss. ff was not swept
 outside CI.
 
