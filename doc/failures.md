@@ -730,8 +730,8 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
 - **The lane did not train itself at tt and ss with the front end matched to the channel** (review E1). With a long
   run at 116.8 mV at kea_th's input, the PRBS7 data samples at the eye centre sat on the ±100 mV thresholds, a
   sample's code flipped between two levels with the pattern, and 7 and 12 of 32 phases failed the lock rule at tt
-  (3 and 3 at ss) in the CI run on f77ef69. On that run's tt file with the new +held_scale, 0 dB and +0.5 dB failed
-  and +1.5 to +4.0 dB locked every phase (model/lock_window.py on the model of 9c5fbc5, parameter file of the model bench at tt on dcc7ee7). Fix: the front
+  (3 and 3 at ss) in the CI run on f77ef69. On the model bench's tt file of dcc7ee7 with the new +held_scale, −4.0
+  to +1.0 dB failed and +1.5 to +4.0 dB locked every phase (model/lock_window.py on the model of 9c5fbc5). Fix: the front
   end about 5 dB up (stage 1 on 672 Ω loads, stage 2 as kea_ctle2 at 0.66 mA a tail into the ADC's load), a long run
   at 212.4, 212.9 and 210.0 mV at tt, ss and ff, 1.31 and 1.45 times the outer threshold at tt and ss. The model
   bench then met every lock row at tt and ss, at the measured gain and at ±2 dB (development runs m1_model_tt and
