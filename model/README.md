@@ -205,27 +205,33 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 ## Runs on the corners' files
 
 The front end is set against the ADC: a long run settles at 212.4, 212.9 and 210.0 mV at kea_th's input at tt, ss
-and ff, 1.31 and 1.45 times the outer threshold at tt and ss, and stage 2's curve has S = 669, 779 and 631 mV. On
-the parameter files of the model bench at tt and ss (development runs m1_model_tt and m1_model_ss on 93ccbd0), the
-registers' reset values and seed 1, every case ran:
+and ff, 1.31, 1.45 and 1.14 times the outer threshold, and stage 2's curve has S = 669, 779 and 631 mV. The model
+bench in the CI run on 52b00e9 (registers' reset values, seed 1) printed:
 
-| figure | tt | ss | limit or target |
+| figure | tt | ss | ff | limit or target |
+|---|---|---|---|---|
+| cal_fail | 0 | 0 | 0 | 0 |
+| lock_ui_p100 / lock_ui_m100 (phases that did not lock and hold) | 1,360 / 1,552 UI (0 / 0) | 1,424 / 1,552 UI (0 / 0) | 2,256 / 1,936 UI (0 / 0) | ≤ 3,000 UI |
+| the same, held pulse × 0.79 | 1,936 / 1,808 UI (0 / 0) | 1,872 / 1,680 UI (0 / 0) | 20,000 / 20,000 UI (3 / 1) | ≤ 3,000 UI |
+| the same, held pulse × 1.26 | 1,744 / 1,680 UI (0 / 0) | 1,488 / 1,680 UI (0 / 0) | 1,616 / 1,552 UI (0 / 0) | ≤ 3,000 UI |
+| errors / bits at +300 and −300 ppm | 0 / 1,020,470, 0 / 1,020,466 | the same | the same | 0 / ≥ 10⁶ |
+| jitter_ui_rms | 0.0037 | 0.0072 | 0.0053 | ≤ 0.05 (target 0.02) |
+| mu_bias_pp_ui, k = 2 | 0.041 | 0.039 | 0.062 | target 0.01 |
+| ber_log10 (decision variable) | −1,366.8 | −1,913.3 | −2,144.2 | ≤ −12 (stretch) |
+
+`model/lock_window.py` (the second half of `make lock-window`) ran the lock case from −4 to +4 dB of the front end's
+gain in 0.5 dB steps, on the tt and ss files of development runs of the model bench on 93ccbd0 (the same files as
+the CI run's, which printed the same figures) and on the CI run's ff file. Every phase locked within 3,000 UI at +100
+and −100 ppm:
+
+| corner | locks at | fails at (phases at +100 / −100 ppm) | window that holds 0 dB |
 |---|---|---|---|
-| cal_fail | 0 | 0 | 0 |
-| lock_ui_p100 / lock_ui_m100 (phases that did not lock and hold) | 1,360 / 1,552 UI (0 / 0) | 1,424 / 1,552 UI (0 / 0) | ≤ 3,000 UI |
-| the same, held pulse × 0.79 | 1,936 / 1,808 UI (0 / 0) | 1,872 / 1,680 UI (0 / 0) | ≤ 3,000 UI |
-| the same, held pulse × 1.26 | 1,744 / 1,680 UI (0 / 0) | 1,488 / 1,680 UI (0 / 0) | ≤ 3,000 UI |
-| errors / bits at +300 and −300 ppm | 0 / 1,020,470, 0 / 1,020,466 | 0 / 1,020,470, 0 / 1,020,466 | 0 / ≥ 10⁶ |
-| jitter_ui_rms | 0.0037 | 0.0072 | ≤ 0.05 (target 0.02) |
-| mu_bias_pp_ui, k = 2 | 0.041 | 0.039 | target 0.01 |
-| ber_log10 (decision variable) | −1,366.8 | −1,912.5 | ≤ −12 (stretch) |
+| tt | −3.5 … +4.0 dB | −4.0 dB (1 / 2) | −3.5 … +4.0 dB |
+| ss | −4.0 … 0 and +1.0 … +3.5 dB | +0.5 dB (0 / 1), +4.0 dB (2 / 5) | −4.0 … 0 dB |
+| ff | −1.0 … +4.0 dB | −4.0 … −1.5 dB (7 / 1, 4 / 3, 5 / 8, 5 / 5, 3 / 0, 0 / 1) | −1.0 … +4.0 dB |
 
-`model/lock_window.py` (the second half of `make lock-window`) on the same two files ran the lock case from −4 to
-+4 dB of the front end's gain in 0.5 dB steps. Every phase locked within 3,000 UI at +100 and −100 ppm from −3.5 to
-+4.0 dB at tt and from −4.0 to +3.5 dB at ss, except at +0.5 dB at ss, where one phase at −100 ppm had no lock that held
-within the bound. −4.0 dB at tt failed 1 and 2 phases, +4.0 dB at ss 2 and 5. The script reports the window as
-the run of locking points that holds 0 dB, so it prints −3.5 … +4.0 dB at tt and −4.0 … 0 dB at ss. ff was not swept
-outside CI.
+At ff the ADC's full scale (494.7 mVppd on the adc bench) puts the long run at 1.14 times the outer threshold, so
+the window sits about 2 dB higher there than at tt and ss.
 
 ## Runs on the earlier front end's files
 
