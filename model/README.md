@@ -231,7 +231,7 @@ and −100 ppm:
 | ff | −1.0 … +4.0 dB | −4.0 … −1.5 dB (7 / 1, 4 / 3, 5 / 8, 5 / 5, 3 / 0, 0 / 1) | −1.0 … +4.0 dB |
 
 At ff the ADC's full scale (494.7 mVppd on the adc bench) puts the long run at 1.14 times the outer threshold, so
-the window sits about 2 dB higher there than at tt and ss.
+the window's lower edge sits 2.5 to 3 dB higher there than at tt and ss.
 
 ## Runs on the earlier front end's files
 
