@@ -492,7 +492,10 @@ Findings
      - The front end about 5 dB up, a long run 1.1–1.5 times the ADC's outer threshold at every corner, stage 2
        linear there; end_code_share no longer a row (the lane prints it), as the end codes did not break the loop.
      - ``model`` rows lock_p100, lock_m100 and run_ratio at tt, ss and ff; the lane's rows with the new front end.
-     - STATUS_E1
+     - partly met: lock_p100 and lock_m100 met at tt, ss and ff (1,360 / 1,552, 1,424 / 1,552 and 2,256 / 1,936 UI),
+       run_ratio 1.31, 1.45 and 1.14, the lane error-free at every corner with eyes of 282–293 mVppd (``model`` and
+       ``lane``, CI run on ee28133); the −2 dB lock rows miss at ff, where the ADC's full scale is 494.7 mVppd
+       (signoff/pending lock_p100_low)
    * - E2
      - In cal the refn-side gate reaches refp through a 1 µm NMOS that barely conducts at 0.771 VDD, so each
        sample's threshold in cal differs from its threshold in operation.
@@ -511,42 +514,50 @@ Findings
      - moderate
      - One table of results from the latest CI run, each figure naming it; the history in doc/failures.md.
      - Reading the README against that CI run's log.
-     - STATUS_E4
+     - met: the README's results are one table of the CI run on ee28133; the earlier sections are in
+       doc/failures.md ("Results of earlier CI runs")
    * - V1
      - With a linear model a 1 dB compression of the eye breaks model_agreement (18.7 % of 20 % at tt).
      - serious
      - The model applies stage 2's measured curve, S·tanh(x/S) fitted at the corner from two drive levels, and
        stage 2's compression is held to ≤ 0.5 dB.
      - ``lane`` row model_agreement at tt, ss and ff.
-     - STATUS_V1
+     - met: S = 669, 779 and 631 mV fitted at tt, ss and ff; model_gap_pct 11.46, 16.39 and 6.16 % (``lane``, CI run on
+       ee28133)
    * - V2
      - Lock rows at ±3 dB sit on the edges of the measured lock window.
      - moderate
      - Rows at ±2 dB (held pulse × 0.79 and × 1.26, the model's +held_scale); ±3 dB kept as a target
        (signoff/pending norm_gain_range); the window's edges on a 0.5 dB grid by ``make lock-window``.
      - ``model`` rows lock_p100_low, lock_m100_low, lock_p100_high and lock_m100_high at tt, ss and ff.
-     - STATUS_V2
+     - partly met: the four ±2 dB rows met at tt and ss; at ff × 1.26 met and × 0.79 missed (3 and 1 phases). The
+       window spans −3.5 … +4.0, −4.0 … 0 and −1.0 … +4.0 dB at tt, ss and ff (model/README.md)
    * - V3
      - A level window in millivolts cannot hold the crossings and the lock window together.
      - moderate
      - The level held as its ratio to the ADC's outer threshold at the same corner; the crossings within 2 dB of
        tt's level.
      - ``model`` row run_ratio; ``frontend`` rows run_level_cold and run_level_hot_low.
-     - STATUS_V3
+     - met: run_ratio 1.31, 1.45 and 1.14 (``model``); 240.8 mV at ss −40 °C and 177.1 mV at ff 1.14 V 125 °C
+       against 212.4 mV at tt, within 169–266 mV (``frontend``, CI run on ee28133)
    * - V4
      - Stage 2 nearly runs out of tail current charging its load on 1010 at ss −40 °C.
      - serious
      - Stage 2 sized for its real capacitive load within 2.0 mA a stage.
      - ``frontend`` compression at 500 MHz on 1010 at the run level against one tenth of it, the extracted kea_th
        cells as its load, at tt, ss, ff and both crossings (rows ctle2_compression*).
-     - STATUS_V4
+     - met: stage 2 as kea_ctle2 at 0.66 mA a tail compresses 0.207, 0.154 and 0.209 dB at tt, ss and ff, 0.375 dB
+       at ss −40 °C and 0.097 dB at ff 1.14 V 125 °C, its supply at most 1.72 mA (``frontend``, CI run on ee28133)
    * - V5
      - The model's thresholds are not the ADC's (full scales 401.3, 390.7 and 452.0 against 436.5, 395.4 and 498.3
        mVppd at tt, ss and ff).
      - serious
-     - STATUS_V5_FIX
-     - STATUS_V5_TEST
-     - STATUS_V5
+     - The servo through the T/H runs with interleave B's comparators and the capture flops' loads, as in the
+       lane, and the adc bench probes its outer comparators last; the cause (B's comparators left out of the servo)
+       is in doc/failures.md (Model, block measurements).
+     - ``adc`` row model_thr_gap: the adc bench runs the model's search beside its own and prints both sets.
+     - partly met: 1.49 mV at tt, 2.52 and 2.10 mV at ss and ff (``adc``, CI run on ee28133); full scales 434.4 /
+       433.3, 393.2 / 390.7 and 494.7 / 491.9 mVppd by the adc bench and the model
    * - E5
      - No circuit fault moves a row of the model.
      - moderate
