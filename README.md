@@ -28,7 +28,94 @@ phases and the logic interpolates. A real-number model of the link runs the same
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure in this section was printed by the CI run of `bash .ci/run` on a clean clone of commit ee28133
+(CIWALL), unless its line names another run. The benches simulate kea_th and kea_cmp extracted from their drawings
+(capacitance only, parallel fingers merged) and the other leaf cells as schematics with estimated wire loads: the
+column "from" says "extracted" for such a netlist, "schematic" where no drawn cell is in the bench, and "model" for
+the real-number model around the unmodified logic. A figure in bold misses its bound, and every such row stands in
+[signoff/pending](signoff/pending) with its reason and its attempts, as does every part not built yet.
+
+| row or figure | bench | from | bound | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| prbs_errors of prbs_bits, PRBS7 after the start-of-frame word | `lane` | extracted | 0 of ≥ 127 | 0 of 127 | 0 of 127 | 0 of 127 |
+| eye_height at kea_th's input | `lane` | extracted | ≥ 100 mVppd | 293.1 | 291.3 | 281.7 |
+| eye_width | `lane` | extracted | ≥ 0.5 UI | 0.910 | 0.905 | 0.930 |
+| energy, kea_lane with its clock buffers | `lane` | extracted | ≤ 25 pJ/bit at tt | 9.15 | 8.21 | 10.37 |
+| model_agreement on eye height (model 326.6 / 339.0 / 299.1 mVppd) | `lane` | extracted, model | ≤ 20 % | 11.46 | 16.39 | 6.16 |
+| capture setup / hold, A and B (review R2) | `lane` | extracted | ≥ 100 ps (target) | 418 / 297, 369 / 299 | 422 / 238, 473 / 223 | 221 / **24**, 452 / 355 |
+| data samples at code ±7 (printed, no row) | `lane` | extracted | | 0.77 | 0.46 | 0.10 |
+| lock_p100 / lock_m100, worst of 32 phases | `model` | model | ≤ 3,000 UI | 1,360 / 1,552 | 1,424 / 1,552 | 2,256 / 1,936 |
+| the same with the held pulse × 0.79 (lock_*_low) | `model` | model | ≤ 3,000 UI | 1,936 / 1,808 | 1,872 / 1,680 | **20,000 / 20,000** (3 / 1 phases) |
+| the same with the held pulse × 1.26 (lock_*_high) | `model` | model | ≤ 3,000 UI | 1,744 / 1,680 | 1,488 / 1,680 | 1,616 / 1,552 |
+| errors_p300 / bits_p300, errors_m300 / bits_m300 | `model` | model | 0 / ≥ 10⁶ | 0 / 1,020,470, 0 / 1,020,466 | the same | the same |
+| jitter, recovered phase at +100 ppm | `model` | model | ≤ 0.05 UI rms | 0.0037 | 0.0072 | 0.0053 |
+| noise and jitter the model assumes at each decision | `model` | extracted | printed | 1.22 mV, 1 ps | 1.42 mV, 1 ps | 1.10 mV, 1 ps |
+| ber_estimate on the decision variable (stretch) | `model` | model | ≤ −12 | −1,366.8 | −1,913.3 | −2,144.2 |
+| cal_fail, the logic's CAL on the measured comparators | `model` | model | 0 | 0 | 0 | 0 |
+| run_ratio, long run over the ADC's outer threshold (212.4 / 212.9 / 210.0 mV over 162.5 / 146.5 / 184.5 mV) | `model` | schematic, extracted | 1.1 … 1.5 | 1.31 | 1.45 | 1.14 |
+| run_level, a long run at kea_th's input (crossings: ss 1.14 V −40 °C, ff 1.14 V 125 °C) | `frontend` | schematic | 179 … 251 mV (crossings 169 … 266) | 212.4 | 212.9 (240.8) | 210.0 (177.1) |
+| ctle2_compression, 1010 at 500 MHz at the run level against a tenth (crossings) | `frontend` | extracted | ≤ 0.5 dB | 0.207 | 0.154 (0.375) | 0.209 (0.097) |
+| CTLE supply current, the larger stage (crossings) | `frontend` | schematic | ≤ 2.0 mA | 1.35 | 1.32 (1.02) | 1.45 (1.72) |
+| held pulse: main cursor, first pre- / post-cursor | `model` | extracted | post-cursor within ± 10 % (target) | 189.8 mV, +1.9 / −3.0 % | 199.5 mV, +2.6 / −2.3 % | 174.6 mV, +1.6 / −0.8 % |
+| stage 2's curve S·tanh(x/S) at kea_th's input, S | `model` | extracted | printed | 669 mV | 779 mV | 631 mV |
+| adc_full_scale | `adc` | extracted | 360 … 440 mVppd | 434.4 | 393.2 | **494.7** |
+| adc_threshold_error against each threshold's share of full scale | `adc` | extracted | ≤ 2 mV at tt | **3.03** | | |
+| model_thr_gap, the model's seven thresholds against the adc bench's | `adc` | extracted | ≤ 2 mV | 1.49 | **2.52** | **2.10** |
+| kea_cmp decision on 2 mV at mid code (kea_cmp's row; ss −40 °C: 434 ps) | `cmp` | extracted | ≤ 250 ps | **326** | **476** | 233 |
+| cmp_decision_eval, the same inside the evaluate phase | `cmp` | extracted | ≤ 450 ps | 326 | **476** | 233 |
+| cmp_hysteresis (ss −40 °C: 0.16 mV) | `cmp` | extracted | ≤ 1 mV | 0 | 0.39 | 0 |
+| cmp_ref_weight (ss −40 °C: 0.997) | `cmp` | extracted | 0.95 … 1.05 | 0.982 | 0.990 | 0.979 |
+| cmp_trim_cover, the trim's reach either side of code 8 (ss −40 °C: 35.1 mV) | `cmp` | extracted | ≥ 35 mV | 54.4 | 50.7 | 61.9 |
+| kea_cmp noise at its input / energy a decision | `cmp` | extracted | printed | 0.51 mV / 209 fJ | 0.63 mV / 187 fJ | 0.43 mV / 237 fJ |
+| kea_th track bandwidth into 7 comparators (kea_th's row; ss 1.14 V −40 °C: **1.69 GHz**, th_track_bw_cold) | `th` | extracted | ≥ 2.0 GHz | 3.29 | 2.27 | 5.18 |
+| offset_trimmed, worst of the 100 mismatch samples | `comparator` | extracted | ≤ 12 mV | **21.91** (22 over 12) | | |
+| offset_sigma before trim | `comparator` | extracted | ≤ 11.6 mV | **15.65** | | |
+| rtl_failures / rtl_cases | `rtl` | RTL | 0 / ≥ 10 | 0 / 27 | | |
+| synth_cells, Yosys and ABC on the typical library | `synth` | netlist | ≤ 20,000 | **32,914** | | |
+| synth setup / hold slack, slow and fast libraries, 5 % derate | `synth` | netlist | ≥ 0 ns | +0.126 / +0.139 | | |
+| channel SDD21 at 500 MHz / pulse against FFT | `channel` | bench trace | −14 ± 0.3 dB / ≤ 2 % | −14.008 / 0.026 % | | |
+| DRC and LVS of kea_th and kea_cmp | drawn cells | layout | 0 errors, match | 0, match (32 and 44 devices) | | |
+| CPU seconds: lane / model (its block measurements) / adc / frontend / cmp | | | ≤ 900 / 120 / 600 (budgets) | **2,263** / 867 (**840**) / **1,475** / 299 / 369 | **2,214** / 926 (**887**) / **1,464** / 286 / 403 | **2,580** / 1,230 (**1,204**) / **ADC_FF** / 292 / 385 |
+| CPU seconds: trim bench a sample, mean / max; rtl; synth | | | ≤ 5 a sample | **21.8 / 25.7**; 118; 116 | | |
+
+The lane carries PRBS7 error-free through the channel at every corner with the lane's presets from the model. The
+model meets lock_p100 and lock_m100 at every corner, and the ±2 dB lock rows at tt and ss. A long run now settles at 1.14
+to 1.45 times the ADC's outer threshold at kea_th's input, about 5 dB above the earlier front end, which put the
+data samples on the ±100 mV thresholds (review E1). Now 77 % of the lane's data samples at tt fall on the end codes.
+Stage 1 (kea_ctle) has a 75 Ω common-mode resistor and 672 Ω loads, and stage 2 is a cell of its own (kea_ctle2)
+with 0.66 mA tails and 571 Ω loads, sized for the current into the ADC's sampling capacitors on a 1010 at the run level.
+The model applies stage 2's measured curve, so it agrees with the transistors within 6 to 16 %. Its thresholds come
+from a servo through the T/H with both interleaves' comparators deciding, as in the lane, and agree with the adc
+bench's within 1.49 mV at tt and within 2.52 and 2.10 mV at ss and ff.
+
+At ff the ADC's full scale (494.7 mVppd, beyond its 440 mVppd bound) puts the long run at 1.14 times its outer
+threshold, so with the front end 2 dB low 3 and 1 of 32 phases do not lock there. The lock window of `make
+lock-window` spans −3.5 … +4.0 dB at tt, −4.0 … 0 dB at ss and −1.0 … +4.0 dB at ff (model/README.md). The other
+rows in bold belong to the comparator (its trimmed offset, its raw sigma and its decision at ss), kea_th's track
+bandwidth at ss −40 °C, the ADC's thresholds and the logic's size; signoff/pending gives each reason and the attempts in doc/failures.md.
+
+The planted faults are patches that signoff applies to a copy, each opening with a line that says it is a
+deliberate test bug:
+
+| fault | where | caught by |
+|---|---|---|
+| CAL's trim search steps the wrong way (tests/faults/cal_wrong_way.patch) | logic | FAULT_RTL |
+| kea_cmp's fixed half at twice its units, in its netlist and drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit | FAULT_CMP |
+| kea_th's p-side sampling capacitor with its plates swapped (tests/faults/th_mim_plates_swapped.patch) | layout | FAULT_TH |
+| kea_cmp's trim bit 1 varactor drawn on xa (tests/faults/cmp_trim_on_xa.patch) | layout | FAULT_CMPL |
+
+The second circuit fault is not built yet (signoff/pending).
+
+kea_th and kea_cmp are drawn in Magic by layout/draw.tcl from the kit's device generators (`make layout`), extracted
+with capacitance only and their parallel fingers merged (layout/merge_fingers.py). kea_th stands in one column of
+transistors with Metal2 straps to a Metal3 track a net and its two MIM capacitors beside the bottom-plate switches
+(7,906 µm²). kea_cmp revision 5 is placed by hand in rows, its xb half the mirror of its xa half (490 µm²).
+
+![kea_th](doc/layout_kea_th.png) ![kea_cmp](doc/layout_kea_cmp.png) ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png)
+
+The eye was plotted by benches/plot_eye.py from a development run of the lane bench at tt on 93ccbd0, whose figures
+equal the CI run's. The channel's loss (doc/plots/channel_loss.png, benches/plot_channel.py) is the bench trace's.
+Older results, with the runs that printed them, are kept in doc/failures.md ("Results of earlier CI runs").
 
 ## Commands
 

@@ -206,7 +206,7 @@ the alignment checks above). A figure that misses its limit is printed, and is n
 
 The front end is set against the ADC: a long run settles at 212.4, 212.9 and 210.0 mV at kea_th's input at tt, ss
 and ff, 1.31, 1.45 and 1.14 times the outer threshold, and stage 2's curve has S = 669, 779 and 631 mV. The model
-bench in the CI run on 52b00e9 (registers' reset values, seed 1) printed:
+bench in the CI run on ee28133 (registers' reset values, seed 1) printed:
 
 | figure | tt | ss | ff | limit or target |
 |---|---|---|---|---|
