@@ -75,7 +75,7 @@ the real-number model around the unmodified logic. A figure in bold misses its b
 | synth setup / hold slack, slow and fast libraries, 5 % derate | `synth` | netlist | ≥ 0 ns | +0.126 / +0.139 | | |
 | channel SDD21 at 500 MHz / pulse against FFT | `channel` | bench trace | −14 ± 0.3 dB / ≤ 2 % | −14.008 / 0.026 % | | |
 | DRC and LVS of kea_th and kea_cmp | drawn cells | layout | 0 errors, match | 0, match (32 and 44 devices) | | |
-| CPU seconds: lane / model (its block measurements) / adc / frontend / cmp | | | ≤ 900 / 120 / 600 (budgets) | **2,263** / 867 (**840**) / **1,475** / 299 / 369 | **2,214** / 926 (**887**) / **1,464** / 286 / 403 | **2,580** / 1,230 (**1,204**) / **ADC_FF** / 292 / 385 |
+| CPU seconds: lane / model (its block measurements) / adc / frontend / cmp | | | ≤ 900 / 120 / 600 (budgets) | **2,263** / 867 (**840**) / **1,475** / 299 / 369 | **2,214** / 926 (**887**) / **1,464** / 286 / 403 | **2,580** / 1,230 (**1,204**) / **1,848** / 292 / 385 |
 | CPU seconds: trim bench a sample, mean / max; rtl; synth | | | ≤ 5 a sample | **21.8 / 25.7**; 118; 116 | | |
 
 The lane carries PRBS7 error-free through the channel at every corner with the lane's presets from the model. The
