@@ -29,7 +29,8 @@ phases and the logic interpolates. A real-number model of the link runs the same
 ## Results
 
 Every figure in this section was printed by the CI run of `bash .ci/run` on a clean clone of commit ee28133
-(CIWALL), unless its line names another run. The benches simulate kea_th and kea_cmp extracted from their drawings
+(exit 0, SIGNOFF OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 4,092 s wall on 8 cores), unless its
+line names another run. The benches simulate kea_th and kea_cmp extracted from their drawings
 (capacitance only, parallel fingers merged) and the other leaf cells as schematics with estimated wire loads: the
 column "from" says "extracted" for such a netlist, "schematic" where no drawn cell is in the bench, and "model" for
 the real-number model around the unmodified logic. A figure in bold misses its bound, and every such row stands in
@@ -95,14 +96,14 @@ rows in bold belong to the comparator (its trimmed offset, its raw sigma and its
 bandwidth at ss −40 °C, the ADC's thresholds and the logic's size; signoff/pending gives each reason and the attempts in doc/failures.md.
 
 The planted faults are patches that signoff applies to a copy, each opening with a line that says it is a
-deliberate test bug:
+deliberate test bug. All four were caught in the CI run on ee28133:
 
 | fault | where | caught by |
 |---|---|---|
-| CAL's trim search steps the wrong way (tests/faults/cal_wrong_way.patch) | logic | FAULT_RTL |
-| kea_cmp's fixed half at twice its units, in its netlist and drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit | FAULT_CMP |
-| kea_th's p-side sampling capacitor with its plates swapped (tests/faults/th_mim_plates_swapped.patch) | layout | FAULT_TH |
-| kea_cmp's trim bit 1 varactor drawn on xa (tests/faults/cmp_trim_on_xa.patch) | layout | FAULT_CMPL |
+| CAL's trim search steps the wrong way (tests/faults/cal_wrong_way.patch) | logic | rtl_failures (the logic's bench) |
+| kea_cmp's fixed half at twice its units, in its netlist and drawing (tests/faults/cmp_fixed_half_oversized.patch) | circuit | cmp_trim_cover (the cmp bench) |
+| kea_th's p-side sampling capacitor with its plates swapped (tests/faults/th_mim_plates_swapped.patch) | layout | lvs (kea_th's configuration) |
+| kea_cmp's trim bit 1 varactor drawn on xa (tests/faults/cmp_trim_on_xa.patch) | layout | lvs (kea_cmp's configuration) |
 
 The second circuit fault is not built yet (signoff/pending).
 
