@@ -437,7 +437,7 @@ Findings
        short cmp bench in place of the model; the lane on KLU with the 190-bit window, chosen against a reference
        run (doc/lane_step.md).
      - .ci/run's wall time; each bench's CPU seconds.
-     - open: CI 2,829 s wall on f77ef69 (2,523 s on ead39d0): the comparator fault's stage took 691 s, the block
+     - open: CI 4,092 s wall on ee28133 (2,829 s on f77ef69; the figures after it are of f77ef69): the comparator fault's stage took 691 s, the block
        measurements 439–543 CPU-s a corner, the trim bench 21.0 CPU-s a sample, the lane 1,631–1,735 CPU-s a corner
        and the adc bench 926–1,071 CPU-s at each of three corners, over their budgets (signoff/pending). The adc
        bench's 5 ps step (branch citime) is not landed
