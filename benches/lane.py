@@ -3,6 +3,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ[_v] = "1"   # one thread a run
@@ -25,6 +26,12 @@ LANE_BITS = 190           # preamble 24, SOF 8, PRBS7 127, idle to flush the cha
 FLUSH_LINES = 16          # code lines the logic needs after the last PRBS7 bit
 T_START = 3.8e-9          # line 0 of the code files: first clk_adc fall after this
 PRE, SOF, PRBS = 24, 8, 127
+T_TX0 = 1e-9              # 50 % point of the far end's first edge
+
+# The ADC clock runs free of the data, so the T/H's track starts pass over every phase of the eye in use. The lane
+# runs once at its own phase and again with the far end launched later; these four put the track starts near the
+# eye's centre, where they close it most at ff.
+LAUNCH_LATE = (0.0, 0.28e-9, 0.30e-9, 0.32e-9, 0.34e-9)
 TRIM_MID = 8
 CLK_ADC_NOMINAL = 735e-12   # bench clk180 to clk_adc at tt (575 ps at ff, 963 ps at ss)
 
@@ -91,9 +98,18 @@ def line0_sample():
     return k, clk0_e_fall(k - 1)
 
 
-def link(d, nbits):
+def phase_ui(late):
+    """Time from bench clk0's first rise to the next far-end data edge, in UI, for a launch LATE behind T_TX0."""
+    return round(((T_TX0 + late - T_CLK0 - CLK_EDGE / 2) / UI) % 1.0, 6)
+
+
+def late_tag(late):
+    return "late%03d" % int(round(late * 1e12))
+
+
+def link(d, nbits, late=0.0):
     """TX sources, channel and pads; returns (deck text, tx description)."""
-    tx = gen_tx.write_tx(d, kind="lane", nbits=nbits, prefix="tx_lane")
+    tx = gen_tx.write_tx(d, kind="lane", nbits=nbits, prefix="tx_lane", t0=T_TX0 + late)
     deck = tx["deck"]
     deck += ".include %s\n" % os.path.join(ROOT, "benches", "channel.inc")
     deck += "xch padp_tx padn_tx padp padn kea_channel\n"
@@ -128,12 +144,12 @@ def trim_nets(trims):
     return " ".join(("thi" if (int(code) >> b) & 1 else "0") for code in trims for b in range(4))
 
 
-def lane_deck(d, trims, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbits=LANE_BITS):
+def lane_deck(d, trims, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbits=LANE_BITS, late=0.0):
     deck = "kea_lane: PRBS7 through the channel into the transistor lane\n"
     deck += ".include %s\n.include %s\n" % (spicelib.env("SIGNOFF_HEADER"), behavioural_netlist(d))
     for p in ("kea_frontend", "kea_adc", "kea_lane"):
         deck += ".include %s\n" % os.path.join(spicelib.CIRCUITS, p + ".sp")
-    body, tx = link(d, nbits)
+    body, tx = link(d, nbits, late)
     deck += body
     deck += "VDDL vddl 0 {vdd}\nVDDCK vddck 0 {vdd}\nVthi thi 0 {vdd}\n"
     deck += clock_sources(tx["t_end"])
@@ -272,10 +288,13 @@ def write_codes(path, lines, note):
             fh.write("%s %s\n" % (a, b))
 
 
-def transistor_run(d, c, trims, clock, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbits=LANE_BITS):
+def transistor_run(d, c, trims, clock, step=TRAN_STEP, tmax=TRAN_MAX, options=LANE_OPTIONS, nbits=LANE_BITS,
+                   late=0.0):
     """The transistor lane: codes at the capture edges, margins, eye, energy, end-code share."""
     vdd = c["vdd"]
-    deck, tx = lane_deck(d, trims, step, tmax, options, nbits)
+    os.makedirs(d, exist_ok=True)
+    spicelib.write_spiceinit(d)
+    deck, tx = lane_deck(d, trims, step, tmax, options, nbits, late)
     clock.run("ngspice", spicelib.run, deck, d, "lane")
     w = load(os.path.join(d, "lane.dat"))
     lines, margins = capture(w, vdd)
@@ -309,24 +328,25 @@ def transistor_run(d, c, trims, clock, step=TRAN_STEP, tmax=TRAN_MAX, options=LA
     return {"lines": lines, "margins": margins, "eye": e, "energy_pj_bit": energy, "tx": tx,
             "energy_clock_pj_bit": energy_clock,
             "dclk_s": dclk, "clk_adc_delay_s": lines[0][0] - clk180_fall(k0),
-            "end_code_share": share, "data_samples": n_data, "steps": len(t)}
+            "end_code_share": share, "data_samples": n_data, "steps": len(t), "late": late,
+            "phase_ui": phase_ui(late)}
 
 
-def print_transistor_figures(r):
+def print_transistor_figures(r, suffix=""):
     e = r["eye"]
-    spicelib.figure("eye_height_mv", e["height_mv"])
-    spicelib.figure("eye_width_ui", e["width_ui"])
-    spicelib.figure("channel_frontend_delay_ns", e["delay_s"] * 1e9)
-    spicelib.figure("energy_pj_bit", r["energy_pj_bit"])
-    spicelib.figure("energy_clock_pj_bit", r["energy_clock_pj_bit"])
+    spicelib.figure("eye_height_mv" + suffix, e["height_mv"])
+    spicelib.figure("eye_width_ui" + suffix, e["width_ui"])
+    spicelib.figure("channel_frontend_delay_ns" + suffix, e["delay_s"] * 1e9)
+    spicelib.figure("energy_pj_bit" + suffix, r["energy_pj_bit"])
+    spicelib.figure("energy_clock_pj_bit" + suffix, r["energy_clock_pj_bit"])
     for side in "ab":
-        spicelib.figure("setup_%s_ps" % side, r["margins"][side][0] * 1e12)
-        spicelib.figure("hold_%s_ps" % side, r["margins"][side][1] * 1e12)
-    spicelib.figure("end_code_share", r["end_code_share"])
-    spicelib.figure("data_samples", r["data_samples"])
-    spicelib.figure("dclk_ps", r["dclk_s"] * 1e12)
-    spicelib.figure("clk_adc_delay_ps", r["clk_adc_delay_s"] * 1e12)
-    spicelib.figure("tran_points", r["steps"])
+        spicelib.figure("setup_%s_ps%s" % (side, suffix), r["margins"][side][0] * 1e12)
+        spicelib.figure("hold_%s_ps%s" % (side, suffix), r["margins"][side][1] * 1e12)
+    spicelib.figure("end_code_share" + suffix, r["end_code_share"])
+    spicelib.figure("data_samples" + suffix, r["data_samples"])
+    spicelib.figure("dclk_ps" + suffix, r["dclk_s"] * 1e12)
+    spicelib.figure("clk_adc_delay_ps" + suffix, r["clk_adc_delay_s"] * 1e12)
+    spicelib.figure("tran_points" + suffix, r["steps"])
 
 
 def tool(cmd, cwd, name, env=None, log_dir=None):
@@ -346,19 +366,53 @@ def need(m, key, what):
     return m[key]
 
 
+def model_export(d, blocks_dir, clock, late):
+    """The model trains the RTL with the lane's own timing, the far end launched LATE behind T_TX0."""
+    _, t_a0 = line0_sample()
+    return clock.run("model", tool, ["bash", MODEL, "+params=" + os.path.join(blocks_dir, "model_params.txt"),
+                                     "+case=export", "+ppm=%g" % PPM, "+t_tx0_ps=%.3f" % ((T_TX0 + late) * 1e12),
+                                     "+t_a0_ps=%.3f" % (t_a0 * 1e12)] + GAINS, d, "model_export")
+
+
+def presets_of(m):
+    return ["+phase=%d" % need(m, "preset_phase", "the model's export"),
+            "+integral=%d" % need(m, "preset_integral", "the model's export"),
+            "+parity=%d" % need(m, "preset_parity", "the model's export")]
+
+
 def model_stage(d, c, clock):
     """Block measurements at the corner, then the model trains the RTL with the lane's own timing."""
     _, figs = clock.run("blocks", modelblocks.measure, os.path.join(d, "blocks"), c, report=None)
-    _, t_a0 = line0_sample()
-    m = clock.run("model", tool, ["bash", MODEL, "+params=" + os.path.join(d, "blocks", "model_params.txt"),
-                                  "+case=export", "+ppm=%g" % PPM,
-                                  "+t_tx0_ps=%.3f" % (gen_tx.tx("lane", LANE_BITS)["t0"] * 1e12),
-                                  "+t_a0_ps=%.3f" % (t_a0 * 1e12)] + GAINS, d, "model_export")
-    presets = ["+phase=%d" % need(m, "preset_phase", "the model's export"),
-               "+integral=%d" % need(m, "preset_integral", "the model's export"),
-               "+parity=%d" % need(m, "preset_parity", "the model's export")]
+    m = model_export(d, os.path.join(d, "blocks"), clock, 0.0)
     trims = [int(need(m, "trim%d" % i, "the model's export")) for i in range(14)]
-    return figs, presets, trims, m
+    return figs, presets_of(m), trims, m
+
+
+def lane_runs(d, c, trims):
+    """The transistor lane at every launch of LAUNCH_LATE, side by side, each in its own folder."""
+    def one(late):
+        return transistor_run(os.path.join(d, late_tag(late)), c, trims, Stopwatch(), late=late)
+    with ThreadPoolExecutor(max_workers=len(LAUNCH_LATE)) as pool:
+        return list(pool.map(one, LAUNCH_LATE))
+
+
+def worst_of(summary):
+    """The lane's rows over its launches: the smallest eye, the largest model gap with its phase, the smallest
+    capture margins, and the errors and bits of every launch together."""
+    if not summary:
+        spicelib.fail("no launch of the lane to judge")
+    worst = max(summary, key=lambda x: x["gap_pct"])
+    out = {"eye_height_mv": min(x["eye_mv"] for x in summary),
+           "eye_width_ui": min(x["eye_ui"] for x in summary),
+           "model_gap_pct": worst["gap_pct"],
+           "model_eye_height_mv": worst["model_eye_mv"],
+           "model_gap_phase_ui": worst["phase_ui"]}
+    for i, key in enumerate(("setup_a_ps", "hold_a_ps", "setup_b_ps", "hold_b_ps")):
+        out[key] = min(x["margins_ps"][i] for x in summary)
+    out["sof_found"] = min(x["sof_found"] for x in summary)
+    out["prbs_errors"] = sum(x["prbs_errors"] for x in summary)
+    out["prbs_bits"] = sum(x["prbs_bits"] for x in summary)
+    return out
 
 
 def main():
@@ -372,36 +426,59 @@ def main():
         spicelib.figure(key, m[key], "%d")
     for key in ("export_phase_err_ui", "phase_rms_ui"):
         spicelib.figure("model_" + key, need(m, key, "the model's export"))
-    for key in ("dclk_ps", "noise_mv_rms", "th_gain", "th_bw_ghz", "model_eye_width_ui"):
-        spicelib.figure(key if key.startswith("model_") else "model_" + key, need(blocks, key, "modelblocks"))
-    for key in ("pulse_main_mv", "pulse_pre1_pct", "pulse_post1_pct"):
+    for key in ("dclk_ps", "noise_mv_rms", "th_gain", "th_bw_ghz"):
+        spicelib.figure("model_" + key, need(blocks, key, "modelblocks"))
+    for key in ("pulse_main_mv", "pulse_pre1_pct", "pulse_post1_pct", "kick_gamma", "kick_a_peak_pct", "kick_a_at_sample_pct",
+                "model_eye_no_kick_mv", "model_eye_worst_mv"):
         spicelib.figure(key, need(blocks, key, "modelblocks"))
     for i, code in enumerate(trims):
         spicelib.figure("trim%d" % i, code, "%d")
 
-    # the transistor lane
-    r = transistor_run(d, c, trims, clock)
-    print_transistor_figures(r)
+    # the transistor lane at each launch
+    runs = clock.run("ngspice", lane_runs, d, c, trims)
+    params, kick = modelblocks.load_kick(os.path.join(d, "blocks", "model_kick.npz"))
+    summary = []
+    for r in runs:
+        tag = "_" + late_tag(r["late"])
+        rd = os.path.join(d, late_tag(r["late"]))
+        print_transistor_figures(r, tag)
+        spicelib.figure("phase_ui" + tag, r["phase_ui"])
 
-    # model against transistors on eye height
-    model_eye = need(blocks, "model_eye_height_mv", "modelblocks")
-    spicelib.figure("model_eye_height_mv", model_eye)
-    spicelib.figure("model_gap_pct", 100.0 * abs(model_eye - r["eye"]["height_mv"]) / r["eye"]["height_mv"])
+        # model against transistors on eye height, the model's clocks at the lane's phase
+        tx = r["tx"]
+        me = modelblocks.clocked_eye(params, kick, tx["bits"], tx["t0"], PRE + SOF, PRBS, T_CLK0 + CLK_EDGE / 2,
+                                     TCLK)
+        gap = 100.0 * abs(me["height_mv"] - r["eye"]["height_mv"]) / r["eye"]["height_mv"]
+        spicelib.figure("model_eye_height_mv" + tag, me["height_mv"])
+        spicelib.figure("model_gap_pct" + tag, gap)
 
-    # the RTL in preset start on the transistor codes
-    rl = clock.run("rtl", tool, ["sh", RX, "+codes=codes_lane.txt", "+mode=preset", "+check_len=%d" % PRBS]
-                   + presets + GAINS, d, "rx_preset")
-    spicelib.figure("sof_found", need(rl, "sof_found", "transistor lane"))
-    spicelib.figure("prbs_errors", need(rl, "prbs_errors", "transistor lane"))
-    spicelib.figure("prbs_bits", need(rl, "prbs_bits", "transistor lane"))
+        # the RTL in preset start on the transistor codes, with the model's presets for this launch
+        mp = m if r["late"] == 0 else model_export(rd, os.path.join(d, "blocks"), clock, r["late"])
+        rl = clock.run("rtl", tool, ["sh", RX, "+codes=codes_lane.txt", "+mode=preset", "+check_len=%d" % PRBS]
+                       + presets_of(mp) + GAINS, rd, "rx_preset")
+        row = {"late_ps": r["late"] * 1e12, "phase_ui": r["phase_ui"], "eye_mv": r["eye"]["height_mv"],
+               "eye_ui": r["eye"]["width_ui"], "model_eye_mv": me["height_mv"], "gap_pct": gap,
+               "margins_ps": [1e12 * x for side in "ab" for x in r["margins"][side]],
+               "presets": presets_of(mp)}
+        for key in ("sof_found", "prbs_errors", "prbs_bits"):
+            row[key] = need(rl, key, "transistor lane")
+            spicelib.figure(key + tag, row[key])
+        summary.append(row)
+
+    # the rows: the worst of the launches, energy and end codes at the lane's own
+    own = runs[0]
+    for key, value in worst_of(summary).items():
+        spicelib.figure(key, value)
+    spicelib.figure("energy_pj_bit", own["energy_pj_bit"])
+    spicelib.figure("energy_clock_pj_bit", own["energy_clock_pj_bit"])
+    spicelib.figure("end_code_share", own["end_code_share"])
 
     for stage in ("blocks", "model", "ngspice", "rtl"):
         spicelib.figure("cpu_%s_s" % stage, clock.stages.get(stage, 0.0))
     spicelib.figure("cpu_total_s", sum(clock.stages.values()))
     with open(os.path.join(d, "lane_summary.json"), "w") as fh:
-        json.dump({"corner": c, "eye": {k: r["eye"][k] for k in ("height_mv", "width_ui", "delay_s")},
-                   "model_eye_mv": model_eye, "energy_pj_bit": r["energy_pj_bit"], "trims": trims,
-                   "presets": presets, "cpu_s": clock.stages}, fh, indent=1)
+        json.dump({"corner": c, "launches": summary, "energy_pj_bit": own["energy_pj_bit"], "trims": trims,
+                   "cpu_s": clock.stages}, fh, indent=1)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ import spicelib  # noqa: E402
 
 OUT = os.path.join(spicelib.ROOT, "build", "lane_step")
 KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ["kea_term", "kea_bias", "kea_ctle", "kea_th", "kea_cmp", "kea_ladder", "kea_clkbuf", "kea_clkbuf_early",
+CELLS = ["kea_term", "kea_bias", "kea_ctle", "kea_ctle2", "kea_th", "kea_cmp", "kea_ladder", "kea_clkbuf", "kea_clkbuf_early",
          "kea_clkdly"]
 
 # the corners of the locked limits, as signoff's model header states them
@@ -72,11 +72,12 @@ def run(args):
     c = spicelib.corner()
     spicelib.workdir()
     clock = lane.Stopwatch()
-    r = lane.transistor_run(d, c, [lane.TRIM_MID] * 14, clock, args.step, args.max, args.options, args.bits)
+    r = lane.transistor_run(d, c, [lane.TRIM_MID] * 14, clock, args.step, args.max, args.options, args.bits,
+                            args.late)
     lane.print_transistor_figures(r)
     spicelib.figure("cpu_ngspice_s", clock.stages["ngspice"])
     res = {"name": args.name, "corner": args.corner, "step": args.step, "max": args.max, "options": args.options,
-           "bits": args.bits, "cells": args.netlist or args.cmp or "circuits",
+           "bits": args.bits, "late_s": args.late, "phase_ui": r["phase_ui"], "cells": args.netlist or args.cmp or "circuits",
            "cpu_s": clock.stages["ngspice"], "points": r["steps"],
            "codes": ["%s %s" % (a, b) for _, _, a, b in r["lines"]],
            "setup_a_ps": r["margins"]["a"][0] * 1e12, "hold_a_ps": r["margins"]["a"][1] * 1e12,
@@ -96,7 +97,6 @@ def blocks(args):
     d = setup(args)
     modelblocks.SERVO_TRAN = tuple(args.servo)
     modelblocks.CMP_TRAN = tuple(args.cmp_tran)
-    modelblocks.parallel.__defaults__ = (1,)   # one ngspice process at a time beside a lane run
     path, figs = modelblocks.measure(d, spicelib.corner(), report=None)
     params = {}
     for row in open(path):
@@ -185,6 +185,7 @@ def main():
     a.add_argument("--max", default=lane.TRAN_MAX)
     a.add_argument("--options", default=lane.LANE_OPTIONS)
     a.add_argument("--bits", type=int, default=lane.LANE_BITS)
+    a.add_argument("--late", type=float, default=0.0, help="far-end launch behind the lane's own, s")
     k = sub.add_parser("blocks")
     k.add_argument("name")
     k.add_argument("--corner", choices=sorted(CORNERS), default="tt")

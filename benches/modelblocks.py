@@ -6,6 +6,8 @@ parameter file (keys in model/README.md) and a dict of the figures it printed:
 
   chain    .ac of TX, pads, channel, kea_frontend and both interleaves (A tracking, B holding): the channel
            to the pads, each CTLE stage (fitted), and kea_th's track response
+  kick     the transient of TX, channel and kea_lane over 46 bits with the clocks running and with them held,
+           to fit the T/H's track start at kea_th's input (model_kick.npz beside the parameter file)
   noise    .noise of the same chain at kea_th's input
   servo    the lane's ADC (the four clock buffers, kea_ladder, both kea_adc, kea_clkdly), one run
            a comparator for comparators 0, 3 and 6: four decisions to let the held common mode build up, then six
@@ -248,6 +250,239 @@ def waveform(p, t0_p, bits, t0_bits):
     y = np.convolve(train, p)[:len(train) + len(p)]
     t = (np.arange(len(y)) - npre * k) * PULSE_DT + t0_bits + t0_p
     return t, y
+
+
+# ---------------------------------------------------------------- THE T/H'S TRACK START AT KEA_TH'S INPUT
+# At each track start a T/H's sampling capacitors meet kea_ctle2's output with the charge that the hold left them,
+# and pull it for a fraction of a UI. The ADC clock runs free of the data, so these dips pass over every phase of
+# the eye. The model carries them as the node's response to each track start, one curve for each interleave, times
+# the capacitors' voltage less the input there, where the capacitors keep gamma of the value they held; one
+# periodic curve takes what does not depend on the data. Each curve starts just before its track start, since a
+# holding T/H is cut off from kea_th's input. They are fitted from kea_lane with its clocks running against
+# kea_lane with its clocks held (A tracking, B holding, as in the chain's .ac). The fit's clock runs 2.5 % fast, so
+# the track starts pass over the whole bit within the pattern.
+KICK_BITS = 6                        # 1010 before the PRBS7 bits
+KICK_PRBS = 40
+KICK_SETTLE = 12                     # bits of the channel's and the front end's memory before the fit window
+KICK_SPAN = 1.5 * UI                 # a kick's reach from just before its track start
+KICK_LEAD = 25e-12                   # a curve's start before the track start: the clock edge's own width
+KICK_DT = 5e-12
+KICK_TCLK = 1e-9 / 1.025
+LANE_TCLK = 1e-9 / (1 + 100e-6)      # the lane's ADC clock at +100 ppm, for the model's eye
+KICK_CLK0 = 0.5e-9 + spicelib.CLOCK_EDGE / 2   # 50 % of bench clk0's first rise, as in the lane
+KICK_SMOOTH = 1e-5                   # weight of the second difference of each fitted curve
+KICK_TRAN = ("10p", "10p", "method=gear reltol=1e-3 klu")   # the lane's transient
+KICK_TX0 = 1e-9
+KICK_CURVES = ("a", "b")
+KICK_GAMMA = np.arange(-0.5, 1.5001, 0.1)   # coarse search of gamma, refined to 0.01 about its best
+EYE_PHASES = 20                      # clock phases against the data for the model's worst eye
+
+
+def kick_bits():
+    return [1 - (i % 2) for i in range(KICK_BITS)] + gen_tx.prbs7(KICK_PRBS)
+
+
+def bench_sampling_edges(t_clk0, tclk, t_stop):
+    """50 % points of the bench's clk0_e and clk180_e falls (A's and B's sampling edges) up to T_STOP."""
+    t_b = t_clk0 - EARLY + tclk * np.arange(int(t_stop / tclk) + 2)
+    return t_b + tclk / 2, t_b
+
+
+def kick_deck(d, clocked):
+    """TX, channel and pads into kea_lane, trim codes at 8, the clocks running or held with A tracking."""
+    bits = kick_bits()
+    t_stop = KICK_TX0 + (len(bits) + 4) * UI
+    inc = []
+    for side in ("p", "n"):
+        path = os.path.join(d, "kick_tx_%s.inc" % side)
+        gen_tx.write_pwl(path, gen_tx.pwl_points(bits, KICK_TX0, side), side, "benches/modelblocks.py kick_deck")
+        inc.append(".include %s\n" % path)
+    if clocked:
+        clocks, _ = spicelib.clock_sources([("clk0", KICK_CLK0, False), ("clk180", KICK_CLK0, True),
+                                            ("clk0_e", KICK_CLK0 - EARLY, False),
+                                            ("clk180_e", KICK_CLK0 - EARLY, True)], KICK_TCLK, t_stop)
+    else:
+        clocks = "".join("V%s %s_src 0 %s\nR%s %s_src %s %g\nC%s_route %s 0 %g\n"
+                         % (n, n, level, n, n, n, spicelib.CLOCK_R, n, n, spicelib.CLOCK_ROUTE)
+                         for n, level in (("clk0", "{vdd}"), ("clk0_e", "{vdd}"), ("clk180", "0"), ("clk180_e", "0")))
+    trims = " ".join(trim_nodes(8, "thi") for _ in range(14))
+    codes = " ".join("qa%d" % i for i in range(7)) + " " + " ".join("qb%d" % i for i in range(7))
+    vecs = "v(xlane.thp) v(xlane.thn)" + (" v(xlane.c0e) v(xlane.c180e)" if clocked else "")
+    return ("* kick: TX, channel, kea_lane, clocks %s\n" % ("running" if clocked else "held") +
+            spicelib.includes(["kea_frontend", "kea_adc", "kea_lane"]) + ".include %s\n" % CHANNEL + "".join(inc) +
+            "xtxp padp_tx kea_tx_p\nxtxn padn_tx kea_tx_n\n"
+            "xch padp_tx padn_tx padp padn kea_channel\n"
+            "Cptp padp_tx 0 %s\nCptn padn_tx 0 %s\nCprp padp 0 %s\nCprn padn 0 %s\n" % ((C_PAD,) * 4) +
+            "VDDL vddl 0 {vdd}\nVDDCK vddck 0 {vdd}\nVthi thi 0 {vdd}\n" + clocks +
+            "xlane padp padn clk0 clk180 clk0_e clk180_e 0 %s %s clk_adc vddck vddl 0 kea_lane\n" % (trims, codes) +
+            "".join("Cff_%s %s 0 5f\n" % (n, n) for n in codes.split()) + "Cff_clk clk_adc 0 10f\n" +
+            tran(KICK_TRAN, t_stop) + "set wr_singlescale\nset wr_vecnames\nwrdata kick_%s.txt %s\n"
+            % ("run" if clocked else "held", vecs) + ".endc\n.end\n")
+
+
+def falls(t, v, level):
+    s = v > level
+    i = np.nonzero(s[:-1] & ~s[1:])[0]
+    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+def kick_lags(t, sigma, span):
+    """For every time in T, the sampling edges of one interleave within SPAN before it: a list over lags of
+    (edge index, time since that edge, valid)."""
+    k = np.searchsorted(sigma, t, side="right") - 1
+    out = []
+    for lag in range(int(np.ceil(span / np.min(np.diff(sigma)))) + 1):
+        kk = k - lag
+        ok = kk >= 0
+        tau = t - sigma[np.clip(kk, 0, None)]
+        out.append((np.clip(kk, 0, None), tau, ok & (tau < span)))
+    return out
+
+
+def track_start(tclk):
+    """A T/H's track start after its sampling edge: half a period, then the early copy's lead."""
+    return tclk / 2 + EARLY
+
+
+def kick_sources(t, y, sigma_a, sigma_b, tclk, gamma):
+    """For each interleave, where its curve starts (KICK_LEAD before each of its track starts) and the value it
+    scales there: gamma times the held value, less the input at the track start."""
+    track = track_start(tclk)
+    out = {}
+    for side, sigma in (("a", sigma_a), ("b", sigma_b)):
+        out[side] = (sigma + track - KICK_LEAD, gamma * np.interp(sigma, t, y) - np.interp(sigma + track, t, y))
+    return out
+
+
+def spread(ts, sigma, value, nbins, dt, span):
+    """Columns over NBINS bins of DT: each time's share of every edge within SPAN before it, times that edge's
+    VALUE, split between the two nearest bins."""
+    m = np.zeros((len(ts), nbins))
+    for kk, tau, ok in kick_lags(ts, sigma, span):
+        x = tau / dt
+        j = np.clip(np.floor(x).astype(int), 0, nbins - 2)
+        f = x - j
+        rows = np.nonzero(ok)[0]
+        np.add.at(m, (rows, j[rows]), (1 - f[rows]) * value[kk[rows]])
+        np.add.at(m, (rows, j[rows] + 1), f[rows] * value[kk[rows]])
+    return m
+
+
+def fit_kick(t, run, held, sigma_a, sigma_b, tclk, window):
+    """Least squares of RUN - HELD over WINDOW on both interleaves' curves and one curve periodic in A's track
+    start, each smoothed a little by its second difference, at the gamma that leaves the least residual."""
+    sel = (t >= window[0]) & (t <= window[1])
+    ts, d = t[sel], (run - held)[sel]
+    if len(ts) < 1000 or not np.all(np.isfinite(d)) or not np.all(np.isfinite(held)):
+        spicelib.fail("kick: %d points in the fit window, or values that are not finite" % len(ts))
+    nk = int(round(KICK_SPAN / KICK_DT))
+    nq = int(round(tclk / KICK_DT)) + 1
+
+    # the columns are gamma times the held values' less the track starts': their products once, then each gamma
+    # solves the normal equations
+    held_part = kick_sources(t, held, sigma_a, sigma_b, tclk, 1.0)
+    track_part = kick_sources(t, held, sigma_a, sigma_b, tclk, 0.0)
+    origin_a = track_part["a"][0]
+    q = spread(ts, origin_a, np.ones(len(origin_a)), nq, KICK_DT, tclk)
+    k_cols = np.hstack([spread(ts, held_part[c][0], held_part[c][1] - track_part[c][1], nk, KICK_DT, KICK_SPAN)
+                        for c in KICK_CURVES] + [0 * q])
+    l_cols = np.hstack([-spread(ts, track_part[c][0], track_part[c][1], nk, KICK_DT, KICK_SPAN)
+                        for c in KICK_CURVES] + [-q])
+    kk_, kl_, ll_ = k_cols.T @ k_cols, k_cols.T @ l_cols, l_cols.T @ l_cols
+    kd_, ld_, dd_ = k_cols.T @ d, l_cols.T @ d, float(d @ d)
+    sizes = [nk] * len(KICK_CURVES) + [nq]
+    d2 = []
+    for n in sizes:
+        m = np.zeros((n - 2, n))
+        for i in range(n - 2):
+            m[i, i:i + 3] = (1.0, -2.0, 1.0)
+        d2.append(m.T @ m)
+
+    def solve(gamma):
+        ata = gamma ** 2 * kk_ - gamma * (kl_ + kl_.T) + ll_
+        atd = gamma * kd_ - ld_
+        scale = np.sqrt(np.maximum(np.diag(ata), 0) / len(ts)) + 1e-12
+        reg = np.zeros_like(ata)
+        start = 0
+        for n, m in zip(sizes, d2):
+            reg[start:start + n, start:start + n] = m * KICK_SMOOTH * len(ts) * np.median(scale[start:start + n]) ** 2
+            start += n
+        sol = np.linalg.solve(ata + reg, atd)
+        return float(np.sqrt(max(dd_ - 2 * sol @ atd + sol @ ata @ sol, 0.0) / len(ts))), sol
+
+    best = min(KICK_GAMMA, key=lambda g: solve(g)[0])
+    best = min(best + np.arange(-0.1, 0.1001, 0.01), key=lambda g: solve(g)[0])
+    resid, sol = solve(best)
+    out = {"dt": KICK_DT, "gamma": float(best), "q": sol[len(KICK_CURVES) * nk:],
+           "rms_mv": 1e3 * float(np.sqrt(np.mean(d ** 2))), "resid_mv": 1e3 * resid}
+    for i, c in enumerate(KICK_CURVES):
+        out[c] = sol[i * nk:(i + 1) * nk]
+    return out
+
+
+def kick_measure(d):
+    """The two kick decks side by side, the sampling edges of the run, and the fit."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(spicelib.run, kick_deck(d, c), d, "kick_" + ("run" if c else "held")) for c in (1, 0)]
+        for j in jobs:
+            j.result()
+    run = read_table(os.path.join(d, "kick_run.txt"))
+    held = read_table(os.path.join(d, "kick_held.txt"))
+    t = np.arange(run[0, 0], min(run[-1, 0], held[-1, 0]), KICK_DT)
+    y_run = np.interp(t, run[:, 0], run[:, 1] - run[:, 2])
+    y_held = np.interp(t, held[:, 0], held[:, 1] - held[:, 2])
+    vdd = float(np.max(run[:, 3]))
+    sa = falls(run[:, 0], run[:, 3], vdd / 2)
+    sb = falls(run[:, 0], run[:, 4], vdd / 2)
+    ba, bb = bench_sampling_edges(KICK_CLK0, KICK_TCLK, t[-1])
+    if len(sa) < 20 or len(sb) < 20:
+        spicelib.fail("kick: %d and %d sampling edges in the run" % (len(sa), len(sb)))
+    da = sa - ba[np.searchsorted(ba, sa - 0.25 * KICK_TCLK)]
+    db = sb - bb[np.searchsorted(bb, sb - 0.25 * KICK_TCLK)]
+    if np.ptp(da) > 5e-12 or np.ptp(db) > 5e-12:
+        spicelib.fail("kick: the buffered sampling edges wander by %.1f and %.1f ps" % (1e12 * np.ptp(da), 1e12 * np.ptp(db)))
+    window = (KICK_TX0 + KICK_SETTLE * UI, t[-1] - KICK_SPAN)
+    k = fit_kick(t, y_run, y_held, sa, sb, KICK_TCLK, window)
+    k["dclk_a"], k["dclk_b"] = float(np.mean(da)), float(np.mean(db))
+    return k
+
+
+def kick_waveform(t, y, kick, sigma_a, sigma_b, tclk):
+    """Y with both interleaves' track starts and the data-independent part added."""
+    out = np.array(y, float)
+    bins = np.arange(len(kick[KICK_CURVES[0]])) * kick["dt"]
+    sources = kick_sources(t, y, sigma_a, sigma_b, tclk, kick["gamma"])
+    for c, (origin, value) in sources.items():
+        for kk, tau, ok in kick_lags(t, origin, bins[-1]):
+            out[ok] += value[kk[ok]] * np.interp(tau[ok], bins, kick[c])
+    kk, tau, ok = kick_lags(t, sources["a"][0], (len(kick["q"]) - 1) * kick["dt"])[0]
+    out[ok] += np.interp(tau[ok], np.arange(len(kick["q"])) * kick["dt"], kick["q"])
+    return out
+
+
+def clocked_eye(params, kick, bits, t0_bits, first, count, t_clk0, tclk):
+    """The model's eye at kea_th's input with the bench clocks' first clk0 rise at T_CLK0 and period TCLK."""
+    tw, yw = waveform(params["pulse_v"], params["pulse_t0"], bits, t0_bits)
+    sat = params["sat"]
+    yw = sat * np.tanh(yw / sat)
+    ba, bb = bench_sampling_edges(t_clk0, tclk, tw[-1])
+    y = kick_waveform(tw, yw, kick, ba + kick["dclk_a"], bb + kick["dclk_b"], tclk)
+    return eye.eye_opening(tw, y, bits, t0_bits, UI, first=first, count=count)
+
+
+def save_kick(path, kick, pv, t0_p, sat):
+    np.savez(path, pulse_v=pv, pulse_t0=t0_p, sat=sat,
+             **{k: kick[k] for k in KICK_CURVES + ("q", "dt", "gamma", "dclk_a", "dclk_b")})
+
+
+def load_kick(path):
+    """(params, kick) for clocked_eye from the file measure() leaves in its folder."""
+    if not os.path.exists(path):
+        spicelib.fail("no kick file %s" % path)
+    z = np.load(path)
+    kick = {k: (float(z[k]) if z[k].ndim == 0 else z[k]) for k in KICK_CURVES + ("q", "dt", "gamma", "dclk_a", "dclk_b")}
+    return {"pulse_v": z["pulse_v"], "pulse_t0": float(z["pulse_t0"]), "sat": float(z["sat"])}, kick
 
 
 # ---------------------------------------------------------------- THRESHOLDS THROUGH THE T/H
@@ -712,6 +947,23 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     fig("pulse_cut_err_mv", 1e3 * max(symbol_sum(p_fit, a, b), symbol_sum(p_held, a, b)))
     fig("cpu_chain_s", clock.lap(), "%.1f")
 
+    # THE T/H'S TRACK START, fitted from the lane with its clocks running and held
+    kick_folder = os.path.join(d, "kick")
+    os.makedirs(kick_folder, exist_ok=True)
+    spicelib.write_spiceinit(kick_folder)
+    kick = kick_measure(kick_folder)
+    fig("kick_diff_mv_rms", kick["rms_mv"])
+    fig("kick_resid_mv_rms", kick["resid_mv"])
+    fig("kick_gamma", kick["gamma"])
+    for c in KICK_CURVES:
+        curve = kick[c]
+        fig("kick_%s_peak_pct" % c, 100 * float(curve[np.argmax(np.abs(curve))]))
+        at = UI - track_start(UI) + KICK_LEAD   # the interleave's next sampling edge
+        fig("kick_%s_at_sample_pct" % c, 100 * float(np.interp(at, np.arange(len(curve)) * kick["dt"], curve)))
+    for side in "ab":
+        fig("kick_dclk_%s_ps" % side, 1e12 * kick["dclk_" + side])
+    fig("cpu_kick_s", clock.lap(), "%.1f")
+
     # RUN LEVEL: the frontend bench's .op with the TX holding a long 1, then a long 0
     run_mv = frontend.run_level(spicelib.measures(spicelib.run(frontend.run_deck(CHANNEL), d, "run")), "run")
     fig("run_level_mv", run_mv)
@@ -815,9 +1067,19 @@ def measure(workdir, corner, report=spicelib.figure, path=None):
     tw, yw = waveform(pv, t0_p, bits, 1e-9)
     yw = sat * np.tanh(yw / sat)
     e = eye.eye_opening(tw, yw, bits, 1e-9, UI, first=first, count=count)
-    fig("model_eye_height_mv", e["height_mv"])
-    fig("model_eye_width_ui", e["width_ui"])
+    fig("model_eye_no_kick_mv", e["height_mv"])
     fig("model_eye_delay_ns", e["delay_s"] * 1e9)
+    save_kick(os.path.join(d, "model_kick.npz"), kick, pv, t0_p, sat)
+    params = {"pulse_v": pv, "pulse_t0": t0_p, "sat": sat}
+    own = clocked_eye(params, kick, bits, 1e-9, first, count, KICK_CLK0, LANE_TCLK)
+    fig("model_eye_height_mv", own["height_mv"])
+    fig("model_eye_width_ui", own["width_ui"])
+    swept = [clocked_eye(params, kick, bits, 1e-9, first, count, KICK_CLK0 + j * UI / EYE_PHASES, LANE_TCLK)
+             for j in range(EYE_PHASES)]
+    worst = int(np.argmin([x["height_mv"] for x in swept]))
+    fig("model_eye_worst_mv", swept[worst]["height_mv"])
+    fig("model_eye_worst_width_ui", min(x["width_ui"] for x in swept))
+    fig("model_eye_worst_shift_ui", worst / EYE_PHASES)
     th_t, th_y = waveform(hv, t0_p, bits, 1e-9)
     th_y = sat * np.tanh(th_y / sat)
     k = np.arange(first, first + count)
