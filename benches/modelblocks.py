@@ -438,10 +438,12 @@ def kick_measure(d):
     ba, bb = bench_sampling_edges(KICK_CLK0, KICK_TCLK, t[-1])
     if len(sa) < 20 or len(sb) < 20:
         spicelib.fail("kick: %d and %d sampling edges in the run" % (len(sa), len(sb)))
-    da = sa - ba[np.searchsorted(ba, sa - 0.25 * KICK_TCLK)]
-    db = sb - bb[np.searchsorted(bb, sb - 0.25 * KICK_TCLK)]
-    if np.ptp(da) > 5e-12 or np.ptp(db) > 5e-12:
-        spicelib.fail("kick: the buffered sampling edges wander by %.1f and %.1f ps" % (1e12 * np.ptp(da), 1e12 * np.ptp(db)))
+    # each buffered fall against the last bench fall before it
+    da = sa - ba[np.searchsorted(ba, sa) - 1]
+    db = sb - bb[np.searchsorted(bb, sb) - 1]
+    if np.ptp(da) > 5e-12 or np.ptp(db) > 5e-12 or not 0 < np.mean(da) < KICK_TCLK / 2:
+        spicelib.fail("kick: the buffered sampling edges lag the bench's by %.1f to %.1f and %.1f to %.1f ps"
+                      % (1e12 * np.min(da), 1e12 * np.max(da), 1e12 * np.min(db), 1e12 * np.max(db)))
     window = (KICK_TX0 + KICK_SETTLE * UI, t[-1] - KICK_SPAN)
     k = fit_kick(t, y_run, y_held, sa, sb, KICK_TCLK, window)
     k["dclk_a"], k["dclk_b"] = float(np.mean(da)), float(np.mean(db))
