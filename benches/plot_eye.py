@@ -1,7 +1,8 @@
 """Eye diagram at kea_th's input from a lane run; writes a small PNG for the docs.
 
 Usage: python3 benches/plot_eye.py RUN_DIR OUT.png "caption naming the run"
-RUN_DIR is a lane bench's run folder (build/signoff/.../lane/CORNER): it reads lane.dat
+RUN_DIR is one launch's folder of a lane bench run (build/signoff/.../lane/CORNER/late000 for the lane's own
+phase, lateNNN for the far end launched NNN ps later): it reads lane.dat
 (the transient the bench saved) and tx_lane.json (the pattern), folds the differential
 T/H input over the 127 PRBS7 bits at the TX unit interval, and marks the bench's height
 and width (benches/eye.py).

@@ -590,6 +590,25 @@ Each note: what failed, its cause, its fix. Newest at the end of each block.
   leave no regeneration once both sides fall together, which the held common mode's fall during the evaluation
   makes more likely than on the `cmp` bench's fixed inputs. The PRBS still passed. Fix: open.
 
+- **The model's eye stood 23.5 % above the lane's at 0.78 UI at ff.** The lane bench ran one phase of the ADC clock
+  against the data (0.475 UI), where the T/H's track-start dips fall near the data's crossings, and read a model gap
+  of 6.16 % at ff. With the far end launched 280 to 340 ps later (0.755 to 0.815 UI) the lane's eye at ff fell to
+  241.0 to 251.8 mVppd against the model's 299.1 (`python3 benches/lane_step.py run` at ff with `--late`, trim codes
+  at 8, on ead3f8f). At tt and ss the same launches opened the eye (288.9 to 312.6 mVppd). Cause: at each track
+  start the sampling capacitors meet kea_ctle2's output with a fraction of the value they held and pull it by up
+  to half of their voltage less the input, for 0.3 to 0.5 UI. The ADC clock runs free of the data, so in use the
+  dips pass over every phase of the eye, and the model's eye came from the .ac pulse alone. Fix: the lane bench
+  runs the five launches and judges the worst, and the model's eye carries the track start (benches/modelblocks.py,
+  "kick"). On the same waveforms the gap fell to at most 4.1, 3.2 and 4.3 % at ff, tt and ss over the launches.
+- **The first fits of the track start did not carry to another clock.** A curve times the held value less the
+  input, fitted on the lane's own clock, left 20.5 of 42.8 mV rms unexplained at ff: the dips pull the node toward
+  zero even where the held value equals the input, and at one phase the samples repeat with the data. Four free
+  curves (the held value and the input at the track start, for each interleave) on a clock 2.5 % fast left under
+  2 mV, but B's held value and the input at A's track start are 50 ps apart, so the fit traded about ±1.3 between
+  them, which a 12 ps change of half a period would not keep. Fix: one response curve for each interleave, starting
+  25 ps before its track start, times gamma of the held value less the input there, on the fast clock. It left
+  3.2, 4.6 and 2.3 mV of 48.9, 54.0 and 42.8 mV at tt, ss and ff, with gamma 0.10, 0.11 and 0.27.
+
 ## kea_ladder and the ADC's thresholds (second review, C1)
 - **Thresholds compressed to ±70 mV.** The first ladder spaced its taps by 25 mV × 0.85 (the T/H gain alone); the
   adc bench at tt then put the seven thresholds at −70 … +62 mV (full scale 177 mVppd). Cause: the comparator also

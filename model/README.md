@@ -198,6 +198,10 @@ the alignment checks above). A figure that misses its limit is printed, and is n
   margins at clk_adc are not in the model (the lane bench measures them).
 - Both interleaves sample exactly Ts apart: there is no skew between A and B and no duty-cycle error.
 - Kickback and ladder settling enter only through the measured thresholds.
+- The T/H's track start enters the held values only through the thresholds, which the servo finds with the clocks
+  running, so the share that follows the data at a sampling edge is left out (`kick_a_at_sample_pct`, the
+  response of the interleave's last track start at its next sampling edge). The model's eye at kea_th's input,
+  which the lane bench compares with the transistors', carries the whole of it (benches/modelblocks.py, "kick").
 - Noise is white, one value a sample shared by its 7 comparators, and it is applied with cal high too. Jitter is
   white, one value a sample, with no correlated or periodic part.
 - pulse_v is read and kept for the record. The decisions use held_v.
