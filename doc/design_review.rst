@@ -6,7 +6,7 @@ lane in transistors (F1–F10) and before the logic, model, layout and flow were
 interpolator and detector was reviewed once more by a reader who had no part in it (I1–I8). The comparator's third
 revision (finding F1) had its failing cases worked through it the same way (K1–K8); it was
 not kept (K8), and the status of K1–K7 is that of revision 3. The trim bench and the first drawing of kea_cmp
-added T1 and L1, and the lane's capture margins with the drawn comparator added M1. The review of the drawn cells added D1–D7 and the reading of the work that answers them N1–N5; those of the comparator (D3, D4, N3, N5) are answered in part by its revision 5, drawn. The review of the lock rows and the comparator's revision added E1–E5, and one reader's review of E1's fix V1–V5. Each finding below is a failing case that a reviewer could show. The table gives
+added T1 and L1, and the lane's capture margins with the drawn comparator added M1. The review of the drawn cells added D1–D7 and the reading of the work that answers them N1–N5; those of the comparator (D3, D4, N3, N5) are answered in part by its revision 5, drawn. The review of the lock rows and the comparator's revision added E1–E5, and one reader's review of E1's fix V1–V5. The lane at other phases of its free-running ADC clock added A1. Each finding below is a failing case that a reviewer could show. The table gives
 its severity, the fix (or the reason for none), the test or run that covers it and its status on the commit that last
 changed this file. A figure in the status column names the run that printed it: ``signoff sim
 signoff/kea_strobe.toml BENCH --corner C`` unless the column says otherwise.
@@ -522,8 +522,8 @@ Findings
      - The model applies stage 2's measured curve, S·tanh(x/S) fitted at the corner from two drive levels, and
        stage 2's compression is held to ≤ 0.5 dB.
      - ``lane`` row model_agreement at tt, ss and ff.
-     - met: S = 669, 779 and 631 mV fitted at tt, ss and ff; model_gap_pct 11.46, 16.39 and 6.16 % (``lane``, CI run on
-       ee28133)
+     - met: S = 669, 779 and 631 mV fitted at tt, ss and ff (``model``, CI run on ee28133); model_gap_pct over five
+       launches in A1
    * - V2
      - Lock rows at ±3 dB sit on the edges of the measured lock window.
      - moderate
@@ -565,3 +565,9 @@ Findings
        measures.
      - A [[fault]] entry with fails = "spec:cal_fail_tt", caught.
      - open: the comparator fault is aimed at cmp_trim_cover (caught in the CI run on f77ef69)
+   * - A1
+     - At 0.78 UI at ff the model's eye was 23.5 % over the lane's; track starts close it.
+     - serious
+     - The model's eye carries the track start.
+     - ``lane``, five launches.
+     - met: ≤ 4.3 % (development runs)

@@ -38,13 +38,14 @@ the real-number model around the unmodified logic. A figure in bold misses its b
 
 | row or figure | bench | from | bound | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| prbs_errors of prbs_bits, PRBS7 after the start-of-frame word | `lane` | extracted | 0 of ≥ 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| eye_height at kea_th's input | `lane` | extracted | ≥ 100 mVppd | 293.1 | 291.3 | 281.7 |
-| eye_width | `lane` | extracted | ≥ 0.5 UI | 0.910 | 0.905 | 0.930 |
-| energy, kea_lane with its clock buffers | `lane` | extracted | ≤ 25 pJ/bit at tt | 9.15 | 8.21 | 10.37 |
-| model_agreement on eye height (model 326.6 / 339.0 / 299.1 mVppd) | `lane` | extracted, model | ≤ 20 % | 11.46 | 16.39 | 6.16 |
-| capture setup / hold, A and B (review R2) | `lane` | extracted | ≥ 100 ps (target) | 418 / 297, 369 / 299 | 422 / 238, 473 / 223 | 221 / **24**, 452 / 355 |
-| data samples at code ±7 (printed, no row) | `lane` | extracted | | 0.77 | 0.46 | 0.10 |
+| prbs_errors of prbs_bits, PRBS7 after the start-of-frame word, five launches of the far end | `lane` | extracted | 0 of ≥ 127 | 0 of 635 | 0 of 635 | 0 of 635 |
+| eye_height at kea_th's input, worst of the five launches (its ADC clock phase) | `lane` | extracted | ≥ 100 mVppd | 288.9 (0.815 UI) | 291.3 (0.475 UI) | 241.0 (0.795 UI) |
+| eye_width, worst of the five launches | `lane` | extracted | ≥ 0.5 UI | 0.910 | 0.875 | 0.910 |
+| energy, kea_lane with its clock buffers, at the lane's own launch | `lane` | extracted | ≤ 25 pJ/bit at tt | 9.15 | 8.21 | 10.37 |
+| model_agreement on eye height, the largest gap of the five launches (the model's eye there, its phase) | `lane` | extracted, model | ≤ 20 % | 3.24 (298.6 mVppd, 0.755 UI) | 4.26 (299.3, 0.795 UI) | 4.08 (251.7, 0.775 UI) |
+| the model's eye at kea_th's input, worst of 20 ADC clock phases (without the track start) | `lane` | model | printed | 262.9 (326.6) | 279.1 (339.0) | 251.8 (299.1) |
+| capture setup / hold, A and B, worst of the five launches (review R2) | `lane` | extracted | ≥ 100 ps (target) | 418 / 297, 369 / 289 | **40** / 238, 376 / 180 | 221 / **24**, 452 / 349 |
+| data samples at code ±7, the lane's own launch (printed, no row) | `lane` | extracted | | 0.77 | 0.46 | 0.10 |
 | lock_p100 / lock_m100, worst of 32 phases | `model` | model | ≤ 3,000 UI | 1,360 / 1,552 | 1,424 / 1,552 | 2,256 / 1,936 |
 | the same with the held pulse × 0.79 (lock_*_low) | `model` | model | ≤ 3,000 UI | 1,936 / 1,808 | 1,872 / 1,680 | **20,000 / 20,000** (3 / 1 phases) |
 | the same with the held pulse × 1.26 (lock_*_high) | `model` | model | ≤ 3,000 UI | 1,744 / 1,680 | 1,488 / 1,680 | 1,616 / 1,552 |
@@ -85,7 +86,12 @@ to 1.45 times the ADC's outer threshold at kea_th's input, about 5 dB above the 
 data samples on the ±100 mV thresholds (review E1). Now 77 % of the lane's data samples at tt fall on the end codes.
 Stage 1 (kea_ctle) has a 75 Ω common-mode resistor and 672 Ω loads, and stage 2 is a cell of its own (kea_ctle2)
 with 0.66 mA tails and 571 Ω loads, sized for the current into the ADC's sampling capacitors on a 1010 at the run level.
-The model applies stage 2's measured curve, so it agrees with the transistors within 6 to 16 %. Its thresholds come
+The lane runs at five launches of the far end, its own phase of the ADC clock (0.475 UI) and 0.755 to 0.815 UI,
+where each T/H's track start pulls kea_ctle2's output near the eye's centre and closes the eye at ff by 14 %. The
+model applies stage 2's measured curve and carries the track starts at the lane's clock phase, fitted from
+kea_lane with its clocks running and held, so its eye agrees with the transistors' within 4.3 % at every launch
+and corner. Over 20 phases of the clock the model's eye is lowest at phases the lane does not run at tt and ss
+(signoff/pending, lane_phase_cover). Its thresholds come
 from a servo through the T/H with both interleaves' comparators deciding, as in the lane, and agree with the adc
 bench's within 1.49 mV at tt and within 2.52 and 2.10 mV at ss and ff.
 
@@ -113,9 +119,11 @@ transistors with Metal2 straps to a Metal3 track a net and its two MIM capacitor
 (7,906 µm²). kea_cmp revision 5 is placed by hand in rows, its xb half the mirror of its xa half (490 µm²).
 
 ![kea_th](doc/layout_kea_th.png) ![kea_cmp](doc/layout_kea_cmp.png) ![eye at the ADC input, tt](doc/plots/eye_adc_tt.png)
+![eye at the ADC input, ff, launched 320 ps late](doc/plots/eye_adc_ff_late320.png)
 
-The eye was plotted by benches/plot_eye.py from a development run of the lane bench at tt on 93ccbd0, whose figures
-equal the CI run's. The channel's loss (doc/plots/channel_loss.png, benches/plot_channel.py) is the bench trace's.
+The eyes were plotted by benches/plot_eye.py, at tt from a development run of the lane bench on 93ccbd0 at the lane's
+own launch, whose figures equal those of that launch in the later runs, and at ff from the launch 320 ps late of the
+development run on ead3f8f, the worst of its five launches. The channel's loss (doc/plots/channel_loss.png, benches/plot_channel.py) is the bench trace's.
 Older results, with the runs that printed them, are kept in doc/failures.md ("Results of earlier CI runs").
 
 ## Commands
