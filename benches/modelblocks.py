@@ -327,8 +327,8 @@ def falls(t, v, level):
 
 
 def kick_lags(t, sigma, span):
-    """For every time in T, the sampling edges of one interleave within SPAN before it: a list over lags of
-    (edge index, time since that edge, valid)."""
+    """For every time in T, the edges SIGMA within SPAN before it: a list over lags of (edge index, time since that
+    edge, valid)."""
     k = np.searchsorted(sigma, t, side="right") - 1
     out = []
     for lag in range(int(np.ceil(span / np.min(np.diff(sigma)))) + 1):
@@ -458,7 +458,8 @@ def kick_waveform(t, y, kick, sigma_a, sigma_b, tclk):
     for c, (origin, value) in sources.items():
         for kk, tau, ok in kick_lags(t, origin, bins[-1]):
             out[ok] += value[kk[ok]] * np.interp(tau[ok], bins, kick[c])
-    kk, tau, ok = kick_lags(t, sources["a"][0], (len(kick["q"]) - 1) * kick["dt"])[0]
+    # the periodic part holds its last value where the clock's period is longer than the fit's
+    kk, tau, ok = kick_lags(t, sources["a"][0], 1.01 * tclk)[0]
     out[ok] += np.interp(tau[ok], np.arange(len(kick["q"])) * kick["dt"], kick["q"])
     return out
 
