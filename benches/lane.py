@@ -428,8 +428,8 @@ def main():
         spicelib.figure("model_" + key, need(m, key, "the model's export"))
     for key in ("dclk_ps", "noise_mv_rms", "th_gain", "th_bw_ghz"):
         spicelib.figure("model_" + key, need(blocks, key, "modelblocks"))
-    for key in ("pulse_main_mv", "pulse_pre1_pct", "pulse_post1_pct", "kick_gamma", "kick_a_peak_pct", "kick_a_at_sample_pct",
-                "model_eye_no_kick_mv", "model_eye_worst_mv"):
+    for key in ("pulse_main_mv", "pulse_pre1_pct", "pulse_post1_pct", "kick_gamma", "kick_a_peak_pct",
+                "kick_a_at_sample_pct", "model_eye_no_kick_mv", "model_eye_worst_mv"):
         spicelib.figure(key, need(blocks, key, "modelblocks"))
     for i, code in enumerate(trims):
         spicelib.figure("trim%d" % i, code, "%d")

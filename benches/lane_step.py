@@ -25,8 +25,8 @@ import spicelib  # noqa: E402
 
 OUT = os.path.join(spicelib.ROOT, "build", "lane_step")
 KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ["kea_term", "kea_bias", "kea_ctle", "kea_ctle2", "kea_th", "kea_cmp", "kea_ladder", "kea_clkbuf", "kea_clkbuf_early",
-         "kea_clkdly"]
+CELLS = ["kea_term", "kea_bias", "kea_ctle", "kea_ctle2", "kea_th", "kea_cmp", "kea_ladder", "kea_clkbuf",
+         "kea_clkbuf_early", "kea_clkdly"]
 
 # the corners of the locked limits, as signoff's model header states them
 CORNERS = {
@@ -77,7 +77,8 @@ def run(args):
     lane.print_transistor_figures(r)
     spicelib.figure("cpu_ngspice_s", clock.stages["ngspice"])
     res = {"name": args.name, "corner": args.corner, "step": args.step, "max": args.max, "options": args.options,
-           "bits": args.bits, "late_s": args.late, "phase_ui": r["phase_ui"], "cells": args.netlist or args.cmp or "circuits",
+           "bits": args.bits, "late_s": args.late, "phase_ui": r["phase_ui"],
+           "cells": args.netlist or args.cmp or "circuits",
            "cpu_s": clock.stages["ngspice"], "points": r["steps"],
            "codes": ["%s %s" % (a, b) for _, _, a, b in r["lines"]],
            "setup_a_ps": r["margins"]["a"][0] * 1e12, "hold_a_ps": r["margins"]["a"][1] * 1e12,

@@ -484,7 +484,8 @@ def load_kick(path):
     if not os.path.exists(path):
         spicelib.fail("no kick file %s" % path)
     z = np.load(path)
-    kick = {k: (float(z[k]) if z[k].ndim == 0 else z[k]) for k in KICK_CURVES + ("q", "dt", "gamma", "dclk_a", "dclk_b")}
+    keys = KICK_CURVES + ("q", "dt", "gamma", "dclk_a", "dclk_b")
+    kick = {k: (float(z[k]) if z[k].ndim == 0 else z[k]) for k in keys}
     return {"pulse_v": z["pulse_v"], "pulse_t0": float(z["pulse_t0"]), "sat": float(z["sat"])}, kick
 
 

@@ -123,7 +123,8 @@ transistors with Metal2 straps to a Metal3 track a net and its two MIM capacitor
 
 The eyes were plotted by benches/plot_eye.py, at tt from a development run of the lane bench on 93ccbd0 at the lane's
 own launch, whose figures equal those of that launch in the later runs, and at ff from the launch 320 ps late of the
-development run on ead3f8f, the worst of its five launches. The channel's loss (doc/plots/channel_loss.png, benches/plot_channel.py) is the bench trace's.
+development run on ead3f8f, the worst of its five launches. The channel's loss (doc/plots/channel_loss.png,
+benches/plot_channel.py) is the bench trace's.
 Older results, with the runs that printed them, are kept in doc/failures.md ("Results of earlier CI runs").
 
 ## Commands
