@@ -570,4 +570,4 @@ Findings
      - serious
      - The model's eye carries the track start.
      - ``lane``, five launches.
-     - met: ≤ 4.3 % (development runs)
+     - met: ≤ 4.3 % (CI run on aa070ec)

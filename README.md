@@ -28,8 +28,8 @@ phases and the logic interpolates. A real-number model of the link runs the same
 
 ## Results
 
-Every figure in this section was printed by the CI run of `bash .ci/run` on a clean clone of commit ee28133
-(exit 0, SIGNOFF OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 4,092 s wall on 8 cores), unless its
+Every figure in this section was printed by the CI run of `bash .ci/run` on a clean clone of commit aa070ec
+(exit 0, SIGNOFF OPEN for kea_strobe and kea_cmp, SIGNOFF PASS for kea_th, 2,910 s wall on 8 cores), unless its
 line names another run. The benches simulate kea_th and kea_cmp extracted from their drawings
 (capacitance only, parallel fingers merged) and the other leaf cells as schematics with estimated wire loads: the
 column "from" says "extracted" for such a netlist, "schematic" where no drawn cell is in the bench, and "model" for
@@ -44,7 +44,7 @@ the real-number model around the unmodified logic. A figure in bold misses its b
 | energy, kea_lane with its clock buffers, at the lane's own launch | `lane` | extracted | ≤ 25 pJ/bit at tt | 9.15 | 8.21 | 10.37 |
 | model_agreement on eye height, the largest gap of the five launches (the model's eye there, its phase) | `lane` | extracted, model | ≤ 20 % | 3.24 (298.6 mVppd, 0.755 UI) | 4.26 (299.3, 0.795 UI) | 4.08 (251.7, 0.775 UI) |
 | the model's eye at kea_th's input, worst of 20 ADC clock phases (without the track start) | `lane` | model | printed | 262.9 (326.6) | 279.1 (339.0) | 251.8 (299.1) |
-| capture setup / hold, A and B, worst of the five launches (review R2) | `lane` | extracted | ≥ 100 ps (target) | 418 / 297, 369 / 289 | **40** / 238, 376 / 180 | 221 / **24**, 452 / 349 |
+| capture setup / hold, A and B, worst of the five launches (review R2) | `lane` | extracted | ≥ 100 ps (target) | 418 / 297, 369 / 289 | 404 / 238, 370 / 175 | 221 / **24**, 452 / 349 |
 | data samples at code ±7, the lane's own launch (printed, no row) | `lane` | extracted | | 0.77 | 0.46 | 0.10 |
 | lock_p100 / lock_m100, worst of 32 phases | `model` | model | ≤ 3,000 UI | 1,360 / 1,552 | 1,424 / 1,552 | 2,256 / 1,936 |
 | the same with the held pulse × 0.79 (lock_*_low) | `model` | model | ≤ 3,000 UI | 1,936 / 1,808 | 1,872 / 1,680 | **20,000 / 20,000** (3 / 1 phases) |
@@ -77,8 +77,8 @@ the real-number model around the unmodified logic. A figure in bold misses its b
 | synth setup / hold slack, slow and fast libraries, 5 % derate | `synth` | netlist | ≥ 0 ns | +0.126 / +0.139 | | |
 | channel SDD21 at 500 MHz / pulse against FFT | `channel` | bench trace | −14 ± 0.3 dB / ≤ 2 % | −14.008 / 0.026 % | | |
 | DRC and LVS of kea_th and kea_cmp | drawn cells | layout | 0 errors, match | 0, match (32 and 44 devices) | | |
-| CPU seconds: lane / model (its block measurements) / adc / frontend / cmp | | | ≤ 900 / 120 / 600 (budgets) | **2,263** / 867 (**840**) / **1,475** / 299 / 369 | **2,214** / 926 (**887**) / **1,464** / 286 / 403 | **2,580** / 1,230 (**1,204**) / **1,848** / 292 / 385 |
-| CPU seconds: trim bench a sample, mean / max; rtl; synth | | | ≤ 5 a sample | **21.8 / 25.7**; 118; 116 | | |
+| CPU seconds: lane / model (its block measurements) / adc / frontend / cmp | | | ≤ 900 / 120 / 600 (budgets) | **3,559** / 623 (**609**) / **699** / 123 / 168 | **3,555** / 628 (**614**) / **688** / 121 / 189 | **3,740** / 796 (**784**) / **849** / 123 / 172 |
+| CPU seconds: trim bench a sample, mean / max; rtl; synth | | | ≤ 5 a sample | **8.2 / 10.5**; 67; 53 | | |
 
 The lane carries PRBS7 error-free through the channel at every corner with the lane's presets from the model. The
 model meets lock_p100 and lock_m100 at every corner, and the ±2 dB lock rows at tt and ss. A long run now settles at 1.14
@@ -91,9 +91,9 @@ where each T/H's track start pulls kea_ctle2's output near the eye's centre and 
 model applies stage 2's measured curve and carries the track starts at the lane's clock phase, fitted from
 kea_lane with its clocks running and held, so its eye agrees with the transistors' within 4.3 % at every launch
 and corner. Over 20 phases of the clock the model's eye is lowest at phases the lane does not run at tt and ss
-(signoff/pending, lane_phase_cover). Its thresholds come
-from a servo through the T/H with both interleaves' comparators deciding, as in the lane, and agree with the adc
-bench's within 1.49 mV at tt and within 2.52 and 2.10 mV at ss and ff.
+(signoff/pending, lane_phase_cover). Its thresholds come from a servo through the T/H with both interleaves'
+comparators deciding, as in the lane, and agree with the adc bench's within 1.49 mV at tt and within 2.52 and
+2.10 mV at ss and ff.
 
 At ff the ADC's full scale (494.7 mVppd, beyond its 440 mVppd bound) puts the long run at 1.14 times its outer
 threshold, so with the front end 2 dB low 3 and 1 of 32 phases do not lock there. The lock window of `make
@@ -102,7 +102,7 @@ rows in bold belong to the comparator (its trimmed offset, its raw sigma and its
 bandwidth at ss −40 °C, the ADC's thresholds and the logic's size; signoff/pending gives each reason and the attempts in doc/failures.md.
 
 The planted faults are patches that signoff applies to a copy, each opening with a line that says it is a
-deliberate test bug. All four were caught in the CI run on ee28133:
+deliberate test bug. All four were caught in the CI run on aa070ec:
 
 | fault | where | caught by |
 |---|---|---|
