@@ -80,7 +80,7 @@ the real-number model around the unmodified logic. A figure in bold misses its b
 | CPU seconds: lane / model (its block measurements) / adc / frontend / cmp | | | ≤ 900 / 120 / 600 (budgets) | **3,559** / 623 (**609**) / **699** / 123 / 168 | **3,555** / 628 (**614**) / **688** / 121 / 189 | **3,740** / 796 (**784**) / **849** / 123 / 172 |
 | CPU seconds: trim bench a sample, mean / max; rtl; synth | | | ≤ 5 a sample | **8.2 / 10.5**; 67; 53 | | |
 
-The lane carries PRBS7 error-free through the channel at every corner with the lane's presets from the model. The
+The lane carries PRBS7 error-free through the channel at every launch and corner with the presets from the model. The
 model meets lock_p100 and lock_m100 at every corner, and the ±2 dB lock rows at tt and ss. A long run now settles at 1.14
 to 1.45 times the ADC's outer threshold at kea_th's input, about 5 dB above the earlier front end, which put the
 data samples on the ±100 mV thresholds (review E1). Now 77 % of the lane's data samples at tt fall on the end codes.
