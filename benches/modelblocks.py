@@ -30,6 +30,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tests", "cases"))
 import spicelib  # noqa: E402
+import adcclock  # noqa: E402
 import cmpnoise  # noqa: E402
 import eye  # noqa: E402
 import gen_tx  # noqa: E402
@@ -320,12 +321,6 @@ def kick_deck(d, clocked):
             % ("run" if clocked else "held", vecs) + ".endc\n.end\n")
 
 
-def falls(t, v, level):
-    s = v > level
-    i = np.nonzero(s[:-1] & ~s[1:])[0]
-    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
-
-
 def kick_lags(t, sigma, span):
     """For every time in T, the edges SIGMA within SPAN before it: a list over lags of (edge index, time since that
     edge, valid)."""
@@ -433,8 +428,8 @@ def kick_measure(d):
     y_run = np.interp(t, run[:, 0], run[:, 1] - run[:, 2])
     y_held = np.interp(t, held[:, 0], held[:, 1] - held[:, 2])
     vdd = float(np.max(run[:, 3]))
-    sa = falls(run[:, 0], run[:, 3], vdd / 2)
-    sb = falls(run[:, 0], run[:, 4], vdd / 2)
+    sa = adcclock.crossings(run[:, 0], run[:, 3], vdd / 2, False)
+    sb = adcclock.crossings(run[:, 0], run[:, 4], vdd / 2, False)
     ba, bb = bench_sampling_edges(KICK_CLK0, KICK_TCLK, t[-1])
     if len(sa) < 20 or len(sb) < 20:
         spicelib.fail("kick: %d and %d sampling edges in the run" % (len(sa), len(sb)))
